@@ -1,0 +1,33 @@
+# sourced by every bench script; POSIX sh
+
+die() {
+    echo "error: $*" >&2
+    exit 1
+}
+
+# signoff sets these; a bench never loads models of its own
+bench_setup() {
+    [ -n "${SIGNOFF_HEADER:-}" ] && [ -f "$SIGNOFF_HEADER" ] || die "SIGNOFF_HEADER is not set or missing"
+    [ -n "${SIGNOFF_NETLIST:-}" ] && [ -f "$SIGNOFF_NETLIST" ] || die "SIGNOFF_NETLIST is not set or missing"
+    [ -n "${SIGNOFF_DIR:-}" ] && [ -d "$SIGNOFF_DIR" ] || die "SIGNOFF_DIR is not set or missing"
+    ROOT=$(pwd)
+    MEAS="$ROOT/build/bin/tonra-meas"
+    [ -x "$MEAS" ] || die "$MEAS is not built (run make build)"
+    CORNER=${SIGNOFF_CORNER:?}
+    VDD=${SIGNOFF_VDD:?}
+    [ -n "${PDK_ROOT:-}" ] || die "PDK_ROOT is not set"
+    OSDI="$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi"
+    [ -f "$OSDI" ] || die "BSIM-CMG model library $OSDI is missing"
+    # the header includes the model cards only, so ngspice loads the OSDI library from .spiceinit
+    printf 'osdi %s\nset num_threads=1\n' "$OSDI" > "$SIGNOFF_DIR/.spiceinit"
+}
+
+# run_spice DECK: runs in SIGNOFF_DIR, log beside the deck
+run_spice() {
+    deck=$1
+    log="${deck%.*}.log"
+    (cd "$SIGNOFF_DIR" && ngspice -b "$deck" > "$log" 2>&1) || die "ngspice failed on $deck (see $SIGNOFF_DIR/$log)"
+    if grep -E -q -i '^(error|.*fatal)|timestep too small|simulation interrupted|no simulations run' "$SIGNOFF_DIR/$log"; then
+        die "ngspice reported an error on $deck (see $SIGNOFF_DIR/$log)"
+    fi
+}
