@@ -1,0 +1,55 @@
+// first-order phase accumulator, divider modulus, requantized interpolator weights
+
+module tonra_modulator (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        hold,
+    input  logic        pi_en,
+    input  logic [3:0]  nint,
+    input  logic [19:0] alpha,
+    output logic [1:0]  mod,
+    output logic [3:0]  half,
+    output logic [15:0] therm
+);
+
+    logic [19:0] acc;
+    logic [15:0] err;
+    logic [1:0]  mod_q;
+    logic [4:0]  weight;
+
+    // acc is the residue of the edge that the outputs set up: the divider takes
+    // mod for the cycle after that edge, WREG takes the weights for that edge
+    logic [20:0] acc_step;
+    logic [20:0] acc_look;
+    logic [20:0] requant;
+
+    assign acc_step = {1'b0, acc} + {1'b0, alpha};
+    assign acc_look = {1'b0, acc_step[19:0]} + {1'b0, alpha};
+
+    // 16 acc plus the last error: integer part is the weight, fraction the new error
+    assign requant = {1'b0, acc_step[19:0]} + {5'b0, err};
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            acc    <= '0;
+            err    <= '0;
+            mod_q  <= '0;
+            weight <= '0;
+        end else if (!hold) begin
+            acc    <= acc_step[19:0];
+            err    <= requant[15:0];
+            mod_q  <= 2'(nint - 4'd8) + {1'b0, acc_look[20]};
+            weight <= requant[20:16];
+        end
+    end
+
+    // round(nint + alpha) half periods of high time
+    assign half = nint + {3'b0, alpha[19]};
+    assign mod  = mod_q;
+
+    always_comb begin
+        for (int j = 0; j < 16; j++)
+            therm[j] = pi_en && (weight > 5'(j));
+    end
+
+endmodule
