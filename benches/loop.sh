@@ -1,0 +1,195 @@
+#!/bin/sh
+# closed loop on transistors at one corner: band and vctrl from the IP's own tuning,
+# a phase error of about 100 ps at the first reference edge, 300 ns of settling
+set -eu
+. benches/common.sh
+bench_setup
+
+NFRAC=${NFRAC:-8.825}
+awk -v n="$NFRAC" 'BEGIN { exit !(n ~ /^[0-9]+(\.[0-9]+)?$/ && n + 0 >= 8.0 && n + 0 <= 9.6) }' \
+    || die "NFRAC=$NFRAC is not a number from 8.0 to 9.6"
+
+FREF=500e6
+SETTLE=300e-9
+PHASE_ERROR=100e-12
+TARGET=$(awk -v n="$NFRAC" -v f="$FREF" 'BEGIN { printf "%.6e", n * f }')
+GAIN_CODE=3
+
+iverilog -g2012 -o "$SIGNOFF_DIR/logic.vvp" benches/cosim/loop_logic.sv rtl/tonra_modulator.sv \
+    || die "the modulator does not compile"
+
+# bits of a code, most significant first, as supply levels
+levels() {
+    awk -v code="$1" -v width="$2" 'BEGIN {
+        for (bit = width - 1; bit >= 0; bit--)
+            printf "%s ", (int(code / 2 ^ bit) % 2) ? "{vdd}" : "0" }'
+}
+
+# thermometer of the band code: segment k on when k >= band
+band_levels() {
+    awk -v band="$1" 'BEGIN { for (k = 14; k >= 0; k--) printf "%s ", (k >= band) ? "{vdd}" : "0" }'
+}
+
+# user and system time of every child so far; times must run in this shell, not a subshell
+children_cpu() {
+    times > "$SIGNOFF_DIR/times.txt"
+    awk 'NR == 2 { split($1, u, /[ms]/); split($2, s, /[ms]/)
+        printf "%.1f", u[1] * 60 + u[2] + s[1] * 60 + s[2] }' "$SIGNOFF_DIR/times.txt"
+}
+
+# write_deck NAME BAND PRE PSEL VCTRL0 REF_DELAY TSTOP TSTART STEP
+write_deck() {
+    name=$1 band=$2 pre=$3 psel=$4 vctrl0=$5 ref_delay=$6 tstop=$7 tstart=$8 step=$9
+    set -- $(band_levels "$band")
+    bt="$*"
+    set -- $(levels "$GAIN_CODE" 3)
+    gain="$*"
+    set -- $(levels "$psel" 2)
+    psel_levels="$*"
+    cat > "$SIGNOFF_DIR/$name.sp" <<DECK
+* tonra loop, $name, corner $CORNER, nfrac $NFRAC
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $ROOT/circuits/tonra.sp
+
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+
+* reference: 500 MHz, 20 ps edges behind 100 ohm, held low until its first edge
+Vref refsrc 0 pulse(0 {vdd} $ref_delay 20p 20p 980p 2n)
+Vrefb refbsrc 0 pulse({vdd} 0 $ref_delay 20p 20p 980p 2n)
+Rref refsrc ref 100
+Rrefb refbsrc refb 100
+
+* static codes from the register block
+Xtonra vdd vss en ref refb $bt $gain $psel_levels pre cnt_en
++ mod1 mod0 half3 half2 half1 half0
++ d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
++ fbc q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 ckout tonra
+Ven en 0 {vdd}
+Vpre pre 0 $pre
+Vcnt cnt_en 0 0
+
+* adc sampling load
+Cadc ckout vss 50f
+
+* modulator: fbc in, modulus, high time and weights out, with explicit edges and delays
+Vrst rst_n 0 pwl(0 0 200p 0 220p {vdd})
+ain [rst_n fbc] [rst_n_d fbc_d] tobits
+.model tobits adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=5p fall_delay=5p
+alogic [rst_n_d fbc_d] [mod1_d mod0_d half3_d half2_d half1_d half0_d
++ d15_d d14_d d13_d d12_d d11_d d10_d d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d] modulator
+.model modulator d_cosim simulation="ivlng" sim_args=["$SIGNOFF_DIR/logic.vvp" "+nfrac=$NFRAC"] delay=50p
+aout [mod1_d mod0_d half3_d half2_d half1_d half0_d
++ d15_d d14_d d13_d d12_d d11_d d10_d d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d]
++ [mod1 mod0 half3 half2 half1 half0 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0] tolevels
+.model tolevels dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=20p t_fall=20p
+
+.ic v(xtonra.vctrl)=$vctrl0 $(lpf_ic "$vctrl0")
+.save v(ref) v(xtonra.fba) v(xtonra.fbb) v(ckout) v(xtonra.ck) v(xtonra.vctrl) v(vdd) i(vdd)
++ v(xtonra.t15) v(xtonra.t14) v(xtonra.t13) v(xtonra.t12) v(xtonra.t11) v(xtonra.t10) v(xtonra.t9) v(xtonra.t8)
++ v(xtonra.t7) v(xtonra.t6) v(xtonra.t5) v(xtonra.t4) v(xtonra.t3) v(xtonra.t2) v(xtonra.t1) v(xtonra.t0)
+.tran $step $tstop $tstart $step uic
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata $name.txt v(ref) v(xtonra.fba) v(xtonra.fbb) v(ckout) v(xtonra.ck) v(xtonra.vctrl) v(vdd) i(vdd)
++ v(xtonra.t15) v(xtonra.t14) v(xtonra.t13) v(xtonra.t12) v(xtonra.t11) v(xtonra.t10) v(xtonra.t9) v(xtonra.t8)
++ v(xtonra.t7) v(xtonra.t6) v(xtonra.t5) v(xtonra.t4) v(xtonra.t3) v(xtonra.t2) v(xtonra.t1) v(xtonra.t0)
+.endc
+.end
+DECK
+}
+
+# the filter's capacitor starts at the same voltage as vctrl
+lpf_ic() {
+    printf 'v(xtonra.xlpf.c1n)=%s' "$1"
+}
+
+run_deck() {
+    run_spice "$1.sp"
+    "$MEAS" span "$SIGNOFF_DIR/$1.txt" --to "$2" > /dev/null || die "$1 stopped short of $2 s"
+}
+
+freq_of() {
+    "$MEAS" freq "$SIGNOFF_DIR/$1.txt" "v(xtonra.ck)" --level "$(awk -v v="$VDD" 'BEGIN { print v / 2 }')" \
+        --from "$2" --to "$3" | awk '$1 == "freq_ghz" { print $3 * 1e9 }'
+}
+
+mean_of() {
+    "$MEAS" mean "$SIGNOFF_DIR/$1.txt" "$2" --from "$3" --to "$4" | awk '$1 == "mean" { print $3 }'
+}
+
+# tuning: the filter preset to vpre, the reference held; sets tuned_f and tuned_v
+tune() {
+    deck="tune_b$1_p$2"
+    write_deck "$deck" "$1" "{vdd}" "$2" 0.35 1 6n 0 2p
+    run_deck "$deck" 6e-9
+    tuned_f=$(freq_of "$deck" 3e-9 6e-9)
+    tuned_v=$(mean_of "$deck" "v(xtonra.vctrl)" 3e-9 6e-9)
+    [ -n "$tuned_f" ] && [ -n "$tuned_v" ] || die "tuning run in band $1 gave no frequency"
+}
+
+# bands run slow (0) to fast (15); step toward the target until it is bracketed
+band=${LOOP_BAND_START:-8}
+tune "$band" 0
+f_here=$tuned_f v_here=$tuned_v
+if awk -v f="$f_here" -v t="$TARGET" 'BEGIN { exit !(f < t) }'; then dir=1; else dir=-1; fi
+while :; do
+    next=$((band + dir))
+    [ "$next" -ge 0 ] && [ "$next" -le 15 ] || break
+    tune "$next" 0
+    f_next=$tuned_f v_next=$tuned_v
+    crossed=$(awk -v a="$f_here" -v b="$f_next" -v t="$TARGET" 'BEGIN { print ((a - t) * (b - t) <= 0) }')
+    if [ "$crossed" = 1 ]; then
+        closer=$(awk -v a="$f_here" -v b="$f_next" -v t="$TARGET" \
+            'BEGIN { da = a - t; db = b - t; if (da < 0) da = -da; if (db < 0) db = -db; print (db < da) }')
+        [ "$closer" = 1 ] && { band=$next; f_here=$f_next; v_here=$v_next; }
+        break
+    fi
+    band=$next f_here=$f_next v_here=$v_next
+done
+
+# gain at vpre from psel 01 (+100 mV) and 10 (-100 mV)
+tune "$band" 1
+f_up=$tuned_f v_up=$tuned_v
+tune "$band" 2
+f_down=$tuned_f v_down=$tuned_v
+kvco=$(awk -v a="$f_up" -v b="$f_down" -v va="$v_up" -v vb="$v_down" 'BEGIN { printf "%.6e", (a - b) / (va - vb) }')
+vctrl0=$(awk -v f="$f_here" -v v="$v_here" -v k="$kvco" -v t="$TARGET" 'BEGIN { printf "%.4f", v + (t - f) / k }')
+awk -v v="$vctrl0" 'BEGIN { exit !(v >= 0.2 && v <= 0.5) }' \
+    || die "vctrl for $TARGET Hz in band $band is $vctrl0 V, outside the control window"
+
+# phase: the first feedback edges with the reference held, then a reference edge placed
+# so that feedback comes PHASE_ERROR after quadrature
+write_deck phase "$band" 0 0 "$vctrl0" 1 8n 0 2p
+run_deck phase 8e-9
+fb_edge=$("$MEAS" edges "$SIGNOFF_DIR/phase.txt" "v(xtonra.fba)" --level "$(awk -v v="$VDD" 'BEGIN { print v / 2 }')" \
+    --edge rise --from 3.5e-9 --to 8e-9 | awk '$1 == "edge" { print $3; exit }')
+[ -n "$fb_edge" ] || die "no feedback edge after 3.5 ns in the phase run"
+ref_delay=$(awk -v e="$fb_edge" -v f="$FREF" -v p="$PHASE_ERROR" 'BEGIN { printf "%.4e", e - 0.25 / f - p }')
+
+# settling run: only the last 45 reference cycles are kept
+tstop=$(awk -v d="$ref_delay" -v s="$SETTLE" 'BEGIN { printf "%.4e", d + s }')
+tstart=$(awk -v t="$tstop" -v f="$FREF" 'BEGIN { printf "%.4e", t - 45 / f }')
+write_deck settle "$band" 0 0 "$vctrl0" "$ref_delay" "$tstop" "$tstart" 2p
+run_deck settle "$tstop"
+
+"$MEAS" lock "$SIGNOFF_DIR/settle.txt" --out "v(ckout)" --ref "v(ref)" \
+    --fba "v(xtonra.fba)" --fbb "v(xtonra.fbb)" \
+    --w-cols "v(xtonra.t0),v(xtonra.t1),v(xtonra.t2),v(xtonra.t3),v(xtonra.t4),v(xtonra.t5),v(xtonra.t6),v(xtonra.t7),v(xtonra.t8),v(xtonra.t9),v(xtonra.t10),v(xtonra.t11),v(xtonra.t12),v(xtonra.t13),v(xtonra.t14),v(xtonra.t15)" \
+    --nfrac "$NFRAC" --fref "$FREF" --cycles 40 --level "$(awk -v v="$VDD" 'BEGIN { print v / 2 }')" \
+    > "$SIGNOFF_DIR/lock.txt" || die "lock figures could not be measured"
+window_start=$(awk -v t="$tstop" -v f="$FREF" 'BEGIN { printf "%.4e", t - 40 / f }')
+"$MEAS" power "$SIGNOFF_DIR/settle.txt" --v "v(vdd)" --i "i(vdd)" --from "$window_start" --to "$tstop" \
+    > "$SIGNOFF_DIR/power.txt" || die "power could not be measured"
+
+grep -E '^(freq_error_khz|phase_error_ps|phase_offset_ps|residue_pp_ps) = ' "$SIGNOFF_DIR/lock.txt"
+grep -E '^power_mw = ' "$SIGNOFF_DIR/power.txt"
+echo "band = $band"
+echo "vctrl_preset_v = $vctrl0"
+echo "kvco_ghz_per_v = $(awk -v k="$kvco" 'BEGIN { printf "%.4f", k / 1e9 }')"
+children_cpu > "$SIGNOFF_DIR/cpu.txt"
+echo "cpu_s = $(cat "$SIGNOFF_DIR/cpu.txt")"
