@@ -1,0 +1,128 @@
+#!/bin/sh
+# usage: tool_test.sh TONRA_MEAS CASES_DIR
+
+tool=$1
+cases=$2
+failures=0
+
+fail() {
+    echo "FAIL: $*" >&2
+    failures=$((failures + 1))
+}
+
+# expect STATUS ARGS...: runs the tool, keeps its stdout in $out
+expect() {
+    want=$1
+    shift
+    out=$("$tool" "$@" 2>/dev/null)
+    got=$?
+    [ "$got" -eq "$want" ] || fail "exit $got, expected $want: $*"
+    if [ "$want" -ne 0 ] && [ -n "$out" ]; then
+        fail "printed on failure: $*: $out"
+    fi
+}
+
+# near NAME EXPECTED TOLERANCE: checks the line 'NAME = value' of the last run
+near() {
+    value=$(printf '%s\n' "$out" | sed -n "s/^$1 = //p")
+    if [ -z "$value" ]; then
+        fail "no $1 in output: $out"
+        return
+    fi
+    awk -v value="$value" -v expected="$2" -v tolerance="$3" \
+        'BEGIN { d = value - expected; if (d < 0) d = -d; exit !(d <= tolerance) }' ||
+        fail "$1 = $value, expected $2"
+}
+
+clock=$cases/clock.txt
+rc=$cases/rc_pulse.txt
+lock=$cases/lock_small.txt
+
+# help
+expect 0 --help
+printf '%s\n' "$out" | grep -q '^  lock FILE' || fail "help does not list lock"
+expect 2
+
+# figures of the clock case
+expect 0 span "$clock" --to 8e-10
+near end_s 8e-10 1e-20
+expect 0 freq "$clock" 'v(xdut.ck)' --level 0.35
+near freq_ghz 5 1e-9
+near periods 3 0
+expect 0 freq "$clock" xdut.ck --level 0.35 --from 1e-10
+near periods 2 0
+expect 0 duty "$clock" xdut.ck --level 0.35
+near duty_pct 30 1e-9
+expect 0 delay "$clock" xdut.ck xdut.ckd --level 0.35 --edge-a rise --edge-b rise
+near delay_mean_ps 25 1e-6
+near delay_min_ps 20 1e-6
+near delay_max_ps 30 1e-6
+near pairs 4 0
+expect 0 delay "$clock" xdut.ck xdut.ckd --level 0.35 --edge-a fall --edge-b fall
+near delay_mean_ps 40 1e-6
+expect 0 delay "$clock" xdut.ckd xdut.ck --level 0.35 --edge-a rise --edge-b rise
+near delay_mean_ps 175 1e-6
+near delay_min_ps 170 1e-6
+near delay_max_ps 180 1e-6
+near pairs 3 0
+expect 0 edges "$clock" xdut.ck --level 0.35 --edge fall
+[ "$(printf '%s\n' "$out" | grep -c '^edge = ')" -eq 4 ] || fail "expected 4 falling edges: $out"
+near edge 7e-11 1e-20
+expect 0 extremes "$clock" xdut.ckd
+near min 0 0
+near max 0.7 1e-12
+expect 0 mean "$clock" xdut.ck
+near mean 0.21 1e-12
+expect 0 power "$clock" --v vdd --i vdd#branch
+near power_mw 0.7 1e-12
+expect 0 power "$clock" --v 'v(vdd)' --i 'i(vdd)' --from 1e-10 --to 3e-10
+near power_mw 0.7 1e-12
+
+# a file written by ngspice
+expect 0 freq "$rc" a --level 0.35
+near freq_ghz 2.5 1e-6
+expect 0 duty "$rc" a --level 0.35
+near duty_pct 50 1e-6
+
+# lock figures of a short record with a weight four units high on the second cycle. Its times
+# are printed to 9 digits, which leaves a few hertz of frequency error.
+wcols=v\(t0\),t0,t0,t0,t4,t4,t4,t4,t8,t8,t8,t8,t12,t12,t12,t12
+expect 0 lock "$lock" --out out --ref ref --fba fba --fbb fbb --w-cols "$wcols" \
+    --nfrac 8.25 --fref 500e6 --cycles 2 --level 0.35
+near freq_error_khz 1000 0.01
+near phase_error_ps 30.3030303 1e-4
+near phase_offset_ps 33.3030303 1e-4
+near residue_pp_ps 60.6060606 1e-4
+near cycles 2 0
+expect 1 lock "$lock" --out out --ref ref --fba fba --fbb fbb --w-cols "$wcols" \
+    --nfrac 8.25 --fref 500e6 --cycles 3 --level 0.35
+expect 2 lock "$lock" --out out --ref ref --fba fba --fbb fbb --w-cols t0,t4 \
+    --nfrac 8.25 --fref 500e6 --cycles 2 --level 0.35
+
+# figures that cannot be made
+expect 1 span "$clock" --to 9e-10
+expect 1 freq "$clock" xdut.ck --level 0.8
+expect 1 freq "$clock" xdut.ck --level 0.35 --from 5e-10 --to 6e-10
+expect 1 mean "$clock" xdut.ck --to 1e-9
+expect 1 extremes "$clock" xdut.ck --from 3e-10 --to 2e-10
+expect 1 edges "$clock" xdut.ck --level 0.9 --edge rise
+
+# bad input and usage
+expect 2 freq "$cases/missing.txt" xdut.ck --level 0.35
+expect 2 freq "$clock" xdut.ckb --level 0.35
+expect 2 freq "$cases/bad_field.txt" xdut.ck --level 0.35
+expect 2 freq "$cases/short_row.txt" xdut.ck --level 0.35
+expect 2 freq "$cases/decreasing_time.txt" xdut.ck --level 0.35
+expect 2 freq "$cases/empty.txt" xdut.ck --level 0.35
+expect 2 mean "$cases/no_header.txt" xdut.ck
+expect 2 freq "$clock" xdut.ck
+expect 2 freq "$clock" xdut.ck --level 0.35V
+expect 2 freq "$clock" xdut.ck --level 0.35 --step 1e-12
+expect 2 delay "$clock" xdut.ck xdut.ckd --level 0.35 --edge-a rising --edge-b rise
+expect 2 period "$clock" xdut.ck
+
+if [ "$failures" -ne 0 ]; then
+    echo "tool: $failures checks failed" >&2
+    exit 1
+fi
+echo "tool: all checks passed"
