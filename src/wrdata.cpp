@@ -143,11 +143,20 @@ Table read_columns(const std::string& path, const std::vector<std::string>* want
                     ++stop;
                 throw InputError(where + "not a number: '" + std::string(cursor, stop) + "'");
             }
-            if (index == 0) {
-                if (line_number > 2 && !(value > last_time))
-                    throw InputError(where + "time does not increase");
-                last_time = value;
+            // wrdata prints 9 digits, and ngspice steps at a breakpoint can be shorter than that.
+            // A row that repeats the time replaces the row before it.
+            if (index == 0 && line_number > 2) {
+                if (value < last_time)
+                    throw InputError(where + "time decreases");
+                if (value == last_time) {
+                    for (std::size_t kept = 0; kept < width; ++kept) {
+                        if (keep[kept])
+                            table.columns[kept].pop_back();
+                    }
+                }
             }
+            if (index == 0)
+                last_time = value;
             if (keep[index])
                 table.columns[index].push_back(value);
             cursor = end;

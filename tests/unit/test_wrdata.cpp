@@ -54,6 +54,19 @@ void selective_read_keeps_time_and_wanted()
     CHECK_THROWS(tonra::read_wrdata(cases + "/clock.txt", {"xdut.ckb"}), tonra::InputError);
 }
 
+// wrdata can print two rows with the same time, and the later one is kept
+void repeated_time_keeps_last_row()
+{
+    const tonra::Table table = tonra::read_wrdata(cases + "/repeated_time.txt");
+    const tonra::Table reference = tonra::read_wrdata(cases + "/clock.txt");
+    CHECK(tonra::time_scale(table) == tonra::time_scale(reference));
+    CHECK(tonra::column(table, "xdut.ckd") == tonra::column(reference, "xdut.ckd"));
+
+    const tonra::Table selected = tonra::read_wrdata(cases + "/repeated_time.txt", {"xdut.ckd"});
+    CHECK(tonra::column(selected, "xdut.ckd") == tonra::column(reference, "xdut.ckd"));
+    CHECK(selected.columns[1].empty());
+}
+
 void rejects_bad_files()
 {
     for (const char* name : {"missing.txt", "empty.txt", "header_only.txt", "no_header.txt",
@@ -80,6 +93,7 @@ int main()
     reads_ngspice_output();
     reads_bare_node_names();
     selective_read_keeps_time_and_wanted();
+    repeated_time_keeps_last_row();
     rejects_bad_files();
     return tonra_test::finish("wrdata");
 }

@@ -78,6 +78,10 @@ near power_mw 0.7 1e-12
 expect 0 power "$clock" --v 'v(vdd)' --i 'i(vdd)' --from 1e-10 --to 3e-10
 near power_mw 0.7 1e-12
 
+expect 0 delay "$cases/repeated_time.txt" xdut.ck xdut.ckd --level 0.35 --edge-a rise --edge-b rise
+near delay_min_ps 20 1e-6
+near delay_max_ps 30 1e-6
+
 # a file written by ngspice
 expect 0 freq "$rc" a --level 0.35
 near freq_ghz 2.5 1e-6
