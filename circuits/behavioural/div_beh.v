@@ -18,6 +18,8 @@ module div_beh (
     integer halves;
     integer modulus;
     integer high_time;
+    integer next_modulus;
+    integer next_high_time;
     reg     out;
     reg     fba;
     reg     fbb;
@@ -28,6 +30,8 @@ module div_beh (
         halves = 0;
         modulus = 8;
         high_time = 9;
+        next_modulus = 8;
+        next_high_time = 9;
         out = 0;
         fba = 0;
         fbb = 0;
@@ -35,14 +39,15 @@ module div_beh (
         dout = 5'b01010;
     end
 
-    // every half period: count, end the high time on either edge, start a cycle on a rising one
+    // every half period: count, end the high time on either edge, start a cycle on a rising one;
+    // the codes are taken at the end of the high time and serve the next cycle
     always @(posedge ck or negedge ck) begin
         if (out) begin
             halves = halves + 1;
             if (halves >= high_time) begin
                 out = 0;
-                modulus = 8 + mod;
-                high_time = half;
+                next_modulus = 8 + mod;
+                next_high_time = half;
             end
         end
         if (ck) begin
@@ -51,6 +56,8 @@ module div_beh (
                 count = 0;
                 halves = 0;
                 out = 1;
+                modulus = next_modulus;
+                high_time = next_high_time;
             end
         end
 
