@@ -24,10 +24,11 @@ bench_setup() {
 
 # run_spice DECK: runs in SIGNOFF_DIR, log beside the deck
 run_spice() {
-    deck=$1
-    log="${deck%.*}.log"
-    (cd "$SIGNOFF_DIR" && ngspice -b "$deck" > "$log" 2>&1) || die "ngspice failed on $deck (see $SIGNOFF_DIR/$log)"
-    if grep -E -q -i '^(error|.*fatal)|timestep too small|simulation interrupted|no simulations run' "$SIGNOFF_DIR/$log"; then
-        die "ngspice reported an error on $deck (see $SIGNOFF_DIR/$log)"
+    spice_deck=$1
+    spice_log="${spice_deck%.*}.log"
+    (cd "$SIGNOFF_DIR" && ngspice -b "$spice_deck" > "$spice_log" 2>&1) \
+        || die "ngspice failed on $spice_deck (see $SIGNOFF_DIR/$spice_log)"
+    if grep -E -q -i '^(error|.*fatal)|timestep too small|simulation interrupted|no simulations run' "$SIGNOFF_DIR/$spice_log"; then
+        die "ngspice reported an error on $spice_deck (see $SIGNOFF_DIR/$spice_log)"
     fi
 }

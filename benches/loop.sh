@@ -39,35 +39,37 @@ children_cpu() {
 
 # write_deck NAME BAND PRE PSEL VCTRL0 REF_DELAY TSTOP TSTART STEP
 write_deck() {
-    name=$1 band=$2 pre=$3 psel=$4 vctrl0=$5 ref_delay=$6 tstop=$7 tstart=$8 step=$9
-    set -- $(band_levels "$band")
-    bt="$*"
+    d_name=$1 d_band=$2 d_pre=$3 d_psel=$4 d_vctrl=$5 d_ref_delay=$6 d_stop=$7 d_start=$8 d_step=$9
+    set -- $(band_levels "$d_band")
+    d_bt="$*"
     set -- $(levels "$GAIN_CODE" 3)
-    gain="$*"
-    set -- $(levels "$psel" 2)
-    psel_levels="$*"
-    cat > "$SIGNOFF_DIR/$name.sp" <<DECK
-* tonra loop, $name, corner $CORNER, nfrac $NFRAC
+    d_gain="$*"
+    set -- $(levels "$d_psel" 2)
+    d_psel_levels="$*"
+    cat > "$SIGNOFF_DIR/$d_name.sp" <<DECK
+* tonra loop, $d_name, corner $CORNER, nfrac $NFRAC
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $ROOT/circuits/tonra.sp
 
-Vdd vdd 0 {vdd}
+* the supply ramps from zero, which starts the ring; an operating point with the
+* supply up leaves the ring at its symmetric point
+Vdd vdd 0 pwl(0 0 100p {vdd})
 Vss vss 0 0
 
 * reference: 500 MHz, 20 ps edges behind 100 ohm, held low until its first edge
-Vref refsrc 0 pulse(0 {vdd} $ref_delay 20p 20p 980p 2n)
-Vrefb refbsrc 0 pulse({vdd} 0 $ref_delay 20p 20p 980p 2n)
+Vref refsrc 0 pulse(0 {vdd} $d_ref_delay 20p 20p 980p 2n)
+Vrefb refbsrc 0 pulse({vdd} 0 $d_ref_delay 20p 20p 980p 2n)
 Rref refsrc ref 100
 Rrefb refbsrc refb 100
 
 * static codes from the register block
-Xtonra vdd vss en ref refb $bt $gain $psel_levels pre cnt_en
+Xtonra vdd vss en ref refb $d_bt $d_gain $d_psel_levels pre cnt_en
 + mod1 mod0 half3 half2 half1 half0
 + d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
 + fbc q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 ckout tonra
 Ven en 0 {vdd}
-Vpre pre 0 $pre
+Vpre pre 0 $d_pre
 Vcnt cnt_en 0 0
 
 * adc sampling load
@@ -85,17 +87,17 @@ aout [mod1_d mod0_d half3_d half2_d half1_d half0_d
 + [mod1 mod0 half3 half2 half1 half0 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0] tolevels
 .model tolevels dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=20p t_fall=20p
 
-.ic v(xtonra.vctrl)=$vctrl0 $(lpf_ic "$vctrl0")
+.ic v(xtonra.vctrl)=$d_vctrl $(lpf_ic "$d_vctrl")
 .save v(ref) v(xtonra.fba) v(xtonra.fbb) v(ckout) v(xtonra.ck) v(xtonra.vctrl) v(vdd) i(vdd)
 + v(xtonra.t15) v(xtonra.t14) v(xtonra.t13) v(xtonra.t12) v(xtonra.t11) v(xtonra.t10) v(xtonra.t9) v(xtonra.t8)
 + v(xtonra.t7) v(xtonra.t6) v(xtonra.t5) v(xtonra.t4) v(xtonra.t3) v(xtonra.t2) v(xtonra.t1) v(xtonra.t0)
-.tran $step $tstop $tstart $step uic
+.tran $d_step $d_stop $d_start $d_step
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata $name.txt v(ref) v(xtonra.fba) v(xtonra.fbb) v(ckout) v(xtonra.ck) v(xtonra.vctrl) v(vdd) i(vdd)
+wrdata $d_name.txt v(ref) v(xtonra.fba) v(xtonra.fbb) v(ckout) v(xtonra.ck) v(xtonra.vctrl) v(vdd) i(vdd)
 + v(xtonra.t15) v(xtonra.t14) v(xtonra.t13) v(xtonra.t12) v(xtonra.t11) v(xtonra.t10) v(xtonra.t9) v(xtonra.t8)
 + v(xtonra.t7) v(xtonra.t6) v(xtonra.t5) v(xtonra.t4) v(xtonra.t3) v(xtonra.t2) v(xtonra.t1) v(xtonra.t0)
 .endc
@@ -105,7 +107,7 @@ DECK
 
 # the filter's capacitor starts at the same voltage as vctrl
 lpf_ic() {
-    printf 'v(xtonra.xlpf.c1n)=%s' "$1"
+    printf 'v(xtonra.xlpf.zero)=%s' "$1"
 }
 
 run_deck() {
@@ -124,11 +126,11 @@ mean_of() {
 
 # tuning: the filter preset to vpre, the reference held; sets tuned_f and tuned_v
 tune() {
-    deck="tune_b$1_p$2"
-    write_deck "$deck" "$1" "{vdd}" "$2" 0.35 1 6n 0 2p
-    run_deck "$deck" 6e-9
-    tuned_f=$(freq_of "$deck" 3e-9 6e-9)
-    tuned_v=$(mean_of "$deck" "v(xtonra.vctrl)" 3e-9 6e-9)
+    tune_deck="tune_b$1_p$2"
+    write_deck "$tune_deck" "$1" "{vdd}" "$2" 0.35 1 6n 0 4p
+    run_deck "$tune_deck" 6e-9
+    tuned_f=$(freq_of "$tune_deck" 3e-9 6e-9)
+    tuned_v=$(mean_of "$tune_deck" "v(xtonra.vctrl)" 3e-9 6e-9)
     [ -n "$tuned_f" ] && [ -n "$tuned_v" ] || die "tuning run in band $1 gave no frequency"
 }
 

@@ -1,0 +1,79 @@
+Design review findings
+======================
+
+The plan was reviewed before design work by readers who had only the requirements and the plan, working concrete cases by hand. A second reading of the plan added cases R2-1 to R2-3. The table keeps each finding with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where the covering part is not built yet, the case stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-1
+     - The first loop (320 uA, 2.2 kOhm, 16 pF, 0.5 pF, 1 GHz/V) crosses over at 24.7 MHz but has a closed-loop -3 dB bandwidth of 42.8 MHz, above 32 MHz.
+     - blocks bandwidth_high and phase_margin
+     - Crossover near 16 MHz for a 25 MHz closed-loop bandwidth (16 x 12 uA, 1.6 kOhm, 35 pF, 1.2 pF). The model reports the -3 dB point of the closed-loop response.
+     - Pending: the model and its unit test (the first loop must return 42.8 MHz) are not built yet.
+   * - DR-2
+     - A ring starved wholly by the vctrl PMOS has 4 to 25 GHz/V, which leaves the loop with negative margin.
+     - blocks bandwidth, margin, spurs, lock
+     - Split source: a fixed PMOS on vbpv carries most of the ring current, the vctrl PMOS the rest.
+     - vco bench: Kvco at both window ends and at vpre for every band, at tt, ss and ff.
+   * - DR-3
+     - Kvco at ±20 % alone gives 19.8 to 32.4 MHz, and a constant-gm current with an unrelated resistor moves I x R further.
+     - blocks bandwidth rows
+     - The bias resistor is the filter's kind. Start-up gain calibration sets gain[2:0] from counts at vpre ± 100 mV.
+     - Bias built with an ideal resistor of the filter's kind. Pending: gain calibration and the model sweep.
+   * - DR-4
+     - ±I/2 at 1 GHz into 0.5 pF gives 157 to 243 mV of ripple, whose lows take the tails out of saturation at the window ends.
+     - blocks range, overlap, INL at the window ends
+     - Resized filter (41 mV at tt, 64 mV at ff). Band spans are measured over the window less the ripple.
+     - pdpi bench with the real filter and buffer at both ends of the usable window: extremes of out and dmy and the tail VDS.
+   * - DR-5
+     - A binary switched-load bank gives 3.2 % steps at band 0 and 5.8 % at band 15, so overlap falls to 15 % at ss and bands 14 and 15 leave a gap at +20 % capacitance.
+     - blocks band_overlap
+     - Fifteen thermometer segments sized for equal frequency ratios.
+     - vco bench overlap_pct at tt, ss and ff.
+   * - DR-6
+     - Band search keeps one band low for 34 % of targets at tt and cannot flag a target below band 0.
+     - blocks cold_start and lock
+     - Count ck/2 in fcnt, a fifth window that keeps the nearer band, an error flag at band 0 or 15 beyond reach.
+     - fcnt built and counted in the div bench. Pending: band search logic and the logic bench.
+   * - DR-7
+     - A fixed high count of four periods puts a 53 uA, -31.8 dBc line at 500 MHz at NFRAC 9.6.
+     - blocks spur_500m
+     - High time of round(NFRAC) half periods, falling edge retimed on ckb.
+     - div bench duty at each high-time code. Pending: the spur bench.
+   * - DR-8
+     - Sixteen WREG clock pins on FBB against 1 fF on FBA skew FBB by 8 to 30 ps, a 3.2 ps rms sawtooth at NFRAC 8.01.
+     - degrades jitter, blocks it above 12 ps
+     - FBA and FBB carry equal loads. A third copy, FBC, clocks the logic and WREG.
+     - div bench skew of (FBB - FBA) - Tvco on both edges at tt, ss and ff. Pending: the model's jitter at 8.01 and 9.01.
+   * - DR-9
+     - 0.2 LSB rms of INL is 4.0 ps through the closed-loop peak, and the budget came to 4.46 ps against 5 ps.
+     - degrades jitter margin
+     - Design target 0.15 LSB rms for the worst seed at every corner.
+     - pdpi bench INL. Pending: the model's jitter sweep with the worst seed's table.
+   * - DR-10
+     - Sixteen kit flip-flops in WREG put about 850 FinFETs in the loop deck, 14 to 35 minutes a corner.
+     - blocks CI time
+     - WREG of hand-drawn TSPC flops, the deck near 600 FinFETs, the tt run timed first.
+     - Loop bench cpu_s and the FinFET count in the notes on the loop's run time.
+   * - R2-1
+     - Relock keeps the band. After a write of 9.6 while locked at 8.0, or heating, a reference loss leaves the loop in a band that cannot reach the target, until reset.
+     - blocks relock and lock over temperature
+     - Restart at band search when NFRAC is written and when relock has not reached lock within a set time.
+     - Pending: the sequencer and relock logic, and both sequences in the logic bench.
+   * - R2-2
+     - Calibration measures Kvco alone, so I x R drift with temperature and the NFRAC ratio move the bandwidth to 0.71 to 1.47 times nominal.
+     - blocks bandwidth rows
+     - Calibration steps from a replica of the detector current in a resistor of the filter's kind, so the counts measure I x R x Kvco, with the target scaled by NFRAC and a wider gain range.
+     - Pending: gain calibration, its replica in the bias, and the model sweep.
+   * - R2-3
+     - A fit on the matched interpolator reports about 2.4 ps while a mismatch seed with 0.5 LSB of sine-shaped INL gives over 5 ps for a word near an integer.
+     - can hide a jitter miss
+     - The jitter row uses the INL table and FBA/FBB skew of each mismatch seed at that corner and reports the worst.
+     - Pending: the model's jitter sweep over seeds.
