@@ -82,12 +82,12 @@ Nfzn5 fz_m3 fz_y vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.
 Nfop1 fo_m1 half0 vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: reference rate
 Nfop2 fo_x j1 fo_m1 vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: reference rate
 Nfon1 fo_x half0 vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: reference rate
-Nfop3 fo_y j1 vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin
-Nfon2 fo_y fo_x fo_m2 vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin
-Nfon3 fo_m2 j1 vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin
-Nfop4 oddn fo_y vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: three gate loads
-Nfon4 oddn j1 fo_m3 vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: three gate loads
-Nfon5 fo_m3 fo_y vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: three gate loads
+Nfop3 fo_y j1 vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: minimum
+Nfon2 fo_y fo_x fo_m2 vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: minimum
+Nfon3 fo_m2 j1 vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: minimum
+Nfop4 oddn fo_y vdd vdd pmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ 2 fins: six gate loads
+Nfon4 oddn j1 fo_m3 vss nmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ 2 fins: six gate loads
+Nfon5 fo_m3 fo_y vss vss nmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ 2 fins: six gate loads
 
 * swallow select: mc = j1 (j0 x + j0n y) + j1n j0n z
 Nmcn1 mcn j1 mc_a vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: settles within two periods
@@ -114,58 +114,58 @@ Nfan1 fa_x j1 vss vss nmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e
 Nfap3 fa_y ck vdd vdd pmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ 2 fins: matched path
 Nfan2 fa_y fa_x fa_m2 vss nmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ 2 fins: matched path
 Nfan3 fa_m2 ck vss vss nmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ 2 fins: matched path
-Nfap4 q1n fa_y vdd vdd pmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ 2 fins: matched path
-Nfan4 q1n ck fa_m3 vss nmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ 2 fins: matched path
+Nfap4 qan fa_y vdd vdd pmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ 2 fins: matched path
+Nfan4 qan ck fa_m3 vss nmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ 2 fins: matched path
 Nfan5 fa_m3 fa_y vss vss nmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ 2 fins: matched path
-Niap q1 q1n vdd vdd pmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ 2 fins: drives the next flop and the latch
-Nian q1 q1n vss vss nmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ 2 fins: drives the next flop and the latch
-Nlap1 la_m1 q1 vdd vdd pmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ 2 fins: half-period extension
-Nlap2 q2n ck la_m1 vdd pmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ 2 fins: half-period extension
-Nlan2 q2n ckb la_m2 vss nmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ 2 fins: half-period extension
-Nlan1 la_m2 q1 vss vss nmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ 2 fins: half-period extension
-Noap1 sa q1n vdd vdd pmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ 2 fins: matched path
-Noap2 oa_m q2n vdd vdd pmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ 2 fins: matched path
-Noap3 sa oddn oa_m vdd pmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ 2 fins: matched path
-Noan1 sa q1n oa_k vss nmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ 2 fins: matched path
-Noan2 oa_k q2n vss vss nmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ 2 fins: matched path
+Niap qa qan vdd vdd pmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ 2 fins: drives the next flop and the latch
+Nian qa qan vss vss nmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ 2 fins: drives the next flop and the latch
+Nlap1 la_m1 qa vdd vdd pmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ 2 fins: half-period extension
+Nlap2 qa2n ck la_m1 vdd pmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ 2 fins: half-period extension
+Nlan2 qa2n ckb la_m2 vss nmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ 2 fins: half-period extension
+Nlan1 la_m2 qa vss vss nmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ 2 fins: half-period extension
+Noap1 sa qan vdd vdd pmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ 2 fins: matched path
+Noap2 oa_m oddn vdd vdd pmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ 2 fins: matched path
+Noap3 sa qa2n oa_m vdd pmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ 2 fins: matched path
+Noan1 sa qan oa_k vss nmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ 2 fins: matched path
+Noan2 oa_k qa2n vss vss nmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ 2 fins: matched path
 Noan3 oa_k oddn vss vss nmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ 2 fins: matched path
 Nuap ua_o sa vdd vdd pmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ 2 fins: matched path
 Nuan ua_o sa vss vss nmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ 2 fins: matched path
 Nwap fba ua_o vdd vdd pmos_rvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7 $ 4 fins: 2 ff of gate and wire
 Nwan fba ua_o vss vss nmos_rvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7 $ 4 fins: 2 ff of gate and wire
 Ntap ta_o vss sa vdd pmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ 2 fins: stands in for one inverter delay
-Ntan ta_o vdd sa vss nmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ 2 fins: matched path
+Ntan ta_o vdd sa vss nmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ 2 fins: stands in for one inverter delay
 Nvap fbab ta_o vdd vdd pmos_rvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7 $ 4 fins: 2 ff of gate and wire
 Nvan fbab ta_o vss vss nmos_rvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7 $ 4 fins: 2 ff of gate and wire
 
 * retiming, fbb one period later
-Nfbp1 fb_m1 q1 vdd vdd pmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ 2 fins: matched path
+Nfbp1 fb_m1 qa vdd vdd pmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ 2 fins: matched path
 Nfbp2 fb_x ck fb_m1 vdd pmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ 2 fins: matched path
-Nfbn1 fb_x q1 vss vss nmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ 2 fins: matched path
+Nfbn1 fb_x qa vss vss nmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ 2 fins: matched path
 Nfbp3 fb_y ck vdd vdd pmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ 2 fins: matched path
 Nfbn2 fb_y fb_x fb_m2 vss nmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ 2 fins: matched path
 Nfbn3 fb_m2 ck vss vss nmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ 2 fins: matched path
-Nfbp4 r1n fb_y vdd vdd pmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ 2 fins: matched path
-Nfbn4 r1n ck fb_m3 vss nmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ 2 fins: matched path
+Nfbp4 qbn fb_y vdd vdd pmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ 2 fins: matched path
+Nfbn4 qbn ck fb_m3 vss nmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ 2 fins: matched path
 Nfbn5 fb_m3 fb_y vss vss nmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ 2 fins: matched path
-Nibp r1 r1n vdd vdd pmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ 2 fins: drives the next flop and the latch
-Nibn r1 r1n vss vss nmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ 2 fins: drives the next flop and the latch
-Nlbp1 lb_m1 r1 vdd vdd pmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ 2 fins: half-period extension
-Nlbp2 r2n ck lb_m1 vdd pmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ 2 fins: half-period extension
-Nlbn2 r2n ckb lb_m2 vss nmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ 2 fins: half-period extension
-Nlbn1 lb_m2 r1 vss vss nmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ 2 fins: half-period extension
-Nobp1 sb r1n vdd vdd pmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ 2 fins: matched path
-Nobp2 ob_m r2n vdd vdd pmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ 2 fins: matched path
-Nobp3 sb oddn ob_m vdd pmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ 2 fins: matched path
-Nobn1 sb r1n ob_k vss nmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ 2 fins: matched path
-Nobn2 ob_k r2n vss vss nmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ 2 fins: matched path
+Nibp qb qbn vdd vdd pmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ 2 fins: drives the next flop and the latch
+Nibn qb qbn vss vss nmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ 2 fins: drives the next flop and the latch
+Nlbp1 lb_m1 qb vdd vdd pmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ 2 fins: half-period extension
+Nlbp2 qb2n ck lb_m1 vdd pmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ 2 fins: half-period extension
+Nlbn2 qb2n ckb lb_m2 vss nmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ 2 fins: half-period extension
+Nlbn1 lb_m2 qb vss vss nmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ 2 fins: half-period extension
+Nobp1 sb qbn vdd vdd pmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ 2 fins: matched path
+Nobp2 ob_m oddn vdd vdd pmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ 2 fins: matched path
+Nobp3 sb qb2n ob_m vdd pmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ 2 fins: matched path
+Nobn1 sb qbn ob_k vss nmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ 2 fins: matched path
+Nobn2 ob_k qb2n vss vss nmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ 2 fins: matched path
 Nobn3 ob_k oddn vss vss nmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ 2 fins: matched path
 Nubp ub_o sb vdd vdd pmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ 2 fins: matched path
 Nubn ub_o sb vss vss nmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ 2 fins: matched path
 Nwbp fbb ub_o vdd vdd pmos_rvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7 $ 4 fins: 2 ff of gate and wire
 Nwbn fbb ub_o vss vss nmos_rvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7 $ 4 fins: 2 ff of gate and wire
 Ntbp tb_o vss sb vdd pmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ 2 fins: stands in for one inverter delay
-Ntbn tb_o vdd sb vss nmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ 2 fins: matched path
+Ntbn tb_o vdd sb vss nmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ 2 fins: stands in for one inverter delay
 Nvbp fbbb tb_o vdd vdd pmos_rvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7 $ 4 fins: 2 ff of gate and wire
 Nvbn fbbb tb_o vss vss nmos_rvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7 $ 4 fins: 2 ff of gate and wire
 
@@ -178,8 +178,8 @@ Nwcn fbc uc_o vss vss nmos_rvt l=21n nfin=8 asej=1.12e-14 adej=1.12e-14 psej=5.3
 * dummy loads for matching
 Ndap da_o sa vdd vdd pmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ 2 fins: copies the fbc inverter on sb
 Ndan da_o sa vss vss nmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ 2 fins: copies the fbc inverter on sb
-Ndrp dr_o r1 vdd vdd pmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ 2 fins: copies the fbb flop input on q1
-Ndrn dr_o r1 vss vss nmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ 2 fins: copies the fbb flop input on q1
+Ndrp dr_o qb vdd vdd pmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ 2 fins: copies the fbb flop input on qa
+Ndrn dr_o qb vss vss nmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ 2 fins: copies the fbb flop input on qa
 
 * wire loads
 Cw_pa_m1 pa_m1 vss {0.15f*wire_scale}
@@ -247,11 +247,11 @@ Cw_fa_m1 fa_m1 vss {0.15f*wire_scale}
 Cw_fa_x fa_x vss {0.15f*wire_scale}
 Cw_fa_y fa_y vss {0.15f*wire_scale}
 Cw_fa_m2 fa_m2 vss {0.15f*wire_scale}
-Cw_q1n q1n vss {0.15f*wire_scale}
+Cw_qan qan vss {0.15f*wire_scale}
 Cw_fa_m3 fa_m3 vss {0.15f*wire_scale}
-Cw_q1 q1 vss {0.15f*wire_scale}
+Cw_qa qa vss {0.15f*wire_scale}
 Cw_la_m1 la_m1 vss {0.15f*wire_scale}
-Cw_q2n q2n vss {0.15f*wire_scale}
+Cw_qa2n qa2n vss {0.15f*wire_scale}
 Cw_la_m2 la_m2 vss {0.15f*wire_scale}
 Cw_sa sa vss {0.15f*wire_scale}
 Cw_oa_m oa_m vss {0.15f*wire_scale}
@@ -262,11 +262,11 @@ Cw_fb_m1 fb_m1 vss {0.15f*wire_scale}
 Cw_fb_x fb_x vss {0.15f*wire_scale}
 Cw_fb_y fb_y vss {0.15f*wire_scale}
 Cw_fb_m2 fb_m2 vss {0.15f*wire_scale}
-Cw_r1n r1n vss {0.15f*wire_scale}
+Cw_qbn qbn vss {0.15f*wire_scale}
 Cw_fb_m3 fb_m3 vss {0.15f*wire_scale}
-Cw_r1 r1 vss {0.15f*wire_scale}
+Cw_qb qb vss {0.15f*wire_scale}
 Cw_lb_m1 lb_m1 vss {0.15f*wire_scale}
-Cw_r2n r2n vss {0.15f*wire_scale}
+Cw_qb2n qb2n vss {0.15f*wire_scale}
 Cw_lb_m2 lb_m2 vss {0.15f*wire_scale}
 Cw_sb sb vss {0.15f*wire_scale}
 Cw_ob_m ob_m vss {0.15f*wire_scale}

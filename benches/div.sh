@@ -1,0 +1,352 @@
+#!/bin/sh
+set -eu
+. benches/common.sh
+bench_setup
+
+LEVEL=$(awk -v v="$VDD" 'BEGIN { printf "%.4f", v / 2 }')
+
+# codes per division cycle as modulus:high time, each presented 450 ps after a rising fbc edge;
+# cycles that repeat the one before count as static
+STARTUP="8:8 8:8"
+STATIC_FAST="8:8 8:8 8:8 9:9 9:9 9:9 10:10 10:10 10:10"
+DYNAMIC_FAST="8:9 10:9 9:9 8:9 10:9 10:9 9:10 10:10 8:8 9:8"
+STATIC_SLOW="8:8 8:8 9:9 9:9 10:10 10:10"
+DYNAMIC_SLOW="9:9 8:9 10:9 9:10"
+
+# edges before this are the start-up of the uic run
+SETTLE=0.5e-9
+
+# thermometer weights loaded by wreg, one per cycle
+WEIGHTS="0 16 5 11 1 15 8 3 12 7 16 0 9 2 14 6 10 4 13 1 16 0 8 15 3 11 5 12"
+
+# write_deck NAME TCK_PS TSTOP_NS STEP_PS "CODES" EN_ON EN_OFF EN_ON EN_OFF (ns)
+write_deck() {
+    name=$1 tck=$2 tstop=$3 step=$4 codes=$5 on1=$6 off1=$7 on2=$8 off2=$9
+    deck="$SIGNOFF_DIR/$name.sp"
+    cat > "$deck" <<DECK
+* divider, weight register and counter at ${tck} ps, corner $CORNER
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+
+Vdiv vdd_div 0 {vdd}
+Vreg vdd_reg 0 {vdd}
+Vcnt vdd_cnt 0 {vdd}
+Vss vss 0 0
+
+* oscillator clocks: 15 ps edges behind 100 ohm
+Vck cksrc 0 pulse(0 {vdd} 0 15p 15p {${tck}p/2-15p} ${tck}p)
+Vckb ckbsrc 0 pulse({vdd} 0 0 15p 15p {${tck}p/2-15p} ${tck}p)
+Rck cksrc ck 100
+Rckb ckbsrc ckb 100
+Cw_ck ck vss {2f*wire_scale}
+Cw_ckb ckb vss {2f*wire_scale}
+
+Xdiv vdd_div vss ck ckb mod1 mod0 half3 half2 half1 half0 fba fbab fbb fbbb fbc div
+Xreg vdd_reg vss fbc d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
++ t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 wreg
+Xcnt vdd_cnt vss en ck q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 fcnt
+
+* pd-pi stand-in: 1 fF of switch gate and 1 fF of wire on each feedback line
+Cg_fba fba vss 1f
+Cg_fbab fbab vss 1f
+Cg_fbb fbb vss 1f
+Cg_fbbb fbbb vss 1f
+Cw_fba fba vss {1f*wire_scale}
+Cw_fbab fbab vss {1f*wire_scale}
+Cw_fbb fbb vss {1f*wire_scale}
+Cw_fbbb fbbb vss {1f*wire_scale}
+Cw_fbc fbc vss {1f*wire_scale}
+
+* counter enable from the reference domain, 1 kohm and 20 ps edges
+Ven ensrc 0 pwl(0 0 ${on1}n 0 ${on1}.02n {vdd} ${off1}n {vdd} ${off1}.02n 0
++ ${on2}n 0 ${on2}.02n {vdd} ${off2}n {vdd} ${off2}.02n 0)
+Ren ensrc en 1k
+Cw_en en vss {1f*wire_scale}
+DECK
+
+    # logic stand-in: rings of flops clocked by fbc present one code per cycle
+    echo "$codes" | awk -v weights="$WEIGHTS" -v vdd="$VDD" '
+    function bit(value, k) { return int(value / 2 ^ k) % 2 }
+    {
+        n = split($0, code, " ")
+        split(weights, weight, " ")
+        for (i = 1; i <= n; i++) {
+            split(code[i], part, ":")
+            modulus[i - 1] = part[1] - 8
+            high[i - 1] = part[2]
+            w[i - 1] = weight[(i - 1) % 28 + 1]
+        }
+        names = "mod1 mod0 half3 half2 half1 half0"
+        for (j = 15; j >= 0; j--)
+            names = names " d" j
+        count = split(names, signal, " ")
+        for (s = 1; s <= count; s++) {
+            for (j = 0; j < n; j++) {
+                entry = (n - j) % n
+                name = signal[s]
+                if (name == "mod1") value = bit(modulus[entry], 1)
+                else if (name == "mod0") value = bit(modulus[entry], 0)
+                else if (name ~ /^half/) value = bit(high[entry], substr(name, 5))
+                else value = (substr(name, 2) + 0 < w[entry])
+                source = (j == 0) ? n - 1 : j - 1
+                printf "a%s_%d %s_%d fbc_d null null %s_%d null code%d\n", name, j, name, source, name, j, value
+            }
+            printf "a%s_out [%s_0] [%s_src] todrive\n", name, name, name
+            printf "R%s %s_src %s 1k\n", name, name, name
+            printf "Cw_%s %s vss {1f*wire_scale}\n", name, name
+        }
+    }' >> "$deck"
+
+    cat >> "$deck" <<DECK
+.model code0 d_dff(clk_delay=450p set_delay=10p reset_delay=10p ic=0 rise_delay=10p fall_delay=10p)
+.model code1 d_dff(clk_delay=450p set_delay=10p reset_delay=10p ic=1 rise_delay=10p fall_delay=10p)
+.model tobits adc_bridge(in_low=$LEVEL in_high=$LEVEL rise_delay=1p fall_delay=1p)
+.model todrive dac_bridge(out_low=0 out_high=$VDD out_undef=$LEVEL t_rise=20p t_fall=20p input_load=1e-15)
+afbc [fbc] [fbc_d] tobits
+
+* weight line loads: one steering pair and its wire
+DECK
+    for j in 15 14 13 12 11 10 9 8 7 6 5 4 3 2 1 0; do
+        printf 'Cg_t%s t%s vss 1f\nCw_t%s t%s vss {1f*wire_scale}\n' "$j" "$j" "$j" "$j" >> "$deck"
+    done
+    for j in 9 8 7 6 5 4 3 2 1 0; do
+        printf 'Cw_q%s q%s vss {1f*wire_scale}\n' "$j" "$j" >> "$deck"
+    done
+
+    cat >> "$deck" <<DECK
+
+.tran ${step}p ${tstop}n uic
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata $name.div.txt v(ck) v(fba) v(fbab) v(fbb) v(fbbb) v(fbc) v(mod1) v(mod0) v(half3) v(half2) v(half1) v(half0)
+wrdata $name.reg.txt v(fbc) v(fba) v(fbb) v(d15) v(d14) v(d13) v(d12) v(d11) v(d10) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(t15) v(t14) v(t13) v(t12) v(t11) v(t10) v(t9) v(t8) v(t7) v(t6) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
+wrdata $name.cnt.txt v(en) v(q9) v(q8) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0)
+wrdata $name.pwr.txt v(vdd_div) i(Vdiv) v(vdd_reg) i(Vreg) v(vdd_cnt) i(Vcnt)
+.endc
+.end
+DECK
+}
+
+meas() {
+    "$MEAS" "$@" || die "tonra-meas $* failed"
+}
+
+value() {
+    awk -v key="$1" '$1 == key && $2 == "=" { print $3; found = 1 } END { exit !found }' \
+        || die "no $1 in a tonra-meas answer"
+}
+
+# crossings FILE COL EDGE: nothing when the line never crosses, a failure on bad input
+crossings() {
+    status=0
+    answer=$("$MEAS" edges "$1" "$2" --level "$LEVEL" --edge "$3" --from "$SETTLE" 2>&1) || status=$?
+    [ "$status" -le 1 ] || die "tonra-meas edges $1 $2: $answer"
+    echo "$answer" | awk -v kind="$3" '$1 == "edge" { print kind, $3 }'
+}
+
+# edges FILE COL: "rise t" and "fall t" lines in time order, or "const 0|1 0" for a line that never moves
+edges() {
+    rises=$(crossings "$1" "$2" rise)
+    falls=$(crossings "$1" "$2" fall)
+    list=$(printf '%s\n%s\n' "$rises" "$falls" | awk 'NF' | sort -g -k 2)
+    if [ -n "$list" ]; then
+        echo "$list"
+    else
+        meas extremes "$1" "$2" | value max | awk -v l="$LEVEL" '{ print "const", ($1 > l) ? 1 : 0, 0 }'
+    fi
+}
+
+# check_timing NAME TSTOP_NS: period and high time of every cycle against its codes, then skew
+check_timing() {
+    name=$1 tstop=$2
+    file="$SIGNOFF_DIR/$name.div.txt"
+    meas span "$file" --to "${tstop}e-9" > /dev/null
+    tck=$(meas freq "$file" "v(ck)" --level "$LEVEL" | value freq_ghz | awk '{ printf "%.9e", 1e-9 / $1 }')
+    for signal in fba fbab fbb fbbb fbc mod1 mod0 half3 half2 half1 half0; do
+        edges "$file" "v($signal)" > "$SIGNOFF_DIR/$name.$signal.list"
+        sed "s/^/$signal /" "$SIGNOFF_DIR/$name.$signal.list" > "$SIGNOFF_DIR/$name.$signal.edges"
+    done
+    ( cd "$SIGNOFF_DIR" && cat $name.*.edges ) | awk '$2 == "const" { print $1, $2, 0, $3; next } { print }' | sort -g -k 3 | awk -v tck="$tck" -v tag="$name" '
+    function level(name, t,    k, v) {
+        v = start[name]
+        for (k = 1; k <= changes[name]; k++)
+            if (when[name, k] <= t) v = (kind[name, k] == "rise")
+        return v
+    }
+    {
+        signal = $1; edge = $2; t = $3
+        if (edge == "const") { changes[signal] = 0; start[signal] = $4; next }
+        if (!(signal in changes)) { changes[signal] = 0; start[signal] = (edge == "fall") }
+        k = ++changes[signal]; when[signal, k] = t; kind[signal, k] = edge
+        list[signal, edge, ++number[signal, edge]] = t
+    }
+    END {
+        # codes in force after each rising fbc edge serve the cycle that starts at the next fba edge
+        for (c = 1; c <= number["fbc", "rise"]; c++) {
+            tc = list["fbc", "rise", c] + 0.7e-9
+            m = 8 + 2 * level("mod1", tc) + level("mod0", tc)
+            h = 8 * level("half3", tc) + 4 * level("half2", tc) + 2 * level("half1", tc) + level("half0", tc)
+            for (a = 1; a <= number["fba", "rise"]; a++)
+                if (list["fba", "rise", a] > list["fbc", "rise", c]) break
+            if (a + 1 > number["fba", "rise"]) continue
+            rise = list["fba", "rise", a]
+            period = (list["fba", "rise", a + 1] - rise) / tck
+            for (f = 1; f <= number["fba", "fall"]; f++)
+                if (list["fba", "fall", f] > rise) break
+            if (f > number["fba", "fall"]) continue
+            halves = 2 * (list["fba", "fall", f] - rise) / tck
+            cycles++
+            if (int(period + 0.5) != m || int(halves + 0.5) != h) errors++
+            if (c > 1 && m == last_m && h == last_h && m == h) {
+                sum[m] += period; duty[m] += 100 * halves / 2 / period; static[m]++
+            }
+            last_m = m; last_h = h
+        }
+        printf "%s cycles %d errors %d\n", tag, cycles, errors
+        for (m = 8; m <= 10; m++)
+            if (static[m] > 0)
+                printf "%s count_m%d %.4f duty_h%d %.3f\n", tag, m, sum[m] / static[m], m, duty[m] / static[m]
+        # fbb one period after fba on both edges, fbc against fbb, from the first cycle checked on
+        first = list["fbc", "rise", 1]
+        for (e = 1; e <= 2; e++) {
+            edge = (e == 1) ? "rise" : "fall"
+            worst = 0
+            for (a = 1; a <= number["fba", edge]; a++) {
+                ta = list["fba", edge, a]
+                if (ta < first) continue
+                for (b = 1; b <= number["fbb", edge]; b++) {
+                    s = list["fbb", edge, b] - ta - tck
+                    if (s > -tck / 2 && s < tck / 2 && (s > worst ? s : -s) > (worst > 0 ? worst : -worst)) worst = s
+                }
+            }
+            printf "%s skew_%s %.3f\n", tag, edge, worst * 1e12
+            for (b = 1; b <= number["fbb", edge]; b++) {
+                tb = list["fbb", edge, b]
+                if (tb < first) continue
+                for (c = 1; c <= number["fbc", edge]; c++) {
+                    s = list["fbc", edge, c] - tb
+                    if (s > -tck / 2 && s < tck / 2 && (s > fbc ? s : -s) > (fbc > 0 ? fbc : -fbc)) fbc = s
+                }
+            }
+        }
+        printf "%s skew_fbc %.3f\n", tag, fbc * 1e12
+        if (cycles < 8) exit 1
+    }' > "$SIGNOFF_DIR/$name.timing" || die "too few divider cycles in $name"
+}
+
+# check_register NAME: every t bit takes its d on the falling fbc edge and moves only while fba and fbb are low
+check_register() {
+    name=$1
+    file="$SIGNOFF_DIR/$name.reg.txt"
+    for signal in fbc fba fbb d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 \
+            t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0; do
+        edges "$file" "v($signal)" > "$SIGNOFF_DIR/$name.$signal.list"
+        sed "s/^/$signal /" "$SIGNOFF_DIR/$name.$signal.list" > "$SIGNOFF_DIR/$name.reg.$signal.edges"
+    done
+    ( cd "$SIGNOFF_DIR" && cat $name.reg.*.edges ) | awk '$2 == "const" { print $1, $2, 0, $3; next } { print }' | sort -g -k 3 | awk -v tag="$name" '
+    function level(name, t,    k, v) {
+        v = start[name]
+        for (k = 1; k <= changes[name]; k++)
+            if (when[name, k] <= t) v = (kind[name, k] == "rise")
+        return v
+    }
+    {
+        signal = $1; edge = $2; t = $3
+        if (edge == "const") { changes[signal] = 0; start[signal] = $4; next }
+        if (!(signal in changes)) { changes[signal] = 0; start[signal] = (edge == "fall") }
+        k = ++changes[signal]; when[signal, k] = t; kind[signal, k] = edge
+    }
+    END {
+        bad = 0; loads = 0
+        for (k = 1; k <= changes["fbc"]; k++) {
+            if (kind["fbc", k] != "fall" || when["fbc", k] < 2e-9) continue
+            tf = when["fbc", k]
+            loads++
+            for (j = 0; j <= 15; j++)
+                if (level("t" j, tf + 0.4e-9) != level("d" j, tf)) bad++
+        }
+        for (j = 0; j <= 15; j++)
+            for (k = 1; k <= changes["t" j]; k++) {
+                t = when["t" j, k]
+                if (t < 2e-9) continue
+                if (level("fba", t) || level("fbb", t)) bad++
+            }
+        printf "%s loads %d faults %d\n", tag, loads, bad
+        if (loads < 8) exit 1
+    }' > "$SIGNOFF_DIR/$name.register" || die "too few register loads in $name"
+}
+
+# read_count NAME T_NS: the counter bits at one time
+read_count() {
+    count=0
+    for j in 9 8 7 6 5 4 3 2 1 0; do
+        high=$(meas extremes "$SIGNOFF_DIR/$1.cnt.txt" "v(q$j)" --from "${2}e-9" --to "${2}.01e-9" | value max)
+        count=$(awk -v c="$count" -v h="$high" -v l="$LEVEL" 'BEGIN { print 2 * c + (h > l) }')
+    done
+    echo "$count"
+}
+
+fast=208.33
+slow=250
+write_deck fast $fast 40 2 "$STARTUP $STATIC_FAST $DYNAMIC_FAST" 2 22 26 34
+write_deck slow $slow 28 2.5 "$STARTUP $STATIC_SLOW $DYNAMIC_SLOW" 2 18 21 26
+run_spice fast.sp
+run_spice slow.sp
+check_timing fast 40
+check_timing slow 28
+check_register fast
+check_register slow
+
+figure() {
+    awk -v tag="$1" -v key="$2" '$1 == tag { for (i = 2; i < NF; i++) if ($i == key) { print $(i + 1); found = 1 } }
+        END { exit !found }' "$SIGNOFF_DIR/$1.$3" || die "no $2 for $1"
+}
+
+# counter windows: read 1 ns after each falling en, expected count within one
+count_fast=$(read_count fast 23)
+count_fast2=$(read_count fast 35)
+count_slow=$(read_count slow 19)
+count_slow2=$(read_count slow 27)
+expected() {
+    awk -v w="$1" -v t="$2" 'BEGIN { printf "%.1f", w * 1e3 / t / 2 }'
+}
+expected_fast=$(expected 20 $fast)
+fcnt_errors=$(awk -v a="$count_fast $count_fast2 $count_slow $count_slow2" \
+        -v b="$expected_fast $(expected 8 $fast) $(expected 16 $slow) $(expected 5 $slow)" '
+    BEGIN { split(a, got, " "); split(b, want, " ")
+        for (i = 1; i <= 4; i++) if (got[i] - want[i] > 1 || want[i] - got[i] > 1) e++
+        print e + 0 }')
+
+errors=$(( $(figure fast errors timing) + $(figure slow errors timing) ))
+faults=$(( $(figure fast faults register) + $(figure slow faults register) ))
+
+for m in 8 9 10; do
+    echo "count_m$m = $(figure fast count_m$m timing)"
+done
+for m in 8 9 10; do
+    echo "duty_h${m}_pct = $(figure fast duty_h$m timing)"
+done
+for m in 8 9 10; do
+    echo "count_m${m}_4g0 = $(figure slow count_m$m timing)"
+done
+worst() {
+    awk -v a="$1" -v b="$2" 'BEGIN { print ((a < 0 ? -a : a) >= (b < 0 ? -b : b)) ? a : b }'
+}
+echo "skew_rise_ps = $(worst "$(figure fast skew_rise timing)" "$(figure slow skew_rise timing)")"
+echo "skew_fall_ps = $(worst "$(figure fast skew_fall timing)" "$(figure slow skew_fall timing)")"
+echo "skew_fbc_ps = $(worst "$(figure fast skew_fbc timing)" "$(figure slow skew_fbc timing)")"
+echo "fcnt_count = $count_fast"
+echo "fcnt_expected = $expected_fast"
+echo "fcnt_errors = $fcnt_errors"
+echo "wreg_ok = $([ "$faults" -eq 0 ] && echo 1 || echo 0)"
+echo "dyn_errors = $errors"
+
+for block in div reg cnt; do
+    case $block in div) v=v\(vdd_div\) i=i\(vdiv\) ;; reg) v=v\(vdd_reg\) i=i\(vreg\) ;; cnt) v=v\(vdd_cnt\) i=i\(vcnt\) ;; esac
+    power=$(meas power "$SIGNOFF_DIR/fast.pwr.txt" --v "$v" --i "$i" --from 2e-9 | value power_mw)
+    echo "${block}_power_mw = $power"
+done
+
+[ "$errors" -eq 0 ] && [ "$faults" -eq 0 ] && [ "$fcnt_errors" -eq 0 ] || exit 1
