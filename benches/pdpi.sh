@@ -1,0 +1,371 @@
+#!/bin/sh
+# phase detector/interpolator with its buffer, filter, bias and weight register at one corner
+set -eu
+. benches/common.sh
+bench_setup
+
+TREF=2e-9
+TVCO=226.6e-12
+T0=1e-9
+SEEDS=${SIGNOFF_MISMATCH_SEEDS:?}
+AVT=${SIGNOFF_AVT_MV_UM:?}
+HALF=$(awk -v v="$VDD" 'BEGIN { print v / 2 }')
+
+# vctrl ripple taken off both ends of the 0.20 to 0.50 V window
+case $CORNER in
+    ff) RIPPLE=0.064 ;;
+    *) RIPPLE=0.041 ;;
+esac
+OUT_LO=$(awk -v r="$RIPPLE" 'BEGIN { printf "%.4f", 0.20 + r / 2 }')
+OUT_HI=$(awk -v r="$RIPPLE" 'BEGIN { printf "%.4f", 0.50 - r / 2 }')
+
+calc() {
+    awk "BEGIN { printf \"%.6e\", $1 }"
+}
+
+# clock NAME DELAY [inverted]: 500 MHz, 15 ps edges behind 100 ohm
+clock() {
+    if [ "${3:-}" = inverted ]; then low="{vdd}" high=0; else low=0 high="{vdd}"; fi
+    printf 'V%s %s_src 0 pulse(%s %s %s 15p 15p 985p 2n)\nR%s %s_src %s 100\n' \
+        "$1" "$1" "$low" "$high" "$2" "$1" "$1" "$1"
+}
+
+# feedback pair led by LEAD seconds from quadrature, FBB one oscillator period after FBA
+feedback() {
+    fba=$(calc "$T0 + $TREF / 4 - $1")
+    fbb=$(calc "$fba + $TVCO")
+    clock ref "$T0"
+    clock refb "$T0" inverted
+    clock fba "$fba"
+    clock fbab "$fba" inverted
+    clock fbb "$fbb"
+    clock fbbb "$fbb" inverted
+}
+
+common_deck() {
+    cat <<DECK
+* tonra pdpi, $1, corner $CORNER
+.include $SIGNOFF_HEADER
+.include $1.cells
+
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+
+Xbias vdd vss en gain2 gain1 gain0 psel1 psel0 vbn vbp vbpv vpre bias
+Ven en 0 {vdd}
+Vgain2 gain2 0 0
+Vgain1 gain1 0 {vdd}
+Vgain0 gain0 0 {vdd}
+Vpsel1 psel1 0 0
+Vpsel0 psel0 0 0
+
+Xpdpi vdd vss ref refb fba fbab fbb fbbb t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0
++ vbn vbp out dmy pdpi
+Vout out vctrl 0
+Xug vdd vss vbn vctrl dmy ugbuf
+Xlpf vdd vctrl vss pre vpre lpf
+Vpre pre 0 0
+
+* the oscillator's copy of its source bias, on its own supply
+Vddo vddo 0 {vdd}
+Nvco vco_source vbpv vddo vddo pmos_rvt l=42n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7
+Vvco vco_source 0 0.3
+
+Cw_vctrl vctrl vss {1f*wire_scale}
+Cw_dmy dmy vss {1f*wire_scale}
+Cw_vbn vbn vss {1f*wire_scale}
+Cw_vbp vbp vss {1f*wire_scale}
+Cw_vbpv vbpv vss {1f*wire_scale}
+Cw_vpre vpre vss {1f*wire_scale}
+Cw_ref ref vss {1f*wire_scale}
+Cw_refb refb vss {1f*wire_scale}
+Cw_fba fba vss {1f*wire_scale}
+Cw_fbab fbab vss {1f*wire_scale}
+Cw_fbb fbb vss {1f*wire_scale}
+Cw_fbbb fbbb vss {1f*wire_scale}
+DECK
+    for bit in 15 14 13 12 11 10 9 8 7 6 5 4 3 2 1 0; do
+        printf 'Cw_t%s t%s vss {1f*wire_scale}\n' "$bit" "$bit"
+    done
+}
+
+UNITS=$(awk 'BEGIN { for (unit = 0; unit < 16; unit++) printf "v(xpdpi.unit%d) ", unit }')
+
+# window NAME VCTRL: the weight register steps w through 0, 8 and 16, one segment each, with
+# FBA led by w/16 of an oscillator period so that the interpolated edge stays at quadrature.
+# The run starts from uic because the operating point does not converge with the dynamic
+# flops of the weight register in the deck.
+WINDOW_CODES="0 8 16"
+WINDOW_LEAD=2
+WINDOW_CYCLES=3
+WINDOW_STOP=$(calc "$T0 + ($WINDOW_LEAD + 3 * $WINDOW_CYCLES) * $TREF")
+segment_start() {
+    calc "$T0 + ($WINDOW_LEAD + $1 * $WINDOW_CYCLES) * $TREF"
+}
+
+# feedback_pwl NAME DELAY [inverted]: one edge pair a cycle, each cycle led by its segment's w
+feedback_pwl() {
+    awk -v name="$1" -v delay="$2" -v inverted="${3:-}" -v t0="$T0" -v tref="$TREF" -v tvco="$TVCO" \
+        -v codes="$WINDOW_CODES" -v lead="$WINDOW_LEAD" -v per="$WINDOW_CYCLES" '
+        BEGIN {
+            split(codes, code, " ")
+            low = (inverted == "inverted") ? "{vdd}" : "0"
+            high = (inverted == "inverted") ? "0" : "{vdd}"
+            line = sprintf("V%s %s_src 0 pwl(0 %s", name, name, low)
+            cycles = lead + 3 * per
+            for (cycle = 0; cycle < cycles; cycle++) {
+                segment = (cycle < lead) ? 1 : int((cycle - lead) / per) + 1
+                if (segment > 3) segment = 3
+                rise = t0 + cycle * tref + tref / 4 - code[segment] * tvco / 16 + delay
+                fall = rise + tref / 2
+                line = line sprintf(" %.5e %s %.5e %s %.5e %s %.5e %s", rise, low, rise + 15e-12, high, fall, high, fall + 15e-12, low)
+            }
+            print line ")"
+            printf "R%s %s_src %s 100\n", name, name, name
+        }'
+}
+
+# level_of BIT W: thermometer bit of weight w as a supply level
+level_of() {
+    if [ "$1" -lt "$2" ]; then echo "{vdd}"; else echo 0; fi
+}
+
+window_deck() {
+    name=$1 vctrl=$2
+    cp "$SIGNOFF_NETLIST" "$SIGNOFF_DIR/$name.cells"
+    {
+        common_deck "$name"
+        clock ref "$T0"
+        clock refb "$T0" inverted
+        feedback_pwl fba 0
+        feedback_pwl fbab 0 inverted
+        feedback_pwl fbb "$TVCO"
+        feedback_pwl fbbb "$TVCO" inverted
+
+        printf '\n* weight register on its own supply, clocked 70 ps after FBB falls at quadrature\n'
+        printf 'Vddw vddw 0 {vdd}\n'
+        printf 'Xwreg vddw vss fbc d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0\n'
+        printf '+ t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 wreg\n'
+        clock fbc "$(calc "$T0 - 0.2e-9")"
+        for bit in 15 14 13 12 11 10 9 8 7 6 5 4 3 2 1 0; do
+            set -- $WINDOW_CODES
+            points="0 $(level_of "$bit" "$1")"
+            segment=1
+            previous=$1
+            shift
+            for w in "$@"; do
+                at=$(calc "$(segment_start "$segment") - 1e-9")
+                points="$points $at $(level_of "$bit" "$previous") $(calc "$at + 20e-12") $(level_of "$bit" "$w")"
+                previous=$w
+                segment=$((segment + 1))
+            done
+            printf 'Vd%s d%s 0 pwl(%s)\n' "$bit" "$bit" "$points"
+        done
+        cat <<DECK
+
+.ic v(vctrl)=$vctrl v(xlpf.zero)=$vctrl v(dmy)=$vctrl
+.tran 1p $WINDOW_STOP 0 2p uic
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata $name.txt v(vctrl) v(dmy) v(vdd) i(vdd) $UNITS
+.endc
+.end
+DECK
+    } > "$SIGNOFF_DIR/$name.sp"
+}
+
+# the weights step through 0..16 while FBA and FBB are both low; each code settles for one
+# reference cycle and is averaged over the next
+CODE_CYCLES=2
+LEAD_CYCLES=4
+code_start() {
+    calc "$T0 + ($LEAD_CYCLES + $1 * $CODE_CYCLES) * $TREF"
+}
+TRANSFER_STOP=$(calc "$T0 + ($LEAD_CYCLES + 17 * $CODE_CYCLES) * $TREF + 0.2e-9")
+
+# the weights come from sources behind 1 kohm with 20 ps edges, in step with the codes
+weight_sources() {
+    for bit in 15 14 13 12 11 10 9 8 7 6 5 4 3 2 1 0; do
+        edge=$(calc "$(code_start "$((bit + 1))") - 0.3e-9")
+        printf 'Vt%s t%s_src 0 pwl(0 0 %s 0 %s {vdd})\nRt%s t%s_src t%s 1k\n' \
+            "$bit" "$bit" "$edge" "$(calc "$edge + 20e-12")" "$bit" "$bit" "$bit"
+    done
+}
+
+# transfer NAME CELLS: out held at mid-supply for DC by an inductor, so that its mean is the
+# same at every code while the filter still sets the ripple
+transfer_deck() {
+    name=$1
+    {
+        common_deck "$name"
+        feedback "$(calc "$TVCO / 2")"
+        weight_sources
+        cat <<DECK
+
+Lhold vctrl hold 1u
+Vhold hold 0 {vdd/2}
+.ic v(vctrl)={vdd/2} v(xlpf.zero)={vdd/2} v(dmy)={vdd/2}
+.tran 1p $TRANSFER_STOP 0 5p
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata $name.txt i(vout) v(vctrl)
+.endc
+.end
+DECK
+    } > "$SIGNOFF_DIR/$name.sp"
+}
+
+# mismatch: every device gets a threshold offset drawn from sigma = avt / sqrt(nfin * 0.070 um * l)
+mismatch_cells() {
+    awk -v seed="$1" -v avt="$AVT" '
+        BEGIN { srand(seed) }
+        /^N/ {
+            nfin = 0; len = 0
+            for (field = 1; field <= NF; field++) {
+                if ($field ~ /^nfin=/) nfin = substr($field, 6) + 0
+                if ($field ~ /^l=/) { len = substr($field, 3); sub(/n$/, "", len); len = len / 1000 }
+            }
+            if (nfin <= 0 || len <= 0) { print "unsized device: " $1 > "/dev/stderr"; exit 1 }
+            do u = rand(); while (u == 0)
+            gauss = sqrt(-2 * log(u)) * cos(6.283185307 * rand())
+            shift = sprintf(" delvtrand=%.6f", gauss * avt / sqrt(nfin * 0.070 * len) / 1000)
+            at = index($0, " $")
+            if (at > 0) $0 = substr($0, 1, at - 1) shift substr($0, at)
+            else $0 = $0 shift
+        }
+        { print }
+    ' "$SIGNOFF_NETLIST" > "$SIGNOFF_DIR/$2.cells" || die "mismatch netlist for seed $1 could not be written"
+}
+
+run_deck() {
+    run_spice "$1.sp"
+    "$MEAS" span "$SIGNOFF_DIR/$1.txt" --to "$2" > /dev/null || die "$1 stopped short of $2 s"
+}
+
+figure() {
+    awk -v key="$1" '$1 == key && $2 == "=" { print $3; found = 1 } END { exit !found }'
+}
+
+# per-code mean out current of a transfer run, in uA, one line each
+code_currents() {
+    code=0
+    while [ "$code" -le 16 ]; do
+        from=$(calc "$(code_start "$code") + $TREF")
+        to=$(calc "$(code_start "$code") + $CODE_CYCLES * $TREF")
+        mean=$("$MEAS" mean "$SIGNOFF_DIR/$1.txt" "i(vout)" --from "$from" --to "$to" | figure mean) \
+            || die "no mean current for code $code in $1"
+        calc "$mean * 1e6"
+        echo
+        code=$((code + 1))
+    done
+}
+
+# endpoint-line INL and DNL of 17 currents: inl, dnl, inl_rms, lsb
+linearity() {
+    awk '
+        { current[NR - 1] = $1 }
+        END {
+            if (NR != 17) exit 1
+            lsb = (current[16] - current[0]) / 16
+            if (lsb == 0) exit 1
+            for (code = 0; code <= 16; code++) {
+                error = (current[code] - current[0] - lsb * code) / lsb
+                if (error < 0) error = -error
+                if (error > inl) inl = error
+                sum += error * error
+                if (code > 0) {
+                    step = (current[code] - current[code - 1]) / lsb - 1
+                    if (step < 0) step = -step
+                    if (step > dnl) dnl = step
+                }
+            }
+            printf "%.4f %.4f %.4f %.4f\n", inl, dnl, sqrt(sum / 17), lsb
+        }' "$1"
+}
+
+# window ends, at w = 0, 8 and 16
+ripple_max=0
+tail_min=1
+for end in lo hi; do
+    if [ "$end" = lo ]; then vctrl=$OUT_LO; else vctrl=$OUT_HI; fi
+    name="window_$end"
+    window_deck "$name" "$vctrl"
+    run_deck "$name" "$WINDOW_STOP"
+    data="$SIGNOFF_DIR/$name.txt"
+    out_min=1 out_max=0 dmy_min=1 dmy_max=0
+    segment=0
+    for w in $WINDOW_CODES; do
+        from=$(calc "$(segment_start "$segment") + $TREF")
+        to=$(calc "$(segment_start "$segment") + $WINDOW_CYCLES * $TREF")
+        "$MEAS" extremes "$data" "v(vctrl)" --from "$from" --to "$to" > "$SIGNOFF_DIR/$name.out"
+        "$MEAS" extremes "$data" "v(dmy)" --from "$from" --to "$to" > "$SIGNOFF_DIR/$name.dmy"
+        low=$(figure min < "$SIGNOFF_DIR/$name.out") && high=$(figure max < "$SIGNOFF_DIR/$name.out") \
+            || die "no out extremes at w = $w in $name"
+        dlow=$(figure min < "$SIGNOFF_DIR/$name.dmy") && dhigh=$(figure max < "$SIGNOFF_DIR/$name.dmy") \
+            || die "no dmy extremes at w = $w in $name"
+        out_min=$(awk -v a="$out_min" -v b="$low" 'BEGIN { print (b < a) ? b : a }')
+        out_max=$(awk -v a="$out_max" -v b="$high" 'BEGIN { print (b > a) ? b : a }')
+        dmy_min=$(awk -v a="$dmy_min" -v b="$dlow" 'BEGIN { print (b < a) ? b : a }')
+        dmy_max=$(awk -v a="$dmy_max" -v b="$dhigh" 'BEGIN { print (b > a) ? b : a }')
+        ripple_max=$(awk -v a="$ripple_max" -v lo="$low" -v hi="$high" 'BEGIN { r = hi - lo; print (r > a) ? r : a }')
+        for unit in $UNITS; do
+            vds=$("$MEAS" extremes "$data" "$unit" --from "$from" --to "$to" | figure min) \
+                || die "no $unit at w = $w in $name"
+            tail_min=$(awk -v a="$tail_min" -v b="$vds" 'BEGIN { print (b < a) ? b : a }')
+        done
+        if [ "$end" = lo ] && [ "$w" = 8 ]; then
+            "$MEAS" power "$data" --v "v(vdd)" --i "i(vdd)" --from "$from" --to "$to" \
+                > "$SIGNOFF_DIR/power.txt" || die "no supply power in $name"
+        fi
+        segment=$((segment + 1))
+    done
+    echo "out_min_$end = $out_min"
+    echo "out_max_$end = $out_max"
+    echo "dmy_min_$end = $dmy_min"
+    echo "dmy_max_$end = $dmy_max"
+done
+echo "vds_tail_min = $tail_min"
+echo "ripple_pp_mv = $(calc "$ripple_max * 1000" | awk '{ printf "%.1f", $1 }')"
+echo "power_mw = $(figure power_mw < "$SIGNOFF_DIR/power.txt")"
+
+# static transfer, matched devices
+cp "$SIGNOFF_NETLIST" "$SIGNOFF_DIR/transfer.cells"
+transfer_deck transfer
+run_deck transfer "$TRANSFER_STOP"
+code_currents transfer > "$SIGNOFF_DIR/transfer.codes"
+code=0
+while read -r current; do
+    echo "iout_w${code}_ua = $current"
+    code=$((code + 1))
+done < "$SIGNOFF_DIR/transfer.codes"
+set -- $(linearity "$SIGNOFF_DIR/transfer.codes") || die "transfer gave no linearity"
+[ $# -eq 4 ] || die "transfer gave no linearity"
+echo "inl_matched_lsb = $1"
+echo "dnl_matched_lsb = $2"
+echo "lsb_ua = $4"
+
+# the same with mismatch, one run per seed
+inl_worst=0 dnl_worst=0 rms_worst=0
+seed=1
+while [ "$seed" -le "$SEEDS" ]; do
+    name="seed$seed"
+    mismatch_cells "$seed" "$name"
+    transfer_deck "$name"
+    run_deck "$name" "$TRANSFER_STOP"
+    code_currents "$name" > "$SIGNOFF_DIR/$name.codes"
+    set -- $(linearity "$SIGNOFF_DIR/$name.codes") || die "seed $seed gave no linearity"
+    [ $# -eq 4 ] || die "seed $seed gave no linearity"
+    inl_worst=$(awk -v a="$inl_worst" -v b="$1" 'BEGIN { print (b > a) ? b : a }')
+    dnl_worst=$(awk -v a="$dnl_worst" -v b="$2" 'BEGIN { print (b > a) ? b : a }')
+    rms_worst=$(awk -v a="$rms_worst" -v b="$3" 'BEGIN { print (b > a) ? b : a }')
+    seed=$((seed + 1))
+done
+echo "inl_lsb = $inl_worst"
+echo "dnl_lsb = $dnl_worst"
+echo "inl_rms_lsb = $rms_worst"
