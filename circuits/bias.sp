@@ -1,8 +1,8 @@
 .subckt bias vdd vss en gain2 gain1 gain0 psel1 psel0 vbn vbp vbpv vpre
 
 * enable
-Nenablep enable_b en vdd vdd pmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ drives the 64-fin ladder switch
-Nenablen enable_b en vss vss nmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ drives the 64-fin ladder switch
+Nenablep enable_b en vdd vdd pmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ drives the ladder switches
+Nenablen enable_b en vss vss nmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ drives the ladder switches
 
 * constant-gm core
 Ncorep1 core_n core_p vdd vdd pmos_rvt l=168n nfin=16 asej=2.24e-14 adej=2.24e-14 psej=9.64e-7 pdej=9.64e-7 $ long and wide for matching
@@ -47,14 +47,14 @@ Nvbpvfeed vbpv vbpv_ref vss vss nmos_slvt l=84n nfin=90 asej=1.26e-13 adej=1.26e
 Nvbpv vbpv vbpv vdd vdd pmos_rvt l=42n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ the oscillator mirrors this device
 
 * preset ladder
-Nladderp ladder_top enable_b vdd vdd pmos_slvt l=21n nfin=64 asej=8.96e-14 adej=8.96e-14 psej=3.556e-6 pdej=3.556e-6 $ about 4% of the ladder
+Nladderp ladder_top enable_b vdd vdd pmos_slvt l=21n nfin=192 asej=2.688e-13 adej=2.688e-13 psej=1.047e-5 pdej=1.047e-5 $ about 25 mV at the ladder current
 Rtop ladder_top vpre {350*res_scale}
 Rbottom vpre ladder_bottom {350*res_scale}
-Nladdern ladder_bottom en vss vss nmos_slvt l=21n nfin=48 asej=6.72e-14 adej=6.72e-14 psej=2.692e-6 pdej=2.692e-6 $ matches the drop of Nladderp
-Nupp ladder_up psel0_b ladder_top vdd pmos_slvt l=21n nfin=32 asej=4.48e-14 adej=4.48e-14 psej=1.828e-6 pdej=1.828e-6 $ small against Rup
-Rup ladder_up vpre {437.5*res_scale}
-Rdown vpre ladder_down {437.5*res_scale}
-Ndownn ladder_down psel1 ladder_bottom vss nmos_slvt l=21n nfin=24 asej=3.36e-14 adej=3.36e-14 psej=1.396e-6 pdej=1.396e-6 $ small against Rdown
+Nladdern ladder_bottom en vss vss nmos_slvt l=21n nfin=144 asej=2.016e-13 adej=2.016e-13 psej=7.876e-6 pdej=7.876e-6 $ matches the drop of Nladderp
+Nupp ladder_up psel0_b ladder_top vdd pmos_slvt l=21n nfin=96 asej=1.344e-13 adej=1.344e-13 psej=5.284e-6 pdej=5.284e-6 $ small against Rup
+Rup ladder_up vpre {300*res_scale}
+Rdown vpre ladder_down {300*res_scale}
+Ndownn ladder_down psel1 ladder_bottom vss nmos_slvt l=21n nfin=72 asej=1.008e-13 adej=1.008e-13 psej=3.988e-6 pdej=3.988e-6 $ small against Rdown
 Npselp psel0_b psel0 vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ logic only
 Npseln psel0_b psel0 vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ logic only
 
