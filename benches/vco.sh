@@ -10,20 +10,20 @@ case $CORNER in
     ff) RIPPLE=0.064 ;;
     *) RIPPLE=0.041 ;;
 esac
-VPRE=0.35
-STEP=0.02
 LOW=$(awk -v r="$RIPPLE" 'BEGIN { printf "%.4f", 0.20 + r / 2 }')
 HIGH=$(awk -v r="$RIPPLE" 'BEGIN { printf "%.4f", 0.50 - r / 2 }')
 
-# vctrl points in run order, so that each kvco pair is taken 20 mV apart
-POINTS=$(awk -v lo="$LOW" -v hi="$HIGH" -v pre="$VPRE" -v d="$STEP" 'BEGIN {
-    printf "%.4f %.4f %.4f %.4f %.4f %.4f %.4f", lo, lo + d, pre - d, pre, pre + d, hi - d, hi }')
+# five evenly spaced vctrl points; the middle one is vpre (0.35 V)
+POINTS=$(awk -v lo="$LOW" -v hi="$HIGH" 'BEGIN {
+    for (i = 0; i < 5; i++) printf "%.4f ", lo + i * (hi - lo) / 4 }')
+COUNT=5
+PRE=2
 
 # times in ns: power-up settling, then settling and measurement at every point
-FIRST=6
-SETTLE=3
-WINDOW=2
-TSTOP=$(awk -v f="$FIRST" -v s="$SETTLE" -v w="$WINDOW" 'BEGIN { print f + w + 6 * (s + w) }')
+FIRST=6.5
+SETTLE=2.5
+WINDOW=1.5
+TSTOP=$(awk -v f="$FIRST" -v s="$SETTLE" -v w="$WINDOW" -v n="$COUNT" 'BEGIN { print f + w + (n - 1) * (s + w) }')
 
 # write_deck BAND
 write_deck() {
@@ -93,7 +93,7 @@ DECK
     done >> "$deck"
     cat >> "$deck" <<DECK
 
-.tran 3p ${TSTOP}n 0 3p
+.tran 4p ${TSTOP}n 0 4p
 .control
 run
 set wr_singlescale
@@ -129,7 +129,7 @@ while [ "$band" -le 15 ]; do
             || die "no frequency in $name at vctrl $v"
         freq=$(figure "$SIGNOFF_DIR/$name.freq" freq_ghz) || die "no frequency in $name at vctrl $v"
         line="$line $v $freq"
-        if [ "$index" -eq 3 ]; then
+        if [ "$index" -eq "$PRE" ]; then
             "$MEAS" power "$data" --v v\(vdd_vco\) --i i\(vvco\) --from "$from" --to "$to" > "$SIGNOFF_DIR/$name.pvco" \
                 || die "no oscillator power in $name"
             "$MEAS" power "$data" --v v\(vdd_buf\) --i i\(vbuf\) --from "$from" --to "$to" > "$SIGNOFF_DIR/$name.pbuf" \
@@ -143,27 +143,28 @@ while [ "$band" -le 15 ]; do
     band=$((band + 1))
 done
 
-# per band: kvco at both ends and at vpre, frequencies, then coverage, overlap, power
-# and the preset for 4.4125 GHz (the loop's word 8.825)
-awk -v step="$STEP" '
+# per band: kvco at both ends and at vpre from second-order differences, frequencies,
+# then coverage, overlap, power and the preset for 4.4125 GHz (the loop's word 8.825)
+awk '
 function abs(x) { return x < 0 ? -x : x }
 {
     b = $1
-    for (i = 0; i < 7; i++) { v[b, i] = $(2 + 2 * i); f[b, i] = $(3 + 2 * i) }
-    power[b] = $16 + $17
-    lo[b] = f[b, 0] < f[b, 6] ? f[b, 0] : f[b, 6]
-    hi[b] = f[b, 0] < f[b, 6] ? f[b, 6] : f[b, 0]
+    for (i = 0; i < 5; i++) { v[b, i] = $(2 + 2 * i); f[b, i] = $(3 + 2 * i) }
+    power[b] = $12 + $13
+    lo[b] = f[b, 0] < f[b, 4] ? f[b, 0] : f[b, 4]
+    hi[b] = f[b, 0] < f[b, 4] ? f[b, 4] : f[b, 0]
     bands = b + 1
 }
 END {
     for (b = 0; b < bands; b++) {
         tag = sprintf("b%02d", b)
-        printf "kvco_%s_lo = %.4f\n", tag, (f[b, 1] - f[b, 0]) / step
-        printf "kvco_%s_pre = %.4f\n", tag, (f[b, 4] - f[b, 2]) / (2 * step)
-        printf "kvco_%s_hi = %.4f\n", tag, (f[b, 6] - f[b, 5]) / step
+        h = v[b, 1] - v[b, 0]
+        printf "kvco_%s_lo = %.4f\n", tag, (-3 * f[b, 0] + 4 * f[b, 1] - f[b, 2]) / (2 * h)
+        printf "kvco_%s_pre = %.4f\n", tag, (f[b, 3] - f[b, 1]) / (2 * h)
+        printf "kvco_%s_hi = %.4f\n", tag, (3 * f[b, 4] - 4 * f[b, 3] + f[b, 2]) / (2 * h)
         printf "f_%s_lo_ghz = %.4f\n", tag, f[b, 0]
-        printf "f_%s_pre_ghz = %.4f\n", tag, f[b, 3]
-        printf "f_%s_hi_ghz = %.4f\n", tag, f[b, 6]
+        printf "f_%s_pre_ghz = %.4f\n", tag, f[b, 2]
+        printf "f_%s_hi_ghz = %.4f\n", tag, f[b, 4]
     }
 
     # gap-free coverage around 4.4 GHz: grow from every band that holds it
@@ -198,14 +199,14 @@ END {
     printf "overlap_pct = %.2f\n", least
 
     near = 0
-    for (b = 1; b < bands; b++) if (abs(f[b, 3] - 4.4) < abs(f[near, 3] - 4.4)) near = b
+    for (b = 1; b < bands; b++) if (abs(f[b, 2] - 4.4) < abs(f[near, 2] - 4.4)) near = b
     printf "power_mw = %.4f\n", power[near]
 
     # preset: band with vpre nearest 4.4125 GHz, vctrl by interpolation across its points
     near = 0
-    for (b = 1; b < bands; b++) if (abs(f[b, 3] - 4.4125) < abs(f[near, 3] - 4.4125)) near = b
+    for (b = 1; b < bands; b++) if (abs(f[b, 2] - 4.4125) < abs(f[near, 2] - 4.4125)) near = b
     vset = -1
-    for (i = 0; i < 6; i++) {
+    for (i = 0; i < 4; i++) {
         fa = f[near, i]; fb = f[near, i + 1]
         if ((fa - 4.4125) * (fb - 4.4125) <= 0 && fa != fb)
             vset = v[near, i] + (4.4125 - fa) * (v[near, i + 1] - v[near, i]) / (fb - fa)

@@ -14,342 +14,192 @@ Ncgoff gctl en vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54
 
 * split source into the virtual supply
 Nfix vs gfix vdd vdd pmos_rvt l=42n nfin=112 asej=1.568e-13 adej=1.568e-13 psej=6.148e-06 pdej=6.148e-06 $ 112 fins, 42n: 56x the bias diode, long for flicker
-Rctl vdd sctl {900*res_scale} $ degeneration sets the gain over corners
+Rctl vdd sctl {1.05k*res_scale} $ degeneration sets the gain over corners
 Nctl vs gctl sctl vdd pmos_slvt l=21n nfin=80 asej=1.12e-13 adej=1.12e-13 psej=4.42e-06 pdej=4.42e-06 $ 80 fins slvt: the window sits near threshold
 Nvsoff vs enb vss vss nmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-07 pdej=2.08e-07 $ 2 fins: empties cvs when disabled
 Cvs vs vss {10p*cap_scale} $ pole near 250 MHz with the ring's 60 ohm
 
 * ring
-Np1p s1p outp vs vdd pmos_slvt l=42n nfin=352 asej=4.928e-13 adej=4.928e-13 psej=1.911e-05 pdej=1.911e-05 $ 352 fins, 42n slvt: own load sets the top band, long for flicker
-Nn1p s1p outp vss vss nmos_slvt l=42n nfin=352 asej=4.928e-13 adej=4.928e-13 psej=1.911e-05 pdej=1.911e-05 $ 352 fins, 42n slvt: own load sets the top band, long for flicker
-Np1n s1n outn vs vdd pmos_slvt l=42n nfin=352 asej=4.928e-13 adej=4.928e-13 psej=1.911e-05 pdej=1.911e-05 $ 352 fins, 42n slvt: own load sets the top band, long for flicker
-Nn1n s1n outn vss vss nmos_slvt l=42n nfin=352 asej=4.928e-13 adej=4.928e-13 psej=1.911e-05 pdej=1.911e-05 $ 352 fins, 42n slvt: own load sets the top band, long for flicker
+Np1p s1p outp vs vdd pmos_slvt l=42n nfin=440 asej=6.16e-13 adej=6.16e-13 psej=2.386e-05 pdej=2.386e-05 $ 440 fins, 42n slvt: own load sets the top band, long for flicker
+Nn1p s1p outp vss vss nmos_slvt l=42n nfin=440 asej=6.16e-13 adej=6.16e-13 psej=2.386e-05 pdej=2.386e-05 $ 440 fins, 42n slvt: own load sets the top band, long for flicker
+Np1n s1n outn vs vdd pmos_slvt l=42n nfin=440 asej=6.16e-13 adej=6.16e-13 psej=2.386e-05 pdej=2.386e-05 $ 440 fins, 42n slvt: own load sets the top band, long for flicker
+Nn1n s1n outn vss vss nmos_slvt l=42n nfin=440 asej=6.16e-13 adej=6.16e-13 psej=2.386e-05 pdej=2.386e-05 $ 440 fins, 42n slvt: own load sets the top band, long for flicker
 R1p outn s1p {500*res_scale} $ feed-forward; much lower values let the ring jump mode
 R1n outp s1n {500*res_scale} $ feed-forward; much lower values let the ring jump mode
 
-Np2p s2p s1n vs vdd pmos_slvt l=42n nfin=352 asej=4.928e-13 adej=4.928e-13 psej=1.911e-05 pdej=1.911e-05 $ 352 fins, 42n slvt: own load sets the top band, long for flicker
-Nn2p s2p s1n vss vss nmos_slvt l=42n nfin=352 asej=4.928e-13 adej=4.928e-13 psej=1.911e-05 pdej=1.911e-05 $ 352 fins, 42n slvt: own load sets the top band, long for flicker
-Np2n s2n s1p vs vdd pmos_slvt l=42n nfin=352 asej=4.928e-13 adej=4.928e-13 psej=1.911e-05 pdej=1.911e-05 $ 352 fins, 42n slvt: own load sets the top band, long for flicker
-Nn2n s2n s1p vss vss nmos_slvt l=42n nfin=352 asej=4.928e-13 adej=4.928e-13 psej=1.911e-05 pdej=1.911e-05 $ 352 fins, 42n slvt: own load sets the top band, long for flicker
+Np2p s2p s1n vs vdd pmos_slvt l=42n nfin=440 asej=6.16e-13 adej=6.16e-13 psej=2.386e-05 pdej=2.386e-05 $ 440 fins, 42n slvt: own load sets the top band, long for flicker
+Nn2p s2p s1n vss vss nmos_slvt l=42n nfin=440 asej=6.16e-13 adej=6.16e-13 psej=2.386e-05 pdej=2.386e-05 $ 440 fins, 42n slvt: own load sets the top band, long for flicker
+Np2n s2n s1p vs vdd pmos_slvt l=42n nfin=440 asej=6.16e-13 adej=6.16e-13 psej=2.386e-05 pdej=2.386e-05 $ 440 fins, 42n slvt: own load sets the top band, long for flicker
+Nn2n s2n s1p vss vss nmos_slvt l=42n nfin=440 asej=6.16e-13 adej=6.16e-13 psej=2.386e-05 pdej=2.386e-05 $ 440 fins, 42n slvt: own load sets the top band, long for flicker
 R2p s1p s2p {500*res_scale} $ feed-forward; much lower values let the ring jump mode
 R2n s1n s2n {500*res_scale} $ feed-forward; much lower values let the ring jump mode
 
-Np3p s3p s2n vs vdd pmos_slvt l=42n nfin=352 asej=4.928e-13 adej=4.928e-13 psej=1.911e-05 pdej=1.911e-05 $ 352 fins, 42n slvt: own load sets the top band, long for flicker
-Nn3p s3p s2n vss vss nmos_slvt l=42n nfin=352 asej=4.928e-13 adej=4.928e-13 psej=1.911e-05 pdej=1.911e-05 $ 352 fins, 42n slvt: own load sets the top band, long for flicker
-Np3n s3n s2p vs vdd pmos_slvt l=42n nfin=352 asej=4.928e-13 adej=4.928e-13 psej=1.911e-05 pdej=1.911e-05 $ 352 fins, 42n slvt: own load sets the top band, long for flicker
-Nn3n s3n s2p vss vss nmos_slvt l=42n nfin=352 asej=4.928e-13 adej=4.928e-13 psej=1.911e-05 pdej=1.911e-05 $ 352 fins, 42n slvt: own load sets the top band, long for flicker
+Np3p s3p s2n vs vdd pmos_slvt l=42n nfin=440 asej=6.16e-13 adej=6.16e-13 psej=2.386e-05 pdej=2.386e-05 $ 440 fins, 42n slvt: own load sets the top band, long for flicker
+Nn3p s3p s2n vss vss nmos_slvt l=42n nfin=440 asej=6.16e-13 adej=6.16e-13 psej=2.386e-05 pdej=2.386e-05 $ 440 fins, 42n slvt: own load sets the top band, long for flicker
+Np3n s3n s2p vs vdd pmos_slvt l=42n nfin=440 asej=6.16e-13 adej=6.16e-13 psej=2.386e-05 pdej=2.386e-05 $ 440 fins, 42n slvt: own load sets the top band, long for flicker
+Nn3n s3n s2p vss vss nmos_slvt l=42n nfin=440 asej=6.16e-13 adej=6.16e-13 psej=2.386e-05 pdej=2.386e-05 $ 440 fins, 42n slvt: own load sets the top band, long for flicker
 R3p s2p s3p {500*res_scale} $ feed-forward; much lower values let the ring jump mode
 R3n s2n s3n {500*res_scale} $ feed-forward; much lower values let the ring jump mode
 
-Np4p outp s3n vs vdd pmos_slvt l=42n nfin=352 asej=4.928e-13 adej=4.928e-13 psej=1.911e-05 pdej=1.911e-05 $ 352 fins, 42n slvt: own load sets the top band, long for flicker
-Nn4p outp s3n vss vss nmos_slvt l=42n nfin=352 asej=4.928e-13 adej=4.928e-13 psej=1.911e-05 pdej=1.911e-05 $ 352 fins, 42n slvt: own load sets the top band, long for flicker
-Np4n outn s3p vs vdd pmos_slvt l=42n nfin=352 asej=4.928e-13 adej=4.928e-13 psej=1.911e-05 pdej=1.911e-05 $ 352 fins, 42n slvt: own load sets the top band, long for flicker
-Nn4n outn s3p vss vss nmos_slvt l=42n nfin=352 asej=4.928e-13 adej=4.928e-13 psej=1.911e-05 pdej=1.911e-05 $ 352 fins, 42n slvt: own load sets the top band, long for flicker
+Np4p outp s3n vs vdd pmos_slvt l=42n nfin=440 asej=6.16e-13 adej=6.16e-13 psej=2.386e-05 pdej=2.386e-05 $ 440 fins, 42n slvt: own load sets the top band, long for flicker
+Nn4p outp s3n vss vss nmos_slvt l=42n nfin=440 asej=6.16e-13 adej=6.16e-13 psej=2.386e-05 pdej=2.386e-05 $ 440 fins, 42n slvt: own load sets the top band, long for flicker
+Np4n outn s3p vs vdd pmos_slvt l=42n nfin=440 asej=6.16e-13 adej=6.16e-13 psej=2.386e-05 pdej=2.386e-05 $ 440 fins, 42n slvt: own load sets the top band, long for flicker
+Nn4n outn s3p vss vss nmos_slvt l=42n nfin=440 asej=6.16e-13 adej=6.16e-13 psej=2.386e-05 pdej=2.386e-05 $ 440 fins, 42n slvt: own load sets the top band, long for flicker
 R4p s3p outp {500*res_scale} $ feed-forward; much lower values let the ring jump mode
 R4n s3n outn {500*res_scale} $ feed-forward; much lower values let the ring jump mode
 
 * band bank, segment k on for band codes up to k
 * each segment is a floating switch between a pair of plates, so one device serves both sides
-Cb1p14 s1p b1p14 {3.755f*cap_scale}
-Cb1n14 s1n b1n14 {3.755f*cap_scale}
-Nb114 b1p14 bt14 b1n14 vss nmos_rvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-07 pdej=3.16e-07 $ 4 fins: about a fin per fF of segment
+Cb1p14 s1p b1p14 {7.237f*cap_scale}
+Cb1n14 s1n b1n14 {7.237f*cap_scale}
+Nb114 b1p14 bt14 b1n14 vss nmos_rvt l=21n nfin=7 asej=9.8e-15 adej=9.8e-15 psej=4.78e-07 pdej=4.78e-07 $ 7 fins: about a fin per fF of segment
 Rb1p14 b1p14 vss {100k*res_scale} $ dc path for the floating plate
 Rb1n14 b1n14 vss {100k*res_scale} $ dc path for the floating plate
-Cb2p14 s2p b2p14 {3.755f*cap_scale}
-Cb2n14 s2n b2n14 {3.755f*cap_scale}
-Nb214 b2p14 bt14 b2n14 vss nmos_rvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-07 pdej=3.16e-07 $ 4 fins: about a fin per fF of segment
-Rb2p14 b2p14 vss {100k*res_scale} $ dc path for the floating plate
-Rb2n14 b2n14 vss {100k*res_scale} $ dc path for the floating plate
-Cb3p14 s3p b3p14 {3.755f*cap_scale}
-Cb3n14 s3n b3n14 {3.755f*cap_scale}
-Nb314 b3p14 bt14 b3n14 vss nmos_rvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-07 pdej=3.16e-07 $ 4 fins: about a fin per fF of segment
+Cb3p14 s3p b3p14 {7.237f*cap_scale}
+Cb3n14 s3n b3n14 {7.237f*cap_scale}
+Nb314 b3p14 bt14 b3n14 vss nmos_rvt l=21n nfin=7 asej=9.8e-15 adej=9.8e-15 psej=4.78e-07 pdej=4.78e-07 $ 7 fins: about a fin per fF of segment
 Rb3p14 b3p14 vss {100k*res_scale} $ dc path for the floating plate
 Rb3n14 b3n14 vss {100k*res_scale} $ dc path for the floating plate
-Cb4p14 outp b4p14 {3.755f*cap_scale}
-Cb4n14 outn b4n14 {3.755f*cap_scale}
-Nb414 b4p14 bt14 b4n14 vss nmos_rvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-07 pdej=3.16e-07 $ 4 fins: about a fin per fF of segment
-Rb4p14 b4p14 vss {100k*res_scale} $ dc path for the floating plate
-Rb4n14 b4n14 vss {100k*res_scale} $ dc path for the floating plate
-Cb1p13 s1p b1p13 {3.889f*cap_scale}
-Cb1n13 s1n b1n13 {3.889f*cap_scale}
-Nb113 b1p13 bt13 b1n13 vss nmos_rvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-07 pdej=3.16e-07 $ 4 fins: about a fin per fF of segment
+Cb1p13 s1p b1p13 {7.538f*cap_scale}
+Cb1n13 s1n b1n13 {7.538f*cap_scale}
+Nb113 b1p13 bt13 b1n13 vss nmos_rvt l=21n nfin=8 asej=1.12e-14 adej=1.12e-14 psej=5.32e-07 pdej=5.32e-07 $ 8 fins: about a fin per fF of segment
 Rb1p13 b1p13 vss {100k*res_scale} $ dc path for the floating plate
 Rb1n13 b1n13 vss {100k*res_scale} $ dc path for the floating plate
-Cb2p13 s2p b2p13 {3.889f*cap_scale}
-Cb2n13 s2n b2n13 {3.889f*cap_scale}
-Nb213 b2p13 bt13 b2n13 vss nmos_rvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-07 pdej=3.16e-07 $ 4 fins: about a fin per fF of segment
-Rb2p13 b2p13 vss {100k*res_scale} $ dc path for the floating plate
-Rb2n13 b2n13 vss {100k*res_scale} $ dc path for the floating plate
-Cb3p13 s3p b3p13 {3.889f*cap_scale}
-Cb3n13 s3n b3n13 {3.889f*cap_scale}
-Nb313 b3p13 bt13 b3n13 vss nmos_rvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-07 pdej=3.16e-07 $ 4 fins: about a fin per fF of segment
+Cb3p13 s3p b3p13 {7.538f*cap_scale}
+Cb3n13 s3n b3n13 {7.538f*cap_scale}
+Nb313 b3p13 bt13 b3n13 vss nmos_rvt l=21n nfin=8 asej=1.12e-14 adej=1.12e-14 psej=5.32e-07 pdej=5.32e-07 $ 8 fins: about a fin per fF of segment
 Rb3p13 b3p13 vss {100k*res_scale} $ dc path for the floating plate
 Rb3n13 b3n13 vss {100k*res_scale} $ dc path for the floating plate
-Cb4p13 outp b4p13 {3.889f*cap_scale}
-Cb4n13 outn b4n13 {3.889f*cap_scale}
-Nb413 b4p13 bt13 b4n13 vss nmos_rvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-07 pdej=3.16e-07 $ 4 fins: about a fin per fF of segment
-Rb4p13 b4p13 vss {100k*res_scale} $ dc path for the floating plate
-Rb4n13 b4n13 vss {100k*res_scale} $ dc path for the floating plate
-Cb1p12 s1p b1p12 {4.006f*cap_scale}
-Cb1n12 s1n b1n12 {4.006f*cap_scale}
-Nb112 b1p12 bt12 b1n12 vss nmos_rvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-07 pdej=3.16e-07 $ 4 fins: about a fin per fF of segment
+Cb1p12 s1p b1p12 {7.801f*cap_scale}
+Cb1n12 s1n b1n12 {7.801f*cap_scale}
+Nb112 b1p12 bt12 b1n12 vss nmos_rvt l=21n nfin=8 asej=1.12e-14 adej=1.12e-14 psej=5.32e-07 pdej=5.32e-07 $ 8 fins: about a fin per fF of segment
 Rb1p12 b1p12 vss {100k*res_scale} $ dc path for the floating plate
 Rb1n12 b1n12 vss {100k*res_scale} $ dc path for the floating plate
-Cb2p12 s2p b2p12 {4.006f*cap_scale}
-Cb2n12 s2n b2n12 {4.006f*cap_scale}
-Nb212 b2p12 bt12 b2n12 vss nmos_rvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-07 pdej=3.16e-07 $ 4 fins: about a fin per fF of segment
-Rb2p12 b2p12 vss {100k*res_scale} $ dc path for the floating plate
-Rb2n12 b2n12 vss {100k*res_scale} $ dc path for the floating plate
-Cb3p12 s3p b3p12 {4.006f*cap_scale}
-Cb3n12 s3n b3n12 {4.006f*cap_scale}
-Nb312 b3p12 bt12 b3n12 vss nmos_rvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-07 pdej=3.16e-07 $ 4 fins: about a fin per fF of segment
+Cb3p12 s3p b3p12 {7.801f*cap_scale}
+Cb3n12 s3n b3n12 {7.801f*cap_scale}
+Nb312 b3p12 bt12 b3n12 vss nmos_rvt l=21n nfin=8 asej=1.12e-14 adej=1.12e-14 psej=5.32e-07 pdej=5.32e-07 $ 8 fins: about a fin per fF of segment
 Rb3p12 b3p12 vss {100k*res_scale} $ dc path for the floating plate
 Rb3n12 b3n12 vss {100k*res_scale} $ dc path for the floating plate
-Cb4p12 outp b4p12 {4.006f*cap_scale}
-Cb4n12 outn b4n12 {4.006f*cap_scale}
-Nb412 b4p12 bt12 b4n12 vss nmos_rvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-07 pdej=3.16e-07 $ 4 fins: about a fin per fF of segment
-Rb4p12 b4p12 vss {100k*res_scale} $ dc path for the floating plate
-Rb4n12 b4n12 vss {100k*res_scale} $ dc path for the floating plate
-Cb1p11 s1p b1p11 {4.155f*cap_scale}
-Cb1n11 s1n b1n11 {4.155f*cap_scale}
-Nb111 b1p11 bt11 b1n11 vss nmos_rvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-07 pdej=3.16e-07 $ 4 fins: about a fin per fF of segment
+Cb1p11 s1p b1p11 {8.107f*cap_scale}
+Cb1n11 s1n b1n11 {8.107f*cap_scale}
+Nb111 b1p11 bt11 b1n11 vss nmos_rvt l=21n nfin=8 asej=1.12e-14 adej=1.12e-14 psej=5.32e-07 pdej=5.32e-07 $ 8 fins: about a fin per fF of segment
 Rb1p11 b1p11 vss {100k*res_scale} $ dc path for the floating plate
 Rb1n11 b1n11 vss {100k*res_scale} $ dc path for the floating plate
-Cb2p11 s2p b2p11 {4.155f*cap_scale}
-Cb2n11 s2n b2n11 {4.155f*cap_scale}
-Nb211 b2p11 bt11 b2n11 vss nmos_rvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-07 pdej=3.16e-07 $ 4 fins: about a fin per fF of segment
-Rb2p11 b2p11 vss {100k*res_scale} $ dc path for the floating plate
-Rb2n11 b2n11 vss {100k*res_scale} $ dc path for the floating plate
-Cb3p11 s3p b3p11 {4.155f*cap_scale}
-Cb3n11 s3n b3n11 {4.155f*cap_scale}
-Nb311 b3p11 bt11 b3n11 vss nmos_rvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-07 pdej=3.16e-07 $ 4 fins: about a fin per fF of segment
+Cb3p11 s3p b3p11 {8.107f*cap_scale}
+Cb3n11 s3n b3n11 {8.107f*cap_scale}
+Nb311 b3p11 bt11 b3n11 vss nmos_rvt l=21n nfin=8 asej=1.12e-14 adej=1.12e-14 psej=5.32e-07 pdej=5.32e-07 $ 8 fins: about a fin per fF of segment
 Rb3p11 b3p11 vss {100k*res_scale} $ dc path for the floating plate
 Rb3n11 b3n11 vss {100k*res_scale} $ dc path for the floating plate
-Cb4p11 outp b4p11 {4.155f*cap_scale}
-Cb4n11 outn b4n11 {4.155f*cap_scale}
-Nb411 b4p11 bt11 b4n11 vss nmos_rvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-07 pdej=3.16e-07 $ 4 fins: about a fin per fF of segment
-Rb4p11 b4p11 vss {100k*res_scale} $ dc path for the floating plate
-Rb4n11 b4n11 vss {100k*res_scale} $ dc path for the floating plate
-Cb1p10 s1p b1p10 {4.306f*cap_scale}
-Cb1n10 s1n b1n10 {4.306f*cap_scale}
-Nb110 b1p10 bt10 b1n10 vss nmos_rvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-07 pdej=3.16e-07 $ 4 fins: about a fin per fF of segment
+Cb1p10 s1p b1p10 {8.429f*cap_scale}
+Cb1n10 s1n b1n10 {8.429f*cap_scale}
+Nb110 b1p10 bt10 b1n10 vss nmos_rvt l=21n nfin=8 asej=1.12e-14 adej=1.12e-14 psej=5.32e-07 pdej=5.32e-07 $ 8 fins: about a fin per fF of segment
 Rb1p10 b1p10 vss {100k*res_scale} $ dc path for the floating plate
 Rb1n10 b1n10 vss {100k*res_scale} $ dc path for the floating plate
-Cb2p10 s2p b2p10 {4.306f*cap_scale}
-Cb2n10 s2n b2n10 {4.306f*cap_scale}
-Nb210 b2p10 bt10 b2n10 vss nmos_rvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-07 pdej=3.16e-07 $ 4 fins: about a fin per fF of segment
-Rb2p10 b2p10 vss {100k*res_scale} $ dc path for the floating plate
-Rb2n10 b2n10 vss {100k*res_scale} $ dc path for the floating plate
-Cb3p10 s3p b3p10 {4.306f*cap_scale}
-Cb3n10 s3n b3n10 {4.306f*cap_scale}
-Nb310 b3p10 bt10 b3n10 vss nmos_rvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-07 pdej=3.16e-07 $ 4 fins: about a fin per fF of segment
+Cb3p10 s3p b3p10 {8.429f*cap_scale}
+Cb3n10 s3n b3n10 {8.429f*cap_scale}
+Nb310 b3p10 bt10 b3n10 vss nmos_rvt l=21n nfin=8 asej=1.12e-14 adej=1.12e-14 psej=5.32e-07 pdej=5.32e-07 $ 8 fins: about a fin per fF of segment
 Rb3p10 b3p10 vss {100k*res_scale} $ dc path for the floating plate
 Rb3n10 b3n10 vss {100k*res_scale} $ dc path for the floating plate
-Cb4p10 outp b4p10 {4.306f*cap_scale}
-Cb4n10 outn b4n10 {4.306f*cap_scale}
-Nb410 b4p10 bt10 b4n10 vss nmos_rvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-07 pdej=3.16e-07 $ 4 fins: about a fin per fF of segment
-Rb4p10 b4p10 vss {100k*res_scale} $ dc path for the floating plate
-Rb4n10 b4n10 vss {100k*res_scale} $ dc path for the floating plate
-Cb1p9 s1p b1p9 {4.438f*cap_scale}
-Cb1n9 s1n b1n9 {4.438f*cap_scale}
-Nb19 b1p9 bt9 b1n9 vss nmos_rvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-07 pdej=3.16e-07 $ 4 fins: about a fin per fF of segment
+Cb1p9 s1p b1p9 {8.667f*cap_scale}
+Cb1n9 s1n b1n9 {8.667f*cap_scale}
+Nb19 b1p9 bt9 b1n9 vss nmos_rvt l=21n nfin=9 asej=1.26e-14 adej=1.26e-14 psej=5.86e-07 pdej=5.86e-07 $ 9 fins: about a fin per fF of segment
 Rb1p9 b1p9 vss {100k*res_scale} $ dc path for the floating plate
 Rb1n9 b1n9 vss {100k*res_scale} $ dc path for the floating plate
-Cb2p9 s2p b2p9 {4.438f*cap_scale}
-Cb2n9 s2n b2n9 {4.438f*cap_scale}
-Nb29 b2p9 bt9 b2n9 vss nmos_rvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-07 pdej=3.16e-07 $ 4 fins: about a fin per fF of segment
-Rb2p9 b2p9 vss {100k*res_scale} $ dc path for the floating plate
-Rb2n9 b2n9 vss {100k*res_scale} $ dc path for the floating plate
-Cb3p9 s3p b3p9 {4.438f*cap_scale}
-Cb3n9 s3n b3n9 {4.438f*cap_scale}
-Nb39 b3p9 bt9 b3n9 vss nmos_rvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-07 pdej=3.16e-07 $ 4 fins: about a fin per fF of segment
+Cb3p9 s3p b3p9 {8.667f*cap_scale}
+Cb3n9 s3n b3n9 {8.667f*cap_scale}
+Nb39 b3p9 bt9 b3n9 vss nmos_rvt l=21n nfin=9 asej=1.26e-14 adej=1.26e-14 psej=5.86e-07 pdej=5.86e-07 $ 9 fins: about a fin per fF of segment
 Rb3p9 b3p9 vss {100k*res_scale} $ dc path for the floating plate
 Rb3n9 b3n9 vss {100k*res_scale} $ dc path for the floating plate
-Cb4p9 outp b4p9 {4.438f*cap_scale}
-Cb4n9 outn b4n9 {4.438f*cap_scale}
-Nb49 b4p9 bt9 b4n9 vss nmos_rvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-07 pdej=3.16e-07 $ 4 fins: about a fin per fF of segment
-Rb4p9 b4p9 vss {100k*res_scale} $ dc path for the floating plate
-Rb4n9 b4n9 vss {100k*res_scale} $ dc path for the floating plate
-Cb1p8 s1p b1p8 {4.617f*cap_scale}
-Cb1n8 s1n b1n8 {4.617f*cap_scale}
-Nb18 b1p8 bt8 b1n8 vss nmos_rvt l=21n nfin=5 asej=7e-15 adej=7e-15 psej=3.7e-07 pdej=3.7e-07 $ 5 fins: about a fin per fF of segment
+Cb1p8 s1p b1p8 {9.056f*cap_scale}
+Cb1n8 s1n b1n8 {9.056f*cap_scale}
+Nb18 b1p8 bt8 b1n8 vss nmos_rvt l=21n nfin=9 asej=1.26e-14 adej=1.26e-14 psej=5.86e-07 pdej=5.86e-07 $ 9 fins: about a fin per fF of segment
 Rb1p8 b1p8 vss {100k*res_scale} $ dc path for the floating plate
 Rb1n8 b1n8 vss {100k*res_scale} $ dc path for the floating plate
-Cb2p8 s2p b2p8 {4.617f*cap_scale}
-Cb2n8 s2n b2n8 {4.617f*cap_scale}
-Nb28 b2p8 bt8 b2n8 vss nmos_rvt l=21n nfin=5 asej=7e-15 adej=7e-15 psej=3.7e-07 pdej=3.7e-07 $ 5 fins: about a fin per fF of segment
-Rb2p8 b2p8 vss {100k*res_scale} $ dc path for the floating plate
-Rb2n8 b2n8 vss {100k*res_scale} $ dc path for the floating plate
-Cb3p8 s3p b3p8 {4.617f*cap_scale}
-Cb3n8 s3n b3n8 {4.617f*cap_scale}
-Nb38 b3p8 bt8 b3n8 vss nmos_rvt l=21n nfin=5 asej=7e-15 adej=7e-15 psej=3.7e-07 pdej=3.7e-07 $ 5 fins: about a fin per fF of segment
+Cb3p8 s3p b3p8 {9.056f*cap_scale}
+Cb3n8 s3n b3n8 {9.056f*cap_scale}
+Nb38 b3p8 bt8 b3n8 vss nmos_rvt l=21n nfin=9 asej=1.26e-14 adej=1.26e-14 psej=5.86e-07 pdej=5.86e-07 $ 9 fins: about a fin per fF of segment
 Rb3p8 b3p8 vss {100k*res_scale} $ dc path for the floating plate
 Rb3n8 b3n8 vss {100k*res_scale} $ dc path for the floating plate
-Cb4p8 outp b4p8 {4.617f*cap_scale}
-Cb4n8 outn b4n8 {4.617f*cap_scale}
-Nb48 b4p8 bt8 b4n8 vss nmos_rvt l=21n nfin=5 asej=7e-15 adej=7e-15 psej=3.7e-07 pdej=3.7e-07 $ 5 fins: about a fin per fF of segment
-Rb4p8 b4p8 vss {100k*res_scale} $ dc path for the floating plate
-Rb4n8 b4n8 vss {100k*res_scale} $ dc path for the floating plate
-Cb1p7 s1p b1p7 {4.763f*cap_scale}
-Cb1n7 s1n b1n7 {4.763f*cap_scale}
-Nb17 b1p7 bt7 b1n7 vss nmos_rvt l=21n nfin=5 asej=7e-15 adej=7e-15 psej=3.7e-07 pdej=3.7e-07 $ 5 fins: about a fin per fF of segment
+Cb1p7 s1p b1p7 {9.296f*cap_scale}
+Cb1n7 s1n b1n7 {9.296f*cap_scale}
+Nb17 b1p7 bt7 b1n7 vss nmos_rvt l=21n nfin=9 asej=1.26e-14 adej=1.26e-14 psej=5.86e-07 pdej=5.86e-07 $ 9 fins: about a fin per fF of segment
 Rb1p7 b1p7 vss {100k*res_scale} $ dc path for the floating plate
 Rb1n7 b1n7 vss {100k*res_scale} $ dc path for the floating plate
-Cb2p7 s2p b2p7 {4.763f*cap_scale}
-Cb2n7 s2n b2n7 {4.763f*cap_scale}
-Nb27 b2p7 bt7 b2n7 vss nmos_rvt l=21n nfin=5 asej=7e-15 adej=7e-15 psej=3.7e-07 pdej=3.7e-07 $ 5 fins: about a fin per fF of segment
-Rb2p7 b2p7 vss {100k*res_scale} $ dc path for the floating plate
-Rb2n7 b2n7 vss {100k*res_scale} $ dc path for the floating plate
-Cb3p7 s3p b3p7 {4.763f*cap_scale}
-Cb3n7 s3n b3n7 {4.763f*cap_scale}
-Nb37 b3p7 bt7 b3n7 vss nmos_rvt l=21n nfin=5 asej=7e-15 adej=7e-15 psej=3.7e-07 pdej=3.7e-07 $ 5 fins: about a fin per fF of segment
+Cb3p7 s3p b3p7 {9.296f*cap_scale}
+Cb3n7 s3n b3n7 {9.296f*cap_scale}
+Nb37 b3p7 bt7 b3n7 vss nmos_rvt l=21n nfin=9 asej=1.26e-14 adej=1.26e-14 psej=5.86e-07 pdej=5.86e-07 $ 9 fins: about a fin per fF of segment
 Rb3p7 b3p7 vss {100k*res_scale} $ dc path for the floating plate
 Rb3n7 b3n7 vss {100k*res_scale} $ dc path for the floating plate
-Cb4p7 outp b4p7 {4.763f*cap_scale}
-Cb4n7 outn b4n7 {4.763f*cap_scale}
-Nb47 b4p7 bt7 b4n7 vss nmos_rvt l=21n nfin=5 asej=7e-15 adej=7e-15 psej=3.7e-07 pdej=3.7e-07 $ 5 fins: about a fin per fF of segment
-Rb4p7 b4p7 vss {100k*res_scale} $ dc path for the floating plate
-Rb4n7 b4n7 vss {100k*res_scale} $ dc path for the floating plate
-Cb1p6 s1p b1p6 {4.952f*cap_scale}
-Cb1n6 s1n b1n6 {4.952f*cap_scale}
-Nb16 b1p6 bt6 b1n6 vss nmos_rvt l=21n nfin=5 asej=7e-15 adej=7e-15 psej=3.7e-07 pdej=3.7e-07 $ 5 fins: about a fin per fF of segment
+Cb1p6 s1p b1p6 {9.753f*cap_scale}
+Cb1n6 s1n b1n6 {9.753f*cap_scale}
+Nb16 b1p6 bt6 b1n6 vss nmos_rvt l=21n nfin=10 asej=1.4e-14 adej=1.4e-14 psej=6.4e-07 pdej=6.4e-07 $ 10 fins: about a fin per fF of segment
 Rb1p6 b1p6 vss {100k*res_scale} $ dc path for the floating plate
 Rb1n6 b1n6 vss {100k*res_scale} $ dc path for the floating plate
-Cb2p6 s2p b2p6 {4.952f*cap_scale}
-Cb2n6 s2n b2n6 {4.952f*cap_scale}
-Nb26 b2p6 bt6 b2n6 vss nmos_rvt l=21n nfin=5 asej=7e-15 adej=7e-15 psej=3.7e-07 pdej=3.7e-07 $ 5 fins: about a fin per fF of segment
-Rb2p6 b2p6 vss {100k*res_scale} $ dc path for the floating plate
-Rb2n6 b2n6 vss {100k*res_scale} $ dc path for the floating plate
-Cb3p6 s3p b3p6 {4.952f*cap_scale}
-Cb3n6 s3n b3n6 {4.952f*cap_scale}
-Nb36 b3p6 bt6 b3n6 vss nmos_rvt l=21n nfin=5 asej=7e-15 adej=7e-15 psej=3.7e-07 pdej=3.7e-07 $ 5 fins: about a fin per fF of segment
+Cb3p6 s3p b3p6 {9.753f*cap_scale}
+Cb3n6 s3n b3n6 {9.753f*cap_scale}
+Nb36 b3p6 bt6 b3n6 vss nmos_rvt l=21n nfin=10 asej=1.4e-14 adej=1.4e-14 psej=6.4e-07 pdej=6.4e-07 $ 10 fins: about a fin per fF of segment
 Rb3p6 b3p6 vss {100k*res_scale} $ dc path for the floating plate
 Rb3n6 b3n6 vss {100k*res_scale} $ dc path for the floating plate
-Cb4p6 outp b4p6 {4.952f*cap_scale}
-Cb4n6 outn b4n6 {4.952f*cap_scale}
-Nb46 b4p6 bt6 b4n6 vss nmos_rvt l=21n nfin=5 asej=7e-15 adej=7e-15 psej=3.7e-07 pdej=3.7e-07 $ 5 fins: about a fin per fF of segment
-Rb4p6 b4p6 vss {100k*res_scale} $ dc path for the floating plate
-Rb4n6 b4n6 vss {100k*res_scale} $ dc path for the floating plate
-Cb1p5 s1p b1p5 {5.132f*cap_scale}
-Cb1n5 s1n b1n5 {5.132f*cap_scale}
-Nb15 b1p5 bt5 b1n5 vss nmos_rvt l=21n nfin=5 asej=7e-15 adej=7e-15 psej=3.7e-07 pdej=3.7e-07 $ 5 fins: about a fin per fF of segment
+Cb1p5 s1p b1p5 {9.953f*cap_scale}
+Cb1n5 s1n b1n5 {9.953f*cap_scale}
+Nb15 b1p5 bt5 b1n5 vss nmos_rvt l=21n nfin=10 asej=1.4e-14 adej=1.4e-14 psej=6.4e-07 pdej=6.4e-07 $ 10 fins: about a fin per fF of segment
 Rb1p5 b1p5 vss {100k*res_scale} $ dc path for the floating plate
 Rb1n5 b1n5 vss {100k*res_scale} $ dc path for the floating plate
-Cb2p5 s2p b2p5 {5.132f*cap_scale}
-Cb2n5 s2n b2n5 {5.132f*cap_scale}
-Nb25 b2p5 bt5 b2n5 vss nmos_rvt l=21n nfin=5 asej=7e-15 adej=7e-15 psej=3.7e-07 pdej=3.7e-07 $ 5 fins: about a fin per fF of segment
-Rb2p5 b2p5 vss {100k*res_scale} $ dc path for the floating plate
-Rb2n5 b2n5 vss {100k*res_scale} $ dc path for the floating plate
-Cb3p5 s3p b3p5 {5.132f*cap_scale}
-Cb3n5 s3n b3n5 {5.132f*cap_scale}
-Nb35 b3p5 bt5 b3n5 vss nmos_rvt l=21n nfin=5 asej=7e-15 adej=7e-15 psej=3.7e-07 pdej=3.7e-07 $ 5 fins: about a fin per fF of segment
+Cb3p5 s3p b3p5 {9.953f*cap_scale}
+Cb3n5 s3n b3n5 {9.953f*cap_scale}
+Nb35 b3p5 bt5 b3n5 vss nmos_rvt l=21n nfin=10 asej=1.4e-14 adej=1.4e-14 psej=6.4e-07 pdej=6.4e-07 $ 10 fins: about a fin per fF of segment
 Rb3p5 b3p5 vss {100k*res_scale} $ dc path for the floating plate
 Rb3n5 b3n5 vss {100k*res_scale} $ dc path for the floating plate
-Cb4p5 outp b4p5 {5.132f*cap_scale}
-Cb4n5 outn b4n5 {5.132f*cap_scale}
-Nb45 b4p5 bt5 b4n5 vss nmos_rvt l=21n nfin=5 asej=7e-15 adej=7e-15 psej=3.7e-07 pdej=3.7e-07 $ 5 fins: about a fin per fF of segment
-Rb4p5 b4p5 vss {100k*res_scale} $ dc path for the floating plate
-Rb4n5 b4n5 vss {100k*res_scale} $ dc path for the floating plate
-Cb1p4 s1p b1p4 {5.345f*cap_scale}
-Cb1n4 s1n b1n4 {5.345f*cap_scale}
-Nb14 b1p4 bt4 b1n4 vss nmos_rvt l=21n nfin=5 asej=7e-15 adej=7e-15 psej=3.7e-07 pdej=3.7e-07 $ 5 fins: about a fin per fF of segment
+Cb1p4 s1p b1p4 {10.36f*cap_scale}
+Cb1n4 s1n b1n4 {10.36f*cap_scale}
+Nb14 b1p4 bt4 b1n4 vss nmos_rvt l=21n nfin=10 asej=1.4e-14 adej=1.4e-14 psej=6.4e-07 pdej=6.4e-07 $ 10 fins: about a fin per fF of segment
 Rb1p4 b1p4 vss {100k*res_scale} $ dc path for the floating plate
 Rb1n4 b1n4 vss {100k*res_scale} $ dc path for the floating plate
-Cb2p4 s2p b2p4 {5.345f*cap_scale}
-Cb2n4 s2n b2n4 {5.345f*cap_scale}
-Nb24 b2p4 bt4 b2n4 vss nmos_rvt l=21n nfin=5 asej=7e-15 adej=7e-15 psej=3.7e-07 pdej=3.7e-07 $ 5 fins: about a fin per fF of segment
-Rb2p4 b2p4 vss {100k*res_scale} $ dc path for the floating plate
-Rb2n4 b2n4 vss {100k*res_scale} $ dc path for the floating plate
-Cb3p4 s3p b3p4 {5.345f*cap_scale}
-Cb3n4 s3n b3n4 {5.345f*cap_scale}
-Nb34 b3p4 bt4 b3n4 vss nmos_rvt l=21n nfin=5 asej=7e-15 adej=7e-15 psej=3.7e-07 pdej=3.7e-07 $ 5 fins: about a fin per fF of segment
+Cb3p4 s3p b3p4 {10.36f*cap_scale}
+Cb3n4 s3n b3n4 {10.36f*cap_scale}
+Nb34 b3p4 bt4 b3n4 vss nmos_rvt l=21n nfin=10 asej=1.4e-14 adej=1.4e-14 psej=6.4e-07 pdej=6.4e-07 $ 10 fins: about a fin per fF of segment
 Rb3p4 b3p4 vss {100k*res_scale} $ dc path for the floating plate
 Rb3n4 b3n4 vss {100k*res_scale} $ dc path for the floating plate
-Cb4p4 outp b4p4 {5.345f*cap_scale}
-Cb4n4 outn b4n4 {5.345f*cap_scale}
-Nb44 b4p4 bt4 b4n4 vss nmos_rvt l=21n nfin=5 asej=7e-15 adej=7e-15 psej=3.7e-07 pdej=3.7e-07 $ 5 fins: about a fin per fF of segment
-Rb4p4 b4p4 vss {100k*res_scale} $ dc path for the floating plate
-Rb4n4 b4n4 vss {100k*res_scale} $ dc path for the floating plate
-Cb1p3 s1p b1p3 {5.538f*cap_scale}
-Cb1n3 s1n b1n3 {5.538f*cap_scale}
-Nb13 b1p3 bt3 b1n3 vss nmos_rvt l=21n nfin=6 asej=8.4e-15 adej=8.4e-15 psej=4.24e-07 pdej=4.24e-07 $ 6 fins: about a fin per fF of segment
+Cb1p3 s1p b1p3 {10.84f*cap_scale}
+Cb1n3 s1n b1n3 {10.84f*cap_scale}
+Nb13 b1p3 bt3 b1n3 vss nmos_rvt l=21n nfin=11 asej=1.54e-14 adej=1.54e-14 psej=6.94e-07 pdej=6.94e-07 $ 11 fins: about a fin per fF of segment
 Rb1p3 b1p3 vss {100k*res_scale} $ dc path for the floating plate
 Rb1n3 b1n3 vss {100k*res_scale} $ dc path for the floating plate
-Cb2p3 s2p b2p3 {5.538f*cap_scale}
-Cb2n3 s2n b2n3 {5.538f*cap_scale}
-Nb23 b2p3 bt3 b2n3 vss nmos_rvt l=21n nfin=6 asej=8.4e-15 adej=8.4e-15 psej=4.24e-07 pdej=4.24e-07 $ 6 fins: about a fin per fF of segment
-Rb2p3 b2p3 vss {100k*res_scale} $ dc path for the floating plate
-Rb2n3 b2n3 vss {100k*res_scale} $ dc path for the floating plate
-Cb3p3 s3p b3p3 {5.538f*cap_scale}
-Cb3n3 s3n b3n3 {5.538f*cap_scale}
-Nb33 b3p3 bt3 b3n3 vss nmos_rvt l=21n nfin=6 asej=8.4e-15 adej=8.4e-15 psej=4.24e-07 pdej=4.24e-07 $ 6 fins: about a fin per fF of segment
+Cb3p3 s3p b3p3 {10.84f*cap_scale}
+Cb3n3 s3n b3n3 {10.84f*cap_scale}
+Nb33 b3p3 bt3 b3n3 vss nmos_rvt l=21n nfin=11 asej=1.54e-14 adej=1.54e-14 psej=6.94e-07 pdej=6.94e-07 $ 11 fins: about a fin per fF of segment
 Rb3p3 b3p3 vss {100k*res_scale} $ dc path for the floating plate
 Rb3n3 b3n3 vss {100k*res_scale} $ dc path for the floating plate
-Cb4p3 outp b4p3 {5.538f*cap_scale}
-Cb4n3 outn b4n3 {5.538f*cap_scale}
-Nb43 b4p3 bt3 b4n3 vss nmos_rvt l=21n nfin=6 asej=8.4e-15 adej=8.4e-15 psej=4.24e-07 pdej=4.24e-07 $ 6 fins: about a fin per fF of segment
-Rb4p3 b4p3 vss {100k*res_scale} $ dc path for the floating plate
-Rb4n3 b4n3 vss {100k*res_scale} $ dc path for the floating plate
-Cb1p2 s1p b1p2 {5.766f*cap_scale}
-Cb1n2 s1n b1n2 {5.766f*cap_scale}
-Nb12 b1p2 bt2 b1n2 vss nmos_rvt l=21n nfin=6 asej=8.4e-15 adej=8.4e-15 psej=4.24e-07 pdej=4.24e-07 $ 6 fins: about a fin per fF of segment
+Cb1p2 s1p b1p2 {11.11f*cap_scale}
+Cb1n2 s1n b1n2 {11.11f*cap_scale}
+Nb12 b1p2 bt2 b1n2 vss nmos_rvt l=21n nfin=11 asej=1.54e-14 adej=1.54e-14 psej=6.94e-07 pdej=6.94e-07 $ 11 fins: about a fin per fF of segment
 Rb1p2 b1p2 vss {100k*res_scale} $ dc path for the floating plate
 Rb1n2 b1n2 vss {100k*res_scale} $ dc path for the floating plate
-Cb2p2 s2p b2p2 {5.766f*cap_scale}
-Cb2n2 s2n b2n2 {5.766f*cap_scale}
-Nb22 b2p2 bt2 b2n2 vss nmos_rvt l=21n nfin=6 asej=8.4e-15 adej=8.4e-15 psej=4.24e-07 pdej=4.24e-07 $ 6 fins: about a fin per fF of segment
-Rb2p2 b2p2 vss {100k*res_scale} $ dc path for the floating plate
-Rb2n2 b2n2 vss {100k*res_scale} $ dc path for the floating plate
-Cb3p2 s3p b3p2 {5.766f*cap_scale}
-Cb3n2 s3n b3n2 {5.766f*cap_scale}
-Nb32 b3p2 bt2 b3n2 vss nmos_rvt l=21n nfin=6 asej=8.4e-15 adej=8.4e-15 psej=4.24e-07 pdej=4.24e-07 $ 6 fins: about a fin per fF of segment
+Cb3p2 s3p b3p2 {11.11f*cap_scale}
+Cb3n2 s3n b3n2 {11.11f*cap_scale}
+Nb32 b3p2 bt2 b3n2 vss nmos_rvt l=21n nfin=11 asej=1.54e-14 adej=1.54e-14 psej=6.94e-07 pdej=6.94e-07 $ 11 fins: about a fin per fF of segment
 Rb3p2 b3p2 vss {100k*res_scale} $ dc path for the floating plate
 Rb3n2 b3n2 vss {100k*res_scale} $ dc path for the floating plate
-Cb4p2 outp b4p2 {5.766f*cap_scale}
-Cb4n2 outn b4n2 {5.766f*cap_scale}
-Nb42 b4p2 bt2 b4n2 vss nmos_rvt l=21n nfin=6 asej=8.4e-15 adej=8.4e-15 psej=4.24e-07 pdej=4.24e-07 $ 6 fins: about a fin per fF of segment
-Rb4p2 b4p2 vss {100k*res_scale} $ dc path for the floating plate
-Rb4n2 b4n2 vss {100k*res_scale} $ dc path for the floating plate
-Cb1p1 s1p b1p1 {5.939f*cap_scale}
-Cb1n1 s1n b1n1 {5.939f*cap_scale}
-Nb11 b1p1 bt1 b1n1 vss nmos_rvt l=21n nfin=6 asej=8.4e-15 adej=8.4e-15 psej=4.24e-07 pdej=4.24e-07 $ 6 fins: about a fin per fF of segment
+Cb1p1 s1p b1p1 {11.7f*cap_scale}
+Cb1n1 s1n b1n1 {11.7f*cap_scale}
+Nb11 b1p1 bt1 b1n1 vss nmos_rvt l=21n nfin=12 asej=1.68e-14 adej=1.68e-14 psej=7.48e-07 pdej=7.48e-07 $ 12 fins: about a fin per fF of segment
 Rb1p1 b1p1 vss {100k*res_scale} $ dc path for the floating plate
 Rb1n1 b1n1 vss {100k*res_scale} $ dc path for the floating plate
-Cb2p1 s2p b2p1 {5.939f*cap_scale}
-Cb2n1 s2n b2n1 {5.939f*cap_scale}
-Nb21 b2p1 bt1 b2n1 vss nmos_rvt l=21n nfin=6 asej=8.4e-15 adej=8.4e-15 psej=4.24e-07 pdej=4.24e-07 $ 6 fins: about a fin per fF of segment
-Rb2p1 b2p1 vss {100k*res_scale} $ dc path for the floating plate
-Rb2n1 b2n1 vss {100k*res_scale} $ dc path for the floating plate
-Cb3p1 s3p b3p1 {5.939f*cap_scale}
-Cb3n1 s3n b3n1 {5.939f*cap_scale}
-Nb31 b3p1 bt1 b3n1 vss nmos_rvt l=21n nfin=6 asej=8.4e-15 adej=8.4e-15 psej=4.24e-07 pdej=4.24e-07 $ 6 fins: about a fin per fF of segment
+Cb3p1 s3p b3p1 {11.7f*cap_scale}
+Cb3n1 s3n b3n1 {11.7f*cap_scale}
+Nb31 b3p1 bt1 b3n1 vss nmos_rvt l=21n nfin=12 asej=1.68e-14 adej=1.68e-14 psej=7.48e-07 pdej=7.48e-07 $ 12 fins: about a fin per fF of segment
 Rb3p1 b3p1 vss {100k*res_scale} $ dc path for the floating plate
 Rb3n1 b3n1 vss {100k*res_scale} $ dc path for the floating plate
-Cb4p1 outp b4p1 {5.939f*cap_scale}
-Cb4n1 outn b4n1 {5.939f*cap_scale}
-Nb41 b4p1 bt1 b4n1 vss nmos_rvt l=21n nfin=6 asej=8.4e-15 adej=8.4e-15 psej=4.24e-07 pdej=4.24e-07 $ 6 fins: about a fin per fF of segment
-Rb4p1 b4p1 vss {100k*res_scale} $ dc path for the floating plate
-Rb4n1 b4n1 vss {100k*res_scale} $ dc path for the floating plate
-Cb1p0 s1p b1p0 {6.197f*cap_scale}
-Cb1n0 s1n b1n0 {6.197f*cap_scale}
-Nb10 b1p0 bt0 b1n0 vss nmos_rvt l=21n nfin=6 asej=8.4e-15 adej=8.4e-15 psej=4.24e-07 pdej=4.24e-07 $ 6 fins: about a fin per fF of segment
+Cb1p0 s1p b1p0 {11.88f*cap_scale}
+Cb1n0 s1n b1n0 {11.88f*cap_scale}
+Nb10 b1p0 bt0 b1n0 vss nmos_rvt l=21n nfin=12 asej=1.68e-14 adej=1.68e-14 psej=7.48e-07 pdej=7.48e-07 $ 12 fins: about a fin per fF of segment
 Rb1p0 b1p0 vss {100k*res_scale} $ dc path for the floating plate
 Rb1n0 b1n0 vss {100k*res_scale} $ dc path for the floating plate
-Cb2p0 s2p b2p0 {6.197f*cap_scale}
-Cb2n0 s2n b2n0 {6.197f*cap_scale}
-Nb20 b2p0 bt0 b2n0 vss nmos_rvt l=21n nfin=6 asej=8.4e-15 adej=8.4e-15 psej=4.24e-07 pdej=4.24e-07 $ 6 fins: about a fin per fF of segment
-Rb2p0 b2p0 vss {100k*res_scale} $ dc path for the floating plate
-Rb2n0 b2n0 vss {100k*res_scale} $ dc path for the floating plate
-Cb3p0 s3p b3p0 {6.197f*cap_scale}
-Cb3n0 s3n b3n0 {6.197f*cap_scale}
-Nb30 b3p0 bt0 b3n0 vss nmos_rvt l=21n nfin=6 asej=8.4e-15 adej=8.4e-15 psej=4.24e-07 pdej=4.24e-07 $ 6 fins: about a fin per fF of segment
+Cb3p0 s3p b3p0 {11.88f*cap_scale}
+Cb3n0 s3n b3n0 {11.88f*cap_scale}
+Nb30 b3p0 bt0 b3n0 vss nmos_rvt l=21n nfin=12 asej=1.68e-14 adej=1.68e-14 psej=7.48e-07 pdej=7.48e-07 $ 12 fins: about a fin per fF of segment
 Rb3p0 b3p0 vss {100k*res_scale} $ dc path for the floating plate
 Rb3n0 b3n0 vss {100k*res_scale} $ dc path for the floating plate
-Cb4p0 outp b4p0 {6.197f*cap_scale}
-Cb4n0 outn b4n0 {6.197f*cap_scale}
-Nb40 b4p0 bt0 b4n0 vss nmos_rvt l=21n nfin=6 asej=8.4e-15 adej=8.4e-15 psej=4.24e-07 pdej=4.24e-07 $ 6 fins: about a fin per fF of segment
-Rb4p0 b4p0 vss {100k*res_scale} $ dc path for the floating plate
-Rb4n0 b4n0 vss {100k*res_scale} $ dc path for the floating plate
 
 * wire loads
 Cw_enb enb vss {0.15f*wire_scale}
@@ -365,124 +215,64 @@ Cw_s3p s3p vss {0.15f*wire_scale}
 Cw_s3n s3n vss {0.15f*wire_scale}
 Cw_b1p14 b1p14 vss {0.15f*wire_scale}
 Cw_b1n14 b1n14 vss {0.15f*wire_scale}
-Cw_b2p14 b2p14 vss {0.15f*wire_scale}
-Cw_b2n14 b2n14 vss {0.15f*wire_scale}
 Cw_b3p14 b3p14 vss {0.15f*wire_scale}
 Cw_b3n14 b3n14 vss {0.15f*wire_scale}
-Cw_b4p14 b4p14 vss {0.15f*wire_scale}
-Cw_b4n14 b4n14 vss {0.15f*wire_scale}
 Cw_b1p13 b1p13 vss {0.15f*wire_scale}
 Cw_b1n13 b1n13 vss {0.15f*wire_scale}
-Cw_b2p13 b2p13 vss {0.15f*wire_scale}
-Cw_b2n13 b2n13 vss {0.15f*wire_scale}
 Cw_b3p13 b3p13 vss {0.15f*wire_scale}
 Cw_b3n13 b3n13 vss {0.15f*wire_scale}
-Cw_b4p13 b4p13 vss {0.15f*wire_scale}
-Cw_b4n13 b4n13 vss {0.15f*wire_scale}
 Cw_b1p12 b1p12 vss {0.15f*wire_scale}
 Cw_b1n12 b1n12 vss {0.15f*wire_scale}
-Cw_b2p12 b2p12 vss {0.15f*wire_scale}
-Cw_b2n12 b2n12 vss {0.15f*wire_scale}
 Cw_b3p12 b3p12 vss {0.15f*wire_scale}
 Cw_b3n12 b3n12 vss {0.15f*wire_scale}
-Cw_b4p12 b4p12 vss {0.15f*wire_scale}
-Cw_b4n12 b4n12 vss {0.15f*wire_scale}
 Cw_b1p11 b1p11 vss {0.15f*wire_scale}
 Cw_b1n11 b1n11 vss {0.15f*wire_scale}
-Cw_b2p11 b2p11 vss {0.15f*wire_scale}
-Cw_b2n11 b2n11 vss {0.15f*wire_scale}
 Cw_b3p11 b3p11 vss {0.15f*wire_scale}
 Cw_b3n11 b3n11 vss {0.15f*wire_scale}
-Cw_b4p11 b4p11 vss {0.15f*wire_scale}
-Cw_b4n11 b4n11 vss {0.15f*wire_scale}
 Cw_b1p10 b1p10 vss {0.15f*wire_scale}
 Cw_b1n10 b1n10 vss {0.15f*wire_scale}
-Cw_b2p10 b2p10 vss {0.15f*wire_scale}
-Cw_b2n10 b2n10 vss {0.15f*wire_scale}
 Cw_b3p10 b3p10 vss {0.15f*wire_scale}
 Cw_b3n10 b3n10 vss {0.15f*wire_scale}
-Cw_b4p10 b4p10 vss {0.15f*wire_scale}
-Cw_b4n10 b4n10 vss {0.15f*wire_scale}
 Cw_b1p9 b1p9 vss {0.15f*wire_scale}
 Cw_b1n9 b1n9 vss {0.15f*wire_scale}
-Cw_b2p9 b2p9 vss {0.15f*wire_scale}
-Cw_b2n9 b2n9 vss {0.15f*wire_scale}
 Cw_b3p9 b3p9 vss {0.15f*wire_scale}
 Cw_b3n9 b3n9 vss {0.15f*wire_scale}
-Cw_b4p9 b4p9 vss {0.15f*wire_scale}
-Cw_b4n9 b4n9 vss {0.15f*wire_scale}
 Cw_b1p8 b1p8 vss {0.15f*wire_scale}
 Cw_b1n8 b1n8 vss {0.15f*wire_scale}
-Cw_b2p8 b2p8 vss {0.15f*wire_scale}
-Cw_b2n8 b2n8 vss {0.15f*wire_scale}
 Cw_b3p8 b3p8 vss {0.15f*wire_scale}
 Cw_b3n8 b3n8 vss {0.15f*wire_scale}
-Cw_b4p8 b4p8 vss {0.15f*wire_scale}
-Cw_b4n8 b4n8 vss {0.15f*wire_scale}
 Cw_b1p7 b1p7 vss {0.15f*wire_scale}
 Cw_b1n7 b1n7 vss {0.15f*wire_scale}
-Cw_b2p7 b2p7 vss {0.15f*wire_scale}
-Cw_b2n7 b2n7 vss {0.15f*wire_scale}
 Cw_b3p7 b3p7 vss {0.15f*wire_scale}
 Cw_b3n7 b3n7 vss {0.15f*wire_scale}
-Cw_b4p7 b4p7 vss {0.15f*wire_scale}
-Cw_b4n7 b4n7 vss {0.15f*wire_scale}
 Cw_b1p6 b1p6 vss {0.15f*wire_scale}
 Cw_b1n6 b1n6 vss {0.15f*wire_scale}
-Cw_b2p6 b2p6 vss {0.15f*wire_scale}
-Cw_b2n6 b2n6 vss {0.15f*wire_scale}
 Cw_b3p6 b3p6 vss {0.15f*wire_scale}
 Cw_b3n6 b3n6 vss {0.15f*wire_scale}
-Cw_b4p6 b4p6 vss {0.15f*wire_scale}
-Cw_b4n6 b4n6 vss {0.15f*wire_scale}
 Cw_b1p5 b1p5 vss {0.15f*wire_scale}
 Cw_b1n5 b1n5 vss {0.15f*wire_scale}
-Cw_b2p5 b2p5 vss {0.15f*wire_scale}
-Cw_b2n5 b2n5 vss {0.15f*wire_scale}
 Cw_b3p5 b3p5 vss {0.15f*wire_scale}
 Cw_b3n5 b3n5 vss {0.15f*wire_scale}
-Cw_b4p5 b4p5 vss {0.15f*wire_scale}
-Cw_b4n5 b4n5 vss {0.15f*wire_scale}
 Cw_b1p4 b1p4 vss {0.15f*wire_scale}
 Cw_b1n4 b1n4 vss {0.15f*wire_scale}
-Cw_b2p4 b2p4 vss {0.15f*wire_scale}
-Cw_b2n4 b2n4 vss {0.15f*wire_scale}
 Cw_b3p4 b3p4 vss {0.15f*wire_scale}
 Cw_b3n4 b3n4 vss {0.15f*wire_scale}
-Cw_b4p4 b4p4 vss {0.15f*wire_scale}
-Cw_b4n4 b4n4 vss {0.15f*wire_scale}
 Cw_b1p3 b1p3 vss {0.15f*wire_scale}
 Cw_b1n3 b1n3 vss {0.15f*wire_scale}
-Cw_b2p3 b2p3 vss {0.15f*wire_scale}
-Cw_b2n3 b2n3 vss {0.15f*wire_scale}
 Cw_b3p3 b3p3 vss {0.15f*wire_scale}
 Cw_b3n3 b3n3 vss {0.15f*wire_scale}
-Cw_b4p3 b4p3 vss {0.15f*wire_scale}
-Cw_b4n3 b4n3 vss {0.15f*wire_scale}
 Cw_b1p2 b1p2 vss {0.15f*wire_scale}
 Cw_b1n2 b1n2 vss {0.15f*wire_scale}
-Cw_b2p2 b2p2 vss {0.15f*wire_scale}
-Cw_b2n2 b2n2 vss {0.15f*wire_scale}
 Cw_b3p2 b3p2 vss {0.15f*wire_scale}
 Cw_b3n2 b3n2 vss {0.15f*wire_scale}
-Cw_b4p2 b4p2 vss {0.15f*wire_scale}
-Cw_b4n2 b4n2 vss {0.15f*wire_scale}
 Cw_b1p1 b1p1 vss {0.15f*wire_scale}
 Cw_b1n1 b1n1 vss {0.15f*wire_scale}
-Cw_b2p1 b2p1 vss {0.15f*wire_scale}
-Cw_b2n1 b2n1 vss {0.15f*wire_scale}
 Cw_b3p1 b3p1 vss {0.15f*wire_scale}
 Cw_b3n1 b3n1 vss {0.15f*wire_scale}
-Cw_b4p1 b4p1 vss {0.15f*wire_scale}
-Cw_b4n1 b4n1 vss {0.15f*wire_scale}
 Cw_b1p0 b1p0 vss {0.15f*wire_scale}
 Cw_b1n0 b1n0 vss {0.15f*wire_scale}
-Cw_b2p0 b2p0 vss {0.15f*wire_scale}
-Cw_b2n0 b2n0 vss {0.15f*wire_scale}
 Cw_b3p0 b3p0 vss {0.15f*wire_scale}
 Cw_b3n0 b3n0 vss {0.15f*wire_scale}
-Cw_b4p0 b4p0 vss {0.15f*wire_scale}
-Cw_b4n0 b4n0 vss {0.15f*wire_scale}
 
 * start-up
 Ckick s1p vss {0.5f*cap_scale} $ breaks the symmetry so the ring leaves its common-mode rest within a cycle or two

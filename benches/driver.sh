@@ -1,0 +1,175 @@
+#!/bin/sh
+set -eu
+. benches/common.sh
+bench_setup
+
+LEVEL=$(awk -v v="$VDD" 'BEGIN { printf "%.4f", v / 2 }')
+LOW=$(awk -v v="$VDD" 'BEGIN { printf "%.4f", 0.2 * v }')
+UPPER=$(awk -v v="$VDD" 'BEGIN { printf "%.4f", 0.6 * v }')
+VPRE=0.35
+
+# common part of every deck: bias, oscillator at vpre, buffer and its loads
+# (supplies ramp from zero, as in the oscillator bench)
+write_head() {
+    cat <<DECK
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+
+Vvco vdd_vco 0 pwl(0 0 100p {vdd})
+Vdrv vdd_drv 0 pwl(0 0 100p {vdd})
+Vaux vdd 0 pwl(0 0 100p {vdd})
+Vss vss 0 0
+
+Xbias vdd vss vdd vss vdd vdd vss vss vbn vbp vbpv vpre bias
+Cw_vbn vbn vss {1f*wire_scale}
+Cw_vbp vbp vss {1f*wire_scale}
+Cw_vbpv vbpv vss {1f*wire_scale}
+Cw_vpre vpre vss {1f*wire_scale}
+
+Vctl vctrl_src 0 $VPRE
+Rctl vctrl_src vctrl 1.6k
+Cw_vctrl vctrl vss {1f*wire_scale}
+
+Xvco vdd_vco vss vdd vctrl vbpv
++ bt14 bt13 bt12 bt11 bt10 bt9 bt8 bt7 bt6 bt5 bt4 bt3 bt2 bt1 bt0 outp outn vco
+Xbuf vdd_vco vss outp outn ck ckb vco_buf
+Cw_outp outp vss {1f*wire_scale}
+Cw_outn outn vss {1f*wire_scale}
+Cw_ck ck vss {2f*wire_scale}
+Cw_ckb ckb vss {2f*wire_scale}
+
+* clock gates of the divider and counter (35 fins on ck, 4 on ckb)
+Nload_ckp load_ck ck vdd vdd pmos_rvt l=21n nfin=18 asej=2.52e-14 adej=2.52e-14 psej=1.072e-6 pdej=1.072e-6
+Nload_ckn load_ck ck vss vss nmos_rvt l=21n nfin=17 asej=2.38e-14 adej=2.38e-14 psej=1.018e-6 pdej=1.018e-6
+Nload_ckbp load_ckb ckb vdd vdd pmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7
+Nload_ckbn load_ckb ckb vss vss nmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7
+Cw_load_ck load_ck vss {1f*wire_scale}
+Cw_load_ckb load_ckb vss {1f*wire_scale}
+DECK
+}
+
+# figure FILE NAME: the value of NAME in tonra-meas output
+figure() {
+    awk -v n="$2" '$1 == n && $2 == "=" { print $3; found = 1 } END { if (!found) exit 1 }' "$1"
+}
+
+# band search: step from band 15 down to band 0 at vpre, one segment at a time
+FIRST=6.5
+SETTLE=1.5
+WINDOW=1
+TSTOP=$(awk -v f="$FIRST" -v s="$SETTLE" -v w="$WINDOW" 'BEGIN { print f + w + 15 * (s + w) }')
+deck="$SIGNOFF_DIR/search.sp"
+{
+    echo "* band search at vpre, corner $CORNER"
+    write_head
+    echo "Xdrv vdd_drv vss ck out drv"
+    echo "Cw_out out vss {10f*wire_scale}"
+    echo "Csample out vss {50f*cap_scale}"
+    for k in 14 13 12 11 10 9 8 7 6 5 4 3 2 1 0; do
+        on=$(awk -v f="$FIRST" -v s="$SETTLE" -v w="$WINDOW" -v k="$k" 'BEGIN { printf "%.3f", f + w + (14 - k) * (s + w) }')
+        echo "Vbt$k bt$k 0 pwl(0 0 ${on}n 0 $(awk -v t="$on" 'BEGIN { printf "%.3f", t + 0.02 }')n {vdd})"
+    done
+    echo ".tran 4p ${TSTOP}n 0 4p"
+    echo ".control"
+    echo "run"
+    echo "set wr_singlescale"
+    echo "set wr_vecnames"
+    echo "wrdata search.dat v(ck)"
+    echo ".endc"
+    echo ".end"
+} > "$deck"
+run_spice search.sp
+"$MEAS" span "$SIGNOFF_DIR/search.dat" --to "${TSTOP}e-9" > /dev/null || die "band search stopped before ${TSTOP} ns"
+
+table="$SIGNOFF_DIR/search.txt"
+: > "$table"
+band=15
+while [ "$band" -ge 0 ]; do
+    from=$(awk -v f="$FIRST" -v s="$SETTLE" -v w="$WINDOW" -v b="$band" 'BEGIN {
+        if (b == 15) print f "e-9"; else print f + w + (14 - b) * (s + w) + s "e-9" }')
+    to=$(awk -v f="$FIRST" -v s="$SETTLE" -v w="$WINDOW" -v b="$band" 'BEGIN { print f + w + (15 - b) * (s + w) "e-9" }')
+    "$MEAS" freq "$SIGNOFF_DIR/search.dat" v\(ck\) --level "$LEVEL" --from "$from" --to "$to" > "$SIGNOFF_DIR/search.freq" \
+        || die "no frequency in band $band"
+    echo "$band $(figure "$SIGNOFF_DIR/search.freq" freq_ghz)" >> "$table" || die "no frequency in band $band"
+    band=$((band - 1))
+done
+
+nearest() {
+    awk -v target="$1" 'function abs(x) { return x < 0 ? -x : x }
+        NR == 1 || abs($2 - target) < best { best = abs($2 - target); band = $1 }
+        END { print band }' "$table"
+}
+BANDS="$(nearest 4.0) $(nearest 4.8)"
+
+# driver into the sampling load at each band; 1 ps steps for 20-80 % edges
+FIRST=6.5
+WINDOW=3
+TSTOP=$(awk -v f="$FIRST" -v w="$WINDOW" 'BEGIN { print f + w }')
+results="$SIGNOFF_DIR/driver.txt"
+: > "$results"
+for band in $BANDS; do
+    name=$(printf 'drive%02d' "$band")
+    deck="$SIGNOFF_DIR/$name.sp"
+    {
+        echo "* driver at band $band, corner $CORNER"
+        write_head
+        echo "Xdrv vdd_drv vss ck out drv"
+        echo "Cw_out out vss {10f*wire_scale}"
+        echo "Csample out vss {50f*cap_scale}"
+        for k in 14 13 12 11 10 9 8 7 6 5 4 3 2 1 0; do
+            if [ "$k" -ge "$band" ]; then
+                echo "Vbt$k bt$k 0 pwl(0 0 100p {vdd})"
+            else
+                echo "Vbt$k bt$k 0 0"
+            fi
+        done
+        echo ".tran 1p ${TSTOP}n 0 1p"
+        echo ".control"
+        echo "run"
+        echo "let upper = v(out) - $UPPER"
+        echo "set wr_singlescale"
+        echo "set wr_vecnames"
+        echo "wrdata $name.dat v(out) upper v(vdd_drv) i(vdrv)"
+        echo ".endc"
+        echo ".end"
+    } > "$deck"
+    run_spice "$name.sp"
+    data="$SIGNOFF_DIR/$name.dat"
+    "$MEAS" span "$data" --to "${TSTOP}e-9" > /dev/null || die "$name stopped before ${TSTOP} ns"
+
+    # 20-80 %: the rise runs from out at 20 % to upper (out less 60 %) at 20 %, the fall the other way
+    from="${FIRST}e-9"
+    "$MEAS" delay "$data" v\(out\) upper --level "$LOW" --edge-a rise --edge-b rise --from "$from" > "$SIGNOFF_DIR/$name.rise" \
+        || die "no rising edges at the load in band $band"
+    "$MEAS" delay "$data" upper v\(out\) --level "$LOW" --edge-a fall --edge-b fall --from "$from" > "$SIGNOFF_DIR/$name.fall" \
+        || die "no falling edges at the load in band $band"
+    "$MEAS" duty "$data" v\(out\) --level "$LEVEL" --from "$from" > "$SIGNOFF_DIR/$name.duty" \
+        || die "no duty cycle at the load in band $band"
+    "$MEAS" freq "$data" v\(out\) --level "$LEVEL" --from "$from" > "$SIGNOFF_DIR/$name.freq" \
+        || die "no frequency at the load in band $band"
+    "$MEAS" power "$data" --v v\(vdd_drv\) --i i\(vdrv\) --from "$from" > "$SIGNOFF_DIR/$name.power" \
+        || die "no driver power in band $band"
+    rise=$(figure "$SIGNOFF_DIR/$name.rise" delay_max_ps) || die "no rise time in band $band"
+    fall=$(figure "$SIGNOFF_DIR/$name.fall" delay_max_ps) || die "no fall time in band $band"
+    duty=$(figure "$SIGNOFF_DIR/$name.duty" duty_pct) || die "no duty cycle in band $band"
+    freq=$(figure "$SIGNOFF_DIR/$name.freq" freq_ghz) || die "no frequency in band $band"
+    power=$(figure "$SIGNOFF_DIR/$name.power" power_mw) || die "no driver power in band $band"
+    echo "$band $freq $rise $fall $duty $power" >> "$results"
+done
+
+# slowest edge and the duty cycle furthest from 50 % over both bands;
+# power at the faster band
+awk 'function abs(x) { return x < 0 ? -x : x }
+{
+    if ($3 > edge) edge = $3
+    if ($4 > edge) edge = $4
+    if (NR == 1 || abs($5 - 50) > abs(duty - 50)) duty = $5
+    if ($2 > fastest) { fastest = $2; power = $6 }
+    n++
+}
+END {
+    if (n != 2) { print "error: expected two bands" > "/dev/stderr"; exit 1 }
+    printf "transition_ps = %.2f\n", edge
+    printf "duty_pct = %.2f\n", duty
+    printf "power_mw = %.4f\n", power
+}' "$results" || die "driver results incomplete"
