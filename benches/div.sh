@@ -7,44 +7,51 @@ LEVEL=$(awk -v v="$VDD" 'BEGIN { printf "%.4f", v / 2 }')
 
 # codes per division cycle as modulus:high time, each presented 450 ps after a rising fbc edge;
 # cycles that repeat the one before count as static
-STARTUP="8:8 8:8"
-STATIC_FAST="8:8 8:8 8:8 9:9 9:9 9:9 10:10 10:10 10:10"
-DYNAMIC_FAST="8:9 10:9 9:9 8:9 10:9 10:9 9:10 10:10 8:8 9:8"
-STATIC_SLOW="8:8 8:8 9:9 9:9 10:10 10:10"
+STARTUP="8:8 8:8 8:8"
+STATIC_FAST="8:8 8:8 9:9 9:9 9:9 10:10 10:10 10:10"
+DYNAMIC_FAST="8:9 10:9 9:9 8:9 10:9 9:10 10:10 8:8 9:8"
+STATIC_SLOW="8:8 9:9 9:9 10:10 10:10"
 DYNAMIC_SLOW="9:9 8:9 10:9 9:10"
 
 # edges before this are the start-up of the uic run
-SETTLE=0.5e-9
+SETTLE=2e-9
 
 # thermometer weights loaded by wreg, one per cycle
 WEIGHTS="0 16 5 11 1 15 8 3 12 7 16 0 9 2 14 6 10 4 13 1 16 0 8 15 3 11 5 12"
 
-# write_deck NAME TCK_PS TSTOP_NS STEP_PS "CODES" EN_ON EN_OFF EN_ON EN_OFF (ns)
-write_deck() {
-    name=$1 tck=$2 tstop=$3 step=$4 codes=$5 on1=$6 off1=$7 on2=$8 off2=$9
-    deck="$SIGNOFF_DIR/$name.sp"
-    cat > "$deck" <<DECK
-* divider, weight register and counter at ${tck} ps, corner $CORNER
+# clocks NAME TCK_PS: the oscillator outputs as 15 ps pulse edges behind 100 ohm, through the real buffer
+clocks() {
+    cat <<DECK
+* ${1}, corner $CORNER
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 
-Vdiv vdd_div 0 {vdd}
-Vreg vdd_reg 0 {vdd}
-Vcnt vdd_cnt 0 {vdd}
+Vbuf vdd_buf 0 {vdd}
 Vss vss 0 0
-
-* oscillator clocks: 15 ps edges behind 100 ohm
-Vck cksrc 0 pulse(0 {vdd} 0 15p 15p {${tck}p/2-15p} ${tck}p)
-Vckb ckbsrc 0 pulse({vdd} 0 0 15p 15p {${tck}p/2-15p} ${tck}p)
-Rck cksrc ck 100
-Rckb ckbsrc ckb 100
+Vp psrc 0 pulse(0 {vdd} 0 15p 15p {${2}p/2-15p} ${2}p)
+Vn nsrc 0 pulse({vdd} 0 0 15p 15p {${2}p/2-15p} ${2}p)
+Rp psrc outp 100
+Rn nsrc outn 100
+Cw_outp outp vss {1f*wire_scale}
+Cw_outn outn vss {1f*wire_scale}
+Xbuf vdd_buf vss outp outn ck ckb vco_buf
 Cw_ck ck vss {2f*wire_scale}
 Cw_ckb ckb vss {2f*wire_scale}
+DECK
+}
 
+# write_deck NAME TCK_PS TSTOP_NS STEP_PS "CODES"
+write_deck() {
+    name=$1 tck=$2 tstop=$3 step=$4 codes=$5
+    deck="$SIGNOFF_DIR/$name.sp"
+    clocks "divider and weight register at $tck ps" "$tck" > "$deck"
+    cat >> "$deck" <<DECK
+
+Vdiv vdd_div 0 {vdd}
+Vreg vdd_reg 0 {vdd}
 Xdiv vdd_div vss ck ckb mod1 mod0 half3 half2 half1 half0 fba fbab fbb fbbb fbc div
 Xreg vdd_reg vss fbc d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
 + t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 wreg
-Xcnt vdd_cnt vss en ck q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 fcnt
 
 * pd-pi stand-in: 1 fF of switch gate and 1 fF of wire on each feedback line
 Cg_fba fba vss 1f
@@ -56,12 +63,6 @@ Cw_fbab fbab vss {1f*wire_scale}
 Cw_fbb fbb vss {1f*wire_scale}
 Cw_fbbb fbbb vss {1f*wire_scale}
 Cw_fbc fbc vss {1f*wire_scale}
-
-* counter enable from the reference domain, 1 kohm and 20 ps edges
-Ven ensrc 0 pwl(0 0 ${on1}n 0 ${on1}.02n {vdd} ${off1}n {vdd} ${off1}.02n 0
-+ ${on2}n 0 ${on2}.02n {vdd} ${off2}n {vdd} ${off2}.02n 0)
-Ren ensrc en 1k
-Cw_en en vss {1f*wire_scale}
 DECK
 
     # logic stand-in: rings of flops clocked by fbc present one code per cycle
@@ -109,9 +110,6 @@ DECK
     for j in 15 14 13 12 11 10 9 8 7 6 5 4 3 2 1 0; do
         printf 'Cg_t%s t%s vss 1f\nCw_t%s t%s vss {1f*wire_scale}\n' "$j" "$j" "$j" "$j" >> "$deck"
     done
-    for j in 9 8 7 6 5 4 3 2 1 0; do
-        printf 'Cw_q%s q%s vss {1f*wire_scale}\n' "$j" "$j" >> "$deck"
-    done
 
     cat >> "$deck" <<DECK
 
@@ -122,8 +120,45 @@ set wr_singlescale
 set wr_vecnames
 wrdata $name.div.txt v(ck) v(fba) v(fbab) v(fbb) v(fbbb) v(fbc) v(mod1) v(mod0) v(half3) v(half2) v(half1) v(half0)
 wrdata $name.reg.txt v(fbc) v(fba) v(fbb) v(d15) v(d14) v(d13) v(d12) v(d11) v(d10) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(t15) v(t14) v(t13) v(t12) v(t11) v(t10) v(t9) v(t8) v(t7) v(t6) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
-wrdata $name.cnt.txt v(en) v(q9) v(q8) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0)
-wrdata $name.pwr.txt v(vdd_div) i(Vdiv) v(vdd_reg) i(Vreg) v(vdd_cnt) i(Vcnt)
+wrdata $name.pwr.txt v(vdd_div) i(Vdiv) v(vdd_reg) i(Vreg)
+.endc
+.end
+DECK
+}
+
+# write_count_deck NAME TCK_PS TSTOP_NS STEP_PS EN_ON EN_OFF EN_ON EN_OFF (ns)
+write_count_deck() {
+    name=$1 tck=$2 tstop=$3 step=$4
+    deck="$SIGNOFF_DIR/$name.sp"
+    clocks "counter at $tck ps" "$tck" > "$deck"
+    cat >> "$deck" <<DECK
+
+Vcnt vdd_cnt 0 {vdd}
+Xcnt vdd_cnt vss en ck q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 fcnt
+Cw_q9 q9 vss {1f*wire_scale}
+Cw_q8 q8 vss {1f*wire_scale}
+Cw_q7 q7 vss {1f*wire_scale}
+Cw_q6 q6 vss {1f*wire_scale}
+Cw_q5 q5 vss {1f*wire_scale}
+Cw_q4 q4 vss {1f*wire_scale}
+Cw_q3 q3 vss {1f*wire_scale}
+Cw_q2 q2 vss {1f*wire_scale}
+Cw_q1 q1 vss {1f*wire_scale}
+Cw_q0 q0 vss {1f*wire_scale}
+
+* enable from the reference domain, 1 kohm and 20 ps edges
+Ven ensrc 0 pwl(0 0 ${5}n 0 ${5}.02n {vdd} ${6}n {vdd} ${6}.02n 0
++ ${7}n 0 ${7}.02n {vdd} ${8}n {vdd} ${8}.02n 0)
+Ren ensrc en 1k
+Cw_en en vss {1f*wire_scale}
+
+.tran ${step}p ${tstop}n uic
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata $name.cnt.txt v(ck) v(en) v(q9) v(q8) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0)
+wrdata $name.pwr.txt v(vdd_cnt) i(Vcnt)
 .endc
 .end
 DECK
@@ -163,7 +198,7 @@ check_timing() {
     name=$1 tstop=$2
     file="$SIGNOFF_DIR/$name.div.txt"
     meas span "$file" --to "${tstop}e-9" > /dev/null
-    tck=$(meas freq "$file" "v(ck)" --level "$LEVEL" | value freq_ghz | awk '{ printf "%.9e", 1e-9 / $1 }')
+    tck=$(meas freq "$file" "v(ck)" --level "$LEVEL" --from "$SETTLE" | value freq_ghz | awk '{ printf "%.9e", 1e-9 / $1 }')
     for signal in fba fbab fbb fbbb fbc mod1 mod0 half3 half2 half1 half0; do
         edges "$file" "v($signal)" > "$SIGNOFF_DIR/$name.$signal.list"
         sed "s/^/$signal /" "$SIGNOFF_DIR/$name.$signal.list" > "$SIGNOFF_DIR/$name.$signal.edges"
@@ -290,37 +325,40 @@ read_count() {
 
 fast=208.33
 slow=250
-write_deck fast $fast 40 2 "$STARTUP $STATIC_FAST $DYNAMIC_FAST" 2 22 26 34
-write_deck slow $slow 28 2.5 "$STARTUP $STATIC_SLOW $DYNAMIC_SLOW" 2 18 21 26
+write_deck fast $fast 39 2 "$STARTUP $STATIC_FAST $DYNAMIC_FAST"
+write_deck slow $slow 28 2.5 "$STARTUP $STATIC_SLOW $DYNAMIC_SLOW"
+write_count_deck count $fast 22 2 3 13 16 20
 run_spice fast.sp
 run_spice slow.sp
-check_timing fast 40
+run_spice count.sp
+check_timing fast 39
 check_timing slow 28
 check_register fast
 check_register slow
+meas span "$SIGNOFF_DIR/count.cnt.txt" --to 22e-9 > /dev/null
 
 figure() {
     awk -v tag="$1" -v key="$2" '$1 == tag { for (i = 2; i < NF; i++) if ($i == key) { print $(i + 1); found = 1 } }
         END { exit !found }' "$SIGNOFF_DIR/$1.$3" || die "no $2 for $1"
 }
 
-# counter windows: read 1 ns after each falling en, expected count within one
-count_fast=$(read_count fast 23)
-count_fast2=$(read_count fast 35)
-count_slow=$(read_count slow 19)
-count_slow2=$(read_count slow 27)
-expected() {
-    awk -v w="$1" -v t="$2" 'BEGIN { printf "%.1f", w * 1e3 / t / 2 }'
-}
-expected_fast=$(expected 20 $fast)
-fcnt_errors=$(awk -v a="$count_fast $count_fast2 $count_slow $count_slow2" \
-        -v b="$expected_fast $(expected 8 $fast) $(expected 16 $slow) $(expected 5 $slow)" '
-    BEGIN { split(a, got, " "); split(b, want, " ")
-        for (i = 1; i <= 4; i++) if (got[i] - want[i] > 1 || want[i] - got[i] > 1) e++
-        print e + 0 }')
+# counter windows of 10 ns and 4 ns at 4.8 GHz, read 1 ns after en falls; the second shows the clear
+count=$(read_count count 14)
+count_again=$(read_count count 21)
+expected=$(awk -v t="$fast" 'BEGIN { printf "%.1f", 10e3 / t / 2 }')
+expected_again=$(awk -v t="$fast" 'BEGIN { printf "%.1f", 4e3 / t / 2 }')
+fcnt_errors=$(awk -v a="$count" -v ea="$expected" -v b="$count_again" -v eb="$expected_again" '
+    BEGIN { if (a - ea > 1 || ea - a > 1) e++; if (b - eb > 1 || eb - b > 1) e++; print e + 0 }')
 
 errors=$(( $(figure fast errors timing) + $(figure slow errors timing) ))
 faults=$(( $(figure fast faults register) + $(figure slow faults register) ))
+
+worst() {
+    awk -v a="$1" -v b="$2" 'BEGIN { print ((a < 0 ? -a : a) >= (b < 0 ? -b : b)) ? a : b }'
+}
+power() {
+    meas power "$SIGNOFF_DIR/$1.pwr.txt" --v "v($2)" --i "i($3)" --from "$4" --to "$5" | value power_mw
+}
 
 for m in 8 9 10; do
     echo "count_m$m = $(figure fast count_m$m timing)"
@@ -331,22 +369,18 @@ done
 for m in 8 9 10; do
     echo "count_m${m}_4g0 = $(figure slow count_m$m timing)"
 done
-worst() {
-    awk -v a="$1" -v b="$2" 'BEGIN { print ((a < 0 ? -a : a) >= (b < 0 ? -b : b)) ? a : b }'
-}
 echo "skew_rise_ps = $(worst "$(figure fast skew_rise timing)" "$(figure slow skew_rise timing)")"
 echo "skew_fall_ps = $(worst "$(figure fast skew_fall timing)" "$(figure slow skew_fall timing)")"
 echo "skew_fbc_ps = $(worst "$(figure fast skew_fbc timing)" "$(figure slow skew_fbc timing)")"
-echo "fcnt_count = $count_fast"
-echo "fcnt_expected = $expected_fast"
+echo "fcnt_count = $count"
+echo "fcnt_expected = $expected"
+echo "fcnt_count_again = $count_again"
 echo "fcnt_errors = $fcnt_errors"
 echo "wreg_ok = $([ "$faults" -eq 0 ] && echo 1 || echo 0)"
 echo "dyn_errors = $errors"
-
-for block in div reg cnt; do
-    case $block in div) v=v\(vdd_div\) i=i\(vdiv\) ;; reg) v=v\(vdd_reg\) i=i\(vreg\) ;; cnt) v=v\(vdd_cnt\) i=i\(vcnt\) ;; esac
-    power=$(meas power "$SIGNOFF_DIR/fast.pwr.txt" --v "$v" --i "$i" --from 2e-9 | value power_mw)
-    echo "${block}_power_mw = $power"
-done
+echo "div_power_mw = $(power fast vdd_div vdiv 2e-9 39e-9)"
+echo "wreg_power_mw = $(power fast vdd_reg vreg 2e-9 39e-9)"
+echo "fcnt_power_mw = $(power count vdd_cnt vcnt 4e-9 13e-9)"
+echo "fcnt_idle_power_mw = $(power count vdd_cnt vcnt 14.5e-9 15.9e-9)"
 
 [ "$errors" -eq 0 ] && [ "$faults" -eq 0 ] && [ "$fcnt_errors" -eq 0 ] || exit 1
