@@ -275,5 +275,5 @@ Cw_b3p0 b3p0 vss {0.15f*wire_scale}
 Cw_b3n0 b3n0 vss {0.15f*wire_scale}
 
 * start-up
-Ckick s1p vss {0.5f*cap_scale} $ breaks the symmetry so the ring leaves its common-mode rest within a cycle or two
+Ckick s1p vss {0.5f*cap_scale} $ breaks the symmetry of the simulated ring so that it starts within 2 ns of power-up
 .ends
