@@ -23,7 +23,7 @@ calc() {
     awk "BEGIN { printf \"%.6e\", $1 }"
 }
 
-# clock NAME DELAY [inverted]: 500 MHz, 15 ps edges behind 100 ohm
+# clock NAME DELAY [inverted] gives 500 MHz with 15 ps edges behind 100 ohm
 clock() {
     if [ "${3:-}" = inverted ]; then low="{vdd}" high=0; else low=0 high="{vdd}"; fi
     printf 'V%s %s_src 0 pulse(%s %s %s 15p 15p 985p 2n)\nR%s %s_src %s 100\n' \
@@ -177,7 +177,7 @@ DECK
     } > "$SIGNOFF_DIR/$name.sp"
 }
 
-# the weights step through 0..16 while FBA and FBB are both low; each code settles for one
+# the weights step through 0..16 while FBA and FBB are both low, and each code settles for one
 # reference cycle and is averaged over the next
 CODE_CYCLES=2
 LEAD_CYCLES=4
@@ -195,7 +195,7 @@ weight_sources() {
     done
 }
 
-# transfer NAME CELLS: out held at mid-supply for DC by an inductor, so that its mean is the
+# transfer NAME: out held at mid-supply for DC by an inductor, so that its mean is the
 # same at every code while the filter still sets the ripple
 transfer_deck() {
     name=$1

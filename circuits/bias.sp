@@ -7,7 +7,7 @@ Nenablen enable_b en vss vss nmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 pse
 * constant-gm core
 Ncorep1 core_n core_p vdd vdd pmos_rvt l=168n nfin=16 asej=2.24e-14 adej=2.24e-14 psej=9.64e-7 pdej=9.64e-7 $ long and wide for matching
 Ncorep2 core_p core_p vdd vdd pmos_rvt l=168n nfin=16 asej=2.24e-14 adej=2.24e-14 psej=9.64e-7 pdej=9.64e-7 $ matches Ncorep1
-Ncoren1 core_n core_n vss vss nmos_rvt l=168n nfin=16 asej=2.24e-14 adej=2.24e-14 psej=9.64e-7 pdej=9.64e-7 $ 12u reference, long and wide for matching
+Ncoren1 core_n core_n vss vss nmos_rvt l=168n nfin=16 asej=2.24e-14 adej=2.24e-14 psej=9.64e-7 pdej=9.64e-7 $ 10u reference, long and wide for matching
 Ncoren2 core_p core_n core_s vss nmos_rvt l=168n nfin=64 asej=8.96e-14 adej=8.96e-14 psej=3.556e-6 pdej=3.556e-6 $ 4x Ncoren1 sets the gm ratio
 Rcore core_s vss {5.4k*res_scale}
 
@@ -42,7 +42,7 @@ Nvbn vbn vbn vss vss nmos_rvt l=336n nfin=16 asej=2.24e-14 adej=2.24e-14 psej=9.
 
 * oscillator source bias
 Nvbpvsrc vbpv_ref core_p vdd vdd pmos_rvt l=168n nfin=8 asej=1.12e-14 adej=1.12e-14 psej=5.32e-7 pdej=5.32e-7 $ half the core current
-Nvbpvref vbpv_ref vbpv_ref vss vss nmos_slvt l=84n nfin=24 asej=3.36e-14 adej=3.36e-14 psej=1.396e-6 pdej=1.396e-6 $ 0.5u a fin keeps the copy near weak inversion
+Nvbpvref vbpv_ref vbpv_ref vss vss nmos_slvt l=84n nfin=24 asej=3.36e-14 adej=3.36e-14 psej=1.396e-6 pdej=1.396e-6 $ 0.2u a fin keeps the copy near weak inversion
 Nvbpvfeed vbpv vbpv_ref vss vss nmos_slvt l=84n nfin=90 asej=1.26e-13 adej=1.26e-13 psej=4.96e-6 pdej=4.96e-6 $ vbpv sits near 0.1 V at ss, so the copy must saturate at very low vds
 Nvbpv vbpv vbpv vdd vdd pmos_rvt l=42n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ the oscillator mirrors this device
 

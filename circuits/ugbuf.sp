@@ -1,6 +1,7 @@
 .subckt ugbuf vdd vss vbn in out
 
-* ripple replica
+* the pairs hold only the mean of dmy, and this capacitor takes the dmy leg's 1 GHz
+* current, so dmy ripples as much as out but in anti-phase
 Cripple out vss {1.2p*cap_scale}
 
 * nmos pair, upper half of the window
