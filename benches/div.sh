@@ -7,7 +7,7 @@ LEVEL=$(awk -v v="$VDD" 'BEGIN { printf "%.4f", v / 2 }')
 
 # codes per division cycle as modulus:high time, each presented 450 ps after a rising fbc edge;
 # cycles that repeat the one before count as static
-STARTUP="8:8 8:8 8:8"
+STARTUP="8:8 8:8 8:8 8:8"
 STATIC_FAST="8:8 8:8 9:9 9:9 9:9 10:10 10:10 10:10"
 DYNAMIC_FAST="8:9 10:9 9:9 8:9 10:9 9:10 10:10 8:8 9:8"
 STATIC_SLOW="8:8 9:9 9:9 10:10 10:10"
@@ -325,14 +325,14 @@ read_count() {
 
 fast=208.33
 slow=250
-write_deck fast $fast 39 2 "$STARTUP $STATIC_FAST $DYNAMIC_FAST"
-write_deck slow $slow 28 2.5 "$STARTUP $STATIC_SLOW $DYNAMIC_SLOW"
+write_deck fast $fast 41 2 "$STARTUP $STATIC_FAST $DYNAMIC_FAST"
+write_deck slow $slow 30 2.5 "$STARTUP $STATIC_SLOW $DYNAMIC_SLOW"
 write_count_deck count $fast 22 2 3 13 16 20
 run_spice fast.sp
 run_spice slow.sp
 run_spice count.sp
-check_timing fast 39
-check_timing slow 28
+check_timing fast 41
+check_timing slow 30
 check_register fast
 check_register slow
 meas span "$SIGNOFF_DIR/count.cnt.txt" --to 22e-9 > /dev/null
@@ -378,8 +378,8 @@ echo "fcnt_count_again = $count_again"
 echo "fcnt_errors = $fcnt_errors"
 echo "wreg_ok = $([ "$faults" -eq 0 ] && echo 1 || echo 0)"
 echo "dyn_errors = $errors"
-echo "div_power_mw = $(power fast vdd_div vdiv 2e-9 39e-9)"
-echo "wreg_power_mw = $(power fast vdd_reg vreg 2e-9 39e-9)"
+echo "div_power_mw = $(power fast vdd_div vdiv 2e-9 41e-9)"
+echo "wreg_power_mw = $(power fast vdd_reg vreg 2e-9 41e-9)"
 echo "fcnt_power_mw = $(power count vdd_cnt vcnt 4e-9 13e-9)"
 echo "fcnt_idle_power_mw = $(power count vdd_cnt vcnt 14.5e-9 15.9e-9)"
 
