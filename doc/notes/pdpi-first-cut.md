@@ -35,23 +35,23 @@ R = 1.6 kOhm, C1 = 35 pF and C2 = 1.2 pF, each scaled by its corner parameter. W
 
 benches/pdpi.sh runs the window ends and the static transfer. For the window ends, vctrl starts at 0.20 V plus half the ripple and at 0.50 V less half the ripple (41 mV at tt and ss, 64 mV at ff), and the weight register steps w through 0, 8 and 16 with FBA led by w/16 of an oscillator period, so the interpolated edge stays at quadrature. The static transfer holds vctrl's mean at vdd/2 with a 1 uH inductor beside the filter, steps w from 0 to 16 with FBB one oscillator period (226.6 ps) after FBA, and averages the out current over one reference cycle per code. The mismatch runs repeat it for each seed with a threshold offset on every device of the deck. INL and DNL are against the endpoint line.
 
-Results from `signoff sim signoff/tonra.toml pdpi --corner C` on 2026-12-20 (schematic, 10 seeds). The tt and ss runs used the bias before its ladder switches were resized, which moved vpre's psel steps only.
+Results from `signoff sim signoff/tonra.toml pdpi --corner C` on 2026-12-20 (schematic, 10 seeds). The ss run used the bias before its ladder switches were resized, which changes only vpre's psel steps and the ladder's share of the power.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| out_min_lo, out_max_lo (V) | 0.223, 0.266 | 0.245, 0.281 | |
-| dmy_min_lo, dmy_max_lo (V) | 0.248, 0.299 | 0.288, 0.325 | |
-| out_min_hi, out_max_hi (V) | 0.453, 0.499 | 0.456, 0.493 | |
-| dmy_min_hi, dmy_max_hi (V) | 0.444, 0.505 | 0.444, 0.500 | |
-| vds_tail_min (V) | 0.151 | 0.153 | |
-| ripple_pp_mv | 45.3 | 36.7 | |
-| power_mw (pdpi, ugbuf, bias, filter) | 0.78 | 0.70 | |
-| lsb_ua | -2.33 | -2.22 | |
-| iout at w = 0, 8, 16 (uA) | 20.6, 1.6, -16.7 | 27.6, 9.2, -8.0 | |
-| inl_matched_lsb, dnl_matched_lsb | 0.168, 0.056 | 0.263, 0.217 | |
-| inl_lsb, dnl_lsb (worst seed) | 0.302, 0.115 | 0.347, 0.286 | |
-| inl_rms_lsb (worst seed) | 0.170 | 0.257 | |
-| wall time (s) | 1023 | 1025 | |
+| out_min_lo, out_max_lo (V) | 0.223, 0.266 | 0.245, 0.281 | 0.221, 0.274 |
+| dmy_min_lo, dmy_max_lo (V) | 0.248, 0.299 | 0.288, 0.325 | 0.240, 0.295 |
+| out_min_hi, out_max_hi (V) | 0.453, 0.499 | 0.456, 0.493 | 0.437, 0.494 |
+| dmy_min_hi, dmy_max_hi (V) | 0.444, 0.506 | 0.444, 0.500 | 0.431, 0.494 |
+| vds_tail_min (V) | 0.151 | 0.153 | 0.161 |
+| ripple_pp_mv | 45.3 | 36.7 | 56.7 |
+| power_mw (pdpi, ugbuf, bias, filter) | 0.88 | 0.70 | 1.16 |
+| lsb_ua | -2.33 | -2.22 | -2.49 |
+| iout at w = 0, 8, 16 (uA) | 20.6, 1.6, -16.7 | 27.6, 9.2, -8.0 | 18.4, -2.0, -21.5 |
+| inl_matched_lsb, dnl_matched_lsb | 0.168, 0.056 | 0.263, 0.217 | 0.188, 0.062 |
+| inl_lsb, dnl_lsb (worst seed) | 0.302, 0.115 | 0.347, 0.286 | 0.390, 0.139 |
+| inl_rms_lsb (worst seed) | 0.170 | 0.257 | 0.215 |
+| wall time (s) | 943 | 1025 | 1044 |
 
 The runs shared the machine with other simulations, so the wall time is close to the CPU time of the single-threaded ngspice runs. About a third of it goes to the two window runs, which carry the weight register's 176 devices.
 
