@@ -1,6 +1,6 @@
 #!/bin/sh
 # closed loop on transistors at one corner: band and vctrl from the IP's own tuning,
-# a phase error of about 100 ps at the first reference edge, 300 ns of settling
+# a phase error of about 100 ps at the first reference edge, 200 ns of settling
 set -eu
 . benches/common.sh
 bench_setup
@@ -10,7 +10,7 @@ awk -v n="$NFRAC" 'BEGIN { exit !(n ~ /^[0-9]+(\.[0-9]+)?$/ && n + 0 >= 8.0 && n
     || die "NFRAC=$NFRAC is not a number from 8.0 to 9.6"
 
 FREF=500e6
-SETTLE=300e-9
+SETTLE=200e-9
 PHASE_ERROR=100e-12
 TARGET=$(awk -v n="$NFRAC" -v f="$FREF" 'BEGIN { printf "%.6e", n * f }')
 GAIN_CODE=3
@@ -18,16 +18,16 @@ GAIN_CODE=3
 iverilog -g2012 -o "$SIGNOFF_DIR/logic.vvp" benches/cosim/loop_logic.sv rtl/tonra_modulator.sv \
     || die "the modulator does not compile"
 
-# bits of a code, most significant first, as supply levels
+# bits of a code, most significant first, tied to the rails
 levels() {
     awk -v code="$1" -v width="$2" 'BEGIN {
         for (bit = width - 1; bit >= 0; bit--)
-            printf "%s ", (int(code / 2 ^ bit) % 2) ? "{vdd}" : "0" }'
+            printf "%s ", (int(code / 2 ^ bit) % 2) ? "vdd" : "vss" }'
 }
 
 # thermometer of the band code: segment k on when k >= band
 band_levels() {
-    awk -v band="$1" 'BEGIN { for (k = 14; k >= 0; k--) printf "%s ", (k >= band) ? "{vdd}" : "0" }'
+    awk -v band="$1" 'BEGIN { for (k = 14; k >= 0; k--) printf "%s ", (k >= band) ? "vdd" : "vss" }'
 }
 
 # user and system time of every child so far; times must run in this shell, not a subshell
@@ -127,10 +127,10 @@ mean_of() {
 # tuning: the filter preset to vpre, the reference held; sets tuned_f and tuned_v
 tune() {
     tune_deck="tune_b$1_p$2"
-    write_deck "$tune_deck" "$1" "{vdd}" "$2" 0.35 1 6n 0 4p
-    run_deck "$tune_deck" 6e-9
-    tuned_f=$(freq_of "$tune_deck" 3e-9 6e-9)
-    tuned_v=$(mean_of "$tune_deck" "v(xtonra.vctrl)" 3e-9 6e-9)
+    write_deck "$tune_deck" "$1" "{vdd}" "$2" 0.35 1 10n 0 4p
+    run_deck "$tune_deck" 10e-9
+    tuned_f=$(freq_of "$tune_deck" 7e-9 10e-9)
+    tuned_v=$(mean_of "$tune_deck" "v(xtonra.vctrl)" 7e-9 10e-9)
     [ -n "$tuned_f" ] && [ -n "$tuned_v" ] || die "tuning run in band $1 gave no frequency"
 }
 
@@ -166,17 +166,17 @@ awk -v v="$vctrl0" 'BEGIN { exit !(v >= 0.2 && v <= 0.5) }' \
 
 # phase: the first feedback edges with the reference held, then a reference edge placed
 # so that feedback comes PHASE_ERROR after quadrature
-write_deck phase "$band" 0 0 "$vctrl0" 1 8n 0 2p
-run_deck phase 8e-9
+write_deck phase "$band" 0 0 "$vctrl0" 1 12n 0 4p
+run_deck phase 12e-9
 fb_edge=$("$MEAS" edges "$SIGNOFF_DIR/phase.txt" "v(xtonra.fba)" --level "$(awk -v v="$VDD" 'BEGIN { print v / 2 }')" \
-    --edge rise --from 3.5e-9 --to 8e-9 | awk '$1 == "edge" { print $3; exit }')
-[ -n "$fb_edge" ] || die "no feedback edge after 3.5 ns in the phase run"
+    --edge rise --from 8e-9 --to 12e-9 | awk '$1 == "edge" { print $3; exit }')
+[ -n "$fb_edge" ] || die "no feedback edge after 8 ns in the phase run"
 ref_delay=$(awk -v e="$fb_edge" -v f="$FREF" -v p="$PHASE_ERROR" 'BEGIN { printf "%.4e", e - 0.25 / f - p }')
 
 # settling run: only the last 45 reference cycles are kept
 tstop=$(awk -v d="$ref_delay" -v s="$SETTLE" 'BEGIN { printf "%.4e", d + s }')
 tstart=$(awk -v t="$tstop" -v f="$FREF" 'BEGIN { printf "%.4e", t - 45 / f }')
-write_deck settle "$band" 0 0 "$vctrl0" "$ref_delay" "$tstop" "$tstart" 2p
+write_deck settle "$band" 0 0 "$vctrl0" "$ref_delay" "$tstop" "$tstart" 4p
 run_deck settle "$tstop"
 
 "$MEAS" lock "$SIGNOFF_DIR/settle.txt" --out "v(ckout)" --ref "v(ref)" \
@@ -195,3 +195,4 @@ echo "vctrl_preset_v = $vctrl0"
 echo "kvco_ghz_per_v = $(awk -v k="$kvco" 'BEGIN { printf "%.4f", k / 1e9 }')"
 children_cpu > "$SIGNOFF_DIR/cpu.txt"
 echo "cpu_s = $(cat "$SIGNOFF_DIR/cpu.txt")"
+echo "finfet_devices = $(grep -c '^[Nn]' "$SIGNOFF_NETLIST")"
