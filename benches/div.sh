@@ -327,7 +327,7 @@ fast=208.33
 slow=250
 write_deck fast $fast 41 2 "$STARTUP $STATIC_FAST $DYNAMIC_FAST"
 write_deck slow $slow 30 2.5 "$STARTUP $STATIC_SLOW $DYNAMIC_SLOW"
-write_count_deck count $fast 22 2 3 13 16 20
+write_count_deck count $fast 23 2 3 13 16 20
 run_spice fast.sp
 run_spice slow.sp
 run_spice count.sp
@@ -335,16 +335,16 @@ check_timing fast 41
 check_timing slow 30
 check_register fast
 check_register slow
-meas span "$SIGNOFF_DIR/count.cnt.txt" --to 22e-9 > /dev/null
+meas span "$SIGNOFF_DIR/count.cnt.txt" --to 23e-9 > /dev/null
 
 figure() {
     awk -v tag="$1" -v key="$2" '$1 == tag { for (i = 2; i < NF; i++) if ($i == key) { print $(i + 1); found = 1 } }
         END { exit !found }' "$SIGNOFF_DIR/$1.$3" || die "no $2 for $1"
 }
 
-# counter windows of 10 ns and 4 ns at 4.8 GHz, read 1 ns after en falls; the second shows the clear
-count=$(read_count count 14)
-count_again=$(read_count count 21)
+# counter windows of 10 ns and 4 ns at 4.8 GHz, read 2 ns after en falls; the second shows the clear
+count=$(read_count count 15)
+count_again=$(read_count count 22)
 expected=$(awk -v t="$fast" 'BEGIN { printf "%.1f", 10e3 / t / 2 }')
 expected_again=$(awk -v t="$fast" 'BEGIN { printf "%.1f", 4e3 / t / 2 }')
 fcnt_errors=$(awk -v a="$count" -v ea="$expected" -v b="$count_again" -v eb="$expected_again" '

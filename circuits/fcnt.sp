@@ -92,64 +92,64 @@ Nc4p4 q4 c4_y c4_c vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54
 Nc4n4 q4 c4_y vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: minimum
 
 * bit 5
-Nc5p1 c5_x q5 vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: minimum
-Nc5n2 c5_x q4 c5_a vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: minimum
-Nc5n1 c5_a q5 vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: minimum
-Nc5n3 c5_y q4 vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: loses to the clear device
-Nc5p3 c5_b q4 vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: minimum
-Nc5p2 c5_y c5_x c5_b vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: minimum
-Nc5pr c5_y clrn vdd vdd pmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ 2 fins: overrides the predischarge while clearing
-Nc5p5 c5_c q4 vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: minimum
-Nc5p4 q5 c5_y c5_c vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: minimum
-Nc5n4 q5 c5_y vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: minimum
+Nc5p1 c5_x q5 vdd vdd pmos_rvt l=42n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin, 42 nm: holds the bit through a 128 ns window
+Nc5n2 c5_x q4 c5_a vss nmos_rvt l=42n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin, 42 nm: holds the bit through a 128 ns window
+Nc5n1 c5_a q5 vss vss nmos_rvt l=42n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin, 42 nm: holds the bit through a 128 ns window
+Nc5n3 c5_y q4 vss vss nmos_rvt l=42n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin, 42 nm: loses to the clear device, low leakage
+Nc5p3 c5_b q4 vdd vdd pmos_rvt l=42n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin, 42 nm: holds the bit through a 128 ns window
+Nc5p2 c5_y c5_x c5_b vdd pmos_rvt l=42n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin, 42 nm: holds the bit through a 128 ns window
+Nc5pr c5_y clrn vdd vdd pmos_rvt l=42n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ 2 fins, 42 nm: overrides the predischarge while clearing
+Nc5p5 c5_c q4 vdd vdd pmos_rvt l=42n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin, 42 nm: holds the bit through a 128 ns window
+Nc5p4 q5 c5_y c5_c vdd pmos_rvt l=42n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin, 42 nm: holds the bit through a 128 ns window
+Nc5n4 q5 c5_y vss vss nmos_rvt l=42n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin, 42 nm: holds the bit through a 128 ns window
 
 * bit 6
-Nc6p1 c6_x q6 vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: minimum
-Nc6n2 c6_x q5 c6_a vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: minimum
-Nc6n1 c6_a q6 vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: minimum
-Nc6n3 c6_y q5 vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: loses to the clear device
-Nc6p3 c6_b q5 vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: minimum
-Nc6p2 c6_y c6_x c6_b vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: minimum
-Nc6pr c6_y clrn vdd vdd pmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ 2 fins: overrides the predischarge while clearing
-Nc6p5 c6_c q5 vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: minimum
-Nc6p4 q6 c6_y c6_c vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: minimum
-Nc6n4 q6 c6_y vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: minimum
+Nc6p1 c6_x q6 vdd vdd pmos_rvt l=42n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin, 42 nm: holds the bit through a 128 ns window
+Nc6n2 c6_x q5 c6_a vss nmos_rvt l=42n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin, 42 nm: holds the bit through a 128 ns window
+Nc6n1 c6_a q6 vss vss nmos_rvt l=42n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin, 42 nm: holds the bit through a 128 ns window
+Nc6n3 c6_y q5 vss vss nmos_rvt l=42n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin, 42 nm: loses to the clear device, low leakage
+Nc6p3 c6_b q5 vdd vdd pmos_rvt l=42n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin, 42 nm: holds the bit through a 128 ns window
+Nc6p2 c6_y c6_x c6_b vdd pmos_rvt l=42n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin, 42 nm: holds the bit through a 128 ns window
+Nc6pr c6_y clrn vdd vdd pmos_rvt l=42n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ 2 fins, 42 nm: overrides the predischarge while clearing
+Nc6p5 c6_c q5 vdd vdd pmos_rvt l=42n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin, 42 nm: holds the bit through a 128 ns window
+Nc6p4 q6 c6_y c6_c vdd pmos_rvt l=42n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin, 42 nm: holds the bit through a 128 ns window
+Nc6n4 q6 c6_y vss vss nmos_rvt l=42n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin, 42 nm: holds the bit through a 128 ns window
 
 * bit 7
-Nc7p1 c7_x q7 vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: minimum
-Nc7n2 c7_x q6 c7_a vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: minimum
-Nc7n1 c7_a q7 vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: minimum
-Nc7n3 c7_y q6 vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: loses to the clear device
-Nc7p3 c7_b q6 vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: minimum
-Nc7p2 c7_y c7_x c7_b vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: minimum
-Nc7pr c7_y clrn vdd vdd pmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ 2 fins: overrides the predischarge while clearing
-Nc7p5 c7_c q6 vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: minimum
-Nc7p4 q7 c7_y c7_c vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: minimum
-Nc7n4 q7 c7_y vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: minimum
+Nc7p1 c7_x q7 vdd vdd pmos_rvt l=42n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin, 42 nm: holds the bit through a 128 ns window
+Nc7n2 c7_x q6 c7_a vss nmos_rvt l=42n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin, 42 nm: holds the bit through a 128 ns window
+Nc7n1 c7_a q7 vss vss nmos_rvt l=42n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin, 42 nm: holds the bit through a 128 ns window
+Nc7n3 c7_y q6 vss vss nmos_rvt l=42n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin, 42 nm: loses to the clear device, low leakage
+Nc7p3 c7_b q6 vdd vdd pmos_rvt l=42n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin, 42 nm: holds the bit through a 128 ns window
+Nc7p2 c7_y c7_x c7_b vdd pmos_rvt l=42n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin, 42 nm: holds the bit through a 128 ns window
+Nc7pr c7_y clrn vdd vdd pmos_rvt l=42n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ 2 fins, 42 nm: overrides the predischarge while clearing
+Nc7p5 c7_c q6 vdd vdd pmos_rvt l=42n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin, 42 nm: holds the bit through a 128 ns window
+Nc7p4 q7 c7_y c7_c vdd pmos_rvt l=42n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin, 42 nm: holds the bit through a 128 ns window
+Nc7n4 q7 c7_y vss vss nmos_rvt l=42n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin, 42 nm: holds the bit through a 128 ns window
 
 * bit 8
-Nc8p1 c8_x q8 vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: minimum
-Nc8n2 c8_x q7 c8_a vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: minimum
-Nc8n1 c8_a q8 vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: minimum
-Nc8n3 c8_y q7 vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: loses to the clear device
-Nc8p3 c8_b q7 vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: minimum
-Nc8p2 c8_y c8_x c8_b vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: minimum
-Nc8pr c8_y clrn vdd vdd pmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ 2 fins: overrides the predischarge while clearing
-Nc8p5 c8_c q7 vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: minimum
-Nc8p4 q8 c8_y c8_c vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: minimum
-Nc8n4 q8 c8_y vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: minimum
+Nc8p1 c8_x q8 vdd vdd pmos_rvt l=42n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin, 42 nm: holds the bit through a 128 ns window
+Nc8n2 c8_x q7 c8_a vss nmos_rvt l=42n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin, 42 nm: holds the bit through a 128 ns window
+Nc8n1 c8_a q8 vss vss nmos_rvt l=42n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin, 42 nm: holds the bit through a 128 ns window
+Nc8n3 c8_y q7 vss vss nmos_rvt l=42n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin, 42 nm: loses to the clear device, low leakage
+Nc8p3 c8_b q7 vdd vdd pmos_rvt l=42n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin, 42 nm: holds the bit through a 128 ns window
+Nc8p2 c8_y c8_x c8_b vdd pmos_rvt l=42n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin, 42 nm: holds the bit through a 128 ns window
+Nc8pr c8_y clrn vdd vdd pmos_rvt l=42n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ 2 fins, 42 nm: overrides the predischarge while clearing
+Nc8p5 c8_c q7 vdd vdd pmos_rvt l=42n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin, 42 nm: holds the bit through a 128 ns window
+Nc8p4 q8 c8_y c8_c vdd pmos_rvt l=42n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin, 42 nm: holds the bit through a 128 ns window
+Nc8n4 q8 c8_y vss vss nmos_rvt l=42n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin, 42 nm: holds the bit through a 128 ns window
 
 * bit 9
-Nc9p1 c9_x q9 vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: minimum
-Nc9n2 c9_x q8 c9_a vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: minimum
-Nc9n1 c9_a q9 vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: minimum
-Nc9n3 c9_y q8 vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: loses to the clear device
-Nc9p3 c9_b q8 vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: minimum
-Nc9p2 c9_y c9_x c9_b vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: minimum
-Nc9pr c9_y clrn vdd vdd pmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ 2 fins: overrides the predischarge while clearing
-Nc9p5 c9_c q8 vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: minimum
-Nc9p4 q9 c9_y c9_c vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: minimum
-Nc9n4 q9 c9_y vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: minimum
+Nc9p1 c9_x q9 vdd vdd pmos_rvt l=42n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin, 42 nm: holds the bit through a 128 ns window
+Nc9n2 c9_x q8 c9_a vss nmos_rvt l=42n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin, 42 nm: holds the bit through a 128 ns window
+Nc9n1 c9_a q9 vss vss nmos_rvt l=42n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin, 42 nm: holds the bit through a 128 ns window
+Nc9n3 c9_y q8 vss vss nmos_rvt l=42n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin, 42 nm: loses to the clear device, low leakage
+Nc9p3 c9_b q8 vdd vdd pmos_rvt l=42n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin, 42 nm: holds the bit through a 128 ns window
+Nc9p2 c9_y c9_x c9_b vdd pmos_rvt l=42n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin, 42 nm: holds the bit through a 128 ns window
+Nc9pr c9_y clrn vdd vdd pmos_rvt l=42n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ 2 fins, 42 nm: overrides the predischarge while clearing
+Nc9p5 c9_c q8 vdd vdd pmos_rvt l=42n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin, 42 nm: holds the bit through a 128 ns window
+Nc9p4 q9 c9_y c9_c vdd pmos_rvt l=42n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin, 42 nm: holds the bit through a 128 ns window
+Nc9n4 q9 c9_y vss vss nmos_rvt l=42n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin, 42 nm: holds the bit through a 128 ns window
 
 * wire loads
 Cw_e1 e1 vss {0.15f*wire_scale}
