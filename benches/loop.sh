@@ -134,9 +134,16 @@ tune() {
     [ -n "$tuned_f" ] && [ -n "$tuned_v" ] || die "tuning run in band $1 gave no frequency"
 }
 
-# bands run slow (0) to fast (15); step toward the target until it is bracketed
-band=${LOOP_BAND_START:-8}
-tune "$band" 0
+# bands run slow (0) to fast (15) in steps of about 3.6 %: a first run in band 8 points
+# at the band to start from, then single steps toward the target until it is bracketed
+BAND_STEP=1.036
+tune 8 0
+band=$(awk -v f="$tuned_f" -v t="$TARGET" -v r="$BAND_STEP" 'BEGIN {
+    b = 8 + log(t / f) / log(r); b = (b < 0) ? int(b - 0.5) : int(b + 0.5)
+    if (b < 0) b = 0; if (b > 15) b = 15; print b }')
+if [ "$band" != 8 ]; then
+    tune "$band" 0
+fi
 f_here=$tuned_f v_here=$tuned_v
 if awk -v f="$f_here" -v t="$TARGET" 'BEGIN { exit !(f < t) }'; then dir=1; else dir=-1; fi
 while :; do
