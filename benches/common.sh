@@ -32,3 +32,14 @@ run_spice() {
         die "ngspice reported an error on $spice_deck (see $SIGNOFF_DIR/$spice_log)"
     fi
 }
+
+# usable control window: 0.20 to 0.50 V less half the vctrl ripple at each end;
+# sets RIPPLE, WINDOW_LOW and WINDOW_HIGH for the corner
+usable_window() {
+    case $CORNER in
+        ff) RIPPLE=0.064 ;;
+        *) RIPPLE=0.041 ;;
+    esac
+    WINDOW_LOW=$(awk -v r="$RIPPLE" 'BEGIN { printf "%.4f", 0.20 + r / 2 }')
+    WINDOW_HIGH=$(awk -v r="$RIPPLE" 'BEGIN { printf "%.4f", 0.50 - r / 2 }')
+}

@@ -168,8 +168,9 @@ tune "$band" 2
 f_down=$tuned_f v_down=$tuned_v
 kvco=$(awk -v a="$f_up" -v b="$f_down" -v va="$v_up" -v vb="$v_down" 'BEGIN { printf "%.6e", (a - b) / (va - vb) }')
 vctrl0=$(awk -v f="$f_here" -v v="$v_here" -v k="$kvco" -v t="$TARGET" 'BEGIN { printf "%.4f", v + (t - f) / k }')
-awk -v v="$vctrl0" 'BEGIN { exit !(v >= 0.2 && v <= 0.5) }' \
-    || die "vctrl for $TARGET Hz in band $band is $vctrl0 V, outside the control window"
+usable_window
+awk -v v="$vctrl0" -v lo="$WINDOW_LOW" -v hi="$WINDOW_HIGH" 'BEGIN { exit !(v >= lo && v <= hi) }' \
+    || die "vctrl for $TARGET Hz in band $band is $vctrl0 V, outside the usable window $WINDOW_LOW to $WINDOW_HIGH V"
 
 # phase: the first feedback edges with the reference held, then a reference edge placed
 # so that feedback comes PHASE_ERROR after quadrature

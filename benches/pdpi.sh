@@ -11,13 +11,9 @@ SEEDS=${SIGNOFF_MISMATCH_SEEDS:?}
 AVT=${SIGNOFF_AVT_MV_UM:?}
 HALF=$(awk -v v="$VDD" 'BEGIN { print v / 2 }')
 
-# vctrl ripple taken off both ends of the 0.20 to 0.50 V window
-case $CORNER in
-    ff) RIPPLE=0.064 ;;
-    *) RIPPLE=0.041 ;;
-esac
-OUT_LO=$(awk -v r="$RIPPLE" 'BEGIN { printf "%.4f", 0.20 + r / 2 }')
-OUT_HI=$(awk -v r="$RIPPLE" 'BEGIN { printf "%.4f", 0.50 - r / 2 }')
+usable_window
+OUT_LO=$WINDOW_LOW
+OUT_HI=$WINDOW_HIGH
 
 calc() {
     awk "BEGIN { printf \"%.6e\", $1 }"

@@ -5,13 +5,9 @@ bench_setup
 
 LEVEL=$(awk -v v="$VDD" 'BEGIN { printf "%.4f", v / 2 }')
 
-# usable window: the compliance window 0.20 to 0.50 V less half the ripple at each end
-case $CORNER in
-    ff) RIPPLE=0.064 ;;
-    *) RIPPLE=0.041 ;;
-esac
-LOW=$(awk -v r="$RIPPLE" 'BEGIN { printf "%.4f", 0.20 + r / 2 }')
-HIGH=$(awk -v r="$RIPPLE" 'BEGIN { printf "%.4f", 0.50 - r / 2 }')
+usable_window
+LOW=$WINDOW_LOW
+HIGH=$WINDOW_HIGH
 
 # five evenly spaced vctrl points; the middle one is vpre (0.35 V)
 POINTS=$(awk -v lo="$LOW" -v hi="$HIGH" 'BEGIN {
