@@ -124,50 +124,52 @@ mean_of() {
     "$MEAS" mean "$SIGNOFF_DIR/$1.txt" "$2" --from "$3" --to "$4" | awk '$1 == "mean" { print $3 }'
 }
 
-# tuning: the filter preset to vpre, the reference held; sets tuned_f and tuned_v
+# tuning: vctrl starts on the filter at the given voltage with the reference held and the
+# preset off, as the settling run starts; sets tuned_f (and tuned_v, the mean vctrl, as a check)
 tune() {
-    tune_deck="tune_b$1_p$2"
-    write_deck "$tune_deck" "$1" "{vdd}" "$2" 0.35 1 10n 0 4p
+    tune_deck=$(printf 'tune_b%s_v%s' "$1" "$2")
+    write_deck "$tune_deck" "$1" 0 0 "$2" 1 10n 0 4p
     run_deck "$tune_deck" 10e-9
     tuned_f=$(freq_of "$tune_deck" 7e-9 10e-9)
     tuned_v=$(mean_of "$tune_deck" "v(xtonra.vctrl)" 7e-9 10e-9)
     [ -n "$tuned_f" ] && [ -n "$tuned_v" ] || die "tuning run in band $1 gave no frequency"
 }
 
-# bands run slow (0) to fast (15) in steps of about 3.6 %: a first run in band 8 points
-# at the band to start from, then single steps toward the target until it is bracketed
+# bands run slow (0) to fast (15) in steps of about 3.6 %: a first run in band 8 at vpre
+# points at the band to start from, then single steps toward the target until it is bracketed
+VPRE=0.35
 BAND_STEP=1.036
-tune 8 0
+tune 8 "$VPRE"
 band=$(awk -v f="$tuned_f" -v t="$TARGET" -v r="$BAND_STEP" 'BEGIN {
     b = 8 + log(t / f) / log(r); b = (b < 0) ? int(b - 0.5) : int(b + 0.5)
     if (b < 0) b = 0; if (b > 15) b = 15; print b }')
 if [ "$band" != 8 ]; then
-    tune "$band" 0
+    tune "$band" "$VPRE"
 fi
-f_here=$tuned_f v_here=$tuned_v
+f_here=$tuned_f
 if awk -v f="$f_here" -v t="$TARGET" 'BEGIN { exit !(f < t) }'; then dir=1; else dir=-1; fi
 while :; do
     next=$((band + dir))
     [ "$next" -ge 0 ] && [ "$next" -le 15 ] || break
-    tune "$next" 0
-    f_next=$tuned_f v_next=$tuned_v
+    tune "$next" "$VPRE"
+    f_next=$tuned_f
     crossed=$(awk -v a="$f_here" -v b="$f_next" -v t="$TARGET" 'BEGIN { print ((a - t) * (b - t) <= 0) }')
     if [ "$crossed" = 1 ]; then
         closer=$(awk -v a="$f_here" -v b="$f_next" -v t="$TARGET" \
             'BEGIN { da = a - t; db = b - t; if (da < 0) da = -da; if (db < 0) db = -db; print (db < da) }')
-        [ "$closer" = 1 ] && { band=$next; f_here=$f_next; v_here=$v_next; }
+        [ "$closer" = 1 ] && { band=$next; f_here=$f_next; }
         break
     fi
-    band=$next f_here=$f_next v_here=$v_next
+    band=$next f_here=$f_next
 done
 
-# gain at vpre from psel 01 (+100 mV) and 10 (-100 mV)
-tune "$band" 1
-f_up=$tuned_f v_up=$tuned_v
-tune "$band" 2
-f_down=$tuned_f v_down=$tuned_v
-kvco=$(awk -v a="$f_up" -v b="$f_down" -v va="$v_up" -v vb="$v_down" 'BEGIN { printf "%.6e", (a - b) / (va - vb) }')
-vctrl0=$(awk -v f="$f_here" -v v="$v_here" -v k="$kvco" -v t="$TARGET" 'BEGIN { printf "%.4f", v + (t - f) / k }')
+# gain from vpre + 50 mV, then one step to the target and a check of the frequency there
+tune "$band" 0.40
+kvco=$(awk -v a="$tuned_f" -v b="$f_here" -v va=0.40 -v vb="$VPRE" 'BEGIN { printf "%.6e", (a - b) / (va - vb) }')
+vctrl0=$(awk -v f="$f_here" -v v="$VPRE" -v k="$kvco" -v t="$TARGET" 'BEGIN { printf "%.4f", v + (t - f) / k }')
+tune "$band" "$vctrl0"
+preset_offset=$(awk -v f="$tuned_f" -v t="$TARGET" 'BEGIN { printf "%.3f", (f - t) / 1e6 }')
+vctrl0=$(awk -v f="$tuned_f" -v v="$vctrl0" -v k="$kvco" -v t="$TARGET" 'BEGIN { printf "%.4f", v + (t - f) / k }')
 usable_window
 awk -v v="$vctrl0" -v lo="$WINDOW_LOW" -v hi="$WINDOW_HIGH" 'BEGIN { exit !(v >= lo && v <= hi) }' \
     || die "vctrl for $TARGET Hz in band $band is $vctrl0 V, outside the usable window $WINDOW_LOW to $WINDOW_HIGH V"
@@ -200,6 +202,7 @@ grep -E '^(freq_error_khz|phase_error_ps|phase_offset_ps|residue_pp_ps) = ' "$SI
 grep -E '^power_mw = ' "$SIGNOFF_DIR/power.txt"
 echo "band = $band"
 echo "vctrl_preset_v = $vctrl0"
+echo "preset_offset_mhz = $preset_offset"
 echo "kvco_ghz_per_v = $(awk -v k="$kvco" 'BEGIN { printf "%.4f", k / 1e9 }')"
 children_cpu > "$SIGNOFF_DIR/cpu.txt"
 echo "cpu_s = $(cat "$SIGNOFF_DIR/cpu.txt")"
