@@ -52,9 +52,9 @@ write_deck() {
 .include $SIGNOFF_NETLIST
 .include $ROOT/circuits/tonra.sp
 
-* the supply ramps from zero, which starts the ring; an operating point with the
-* supply up leaves the ring at its symmetric point
-Vdd vdd 0 pwl(0 0 100p {vdd})
+* the run starts from the preset state with no operating point: the buffered ring has none
+* that converges, and a supply ramp lets the detector pull vctrl far from its preset
+Vdd vdd 0 {vdd}
 Vss vss 0 0
 
 * reference: 500 MHz, 20 ps edges behind 100 ohm, held low until its first edge
@@ -91,7 +91,7 @@ aout [mod1_d mod0_d half3_d half2_d half1_d half0_d
 .save v(ref) v(xtonra.fba) v(xtonra.fbb) v(ckout) v(xtonra.ck) v(xtonra.vctrl) v(vdd) i(vdd)
 + v(xtonra.t15) v(xtonra.t14) v(xtonra.t13) v(xtonra.t12) v(xtonra.t11) v(xtonra.t10) v(xtonra.t9) v(xtonra.t8)
 + v(xtonra.t7) v(xtonra.t6) v(xtonra.t5) v(xtonra.t4) v(xtonra.t3) v(xtonra.t2) v(xtonra.t1) v(xtonra.t0)
-.tran $d_step $d_stop $d_start $d_step
+.tran $d_step $d_stop $d_start $d_step uic
 
 .control
 set wr_singlescale
