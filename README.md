@@ -14,7 +14,37 @@ TONRA is a fractional-N ring PLL that clocks a 4.0 to 4.8 GS/s time-interleaved 
 
 ## Results
 
-RESULTS_TABLE
+Figures are from the CI run of `signoff run signoff/tonra.toml` on 2026-12-20 (run "CI 2026-12-20" below), on schematics with the stated wire loads and junction areas. No layout exists, so no figure comes from an extracted layout. The worst corner is given where a row holds at every corner.
+
+| row | limit | tt | ss | ff | source | status |
+|---|---|---|---|---|---|---|
+| range_low (GHz) | at most 4.0 | 3.048 | 2.629 | 3.461 | schematic, vco bench | met |
+| range_high (GHz) | at least 4.8 | 5.726 | 5.217 | 5.985 | schematic, vco bench | met |
+| band_overlap (%) | at least 30 | 62.3 | 39.1 | 74.0 | schematic, vco bench | met |
+| pdpi_inl (LSB, worst of 10 seeds) | at most 0.5 | 0.302 | 0.347 | 0.390 | schematic, pdpi bench | met |
+| spur_500m (dBc) | at most -32 | | | | | pending: the spur bench is not built yet |
+| spur_1g (dBc) | at most -32 | | | | | pending: the spur bench is not built yet |
+| driver_edge (ps) | at most 25 | 11.2 | 19.4 | 6.7 | schematic, driver bench | met |
+| driver_duty (%) | 45 to 55 | 50.9 | 51.5 | 50.5 | schematic, driver bench | met |
+| bandwidth_low (MHz) | at least 18 | | | | | pending: the model is not built yet |
+| bandwidth_high (MHz) | at most 32 | | | | | pending: the model is not built yet |
+| phase_margin (deg) | at least 55 | | | | | pending: the model is not built yet |
+| cold_start (us) | at most 2.0 | | | | | pending: the model and the start-up logic are not built yet |
+| relock (ns) | at most 400 | | | | | pending: the model and the relock logic are not built yet |
+| jitter (ps rms, estimate) | at most 5.0 | | | | | pending: the model and its noise estimate are not built yet |
+| jitter_stretch (ps rms, estimate) | at most 3.5 | | | | | stretch row, pending with jitter |
+| lock_tt (kHz) | at most 500 | 45.8 | | | schematic, loop bench | met |
+| lock (kHz) | at most 500 | 45.8 | 1376 | 65.1 | schematic, loop bench | met at tt and ff; pending at ss, where the loop was still settling at the end of the run (see the note on lock at ss) |
+| lock_phase (ps) | at most 30 | 12.7 | 24.6 | 12.9 | schematic, loop bench | met |
+| model_agreement (%) | at most 20 | | | | | pending: the model is not built yet |
+| power_analog (mW) | at most 32 | 1.97 | | | schematic, loop bench | met |
+| logic_bench, logic_cases, logic_reset | 0 failures, at least 6 cases, 0 unknowns | | | | | pending: the logic bench is not built yet |
+| flow_setup, flow_hold, flow_drc, power_logic | slack at least 0, 0 violations, at most 32 mW | | | | | pending: the flow script is not built yet |
+| ip_power_mw (goal) | at most 32 | | | | | pending: needs power_logic |
+
+The loop bench starts each corner from a band and vctrl found by tuning runs of the same deck, with the feedback 100 ps late against quadrature, and measures over the last 40 reference cycles of a 200 ns settling run at NFRAC 8.825. Its interpolator is on: the divider's own edge spread (residue) was 222 ps peak to peak at tt, and the interpolated phase error 12.7 ps. The whole tt bench took 1550 s of CPU on a deck of 754 FinFETs (see the note on the run time of the transistor loop).
+
+Project rows from the design review, all met at tt, ss and ff in the same run: the divider counts 8, 9 and 10 (within 0.0003 of a period), changes its modulus every cycle with no error, spaces FBB one oscillator period after FBA to within 0.74 ps on both edges (at most 2 ps), WREG changes its weights only while FBA and FBB are low, and the counter counts ck/2 to within one.
 
 ## Using it
 

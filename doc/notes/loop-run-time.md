@@ -11,6 +11,14 @@ The loop bench (`benches/loop.sh`, run as `signoff sim signoff/tonra.toml loop -
 
 The settling run takes about 5.6 s of CPU a nanosecond. Each of the 22 bridge outputs of the modulator and the reference edges add time-step breakpoints, and ngspice cuts trtol to 1 while XSPICE devices are in the deck. Setting `xtrtol` back to 7 saved 14 % on a tuning run but moved its frequency by 85 ppm, so the default was kept.
 
-The figures of that run were freq_error_khz = 27.0, phase_error_ps = 12.6 (residue 222 ps peak to peak before interpolation), power_mw = 1.97, band 9, vctrl preset 0.356 V and Kvco -1.59 GHz/V. Settling after a 100 ps step is set by the zero of the filter (R C1 = 56 ns), so the settling run was cut to 200 ns, which leaves 120 ns before the 80 ns window over which the figures are taken. The whole bench is then about 22 minutes a corner.
+The figures of that run were freq_error_khz = 27.0, phase_error_ps = 12.6 (residue 222 ps peak to peak before interpolation), power_mw = 1.97, band 9, vctrl preset 0.356 V and Kvco -1.59 GHz/V. Settling after a 100 ps step is set by the zero of the filter (R C1 = 56 ns at tt), so the settling run was cut to 200 ns, which leaves 120 ns before the 80 ns window over which the figures are taken.
 
-At just over 30 minutes for the first version, the tt run sits at the limit above which the two-run substitute of the specification (a behavioural settling run plus ten reference cycles on transistors) serves in place of the whole transistor loop. With the 200 ns run it stays below it at tt. The ss corner is slower and has not been timed yet.
+With the 200 ns run and the start from the preset state, the CI run of `signoff run` on 2026-12-20 took:
+
+| corner | whole loop bench (CPU) |
+|---|---|
+| tt | 1550 s (25.8 min) |
+| ss | 1326 s (22.1 min) |
+| ff | 1700 s (28.3 min) |
+
+Every corner stays below the 30 minutes above which the two-run substitute of the specification (a behavioural settling run plus ten reference cycles on transistors) serves in place of the whole transistor loop, but ff is within 2 minutes of it. The same CI run took 156.9 CPU minutes in all and 32.4 minutes of wall time on 8 cores; on 2 cores it would take about 80 minutes.
