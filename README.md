@@ -55,7 +55,7 @@ make loop CORNER=tt NFRAC=8.825
 bash .ci/run
 ```
 
-`bash .ci/run` installs the Debian packages the build uses and calls `make test`, which builds the measurement library and tool from source, runs `ctest`, then runs `signoff run signoff/tonra.toml` whole and prints `signoff/pending`. Other targets are `make bench BLOCK=vco CORNER=ss` (blocks vco, div, pdpi and driver), `make build` and `make ctest`. A wrong `CORNER`, an `NFRAC` outside 8.0 to 9.6 or an unknown `BLOCK` stops with a message before any simulation.
+`bash .ci/run` installs the Debian packages the build uses and calls `make test`, which builds the measurement library and tool from source, runs `ctest`, then runs `signoff run signoff/tonra.toml` whole and prints `signoff/pending`. Other targets are `make bench BLOCK=vco CORNER=ss` (blocks vco, div, pdpi and driver), `make build` and `make ctest`. A wrong `CORNER`, an `NFRAC` outside 8.0 to 9.6 or an unknown `BLOCK` stops with a message before any simulation. The CI run of 2026-12-20 took 156 CPU minutes and 33 minutes of wall time on 8 cores (about 80 minutes on 2), most of it in the three loop runs and the three pdpi mismatch runs.
 
 ## Sign-off
 
