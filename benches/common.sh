@@ -34,11 +34,12 @@ run_spice() {
 }
 
 # usable control window: 0.20 to 0.50 V less half the vctrl ripple at each end;
-# sets RIPPLE, WINDOW_LOW and WINDOW_HIGH for the corner
+# sets RIPPLE, WINDOW_LOW and WINDOW_HIGH for the corner; the ripple is the loop bench's
+# measured vctrl ripple, 45.3 mV at tt rounded up and 64 mV at ff
 usable_window() {
     case $CORNER in
         ff) RIPPLE=0.064 ;;
-        *) RIPPLE=0.041 ;;
+        *) RIPPLE=0.046 ;;
     esac
     WINDOW_LOW=$(awk -v r="$RIPPLE" 'BEGIN { printf "%.4f", 0.20 + r / 2 }')
     WINDOW_HIGH=$(awk -v r="$RIPPLE" 'BEGIN { printf "%.4f", 0.50 - r / 2 }')
