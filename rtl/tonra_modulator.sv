@@ -19,15 +19,16 @@ module tonra_modulator (
 
     // acc is the residue of the edge that the outputs set up: the divider takes
     // mod for the cycle after that edge, WREG takes the weights for that edge
-    logic [20:0] acc_step;
-    logic [20:0] acc_look;
+    logic [19:0] acc_step;
+    logic        carry_next;
     logic [20:0] requant;
 
-    assign acc_step = {1'b0, acc} + {1'b0, alpha};
-    assign acc_look = {1'b0, acc_step[19:0]} + {1'b0, alpha};
+    // carry of the following step: acc_step + alpha reaches 2^20
+    assign acc_step   = acc + alpha;
+    assign carry_next = acc_step > ~alpha;
 
     // 16 acc plus the last error: integer part is the weight, fraction the new error
-    assign requant = {1'b0, acc_step[19:0]} + {5'b0, err};
+    assign requant = {1'b0, acc_step} + {5'b0, err};
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -36,9 +37,9 @@ module tonra_modulator (
             mod_q  <= '0;
             weight <= '0;
         end else if (!hold) begin
-            acc    <= acc_step[19:0];
+            acc    <= acc_step;
             err    <= requant[15:0];
-            mod_q  <= 2'(nint - 4'd8) + {1'b0, acc_look[20]};
+            mod_q  <= 2'(nint - 4'd8) + {1'b0, carry_next};
             weight <= requant[20:16];
         end
     end
