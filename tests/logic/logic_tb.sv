@@ -1,0 +1,481 @@
+`timescale 1ps/1ps
+
+module logic_tb;
+
+    localparam real GAIN_RATIO = 1.18;
+    localparam real CAL_DESIGN = 4.7;
+    localparam real VPRE_STEP  = 0.099;
+    localparam real WINDOW     = 0.13;
+
+    logic        reference = 0;
+    logic        reference_on = 1;
+    logic        refclk;
+    logic        fbc = 0;
+    logic        rst_n = 0;
+    logic        en;
+    logic [14:0] bt;
+    logic [2:0]  gain;
+    logic [1:0]  psel;
+    logic        pre;
+    logic        cnt_en;
+    logic [9:0]  count = 'x;
+    logic [1:0]  mod;
+    logic [3:0]  half;
+    logic [15:0] weight;
+    logic        reg_write = 0;
+    logic [3:0]  reg_addr = 0;
+    logic [23:0] reg_wdata = 0;
+    logic [23:0] reg_rdata;
+
+    integer failures = 0;
+    integer checks = 0;
+
+    tonra_logic #(
+        .GAIN_RATIO (GAIN_RATIO),
+        .CAL_DESIGN (CAL_DESIGN)
+    ) dut (
+        .refclk    (refclk),
+        .fbc       (fbc),
+        .rst_n     (rst_n),
+        .en        (en),
+        .bt        (bt),
+        .gain      (gain),
+        .psel      (psel),
+        .pre       (pre),
+        .cnt_en    (cnt_en),
+        .count     (count),
+        .mod       (mod),
+        .half      (half),
+        .weight    (weight),
+        .reg_write (reg_write),
+        .reg_addr  (reg_addr),
+        .reg_wdata (reg_wdata),
+        .reg_rdata (reg_rdata)
+    );
+
+    // reference, gated to make an outage
+    always #1000 reference = ~reference;
+    assign refclk = reference && reference_on;
+
+    // toy oscillator: geometric bands at vpre, linear negative gain, a loop that
+    // either locks in quadrature or rails at the window's end
+    real    band_base = 3.6e9;
+    real    band_ratio = 1.036;
+    real    kvco = 1.64e9;
+    real    nfrac_value = 8.825;
+    real    frequency_offset = 0;
+    bit     oscillator_dead = 0;
+    bit     fixed_counts = 0;
+    real    fixed_count [0:15];
+
+    function automatic integer band_of(input logic [14:0] thermometer);
+        return 15 - $countones(thermometer);
+    endfunction
+
+    function automatic real band_frequency(input integer band);
+        if (fixed_counts)
+            return fixed_count[band] / 64e-9;
+        return band_base * band_ratio ** band;
+    endfunction
+
+    function automatic real preset_frequency();
+        real step;
+        step = psel == 2'b01 ? VPRE_STEP : psel == 2'b10 ? -VPRE_STEP : 0.0;
+        return band_frequency(band_of(bt)) - kvco * step;
+    endfunction
+
+    function automatic bit reachable();
+        real error;
+        error = nfrac_value * 500e6 - band_frequency(band_of(bt));
+        if (error < 0) error = -error;
+        return error <= kvco * WINDOW;
+    endfunction
+
+    function automatic real oscillator_frequency();
+        real target;
+        real base;
+        if (oscillator_dead || !en)
+            return 0.0;
+        if (pre)
+            return preset_frequency();
+        target = nfrac_value * 500e6;
+        base = band_frequency(band_of(bt));
+        if (reachable())
+            return target + frequency_offset;
+        return target > base ? base + kvco * WINDOW : base - kvco * WINDOW;
+    endfunction
+
+    function automatic bit in_lock();
+        return en && !pre && !oscillator_dead && reachable() && frequency_offset == 0;
+    endfunction
+
+    // fcnt: counts ck/2 while cnt_en is high and is valid from 2 to 20 ns after it falls
+    realtime count_start;
+    real     count_frequency;
+    bit      frequency_moved = 0;
+    integer  count_serial = 0;
+
+    always @(posedge cnt_en) begin
+        count_start = $realtime;
+        count_frequency = oscillator_frequency();
+        count = 'x;
+    end
+
+    always @(bt or psel or pre)
+        if (cnt_en && oscillator_frequency() != count_frequency && pre)
+            frequency_moved = 1;
+
+    always @(negedge cnt_en) begin
+        integer value;
+        integer serial;
+        count_serial++;
+        serial = count_serial;
+        value = $rtoi(count_frequency / 2.0 * ($realtime - count_start) * 1e-12 + 0.5);
+        count = 'x;
+        #2000;
+        if (serial == count_serial)
+            count = 10'(value);
+        #18000;
+        if (serial == count_serial)
+            count = 'x;
+    end
+
+    // fbc: quadrature to the reference when locked, else free at f / NFRAC
+    real fbc_half_period;
+    initial begin
+        forever begin
+            if (in_lock()) begin
+                @(posedge reference);
+                #500 fbc = 1;
+                #1000 fbc = 0;
+            end else begin
+                fbc_half_period = oscillator_frequency() > 1e8 ? 0.5e12 * nfrac_value / oscillator_frequency() : 5000.0;
+                #(fbc_half_period) fbc = ~fbc;
+            end
+        end
+    end
+
+    task automatic check(input bit ok, input string what);
+        checks++;
+        if (!ok) begin
+            failures++;
+            $display("FAIL %s", what);
+        end
+    endtask
+
+    task automatic write_register(input logic [3:0] address, input logic [23:0] data);
+        @(negedge reference);
+        reg_write = 1;
+        reg_addr  = address;
+        reg_wdata = data;
+        @(negedge reference);
+        reg_write = 0;
+    endtask
+
+    task automatic read_register(input logic [3:0] address, output logic [23:0] data);
+        @(negedge reference);
+        reg_addr = address;
+        #1;
+        data = reg_rdata;
+    endtask
+
+    function automatic logic [23:0] nfrac_word(input real value);
+        integer whole;
+        whole = $rtoi(value);
+        return {4'(whole), 20'($rtoi((value - whole) * 1048576.0 + 0.5))};
+    endfunction
+
+    task automatic set_nfrac(input real value);
+        nfrac_value = value;
+        write_register(4'd0, nfrac_word(value));
+    endtask
+
+    function automatic logic [3:0] state();
+        return dut.status[15:12];
+    endfunction
+
+    // waits for a state, up to limit reference cycles
+    task automatic wait_state(input logic [3:0] wanted, input integer limit, output integer cycles);
+        cycles = 0;
+        while (state() != wanted && cycles < limit) begin
+            @(posedge reference);
+            cycles++;
+        end
+    endtask
+
+    function automatic integer nearest_band(input real value);
+        real    target;
+        real    distance;
+        real    best;
+        integer band;
+        target = 32.0 * value;
+        best = 1e9;
+        band = 0;
+        for (int b = 0; b < 16; b++) begin
+            distance = band_frequency(b) * 64e-9 - target;
+            if (distance < 0) distance = -distance;
+            if (distance < best - 1e-9) begin
+                best = distance;
+                band = b;
+            end
+        end
+        return band;
+    endfunction
+
+    function automatic integer expected_code(input integer difference, input real value);
+        real ideal;
+        if (difference == 0)
+            return 8;
+        ideal = 3.0 + $ln(CAL_DESIGN * value / difference) / $ln(GAIN_RATIO);
+        return $rtoi($floor(ideal + 0.5));
+    endfunction
+
+    task automatic restart();
+        write_register(4'd1, 24'h000002);
+        repeat (4) @(posedge reference);
+        write_register(4'd1, 24'h000003);
+    endtask
+
+    // cold start to lock: band, gain code and time
+    task automatic cold_start(input real value, input string name);
+        integer      cycles;
+        integer      released;
+        integer      difference;
+        integer      wanted;
+        logic [23:0] data;
+        frequency_moved = 0;
+        nfrac_value = value;
+        write_register(4'd1, 24'h000002);
+        write_register(4'd0, nfrac_word(value));
+        write_register(4'd1, 24'h000003);
+        wait_state(4'd6, 1000, released);
+        check(released <= 780, $sformatf("%s: loop released after %0d cycles", name, released));
+        check(band_of(bt) == nearest_band(value),
+              $sformatf("%s: band %0d, nearest %0d", name, band_of(bt), nearest_band(value)));
+        read_register(4'd3, data);
+        check(!$isunknown(data), $sformatf("%s: count read while valid", name));
+        difference = data[19:10];
+        check(difference > 2.0 * kvco * VPRE_STEP * 128e-9 - 1.5 && difference < 2.0 * kvco * VPRE_STEP * 128e-9 + 1.5,
+              $sformatf("%s: calibration difference %0d", name, difference));
+        wanted = expected_code(difference, value);
+        check(gain == (wanted < 0 ? 0 : wanted > 7 ? 7 : wanted),
+              $sformatf("%s: gain code %0d, wanted %0d", name, gain, wanted));
+        check(dut.status[11] == (wanted < 0 || wanted > 7), $sformatf("%s: calibration range flag", name));
+        wait_state(4'd7, 400, cycles);
+        check(state() == 4'd7 && dut.status[0], $sformatf("%s: locked %0d cycles after release", name, cycles));
+        check(!frequency_moved, $sformatf("%s: no band or step change while counting", name));
+        $display("%s: band %0d, difference %0d, gain %0d, released at %0d cycles, locked %0d later",
+                 name, band_of(bt), difference, gain, released, cycles);
+    endtask
+
+    integer      cycles;
+    integer      band_before;
+    integer      gain_before;
+    logic [23:0] data;
+    bit          preset_seen;
+    bit          searched;
+    bit          weight_held;
+    logic [15:0] weight_before;
+
+    initial begin
+        for (int b = 0; b < 16; b++)
+            fixed_count[b] = 0;
+
+        // reset values
+        repeat (3) @(posedge reference);
+        check(en === 1'b0 && pre === 1'b1 && cnt_en === 1'b0, "controls in reset");
+        rst_n = 1;
+        read_register(4'd0, data);
+        check(data === 24'h8d3333, $sformatf("NFRAC reset value %h", data));
+        read_register(4'd1, data);
+        check(data === 24'h000002, $sformatf("CONTROL reset value %h", data));
+        read_register(4'd2, data);
+        check(data === ((24'd3 << 5) | (24'd8 << 1)), $sformatf("STATUS reset value %h", data));
+        read_register(4'd3, data);
+        check(data === 24'h0, "COUNT reset value");
+        read_register(4'd7, data);
+        check(data === 24'h0, "unused address reads zero");
+
+        // writes and read-only registers
+        write_register(4'd0, 24'h912345);
+        read_register(4'd0, data);
+        check(data === 24'h912345, "NFRAC written");
+        write_register(4'd1, 24'h7ff7fe);
+        read_register(4'd1, data);
+        check(data === 24'h0007fe, "CONTROL keeps bits 10 to 0");
+        write_register(4'd2, 24'hffffff);
+        write_register(4'd3, 24'hffffff);
+        read_register(4'd2, data);
+        check(data[15:12] === 4'd0 && en === 1'b0, "STATUS read only, idle without run");
+        write_register(4'd1, 24'h000002);
+        repeat (40) @(posedge reference);
+        check(en === 1'b0 && state() == 4'd0, "idle until run");
+        check(dut.modulator_nint === 4'd9 && dut.modulator_alpha === 20'h12345, "modulator copy follows NFRAC");
+
+        // cold starts across the bands
+        cold_start(8.825, "8.825");
+        cold_start(8.0, "8.0");
+        cold_start(9.6, "9.6");
+        cold_start(9.24, "9.24");
+
+        // bracket [0, 1] needs the fifth window, and band 0 just above the target is kept
+        band_base = 3.95e9;
+        cold_start(8.0, "8.0 between bands 0 and 1");
+        check(!dut.status[8], "no flag between bands 0 and 1");
+        band_base = 4.05e9;
+        cold_start(8.0, "8.0 just below band 0");
+        check(!dut.status[8], "no flag just below band 0");
+        band_base = 3.6e9;
+
+        // gain codes from the oscillator's gain
+        kvco = 1.0e9;
+        cold_start(8.825, "kvco 1.0 GHz/V");
+        kvco = 3.3e9;
+        cold_start(8.825, "kvco 3.3 GHz/V");
+        kvco = 0.5e9;
+        cold_start(8.825, "kvco 0.5 GHz/V");
+        kvco = 1.64e9;
+
+        // equal distances keep the lower band
+        fixed_counts = 1;
+        for (int b = 0; b < 16; b++)
+            fixed_count[b] = 200.0 + 10.0 * b;
+        nfrac_value = 8.90625;
+        write_register(4'd1, 24'h000002);
+        write_register(4'd0, nfrac_word(8.90625));
+        write_register(4'd1, 24'h000003);
+        wait_state(4'd4, 1000, cycles);
+        check(band_of(bt) == 8, $sformatf("count tie keeps the lower band, got %0d", band_of(bt)));
+        fixed_counts = 0;
+
+        // targets beyond the end bands
+        band_base = 4.3e9;
+        nfrac_value = 8.0;
+        write_register(4'd1, 24'h000002);
+        write_register(4'd0, nfrac_word(8.0));
+        write_register(4'd1, 24'h000003);
+        wait_state(4'd9, 2000, cycles);
+        check(state() == 4'd9 && dut.status[8] && !dut.status[9] && band_of(bt) == 0,
+              $sformatf("target below band 0 flagged, state %0d", state()));
+        repeat (2000) @(posedge reference);
+        check(state() == 4'd9 && !dut.status[0] && pre, "no lock after a band error");
+        band_base = 2.5e9;
+        nfrac_value = 9.6;
+        write_register(4'd0, nfrac_word(9.6));
+        repeat (4) @(posedge reference);
+        wait_state(4'd9, 2000, cycles);
+        check(state() == 4'd9 && dut.status[9] && !dut.status[8] && band_of(bt) == 15,
+              $sformatf("target above band 15 flagged, state %0d", state()));
+
+        // just inside band 15's reach: no flag
+        band_base = 2.75e9;
+        nfrac_value = 9.5;
+        write_register(4'd0, nfrac_word(9.5));
+        wait_state(4'd7, 2000, cycles);
+        check(state() == 4'd7 && !dut.status[9] && band_of(bt) == 15, "target just above band 15 locks");
+        band_base = 3.6e9;
+
+        // lock and relock
+        cold_start(8.825, "before outage");
+        band_before = band_of(bt);
+        gain_before = gain;
+        preset_seen = 0;
+        searched = 0;
+        weight_held = 1;
+        @(negedge reference);
+        reference_on = 0;
+        cycles = 0;
+        while (!pre && cycles < 20) begin
+            @(posedge reference);
+            cycles++;
+        end
+        check(pre, $sformatf("preset %0d cycles into the outage", cycles));
+        weight_before = weight;
+        while (cycles < 20) begin
+            @(posedge reference);
+            weight_held &= weight == weight_before;
+            cycles++;
+        end
+        reference_on = 1;
+        check(weight_held, "modulator held while the reference is missing");
+        repeat (8) @(posedge reference);
+        check(!pre, "loop released once the reference returns");
+        cycles = 0;
+        while (state() != 4'd7 && cycles < 400) begin
+            @(posedge reference);
+            searched |= state() == 4'd3;
+            cycles++;
+        end
+        check(state() == 4'd7 && !searched && band_of(bt) == band_before && gain == gain_before,
+              $sformatf("relock with band and gain kept, %0d cycles", cycles));
+
+        // a lost lock keeps the loop running
+        frequency_offset = 50e6;
+        preset_seen = 0;
+        cycles = 0;
+        while (state() == 4'd7 && cycles < 200) begin
+            @(posedge reference);
+            cycles++;
+        end
+        repeat (20) begin
+            @(posedge reference);
+            preset_seen |= pre;
+        end
+        check(state() == 4'd6 && !preset_seen, "count out of tolerance drops lock without a preset");
+        frequency_offset = 0;
+        wait_state(4'd7, 300, cycles);
+        check(state() == 4'd7, "lock regained after a clean window");
+
+        // a new word searches again
+        searched = 0;
+        nfrac_value = 9.3;
+        write_register(4'd0, nfrac_word(9.3));
+        repeat (4) @(posedge reference);
+        cycles = 0;
+        while (state() != 4'd7 && cycles < 1500) begin
+            @(posedge reference);
+            searched |= state() == 4'd3;
+            cycles++;
+        end
+        check(searched && state() == 4'd7 && band_of(bt) == nearest_band(9.3),
+              $sformatf("NFRAC write restarts band search: searched %0d, state %0d, band %0d", searched, state(), band_of(bt)));
+
+        // overrides
+        write_register(4'd1, 24'h000002);
+        write_register(4'd1, 24'h000003 | (24'd1 << 2) | (24'd9 << 3) | (24'd1 << 7) | (24'd6 << 8));
+        wait_state(4'd6, 600, cycles);
+        check(band_of(bt) == 9 && gain == 6 && cycles < 100, "band and gain overrides skip search and calibration");
+
+        // no lock at all: two retries, then a fault
+        write_register(4'd1, 24'h000002);
+        frequency_offset = 50e6;
+        write_register(4'd1, 24'h000003);
+        wait_state(4'd9, 9000, cycles);
+        check(state() == 4'd9 && dut.status[10], "acquisition time-outs end in a fault");
+        frequency_offset = 0;
+
+        // a dead oscillator
+        write_register(4'd1, 24'h000002);
+        oscillator_dead = 1;
+        write_register(4'd1, 24'h000003);
+        wait_state(4'd9, 400, cycles);
+        check(state() == 4'd9 && dut.status[10], "oscillator time-out");
+        oscillator_dead = 0;
+
+        // run low goes back to idle
+        write_register(4'd1, 24'h000002);
+        repeat (2) @(posedge reference);
+        check(state() == 4'd0 && !en && pre && psel == 2'b00 && !cnt_en, "idle after run is cleared");
+
+        $display("%0d passed, %0d failed", checks - failures, failures);
+        $finish;
+    end
+
+    initial begin
+        #100_000_000;
+        $display("FAIL bench did not finish");
+        $display("%0d passed, %0d failed", checks - failures, failures + 1);
+        $finish;
+    end
+
+endmodule
