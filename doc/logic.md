@@ -1,6 +1,167 @@
 # Logic
 
-The logic is synthesisable SystemVerilog under `rtl/`. Control runs on the 500 MHz reference. The modulator runs on FBC, a copy of the divider's FBB, so that its modulus and weights are synchronous with the divider. Configuration crosses from the reference domain only while the accumulator is held.
+The logic is synthesisable SystemVerilog under `rtl/`, one module a file, with `tonra_logic` at the top. Control runs on the 500 MHz reference (refclk). The modulator runs on FBC, a copy of the divider's output, so that its modulus and weights are synchronous with the divider. A small feedback monitor also runs on FBC, because it must act while the reference, and with it refclk, is missing. Configuration crosses from the reference domain only while the modulator is held.
+
+rst_n is asserted asynchronously and released in each domain through two flops of that domain's own clock. FBC does not run until the oscillator starts, so the FBC domain leaves reset two FBC edges after the ring's first cycles.
+
+| module | clock | function |
+|---|---|---|
+| tonra_logic | both | top, reference Gray count, crossings |
+| tonra_registers | refclk | register block, modulator copy and its hold request |
+| tonra_sequencer | refclk | start-up steps, count windows, lock and relock |
+| tonra_band_search | refclk | successive approximation over band[3:0] |
+| tonra_gain_calibration | refclk | calibration steps and the choice of gain[2:0] |
+| tonra_lock_detector | refclk | count and phase test of each lock window |
+| tonra_feedback_monitor | fbc | reference watchdog, phase sample, hold synchroniser |
+| tonra_modulator | fbc | accumulator, requantizer, modulus and weights |
+| tonra_synchronizer | either | two-flop synchroniser with a reset value |
+
+## Ports
+
+| port | width | direction | function |
+|---|---|---|---|
+| refclk | 1 | in | 500 MHz reference, control domain |
+| fbc | 1 | in | divider's third copy, modulator domain |
+| rst_n | 1 | in | asynchronous reset, active low |
+| en | 1 | out | bias and oscillator enable |
+| bt | 15 | out | band thermometer, bt[k] = 1 when k >= band |
+| gain | 3 | out | detector current code |
+| psel | 2 | out | preset voltage: 00 vpre, 01 vpre + dV, 10 vpre - dV |
+| pre | 1 | out | preset vctrl to the psel voltage and park the detector |
+| cnt_en | 1 | out | fcnt enable, high for exactly one window |
+| count | 10 | in | fcnt q[9:0] |
+| mod | 2 | out | modulus - 8 for the next division cycle |
+| half | 4 | out | high time in oscillator half periods, round(NFRAC) |
+| weight | 16 | out | thermometer weights to WREG d[15:0] |
+| reg_write | 1 | in | register write strobe |
+| reg_addr | 4 | in | register address |
+| reg_wdata | 24 | in | write data |
+| reg_rdata | 24 | out | read data |
+
+en, bt, gain, psel and cnt_en come straight from refclk flops. pre is the OR of a refclk flop and the FBC watchdog's flag. mod and weight come from FBC flops, half is decoded from the modulator's copy of NFRAC, and reg_rdata is a multiplexer of register flops.
+
+## Parameters
+
+| parameter | default | meaning |
+|---|---|---|
+| GAIN_RATIO | 1.18 | ratio r of the detector current between adjacent gain codes |
+| CAL_DESIGN | 4.7 | design calibration difference D per unit of NFRAC, for a 128-cycle window at gain code 3 |
+| CAL_WINDOW | 128 | calibration window in reference cycles |
+| LOCK_TOLERANCE | 2 | largest difference in counts between a lock window and 32 x NFRAC |
+| REACH_SHIFT | 5 | an end band reaches 2^-REACH_SHIFT of the target count beyond its vpre count |
+| WATCHDOG_LIMIT | 6 | FBC cycles without a reference edge before the reference counts as missing |
+
+GAIN_RATIO and CAL_DESIGN are real parameters that set constants at elaboration, so a model can override them (Verilator `-G`).
+
+## Registers
+
+A write takes effect on the rising refclk edge with reg_write high. reg_rdata shows the addressed register combinationally, in the same cycle as reg_addr. Addresses 4 to 15 read zero, and writes to STATUS, COUNT and unused addresses are ignored.
+
+| address | name | bits | reset |
+|---|---|---|---|
+| 0 | NFRAC | [23:20] integer part N (8 or 9), [19:0] fraction alpha | 0x8D3333 (8.825) |
+| 1 | CONTROL | [0] run, [1] pi_en, [2] band override enable, [6:3] band override, [7] gain override enable, [10:8] gain override | 0x000002 |
+| 2 | STATUS, read only | [0] locked, [4:1] band, [7:5] gain, [8] band error low, [9] band error high, [10] step time-out, [11] gain calibration out of range, [15:12] sequencer state | 0x000070 |
+| 3 | COUNT, read only | [9:0] count of the last window of any kind, [19:10] last calibration difference D | 0 |
+
+A write of NFRAC restarts band search when the sequencer is in band search or a later state, including a fault. Clearing run returns the sequencer to idle from any state. The error flags are sticky. They are cleared when run starts the sequencer from idle and when NFRAC is written, and the band flags are also replaced at the end of every band search.
+
+With the band override enabled, band search is skipped and bt follows CONTROL[6:3] at once, in every state. With the gain override enabled, calibration is skipped and gain follows CONTROL[10:8].
+
+## Sequencer
+
+The sequencer waits in idle after reset until run is set. It then enables the bias and oscillator, checks that the ring counts, searches the band, calibrates the gain, and releases the loop. Each step is bounded in reference cycles. A step that runs out sets the time-out flag and goes to the fault state or back to band search, as listed below, and never waits forever.
+
+| code | state | en | pre | length or limit (reference cycles) | exit |
+|---|---|---|---|---|---|
+| 0 | IDLE | 0 | 1 | until run | BIAS |
+| 1 | BIAS | 1 | 1 | 25 | OSCILLATOR |
+| 2 | OSCILLATOR | 1 | 1 | 16-cycle windows until the count is at least 16, limit 128 | BAND, or FAULT with the time-out flag |
+| 3 | BAND | 1 | 1 | 4 or 5 windows of 8 + 64 + 3 cycles, limit 511 | CALIBRATE, FAULT on a band error, or FAULT with the time-out flag |
+| 4 | CALIBRATE | 1 | 1 | 2 windows of 24 + 128 + 3 cycles and 9 compare cycles, limit 511 | RELEASE, or FAULT with the time-out flag |
+| 5 | RELEASE | 1 | 1 | 16, psel back to 00 | ACQUIRE |
+| 6 | ACQUIRE | 1 | 0 | lock windows, limit 1023 | LOCKED on a clean window, else BAND with the time-out flag, and FAULT after the second retry |
+| 7 | LOCKED | 1 | 0 | lock windows | ACQUIRE on a failed window |
+| 8 | RELOCK | 1 | 0 | lock windows, limit 511 | LOCKED on a clean window, else BAND with the time-out flag |
+| 9 | FAULT | 1 | 1 | until NFRAC is written or run is cleared | BAND or IDLE |
+
+The modulator is held in every state in which pre is high. RELEASE waits for the preset to bring vctrl back from vpre - dV to vpre before the detector is unparked.
+
+The toy-counter bench (tests/logic/logic_tb.sv, Icarus Verilog 13.0, run on 2026-12-20, logic simulation with no analog) gives this cold start from the write of run. The 8-cycle band settle allows for the ring's response to a band change, which is about 1 ns through the VS pole. The 24-cycle calibration settle (48 ns) is about three time constants of the preset at ss, which settles from 150 mV to 10 mV in 45 ns, and the remaining error is averaged over the 256 ns window.
+
+| step | cycles | time |
+|---|---|---|
+| BIAS | 25 | 50 ns |
+| OSCILLATOR | 20 | 40 ns |
+| BAND, four windows | 310 | 620 ns |
+| BAND, fifth window when needed | 77 | 154 ns |
+| CALIBRATE | 324 | 648 ns |
+| RELEASE | 16 | 32 ns |
+| write of run to release | 697 (774 with the fifth window) | 1.39 us (1.55 us) |
+
+This leaves 450 ns of the 2 us cold start for acquisition and settling to within 500 kHz, which the model must show.
+
+## Count windows
+
+Every measurement is one count window. cnt_en is held low during the settle time, high for exactly the window length, and low again. fcnt clears on the rising edge of cnt_en and holds its count after the falling edge. The count is taken on the third refclk edge after cnt_en falls, 6 ns later, inside the 2 to 20 ns in which fcnt's ripple outputs are valid. Lock windows run back to back with no settle time, one every 68 cycles.
+
+| window | settle | length | count at the target |
+|---|---|---|---|
+| oscillator check | 0 | 16 | f x 16 ns |
+| band search | 8 | 64 | 32 x NFRAC |
+| calibration | 24 | 128 | 64 x NFRAC |
+| lock | 0 | 64 | 32 x NFRAC |
+
+Since fcnt counts ck/2, a window of W reference cycles counts f x W x 1 ns. The 128-cycle window stays below 1024 up to 8 GHz. A wrap would still cancel in the 10-bit calibration difference.
+
+## Band search
+
+The target count is 32 x NFRAC. With 15 fraction bits it is NFRAC's own 24-bit word, so the comparisons carry NFRAC's whole fraction. Band search runs with vctrl preset to vpre and the detector parked.
+
+A higher band is faster. The search starts at band 8 and tries one bit a window, from bit 3 to bit 0. A trial whose count is below the target keeps its bit. The last kept trial is the lower bracket and the last rejected trial is the upper bracket, one band above it, so both bracketing counts are known after four windows except when every trial was rejected. In that case band 0 has not been counted, and a fifth window counts it. The nearer of the two brackets, by distance from the target count, is kept, and a tie keeps the lower band (DR-6).
+
+When only one bracket exists the result is band 0 or band 15. The band error low flag is set when the count of band 0 lies more than target/32 (REACH_SHIFT = 5) above the target, and the band error high flag when the count of band 15 lies more than target/32 below it. Either error sends the sequencer to the fault state, where pre stays high and no lock is asserted. target/32 is 3.1 %, about the least reach of the ±130 mV usable window at the end bands (about 1.2 GHz/V at band 15 at ss in the vco bench, 3.1 % of 5.05 GHz).
+
+## Gain calibration
+
+Calibration counts one 128-cycle window at psel = 01 (vpre + dV, the slower step) and one at psel = 10 (vpre - dV), at gain code 3. dV is the replica of the detector current at the present code in a resistor of the filter's kind, so the difference
+
+D = count(10) - count(01) = |Kvco| x Irep x Rrep x CAL_WINDOW x 2 ns
+
+is proportional to I x R x Kvco, the loop gain's own product (review case R2-2). D scales linearly with the window, with dV and with |Kvco|. D / NFRAC is therefore proportional to the loop gain I x R x Kvco / NFRAC.
+
+CAL_DESIGN is D / NFRAC at the design loop gain for a 128-cycle window. Its default of 4.7 takes gain code 3 at tt as the design point: |Kvco| = 1.64 GHz/V at vpre in the band nearest 4.4125 GHz (vco bench, tt) and dV = 99 mV (filter preset note, tt) give D = 41.6 at NFRAC 8.825. The model's bandwidth rows decide whether it must move.
+
+The current steps are geometric with ratio r = GAIN_RATIO, so code c gives D x r^(c - 3). The code is
+
+c = 3 + round(log_r(CAL_DESIGN x NFRAC / D)),
+
+found without logarithms by counting, one a cycle, the nine boundaries j = 0 to 8 with D x r^(j - 3.5) < CAL_DESIGN x NFRAC and subtracting one. The boundaries are constants with 12 fraction bits and CAL_DESIGN has 8. When no boundary or all nine lie below, the wanted code is outside 0 to 7. The code is then clamped to 0 or 7 and the calibration range flag is set, and the sequencer goes on to release the loop. A difference of 512 or more in 10 bits is a negative one and counts as zero, which asks for code 7 and sets the flag.
+
+The code steps alone leave the loop gain within r^±0.5 of its design value, +8.6 % and -7.9 % at r = 1.18. The count of D at tt has ±1 count of quantization, ±2.4 %. Holding ±10 % in every case therefore needs r of at most about 1.15.
+
+| case in the toy-counter bench | D | code |
+|---|---|---|
+| 1.64 GHz/V at NFRAC 8.825 | 42 | 3 |
+| 1.0 GHz/V | 25 | 6 |
+| 3.3 GHz/V | 84 | 0, flagged |
+| 0.5 GHz/V | 13 | 7, flagged |
+
+## Lock detection
+
+In ACQUIRE, LOCKED and RELOCK the sequencer runs 64-cycle lock windows back to back. A window is clean when its count lies within LOCK_TOLERANCE = 2 counts of 32 x NFRAC, with NFRAC's fraction (281 to 284 at NFRAC 8.825), and the phase test has held since the previous verdict. Lock is asserted on the first clean window and dropped on the first failed one.
+
+The phase test samples refclk on the rising edge of FBC, through two FBC flops and two refclk flops. In lock the raw FBC edge lies between a quarter reference period and a quarter period less one oscillator period after the reference edge, so every sample reads the same value (review case R3-5). A frequency error lets the feedback edge walk across the reference, and the sample changes. The test needs no particular value, only a steady one.
+
+A failed window in LOCKED leaves the loop running. The sequencer goes to ACQUIRE with the detector live, and only a missing reference presets vctrl. ACQUIRE has a limit of 1023 cycles, after which band search restarts. After two such restarts without lock the sequencer stops in the fault state.
+
+## Reference loss and relock
+
+The reference domain has no clock while the reference is missing, so the watchdog runs on FBC. A 2-bit Gray count of refclk edges crosses into the FBC domain through two flops. The reference counts as missing once more than WATCHDOG_LIMIT = 6 FBC cycles pass with no change of that count. The flag then raises pre, which presets vctrl and parks the detector, and holds the accumulator, while band, gain and the rest of the reference domain keep their values. The first change of the Gray count after the reference returns clears the flag, so pre falls and the loop runs again within about three FBC cycles.
+
+The fastest FBC is the fastest band divided by 8, 709 MHz at ff in the vco bench, which sees a reference edge at least every two FBC cycles. Six cycles therefore never trigger while the reference runs. A running loop's FBC near 500 MHz flags a missing reference after 7 to 9 FBC cycles (14 to 18 ns), well inside a 20-cycle (40 ns) loss, and the slowest FBC of band search, about 270 MHz at ss (band 0 divided by 10), within about 33 ns. A Gray count rather than a toggle is used so that an FBC slower than the reference still sees a change.
+
+Each outage also toggles a flag that crosses back to the reference domain. When the reference returns, the sequencer sees the toggle, drops lock and enters RELOCK, or restarts band search if the outage fell in band search or calibration. RELOCK has a limit of 511 cycles, after which band search restarts (review case R2-1), as it does on every write of NFRAC.
 
 ## Modulator
 
@@ -22,13 +183,33 @@ The weight is a first-order error-feedback requantization of 16 times the accumu
 
 The divider takes mod and half at the end of its high time and applies them to the cycle that starts at its next rising edge. WREG loads the weights on the falling FBC edge, while FBA and FBB are both low, and the detector uses them at the next FBA and FBB edges. With these two timings the weight that reaches the detector belongs to the edge it is applied to (see the note on the weight timing of the behavioural loop).
 
-## Functions not built yet
+The modulator reads NFRAC and pi_en from a copy in the register block. The copy changes only after the hold request has been high for 8 refclk cycles, and the request stays high until the copy has been still for 8 more, so the FBC side always samples a settled word. A change of NFRAC or pi_en raises the request by itself, even in a running loop, and holds the accumulator for about 16 reference cycles.
 
-The sequencer, band search, gain calibration, lock detection, relock and the register block are still to be written. Their rules, including those found in the reviews of the plan, are:
+## Clock domains and timing
 
-- The start-up sequencer runs reset, bias settling, oscillator on, band search, gain calibration, loop release and the wait for lock.
-- Band search is a successive approximation over band[3:0] with vctrl at vpre, counting ck/2 in fcnt over 64 reference cycles. A fifth window keeps the nearer of the two bracketing bands. An error is flagged when the result is band 0 or 15 and the count lies beyond that band's reach.
-- Gain calibration counts at vpre + 100 mV and vpre - 100 mV. The two steps are made from a replica of the detector current in a resistor of the filter's kind, so that the counts measure I x R x Kvco rather than Kvco alone. The target is scaled by NFRAC, and the gain code range is wide enough for the spread of I x R over temperature.
-- The lock detector asserts lock on equal counts over consecutive windows. A count mismatch or a missing reference edge (watchdog on FBC) drops it.
-- Relock keeps band and gain, presets vctrl and releases the loop when the reference returns. It returns to band search when NFRAC is written and when relock has not reached lock within a set time, so that a new word or a temperature drift cannot leave the loop in a band that cannot reach the target.
-- The register block holds NFRAC, band and gain overrides, interpolator enable, status and error flags, on a synchronous port in the reference domain.
+| signal | from | to | crossing |
+|---|---|---|---|
+| hold request | refclk | fbc | two-flop synchroniser, reset high |
+| NFRAC and pi_en copy | refclk | fbc | quasi-static, changes only while the modulator is held |
+| reference Gray count | refclk | fbc | two-flop synchroniser, one bit changes an edge |
+| refclk as data | refclk | fbc | phase sample, two flops |
+| outage toggle and phase sample | fbc | refclk | two-flop synchroniser |
+| count | fcnt | refclk | quasi-static, taken 6 ns after cnt_en falls |
+
+The flow must treat the copy, the count and refclk-as-data as timing exceptions (false paths into the FBC and refclk flops that sample them), and time everything else in its own clock.
+
+FBC runs at the band's frequency divided by the modulus while the loop is unlocked, up to 709 MHz at ff in band 15. The FBC logic is held but not gated until the loop is released. It stays clocked, so it must hold timing at the fastest FBC, taken as 750 MHz (1.33 ns). The FBC domain contains the synchronisers, a 4-bit watchdog counter, the phase sample and the modulator, whose longest path is a 20-bit addition followed by the 21-bit requantizer addition. The flow has not yet timed it.
+
+## Verification
+
+| test | what it checks | result |
+|---|---|---|
+| tests/logic/modulator_tb.sv (ctest modulator) | mean modulus, residue, requantizer error, thermometer, high time | 36 passed |
+| tests/logic/logic_tb.sv (ctest logic) | registers, band search with its fifth window, tie and end-band errors, calibration codes and range flag, lock, relock after an outage, lock loss without preset, NFRAC restart, overrides, time-outs, idle | 109 passed |
+| benches/logic_reset.sh | output bits unknown after reset with every flop starting unknown | reset_unknowns = 0 |
+
+The logic bench closed around the model is part of the model. The logic bench here uses a toy oscillator and counter. Its bands are geometric at 3.6 % a step with a linear gain, and its loop either locks in quadrature at once or rails at the window's end, so it tests the logic's decisions and not the loop's dynamics.
+
+The reset test runs tonra_logic in Icarus with both clocks running, holds rst_n low for five reference cycles, and counts the output bits that are X or Z in reset, one cycle after release and 20 cycles after release. A copy of the logic without the reset of the modulator's modulus gave reset_unknowns = 2, and a copy without the reset of the gain output gave 3.
+
+`verilator --lint-only -Wall`, `iverilog -g2012 -Wall` and Yosys `read_slang` followed by `synth` pass on the whole logic with no warnings. The generic Yosys synthesis has about 3500 cells, most of them in the calibration multipliers.
