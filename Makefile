@@ -1,5 +1,6 @@
 CORNER ?= tt
 NFRAC ?= 8.825
+EVENT ?= refloss:20
 BLOCK ?= vco
 
 CORNERS := tt ss ff
@@ -8,7 +9,7 @@ CONFIG := signoff/tonra.toml
 BUILD := build
 JOBS ?= $(shell nproc)
 
-.PHONY: all build check-corner check-nfrac check-block loop bench test ctest clean
+.PHONY: all build check-corner check-nfrac check-block check-event loop model bench test ctest clean
 
 all: build
 
@@ -25,12 +26,23 @@ check-nfrac:
 	@awk -v n="$(NFRAC)" 'BEGIN { if (n !~ /^[0-9]+(\.[0-9]+)?$$/ || n + 0 < 8.0 || n + 0 > 9.6) { \
 	    print "error: NFRAC=" n " is not a number from 8.0 to 9.6" > "/dev/stderr"; exit 2 } }'
 
+check-event:
+	@awk -v e="$(EVENT)" 'BEGIN { n = split(e, part, ":"); v = part[2]; \
+	    if (e == "coldstart") exit 0; \
+	    if (n == 2 && part[1] == "refloss" && v ~ /^[0-9]+$$/ && v + 0 >= 1 && v + 0 <= 10000) exit 0; \
+	    if (n == 2 && part[1] == "step" && v ~ /^-?[0-9]+(\.[0-9]+)?$$/ && v + 0 != 0 && v * v < 250000) exit 0; \
+	    if (n == 2 && part[1] == "nfrac" && v ~ /^[0-9]+(\.[0-9]+)?$$/ && v + 0 >= 8.0 && v + 0 <= 9.6) exit 0; \
+	    print "error: EVENT=" e " is not coldstart, refloss:N (1 to 10000), step:PS (below 500 ps) or nfrac:VALUE (8.0 to 9.6)" > "/dev/stderr"; exit 2 }'
+
 check-block:
 	@case " $(BLOCKS) " in *" $(BLOCK) "*) ;; \
 	*) echo "error: BLOCK=$(BLOCK) is not one of: $(BLOCKS)" >&2; exit 2 ;; esac
 
 loop: check-corner check-nfrac build
 	NFRAC=$(NFRAC) signoff sim $(CONFIG) loop --corner $(CORNER)
+
+model: check-corner check-nfrac check-event build
+	NFRAC=$(NFRAC) EVENT=$(EVENT) signoff sim $(CONFIG) model --corner $(CORNER)
 
 bench: check-corner check-block build
 	signoff sim $(CONFIG) $(BLOCK) --corner $(CORNER)

@@ -1,0 +1,31 @@
+#pragma once
+
+namespace tonra::model {
+
+// series R and C1 from vctrl to ground, shunt C2 on vctrl; the preset pulls the C1 node
+// (zero) to a voltage through preset_r
+class Filter {
+public:
+    struct State {
+        double vctrl;
+        double zero;
+    };
+
+    Filter(double resistance, double c1, double c2, double preset_resistance);
+
+    // exact for a constant current into vctrl over dt
+    State advance(const State& state, double current, bool preset, double preset_voltage,
+                  double dt) const;
+
+    double resistance() const { return resistance_; }
+    double c1() const { return c1_; }
+    double c2() const { return c2_; }
+
+private:
+    double resistance_;
+    double c1_;
+    double c2_;
+    double preset_conductance_;
+};
+
+}  // namespace tonra::model

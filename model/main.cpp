@@ -1,0 +1,385 @@
+#include <algorithm>
+#include <cerrno>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <exception>
+#include <map>
+#include <set>
+#include <string>
+#include <vector>
+
+#include "compare.hpp"
+#include "oscillator.hpp"
+#include "parameters.hpp"
+#include "scenario.hpp"
+#include "tonra/errors.hpp"
+
+using namespace tonra::model;
+
+namespace {
+
+const char* const usage = R"(usage: tonra-model COMMAND ...
+
+  figures PARAMS
+        bandwidth_min_mhz, bandwidth_max_mhz, phase_margin_deg, cold_start_us, relock_ns
+  run PARAMS --nfrac X --event E [--trace FILE]
+        E is coldstart, refloss:N, step:PS or nfrac:VALUE
+  step PARAMS --nfrac X --band B --gain G --vctrl V --step-ps P --cycles N --trace FILE
+        per reference cycle phase error after a step, the loop at fixed codes
+  compare MODEL_TRACE TRANSISTOR_TRACE --step-ps P
+        agreement_pct, the largest gap of the phase error as a share of the step
+
+Exit status: 0 on success, 1 when a figure cannot be made, 2 on bad input or usage.
+)";
+
+class UsageError : public std::runtime_error {
+public:
+    using std::runtime_error::runtime_error;
+};
+
+struct Arguments {
+    std::vector<std::string> positional;
+    std::map<std::string, std::string> options;
+
+    const std::string& option(const std::string& name) const
+    {
+        const auto found = options.find(name);
+        if (found == options.end())
+            throw UsageError("option --" + name + " is needed");
+        return found->second;
+    }
+
+    double number(const std::string& name) const
+    {
+        const std::string& word = option(name);
+        char* end = nullptr;
+        errno = 0;
+        const double value = std::strtod(word.c_str(), &end);
+        if (end == word.c_str() || *end != '\0' || errno == ERANGE || !std::isfinite(value))
+            throw UsageError("--" + name + " '" + word + "' is not a number");
+        return value;
+    }
+
+    int integer(const std::string& name, int low, int high) const
+    {
+        const double value = number(name);
+        if (value != std::floor(value) || value < low || value > high)
+            throw UsageError("--" + name + " must be a whole number from " + std::to_string(low) +
+                             " to " + std::to_string(high));
+        return static_cast<int>(value);
+    }
+};
+
+Arguments parse(int argc, char** argv, const std::set<std::string>& allowed, std::size_t count)
+{
+    Arguments arguments;
+    for (int index = 2; index < argc; ++index) {
+        const std::string word = argv[index];
+        if (word.size() > 2 && word.compare(0, 2, "--") == 0) {
+            const std::string name = word.substr(2);
+            if (allowed.count(name) == 0)
+                throw UsageError("unknown option " + word);
+            if (index + 1 >= argc)
+                throw UsageError("option " + word + " needs a value");
+            arguments.options[name] = argv[++index];
+        } else {
+            arguments.positional.push_back(word);
+        }
+    }
+    if (arguments.positional.size() != count)
+        throw UsageError("expected " + std::to_string(count) + " arguments, got " +
+                         std::to_string(arguments.positional.size()));
+    return arguments;
+}
+
+double checked_nfrac(double nfrac)
+{
+    if (nfrac < 8.0 || nfrac > 9.6)
+        throw UsageError("NFRAC must lie from 8.0 to 9.6");
+    return nfrac;
+}
+
+void print(const std::string& name, double value)
+{
+    std::printf("%s = %.6g\n", name.c_str(), value);
+}
+
+std::string word_name(double nfrac)
+{
+    char text[16];
+    std::snprintf(text, sizeof text, "%04ld", std::lround(nfrac * 1000));
+    return text;
+}
+
+void report(const std::string& what, const Outcome& outcome, int& failures)
+{
+    if (outcome.settle < 0) {
+        std::fprintf(stderr, "error: %s: %s\n", what.c_str(), outcome.failure.c_str());
+        ++failures;
+    }
+}
+
+int figures(int argc, char** argv)
+{
+    const Arguments arguments = parse(argc, argv, {}, 1);
+    const Parameters parameters = read_parameters(arguments.positional[0]);
+    const Oscillator oscillator(parameters);
+    int failures = 0;
+
+    double bandwidth_min = INFINITY;
+    double bandwidth_max = 0;
+    double margin_min = INFINITY;
+    double cold_start_worst = 0;
+    for (const double nfrac : {8.0, 8.825, 9.6}) {
+        const std::string name = word_name(nfrac);
+        Session session(parameters, nfrac);
+        const Outcome outcome = cold_start(session, 4e-6, 0.5e-6);
+        report("cold start at NFRAC " + std::to_string(nfrac), outcome, failures);
+        if (outcome.settle < 0)
+            continue;
+        cold_start_worst = std::max(cold_start_worst, outcome.settle);
+        const int band = outcome.status.band;
+        const int gain = outcome.status.gain;
+        const double vctrl = session.mean_zero(100e-9);
+        print("band_" + name, band);
+        print("gain_" + name, gain);
+        print("vctrl_" + name, vctrl);
+        print("cold_start_us_" + name, outcome.settle * 1e6);
+
+        // the lock point, and both window ends where a word can lock in the same band
+        struct Point {
+            double vctrl;
+            double nfrac;
+            std::string label;
+        };
+        std::vector<Point> points = {{vctrl, nfrac, "lock"}};
+        for (const auto& [end, label] : {std::pair{parameters.window_low, "low"},
+                                         std::pair{parameters.window_high, "high"}}) {
+            const double word = oscillator.frequency(band, end) / parameters.fref;
+            if (word >= 8.0 && word <= 9.6)
+                points.push_back({end, word, label});
+        }
+        for (const Point& point : points) {
+            const LoopResponse response = response_at(parameters, point.nfrac, band, gain, point.vctrl);
+            print("bandwidth_" + name + "_" + point.label + "_mhz", response.bandwidth / 1e6);
+            print("phase_margin_" + name + "_" + point.label + "_deg", response.phase_margin);
+            bandwidth_min = std::min(bandwidth_min, response.bandwidth / 1e6);
+            bandwidth_max = std::max(bandwidth_max, response.bandwidth / 1e6);
+            margin_min = std::min(margin_min, response.phase_margin);
+        }
+    }
+
+    double relock_worst = 0;
+    for (const bool stuck_high : {true, false}) {
+        const Outcome outcome = reference_loss(parameters, 8.825, 20, stuck_high, 0.3e-6);
+        const std::string label = stuck_high ? "high" : "low";
+        report("relock with the reference stuck " + label, outcome, failures);
+        if (outcome.settle >= 0) {
+            print("relock_" + label + "_ns", outcome.settle * 1e9);
+            relock_worst = std::max(relock_worst, outcome.settle);
+        }
+    }
+
+    if (failures != 0)
+        return 1;
+    print("bandwidth_min_mhz", bandwidth_min);
+    print("bandwidth_max_mhz", bandwidth_max);
+    print("phase_margin_deg", margin_min);
+    print("cold_start_us", cold_start_worst * 1e6);
+    print("relock_ns", relock_worst * 1e9);
+    return 0;
+}
+
+void short_trace(const Session& session)
+{
+    std::printf("trace: time_ns frequency_ghz vctrl_v zero_v\n");
+    const auto& samples = session.loop.samples();
+    const std::vector<FrequencyPoint> frequency =
+        windowed_frequency(samples, judging_window(session.parameters));
+    std::size_t next = 0;
+    for (const FrequencyPoint& point : frequency) {
+        while (next < samples.size() && samples[next].time < point.time)
+            ++next;
+        if (next >= samples.size())
+            break;
+        if (static_cast<long>(std::lround(point.time * 1e9)) % 100 != 0)
+            continue;
+        std::printf("trace: %.1f %.6f %.4f %.4f\n", point.time * 1e9, point.frequency / 1e9,
+                    samples[next].vctrl, samples[next].zero);
+    }
+}
+
+void write_samples(const std::string& path, const Session& session)
+{
+    std::FILE* file = std::fopen(path.c_str(), "w");
+    if (file == nullptr)
+        throw tonra::InputError(path + ": cannot write the trace");
+    std::fprintf(file, "# time_s frequency_hz vctrl_v zero_v vs_v\n");
+    const auto& samples = session.loop.samples();
+    const std::vector<FrequencyPoint> frequency =
+        windowed_frequency(samples, 1.0 / session.parameters.fref);
+    std::size_t next = 0;
+    for (const FrequencyPoint& point : frequency) {
+        while (next + 1 < samples.size() && samples[next].time < point.time)
+            ++next;
+        std::fprintf(file, "%.12e %.9e %.6f %.6f %.6f\n", point.time, point.frequency,
+                     samples[next].vctrl, samples[next].zero, samples[next].vs);
+    }
+    if (std::fclose(file) != 0)
+        throw tonra::InputError(path + ": cannot write the trace");
+}
+
+int run(int argc, char** argv)
+{
+    const Arguments arguments = parse(argc, argv, {"nfrac", "event", "trace"}, 1);
+    const Parameters parameters = read_parameters(arguments.positional[0]);
+    const double nfrac = checked_nfrac(arguments.number("nfrac"));
+    const std::string event = arguments.option("event");
+    const auto colon = event.find(':');
+    const std::string kind = event.substr(0, colon);
+    const std::string value = colon == std::string::npos ? "" : event.substr(colon + 1);
+    auto event_number = [&]() {
+        char* end = nullptr;
+        const double number = std::strtod(value.c_str(), &end);
+        if (value.empty() || *end != '\0' || !std::isfinite(number))
+            throw UsageError("event '" + event + "' needs a number after the colon");
+        return number;
+    };
+
+    int failures = 0;
+    Session session(parameters, nfrac);
+    if (kind == "coldstart" && value.empty()) {
+        const Outcome outcome = cold_start(session, 4e-6, 0.5e-6);
+        report("cold start", outcome, failures);
+        if (outcome.settle >= 0)
+            print("cold_start_us", outcome.settle * 1e6);
+    } else if (kind == "refloss") {
+        const double cycles = event_number();
+        if (cycles < 1 || cycles > 10000 || cycles != std::floor(cycles))
+            throw UsageError("refloss needs a whole number of cycles from 1 to 10000");
+        const Outcome high = reference_loss(parameters, nfrac, static_cast<int>(cycles), true, 0.3e-6);
+        const Outcome low = reference_loss(parameters, nfrac, static_cast<int>(cycles), false, 0.3e-6);
+        report("relock with the reference stuck high", high, failures);
+        report("relock with the reference stuck low", low, failures);
+        if (high.settle >= 0)
+            print("relock_high_ns", high.settle * 1e9);
+        if (low.settle >= 0)
+            print("relock_low_ns", low.settle * 1e9);
+        if (failures == 0)
+            print("relock_ns", std::max(high.settle, low.settle) * 1e9);
+    } else if (kind == "step") {
+        const double step = event_number() * 1e-12;
+        if (std::fabs(step) >= 0.25 / parameters.fref)
+            throw UsageError("the step must be shorter than a quarter reference period");
+        Outcome outcome = cold_start(session, 3e-6, 0.3e-6);
+        report("lock before the step", outcome, failures);
+        if (failures == 0) {
+            // the reference moves early, so the feedback is late by the step
+            const double at = session.loop.time();
+            session.loop.reference().move(at, -step);
+            session.loop.run_until(at + 1.5e-6);
+            const auto errors = phase_errors(session.loop.reference_rises(),
+                                             session.loop.feedback_edges(), 1.0 / parameters.fref, at);
+            double settled = 0;
+            for (const PhaseError& error : errors)
+                if (std::fabs(error.error - errors.back().error) > 0.1 * std::fabs(step))
+                    settled = error.time - at;
+            print("step_settle_ns", settled * 1e9);
+            if (!errors.empty())
+                print("step_first_error_ps", errors.front().error * 1e12);
+        }
+    } else if (kind == "nfrac") {
+        const double next = checked_nfrac(event_number());
+        const Outcome outcome = word_change(parameters, nfrac, next, 0.5e-6);
+        report("lock after the write of NFRAC", outcome, failures);
+        if (outcome.settle >= 0)
+            print("nfrac_relock_us", outcome.settle * 1e6);
+    } else {
+        throw UsageError("unknown event '" + event + "'");
+    }
+
+    const Status status = session.status();
+    print("locked", status.locked);
+    print("band", status.band);
+    print("gain", status.gain);
+    if (kind == "coldstart" || kind == "step")
+        short_trace(session);
+    if (arguments.options.count("trace") != 0)
+        write_samples(arguments.option("trace"), session);
+    return failures == 0 ? 0 : 1;
+}
+
+int step(int argc, char** argv)
+{
+    const Arguments arguments =
+        parse(argc, argv, {"nfrac", "band", "gain", "vctrl", "step-ps", "cycles", "trace"}, 1);
+    const Parameters parameters = read_parameters(arguments.positional[0]);
+    const double nfrac = checked_nfrac(arguments.number("nfrac"));
+    const int band = arguments.integer("band", 0, 15);
+    const int gain = arguments.integer("gain", 0, 7);
+    const double vctrl = arguments.number("vctrl");
+    const double step_size = arguments.number("step-ps") * 1e-12;
+    const int cycles = arguments.integer("cycles", 1, 100000);
+    const std::string path = arguments.option("trace");
+
+    const std::vector<TracePoint> trace =
+        phase_step(parameters, nfrac, band, gain, vctrl, step_size, cycles);
+    write_trace(path, trace);
+    if (trace.empty())
+        throw tonra::MeasureError("no feedback edge met a reference edge");
+    print("cycles", static_cast<double>(trace.size()));
+    print("first_error_ps", trace.front().error * 1e12);
+    print("last_error_ps", trace.back().error * 1e12);
+    return 0;
+}
+
+int compare_traces(int argc, char** argv)
+{
+    const Arguments arguments = parse(argc, argv, {"step-ps"}, 2);
+    const double step_size = arguments.number("step-ps") * 1e-12;
+    const Agreement agreement = compare(read_trace(arguments.positional[0]),
+                                        read_trace(arguments.positional[1]), step_size);
+    print("agreement_pct", agreement.percent);
+    print("worst_cycle", static_cast<double>(agreement.worst_cycle));
+    print("cycles", agreement.cycles);
+    return 0;
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    if (argc < 2) {
+        std::fputs(usage, stderr);
+        return 2;
+    }
+    const std::string command = argv[1];
+    try {
+        if (command == "figures")
+            return figures(argc, argv);
+        if (command == "run")
+            return run(argc, argv);
+        if (command == "step")
+            return step(argc, argv);
+        if (command == "compare")
+            return compare_traces(argc, argv);
+        if (command == "help" || command == "--help") {
+            std::fputs(usage, stdout);
+            return 0;
+        }
+        throw UsageError("unknown command '" + command + "'");
+    } catch (const UsageError& error) {
+        std::fprintf(stderr, "error: %s\n%s", error.what(), usage);
+        return 2;
+    } catch (const tonra::InputError& error) {
+        std::fprintf(stderr, "error: %s\n", error.what());
+        return 2;
+    } catch (const std::invalid_argument& error) {
+        std::fprintf(stderr, "error: %s\n", error.what());
+        return 2;
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "error: %s\n", error.what());
+        return 1;
+    }
+}

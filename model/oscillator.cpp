@@ -1,0 +1,76 @@
+#include "oscillator.hpp"
+
+#include <cmath>
+
+namespace tonra::model {
+
+namespace {
+
+constexpr double pi = 3.14159265358979323846;
+
+// segment of the table that holds v, the end segments beyond it
+std::size_t segment(const std::vector<BandPoint>& table, double v)
+{
+    std::size_t i = 0;
+    while (i + 2 < table.size() && v > table[i + 1].vctrl)
+        ++i;
+    return i;
+}
+
+}  // namespace
+
+Oscillator::Oscillator(const Parameters& parameters)
+    : parameters_(parameters),
+      tau_(1.0 / (2 * pi * parameters.vs_pole)),
+      start_delay_(parameters.vco_start)
+{
+}
+
+double Oscillator::frequency(int band, double vs) const
+{
+    const auto& table = parameters_.band_table.at(static_cast<std::size_t>(band));
+    const std::size_t i = segment(table, vs);
+    const BandPoint& a = table[i];
+    const BandPoint& b = table[i + 1];
+    const double f = a.frequency + (b.frequency - a.frequency) * (vs - a.vctrl) / (b.vctrl - a.vctrl);
+    return std::fmax(f, frequency_floor);
+}
+
+double Oscillator::gain(int band, double vctrl) const
+{
+    const auto& table = parameters_.band_table.at(static_cast<std::size_t>(band));
+    const std::size_t i = segment(table, vctrl);
+    return (table[i + 1].frequency - table[i].frequency) / (table[i + 1].vctrl - table[i].vctrl);
+}
+
+Oscillator::State Oscillator::advance(const State& state, int band, double vctrl0,
+                                      double vctrl1, double dt) const
+{
+    // first-order response to a ramp
+    const double slope = (vctrl1 - vctrl0) / dt;
+    const double decay = std::exp(-dt / tau_);
+    const double vs = vctrl1 - slope * tau_ + (state.vs - vctrl0 + slope * tau_) * decay;
+
+    const double f0 = frequency(band, state.vs);
+    const double f1 = frequency(band, vs);
+    return {state.phase + (f0 + f1) / 2 * dt, vs};
+}
+
+double Oscillator::edge_within(const State& state, int band, double vctrl0, double vctrl1,
+                               double dt) const
+{
+    const State end = advance(state, band, vctrl0, vctrl1, dt);
+    if (end.phase < 1.0)
+        return -1.0;
+
+    // phase(t) = phase0 + f0 t + (f1 - f0) t^2 / (2 dt)
+    const double f0 = frequency(band, state.vs);
+    const double f1 = frequency(band, end.vs);
+    const double a = (f1 - f0) / (2 * dt);
+    const double b = f0;
+    const double c = state.phase - 1.0;
+    const double root = -2 * c / (b + std::sqrt(std::fmax(b * b - 4 * a * c, 0.0)));
+    return std::fmin(std::fmax(root, 0.0), dt);
+}
+
+}  // namespace tonra::model

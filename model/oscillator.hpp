@@ -1,0 +1,38 @@
+#pragma once
+
+#include "parameters.hpp"
+
+namespace tonra::model {
+
+// the ring's frequency follows vs, which follows vctrl through the VS pole
+class Oscillator {
+public:
+    struct State {
+        double phase;  // cycles since the last rising edge
+        double vs;
+    };
+
+    explicit Oscillator(const Parameters& parameters);
+
+    double frequency(int band, double vs) const;
+    double gain(int band, double vctrl) const;  // Hz/V, negative
+
+    // vctrl taken as a ramp from vctrl0 to vctrl1 over dt
+    State advance(const State& state, int band, double vctrl0, double vctrl1, double dt) const;
+
+    // time within dt at which the phase reaches 1, or a negative number
+    double edge_within(const State& state, int band, double vctrl0, double vctrl1,
+                       double dt) const;
+
+    double start_delay() const { return start_delay_; }
+
+private:
+    const Parameters& parameters_;
+    double tau_;
+    double start_delay_;
+};
+
+// lowest frequency of the ring beyond its table
+constexpr double frequency_floor = 1e8;
+
+}  // namespace tonra::model

@@ -1,0 +1,65 @@
+#pragma once
+
+#include <cstdint>
+#include <string>
+#include <vector>
+
+#include "compare.hpp"
+#include "control.hpp"
+#include "linear.hpp"
+#include "loop.hpp"
+#include "parameters.hpp"
+
+namespace tonra::model {
+
+constexpr double frequency_tolerance = 500e3;
+constexpr std::uint32_t control_run = 1u << 0;
+constexpr std::uint32_t control_interpolator = 1u << 1;
+
+// frequency is judged over 16 reference cycles, so that the 1 GHz ripple and the
+// requantizer's residue average out
+inline double judging_window(const Parameters& parameters)
+{
+    return 16.0 / parameters.fref;
+}
+
+// the logic out of reset at time zero, NFRAC and CONTROL written in the first cycles
+struct Session {
+    Session(const Parameters& parameters, double nfrac,
+            std::uint32_t control = control_run | control_interpolator);
+
+    Status status() const { return decode_status(logic.read()); }
+    double settle(double from, double hold) const;
+    double mean_zero(double span) const;
+
+    const Parameters& parameters;
+    double nfrac;
+    Logic logic;
+    Loop loop;
+};
+
+struct Outcome {
+    double settle;  // s from the reference point, negative when not reached
+    std::string failure;
+    Status status;
+    double vctrl;
+};
+
+Outcome cold_start(Session& session, double horizon, double hold);
+
+// missing reference cycles after lock; settle counts from the reference's return
+Outcome reference_loss(const Parameters& parameters, double nfrac, int cycles,
+                       bool stuck_high, double hold);
+
+// a write of NFRAC in lock; settle counts from the write
+Outcome word_change(const Parameters& parameters, double nfrac, double next, double hold);
+
+// the loop closed at fixed codes and vctrl, the feedback late by step seconds against
+// quadrature at the first reference edge (cycle 0)
+std::vector<TracePoint> phase_step(const Parameters& parameters, double nfrac, int band, int gain,
+                                   double vctrl, double step, int cycles);
+
+LoopResponse response_at(const Parameters& parameters, double nfrac, int band, int gain,
+                         double vctrl);
+
+}  // namespace tonra::model
