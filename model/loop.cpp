@@ -76,9 +76,15 @@ double Loop::detector_current() const
 {
     if (!controls_.en)
         return 0.0;
-    if (controls_.pre)
-        return detector_.parked();
-    return detector_.current(ref_level_, fba_, fbb_, wreg_, controls_.gain);
+    const double current = controls_.pre
+                               ? detector_.parked()
+                               : detector_.current(ref_level_, fba_, fbb_, wreg_, controls_.gain);
+
+    // the detector's sources run out of headroom at the rails
+    if ((current > 0 && filter_state_.vctrl >= parameters_.vdd) ||
+        (current < 0 && filter_state_.vctrl <= 0))
+        return 0.0;
+    return current;
 }
 
 void Loop::apply_outputs()

@@ -46,10 +46,10 @@ double Oscillator::gain(int band, double vctrl) const
 Oscillator::State Oscillator::advance(const State& state, int band, double vctrl0,
                                       double vctrl1, double dt) const
 {
-    // first-order response to a ramp
-    const double slope = (vctrl1 - vctrl0) / dt;
+    // first-order response to a ramp, written so that a very short step stays exact
     const double decay = std::exp(-dt / tau_);
-    const double vs = vctrl1 - slope * tau_ + (state.vs - vctrl0 + slope * tau_) * decay;
+    const double lag = dt > 0 ? -std::expm1(-dt / tau_) * tau_ / dt : 1.0;
+    const double vs = vctrl1 - (vctrl1 - vctrl0) * lag + (state.vs - vctrl0) * decay;
 
     const double f0 = frequency(band, state.vs);
     const double f1 = frequency(band, vs);

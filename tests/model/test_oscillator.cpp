@@ -62,5 +62,11 @@ int main()
     const Oscillator::State state = oscillator.advance({0, 0.30}, 9, 0.40, 0.40, tau);
     CHECK_NEAR(state.vs, 0.40 - 0.10 * std::exp(-1.0), 1e-9);
 
+    // a vanishing step leaves vs where it was, a long one brings it to vctrl
+    const Oscillator::State still = oscillator.advance({0, 0.30}, 9, 0.30, 0.45, 1e-21);
+    CHECK_NEAR(still.vs, 0.30, 1e-9);
+    const Oscillator::State settled = oscillator.advance({0, 0.30}, 9, 0.40, 0.40, 40 * tau);
+    CHECK_NEAR(settled.vs, 0.40, 1e-9);
+
     return tonra_test::finish("oscillator");
 }
