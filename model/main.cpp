@@ -105,11 +105,16 @@ void print(const std::string& name, double value)
     std::printf("%s = %.6g\n", name.c_str(), value);
 }
 
+// 8.825 as 8p825, for figure names
 std::string word_name(double nfrac)
 {
-    char text[16];
-    std::snprintf(text, sizeof text, "%04ld", std::lround(nfrac * 1000));
-    return text;
+    char text[32];
+    std::snprintf(text, sizeof text, "%.4f", nfrac);
+    std::string name = text;
+    while (name.back() == '0' && name[name.size() - 2] != '.')
+        name.pop_back();
+    name[name.find('.')] = 'p';
+    return name;
 }
 
 void report(const std::string& what, const Outcome& outcome, int& failures)
@@ -131,7 +136,15 @@ int figures(int argc, char** argv)
     double bandwidth_max = 0;
     double margin_min = INFINITY;
     double cold_start_worst = 0;
-    for (const double nfrac : {8.0, 8.825, 9.6}) {
+    // the specification's words, the review's sweep, and the vpre word of every band in range
+    std::vector<double> words = {8.0, 8.5, 8.825, 9.0, 9.6};
+    for (int band = 0; band < bands; ++band) {
+        const double word = std::round(oscillator.frequency(band, parameters.vpre) / parameters.fref * 1e4) / 1e4;
+        if (word >= 8.0 && word <= 9.6)
+            words.push_back(word);
+    }
+
+    for (const double nfrac : words) {
         const std::string name = word_name(nfrac);
         Session session(parameters, nfrac);
         const Outcome outcome = cold_start(session, 4e-6, 0.5e-6);

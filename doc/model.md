@@ -1,8 +1,168 @@
 # Model
 
-The event-driven C++ model around the Verilated logic is not built yet. It will share the measurement library under `src/`. These rules bind it:
+The model is an event-driven C++17 simulator of the whole loop around the Verilated `tonra_logic`. Each analog block is reduced to the few equations below, with parameters fitted at one corner by the model bench, and the logic runs as its own RTL. The model computes the rows that transistors can't reach in CI time (bandwidth, phase margin, cold start, relock) and the phase-step response that is compared with the transistor loop. It is built by CMake as `build/bin/tonra-model`, with the logic bench as `build/bin/tonra-logic-bench`.
 
-- Bandwidth is the -3 dB point of the closed-loop response, not the open-loop crossover. A unit test runs the first loop of the design review (320 uA, 2.2 kOhm, 16 pF, 0.5 pF, 1 GHz/V), which must return 42.8 MHz.
-- Its parameters are fitted at each corner from block simulations made in the same run: band tables, the VS pole, the PD-PI gain, offset and INL table, separate FBA and FBB delays, the counter, and the filter values read from the netlist.
-- The jitter row is computed with the INL table and the FBA/FBB skew of every mismatch seed at that corner, and the worst seed is reported. A fit on the matched interpolator alone can report about 2.4 ps where a seed with 0.5 LSB of sine-shaped INL gives more than 5 ps for a word near an integer.
-- Random jitter is an estimate from simulated sensitivities and device noise, and is reported as such.
+## Blocks
+
+| block | file | state |
+|---|---|---|
+| reference | model/reference.cpp | edge times, outages, phase moves |
+| detector and interpolator | model/detector.cpp | none (current from the present levels) |
+| filter | model/filter.cpp | vctrl, voltage on C1 |
+| oscillator | model/oscillator.cpp | phase, vs |
+| divider and WREG | model/divider.cpp, model/loop.cpp | count, modulus, weight register |
+| counter | model/counter.cpp | ck edges since the window opened |
+| logic | model/control.cpp | Verilated tonra_logic |
+| loop | model/loop.cpp | event queue, records |
+
+### Reference
+
+The reference is a 50 % square wave whose cycle k rises at t0 + k Tref. An outage removes 20 (or N) rising edges. Stuck high keeps the last rising edge and holds the level high until the falling edge that follows the missing cycles. Stuck low holds the level low from the last falling edge to the next rising edge. A move shifts every later edge by a given time. The logic's refclk is the reference itself, so the reference domain stops during an outage, as it does in silicon.
+
+### Detector and interpolator
+
+Unit j of the 16 takes FBB when j < w and FBA otherwise, w being the weight held in WREG. The net current into the filter is
+
+i = I3 g(c) (1/2 - n/16) + Ioff g(c)
+
+where I3 is the total tail current at gain code 3 (pd_current), g(c) the ratio of code c to code 3, n the number of units whose feedback differs from the reference, and Ioff the offset at quadrature. The mean is therefore +I/2 in phase, zero at quadrature and -I/2 in anti-phase, a slope of -I/pi per radian, and the model covers cycle slips because the XOR has no frequency acquisition of its own. The INL table delays both feedback edges seen by the detector by inl(w) Tvco/16, which moves the interpolated edge by inl(w) LSB. While pre is high the current is pd_parked, and with en low it is zero. The current is also cut when vctrl has reached vdd (sourcing) or ground (sinking), because the sources have no headroom there.
+
+### Filter
+
+R and C1 in series and C2 in shunt on vctrl make a two-state linear network. With the current constant between events it advances in closed form, exp(A t) and its integral by Sylvester's formula over the two real eigenvalues. Without the preset the difference d = vctrl - v(C1) relaxes with tau = R C1 C2 / (C1 + C2) toward I R C1 / (C1 + C2), and the total charge rises as I t. While pre is high the node of C1 is pulled to the psel voltage through preset_r, and vctrl follows it through R. The psel voltage is vpre, or cal_step up and down at the present gain code, and zero while the bias is off.
+
+### Oscillator
+
+vs follows vctrl through the first-order VS pole, tau = 1/(2 pi vs_pole), with vctrl taken as a ramp over each step. The frequency is f(band, vs), linear between the band table's points, extended linearly beyond its ends and never below 100 MHz. The phase integrates f by the trapezoidal rule, and a rising edge falls where the phase reaches one, found from the quadratic phase within the step. The ring starts vco_start after en rises and stops when en falls.
+
+### Divider, weight register and counter
+
+The divider counts rising ring edges. The edge that ends a cycle of modulus M places the feedback edges.
+
+| edge | time |
+|---|---|
+| FBA rising | E + d_FBA(M) |
+| FBB rising | FBA + Tvco + skew, with skew = d_FBB - d_FBA - 1/div_frequency |
+| FBC rising | FBB + d_FBC - d_FBB |
+| falling edges | the rising edge plus half x Tvco/2 |
+
+Tvco is the ring period of the moment, so FBB stays one period after FBA at any frequency. Without div_frequency the skew is taken as zero. The modulus and high time for the next cycle are those that the logic presents when the cycle ends, which holds the divider's contract that codes set after FBC edge k serve cycle k + 1. WREG takes the logic's weights on the falling FBC edge. The counter counts ck/2 while cnt_en is high, holds when it falls, and clears when it rises.
+
+### Logic
+
+The adapter drives refclk, fbc, count and the register port of the Verilated `tonra_logic` and reads its outputs. A register write is presented before a rising refclk edge and taken down after it, and the port otherwise selects STATUS. The count input is refreshed before every refclk edge. For the phase-step command the logic is replaced by the Verilated `tonra_modulator` alone, with the band and gain held and the detector live.
+
+### Event loop
+
+Events are reference edges, ring edges, the detector's FBA and FBB edges, FBC edges and the start of the ring. Between events the loop advances in steps of at most 20 ps, so that vs and the ring phase follow vctrl closely. The oscillator's phase is sampled once per reference period for the frequency measurements. A run stops with an error when it exceeds its count of events (50 million by default).
+
+## Linearised loop
+
+The open-loop gain is
+
+L(s) = (I/pi) Z(s) (2 pi |Kvco| / s) / N x exp(-s Td) / (1 + s / (2 pi f_vs))
+
+with Z(s) = (R + 1/(s C1)) || 1/(s C2), I the detector current at the calibrated code, Kvco the band table's slope at the lock point, N = NFRAC, Td = Tref/4 the detector's averaging delay and f_vs the VS pole. The bandwidth is the first frequency at which |L/(1 + L)| falls below 1/sqrt(2), and the phase margin is 180 deg plus the unwrapped phase of L at |L| = 1. Both are found on a log grid of 400 points a decade from 1 kHz and refined by bisection.
+
+## Parameter file
+
+The model bench writes the file at each corner. It is text with one item a line, `#` starts a comment, and numbers are in SI units without ngspice's suffixes. A missing key, a number that does not parse, a repeated key, an incomplete table or a band with fewer than 5 points or short of the usable window is an error.
+
+| line | meaning |
+|---|---|
+| `corner NAME` | tt, ss or ff |
+| `vdd V`, `temp C`, `fref HZ` | the corner |
+| `filter R C1 C2` | ohm, F, F, from the netlist with the corner's scales |
+| `band B VCTRL FREQ` | frequency of band B at vctrl, at least 5 points a band across the usable window |
+| `vs_pole HZ` | pole of the oscillator's control path |
+| `vco_start S` | time from en to the ring's first full-swing cycle |
+| `window LOW HIGH` | usable control window, V |
+| `pd_current A` | total detector tail current at gain code 3 |
+| `pd_gain_ratio CODE RATIO` | current at CODE over that at code 3, 8 lines, 1 at code 3 |
+| `pd_offset A` | mean current into the filter at quadrature, code 3 |
+| `pd_inl CODE LSB` | interpolator INL for codes 0 to 16 |
+| `pd_parked A` | mean current into the filter with the detector parked |
+| `preset_r OHM` | resistance of the preset from the psel voltage to C1 |
+| `vpre V` | psel 00 |
+| `cal_step CODE UP DOWN` | psel 01 and 10 at each gain code, 8 lines |
+| `div_delay MOD FBA FBB FBC` | delays from the ring edge that ends the count, MOD 8, 9 and 10 |
+| `div_frequency HZ` | ring frequency of the div_delay fit (optional, sets the FBB skew) |
+| `fcnt_divide 2` | the counter counts ck/2 |
+
+tests/cases/model_tt.txt is a provisional typical set typed from the first-cut notes on the oscillator, the PD-PI and the divider. Its band points are a quadratic through each band's vpre frequency and its three Kvco values, its INL table is zero and its parked current is zero. It serves the logic bench and the model's tests until a fitted set replaces it.
+
+## Command
+
+| command | prints |
+|---|---|
+| `tonra-model figures PARAMS` | bandwidth_min_mhz, bandwidth_max_mhz, phase_margin_deg, cold_start_us, relock_ns, and the band, gain, lock point and per-point figures of each word |
+| `tonra-model run PARAMS --nfrac X --event E [--trace FILE]` | the event's figures, locked, band and gain, and a short trace (lines starting `trace:`) |
+| `tonra-model step PARAMS --nfrac X --band B --gain G --vctrl V --step-ps P --cycles N --trace FILE` | cycles, first_error_ps, last_error_ps; the trace has one line `cycle time_s phase_error_s` a reference cycle |
+| `tonra-model compare MODEL_TRACE TRANSISTOR_TRACE --step-ps P` | agreement_pct, worst_cycle, cycles |
+
+The exit status is 0 on success, 1 when a figure can't be made (no lock, no settling, event limit) and 2 on bad input or usage.
+
+The output is within 500 kHz when the mean frequency over the 16 reference cycles ending at a sample lies within 500 kHz of NFRAC x fref, and it has settled at the first such sample after which every sample stays within it to the end of the run. The run must hold it for at least 0.5 us after a cold start and 0.3 us after a relock, or the figure fails. A run starts with rst_n released at time zero, and NFRAC and CONTROL (run and pi_en) are written on the fifth and sixth rising refclk edges, after the reset synchronizer.
+
+figures runs a cold start at NFRAC 8.0, 8.5, 8.825, 9.0 and 9.6 and at the vpre word of every band that lies between 8.0 and 9.6, each for 4 us. For each it reads the band and gain that the logic chose and the lock point (the mean voltage on C1 over the last 100 ns), and judges the linear loop there and at both ends of the usable window in the same band and gain, wherever the word at that end lies between 8.0 and 9.6. cold_start_us is the slowest word. relock_ns is the worse of two runs at 8.825 that lock for 3 us and then lose 20 reference cycles stuck high or stuck low, measured from the reference's first edge after the outage.
+
+The events of run are coldstart, refloss:N (both stuck levels), step:PS (the reference moved PS earlier after 3 us of lock, so the feedback is late by PS) and nfrac:VALUE (a write of NFRAC after 3 us of lock, timed from the write). The `make model CORNER=C NFRAC=X EVENT=E` target checks its arguments and runs the model bench at that corner, which fits the blocks and calls this command.
+
+## Phase-step comparison
+
+The per-cycle phase error of reference cycle k is
+
+e(k) = t(FBA) + (w/16) (t(FBB) - t(FBA)) - t(ref, k) - Tref/4
+
+for the feedback edge nearest a quarter period after the rising reference edge k. The step command starts the loop at the given codes and vctrl with vs at vctrl, the modulator out of reset (weight 0), and the ring phased so that the first FBA lands P after quadrature. Cycle 0 is the first rising reference edge. The detector is live from time zero, as on transistors, so e(0) carries a few picoseconds of the start besides the step. The agreement is the largest |e_model(k) - e_transistor(k)| over the cycles that both traces hold, as a percentage of |P|. It is symmetric in its two traces, and fewer than 8 shared cycles is an error.
+
+## Known-answer tests
+
+Each test in tests/model/ is a ctest.
+
+| test | known answer |
+|---|---|
+| model_linear | the first loop of the design review (320 uA, 2.2 kOhm, 16 pF, 0.5 pF, 1 GHz/V, Kpd = I/pi per radian, N = 8.825) gives 34.1 MHz and 70.2 deg as a plain type-II loop and 42.7 MHz and 60.2 deg with a 0.5 ns averaging delay and a VS pole at 250 MHz, each within 0.05, crossover 24.7 MHz |
+| model_filter | a current step from rest against the analytic charge and R-C1 relaxation within 1 nV, one long step equal to a thousand short ones, the preset's time constant near preset_r (C1 + C2) |
+| model_detector | mean current +I/2, 0, -I/2 at 0, Tref/4 and Tref/2, slope -I/pi per radian, weights 8 and 16 move quadrature by half and one ring period, offset and gain ratio scaling, INL shift sign |
+| model_oscillator | table interpolation and extrapolation, the floor, edges exactly 1/f apart at constant vctrl, vs at 1 - 1/e of a step after one time constant, a vanishing step leaving vs in place |
+| model_blocks | 20 missing rising edges for either stuck level, levels during the outage and the return edge, the counter's count, hold and clear, moduli taken from the previous cycle's code, FBA delay and the FBB spacing with skew |
+| model_compare | a 3 ps gap at one cycle of a 20 ps step reads 15 % in both orders, an inverted response 200 %, identical traces 0 %; too few shared cycles, a zero step, a garbled, unordered, empty or missing trace fail |
+| model_parameters | the typical set reads back; a missing file, key, gain code or INL code, an ngspice suffix, a word, a negative capacitor, a counter divide other than 2, an unknown corner, a band with 4 points, a band short of the window, a garbled and an empty file fail |
+| model_step | the response to +20 and -20 ps steps starts at the step within 0.5 ps against the run with no step, overshoots less than 30 %, is within 30 % after 40 cycles and 5 % after 200, and the locked mean error equals the offset's shift less that of the high time round(NFRAC) Tvco/2 |
+
+## Logic bench
+
+benches/logic.sh runs `tonra-logic-bench tests/cases/model_tt.txt`, which closes the logic's loops around the model and checks each case, then runs the Icarus reset test (benches/logic_reset.sh) and passes on its reset_unknowns line. It also checks that the vco in the netlist has the 15 band lines that the logic drives. It prints `failures` (missed checks over all cases) and `cases`, and one line per case on stderr. Each case below varies the typical set.
+
+| case | checks |
+|---|---|
+| cold start at NFRAC 8.0, 8.825 and 9.6 | settled within 2 us, the nearest band at vpre, the gain code that the calibration difference asks for, lock asserted and held, no flags, lock point inside the window |
+| target beyond band 0 (bands x 1.45, NFRAC 8.0) and beyond band 15 (bands x 0.75, NFRAC 9.6) | the band error flag of that end only, band 0 or 15, fault state, no lock ever, detector parked |
+| 20 missing reference cycles, stuck high and stuck low | relock state entered, no band search, band and gain kept, lock regained and held, frequency within 400 ns |
+| write of NFRAC 9.6 while locked at 8.0 | band search restarted, a new and nearest band, clean lock at the new word |
+| relock that times out | bands 25 % faster during the outage, relock state, time-out flag, band search, a slower nearest band, lock |
+| gain calibration with I x R at 0.7, 1.45 and 0.4 of nominal | the code that the difference asks for (either neighbour within 0.1 of a boundary), the range flag exactly when the wanted code lies outside 0 to 7 |
+| register read-back | reset values, read-back of NFRAC and CONTROL, writes to STATUS and COUNT ignored, unused addresses read zero, band and gain overrides on the outputs, COUNT after a window |
+| interpolator off at 9.0 and 8.825 | no weight ever high; at 9.0 a clean lock with no phase residue, at 8.825 a residue above half a ring period and the mean frequency within 500 kHz over 1 us |
+| lock held at 8.825, 8.0005 and 9.5999 | lock within 2.5 us held to 5 us, residue within 2.5 LSB |
+| lock dropped on a slip | the reference moved by 0.45 Tref in lock drops lock without a relock, and lock returns |
+
+## Results on the provisional typical set
+
+These figures come from the model on the provisional set tests/cases/model_tt.txt, not from a fit, with `tonra-model figures tests/cases/model_tt.txt` and `sh benches/logic.sh` through `signoff sim signoff/tonra.toml logic`, run on 2026-12-20.
+
+| figure | value | limit |
+|---|---|---|
+| bandwidth_min_mhz | 22.4 (NFRAC 9.0, window high end) | at least 18 |
+| bandwidth_max_mhz | 26.1 (NFRAC 8.0, window low end) | at most 32 |
+| phase_margin_deg | 62.8 | at least 55 |
+| cold_start_us | 1.67 (NFRAC 9.14) | at most 2.0 |
+| relock_ns | 221 (stuck high; 192 stuck low) | at most 400 |
+| logic.failures, logic.cases | 0, 19 | 0, at least 6 |
+
+Calibration picked gain code 3 at every word of this set. The figures run takes about 1.2 s of CPU and the logic bench about 1.8 s.
+
+## Not modelled
+
+Jitter and spurs are not computed yet. The model has no device noise, no supply or temperature drift within a run (the logic bench changes the band table by hand for its time-out case), no mismatch seeds (one INL table a run), and it takes the preset as one resistor onto C1, leaving out the small switch on vctrl.
