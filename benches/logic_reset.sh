@@ -1,12 +1,11 @@
 #!/bin/sh
-# Icarus reset test of the whole logic: every flop starts unknown, and the output bits
-# still unknown after reset are counted
 set -eu
 root=$(cd "$(dirname "$0")/.." && pwd)
 if [ -n "${SIGNOFF_DIR:-}" ]; then
     work=$SIGNOFF_DIR/logic_reset
 else
     work=$(mktemp -d)
+    trap 'rm -rf "$work"' EXIT
 fi
 mkdir -p "$work"
 

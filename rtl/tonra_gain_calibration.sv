@@ -48,7 +48,9 @@ module tonra_gain_calibration #(
     logic [3:0]  boundaries_below;
     logic [15:0] boundary_value;
     logic [25:0] scaled;
+    logic [25:0] product;
     logic [39:0] wanted;
+    logic [39:0] wanted_product;
     logic        boundary_below;
     logic [3:0]  total_below;
 
@@ -67,10 +69,11 @@ module tonra_gain_calibration #(
     end
 
     // a difference of 512 or more is a negative one and counts as zero
-    assign scaled = difference[9] ? '0 : {16'd0, difference} * {10'd0, boundary_value};
-    assign wanted = {16'd0, nfrac} * {24'd0, DESIGN};
+    assign scaled         = difference[9] ? '0 : {16'd0, difference} * {10'd0, boundary_value};
+    assign wanted_product = {16'd0, nfrac} * {24'd0, DESIGN};
 
-    assign boundary_below = {scaled, 16'd0} < {2'd0, wanted};
+    // products are registered, so each compare uses the previous index
+    assign boundary_below = {product, 16'd0} < {2'd0, wanted};
     assign total_below    = boundaries_below + {3'd0, boundary_below};
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -82,6 +85,8 @@ module tonra_gain_calibration #(
             difference       <= '0;
             index            <= '0;
             boundaries_below <= '0;
+            product          <= '0;
+            wanted           <= '0;
             measure          <= 1'b0;
             done             <= 1'b0;
             out_of_range     <= 1'b0;
@@ -90,6 +95,7 @@ module tonra_gain_calibration #(
             done    <= 1'b0;
 
             if (start) begin
+                wanted       <= wanted_product;
                 phase        <= UPPER;
                 psel         <= 2'b01;
                 code         <= 3'd3;
@@ -121,8 +127,10 @@ module tonra_gain_calibration #(
 
                     // one boundary a cycle, then the code is the count less one, clamped
                     COMPARE: begin
-                        boundaries_below <= total_below;
-                        if (index != 4'd8) begin
+                        product <= scaled;
+                        if (index != 4'd0)
+                            boundaries_below <= total_below;
+                        if (index != 4'd9) begin
                             index <= index + 4'd1;
                         end else begin
                             phase        <= WAIT;

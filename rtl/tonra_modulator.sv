@@ -19,28 +19,35 @@ module tonra_modulator (
 
     // acc is the residue of the edge that the outputs set up: the divider takes
     // mod for the cycle after that edge, WREG takes the weights for that edge
-    logic [19:0] acc_step;
+    logic [19:0] acc_next;
+    logic [19:0] acc_after;
     logic        carry_next;
     logic [20:0] requant;
 
-    // carry of the following step: acc_step + alpha reaches 2^20
-    assign acc_step   = acc + alpha;
-    assign carry_next = acc_step > ~alpha;
+    // acc_next = acc + alpha is kept in a register of its own, so that no path
+    // chains two additions at the fastest fbc
+    assign acc_after  = acc_next + alpha;
+    assign carry_next = acc_next > ~alpha;
 
     // 16 acc plus the last error: integer part is the weight, fraction the new error
-    assign requant = {1'b0, acc_step} + {5'b0, err};
+    assign requant = {1'b0, acc_next} + {5'b0, err};
 
+    // a held modulator still follows alpha in acc_next
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            acc    <= '0;
-            err    <= '0;
-            mod_q  <= '0;
-            weight <= '0;
-        end else if (!hold) begin
-            acc    <= acc_step;
-            err    <= requant[15:0];
-            mod_q  <= 2'(nint - 4'd8) + {1'b0, carry_next};
-            weight <= requant[20:16];
+            acc      <= '0;
+            acc_next <= '0;
+            err      <= '0;
+            mod_q    <= '0;
+            weight   <= '0;
+        end else if (hold) begin
+            acc_next <= acc + alpha;
+        end else begin
+            acc      <= acc_next;
+            acc_next <= acc_after;
+            err      <= requant[15:0];
+            mod_q    <= 2'(nint - 4'd8) + {1'b0, carry_next};
+            weight   <= requant[20:16];
         end
     end
 

@@ -276,6 +276,7 @@ module logic_tb;
     bit          searched;
     bit          weight_held;
     logic [15:0] weight_before;
+    integer      modulus_sum;
 
     initial begin
         for (int b = 0; b < 16; b++)
@@ -439,6 +440,15 @@ module logic_tb;
         end
         check(searched && state() == 4'd7 && band_of(bt) == nearest_band(9.3),
               $sformatf("NFRAC write restarts band search: searched %0d, state %0d, band %0d", searched, state(), band_of(bt)));
+
+        // the modulator runs the new word after its hold
+        modulus_sum = 0;
+        repeat (1000) begin
+            @(negedge fbc);
+            modulus_sum += 8 + mod;
+        end
+        check(modulus_sum >= 9299 && modulus_sum <= 9301 && half == 4'd9,
+              $sformatf("mean modulus over 1000 cycles %0d at 9.3", modulus_sum));
 
         // overrides
         write_register(4'd1, 24'h000002);

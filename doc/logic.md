@@ -78,7 +78,7 @@ The sequencer waits in idle after reset until run is set. It then enables the bi
 | 1 | BIAS | 1 | 1 | 25 | OSCILLATOR |
 | 2 | OSCILLATOR | 1 | 1 | 16-cycle windows until the count is at least 16, limit 128 | BAND, or FAULT with the time-out flag |
 | 3 | BAND | 1 | 1 | 4 or 5 windows of 8 + 64 + 3 cycles, limit 511 | CALIBRATE, FAULT on a band error, or FAULT with the time-out flag |
-| 4 | CALIBRATE | 1 | 1 | 2 windows of 24 + 128 + 3 cycles and 9 compare cycles, limit 511 | RELEASE, or FAULT with the time-out flag |
+| 4 | CALIBRATE | 1 | 1 | 2 windows of 24 + 128 + 3 cycles and 10 compare cycles, limit 511 | RELEASE, or FAULT with the time-out flag |
 | 5 | RELEASE | 1 | 1 | 16, psel back to 00 | ACQUIRE |
 | 6 | ACQUIRE | 1 | 0 | lock windows, limit 1023 | LOCKED on a clean window, else BAND with the time-out flag, and FAULT after the second retry |
 | 7 | LOCKED | 1 | 0 | lock windows | ACQUIRE on a failed window |
@@ -136,7 +136,7 @@ The current steps are geometric with ratio r = GAIN_RATIO, so code c gives D x r
 
 c = 3 + round(log_r(CAL_DESIGN x NFRAC / D)),
 
-found without logarithms by counting, one a cycle, the nine boundaries j = 0 to 8 with D x r^(j - 3.5) < CAL_DESIGN x NFRAC and subtracting one. The boundaries are constants with 12 fraction bits and CAL_DESIGN has 8. When no boundary or all nine lie below, the wanted code is outside 0 to 7. The code is then clamped to 0 or 7 and the calibration range flag is set, and the sequencer goes on to release the loop. A difference of 512 or more in 10 bits is a negative one and counts as zero, which asks for code 7 and sets the flag.
+found without logarithms by counting the nine boundaries j = 0 to 8 with D x r^(j - 3.5) < CAL_DESIGN x NFRAC and subtracting one. The boundaries are constants with 12 fraction bits and CAL_DESIGN has 8. One product is formed a cycle and compared in the next, so the comparison takes 10 cycles. When no boundary or all nine lie below, the wanted code is outside 0 to 7. The code is then clamped to 0 or 7 and the calibration range flag is set, and the sequencer goes on to release the loop. A difference of 512 or more in 10 bits is a negative one and counts as zero, which asks for code 7 and sets the flag.
 
 The code steps alone leave the loop gain within r^±0.5 of its design value, +8.6 % and -7.9 % at r = 1.18. The count of D at tt has ±1 count of quantization, ±2.4 %. Holding ±10 % in every case therefore needs r of at most about 1.15.
 
@@ -179,6 +179,8 @@ Each outage also toggles a flag that crosses back to the reference domain. When 
 | half | 4 | out | high time in oscillator half periods, round(NFRAC) |
 | therm | 16 | out | thermometer code of the weight w in 0 to 16 |
 
+The modulator keeps acc + alpha in a register of its own (acc_next), which a held modulator keeps up to date, so that no FBC path chains two 20-bit additions. The first edge after a reset without hold repeats the residue once.
+
 The weight is a first-order error-feedback requantization of 16 times the accumulator: the integer part of 16 acc plus the last error is w, and its fraction is the new error. w therefore differs from 16 acc by less than one LSB, and the difference is first-order shaped.
 
 The divider takes mod and half at the end of its high time and applies them to the cycle that starts at its next rising edge. WREG loads the weights on the falling FBC edge, while FBA and FBB are both low, and the detector uses them at the next FBA and FBB edges. With these two timings the weight that reaches the detector belongs to the edge it is applied to (see the note on the weight timing of the behavioural loop).
@@ -198,14 +200,14 @@ The modulator reads NFRAC and pi_en from a copy in the register block. The copy 
 
 The flow must treat the copy, the count and refclk-as-data as timing exceptions (false paths into the FBC and refclk flops that sample them), and time everything else in its own clock.
 
-FBC runs at the band's frequency divided by the modulus while the loop is unlocked, up to 709 MHz at ff in band 15. The FBC logic is held but not gated until the loop is released. It stays clocked, so it must hold timing at the fastest FBC, taken as 750 MHz (1.33 ns). The FBC domain contains the synchronisers, a 4-bit watchdog counter, the phase sample and the modulator, whose longest path is a 20-bit addition followed by the 21-bit requantizer addition. The flow has not yet timed it.
+FBC runs at the band's frequency divided by the modulus while the loop is unlocked, up to 709 MHz at ff in band 15. The FBC logic is held but not gated until the loop is released. It stays clocked, so it must hold timing at the fastest FBC, taken as 750 MHz (1.33 ns). The FBC domain contains the synchronisers, a 4-bit watchdog counter, the phase sample and the modulator, whose longest paths are single 20-bit additions and a 20-bit comparison. The flow has not yet timed it. A rough synthesis outside the project (Yosys with the stock flow's Kogge-Stone carry map and its ABC speed script, ASAP7 RVT SS libraries, ideal clocks and no wire loads, 2026-12-20) gave 188 ps of setup slack on FBC at 1.333 ns and 555 ps on refclk at 2 ns, for about 450 um2 of cells.
 
 ## Verification
 
 | test | what it checks | result |
 |---|---|---|
 | tests/logic/modulator_tb.sv (ctest modulator) | mean modulus, residue, requantizer error, thermometer, high time | 36 passed |
-| tests/logic/logic_tb.sv (ctest logic) | registers, band search with its fifth window, tie and end-band errors, calibration codes and range flag, lock, relock after an outage, lock loss without preset, NFRAC restart, overrides, time-outs, idle | 109 passed |
+| tests/logic/logic_tb.sv (ctest logic) | registers, band search with its fifth window, tie and end-band errors, calibration codes and range flag, lock, relock after an outage, lock loss without preset, NFRAC restart and the modulator's new mean modulus, overrides, time-outs, idle | 110 passed |
 | benches/logic_reset.sh | output bits unknown after reset with every flop starting unknown | reset_unknowns = 0 |
 
 The logic bench closed around the model is part of the model. The logic bench here uses a toy oscillator and counter. Its bands are geometric at 3.6 % a step with a linear gain, and its loop either locks in quadrature at once or rails at the window's end, so it tests the logic's decisions and not the loop's dynamics.
