@@ -318,7 +318,8 @@ module tonra_sequencer #(
             state       <= state_next;
             outage_last <= outage;
 
-            if (state_next != state)
+            // a restart inside a step, such as a new word during band search, restarts its limit
+            if (state_next != state || window_abort)
                 step_cycles <= '0;
             else if (step_cycles != '1)
                 step_cycles <= step_cycles + 10'd1;
