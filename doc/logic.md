@@ -120,7 +120,7 @@ The target count is 32 x NFRAC. With 15 fraction bits it is NFRAC's own 24-bit w
 
 A higher band is faster. The search starts at band 8 and tries one bit a window, from bit 3 to bit 0. A trial whose count is below the target keeps its bit. The last kept trial is the lower bracket and the last rejected trial is the upper bracket, one band above it, so both bracketing counts are known after four windows except when every trial was rejected. In that case band 0 has not been counted, and a fifth window counts it. The nearer of the two brackets, by distance from the target count, is kept, and a tie keeps the lower band (DR-6).
 
-When only one bracket exists the result is band 0 or band 15. The band error low flag is set when the count of band 0 lies more than target/32 (REACH_SHIFT = 5) above the target, and the band error high flag when the count of band 15 lies more than target/32 below it. Either error sends the sequencer to the fault state, where pre stays high and no lock is asserted. target/32 is 3.1 %, about the least reach of the ±130 mV usable window at the end bands (about 1.2 GHz/V at band 15 at ss in the vco bench, 3.1 % of 5.05 GHz).
+When only one bracket exists the result is band 0 or band 15. The band error low flag is set when the count of band 0 lies more than target/32 (REACH_SHIFT = 5) above the target, and the band error high flag when the count of band 15 lies more than target/32 below it. Either error sends the sequencer to the fault state, where pre stays high and no lock is asserted. target/32 is 3.1 %, about the least reach of the ±130 mV usable window at the end bands (about 1.2 GHz/V at band 15 at ss in the schematic vco bench, 3.1 % of 5.05 GHz).
 
 ## Gain calibration
 
@@ -130,7 +130,7 @@ D = count(10) - count(01) = |Kvco| x Irep x Rrep x CAL_WINDOW x 2 ns
 
 is proportional to I x R x Kvco, the loop gain's own product (review case R2-2). D scales linearly with the window, with dV and with |Kvco|. D / NFRAC is therefore proportional to the loop gain I x R x Kvco / NFRAC.
 
-CAL_DESIGN is D / NFRAC at the design loop gain for a 128-cycle window. Its default of 4.7 takes gain code 3 at tt as the design point: |Kvco| = 1.64 GHz/V at vpre in the band nearest 4.4125 GHz (vco bench, tt) and dV = 99 mV (filter preset note, tt) give D = 41.6 at NFRAC 8.825. The model's bandwidth rows decide whether it must move.
+CAL_DESIGN is D / NFRAC at the design loop gain for a 128-cycle window. Its default of 4.7 takes gain code 3 at tt as the design point, where |Kvco| = 1.64 GHz/V at vpre in the band nearest 4.4125 GHz and dV = 99 mV give D = 41.6 at NFRAC 8.825 (both from schematic benches at tt, in the notes "Oscillator, buffer and driver, first cut" and "Filter preset speed"). The model's bandwidth rows decide whether it must move.
 
 The current steps are geometric with ratio r = GAIN_RATIO, so code c gives D x r^(c - 3). The code is
 
@@ -159,7 +159,7 @@ A failed window in LOCKED leaves the loop running. The sequencer goes to ACQUIRE
 
 The reference domain has no clock while the reference is missing, so the watchdog runs on FBC. A 2-bit Gray count of refclk edges crosses into the FBC domain through two flops. The reference counts as missing once more than WATCHDOG_LIMIT = 6 FBC cycles pass with no change of that count. The flag then raises pre, which presets vctrl and parks the detector, and holds the accumulator, while band, gain and the rest of the reference domain keep their values. The first change of the Gray count after the reference returns clears the flag, so pre falls and the loop runs again within about three FBC cycles.
 
-The fastest FBC is the fastest band divided by 8, 709 MHz at ff in the vco bench, which sees a reference edge at least every two FBC cycles. Six cycles therefore never trigger while the reference runs. A running loop's FBC near 500 MHz flags a missing reference after 7 to 9 FBC cycles (14 to 18 ns), well inside a 20-cycle (40 ns) loss, and the slowest FBC of band search, about 270 MHz at ss (band 0 divided by 10), within about 33 ns. A Gray count rather than a toggle is used so that an FBC slower than the reference still sees a change.
+The fastest FBC is the fastest band divided by 8, 709 MHz at ff in the schematic vco bench, which sees a reference edge at least every two FBC cycles. Six cycles therefore never trigger while the reference runs. A running loop's FBC near 500 MHz flags a missing reference after 7 to 9 FBC cycles (14 to 18 ns), well inside a 20-cycle (40 ns) loss, and the slowest FBC of band search, about 270 MHz at ss (band 0 divided by 10), within about 33 ns. A Gray count rather than a toggle is used so that an FBC slower than the reference still sees a change.
 
 Each outage also toggles a flag that crosses back to the reference domain. When the reference returns, the sequencer sees the toggle, drops lock and enters RELOCK, or restarts band search if the outage fell in band search or calibration. RELOCK has a limit of 511 cycles, after which band search restarts (review case R2-1), as it does on every write of NFRAC.
 
@@ -172,7 +172,7 @@ Each outage also toggles a flag that crosses back to the reference domain. When 
 | clk | 1 | in | FBC |
 | rst_n | 1 | in | asynchronous reset, active low |
 | hold | 1 | in | holds the accumulator and requantizer |
-| pi_en | 1 | in | interpolator enable; low forces every weight to zero |
+| pi_en | 1 | in | interpolator enable, low forces every weight to zero |
 | nint | 4 | in | integer part N of NFRAC (8 or 9) |
 | alpha | 20 | in | fraction of NFRAC, 477 Hz a step |
 | mod | 2 | out | modulus - 8 for the next division cycle |
@@ -181,7 +181,7 @@ Each outage also toggles a flag that crosses back to the reference domain. When 
 
 The modulator keeps acc + alpha in a register of its own (acc_next), which a held modulator keeps up to date, so that no FBC path chains two 20-bit additions. The first edge after a reset without hold repeats the residue once.
 
-The weight is a first-order error-feedback requantization of 16 times the accumulator: the integer part of 16 acc plus the last error is w, and its fraction is the new error. w therefore differs from 16 acc by less than one LSB, and the difference is first-order shaped.
+The weight is a first-order error-feedback requantization of 16 times the accumulator. The integer part of 16 acc plus the last error is w, and its fraction is the new error. w therefore differs from 16 acc by less than one LSB, and the difference is first-order shaped.
 
 The divider takes mod and half at the end of its high time and applies them to the cycle that starts at its next rising edge. WREG loads the weights on the falling FBC edge, while FBA and FBB are both low, and the detector uses them at the next FBA and FBB edges. With these two timings the weight that reaches the detector belongs to the edge it is applied to (see the note on the weight timing of the behavioural loop).
 
