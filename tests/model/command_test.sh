@@ -1,0 +1,86 @@
+#!/bin/sh
+# usage: command_test.sh TONRA_MODEL CASES_DIR WORK_DIR
+
+tool=$1
+cases=$2
+work=$3
+failures=0
+mkdir -p "$work"
+
+fail() {
+    echo "FAIL: $*" >&2
+    failures=$((failures + 1))
+}
+
+# expect STATUS ARGS...: runs the tool, keeps its stdout in $out
+expect() {
+    want=$1
+    shift
+    out=$("$tool" "$@" 2>/dev/null)
+    got=$?
+    [ "$got" -eq "$want" ] || fail "exit $got, expected $want: $*"
+}
+
+# near NAME EXPECTED TOLERANCE: checks the line 'NAME = value' of the last run
+near() {
+    value=$(printf '%s\n' "$out" | sed -n "s/^$1 = //p")
+    if [ -z "$value" ]; then
+        fail "no $1 in output: $out"
+        return
+    fi
+    awk -v value="$value" -v expected="$2" -v tolerance="$3" \
+        'BEGIN { d = value - expected; if (d < 0) d = -d; exit !(d <= tolerance) }' ||
+        fail "$1 = $value, expected $2"
+}
+
+# present NAME: a numeric 'NAME = value' line in the last run
+present() {
+    printf '%s\n' "$out" | grep -E -q "^$1 = -?[0-9.]+(e[-+]?[0-9]+)?$" || fail "no number for $1"
+}
+
+params=$cases/model_tt.txt
+
+# figures: the five rows, and failures on bad input
+expect 0 figures "$params"
+for name in bandwidth_min_mhz bandwidth_max_mhz phase_margin_deg cold_start_us relock_ns; do
+    present "$name"
+done
+expect 2 figures "$cases/no_such_model.txt"
+expect 2 figures "$cases/model_garbled.txt"
+expect 2 figures
+expect 2 bogus "$params"
+
+# run: a good event, then bad words and events
+expect 0 run "$params" --nfrac 8.825 --event coldstart
+present cold_start_us
+near locked 1 0
+expect 2 run "$params" --nfrac 7.5 --event coldstart
+expect 2 run "$params" --nfrac 8.825 --event refloss:x
+expect 2 run "$params" --nfrac 8.825 --event warmup
+expect 2 run "$params" --nfrac 8.825
+
+# compare: a 3 ps gap at one cycle of a 20 ps step, in both orders
+expect 0 compare "$cases/trace_model.txt" "$cases/trace_transistor.txt" --step-ps 20
+near agreement_pct 15 1e-6
+near worst_cycle 2 0
+near cycles 9 0
+expect 0 compare "$cases/trace_transistor.txt" "$cases/trace_model.txt" --step-ps 20
+near agreement_pct 15 1e-6
+expect 2 compare "$cases/trace_model.txt" "$cases/trace_garbled.txt" --step-ps 20
+expect 2 compare "$cases/trace_model.txt" "$cases/no_such_trace.txt" --step-ps 20
+expect 1 compare "$cases/trace_model.txt" "$cases/trace_transistor.txt" --step-ps 0
+
+# step: a trace that agrees with itself
+expect 0 step "$params" --nfrac 8.825 --band 9 --gain 3 --vctrl 0.3487 --step-ps 20 --cycles 100 \
+    --trace "$work/step.txt"
+near cycles 100 0
+expect 0 compare "$work/step.txt" "$work/step.txt" --step-ps 20
+near agreement_pct 0 1e-9
+expect 2 step "$params" --nfrac 8.825 --band 16 --gain 3 --vctrl 0.35 --step-ps 20 --cycles 100 \
+    --trace "$work/step.txt"
+
+if [ "$failures" -ne 0 ]; then
+    echo "command: $failures checks failed" >&2
+    exit 1
+fi
+echo "command: all checks passed"
