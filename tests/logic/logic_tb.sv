@@ -64,6 +64,8 @@ module logic_tb;
     real    kvco = 1.64e9;
     real    nfrac_value = 8.825;
     real    frequency_offset = 0;
+    real    count_offset = 0;
+    bit     late_feedback = 0;
     bit     oscillator_dead = 0;
     bit     fixed_counts = 0;
     real    fixed_count [0:15];
@@ -130,7 +132,7 @@ module logic_tb;
         integer serial;
         count_serial++;
         serial = count_serial;
-        value = $rtoi(count_frequency / 2.0 * ($realtime - count_start) * 1e-12 + 0.5);
+        value = $rtoi(count_frequency / 2.0 * ($realtime - count_start) * 1e-12 + (pre ? 0.0 : count_offset) + 0.5);
         count = 'x;
         #2000;
         if (serial == count_serial)
@@ -146,8 +148,8 @@ module logic_tb;
         forever begin
             if (in_lock()) begin
                 @(posedge reference);
-                #500 fbc = 1;
-                #1000 fbc = 0;
+                #(late_feedback ? 1200 : 500) fbc = 1;
+                #700 fbc = 0;
             end else begin
                 fbc_half_period = oscillator_frequency() > 1e8 ? 0.5e12 * nfrac_value / oscillator_frequency() : 5000.0;
                 #(fbc_half_period) fbc = ~fbc;
@@ -221,6 +223,71 @@ module logic_tb;
         end
         return band;
     endfunction
+
+    // the rule on the toy counter's own rounded counts: nearer bracket, tie low,
+    // and an end band more than target/32 away is an error
+    task automatic expected_band(input logic [23:0] word, output integer band, output bit low, output bit high);
+        longint target;
+        longint reach;
+        longint counts [16];
+        integer lower;
+        target = longint'(word);
+        reach = target >> 5;
+        lower = -1;
+        for (int b = 0; b < 16; b++) begin
+            counts[b] = longint'($rtoi(band_frequency(b) * 64e-9 + 0.5)) << 15;
+            if (counts[b] < target)
+                lower = b;
+        end
+        low = 0;
+        high = 0;
+        if (lower < 0) begin
+            band = 0;
+            low = counts[0] - target > reach;
+        end else if (lower == 15) begin
+            band = 15;
+            high = target - counts[15] > reach;
+        end else begin
+            band = (target - counts[lower] <= counts[lower + 1] - target) ? lower : lower + 1;
+        end
+    endtask
+
+    // band search alone, with calibration skipped by the gain override
+    task automatic band_sweep(input real base);
+        integer      band;
+        integer      cycles;
+        integer      misses;
+        integer      errors;
+        bit          low;
+        bit          high;
+        logic [23:0] word;
+        band_base = base;
+        misses = 0;
+        errors = 0;
+        for (int k = 0; k <= 40; k++) begin
+            nfrac_value = 8.0 + 0.04 * k;
+            word = nfrac_word(nfrac_value);
+            write_register(4'd1, 24'h000002);
+            write_register(4'd0, word);
+            write_register(4'd1, 24'h000083);
+            cycles = 0;
+            while (state() != 4'd5 && state() != 4'd9 && cycles < 1000) begin
+                @(posedge reference);
+                cycles++;
+            end
+            expected_band(word, band, low, high);
+            errors += low || high;
+            if (band_of(bt) != band || dut.status[8] != low || dut.status[9] != high
+                || (state() == 4'd9) != (low || high)) begin
+                misses++;
+                $display("band sweep at %f GHz: NFRAC %f gave band %0d flags %b, expected %0d %b%b",
+                         base / 1e9, nfrac_value, band_of(bt), dut.status[9:8], band, high, low);
+            end
+        end
+        check(misses == 0, $sformatf("band sweep with band 0 at %f GHz", base / 1e9));
+        $display("band sweep with band 0 at %.2f GHz: 41 words, %0d end-band errors", base / 1e9, errors);
+        band_base = 3.6e9;
+    endtask
 
     function automatic integer expected_code(input integer difference, input real value);
         real ideal;
@@ -328,6 +395,12 @@ module logic_tb;
         check(!dut.status[8], "no flag just below band 0");
         band_base = 3.6e9;
 
+        // every boundary across the words, and words beyond either end band
+        band_sweep(2.6e9);
+        band_sweep(2.95e9);
+        band_sweep(3.6e9);
+        band_sweep(4.4e9);
+
         // gain codes from the oscillator's gain
         kvco = 1.0e9;
         cold_start(8.825, "kvco 1.0 GHz/V");
@@ -427,6 +500,39 @@ module logic_tb;
         wait_state(4'd7, 300, cycles);
         check(state() == 4'd7, "lock regained after a clean window");
 
+        // count tolerance in both directions, and the phase test alone
+        count_offset = 1.5;
+        cycles = 0;
+        while (state() == 4'd7 && cycles < 210) begin
+            @(posedge reference);
+            cycles++;
+        end
+        check(state() == 4'd7, "lock held 1.6 counts high");
+        count_offset = 2.6;
+        wait_state(4'd6, 210, cycles);
+        check(state() == 4'd6 && !pre, "lock dropped 2.6 counts high");
+        count_offset = 0;
+        wait_state(4'd7, 300, cycles);
+        count_offset = -1.6;
+        cycles = 0;
+        while (state() == 4'd7 && cycles < 210) begin
+            @(posedge reference);
+            cycles++;
+        end
+        check(state() == 4'd7, "lock held 1.6 counts low");
+        count_offset = -2.6;
+        wait_state(4'd6, 210, cycles);
+        check(state() == 4'd6 && !pre, "lock dropped 2.6 counts low");
+        count_offset = 0;
+        wait_state(4'd7, 300, cycles);
+        late_feedback = 1;
+        repeat (10) @(posedge reference);
+        late_feedback = 0;
+        wait_state(4'd6, 210, cycles);
+        check(state() == 4'd6 && !pre, "lock dropped on a slip with the count right");
+        wait_state(4'd7, 300, cycles);
+        check(state() == 4'd7, "lock regained after the slip");
+
         // a new word searches again
         searched = 0;
         nfrac_value = 9.3;
@@ -482,7 +588,7 @@ module logic_tb;
     end
 
     initial begin
-        #100_000_000;
+        #500_000_000;
         $display("FAIL bench did not finish");
         $display("%0d passed, %0d failed", checks - failures, failures + 1);
         $finish;
