@@ -64,9 +64,9 @@ A write takes effect on the rising refclk edge with reg_write high. reg_rdata sh
 | 2 | STATUS, read only | [0] locked, [4:1] band, [7:5] gain, [8] band error low, [9] band error high, [10] step time-out, [11] gain calibration out of range, [15:12] sequencer state | 0x000070 |
 | 3 | COUNT, read only | [9:0] count of the last window of any kind, [19:10] last calibration difference D | 0 |
 
-A write of NFRAC restarts band search when the sequencer is in band search or a later state, including a fault. Clearing run returns the sequencer to idle from any state. The error flags are sticky. They are cleared when run starts the sequencer from idle and when NFRAC is written, and the band flags are also replaced at the end of every band search.
+A write of NFRAC restarts band search when the sequencer is in band search or a later state, including a fault. Clearing run returns the sequencer to idle from any state. The error flags are sticky. They are cleared when run starts the sequencer from idle and when a write of NFRAC restarts band search, and the band flags are also replaced at the end of every band search.
 
-With the band override enabled, band search is skipped and bt follows CONTROL[6:3] at once, in every state. With the gain override enabled, calibration is skipped and gain follows CONTROL[10:8].
+With the band override enabled, band search is skipped and bt follows CONTROL[6:3] one cycle after the write, in every state. With the gain override enabled, calibration is skipped and gain follows CONTROL[10:8].
 
 ## Sequencer
 
