@@ -221,14 +221,64 @@ Result cold_start_case(const Parameters& parameters, double nfrac)
     return c.result();
 }
 
-// every band scaled, so that the target lies beyond band 0 or band 15
-Result band_error_case(const Parameters& nominal, double nfrac, double scale, bool low)
+// words on both sides of and at the midpoint between the vpre frequencies of adjacent bands
+Result boundary_case(const Parameters& parameters)
 {
-    Case c(std::string("target beyond band ") + (low ? "0" : "15"));
-    Parameters parameters = nominal;
+    Case c("band search across every band boundary in range");
+    const Oscillator ring(parameters);
+    int words = 0;
+    for (int band = 0; band + 1 < bands; ++band) {
+        const double low = ring.frequency(band, parameters.vpre) / parameters.fref;
+        const double high = ring.frequency(band + 1, parameters.vpre) / parameters.fref;
+        for (const double share : {0.25, 0.5, 0.75}) {
+            const double nfrac = std::round((low + share * (high - low)) * 1e5) / 1e5;
+            if (nfrac < 8.0 || nfrac > 9.6)
+                continue;
+            ++words;
+            Session session(parameters, nfrac);
+            History history;
+            history.attach(session);
+            session.loop.run_until(3e-6);
+            const Status& last = history.last();
+            const std::string word = format("NFRAC %.5f", nfrac);
+            c.check(right_band(parameters, nfrac, last.band),
+                    word + ": band " + std::to_string(last.band) + " is not the nearest");
+            c.check(last.locked && !last.band_low && !last.band_high && !last.timeout,
+                    word + ": no clean lock");
+        }
+    }
+    c.note(std::to_string(words) + " words");
+    c.check(words >= 6, "fewer than 6 words in range");
+    return c.result();
+}
+
+// every band scaled, so that the target lies beyond band 0 or band 15
+// slowest and fastest frequency of a band over the usable window
+std::pair<double, double> reach(const Parameters& parameters, int band)
+{
+    const Oscillator ring(parameters);
+    const double a = ring.frequency(band, parameters.window_low);
+    const double b = ring.frequency(band, parameters.window_high);
+    return {std::min(a, b), std::max(a, b)};
+}
+
+void scale_bands(Parameters& parameters, double scale)
+{
     for (auto& table : parameters.band_table)
         for (BandPoint& point : table)
             point.frequency *= scale;
+}
+
+// the bands moved so that the end band misses the target by 10 %
+Result band_error_case(const Parameters& nominal, double nfrac, bool low)
+{
+    Case c(std::string("target beyond band ") + (low ? "0" : "15"));
+    Parameters parameters = nominal;
+    const double target = nfrac * parameters.fref;
+    const double scale = low ? 1.10 * target / reach(parameters, 0).first
+                             : 0.90 * target / reach(parameters, 15).second;
+    scale_bands(parameters, scale);
+    c.note(format("bands x %.3f", scale));
 
     Session session(parameters, nfrac);
     History history;
@@ -316,7 +366,7 @@ Result relock_timeout_case(const Parameters& nominal)
 {
     Case c("relock that times out and returns to band search");
     Parameters parameters = nominal;
-    constexpr double nfrac = 8.0;
+    constexpr double nfrac = 8.825;
     Session session(parameters, nfrac);
     History history;
     history.attach(session);
@@ -324,10 +374,14 @@ Result relock_timeout_case(const Parameters& nominal)
     const Status before = session.status();
     c.check(before.locked, "not locked before the outage");
 
+    // the kept band ends 3 % above the target even with vctrl at the supply, and a slower
+    // band still reaches it inside the window
     const double start = session.loop.time();
-    for (auto& table : parameters.band_table)
-        for (BandPoint& point : table)
-            point.frequency *= 1.25;
+    const double target = nfrac * parameters.fref;
+    const double drift = 1.03 * target / Oscillator(parameters).frequency(before.band, parameters.vdd);
+    c.check(drift * reach(parameters, 0).first < target, "no band would reach the target after the drift");
+    scale_bands(parameters, drift);
+    c.note(format("bands x %.3f", drift));
     session.loop.reference().outage(start, 20, false);
     session.loop.run_until(start + 5e-6);
 
@@ -526,8 +580,9 @@ int main(int argc, char** argv)
         [&] { return cold_start_case(parameters, 8.0); },
         [&] { return cold_start_case(parameters, 8.825); },
         [&] { return cold_start_case(parameters, 9.6); },
-        [&] { return band_error_case(parameters, 8.0, 1.45, true); },
-        [&] { return band_error_case(parameters, 9.6, 0.75, false); },
+        [&] { return boundary_case(parameters); },
+        [&] { return band_error_case(parameters, 8.0, true); },
+        [&] { return band_error_case(parameters, 9.6, false); },
         [&] { return reference_loss_case(parameters, true); },
         [&] { return reference_loss_case(parameters, false); },
         [&] { return word_write_case(parameters); },

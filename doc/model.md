@@ -138,10 +138,11 @@ benches/logic.sh runs `tonra-logic-bench tests/cases/model_tt.txt`, which closes
 | case | checks |
 |---|---|
 | cold start at NFRAC 8.0, 8.825 and 9.6 | settled within 2 us, the nearest band at vpre, the gain code that the calibration difference asks for, lock asserted and held, no flags, lock point inside the window |
-| target beyond band 0 (bands x 1.45, NFRAC 8.0) and beyond band 15 (bands x 0.75, NFRAC 9.6) | the band error flag of that end only, band 0 or 15, fault state, no lock ever, detector parked |
+| band search across every band boundary | words a quarter, a half and three quarters of the way between adjacent bands' vpre frequencies, within 8.0 to 9.6: the nearest band (either within two counts) and a clean lock at each |
+| target beyond band 0 (NFRAC 8.0) and beyond band 15 (NFRAC 9.6) | every band scaled so that the end band misses the target by 10 % over the window: the band error flag of that end only, band 0 or 15, fault state, no lock ever, detector parked |
 | 20 missing reference cycles, stuck high and stuck low | relock state entered, no band search, band and gain kept, lock regained and held, frequency within 400 ns |
 | write of NFRAC 9.6 while locked at 8.0 | band search restarted, a new and nearest band, clean lock at the new word |
-| relock that times out | bands 25 % faster during the outage, relock state, time-out flag, band search, a slower nearest band, lock |
+| relock that times out | locked at 8.825, the bands made faster during the outage so that the kept band stays 3 % above the target even with vctrl at the supply: relock state, time-out flag, band search, a slower nearest band, lock |
 | gain calibration with I x R at 0.7, 1.45 and 0.4 of nominal | the code that the difference asks for (either neighbour within 0.1 of a boundary), the range flag exactly when the wanted code lies outside 0 to 7 |
 | register read-back | reset values, read-back of NFRAC and CONTROL, writes to STATUS and COUNT ignored, unused addresses read zero, band and gain overrides on the outputs, COUNT after a window |
 | interpolator off at 9.0 and 8.825 | no weight ever high; at 9.0 a clean lock with no phase residue, at 8.825 a residue above half a ring period and the mean frequency within 500 kHz over 1 us |
@@ -159,9 +160,9 @@ These figures come from the model on the provisional set tests/cases/model_tt.tx
 | phase_margin_deg | 62.8 | at least 55 |
 | cold_start_us | 1.67 (NFRAC 9.14) | at most 2.0 |
 | relock_ns | 221 (stuck high; 192 stuck low) | at most 400 |
-| logic.failures, logic.cases | 0, 19 | 0, at least 6 |
+| logic.failures, logic.cases | 0, 20 | 0, at least 6 |
 
-Calibration picked gain code 3 at every word of this set. The figures run takes about 1.2 s of CPU and the logic bench about 1.8 s.
+Calibration picked gain code 3 at every word of this set. The figures run takes about 1.2 s of CPU and the logic bench about 3.5 s.
 
 ## Not modelled
 
