@@ -59,7 +59,6 @@ public:
     void write(int address, std::uint32_t data);
     // rising refclk edges with no write, ahead of the writes queued after
     void wait(int cycles);
-    bool writes_pending() const { return !writes_.empty(); }
 
     // reg_rdata for the register selected; the selection holds until changed
     void select(int address);

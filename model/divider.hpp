@@ -27,7 +27,6 @@ public:
 
     // periods still to count before the cycle ends
     void preload(int remaining, int mod);
-    int modulus() const { return modulus_; }
 
 private:
     const Parameters& parameters_;

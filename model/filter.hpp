@@ -17,10 +17,6 @@ public:
     State advance(const State& state, double current, bool preset, double preset_voltage,
                   double dt) const;
 
-    double resistance() const { return resistance_; }
-    double c1() const { return c1_; }
-    double c2() const { return c2_; }
-
 private:
     double resistance_;
     double c1_;

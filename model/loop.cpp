@@ -52,11 +52,6 @@ void Loop::set_running(double phase, int remaining)
     divider_.preload(remaining, controls_.mod);
 }
 
-double Loop::frequency() const
-{
-    return running_ ? oscillator_.frequency(controls_.band, ring_.vs) : 0.0;
-}
-
 double Loop::preset_voltage() const
 {
     if (!controls_.en)

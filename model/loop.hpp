@@ -48,13 +48,10 @@ public:
     void run_until(double stop);
 
     double time() const { return time_; }
-    long events() const { return events_; }
-    void set_event_limit(long limit) { event_limit_ = limit; }
 
     Reference& reference() { return reference_; }
     const Controls& controls() const { return controls_; }
     const Filter::State& filter_state() const { return filter_state_; }
-    double frequency() const;
 
     const std::vector<Sample>& samples() const { return samples_; }
     const std::vector<double>& reference_rises() const { return reference_rises_; }
@@ -90,7 +87,7 @@ private:
 
     double time_ = 0;
     long events_ = 0;
-    long event_limit_ = 50'000'000;
+    static constexpr long event_limit_ = 50'000'000;
     double max_step_ = 20e-12;
 
     Controls controls_;
