@@ -556,6 +556,17 @@ module logic_tb;
         check(modulus_sum >= 9299 && modulus_sum <= 9301 && half == 4'd9,
               $sformatf("mean modulus over 1000 cycles %0d at 9.3", modulus_sum));
 
+        // a new word late in band search restarts the search and its limit
+        write_register(4'd1, 24'h000002);
+        write_register(4'd1, 24'h000003);
+        wait_state(4'd3, 200, cycles);
+        repeat (300) @(posedge reference);
+        nfrac_value = 8.825;
+        write_register(4'd0, nfrac_word(8.825));
+        wait_state(4'd4, 600, cycles);
+        check(state() == 4'd4 && !dut.status[10] && band_of(bt) == nearest_band(8.825),
+              $sformatf("search restarted late reaches calibration, state %0d", state()));
+
         // overrides
         write_register(4'd1, 24'h000002);
         write_register(4'd1, 24'h000003 | (24'd1 << 2) | (24'd9 << 3) | (24'd1 << 7) | (24'd6 << 8));

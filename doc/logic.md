@@ -207,7 +207,7 @@ FBC runs at the band's frequency divided by the modulus while the loop is unlock
 | test | what it checks | result |
 |---|---|---|
 | tests/logic/modulator_tb.sv (ctest modulator) | mean modulus, residue, requantizer error, thermometer, high time | 36 passed |
-| tests/logic/logic_tb.sv (ctest logic) | registers, band search over 41 words at four band tables (26 of them beyond an end band), the fifth window, a count tie, calibration codes and range flag, lock held at 1.6 counts and dropped at 2.6 counts either way, a slip with the count right, relock after an outage, lock loss without preset, NFRAC restart and the modulator's new mean modulus, overrides, time-outs, idle | 120 passed |
+| tests/logic/logic_tb.sv (ctest logic) | registers, band search over 41 words at four band tables (26 of them beyond an end band), the fifth window, a count tie, calibration codes and range flag, lock held at 1.6 counts and dropped at 2.6 counts either way, a slip with the count right, relock after an outage, lock loss without preset, NFRAC restart and the modulator's new mean modulus, overrides, time-outs, a word written late in band search, idle | 121 passed |
 | benches/logic_reset.sh | output bits unknown after reset with every flop starting unknown | reset_unknowns = 0 |
 
 Copies of the logic with a tie that keeps the upper band, with twice the band reach, with twice the lock tolerance, or with the phase test left out each failed this bench. The logic bench closed around the model is part of the model. The logic bench here uses a toy oscillator and counter. Its bands are geometric at 3.6 % a step with a linear gain, and its loop either locks in quadrature at once or rails at the window's end, so it tests the logic's decisions and not the loop's dynamics.
