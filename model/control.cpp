@@ -55,11 +55,15 @@ Logic::Logic() : context_(std::make_unique<VerilatedContext>())
     top_ = std::make_unique<Vtonra_logic>(context_.get());
     top_->refclk = 0;
     top_->fbc = 0;
-    top_->rst_n = 0;
     top_->count = 0;
     top_->reg_write = 0;
     top_->reg_addr = status_register;
     top_->reg_wdata = 0;
+
+    // a real falling edge on rst_n, so the asynchronous reset acts from the first eval
+    top_->rst_n = 1;
+    top_->eval();
+    top_->rst_n = 0;
     top_->eval();
 }
 
@@ -157,6 +161,8 @@ FixedCodes::FixedCodes(double nfrac, int band, int gain, bool interpolator)
     top_->pi_en = interpolator;
     top_->nint = static_cast<std::uint8_t>(word >> 20);
     top_->alpha = word & 0xfffff;
+    top_->rst_n = 1;
+    top_->eval();
     top_->rst_n = 0;
     top_->eval();
     top_->rst_n = 1;
