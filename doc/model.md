@@ -17,7 +17,7 @@ The model is an event-driven C++17 simulator of the whole loop around the Verila
 
 ### Reference
 
-The reference is a 50 % square wave whose cycle k rises at t0 + k Tref. An outage removes 20 (or N) rising edges. Stuck high keeps the last rising edge and holds the level high until the falling edge that follows the missing cycles. Stuck low holds the level low from the last falling edge to the next rising edge. A move shifts every later edge by a given time. The logic's refclk is the reference itself, so the reference domain stops during an outage, as it does in silicon.
+The reference is a 50 % square wave whose cycle k rises at t0 + k Tref. An outage removes N rising edges. Stuck high keeps the last rising edge and holds the level high until the falling edge that follows the missing cycles. Stuck low holds the level low from the last falling edge to the next rising edge. A move shifts every later edge by a given time. The logic's refclk is the reference itself, so the reference domain stops during an outage, as it does in silicon.
 
 ### Detector and interpolator
 
