@@ -252,7 +252,6 @@ Result boundary_case(const Parameters& parameters)
     return c.result();
 }
 
-// every band scaled, so that the target lies beyond band 0 or band 15
 // slowest and fastest frequency of a band over the usable window
 std::pair<double, double> reach(const Parameters& parameters, int band)
 {
@@ -533,7 +532,7 @@ Result lock_hold_case(const Parameters& parameters, double nfrac)
         c.note(format("held %.2f us", (session.loop.time() - locked_at) * 1e6));
     check_clean_lock(c, session, history, 0);
 
-    // the residue stays within one LSB with the interpolator on
+    // the requantizer's residue spans less than two LSB, plus a margin for the loop's own motion
     const std::vector<double> errors = late_errors(session, 1e-6);
     const auto [low, high] = std::minmax_element(errors.begin(), errors.end());
     const double tvco = 1.0 / (nfrac * parameters.fref);
