@@ -38,7 +38,7 @@ present() {
     printf '%s\n' "$out" | grep -E -q "^$1 = -?[0-9.]+(e[-+]?[0-9]+)?$" || fail "no number for $1"
 }
 
-params=$cases/model_tt.txt
+params=$cases/model_known.txt
 
 # figures: the five rows, and failures on bad input
 expect 0 figures "$params"

@@ -15,7 +15,7 @@ inline std::string case_path(const std::string& name)
 
 inline tonra::model::Parameters model_parameters()
 {
-    return tonra::model::read_parameters(case_path("model_tt.txt"));
+    return tonra::model::read_parameters(case_path("model_known.txt"));
 }
 
 // the typical set with every line starting with drop left out and the line starting with
@@ -23,7 +23,7 @@ inline tonra::model::Parameters model_parameters()
 inline std::string variant(const std::string& name, const std::string& drop,
                            const std::string& from = "", const std::string& to = "")
 {
-    std::ifstream source(case_path("model_tt.txt"));
+    std::ifstream source(case_path("model_known.txt"));
     std::ostringstream text;
     for (std::string line; std::getline(source, line);) {
         if (!drop.empty() && line.compare(0, drop.size(), drop) == 0)

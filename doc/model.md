@@ -89,7 +89,7 @@ The model bench writes the file at each corner. It is text with one item a line,
 | `div_frequency HZ` | ring frequency of the div_delay fit (optional, sets the FBB skew) |
 | `fcnt_divide 2` | the counter counts ck/2 |
 
-tests/cases/model_tt.txt is a provisional typical set typed from the first-cut notes on the oscillator, the PD-PI and the divider. Its band points are a quadratic through each band's vpre frequency and its three Kvco values, its INL table is zero and its parked current is zero. It serves the logic bench and the model's tests until a fitted set replaces it.
+tests/cases/model_tt.txt is a provisional typical set typed from the first-cut notes on the oscillator, the PD-PI and the divider. Its band points are a quadratic through each band's vpre frequency and its three Kvco values, its INL table is zero and its parked current is zero. It serves the logic bench until a fitted set replaces it. The model's unit tests read their own copy, tests/cases/model_known.txt, whose numbers their known answers are tied to, so that a new fit does not move them.
 
 ## Command
 
