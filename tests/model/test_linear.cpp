@@ -39,6 +39,18 @@ int main()
     CHECK_NEAR(full.phase_margin, 60.2, 0.05);
     CHECK(full.peaking_db > plain.peaking_db);
 
+    // the planned loop (192 uA, 1.6 kOhm, 35 pF, 1.2 pF, 1.5 GHz/V, Tref/4, 250 MHz), whose
+    // bandwidth falls as N rises
+    const double planned[][2] = {{8.0, 29.4}, {8.8, 26.3}, {9.6, 23.7}};
+    for (const auto& [n, bandwidth] : planned) {
+        const auto response = analyse({192e-6, 1.6e3, 35e-12, 1.2e-12, 1.5e9, n, 0.5e-9, 250e6});
+        CHECK_NEAR(response.bandwidth / 1e6, bandwidth, 0.05);
+    }
+    const auto nominal = analyse({192e-6, 1.6e3, 35e-12, 1.2e-12, 1.5e9, 8.8, 0.5e-9, 250e6});
+    CHECK_NEAR(nominal.crossover / 1e6, 16.1, 0.05);
+    CHECK_NEAR(nominal.phase_margin, 62.8, 0.05);
+    CHECK_NEAR(nominal.peaking_db, 1.2, 0.05);
+
     // half the current lowers the bandwidth well below the first loop's
     LinearLoop half = first_loop();
     half.current /= 2;

@@ -122,7 +122,7 @@ Each test in tests/model/ is a ctest.
 
 | test | known answer |
 |---|---|
-| model_linear | the first loop of the design review (320 uA, 2.2 kOhm, 16 pF, 0.5 pF, 1 GHz/V, Kpd = I/pi per radian, N = 8.825) gives 34.1 MHz and 70.2 deg as a plain type-II loop and 42.7 MHz and 60.2 deg with a 0.5 ns averaging delay and a VS pole at 250 MHz, each within 0.05, crossover 24.7 MHz |
+| model_linear | the first loop of the design review (320 uA, 2.2 kOhm, 16 pF, 0.5 pF, 1 GHz/V, Kpd = I/pi per radian, N = 8.825) gives 34.1 MHz and 70.2 deg as a plain type-II loop and 42.7 MHz and 60.2 deg with a 0.5 ns averaging delay and a VS pole at 250 MHz, each within 0.05, crossover 24.7 MHz; the planned loop of the PD-PI first cut (192 uA, 1.6 kOhm, 35 pF, 1.2 pF, 1.5 GHz/V, Tref/4, 250 MHz) gives 29.4, 26.3 and 23.7 MHz at N = 8.0, 8.8 and 9.6, and 16.1 MHz, 62.8 deg and 1.2 dB of peaking at 8.8 |
 | model_filter | a current step from rest against the analytic charge and R-C1 relaxation within 1 nV, one long step equal to a thousand short ones, the preset's time constant near preset_r (C1 + C2) |
 | model_detector | mean current +I/2, 0, -I/2 at 0, Tref/4 and Tref/2, slope -I/pi per radian, weights 8 and 16 move quadrature by half and one ring period, offset and gain ratio scaling, INL shift sign |
 | model_oscillator | table interpolation and extrapolation, the floor, edges exactly 1/f apart at constant vctrl, vs at 1 - 1/e of a step after one time constant, a vanishing step leaving vs in place |
