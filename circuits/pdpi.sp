@@ -1,20 +1,36 @@
-.subckt pdpi vdd vss ref refb fba fbab fbb fbbb t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 vbn vbp out dmy
+.subckt pdpi vdd vss ref refb fba fbab fbb fbbb t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 vbn vbp out dmy park
 
-* loads, also the charge pump
-Nloadout out vbp vdd vdd pmos_lvt l=84n nfin=62 asej=8.68e-14 adej=8.68e-14 psej=3.448e-6 pdej=3.448e-6 $ half the detector current, near 8x the bias copy
-Nloaddmy dmy vbp vdd vdd pmos_lvt l=84n nfin=62 asej=8.68e-14 adej=8.68e-14 psej=3.448e-6 pdej=3.448e-6 $ matches Nloadout
+* loads, also the charge pump, off while parked
+Nloadout out load vdd vdd pmos_lvt l=84n nfin=62 asej=8.68e-14 adej=8.68e-14 psej=3.448e-6 pdej=3.448e-6 $ half the detector current, near 8x the bias copy
+Nloaddmy dmy load vdd vdd pmos_lvt l=84n nfin=62 asej=8.68e-14 adej=8.68e-14 psej=3.448e-6 pdej=3.448e-6 $ matches Nloadout
+Nloadn load park_b vbp vss nmos_slvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ passes vbp to the load gates, no dc current
+Nloadp load park vbp vdd pmos_slvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7
+Nloadoff load park_b vdd vdd pmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7
+
+* park
+Nparkp park_b park vdd vdd pmos_rvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7 $ drives Ntails and the load gate switches
+Nparkn park_b park vss vss nmos_rvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
+Ntails tails park_b vss vss nmos_rvt l=21n nfin=256 asej=3.584e-13 adej=3.584e-13 psej=1.392e-5 pdej=1.392e-5 $ 16 fins a unit, rvt leaks little while parked
+
+* tail bias: the tails have four times the W/L of the bias unit, so they saturate about
+* 80 mV lower and keep their current at the low end of the window
+Ncopy copy vbn vss vss nmos_rvt l=336n nfin=16 asej=2.24e-14 adej=2.24e-14 psej=9.64e-7 pdej=9.64e-7 $ copy of the bias unit
+Nmirror copy copy vdd vdd pmos_lvt l=336n nfin=128 asej=1.792e-13 adej=1.792e-13 psej=7.012e-6 pdej=7.012e-6 $ lvt near weak inversion puts copy at the vds of the bias unit
+Nmirrorout vtail copy vdd vdd pmos_lvt l=336n nfin=128 asej=1.792e-13 adej=1.792e-13 psej=7.012e-6 pdej=7.012e-6 $ matches Nmirror
+Nvtail vtail vtail tails_ref vss nmos_rvt l=336n nfin=64 asej=8.96e-14 adej=8.96e-14 psej=3.556e-6 pdej=3.556e-6 $ density of a unit tail
+Ntailsref tails_ref vdd vss vss nmos_rvt l=21n nfin=16 asej=2.24e-14 adej=2.24e-14 psej=9.64e-7 pdej=9.64e-7 $ same drop as one unit's share of Ntails
 
 * shared ref quad: out sinks while ref and the feedback differ
-Nhiout out refb fb_hi vss nmos_slvt l=21n nfin=48 asej=6.72e-14 adej=6.72e-14 psej=2.692e-6 pdej=2.692e-6 $ all 16 units at about 20 mV
-Nhidmy dmy ref fb_hi vss nmos_slvt l=21n nfin=48 asej=6.72e-14 adej=6.72e-14 psej=2.692e-6 pdej=2.692e-6 $ matches Nhiout
-Nloout out ref fb_lo vss nmos_slvt l=21n nfin=48 asej=6.72e-14 adej=6.72e-14 psej=2.692e-6 pdej=2.692e-6 $ matches Nhiout
-Nlodmy dmy refb fb_lo vss nmos_slvt l=21n nfin=48 asej=6.72e-14 adej=6.72e-14 psej=2.692e-6 pdej=2.692e-6 $ matches Nhiout
+Nhiout out refb fb_hi vss nmos_slvt l=21n nfin=96 asej=1.344e-13 adej=1.344e-13 psej=5.284e-6 pdej=5.284e-6 $ all 16 units at about 15 mV
+Nhidmy dmy ref fb_hi vss nmos_slvt l=21n nfin=96 asej=1.344e-13 adej=1.344e-13 psej=5.284e-6 pdej=5.284e-6 $ matches Nhiout
+Nloout out ref fb_lo vss nmos_slvt l=21n nfin=96 asej=1.344e-13 adej=1.344e-13 psej=5.284e-6 pdej=5.284e-6 $ matches Nhiout
+Nlodmy dmy refb fb_lo vss nmos_slvt l=21n nfin=96 asej=1.344e-13 adej=1.344e-13 psej=5.284e-6 pdej=5.284e-6 $ matches Nhiout
 
 * unit 0
-Ntail0 unit0 vbn vss vss nmos_rvt l=336n nfin=16 asej=2.24e-14 adej=2.24e-14 psej=9.64e-7 pdej=9.64e-7 $ copy of the bias unit, long for matching
-Nsteer0a side0a t0_b unit0 vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7 $ about 15 mV at one unit
-Nsteer0b side0b t0 unit0 vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
-Nfba0 fb_hi fba side0a vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7 $ one unit each, so the drop does not depend on the code
+Ntail0 unit0 vtail tails vss nmos_rvt l=336n nfin=64 asej=8.96e-14 adej=8.96e-14 psej=3.556e-6 pdej=3.556e-6 $ 4x the area of the bias unit keeps its matching at 4x the W/L
+Nsteer0a side0a t0_b unit0 vss nmos_slvt l=21n nfin=8 asej=1.12e-14 adej=1.12e-14 psej=5.32e-7 pdej=5.32e-7 $ about 12 mV at one unit
+Nsteer0b side0b t0 unit0 vss nmos_slvt l=21n nfin=8 asej=1.12e-14 adej=1.12e-14 psej=5.32e-7 pdej=5.32e-7
+Nfba0 fb_hi fba side0a vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7 $ one pair a unit, so the drop does not depend on the code
 Nfbab0 fb_lo fbab side0a vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfbb0 fb_hi fbb side0b vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfbbb0 fb_lo fbbb side0b vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
@@ -22,9 +38,9 @@ Ninv0p t0_b t0 vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54
 Ninv0n t0_b t0 vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7
 
 * unit 1
-Ntail1 unit1 vbn vss vss nmos_rvt l=336n nfin=16 asej=2.24e-14 adej=2.24e-14 psej=9.64e-7 pdej=9.64e-7
-Nsteer1a side1a t1_b unit1 vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
-Nsteer1b side1b t1 unit1 vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
+Ntail1 unit1 vtail tails vss nmos_rvt l=336n nfin=64 asej=8.96e-14 adej=8.96e-14 psej=3.556e-6 pdej=3.556e-6
+Nsteer1a side1a t1_b unit1 vss nmos_slvt l=21n nfin=8 asej=1.12e-14 adej=1.12e-14 psej=5.32e-7 pdej=5.32e-7
+Nsteer1b side1b t1 unit1 vss nmos_slvt l=21n nfin=8 asej=1.12e-14 adej=1.12e-14 psej=5.32e-7 pdej=5.32e-7
 Nfba1 fb_hi fba side1a vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfbab1 fb_lo fbab side1a vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfbb1 fb_hi fbb side1b vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
@@ -33,9 +49,9 @@ Ninv1p t1_b t1 vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54
 Ninv1n t1_b t1 vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7
 
 * unit 2
-Ntail2 unit2 vbn vss vss nmos_rvt l=336n nfin=16 asej=2.24e-14 adej=2.24e-14 psej=9.64e-7 pdej=9.64e-7
-Nsteer2a side2a t2_b unit2 vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
-Nsteer2b side2b t2 unit2 vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
+Ntail2 unit2 vtail tails vss nmos_rvt l=336n nfin=64 asej=8.96e-14 adej=8.96e-14 psej=3.556e-6 pdej=3.556e-6
+Nsteer2a side2a t2_b unit2 vss nmos_slvt l=21n nfin=8 asej=1.12e-14 adej=1.12e-14 psej=5.32e-7 pdej=5.32e-7
+Nsteer2b side2b t2 unit2 vss nmos_slvt l=21n nfin=8 asej=1.12e-14 adej=1.12e-14 psej=5.32e-7 pdej=5.32e-7
 Nfba2 fb_hi fba side2a vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfbab2 fb_lo fbab side2a vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfbb2 fb_hi fbb side2b vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
@@ -44,9 +60,9 @@ Ninv2p t2_b t2 vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54
 Ninv2n t2_b t2 vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7
 
 * unit 3
-Ntail3 unit3 vbn vss vss nmos_rvt l=336n nfin=16 asej=2.24e-14 adej=2.24e-14 psej=9.64e-7 pdej=9.64e-7
-Nsteer3a side3a t3_b unit3 vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
-Nsteer3b side3b t3 unit3 vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
+Ntail3 unit3 vtail tails vss nmos_rvt l=336n nfin=64 asej=8.96e-14 adej=8.96e-14 psej=3.556e-6 pdej=3.556e-6
+Nsteer3a side3a t3_b unit3 vss nmos_slvt l=21n nfin=8 asej=1.12e-14 adej=1.12e-14 psej=5.32e-7 pdej=5.32e-7
+Nsteer3b side3b t3 unit3 vss nmos_slvt l=21n nfin=8 asej=1.12e-14 adej=1.12e-14 psej=5.32e-7 pdej=5.32e-7
 Nfba3 fb_hi fba side3a vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfbab3 fb_lo fbab side3a vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfbb3 fb_hi fbb side3b vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
@@ -55,9 +71,9 @@ Ninv3p t3_b t3 vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54
 Ninv3n t3_b t3 vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7
 
 * unit 4
-Ntail4 unit4 vbn vss vss nmos_rvt l=336n nfin=16 asej=2.24e-14 adej=2.24e-14 psej=9.64e-7 pdej=9.64e-7
-Nsteer4a side4a t4_b unit4 vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
-Nsteer4b side4b t4 unit4 vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
+Ntail4 unit4 vtail tails vss nmos_rvt l=336n nfin=64 asej=8.96e-14 adej=8.96e-14 psej=3.556e-6 pdej=3.556e-6
+Nsteer4a side4a t4_b unit4 vss nmos_slvt l=21n nfin=8 asej=1.12e-14 adej=1.12e-14 psej=5.32e-7 pdej=5.32e-7
+Nsteer4b side4b t4 unit4 vss nmos_slvt l=21n nfin=8 asej=1.12e-14 adej=1.12e-14 psej=5.32e-7 pdej=5.32e-7
 Nfba4 fb_hi fba side4a vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfbab4 fb_lo fbab side4a vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfbb4 fb_hi fbb side4b vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
@@ -66,9 +82,9 @@ Ninv4p t4_b t4 vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54
 Ninv4n t4_b t4 vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7
 
 * unit 5
-Ntail5 unit5 vbn vss vss nmos_rvt l=336n nfin=16 asej=2.24e-14 adej=2.24e-14 psej=9.64e-7 pdej=9.64e-7
-Nsteer5a side5a t5_b unit5 vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
-Nsteer5b side5b t5 unit5 vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
+Ntail5 unit5 vtail tails vss nmos_rvt l=336n nfin=64 asej=8.96e-14 adej=8.96e-14 psej=3.556e-6 pdej=3.556e-6
+Nsteer5a side5a t5_b unit5 vss nmos_slvt l=21n nfin=8 asej=1.12e-14 adej=1.12e-14 psej=5.32e-7 pdej=5.32e-7
+Nsteer5b side5b t5 unit5 vss nmos_slvt l=21n nfin=8 asej=1.12e-14 adej=1.12e-14 psej=5.32e-7 pdej=5.32e-7
 Nfba5 fb_hi fba side5a vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfbab5 fb_lo fbab side5a vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfbb5 fb_hi fbb side5b vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
@@ -77,9 +93,9 @@ Ninv5p t5_b t5 vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54
 Ninv5n t5_b t5 vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7
 
 * unit 6
-Ntail6 unit6 vbn vss vss nmos_rvt l=336n nfin=16 asej=2.24e-14 adej=2.24e-14 psej=9.64e-7 pdej=9.64e-7
-Nsteer6a side6a t6_b unit6 vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
-Nsteer6b side6b t6 unit6 vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
+Ntail6 unit6 vtail tails vss nmos_rvt l=336n nfin=64 asej=8.96e-14 adej=8.96e-14 psej=3.556e-6 pdej=3.556e-6
+Nsteer6a side6a t6_b unit6 vss nmos_slvt l=21n nfin=8 asej=1.12e-14 adej=1.12e-14 psej=5.32e-7 pdej=5.32e-7
+Nsteer6b side6b t6 unit6 vss nmos_slvt l=21n nfin=8 asej=1.12e-14 adej=1.12e-14 psej=5.32e-7 pdej=5.32e-7
 Nfba6 fb_hi fba side6a vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfbab6 fb_lo fbab side6a vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfbb6 fb_hi fbb side6b vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
@@ -88,9 +104,9 @@ Ninv6p t6_b t6 vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54
 Ninv6n t6_b t6 vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7
 
 * unit 7
-Ntail7 unit7 vbn vss vss nmos_rvt l=336n nfin=16 asej=2.24e-14 adej=2.24e-14 psej=9.64e-7 pdej=9.64e-7
-Nsteer7a side7a t7_b unit7 vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
-Nsteer7b side7b t7 unit7 vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
+Ntail7 unit7 vtail tails vss nmos_rvt l=336n nfin=64 asej=8.96e-14 adej=8.96e-14 psej=3.556e-6 pdej=3.556e-6
+Nsteer7a side7a t7_b unit7 vss nmos_slvt l=21n nfin=8 asej=1.12e-14 adej=1.12e-14 psej=5.32e-7 pdej=5.32e-7
+Nsteer7b side7b t7 unit7 vss nmos_slvt l=21n nfin=8 asej=1.12e-14 adej=1.12e-14 psej=5.32e-7 pdej=5.32e-7
 Nfba7 fb_hi fba side7a vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfbab7 fb_lo fbab side7a vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfbb7 fb_hi fbb side7b vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
@@ -99,9 +115,9 @@ Ninv7p t7_b t7 vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54
 Ninv7n t7_b t7 vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7
 
 * unit 8
-Ntail8 unit8 vbn vss vss nmos_rvt l=336n nfin=16 asej=2.24e-14 adej=2.24e-14 psej=9.64e-7 pdej=9.64e-7
-Nsteer8a side8a t8_b unit8 vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
-Nsteer8b side8b t8 unit8 vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
+Ntail8 unit8 vtail tails vss nmos_rvt l=336n nfin=64 asej=8.96e-14 adej=8.96e-14 psej=3.556e-6 pdej=3.556e-6
+Nsteer8a side8a t8_b unit8 vss nmos_slvt l=21n nfin=8 asej=1.12e-14 adej=1.12e-14 psej=5.32e-7 pdej=5.32e-7
+Nsteer8b side8b t8 unit8 vss nmos_slvt l=21n nfin=8 asej=1.12e-14 adej=1.12e-14 psej=5.32e-7 pdej=5.32e-7
 Nfba8 fb_hi fba side8a vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfbab8 fb_lo fbab side8a vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfbb8 fb_hi fbb side8b vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
@@ -110,9 +126,9 @@ Ninv8p t8_b t8 vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54
 Ninv8n t8_b t8 vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7
 
 * unit 9
-Ntail9 unit9 vbn vss vss nmos_rvt l=336n nfin=16 asej=2.24e-14 adej=2.24e-14 psej=9.64e-7 pdej=9.64e-7
-Nsteer9a side9a t9_b unit9 vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
-Nsteer9b side9b t9 unit9 vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
+Ntail9 unit9 vtail tails vss nmos_rvt l=336n nfin=64 asej=8.96e-14 adej=8.96e-14 psej=3.556e-6 pdej=3.556e-6
+Nsteer9a side9a t9_b unit9 vss nmos_slvt l=21n nfin=8 asej=1.12e-14 adej=1.12e-14 psej=5.32e-7 pdej=5.32e-7
+Nsteer9b side9b t9 unit9 vss nmos_slvt l=21n nfin=8 asej=1.12e-14 adej=1.12e-14 psej=5.32e-7 pdej=5.32e-7
 Nfba9 fb_hi fba side9a vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfbab9 fb_lo fbab side9a vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfbb9 fb_hi fbb side9b vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
@@ -121,9 +137,9 @@ Ninv9p t9_b t9 vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54
 Ninv9n t9_b t9 vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7
 
 * unit 10
-Ntail10 unit10 vbn vss vss nmos_rvt l=336n nfin=16 asej=2.24e-14 adej=2.24e-14 psej=9.64e-7 pdej=9.64e-7
-Nsteer10a side10a t10_b unit10 vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
-Nsteer10b side10b t10 unit10 vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
+Ntail10 unit10 vtail tails vss nmos_rvt l=336n nfin=64 asej=8.96e-14 adej=8.96e-14 psej=3.556e-6 pdej=3.556e-6
+Nsteer10a side10a t10_b unit10 vss nmos_slvt l=21n nfin=8 asej=1.12e-14 adej=1.12e-14 psej=5.32e-7 pdej=5.32e-7
+Nsteer10b side10b t10 unit10 vss nmos_slvt l=21n nfin=8 asej=1.12e-14 adej=1.12e-14 psej=5.32e-7 pdej=5.32e-7
 Nfba10 fb_hi fba side10a vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfbab10 fb_lo fbab side10a vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfbb10 fb_hi fbb side10b vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
@@ -132,9 +148,9 @@ Ninv10p t10_b t10 vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1
 Ninv10n t10_b t10 vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7
 
 * unit 11
-Ntail11 unit11 vbn vss vss nmos_rvt l=336n nfin=16 asej=2.24e-14 adej=2.24e-14 psej=9.64e-7 pdej=9.64e-7
-Nsteer11a side11a t11_b unit11 vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
-Nsteer11b side11b t11 unit11 vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
+Ntail11 unit11 vtail tails vss nmos_rvt l=336n nfin=64 asej=8.96e-14 adej=8.96e-14 psej=3.556e-6 pdej=3.556e-6
+Nsteer11a side11a t11_b unit11 vss nmos_slvt l=21n nfin=8 asej=1.12e-14 adej=1.12e-14 psej=5.32e-7 pdej=5.32e-7
+Nsteer11b side11b t11 unit11 vss nmos_slvt l=21n nfin=8 asej=1.12e-14 adej=1.12e-14 psej=5.32e-7 pdej=5.32e-7
 Nfba11 fb_hi fba side11a vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfbab11 fb_lo fbab side11a vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfbb11 fb_hi fbb side11b vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
@@ -143,9 +159,9 @@ Ninv11p t11_b t11 vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1
 Ninv11n t11_b t11 vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7
 
 * unit 12
-Ntail12 unit12 vbn vss vss nmos_rvt l=336n nfin=16 asej=2.24e-14 adej=2.24e-14 psej=9.64e-7 pdej=9.64e-7
-Nsteer12a side12a t12_b unit12 vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
-Nsteer12b side12b t12 unit12 vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
+Ntail12 unit12 vtail tails vss nmos_rvt l=336n nfin=64 asej=8.96e-14 adej=8.96e-14 psej=3.556e-6 pdej=3.556e-6
+Nsteer12a side12a t12_b unit12 vss nmos_slvt l=21n nfin=8 asej=1.12e-14 adej=1.12e-14 psej=5.32e-7 pdej=5.32e-7
+Nsteer12b side12b t12 unit12 vss nmos_slvt l=21n nfin=8 asej=1.12e-14 adej=1.12e-14 psej=5.32e-7 pdej=5.32e-7
 Nfba12 fb_hi fba side12a vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfbab12 fb_lo fbab side12a vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfbb12 fb_hi fbb side12b vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
@@ -154,9 +170,9 @@ Ninv12p t12_b t12 vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1
 Ninv12n t12_b t12 vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7
 
 * unit 13
-Ntail13 unit13 vbn vss vss nmos_rvt l=336n nfin=16 asej=2.24e-14 adej=2.24e-14 psej=9.64e-7 pdej=9.64e-7
-Nsteer13a side13a t13_b unit13 vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
-Nsteer13b side13b t13 unit13 vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
+Ntail13 unit13 vtail tails vss nmos_rvt l=336n nfin=64 asej=8.96e-14 adej=8.96e-14 psej=3.556e-6 pdej=3.556e-6
+Nsteer13a side13a t13_b unit13 vss nmos_slvt l=21n nfin=8 asej=1.12e-14 adej=1.12e-14 psej=5.32e-7 pdej=5.32e-7
+Nsteer13b side13b t13 unit13 vss nmos_slvt l=21n nfin=8 asej=1.12e-14 adej=1.12e-14 psej=5.32e-7 pdej=5.32e-7
 Nfba13 fb_hi fba side13a vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfbab13 fb_lo fbab side13a vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfbb13 fb_hi fbb side13b vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
@@ -165,9 +181,9 @@ Ninv13p t13_b t13 vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1
 Ninv13n t13_b t13 vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7
 
 * unit 14
-Ntail14 unit14 vbn vss vss nmos_rvt l=336n nfin=16 asej=2.24e-14 adej=2.24e-14 psej=9.64e-7 pdej=9.64e-7
-Nsteer14a side14a t14_b unit14 vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
-Nsteer14b side14b t14 unit14 vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
+Ntail14 unit14 vtail tails vss nmos_rvt l=336n nfin=64 asej=8.96e-14 adej=8.96e-14 psej=3.556e-6 pdej=3.556e-6
+Nsteer14a side14a t14_b unit14 vss nmos_slvt l=21n nfin=8 asej=1.12e-14 adej=1.12e-14 psej=5.32e-7 pdej=5.32e-7
+Nsteer14b side14b t14 unit14 vss nmos_slvt l=21n nfin=8 asej=1.12e-14 adej=1.12e-14 psej=5.32e-7 pdej=5.32e-7
 Nfba14 fb_hi fba side14a vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfbab14 fb_lo fbab side14a vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfbb14 fb_hi fbb side14b vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
@@ -176,9 +192,9 @@ Ninv14p t14_b t14 vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1
 Ninv14n t14_b t14 vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7
 
 * unit 15
-Ntail15 unit15 vbn vss vss nmos_rvt l=336n nfin=16 asej=2.24e-14 adej=2.24e-14 psej=9.64e-7 pdej=9.64e-7
-Nsteer15a side15a t15_b unit15 vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
-Nsteer15b side15b t15 unit15 vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
+Ntail15 unit15 vtail tails vss nmos_rvt l=336n nfin=64 asej=8.96e-14 adej=8.96e-14 psej=3.556e-6 pdej=3.556e-6
+Nsteer15a side15a t15_b unit15 vss nmos_slvt l=21n nfin=8 asej=1.12e-14 adej=1.12e-14 psej=5.32e-7 pdej=5.32e-7
+Nsteer15b side15b t15 unit15 vss nmos_slvt l=21n nfin=8 asej=1.12e-14 adej=1.12e-14 psej=5.32e-7 pdej=5.32e-7
 Nfba15 fb_hi fba side15a vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfbab15 fb_lo fbab side15a vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfbb15 fb_hi fbb side15b vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
@@ -187,6 +203,12 @@ Ninv15p t15_b t15 vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1
 Ninv15n t15_b t15 vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7
 
 * wire loads
+Cw_load load vss {0.15f*wire_scale}
+Cw_park_b park_b vss {0.15f*wire_scale}
+Cw_tails tails vss {0.15f*wire_scale}
+Cw_copy copy vss {0.15f*wire_scale}
+Cw_vtail vtail vss {0.15f*wire_scale}
+Cw_tails_ref tails_ref vss {0.15f*wire_scale}
 Cw_fb_hi fb_hi vss {0.15f*wire_scale}
 Cw_fb_lo fb_lo vss {0.15f*wire_scale}
 Cw_unit0 unit0 vss {0.15f*wire_scale}

@@ -23,7 +23,7 @@ Xwreg vdd vss fbc d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
 
 * detector, buffer, filter
 Xpdpi vdd vss ref refb fba fbab fbb fbbb t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0
-+ vbn vbp vctrl dmy pdpi
++ vbn vbp vctrl dmy pre pdpi
 Xug vdd vss vbn vctrl dmy ugbuf
 Xlpf vdd vctrl vss pre vpre lpf
 
