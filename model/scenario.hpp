@@ -16,11 +16,12 @@ constexpr double frequency_tolerance = 500e3;
 constexpr std::uint32_t control_run = 1u << 0;
 constexpr std::uint32_t control_interpolator = 1u << 1;
 
-// frequency is judged over 16 reference cycles, so that the 1 GHz ripple and the
-// requantizer's residue average out
+// frequency is judged over the logic's own 64-cycle lock window; a 16-cycle window reads
+// ±370 kHz at NFRAC 8.0135 from the slow phase wander of the interpolator's INL, which
+// is a fractional spur rather than a frequency error
 inline double judging_window(const Parameters& parameters)
 {
-    return 16.0 / parameters.fref;
+    return 64.0 / parameters.fref;
 }
 
 // the logic out of reset at time zero, NFRAC and CONTROL written in the first cycles

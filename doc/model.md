@@ -102,7 +102,7 @@ tests/cases/model_tt.txt is a provisional typical set typed from the first-cut n
 
 The exit status is 0 on success, 1 when a figure can't be made (no lock, no settling, event limit) and 2 on bad input or usage.
 
-The output is within 500 kHz when the mean frequency over the 16 reference cycles ending at a sample lies within 500 kHz of NFRAC x fref, and it has settled at the first such sample after which every sample stays within it to the end of the run. The run must hold it for at least 0.5 us after a cold start and 0.3 us after a relock, or the figure fails. A run starts with rst_n released at time zero, and NFRAC and CONTROL (run and pi_en) are written on the fifth and sixth rising refclk edges, after the reset synchronizer.
+The output is within 500 kHz when the mean frequency over the 64 reference cycles ending at a sample (the logic's own lock window, 128 ns) lies within 500 kHz of NFRAC x fref, and it has settled at the first such sample after which every sample stays within it to the end of the run. The time is the end of that window, so it is late by up to the window's length. A shorter window is not used because the interpolator's INL makes a slow phase wander at words near an integer. At NFRAC 8.0135 with a fitted tt INL table of 0.18 LSB, a 16-cycle window reads up to 370 kHz of frequency error in lock, which is a fractional spur and belongs to the jitter row. The run must hold it for at least 0.5 us after a cold start and 0.3 us after a relock, or the figure fails. A run starts with rst_n released at time zero, and NFRAC and CONTROL (run and pi_en) are written on the fifth and sixth rising refclk edges, after the reset synchronizer.
 
 figures runs a cold start at NFRAC 8.0, 8.5, 8.825, 9.0 and 9.6 and at the vpre word of every band that lies between 8.0 and 9.6, each for 4 us. For each it reads the band and gain that the logic chose and the lock point (the mean voltage on C1 over the last 100 ns), and judges the linear loop there and at both ends of the usable window in the same band and gain, wherever the word at that end lies between 8.0 and 9.6. cold_start_us is the slowest word. relock_ns is the worse of two runs at 8.825 that lock for 3 us and then lose 20 reference cycles stuck high or stuck low, measured from the reference's first edge after the outage.
 
@@ -158,8 +158,8 @@ These figures come from the model on the provisional set tests/cases/model_tt.tx
 | bandwidth_min_mhz | 22.4 (NFRAC 9.0, window high end) | at least 18 |
 | bandwidth_max_mhz | 26.1 (NFRAC 8.0, window low end) | at most 32 |
 | phase_margin_deg | 62.8 | at least 55 |
-| cold_start_us | 1.67 (NFRAC 9.14) | at most 2.0 |
-| relock_ns | 221 (stuck high; 192 stuck low) | at most 400 |
+| cold_start_us | 1.71 (NFRAC 9.14) | at most 2.0 |
+| relock_ns | 271 (stuck high; 250 stuck low) | at most 400 |
 | logic.failures, logic.cases | 0, 20 | 0, at least 6 |
 
 Calibration picked gain code 3 at every word of this set. The figures run takes about 1.2 s of CPU and the logic bench about 3.5 s.
