@@ -11,6 +11,7 @@
 #include "tonra/errors.hpp"
 #include "tonra/lock.hpp"
 #include "tonra/measure.hpp"
+#include "tonra/trace.hpp"
 #include "tonra/wrdata.hpp"
 
 namespace {
@@ -37,6 +38,14 @@ A column may be named as written (v(xdut.outp), vdd#branch) or bare (xdut.outp).
        --nfrac X --fref HZ --cycles N --level V
                                         freq_error_khz, phase_error_ps, phase_offset_ps,
                                         residue_pp_ps, cycles over the last N reference periods
+  trace FILE --ref COL --fba COL --fbb COL --w-cols C1,...,C16 --fref HZ --level V
+                                        one line 'cycle time_s phase_error_s' a reference edge:
+                                        the interpolated feedback edge nearest quadrature, less
+                                        the reference edge, less Tref/4
+  step FILE COL --level V --at T [--final N]
+                                        tau_s, pole_hz, freq_before_ghz, freq_after_ghz of the
+                                        per-period frequency after a control step at T (the
+                                        last N periods, default 5, give the final frequency)
 
 Exit status: 0 on success, 1 when a figure cannot be made, 2 on bad input or usage.
 )";
@@ -270,6 +279,52 @@ int run(int argc, char** argv)
         print("phase_offset_ps", figures.phase_offset_s * 1e12);
         print("residue_pp_ps", figures.residue_pp_s * 1e12);
         print("cycles", figures.cycles);
+        return 0;
+    }
+
+    if (command == "trace") {
+        const Arguments arguments =
+            parse(argc, argv, {"ref", "fba", "fbb", "w-cols", "fref", "level", "from", "to"});
+        expect_positional(arguments, 1);
+        const std::vector<std::string> weights = split_list(option(arguments, "w-cols"));
+        if (weights.size() != thermometer_units)
+            throw UsageError("--w-cols needs " + std::to_string(thermometer_units) + " columns, got " +
+                             std::to_string(weights.size()));
+        std::vector<std::string> wanted{option(arguments, "ref"), option(arguments, "fba"),
+                                        option(arguments, "fbb")};
+        wanted.insert(wanted.end(), weights.begin(), weights.end());
+        const tonra::Table table = tonra::read_wrdata(arguments.positional[0], wanted);
+        std::vector<const tonra::Samples*> thermometer;
+        for (const std::string& name : weights)
+            thermometer.push_back(&tonra::column(table, name));
+        const std::vector<tonra::PhaseSample> trace = tonra::phase_trace(
+            tonra::time_scale(table), tonra::column(table, wanted[0]), tonra::column(table, wanted[1]),
+            tonra::column(table, wanted[2]), thermometer, number_option(arguments, "fref"),
+            number_option(arguments, "level"), bound(arguments, "from", tonra::data_start),
+            bound(arguments, "to", tonra::data_end));
+        for (const tonra::PhaseSample& sample : trace)
+            std::printf("%d %.12e %.12e\n", sample.cycle, sample.time, sample.error);
+        return 0;
+    }
+
+    if (command == "step") {
+        const Arguments arguments = parse(argc, argv, {"level", "at", "final", "from", "to"});
+        expect_positional(arguments, 2);
+        const std::string& name = arguments.positional[1];
+        const double final_periods = arguments.options.count("final") != 0 ? number_option(arguments, "final") : 5;
+        if (final_periods < 1 || final_periods != static_cast<int>(final_periods))
+            throw UsageError("--final must be a positive whole number");
+        const tonra::Table table = tonra::read_wrdata(arguments.positional[0], {name});
+        const tonra::StepResponse response = tonra::step_response(
+            tonra::crossings(tonra::time_scale(table), tonra::column(table, name),
+                             number_option(arguments, "level"), tonra::Edge::rise,
+                             bound(arguments, "from", tonra::data_start),
+                             bound(arguments, "to", tonra::data_end)),
+            number_option(arguments, "at"), static_cast<int>(final_periods));
+        print("tau_s", response.tau);
+        print("pole_hz", 1.0 / (2.0 * 3.14159265358979323846 * response.tau));
+        print("freq_before_ghz", response.before_hz * 1e-9);
+        print("freq_after_ghz", response.after_hz * 1e-9);
         return 0;
     }
 

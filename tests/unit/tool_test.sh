@@ -103,6 +103,15 @@ expect 1 lock "$lock" --out out --ref ref --fba fba --fbb fbb --w-cols "$wcols" 
 expect 2 lock "$lock" --out out --ref ref --fba fba --fbb fbb --w-cols t0,t4 \
     --nfrac 8.25 --fref 500e6 --cycles 2 --level 0.35
 
+# per-cycle phase error of the same record, one line a reference edge
+expect 0 trace "$lock" --ref ref --fba fba --fbb fbb --w-cols "$wcols" --fref 500e6 --level 0.35
+[ "$(printf '%s\n' "$out" | wc -l)" -eq 2 ] || fail "expected 2 trace lines: $out"
+second=$(printf '%s\n' "$out" | awk '$1 == 1 { print $3 * 1e12 }')
+awk -v e="$second" 'BEGIN { exit !(e > 63.6 && e < 63.61) }' || fail "second trace cycle $second ps, expected 63.606"
+expect 1 trace "$lock" --ref ref --fba fba --fbb fbb --w-cols "$wcols" --fref 500e6 --level 0.35 --from 3e-9
+expect 2 trace "$lock" --ref ref --fba fba --fbb fbb --w-cols t0,t4 --fref 500e6 --level 0.35
+expect 2 trace "$cases/bad_field.txt" --ref ref --fba fba --fbb fbb --w-cols "$wcols" --fref 500e6 --level 0.35
+
 # figures that cannot be made
 expect 1 span "$clock" --to 9e-10
 expect 1 freq "$clock" xdut.ck --level 0.8
@@ -110,6 +119,7 @@ expect 1 freq "$clock" xdut.ck --level 0.35 --from 5e-10 --to 6e-10
 expect 1 mean "$clock" xdut.ck --to 1e-9
 expect 1 extremes "$clock" xdut.ck --from 3e-10 --to 2e-10
 expect 1 edges "$clock" xdut.ck --level 0.9 --edge rise
+expect 1 step "$clock" xdut.ck --level 0.35 --at 3e-10
 
 # bad input and usage
 expect 2 freq "$cases/missing.txt" xdut.ck --level 0.35
