@@ -1,77 +1,115 @@
 .subckt bias vdd vss en gain2 gain1 gain0 psel1 psel0 vbn vbp vbpv vpre
 
-* enable
-Nenablep enable_b en vdd vdd pmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ drives the ladder switches
-Nenablen enable_b en vss vss nmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ drives the ladder switches
+* logic inverters
+Nenablep enable_b en vdd vdd pmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-07 pdej=2.08e-07
+Nenablen enable_b en vss vss nmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-07 pdej=2.08e-07
+Ngain0p gain0_b gain0 vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-07 pdej=1.54e-07
+Ngain0n gain0_b gain0 vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-07 pdej=1.54e-07
+Ngain1p gain1_b gain1 vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-07 pdej=1.54e-07
+Ngain1n gain1_b gain1 vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-07 pdej=1.54e-07
+Npsel0p psel0_b psel0 vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-07 pdej=1.54e-07
+Npsel0n psel0_b psel0 vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-07 pdej=1.54e-07
 
-* constant-gm core
-Ncorep1 core_n core_p vdd vdd pmos_rvt l=168n nfin=16 asej=2.24e-14 adej=2.24e-14 psej=9.64e-7 pdej=9.64e-7 $ long and wide for matching
-Ncorep2 core_p core_p vdd vdd pmos_rvt l=168n nfin=16 asej=2.24e-14 adej=2.24e-14 psej=9.64e-7 pdej=9.64e-7 $ matches Ncorep1
-Ncoren1 core_n core_n vss vss nmos_rvt l=168n nfin=16 asej=2.24e-14 adej=2.24e-14 psej=9.64e-7 pdej=9.64e-7 $ 10u reference, long and wide for matching
-Ncoren2 core_p core_n core_s vss nmos_rvt l=168n nfin=64 asej=8.96e-14 adej=8.96e-14 psej=3.556e-6 pdej=3.556e-6 $ 4x Ncoren1 sets the gm ratio
-Rcore core_s vss {5.4k*res_scale}
+* core, i = vgs(Ncoren1) / Rcore
+* Ncoren1's density sets the temperature slope that holds the ring frequency
+Ncorep2 core_p core_p vdd vdd pmos_slvt l=336n nfin=160 asej=2.24e-13 adej=2.24e-13 psej=8.74e-06 pdej=8.74e-06 $ slvt leaves Ncoren2 its vds at 0.665 V and -40 C
+Ncorep1 core_x core_p vdd vdd pmos_slvt l=336n nfin=160 asej=2.24e-13 adej=2.24e-13 psej=8.74e-06 pdej=8.74e-06
+Ncoren2 core_p core_x core_y vss nmos_slvt l=42n nfin=48 asej=6.72e-14 adej=6.72e-14 psej=2.692e-06 pdej=2.692e-06 $ follower onto Rcore
+Ncoren1 core_x core_y vss vss nmos_slvt l=84n nfin=48 asej=6.72e-14 adej=6.72e-14 psej=2.692e-06 pdej=2.692e-06 $ near 1 uA a fin
+Rcore core_y vss {4.8k*res_scale}
 
 * start-up
-Nkickp kick enable_b vdd vdd pmos_rvt l=84n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ weak pull-up
-Nkickn kick core_n vss vss nmos_rvt l=21n nfin=8 asej=1.12e-14 adej=1.12e-14 psej=5.32e-7 pdej=5.32e-7 $ outpulls Nkickp once the core runs
-Nkickoff kick enable_b vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ logic only
-Nkick core_p kick vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ a few uA starts the loop
+Nkickp kick enable_b vdd vdd pmos_rvt l=336n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-07 pdej=1.54e-07 $ weak pull-up
+Nkickn kick core_y vss vss nmos_slvt l=84n nfin=8 asej=1.12e-14 adej=1.12e-14 psej=5.32e-07 pdej=5.32e-07 $ outpulls Nkickp once the core runs
+Nkickoff kick enable_b vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-07 pdej=1.54e-07
+Nkick core_p kick vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-07 pdej=1.54e-07
 
 * power-down clamps
-Noffcore core_p en vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ clamp
-Noffref core_n enable_b vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ clamp
-Noffvbp vbp en vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ clamp
-Noffvbn vbn enable_b vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ clamp
-Noffvbpv vbpv en vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ clamp
-Noffvpre vpre enable_b vss vss nmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ clamp
+Noffcore core_p en vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-07 pdej=1.54e-07
+Noffx core_x enable_b vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-07 pdej=1.54e-07
+Noffdac dac_n enable_b vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-07 pdej=1.54e-07
+Nofffeed feed_p en vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-07 pdej=1.54e-07
+Noffvbp vbp en vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-07 pdej=1.54e-07
+Noffvbn vbn enable_b vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-07 pdej=1.54e-07
+Noffvbpvref vbpv_ref enable_b vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-07 pdej=1.54e-07
+Noffsub sub_n enable_b vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-07 pdej=1.54e-07
+Noffvbpv vbpv en vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-07 pdej=1.54e-07
+Noffvpre vpre enable_b vss vss nmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-07 pdej=2.08e-07
 
-* gain dac, 7 + 1 + 2 + 4 units
-Ndacbase dac_base core_n vss vss nmos_rvt l=168n nfin=28 asej=3.92e-14 adej=3.92e-14 psej=1.612e-6 pdej=1.612e-6 $ 0.7 of the code 3 current
-Ndac0 dac_0 core_n vss vss nmos_rvt l=168n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7 $ lsb
-Ndac1 dac_1 core_n vss vss nmos_rvt l=168n nfin=8 asej=1.12e-14 adej=1.12e-14 psej=5.32e-7 pdej=5.32e-7 $ 2 lsb
-Ndac2 dac_2 core_n vss vss nmos_rvt l=168n nfin=16 asej=2.24e-14 adej=2.24e-14 psej=9.64e-7 pdej=9.64e-7 $ 4 lsb
-Nswbase vbp en dac_base vss nmos_rvt l=21n nfin=14 asej=1.96e-14 adej=1.96e-14 psej=8.56e-7 pdej=8.56e-7 $ keeps the drop near 20 mV
-Nsw0 vbp gain0 dac_0 vss nmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ scaled with its dac device
-Nsw1 vbp gain1 dac_1 vss nmos_rvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7 $ scaled with its dac device
-Nsw2 vbp gain2 dac_2 vss nmos_rvt l=21n nfin=8 asej=1.12e-14 adej=1.12e-14 psej=5.32e-7 pdej=5.32e-7 $ scaled with its dac device
+* gain dac, first stage: gain0 and gain1 add 0.21 and 0.45 of the base
+* long devices at the core's density, all mirrors of Ncorep2
+Ndacbase dac_base core_p vdd vdd pmos_slvt l=336n nfin=160 asej=2.24e-13 adej=2.24e-13 psej=8.74e-06 pdej=8.74e-06
+Ndac0 dac_0 core_p vdd vdd pmos_slvt l=336n nfin=34 asej=4.76e-14 adej=4.76e-14 psej=1.936e-06 pdej=1.936e-06
+Ndac1 dac_1 core_p vdd vdd pmos_slvt l=336n nfin=72 asej=1.008e-13 adej=1.008e-13 psej=3.988e-06 pdej=3.988e-06
+Nswbase dac_base enable_b dac_n vdd pmos_slvt l=21n nfin=8 asej=1.12e-14 adej=1.12e-14 psej=5.32e-07 pdej=5.32e-07 $ same drop as the switched units
+Nsw0 dac_0 gain0_b dac_n vdd pmos_slvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-07 pdej=2.08e-07
+Nsw1 dac_1 gain1_b dac_n vdd pmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-07 pdej=3.16e-07
+Ndacn dac_n dac_n vss vss nmos_slvt l=336n nfin=48 asej=6.72e-14 adej=6.72e-14 psej=2.692e-06 pdej=2.692e-06 $ near 1.6 uA a fin; slvt keeps its vgs near the vds of its copies
+
+* gain dac, second stage: gain2 doubles
+Nloadbase vbp_base dac_n vss vss nmos_slvt l=336n nfin=15 asej=2.1e-14 adej=2.1e-14 psej=9.1e-07 pdej=9.1e-07 $ a pdpi unit current in the load copy at code 3
+Nload2 vbp_2 dac_n vss vss nmos_slvt l=336n nfin=15 asej=2.1e-14 adej=2.1e-14 psej=9.1e-07 pdej=9.1e-07
+Nswloadbase vbp en vbp_base vss nmos_rvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-07 pdej=3.16e-07
+Nswload2 vbp gain2 vbp_2 vss nmos_rvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-07 pdej=3.16e-07
+Nfeedbase feed_base dac_n vss vss nmos_slvt l=336n nfin=48 asej=6.72e-14 adej=6.72e-14 psej=2.692e-06 pdej=2.692e-06
+Nfeed2 feed_2 dac_n vss vss nmos_slvt l=336n nfin=48 asej=6.72e-14 adej=6.72e-14 psej=2.692e-06 pdej=2.692e-06
+Nswfeedbase feed_p en feed_base vss nmos_rvt l=21n nfin=8 asej=1.12e-14 adej=1.12e-14 psej=5.32e-07 pdej=5.32e-07
+Nswfeed2 feed_p gain2 feed_2 vss nmos_rvt l=21n nfin=8 asej=1.12e-14 adej=1.12e-14 psej=5.32e-07 pdej=5.32e-07
 
 * detector bias
-Nvbp vbp vbp vdd vdd pmos_lvt l=84n nfin=16 asej=2.24e-14 adej=2.24e-14 psej=9.64e-7 pdej=9.64e-7 $ the density of the pdpi loads, lvt leaves the dac 0.25 V
-Nvbnfeed vbn vbp vdd vdd pmos_lvt l=84n nfin=8 asej=1.12e-14 adej=1.12e-14 psej=5.32e-7 pdej=5.32e-7 $ half the dac current, 12u at code 3
-Nvbn vbn vbn vss vss nmos_rvt l=336n nfin=16 asej=2.24e-14 adej=2.24e-14 psej=9.64e-7 pdej=9.64e-7 $ copy of a pdpi unit tail, long for matching
+Nvbp vbp vbp vdd vdd pmos_lvt l=84n nfin=16 asej=2.24e-14 adej=2.24e-14 psej=9.64e-07 pdej=9.64e-07 $ the density of the pdpi loads
+Nfeedp feed_p feed_p vdd vdd pmos_slvt l=336n nfin=152 asej=2.128e-13 adej=2.128e-13 psej=8.308e-06 pdej=8.308e-06 $ 0.5 uA a fin leaves its copies saturated near 0.2 V
+Nvbnfeed vbn feed_p vdd vdd pmos_slvt l=336n nfin=100 asej=1.4e-13 adej=1.4e-13 psej=5.5e-06 pdej=5.5e-06
+Nvbn vbn vbn vss vss nmos_rvt l=336n nfin=64 asej=8.96e-14 adej=8.96e-14 psej=3.556e-06 pdej=3.556e-06 $ four pdpi unit tails, 48 uA at code 3
 
 * oscillator source bias
-Nvbpvsrc vbpv_ref core_p vdd vdd pmos_rvt l=168n nfin=8 asej=1.12e-14 adej=1.12e-14 psej=5.32e-7 pdej=5.32e-7 $ half the core current
-Nvbpvref vbpv_ref vbpv_ref vss vss nmos_slvt l=84n nfin=24 asej=3.36e-14 adej=3.36e-14 psej=1.396e-6 pdej=1.396e-6 $ 0.2u a fin keeps the copy near weak inversion
-Nvbpvfeed vbpv vbpv_ref vss vss nmos_slvt l=84n nfin=90 asej=1.26e-13 adej=1.26e-13 psej=4.96e-6 pdej=4.96e-6 $ vbpv sits near 0.1 V at ss, so the copy must saturate at very low vds
-Nvbpv vbpv vbpv vdd vdd pmos_rvt l=42n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ the oscillator mirrors this device
+Nvbpvsrc vbpv_ref core_p vdd vdd pmos_slvt l=336n nfin=224 asej=3.136e-13 adej=3.136e-13 psej=1.22e-05 pdej=1.22e-05
+Nvbpvref vbpv_ref vbpv_ref vss vss nmos_slvt l=336n nfin=24 asej=3.36e-14 adej=3.36e-14 psej=1.396e-06 pdej=1.396e-06 $ near 2 uA a fin
+Nvbpvfeed vbpv vbpv_ref vss vss nmos_slvt l=336n nfin=167 asej=2.338e-13 adej=2.338e-13 psej=9.118e-06 pdej=9.118e-06 $ saturates with vbpv near 0.2 V at ss
+Nvbpv vbpv vbpv vdd vdd pmos_slvt l=84n nfin=64 asej=8.96e-14 adej=8.96e-14 psej=3.556e-06 pdej=3.556e-06 $ the density of the ring's fixed source, large for matching
 
-* preset ladder
-Nladderp ladder_top enable_b vdd vdd pmos_slvt l=21n nfin=192 asej=2.688e-13 adej=2.688e-13 psej=1.047e-5 pdej=1.047e-5 $ about 25 mV at the ladder current
+* supply trim: takes from the ring's source a current that rises with vdd, to cancel
+* the rise of the vctrl source's current with vdd
+Nsubon sub_top enable_b vdd vdd pmos_slvt l=21n nfin=16 asej=2.24e-14 adej=2.24e-14 psej=9.64e-07 pdej=9.64e-07
+Rsub sub_top sub_n {5k*res_scale}
+Nsubd sub_n sub_n vss vss nmos_rvt l=336n nfin=10 asej=1.4e-14 adej=1.4e-14 psej=6.4e-07 pdej=6.4e-07 $ near 3 uA a fin, where its vgs barely moves with temperature
+Nsub vbpv_ref sub_n vss vss nmos_rvt l=336n nfin=10 asej=1.4e-14 adej=1.4e-14 psej=6.4e-07 pdej=6.4e-07
+
+* preset ladder, 175 ohm at vpre
+Nladderp ladder_top enable_b vdd vdd pmos_slvt l=21n nfin=192 asej=2.688e-13 adej=2.688e-13 psej=1.047e-05 pdej=1.047e-05 $ about 25 mV at the ladder current
 Rtop ladder_top vpre {350*res_scale}
 Rbottom vpre ladder_bottom {350*res_scale}
-Nladdern ladder_bottom en vss vss nmos_slvt l=21n nfin=144 asej=2.016e-13 adej=2.016e-13 psej=7.876e-6 pdej=7.876e-6 $ matches the drop of Nladderp
-Nupp ladder_up psel0_b ladder_top vdd pmos_slvt l=21n nfin=96 asej=1.344e-13 adej=1.344e-13 psej=5.284e-6 pdej=5.284e-6 $ small against Rup
-Rup ladder_up vpre {300*res_scale}
-Rdown vpre ladder_down {300*res_scale}
-Ndownn ladder_down psel1 ladder_bottom vss nmos_slvt l=21n nfin=72 asej=1.008e-13 adej=1.008e-13 psej=3.988e-6 pdej=3.988e-6 $ small against Rdown
-Npselp psel0_b psel0 vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ logic only
-Npseln psel0_b psel0 vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ logic only
+Nladdern ladder_bottom en vss vss nmos_slvt l=21n nfin=144 asej=2.016e-13 adej=2.016e-13 psej=7.876e-06 pdej=7.876e-06 $ matches the drop of Nladderp
+
+* calibration steps, about 34 pdpi unit tails into the ladder
+Nstepup step_up feed_p vdd vdd pmos_slvt l=336n nfin=880 asej=1.232e-12 adej=1.232e-12 psej=4.762e-05 pdej=4.762e-05
+Nswup step_up psel0_b vpre vdd pmos_slvt l=21n nfin=192 asej=2.688e-13 adej=2.688e-13 psej=1.047e-05 pdej=1.047e-05
+Nstepdown step_down vbn vss vss nmos_rvt l=336n nfin=540 asej=7.56e-13 adej=7.56e-13 psej=2.926e-05 pdej=2.926e-05
+Nswdown step_down psel1 vpre vss nmos_slvt l=21n nfin=192 asej=2.688e-13 adej=2.688e-13 psej=1.047e-05 pdej=1.047e-05
 
 * wire loads
 Cw_enable_b enable_b vss {0.15f*wire_scale}
-Cw_core_n core_n vss {0.15f*wire_scale}
+Cw_gain0_b gain0_b vss {0.15f*wire_scale}
+Cw_gain1_b gain1_b vss {0.15f*wire_scale}
+Cw_psel0_b psel0_b vss {0.15f*wire_scale}
 Cw_core_p core_p vss {0.15f*wire_scale}
-Cw_core_s core_s vss {0.15f*wire_scale}
+Cw_core_x core_x vss {0.15f*wire_scale}
+Cw_core_y core_y vss {0.15f*wire_scale}
 Cw_kick kick vss {0.15f*wire_scale}
 Cw_dac_base dac_base vss {0.15f*wire_scale}
 Cw_dac_0 dac_0 vss {0.15f*wire_scale}
 Cw_dac_1 dac_1 vss {0.15f*wire_scale}
-Cw_dac_2 dac_2 vss {0.15f*wire_scale}
+Cw_dac_n dac_n vss {0.15f*wire_scale}
+Cw_vbp_base vbp_base vss {0.15f*wire_scale}
+Cw_vbp_2 vbp_2 vss {0.15f*wire_scale}
+Cw_feed_base feed_base vss {0.15f*wire_scale}
+Cw_feed_2 feed_2 vss {0.15f*wire_scale}
+Cw_feed_p feed_p vss {0.15f*wire_scale}
+Cw_vbpv_ref vbpv_ref vss {0.15f*wire_scale}
+Cw_sub_top sub_top vss {0.15f*wire_scale}
+Cw_sub_n sub_n vss {0.15f*wire_scale}
 Cw_ladder_top ladder_top vss {0.15f*wire_scale}
 Cw_ladder_bottom ladder_bottom vss {0.15f*wire_scale}
-Cw_ladder_up ladder_up vss {0.15f*wire_scale}
-Cw_ladder_down ladder_down vss {0.15f*wire_scale}
-Cw_psel0_b psel0_b vss {0.15f*wire_scale}
-Cw_vbpv_ref vbpv_ref vss {0.15f*wire_scale}
+Cw_step_up step_up vss {0.15f*wire_scale}
+Cw_step_down step_down vss {0.15f*wire_scale}
 .ends
