@@ -12,10 +12,10 @@ Npsel0n psel0_b psel0 vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 ps
 
 * core, i = vgs(Ncoren1) / Rcore
 * Ncoren1's density sets the temperature slope that holds the ring frequency
-Ncorep2 core_p core_p vdd vdd pmos_slvt l=336n nfin=160 asej=2.24e-13 adej=2.24e-13 psej=8.74e-06 pdej=8.74e-06 $ slvt leaves Ncoren2 its vds at 0.665 V and -40 C
-Ncorep1 core_x core_p vdd vdd pmos_slvt l=336n nfin=160 asej=2.24e-13 adej=2.24e-13 psej=8.74e-06 pdej=8.74e-06
+Ncorep2 core_p core_p vdd vdd pmos_slvt l=672n nfin=320 asej=4.48e-13 adej=4.48e-13 psej=1.738e-05 pdej=1.738e-05 $ slvt leaves Ncoren2 its vds at 0.665 V and -40 C
+Ncorep1 core_x core_p vdd vdd pmos_slvt l=672n nfin=320 asej=4.48e-13 adej=4.48e-13 psej=1.738e-05 pdej=1.738e-05
 Ncoren2 core_p core_x core_y vss nmos_slvt l=42n nfin=48 asej=6.72e-14 adej=6.72e-14 psej=2.692e-06 pdej=2.692e-06 $ follower onto Rcore
-Ncoren1 core_x core_y vss vss nmos_slvt l=84n nfin=48 asej=6.72e-14 adej=6.72e-14 psej=2.692e-06 pdej=2.692e-06 $ near 1 uA a fin
+Ncoren1 core_x core_y vss vss nmos_slvt l=336n nfin=112 asej=1.568e-13 adej=1.568e-13 psej=6.148e-06 pdej=6.148e-06 $ near 0.45 uA a fin, long and wide for matching
 Rcore core_y vss {4.8k*res_scale}
 
 * start-up
@@ -38,42 +38,42 @@ Noffvpre vpre enable_b vss vss nmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 p
 
 * gain dac, first stage: gain0 and gain1 add 0.21 and 0.45 of the base
 * long devices at the core's density, all mirrors of Ncorep2
-Ndacbase dac_base core_p vdd vdd pmos_slvt l=336n nfin=160 asej=2.24e-13 adej=2.24e-13 psej=8.74e-06 pdej=8.74e-06
-Ndac0 dac_0 core_p vdd vdd pmos_slvt l=336n nfin=34 asej=4.76e-14 adej=4.76e-14 psej=1.936e-06 pdej=1.936e-06
-Ndac1 dac_1 core_p vdd vdd pmos_slvt l=336n nfin=72 asej=1.008e-13 adej=1.008e-13 psej=3.988e-06 pdej=3.988e-06
-Nswbase dac_base enable_b dac_n vdd pmos_slvt l=21n nfin=8 asej=1.12e-14 adej=1.12e-14 psej=5.32e-07 pdej=5.32e-07 $ same drop as the switched units
-Nsw0 dac_0 gain0_b dac_n vdd pmos_slvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-07 pdej=2.08e-07
-Nsw1 dac_1 gain1_b dac_n vdd pmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-07 pdej=3.16e-07
-Ndacn dac_n dac_n vss vss nmos_slvt l=336n nfin=48 asej=6.72e-14 adej=6.72e-14 psej=2.692e-06 pdej=2.692e-06 $ near 1.6 uA a fin; slvt keeps its vgs near the vds of its copies
+Ndacbase dac_base core_p vdd vdd pmos_slvt l=672n nfin=320 asej=4.48e-13 adej=4.48e-13 psej=1.738e-05 pdej=1.738e-05
+Ndac0 dac_0 core_p vdd vdd pmos_slvt l=672n nfin=68 asej=9.52e-14 adej=9.52e-14 psej=3.772e-06 pdej=3.772e-06
+Ndac1 dac_1 core_p vdd vdd pmos_slvt l=672n nfin=144 asej=2.016e-13 adej=2.016e-13 psej=7.876e-06 pdej=7.876e-06
+Nswbase dac_base enable_b dac_n vdd pmos_slvt l=21n nfin=32 asej=4.48e-14 adej=4.48e-14 psej=1.828e-06 pdej=1.828e-06 $ same drop as the switched units
+Nsw0 dac_0 gain0_b dac_n vdd pmos_slvt l=21n nfin=8 asej=1.12e-14 adej=1.12e-14 psej=5.32e-07 pdej=5.32e-07
+Nsw1 dac_1 gain1_b dac_n vdd pmos_slvt l=21n nfin=16 asej=2.24e-14 adej=2.24e-14 psej=9.64e-07 pdej=9.64e-07
+Ndacn dac_n dac_n vss vss nmos_slvt l=672n nfin=96 asej=1.344e-13 adej=1.344e-13 psej=5.284e-06 pdej=5.284e-06 $ near 1.6 uA a fin; slvt keeps its vgs near the vds of its copies
 
 * gain dac, second stage: gain2 doubles
-Nloadbase vbp_base dac_n vss vss nmos_slvt l=336n nfin=15 asej=2.1e-14 adej=2.1e-14 psej=9.1e-07 pdej=9.1e-07 $ a pdpi unit current in the load copy at code 3
-Nload2 vbp_2 dac_n vss vss nmos_slvt l=336n nfin=15 asej=2.1e-14 adej=2.1e-14 psej=9.1e-07 pdej=9.1e-07
-Nswloadbase vbp en vbp_base vss nmos_rvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-07 pdej=3.16e-07
-Nswload2 vbp gain2 vbp_2 vss nmos_rvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-07 pdej=3.16e-07
-Nfeedbase feed_base dac_n vss vss nmos_slvt l=336n nfin=48 asej=6.72e-14 adej=6.72e-14 psej=2.692e-06 pdej=2.692e-06
-Nfeed2 feed_2 dac_n vss vss nmos_slvt l=336n nfin=48 asej=6.72e-14 adej=6.72e-14 psej=2.692e-06 pdej=2.692e-06
-Nswfeedbase feed_p en feed_base vss nmos_rvt l=21n nfin=8 asej=1.12e-14 adej=1.12e-14 psej=5.32e-07 pdej=5.32e-07
-Nswfeed2 feed_p gain2 feed_2 vss nmos_rvt l=21n nfin=8 asej=1.12e-14 adej=1.12e-14 psej=5.32e-07 pdej=5.32e-07
+Nloadbase vbp_base dac_n vss vss nmos_slvt l=672n nfin=208 asej=2.912e-13 adej=2.912e-13 psej=1.133e-05 pdej=1.133e-05 $ a pdpi unit current in the load copy at code 3
+Nload2 vbp_2 dac_n vss vss nmos_slvt l=672n nfin=208 asej=2.912e-13 adej=2.912e-13 psej=1.133e-05 pdej=1.133e-05
+Nswloadbase vbp en vbp_base vss nmos_rvt l=21n nfin=32 asej=4.48e-14 adej=4.48e-14 psej=1.828e-06 pdej=1.828e-06
+Nswload2 vbp gain2 vbp_2 vss nmos_rvt l=21n nfin=32 asej=4.48e-14 adej=4.48e-14 psej=1.828e-06 pdej=1.828e-06
+Nfeedbase feed_base dac_n vss vss nmos_slvt l=672n nfin=96 asej=1.344e-13 adej=1.344e-13 psej=5.284e-06 pdej=5.284e-06
+Nfeed2 feed_2 dac_n vss vss nmos_slvt l=672n nfin=96 asej=1.344e-13 adej=1.344e-13 psej=5.284e-06 pdej=5.284e-06
+Nswfeedbase feed_p en feed_base vss nmos_rvt l=21n nfin=32 asej=4.48e-14 adej=4.48e-14 psej=1.828e-06 pdej=1.828e-06
+Nswfeed2 feed_p gain2 feed_2 vss nmos_rvt l=21n nfin=32 asej=4.48e-14 adej=4.48e-14 psej=1.828e-06 pdej=1.828e-06
 
 * detector bias
-Nvbp vbp vbp vdd vdd pmos_lvt l=84n nfin=16 asej=2.24e-14 adej=2.24e-14 psej=9.64e-07 pdej=9.64e-07 $ the density of the pdpi loads
-Nfeedp feed_p feed_p vdd vdd pmos_slvt l=336n nfin=152 asej=2.128e-13 adej=2.128e-13 psej=8.308e-06 pdej=8.308e-06 $ 0.5 uA a fin leaves its copies saturated near 0.2 V
-Nvbnfeed vbn feed_p vdd vdd pmos_slvt l=336n nfin=100 asej=1.4e-13 adej=1.4e-13 psej=5.5e-06 pdej=5.5e-06
-Nvbn vbn vbn vss vss nmos_rvt l=336n nfin=64 asej=8.96e-14 adej=8.96e-14 psej=3.556e-06 pdej=3.556e-06 $ four pdpi unit tails, 48 uA at code 3
+Nvbp vbp vbp vdd vdd pmos_lvt l=84n nfin=128 asej=1.792e-13 adej=1.792e-13 psej=7.012e-06 pdej=7.012e-06 $ the density of the pdpi loads, large for matching
+Nfeedp feed_p feed_p vdd vdd pmos_slvt l=672n nfin=304 asej=4.256e-13 adej=4.256e-13 psej=1.652e-05 pdej=1.652e-05 $ 0.5 uA a fin leaves its copies saturated near 0.2 V
+Nvbnfeed vbn feed_p vdd vdd pmos_slvt l=672n nfin=696 asej=9.744e-13 adej=9.744e-13 psej=3.768e-05 pdej=3.768e-05
+Nvbn vbn vbn vss vss nmos_rvt l=336n nfin=256 asej=3.584e-13 adej=3.584e-13 psej=1.392e-05 pdej=1.392e-05 $ sixteen pdpi unit tails, large for matching
 
 * oscillator source bias
-Nvbpvsrc vbpv_ref core_p vdd vdd pmos_slvt l=336n nfin=224 asej=3.136e-13 adej=3.136e-13 psej=1.22e-05 pdej=1.22e-05
-Nvbpvref vbpv_ref vbpv_ref vss vss nmos_slvt l=336n nfin=24 asej=3.36e-14 adej=3.36e-14 psej=1.396e-06 pdej=1.396e-06 $ near 2 uA a fin
-Nvbpvfeed vbpv vbpv_ref vss vss nmos_slvt l=336n nfin=167 asej=2.338e-13 adej=2.338e-13 psej=9.118e-06 pdej=9.118e-06 $ saturates with vbpv near 0.2 V at ss
-Nvbpv vbpv vbpv vdd vdd pmos_slvt l=84n nfin=64 asej=8.96e-14 adej=8.96e-14 psej=3.556e-06 pdej=3.556e-06 $ the density of the ring's fixed source, large for matching
+Nvbpvsrc vbpv_ref core_p vdd vdd pmos_slvt l=672n nfin=448 asej=6.272e-13 adej=6.272e-13 psej=2.429e-05 pdej=2.429e-05
+Nvbpvref vbpv_ref vbpv_ref vss vss nmos_slvt l=672n nfin=48 asej=6.72e-14 adej=6.72e-14 psej=2.692e-06 pdej=2.692e-06 $ near 2 uA a fin
+Nvbpvfeed vbpv vbpv_ref vss vss nmos_slvt l=672n nfin=287 asej=4.018e-13 adej=4.018e-13 psej=1.56e-05 pdej=1.56e-05 $ saturates with vbpv near 0.2 V at ss
+Nvbpv vbpv vbpv vdd vdd pmos_slvt l=168n nfin=128 asej=1.792e-13 adej=1.792e-13 psej=7.012e-06 pdej=7.012e-06 $ the density of the ring's fixed source, large for matching
 
 * supply trim: takes from the ring's source a current that rises with vdd, to cancel
 * the rise of the vctrl source's current with vdd
 Nsubon sub_top enable_b vdd vdd pmos_slvt l=21n nfin=16 asej=2.24e-14 adej=2.24e-14 psej=9.64e-07 pdej=9.64e-07
 Rsub sub_top sub_n {5k*res_scale}
-Nsubd sub_n sub_n vss vss nmos_rvt l=336n nfin=10 asej=1.4e-14 adej=1.4e-14 psej=6.4e-07 pdej=6.4e-07 $ near 3 uA a fin, where its vgs barely moves with temperature
-Nsub vbpv_ref sub_n vss vss nmos_rvt l=336n nfin=10 asej=1.4e-14 adej=1.4e-14 psej=6.4e-07 pdej=6.4e-07
+Nsubd sub_n sub_n vss vss nmos_rvt l=672n nfin=20 asej=2.8e-14 adej=2.8e-14 psej=1.18e-06 pdej=1.18e-06 $ near 3 uA a fin, where its vgs barely moves with temperature
+Nsub vbpv_ref sub_n vss vss nmos_rvt l=672n nfin=20 asej=2.8e-14 adej=2.8e-14 psej=1.18e-06 pdej=1.18e-06
 
 * preset ladder, 175 ohm at vpre
 Nladderp ladder_top enable_b vdd vdd pmos_slvt l=21n nfin=192 asej=2.688e-13 adej=2.688e-13 psej=1.047e-05 pdej=1.047e-05 $ about 25 mV at the ladder current
@@ -82,7 +82,7 @@ Rbottom vpre ladder_bottom {350*res_scale}
 Nladdern ladder_bottom en vss vss nmos_slvt l=21n nfin=144 asej=2.016e-13 adej=2.016e-13 psej=7.876e-06 pdej=7.876e-06 $ matches the drop of Nladderp
 
 * calibration steps, about 34 pdpi unit tails into the ladder
-Nstepup step_up feed_p vdd vdd pmos_slvt l=336n nfin=880 asej=1.232e-12 adej=1.232e-12 psej=4.762e-05 pdej=4.762e-05
+Nstepup step_up feed_p vdd vdd pmos_slvt l=672n nfin=1500 asej=2.1e-12 adej=2.1e-12 psej=8.11e-05 pdej=8.11e-05
 Nswup step_up psel0_b vpre vdd pmos_slvt l=21n nfin=192 asej=2.688e-13 adej=2.688e-13 psej=1.047e-05 pdej=1.047e-05
 Nstepdown step_down vbn vss vss nmos_rvt l=336n nfin=540 asej=7.56e-13 adej=7.56e-13 psej=2.926e-05 pdej=2.926e-05
 Nswdown step_down psel1 vpre vss nmos_slvt l=21n nfin=192 asej=2.688e-13 adej=2.688e-13 psej=1.047e-05 pdej=1.047e-05

@@ -13,7 +13,7 @@ Ncgp vctrl enb gctl vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.5
 Ncgoff gctl en vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-07 pdej=1.54e-07 $ 1 fin: holds the gate at vdd
 
 * split source into the virtual supply
-Nfix vs gfix vdd vdd pmos_slvt l=84n nfin=224 asej=3.136e-13 adej=3.136e-13 psej=1.22e-05 pdej=1.22e-05 $ 3.5x the bias diode at its density; slvt leaves the diode's feed its vds, long for flicker
+Nfix vs gfix vdd vdd pmos_slvt l=168n nfin=448 asej=6.272e-13 adej=6.272e-13 psej=2.429e-05 pdej=2.429e-05 $ 3.5x the bias diode at its density; slvt leaves the diode's feed its vds, long for flicker and matching
 Rctl vdd sctl {1.05k*res_scale} $ degeneration sets the gain over corners
 Nctl vs gctl sctl vdd pmos_slvt l=21n nfin=80 asej=1.12e-13 adej=1.12e-13 psej=4.42e-06 pdej=4.42e-06 $ 80 fins slvt: the window sits near threshold
 Nvsoff vs enb vss vss nmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-07 pdej=2.08e-07 $ 2 fins: empties cvs when disabled
