@@ -9,21 +9,21 @@ TVCO=226.6e-12
 T0=1e-9
 SEEDS=${SIGNOFF_MISMATCH_SEEDS:?}
 AVT=${SIGNOFF_AVT_MV_UM:?}
-HALF=$(awk -v v="$VDD" 'BEGIN { print v / 2 }')
+CAP_SCALE=${SIGNOFF_CAP_SCALE:?}
 
 usable_window
-OUT_LO=$WINDOW_LOW
-OUT_HI=$WINDOW_HIGH
 
 calc() {
     awk "BEGIN { printf \"%.6e\", $1 }"
 }
 
-# clock NAME DELAY [inverted] gives 500 MHz with 15 ps edges behind 100 ohm
+# clock NAME DELAY [inverted] [PERIOD] gives a square wave with 15 ps edges behind 100 ohm
 clock() {
     if [ "${3:-}" = inverted ]; then low="{vdd}" high=0; else low=0 high="{vdd}"; fi
-    printf 'V%s %s_src 0 pulse(%s %s %s 15p 15p 985p 2n)\nR%s %s_src %s 100\n' \
-        "$1" "$1" "$low" "$high" "$2" "$1" "$1" "$1"
+    period=${4:-$TREF}
+    width=$(calc "$period / 2 - 15e-12")
+    printf 'V%s %s_src 0 pulse(%s %s %s 15p 15p %s %s)\nR%s %s_src %s 100\n' \
+        "$1" "$1" "$low" "$high" "$2" "$width" "$period" "$1" "$1" "$1"
 }
 
 # feedback pair led by LEAD seconds from quadrature, FBB one oscillator period after FBA
@@ -52,15 +52,12 @@ Ven en 0 {vdd}
 Vgain2 gain2 0 0
 Vgain1 gain1 0 {vdd}
 Vgain0 gain0 0 {vdd}
-Vpsel1 psel1 0 0
-Vpsel0 psel0 0 0
 
 Xpdpi vdd vss ref refb fba fbab fbb fbbb t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0
-+ vbn vbp out dmy pdpi
++ vbn vbp out dmy park pdpi
 Vout out vctrl 0
 Xug vdd vss vbn vctrl dmy ugbuf
 Xlpf vdd vctrl vss pre vpre lpf
-Vpre pre 0 0
 
 * the oscillator's copy of its source bias, on its own supply
 Vddo vddo 0 {vdd}
@@ -79,21 +76,24 @@ Cw_fba fba vss {1f*wire_scale}
 Cw_fbab fbab vss {1f*wire_scale}
 Cw_fbb fbb vss {1f*wire_scale}
 Cw_fbbb fbbb vss {1f*wire_scale}
+Cw_pre pre vss {1f*wire_scale}
 DECK
     for bit in 15 14 13 12 11 10 9 8 7 6 5 4 3 2 1 0; do
         printf 'Cw_t%s t%s vss {1f*wire_scale}\n' "$bit" "$bit"
     done
 }
 
-UNITS=$(awk 'BEGIN { for (unit = 0; unit < 16; unit++) printf "v(xpdpi.unit%d) ", unit }')
+# tail drain-source voltages, one vector a unit
+TAIL_VDS=$(awk 'BEGIN { for (unit = 0; unit < 16; unit++) printf "let vds%d = v(xpdpi.unit%d) - v(xpdpi.tails)\n", unit, unit }')
+TAIL_COLUMNS=$(awk 'BEGIN { for (unit = 0; unit < 16; unit++) printf "vds%d ", unit }')
 
 # window NAME VCTRL: the weight register steps w through 0, 8 and 16, one segment each, with
 # FBA led by w/16 of an oscillator period so that the interpolated edge stays at quadrature.
 # The run starts from uic because the operating point does not converge with the dynamic
-# flops of the weight register in the deck.
+# flops of the weight register in the deck, and four lead cycles let the bias settle.
 WINDOW_CODES="0 8 16"
-WINDOW_LEAD=2
-WINDOW_CYCLES=3
+WINDOW_LEAD=4
+WINDOW_CYCLES=2
 WINDOW_STOP=$(calc "$T0 + ($WINDOW_LEAD + 3 * $WINDOW_CYCLES) * $TREF")
 segment_start() {
     calc "$T0 + ($WINDOW_LEAD + $1 * $WINDOW_CYCLES) * $TREF"
@@ -131,6 +131,7 @@ window_deck() {
     cp "$SIGNOFF_NETLIST" "$SIGNOFF_DIR/$name.cells"
     {
         common_deck "$name"
+        printf 'Vpsel1 psel1 0 0\nVpsel0 psel0 0 0\nVpark park 0 0\nVpre pre 0 0\n'
         clock ref "$T0"
         clock refb "$T0" inverted
         feedback_pwl fba 0
@@ -160,27 +161,31 @@ window_deck() {
         cat <<DECK
 
 .ic v(vctrl)=$vctrl v(xlpf.zero)=$vctrl v(dmy)=$vctrl
-.tran 1p $WINDOW_STOP 0 2p uic
+.tran 1p $WINDOW_STOP 0 5p uic
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata $name.txt v(vctrl) v(dmy) v(vdd) i(vdd) $UNITS
+$TAIL_VDS
+wrdata $name.txt v(vctrl) v(dmy) v(vdd) i(vdd) $TAIL_COLUMNS
 .endc
 .end
 DECK
     } > "$SIGNOFF_DIR/$name.sp"
 }
 
-# the weights step through 0..16 while FBA and FBB are both low, and each code settles for one
-# reference cycle and is averaged over the next
-CODE_CYCLES=2
-LEAD_CYCLES=4
+# Static transfer: the weights step through 0..16 while FBA and FBB are both low, one
+# reference cycle each as in lock, after five lead cycles at code 0 in which the local tail
+# mirror and dmy settle from the operating point. Out's mean is held at one end of the window
+# by an inductor while the filter still sets the ripple, and the snubber damps the inductor's
+# ring with C2. Holding each code for a second cycle reads up to 0.04 LSB less INL at ss.
+CODE_CYCLES=1
+LEAD_CYCLES=5
 code_start() {
     calc "$T0 + ($LEAD_CYCLES + $1 * $CODE_CYCLES) * $TREF"
 }
-TRANSFER_STOP=$(calc "$T0 + ($LEAD_CYCLES + 17 * $CODE_CYCLES) * $TREF + 0.2e-9")
+TRANSFER_STOP=$(calc "$(code_start 17) + 0.2e-9")
 
 # the weights come from sources behind 1 kohm with 20 ps edges, in step with the codes
 weight_sources() {
@@ -191,26 +196,83 @@ weight_sources() {
     done
 }
 
-# transfer NAME: out held at mid-supply for DC by an inductor, so that its mean is the
-# same at every code while the filter still sets the ripple
+# transfer NAME LEVEL: out's mean held at LEVEL
 transfer_deck() {
-    name=$1
+    name=$1 level=$2
     {
         common_deck "$name"
+        printf 'Vpsel1 psel1 0 0\nVpsel0 psel0 0 0\nVpark park 0 0\nVpre pre 0 0\n'
         feedback "$(calc "$TVCO / 2")"
         weight_sources
         cat <<DECK
 
-Lhold vctrl hold 1u
-Vhold hold 0 {vdd/2}
-.ic v(vctrl)={vdd/2} v(xlpf.zero)={vdd/2} v(dmy)={vdd/2}
-.tran 1p $TRANSFER_STOP 0 5p
+Lhold vctrl hold 300n
+Vhold hold 0 $level
+Rsnub vctrl snub 500
+Csnub snub 0 10p
+.ic v(vctrl)=$level v(xlpf.zero)=$level v(dmy)=$level
+.tran 1p $TRANSFER_STOP 0 20p
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata $name.txt i(vout) v(vctrl)
+wrdata $name.txt i(vout)
+.endc
+.end
+DECK
+    } > "$SIGNOFF_DIR/$name.sp"
+}
+
+# Park and preset: pre and park high throughout, the reference at 500 MHz against a divider at
+# 400 MHz so that the XOR beats at 100 MHz, psel stepping 00, 01, 10. The run starts from the
+# operating point at psel 00, and each step settles for 30 ns. Every level is then held for one
+# beat period.
+BEAT=10e-9
+PARK_SETTLE=30e-9
+PARK_STEPS="0 15e-9 55e-9"
+PARK_STOP=95e-9
+park_start() {
+    index=$1
+    set -- $PARK_STEPS
+    shift "$index"
+    echo "$1"
+}
+hold_start() {
+    if [ "$1" -eq 0 ]; then calc "$(park_start 1) - $BEAT"; else calc "$(park_start "$1") + $PARK_SETTLE"; fi
+}
+
+park_deck() {
+    name=$1
+    {
+        common_deck "$name"
+        step1=$(park_start 1) step2=$(park_start 2)
+        printf 'Vpsel0 psel0 0 pwl(0 0 %s 0 %s {vdd} %s {vdd} %s 0)\n' \
+            "$step1" "$(calc "$step1 + 20e-12")" "$step2" "$(calc "$step2 + 20e-12")"
+        printf 'Vpsel1 psel1 0 pwl(0 0 %s 0 %s {vdd})\n' "$step2" "$(calc "$step2 + 20e-12")"
+        printf 'Vpark park 0 {vdd}\nVpre pre 0 {vdd}\n'
+        clock ref "$T0"
+        clock refb "$T0" inverted
+        fba=$(calc "$T0 + $TREF / 4")
+        fbb=$(calc "$fba + $TVCO")
+        clock fba "$fba" "" 2.5e-9
+        clock fbab "$fba" inverted 2.5e-9
+        clock fbb "$fbb" "" 2.5e-9
+        clock fbbb "$fbb" inverted 2.5e-9
+        for bit in 15 14 13 12 11 10 9 8 7 6 5 4 3 2 1 0; do
+            printf 'Vt%s t%s 0 %s\n' "$bit" "$bit" "$(level_of "$bit" 8)"
+        done
+        cat <<DECK
+
+.tran 1p $PARK_STOP 0 20p
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+let vctrl_error = v(vctrl) - v(vpre)
+let c1_error = v(xlpf.zero) - v(vpre)
+wrdata $name.txt i(vout) v(xlpf.zero) v(vpre) vctrl_error c1_error
 .endc
 .end
 DECK
@@ -248,13 +310,30 @@ figure() {
     awk -v key="$1" '$1 == key && $2 == "=" { print $3; found = 1 } END { exit !found }'
 }
 
+# mean COLUMN FILE FROM TO
+mean_of() {
+    "$MEAS" mean "$2" "$1" --from "$3" --to "$4" | figure mean
+}
+
+smaller() {
+    awk -v a="$1" -v b="$2" 'BEGIN { print (b < a) ? b : a }'
+}
+
+absolute() {
+    awk '{ print ($1 < 0) ? -$1 : $1 }'
+}
+
+larger() {
+    awk -v a="$1" -v b="$2" 'BEGIN { print (b > a) ? b : a }'
+}
+
 # per-code mean out current of a transfer run, in uA, one line each
 code_currents() {
     code=0
     while [ "$code" -le 16 ]; do
-        from=$(calc "$(code_start "$code") + $TREF")
-        to=$(calc "$(code_start "$code") + $CODE_CYCLES * $TREF")
-        mean=$("$MEAS" mean "$SIGNOFF_DIR/$1.txt" "i(vout)" --from "$from" --to "$to" | figure mean) \
+        from=$(calc "$(code_start "$code") + ($CODE_CYCLES - 1) * $TREF")
+        to=$(code_start "$((code + 1))")
+        mean=$(mean_of "i(vout)" "$SIGNOFF_DIR/$1.txt" "$from" "$to") \
             || die "no mean current for code $code in $1"
         calc "$mean * 1e6"
         echo
@@ -289,7 +368,7 @@ linearity() {
 ripple_max=0
 tail_min=1
 for end in lo hi; do
-    if [ "$end" = lo ]; then vctrl=$OUT_LO; else vctrl=$OUT_HI; fi
+    if [ "$end" = lo ]; then vctrl=$WINDOW_LOW; else vctrl=$WINDOW_HIGH; fi
     name="window_$end"
     window_deck "$name" "$vctrl"
     run_deck "$name" "$WINDOW_STOP"
@@ -305,15 +384,15 @@ for end in lo hi; do
             || die "no out extremes at w = $w in $name"
         dlow=$(figure min < "$SIGNOFF_DIR/$name.dmy") && dhigh=$(figure max < "$SIGNOFF_DIR/$name.dmy") \
             || die "no dmy extremes at w = $w in $name"
-        out_min=$(awk -v a="$out_min" -v b="$low" 'BEGIN { print (b < a) ? b : a }')
-        out_max=$(awk -v a="$out_max" -v b="$high" 'BEGIN { print (b > a) ? b : a }')
-        dmy_min=$(awk -v a="$dmy_min" -v b="$dlow" 'BEGIN { print (b < a) ? b : a }')
-        dmy_max=$(awk -v a="$dmy_max" -v b="$dhigh" 'BEGIN { print (b > a) ? b : a }')
-        ripple_max=$(awk -v a="$ripple_max" -v lo="$low" -v hi="$high" 'BEGIN { r = hi - lo; print (r > a) ? r : a }')
-        for unit in $UNITS; do
-            vds=$("$MEAS" extremes "$data" "$unit" --from "$from" --to "$to" | figure min) \
-                || die "no $unit at w = $w in $name"
-            tail_min=$(awk -v a="$tail_min" -v b="$vds" 'BEGIN { print (b < a) ? b : a }')
+        out_min=$(smaller "$out_min" "$low")
+        out_max=$(larger "$out_max" "$high")
+        dmy_min=$(smaller "$dmy_min" "$dlow")
+        dmy_max=$(larger "$dmy_max" "$dhigh")
+        ripple_max=$(larger "$ripple_max" "$(calc "$high - $low")")
+        for column in $TAIL_COLUMNS; do
+            vds=$("$MEAS" extremes "$data" "$column" --from "$from" --to "$to" | figure min) \
+                || die "no $column at w = $w in $name"
+            tail_min=$(smaller "$tail_min" "$vds")
         done
         if [ "$end" = lo ] && [ "$w" = 8 ]; then
             "$MEAS" power "$data" --v "v(vdd)" --i "i(vdd)" --from "$from" --to "$to" \
@@ -330,38 +409,90 @@ echo "vds_tail_min = $tail_min"
 echo "ripple_pp_mv = $(calc "$ripple_max * 1000" | awk '{ printf "%.1f", $1 }')"
 echo "power_mw = $(figure power_mw < "$SIGNOFF_DIR/power.txt")"
 
-# static transfer, matched devices
-cp "$SIGNOFF_NETLIST" "$SIGNOFF_DIR/transfer.cells"
-transfer_deck transfer
-run_deck transfer "$TRANSFER_STOP"
-code_currents transfer > "$SIGNOFF_DIR/transfer.codes"
-code=0
-while read -r current; do
-    echo "iout_w${code}_ua = $current"
-    code=$((code + 1))
-done < "$SIGNOFF_DIR/transfer.codes"
-set -- $(linearity "$SIGNOFF_DIR/transfer.codes") || die "transfer gave no linearity"
-[ $# -eq 4 ] || die "transfer gave no linearity"
-echo "inl_matched_lsb = $1"
-echo "dnl_matched_lsb = $2"
-echo "lsb_ua = $4"
+# static transfer at both ends of the window, matched and under every seed
+inl_worst=0 dnl_worst=0 rms_worst=0 matched_worst=0
+for end in lo hi; do
+    if [ "$end" = lo ]; then level=$WINDOW_LOW; else level=$WINDOW_HIGH; fi
 
-# the same with mismatch, one run per seed
-inl_worst=0 dnl_worst=0 rms_worst=0
-seed=1
-while [ "$seed" -le "$SEEDS" ]; do
-    name="seed$seed"
-    mismatch_cells "$seed" "$name"
-    transfer_deck "$name"
+    name="transfer_$end"
+    cp "$SIGNOFF_NETLIST" "$SIGNOFF_DIR/$name.cells"
+    transfer_deck "$name" "$level"
     run_deck "$name" "$TRANSFER_STOP"
     code_currents "$name" > "$SIGNOFF_DIR/$name.codes"
-    set -- $(linearity "$SIGNOFF_DIR/$name.codes") || die "seed $seed gave no linearity"
-    [ $# -eq 4 ] || die "seed $seed gave no linearity"
-    inl_worst=$(awk -v a="$inl_worst" -v b="$1" 'BEGIN { print (b > a) ? b : a }')
-    dnl_worst=$(awk -v a="$dnl_worst" -v b="$2" 'BEGIN { print (b > a) ? b : a }')
-    rms_worst=$(awk -v a="$rms_worst" -v b="$3" 'BEGIN { print (b > a) ? b : a }')
-    seed=$((seed + 1))
+    code=0
+    while read -r current; do
+        echo "iout_${end}_w${code}_ua = $current"
+        code=$((code + 1))
+    done < "$SIGNOFF_DIR/$name.codes"
+    set -- $(linearity "$SIGNOFF_DIR/$name.codes") || die "$name gave no linearity"
+    [ $# -eq 4 ] || die "$name gave no linearity"
+    echo "inl_matched_${end}_lsb = $1"
+    echo "dnl_matched_${end}_lsb = $2"
+    echo "inl_rms_matched_${end}_lsb = $3"
+    echo "lsb_${end}_ua = $4"
+    matched_worst=$(larger "$matched_worst" "$1")
+
+    seed=1
+    while [ "$seed" -le "$SEEDS" ]; do
+        name="seed${seed}_$end"
+        mismatch_cells "$seed" "$name"
+        transfer_deck "$name" "$level"
+        run_deck "$name" "$TRANSFER_STOP"
+        code_currents "$name" > "$SIGNOFF_DIR/$name.codes"
+        set -- $(linearity "$SIGNOFF_DIR/$name.codes") || die "seed $seed gave no linearity at $end"
+        [ $# -eq 4 ] || die "seed $seed gave no linearity at $end"
+        inl_worst=$(larger "$inl_worst" "$1")
+        dnl_worst=$(larger "$dnl_worst" "$2")
+        rms_worst=$(larger "$rms_worst" "$3")
+        seed=$((seed + 1))
+    done
 done
+echo "inl_matched_lsb = $matched_worst"
 echo "inl_lsb = $inl_worst"
 echo "dnl_lsb = $dnl_worst"
 echo "inl_rms_lsb = $rms_worst"
+
+# parked detector against the preset
+name=park
+cp "$SIGNOFF_NETLIST" "$SIGNOFF_DIR/$name.cells"
+park_deck "$name"
+run_deck "$name" "$PARK_STOP"
+data="$SIGNOFF_DIR/$name.txt"
+parked=0 hold=0 settle=0 tau=0
+step=0
+while [ "$step" -le 2 ]; do
+    start=$(park_start "$step")
+    from=$(hold_start "$step")
+    to=$(calc "$from + $BEAT")
+    current=$(mean_of "i(vout)" "$data" "$from" "$to") || die "no parked current at step $step"
+    target=$(mean_of "v(vpre)" "$data" "$from" "$to") || die "no vpre at step $step"
+    parked=$(larger "$parked" "$(calc "$current * 1e6" | absolute)")
+    for column in vctrl_error c1_error; do
+        "$MEAS" extremes "$data" "$column" --from "$from" --to "$to" > "$SIGNOFF_DIR/$name.hold"
+        low=$(figure min < "$SIGNOFF_DIR/$name.hold") && high=$(figure max < "$SIGNOFF_DIR/$name.hold") \
+            || die "no $column extremes at step $step"
+        hold=$(larger "$hold" "$(calc "$high * 1e3" | absolute)")
+        hold=$(larger "$hold" "$(calc "$low * 1e3" | absolute)")
+    done
+
+    # C1 from its previous level: the 63 % point gives the time constant, and its distance from
+    # the held level 20 ns after the step the settling
+    if [ "$step" -gt 0 ]; then
+        before=$(mean_of "v(xlpf.zero)" "$data" "$(hold_start "$((step - 1))")" "$start") \
+            || die "no C1 level before step $step"
+        if awk -v a="$before" -v b="$target" 'BEGIN { exit !(b > a) }'; then edge=rise; else edge=fall; fi
+        "$MEAS" edges "$data" "v(xlpf.zero)" --level "$(calc "$before + 0.632 * ($target - $before)")" \
+            --edge "$edge" --from "$start" --to "$from" > "$SIGNOFF_DIR/$name.tau" \
+            || die "C1 does not reach 63 % of step $step"
+        crossing=$(figure edge < "$SIGNOFF_DIR/$name.tau" | head -n 1)
+        tau=$(larger "$tau" "$(calc "$crossing - $start")")
+        late=$(mean_of "v(xlpf.zero)" "$data" "$(calc "$start + 19.5e-9")" "$(calc "$start + 20.5e-9")") \
+            || die "no C1 level 20 ns after step $step"
+        settle=$(larger "$settle" "$(calc "($late - $target) * 1e3" | absolute)")
+    fi
+    step=$((step + 1))
+done
+echo "parked_current_ua = $(calc "$parked" | awk '{ printf "%.3f", $1 }')"
+echo "preset_hold_mv = $(calc "$hold" | awk '{ printf "%.2f", $1 }')"
+echo "preset_error_20ns_mv = $(calc "$settle" | awk '{ printf "%.2f", $1 }')"
+echo "preset_r_ohm = $(calc "$tau / (35e-12 * $CAP_SCALE)" | awk '{ printf "%.0f", $1 }')"

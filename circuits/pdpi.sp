@@ -21,15 +21,15 @@ Nvtail vtail vtail tails_ref vss nmos_rvt l=336n nfin=64 asej=8.96e-14 adej=8.96
 Ntailsref tails_ref vdd vss vss nmos_rvt l=21n nfin=16 asej=2.24e-14 adej=2.24e-14 psej=9.64e-7 pdej=9.64e-7 $ same drop as one unit's share of Ntails
 
 * shared ref quad: out sinks while ref and the feedback differ
-Nhiout out refb fb_hi vss nmos_slvt l=21n nfin=96 asej=1.344e-13 adej=1.344e-13 psej=5.284e-6 pdej=5.284e-6 $ all 16 units at about 15 mV
-Nhidmy dmy ref fb_hi vss nmos_slvt l=21n nfin=96 asej=1.344e-13 adej=1.344e-13 psej=5.284e-6 pdej=5.284e-6 $ matches Nhiout
-Nloout out ref fb_lo vss nmos_slvt l=21n nfin=96 asej=1.344e-13 adej=1.344e-13 psej=5.284e-6 pdej=5.284e-6 $ matches Nhiout
-Nlodmy dmy refb fb_lo vss nmos_slvt l=21n nfin=96 asej=1.344e-13 adej=1.344e-13 psej=5.284e-6 pdej=5.284e-6 $ matches Nhiout
+Nhiout out refb fb_hi vss nmos_slvt l=21n nfin=192 asej=2.688e-13 adej=2.688e-13 psej=1.047e-5 pdej=1.047e-5 $ all 16 units at about 10 mV, wide because its drop and edges set the INL at the low end
+Nhidmy dmy ref fb_hi vss nmos_slvt l=21n nfin=192 asej=2.688e-13 adej=2.688e-13 psej=1.047e-5 pdej=1.047e-5 $ matches Nhiout
+Nloout out ref fb_lo vss nmos_slvt l=21n nfin=192 asej=2.688e-13 adej=2.688e-13 psej=1.047e-5 pdej=1.047e-5 $ matches Nhiout
+Nlodmy dmy refb fb_lo vss nmos_slvt l=21n nfin=192 asej=2.688e-13 adej=2.688e-13 psej=1.047e-5 pdej=1.047e-5 $ matches Nhiout
 
 * unit 0
 Ntail0 unit0 vtail tails vss nmos_rvt l=336n nfin=64 asej=8.96e-14 adej=8.96e-14 psej=3.556e-6 pdej=3.556e-6 $ 4x the area of the bias unit keeps its matching at 4x the W/L
-Nsteer0a side0a t0_b unit0 vss nmos_slvt l=21n nfin=8 asej=1.12e-14 adej=1.12e-14 psej=5.32e-7 pdej=5.32e-7 $ about 12 mV at one unit
-Nsteer0b side0b t0 unit0 vss nmos_slvt l=21n nfin=8 asej=1.12e-14 adej=1.12e-14 psej=5.32e-7 pdej=5.32e-7
+Nsteer0a side0a t0_b unit0 vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7 $ about 25 mV at one unit, narrow to keep the side node small
+Nsteer0b side0b t0 unit0 vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfba0 fb_hi fba side0a vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7 $ one pair a unit, so the drop does not depend on the code
 Nfbab0 fb_lo fbab side0a vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfbb0 fb_hi fbb side0b vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
@@ -39,8 +39,8 @@ Ninv0n t0_b t0 vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54
 
 * unit 1
 Ntail1 unit1 vtail tails vss nmos_rvt l=336n nfin=64 asej=8.96e-14 adej=8.96e-14 psej=3.556e-6 pdej=3.556e-6
-Nsteer1a side1a t1_b unit1 vss nmos_slvt l=21n nfin=8 asej=1.12e-14 adej=1.12e-14 psej=5.32e-7 pdej=5.32e-7
-Nsteer1b side1b t1 unit1 vss nmos_slvt l=21n nfin=8 asej=1.12e-14 adej=1.12e-14 psej=5.32e-7 pdej=5.32e-7
+Nsteer1a side1a t1_b unit1 vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
+Nsteer1b side1b t1 unit1 vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfba1 fb_hi fba side1a vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfbab1 fb_lo fbab side1a vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfbb1 fb_hi fbb side1b vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
@@ -50,8 +50,8 @@ Ninv1n t1_b t1 vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54
 
 * unit 2
 Ntail2 unit2 vtail tails vss nmos_rvt l=336n nfin=64 asej=8.96e-14 adej=8.96e-14 psej=3.556e-6 pdej=3.556e-6
-Nsteer2a side2a t2_b unit2 vss nmos_slvt l=21n nfin=8 asej=1.12e-14 adej=1.12e-14 psej=5.32e-7 pdej=5.32e-7
-Nsteer2b side2b t2 unit2 vss nmos_slvt l=21n nfin=8 asej=1.12e-14 adej=1.12e-14 psej=5.32e-7 pdej=5.32e-7
+Nsteer2a side2a t2_b unit2 vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
+Nsteer2b side2b t2 unit2 vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfba2 fb_hi fba side2a vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfbab2 fb_lo fbab side2a vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfbb2 fb_hi fbb side2b vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
@@ -61,8 +61,8 @@ Ninv2n t2_b t2 vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54
 
 * unit 3
 Ntail3 unit3 vtail tails vss nmos_rvt l=336n nfin=64 asej=8.96e-14 adej=8.96e-14 psej=3.556e-6 pdej=3.556e-6
-Nsteer3a side3a t3_b unit3 vss nmos_slvt l=21n nfin=8 asej=1.12e-14 adej=1.12e-14 psej=5.32e-7 pdej=5.32e-7
-Nsteer3b side3b t3 unit3 vss nmos_slvt l=21n nfin=8 asej=1.12e-14 adej=1.12e-14 psej=5.32e-7 pdej=5.32e-7
+Nsteer3a side3a t3_b unit3 vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
+Nsteer3b side3b t3 unit3 vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfba3 fb_hi fba side3a vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfbab3 fb_lo fbab side3a vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfbb3 fb_hi fbb side3b vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
@@ -72,8 +72,8 @@ Ninv3n t3_b t3 vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54
 
 * unit 4
 Ntail4 unit4 vtail tails vss nmos_rvt l=336n nfin=64 asej=8.96e-14 adej=8.96e-14 psej=3.556e-6 pdej=3.556e-6
-Nsteer4a side4a t4_b unit4 vss nmos_slvt l=21n nfin=8 asej=1.12e-14 adej=1.12e-14 psej=5.32e-7 pdej=5.32e-7
-Nsteer4b side4b t4 unit4 vss nmos_slvt l=21n nfin=8 asej=1.12e-14 adej=1.12e-14 psej=5.32e-7 pdej=5.32e-7
+Nsteer4a side4a t4_b unit4 vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
+Nsteer4b side4b t4 unit4 vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfba4 fb_hi fba side4a vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfbab4 fb_lo fbab side4a vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfbb4 fb_hi fbb side4b vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
@@ -83,8 +83,8 @@ Ninv4n t4_b t4 vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54
 
 * unit 5
 Ntail5 unit5 vtail tails vss nmos_rvt l=336n nfin=64 asej=8.96e-14 adej=8.96e-14 psej=3.556e-6 pdej=3.556e-6
-Nsteer5a side5a t5_b unit5 vss nmos_slvt l=21n nfin=8 asej=1.12e-14 adej=1.12e-14 psej=5.32e-7 pdej=5.32e-7
-Nsteer5b side5b t5 unit5 vss nmos_slvt l=21n nfin=8 asej=1.12e-14 adej=1.12e-14 psej=5.32e-7 pdej=5.32e-7
+Nsteer5a side5a t5_b unit5 vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
+Nsteer5b side5b t5 unit5 vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfba5 fb_hi fba side5a vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfbab5 fb_lo fbab side5a vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfbb5 fb_hi fbb side5b vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
@@ -94,8 +94,8 @@ Ninv5n t5_b t5 vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54
 
 * unit 6
 Ntail6 unit6 vtail tails vss nmos_rvt l=336n nfin=64 asej=8.96e-14 adej=8.96e-14 psej=3.556e-6 pdej=3.556e-6
-Nsteer6a side6a t6_b unit6 vss nmos_slvt l=21n nfin=8 asej=1.12e-14 adej=1.12e-14 psej=5.32e-7 pdej=5.32e-7
-Nsteer6b side6b t6 unit6 vss nmos_slvt l=21n nfin=8 asej=1.12e-14 adej=1.12e-14 psej=5.32e-7 pdej=5.32e-7
+Nsteer6a side6a t6_b unit6 vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
+Nsteer6b side6b t6 unit6 vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfba6 fb_hi fba side6a vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfbab6 fb_lo fbab side6a vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfbb6 fb_hi fbb side6b vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
@@ -105,8 +105,8 @@ Ninv6n t6_b t6 vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54
 
 * unit 7
 Ntail7 unit7 vtail tails vss nmos_rvt l=336n nfin=64 asej=8.96e-14 adej=8.96e-14 psej=3.556e-6 pdej=3.556e-6
-Nsteer7a side7a t7_b unit7 vss nmos_slvt l=21n nfin=8 asej=1.12e-14 adej=1.12e-14 psej=5.32e-7 pdej=5.32e-7
-Nsteer7b side7b t7 unit7 vss nmos_slvt l=21n nfin=8 asej=1.12e-14 adej=1.12e-14 psej=5.32e-7 pdej=5.32e-7
+Nsteer7a side7a t7_b unit7 vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
+Nsteer7b side7b t7 unit7 vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfba7 fb_hi fba side7a vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfbab7 fb_lo fbab side7a vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfbb7 fb_hi fbb side7b vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
@@ -116,8 +116,8 @@ Ninv7n t7_b t7 vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54
 
 * unit 8
 Ntail8 unit8 vtail tails vss nmos_rvt l=336n nfin=64 asej=8.96e-14 adej=8.96e-14 psej=3.556e-6 pdej=3.556e-6
-Nsteer8a side8a t8_b unit8 vss nmos_slvt l=21n nfin=8 asej=1.12e-14 adej=1.12e-14 psej=5.32e-7 pdej=5.32e-7
-Nsteer8b side8b t8 unit8 vss nmos_slvt l=21n nfin=8 asej=1.12e-14 adej=1.12e-14 psej=5.32e-7 pdej=5.32e-7
+Nsteer8a side8a t8_b unit8 vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
+Nsteer8b side8b t8 unit8 vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfba8 fb_hi fba side8a vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfbab8 fb_lo fbab side8a vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfbb8 fb_hi fbb side8b vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
@@ -127,8 +127,8 @@ Ninv8n t8_b t8 vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54
 
 * unit 9
 Ntail9 unit9 vtail tails vss nmos_rvt l=336n nfin=64 asej=8.96e-14 adej=8.96e-14 psej=3.556e-6 pdej=3.556e-6
-Nsteer9a side9a t9_b unit9 vss nmos_slvt l=21n nfin=8 asej=1.12e-14 adej=1.12e-14 psej=5.32e-7 pdej=5.32e-7
-Nsteer9b side9b t9 unit9 vss nmos_slvt l=21n nfin=8 asej=1.12e-14 adej=1.12e-14 psej=5.32e-7 pdej=5.32e-7
+Nsteer9a side9a t9_b unit9 vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
+Nsteer9b side9b t9 unit9 vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfba9 fb_hi fba side9a vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfbab9 fb_lo fbab side9a vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfbb9 fb_hi fbb side9b vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
@@ -138,8 +138,8 @@ Ninv9n t9_b t9 vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54
 
 * unit 10
 Ntail10 unit10 vtail tails vss nmos_rvt l=336n nfin=64 asej=8.96e-14 adej=8.96e-14 psej=3.556e-6 pdej=3.556e-6
-Nsteer10a side10a t10_b unit10 vss nmos_slvt l=21n nfin=8 asej=1.12e-14 adej=1.12e-14 psej=5.32e-7 pdej=5.32e-7
-Nsteer10b side10b t10 unit10 vss nmos_slvt l=21n nfin=8 asej=1.12e-14 adej=1.12e-14 psej=5.32e-7 pdej=5.32e-7
+Nsteer10a side10a t10_b unit10 vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
+Nsteer10b side10b t10 unit10 vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfba10 fb_hi fba side10a vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfbab10 fb_lo fbab side10a vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfbb10 fb_hi fbb side10b vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
@@ -149,8 +149,8 @@ Ninv10n t10_b t10 vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1
 
 * unit 11
 Ntail11 unit11 vtail tails vss nmos_rvt l=336n nfin=64 asej=8.96e-14 adej=8.96e-14 psej=3.556e-6 pdej=3.556e-6
-Nsteer11a side11a t11_b unit11 vss nmos_slvt l=21n nfin=8 asej=1.12e-14 adej=1.12e-14 psej=5.32e-7 pdej=5.32e-7
-Nsteer11b side11b t11 unit11 vss nmos_slvt l=21n nfin=8 asej=1.12e-14 adej=1.12e-14 psej=5.32e-7 pdej=5.32e-7
+Nsteer11a side11a t11_b unit11 vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
+Nsteer11b side11b t11 unit11 vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfba11 fb_hi fba side11a vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfbab11 fb_lo fbab side11a vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfbb11 fb_hi fbb side11b vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
@@ -160,8 +160,8 @@ Ninv11n t11_b t11 vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1
 
 * unit 12
 Ntail12 unit12 vtail tails vss nmos_rvt l=336n nfin=64 asej=8.96e-14 adej=8.96e-14 psej=3.556e-6 pdej=3.556e-6
-Nsteer12a side12a t12_b unit12 vss nmos_slvt l=21n nfin=8 asej=1.12e-14 adej=1.12e-14 psej=5.32e-7 pdej=5.32e-7
-Nsteer12b side12b t12 unit12 vss nmos_slvt l=21n nfin=8 asej=1.12e-14 adej=1.12e-14 psej=5.32e-7 pdej=5.32e-7
+Nsteer12a side12a t12_b unit12 vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
+Nsteer12b side12b t12 unit12 vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfba12 fb_hi fba side12a vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfbab12 fb_lo fbab side12a vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfbb12 fb_hi fbb side12b vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
@@ -171,8 +171,8 @@ Ninv12n t12_b t12 vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1
 
 * unit 13
 Ntail13 unit13 vtail tails vss nmos_rvt l=336n nfin=64 asej=8.96e-14 adej=8.96e-14 psej=3.556e-6 pdej=3.556e-6
-Nsteer13a side13a t13_b unit13 vss nmos_slvt l=21n nfin=8 asej=1.12e-14 adej=1.12e-14 psej=5.32e-7 pdej=5.32e-7
-Nsteer13b side13b t13 unit13 vss nmos_slvt l=21n nfin=8 asej=1.12e-14 adej=1.12e-14 psej=5.32e-7 pdej=5.32e-7
+Nsteer13a side13a t13_b unit13 vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
+Nsteer13b side13b t13 unit13 vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfba13 fb_hi fba side13a vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfbab13 fb_lo fbab side13a vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfbb13 fb_hi fbb side13b vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
@@ -182,8 +182,8 @@ Ninv13n t13_b t13 vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1
 
 * unit 14
 Ntail14 unit14 vtail tails vss nmos_rvt l=336n nfin=64 asej=8.96e-14 adej=8.96e-14 psej=3.556e-6 pdej=3.556e-6
-Nsteer14a side14a t14_b unit14 vss nmos_slvt l=21n nfin=8 asej=1.12e-14 adej=1.12e-14 psej=5.32e-7 pdej=5.32e-7
-Nsteer14b side14b t14 unit14 vss nmos_slvt l=21n nfin=8 asej=1.12e-14 adej=1.12e-14 psej=5.32e-7 pdej=5.32e-7
+Nsteer14a side14a t14_b unit14 vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
+Nsteer14b side14b t14 unit14 vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfba14 fb_hi fba side14a vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfbab14 fb_lo fbab side14a vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfbb14 fb_hi fbb side14b vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
@@ -193,8 +193,8 @@ Ninv14n t14_b t14 vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1
 
 * unit 15
 Ntail15 unit15 vtail tails vss nmos_rvt l=336n nfin=64 asej=8.96e-14 adej=8.96e-14 psej=3.556e-6 pdej=3.556e-6
-Nsteer15a side15a t15_b unit15 vss nmos_slvt l=21n nfin=8 asej=1.12e-14 adej=1.12e-14 psej=5.32e-7 pdej=5.32e-7
-Nsteer15b side15b t15 unit15 vss nmos_slvt l=21n nfin=8 asej=1.12e-14 adej=1.12e-14 psej=5.32e-7 pdej=5.32e-7
+Nsteer15a side15a t15_b unit15 vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
+Nsteer15b side15b t15 unit15 vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfba15 fb_hi fba side15a vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfbab15 fb_lo fbab side15a vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfbb15 fb_hi fbb side15b vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
