@@ -1,0 +1,768 @@
+#!/bin/sh
+set -eu
+. benches/common.sh
+
+MODE=${1:-}
+case $MODE in
+    model|loop) ;;
+    *) die "usage: sh benches/model.sh model|loop" ;;
+esac
+bench_setup
+
+NFRAC=${NFRAC:-8.825}
+awk -v n="$NFRAC" 'BEGIN { exit !(n ~ /^[0-9]+(\.[0-9]+)?$/ && n + 0 >= 8.0 && n + 0 <= 9.6) }' \
+    || die "NFRAC=$NFRAC is not a number from 8.0 to 9.6"
+RES_SCALE=${SIGNOFF_RES_SCALE:?}
+CAP_SCALE=${SIGNOFF_CAP_SCALE:?}
+TEMP=${SIGNOFF_TEMP:?}
+MODEL="$ROOT/build/bin/tonra-model"
+PARAMS="$SIGNOFF_DIR/tonra.params"
+
+FREF=500e6
+TREF=2e-9
+LEVEL=$(awk -v v="$VDD" 'BEGIN { printf "%.4f", v / 2 }')
+TARGET=$(awk -v n="$NFRAC" -v f="$FREF" 'BEGIN { printf "%.6e", n * f }')
+usable_window
+
+calc() {
+    awk "BEGIN { printf \"%.6e\", $1 }"
+}
+
+# figure NAME: the value of 'NAME = value' on stdin
+figure() {
+    awk -v key="$1" '$1 == key && $2 == "=" { print $3; found = 1 } END { exit !found }'
+}
+
+meas() {
+    "$MEAS" "$@" || die "tonra-meas $* failed"
+}
+
+run_deck() {
+    run_spice "$1.sp"
+    meas span "$SIGNOFF_DIR/$1.txt" --to "$2" > /dev/null
+}
+
+# bits of a code as supply names, most significant first
+levels() {
+    awk -v code="$1" -v width="$2" 'BEGIN {
+        for (bit = width - 1; bit >= 0; bit--)
+            printf "%s ", (int(code / 2 ^ bit) % 2) ? "vdd" : "vss" }'
+}
+
+# band thermometer: segment k on when k >= band
+band_levels() {
+    awk -v band="$1" 'BEGIN { for (k = 14; k >= 0; k--) printf "%s ", (k >= band) ? "vdd" : "vss" }'
+}
+
+# user and system time of every child so far; must run in this shell
+children_cpu() {
+    times > "$SIGNOFF_DIR/times.txt"
+    awk 'NR == 2 { split($1, u, /[ms]/); split($2, s, /[ms]/)
+        printf "%.1f", u[1] * 60 + u[2] + s[1] * 60 + s[2] }' "$SIGNOFF_DIR/times.txt"
+}
+
+# filter from the netlist, with the corner's scales
+filter_value() {
+    awk -v name="$1" '
+        /^\.subckt lpf / { inside = 1; next }
+        /^\.ends/ { inside = 0 }
+        inside && $1 == name {
+            value = $4; gsub(/[{}]/, "", value); sub(/\*.*/, "", value)
+            unit = substr(value, length(value)); number = value + 0
+            scale["f"] = 1e-15; scale["p"] = 1e-12; scale["n"] = 1e-9; scale["u"] = 1e-6; scale["k"] = 1e3
+            if (unit in scale) number *= scale[unit]
+            printf "%.6e\n", number; found = 1
+        }
+        END { exit !found }' "$SIGNOFF_NETLIST" || die "no $1 in the lpf of $SIGNOFF_NETLIST"
+}
+R_FILTER=$(calc "$(filter_value Rzero) * $RES_SCALE")
+C1_FILTER=$(calc "$(filter_value C1) * $CAP_SCALE")
+C2_FILTER=$(calc "$(filter_value C2) * $CAP_SCALE")
+
+# bias, detector and filter at dc: vpre and the calibration steps per gain code, the detector
+# current per gain code from its two static states, its parked current, and the preset switch
+write_dc_deck() {
+    cat > "$SIGNOFF_DIR/dc.sp" <<DECK
+* tonra bias, detector and filter at dc, corner $CORNER
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Ven en 0 {vdd}
+Vgain2 gain2 0 0
+Vgain1 gain1 0 {vdd}
+Vgain0 gain0 0 {vdd}
+Vpsel1 psel1 0 0
+Vpsel0 psel0 0 0
+Xbias vdd vss en gain2 gain1 gain0 psel1 psel0 vbn vbp vbpv vpre bias
+Cw_vbn vbn vss {1f*wire_scale}
+Cw_vbp vbp vss {1f*wire_scale}
+Cw_vbpv vbpv vss {1f*wire_scale}
+Cw_vpre vpre vss {1f*wire_scale}
+
+* detector with out and dmy held mid-window; ref high, feedback low or high
+Vref ref 0 {vdd}
+Vrefb refb 0 0
+Vfb fb 0 0
+Vfbb fbb_n 0 {vdd}
+Vpark park 0 0
+Xpdpi vdd vss ref refb fb fbb_n fb fbb_n t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0
++ vbn vbp out dmy park pdpi
+Vout out 0 0.35
+Vdmy dmy 0 0.35
+DECK
+    for bit in 15 14 13 12 11 10 9 8 7 6 5 4 3 2 1 0; do
+        if [ "$bit" -lt 8 ]; then echo "Vt$bit t$bit 0 {vdd}"; else echo "Vt$bit t$bit 0 0"; fi
+    done >> "$SIGNOFF_DIR/dc.sp"
+    cat >> "$SIGNOFF_DIR/dc.sp" <<DECK
+
+* filter preset, with a test current into the node of C1
+Xlpf vdd vctrl vss vdd vpre lpf
+Itest 0 xlpf.zero 0
+DECK
+    cat >> "$SIGNOFF_DIR/dc.sp" <<DECK
+
+.control
+foreach code 0 1 2 3 4 5 6 7
+    let b2 = floor(\$code / 4)
+    let b1 = floor(\$code / 2) - 2 * b2
+    let b0 = \$code - 2 * floor(\$code / 2)
+    alter vgain2 = \$&b2 * $VDD
+    alter vgain1 = \$&b1 * $VDD
+    alter vgain0 = \$&b0 * $VDD
+    alter vfb = 0
+    alter vfbb = $VDD
+    op
+    let value = i(vout)
+    set sink = "\$&value"
+    alter vfb = $VDD
+    alter vfbb = 0
+    op
+    let value = i(vout)
+    set source = "\$&value"
+    alter vpsel0 = $VDD
+    op
+    let value = v(vpre)
+    set up = "\$&value"
+    alter vpsel0 = 0
+    alter vpsel1 = $VDD
+    op
+    let value = v(vpre)
+    set down = "\$&value"
+    alter vpsel1 = 0
+    echo "gain \$code \$sink \$source \$up \$down" >> dc_codes.txt
+end
+
+alter vgain2 = 0
+alter vgain1 = $VDD
+alter vgain0 = $VDD
+op
+let value = v(vpre)
+set vpre = "\$&value"
+let value = v(xlpf.zero)
+set zero0 = "\$&value"
+alter vpark = $VDD
+op
+let value = i(vout)
+set parked_a = "\$&value"
+alter vfb = 0
+alter vfbb = $VDD
+op
+let value = i(vout)
+set parked_b = "\$&value"
+alter itest = 10u
+op
+let value = v(xlpf.zero)
+set zero1 = "\$&value"
+echo "vpre \$vpre" >> dc_codes.txt
+echo "parked \$parked_a \$parked_b" >> dc_codes.txt
+echo "preset \$zero0 \$zero1" >> dc_codes.txt
+.endc
+.end
+DECK
+}
+
+write_dc_deck
+rm -f "$SIGNOFF_DIR/dc_codes.txt"
+run_spice dc.sp
+[ -f "$SIGNOFF_DIR/dc_codes.txt" ] && [ "$(grep -c '^gain ' "$SIGNOFF_DIR/dc_codes.txt")" -eq 8 ] \
+    && grep -q '^preset ' "$SIGNOFF_DIR/dc_codes.txt" || die "the dc deck did not finish (see $SIGNOFF_DIR/dc.log)"
+
+# oscillator: one deck a band, five vctrl points across the usable window. The operating point
+# holds the ring's nodes at a snapshot of a running ring, so the ring starts at once and the
+# bias starts settled.
+POINTS=$(awk -v lo="$WINDOW_LOW" -v hi="$WINDOW_HIGH" 'BEGIN {
+    for (i = 0; i < 5; i++) printf "%.4f ", lo + i * (hi - lo) / 4 }')
+FIRST=7.0e-9
+SETTLE=2.6e-9
+WINDOW=0.7e-9
+step_time() {
+    calc "$FIRST + ($1 - 1) * ($SETTLE + $WINDOW)"
+}
+BAND_STOP=$(step_time 5)
+
+# ck loads besides the driver: the divider's clock gates (33 fins on ck, 4 on ckb) and the counter's (2)
+ring() {
+    suffix=$1 band=$2 vctrl=$3
+    cat <<DECK
+Xvco$suffix vdd vss en $vctrl vbpv $(band_levels "$band")outp$suffix outn$suffix vco
+Xbuf$suffix vdd vss outp$suffix outn$suffix ck$suffix ckb$suffix vco_buf
+Cw_outp$suffix outp$suffix vss {1f*wire_scale}
+Cw_outn$suffix outn$suffix vss {1f*wire_scale}
+Cw_ck$suffix ck$suffix vss {2f*wire_scale}
+Cw_ckb$suffix ckb$suffix vss {2f*wire_scale}
+Nload_ckp$suffix load_ck$suffix ck$suffix vdd vdd pmos_rvt l=21n nfin=18 asej=2.52e-14 adej=2.52e-14 psej=1.072e-6 pdej=1.072e-6
+Nload_ckn$suffix load_ck$suffix ck$suffix vss vss nmos_rvt l=21n nfin=17 asej=2.38e-14 adej=2.38e-14 psej=1.018e-6 pdej=1.018e-6
+Nload_ckbp$suffix load_ckb$suffix ckb$suffix vdd vdd pmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7
+Nload_ckbn$suffix load_ckb$suffix ckb$suffix vss vss nmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7
+Cw_load_ck$suffix load_ck$suffix vss {1f*wire_scale}
+Cw_load_ckb$suffix load_ckb$suffix vss {1f*wire_scale}
+Xdrv$suffix vdd vss ck$suffix ckout$suffix drv
+Cw_ckout$suffix ckout$suffix vss {10f*wire_scale}
+Cadc$suffix ckout$suffix vss 50f
+DECK
+}
+
+# ring_ic PREFIX VS: one stage in mid-swing, the others at the rails, and the buffer's latch set
+# to match, since a latch held at its balance point gives the operating point no solution
+ring_ic() {
+    half=$(calc "$2 / 2")
+    printf 'v(%sxvco.vs)=%s v(%soutp)=0 v(%soutn)=%s v(%sxvco.s1p)=%s v(%sxvco.s1n)=0 ' "$1" "$2" "$1" "$1" "$2" "$1" "$2" "$1"
+    printf 'v(%sxvco.s2p)=%s v(%sxvco.s2n)=0 v(%sxvco.s3p)=%s v(%sxvco.s3n)=%s ' "$1" "$2" "$1" "$1" "$half" "$1" "$half"
+    printf 'v(%sxbuf.xp)=%s v(%sxbuf.xn)=0' "$1" "$VDD" "$1"
+}
+
+bias_block() {
+    cat <<DECK
+Xbias vdd vss en $(levels "$1" 3)$(levels "$2" 2)vbn vbp vbpv vpre bias
+Cw_vbn vbn vss {1f*wire_scale}
+Cw_vbp vbp vss {1f*wire_scale}
+Cw_vbpv vbpv vss {1f*wire_scale}
+Cw_vpre vpre vss {1f*wire_scale}
+DECK
+}
+
+write_band_deck() {
+    band=$1
+    name=$(printf 'band%02d' "$band")
+    pwl=$(echo "$POINTS" | awk -v first="$FIRST" -v each="$(calc "$SETTLE + $WINDOW")" '{
+        line = "0 " $1
+        for (i = 2; i <= NF; i++) {
+            t = first + (i - 2) * each
+            line = line sprintf(" %.5e %s %.5e %s", t, $(i - 1), t + 20e-12, $i)
+        }
+        print line }')
+    set -- $POINTS
+    {
+        cat <<DECK
+* oscillator band $band, corner $CORNER
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Ven en 0 {vdd}
+$(bias_block 3 0)
+
+Vctl vctrl_src 0 pwl($pwl)
+Rctl vctrl_src vctrl 100
+Cw_vctrl vctrl vss {1f*wire_scale}
+$(ring "" "$band" vctrl)
+
+.ic $(ring_ic "" "$(calc "0.4 * $VDD")")
+.tran 4p $BAND_STOP 0 4p
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata $name.txt v(ck) v(vctrl) v(xvco.vs)
+.endc
+.end
+DECK
+    } > "$SIGNOFF_DIR/$name.sp"
+}
+
+table="$SIGNOFF_DIR/bands.txt"
+poles="$SIGNOFF_DIR/poles.txt"
+: > "$table"
+: > "$poles"
+band=0
+while [ "$band" -le 15 ]; do
+    name=$(printf 'band%02d' "$band")
+    write_band_deck "$band"
+    run_deck "$name" "$BAND_STOP"
+    index=0
+    for v in $POINTS; do
+        if [ "$index" -eq 0 ]; then
+            to=$FIRST
+        else
+            at=$(step_time "$index")
+            to=$(calc "$at + $SETTLE + $WINDOW")
+            meas step "$SIGNOFF_DIR/$name.txt" "v(ck)" --level "$LEVEL" --at "$at" \
+                --from "$(calc "$at - $WINDOW")" --to "$to" --final 3 | figure pole_hz >> "$poles" \
+                || die "no step response in $name at $v V"
+        fi
+        from=$(calc "$to - $WINDOW")
+        freq=$(meas freq "$SIGNOFF_DIR/$name.txt" "v(ck)" --level "$LEVEL" --from "$from" --to "$to" | figure freq_ghz) \
+            || die "no frequency in $name at $v V"
+        vs=$(meas mean "$SIGNOFF_DIR/$name.txt" "v(xvco.vs)" --from "$from" --to "$to" | figure mean) \
+            || die "no vs in $name at $v V"
+        echo "$band $v $(calc "$freq * 1e9") $vs" >> "$table"
+        index=$((index + 1))
+    done
+    band=$((band + 1))
+done
+VS_POLE=$(sort -g "$poles" | head -1)
+
+VPRE=$(awk '$1 == "vpre" { print $2 }' "$SIGNOFF_DIR/dc_codes.txt")
+
+# the divider runs at the target, in the band whose frequency at vpre is nearest it
+div_point=$(awk -v target="$TARGET" -v vpre="$VPRE" '
+    { i = count[$1]++; volt[$1, i] = $2; freq[$1, i] = $3 }
+    END {
+        for (b = 0; b < 16; b++)
+            for (i = 0; i < 4; i++)
+                if ((vpre - volt[b, i]) * (vpre - volt[b, i + 1]) <= 0) {
+                    f = freq[b, i] + (vpre - volt[b, i]) * (freq[b, i + 1] - freq[b, i]) / (volt[b, i + 1] - volt[b, i])
+                    if (best == "" || (f - target) ^ 2 < (fbest - target) ^ 2) { best = b; fbest = f }
+                }
+        if (best == "") exit 1
+        for (i = 0; i < 4; i++)
+            if ((target - freq[best, i]) * (target - freq[best, i + 1]) <= 0) {
+                printf "%d %.4f\n", best, volt[best, i] + (target - freq[best, i]) * (volt[best, i + 1] - volt[best, i]) / (freq[best, i + 1] - freq[best, i])
+                exit 0
+            }
+        exit 1
+    }' "$table") || die "no band reaches $TARGET Hz inside the usable window"
+set -- $div_point
+DIV_BAND=$1 DIV_VCTRL=$2
+
+# divider clocked by the oscillator at the target, loaded by the weight register and the
+# detector's switch gates; en rises at EN_AT for vco_start, then moduli 8, 9 and 10 in turn
+EN_AT=0.5e-9
+MOD_AT="0 20e-9 28e-9"
+DIV_STOP=37e-9
+write_div_deck() {
+    {
+        cat <<DECK
+* divider at the target frequency, corner $CORNER
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Ven en 0 pwl(0 0 $EN_AT 0 $(calc "$EN_AT + 20e-12") {vdd})
+$(bias_block 3 0)
+
+Vctl vctrl_src 0 $DIV_VCTRL
+Rctl vctrl_src vctrl 100
+Cw_vctrl vctrl vss {1f*wire_scale}
+$(ring "" "$DIV_BAND" vctrl)
+
+Xdiv vdd vss ck ckb mod1 mod0 half3 half2 half1 half0 fba fbab fbb fbbb fbc div
+Xwreg vdd vss fbc d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
++ t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 wreg
+
+* the detector's switch gates, 64 slvt fins on each feedback line, over tails near 0.15 V
+Vload_tail load_tail 0 0.15
+Nload_fba load_tail fba load_tail vss nmos_slvt l=21n nfin=64 asej=8.96e-14 adej=8.96e-14 psej=3.556e-6 pdej=3.556e-6
+Nload_fbab load_tail fbab load_tail vss nmos_slvt l=21n nfin=64 asej=8.96e-14 adej=8.96e-14 psej=3.556e-6 pdej=3.556e-6
+Nload_fbb load_tail fbb load_tail vss nmos_slvt l=21n nfin=64 asej=8.96e-14 adej=8.96e-14 psej=3.556e-6 pdej=3.556e-6
+Nload_fbbb load_tail fbbb load_tail vss nmos_slvt l=21n nfin=64 asej=8.96e-14 adej=8.96e-14 psej=3.556e-6 pdej=3.556e-6
+$(for bit in 15 14 13 12 11 10 9 8 7 6 5 4 3 2 1 0; do echo "Cw_t$bit t$bit vss {1f*wire_scale}"; done)
+Cw_fba fba vss {1f*wire_scale}
+Cw_fbab fbab vss {1f*wire_scale}
+Cw_fbb fbb vss {1f*wire_scale}
+Cw_fbbb fbbb vss {1f*wire_scale}
+Cw_fbc fbc vss {1f*wire_scale}
+
+* codes from the logic through 1 kohm: modulus 8, 9, 10 with high times of 8, 9, 10 half periods
+DECK
+        set -- $MOD_AT
+        for signal in mod1 mod0 half3 half2 half1 half0; do
+            case $signal in
+                mod1) values="0 0 1" ;;
+                mod0) values="0 1 0" ;;
+                half3) values="1 1 1" ;;
+                half2) values="0 0 0" ;;
+                half1) values="0 0 1" ;;
+                half0) values="0 1 0" ;;
+            esac
+            echo "$values" | awk -v name="$signal" -v times="$MOD_AT" '{
+                split(times, at, " ")
+                line = sprintf("V%s %s_src 0 pwl(0 %s", name, name, $1 ? "{vdd}" : "0")
+                for (i = 2; i <= NF; i++)
+                    line = line sprintf(" %.4e %s %.4e %s", at[i], $(i - 1) ? "{vdd}" : "0", at[i] + 20e-12, $i ? "{vdd}" : "0")
+                print line ")"
+                printf "R%s %s_src %s 1k\nCw_%s %s vss {1f*wire_scale}\n", name, name, name, name, name
+            }'
+        done
+        for bit in 15 14 13 12 11 10 9 8 7 6 5 4 3 2 1 0; do
+            echo "Vd$bit d$bit 0 0"
+        done
+        cat <<DECK
+
+.tran 4p $DIV_STOP 0 4p uic
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata div.txt v(en) v(ck) v(fba) v(fbb) v(fbc)
+.endc
+.end
+DECK
+    } > "$SIGNOFF_DIR/div.sp"
+}
+
+write_div_deck
+run_deck div "$DIV_STOP"
+
+# vco_start: en to the first ck rise through 90 % of the supply after a fall through 10 %
+low=$(calc "0.1 * $VDD")
+high=$(calc "0.9 * $VDD")
+first_low=$(meas edges "$SIGNOFF_DIR/div.txt" "v(ck)" --level "$low" --edge fall --from "$EN_AT" | figure edge | head -1)
+first_full=$(meas edges "$SIGNOFF_DIR/div.txt" "v(ck)" --level "$high" --edge rise --from "$first_low" | figure edge | head -1)
+VCO_START=$(calc "$first_full - $EN_AT")
+
+# divider delays from the last rising ck edge before FBA, per modulus over the cycles just
+# before the next change; the ring starts as late as 10 ns after en
+DIV_FREQ=$(meas freq "$SIGNOFF_DIR/div.txt" "v(ck)" --level "$LEVEL" --from 15e-9 | figure freq_ghz)
+: > "$SIGNOFF_DIR/div_delays.txt"
+set -- 15.4e-9 20e-9 23.5e-9 28e-9 32.2e-9 37e-9
+for modulus in 8 9 10; do
+    from=$1 to=$2
+    shift 2
+    fba_freq=$(meas freq "$SIGNOFF_DIR/div.txt" "v(fba)" --level "$LEVEL" --from "$from" --to "$to" | figure freq_ghz)
+    cycles=$(calc "$DIV_FREQ / $fba_freq" | awk '{ printf "%d", $1 + 0.5 }')
+    [ "$cycles" -eq "$modulus" ] || die "the divider ran at $cycles periods in the modulus $modulus window"
+    fba=$(meas delay "$SIGNOFF_DIR/div.txt" "v(ck)" "v(fba)" --level "$LEVEL" --edge-a rise --edge-b rise \
+        --from "$from" --to "$to" | figure delay_min_ps)
+    fbb=$(meas delay "$SIGNOFF_DIR/div.txt" "v(fba)" "v(fbb)" --level "$LEVEL" --edge-a rise --edge-b rise \
+        --from "$from" --to "$to" | figure delay_mean_ps)
+    fbc=$(meas delay "$SIGNOFF_DIR/div.txt" "v(fba)" "v(fbc)" --level "$LEVEL" --edge-a rise --edge-b rise \
+        --from "$from" --to "$to" | figure delay_mean_ps)
+    echo "$modulus $(calc "$fba * 1e-12") $(calc "($fba + $fbb) * 1e-12") $(calc "($fba + $fbc) * 1e-12")" \
+        >> "$SIGNOFF_DIR/div_delays.txt"
+done
+
+# detector transfer, matched, out held mid-window for dc by an inductor beside the filter:
+# FBB one oscillator period after FBA, FBA half a period ahead of quadrature, so the interpolated
+# edge sits at quadrature at w = 8; w steps 0 to 16 while both feedback lines are low
+TVCO=$(calc "1 / $TARGET")
+T0=1e-9
+LEAD_CYCLES=2
+CODE_CYCLES=2
+code_start() {
+    calc "$T0 + ($LEAD_CYCLES + $1 * $CODE_CYCLES) * $TREF"
+}
+TRANSFER_STOP=$(calc "$(code_start 17) + 0.2e-9")
+
+clock() {
+    if [ "${3:-}" = inverted ]; then low="{vdd}" high=0; else low=0 high="{vdd}"; fi
+    printf 'V%s %s_src 0 pulse(%s %s %s 15p 15p 985p 2n)\nR%s %s_src %s 100\nCw_%s %s vss {1f*wire_scale}\n' \
+        "$1" "$1" "$low" "$high" "$2" "$1" "$1" "$1" "$1" "$1"
+}
+
+write_transfer_deck() {
+    fba=$(calc "$T0 + $TREF / 4 - $TVCO / 2")
+    fbb=$(calc "$fba + $TVCO")
+    {
+        cat <<DECK
+* detector transfer, corner $CORNER
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Ven en 0 {vdd}
+$(bias_block 3 0)
+
+Xpdpi vdd vss ref refb fba fbab fbb fbbb t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0
++ vbn vbp out dmy pre pdpi
+Vout out vctrl 0
+Xug vdd vss vbn vctrl dmy ugbuf
+Xlpf vdd vctrl vss pre vpre lpf
+Vpre pre 0 0
+Cw_vctrl vctrl vss {1f*wire_scale}
+Cw_dmy dmy vss {1f*wire_scale}
+Lhold vctrl hold 1u
+Vhold hold 0 0.35
+$(clock ref "$T0")
+$(clock refb "$T0" inverted)
+$(clock fba "$fba")
+$(clock fbab "$fba" inverted)
+$(clock fbb "$fbb")
+$(clock fbbb "$fbb" inverted)
+DECK
+        for bit in 15 14 13 12 11 10 9 8 7 6 5 4 3 2 1 0; do
+            edge=$(calc "$(code_start "$((bit + 1))") - 0.3e-9")
+            printf 'Vt%s t%s_src 0 pwl(0 0 %s 0 %s {vdd})\nRt%s t%s_src t%s 1k\nCw_t%s t%s vss {1f*wire_scale}\n' \
+                "$bit" "$bit" "$edge" "$(calc "$edge + 20e-12")" "$bit" "$bit" "$bit" "$bit" "$bit"
+        done
+        cat <<DECK
+
+.ic v(vctrl)=0.35 v(xlpf.zero)=0.35 v(dmy)=0.35
+.tran 1p $TRANSFER_STOP 0 5p
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata transfer.txt i(vout) v(vctrl)
+.endc
+.end
+DECK
+    } > "$SIGNOFF_DIR/transfer.sp"
+}
+
+write_transfer_deck
+run_deck transfer "$TRANSFER_STOP"
+: > "$SIGNOFF_DIR/transfer_codes.txt"
+code=0
+while [ "$code" -le 16 ]; do
+    from=$(calc "$(code_start "$code") + $TREF")
+    to=$(calc "$(code_start "$code") + $CODE_CYCLES * $TREF")
+    meas mean "$SIGNOFF_DIR/transfer.txt" "i(vout)" --from "$from" --to "$to" | figure mean \
+        >> "$SIGNOFF_DIR/transfer_codes.txt" || die "no mean current for code $code"
+    code=$((code + 1))
+done
+
+# parameter file
+{
+    echo "# benches/model.sh $MODE, corner $CORNER, NFRAC $NFRAC, $(date -u +%Y-%m-%d)"
+    echo "corner $CORNER"
+    echo "vdd $VDD"
+    echo "temp $TEMP"
+    echo "fref $FREF"
+    echo "filter $R_FILTER $C1_FILTER $C2_FILTER"
+    awk '{ printf "band %d %s %s\n", $1, $2, $3 }' "$table"
+    echo "vs_pole $VS_POLE"
+    echo "vco_start $VCO_START"
+    echo "window $WINDOW_LOW $WINDOW_HIGH"
+    awk -v tref="$TREF" -v tvco="$TVCO" '
+        FNR == 1 { file++ }
+        file == 1 { current[FNR - 1] = $1 }
+        file == 2 && $1 == "gain" { tail[$2] = $4 - $3; up[$2] = $5; down[$2] = $6 }
+        file == 2 && $1 == "vpre" { vpre = $2 }
+        file == 2 && $1 == "parked" { parked = ($2 + $3) / 2 }
+        file == 2 && $1 == "preset" { preset = ($3 - $2) / 10e-6 }
+        END {
+            lsb = (current[16] - current[0]) / 16
+            if (lsb >= 0 || tail[3] <= 0) exit 1
+            printf "pd_current %.6e\n", -lsb * 8 * tref / tvco
+            for (code = 0; code < 8; code++) printf "pd_gain_ratio %d %.5f\n", code, tail[code] / tail[3]
+            printf "pd_offset %.6e\n", (current[0] + current[16]) / 2
+            for (w = 0; w <= 16; w++) printf "pd_inl %d %.4f\n", w, (current[w] - current[0] - lsb * w) / lsb
+            printf "pd_parked %.6e\n", parked
+            printf "preset_r %.2f\n", preset
+            printf "vpre %.5f\n", vpre
+            for (code = 0; code < 8; code++) printf "cal_step %d %.5f %.5f\n", code, up[code], down[code]
+        }' "$SIGNOFF_DIR/transfer_codes.txt" "$SIGNOFF_DIR/dc_codes.txt" \
+        || die "the detector's transfer has the wrong sign or no current"
+    awk '{ printf "div_delay %d %s %s %s\n", $1, $2, $3, $4 }' "$SIGNOFF_DIR/div_delays.txt"
+    echo "fcnt_divide 2"
+    echo "div_frequency $(calc "$DIV_FREQ * 1e9")"
+} > "$PARAMS"
+
+param() {
+    awk -v key="$1" -v field="${2:-2}" '$1 == key { print $field; found = 1; exit } END { exit !found }' "$PARAMS"
+}
+
+echo "pd_current_ua = $(calc "$(param pd_current) * 1e6")"
+echo "pd_offset_ua = $(calc "$(param pd_offset) * 1e6")"
+echo "pd_parked_ua = $(calc "$(param pd_parked) * 1e6")"
+echo "vs_pole_mhz = $(calc "$VS_POLE * 1e-6")"
+echo "vco_start_ns = $(calc "$VCO_START * 1e9")"
+echo "preset_r_ohm = $(param preset_r)"
+echo "vpre_v = $(param vpre)"
+echo "fba_delay_m8_ps = $(calc "$(param div_delay 3) * 1e12")"
+
+# model figures
+[ -x "$MODEL" ] || die "$MODEL is not built (run make build)"
+if [ "$MODE" = model ]; then
+    "$MODEL" figures "$PARAMS" > "$SIGNOFF_DIR/figures.txt" || die "tonra-model figures failed on $PARAMS"
+    cat "$SIGNOFF_DIR/figures.txt"
+    if [ -n "${EVENT:-}" ]; then
+        "$MODEL" run "$PARAMS" --nfrac "$NFRAC" --event "$EVENT" --trace "$SIGNOFF_DIR/event.txt" \
+            > "$SIGNOFF_DIR/event_figures.txt" || die "tonra-model run failed on event $EVENT"
+        cat "$SIGNOFF_DIR/event_figures.txt"
+    fi
+    exit 0
+fi
+
+# preset codes from the model's cold start (band search and gain calibration in the logic),
+# vctrl for the target in that band from the fitted points
+"$MODEL" run "$PARAMS" --nfrac "$NFRAC" --event coldstart > "$SIGNOFF_DIR/coldstart.txt" \
+    || die "tonra-model run failed on the cold start"
+[ "$(figure locked < "$SIGNOFF_DIR/coldstart.txt")" = 1 ] || die "the model did not lock from its cold start"
+BAND=$(figure band < "$SIGNOFF_DIR/coldstart.txt")
+GAIN=$(figure gain < "$SIGNOFF_DIR/coldstart.txt")
+preset=$(awk -v band="$BAND" -v target="$TARGET" '
+    $1 == band { i = count++; volt[i] = $2; freq[i] = $3; vs[i] = $4 }
+    END {
+        for (i = 0; i + 1 < count; i++)
+            if ((target - freq[i]) * (target - freq[i + 1]) <= 0) {
+                share = (target - freq[i]) / (freq[i + 1] - freq[i])
+                printf "%.4f %.4f\n", volt[i] + share * (volt[i + 1] - volt[i]), vs[i] + share * (vs[i + 1] - vs[i])
+                exit 0
+            }
+        exit 1
+    }' "$table") || die "band $BAND does not reach $TARGET Hz inside the usable window"
+set -- $preset
+VCTRL=$1 VS_PRESET=$2
+
+# whole loop on transistors from the preset, with the modulator in d_cosim
+iverilog -g2012 -o "$SIGNOFF_DIR/logic.vvp" benches/cosim/loop_logic.sv rtl/tonra_modulator.sv \
+    || die "the modulator does not compile"
+PHASE_ERROR=100e-12
+SETTLE_WINDOW=80e-9
+SETTLE_STEP=20e-9
+SETTLE_LIMIT=400e-9
+WINDOW_PERIODS=$(awk -v f="$TARGET" -v w="$SETTLE_WINDOW" 'BEGIN { printf "%d", f * w * 0.98 }')
+WEIGHTS="v(xtonra.t0),v(xtonra.t1),v(xtonra.t2),v(xtonra.t3),v(xtonra.t4),v(xtonra.t5),v(xtonra.t6),v(xtonra.t7),v(xtonra.t8),v(xtonra.t9),v(xtonra.t10),v(xtonra.t11),v(xtonra.t12),v(xtonra.t13),v(xtonra.t14),v(xtonra.t15)"
+SAVED="v(ref) v(xtonra.fba) v(xtonra.fbb) v(xtonra.ck) v(ckout) v(xtonra.vctrl) v(xtonra.xlpf.zero) v(vdd) i(vdd) $(echo "$WEIGHTS" | tr ',' ' ')"
+
+# the settling run: the reference is held low while the bias settles, so that the detector's
+# mean current is its offset alone. At FB_AFTER the run stops, reads the last interpolated FBA
+# edge, and starts the reference so that the feedback two cycles later comes PHASE_ERROR after
+# quadrature. It then stops every SETTLE_STEP from SETTLE_WINDOW + SETTLE_STEP after that edge,
+# until the frequency error over the last SETTLE_WINDOW is no lower than over the window
+# SETTLE_STEP before it, or SETTLE_LIMIT.
+FB_AFTER=12e-9
+SPAN=$(awk '$1 == "div_delay" && $2 == 8 { printf "%.6e", $4 - $3 }' "$PARAMS")
+{
+    cat <<DECK
+* tonra loop, settling, corner $CORNER, nfrac $NFRAC
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $ROOT/circuits/tonra.sp
+
+* the run starts from the preset state with no operating point, which the TSPC flops lack
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+
+* reference: 500 MHz, 20 ps edges behind 100 ohm, started by the control section below
+Vref refsrc 0 pulse(0 {vdd} 1 20p 20p 980p 2n)
+Vrefb refbsrc 0 pulse({vdd} 0 1 20p 20p 980p 2n)
+Rref refsrc ref 100
+Rrefb refbsrc refb 100
+
+* static codes from the register block
+Xtonra vdd vss en ref refb $(band_levels "$BAND")$(levels "$GAIN" 3)vss vss pre cnt_en
++ mod1 mod0 half3 half2 half1 half0
++ d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
++ fbc q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 ckout tonra
+Ven en 0 {vdd}
+Vpre pre 0 0
+Vcnt cnt_en 0 0
+Cadc ckout vss 50f
+
+* modulator: fbc in, modulus, high time and weights out, with explicit edges and delays
+Vrst rst_n 0 pwl(0 0 200p 0 220p {vdd})
+ain [rst_n fbc] [rst_n_d fbc_d] tobits
+.model tobits adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=5p fall_delay=5p
+alogic [rst_n_d fbc_d] [mod1_d mod0_d half3_d half2_d half1_d half0_d
++ d15_d d14_d d13_d d12_d d11_d d10_d d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d] modulator
+.model modulator d_cosim simulation="ivlng" sim_args=["$SIGNOFF_DIR/logic.vvp" "+nfrac=$NFRAC"] delay=50p
+aout [mod1_d mod0_d half3_d half2_d half1_d half0_d
++ d15_d d14_d d13_d d12_d d11_d d10_d d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d]
++ [mod1 mod0 half3 half2 half1 half0 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0] tolevels
+.model tolevels dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=20p t_fall=20p
+
+* preset: C1 and vctrl at the target's vctrl, the ring in mid-swing; the bias starts from zero
+.ic v(xtonra.vctrl)=$VCTRL v(xtonra.xlpf.zero)=$VCTRL v(xtonra.dmy)=$VCTRL $(ring_ic xtonra. "$VS_PRESET")
+.save $SAVED
+.tran 4p $(calc "$FB_AFTER + 3 * $TREF + $SETTLE_LIMIT + 10e-9") 0 4p uic
+
+.control
+set wr_singlescale
+set wr_vecnames
+stop when time > $FB_AFTER
+run
+meas tran fba_last when v(xtonra.fba)=$LEVEL rise=last
+let weight = 0
+DECK
+    bit=0
+    while [ "$bit" -le 15 ]; do
+        printf 'meas tran level%d find v(xtonra.t%d) at=$&fba_last\nlet weight = weight + (level%d gt %s)\n' \
+            "$bit" "$bit" "$bit" "$LEVEL"
+        bit=$((bit + 1))
+    done
+    cat <<DECK
+let step = fba_last + weight * $SPAN / 16 + $(calc "2 * $TREF - $TREF / 4 - $PHASE_ERROR")
+echo "step \$&step \$&fba_last \$&weight" > settle.step.txt
+alter @vref[pulse] = [ 0 $VDD \$&step 20p 20p 980p 2n ]
+alter @vrefb[pulse] = [ $VDD 0 \$&step 20p 20p 980p 2n ]
+let check = step + $(calc "$SETTLE_WINDOW + $SETTLE_STEP")
+let limit = step + $SETTLE_LIMIT
+delete all
+stop when time > \$&check
+resume
+let done = 0
+while done = 0
+    let late = check - $SETTLE_WINDOW
+    let early = late - $SETTLE_STEP
+    let late_span = 0
+    let early_span = 0
+    meas tran late_span trig v(xtonra.ck) val=$LEVEL rise=1 td=\$&late targ v(xtonra.ck) val=$LEVEL rise=$((WINDOW_PERIODS + 1)) td=\$&late
+    meas tran early_span trig v(xtonra.ck) val=$LEVEL rise=1 td=\$&early targ v(xtonra.ck) val=$LEVEL rise=$((WINDOW_PERIODS + 1)) td=\$&early
+    let late_error = abs($WINDOW_PERIODS / late_span - $TARGET)
+    let early_error = abs($WINDOW_PERIODS / early_span - $TARGET)
+    echo "settling \$&check \$&early_error \$&late_error" >> settle.settling.txt
+    if late_error ge early_error
+        let done = 1
+    end
+    if check ge limit
+        let done = 1
+    end
+    if done eq 0
+        let check = check + $SETTLE_STEP
+        delete all
+        stop when time > \$&check
+        resume
+    end
+end
+wrdata settle.txt $SAVED
+.endc
+.end
+DECK
+} > "$SIGNOFF_DIR/settle.sp"
+
+# stop and resume leave "simulation interrupted" in the log, so the log is checked here
+rm -f "$SIGNOFF_DIR/settle.settling.txt" "$SIGNOFF_DIR/settle.step.txt"
+(cd "$SIGNOFF_DIR" && ngspice -b settle.sp > settle.log 2>&1) || die "ngspice failed on settle.sp (see $SIGNOFF_DIR/settle.log)"
+if grep -E -q -i '^(error|.*fatal)|timestep too small|no simulations run|failed' "$SIGNOFF_DIR/settle.log"; then
+    die "ngspice reported an error on settle.sp (see $SIGNOFF_DIR/settle.log)"
+fi
+step_edge=$(awk '$1 == "step" { print $2 }' "$SIGNOFF_DIR/settle.step.txt" 2>/dev/null)
+settled=$(awk 'END { print $2 }' "$SIGNOFF_DIR/settle.settling.txt" 2>/dev/null)
+[ -n "$step_edge" ] && [ -n "$settled" ] || die "the settling run made no check (see $SIGNOFF_DIR/settle.log)"
+meas span "$SIGNOFF_DIR/settle.txt" --to "$settled" > /dev/null
+
+# per-cycle phase error from the step on, then the model from the same preset and step
+meas trace "$SIGNOFF_DIR/settle.txt" --ref "v(ref)" --fba "v(xtonra.fba)" --fbb "v(xtonra.fbb)" \
+    --w-cols "$WEIGHTS" --fref "$FREF" --level "$LEVEL" --from "$(calc "$step_edge - 50e-12")" \
+    > "$SIGNOFF_DIR/transistor_trace.txt"
+step_ps=$(awk '$1 == 0 { printf "%.3f", $3 * 1e12 }' "$SIGNOFF_DIR/transistor_trace.txt")
+cycles=$(wc -l < "$SIGNOFF_DIR/transistor_trace.txt")
+
+# lock figures and power over the last 40 reference cycles
+meas lock "$SIGNOFF_DIR/settle.txt" --out "v(ckout)" --ref "v(ref)" --fba "v(xtonra.fba)" --fbb "v(xtonra.fbb)" \
+    --w-cols "$WEIGHTS" --nfrac "$NFRAC" --fref "$FREF" --cycles 40 --level "$LEVEL" > "$SIGNOFF_DIR/lock.txt"
+meas power "$SIGNOFF_DIR/settle.txt" --v "v(vdd)" --i "i(vdd)" --from "$(calc "$settled - 40 * $TREF")" \
+    --to "$settled" > "$SIGNOFF_DIR/power.txt"
+grep -E '^(freq_error_khz|phase_error_ps|phase_offset_ps|residue_pp_ps) = ' "$SIGNOFF_DIR/lock.txt"
+grep -E '^power_mw = ' "$SIGNOFF_DIR/power.txt"
+echo "step_ps = $step_ps"
+echo "settle_ns = $(calc "($settled - $step_edge) * 1e9")"
+children_cpu > "$SIGNOFF_DIR/cpu.txt"
+echo "cpu_s = $(cat "$SIGNOFF_DIR/cpu.txt")"
+echo "finfet_devices = $(grep -c '^[Nn]' "$SIGNOFF_NETLIST")"
+
+# the model from the same preset and step
+"$MODEL" step "$PARAMS" --nfrac "$NFRAC" --band "$BAND" --gain "$GAIN" --vctrl "$VCTRL" --step-ps "$step_ps" \
+    --cycles "$cycles" --trace "$SIGNOFF_DIR/model_trace.txt" > "$SIGNOFF_DIR/model_step.txt" \
+    || die "tonra-model step failed"
+"$MODEL" compare "$SIGNOFF_DIR/model_trace.txt" "$SIGNOFF_DIR/transistor_trace.txt" --step-ps "$step_ps" \
+    > "$SIGNOFF_DIR/compare.txt" || die "tonra-model compare failed"
+grep -E '^agreement_pct = ' "$SIGNOFF_DIR/compare.txt" || die "tonra-model compare printed no agreement_pct"

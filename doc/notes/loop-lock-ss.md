@@ -1,12 +1,20 @@
 # Lock at ss
 
-The row lock holds the frequency error over the last 40 reference cycles of the settling run to 500 kHz at every corner. It is met at tt and ff and missed at ss. Each attempt was run with `benches/loop.sh` at NFRAC 8.825 on schematics.
+The row lock holds the frequency error over the last 40 reference cycles of the settling run to 500 kHz at every corner, and lock_phase holds the interpolated phase error there to 30 ps. It was met at tt and ff and missed at ss by the first loop bench. Every attempt below was run at NFRAC 8.825 on schematics.
 
-| attempt | start of the run | settling | ss result |
-|---|---|---|---|
-| 1 | supply ramp, vctrl pulled to about 0.08 V before the reference started | 200 ns | 176 kHz, phase error 13.7 ps (met) |
-| 2 | no operating point, vctrl and C1 preset from tuning runs that start the same way | 200 ns | 1376 kHz, phase error 24.6 ps (missed) |
+| attempt | bench | start of the run | settling | ss result |
+|---|---|---|---|---|
+| 1 | `benches/loop.sh` | supply ramp, vctrl pulled to about 0.08 V before the reference started | 200 ns | 176 kHz, phase error 13.7 ps (met) |
+| 2 | `benches/loop.sh` | no operating point, vctrl and C1 preset from tuning runs that start the same way | 200 ns | 1376 kHz, phase error 24.6 ps (missed) |
 
 Attempt 1 was dropped because the same start left ff slipping cycles at 33 MHz (see the note on loop runs that did not start from their preset). In attempt 2 the output approached its target slowly over the whole window: 4.4099 GHz at 120 ns and 4.4116 GHz at 200 ns, against 4.4125 GHz. vctrl sat at 0.373 V against a preset of 0.331 V. At ss the filter zero is slow (R C1 = 1.92 kOhm x 42 pF = 81 ns), and C1 had to travel about 40 mV.
 
-Two causes were found. The tuning runs relate the preset on C1 to the frequency measured while vctrl is disturbed by the detector's start-up, so the preset carries that disturbance. The detector's net current at quadrature, +9.2 uA at ss according to the pdpi bench, also sets vctrl about 18 mV above C1 in lock. The next attempt presets C1 to the mean vctrl that gives the target in the tuning runs, less the detector's offset times R, so that C1 starts near its final value.
+## Cause
+
+The first version of this note put part of the 40 mV down to the detector's offset, which it said held vctrl 18 mV above C1 in lock. That is wrong. In lock the mean current through R is zero, so the mean of vctrl equals the voltage on C1. The offset current is cancelled by a phase offset instead: the feedback settles at I_off x Tref / (2 I) from quadrature, about 59 ps at ss for the +9.2 uA of the pdpi bench against a detector current near 157 uA. The lock figures take the phase error about its mean, so that offset does not count against lock_phase.
+
+The whole 40 mV came from the preset. The tuning runs related the frequency to a vctrl that the detector's start-up was still moving, so C1 started where no lock point was.
+
+## Fix
+
+The loop bench now presets from the model bench's fits made in the same run. The band table measures each band's frequency against a vctrl held by a source, with the ring loaded as in the loop, so the table's vctrl for the target is where vctrl and C1 both sit in lock. C1 and vctrl start there, the band and gain code are those that the logic picks in the model's cold start, and only the phase step is left to settle. The run goes on until the frequency error over the last 40 reference cycles stops falling (see the note on the run time of the transistor loop).
