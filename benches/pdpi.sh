@@ -83,16 +83,27 @@ DECK
     done
 }
 
+# hold_out LEVEL: an inductor holds out's mean at LEVEL while the filter sets the ripple, and
+# the snubber damps the inductor's ring with C2
+hold_out() {
+    printf 'Lhold vctrl hold 300n\nVhold hold 0 %s\nRsnub vctrl snub 500\nCsnub snub 0 10p\n' "$1"
+}
+
 # tail drain-source voltages, one vector a unit
 TAIL_VDS=$(awk 'BEGIN { for (unit = 0; unit < 16; unit++) printf "let vds%d = v(xpdpi.unit%d) - v(xpdpi.tails)\n", unit, unit }')
 TAIL_COLUMNS=$(awk 'BEGIN { for (unit = 0; unit < 16; unit++) printf "vds%d ", unit }')
 
 # window NAME VCTRL: the weight register steps w through 0, 8 and 16, one segment each, with
-# FBA led by w/16 of an oscillator period so that the interpolated edge stays at quadrature.
-# The run starts from uic because the operating point does not converge with the dynamic
-# flops of the weight register in the deck, and four lead cycles let the bias settle.
+# FBA led by w/16 of an oscillator period so that the interpolated edge stays at quadrature,
+# and out's mean held at VCTRL as a locked loop would hold it.
+# The operating point does not converge with the dynamic flops of the weight register in the
+# deck, so the run starts from uic with every other node at the operating point of a deck
+# without the register (t held at w = 0, vctrl forced), taken with the detector parked and
+# released 100 ps into the run. From a bare uic start the loads came up before the tails and
+# pushed vctrl 80 mV above the window, and from an unparked operating point the static XOR
+# state emptied dmy before the first edge.
 WINDOW_CODES="0 8 16"
-WINDOW_LEAD=4
+WINDOW_LEAD=5
 WINDOW_CYCLES=2
 WINDOW_STOP=$(calc "$T0 + ($WINDOW_LEAD + 3 * $WINDOW_CYCLES) * $TREF")
 segment_start() {
@@ -126,12 +137,39 @@ level_of() {
     if [ "$1" -lt "$2" ]; then echo "{vdd}"; else echo 0; fi
 }
 
+window_start_deck() {
+    name=$1 vctrl=$2
+    {
+        common_deck "$name"
+        printf 'Vpsel1 psel1 0 0\nVpsel0 psel0 0 0\nVpark park 0 {vdd}\nVpre pre 0 0\n'
+        clock ref "$T0"
+        clock refb "$T0" inverted
+        feedback_pwl fba 0
+        feedback_pwl fbab 0 inverted
+        feedback_pwl fbb "$TVCO"
+        feedback_pwl fbbb "$TVCO" inverted
+        for bit in 15 14 13 12 11 10 9 8 7 6 5 4 3 2 1 0; do
+            printf 'Vt%s t%s 0 0\n' "$bit" "$bit"
+        done
+        cat <<DECK
+Vforce vctrl 0 $vctrl
+
+.control
+op
+wrnodev $name.ic
+.endc
+.end
+DECK
+    } > "$SIGNOFF_DIR/${name}_start.sp"
+}
+
 window_deck() {
     name=$1 vctrl=$2
     cp "$SIGNOFF_NETLIST" "$SIGNOFF_DIR/$name.cells"
+    window_start_deck "$name" "$vctrl"
     {
         common_deck "$name"
-        printf 'Vpsel1 psel1 0 0\nVpsel0 psel0 0 0\nVpark park 0 0\nVpre pre 0 0\n'
+        printf 'Vpsel1 psel1 0 0\nVpsel0 psel0 0 0\nVpark park 0 pwl(0 {vdd} 100p {vdd} 120p 0)\nVpre pre 0 0\n'
         clock ref "$T0"
         clock refb "$T0" inverted
         feedback_pwl fba 0
@@ -160,7 +198,9 @@ window_deck() {
         done
         cat <<DECK
 
-.ic v(vctrl)=$vctrl v(xlpf.zero)=$vctrl v(dmy)=$vctrl
+$(hold_out "$vctrl")
+.include $name.ic
+.ic v(snub)=$vctrl
 .tran 1p $WINDOW_STOP 0 5p uic
 
 .control
@@ -177,9 +217,8 @@ DECK
 
 # Static transfer: the weights step through 0..16 while FBA and FBB are both low, one
 # reference cycle each as in lock, after five lead cycles at code 0 in which the local tail
-# mirror and dmy settle from the operating point. Out's mean is held at one end of the window
-# by an inductor while the filter still sets the ripple, and the snubber damps the inductor's
-# ring with C2. Holding each code for a second cycle reads up to 0.04 LSB less INL at ss.
+# mirror and dmy settle from the operating point. Out's mean is held at one end of the window.
+# Holding each code for a second cycle reads up to 0.04 LSB less INL at ss.
 CODE_CYCLES=1
 LEAD_CYCLES=5
 code_start() {
@@ -206,10 +245,7 @@ transfer_deck() {
         weight_sources
         cat <<DECK
 
-Lhold vctrl hold 300n
-Vhold hold 0 $level
-Rsnub vctrl snub 500
-Csnub snub 0 10p
+$(hold_out "$level")
 .ic v(vctrl)=$level v(xlpf.zero)=$level v(dmy)=$level
 .tran 1p $TRANSFER_STOP 0 20p
 
@@ -371,6 +407,8 @@ for end in lo hi; do
     if [ "$end" = lo ]; then vctrl=$WINDOW_LOW; else vctrl=$WINDOW_HIGH; fi
     name="window_$end"
     window_deck "$name" "$vctrl"
+    run_spice "${name}_start.sp"
+    grep -q -i "^\.ic v(xpdpi.vtail)" "$SIGNOFF_DIR/$name.ic" || die "no operating point for $name"
     run_deck "$name" "$WINDOW_STOP"
     data="$SIGNOFF_DIR/$name.txt"
     out_min=1 out_max=0 dmy_min=1 dmy_max=0
