@@ -53,8 +53,25 @@ figure() {
     awk -v n="$2" '$1 == n && $2 == "=" { print $3; found = 1 } END { if (!found) exit 1 }' "$1"
 }
 
-# band search: step from band 15 down to band 0 at vpre, one segment at a time
-FIRST=6.5
+# settled FILE DATA FIRST WINDOW NAME: the ring ran within SETTLED % of its first window's
+# frequency over the ns before it
+SETTLED=0.5
+settled() {
+    early=$(awk -v f="$3" 'BEGIN { print f - 1 "e-9" }')
+    "$MEAS" freq "$2" v\(ck\) --level "$LEVEL" --from "$early" --to "${3}e-9" > "$1.early" \
+        || die "the ring in $5 had not started by $early s"
+    "$MEAS" freq "$2" v\(ck\) --level "$LEVEL" --from "${3}e-9" \
+        --to "$(awk -v f="$3" -v w="$4" 'BEGIN { print f + w "e-9" }')" > "$1.first" \
+        || die "no frequency in the first window of $5"
+    change=$(awk -v a="$(figure "$1.early" freq_ghz)" -v b="$(figure "$1.first" freq_ghz)" \
+        'BEGIN { d = 100 * (a / b - 1); printf "%.4f", d < 0 ? -d : d }')
+    awk -v d="$change" -v s="$SETTLED" 'BEGIN { exit !(d <= s) }' \
+        || die "the ring in $5 was still settling at $3 ns ($change % in 1 ns)"
+}
+
+# band search: step from band 15 down to band 0 at vpre, one segment at a time. The first
+# window opens at 20 ns because the bias takes about 18 ns to settle after the supply ramp at ss.
+FIRST=20
 SETTLE=1.5
 WINDOW=1
 TSTOP=$(awk -v f="$FIRST" -v s="$SETTLE" -v w="$WINDOW" 'BEGIN { print f + w + 15 * (s + w) }')
@@ -80,6 +97,7 @@ deck="$SIGNOFF_DIR/search.sp"
 } > "$deck"
 run_spice search.sp
 "$MEAS" span "$SIGNOFF_DIR/search.dat" --to "${TSTOP}e-9" > /dev/null || die "band search stopped before ${TSTOP} ns"
+settled "$SIGNOFF_DIR/search" "$SIGNOFF_DIR/search.dat" "$FIRST" "$WINDOW" "the band search"
 
 table="$SIGNOFF_DIR/search.txt"
 : > "$table"
@@ -102,7 +120,7 @@ nearest() {
 BANDS="$(nearest 4.0) $(nearest 4.8)"
 
 # driver into the sampling load at each band; 1 ps steps for 20-80 % edges
-FIRST=6.5
+FIRST=20
 WINDOW=3
 TSTOP=$(awk -v f="$FIRST" -v w="$WINDOW" 'BEGIN { print f + w }')
 results="$SIGNOFF_DIR/driver.txt"
@@ -129,13 +147,14 @@ for band in $BANDS; do
         echo "let upper = v(out) - $UPPER"
         echo "set wr_singlescale"
         echo "set wr_vecnames"
-        echo "wrdata $name.dat v(out) upper v(vdd_drv) i(vdrv)"
+        echo "wrdata $name.dat v(out) upper v(vdd_drv) i(vdrv) v(ck)"
         echo ".endc"
         echo ".end"
     } > "$deck"
     run_spice "$name.sp"
     data="$SIGNOFF_DIR/$name.dat"
     "$MEAS" span "$data" --to "${TSTOP}e-9" > /dev/null || die "$name stopped before ${TSTOP} ns"
+    settled "$SIGNOFF_DIR/$name" "$data" "$FIRST" "$WINDOW" "band $band"
 
     # 20-80 %: the rise runs from out at 20 % to upper (out less 60 %) at 20 %, the fall the other way
     from="${FIRST}e-9"
