@@ -310,7 +310,7 @@ awk -f benches/vco_range.awk "$SIGNOFF_DIR/bands.fig" "$SIGNOFF_DIR/seed_top.txt
 # drift of a locked loop over -40 to 125 C: band tables at the other end of the range.
 # A target in 4.0 to 4.8 GHz locks in the band whose vpre frequency is nearest, so only
 # the bands with vpre within half a band step of that span are run.
-case $TEMP in
+case $(awk -v t="$TEMP" 'BEGIN { printf "%g", t }') in
     -40) others=125 ;;
     125) others=-40 ;;
     *) others="-40 125" ;;

@@ -50,153 +50,153 @@ R4n s3n outn {500*res_scale} $ feed-forward; much lower values let the ring jump
 
 * band bank, segment k on for band codes up to k
 * each segment is a floating switch between a pair of plates, so one device serves both sides
-Cb1p14 s1p b1p14 {8.684f*cap_scale}
-Cb1n14 s1n b1n14 {8.684f*cap_scale}
+Cb1p14 s1p b1p14 {7.96f*cap_scale}
+Cb1n14 s1n b1n14 {7.96f*cap_scale}
 Nb114 b1p14 bt14 b1n14 vss nmos_rvt l=21n nfin=7 asej=9.8e-15 adej=9.8e-15 psej=4.78e-07 pdej=4.78e-07 $ 7 fins: about a fin per fF of segment
 Rb1p14 b1p14 vss {100k*res_scale} $ dc path for the floating plate
 Rb1n14 b1n14 vss {100k*res_scale} $ dc path for the floating plate
-Cb3p14 s3p b3p14 {8.684f*cap_scale}
-Cb3n14 s3n b3n14 {8.684f*cap_scale}
+Cb3p14 s3p b3p14 {7.96f*cap_scale}
+Cb3n14 s3n b3n14 {7.96f*cap_scale}
 Nb314 b3p14 bt14 b3n14 vss nmos_rvt l=21n nfin=7 asej=9.8e-15 adej=9.8e-15 psej=4.78e-07 pdej=4.78e-07 $ 7 fins: about a fin per fF of segment
 Rb3p14 b3p14 vss {100k*res_scale} $ dc path for the floating plate
 Rb3n14 b3n14 vss {100k*res_scale} $ dc path for the floating plate
-Cb1p13 s1p b1p13 {9.046f*cap_scale}
-Cb1n13 s1n b1n13 {9.046f*cap_scale}
+Cb1p13 s1p b1p13 {8.292f*cap_scale}
+Cb1n13 s1n b1n13 {8.292f*cap_scale}
 Nb113 b1p13 bt13 b1n13 vss nmos_rvt l=21n nfin=8 asej=1.12e-14 adej=1.12e-14 psej=5.32e-07 pdej=5.32e-07 $ 8 fins: about a fin per fF of segment
 Rb1p13 b1p13 vss {100k*res_scale} $ dc path for the floating plate
 Rb1n13 b1n13 vss {100k*res_scale} $ dc path for the floating plate
-Cb3p13 s3p b3p13 {9.046f*cap_scale}
-Cb3n13 s3n b3n13 {9.046f*cap_scale}
+Cb3p13 s3p b3p13 {8.292f*cap_scale}
+Cb3n13 s3n b3n13 {8.292f*cap_scale}
 Nb313 b3p13 bt13 b3n13 vss nmos_rvt l=21n nfin=8 asej=1.12e-14 adej=1.12e-14 psej=5.32e-07 pdej=5.32e-07 $ 8 fins: about a fin per fF of segment
 Rb3p13 b3p13 vss {100k*res_scale} $ dc path for the floating plate
 Rb3n13 b3n13 vss {100k*res_scale} $ dc path for the floating plate
-Cb1p12 s1p b1p12 {9.361f*cap_scale}
-Cb1n12 s1n b1n12 {9.361f*cap_scale}
+Cb1p12 s1p b1p12 {8.581f*cap_scale}
+Cb1n12 s1n b1n12 {8.581f*cap_scale}
 Nb112 b1p12 bt12 b1n12 vss nmos_rvt l=21n nfin=8 asej=1.12e-14 adej=1.12e-14 psej=5.32e-07 pdej=5.32e-07 $ 8 fins: about a fin per fF of segment
 Rb1p12 b1p12 vss {100k*res_scale} $ dc path for the floating plate
 Rb1n12 b1n12 vss {100k*res_scale} $ dc path for the floating plate
-Cb3p12 s3p b3p12 {9.361f*cap_scale}
-Cb3n12 s3n b3n12 {9.361f*cap_scale}
+Cb3p12 s3p b3p12 {8.581f*cap_scale}
+Cb3n12 s3n b3n12 {8.581f*cap_scale}
 Nb312 b3p12 bt12 b3n12 vss nmos_rvt l=21n nfin=8 asej=1.12e-14 adej=1.12e-14 psej=5.32e-07 pdej=5.32e-07 $ 8 fins: about a fin per fF of segment
 Rb3p12 b3p12 vss {100k*res_scale} $ dc path for the floating plate
 Rb3n12 b3n12 vss {100k*res_scale} $ dc path for the floating plate
-Cb1p11 s1p b1p11 {9.728f*cap_scale}
-Cb1n11 s1n b1n11 {9.728f*cap_scale}
+Cb1p11 s1p b1p11 {8.917f*cap_scale}
+Cb1n11 s1n b1n11 {8.917f*cap_scale}
 Nb111 b1p11 bt11 b1n11 vss nmos_rvt l=21n nfin=8 asej=1.12e-14 adej=1.12e-14 psej=5.32e-07 pdej=5.32e-07 $ 8 fins: about a fin per fF of segment
 Rb1p11 b1p11 vss {100k*res_scale} $ dc path for the floating plate
 Rb1n11 b1n11 vss {100k*res_scale} $ dc path for the floating plate
-Cb3p11 s3p b3p11 {9.728f*cap_scale}
-Cb3n11 s3n b3n11 {9.728f*cap_scale}
+Cb3p11 s3p b3p11 {8.917f*cap_scale}
+Cb3n11 s3n b3n11 {8.917f*cap_scale}
 Nb311 b3p11 bt11 b3n11 vss nmos_rvt l=21n nfin=8 asej=1.12e-14 adej=1.12e-14 psej=5.32e-07 pdej=5.32e-07 $ 8 fins: about a fin per fF of segment
 Rb3p11 b3p11 vss {100k*res_scale} $ dc path for the floating plate
 Rb3n11 b3n11 vss {100k*res_scale} $ dc path for the floating plate
-Cb1p10 s1p b1p10 {10.11f*cap_scale}
-Cb1n10 s1n b1n10 {10.11f*cap_scale}
+Cb1p10 s1p b1p10 {9.268f*cap_scale}
+Cb1n10 s1n b1n10 {9.268f*cap_scale}
 Nb110 b1p10 bt10 b1n10 vss nmos_rvt l=21n nfin=8 asej=1.12e-14 adej=1.12e-14 psej=5.32e-07 pdej=5.32e-07 $ 8 fins: about a fin per fF of segment
 Rb1p10 b1p10 vss {100k*res_scale} $ dc path for the floating plate
 Rb1n10 b1n10 vss {100k*res_scale} $ dc path for the floating plate
-Cb3p10 s3p b3p10 {10.11f*cap_scale}
-Cb3n10 s3n b3n10 {10.11f*cap_scale}
+Cb3p10 s3p b3p10 {9.268f*cap_scale}
+Cb3n10 s3n b3n10 {9.268f*cap_scale}
 Nb310 b3p10 bt10 b3n10 vss nmos_rvt l=21n nfin=8 asej=1.12e-14 adej=1.12e-14 psej=5.32e-07 pdej=5.32e-07 $ 8 fins: about a fin per fF of segment
 Rb3p10 b3p10 vss {100k*res_scale} $ dc path for the floating plate
 Rb3n10 b3n10 vss {100k*res_scale} $ dc path for the floating plate
-Cb1p9 s1p b1p9 {10.4f*cap_scale}
-Cb1n9 s1n b1n9 {10.4f*cap_scale}
+Cb1p9 s1p b1p9 {9.533f*cap_scale}
+Cb1n9 s1n b1n9 {9.533f*cap_scale}
 Nb19 b1p9 bt9 b1n9 vss nmos_rvt l=21n nfin=9 asej=1.26e-14 adej=1.26e-14 psej=5.86e-07 pdej=5.86e-07 $ 9 fins: about a fin per fF of segment
 Rb1p9 b1p9 vss {100k*res_scale} $ dc path for the floating plate
 Rb1n9 b1n9 vss {100k*res_scale} $ dc path for the floating plate
-Cb3p9 s3p b3p9 {10.4f*cap_scale}
-Cb3n9 s3n b3n9 {10.4f*cap_scale}
+Cb3p9 s3p b3p9 {9.533f*cap_scale}
+Cb3n9 s3n b3n9 {9.533f*cap_scale}
 Nb39 b3p9 bt9 b3n9 vss nmos_rvt l=21n nfin=9 asej=1.26e-14 adej=1.26e-14 psej=5.86e-07 pdej=5.86e-07 $ 9 fins: about a fin per fF of segment
 Rb3p9 b3p9 vss {100k*res_scale} $ dc path for the floating plate
 Rb3n9 b3n9 vss {100k*res_scale} $ dc path for the floating plate
-Cb1p8 s1p b1p8 {10.87f*cap_scale}
-Cb1n8 s1n b1n8 {10.87f*cap_scale}
+Cb1p8 s1p b1p8 {9.964f*cap_scale}
+Cb1n8 s1n b1n8 {9.964f*cap_scale}
 Nb18 b1p8 bt8 b1n8 vss nmos_rvt l=21n nfin=9 asej=1.26e-14 adej=1.26e-14 psej=5.86e-07 pdej=5.86e-07 $ 9 fins: about a fin per fF of segment
 Rb1p8 b1p8 vss {100k*res_scale} $ dc path for the floating plate
 Rb1n8 b1n8 vss {100k*res_scale} $ dc path for the floating plate
-Cb3p8 s3p b3p8 {10.87f*cap_scale}
-Cb3n8 s3n b3n8 {10.87f*cap_scale}
+Cb3p8 s3p b3p8 {9.964f*cap_scale}
+Cb3n8 s3n b3n8 {9.964f*cap_scale}
 Nb38 b3p8 bt8 b3n8 vss nmos_rvt l=21n nfin=9 asej=1.26e-14 adej=1.26e-14 psej=5.86e-07 pdej=5.86e-07 $ 9 fins: about a fin per fF of segment
 Rb3p8 b3p8 vss {100k*res_scale} $ dc path for the floating plate
 Rb3n8 b3n8 vss {100k*res_scale} $ dc path for the floating plate
-Cb1p7 s1p b1p7 {11.16f*cap_scale}
-Cb1n7 s1n b1n7 {11.16f*cap_scale}
+Cb1p7 s1p b1p7 {10.23f*cap_scale}
+Cb1n7 s1n b1n7 {10.23f*cap_scale}
 Nb17 b1p7 bt7 b1n7 vss nmos_rvt l=21n nfin=9 asej=1.26e-14 adej=1.26e-14 psej=5.86e-07 pdej=5.86e-07 $ 9 fins: about a fin per fF of segment
 Rb1p7 b1p7 vss {100k*res_scale} $ dc path for the floating plate
 Rb1n7 b1n7 vss {100k*res_scale} $ dc path for the floating plate
-Cb3p7 s3p b3p7 {11.16f*cap_scale}
-Cb3n7 s3n b3n7 {11.16f*cap_scale}
+Cb3p7 s3p b3p7 {10.23f*cap_scale}
+Cb3n7 s3n b3n7 {10.23f*cap_scale}
 Nb37 b3p7 bt7 b3n7 vss nmos_rvt l=21n nfin=9 asej=1.26e-14 adej=1.26e-14 psej=5.86e-07 pdej=5.86e-07 $ 9 fins: about a fin per fF of segment
 Rb3p7 b3p7 vss {100k*res_scale} $ dc path for the floating plate
 Rb3n7 b3n7 vss {100k*res_scale} $ dc path for the floating plate
-Cb1p6 s1p b1p6 {11.7f*cap_scale}
-Cb1n6 s1n b1n6 {11.7f*cap_scale}
+Cb1p6 s1p b1p6 {10.73f*cap_scale}
+Cb1n6 s1n b1n6 {10.73f*cap_scale}
 Nb16 b1p6 bt6 b1n6 vss nmos_rvt l=21n nfin=10 asej=1.4e-14 adej=1.4e-14 psej=6.4e-07 pdej=6.4e-07 $ 10 fins: about a fin per fF of segment
 Rb1p6 b1p6 vss {100k*res_scale} $ dc path for the floating plate
 Rb1n6 b1n6 vss {100k*res_scale} $ dc path for the floating plate
-Cb3p6 s3p b3p6 {11.7f*cap_scale}
-Cb3n6 s3n b3n6 {11.7f*cap_scale}
+Cb3p6 s3p b3p6 {10.73f*cap_scale}
+Cb3n6 s3n b3n6 {10.73f*cap_scale}
 Nb36 b3p6 bt6 b3n6 vss nmos_rvt l=21n nfin=10 asej=1.4e-14 adej=1.4e-14 psej=6.4e-07 pdej=6.4e-07 $ 10 fins: about a fin per fF of segment
 Rb3p6 b3p6 vss {100k*res_scale} $ dc path for the floating plate
 Rb3n6 b3n6 vss {100k*res_scale} $ dc path for the floating plate
-Cb1p5 s1p b1p5 {11.94f*cap_scale}
-Cb1n5 s1n b1n5 {11.94f*cap_scale}
+Cb1p5 s1p b1p5 {10.95f*cap_scale}
+Cb1n5 s1n b1n5 {10.95f*cap_scale}
 Nb15 b1p5 bt5 b1n5 vss nmos_rvt l=21n nfin=10 asej=1.4e-14 adej=1.4e-14 psej=6.4e-07 pdej=6.4e-07 $ 10 fins: about a fin per fF of segment
 Rb1p5 b1p5 vss {100k*res_scale} $ dc path for the floating plate
 Rb1n5 b1n5 vss {100k*res_scale} $ dc path for the floating plate
-Cb3p5 s3p b3p5 {11.94f*cap_scale}
-Cb3n5 s3n b3n5 {11.94f*cap_scale}
+Cb3p5 s3p b3p5 {10.95f*cap_scale}
+Cb3n5 s3n b3n5 {10.95f*cap_scale}
 Nb35 b3p5 bt5 b3n5 vss nmos_rvt l=21n nfin=10 asej=1.4e-14 adej=1.4e-14 psej=6.4e-07 pdej=6.4e-07 $ 10 fins: about a fin per fF of segment
 Rb3p5 b3p5 vss {100k*res_scale} $ dc path for the floating plate
 Rb3n5 b3n5 vss {100k*res_scale} $ dc path for the floating plate
-Cb1p4 s1p b1p4 {12.43f*cap_scale}
-Cb1n4 s1n b1n4 {12.43f*cap_scale}
+Cb1p4 s1p b1p4 {11.39f*cap_scale}
+Cb1n4 s1n b1n4 {11.39f*cap_scale}
 Nb14 b1p4 bt4 b1n4 vss nmos_rvt l=21n nfin=10 asej=1.4e-14 adej=1.4e-14 psej=6.4e-07 pdej=6.4e-07 $ 10 fins: about a fin per fF of segment
 Rb1p4 b1p4 vss {100k*res_scale} $ dc path for the floating plate
 Rb1n4 b1n4 vss {100k*res_scale} $ dc path for the floating plate
-Cb3p4 s3p b3p4 {12.43f*cap_scale}
-Cb3n4 s3n b3n4 {12.43f*cap_scale}
+Cb3p4 s3p b3p4 {11.39f*cap_scale}
+Cb3n4 s3n b3n4 {11.39f*cap_scale}
 Nb34 b3p4 bt4 b3n4 vss nmos_rvt l=21n nfin=10 asej=1.4e-14 adej=1.4e-14 psej=6.4e-07 pdej=6.4e-07 $ 10 fins: about a fin per fF of segment
 Rb3p4 b3p4 vss {100k*res_scale} $ dc path for the floating plate
 Rb3n4 b3n4 vss {100k*res_scale} $ dc path for the floating plate
-Cb1p3 s1p b1p3 {13.01f*cap_scale}
-Cb1n3 s1n b1n3 {13.01f*cap_scale}
+Cb1p3 s1p b1p3 {11.93f*cap_scale}
+Cb1n3 s1n b1n3 {11.93f*cap_scale}
 Nb13 b1p3 bt3 b1n3 vss nmos_rvt l=21n nfin=11 asej=1.54e-14 adej=1.54e-14 psej=6.94e-07 pdej=6.94e-07 $ 11 fins: about a fin per fF of segment
 Rb1p3 b1p3 vss {100k*res_scale} $ dc path for the floating plate
 Rb1n3 b1n3 vss {100k*res_scale} $ dc path for the floating plate
-Cb3p3 s3p b3p3 {13.01f*cap_scale}
-Cb3n3 s3n b3n3 {13.01f*cap_scale}
+Cb3p3 s3p b3p3 {11.93f*cap_scale}
+Cb3n3 s3n b3n3 {11.93f*cap_scale}
 Nb33 b3p3 bt3 b3n3 vss nmos_rvt l=21n nfin=11 asej=1.54e-14 adej=1.54e-14 psej=6.94e-07 pdej=6.94e-07 $ 11 fins: about a fin per fF of segment
 Rb3p3 b3p3 vss {100k*res_scale} $ dc path for the floating plate
 Rb3n3 b3n3 vss {100k*res_scale} $ dc path for the floating plate
-Cb1p2 s1p b1p2 {13.33f*cap_scale}
-Cb1n2 s1n b1n2 {13.33f*cap_scale}
+Cb1p2 s1p b1p2 {12.22f*cap_scale}
+Cb1n2 s1n b1n2 {12.22f*cap_scale}
 Nb12 b1p2 bt2 b1n2 vss nmos_rvt l=21n nfin=11 asej=1.54e-14 adej=1.54e-14 psej=6.94e-07 pdej=6.94e-07 $ 11 fins: about a fin per fF of segment
 Rb1p2 b1p2 vss {100k*res_scale} $ dc path for the floating plate
 Rb1n2 b1n2 vss {100k*res_scale} $ dc path for the floating plate
-Cb3p2 s3p b3p2 {13.33f*cap_scale}
-Cb3n2 s3n b3n2 {13.33f*cap_scale}
+Cb3p2 s3p b3p2 {12.22f*cap_scale}
+Cb3n2 s3n b3n2 {12.22f*cap_scale}
 Nb32 b3p2 bt2 b3n2 vss nmos_rvt l=21n nfin=11 asej=1.54e-14 adej=1.54e-14 psej=6.94e-07 pdej=6.94e-07 $ 11 fins: about a fin per fF of segment
 Rb3p2 b3p2 vss {100k*res_scale} $ dc path for the floating plate
 Rb3n2 b3n2 vss {100k*res_scale} $ dc path for the floating plate
-Cb1p1 s1p b1p1 {14.04f*cap_scale}
-Cb1n1 s1n b1n1 {14.04f*cap_scale}
+Cb1p1 s1p b1p1 {12.87f*cap_scale}
+Cb1n1 s1n b1n1 {12.87f*cap_scale}
 Nb11 b1p1 bt1 b1n1 vss nmos_rvt l=21n nfin=12 asej=1.68e-14 adej=1.68e-14 psej=7.48e-07 pdej=7.48e-07 $ 12 fins: about a fin per fF of segment
 Rb1p1 b1p1 vss {100k*res_scale} $ dc path for the floating plate
 Rb1n1 b1n1 vss {100k*res_scale} $ dc path for the floating plate
-Cb3p1 s3p b3p1 {14.04f*cap_scale}
-Cb3n1 s3n b3n1 {14.04f*cap_scale}
+Cb3p1 s3p b3p1 {12.87f*cap_scale}
+Cb3n1 s3n b3n1 {12.87f*cap_scale}
 Nb31 b3p1 bt1 b3n1 vss nmos_rvt l=21n nfin=12 asej=1.68e-14 adej=1.68e-14 psej=7.48e-07 pdej=7.48e-07 $ 12 fins: about a fin per fF of segment
 Rb3p1 b3p1 vss {100k*res_scale} $ dc path for the floating plate
 Rb3n1 b3n1 vss {100k*res_scale} $ dc path for the floating plate
-Cb1p0 s1p b1p0 {14.26f*cap_scale}
-Cb1n0 s1n b1n0 {14.26f*cap_scale}
+Cb1p0 s1p b1p0 {13.07f*cap_scale}
+Cb1n0 s1n b1n0 {13.07f*cap_scale}
 Nb10 b1p0 bt0 b1n0 vss nmos_rvt l=21n nfin=12 asej=1.68e-14 adej=1.68e-14 psej=7.48e-07 pdej=7.48e-07 $ 12 fins: about a fin per fF of segment
 Rb1p0 b1p0 vss {100k*res_scale} $ dc path for the floating plate
 Rb1n0 b1n0 vss {100k*res_scale} $ dc path for the floating plate
-Cb3p0 s3p b3p0 {14.26f*cap_scale}
-Cb3n0 s3n b3n0 {14.26f*cap_scale}
+Cb3p0 s3p b3p0 {13.07f*cap_scale}
+Cb3n0 s3n b3n0 {13.07f*cap_scale}
 Nb30 b3p0 bt0 b3n0 vss nmos_rvt l=21n nfin=12 asej=1.68e-14 adej=1.68e-14 psej=7.48e-07 pdej=7.48e-07 $ 12 fins: about a fin per fF of segment
 Rb3p0 b3p0 vss {100k*res_scale} $ dc path for the floating plate
 Rb3n0 b3n0 vss {100k*res_scale} $ dc path for the floating plate
