@@ -201,7 +201,7 @@ window_deck() {
 $(hold_out "$vctrl")
 .include $name.ic
 .ic v(snub)=$vctrl
-.tran 1p $WINDOW_STOP 0 5p uic
+.tran 1p $WINDOW_STOP 0 10p uic
 
 .control
 set wr_singlescale
@@ -216,11 +216,11 @@ DECK
 }
 
 # Static transfer: the weights step through 0..16 while FBA and FBB are both low, one
-# reference cycle each as in lock, after five lead cycles at code 0 in which the local tail
+# reference cycle each as in lock, after four lead cycles at code 0 in which the local tail
 # mirror and dmy settle from the operating point. Out's mean is held at one end of the window.
 # Holding each code for a second cycle reads up to 0.04 LSB less INL at ss.
 CODE_CYCLES=1
-LEAD_CYCLES=5
+LEAD_CYCLES=4
 code_start() {
     calc "$T0 + ($LEAD_CYCLES + $1 * $CODE_CYCLES) * $TREF"
 }
