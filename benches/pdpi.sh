@@ -496,7 +496,7 @@ cp "$SIGNOFF_NETLIST" "$SIGNOFF_DIR/$name.cells"
 park_deck "$name"
 run_deck "$name" "$PARK_STOP"
 data="$SIGNOFF_DIR/$name.txt"
-parked=0 hold=0 settle=0 tau=0
+parked=0 hold=0 hold_c1=0 settle=0 tau=0
 step=0
 while [ "$step" -le 2 ]; do
     start=$(park_start "$step")
@@ -505,13 +505,14 @@ while [ "$step" -le 2 ]; do
     current=$(mean_of "i(vout)" "$data" "$from" "$to") || die "no parked current at step $step"
     target=$(mean_of "v(vpre)" "$data" "$from" "$to") || die "no vpre at step $step"
     parked=$(larger "$parked" "$(calc "$current * 1e6" | absolute)")
-    for column in vctrl_error c1_error; do
-        "$MEAS" extremes "$data" "$column" --from "$from" --to "$to" > "$SIGNOFF_DIR/$name.hold"
-        low=$(figure min < "$SIGNOFF_DIR/$name.hold") && high=$(figure max < "$SIGNOFF_DIR/$name.hold") \
-            || die "no $column extremes at step $step"
-        hold=$(larger "$hold" "$(calc "$high * 1e3" | absolute)")
-        hold=$(larger "$hold" "$(calc "$low * 1e3" | absolute)")
-    done
+    "$MEAS" extremes "$data" vctrl_error --from "$from" --to "$to" > "$SIGNOFF_DIR/$name.hold"
+    low=$(figure min < "$SIGNOFF_DIR/$name.hold") && high=$(figure max < "$SIGNOFF_DIR/$name.hold") \
+        || die "no vctrl error at step $step"
+    hold=$(larger "$(larger "$hold" "$(calc "$high * 1e3" | absolute)")" "$(calc "$low * 1e3" | absolute)")
+    "$MEAS" extremes "$data" c1_error --from "$from" --to "$to" > "$SIGNOFF_DIR/$name.hold"
+    low=$(figure min < "$SIGNOFF_DIR/$name.hold") && high=$(figure max < "$SIGNOFF_DIR/$name.hold") \
+        || die "no C1 error at step $step"
+    hold_c1=$(larger "$(larger "$hold_c1" "$(calc "$high * 1e3" | absolute)")" "$(calc "$low * 1e3" | absolute)")
 
     # C1 from its previous level: the 63 % point gives the time constant, and its distance from
     # the held level 20 ns after the step the settling
@@ -532,5 +533,6 @@ while [ "$step" -le 2 ]; do
 done
 echo "parked_current_ua = $(calc "$parked" | awk '{ printf "%.3f", $1 }')"
 echo "preset_hold_mv = $(calc "$hold" | awk '{ printf "%.2f", $1 }')"
+echo "preset_hold_c1_mv = $(calc "$hold_c1" | awk '{ printf "%.2f", $1 }')"
 echo "preset_error_20ns_mv = $(calc "$settle" | awk '{ printf "%.2f", $1 }')"
 echo "preset_r_ohm = $(calc "$tau / (35e-12 * $CAP_SCALE)" | awk '{ printf "%.0f", $1 }')"
