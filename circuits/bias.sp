@@ -44,7 +44,7 @@ Ndac1 dac_1 core_p vdd vdd pmos_slvt l=672n nfin=144 asej=2.016e-13 adej=2.016e-
 Nswbase dac_base enable_b dac_n vdd pmos_slvt l=21n nfin=32 asej=4.48e-14 adej=4.48e-14 psej=1.828e-06 pdej=1.828e-06 $ same drop as the switched units
 Nsw0 dac_0 gain0_b dac_n vdd pmos_slvt l=21n nfin=8 asej=1.12e-14 adej=1.12e-14 psej=5.32e-07 pdej=5.32e-07
 Nsw1 dac_1 gain1_b dac_n vdd pmos_slvt l=21n nfin=16 asej=2.24e-14 adej=2.24e-14 psej=9.64e-07 pdej=9.64e-07
-Ndacn dac_n dac_n vss vss nmos_slvt l=672n nfin=96 asej=1.344e-13 adej=1.344e-13 psej=5.284e-06 pdej=5.284e-06 $ near 1.6 uA a fin; slvt keeps its vgs near the vds of its copies
+Ndacn dac_n dac_n vss vss nmos_slvt l=672n nfin=96 asej=1.344e-13 adej=1.344e-13 psej=5.284e-06 pdej=5.284e-06 $ slvt keeps its vgs near the vds of its copies
 
 * gain dac, second stage: gain2 doubles
 Nloadbase vbp_base dac_n vss vss nmos_slvt l=672n nfin=416 asej=5.824e-13 adej=5.824e-13 psej=2.256e-05 pdej=2.256e-05 $ a pdpi unit current in the load copy at code 3
@@ -58,13 +58,13 @@ Nswfeed2 feed_p gain2 feed_2 vss nmos_rvt l=21n nfin=32 asej=4.48e-14 adej=4.48e
 
 * detector bias
 Nvbp vbp vbp vdd vdd pmos_lvt l=84n nfin=256 asej=3.584e-13 adej=3.584e-13 psej=1.392e-05 pdej=1.392e-05 $ the density of the pdpi loads, large for matching
-Nfeedp feed_p feed_p vdd vdd pmos_slvt l=672n nfin=304 asej=4.256e-13 adej=4.256e-13 psej=1.652e-05 pdej=1.652e-05 $ 0.5 uA a fin leaves its copies saturated near 0.2 V
+Nfeedp feed_p feed_p vdd vdd pmos_slvt l=672n nfin=304 asej=4.256e-13 adej=4.256e-13 psej=1.652e-05 pdej=1.652e-05 $ low density leaves its copies saturated near 0.2 V
 Nvbnfeed vbn feed_p vdd vdd pmos_slvt l=672n nfin=696 asej=9.744e-13 adej=9.744e-13 psej=3.768e-05 pdej=3.768e-05
 Nvbn vbn vbn vss vss nmos_rvt l=336n nfin=256 asej=3.584e-13 adej=3.584e-13 psej=1.392e-05 pdej=1.392e-05 $ sixteen pdpi unit tails, large for matching
 
 * oscillator source bias
 Nvbpvsrc vbpv_ref core_p vdd vdd pmos_slvt l=672n nfin=448 asej=6.272e-13 adej=6.272e-13 psej=2.429e-05 pdej=2.429e-05
-Nvbpvref vbpv_ref vbpv_ref vss vss nmos_slvt l=672n nfin=48 asej=6.72e-14 adej=6.72e-14 psej=2.692e-06 pdej=2.692e-06 $ near 2 uA a fin
+Nvbpvref vbpv_ref vbpv_ref vss vss nmos_slvt l=672n nfin=48 asej=6.72e-14 adej=6.72e-14 psej=2.692e-06 pdej=2.692e-06 $ slvt keeps its vgs near the vds of Nvbpvfeed
 Nvbpvfeed vbpv vbpv_ref vss vss nmos_slvt l=672n nfin=267 asej=3.738e-13 adej=3.738e-13 psej=1.452e-05 pdej=1.452e-05 $ saturates with vbpv near 0.2 V at ss
 Nvbpv vbpv vbpv vdd vdd pmos_slvt l=168n nfin=128 asej=1.792e-13 adej=1.792e-13 psej=7.012e-06 pdej=7.012e-06 $ the density of the ring's fixed source, large for matching
 
@@ -72,7 +72,7 @@ Nvbpv vbpv vbpv vdd vdd pmos_slvt l=168n nfin=128 asej=1.792e-13 adej=1.792e-13 
 * the rise of the vctrl source's current with vdd
 Nsubon sub_top enable_b vdd vdd pmos_slvt l=21n nfin=16 asej=2.24e-14 adej=2.24e-14 psej=9.64e-07 pdej=9.64e-07
 Rsub sub_top sub_n {5k*res_scale}
-Nsubd sub_n sub_n vss vss nmos_rvt l=672n nfin=20 asej=2.8e-14 adej=2.8e-14 psej=1.18e-06 pdej=1.18e-06 $ near 3 uA a fin, where its vgs barely moves with temperature
+Nsubd sub_n sub_n vss vss nmos_rvt l=672n nfin=20 asej=2.8e-14 adej=2.8e-14 psej=1.18e-06 pdej=1.18e-06 $ dense, so that its vgs barely moves with temperature
 Nsub vbpv_ref sub_n vss vss nmos_rvt l=672n nfin=20 asej=2.8e-14 adej=2.8e-14 psej=1.18e-06 pdej=1.18e-06
 
 * preset ladder, 175 ohm at vpre
