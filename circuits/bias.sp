@@ -75,17 +75,17 @@ Rsub sub_top sub_n {5k*res_scale}
 Nsubd sub_n sub_n vss vss nmos_rvt l=672n nfin=20 asej=2.8e-14 adej=2.8e-14 psej=1.18e-06 pdej=1.18e-06 $ dense, so that its vgs barely moves with temperature
 Nsub vbpv_ref sub_n vss vss nmos_rvt l=672n nfin=20 asej=2.8e-14 adej=2.8e-14 psej=1.18e-06 pdej=1.18e-06
 
-* preset ladder, 175 ohm at vpre
-Nladderp ladder_top enable_b vdd vdd pmos_slvt l=21n nfin=192 asej=2.688e-13 adej=2.688e-13 psej=1.047e-05 pdej=1.047e-05 $ about 25 mV at the ladder current
-Rtop ladder_top vpre {350*res_scale}
-Rbottom vpre ladder_bottom {350*res_scale}
-Nladdern ladder_bottom en vss vss nmos_slvt l=21n nfin=144 asej=2.016e-13 adej=2.016e-13 psej=7.876e-06 pdej=7.876e-06 $ matches the drop of Nladderp
+* preset ladder, 100 ohm at vpre so that the steps settle on C1 within 20 ns
+Nladderp ladder_top enable_b vdd vdd pmos_slvt l=21n nfin=336 asej=4.704e-13 adej=4.704e-13 psej=1.824e-05 pdej=1.824e-05 $ about 25 mV at the ladder current
+Rtop ladder_top vpre {200*res_scale}
+Rbottom vpre ladder_bottom {200*res_scale}
+Nladdern ladder_bottom en vss vss nmos_slvt l=21n nfin=252 asej=3.528e-13 adej=3.528e-13 psej=1.371e-05 pdej=1.371e-05 $ matches the drop of Nladderp
 
-* calibration steps, about 34 pdpi unit tails into the ladder
-Nstepup step_up feed_p vdd vdd pmos_slvt l=672n nfin=1500 asej=2.1e-12 adej=2.1e-12 psej=8.11e-05 pdej=8.11e-05
-Nswup step_up psel0_b vpre vdd pmos_slvt l=21n nfin=192 asej=2.688e-13 adej=2.688e-13 psej=1.047e-05 pdej=1.047e-05
-Nstepdown step_down vbn vss vss nmos_rvt l=336n nfin=540 asej=7.56e-13 adej=7.56e-13 psej=2.926e-05 pdej=2.926e-05
-Nswdown step_down psel1 vpre vss nmos_slvt l=21n nfin=192 asej=2.688e-13 adej=2.688e-13 psej=1.047e-05 pdej=1.047e-05
+* calibration steps, about 64 pdpi unit tails into the ladder
+Nstepup step_up feed_p vdd vdd pmos_slvt l=672n nfin=2850 asej=3.99e-12 adej=3.99e-12 psej=0.000154 pdej=0.000154
+Nswup step_up psel0_b vpre vdd pmos_slvt l=21n nfin=384 asej=5.376e-13 adej=5.376e-13 psej=2.084e-05 pdej=2.084e-05
+Nstepdown step_down vbn vss vss nmos_rvt l=336n nfin=1026 asej=1.436e-12 adej=1.436e-12 psej=5.55e-05 pdej=5.55e-05
+Nswdown step_down psel1 vpre vss nmos_slvt l=21n nfin=384 asej=5.376e-13 adej=5.376e-13 psej=2.084e-05 pdej=2.084e-05
 
 * wire loads
 Cw_enable_b enable_b vss {0.15f*wire_scale}
