@@ -196,7 +196,7 @@ POINTS=$(awk -v lo="$WINDOW_LOW" -v hi="$WINDOW_HIGH" 'BEGIN {
     for (i = 0; i < 5; i++) printf "%.4f ", lo + i * (hi - lo) / 4 }')
 FIRST=7.0e-9
 SETTLE=2.6e-9
-WINDOW=0.7e-9
+WINDOW=1.0e-9
 step_time() {
     calc "$FIRST + ($1 - 1) * ($SETTLE + $WINDOW)"
 }

@@ -6,7 +6,7 @@
 
 | parameter | deck | method |
 |---|---|---|
-| `band` | one deck a band | Ring, buffer, driver into 50 fF, and the clock gates of the divider and counter (35 fins on ck, 4 on ckb), with the bias at gain code 3. vctrl comes from a source behind 100 ohm and steps through five points spread evenly over the usable window. The frequency is the mean over 0.7 ns after 2.6 ns of settling, and the first point is read at 6.3 to 7.0 ns. |
+| `band` | one deck a band | Ring, buffer, driver into 50 fF, and the clock gates of the divider and counter (35 fins on ck, 4 on ckb), with the bias at gain code 3. vctrl comes from a source behind 100 ohm and steps through five points spread evenly over the usable window. The frequency is the mean over 1.0 ns after 2.6 ns of settling, and the first point is read at 6.0 to 7.0 ns. |
 | `vs_pole` | the band decks | A single pole fitted to the per-period frequency after each vctrl step (the time to 63 % of the change), the lowest over all steps of all bands. |
 | `vco_start` | divider deck | From en rising at 0.5 ns, with every node at zero before, to the first ck rise through 90 % of the supply that follows a fall through 10 %. |
 | `div_delay`, `div_frequency` | divider deck | Ring and buffer at the target frequency drive the divider, whose FBC clocks the weight register. Each feedback line carries the detector's 64 fins of switch gate. The moduli 8, 9 and 10 (high times 8, 9 and 10) are held in turn. FBA is timed from the last rising ck edge before it, FBB and FBC from the same edge. |
@@ -20,6 +20,6 @@ The band decks start from an operating point that holds the ring's nodes at a sn
 
 ## Loop run
 
-The preset is what the logic would leave. The model's cold start (`tonra-model run --event coldstart`, band search and gain calibration in the logic) gives the band and gain code, and vctrl for the target in that band is interpolated from the fitted points. C1, vctrl and dmy start at that voltage. The run starts with `uic`, since the TSPC flops have no operating point, so the bias starts from zero and settles in about 12 ns. The reference is held low until then, which leaves the detector at its offset current while the feedback runs. A first run finds the first FBA edge after 12 ns, and the settling run puts the first reference edge 100 ps plus a quarter period ahead of it, so that the feedback is about 100 ps late against quadrature.
+The preset is what the logic would leave. The model's cold start (`tonra-model run --event coldstart`, band search and gain calibration in the logic) gives the band and gain code, and vctrl for the target in that band is interpolated from the fitted points. C1, vctrl and dmy start at that voltage and the ring at a running snapshot. The run needs `uic` for the TSPC flops, so the bias starts from zero and takes about 12 ns to settle. The reference is held low until then, which leaves the detector at its offset current while the feedback runs.
 
-The settling run stops at 100 ns after that edge and then every 20 ns. It ends when the frequency error over the last 80 ns (40 reference cycles) is no lower than over the window 20 ns earlier, or after 400 ns. The lock figures and power are taken over the last 40 reference cycles, and the per-cycle phase error from the first reference edge on is compared with `tonra-model step` from the same preset and the same measured first error.
+At 12 ns the run stops, reads the last FBA edge and its weight, and starts the reference (an `alter` of its pulse) so that the interpolated feedback edge two cycles later comes 100 ps after quadrature. From 100 ns after that reference edge the run stops every 20 ns. It ends when the frequency error over the last 80 ns (40 reference cycles) is no lower than over the window 20 ns earlier, or 400 ns after the edge. The lock figures and power are taken over the last 40 reference cycles. The per-cycle phase error from the first reference edge on (`tonra-meas trace`) is compared with `tonra-model step` from the same preset and the same measured first error.
