@@ -15,21 +15,24 @@ The settling run costs about 11 s of CPU a nanosecond, against 5.6 s for the fir
 
 ## Settling
 
-The first loop bench stopped at a fixed 200 ns. The settling run now stops at 100 ns after the first reference edge and then every 20 ns, and ends when the frequency error over the last 40 reference cycles is no lower than over the 40 cycles that end 20 ns earlier, with a limit of 400 ns. At tt the errors at the successive checks were 655, 141, 102, 64 and 84 kHz, so the run ended 180 ns after the edge.
+The first loop bench stopped at a fixed 200 ns. The settling run now stops at 100 ns after the first reference edge and then every 20 ns, and ends when the frequency error over the last 40 reference cycles is no lower than over the 40 cycles that end 20 ns earlier, with a limit of 400 ns. At tt the errors at the successive checks were 655, 141, 102, 64 and 84 kHz, so the run ended 180 ns after the edge. At ss they were 3094, 314, 200, 143, 133, 113, 82, 55 and 69 kHz, and the run ended at 260 ns.
 
-| figure | tt |
-|---|---|
-| freq_error_khz (last 40 reference cycles) | 17.9 |
-| phase_error_ps | 12.8 |
-| phase_offset_ps | -48.8 |
-| residue_pp_ps | 221.8 |
-| power_mw | 2.96 |
-| band, gain code, preset vctrl | 9, 4, from the model's cold start |
-| first phase error after the step (step_ps) | 230 |
-| agreement_pct (model against transistors) | 70.7 |
-| cpu_s | 3195 |
+| figure | tt | ss |
+|---|---|---|
+| freq_error_khz (last 40 reference cycles) | 17.9 | 50.2 |
+| phase_error_ps | 12.8 | 12.6 |
+| phase_offset_ps | -48.8 | 35.7 |
+| residue_pp_ps | 221.8 | 221.9 |
+| power_mw | 2.96 | 2.65 |
+| band, gain code (the model's cold start) | 9, 4 | 12, 6 |
+| first phase error after the step (step_ps) | 230 | 336 |
+| settling after the first reference edge (ns) | 180 | 260 |
+| agreement_pct (model against transistors) | 70.7 | 76.9 |
+| cpu_s | 3195 | 3589 |
 
-The whole bench takes 53 CPU minutes at tt, above the 30 minutes a corner beyond which the specification's two-run substitute (a behavioural settling run plus ten reference cycles on transistors) serves in place of the whole transistor loop. The fits alone take about 16 minutes of it, and the settling run about 37. A run to the 400 ns limit would take about 90 minutes.
+The ss run was made with `--out` in its own folder at the same time as the tt run. The ff loop was not run, because a run takes about an hour of wall time on the shared machine and the session had no hour left.
+
+The whole bench takes 53 CPU minutes at tt and 60 at ss, above the 30 minutes a corner beyond which the specification's two-run substitute (a behavioural settling run plus ten reference cycles on transistors) serves in place of the whole transistor loop. The fits alone take about 16 minutes of it, and the settling run about 37. A run to the 400 ns limit would take about 90 minutes.
 
 ## Start of the settling run
 
