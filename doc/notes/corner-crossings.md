@@ -1,0 +1,329 @@
+# Corner crossings
+
+The corners of the specification put process, supply and temperature at their ends together: ss at 0.665 V and 125 °C with resistors and capacitors at +20 %, and ff at 0.735 V and -40 °C with both at -20 %. The range of every quantity also allows crossings that no corner covers. Each block's shortest bench was run once at four of them, outside CI, with `signoff sim` and `--at`. Every figure below comes from the schematic (transistors, with junction areas and wire loads), and every run had its own output folder.
+
+| crossing | process | vdd (V) | temp (°C) | res_scale, cap_scale |
+|---|---|---|---|---|
+| slow and cold | ss | 0.665 | -40 | 1.2 |
+| fast and hot at low supply | ff | 0.665 | 125 | 0.8 |
+| slow, low passives | ss | 0.665 | 125 | 0.8 |
+| fast, high passives | ff | 0.735 | -40 | 1.2 |
+
+| bench | blocks | crossings run |
+|---|---|---|
+| div | div, fcnt, wreg | all four |
+| driver | drv | all four |
+| pdpi | pdpi, ugbuf, lpf | all four |
+| vco | vco, vco_buf, bias | the two passive crossings (its own project rows hold range and overlap at the two temperature crossings in CI) |
+
+The runs were made on clean exports of the named commits while other blocks were still changing, so a run names the commit whose files it used. The command of a run is `signoff sim signoff/tonra.toml BENCH --corner C --at ... -j 1 --out FOLDER`. CPU time is user plus system time of the whole command, ngspice included, on one core. Every run was made on 2026-12-20.
+
+## Runs
+
+Every run is listed, the failed ones too. A run given --at judges the vco bench's own crossing rows at its own point as well, so each vco run below counts the range and overlap figures three times.
+
+| bench | crossing | commit | command options | CPU (min) | result |
+|---|---|---|---|---|---|
+| div | slow and cold | 0920087 | `--corner ss --at temp=-40 --at vdd=0.665` | 11.0 | 8 rows met |
+| div | fast and hot at low supply | 1adb293 | `--corner ff --at temp=125 --at vdd=0.665` | 11.5 | 8 rows met |
+| div | slow, low passives | 0d9d02c | `--corner ss --at res_scale=0.8 --at cap_scale=0.8 --at temp=125 --at vdd=0.665` | 10.7 | 8 rows met |
+| div | fast, high passives | de1118d | `--corner ff --at res_scale=1.2 --at cap_scale=1.2 --at temp=-40 --at vdd=0.735` | 10.4 | 8 rows met |
+| driver | none (ss corner) | 0920087 | `--corner ss` | 1.1 | 2 not measured, stopped, no ring edge in the first window |
+| driver | slow and cold | 0920087 | `--corner ss --at temp=-40 --at vdd=0.665` | 1.1 | 2 not measured, stopped, no ring edge in the first window |
+| driver | slow and cold | 0920087, driver bench mended without ck in its output | `--corner ss --at temp=-40 --at vdd=0.665` | 3.2 | 2 not measured, stopped, no ck column |
+| driver | slow and cold | 0920087, driver bench of 0d9d02c | `--corner ss --at temp=-40 --at vdd=0.665` | 5.5 | 2 rows met |
+| driver | fast and hot at low supply | 0d9d02c | `--corner ff --at temp=125 --at vdd=0.665` | 5.9 | 2 rows met |
+| driver | slow, low passives | 77da7f1 | `--corner ss --at res_scale=0.8 --at cap_scale=0.8 --at temp=125 --at vdd=0.665` | 5.5 | 2 rows met |
+| driver | fast, high passives | de1118d | `--corner ff --at res_scale=1.2 --at cap_scale=1.2 --at temp=-40 --at vdd=0.735` | 4.7 | 2 rows met, band 15 (4.01 GHz) at both ends, nothing reaches 4.8 GHz |
+| driver | none (ss corner) | de1118d | `--corner ss` | 4.7 | 2 rows met |
+| driver | none (tt corner) | 2891488 | `--corner tt` | 4.7 | 2 rows met |
+| pdpi | slow and cold | 0920087 | `--corner ss --at temp=-40 --at vdd=0.665` | 17.2 | 1 row met |
+| pdpi | fast and hot at low supply | 0d9d02c | `--corner ff --at temp=125 --at vdd=0.665` | 17.1 | 1 row met |
+| pdpi | slow, low passives | 77da7f1 | `--corner ss --at res_scale=0.8 --at cap_scale=0.8 --at temp=125 --at vdd=0.665` | 15.2 | 1 row met |
+| pdpi | fast, high passives | 77da7f1 | `--corner ff --at res_scale=1.2 --at cap_scale=1.2 --at temp=-40 --at vdd=0.735` | 15.4 | 1 row met |
+| vco | slow, low passives | 0d9d02c | `--corner ss --at res_scale=0.8 --at cap_scale=0.8 --at temp=125 --at vdd=0.665` | 11.3 | 10 rows met, lock_over_temperature missed (-77.13 mV) |
+| vco | slow, low passives | de1118d | `--corner ss --at res_scale=0.8 --at cap_scale=0.8 --at temp=125 --at vdd=0.665` | 8.3 | 10 rows met, lock_over_temperature missed (-30.85 mV) |
+| vco | fast, high passives | 77da7f1 | `--corner ff --at res_scale=1.2 --at cap_scale=1.2 --at temp=-40 --at vdd=0.735` | 5.3 | 11 not measured, stopped, no band covers 4.4 GHz |
+| vco | fast, high passives | 2891488 | `--corner ff --at res_scale=1.2 --at cap_scale=1.2 --at temp=-40 --at vdd=0.735` | 4.6 | 11 not measured, stopped, no band covers 4.4 GHz |
+
+## Figures
+
+Each table holds every figure that the bench printed, one column a crossing. A limit is shown where a row of the configuration holds the figure, and "met" or "missed" is the run's own verdict. "Not judged" marks a row that was added to the configuration after the run was made.
+
+INL rms lies between 0.20 and 0.25 LSB at every crossing, above the 0.15 LSB design target of the design review (finding DR-9). No row of the configuration holds it. The pdpi runs were made before commit b503300, which changed preset_hold_mv into vctrl's distance from vpre, so their preset_hold_mv is the older measure.
+
+### div
+
+| figure | limit | slow and cold | fast and hot | slow, low passives | fast, high passives |
+|---|---|---|---|---|---|
+| count_m8 | >= 7.99 and <= 8.01 | 8.0002 (met) | 8.0002 (met) | 8.0002 (met) | 8.0001 (met) |
+| count_m9 | >= 8.99 and <= 9.01 | 8.9998 (met) | 8.9998 (met) | 8.9998 (met) | 8.9999 (met) |
+| count_m10 | >= 9.99 and <= 10.01 | 10.0002 (met) | 10.0002 (met) | 10.0002 (met) | 10.0001 (met) |
+| duty_h8_pct |  | 50.513 | 50.378 | 50.508 | 50.316 |
+| duty_h9_pct |  | 50.164 | 50.125 | 50.217 | 50.063 |
+| duty_h10_pct |  | 50.406 | 50.297 | 50.401 | 50.249 |
+| count_m8_4g0 |  | 8.0004 | 8.0001 | 8.0001 | 8.0003 |
+| count_m9_4g0 |  | 8.9999 | 8.9997 | 8.9995 | 8.9998 |
+| count_m10_4g0 |  | 10.0004 | 10.0002 | 10.0003 | 10.0003 |
+| skew_rise_ps | >= -2 and <= 2 | -0.571 (met) | -0.631 (met) | -0.741 (met) | -0.467 (met) |
+| skew_fall_ps | >= -2 and <= 2 | -0.490 (met) | -0.444 (met) | -0.519 (met) | -0.363 (met) |
+| skew_fbc_ps |  | 4.707 | 6.051 | 6.307 | 4.433 |
+| fcnt_count |  | 24 | 24 | 24 | 24 |
+| fcnt_expected |  | 24.0 | 24.0 | 24.0 | 24.0 |
+| fcnt_count_again |  | 10 | 10 | 9 | 10 |
+| fcnt_errors | <= 0 | 0 (met) | 0 (met) | 0 (met) | 0 (met) |
+| wreg_ok | >= 1 | 1 (met) | 1 (met) | 1 (met) | 1 (met) |
+| dyn_errors | <= 0 | 0 (met) | 0 (met) | 0 (met) | 0 (met) |
+| div_power_mw |  | 0.0154128 | 0.0181875 | 0.0163319 | 0.0214862 |
+| wreg_power_mw |  | 0.00589625 | 0.00821886 | 0.00736047 | 0.00772811 |
+| fcnt_power_mw |  | 0.00675936 | 0.00755361 | 0.00696253 | 0.00894176 |
+| fcnt_idle_power_mw |  | 4.36547e-06 | 4.10588e-05 | 2.52201e-05 | -6.99867e-10 |
+
+### driver
+
+| figure | limit | slow and cold | fast and hot | slow, low passives | fast, high passives |
+|---|---|---|---|---|---|
+| transition_ps | <= 25 | 15.29 (met) | 9.53 (met) | 15.11 (met) | 8.41 (met) |
+| duty_pct | >= 45 and <= 55 | 51.73 (met) | 50.78 (met) | 51.59 (met) | 50.52 (met) |
+| power_mw |  | 0.2088 | 0.1910 | 0.1778 | 0.2334 |
+
+### pdpi
+
+| figure | limit | slow and cold | fast and hot | slow, low passives | fast, high passives |
+|---|---|---|---|---|---|
+| out_min_lo |  | 0.22863 | 0.205841 | 0.200227 | 0.215963 |
+| out_max_lo |  | 0.296417 | 0.25742 | 0.245205 | 0.246254 |
+| dmy_min_lo |  | 0.233907 | 0.208726 | 0.204909 | 0.217351 |
+| dmy_max_lo |  | 0.308175 | 0.264151 | 0.257538 | 0.246997 |
+| out_min_hi |  | 0.456953 | 0.439991 | 0.452299 | 0.45095 |
+| out_max_hi |  | 0.52128 | 0.495082 | 0.500968 | 0.483209 |
+| dmy_min_hi |  | 0.450873 | 0.423429 | 0.428676 | 0.445773 |
+| dmy_max_hi |  | 0.529061 | 0.48358 | 0.485396 | 0.475961 |
+| vds_tail_min |  | 0.172239 | 0.147017 | 0.129972 | 0.178293 |
+| ripple_pp_mv |  | 41.3 | 55.1 | 48.7 | 32.3 |
+| power_mw |  | 1.3597 | 1.86024 | 1.88716 | 1.62956 |
+| inl_matched_lo_lsb |  | 0.2276 | 0.2794 | 0.2884 | 0.1964 |
+| dnl_matched_lo_lsb |  | 0.1009 | 0.0907 | 0.0833 | 0.0612 |
+| inl_rms_matched_lo_lsb |  | 0.1671 | 0.1988 | 0.2059 | 0.1409 |
+| lsb_lo_ua |  | -2.0840 | -3.0677 | -2.6196 | -2.2949 |
+| inl_matched_hi_lsb |  | 0.0432 | 0.0816 | 0.0405 | 0.1067 |
+| dnl_matched_hi_lsb |  | 0.0186 | 0.0262 | 0.0139 | 0.0302 |
+| inl_rms_matched_hi_lsb |  | 0.0262 | 0.0502 | 0.0226 | 0.0770 |
+| lsb_hi_ua |  | -2.2927 | -3.3056 | -2.8701 | -2.4807 |
+| inl_matched_lsb |  | 0.2276 | 0.2794 | 0.2884 | 0.1964 |
+| inl_lsb | <= 0.5 | 0.3277 (met) | 0.3563 (met) | 0.3627 (met) | 0.3122 (met) |
+| dnl_lsb |  | 0.1409 | 0.1242 | 0.1139 | 0.1366 |
+| inl_rms_lsb |  | 0.2173 | 0.2380 | 0.2456 | 0.2002 |
+| parked_current_ua | <= 1.0 | 0.238 (not judged) | 0.277 (not judged) | 0.312 (not judged) | 0.221 (not judged) |
+| preset_hold_mv | <= 5 | 3.75 (not judged) | 2.36 (not judged) | 1.66 (not judged) | 1.75 (not judged) |
+| preset_error_20ns_mv |  | 27.07 | 5.58 | 8.27 | 21.70 |
+| preset_r_ohm |  | 296 | 237 | 269 | 264 |
+
+The pdpi bench also prints the detector's mean output current (uA) at every weight code, at the low end (lo) and the high end (hi) of the control window.
+
+| code | slow and cold lo | slow and cold hi | fast and hot lo | fast and hot hi | slow, low passives lo | slow, low passives hi | fast, high passives lo | fast, high passives hi |
+|---|---|---|---|---|---|---|---|---|
+| 0 | 17.949 | 7.90393 | 15.6412 | -1.51808 | 19.2842 | -1.94562 | 10.2038 | 3.73043 |
+| 1 | 15.715 | 5.65388 | 12.3512 | -4.86489 | 16.4464 | -4.81883 | 7.78439 | 1.18314 |
+| 2 | 13.5081 | 3.37912 | 9.08306 | -8.22766 | 13.6454 | -7.70987 | 5.36348 | -1.37233 |
+| 3 | 11.3632 | 1.10732 | 5.88938 | -11.5612 | 10.9131 | -10.5849 | 3.00582 | -3.88553 |
+| 4 | 9.23846 | -1.17204 | 2.7242 | -14.8895 | 8.21027 | -13.4602 | 0.668023 | -6.39024 |
+| 5 | 7.11892 | -3.46039 | -0.424029 | -18.2173 | 5.52456 | -16.3389 | -1.66418 | -8.89365 |
+| 6 | 5.00595 | -5.75547 | -3.55497 | -21.5436 | 2.85542 | -19.2203 | -3.98821 | -11.3934 |
+| 7 | 2.90072 | -8.05565 | -6.6668 | -24.8668 | 0.203976 | -22.1028 | -6.30279 | -13.8885 |
+| 8 | 0.804403 | -10.3594 | -9.75759 | -28.1853 | -2.42815 | -24.9849 | -8.60654 | -16.3779 |
+| 9 | -1.28177 | -12.6655 | -12.8257 | -31.4973 | -5.03955 | -27.8652 | -10.899 | -18.8604 |
+| 10 | -3.26959 | -14.9882 | -15.671 | -34.8442 | -7.62883 | -30.7424 | -13.1782 | -21.3349 |
+| 11 | -5.41888 | -17.2796 | -18.8863 | -38.0947 | -10.0632 | -33.6329 | -15.3327 | -23.7802 |
+| 12 | -7.46855 | -19.5849 | -21.8753 | -41.3788 | -12.7363 | -36.4813 | -17.693 | -26.2555 |
+| 13 | -9.38234 | -21.8923 | -24.7535 | -44.6834 | -15.252 | -39.3418 | -19.9273 | -28.7012 |
+| 14 | -11.5188 | -24.1873 | -27.7602 | -47.9025 | -17.6863 | -42.2018 | -22.1226 | -31.1153 |
+| 15 | -13.5218 | -26.4841 | -30.653 | -51.1548 | -20.199 | -45.0321 | -24.3407 | -33.5515 |
+| 16 | -15.3956 | -28.7788 | -33.4425 | -54.4084 | -22.6294 | -47.867 | -26.5153 | -35.9603 |
+
+### vco
+
+| figure | limit | slow, low passives (0d9d02c) | slow, low passives (de1118d) | fast, high passives (77da7f1) | fast, high passives (2891488) |
+|---|---|---|---|---|---|
+| gain_ratio_c0 |  | 0.7351 | 0.7351 | 0.6254 | 0.6254 |
+| gain_ratio_c1 |  | 0.8396 | 0.8396 | 0.7477 | 0.7477 |
+| gain_ratio_c2 |  | 0.9339 | 0.9339 | 0.8819 | 0.8819 |
+| gain_ratio_c3 |  | 1.0000 | 1.0000 | 1.0000 | 1.0000 |
+| gain_ratio_c4 |  | 1.2012 | 1.2012 | 1.2141 | 1.2141 |
+| gain_ratio_c5 |  | 1.3029 | 1.3029 | 1.4488 | 1.4489 |
+| gain_ratio_c6 |  | 1.3801 | 1.3801 | 1.7050 | 1.7050 |
+| gain_ratio_c7 |  | 1.4284 | 1.4284 | 1.9289 | 1.9290 |
+| gain_r |  | 1.0996 | 1.0996 | 1.1746 | 1.1746 |
+| gain_step_min |  | 1.0350 | 1.0350 | 1.1314 | 1.1314 |
+| gain_step_max |  | 1.2012 | 1.2012 | 1.2141 | 1.2141 |
+| tail_ua |  | 12.138 | 12.138 | 10.257 | 10.256 |
+| load_ua |  | 12.441 | 12.441 | 10.262 | 10.262 |
+| ring_source_ma |  | 1.1938 | 1.1409 | 0.6721 | 0.6721 |
+| bias_power_mw |  | 1.4855 | 1.6080 | 1.3665 | 1.8209 |
+| vpre_v |  | 0.3303 | 0.3303 | 0.3684 | 0.3684 |
+| cal_up_c0_mv |  | 55.31 | 55.31 | 51.92 | 56.31 |
+| cal_down_c0_mv |  | 51.55 | 51.55 | 50.19 | 54.42 |
+| cal_up_c1_mv |  | 63.88 | 63.88 | 62.16 | 67.40 |
+| cal_down_c1_mv |  | 58.88 | 58.88 | 59.83 | 64.86 |
+| cal_up_c2_mv |  | 71.76 | 71.76 | 73.38 | 79.54 |
+| cal_down_c2_mv |  | 65.47 | 65.47 | 70.33 | 76.22 |
+| cal_up_c3_mv |  | 77.37 | 77.37 | 83.23 | 90.20 |
+| cal_down_c3_mv |  | 70.06 | 70.06 | 79.51 | 86.14 |
+| cal_up_c4_mv |  | 94.66 | 94.66 | 100.98 | 109.36 |
+| cal_down_c4_mv |  | 83.73 | 83.73 | 95.96 | 103.92 |
+| cal_up_c5_mv |  | 103.44 | 103.44 | 120.18 | 130.00 |
+| cal_down_c5_mv |  | 90.33 | 90.33 | 113.75 | 123.10 |
+| cal_up_c6_mv |  | 110.08 | 110.08 | 140.53 | 151.69 |
+| cal_down_c6_mv |  | 95.16 | 95.16 | 132.83 | 143.63 |
+| cal_up_c7_mv |  | 114.21 | 114.21 | 157.43 | 169.40 |
+| cal_down_c7_mv |  | 98.08 | 98.08 | 149.18 | 161.11 |
+| mismatch_tail_pct |  | 1.440 | 1.440 | 4.651 | 4.651 |
+| mismatch_load_pct |  | 2.889 | 2.219 | 4.967 | 4.967 |
+| mismatch_ring_pct |  | 0.633 | 0.677 | 3.945 | 3.945 |
+| bias_mismatch_pct | <= 5 | 2.889 (met) | 2.219 (met) | 4.967 (not judged, the bench stopped) | 4.967 (not judged, the bench stopped) |
+| ring_slowest_seed |  | 2 | 2 | 2 | 2 |
+| ring_fastest_seed |  | 6 | 6 | 6 | 6 |
+| ring_slowest_pct |  | -0.633 | -0.677 | -3.945 | -3.945 |
+| ring_fastest_pct |  | 0.558 | 0.602 | 3.433 | 3.433 |
+| overlap_pct | >= 30 | 53.34 (met) | 57.69 (met) |  |  |
+| power_mw |  | 0.9242 | 0.8908 |  |  |
+| preset_band |  | 6 | 6 |  |  |
+| preset_vctrl |  | 0.3836 | 0.3762 |  |  |
+| fmin_matched_ghz |  | 3.4998 | 3.5267 |  |  |
+| fmax_matched_ghz |  | 6.2311 | 6.1037 |  |  |
+| fmin_seed_ghz |  | 3.5113 | 3.5390 |  |  |
+| fmax_seed_ghz |  | 6.2181 | 6.0898 |  |  |
+| fmin_ghz | <= 4.0 | 3.5113 (met) | 3.5390 (met) |  |  |
+| fmax_ghz | >= 4.8 | 6.2181 (met) | 6.0898 (met) |  |  |
+| drift_margin_mv | >= 0 | -77.13 (missed) | -30.85 (missed) |  |  |
+| drift_vctrl_mv |  | 146.27 | 100.24 |  |  |
+| drift_freq_pct |  | 3.865 | 3.059 |  |  |
+| drift_worst_target_ghz |  | 4.690 | 4.660 |  |  |
+| drift_worst_band |  | 8 | 8 |  |  |
+| vco_settling_pct |  | 0.0147 | 0.0166 |  |  |
+
+The vco bench also prints the frequency (GHz) and the gain (GHz/V) of every band at the low end of the usable window (lo), at vpre (pre) and at the high end (hi).
+
+Slow, low passives, commit 0d9d02c:
+
+| band | f_lo (GHz) | f_pre (GHz) | f_hi (GHz) | kvco_lo (GHz/V) | kvco_pre (GHz/V) | kvco_hi (GHz/V) |
+|---|---|---|---|---|---|---|
+| 0 | 3.7762 | 3.6329 | 3.4998 | -1.1680 | -1.0881 | -1.0082 |
+| 1 | 3.9025 | 3.7512 | 3.6179 | -1.2633 | -1.1206 | -0.9780 |
+| 2 | 4.0421 | 3.8904 | 3.7488 | -1.2343 | -1.1544 | -1.0744 |
+| 3 | 4.1768 | 4.0168 | 3.8754 | -1.3327 | -1.1866 | -1.0405 |
+| 4 | 4.3249 | 4.1644 | 4.0151 | -1.3088 | -1.2198 | -1.1307 |
+| 5 | 4.4689 | 4.2998 | 4.1500 | -1.4083 | -1.2556 | -1.1030 |
+| 6 | 4.6241 | 4.4543 | 4.2965 | -1.3845 | -1.2899 | -1.1953 |
+| 7 | 4.7794 | 4.6002 | 4.4425 | -1.4952 | -1.3262 | -1.1572 |
+| 8 | 4.9447 | 4.7658 | 4.5997 | -1.4595 | -1.3583 | -1.2571 |
+| 9 | 5.1095 | 4.9211 | 4.7544 | -1.5691 | -1.3981 | -1.2270 |
+| 10 | 5.2865 | 5.0977 | 4.9220 | -1.5377 | -1.4349 | -1.3320 |
+| 11 | 5.4611 | 5.2624 | 5.0867 | -1.6551 | -1.4740 | -1.2929 |
+| 12 | 5.6499 | 5.4516 | 5.2667 | -1.6150 | -1.5088 | -1.4026 |
+| 13 | 5.8345 | 5.6259 | 5.4411 | -1.7364 | -1.5487 | -1.3610 |
+| 14 | 6.0359 | 5.8272 | 5.6327 | -1.6987 | -1.5874 | -1.4761 |
+| 15 | 6.2311 | 6.0121 | 5.8179 | -1.8218 | -1.6270 | -1.4321 |
+
+Slow, low passives, commit de1118d:
+
+| band | f_lo (GHz) | f_pre (GHz) | f_hi (GHz) | kvco_lo (GHz/V) | kvco_pre (GHz/V) | kvco_hi (GHz/V) |
+|---|---|---|---|---|---|---|
+| 0 | 3.8157 | 3.6655 | 3.5267 | -1.2273 | -1.1380 | -1.0488 |
+| 1 | 3.9368 | 3.7786 | 3.6393 | -1.3203 | -1.1710 | -1.0216 |
+| 2 | 4.0703 | 3.9114 | 3.7651 | -1.2997 | -1.2016 | -1.1035 |
+| 3 | 4.1986 | 4.0314 | 3.8848 | -1.3983 | -1.2355 | -1.0726 |
+| 4 | 4.3395 | 4.1721 | 4.0176 | -1.3684 | -1.2672 | -1.1659 |
+| 5 | 4.4748 | 4.2992 | 4.1446 | -1.4654 | -1.3002 | -1.1351 |
+| 6 | 4.6220 | 4.4463 | 4.2828 | -1.4316 | -1.3355 | -1.2395 |
+| 7 | 4.7674 | 4.5816 | 4.4191 | -1.5536 | -1.3711 | -1.1886 |
+| 8 | 4.9224 | 4.7381 | 4.5659 | -1.4998 | -1.4035 | -1.3073 |
+| 9 | 5.0754 | 4.8812 | 4.7096 | -1.6186 | -1.4399 | -1.2613 |
+| 10 | 5.2402 | 5.0461 | 4.8651 | -1.5790 | -1.4765 | -1.3740 |
+| 11 | 5.4003 | 5.1968 | 5.0166 | -1.6945 | -1.5110 | -1.3274 |
+| 12 | 5.5751 | 5.3714 | 5.1821 | -1.6602 | -1.5471 | -1.4340 |
+| 13 | 5.7432 | 5.5298 | 5.3408 | -1.7771 | -1.5845 | -1.3920 |
+| 14 | 5.9274 | 5.7142 | 5.5155 | -1.7352 | -1.6214 | -1.5076 |
+| 15 | 6.1037 | 5.8798 | 5.6823 | -1.8660 | -1.6590 | -1.4520 |
+
+Fast, high passives, commit 77da7f1:
+
+| band | f_lo (GHz) | f_pre (GHz) | f_hi (GHz) | kvco_lo (GHz/V) | kvco_pre (GHz/V) | kvco_hi (GHz/V) |
+|---|---|---|---|---|---|---|
+| 0 | 2.1774 | 2.0346 | 1.8995 | -1.2437 | -1.1776 | -1.1116 |
+| 1 | 2.2673 | 2.1149 | 1.9782 | -1.3572 | -1.2249 | -1.0927 |
+| 2 | 2.3712 | 2.2173 | 2.0699 | -1.3328 | -1.2766 | -1.2205 |
+| 3 | 2.4707 | 2.3068 | 2.1587 | -1.4558 | -1.3221 | -1.1884 |
+| 4 | 2.5851 | 2.4181 | 2.2597 | -1.4512 | -1.3790 | -1.3068 |
+| 5 | 2.6960 | 2.5178 | 2.3578 | -1.5864 | -1.4329 | -1.2795 |
+| 6 | 2.8201 | 2.6402 | 2.4689 | -1.5618 | -1.4880 | -1.4143 |
+| 7 | 2.9436 | 2.7513 | 2.5789 | -1.7137 | -1.5453 | -1.3769 |
+| 8 | 3.0831 | 2.8888 | 2.7040 | -1.6855 | -1.6062 | -1.5269 |
+| 9 | 3.2204 | 3.0127 | 2.8253 | -1.8463 | -1.6742 | -1.5020 |
+| 10 | 3.3750 | 3.1649 | 2.9649 | -1.8234 | -1.7378 | -1.6522 |
+| 11 | 3.5288 | 3.3048 | 3.1020 | -1.9878 | -1.8082 | -1.6286 |
+| 12 | 3.7021 | 3.4758 | 3.2586 | -1.9555 | -1.8792 | -1.8030 |
+| 13 | 3.8739 | 3.6313 | 3.4128 | -2.1582 | -1.9538 | -1.7493 |
+| 14 | 4.0691 | 3.8244 | 3.5896 | -2.1157 | -2.0318 | -1.9478 |
+| 15 | 4.2619 | 4.0002 | 3.7646 | -2.3282 | -2.1071 | -1.8859 |
+
+Fast, high passives, commit 2891488:
+
+| band | f_lo (GHz) | f_pre (GHz) | f_hi (GHz) | kvco_lo (GHz/V) | kvco_pre (GHz/V) | kvco_hi (GHz/V) |
+|---|---|---|---|---|---|---|
+| 0 | 2.1774 | 2.0352 | 1.8994 | -1.2326 | -1.1776 | -1.1227 |
+| 1 | 2.2677 | 2.1151 | 1.9782 | -1.3604 | -1.2269 | -1.0934 |
+| 2 | 2.3710 | 2.2173 | 2.0698 | -1.3279 | -1.2763 | -1.2248 |
+| 3 | 2.4708 | 2.3066 | 2.1586 | -1.4614 | -1.3229 | -1.1844 |
+| 4 | 2.5851 | 2.4183 | 2.2604 | -1.4504 | -1.3756 | -1.3009 |
+| 5 | 2.6962 | 2.5179 | 2.3576 | -1.5878 | -1.4345 | -1.2812 |
+| 6 | 2.8203 | 2.6400 | 2.4687 | -1.5673 | -1.4899 | -1.4125 |
+| 7 | 2.9438 | 2.7518 | 2.5790 | -1.7091 | -1.5456 | -1.3821 |
+| 8 | 3.0828 | 2.8887 | 2.7035 | -1.6836 | -1.6071 | -1.5306 |
+| 9 | 3.2200 | 3.0128 | 2.8258 | -1.8413 | -1.6707 | -1.5001 |
+| 10 | 3.3747 | 3.1647 | 2.9647 | -1.8215 | -1.7371 | -1.6527 |
+| 11 | 3.5279 | 3.3045 | 3.1020 | -1.9822 | -1.8047 | -1.6272 |
+| 12 | 3.7022 | 3.4753 | 3.2586 | -1.9661 | -1.8799 | -1.7936 |
+| 13 | 3.8735 | 3.6313 | 3.4129 | -2.1532 | -1.9517 | -1.7502 |
+| 14 | 4.0693 | 3.8253 | 3.5896 | -2.1027 | -2.0329 | -1.9632 |
+| 15 | 4.2620 | 4.0007 | 3.7645 | -2.3214 | -2.1085 | -1.8956 |
+
+## Failures
+
+### Driver bench before the ring had settled
+
+At commit 0920087 the driver bench stopped at the slow and cold crossing with no ring edge in its first window (band 15, 6.5 to 7.5 ns), and it stopped in the same way at the plain ss corner. The bias of commit cb94b3c, with devices four to sixteen times larger, settles much later after the supply ramp, and the ring's first full swing came at 10.5 ns at the crossing and at 9.9 ns at ss. The driver block itself was not at fault.
+
+The driver bench now opens its first window at 20 ns, as the vco bench does, and fails unless the ring's frequency over the nanosecond before the first window of each deck lies within 0.5 % of that window's (commit 0d9d02c). The driver then met both rows at all four crossings. No crossing row was added, because the plain ss corner fails the same way and holds the mended bench in CI on every run.
+
+The first mended run stopped because the driver decks did not write ck, which the settling check reads, so ck was added to their output before the commit.
+
+### Oscillator range with high passives at ff
+
+At ff with resistors and capacitors at +20 % (commit 77da7f1), no band reaches 4.4 GHz. Band 15 runs at 4.26 GHz at the low end of the control window (0.232 V), 4.00 GHz at vpre and 3.76 GHz at the high end (0.468 V), and band 0 at 2.03 GHz at vpre. The vco bench stops there, so its range, overlap, drift and bias rows are not measured. The driver bench's band search at commit de1118d, whose oscillator and bias files are those of 77da7f1, again found band 15 at 4.01 GHz at vpre, so its figures at this crossing cover 4.0 GHz alone. The vco bench at commit 2891488, with the later bias (its preset ladder and calibration steps changed), stops in the same way with band 15 at 4.26, 4.00 and 3.76 GHz. The bias mismatch figure printed before the stop is 4.967 % against the 5 % limit, the closest of any run.
+
+The ring source current falls faster than the bias resistor rises, and it is lower where the thresholds are low. The bias operating-point deck of the vco bench, run alone on the cells of commit 77da7f1 with only the model file, temperature, supply and scales changed, gives these currents at gain code 3:
+
+| process | vdd (V) | temp (°C) | res_scale | ring source (mA) | detector tail (uA) |
+|---|---|---|---|---|---|
+| tt | 0.70 | 25 | 1.0 | 1.032 | 12.09 |
+| ss | 0.665 | 125 | 1.2 | 0.838 | 9.22 |
+| ss | 0.665 | -40 | 1.2 | 0.946 | 10.16 |
+| ff | 0.735 | -40 | 0.8 | 1.224 | 15.75 |
+| ff | 0.735 | -40 | 1.0 | 0.884 | 12.44 |
+| ff | 0.735 | -40 | 1.2 | 0.672 | 10.26 |
+
+cap_scale leaves these currents unchanged. At ff a resistor 20 % above nominal takes 24 % off the ring source, and the ring then runs on less current than at the ss corner, with the band bank capacitors 20 % larger. The case stays listed, because the oscillator and the bias are not mended here. A fix must make the ring source less dependent on the bias resistor and on the threshold, or move the band bank so that 4.0 to 4.8 GHz stays covered at this crossing.
+
+### Drift of a locked loop with low passives at ss
+
+At ss with resistors and capacitors at -20 %, the vco bench meets range, overlap and bias mismatch but misses its lock-over-temperature row (at least 0 mV). At commit 0d9d02c the least distance of vctrl to the usable window was -77.13 mV, and at commit de1118d, after the bias was re-centred, it was -30.85 mV. In the second run a loop locked at 125 °C near 4.66 GHz in band 8 needs vctrl to move 100.24 mV at -40 °C with no band change, for a 3.06 % frequency drift, and leaves the window. The row holds the temperature compensation of the oscillator (review of the first loop, finding R3-1), and the oscillator and the bias are not mended here, so the case stays listed. The vco bench was not run at the plain ss corner in this work, so whether the low passives make the drift worse is not known from these runs.
+
+## Runs not made
+
+- The vco bench at the slow and cold and at the fast and hot crossings. Its own project rows run it there in CI.
+- Any run of the oscillator or the bias after a fix for the high-passive case at ff, since none exists yet.
+- The pdpi bench at the slow and cold crossing with the bench of commit 466ecbc or later. That run used the bench of commit 0920087, before the window runs held out's mean at the window end, and neither temperature-crossing run had the 10 ps window steps and four lead cycles of commit 77da7f1.
+- The driver and pdpi benches at the temperature crossings with the bias of commit 0e7ba92 or later. Only the vco bench at fast with high passives and the driver bench at the tt corner were run with the bias of commit 63a7bc0 or later.
+- The mended driver bench at the plain ff corner. It was run at the ss and tt corners and at all four crossings.
+- No crossing row was added to the configuration, because the only case mended (the driver bench) fails in the same way at the plain ss corner.
