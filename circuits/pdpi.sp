@@ -1,7 +1,7 @@
 .subckt pdpi vdd vss ref refb fba fbab fbb fbbb t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 vbn vbp out dmy park
 
 * loads, also the charge pump, off while parked
-Nloadout out load vdd vdd pmos_lvt l=84n nfin=62 asej=8.68e-14 adej=8.68e-14 psej=3.448e-6 pdej=3.448e-6 $ half the detector current, near 8x the bias copy
+Nloadout out load vdd vdd pmos_lvt l=84n nfin=62 asej=8.68e-14 adej=8.68e-14 psej=3.448e-6 pdej=3.448e-6 $ half the detector current, at the density of the vbp diode
 Nloaddmy dmy load vdd vdd pmos_lvt l=84n nfin=62 asej=8.68e-14 adej=8.68e-14 psej=3.448e-6 pdej=3.448e-6 $ matches Nloadout
 Nloadn load park_b vbp vss nmos_slvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ passes vbp to the load gates, no dc current
 Nloadp load park vbp vdd pmos_slvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7
@@ -12,8 +12,8 @@ Nparkp park_b park vdd vdd pmos_rvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=
 Nparkn park_b park vss vss nmos_rvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Ntails tails park_b vss vss nmos_rvt l=21n nfin=256 asej=3.584e-13 adej=3.584e-13 psej=1.392e-5 pdej=1.392e-5 $ 16 fins a unit, rvt leaks little while parked
 
-* tail bias: the tails have four times the W/L of the bias unit, so they saturate about
-* 80 mV lower and keep their current at the low end of the window
+* tail bias: the tails have four times the W/L of the bias unit, so they saturate at about
+* half its vds and keep their current at the low end of the window
 Ncopy copy vbn vss vss nmos_rvt l=336n nfin=16 asej=2.24e-14 adej=2.24e-14 psej=9.64e-7 pdej=9.64e-7 $ copy of the bias unit
 Nmirror copy copy vdd vdd pmos_lvt l=336n nfin=128 asej=1.792e-13 adej=1.792e-13 psej=7.012e-6 pdej=7.012e-6 $ lvt near weak inversion puts copy at the vds of the bias unit
 Nmirrorout vtail copy vdd vdd pmos_lvt l=336n nfin=128 asej=1.792e-13 adej=1.792e-13 psej=7.012e-6 pdej=7.012e-6 $ matches Nmirror
