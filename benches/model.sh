@@ -739,7 +739,7 @@ settled=$(awk 'END { print $2 }' "$SIGNOFF_DIR/settle.settling.txt" 2>/dev/null)
 [ -n "$step_edge" ] && [ -n "$settled" ] || die "the settling run made no check (see $SIGNOFF_DIR/settle.log)"
 meas span "$SIGNOFF_DIR/settle.txt" --to "$settled" > /dev/null
 
-# per-cycle phase error from the step on, then the model from the same preset and step
+# per-cycle phase error from the step on
 meas trace "$SIGNOFF_DIR/settle.txt" --ref "v(ref)" --fba "v(xtonra.fba)" --fbb "v(xtonra.fbb)" \
     --w-cols "$WEIGHTS" --fref "$FREF" --level "$LEVEL" --from "$(calc "$step_edge - 50e-12")" \
     > "$SIGNOFF_DIR/transistor_trace.txt"
