@@ -24,7 +24,7 @@ On release the common source falls by about 0.3 V and pulls vtail down by about 
 
 ## Preset
 
-The preset switches on C1 are slvt pairs of 96 fins (about 90 Ohm at ss, from the drop and the slope of C1 during a psel step), and those on vctrl are lvt pairs of 16 fins. With the detector parked, C1 follows vpre within the switch drop, and the settling of a psel step is set by the source resistance of vpre in the bias. The effective resistance from the 63 % point of C1's step (preset_r_ohm, the model's preset_r) is 210 to 310 Ohm.
+The preset switches on C1 are slvt pairs of 96 fins (about 90 Ohm at ss, from the drop and the slope of C1 during a psel step), and those on vctrl are lvt pairs of 16 fins. With the detector parked, C1 follows vpre within the switch drop, and the settling of a psel step is set by the source resistance of vpre in the bias. The effective resistance from the 63 % point of C1's step (preset_r_ohm, the model's preset_r) is 160 to 250 Ohm with the present bias.
 
 ## Bench
 
@@ -67,11 +67,20 @@ Runs of `signoff sim signoff/tonra.toml pdpi --corner C -j 1` on 2026-12-20 (sch
 | preset_r_ohm | 264 | 312 | 213 |
 | CPU time (s) | 878 | 691 | 820 |
 
+The bias gained a 100 Ohm preset ladder after these runs. Its detector currents are unchanged (within 0.1 uA at the operating point), so only the park deck was run again, alone, with the bench's deck and reductions at each corner (same date, schematic). It gives:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| parked_current_ua | 0.211 | 0.375 | 0.176 |
+| preset_hold_mv, preset_hold_c1_mv | 1.91, 0.52 | 2.06, 2.70 | 2.96, 0.19 |
+| preset_error_20ns_mv | 7.6 | 19.5 | 1.4 |
+| preset_r_ohm | 200 | 246 | 159 |
+
 The mean net current into out while parked, by psel level (00, 01, 10), is +0.01, -0.17 and +0.22 uA at tt, +0.04, -0.22 and +0.39 uA at ss, and +0.02, -0.13 and +0.17 uA at ff (positive into out). Its sign follows the buffer's offset, which is positive at the low end of the window and negative at the high end.
 
 ## Not met or not done
 
 - INL rms over codes (worst seed and end) is above the 0.15 LSB design target of design review DR-9 (figures above). The bow sits at the low end of the window. Matched at ss and the low end, with two cycles a code, an ideal buffer on dmy took the rms from 0.21 to 0.16 LSB, doubling C2 did the same, and both together gave 0.11 LSB. The remaining error thus follows dmy and the 1 GHz ripple of out and dmy (pending row ugbuf-ripple) rather than the tails' headroom. Longer tails (l=672n) and wider steering or feedback switches made it worse.
 - The static offset at quadrature (iout at w = 8) moves along the window, from -4 to -7 uA at the low end to -18 to -20 uA at the high end, because the loads (l=84n, at the density of the bias's vbp diode) lose current at low vsd. The loop absorbs it as a static phase offset of up to about 120 ps at ss.
-- 20 ns after a psel step of 100 to 170 mV, C1 is still 5 to 27 mV from vpre (preset_error_20ns_mv). The switch is about a third of the resistance, and the rest is the source of vpre in the bias.
+- 20 ns after a psel step, C1 is still 1.4 to 19.5 mV from vpre (preset_error_20ns_mv, worst at ss). The switch is about 90 Ohm of the 160 to 250 Ohm, and the rest is the source of vpre in the bias.
 - The bench takes 11.5 to 14.6 CPU-minutes a corner, against 16 to 17 for the first cut, which measured at vdd/2 only. A transfer run now costs about a quarter of the first cut's (one cycle a code, 20 ps steps), but there are twice as many. Steps of 30 ps moved single codes by up to 0.17 uA (0.07 LSB), and gear integration moved the matched INL at tt by 0.04 LSB, so neither was taken.
