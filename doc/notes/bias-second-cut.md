@@ -33,9 +33,9 @@ The vbp diode (pmos_lvt, l = 84 nm, 256 fins) has the density of the pdpi loads,
 
 ## Preset and calibration steps
 
-vpre comes from a 350 + 350 ohm ladder between an enable header and footer, so it sits at vdd/2 with about 190 ohm of source resistance (175 ohm of resistor and the two ladder switches). The calibration steps drive a replica of the detector current into that ladder: an up-step source mirrors feed_p and a down-step sink mirrors vbn, each about 34 unit tails, switched in by psel0 and psel1. The step is dV = I(code) x 190 ohm, so the count difference of the calibration measures I x R x Kvco. A parked detector residue of 5 uA moves vpre by about 1 mV.
+vpre comes from a 200 + 200 ohm ladder between an enable header and footer, so it sits at vdd/2 with about 110 ohm of source resistance (100 ohm of resistor and the two ladder switches) and 1.75 mA in the ladder at tt. The calibration steps drive a replica of the detector current into that ladder: an up-step source mirrors feed_p and a down-step sink mirrors vbn, each about 64 unit tails, switched in by psel0 and psel1. The step is dV = I(code) x 110 ohm, so the count difference of the calibration measures I x R x Kvco. A parked detector residue of 5 uA moves vpre by about 0.5 mV.
 
-The steps reach C1 through the filter's preset switch. In a transient of the bias and filter alone (not part of a bench, bias of the first commit of this cut), 20 ns after psel changed C1 had covered 90 % of an 86 mV step at tt (the switch's 200 ohm and the ladder's 190 ohm against 35 pF), 79 % at ss and -40 C, and 97 % at ff and 125 C.
+The steps reach C1 through the filter's preset switch. In transients of the bias and filter alone (not part of a bench, 2026-12-20, schematic), 20 ns after psel changed C1 had covered 96 to 98 % of a step at tt, 87 to 92 % at ss (-40 and 125 C) and 98 to 100 % at ff. With the first ladder of 350 + 350 ohm the same runs gave 89 to 91 % at tt and 76 to 80 % at ss, so the ladder was lowered at the cost of 0.5 mW.
 
 ## Figures
 
@@ -43,24 +43,24 @@ All figures come from `signoff sim signoff/tonra.toml vco -j 1 --corner C --at t
 
 | figure | tt, 25 C, 0.70 V | ss, 125 C, 0.665 V | ff, -40 C, 0.735 V | ss, -40 C, 0.665 V | ff, 125 C, 0.665 V |
 |---|---|---|---|---|---|
-| unit tail copy at code 3 (uA) | 12.09 | 9.22 | 15.75 | 10.16 | 13.49 |
+| unit tail copy at code 3 (uA) | 12.09 | 9.21 | 15.75 | 10.15 | 13.49 |
 | 8-fin load copy at code 3 (uA) | 12.31 | 9.46 | 15.95 | 10.41 | 13.70 |
 | ring source copy (mA) | 1.032 | 0.838 | 1.224 | 0.946 | 1.153 |
-| bias power (mW) | 1.55 | 1.15 | 2.10 | 1.23 | 1.67 |
+| bias power (mW) | 2.03 | 1.50 | 2.76 | 1.60 | 2.20 |
 | vpre (V) | 0.350 | 0.331 | 0.369 | 0.332 | 0.333 |
-| up and down step at code 3 (mV) | 85.7, 80.4 | 79.6, 74.7 | 88.5, 83.6 | 87.3, 79.9 | 76.6, 72.8 |
-| up and down step at code 0 (mV) | 54.3, 51.6 | 52.3, 50.1 | 55.6, 53.2 | 54.8, 51.0 | 49.9, 48.1 |
-| up and down step at code 7 (mV) | 148.5, 140.2 | 127.7, 116.9 | 161.9, 153.8 | 151.3, 137.9 | 127.9, 119.9 |
-| I(0) to I(7) over I(3) | 0.636, 0.756, 0.887, 1, 1.207, 1.417, 1.632, 1.805 | 0.668, 0.783, 0.902, 1, 1.200, 1.361, 1.509, 1.615 | 0.629, 0.751, 0.883, 1, 1.214, 1.443, 1.689, 1.899 | 0.632, 0.753, 0.886, 1, 1.205, 1.414, 1.623, 1.787 | 0.660, 0.775, 0.897, 1, 1.212, 1.393, 1.570, 1.706 |
+| up and down step at code 3 (mV) | 92.8, 87.1 | 85.9, 80.8 | 95.9, 90.6 | 94.5, 86.5 | 82.8, 78.8 |
+| up and down step at code 0 (mV) | 58.9, 55.9 | 56.7, 54.2 | 60.2, 57.6 | 59.5, 55.3 | 54.0, 52.1 |
+| up and down step at code 7 (mV) | 158.4, 150.6 | 136.1, 125.5 | 173.3, 165.6 | 161.2, 148.1 | 136.6, 128.8 |
+| I(0) to I(7) over I(3) | 0.635, 0.756, 0.887, 1, 1.207, 1.417, 1.632, 1.805 | 0.668, 0.783, 0.902, 1, 1.200, 1.361, 1.509, 1.616 | 0.629, 0.750, 0.883, 1, 1.214, 1.443, 1.688, 1.899 | 0.631, 0.753, 0.885, 1, 1.205, 1.414, 1.623, 1.787 | 0.660, 0.775, 0.897, 1, 1.212, 1.393, 1.571, 1.707 |
 | geometric mean step r | 1.161 | 1.134 | 1.171 | 1.160 | 1.145 |
 | worst seed: tail, load, ring (%) | 3.18, 3.47, 2.16 | 2.37, 2.82, 1.49 | 3.85, 4.17, 2.85 | 3.40, 3.84, 2.21 | 2.73, 3.10, 1.89 |
-| fmin_ghz (at most 4.0) | 2.939 | 2.418 | 3.624 | 2.267 | 3.910 |
+| fmin_ghz (at most 4.0) | 2.940 | 2.417 | 3.624 | 2.267 | 3.910 |
 | fmax_ghz (at least 4.8) | 5.630 | 5.000 | 6.214 | 4.903 | 6.426 |
-| overlap_pct (at least 30) | 56.9 | 33.1 | 69.6 | 39.8 | 62.4 |
-| drift_margin_mv (at least 0) | -87.6 | -57.0 | -112.3 | -57.9 | -105.7 |
-| drift_freq_pct, worst band at vpre | 6.10 | 4.13 | 7.94 | 3.73 | 6.86 |
-| vco and buffer power near 4.4 GHz (mW) | 0.850 | 0.671 | 1.063 | 0.699 | 0.936 |
-| vco bench CPU time | 10 min 42 s | 7 min 46 s | 9 min 36 s | 7 min 48 s | 8 min 57 s |
+| overlap_pct (at least 30) | 56.8 | 32.7 | 69.6 | 39.7 | 62.4 |
+| drift_margin_mv (at least 0) | -88.0 | -58.0 | -112.5 | -58.4 | -105.9 |
+| drift_freq_pct, worst band at vpre | 6.10 | 4.11 | 7.93 | 3.69 | 6.86 |
+| vco and buffer power near 4.4 GHz (mW) | 0.849 | 0.672 | 1.063 | 0.700 | 0.938 |
+| vco bench CPU time | 9 min 14 s | 7 min 15 s | 7 min 52 s | 6 min 24 s | 7 min 33 s |
 
 fmin_ghz and fmax_ghz are the worse of the matched bias and of the seed that gives the fastest (band 0) or slowest (band 15) ring. The bias currents follow the corner: the detector current at ss and 125 C is about 0.76 of tt and at ff and -40 C about 1.30, because it follows 1/res_scale. Times a resistor of the filter's kind it stays within 0.89 to 1.04 of tt over the five runs.
 
@@ -78,9 +78,9 @@ The vco bench applies sigma(Vt) = 1.2 mV um / sqrt(nfin x 0.070 um x L) to every
 
 ## Not met
 
-- lock_over_temperature is missed at every corner (-57 to -112 mV). Band search leaves a target up to half a band step (about 2.2 %) from the band's vpre frequency, and the usable window then allows only 1 to 2 % of further drift, while the ring still moves 3.7 to 7.9 % over -40 to 125 C (worst band near 4.4 GHz, at vpre). The temperature slope that suits tt is too weak at ff and too strong at ss, so no core density meets all three. The slow vctrl tracking path named in design review R3-1 (a vctrl input to the bias that pulls the ring source so that vctrl returns to vpre, well below the loop bandwidth) is needed and is not built. It would add a port vctrl to the bias.
+- lock_over_temperature is missed at every corner (-58 to -113 mV). Band search leaves a target up to half a band step (about 2.2 %) from the band's vpre frequency, and the usable window then allows only 1 to 2 % of further drift, while the ring still moves 3.7 to 7.9 % over -40 to 125 C (worst band near 4.4 GHz, at vpre). The temperature slope that suits tt is too weak at ff and too strong at ss, so no core density meets all three. The slow vctrl tracking path named in design review R3-1 (a vctrl input to the bias that pulls the ring source so that vctrl returns to vpre, well below the loop bandwidth) is needed and is not built. It would add a port vctrl to the bias.
 - The range margins are narrow: fmax at ss and -40 C is 2.1 % above 4.8 GHz and fmin at ff and 125 C 2.2 % below 4.0 GHz, both with the worst seed. The band overlap at ss and 125 C is 33 % against 30 % (see the note on the ring range lost to the resistor spread).
-- The calibration steps settle onto C1 to 79 to 97 % within 20 ns, limited by the filter's preset switch (about 200 ohm), and the steps at code 7 are 3 to 4 % smaller than the tail ratio predicts.
+- At ss the calibration steps settle onto C1 to only 87 to 92 % within 20 ns (42 pF behind the preset switch and the ladder), and the steps at code 7 are 3 to 5 % smaller than the tail ratio predicts.
 - The bias takes about 20 ns to settle after en at ss and 125 C, because its long mirrors load the core.
-- The bias draws 1.15 to 2.1 mW, against 0.53 to 0.96 mW for the first loop's bias, mostly in the 1 mA ladder and the larger diodes.
+- The bias draws 1.5 to 2.8 mW, against 0.53 to 0.96 mW for the first loop's bias, mostly in the 1.75 mA ladder and the larger diodes.
 - The passives-against-transistors crossings were not run. Neither were the pdpi, div, driver, model and loop benches with the new bias; the vbpv copy in the pdpi bench (an rvt device at 42 nm) no longer matches the ring's source.
