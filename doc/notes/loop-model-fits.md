@@ -16,10 +16,31 @@
 | `preset_r` | dc deck | The change of C1's node for 10 uA pushed into it with pre high. |
 | `filter` | netlist | R, C1 and C2 of the lpf cell, scaled by the corner's res_scale and cap_scale. |
 
-The band decks start from an operating point that holds the ring's nodes at a snapshot of a running ring, so the ring runs from the first picosecond with the bias settled. The divider deck needs `uic` for its TSPC flops and starts from zero, as the IP does at enable.
+The band decks start from an operating point that holds the ring's nodes at a snapshot of a running ring, so the ring starts within about 2 ns with the bias already settled. The divider deck needs `uic` for its TSPC flops and starts from zero, as the IP does at enable.
 
 ## Loop run
 
 The preset is what the logic would leave. The model's cold start (`tonra-model run --event coldstart`, band search and gain calibration in the logic) gives the band and gain code, and vctrl for the target in that band is interpolated from the fitted points. C1, vctrl and dmy start at that voltage and the ring at a running snapshot. The run needs `uic` for the TSPC flops, so the bias starts from zero and takes about 12 ns to settle. The reference is held low until then, which leaves the detector at its offset current while the feedback runs.
 
 At 12 ns the run stops, reads the last FBA edge and its weight, and starts the reference (an `alter` of its pulse) so that the interpolated feedback edge two cycles later comes 100 ps after quadrature. From 100 ns after that reference edge the run stops every 20 ns. It ends when the frequency error over the last 80 ns (40 reference cycles) is no lower than over the window 20 ns earlier, or 400 ns after the edge. The lock figures and power are taken over the last 40 reference cycles. The per-cycle phase error from the first reference edge on (`tonra-meas trace`) is compared with `tonra-model step` from the same preset and the same measured first error.
+
+## Results
+
+Schematic, NFRAC 8.825, 2026-12-20. The tt and ff columns are from `signoff sim signoff/tonra.toml model` with the circuits as committed at 17:23 UTC. The ss column is from the fits of the ss loop run (`signoff sim signoff/tonra.toml loop --corner ss`, circuits as committed at 16:23 UTC, before the bias and oscillator changes of 16:43), with `tonra-model figures` run on its parameter file. The bandwidth and phase margin figures come from the model.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| pd_current (uA) | 199.7 | 149.1 | 265.6 |
+| pd_offset (uA) | -10.0 | -10.3 | -13.2 |
+| pd_parked (nA) | 0.31 | 38.9 | -0.31 |
+| vs_pole (MHz) | 244.5 | 160.7 | 403.8 |
+| vco_start (ns) | 9.46 | 10.49 | 7.39 |
+| preset_r (ohm) | 166.4 | 318.6 | 125.7 |
+| vpre (V) | 0.350 | 0.331 | 0.369 |
+| FBA delay at modulus 8 (ps) | 71.3 | 100.0 | 51.9 |
+| bandwidth_min_mhz, bandwidth_max_mhz | 28.2, 40.3 | 30.9, 36.0 | 31.6, 38.2 |
+| phase_margin_deg | 58.8 | 55.6 | 61.9 |
+| cold_start_us, relock_ns | 1.698, 273 | 1.726, 333 | 1.636, 231 |
+| CPU time of the model bench (min) | 12.1 | | 13.5 |
+
+bandwidth_high (at most 32 MHz) is missed at every corner with these fits, and jitter_ps is not printed by the model yet.
