@@ -76,6 +76,8 @@ The bias gained a 100 Ohm preset ladder after these runs. Its detector currents 
 | preset_error_20ns_mv | 7.6 | 19.5 | 1.4 |
 | preset_r_ohm | 200 | 246 | 159 |
 
+Whole runs of the bench at tt and ss with this bias repeat these park figures and the INL figures of the first table to the last digit shown. The window runs move by a few mV (ripple_pp_mv 41.4 and 26.8, vds_tail_min 0.152 and 0.157 V), power_mw rises to 2.30 and 1.69 with the ladder's current, and the CPU time was 717 and 716 s.
+
 The mean net current into out while parked, by psel level (00, 01, 10), is +0.01, -0.17 and +0.22 uA at tt, +0.04, -0.22 and +0.39 uA at ss, and +0.02, -0.13 and +0.17 uA at ff (positive into out). Its sign follows the buffer's offset, which is positive at the low end of the window and negative at the high end.
 
 ## Not met or not done
