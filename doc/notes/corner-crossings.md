@@ -37,10 +37,15 @@ Every run is listed, the failed ones too. A run given --at judges the vco bench'
 | driver | fast, high passives | de1118d | `--corner ff --at res_scale=1.2 --at cap_scale=1.2 --at temp=-40 --at vdd=0.735` | 4.7 | 2 rows met, band 15 (4.01 GHz) at both ends, nothing reaches 4.8 GHz |
 | driver | none (ss corner) | de1118d | `--corner ss` | 4.7 | 2 rows met |
 | driver | none (tt corner) | 2891488 | `--corner tt` | 4.7 | 2 rows met |
+| driver | none (ff corner) | 2895bd9 | `--corner ff` | 4.4 | 2 rows met |
+| driver | slow and cold | 2895bd9 | `--corner ss --at temp=-40 --at vdd=0.665` | 4.1 | 2 rows met |
+| driver | fast and hot at low supply | 2895bd9 | `--corner ff --at temp=125 --at vdd=0.665` | 4.2 | 2 rows met |
 | pdpi | slow and cold | 0920087 | `--corner ss --at temp=-40 --at vdd=0.665` | 17.2 | 1 row met |
 | pdpi | fast and hot at low supply | 0d9d02c | `--corner ff --at temp=125 --at vdd=0.665` | 17.1 | 1 row met |
 | pdpi | slow, low passives | 77da7f1 | `--corner ss --at res_scale=0.8 --at cap_scale=0.8 --at temp=125 --at vdd=0.665` | 15.2 | 1 row met |
 | pdpi | fast, high passives | 77da7f1 | `--corner ff --at res_scale=1.2 --at cap_scale=1.2 --at temp=-40 --at vdd=0.735` | 15.4 | 1 row met |
+| pdpi | slow and cold | 2895bd9 | `--corner ss --at temp=-40 --at vdd=0.665` | 12.3 | 3 rows met |
+| pdpi | fast and hot at low supply | 2895bd9 | `--corner ff --at temp=125 --at vdd=0.665` | 12.2 | 3 rows met |
 | vco | slow, low passives | 0d9d02c | `--corner ss --at res_scale=0.8 --at cap_scale=0.8 --at temp=125 --at vdd=0.665` | 11.3 | 10 rows met, lock_over_temperature missed (-77.13 mV) |
 | vco | slow, low passives | de1118d | `--corner ss --at res_scale=0.8 --at cap_scale=0.8 --at temp=125 --at vdd=0.665` | 8.3 | 10 rows met, lock_over_temperature missed (-30.85 mV) |
 | vco | fast, high passives | 77da7f1 | `--corner ff --at res_scale=1.2 --at cap_scale=1.2 --at temp=-40 --at vdd=0.735` | 5.3 | 11 not measured, stopped, no band covers 4.4 GHz |
@@ -48,9 +53,9 @@ Every run is listed, the failed ones too. A run given --at judges the vco bench'
 
 ## Figures
 
-Each table holds every figure that the bench printed, one column a crossing. A limit is shown where a row of the configuration holds the figure, and "met" or "missed" is the run's own verdict. "Not judged" marks a row that was added to the configuration after the run was made.
+Each table holds every figure that the bench printed, one column a run, with its commit where a crossing was run twice. A limit is shown where a row of the configuration holds the figure, and "met" or "missed" is the run's own verdict. "Not judged" marks a row that was added to the configuration after the run was made.
 
-INL rms lies between 0.20 and 0.25 LSB at every crossing, above the 0.15 LSB design target of the design review (finding DR-9). No row of the configuration holds it. The pdpi runs were made before commit b503300, which changed preset_hold_mv into vctrl's distance from vpre, so their preset_hold_mv is the older measure.
+INL rms lies between 0.19 and 0.25 LSB at every crossing, above the 0.15 LSB design target of the design review (finding DR-9). No row of the configuration holds it. The pdpi runs before commit b503300 (all but those at 2895bd9) print the older measure of preset_hold_mv, which that commit changed into vctrl's distance from vpre.
 
 ### div
 
@@ -81,65 +86,66 @@ INL rms lies between 0.20 and 0.25 LSB at every crossing, above the 0.15 LSB des
 
 ### driver
 
-| figure | limit | slow and cold | fast and hot | slow, low passives | fast, high passives |
-|---|---|---|---|---|---|
-| transition_ps | <= 25 | 15.29 (met) | 9.53 (met) | 15.11 (met) | 8.41 (met) |
-| duty_pct | >= 45 and <= 55 | 51.73 (met) | 50.78 (met) | 51.59 (met) | 50.52 (met) |
-| power_mw |  | 0.2088 | 0.1910 | 0.1778 | 0.2334 |
+| figure | limit | slow and cold (0920087) | slow and cold (2895bd9) | fast and hot (0d9d02c) | fast and hot (2895bd9) | slow, low passives (77da7f1) | fast, high passives (de1118d) |
+|---|---|---|---|---|---|---|---|
+| transition_ps | <= 25 | 15.29 (met) | 15.29 (met) | 9.53 (met) | 9.53 (met) | 15.11 (met) | 8.41 (met) |
+| duty_pct | >= 45 and <= 55 | 51.73 (met) | 51.84 (met) | 50.78 (met) | 50.82 (met) | 51.59 (met) | 50.52 (met) |
+| power_mw |  | 0.2088 | 0.2145 | 0.1910 | 0.1911 | 0.1778 | 0.2334 |
 
 ### pdpi
 
-| figure | limit | slow and cold | fast and hot | slow, low passives | fast, high passives |
-|---|---|---|---|---|---|
-| out_min_lo |  | 0.22863 | 0.205841 | 0.200227 | 0.215963 |
-| out_max_lo |  | 0.296417 | 0.25742 | 0.245205 | 0.246254 |
-| dmy_min_lo |  | 0.233907 | 0.208726 | 0.204909 | 0.217351 |
-| dmy_max_lo |  | 0.308175 | 0.264151 | 0.257538 | 0.246997 |
-| out_min_hi |  | 0.456953 | 0.439991 | 0.452299 | 0.45095 |
-| out_max_hi |  | 0.52128 | 0.495082 | 0.500968 | 0.483209 |
-| dmy_min_hi |  | 0.450873 | 0.423429 | 0.428676 | 0.445773 |
-| dmy_max_hi |  | 0.529061 | 0.48358 | 0.485396 | 0.475961 |
-| vds_tail_min |  | 0.172239 | 0.147017 | 0.129972 | 0.178293 |
-| ripple_pp_mv |  | 41.3 | 55.1 | 48.7 | 32.3 |
-| power_mw |  | 1.3597 | 1.86024 | 1.88716 | 1.62956 |
-| inl_matched_lo_lsb |  | 0.2276 | 0.2794 | 0.2884 | 0.1964 |
-| dnl_matched_lo_lsb |  | 0.1009 | 0.0907 | 0.0833 | 0.0612 |
-| inl_rms_matched_lo_lsb |  | 0.1671 | 0.1988 | 0.2059 | 0.1409 |
-| lsb_lo_ua |  | -2.0840 | -3.0677 | -2.6196 | -2.2949 |
-| inl_matched_hi_lsb |  | 0.0432 | 0.0816 | 0.0405 | 0.1067 |
-| dnl_matched_hi_lsb |  | 0.0186 | 0.0262 | 0.0139 | 0.0302 |
-| inl_rms_matched_hi_lsb |  | 0.0262 | 0.0502 | 0.0226 | 0.0770 |
-| lsb_hi_ua |  | -2.2927 | -3.3056 | -2.8701 | -2.4807 |
-| inl_matched_lsb |  | 0.2276 | 0.2794 | 0.2884 | 0.1964 |
-| inl_lsb | <= 0.5 | 0.3277 (met) | 0.3563 (met) | 0.3627 (met) | 0.3122 (met) |
-| dnl_lsb |  | 0.1409 | 0.1242 | 0.1139 | 0.1366 |
-| inl_rms_lsb |  | 0.2173 | 0.2380 | 0.2456 | 0.2002 |
-| parked_current_ua | <= 1.0 | 0.238 (not judged) | 0.277 (not judged) | 0.312 (not judged) | 0.221 (not judged) |
-| preset_hold_mv | <= 5 | 3.75 (not judged) | 2.36 (not judged) | 1.66 (not judged) | 1.75 (not judged) |
-| preset_error_20ns_mv |  | 27.07 | 5.58 | 8.27 | 21.70 |
-| preset_r_ohm |  | 296 | 237 | 269 | 264 |
+| figure | limit | slow and cold (0920087) | slow and cold (2895bd9) | fast and hot (0d9d02c) | fast and hot (2895bd9) | slow, low passives (77da7f1) | fast, high passives (77da7f1) |
+|---|---|---|---|---|---|---|---|
+| out_min_lo |  | 0.22863 | 0.208315 | 0.205841 | 0.207316 | 0.200227 | 0.215963 |
+| out_max_lo |  | 0.296417 | 0.235903 | 0.25742 | 0.255367 | 0.245205 | 0.246254 |
+| dmy_min_lo |  | 0.233907 | 0.213813 | 0.208726 | 0.214377 | 0.204909 | 0.217351 |
+| dmy_max_lo |  | 0.308175 | 0.248822 | 0.264151 | 0.277872 | 0.257538 | 0.246997 |
+| out_min_hi |  | 0.456953 | 0.461249 | 0.439991 | 0.441648 | 0.452299 | 0.45095 |
+| out_max_hi |  | 0.52128 | 0.490744 | 0.495082 | 0.492975 | 0.500968 | 0.483209 |
+| dmy_min_hi |  | 0.450873 | 0.454385 | 0.423429 | 0.430127 | 0.428676 | 0.445773 |
+| dmy_max_hi |  | 0.529061 | 0.496064 | 0.48358 | 0.49813 | 0.485396 | 0.475961 |
+| vds_tail_min |  | 0.172239 | 0.158628 | 0.147017 | 0.152866 | 0.129972 | 0.178293 |
+| ripple_pp_mv |  | 41.3 | 29.5 | 55.1 | 51.3 | 48.7 | 32.3 |
+| power_mw |  | 1.3597 | 1.8086 | 1.86024 | 2.48248 | 1.88716 | 1.62956 |
+| inl_matched_lo_lsb |  | 0.2276 | 0.1993 | 0.2794 | 0.2671 | 0.2884 | 0.1964 |
+| dnl_matched_lo_lsb |  | 0.1009 | 0.0905 | 0.0907 | 0.0820 | 0.0833 | 0.0612 |
+| inl_rms_matched_lo_lsb |  | 0.1671 | 0.1442 | 0.1988 | 0.1887 | 0.2059 | 0.1409 |
+| lsb_lo_ua |  | -2.0840 | -2.0906 | -3.0677 | -3.0711 | -2.6196 | -2.2949 |
+| inl_matched_hi_lsb |  | 0.0432 | 0.0438 | 0.0816 | 0.0828 | 0.0405 | 0.1067 |
+| dnl_matched_hi_lsb |  | 0.0186 | 0.0195 | 0.0262 | 0.0283 | 0.0139 | 0.0302 |
+| inl_rms_matched_hi_lsb |  | 0.0262 | 0.0266 | 0.0502 | 0.0529 | 0.0226 | 0.0770 |
+| lsb_hi_ua |  | -2.2927 | -2.2919 | -3.3056 | -3.3025 | -2.8701 | -2.4807 |
+| inl_matched_lsb |  | 0.2276 | 0.1993 | 0.2794 | 0.2671 | 0.2884 | 0.1964 |
+| inl_lsb | <= 0.5 | 0.3277 (met) | 0.3046 (met) | 0.3563 (met) | 0.3446 (met) | 0.3627 (met) | 0.3122 (met) |
+| dnl_lsb |  | 0.1409 | 0.1214 | 0.1242 | 0.1087 | 0.1139 | 0.1366 |
+| inl_rms_lsb |  | 0.2173 | 0.1992 | 0.2380 | 0.2288 | 0.2456 | 0.2002 |
+| parked_current_ua | <= 1.0 | 0.238 (not judged) | 0.205 (met) | 0.277 (not judged) | 0.293 (met) | 0.312 (not judged) | 0.221 (not judged) |
+| preset_hold_mv | <= 5 | 3.75 (not judged) | 1.74 (met) | 2.36 (not judged) | 2.46 (met) | 1.66 (not judged) | 1.75 (not judged) |
+| preset_error_20ns_mv |  | 27.07 | 17.66 | 5.58 | 2.90 | 8.27 | 21.70 |
+| preset_r_ohm |  | 296 | 227 | 237 | 181 | 269 | 264 |
+| preset_hold_c1_mv |  |  | 2.12 |  | 0.18 |  |  |
 
-The pdpi bench also prints the detector's mean output current (uA) at every weight code, at the low end (lo) and the high end (hi) of the control window.
+The pdpi bench also prints the detector's mean output current (uA) at every weight code, at the low end (lo) and the high end (hi) of the control window. The temperature crossings are taken from the runs at commit 2895bd9.
 
 | code | slow and cold lo | slow and cold hi | fast and hot lo | fast and hot hi | slow, low passives lo | slow, low passives hi | fast, high passives lo | fast, high passives hi |
 |---|---|---|---|---|---|---|---|---|
-| 0 | 17.949 | 7.90393 | 15.6412 | -1.51808 | 19.2842 | -1.94562 | 10.2038 | 3.73043 |
-| 1 | 15.715 | 5.65388 | 12.3512 | -4.86489 | 16.4464 | -4.81883 | 7.78439 | 1.18314 |
-| 2 | 13.5081 | 3.37912 | 9.08306 | -8.22766 | 13.6454 | -7.70987 | 5.36348 | -1.37233 |
-| 3 | 11.3632 | 1.10732 | 5.88938 | -11.5612 | 10.9131 | -10.5849 | 3.00582 | -3.88553 |
-| 4 | 9.23846 | -1.17204 | 2.7242 | -14.8895 | 8.21027 | -13.4602 | 0.668023 | -6.39024 |
-| 5 | 7.11892 | -3.46039 | -0.424029 | -18.2173 | 5.52456 | -16.3389 | -1.66418 | -8.89365 |
-| 6 | 5.00595 | -5.75547 | -3.55497 | -21.5436 | 2.85542 | -19.2203 | -3.98821 | -11.3934 |
-| 7 | 2.90072 | -8.05565 | -6.6668 | -24.8668 | 0.203976 | -22.1028 | -6.30279 | -13.8885 |
-| 8 | 0.804403 | -10.3594 | -9.75759 | -28.1853 | -2.42815 | -24.9849 | -8.60654 | -16.3779 |
-| 9 | -1.28177 | -12.6655 | -12.8257 | -31.4973 | -5.03955 | -27.8652 | -10.899 | -18.8604 |
-| 10 | -3.26959 | -14.9882 | -15.671 | -34.8442 | -7.62883 | -30.7424 | -13.1782 | -21.3349 |
-| 11 | -5.41888 | -17.2796 | -18.8863 | -38.0947 | -10.0632 | -33.6329 | -15.3327 | -23.7802 |
-| 12 | -7.46855 | -19.5849 | -21.8753 | -41.3788 | -12.7363 | -36.4813 | -17.693 | -26.2555 |
-| 13 | -9.38234 | -21.8923 | -24.7535 | -44.6834 | -15.252 | -39.3418 | -19.9273 | -28.7012 |
-| 14 | -11.5188 | -24.1873 | -27.7602 | -47.9025 | -17.6863 | -42.2018 | -22.1226 | -31.1153 |
-| 15 | -13.5218 | -26.4841 | -30.653 | -51.1548 | -20.199 | -45.0321 | -24.3407 | -33.5515 |
-| 16 | -15.3956 | -28.7788 | -33.4425 | -54.4084 | -22.6294 | -47.867 | -26.5153 | -35.9603 |
+| 0 | 17.9567 | 7.90843 | 15.6711 | -1.49218 | 19.2842 | -1.94562 | 10.2038 | 3.73043 |
+| 1 | 15.7241 | 5.6612 | 12.3849 | -4.83442 | 16.4464 | -4.81883 | 7.78439 | 1.18314 |
+| 2 | 13.5187 | 3.38746 | 9.11786 | -8.19449 | 13.6454 | -7.70987 | 5.36348 | -1.37233 |
+| 3 | 11.3735 | 1.11613 | 5.92494 | -11.5261 | 10.9131 | -10.5849 | 3.00582 | -3.88553 |
+| 4 | 9.24871 | -1.16279 | 2.76059 | -14.8529 | 8.21027 | -13.4602 | 0.668023 | -6.39024 |
+| 5 | 7.12924 | -3.45077 | -0.386753 | -18.1793 | 5.52456 | -16.3389 | -1.66418 | -8.89365 |
+| 6 | 5.01636 | -5.74551 | -3.51678 | -21.5043 | 2.85542 | -19.2203 | -3.98821 | -11.3934 |
+| 7 | 2.91127 | -8.04538 | -6.62769 | -24.8263 | 0.203976 | -22.1028 | -6.30279 | -13.8885 |
+| 8 | 0.81511 | -10.3489 | -9.71755 | -28.1436 | -2.42815 | -24.9849 | -8.60654 | -16.3779 |
+| 9 | -1.2709 | -12.6546 | -12.7847 | -31.4545 | -5.03955 | -27.8652 | -10.899 | -18.8604 |
+| 10 | -3.34556 | -14.9614 | -15.8269 | -34.7574 | -7.62883 | -30.7424 | -13.1782 | -21.3349 |
+| 11 | -5.32317 | -17.2836 | -18.6463 | -38.0924 | -10.0632 | -33.6329 | -15.3327 | -23.7802 |
+| 12 | -7.4561 | -19.5734 | -21.8309 | -41.3319 | -12.7363 | -36.4813 | -17.693 | -26.2555 |
+| 13 | -9.4908 | -21.8764 | -24.7892 | -44.6023 | -15.252 | -39.3418 | -19.9273 | -28.7012 |
+| 14 | -11.3922 | -24.1801 | -27.6377 | -47.8913 | -17.6863 | -42.2018 | -22.1226 | -31.1153 |
+| 15 | -13.5079 | -26.4703 | -30.608 | -51.1003 | -20.199 | -45.0321 | -24.3407 | -33.5515 |
+| 16 | -15.4931 | -28.7619 | -33.4659 | -54.3314 | -22.6294 | -47.867 | -26.5153 | -35.9603 |
 
 ### vco
 
@@ -294,7 +300,7 @@ Fast, high passives, commit 2891488:
 
 At commit 0920087 the driver bench stopped at the slow and cold crossing with no ring edge in its first window (band 15, 6.5 to 7.5 ns), and it stopped in the same way at the plain ss corner. The bias of commit cb94b3c, with devices four to sixteen times larger, settles much later after the supply ramp, and the ring's first full swing came at 10.5 ns at the crossing and at 9.9 ns at ss. The driver block itself was not at fault.
 
-The driver bench now opens its first window at 20 ns, as the vco bench does, and fails unless the ring's frequency over the nanosecond before the first window of each deck lies within 0.5 % of that window's (commit 0d9d02c). The driver then met both rows at all four crossings. No crossing row was added, because the plain ss corner fails the same way and holds the mended bench in CI on every run.
+The driver bench now opens its first window at 20 ns, as the vco bench does, and fails unless the ring's frequency over the nanosecond before the first window of each deck lies within 0.5 % of that window's (commit 0d9d02c). The driver then met both rows at all four crossings and at the plain tt, ss and ff corners. No crossing row was added, because the plain ss corner fails the same way and holds the mended bench in CI on every run.
 
 The first mended run stopped because the driver decks did not write ck, which the settling check reads, so ck was added to their output before the commit.
 
@@ -323,7 +329,5 @@ At ss with resistors and capacitors at -20 %, the vco bench meets range, overlap
 
 - The vco bench at the slow and cold and at the fast and hot crossings. Its own project rows run it there in CI.
 - Any run of the oscillator or the bias after a fix for the high-passive case at ff, since none exists yet.
-- The pdpi bench at the slow and cold crossing with the bench of commit 466ecbc or later. That run used the bench of commit 0920087, before the window runs held out's mean at the window end, and neither temperature-crossing run had the 10 ps window steps and four lead cycles of commit 77da7f1.
-- The driver and pdpi benches at the temperature crossings with the bias of commit 0e7ba92 or later. Only the vco bench at fast with high passives and the driver bench at the tt corner were run with the bias of commit 63a7bc0 or later.
-- The mended driver bench at the plain ff corner. It was run at the ss and tt corners and at all four crossings.
+- The div bench after commit de1118d (its blocks did not change after commit 0920087), and the driver and pdpi benches at the passive crossings with the bias of commit 63a7bc0 or later (for pdpi also with the bench of commit b503300). The driver and pdpi benches at the two temperature crossings were run again at commit 2895bd9, which holds the latest blocks.
 - No crossing row was added to the configuration, because the only case mended (the driver bench) fails in the same way at the plain ss corner.
