@@ -6,7 +6,7 @@ set -eu
 [ -n "${SIGNOFF_DIR:-}" ] && [ -d "$SIGNOFF_DIR" ] || die "SIGNOFF_DIR is not set or missing"
 [ -n "${SIGNOFF_NETLIST:-}" ] && [ -f "$SIGNOFF_NETLIST" ] || die "SIGNOFF_NETLIST is not set or missing"
 BENCH="$(pwd)/build/bin/tonra-logic-bench"
-PARAMS="$(pwd)/tests/cases/model_tt.txt"
+PARAMS="$(pwd)/tests/cases/tonra_tt.params"
 [ -x "$BENCH" ] || die "$BENCH is not built (run make build)"
 [ -f "$PARAMS" ] || die "parameter set $PARAMS is missing"
 

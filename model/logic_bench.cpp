@@ -30,8 +30,8 @@ enum State : int {
 };
 
 // design values of the logic's gain calibration
-constexpr double gain_ratio = 1.18;
-constexpr double calibration_design = 4.7;
+constexpr double gain_ratio = 1.16;
+constexpr double calibration_design = 3.4;
 constexpr double calibration_window = 128;
 constexpr double count_window = 64;
 constexpr double cold_start_limit = 2e-6;
@@ -179,8 +179,11 @@ void check_gain(Case& c, const Parameters& parameters, double nfrac, const Statu
     else
         c.check(status.gain == expected.code, "gain code " + std::to_string(status.gain) +
                                                   " instead of " + std::to_string(expected.code));
-    c.check(status.gain_range == expected.out_of_range,
-            expected.out_of_range ? "no calibration range flag" : "false calibration range flag");
+    // likewise the range flag, within a tenth of either end of the range
+    const bool range_end = std::fabs(expected.wanted - 7.5) < 0.1 || std::fabs(expected.wanted + 0.5) < 0.1;
+    if (!range_end)
+        c.check(status.gain_range == expected.out_of_range,
+                expected.out_of_range ? "no calibration range flag" : "false calibration range flag");
 }
 
 void check_clean_lock(Case& c, const Session& session, const History& history, double from)

@@ -1,6 +1,6 @@
 module tonra_gain_calibration #(
-    parameter real GAIN_RATIO = 1.18,
-    parameter real CAL_DESIGN = 4.7
+    parameter real GAIN_RATIO = 1.16,
+    parameter real CAL_DESIGN = 3.4
 ) (
     input  logic        clk,
     input  logic        rst_n,

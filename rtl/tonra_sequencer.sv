@@ -1,6 +1,6 @@
 module tonra_sequencer #(
-    parameter real GAIN_RATIO     = 1.18,
-    parameter real CAL_DESIGN     = 4.7,
+    parameter real GAIN_RATIO     = 1.16,
+    parameter real CAL_DESIGN     = 3.4,
     parameter int  CAL_WINDOW     = 128,
     parameter int  LOCK_TOLERANCE = 2,
     parameter int  REACH_SHIFT    = 5

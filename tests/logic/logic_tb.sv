@@ -2,8 +2,8 @@
 
 module logic_tb;
 
-    localparam real GAIN_RATIO = 1.18;
-    localparam real CAL_DESIGN = 4.7;
+    localparam real GAIN_RATIO = 1.16;
+    localparam real CAL_DESIGN = 3.4;
     localparam real VPRE_STEP  = 0.099;
     localparam real WINDOW     = 0.13;
 

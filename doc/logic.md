@@ -44,8 +44,8 @@ en, bt, gain, psel and cnt_en come straight from refclk flops. pre is the OR of 
 
 | parameter | default | meaning |
 |---|---|---|
-| GAIN_RATIO | 1.18 | ratio r of the detector current between adjacent gain codes |
-| CAL_DESIGN | 4.7 | design calibration difference D per unit of NFRAC, for a 128-cycle window at gain code 3 |
+| GAIN_RATIO | 1.16 | ratio r of the detector current between adjacent gain codes |
+| CAL_DESIGN | 3.4 | design calibration difference D per unit of NFRAC, for a 128-cycle window at gain code 3 |
 | CAL_WINDOW | 128 | calibration window in reference cycles |
 | LOCK_TOLERANCE | 2 | largest difference in counts between a lock window and 32 x NFRAC |
 | REACH_SHIFT | 5 | an end band reaches 2^-REACH_SHIFT of the target count beyond its vpre count |
@@ -130,7 +130,9 @@ D = count(10) - count(01) = |Kvco| x Irep x Rrep x CAL_WINDOW x 2 ns
 
 is proportional to I x R x Kvco, the loop gain's own product (review case R2-2). D scales linearly with the window, with dV and with |Kvco|. D / NFRAC is therefore proportional to the loop gain I x R x Kvco / NFRAC.
 
-CAL_DESIGN is D / NFRAC at the design loop gain for a 128-cycle window. Its default of 4.7 takes gain code 3 at tt as the design point, where |Kvco| = 1.64 GHz/V at vpre in the band nearest 4.4125 GHz and dV = 99 mV give D = 41.6 at NFRAC 8.825 (both from schematic benches at tt, in the notes "Oscillator, buffer and driver, first cut" and "Filter preset speed"). The model's bandwidth rows decide whether it must move.
+CAL_DESIGN is D / NFRAC at the design loop gain for a 128-cycle window. Its default of 3.4 was set on the model with the block fits of the model bench at tt, ss and ff (`signoff sim signoff/tonra.toml model --corner C`, schematic, 2026-12-20), so that the calibrated closed-loop bandwidth sits near the middle of 18 to 32 MHz at every corner: 20.7 to 26.9 MHz at tt, 20.4 to 24.0 MHz at ss and 22.1 to 23.7 MHz at ff over the swept words and both window ends. Calibration then picks codes 1 and 2 at tt, 3 at ss and 0 at ff. The first value, 4.7, was taken from the first-cut oscillator and the earlier, smaller calibration steps, and put the bandwidth at 28 to 40 MHz at tt once the second bias was in.
+
+GAIN_RATIO is the mean step of the bias's gain DAC at tt, whose codes give 0.635, 0.756, 0.887, 1, 1.207, 1.417, 1.632 and 1.805 of the code 3 current (vco bench at tt, 2026-12-20).
 
 The current steps are geometric with ratio r = GAIN_RATIO, so code c gives D x r^(c - 3). The code is
 
@@ -138,7 +140,7 @@ c = 3 + round(log_r(CAL_DESIGN x NFRAC / D)),
 
 found without logarithms by counting the nine boundaries j = 0 to 8 with D x r^(j - 3.5) < CAL_DESIGN x NFRAC and subtracting one. The boundaries are constants with 12 fraction bits and CAL_DESIGN has 8. One product is formed a cycle and compared in the next, so the comparison takes 10 cycles. When no boundary or all nine lie below, the wanted code is outside 0 to 7. The code is then clamped to 0 or 7 and the calibration range flag is set, and the sequencer goes on to release the loop. A difference of 512 or more in 10 bits is a negative one and counts as zero, which asks for code 7 and sets the flag.
 
-The code steps alone leave the loop gain within r^±0.5 of its design value, +8.6 % and -7.9 % at r = 1.18. The count of D at tt has ±1 count of quantization, ±2.4 %. Holding ±10 % in every case therefore needs r of at most about 1.15.
+The code steps alone leave the loop gain within r^±0.5 of its design value, +7.7 % and -7.2 % at r = 1.16. The count of D at tt has ±1 count of quantization, ±2.4 %. With the uneven steps of the DAC (1.10 to 1.21) a few words land up to about 11 % from the design value, which the bandwidth rows absorb.
 
 | case in the toy-counter bench | D | code |
 |---|---|---|

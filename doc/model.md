@@ -89,7 +89,7 @@ The model bench writes the file at each corner. It is text with one item a line,
 | `div_frequency HZ` | ring frequency of the div_delay fit (optional, sets the FBB skew) |
 | `fcnt_divide 2` | the counter counts ck/2 |
 
-tests/cases/model_tt.txt is a provisional typical set typed from the first-cut notes on the oscillator, the PD-PI and the divider. Its band points are a quadratic through each band's vpre frequency and its three Kvco values, its INL table is zero and its parked current is zero. It serves the logic bench until a fitted set replaces it. The model's unit tests read their own copy, tests/cases/model_known.txt, whose numbers their known answers are tied to, so that a new fit does not move them.
+tests/cases/tonra_tt.params is the typical set that the logic bench reads. It was written by the model bench at tt, and its first line names that run. The model's unit tests read their own copy, tests/cases/model_known.txt, whose numbers their known answers are tied to, so that a new fit does not move them.
 
 ## Command
 
@@ -133,7 +133,7 @@ Each test in tests/model/ is a ctest.
 
 ## Logic bench
 
-benches/logic.sh runs `tonra-logic-bench tests/cases/model_tt.txt`, which closes the logic's loops around the model and checks each case, then runs the Icarus reset test (benches/logic_reset.sh) and passes on its reset_unknowns line. It also checks that the vco in the netlist has the 15 band lines that the logic drives. It prints `failures` (missed checks over all cases) and `cases`, and one line per case on stderr. Each case below varies the typical set.
+benches/logic.sh runs `tonra-logic-bench tests/cases/tonra_tt.params`, which closes the logic's loops around the model and checks each case, then runs the Icarus reset test (benches/logic_reset.sh) and passes on its reset_unknowns line. It also checks that the vco in the netlist has the 15 band lines that the logic drives. It prints `failures` (missed checks over all cases) and `cases`, and one line per case on stderr. Each case below varies the typical set.
 
 | case | checks |
 |---|---|
@@ -149,20 +149,20 @@ benches/logic.sh runs `tonra-logic-bench tests/cases/model_tt.txt`, which closes
 | lock held at 8.825, 8.0005 and 9.5999 | lock within 2.5 us held to 5 us, residue within 2.5 LSB |
 | lock dropped on a slip | the reference moved by 0.45 Tref in lock drops lock without a relock, and lock returns |
 
-## Results on the provisional typical set
+## Results on the fitted sets
 
-These figures come from the model on the provisional set tests/cases/model_tt.txt, not from a fit, with `tonra-model figures tests/cases/model_tt.txt` and `sh benches/logic.sh` through `signoff sim signoff/tonra.toml logic`, run on 2026-12-20.
+The figures below come from `tonra-model figures` on the parameter files that the model bench wrote at each corner (`signoff sim signoff/tonra.toml model --corner C`, schematic, 2026-12-20), with GAIN_RATIO 1.16 and CAL_DESIGN 3.4 in the logic. The tt file is tests/cases/tonra_tt.params. The logic bench line is from `sh benches/logic.sh` on that file.
 
-| figure | value | limit |
-|---|---|---|
-| bandwidth_min_mhz | 22.4 (NFRAC 9.0, window high end) | at least 18 |
-| bandwidth_max_mhz | 26.1 (NFRAC 8.0, window low end) | at most 32 |
-| phase_margin_deg | 62.8 | at least 55 |
-| cold_start_us | 1.71 (NFRAC 9.14) | at most 2.0 |
-| relock_ns | 271 (stuck high; 250 stuck low) | at most 400 |
-| logic.failures, logic.cases | 0, 20 | 0, at least 6 |
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| bandwidth_min_mhz | 20.7 | 20.4 | 22.1 | at least 18 |
+| bandwidth_max_mhz | 26.9 | 24.0 | 23.7 | at most 32 |
+| phase_margin_deg | 62.6 | 61.2 | 62.1 | at least 55 |
+| cold_start_us | 1.68 | 1.77 | 1.65 | at most 2.0 |
+| relock_ns | 293 | 341 | 241 | at most 400 |
+| logic.failures, logic.cases | 0, 20 | | | 0, at least 6 |
 
-Calibration picked gain code 3 at every word of this set. The figures run takes about 1.2 s of CPU and the logic bench about 3.5 s.
+The figures run takes about 1 s of CPU and the logic bench about 3 s. The CI run's own figures are in the README.
 
 ## Not modelled
 
