@@ -77,3 +77,28 @@ The plan was reviewed before design work by readers who had only the requirement
      - can hide a jitter miss
      - The jitter row uses the INL table and FBA/FBB skew of each mismatch seed at that corner and reports the worst.
      - Pending: the model's jitter sweep over seeds.
+   * - R3-1
+     - The ring followed a bias current that rose with temperature: band 9 at vctrl 0.35 V ran at 3.68, 4.41 and 5.20 GHz at -40, 25 and 125 °C, band 15 topped out at 4.05 GHz at ss, 0.665 V and -40 °C, band 0 bottomed at 4.63 GHz at ff, 0.665 V and 125 °C, and a locked loop lost lock after 14 to 25 °C of warming.
+     - breaks range at the crossings and lock under warming
+     - The ring's fixed source takes a vgs/R current whose temperature slope holds the ring frequency, with a supply trim, and the band bank was raised by 10 %. The vco bench waits for the ring to start.
+     - vco bench rows range and overlap at slow and cold and at fast, hot and low supply, and lock_over_temperature (vctrl of a loop locked at either end of -40 to 125 °C stays in the usable window at the other end, no band change).
+   * - R3-2
+     - The PD-PI's INL reached 0.56 LSB at the low end of the usable window at ss on matched devices, while the bench measured only at vdd/2.
+     - breaks pdpi_inl inside the window
+     - Tails at four times the W/L from a local mirror, wider steering and reference switches for headroom. The pdpi bench reports the worst INL over both window ends and every fixed seed, with lead cycles for each code.
+     - pdpi bench inl_lsb (row pdpi_inl) and inl_rms_lsb at tt, ss and ff.
+   * - R3-3
+     - Fixed seed 1 on the bias moved the detector tail by 73 % and the ring's fixed current by 30 % at ff.
+     - breaks range_low and bandwidth_high on a sample
+     - Core, DAC and mirror devices four to sixteen times larger. The gain DAC has near-geometric steps.
+     - vco bench bias_mismatch_pct (row bias_mismatch) over every fixed seed, and range at the extreme seeds' bias.
+   * - R3-4
+     - Band search and calibration counted against a live detector held by a soft preset, so both bracketing bands locked onto the target and calibration read Kvco 41 % low at tt and zero at ss.
+     - corrupts cold start and bandwidth
+     - The preset also parks the detector (tails and loads off), and the preset switch was made stiffer. The calibration steps come from a replica of the detector current in a resistor of the filter's kind.
+     - pdpi bench parked_current_ua and preset_hold_mv. The logic bench's band search and calibration cases around the model.
+   * - R3-5
+     - Lock on equal counts in consecutive windows never held at fractional words (282.4 counts of ck/2 in 64 cycles at 8.825), so relock preset a locked loop.
+     - breaks lock and relock at most words
+     - Each window's count is compared with 32 x NFRAC within two counts, the reference sampled on FBC must read the same every cycle, and vctrl is preset only while the reference is missing.
+     - logic bench cases: lock held at 8.825, 8.0005 and 9.5999, dropped on a slip and on a missing reference.
