@@ -16,7 +16,7 @@ The plan was reviewed before design work by readers who had only the requirement
      - The first loop (320 uA, 2.2 kOhm, 16 pF, 0.5 pF, 1 GHz/V) crosses over at 24.7 MHz but has a closed-loop -3 dB bandwidth of 42.8 MHz, above 32 MHz.
      - blocks bandwidth_high and phase_margin
      - Crossover near 16 MHz for a 25 MHz closed-loop bandwidth (16 x 12 uA, 1.6 kOhm, 35 pF, 1.2 pF). The model reports the -3 dB point of the closed-loop response.
-     - Pending: the model and its unit test (the first loop must return 42.8 MHz) are not built yet.
+     - ctest model_linear (the first loop returns 42.7 MHz and 60.2° with a 0.5 ns averaging delay and a 250 MHz VS pole, 34.1 MHz and 70.2° as a plain type-II loop). The model bench's bandwidth and phase margin rows at tt, ss and ff.
    * - DR-2
      - A ring starved wholly by the vctrl PMOS has 4 to 25 GHz/V, which leaves the loop with negative margin.
      - blocks bandwidth, margin, spurs, lock
@@ -26,7 +26,7 @@ The plan was reviewed before design work by readers who had only the requirement
      - Kvco at ±20 % alone gives 19.8 to 32.4 MHz, and a constant-gm current with an unrelated resistor moves I x R further.
      - blocks bandwidth rows
      - The bias resistor is the filter's kind. Start-up gain calibration sets gain[2:0] from counts at vpre ± 100 mV.
-     - Bias built with an ideal resistor of the filter's kind. Pending: gain calibration and the model sweep.
+     - The bias resistor is of the filter's kind. The model bench sweeps the calibrated loop over five words, every band's vpre word and both window ends at tt, ss and ff.
    * - DR-4
      - ±I/2 at 1 GHz into 0.5 pF gives 157 to 243 mV of ripple, whose lows take the tails out of saturation at the window ends.
      - blocks range, overlap, INL at the window ends
@@ -41,7 +41,7 @@ The plan was reviewed before design work by readers who had only the requirement
      - Band search keeps one band low for 34 % of targets at tt and cannot flag a target below band 0.
      - blocks cold_start and lock
      - Count ck/2 in fcnt, a fifth window that keeps the nearer band, an error flag at band 0 or 15 beyond reach.
-     - fcnt built and counted in the div bench. Pending: band search logic and the logic bench.
+     - fcnt counted in the div bench. The logic bench's band-search cases: every band boundary, targets beyond band 0 and band 15 (flag, no false lock).
    * - DR-7
      - A fixed high count of four periods puts a 53 uA, -31.8 dBc line at 500 MHz at NFRAC 9.6.
      - blocks spur_500m
@@ -61,17 +61,17 @@ The plan was reviewed before design work by readers who had only the requirement
      - Sixteen kit flip-flops in WREG put about 850 FinFETs in the loop deck, 14 to 35 minutes a corner.
      - blocks CI time
      - WREG of hand-drawn TSPC flops, the deck near 600 FinFETs, the tt run timed first.
-     - Loop bench cpu_s and the FinFET count in the notes on the loop's run time.
+     - Loop bench cpu_s and finfet_devices (786 in the CI run of 2026-12-20, above the 600 of the fix) in the notes on the run time of the transistor loop and of the CI run. The loop bench takes 37 to 46 CPU minutes a corner, so the two-run substitute is due (pending).
    * - R2-1
      - Relock keeps the band. After a write of 9.6 while locked at 8.0, or heating, a reference loss leaves the loop in a band that cannot reach the target, until reset.
      - blocks relock and lock over temperature
      - Restart at band search when NFRAC is written and when relock has not reached lock within a set time.
-     - Pending: the sequencer and relock logic, and both sequences in the logic bench.
+     - Logic bench cases: a write of 9.6 while locked at 8.0 restarts band search, and a relock that times out returns to band search.
    * - R2-2
      - Calibration measures Kvco alone, so I x R drift with temperature and the NFRAC ratio move the bandwidth to 0.71 to 1.47 times nominal.
      - blocks bandwidth rows
      - Calibration steps from a replica of the detector current in a resistor of the filter's kind, so the counts measure I x R x Kvco, with the target scaled by NFRAC and a wider gain range.
-     - Pending: gain calibration, its replica in the bias, and the model sweep.
+     - The bias's calibration steps (a replica of the tail current into the 110 ohm vpre source). Logic bench cases with I x R at 0.7 and 1.45 of nominal, and the model bench's bandwidth rows.
    * - R2-3
      - A fit on the matched interpolator reports about 2.4 ps while a mismatch seed with 0.5 LSB of sine-shaped INL gives over 5 ps for a word near an integer.
      - can hide a jitter miss
@@ -81,7 +81,7 @@ The plan was reviewed before design work by readers who had only the requirement
      - The ring followed a bias current that rose with temperature: band 9 at vctrl 0.35 V ran at 3.68, 4.41 and 5.20 GHz at -40, 25 and 125 °C, band 15 topped out at 4.05 GHz at ss, 0.665 V and -40 °C, band 0 bottomed at 4.63 GHz at ff, 0.665 V and 125 °C, and a locked loop lost lock after 14 to 25 °C of warming.
      - breaks range at the crossings and lock under warming
      - The ring's fixed source takes a vgs/R current whose temperature slope holds the ring frequency, with a supply trim, and the band bank was raised by 10 %. The vco bench waits for the ring to start.
-     - vco bench rows range and overlap at slow and cold and at fast, hot and low supply, and lock_over_temperature (vctrl of a loop locked at either end of -40 to 125 °C stays in the usable window at the other end, no band change).
+     - vco bench rows range and overlap at slow and cold and at fast, hot and low supply (met in the CI run of 2026-12-20), and lock_over_temperature (vctrl of a loop locked at either end of -40 to 125 °C stays in the usable window at the other end, no band change), missed by 58 to 113 mV because the slow vctrl tracking path is not built yet (pending).
    * - R3-2
      - The PD-PI's INL reached 0.56 LSB at the low end of the usable window at ss on matched devices, while the bench measured only at vdd/2.
      - breaks pdpi_inl inside the window
