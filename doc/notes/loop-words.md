@@ -1,0 +1,14 @@
+# Transistor loop at the ends of the word range
+
+`make loop` was run once at NFRAC 8.0 and 9.6 at tt, ss and ff, outside CI, as `NFRAC=N signoff sim signoff/tonra.toml loop --corner C -j 1` on commit 17266a8 (schematic, 2026-12-20), with six runs sharing the machine with the CI run. Each run fits the blocks, starts the whole transistor deck from the band and gain code of the model's cold start with the feedback late against quadrature, and stops by the settling rule of the loop bench.
+
+| corner | NFRAC | freq_error_khz (limit 500) | phase_error_ps (limit 30) | agreement_pct (limit 20) | settle_ns | power_mw | cpu_s |
+|---|---|---|---|---|---|---|---|
+| tt | 8.0 | 578 | 6.4 | 46.8 | 140 | 3.18 | 2723 |
+| tt | 9.6 | 640 | 13.5 | 134.8 | 140 | 3.33 | 2821 |
+| ss | 8.0 | 553 | 6.3 | 52.8 | 140 | 2.58 | 2452 |
+| ss | 9.6 | 1833 | 25.4 | 105.7 | 140 | 2.62 | 2478 |
+| ff | 8.0 | 991 | 12.8 | 40.0 | 140 | 4.05 | 2895 |
+| ff | 9.6 | 874 | 16.9 | 166.3 | 140 | 4.09 | 3042 |
+
+Every run missed the frequency limit, and every run was ended at 140 ns by the settling rule, as the runs at 8.825 in CI were (see the note on the early stop of the settling run). The phase error over the last 40 cycles is within 30 ps in every run. The figures show where the loops stood when the rule stopped them, not where they settle, so they are to be run again once the rule is mended.
