@@ -44,3 +44,30 @@ usable_window() {
     WINDOW_LOW=$(awk -v r="$RIPPLE" 'BEGIN { printf "%.4f", 0.20 + r / 2 }')
     WINDOW_HIGH=$(awk -v r="$RIPPLE" 'BEGIN { printf "%.4f", 0.50 - r / 2 }')
 }
+
+# mismatch_cells SEED NAME [SUBCKT]: every device (or every device of SUBCKT alone) gets a
+# threshold offset drawn from sigma = avt / sqrt(nfin * 0.070 um * l); AVT is the corner's
+mismatch_cells() {
+    awk -v seed="$1" -v avt="$AVT" -v only="${3:-}" '
+        BEGIN { srand(seed); inside = (only == "") }
+        only != "" && /^\.subckt / { inside = ($2 == only) }
+        only != "" && /^\.ends/ { inside = 0 }
+        inside && /^N/ {
+            nfin = 0; len = 0
+            for (field = 1; field <= NF; field++) {
+                if ($field ~ /^nfin=/) nfin = substr($field, 6) + 0
+                if ($field ~ /^l=/) { len = substr($field, 3); sub(/n$/, "", len); len = len / 1000 }
+            }
+            if (nfin <= 0 || len <= 0) { print "unsized device: " $1 > "/dev/stderr"; exit 1 }
+            do u = rand(); while (u == 0)
+            gauss = sqrt(-2 * log(u)) * cos(6.283185307 * rand())
+            shift = sprintf(" delvtrand=%.6f", gauss * avt / sqrt(nfin * 0.070 * len) / 1000)
+            at = index($0, " $")
+            if (at > 0) $0 = substr($0, 1, at - 1) shift substr($0, at)
+            else $0 = $0 shift
+            devices++
+        }
+        { print }
+        END { if (only != "" && devices == 0) { print "no " only " devices in the netlist" > "/dev/stderr"; exit 1 } }
+    ' "$SIGNOFF_NETLIST" > "$SIGNOFF_DIR/$2.cells" || die "mismatch netlist for seed $1 could not be written"
+}

@@ -315,28 +315,6 @@ DECK
     } > "$SIGNOFF_DIR/$name.sp"
 }
 
-# mismatch: every device gets a threshold offset drawn from sigma = avt / sqrt(nfin * 0.070 um * l)
-mismatch_cells() {
-    awk -v seed="$1" -v avt="$AVT" '
-        BEGIN { srand(seed) }
-        /^N/ {
-            nfin = 0; len = 0
-            for (field = 1; field <= NF; field++) {
-                if ($field ~ /^nfin=/) nfin = substr($field, 6) + 0
-                if ($field ~ /^l=/) { len = substr($field, 3); sub(/n$/, "", len); len = len / 1000 }
-            }
-            if (nfin <= 0 || len <= 0) { print "unsized device: " $1 > "/dev/stderr"; exit 1 }
-            do u = rand(); while (u == 0)
-            gauss = sqrt(-2 * log(u)) * cos(6.283185307 * rand())
-            shift = sprintf(" delvtrand=%.6f", gauss * avt / sqrt(nfin * 0.070 * len) / 1000)
-            at = index($0, " $")
-            if (at > 0) $0 = substr($0, 1, at - 1) shift substr($0, at)
-            else $0 = $0 shift
-        }
-        { print }
-    ' "$SIGNOFF_NETLIST" > "$SIGNOFF_DIR/$2.cells" || die "mismatch netlist for seed $1 could not be written"
-}
-
 run_deck() {
     run_spice "$1.sp"
     "$MEAS" span "$SIGNOFF_DIR/$1.txt" --to "$2" > /dev/null || die "$1 stopped short of $2 s"

@@ -30,33 +30,6 @@ figure() {
     awk -v n="$2" '$1 == n && $2 == "=" { print $3; found = 1 } END { if (!found) exit 1 }' "$1"
 }
 
-# mismatch_cells SEED NAME: every device of the bias, and only the bias, gets a threshold
-# offset of sigma = avt / sqrt(nfin * 0.070 um * l), drawn as in the pdpi bench
-mismatch_cells() {
-    awk -v seed="$1" -v avt="$AVT" '
-        BEGIN { srand(seed) }
-        /^\.subckt / { inside = ($2 == "bias") }
-        /^\.ends/ { inside = 0 }
-        inside && /^N/ {
-            nfin = 0; len = 0
-            for (field = 1; field <= NF; field++) {
-                if ($field ~ /^nfin=/) nfin = substr($field, 6) + 0
-                if ($field ~ /^l=/) { len = substr($field, 3); sub(/n$/, "", len); len = len / 1000 }
-            }
-            if (nfin <= 0 || len <= 0) { print "unsized device: " $1 > "/dev/stderr"; exit 1 }
-            do u = rand(); while (u == 0)
-            gauss = sqrt(-2 * log(u)) * cos(6.283185307 * rand())
-            shift = sprintf(" delvtrand=%.6f", gauss * avt / sqrt(nfin * 0.070 * len) / 1000)
-            at = index($0, " $")
-            if (at > 0) $0 = substr($0, 1, at - 1) shift substr($0, at)
-            else $0 = $0 shift
-            devices++
-        }
-        { print }
-        END { if (devices == 0) { print "no bias devices in the netlist" > "/dev/stderr"; exit 1 } }
-    ' "$SIGNOFF_NETLIST" > "$SIGNOFF_DIR/$2.cells" || die "mismatch netlist for seed $1 could not be written"
-}
-
 # header_at TEMP: the corner's header at another temperature
 header_at() {
     grep -q '^\.temp ' "$SIGNOFF_HEADER" || die "no .temp line in $SIGNOFF_HEADER"
@@ -277,7 +250,7 @@ awk -f benches/vco_bias.awk -v vdd="$VDD" "$SIGNOFF_DIR/bias.log" || die "bias f
 seed=1
 : > "$SIGNOFF_DIR/seeds.txt"
 while [ "$seed" -le "$SEEDS" ]; do
-    mismatch_cells "$seed" "seed$seed"
+    mismatch_cells "$seed" "seed$seed" bias
     bias_deck "bias_seed$seed" "$SIGNOFF_DIR/seed$seed.cells" 3
     printf '%s' "$seed" >> "$SIGNOFF_DIR/seeds.txt"
     for item in tail load ring; do
