@@ -9,6 +9,7 @@
 #include <vector>
 
 #include "tonra/errors.hpp"
+#include "tonra/inl.hpp"
 #include "tonra/lock.hpp"
 #include "tonra/measure.hpp"
 #include "tonra/trace.hpp"
@@ -46,6 +47,17 @@ A column may be named as written (v(xdut.outp), vdd#branch) or bare (xdut.outp).
                                         tau_s, pole_hz, freq_before_ghz, freq_after_ghz of the
                                         per-period frequency after a control step at T (the
                                         last N periods, default 5, give the final frequency)
+  inl FILE [--codes N]                  lsb, offset, inl_wC_lsb for every code C, dnl_wC_lsb for
+                                        C = 1 to N, inl_max_lsb, inl_rms_lsb, dnl_max_lsb against
+                                        the line through codes 0 and N (default 16)
+  inl-worst FILE ... [--codes N]        inl_max_lsb, inl_rms_lsb, dnl_max_lsb, each the largest
+                                        over the files, with inl_max_run, inl_rms_run and
+                                        dnl_max_run naming the file that gave it (its name
+                                        without folder or extension, the first on a tie), and
+                                        runs
+
+An inl FILE holds one line 'code current' for every code from 0 to N in order, with the
+code's mean current in any unit. Blank lines and lines that start with # are skipped.
 
 Exit status: 0 on success, 1 when a figure cannot be made, 2 on bad input or usage.
 )";
@@ -325,6 +337,46 @@ int run(int argc, char** argv)
         print("pole_hz", 1.0 / (2.0 * 3.14159265358979323846 * response.tau));
         print("freq_before_ghz", response.before_hz * 1e-9);
         print("freq_after_ghz", response.after_hz * 1e-9);
+        return 0;
+    }
+
+    if (command == "inl" || command == "inl-worst") {
+        const Arguments arguments = parse(argc, argv, {"codes"});
+        if (command == "inl")
+            expect_positional(arguments, 1);
+        else if (arguments.positional.empty())
+            throw UsageError("expected at least one file");
+        const double codes = arguments.options.count("codes") != 0 ? number_option(arguments, "codes") : 16;
+        if (codes < 1 || codes != static_cast<int>(codes))
+            throw UsageError("--codes must be a positive whole number");
+        const auto steps = static_cast<std::size_t>(codes);
+
+        std::vector<tonra::Run> runs;
+        for (const std::string& path : arguments.positional)
+            runs.push_back({tonra::run_name(path),
+                            tonra::endpoint_linearity(tonra::read_code_currents(path, steps))});
+
+        if (command == "inl") {
+            const tonra::Linearity& linearity = runs[0].linearity;
+            print("lsb", linearity.lsb);
+            print("offset", linearity.offset);
+            for (std::size_t code = 0; code < linearity.inl.size(); ++code)
+                print(("inl_w" + std::to_string(code) + "_lsb").c_str(), linearity.inl[code]);
+            for (std::size_t code = 1; code <= linearity.dnl.size(); ++code)
+                print(("dnl_w" + std::to_string(code) + "_lsb").c_str(), linearity.dnl[code - 1]);
+            print("inl_max_lsb", linearity.inl_max);
+            print("inl_rms_lsb", linearity.inl_rms);
+            print("dnl_max_lsb", linearity.dnl_max);
+        } else {
+            const tonra::WorstLinearity worst = tonra::worst_linearity(runs);
+            print("inl_max_lsb", worst.inl_max.value);
+            std::printf("inl_max_run = %s\n", worst.inl_max.run.c_str());
+            print("inl_rms_lsb", worst.inl_rms.value);
+            std::printf("inl_rms_run = %s\n", worst.inl_rms.run.c_str());
+            print("dnl_max_lsb", worst.dnl_max.value);
+            std::printf("dnl_max_run = %s\n", worst.dnl_max.run.c_str());
+            print("runs", static_cast<double>(runs.size()));
+        }
         return 0;
     }
 
