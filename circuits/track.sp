@@ -1,0 +1,58 @@
+.subckt track vdd vss en pre vctrl vpre vbpv trim
+
+* logic inverters
+Nenp enb en vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-07 pdej=1.54e-07
+Nenn enb en vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-07 pdej=1.54e-07
+Nprep pre_b pre vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-07 pdej=1.54e-07
+Npren pre_b pre vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-07 pdej=1.54e-07
+
+* own bias, a copy of the vbpv diode, so that the trim range follows the ring current
+Nbiason bias_s enb vdd vdd pmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-07 pdej=3.16e-07 $ cuts the copy while en is low, a few mV at 9 uA
+Nbiasp nbias vbpv bias_s vdd pmos_slvt l=168n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-07 pdej=3.16e-07 $ 1/32 of the vbpv diode
+Nbiasn nbias nbias vss vss nmos_slvt l=168n nfin=24 asej=3.36e-14 adej=3.36e-14 psej=1.396e-06 pdej=1.396e-06 $ low density, so that a one-fin long copy gives the ota tens of nA
+
+* power-down clamps
+Noffbias nbias enb vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-07 pdej=1.54e-07
+Noffsrc src en vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-07 pdej=1.54e-07
+Noffup ota_up en vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-07 pdej=1.54e-07
+Noffdown ota_down en vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-07 pdej=1.54e-07
+
+* ota, vctrl against vpre into the integrator
+* a tail of tens of nA keeps gm near 1.5 uS, so that a 10 pF integrator sits far below the loop
+* three mirrors let trim swing to within about 0.1 V of either rail whatever vctrl is
+Nota ota_s nbias vss vss nmos_slvt l=672n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-07 pdej=1.54e-07
+Ninp ota_up vctrl ota_s vss nmos_lvt l=168n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-07 pdej=3.16e-07 $ lvt in weak inversion leaves the tail its vds from -40 to 125 C
+Ninm ota_down vpre ota_s vss nmos_lvt l=168n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-07 pdej=3.16e-07
+Nupd ota_up ota_up vdd vdd pmos_slvt l=672n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-07 pdej=1.54e-07 $ long for output resistance
+Nupo trim ota_up vdd vdd pmos_slvt l=672n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-07 pdej=1.54e-07
+Ndownd ota_down ota_down vdd vdd pmos_slvt l=672n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-07 pdej=1.54e-07
+Ndowno ota_sink ota_down vdd vdd pmos_slvt l=672n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-07 pdej=1.54e-07
+Nsinkd ota_sink ota_sink vss vss nmos_slvt l=672n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-07 pdej=1.54e-07
+Nsinko trim ota_sink vss vss nmos_slvt l=672n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-07 pdej=1.54e-07
+Cint trim vss {10p*cap_scale}
+
+* hold at vpre while pre is high, so that band search and calibration see the nominal ring
+Nholdn trim pre vpre vss nmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-07 pdej=2.08e-07
+Nholdp trim pre_b vpre vdd pmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-07 pdej=2.08e-07
+
+* steering pair: trim above vpre sources into vbpv and slows the ring
+* zero net current at trim = vpre, up to the tail current either way
+Ntail steer nbias vss vss nmos_slvt l=168n nfin=112 asej=1.568e-13 adej=1.568e-13 psej=6.148e-06 pdej=6.148e-06 $ about 14 % of the vbpv diode current, so the ring source moves by about +13 and -9 %
+Nup src trim steer vss nmos_slvt l=42n nfin=32 asej=4.48e-14 adej=4.48e-14 psej=1.828e-06 pdej=1.828e-06 $ weak inversion keeps the steer node low enough for the tail at ss and -40 C
+Ndown vbpv vpre steer vss nmos_slvt l=42n nfin=32 asej=4.48e-14 adej=4.48e-14 psej=1.828e-06 pdej=1.828e-06
+Nsrcd src src vdd vdd pmos_slvt l=168n nfin=7 asej=9.8e-15 adej=9.8e-15 psej=4.78e-07 pdej=4.78e-07 $ density of the vbpv diode at balance, so both drains sit at its vgs
+Nsrc vbpv src vdd vdd pmos_slvt l=168n nfin=7 asej=9.8e-15 adej=9.8e-15 psej=4.78e-07 pdej=4.78e-07
+
+* wire loads
+Cw_enb enb vss {0.15f*wire_scale}
+Cw_pre_b pre_b vss {0.15f*wire_scale}
+Cw_bias_s bias_s vss {0.15f*wire_scale}
+Cw_nbias nbias vss {0.15f*wire_scale}
+Cw_ota_s ota_s vss {0.15f*wire_scale}
+Cw_ota_up ota_up vss {0.15f*wire_scale}
+Cw_ota_down ota_down vss {0.15f*wire_scale}
+Cw_ota_sink ota_sink vss {0.15f*wire_scale}
+Cw_trim trim vss {0.15f*wire_scale}
+Cw_steer steer vss {0.15f*wire_scale}
+Cw_src src vss {0.15f*wire_scale}
+.ends
