@@ -341,7 +341,7 @@ larger() {
     awk -v a="$1" -v b="$2" 'BEGIN { print (b > a) ? b : a }'
 }
 
-# per-code mean out current of a transfer run, in uA, one line each
+# per-code mean out current of a transfer run, one line 'code current' each, in uA
 code_currents() {
     code=0
     while [ "$code" -le 16 ]; do
@@ -349,33 +349,20 @@ code_currents() {
         to=$(code_start "$((code + 1))")
         mean=$(mean_of "i(vout)" "$SIGNOFF_DIR/$1.txt" "$from" "$to") \
             || die "no mean current for code $code in $1"
-        calc "$mean * 1e6"
-        echo
+        echo "$code $(calc "$mean * 1e6")"
         code=$((code + 1))
     done
 }
 
-# endpoint-line INL and DNL of 17 currents: inl, dnl, inl_rms, lsb
+# linearity NAME: end-point INL and DNL of a run's codes, kept beside them
 linearity() {
-    awk '
-        { current[NR - 1] = $1 }
-        END {
-            if (NR != 17) exit 1
-            lsb = (current[16] - current[0]) / 16
-            if (lsb == 0) exit 1
-            for (code = 0; code <= 16; code++) {
-                error = (current[code] - current[0] - lsb * code) / lsb
-                if (error < 0) error = -error
-                if (error > inl) inl = error
-                sum += error * error
-                if (code > 0) {
-                    step = (current[code] - current[code - 1]) / lsb - 1
-                    if (step < 0) step = -step
-                    if (step > dnl) dnl = step
-                }
-            }
-            printf "%.4f %.4f %.4f %.4f\n", inl, dnl, sqrt(sum / 17), lsb
-        }' "$1"
+    "$MEAS" inl "$SIGNOFF_DIR/$1.codes" > "$SIGNOFF_DIR/$1.inl" || die "$1 gave no linearity"
+}
+
+# linearity_figure NAME REPORT KEY: prints KEY of a linearity report as NAME, to four places
+linearity_figure() {
+    value=$(figure "$3" < "$SIGNOFF_DIR/$2") || die "no $3 in $2"
+    awk -v name="$1" -v value="$value" 'BEGIN { printf "%s = %.4f\n", name, value }'
 }
 
 # window ends, at w = 0, 8 and 16
@@ -426,7 +413,7 @@ echo "ripple_pp_mv = $(calc "$ripple_max * 1000" | awk '{ printf "%.1f", $1 }')"
 echo "power_mw = $(figure power_mw < "$SIGNOFF_DIR/power.txt")"
 
 # static transfer at both ends of the window, matched and under every seed
-inl_worst=0 dnl_worst=0 rms_worst=0 matched_worst=0
+matched_runs="" seed_runs=""
 for end in lo hi; do
     if [ "$end" = lo ]; then level=$WINDOW_LOW; else level=$WINDOW_HIGH; fi
 
@@ -435,18 +422,15 @@ for end in lo hi; do
     transfer_deck "$name" "$level"
     run_deck "$name" "$TRANSFER_STOP"
     code_currents "$name" > "$SIGNOFF_DIR/$name.codes"
-    code=0
-    while read -r current; do
+    while read -r code current; do
         echo "iout_${end}_w${code}_ua = $current"
-        code=$((code + 1))
     done < "$SIGNOFF_DIR/$name.codes"
-    set -- $(linearity "$SIGNOFF_DIR/$name.codes") || die "$name gave no linearity"
-    [ $# -eq 4 ] || die "$name gave no linearity"
-    echo "inl_matched_${end}_lsb = $1"
-    echo "dnl_matched_${end}_lsb = $2"
-    echo "inl_rms_matched_${end}_lsb = $3"
-    echo "lsb_${end}_ua = $4"
-    matched_worst=$(larger "$matched_worst" "$1")
+    linearity "$name"
+    linearity_figure "inl_matched_${end}_lsb" "$name.inl" inl_max_lsb
+    linearity_figure "dnl_matched_${end}_lsb" "$name.inl" dnl_max_lsb
+    linearity_figure "inl_rms_matched_${end}_lsb" "$name.inl" inl_rms_lsb
+    linearity_figure "lsb_${end}_ua" "$name.inl" lsb
+    matched_runs="$matched_runs $SIGNOFF_DIR/$name.codes"
 
     seed=1
     while [ "$seed" -le "$SEEDS" ]; do
@@ -455,18 +439,19 @@ for end in lo hi; do
         transfer_deck "$name" "$level"
         run_deck "$name" "$TRANSFER_STOP"
         code_currents "$name" > "$SIGNOFF_DIR/$name.codes"
-        set -- $(linearity "$SIGNOFF_DIR/$name.codes") || die "seed $seed gave no linearity at $end"
-        [ $# -eq 4 ] || die "seed $seed gave no linearity at $end"
-        inl_worst=$(larger "$inl_worst" "$1")
-        dnl_worst=$(larger "$dnl_worst" "$2")
-        rms_worst=$(larger "$rms_worst" "$3")
+        linearity "$name"
+        seed_runs="$seed_runs $SIGNOFF_DIR/$name.codes"
         seed=$((seed + 1))
     done
 done
-echo "inl_matched_lsb = $matched_worst"
-echo "inl_lsb = $inl_worst"
-echo "dnl_lsb = $dnl_worst"
-echo "inl_rms_lsb = $rms_worst"
+
+# worst over the ends, and over the seeds and ends; the reports name the run of each figure
+"$MEAS" inl-worst $matched_runs > "$SIGNOFF_DIR/matched.inl" || die "no worst matched linearity"
+"$MEAS" inl-worst $seed_runs > "$SIGNOFF_DIR/seeds.inl" || die "no worst linearity over the seeds"
+linearity_figure inl_matched_lsb matched.inl inl_max_lsb
+linearity_figure inl_lsb seeds.inl inl_max_lsb
+linearity_figure dnl_lsb seeds.inl dnl_max_lsb
+linearity_figure inl_rms_lsb seeds.inl inl_rms_lsb
 
 # parked detector against the preset
 name=park
