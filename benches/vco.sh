@@ -97,28 +97,69 @@ slot() {
         printf "%.3f", end == "end" ? start + s + w : start }'
 }
 
-# write_deck NAME HEADER CELLS BANDS...: one run through the bands, COUNT vctrl points each,
-# upward in the first band and downward in the next, so that vctrl holds at a band change
+# slots BANDS...: the band, vctrl and trim of every slot, COUNT vctrl points a band, upward
+# in the first band and downward in the next, so that vctrl holds at a band change. The
+# trim is 'none' (no tracking cell in the deck).
+slots() {
+    awk -v points="$POINTS" -v bands="$*" 'BEGIN {
+        count = split(points, v, " ")
+        n = split(bands, band, " ")
+        for (j = 1; j <= n; j++)
+            for (i = 1; i <= count; i++)
+                print band[j], (j % 2 ? v[i] : v[count + 1 - i]), "none"
+    }'
+}
+
+# trim_slots VPRE BANDS...: the COUNT points of every band with the tracking cell off, then
+# each band at vpre with the trim at its upper end (trim at vss, most ring current), then at
+# its lower end. The ring's fixed source follows its gate through a pass gate with a pole
+# near 2 ns, so two unmeasured slots follow each step of the trim, and within a block only
+# the band changes.
+trim_slots() {
+    vpre=$1
+    shift
+    slots "$@" | sed 's/ none$/ off/'
+    awk -v vpre="$vpre" -v bands="$*" 'BEGIN {
+        n = split(bands, band, " ")
+        for (i = 0; i < 2; i++) print band[n], vpre, "settle_up"
+        for (j = n; j >= 1; j--) print band[j], vpre, "up"
+        for (i = 0; i < 2; i++) print band[1], vpre, "settle_down"
+        for (j = 1; j <= n; j++) print band[j], vpre, "down"
+    }'
+}
+
+# ends_slots VPRE BANDS...: each band at vpre with the trim at its upper end, then at its
+# lower end, for the corner's own temperature, where the band table is already run
+ends_slots() {
+    vpre=$1
+    shift
+    awk -v vpre="$vpre" -v bands="$*" 'BEGIN {
+        n = split(bands, band, " ")
+        for (j = 1; j <= n; j++) print band[j], vpre, "up"
+        for (i = 0; i < 2; i++) print band[n], vpre, "settle_down"
+        for (j = n; j >= 1; j--) print band[j], vpre, "down"
+    }'
+}
+
+# write_deck NAME HEADER CELLS SLOTS: one run through the slots of the file SLOTS
 write_deck() {
-    name=$1 header=$2 cells=$3
-    shift 3
-    bands="$*"
-    slots=$(( $# * COUNT ))
-    tstop=$(slot "$slots")
+    name=$1 header=$2 cells=$3 slotfile=$4
+    count=$(wc -l < "$slotfile")
+    tstop=$(slot "$count")
     deck="$SIGNOFF_DIR/$name.sp"
-    pwl=$(awk -v points="$POINTS" -v n="$slots" -v f="$FIRST" -v s="$SETTLE" -v w="$WINDOW" '
-        function point(k,    i) { i = k % count; return int(k / count) % 2 ? v[count - i] : v[i + 1] }
-        BEGIN {
-            count = split(points, v, " ")
-            line = "0 " point(0)
-            for (k = 1; k < n; k++) {
+    bands=$(awk 'NR == 1 || $1 != last { printf "%s ", $1; last = $1 }' "$slotfile")
+    pwl=$(awk -v f="$FIRST" -v s="$SETTLE" -v w="$WINDOW" '
+        { v[NR - 1] = $2 }
+        END {
+            line = "0 " v[0]
+            for (k = 1; k < NR; k++) {
                 t = f - s + k * (s + w)
-                line = line sprintf(" %.3fn %s %.3fn %s", t, point(k - 1), t + 0.02, point(k))
+                line = line sprintf(" %.3fn %s %.3fn %s", t, v[k - 1], t + 0.02, v[k])
             }
             print line
-        }')
+        }' "$slotfile")
     cat > "$deck" <<DECK
-* oscillator bands $bands, $name, corner $CORNER
+* oscillator bands ${bands% }, $name, corner $CORNER
 .include $header
 .include $cells
 
@@ -158,23 +199,52 @@ Nload_ckbn load_ckb ckb vss vss nmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 
 Cw_load_ck load_ck vss {1f*wire_scale}
 Cw_load_ckb load_ckb vss {1f*wire_scale}
 
-* band thermometer, bt[k] high for k >= band, one band every $COUNT slots
+* band thermometer, bt[k] high for k >= band
 DECK
     for k in 14 13 12 11 10 9 8 7 6 5 4 3 2 1 0; do
-        awk -v k="$k" -v bands="$bands" -v count="$COUNT" -v f="$FIRST" -v s="$SETTLE" -v w="$WINDOW" 'BEGIN {
-            n = split(bands, band, " ")
-            level = (k >= band[1]) ? "{vdd}" : "0"
-            line = sprintf("Vbt%d bt%d 0 pwl(0 0 100p %s", k, k, level)
-            for (j = 2; j <= n; j++) {
-                next_level = (k >= band[j]) ? "{vdd}" : "0"
-                if (next_level == level) continue
-                t = f - s + (j - 1) * count * (s + w)
-                line = line sprintf(" %.3fn %s %.3fn %s", t, level, t + 0.02, next_level)
-                level = next_level
-            }
-            print line ")"
-        }'
+        awk -v k="$k" -v f="$FIRST" -v s="$SETTLE" -v w="$WINDOW" '
+            { band[NR - 1] = $1 }
+            END {
+                level = (k >= band[0]) ? "{vdd}" : "0"
+                line = sprintf("Vbt%d bt%d 0 pwl(0 0 100p %s", k, k, level)
+                for (i = 1; i < NR; i++) {
+                    next_level = (k >= band[i]) ? "{vdd}" : "0"
+                    if (next_level == level) continue
+                    t = f - s + i * (s + w)
+                    line = line sprintf(" %.3fn %s %.3fn %s", t, level, t + 0.02, next_level)
+                    level = next_level
+                }
+                print line ")"
+            }' "$slotfile"
     done >> "$deck"
+
+    # the tracking cell with its integrator node forced: trim at vss gives the most ring
+    # current and at vdd the least, and en low takes the cell off for the nominal slots
+    if awk '$3 != "none" { found = 1 } END { exit !found }' "$slotfile"; then
+        awk -v f="$FIRST" -v s="$SETTLE" -v w="$WINDOW" '
+            function on(state) { return state == "off" ? "0" : "{vdd}" }
+            function level(state) { return state ~ /down$/ ? "{vdd}" : state ~ /up$/ ? "0" : "" }
+            { state[NR - 1] = $3 }
+            END {
+                en = "0 " on(state[0])
+                held = level(state[0]); if (held == "") held = "0"
+                trim = "0 " held
+                for (k = 1; k < NR; k++) {
+                    t = f - s + k * (s + w)
+                    if (on(state[k]) != on(state[k - 1]))
+                        en = en sprintf(" %.3fn %s %.3fn %s", t, on(state[k - 1]), t + 0.02, on(state[k]))
+                    if (level(state[k]) != "" && level(state[k]) != held) {
+                        trim = trim sprintf(" %.3fn %s %.3fn %s", t, held, t + 0.02, level(state[k]))
+                        held = level(state[k])
+                    }
+                }
+                printf "\n* tracking cell\n"
+                printf "Xtrack vdd vss track_en vss vctrl vpre vbpv trim track\n"
+                printf "Vtrack_en track_en 0 pwl(%s)\n", en
+                printf "Vtrim trim 0 pwl(%s)\n", trim
+            }' "$slotfile" >> "$deck"
+    fi
+
     cat >> "$deck" <<DECK
 
 .tran 4p ${tstop}n 0 4p
@@ -188,15 +258,14 @@ wrdata $name.dat v(ck) v(vctrl) v(vdd_vco) i(vvco) v(vdd_buf) i(vbuf)
 DECK
 }
 
-# run_deck NAME HEADER CELLS BANDS...: one line per band on stdout,
-# 'band v f v f v f pvco pbuf', the powers at vpre
+# run_deck NAME HEADER CELLS SLOTS: one line per slot on stdout, 'band vctrl trim freq', and
+# the oscillator and buffer powers at 0.35 V with the tracking cell absent or off
 run_deck() {
-    name=$1
+    name=$1 slotfile=$4
     write_deck "$@"
-    shift 3
     run_spice "$name.sp"
     data="$SIGNOFF_DIR/$name.dat"
-    tstop=$(slot $(( $# * COUNT )))
+    tstop=$(slot "$(wc -l < "$slotfile")")
     "$MEAS" span "$data" --to "${tstop}e-9" > /dev/null || die "$name stopped before ${tstop} ns"
 
     # the ring must have settled before the first window
@@ -206,36 +275,175 @@ run_deck() {
     early=$(figure "$SIGNOFF_DIR/$name.early" freq_ghz) || die "the ring in $name had not started"
 
     k=0
-    for band in "$@"; do
-        set -- $POINTS
-        [ $(( k / COUNT % 2 )) -eq 0 ] || set -- $(echo "$POINTS" | awk '{ for (i = NF; i > 0; i--) printf "%s ", $i }')
-        : > "$SIGNOFF_DIR/$name.points"
-        for v in "$@"; do
-            from=$(slot "$k")
-            from=$(awk -v t="$from" -v s="$SETTLE" 'BEGIN { print t + s "e-9" }')
-            to=$(slot "$k" end)e-9
-            "$MEAS" freq "$data" v\(ck\) --level "$LEVEL" --from "$from" --to "$to" > "$SIGNOFF_DIR/$name.freq" \
-                || die "no frequency in $name, band $band at vctrl $v"
-            freq=$(figure "$SIGNOFF_DIR/$name.freq" freq_ghz) || die "no frequency in $name, band $band at vctrl $v"
-            if [ "$k" -eq 0 ]; then
-                change=$(awk -v a="$early" -v b="$freq" 'BEGIN { d = 100 * (a / b - 1); printf "%.4f", d < 0 ? -d : d }')
-                awk -v d="$change" -v s="$SETTLED" 'BEGIN { exit !(d <= s) }' \
-                    || die "the ring in $name was still settling at ${FIRST} ns ($change % in ${WINDOW} ns)"
-                echo "$name $change" >> "$SIGNOFF_DIR/settling.txt"
-            fi
-            echo "$v $freq" >> "$SIGNOFF_DIR/$name.points"
-            if [ "$v" = 0.3500 ]; then
-                "$MEAS" power "$data" --v v\(vdd_vco\) --i i\(vvco\) --from "$from" --to "$to" > "$SIGNOFF_DIR/$name.pvco" \
-                    || die "no oscillator power in $name, band $band"
-                "$MEAS" power "$data" --v v\(vdd_buf\) --i i\(vbuf\) --from "$from" --to "$to" > "$SIGNOFF_DIR/$name.pbuf" \
-                    || die "no buffer power in $name, band $band"
-                pvco=$(figure "$SIGNOFF_DIR/$name.pvco" power_mw) || die "no oscillator power in $name"
-                pbuf=$(figure "$SIGNOFF_DIR/$name.pbuf" power_mw) || die "no buffer power in $name"
-            fi
-            k=$((k + 1))
-        done
-        line=$(sort -n "$SIGNOFF_DIR/$name.points" | awk -v b="$band" '{ line = line " " $1 " " $2 } END { print b line }')
-        echo "$line $pvco $pbuf"
+    while read -r band v trim; do
+        case $trim in settle_*) k=$((k + 1)); continue ;; esac
+        from=$(slot "$k")
+        from=$(awk -v t="$from" -v s="$SETTLE" 'BEGIN { print t + s "e-9" }')
+        to=$(slot "$k" end)e-9
+        "$MEAS" freq "$data" v\(ck\) --level "$LEVEL" --from "$from" --to "$to" > "$SIGNOFF_DIR/$name.freq" \
+            || die "no frequency in $name, band $band at vctrl $v, trim $trim"
+        freq=$(figure "$SIGNOFF_DIR/$name.freq" freq_ghz) || die "no frequency in $name, band $band at vctrl $v"
+        if [ "$k" -eq 0 ]; then
+            change=$(awk -v a="$early" -v b="$freq" 'BEGIN { d = 100 * (a / b - 1); printf "%.4f", d < 0 ? -d : d }')
+            awk -v d="$change" -v s="$SETTLED" 'BEGIN { exit !(d <= s) }' \
+                || die "the ring in $name was still settling at ${FIRST} ns ($change % in ${WINDOW} ns)"
+            echo "$name $change" >> "$SIGNOFF_DIR/settling.txt"
+        fi
+        pvco=- pbuf=-
+        if [ "$v" = 0.3500 ] && { [ "$trim" = none ] || [ "$trim" = off ]; }; then
+            "$MEAS" power "$data" --v v\(vdd_vco\) --i i\(vvco\) --from "$from" --to "$to" > "$SIGNOFF_DIR/$name.pvco" \
+                || die "no oscillator power in $name, band $band"
+            "$MEAS" power "$data" --v v\(vdd_buf\) --i i\(vbuf\) --from "$from" --to "$to" > "$SIGNOFF_DIR/$name.pbuf" \
+                || die "no buffer power in $name, band $band"
+            pvco=$(figure "$SIGNOFF_DIR/$name.pvco" power_mw) || die "no oscillator power in $name"
+            pbuf=$(figure "$SIGNOFF_DIR/$name.pbuf" power_mw) || die "no buffer power in $name"
+        fi
+        echo "$band $v $trim $freq $pvco $pbuf"
+        k=$((k + 1))
+    done < "$slotfile"
+}
+
+# band_table: the slot lines of run_deck with the tracking cell absent or off, as band lines
+# 'band v f v f v f pvco pbuf' sorted by vctrl
+band_table() {
+    awk '$3 == "none" || $3 == "off" {
+            if (!($1 in seen)) { seen[$1] = 1; order[++bands] = $1 }
+            points[$1] = points[$1] " " $2 " " $4
+            if ($5 != "-") power[$1] = $5 " " $6
+        }
+        END {
+            for (j = 1; j <= bands; j++) {
+                b = order[j]
+                n = split(points[b], p, " ")
+                for (i = 1; i <= n / 2; i++) { v[i] = p[2 * i - 1]; f[i] = p[2 * i] }
+                for (i = 1; i <= n / 2; i++)
+                    for (m = i + 1; m <= n / 2; m++)
+                        if (v[m] + 0 < v[i] + 0) { t = v[i]; v[i] = v[m]; v[m] = t; t = f[i]; f[i] = f[m]; f[m] = t }
+                line = b
+                for (i = 1; i <= n / 2; i++) line = line " " v[i] " " f[i]
+                print line " " power[b]
+            }
+        }' "$1"
+}
+
+# trim_table: the slot lines of run_deck with the trim at an end, as 'band vpre f_up f_down'
+trim_table() {
+    awk '$3 == "up" { up[$1] = $4; v[$1] = $2; if (!($1 in seen)) { seen[$1] = 1; order[++bands] = $1 } }
+        $3 == "down" { down[$1] = $4 }
+        END { for (j = 1; j <= bands; j++) { b = order[j]; print "band", b, v[b], up[b], down[b] } }' "$1"
+}
+
+# track_ops NAME HEADER: operating points of the bias and tracking cell with the ring
+# source copy at 0.28 V. The integrator node is forced from vpre for the ota's gain, the
+# steering slope and the node's capacitance (.ac at 10 kHz), and forced to the rails; then
+# left free, held by pre, and run into each end by vctrl 20 mV off vpre.
+track_ops() {
+    name=$1 header=$2
+    for mode in forced rails free; do
+        {
+            cat <<DECK
+* tracking cell operating points, $name $mode, corner $CORNER
+.include $header
+.include $SIGNOFF_NETLIST
+
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Xbias vdd vss vdd vss vdd vdd vss vss vbn vbp vbpv vpre bias
+Vcopy vdd_copy 0 {vdd}
+Nring ring vbpv vdd_copy vdd_copy pmos_slvt l=168n nfin=448 asej=6.272e-13 adej=6.272e-13 psej=2.429e-05 pdej=2.429e-05
+Vring ring 0 0.28
+Ven track_en 0 {vdd}
+Vctl vctrl vpre 0
+DECK
+            case $mode in
+                forced) cat <<DECK
+Vpre pre 0 0
+Xtrack vdd vss track_en pre vctrl vpre vbpv trim track
+Vtrim trim vpre 0 ac 1
+.control
+alter ven dc=0
+op
+let ring_off = i(vring)
+print ring_off
+alter ven dc=$VDD
+op
+let ring_mid = i(vring)
+let ota_mid = i(vtrim)
+let vpre = v(vpre)
+print ring_mid ota_mid vpre
+alter vtrim dc=0.01
+op
+let ring_plus = i(vring)
+print ring_plus
+alter vtrim dc=-0.01
+op
+let ring_minus = i(vring)
+print ring_minus
+alter vtrim dc=0
+alter vctl dc=0.005
+op
+let ota_plus = i(vtrim)
+print ota_plus
+alter vctl dc=-0.005
+op
+let ota_minus = i(vtrim)
+print ota_minus
+alter vctl dc=0
+ac lin 1 10k 10k
+let cint = -imag(i(vtrim)) / (2 * pi * 10e3)
+print cint
+.endc
+.end
+DECK
+                ;;
+                rails) cat <<DECK
+Vpre pre 0 0
+Xtrack vdd vss track_en pre vctrl vpre vbpv trim track
+Vtrim trim 0 0
+.control
+op
+let ring_up = i(vring)
+print ring_up
+alter vtrim dc=$VDD
+op
+let ring_down = i(vring)
+print ring_down
+.endc
+.end
+DECK
+                ;;
+                free) cat <<DECK
+Vpre pre 0 {vdd}
+Xtrack vdd vss track_en pre vctrl vpre vbpv trim track
+.control
+op
+let ring_hold = i(vring)
+let hold_mv = 1000 * (v(trim) - v(vpre))
+print ring_hold hold_mv
+alter vpre dc=0
+alter vctl dc=-0.02
+op
+let ring_sat_up = i(vring)
+let trim_sat_up = v(trim)
+print ring_sat_up trim_sat_up
+alter vctl dc=0.02
+op
+let ring_sat_down = i(vring)
+let trim_sat_down = v(trim)
+print ring_sat_down trim_sat_down
+.endc
+.end
+DECK
+                ;;
+            esac
+        } > "$SIGNOFF_DIR/${name}_$mode.sp"
+        run_spice "${name}_$mode.sp"
+    done
+    cat "$SIGNOFF_DIR/${name}_forced.log" "$SIGNOFF_DIR/${name}_rails.log" "$SIGNOFF_DIR/${name}_free.log" |
+        awk '$2 == "=" && $1 ~ /^(ring_|ota_|vpre$|cint$|hold_mv$|trim_sat_)/ { print $1, $2, $3 }' > "$SIGNOFF_DIR/$name.fig"
+    for item in ring_off ring_mid ring_plus ring_minus ring_up ring_down ring_hold ring_sat_up ring_sat_down \
+        ota_mid ota_plus ota_minus vpre cint hold_mv; do
+        figure "$SIGNOFF_DIR/$name.fig" "$item" > /dev/null || die "$name gave no $item"
     done
 }
 
@@ -268,39 +476,72 @@ fast_seed=$(figure "$SIGNOFF_DIR/seeds.fig" ring_fastest_seed) || die "no fastes
 
 # band table at the corner, in two decks
 table="$SIGNOFF_DIR/bands.txt"
-run_deck bands_low "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" 0 1 2 3 4 5 6 7 > "$table"
-run_deck bands_high "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" 8 9 10 11 12 13 14 15 >> "$table"
+slots 0 1 2 3 4 5 6 7 > "$SIGNOFF_DIR/bands_low.slots"
+slots 8 9 10 11 12 13 14 15 > "$SIGNOFF_DIR/bands_high.slots"
+run_deck bands_low "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" "$SIGNOFF_DIR/bands_low.slots" > "$SIGNOFF_DIR/bands_low.txt"
+run_deck bands_high "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" "$SIGNOFF_DIR/bands_high.slots" > "$SIGNOFF_DIR/bands_high.txt"
+band_table "$SIGNOFF_DIR/bands_low.txt" > "$table"
+band_table "$SIGNOFF_DIR/bands_high.txt" >> "$table"
 awk -f benches/vco_bands.awk "$table" > "$SIGNOFF_DIR/bands.fig" || die "band table incomplete"
 grep -v '^f[a-z]*_ghz = ' "$SIGNOFF_DIR/bands.fig" || true
 
 # range with the extreme seeds' bias: the top of band 15 at the slowest, the bottom of
 # band 0 at the fastest
-run_deck seed_top "$SIGNOFF_HEADER" "$SIGNOFF_DIR/seed$slow_seed.cells" 15 > "$SIGNOFF_DIR/seed_top.txt"
-run_deck seed_bottom "$SIGNOFF_HEADER" "$SIGNOFF_DIR/seed$fast_seed.cells" 0 > "$SIGNOFF_DIR/seed_bottom.txt"
+slots 15 > "$SIGNOFF_DIR/seed_top.slots"
+slots 0 > "$SIGNOFF_DIR/seed_bottom.slots"
+run_deck seed_top "$SIGNOFF_HEADER" "$SIGNOFF_DIR/seed$slow_seed.cells" "$SIGNOFF_DIR/seed_top.slots" \
+    > "$SIGNOFF_DIR/seed_top.slot"
+run_deck seed_bottom "$SIGNOFF_HEADER" "$SIGNOFF_DIR/seed$fast_seed.cells" "$SIGNOFF_DIR/seed_bottom.slots" \
+    > "$SIGNOFF_DIR/seed_bottom.slot"
+band_table "$SIGNOFF_DIR/seed_top.slot" > "$SIGNOFF_DIR/seed_top.txt"
+band_table "$SIGNOFF_DIR/seed_bottom.slot" > "$SIGNOFF_DIR/seed_bottom.txt"
 awk -f benches/vco_range.awk "$SIGNOFF_DIR/bands.fig" "$SIGNOFF_DIR/seed_top.txt" "$SIGNOFF_DIR/seed_bottom.txt" \
     || die "range with the seeds incomplete"
 
-# drift of a locked loop over -40 to 125 C: band tables at the other end of the range.
-# A target in 4.0 to 4.8 GHz locks in the band whose vpre frequency is nearest, so only
-# the bands with vpre within half a band step of that span are run.
+# a locked loop over -40 to 125 C with the tracking path: band tables at both ends of the
+# range, each band also at the vpre of that end with the trim at either end. A target in
+# 4.0 to 4.8 GHz locks in the band whose vpre frequency is nearest, so only the bands with
+# vpre within half a band step of that span are run. At -40 or 125 C the corner's own
+# table serves for its end, and only the trim points are run there.
 case $(awk -v t="$TEMP" 'BEGIN { printf "%g", t }') in
-    -40) others=125 ;;
-    125) others=-40 ;;
-    *) others="-40 125" ;;
+    -40) own=-40 others=125 ;;
+    125) own=125 others=-40 ;;
+    *) own= others="-40 125" ;;
 esac
 near=$(awk '$5 >= 3.88 && $5 <= 4.92 { printf "%s ", $1 }' "$table")
 [ -n "$near" ] || die "no band runs at 3.88 to 4.92 GHz at vpre"
-tables="$table"
+ends=
+if [ -n "$own" ]; then
+    track_ops "track_t$own" "$SIGNOFF_HEADER"
+    vpre=$(figure "$SIGNOFF_DIR/track_t$own.fig" vpre) || die "no vpre at $own C"
+    ends_slots "$(printf '%.4f' "$vpre")" $near > "$SIGNOFF_DIR/trim_t$own.slots"
+    run_deck "trim_t$own" "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" "$SIGNOFF_DIR/trim_t$own.slots" \
+        > "$SIGNOFF_DIR/trim_t$own.txt"
+    cp "$table" "$SIGNOFF_DIR/nominal_t$own.txt"
+    ends="$own"
+fi
 for other in $others; do
     header_at "$other"
-    run_deck "bands_t$other" "$SIGNOFF_DIR/header_t$other.spice" "$SIGNOFF_NETLIST" $near \
-        > "$SIGNOFF_DIR/bands_t$other.txt"
-    tables="$tables $SIGNOFF_DIR/bands_t$other.txt"
+    track_ops "track_t$other" "$SIGNOFF_DIR/header_t$other.spice"
+    vpre=$(figure "$SIGNOFF_DIR/track_t$other.fig" vpre) || die "no vpre at $other C"
+    trim_slots "$(printf '%.4f' "$vpre")" $near > "$SIGNOFF_DIR/trim_t$other.slots"
+    run_deck "trim_t$other" "$SIGNOFF_DIR/header_t$other.spice" "$SIGNOFF_NETLIST" "$SIGNOFF_DIR/trim_t$other.slots" \
+        > "$SIGNOFF_DIR/trim_t$other.txt"
+    band_table "$SIGNOFF_DIR/trim_t$other.txt" > "$SIGNOFF_DIR/nominal_t$other.txt"
+    ends="$ends $other"
 done
 
-# at 25 C the two ends are compared with each other
-set -- $tables
-[ $# -eq 3 ] && shift
-awk -f benches/vco_drift.awk -v low="$LOW" -v high="$HIGH" "$1" "$2" || die "drift figures incomplete"
+# each end: the cell's operating points, then its trim lines
+set --
+for end in $ends; do
+    {
+        awk '{ print $1, $3 }' "$SIGNOFF_DIR/track_t$end.fig"
+        trim_table "$SIGNOFF_DIR/trim_t$end.txt"
+    } > "$SIGNOFF_DIR/track_t$end.txt"
+    set -- "$@" "$SIGNOFF_DIR/nominal_t$end.txt"
+done
+for end in $ends; do set -- "$@" "$SIGNOFF_DIR/track_t$end.txt"; done
+[ $# -eq 4 ] || die "drift needs two ends"
+awk -f benches/vco_drift.awk -v low="$LOW" -v high="$HIGH" "$@" || die "drift figures incomplete"
 
 awk '{ if ($2 > worst) worst = $2 } END { printf "vco_settling_pct = %.4f\n", worst }' "$SIGNOFF_DIR/settling.txt"

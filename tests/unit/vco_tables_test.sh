@@ -76,24 +76,68 @@ expect 1 vco_range.awk "$cases/vco_range_bands.fig" "$cases/vco_range_bottom_low
 expect 1 vco_range.awk "$cases/vco_range_bands.fig" "$cases/vco_range_top.txt"
 expect 1 vco_range.awk "$cases/empty.txt" "$cases/vco_range_top.txt" "$cases/vco_range_bottom_low.txt"
 
-# drift: the hot table runs 0.1 GHz above the cold one at 1.6 GHz/V, in both orders
+# drift: the hot table runs 0.1 GHz above the cold one at 1.6 GHz/V. The trim reaches 15 %
+# either way at vpre in both bands, so every target tracks back to vpre; at 3 % the worst
+# target (4.5 GHz, locked hot in band 0) leaves the trim saturated when cold, and vctrl
+# meets the band's curve scaled by 4.12/4.0 at 0.1194 V. Both orders.
 window="-v low=0.2205 -v high=0.4795"
-expect 0 vco_drift.awk $window "$cases/vco_drift_cold.txt" "$cases/vco_drift_hot.txt"
-near drift_margin_mv -183 0.01
+cold=$cases/vco_drift_cold.txt
+hot=$cases/vco_drift_hot.txt
+expect 0 vco_drift.awk $window "$cold" "$hot" "$cases/vco_track_cold.txt" "$cases/vco_track_hot.txt"
+near drift_margin_mv 129.5 0.01
+near drift_untracked_margin_mv -183 0.01
 near drift_vctrl_mv 62.5 0.01
 near drift_freq_pct 2.5 0.001
-expect 0 vco_drift.awk $window "$cases/vco_drift_hot.txt" "$cases/vco_drift_cold.txt"
-near drift_margin_mv -183 0.01
-near drift_freq_pct 2.5 0.001
+near track_used_pct 83.3 0.05
+near track_unity_khz 146.22 0.01
+near track_reach_up_pct 15 0.001
+expect 0 vco_drift.awk $window "$hot" "$cold" "$cases/vco_track_hot.txt" "$cases/vco_track_cold.txt"
+near drift_margin_mv 129.5 0.01
+near drift_untracked_margin_mv -183 0.01
+near track_used_pct 83.3 0.05
+near track_unity_khz 146.22 0.01
+expect 0 vco_drift.awk $window "$cold" "$hot" "$cases/vco_track_cold_short.txt" "$cases/vco_track_hot_short.txt"
+near drift_margin_mv -101.08 0.01
+near drift_worst_target_ghz 4.5 0.0001
+near track_used_pct 416.7 0.05
+near track_reach_down_pct 3 0.001
+expect 0 vco_drift.awk $window "$hot" "$cold" "$cases/vco_track_hot_short.txt" "$cases/vco_track_cold_short.txt"
+near drift_margin_mv -101.08 0.01
+near track_used_pct 416.7 0.05
+
+# the ota's offset moves the tracked vctrl: 20 nA at 2 uS holds the cold end 10 mV low
+offset=$(mktemp)
+sed 's/^ota_mid 0$/ota_mid 2e-08/' "$cases/vco_track_cold.txt" > "$offset"
+expect 0 vco_drift.awk $window "$cold" "$hot" "$offset" "$cases/vco_track_hot.txt"
+near drift_margin_mv 119.5 0.01
+near track_offset_mv 10 0.001
+
+# an ota that takes the trim only half way to its upper end halves the reach that way
+sed 's/^ring_sat_up .*/ring_sat_up 1.05e-03/' "$cases/vco_track_cold.txt" > "$offset"
+expect 0 vco_drift.awk $window "$cold" "$hot" "$offset" "$cases/vco_track_hot.txt"
+near drift_margin_mv 13.22 0.01
+near track_saturation_pct 50 0.001
+
+# a steering slope of the wrong sign, a trim that moves the ring the wrong way, a garbled
+# or missing figure, a missing file or window
+expect 1 vco_drift.awk $window "$cold" "$hot" "$cases/vco_track_cold.txt" "$cases/vco_track_hot_sign.txt"
+expect 1 vco_drift.awk $window "$cold" "$hot" "$cases/vco_track_cold.txt" "$cases/vco_track_hot_swapped.txt"
+expect 1 vco_drift.awk $window "$cold" "$hot" "$cases/vco_track_cold.txt" "$cases/vco_track_hot_garbled.txt"
+grep -v '^cint ' "$cases/vco_track_hot.txt" > "$offset"
+expect 1 vco_drift.awk $window "$cold" "$hot" "$cases/vco_track_cold.txt" "$offset"
+rm -f "$offset"
+expect 1 vco_drift.awk $window "$cold" "$hot" "$cases/vco_track_cold.txt"
+expect 1 vco_drift.awk -v low=0.4795 -v high=0.2205 "$cold" "$hot" "$cases/vco_track_cold.txt" "$cases/vco_track_hot.txt"
+expect 1 vco_drift.awk $window "$cold" "$cases/vco_seeds.txt" "$cases/vco_track_cold.txt" "$cases/vco_track_hot.txt"
+
+# three points a band give the same figures as five on these straight lines
 three=$(mktemp)
-awk '{ print $1, $2, $3, $6, $7, $10, $11, $12, $13 }' "$cases/vco_drift_hot.txt" > "$three"
-expect 1 vco_drift.awk $window "$cases/vco_drift_cold.txt" "$three"
-awk '{ print $1, $2, $3, $6, $7, $10, $11, $12, $13 }' "$cases/vco_drift_cold.txt" > "$reversed"
-expect 0 vco_drift.awk $window "$reversed" "$three"
-near drift_margin_mv -183 0.01
-expect 1 vco_drift.awk $window "$cases/vco_drift_cold.txt"
-expect 1 vco_drift.awk -v low=0.4795 -v high=0.2205 "$cases/vco_drift_cold.txt" "$cases/vco_drift_hot.txt"
-expect 1 vco_drift.awk $window "$cases/vco_drift_cold.txt" "$cases/vco_seeds.txt"
+awk '{ print $1, $2, $3, $6, $7, $10, $11, $12, $13 }' "$hot" > "$three"
+expect 1 vco_drift.awk $window "$cold" "$three" "$cases/vco_track_cold.txt" "$cases/vco_track_hot.txt"
+awk '{ print $1, $2, $3, $6, $7, $10, $11, $12, $13 }' "$cold" > "$reversed"
+expect 0 vco_drift.awk $window "$reversed" "$three" "$cases/vco_track_cold.txt" "$cases/vco_track_hot.txt"
+near drift_untracked_margin_mv -183 0.01
+near drift_margin_mv 129.5 0.01
 
 # band table: a table of equal 4 % steps and 1.5 GHz/V gives its ends
 awk 'BEGIN {
