@@ -18,7 +18,7 @@ Noffup ota_up en vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.
 Noffdown ota_down en vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-07 pdej=1.54e-07
 
 * ota, vctrl against vpre into the integrator
-* a tail of tens of nA keeps gm near 1.5 uS, so that a 10 pF integrator sits far below the loop
+* a tail of about 0.1 uA keeps gm near 1.1 to 2.1 uS, so that a 15 pF integrator sits far below the loop
 * three mirrors let trim swing to within about 0.1 V of either rail whatever vctrl is
 Nota ota_s nbias vss vss nmos_slvt l=672n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-07 pdej=1.54e-07
 Ninp ota_up vctrl ota_s vss nmos_lvt l=168n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-07 pdej=3.16e-07 $ lvt in weak inversion leaves the tail its vds from -40 to 125 C
@@ -29,7 +29,7 @@ Ndownd ota_down ota_down vdd vdd pmos_slvt l=672n nfin=1 asej=1.4e-15 adej=1.4e-
 Ndowno ota_sink ota_down vdd vdd pmos_slvt l=672n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-07 pdej=1.54e-07
 Nsinkd ota_sink ota_sink vss vss nmos_slvt l=672n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-07 pdej=1.54e-07
 Nsinko trim ota_sink vss vss nmos_slvt l=672n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-07 pdej=1.54e-07
-Cint trim vss {10p*cap_scale}
+Cint trim vss {15p*cap_scale}
 
 * hold at vpre while pre is high, so that band search and calibration see the nominal ring
 Nholdn trim pre vpre vss nmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-07 pdej=2.08e-07
