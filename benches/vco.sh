@@ -336,7 +336,9 @@ trim_table() {
 # track_ops NAME HEADER: operating points of the bias and tracking cell with the ring
 # source copy at 0.28 V. The integrator node is forced from vpre for the ota's gain, the
 # steering slope and the node's capacitance (.ac at 10 kHz), and forced to the rails; then
-# left free, held by pre, and run into each end by vctrl 20 mV off vpre.
+# left free, held by pre, and run into each end by vctrl 20 mV off vpre. The ends are
+# reached by dc sweeps from the balanced state, because a cold operating point with the
+# trim at a rail does not converge at every corner.
 track_ops() {
     name=$1 header=$2
     for mode in forced rails free; do
@@ -399,15 +401,12 @@ DECK
                 rails) cat <<DECK
 Vpre pre 0 0
 Xtrack vdd vss track_en pre vctrl vpre vbpv trim track
-Vtrim trim 0 0
+Vtrim trim 0 0.35
 .control
-op
-let ring_up = i(vring)
-print ring_up
-alter vtrim dc=$VDD
-op
-let ring_down = i(vring)
-print ring_down
+dc vtrim 0.35 -0.035 -0.035
+meas dc ring_up find i(vring) at=0
+dc vtrim 0.35 $(awk -v v="$VDD" 'BEGIN { printf "%.6f %.6f", v + (v - 0.35) / 10, (v - 0.35) / 10 }')
+meas dc ring_down find i(vring) at=$VDD
 .endc
 .end
 DECK
@@ -420,17 +419,14 @@ op
 let ring_hold = i(vring)
 let hold_mv = 1000 * (v(trim) - v(vpre))
 print ring_hold hold_mv
-alter vpre dc=0
 alter vctl dc=-0.02
-op
-let ring_sat_up = i(vring)
-let trim_sat_up = v(trim)
-print ring_sat_up trim_sat_up
+dc vpre $VDD $(awk -v v="$VDD" 'BEGIN { printf "%.6f %.6f", -v / 10, -v / 10 }')
+meas dc ring_sat_up find i(vring) at=0
+meas dc trim_sat_up find v(trim) at=0
 alter vctl dc=0.02
-op
-let ring_sat_down = i(vring)
-let trim_sat_down = v(trim)
-print ring_sat_down trim_sat_down
+dc vpre $VDD $(awk -v v="$VDD" 'BEGIN { printf "%.6f %.6f", -v / 10, -v / 10 }')
+meas dc ring_sat_down find i(vring) at=0
+meas dc trim_sat_down find v(trim) at=0
 .endc
 .end
 DECK
