@@ -611,53 +611,90 @@ preset=$(awk -v band="$BAND" -v target="$TARGET" '
 set -- $preset
 VCTRL=$1 VS_PRESET=$2
 
-# whole loop on transistors from the preset, with the modulator in d_cosim
+# The whole transistor loop would take well over 30 minutes a corner to settle, so two runs serve
+# in its place. The settling run has the behavioural oscillator and divider fitted above, with
+# the bias, detector, buffer, filter and weight register on transistors. The ten-cycle run is the
+# whole transistor deck, started in lock, for ten reference cycles after a phase step.
 iverilog -g2012 -o "$SIGNOFF_DIR/logic.vvp" benches/cosim/loop_logic.sv rtl/tonra_modulator.sv \
     || die "the modulator does not compile"
+iverilog -g2012 -o "$SIGNOFF_DIR/behavioural.vvp" benches/cosim/phase_divider.sv benches/cosim/loop_logic.sv \
+    rtl/tonra_modulator.sv || die "the behavioural divider does not compile"
 PHASE_ERROR=100e-12
-SETTLE_WINDOW=80e-9
+SETTLE_WINDOW=100e-9
 SETTLE_STEP=20e-9
-SETTLE_LIMIT=400e-9
-WINDOW_PERIODS=$(awk -v f="$TARGET" -v w="$SETTLE_WINDOW" 'BEGIN { printf "%d", f * w * 0.98 }')
-WEIGHTS="v(xtonra.t0),v(xtonra.t1),v(xtonra.t2),v(xtonra.t3),v(xtonra.t4),v(xtonra.t5),v(xtonra.t6),v(xtonra.t7),v(xtonra.t8),v(xtonra.t9),v(xtonra.t10),v(xtonra.t11),v(xtonra.t12),v(xtonra.t13),v(xtonra.t14),v(xtonra.t15)"
-SAVED="v(ref) v(xtonra.fba) v(xtonra.fbb) v(xtonra.ck) v(ckout) v(xtonra.vctrl) v(xtonra.xlpf.zero) v(vdd) i(vdd) $(echo "$WEIGHTS" | tr ',' ' ')"
-
-# the settling run: the reference is held low while the bias settles, so that the detector's
-# mean current is its offset alone. At FB_AFTER the run stops, reads the last interpolated FBA
-# edge, and starts the reference so that the feedback two cycles later comes PHASE_ERROR after
-# quadrature. It then stops every SETTLE_STEP from SETTLE_WINDOW + SETTLE_STEP after that edge,
-# until the frequency error over the last SETTLE_WINDOW is no lower than over the window
-# SETTLE_STEP before it, or SETTLE_LIMIT.
-FB_AFTER=12e-9
+SETTLE_LIMIT=600e-9
+QUIET=50e3
+# the ten-cycle run places its reference 6 ns after the ring's fitted start from en, once the
+# ring, its supply node and the divider have settled
+FB_AFTER=$(calc "$VCO_START + 6e-9")
+TEN_CYCLES=10
 SPAN=$(awk '$1 == "div_delay" && $2 == 8 { printf "%.6e", $4 - $3 }' "$PARAMS")
-{
-    cat <<DECK
-* tonra loop, settling, corner $CORNER, nfrac $NFRAC
+
+# bias operating point at the chosen gain code, so that both runs start with the bias settled
+cat > "$SIGNOFF_DIR/bias_op.sp" <<DECK
+* bias operating point, corner $CORNER, gain code $GAIN
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
-.include $ROOT/circuits/tonra.sp
-
-* the run starts from the preset state with no operating point, which the TSPC flops lack
 Vdd vdd 0 {vdd}
 Vss vss 0 0
+Ven en 0 {vdd}
+$(bias_block "$GAIN" 0)
+.control
+op
+print all > bias_op.txt
+.endc
+.end
+DECK
+rm -f "$SIGNOFF_DIR/bias_op.txt"
+run_spice bias_op.sp
+[ -s "$SIGNOFF_DIR/bias_op.txt" ] || die "the bias operating point was not written"
 
-* reference: 500 MHz, 20 ps edges behind 100 ohm, started by the control section below
+# bias_ic PREFIX: .ic values of the bias's nodes under PREFIX (the subcircuit's own inner
+# nodes of the devices cannot be set)
+bias_ic() {
+    awk -v prefix="$1" '
+        $2 != "=" || $1 ~ /#/ { next }
+        $1 ~ /^xbias\./ || $1 == "vbn" || $1 == "vbp" || $1 == "vbpv" || $1 == "vpre" {
+            printf "v(%s%s)=%s ", prefix, $1, $3; count++ }
+        END { if (count < 5) exit 1 }' "$SIGNOFF_DIR/bias_op.txt" || die "the bias operating point holds too few nodes"
+}
+
+# reference that a .control section starts, and the interpolated FBA edge that places it
+reference() {
+    cat <<DECK
 Vref refsrc 0 pulse(0 {vdd} 1 20p 20p 980p 2n)
 Vrefb refbsrc 0 pulse({vdd} 0 1 20p 20p 980p 2n)
 Rref refsrc ref 100
 Rrefb refbsrc refb 100
+DECK
+}
 
-* static codes from the register block
-Xtonra vdd vss en ref refb $(band_levels "$BAND")$(levels "$GAIN" 3)vss vss pre cnt_en
-+ mod1 mod0 half3 half2 half1 half0
-+ d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
-+ fbc q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 ckout tonra
-Ven en 0 {vdd}
-Vpre pre 0 0
-Vcnt cnt_en 0 0
-Cadc ckout vss 50f
+# place_reference PREFIX NAME SPAN: stops at FB_AFTER, reads the last interpolated FBA edge, and starts the
+# reference so that the feedback two cycles later comes PHASE_ERROR after quadrature
+place_reference() {
+    cat <<DECK
+stop when time > $FB_AFTER
+run
+meas tran fba_last when v($1fba)=$LEVEL rise=last
+let weight = 0
+DECK
+    bit=0
+    while [ "$bit" -le 15 ]; do
+        printf 'meas tran level%d find v(%st%d) at=$&fba_last\nlet weight = weight + (level%d gt %s)\n' \
+            "$bit" "$1" "$bit" "$bit" "$LEVEL"
+        bit=$((bit + 1))
+    done
+    cat <<DECK
+let step = fba_last + weight * $3 / 16 + $(calc "2 * $TREF - $TREF / 4 - $PHASE_ERROR")
+echo "step \$&step \$&fba_last \$&weight" > $2.step.txt
+alter @vref[pulse] = [ 0 $VDD \$&step 20p 20p 980p 2n ]
+alter @vrefb[pulse] = [ $VDD 0 \$&step 20p 20p 980p 2n ]
+DECK
+}
 
-* modulator: fbc in, modulus, high time and weights out, with explicit edges and delays
+# modulator in d_cosim: fbc in, modulus, high time and weights out
+modulator() {
+    cat <<DECK
 Vrst rst_n 0 pwl(0 0 200p 0 220p {vdd})
 ain [rst_n fbc] [rst_n_d fbc_d] tobits
 .model tobits adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=5p fall_delay=5p
@@ -668,49 +705,168 @@ aout [mod1_d mod0_d half3_d half2_d half1_d half0_d
 + d15_d d14_d d13_d d12_d d11_d d10_d d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d]
 + [mod1 mod0 half3 half2 half1 half0 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0] tolevels
 .model tolevels dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=20p t_fall=20p
+DECK
+}
 
-* preset: C1 and vctrl at the target's vctrl, the ring in mid-swing; the bias starts from zero
-.ic v(xtonra.vctrl)=$VCTRL v(xtonra.xlpf.zero)=$VCTRL v(xtonra.dmy)=$VCTRL $(ring_ic xtonra. "$VS_PRESET")
-.save $SAVED
-.tran 4p $(calc "$FB_AFTER + 3 * $TREF + $SETTLE_LIMIT + 10e-9") 0 4p uic
+weights() {
+    echo "v($1t0),v($1t1),v($1t2),v($1t3),v($1t4),v($1t5),v($1t6),v($1t7),v($1t8),v($1t9),v($1t10),v($1t11),v($1t12),v($1t13),v($1t14),v($1t15)"
+}
+
+# bit_names NAME WIDTH [SUFFIX]: NAME15 ... NAME0, most significant first
+bit_names() {
+    awk -v name="$1" -v width="$2" -v suffix="${3:-}" 'BEGIN {
+        for (bit = width - 1; bit >= 0; bit--) printf "%s%d%s%s", name, bit, suffix, bit ? " " : "" }'
+}
+
+# bit_sum NAME WIDTH: the number that the levels of NAME0 ... carry
+bit_sum() {
+    awk -v name="$1" -v width="$2" -v vdd="$VDD" 'BEGIN {
+        for (bit = 0; bit < width; bit++) printf "%sv(%s%d) * %d", bit ? " + " : "", name, bit, 2 ^ bit
+        printf ") / %s * (1", vdd }'
+}
+
+# bits NAME WIDTH: wire loads on the bridge outputs
+bits() {
+    awk -v name="$1" -v width="$2" 'BEGIN {
+        for (bit = 0; bit < width; bit++) printf "C%s%d %s%d 0 1f\n", name, bit, name, bit }'
+}
+
+# window X: 1 while 0 < X < h, in phase cycles, with edges about 10 ps long, while enabled
+window() {
+    echo "v(enable) / $VDD * 0.25 * (1 + tanh(30 * $1)) * (1 + tanh(30 * (v(h) - $1)))"
+}
+
+# settling run: behavioural oscillator and divider
+BAND_TABLE=$(awk -v band="$BAND" -v target="$TARGET" '$1 == band { printf ", %s, %.6e", $2, $3 - target }' "$table")
+FBA_CYCLES=$(awk -v target="$TARGET" '$1 == "div_delay" && $2 == 8 { printf "%.6f", $3 * target }' "$PARAMS")
+# the oscillator's phase at time zero puts the first FBA edge, with weight 0, at quadrature of
+# the reference's first edge at REF_START, as the model's locked step starts. The loop locks for
+# LOCK_CYCLES, and then the reference moves PHASE_ERROR early in the middle of a high half.
+REF_START=0.25e-9
+LOCK_CYCLES=100
+BASELINE=20
+PHASE0=$(calc "8 + $FBA_CYCLES - $TARGET * ($REF_START + $TREF / 4)")
+STEP_AT=$(calc "$REF_START + ($LOCK_CYCLES - 0.75) * $TREF")
+SETTLE_WEIGHTS=$(weights "")
+SETTLE_SAVED="v(ref) v(fba) v(fbb) v(ck) v(phase) v(vctrl) v(xlpf.zero) $(echo "$SETTLE_WEIGHTS" | tr ',' ' ')"
+{
+    cat <<DECK
+* tonra loop, settling run with the behavioural oscillator and divider, corner $CORNER, nfrac $NFRAC
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Ven en 0 {vdd}
+Vpre pre 0 0
+Vref refsrc 0 pulse(0 {vdd} $REF_START 20p 20p 980p 2n)
+Vrefb refbsrc 0 pulse({vdd} 0 $REF_START 20p 20p 980p 2n)
+Rref refsrc ref 100
+Rrefb refbsrc refb 100
+Cw_ref ref vss {1f*wire_scale}
+Cw_refb refb vss {1f*wire_scale}
+
+* transistor blocks with the top level's wire loads
+$(bias_block "$GAIN" 0)
+Xpdpi vdd vss ref refb fba fbab fbb fbbb t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0
++ vbn vbp vctrl dmy pre pdpi
+Xug vdd vss vbn vctrl dmy ugbuf
+Xlpf vdd vctrl vss pre vpre lpf
+Cw_vctrl vctrl vss {1f*wire_scale}
+Cw_dmy dmy vss {1f*wire_scale}
+Cw_fba fba vss {1f*wire_scale}
+Cw_fbab fbab vss {1f*wire_scale}
+Cw_fbb fbb vss {1f*wire_scale}
+Cw_fbbb fbbb vss {1f*wire_scale}
+Cw_fbc fbc vss {1f*wire_scale}
+$(for bit in 15 14 13 12 11 10 9 8 7 6 5 4 3 2 1 0; do echo "Cw_t$bit t$bit vss {1f*wire_scale}"; done)
+
+* behavioural oscillator: band $BAND's fitted table through the VS pole. The phase in cycles
+* is the target's times time plus the integral of the offset, which keeps it exact over long
+* runs. ck is a sine of the phase, for the frequency measurements only.
+Bvs vs_in 0 v={v(vctrl)}
+Rvs vs_in vs 1k
+Cvs vs 0 $(calc "1 / (2 * 3.14159265 * 1e3 * $VS_POLE)")
+Gphase 0 phase cur={pwl(v(vs)$BAND_TABLE)}
+Cphase phase 0 1
+Bck ck 0 v={$VDD * 0.5 * (1 + sin(2 * pi * ($TARGET * time + v(phase))))}
+
+* behavioural divider on the phase: FBA is high from the boundary plus the fitted FBA delay for
+* half the high time in ck periods, FBB one period later; edges through 100 ohm as from a driver
+$(bits boundary 12)
+$(bits high 4)
+$(bits weight 5)
+Cenable enable 0 1f
+Bx x 0 v={$TARGET * time + v(phase) - $FBA_CYCLES - ($(bit_sum boundary 12))}
+Bh h 0 v={($(bit_sum high 4)) / 2}
+Bfba fba_src 0 v={$VDD * $(window "v(x)")}
+Bfbab fbab_src 0 v={$VDD * (1 - $(window "v(x)"))}
+Bfbb fbb_src 0 v={$VDD * $(window "(v(x) - 1)")}
+Bfbbb fbbb_src 0 v={$VDD * (1 - $(window "(v(x) - 1)"))}
+Rfba fba_src fba 100
+Rfbab fbab_src fbab 100
+Rfbb fbb_src fbb 100
+Rfbbb fbbb_src fbbb 100
+Bfbc fbc_src 0 v={v(fbb_src)}
+Rfbc fbc_src fbc 100
+
+* modulator and the count boundary in one Icarus model, with the weight register's timing
+Vrst rst_n 0 pwl(0 0 200p 0 220p {vdd})
+ain [rst_n fbc] [rst_n_d fbc_d] tobits
+.model tobits adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
+adig [rst_n_d fbc_d] [enable_d $(bit_names boundary 12 _d) $(bit_names high 4 _d) $(bit_names weight 5 _d)] behavioural
+.model behavioural d_cosim simulation="ivlng" sim_args=["$SIGNOFF_DIR/behavioural.vvp" "+nfrac=$NFRAC"] delay=50p
+ab [enable_d $(bit_names boundary 12 _d) $(bit_names high 4 _d) $(bit_names weight 5 _d)]
++ [enable $(bit_names boundary 12) $(bit_names high 4) $(bit_names weight 5)] tolevels
+.model tolevels dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=20p t_fall=20p
+
+* weight register outputs: the thermometer code of the weight through 100 ohm
+Bweight weight 0 v={($(bit_sum weight 5))}
+$(for bit in 15 14 13 12 11 10 9 8 7 6 5 4 3 2 1 0; do
+    printf 'Bt%d t%d_src 0 v={%s * 0.5 * (1 + tanh(40 * (v(weight) - %d.5)))}\nRt%d t%d_src t%d 100\n' \
+        "$bit" "$bit" "$VDD" "$bit" "$bit" "$bit" "$bit"
+done)
+
+* preset: C1 and vctrl at the target's vctrl; the operating point sets everything else, since
+* this deck has no dynamic flops
+.ic v(vctrl)=$VCTRL v(xlpf.zero)=$VCTRL v(vs)=$VCTRL v(phase)=$PHASE0
+.save $SETTLE_SAVED
+.tran 10p $(calc "$STEP_AT + $SETTLE_LIMIT + 10e-9") 0 10p
 
 .control
 set wr_singlescale
 set wr_vecnames
-stop when time > $FB_AFTER
+stop when time > $STEP_AT
 run
-meas tran fba_last when v(xtonra.fba)=$LEVEL rise=last
-let weight = 0
-DECK
-    bit=0
-    while [ "$bit" -le 15 ]; do
-        printf 'meas tran level%d find v(xtonra.t%d) at=$&fba_last\nlet weight = weight + (level%d gt %s)\n' \
-            "$bit" "$bit" "$bit" "$LEVEL"
-        bit=$((bit + 1))
-    done
-    cat <<DECK
-let step = fba_last + weight * $SPAN / 16 + $(calc "2 * $TREF - $TREF / 4 - $PHASE_ERROR")
-echo "step \$&step \$&fba_last \$&weight" > settle.step.txt
-alter @vref[pulse] = [ 0 $VDD \$&step 20p 20p 980p 2n ]
-alter @vrefb[pulse] = [ $VDD 0 \$&step 20p 20p 980p 2n ]
-let check = step + $(calc "$SETTLE_WINDOW + $SETTLE_STEP")
-let limit = step + $SETTLE_LIMIT
+alter @vref[pulse] = [ 0 $VDD $(calc "$REF_START - $PHASE_ERROR") 20p 20p 980p 2n ]
+alter @vrefb[pulse] = [ $VDD 0 $(calc "$REF_START - $PHASE_ERROR") 20p 20p 980p 2n ]
+echo "step $STEP_AT" > settle.step.txt
+* every SETTLE_STEP from 120 ns on: the frequency error from the move of the phase's 20 ns mean
+* over 80 ns, now and one step earlier. A window mean of a ringing error passes through zero,
+* and the interpolator's residue moves the phase at single instants, so both must be quiet.
+let check = $(calc "$STEP_AT + $SETTLE_WINDOW + $SETTLE_STEP")
+let limit = $(calc "$STEP_AT + $SETTLE_LIMIT")
 delete all
 stop when time > \$&check
 resume
 let done = 0
 while done = 0
-    let late = check - $SETTLE_WINDOW
-    let early = late - $SETTLE_STEP
-    let late_span = 0
-    let early_span = 0
-    meas tran late_span trig v(xtonra.ck) val=$LEVEL rise=1 td=\$&late targ v(xtonra.ck) val=$LEVEL rise=$((WINDOW_PERIODS + 1)) td=\$&late
-    meas tran early_span trig v(xtonra.ck) val=$LEVEL rise=1 td=\$&early targ v(xtonra.ck) val=$LEVEL rise=$((WINDOW_PERIODS + 1)) td=\$&early
-    let late_error = abs($WINDOW_PERIODS / late_span - $TARGET)
-    let early_error = abs($WINDOW_PERIODS / early_span - $TARGET)
+    let edge1 = check - $SETTLE_STEP
+    let edge2 = edge1 - $SETTLE_STEP
+    let edge3 = check - $SETTLE_WINDOW + $SETTLE_STEP
+    let edge4 = edge3 - $SETTLE_STEP
+    let edge5 = edge4 - $SETTLE_STEP
+    meas tran mean0 avg v(phase) from=\$&edge1 to=\$&check
+    meas tran mean1 avg v(phase) from=\$&edge2 to=\$&edge1
+    meas tran mean3 avg v(phase) from=\$&edge4 to=\$&edge3
+    meas tran mean4 avg v(phase) from=\$&edge5 to=\$&edge4
+    let late_error = abs(mean0 - mean3) / $(calc "$SETTLE_WINDOW - $SETTLE_STEP")
+    let early_error = abs(mean1 - mean4) / $(calc "$SETTLE_WINDOW - $SETTLE_STEP")
     echo "settling \$&check \$&early_error \$&late_error" >> settle.settling.txt
-    if late_error ge early_error
-        let done = 1
+    if late_error lt $QUIET
+        if early_error lt $QUIET
+            let done = 1
+        end
     end
     if check ge limit
         let done = 1
@@ -722,47 +878,132 @@ while done = 0
         resume
     end
 end
-wrdata settle.txt $SAVED
+wrdata settle.txt $SETTLE_SAVED
 .endc
 .end
 DECK
 } > "$SIGNOFF_DIR/settle.sp"
 
-# stop and resume leave "simulation interrupted" in the log, so the log is checked here
-rm -f "$SIGNOFF_DIR/settle.settling.txt" "$SIGNOFF_DIR/settle.step.txt"
-(cd "$SIGNOFF_DIR" && ngspice -b settle.sp > settle.log 2>&1) || die "ngspice failed on settle.sp (see $SIGNOFF_DIR/settle.log)"
-if grep -E -q -i '^(error|.*fatal)|timestep too small|no simulations run|failed' "$SIGNOFF_DIR/settle.log"; then
-    die "ngspice reported an error on settle.sp (see $SIGNOFF_DIR/settle.log)"
-fi
-step_edge=$(awk '$1 == "step" { print $2 }' "$SIGNOFF_DIR/settle.step.txt" 2>/dev/null)
+# run_stopped NAME: a run that stops and resumes, which leaves "simulation interrupted" in its log
+run_stopped() {
+    rm -f "$SIGNOFF_DIR/$1.step.txt"
+    (cd "$SIGNOFF_DIR" && ngspice -b "$1.sp" > "$1.log" 2>&1) || die "ngspice failed on $1.sp (see $SIGNOFF_DIR/$1.log)"
+    if grep -E -q -i '^(error|.*fatal)|timestep too small|no simulations run|failed' "$SIGNOFF_DIR/$1.log"; then
+        die "ngspice reported an error on $1.sp (see $SIGNOFF_DIR/$1.log)"
+    fi
+    awk '$1 == "step" { print $2 }' "$SIGNOFF_DIR/$1.step.txt" 2>/dev/null
+}
+
+rm -f "$SIGNOFF_DIR/settle.settling.txt"
+step_edge=$(run_stopped settle)
 settled=$(awk 'END { print $2 }' "$SIGNOFF_DIR/settle.settling.txt" 2>/dev/null)
 [ -n "$step_edge" ] && [ -n "$settled" ] || die "the settling run made no check (see $SIGNOFF_DIR/settle.log)"
 meas span "$SIGNOFF_DIR/settle.txt" --to "$settled" > /dev/null
 
-# per-cycle phase error from the step on
-meas trace "$SIGNOFF_DIR/settle.txt" --ref "v(ref)" --fba "v(xtonra.fba)" --fbb "v(xtonra.fbb)" \
-    --w-cols "$WEIGHTS" --fref "$FREF" --level "$LEVEL" --from "$(calc "$step_edge - 50e-12")" \
-    > "$SIGNOFF_DIR/transistor_trace.txt"
-step_ps=$(awk '$1 == 0 { printf "%.3f", $3 * 1e12 }' "$SIGNOFF_DIR/transistor_trace.txt")
-cycles=$(wc -l < "$SIGNOFF_DIR/transistor_trace.txt")
-
-# lock figures and power over the last 40 reference cycles
-meas lock "$SIGNOFF_DIR/settle.txt" --out "v(ckout)" --ref "v(ref)" --fba "v(xtonra.fba)" --fbb "v(xtonra.fbb)" \
-    --w-cols "$WEIGHTS" --nfrac "$NFRAC" --fref "$FREF" --cycles 40 --level "$LEVEL" > "$SIGNOFF_DIR/lock.txt"
-meas power "$SIGNOFF_DIR/settle.txt" --v "v(vdd)" --i "i(vdd)" --from "$(calc "$settled - 40 * $TREF")" \
-    --to "$settled" > "$SIGNOFF_DIR/power.txt"
+# per-cycle phase error from the step on, then the lock figures over the last 40 reference cycles
+meas trace "$SIGNOFF_DIR/settle.txt" --ref "v(ref)" --fba "v(fba)" --fbb "v(fbb)" \
+    --w-cols "$SETTLE_WEIGHTS" --fref "$FREF" --level "$LEVEL" \
+    --from "$(calc "$REF_START + ($LOCK_CYCLES - $BASELINE) * $TREF - 50e-12")" > "$SIGNOFF_DIR/settle_trace.txt"
+step_ps=$(calc "$PHASE_ERROR * 1e12")
+cycles=$(($(wc -l < "$SIGNOFF_DIR/settle_trace.txt") - BASELINE))
+[ "$cycles" -ge 20 ] || die "the settling run holds only $cycles cycles after the step"
+meas lock "$SIGNOFF_DIR/settle.txt" --out "v(ck)" --ref "v(ref)" --fba "v(fba)" --fbb "v(fbb)" \
+    --w-cols "$SETTLE_WEIGHTS" --nfrac "$NFRAC" --fref "$FREF" --cycles 40 --level "$LEVEL" > "$SIGNOFF_DIR/lock.txt"
+fba_delay=$(meas delay "$SIGNOFF_DIR/settle.txt" "v(ck)" "v(fba)" --level "$LEVEL" --edge-a rise --edge-b rise \
+    --from "$step_edge" | figure delay_min_ps)
+locked_c1=$(meas mean "$SIGNOFF_DIR/settle.txt" "v(xlpf.zero)" --from "$(calc "$settled - 40 * $TREF")" \
+    --to "$settled" | figure mean) || die "no mean of C1 in the settling run"
 grep -E '^(freq_error_khz|phase_error_ps|phase_offset_ps|residue_pp_ps) = ' "$SIGNOFF_DIR/lock.txt"
-grep -E '^power_mw = ' "$SIGNOFF_DIR/power.txt"
 echo "step_ps = $step_ps"
 echo "settle_ns = $(calc "($settled - $step_edge) * 1e9")"
-children_cpu > "$SIGNOFF_DIR/cpu.txt"
-echo "cpu_s = $(cat "$SIGNOFF_DIR/cpu.txt")"
-echo "finfet_devices = $(grep -c '^[Nn]' "$SIGNOFF_NETLIST")"
+echo "behavioural_fba_delay_ps = $fba_delay"
+echo "locked_c1_v = $locked_c1"
 
 # the model from the same preset and step
 "$MODEL" step "$PARAMS" --nfrac "$NFRAC" --band "$BAND" --gain "$GAIN" --vctrl "$VCTRL" --step-ps "$step_ps" \
-    --cycles "$cycles" --trace "$SIGNOFF_DIR/model_trace.txt" > "$SIGNOFF_DIR/model_step.txt" \
-    || die "tonra-model step failed"
-"$MODEL" compare "$SIGNOFF_DIR/model_trace.txt" "$SIGNOFF_DIR/transistor_trace.txt" --step-ps "$step_ps" \
-    > "$SIGNOFF_DIR/compare.txt" || die "tonra-model compare failed"
+    --cycles "$cycles" --lock-cycles "$LOCK_CYCLES" --baseline "$BASELINE" --trace "$SIGNOFF_DIR/model_trace.txt" \
+    > "$SIGNOFF_DIR/model_step.txt" || die "tonra-model step failed"
+"$MODEL" compare "$SIGNOFF_DIR/model_trace.txt" "$SIGNOFF_DIR/settle_trace.txt" --step-ps "$step_ps" \
+    --baseline "$BASELINE" > "$SIGNOFF_DIR/compare.txt" || die "tonra-model compare failed"
 grep -E '^agreement_pct = ' "$SIGNOFF_DIR/compare.txt" || die "tonra-model compare printed no agreement_pct"
+
+# ten-cycle run: the whole transistor deck from the locked C1, the bias at its operating point
+TRIM_NET=$(awk '$1 ~ /^[Xx]track/ { print $(NF - 1) }' circuits/tonra.sp)
+TRIM_IC=
+[ -z "$TRIM_NET" ] || TRIM_IC="v(xtonra.$TRIM_NET)=$(awk '$1 == "vpre" { print $2 }' "$PARAMS")"
+TEN_WEIGHTS=$(weights xtonra.)
+TEN_SAVED="v(ref) v(xtonra.fba) v(xtonra.fbb) v(xtonra.ck) v(ckout) v(xtonra.vctrl) v(xtonra.xlpf.zero) v(vdd) i(vdd) $(echo "$TEN_WEIGHTS" | tr ',' ' ')"
+{
+    cat <<DECK
+* tonra loop on transistors, ten reference cycles from lock, corner $CORNER, nfrac $NFRAC
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $ROOT/circuits/tonra.sp
+
+* the run starts from the preset state with no operating point, which the TSPC flops lack
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+$(reference)
+
+* static codes from the register block
+Xtonra vdd vss en ref refb $(band_levels "$BAND")$(levels "$GAIN" 3)vss vss pre cnt_en
++ mod1 mod0 half3 half2 half1 half0
++ d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
++ fbc q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 ckout tonra
+Ven en 0 {vdd}
+Vpre pre 0 0
+Vcnt cnt_en 0 0
+Cadc ckout vss 50f
+
+$(modulator)
+
+* C1 and vctrl where the settling run locked, the ring in mid-swing, the bias at its operating
+* point, and the tracking path's integrator at vpre, its balance
+.ic v(xtonra.vctrl)=$locked_c1 v(xtonra.xlpf.zero)=$locked_c1 v(xtonra.dmy)=$locked_c1 $TRIM_IC
++ $(ring_ic xtonra. "$VS_PRESET")
++ $(bias_ic xtonra.)
+.save $TEN_SAVED
+.tran 4p $(calc "$FB_AFTER + 3 * $TREF + $TEN_CYCLES * $TREF + 1e-9") 0 4p uic
+
+.control
+set wr_singlescale
+set wr_vecnames
+$(place_reference xtonra. ten "$SPAN")
+delete all
+resume
+wrdata ten.txt $TEN_SAVED
+.endc
+.end
+DECK
+} > "$SIGNOFF_DIR/ten.sp"
+
+ten_edge=$(run_stopped ten)
+[ -n "$ten_edge" ] || die "the ten-cycle run did not start its reference (see $SIGNOFF_DIR/ten.log)"
+ten_end=$(calc "$ten_edge + $TEN_CYCLES * $TREF")
+meas span "$SIGNOFF_DIR/ten.txt" --to "$ten_end" > /dev/null
+meas trace "$SIGNOFF_DIR/ten.txt" --ref "v(ref)" --fba "v(xtonra.fba)" --fbb "v(xtonra.fbb)" \
+    --w-cols "$TEN_WEIGHTS" --fref "$FREF" --level "$LEVEL" --from "$(calc "$ten_edge - 50e-12")" \
+    | awk -v cycles="$TEN_CYCLES" '$1 < cycles' > "$SIGNOFF_DIR/ten_trace.txt"
+[ "$(wc -l < "$SIGNOFF_DIR/ten_trace.txt")" -eq "$TEN_CYCLES" ] || die "the ten-cycle run holds fewer than $TEN_CYCLES cycles"
+ten_step_ps=$(awk '$1 == 0 { printf "%.3f", $3 * 1e12 }' "$SIGNOFF_DIR/ten_trace.txt")
+
+# count: ck periods from the first FBA edge after the reference starts to the one ten later
+fba_edges=$(meas edges "$SIGNOFF_DIR/ten.txt" "v(xtonra.fba)" --level "$LEVEL" --edge rise --from "$ten_edge" \
+    | figure edge | head -$((TEN_CYCLES + 1)))
+first_fba=$(echo "$fba_edges" | head -1)
+last_fba=$(echo "$fba_edges" | tail -1)
+[ "$(echo "$fba_edges" | wc -l)" -eq $((TEN_CYCLES + 1)) ] || die "fewer than $((TEN_CYCLES + 1)) FBA edges in the ten-cycle run"
+ten_count=$(meas edges "$SIGNOFF_DIR/ten.txt" "v(xtonra.ck)" --level "$LEVEL" --edge rise \
+    --from "$first_fba" --to "$last_fba" | figure edge | wc -l)
+
+meas power "$SIGNOFF_DIR/ten.txt" --v "v(vdd)" --i "i(vdd)" --from "$ten_edge" --to "$ten_end" > "$SIGNOFF_DIR/power.txt"
+
+grep -E '^power_mw = ' "$SIGNOFF_DIR/power.txt"
+echo "ten_count = $ten_count"
+echo "ten_count_error = $(calc "$ten_count - $TEN_CYCLES * $NFRAC")"
+echo "ten_step_ps = $ten_step_ps"
+awk -v cycles="$TEN_CYCLES" '$1 == 0 { first = $3 } $1 == cycles - 1 { last = $3 }
+    END { printf "ten_correction_pct = %.2f\n", 100 * (first - last) / first }' "$SIGNOFF_DIR/ten_trace.txt"
+children_cpu > "$SIGNOFF_DIR/cpu.txt"
+echo "cpu_s = $(cat "$SIGNOFF_DIR/cpu.txt")"
+echo "finfet_devices = $(grep -c '^[Nn]' "$SIGNOFF_NETLIST")"

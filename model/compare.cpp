@@ -25,6 +25,24 @@ double number(const std::string& word, const std::string& where)
     return value;
 }
 
+// mean error over cycles 0 to baseline - 1, all of which must be present
+double baseline_mean(const std::vector<TracePoint>& trace, int baseline)
+{
+    if (baseline == 0)
+        return 0.0;
+    double sum = 0.0;
+    int count = 0;
+    for (const TracePoint& point : trace)
+        if (point.cycle < baseline) {
+            sum += point.error;
+            ++count;
+        }
+    if (count != baseline)
+        throw MeasureError("the trace holds " + std::to_string(count) + " of its " +
+                           std::to_string(baseline) + " baseline cycles");
+    return sum / count;
+}
+
 }  // namespace
 
 std::vector<TracePoint> read_trace(const std::string& path)
@@ -76,21 +94,27 @@ void write_trace(const std::string& path, const std::vector<TracePoint>& trace)
 }
 
 Agreement compare(const std::vector<TracePoint>& first, const std::vector<TracePoint>& second,
-                  double step, int min_cycles)
+                  double step, int min_cycles, int baseline)
 {
     if (!(std::fabs(step) > 0))
         throw MeasureError("the step must not be zero");
+    if (baseline < 0)
+        throw MeasureError("the baseline must not be negative");
+    const double first_level = baseline_mean(first, baseline);
+    const double second_level = baseline_mean(second, baseline);
     std::map<long, double> by_cycle;
     for (const TracePoint& point : second)
-        by_cycle[point.cycle] = point.error;
+        by_cycle[point.cycle] = point.error - second_level;
 
     Agreement agreement{0.0, -1, 0};
     for (const TracePoint& point : first) {
+        if (point.cycle < baseline)
+            continue;
         const auto match = by_cycle.find(point.cycle);
         if (match == by_cycle.end())
             continue;
         ++agreement.cycles;
-        const double gap = std::fabs(point.error - match->second) / std::fabs(step) * 100;
+        const double gap = std::fabs(point.error - first_level - match->second) / std::fabs(step) * 100;
         if (gap > agreement.percent || agreement.worst_cycle < 0) {
             agreement.percent = gap;
             agreement.worst_cycle = point.cycle;

@@ -21,8 +21,10 @@ struct Agreement {
     int cycles;
 };
 
-// symmetric in its two traces; throws MeasureError with fewer than min_cycles shared cycles
+// symmetric in its two traces; throws MeasureError with fewer than min_cycles shared cycles.
+// With a baseline, each trace is taken less its own mean over cycles 0 to baseline - 1, and
+// only the cycles from baseline on are compared.
 Agreement compare(const std::vector<TracePoint>& first, const std::vector<TracePoint>& second,
-                  double step, int min_cycles = 8);
+                  double step, int min_cycles = 8, int baseline = 0);
 
 }  // namespace tonra::model

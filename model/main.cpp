@@ -26,9 +26,12 @@ const char* const usage = R"(usage: tonra-model COMMAND ...
   run PARAMS --nfrac X --event E [--trace FILE]
         E is coldstart, refloss:N, step:PS or nfrac:VALUE
   step PARAMS --nfrac X --band B --gain G --vctrl V --step-ps P --cycles N --trace FILE
-        per reference cycle phase error after a step, the loop at fixed codes
-  compare MODEL_TRACE TRANSISTOR_TRACE --step-ps P
-        agreement_pct, the largest gap of the phase error as a share of the step
+       [--lock-cycles L --baseline K]
+        per reference cycle phase error after a step, the loop at fixed codes; with
+        --lock-cycles the loop locks first and the trace starts K cycles before the step
+  compare MODEL_TRACE TRANSISTOR_TRACE --step-ps P [--baseline K]
+        agreement_pct, the largest gap of the phase error as a share of the step; with
+        --baseline each trace is taken less its mean over its first K cycles
 
 Exit status: 0 on success, 1 when a figure cannot be made, 2 on bad input or usage.
 )";
@@ -325,8 +328,9 @@ int run(int argc, char** argv)
 
 int step(int argc, char** argv)
 {
-    const Arguments arguments =
-        parse(argc, argv, {"nfrac", "band", "gain", "vctrl", "step-ps", "cycles", "trace"}, 1);
+    const Arguments arguments = parse(
+        argc, argv,
+        {"nfrac", "band", "gain", "vctrl", "step-ps", "cycles", "trace", "lock-cycles", "baseline"}, 1);
     const Parameters parameters = read_parameters(arguments.positional[0]);
     const double nfrac = checked_nfrac(arguments.number("nfrac"));
     const int band = arguments.integer("band", 0, 15);
@@ -336,8 +340,14 @@ int step(int argc, char** argv)
     const int cycles = arguments.integer("cycles", 1, 100000);
     const std::string path = arguments.option("trace");
 
+    const bool locked = arguments.options.count("lock-cycles") != 0;
+    if (locked != (arguments.options.count("baseline") != 0))
+        throw UsageError("--lock-cycles and --baseline go together");
     const std::vector<TracePoint> trace =
-        phase_step(parameters, nfrac, band, gain, vctrl, step_size, cycles);
+        locked ? locked_step(parameters, nfrac, band, gain, vctrl, step_size,
+                             arguments.integer("lock-cycles", 2, 100000),
+                             arguments.integer("baseline", 1, 10000), cycles)
+               : phase_step(parameters, nfrac, band, gain, vctrl, step_size, cycles);
     write_trace(path, trace);
     if (trace.empty())
         throw tonra::MeasureError("no feedback edge met a reference edge");
@@ -349,10 +359,12 @@ int step(int argc, char** argv)
 
 int compare_traces(int argc, char** argv)
 {
-    const Arguments arguments = parse(argc, argv, {"step-ps"}, 2);
+    const Arguments arguments = parse(argc, argv, {"step-ps", "baseline"}, 2);
     const double step_size = arguments.number("step-ps") * 1e-12;
+    const int baseline =
+        arguments.options.count("baseline") != 0 ? arguments.integer("baseline", 1, 10000) : 0;
     const Agreement agreement = compare(read_trace(arguments.positional[0]),
-                                        read_trace(arguments.positional[1]), step_size);
+                                        read_trace(arguments.positional[1]), step_size, 8, baseline);
     print("agreement_pct", agreement.percent);
     print("worst_cycle", static_cast<double>(agreement.worst_cycle));
     print("cycles", agreement.cycles);

@@ -125,6 +125,41 @@ std::vector<TracePoint> phase_step(const Parameters& parameters, double nfrac, i
     return trace;
 }
 
+std::vector<TracePoint> locked_step(const Parameters& parameters, double nfrac, int band, int gain,
+                                    double vctrl, double step, int lock_cycles, int baseline,
+                                    int cycles)
+{
+    if (baseline < 1 || lock_cycles <= baseline)
+        throw MeasureError("the lock must run longer than its baseline of at least one cycle");
+    const double period = 1.0 / parameters.fref;
+    const double first_rise = period / 2;
+    FixedCodes codes(nfrac, band, gain);
+    Loop loop(parameters, codes, first_rise);
+    loop.set_filter(vctrl, vctrl);
+    loop.set_vs(vctrl);
+
+    const Controls controls = codes.outputs();
+    const double frequency = Oscillator(parameters).frequency(band, vctrl);
+    const double count_end = first_rise + period / 4 - parameters.delay(8 + controls.mod).fba;
+    const double before = std::floor(count_end * frequency);
+    const double first_edge = count_end - before / frequency;
+    loop.set_running(1.0 - first_edge * frequency, static_cast<int>(before) + 1);
+
+    // the move falls in the middle of the reference's high half, clear of both of its edges
+    const double at = first_rise + (lock_cycles - 0.75) * period;
+    loop.run_until(at);
+    loop.reference().move(at, -step);
+    loop.run_until(at + (cycles + 1) * period);
+
+    const long first = lock_cycles - baseline;
+    std::vector<TracePoint> trace;
+    for (const PhaseError& error :
+         phase_errors(loop.reference_rises(), loop.feedback_edges(), period, first_rise / 2))
+        if (error.cycle >= first && error.cycle < lock_cycles + cycles)
+            trace.push_back({error.cycle - first, error.time, error.error});
+    return trace;
+}
+
 LoopResponse response_at(const Parameters& parameters, double nfrac, int band, int gain,
                          double vctrl)
 {

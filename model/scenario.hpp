@@ -60,6 +60,13 @@ Outcome word_change(const Parameters& parameters, double nfrac, double next, dou
 std::vector<TracePoint> phase_step(const Parameters& parameters, double nfrac, int band, int gain,
                                    double vctrl, double step, int cycles);
 
+// the loop closed at fixed codes from vctrl with the first feedback edge at quadrature, run for
+// lock_cycles reference cycles, then the reference moved step seconds early; the trace holds the
+// baseline cycles before the move and then cycles from it, numbered from 0
+std::vector<TracePoint> locked_step(const Parameters& parameters, double nfrac, int band, int gain,
+                                    double vctrl, double step, int lock_cycles, int baseline,
+                                    int cycles);
+
 LoopResponse response_at(const Parameters& parameters, double nfrac, int band, int gain,
                          double vctrl);
 

@@ -54,6 +54,33 @@ int main()
     CHECK_THROWS(compare(model, short_trace, step), tonra::MeasureError);
     CHECK_THROWS(compare(model, transistors, 0.0), tonra::MeasureError);
 
+    // against a baseline: each trace less its own mean over the first cycles, so a constant
+    // offset between them is no gap, and a 3 ps gap after the step is 15 % in either order
+    const auto shifted = [](const std::vector<TracePoint>& trace, double offset, int baseline) {
+        std::vector<TracePoint> out;
+        for (long k = 0; k < baseline; ++k)
+            out.push_back({k, 2e-9 * static_cast<double>(k), offset + (k % 2 ? 1e-12 : -1e-12)});
+        for (const TracePoint& point : trace)
+            out.push_back({point.cycle + baseline, point.time, point.error + offset});
+        return out;
+    };
+    const auto early = shifted(model, -60e-12, 10);
+    const auto late = shifted(model, -90e-12, 10);
+    const auto late_gap = shifted(transistors, -90e-12, 10);
+    CHECK_NEAR(compare(early, late, step, 8, 10).percent, 0.0, 1e-9);
+    CHECK_NEAR(compare(early, late, step).percent, 150.0, 1e-6);
+    const auto forward_base = compare(early, late_gap, step, 8, 10);
+    const auto backward_base = compare(late_gap, early, step, 8, 10);
+    CHECK_NEAR(forward_base.percent, 15.0, 1e-9);
+    CHECK_NEAR(backward_base.percent, 15.0, 1e-9);
+    CHECK(forward_base.worst_cycle == 22 && forward_base.cycles == 40);
+
+    // a baseline cycle missing from a trace, or a negative baseline
+    auto gapped = late;
+    gapped.erase(gapped.begin() + 3);
+    CHECK_THROWS(compare(early, gapped, step, 8, 10), tonra::MeasureError);
+    CHECK_THROWS(compare(early, late, step, 8, -1), tonra::MeasureError);
+
     // trace files: round trip, then garbled and missing input
     tonra::model::write_trace("trace_round_trip.txt", model);
     const auto reread = read_trace("trace_round_trip.txt");

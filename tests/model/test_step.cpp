@@ -5,7 +5,9 @@
 #include "check.hpp"
 #include "model_parameters.hpp"
 #include "scenario.hpp"
+#include "tonra/errors.hpp"
 
+using tonra::model::locked_step;
 using tonra::model::phase_step;
 
 int main()
@@ -33,6 +35,21 @@ int main()
         CHECK(std::fabs(trace[40].error - still[40].error) < 0.3 * std::fabs(step));
         CHECK(std::fabs(trace.back().error - still.back().error) < 0.05 * std::fabs(step));
     }
+
+    // the same step from lock: the trace starts 10 cycles before the reference moves
+    const auto locked_still = locked_step(parameters, 8.825, 9, 3, vctrl, 0, 100, 10, cycles);
+    CHECK(locked_still.size() == cycles + 10);
+    for (const double step : {20e-12, -20e-12}) {
+        const auto trace = locked_step(parameters, 8.825, 9, 3, vctrl, step, 100, 10, cycles);
+        CHECK(trace.size() == cycles + 10);
+        CHECK(trace.front().cycle == 0);
+        CHECK_NEAR(trace[9].error, locked_still[9].error, 1e-15);
+        // the loop has acted for a quarter period when the first moved edge is measured
+        CHECK_NEAR(trace[10].error - locked_still[10].error, step, 1.5e-12);
+        CHECK(std::fabs(trace[50].error - locked_still[50].error) < 0.3 * std::fabs(step));
+        CHECK(std::fabs(trace.back().error - locked_still.back().error) < 0.05 * std::fabs(step));
+    }
+    CHECK_THROWS(locked_step(parameters, 8.825, 9, 3, vctrl, 20e-12, 10, 10, cycles), tonra::MeasureError);
 
     // in lock the mean error is the offset current's shift less that of the long high time
     double sum = 0;

@@ -97,8 +97,8 @@ tests/cases/tonra_tt.params is the typical set that the logic bench reads. It wa
 |---|---|
 | `tonra-model figures PARAMS` | bandwidth_min_mhz, bandwidth_max_mhz, phase_margin_deg, cold_start_us, relock_ns, and the band, gain, lock point and per-point figures of each word |
 | `tonra-model run PARAMS --nfrac X --event E [--trace FILE]` | the event's figures, locked, band and gain, and a short trace (lines starting `trace:`) |
-| `tonra-model step PARAMS --nfrac X --band B --gain G --vctrl V --step-ps P --cycles N --trace FILE` | cycles, first_error_ps, last_error_ps; the trace has one line `cycle time_s phase_error_s` a reference cycle |
-| `tonra-model compare MODEL_TRACE TRANSISTOR_TRACE --step-ps P` | agreement_pct, worst_cycle, cycles |
+| `tonra-model step PARAMS --nfrac X --band B --gain G --vctrl V --step-ps P --cycles N --trace FILE [--lock-cycles L --baseline K]` | cycles, first_error_ps, last_error_ps; the trace has one line `cycle time_s phase_error_s` a reference cycle |
+| `tonra-model compare MODEL_TRACE TRANSISTOR_TRACE --step-ps P [--baseline K]` | agreement_pct, worst_cycle, cycles |
 
 The exit status is 0 on success, 1 when a figure can't be made (no lock, no settling, event limit) and 2 on bad input or usage.
 
@@ -114,7 +114,11 @@ The per-cycle phase error of reference cycle k is
 
 e(k) = t(FBA) + (w/16) (t(FBB) - t(FBA)) - t(ref, k) - Tref/4
 
-for the feedback edge nearest a quarter period after the rising reference edge k. The step command starts the loop at the given codes and vctrl with vs at vctrl, the modulator out of reset (weight 0), and the ring phased so that the first FBA lands P after quadrature. Cycle 0 is the first rising reference edge. The detector is live from time zero, as on transistors, so e(0) carries a few picoseconds of the start besides the step. The agreement is the largest |e_model(k) - e_transistor(k)| over the cycles that both traces hold, as a percentage of |P|. It is symmetric in its two traces, and fewer than 8 shared cycles is an error.
+for the feedback edge nearest a quarter period after the rising reference edge k.
+
+The loop bench compares a step from lock. Both the model (`step` with `--lock-cycles L --baseline K`) and the settling run start at the same codes and vctrl with the first FBA edge at quadrature, run L reference cycles, and then move the reference P early in the middle of its high half, so that the feedback is late by P from the next edge on. Each trace starts K cycles before that edge, which is cycle K. The agreement is the largest |(e_model(k) - m_model) - (e_run(k) - m_run)| over the cycles from K on that both traces hold, as a percentage of |P|, where m is each trace's own mean over cycles 0 to K - 1. The means take out the static phase offset of each, which the step response does not depend on. The comparison is symmetric in its two traces, fewer than 8 compared cycles is an error, and so is a trace that lacks one of its baseline cycles.
+
+Without `--lock-cycles`, the step command starts the loop at the given codes and vctrl with vs at vctrl, the modulator out of reset (weight 0), and the ring phased so that the first FBA lands P after quadrature. Cycle 0 is the first rising reference edge. The detector is live from time zero, as on transistors, so e(0) carries a few picoseconds of the start besides the step. The ten-cycle run on transistors is compared this way, with no baseline.
 
 ## Known-answer tests
 
@@ -127,9 +131,9 @@ Each test in tests/model/ is a ctest.
 | model_detector | mean current +I/2, 0, -I/2 at 0, Tref/4 and Tref/2, slope -I/pi per radian, weights 8 and 16 move quadrature by half and one ring period, offset and gain ratio scaling, INL shift sign |
 | model_oscillator | table interpolation and extrapolation, the floor, edges exactly 1/f apart at constant vctrl, vs at 1 - 1/e of a step after one time constant, a vanishing step leaving vs in place |
 | model_blocks | 20 missing rising edges for either stuck level, levels during the outage and the return edge, the counter's count, hold and clear, moduli taken from the previous cycle's code, FBA delay and the FBB spacing with skew |
-| model_compare | a 3 ps gap at one cycle of a 20 ps step reads 15 % in both orders, an inverted response 200 %, identical traces 0 %; too few shared cycles, a zero step, a garbled, unordered, empty or missing trace fail |
+| model_compare | a 3 ps gap at one cycle of a 20 ps step reads 15 % in both orders, an inverted response 200 %, identical traces 0 %; against a 10-cycle baseline, traces 30 ps apart in offset agree exactly (150 % without it) and the 3 ps gap reads 15 % in both orders; too few shared cycles, a zero step, a negative baseline, a missing baseline cycle, a garbled, unordered, empty or missing trace fail |
 | model_parameters | the typical set reads back; a missing file, key, gain code or INL code, an ngspice suffix, a word, a negative capacitor, a counter divide other than 2, an unknown corner, a band with 4 points, a band short of the window, a garbled and an empty file fail |
-| model_step | the response to +20 and -20 ps steps starts at the step within 0.5 ps against the run with no step, overshoots less than 30 %, is within 30 % after 40 cycles and 5 % after 200, and the locked mean error equals the offset's shift less that of the high time round(NFRAC) Tvco/2 |
+| model_step | the response to +20 and -20 ps steps starts at the step within 0.5 ps against the run with no step, overshoots less than 30 %, is within 30 % after 40 cycles and 5 % after 200, and the locked mean error equals the offset's shift less that of the high time round(NFRAC) Tvco/2; from 100 cycles of lock the same steps appear at the first moved edge within 1.5 ps (the loop has acted for a quarter period), with the same decay, and a lock no longer than its baseline fails |
 
 ## Logic bench
 
@@ -167,3 +171,5 @@ The figures run takes about 1 s of CPU and the logic bench about 3 s. The CI run
 ## Not modelled
 
 Jitter and spurs are not computed yet. The model has no device noise, no supply or temperature drift within a run (the logic bench changes the band table by hand for its time-out case), no mismatch seeds (one INL table a run), and it takes the preset as one resistor onto C1, leaving out the small switch on vctrl.
+
+The model leaves out the slow vctrl tracking path (the track cell), which trims the ring's fixed source so that vctrl returns to vpre while the loop is locked. Its unity-gain frequency around the loop is at most 120 kHz (vco bench at tt, ss and ff, 2026-12-20, schematic), under 1/150 of the least closed-loop bandwidth, so it leaves the bandwidth, the phase margin and the phase-step response as computed. pre holds it at its mid point during band search and gain calibration, and in the 0.3 us after the loop is released it can move the ring by under 0.5 %, which the loop takes up with a few mV of vctrl.
