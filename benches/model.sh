@@ -61,23 +61,16 @@ children_cpu() {
         printf "%.1f", u[1] * 60 + u[2] + s[1] * 60 + s[2] }' "$SIGNOFF_DIR/times.txt"
 }
 
+[ -x "$MODEL" ] || die "$MODEL is not built (run make build)"
+
 # filter from the netlist, with the corner's scales
 filter_value() {
-    awk -v name="$1" '
-        /^\.subckt lpf / { inside = 1; next }
-        /^\.ends/ { inside = 0 }
-        inside && $1 == name {
-            value = $4; gsub(/[{}]/, "", value); sub(/\*.*/, "", value)
-            unit = substr(value, length(value)); number = value + 0
-            scale["f"] = 1e-15; scale["p"] = 1e-12; scale["n"] = 1e-9; scale["u"] = 1e-6; scale["k"] = 1e3
-            if (unit in scale) number *= scale[unit]
-            printf "%.6e\n", number; found = 1
-        }
-        END { exit !found }' "$SIGNOFF_NETLIST" || die "no $1 in the lpf of $SIGNOFF_NETLIST"
+    "$MODEL" netlist-value "$SIGNOFF_NETLIST" lpf "$1" --scale "$2" | figure value \
+        || die "no $1 in the lpf of $SIGNOFF_NETLIST"
 }
-R_FILTER=$(calc "$(filter_value Rzero) * $RES_SCALE")
-C1_FILTER=$(calc "$(filter_value C1) * $CAP_SCALE")
-C2_FILTER=$(calc "$(filter_value C2) * $CAP_SCALE")
+R_FILTER=$(filter_value Rzero "$RES_SCALE")
+C1_FILTER=$(filter_value C1 "$CAP_SCALE")
+C2_FILTER=$(filter_value C2 "$CAP_SCALE")
 
 # bias, detector and filter at dc: vpre and the calibration steps per gain code, the detector
 # current per gain code from its two static states, its parked current, and the preset switch
@@ -318,25 +311,10 @@ VS_POLE=$(sort -g "$poles" | head -1)
 VPRE=$(awk '$1 == "vpre" { print $2 }' "$SIGNOFF_DIR/dc_codes.txt")
 
 # the divider runs at the target, in the band whose frequency at vpre is nearest it
-div_point=$(awk -v target="$TARGET" -v vpre="$VPRE" '
-    { i = count[$1]++; volt[$1, i] = $2; freq[$1, i] = $3 }
-    END {
-        for (b = 0; b < 16; b++)
-            for (i = 0; i < 4; i++)
-                if ((vpre - volt[b, i]) * (vpre - volt[b, i + 1]) <= 0) {
-                    f = freq[b, i] + (vpre - volt[b, i]) * (freq[b, i + 1] - freq[b, i]) / (volt[b, i + 1] - volt[b, i])
-                    if (best == "" || (f - target) ^ 2 < (fbest - target) ^ 2) { best = b; fbest = f }
-                }
-        if (best == "") exit 1
-        for (i = 0; i < 4; i++)
-            if ((target - freq[best, i]) * (target - freq[best, i + 1]) <= 0) {
-                printf "%d %.4f\n", best, volt[best, i] + (target - freq[best, i]) * (volt[best, i + 1] - volt[best, i]) / (freq[best, i + 1] - freq[best, i])
-                exit 0
-            }
-        exit 1
-    }' "$table") || die "no band reaches $TARGET Hz inside the usable window"
-set -- $div_point
-DIV_BAND=$1 DIV_VCTRL=$2
+div_point=$("$MODEL" preset --bands "$table" --target "$TARGET" --nearest "$VPRE") \
+    || die "no band reaches $TARGET Hz inside the usable window"
+DIV_BAND=$(echo "$div_point" | figure band)
+DIV_VCTRL=$(echo "$div_point" | figure vctrl)
 
 # divider clocked by the oscillator at the target, loaded by the weight register and the
 # detector's switch gates; en rises at EN_AT for vco_start, then moduli 8, 9 and 10 in turn
@@ -528,41 +506,13 @@ while [ "$code" -le 16 ]; do
 done
 
 # parameter file
-{
-    echo "# benches/model.sh $MODE, corner $CORNER, NFRAC $NFRAC, $(date -u +%Y-%m-%d)"
-    echo "corner $CORNER"
-    echo "vdd $VDD"
-    echo "temp $TEMP"
-    echo "fref $FREF"
-    echo "filter $R_FILTER $C1_FILTER $C2_FILTER"
-    awk '{ printf "band %d %s %s\n", $1, $2, $3 }' "$table"
-    echo "vs_pole $VS_POLE"
-    echo "vco_start $VCO_START"
-    echo "window $WINDOW_LOW $WINDOW_HIGH"
-    awk -v tref="$TREF" -v tvco="$TVCO" '
-        FNR == 1 { file++ }
-        file == 1 { current[FNR - 1] = $1 }
-        file == 2 && $1 == "gain" { tail[$2] = $4 - $3; up[$2] = $5; down[$2] = $6 }
-        file == 2 && $1 == "vpre" { vpre = $2 }
-        file == 2 && $1 == "parked" { parked = ($2 + $3) / 2 }
-        file == 2 && $1 == "preset" { preset = ($3 - $2) / 10e-6 }
-        END {
-            lsb = (current[16] - current[0]) / 16
-            if (lsb >= 0 || tail[3] <= 0) exit 1
-            printf "pd_current %.6e\n", -lsb * 8 * tref / tvco
-            for (code = 0; code < 8; code++) printf "pd_gain_ratio %d %.5f\n", code, tail[code] / tail[3]
-            printf "pd_offset %.6e\n", (current[0] + current[16]) / 2
-            for (w = 0; w <= 16; w++) printf "pd_inl %d %.4f\n", w, (current[w] - current[0] - lsb * w) / lsb
-            printf "pd_parked %.6e\n", parked
-            printf "preset_r %.2f\n", preset
-            printf "vpre %.5f\n", vpre
-            for (code = 0; code < 8; code++) printf "cal_step %d %.5f %.5f\n", code, up[code], down[code]
-        }' "$SIGNOFF_DIR/transfer_codes.txt" "$SIGNOFF_DIR/dc_codes.txt" \
-        || die "the detector's transfer has the wrong sign or no current"
-    awk '{ printf "div_delay %d %s %s %s\n", $1, $2, $3, $4 }' "$SIGNOFF_DIR/div_delays.txt"
-    echo "fcnt_divide 2"
-    echo "div_frequency $(calc "$DIV_FREQ * 1e9")"
-} > "$PARAMS"
+"$MODEL" fit-params --bands "$table" --transfer "$SIGNOFF_DIR/transfer_codes.txt" \
+    --dc "$SIGNOFF_DIR/dc_codes.txt" --divider "$SIGNOFF_DIR/div_delays.txt" \
+    --resistance "$R_FILTER" --c1 "$C1_FILTER" --c2 "$C2_FILTER" --target "$TARGET" \
+    --corner "$CORNER" --vdd "$VDD" --temp "$TEMP" --fref "$FREF" --vs-pole "$VS_POLE" \
+    --vco-start "$VCO_START" --window-low "$WINDOW_LOW" --window-high "$WINDOW_HIGH" \
+    --div-ghz "$DIV_FREQ" --comment "benches/model.sh $MODE, corner $CORNER, NFRAC $NFRAC, $(date -u +%Y-%m-%d)" \
+    --out "$PARAMS" || die "tonra-model fit-params failed on the tables in $SIGNOFF_DIR"
 
 param() {
     awk -v key="$1" -v field="${2:-2}" '$1 == key { print $field; found = 1; exit } END { exit !found }' "$PARAMS"
@@ -597,19 +547,10 @@ fi
 [ "$(figure locked < "$SIGNOFF_DIR/coldstart.txt")" = 1 ] || die "the model did not lock from its cold start"
 BAND=$(figure band < "$SIGNOFF_DIR/coldstart.txt")
 GAIN=$(figure gain < "$SIGNOFF_DIR/coldstart.txt")
-preset=$(awk -v band="$BAND" -v target="$TARGET" '
-    $1 == band { i = count++; volt[i] = $2; freq[i] = $3; vs[i] = $4 }
-    END {
-        for (i = 0; i + 1 < count; i++)
-            if ((target - freq[i]) * (target - freq[i + 1]) <= 0) {
-                share = (target - freq[i]) / (freq[i + 1] - freq[i])
-                printf "%.4f %.4f\n", volt[i] + share * (volt[i + 1] - volt[i]), vs[i] + share * (vs[i + 1] - vs[i])
-                exit 0
-            }
-        exit 1
-    }' "$table") || die "band $BAND does not reach $TARGET Hz inside the usable window"
-set -- $preset
-VCTRL=$1 VS_PRESET=$2
+preset=$("$MODEL" preset --bands "$table" --target "$TARGET" --band "$BAND") \
+    || die "band $BAND does not reach $TARGET Hz inside the usable window"
+VCTRL=$(echo "$preset" | figure vctrl)
+VS_PRESET=$(echo "$preset" | figure vs)
 
 # The whole transistor loop would take well over 30 minutes a corner to settle, so two runs serve
 # in its place. The settling run has the behavioural oscillator and divider fitted above, with
@@ -737,8 +678,10 @@ window() {
 }
 
 # settling run: behavioural oscillator and divider
-BAND_TABLE=$(awk -v band="$BAND" -v target="$TARGET" '$1 == band { printf ", %s, %.6e", $2, $3 - target }' "$table")
-FBA_CYCLES=$(awk -v target="$TARGET" '$1 == "div_delay" && $2 == 8 { printf "%.6f", $3 * target }' "$PARAMS")
+BAND_TABLE=$("$MODEL" pwl-table --bands "$table" --band "$BAND" --target "$TARGET") \
+    || die "no table for band $BAND in $table"
+FBA_CYCLES=$("$MODEL" fba-cycles --divider "$SIGNOFF_DIR/div_delays.txt" --target "$TARGET" | figure fba_cycles) \
+    || die "no FBA delay at modulus 8 in $SIGNOFF_DIR/div_delays.txt"
 # the oscillator's phase at time zero puts the first FBA edge, with weight 0, at quadrature of
 # the reference's first edge at REF_START, as the model's locked step starts. The loop locks for
 # LOCK_CYCLES, and then the reference moves PHASE_ERROR early in the middle of a high half.

@@ -10,6 +10,7 @@
 #include <vector>
 
 #include "compare.hpp"
+#include "fit.hpp"
 #include "oscillator.hpp"
 #include "parameters.hpp"
 #include "scenario.hpp"
@@ -32,6 +33,19 @@ const char* const usage = R"(usage: tonra-model COMMAND ...
   compare MODEL_TRACE TRANSISTOR_TRACE --step-ps P [--baseline K]
         agreement_pct, the largest gap of the phase error as a share of the step; with
         --baseline each trace is taken less its mean over its first K cycles
+  fit-params --bands FILE --transfer FILE --dc FILE --divider FILE --resistance OHM
+       --c1 F --c2 F --target HZ --corner C --vdd V --temp T --fref HZ
+       --vs-pole HZ --vco-start S --window-low V --window-high V --div-ghz F
+       --comment TEXT --out PARAMS
+        the parameter file from the model bench's raw tables
+  preset --bands FILE --target HZ (--band B | --nearest VPRE)
+        band, vctrl and vs of the target in band B, or in the band nearest it at VPRE
+  netlist-value NETLIST SUBCKT NAME --scale S
+        value of an R or C written as {VALUE*res_scale} or {VALUE*cap_scale}, times S
+  pwl-table --bands FILE --band B --target HZ
+        the band's vctrl and frequency offset pairs for a pwl() source
+  fba-cycles --divider FILE --target HZ
+        the FBA delay at modulus 8 in periods of the target
 
 Exit status: 0 on success, 1 when a figure cannot be made, 2 on bad input or usage.
 )";
@@ -389,6 +403,8 @@ int main(int argc, char** argv)
             return step(argc, argv);
         if (command == "compare")
             return compare_traces(argc, argv);
+        if (fit::is_fit_command(command))
+            return fit::fit_command(argc, argv);
         if (command == "help" || command == "--help") {
             std::fputs(usage, stdout);
             return 0;

@@ -1,0 +1,590 @@
+#include "fit.hpp"
+
+#include <cctype>
+#include <cerrno>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <map>
+#include <set>
+#include <sstream>
+#include <stdexcept>
+
+#include "tonra/errors.hpp"
+#include "tonra/inl.hpp"
+
+namespace tonra::model::fit {
+
+namespace {
+
+std::string lower(std::string text)
+{
+    for (char& letter : text)
+        letter = static_cast<char>(std::tolower(static_cast<unsigned char>(letter)));
+    return text;
+}
+
+std::vector<std::string> split(const std::string& line)
+{
+    std::istringstream stream(line);
+    std::vector<std::string> words;
+    std::string word;
+    while (stream >> word)
+        words.push_back(word);
+    return words;
+}
+
+double number(const std::string& word, const std::string& where)
+{
+    const char* start = word.c_str();
+    char* end = nullptr;
+    errno = 0;
+    const double value = std::strtod(start, &end);
+    if (end == start || *end != '\0' || errno == ERANGE || !std::isfinite(value) ||
+        word.find_first_of("xX") != std::string::npos)
+        throw InputError(where + ": '" + word + "' is not a number");
+    return value;
+}
+
+int whole(const std::string& word, const std::string& where, int low, int high)
+{
+    const double value = number(word, where);
+    if (value != std::floor(value) || value < low || value > high)
+        throw InputError(where + ": '" + word + "' is not a whole number from " +
+                         std::to_string(low) + " to " + std::to_string(high));
+    return static_cast<int>(value);
+}
+
+// non-blank lines of a file, split into words, with their places for messages
+struct Line {
+    std::string where;
+    std::vector<std::string> words;
+};
+
+std::vector<Line> read_lines(const std::string& path)
+{
+    std::ifstream file(path);
+    if (!file)
+        throw InputError("cannot read " + path);
+    std::vector<Line> lines;
+    std::string text;
+    int count = 0;
+    while (std::getline(file, text)) {
+        ++count;
+        auto words = split(text);
+        if (!words.empty())
+            lines.push_back({path + ":" + std::to_string(count), std::move(words)});
+    }
+    if (file.bad())
+        throw InputError("cannot read " + path);
+    if (lines.empty())
+        throw InputError(path + " is empty");
+    return lines;
+}
+
+void expect_words(const Line& line, std::size_t count, const std::string& form)
+{
+    if (line.words.size() != count)
+        throw InputError(line.where + ": expected '" + form + "', got " +
+                         std::to_string(line.words.size()) + " words");
+}
+
+std::string format(const char* pattern, double value)
+{
+    char text[64];
+    std::snprintf(text, sizeof text, pattern, value);
+    return text;
+}
+
+std::vector<const BandRow*> band_points(const std::vector<BandRow>& rows, int band)
+{
+    std::vector<const BandRow*> points;
+    for (const auto& row : rows)
+        if (row.band == band)
+            points.push_back(&row);
+    return points;
+}
+
+double between(double low, double high, double share)
+{
+    return low + share * (high - low);
+}
+
+// share of the way from a to b at which x lies, or a negative value when it lies outside
+double share_of(double a, double b, double x)
+{
+    if ((x - a) * (x - b) > 0)
+        return -1;
+    return a == b ? 0 : (x - a) / (b - a);
+}
+
+}  // namespace
+
+double spice_number(const std::string& word)
+{
+    std::size_t index = 0;
+    if (index < word.size() && (word[index] == '+' || word[index] == '-'))
+        ++index;
+    int digits = 0;
+    int points = 0;
+    while (index < word.size() && (std::isdigit(static_cast<unsigned char>(word[index])) || word[index] == '.')) {
+        if (word[index] == '.')
+            ++points;
+        else
+            ++digits;
+        ++index;
+    }
+    if (digits == 0 || points > 1)
+        throw InputError("'" + word + "' is not a SPICE number");
+
+    // an e with digits after it is an exponent, otherwise a unit letter
+    if (index + 1 < word.size() && (word[index] == 'e' || word[index] == 'E')) {
+        std::size_t after = index + 1;
+        if (word[after] == '+' || word[after] == '-')
+            ++after;
+        if (after < word.size() && std::isdigit(static_cast<unsigned char>(word[after]))) {
+            while (after < word.size() && std::isdigit(static_cast<unsigned char>(word[after])))
+                ++after;
+            index = after;
+        }
+    }
+    const double value = number(word.substr(0, index), "'" + word + "'");
+
+    const std::string suffix = lower(word.substr(index));
+    for (const char letter : suffix)
+        if (!std::isalpha(static_cast<unsigned char>(letter)))
+            throw InputError("'" + word + "' is not a SPICE number");
+    if (suffix.compare(0, 3, "meg") == 0)
+        return value * 1e6;
+    static const std::map<char, double> scales = {{'t', 1e12}, {'g', 1e9}, {'k', 1e3}, {'m', 1e-3},
+                                                  {'u', 1e-6}, {'n', 1e-9}, {'p', 1e-12}, {'f', 1e-15}};
+    if (suffix.empty())
+        return value;
+    const auto found = scales.find(suffix[0]);
+    return found == scales.end() ? value : value * found->second;
+}
+
+double netlist_value(const std::string& path, const std::string& subckt, const std::string& name,
+                     double scale)
+{
+    const std::string element = lower(name);
+    if (element.empty() || (element[0] != 'r' && element[0] != 'c'))
+        throw std::invalid_argument("'" + name + "' is not a resistor or capacitor");
+    const std::string scale_name = element[0] == 'r' ? "res_scale" : "cap_scale";
+
+    std::ifstream file(path);
+    if (!file)
+        throw InputError("cannot read " + path);
+    std::string text;
+    int count = 0;
+    bool inside = false;
+    bool found = false;
+    double value = 0;
+    while (std::getline(file, text)) {
+        ++count;
+        const auto words = split(text);
+        if (words.empty())
+            continue;
+        const std::string first = lower(words[0]);
+        if (first == ".subckt" && words.size() > 1 && lower(words[1]) == lower(subckt)) {
+            inside = true;
+            continue;
+        }
+        if (first == ".ends")
+            inside = false;
+        if (!inside || first != element)
+            continue;
+
+        const std::string where = path + ":" + std::to_string(count);
+        if (found)
+            throw InputError(where + ": " + name + " is given twice in " + subckt);
+        if (words.size() < 4)
+            throw InputError(where + ": " + name + " has no value");
+        std::string expression = words[3];
+        if (expression.size() < 2 || expression.front() != '{' || expression.back() != '}')
+            throw InputError(where + ": " + name + " is not written as {value*" + scale_name + "}");
+        expression = expression.substr(1, expression.size() - 2);
+        const auto star = expression.find('*');
+        if (star == std::string::npos || lower(expression.substr(star + 1)) != scale_name)
+            throw InputError(where + ": " + name + " is not written as {value*" + scale_name + "}");
+        try {
+            value = spice_number(expression.substr(0, star)) * scale;
+        } catch (const InputError& error) {
+            throw InputError(where + ": " + error.what());
+        }
+        found = true;
+    }
+    if (!found)
+        throw InputError("no " + name + " in subcircuit " + subckt + " of " + path);
+    return value;
+}
+
+std::vector<BandRow> read_bands(const std::string& path)
+{
+    std::vector<BandRow> rows;
+    for (const auto& line : read_lines(path)) {
+        expect_words(line, 4, "band vctrl freq vs");
+        BandRow row;
+        row.band = whole(line.words[0], line.where, 0, 15);
+        row.vctrl = number(line.words[1], line.where);
+        row.frequency = number(line.words[2], line.where);
+        row.vs = number(line.words[3], line.where);
+        row.vctrl_text = line.words[1];
+        row.frequency_text = line.words[2];
+        if (!(row.frequency > 0))
+            throw InputError(line.where + ": the frequency must be positive");
+        const auto before = band_points(rows, row.band);
+        if (!before.empty() && !(row.vctrl > before.back()->vctrl))
+            throw InputError(line.where + ": vctrl must rise within band " + line.words[0]);
+        rows.push_back(row);
+    }
+    return rows;
+}
+
+std::vector<double> read_transfer(const std::string& path)
+{
+    std::vector<double> currents;
+    for (const auto& line : read_lines(path)) {
+        expect_words(line, 1, "current");
+        currents.push_back(number(line.words[0], line.where));
+    }
+    if (currents.size() != 17)
+        throw InputError(path + " holds " + std::to_string(currents.size()) +
+                         " codes, expected 17 (weights 0 to 16)");
+    return currents;
+}
+
+DcCodes read_dc(const std::string& path)
+{
+    DcCodes dc;
+    std::set<std::string> seen;
+    for (const auto& line : read_lines(path)) {
+        const std::string& key = line.words[0];
+        std::string label = key;
+        if (key == "gain") {
+            expect_words(line, 6, "gain code sink source up down");
+            const int code = whole(line.words[1], line.where, 0, 7);
+            auto& gain = dc.gain[static_cast<std::size_t>(code)];
+            gain.sink = number(line.words[2], line.where);
+            gain.source = number(line.words[3], line.where);
+            gain.up = number(line.words[4], line.where);
+            gain.down = number(line.words[5], line.where);
+            label += " " + std::to_string(code);
+        } else if (key == "vpre") {
+            expect_words(line, 2, "vpre volts");
+            dc.vpre = number(line.words[1], line.where);
+        } else if (key == "parked" || key == "preset") {
+            expect_words(line, 3, key + " a b");
+            auto& pair = key == "parked" ? dc.parked : dc.preset;
+            pair[0] = number(line.words[1], line.where);
+            pair[1] = number(line.words[2], line.where);
+        } else {
+            throw InputError(line.where + ": unknown line '" + key + "'");
+        }
+        if (!seen.insert(label).second)
+            throw InputError(line.where + ": '" + label + "' is given twice");
+    }
+    for (int code = 0; code < 8; ++code)
+        if (seen.count("gain " + std::to_string(code)) == 0)
+            throw InputError(path + ": no line for gain code " + std::to_string(code));
+    for (const char* key : {"vpre", "parked", "preset"})
+        if (seen.count(key) == 0)
+            throw InputError(path + ": no " + key + " line");
+    return dc;
+}
+
+std::vector<DividerRow> read_divider(const std::string& path)
+{
+    std::vector<DividerRow> rows;
+    std::set<int> seen;
+    for (const auto& line : read_lines(path)) {
+        expect_words(line, 4, "modulus fba fba+fbb fba+fbc");
+        DividerRow row;
+        row.modulus = whole(line.words[0], line.where, 8, 10);
+        row.fba = number(line.words[1], line.where);
+        for (std::size_t k = 0; k < 3; ++k) {
+            number(line.words[k + 1], line.where);
+            row.text[k] = line.words[k + 1];
+        }
+        if (!seen.insert(row.modulus).second)
+            throw InputError(line.where + ": modulus " + line.words[0] + " is given twice");
+        rows.push_back(row);
+    }
+    if (seen.size() != 3)
+        throw InputError(path + ": expected moduli 8, 9 and 10");
+    return rows;
+}
+
+Preset preset_in_band(const std::vector<BandRow>& rows, int band, double target)
+{
+    const auto points = band_points(rows, band);
+    if (points.size() < 2)
+        throw InputError("band " + std::to_string(band) + " has fewer than two points");
+    for (std::size_t i = 0; i + 1 < points.size(); ++i) {
+        const BandRow& a = *points[i];
+        const BandRow& b = *points[i + 1];
+        const double share = share_of(a.frequency, b.frequency, target);
+        if (share >= 0)
+            return {band, between(a.vctrl, b.vctrl, share), between(a.vs, b.vs, share)};
+    }
+    throw MeasureError("band " + std::to_string(band) + " does not reach " + format("%.6e", target) +
+                       " Hz inside the usable window");
+}
+
+Preset nearest_band(const std::vector<BandRow>& rows, double vpre, double target)
+{
+    int best = -1;
+    double best_frequency = 0;
+    for (int band = 0; band < 16; ++band) {
+        const auto points = band_points(rows, band);
+        for (std::size_t i = 0; i + 1 < points.size(); ++i) {
+            const BandRow& a = *points[i];
+            const BandRow& b = *points[i + 1];
+            const double share = share_of(a.vctrl, b.vctrl, vpre);
+            if (share < 0)
+                continue;
+            const double frequency = between(a.frequency, b.frequency, share);
+            if (best < 0 || std::fabs(frequency - target) < std::fabs(best_frequency - target)) {
+                best = band;
+                best_frequency = frequency;
+            }
+            break;
+        }
+    }
+    if (best < 0)
+        throw MeasureError("no band holds vpre " + format("%.4f", vpre) + " V inside its points");
+    return preset_in_band(rows, best, target);
+}
+
+DetectorFit fit_detector(const std::vector<double>& currents, const DcCodes& dc, double fref,
+                         double target)
+{
+    if (currents.size() != 17)
+        throw InputError("the transfer needs 17 codes");
+    const Linearity linearity = endpoint_linearity(currents);
+    if (linearity.lsb >= 0)
+        throw MeasureError("the detector's current rises with the weight, so its sign is wrong");
+    const double reference_tail = dc.gain[3].source - dc.gain[3].sink;
+    if (!(reference_tail > 0))
+        throw MeasureError("the detector gives no current at gain code 3");
+
+    DetectorFit fit;
+    fit.current = -linearity.lsb * 8 * (1 / fref) / (1 / target);
+    for (std::size_t code = 0; code < 8; ++code)
+        fit.gain_ratio[code] = (dc.gain[code].source - dc.gain[code].sink) / reference_tail;
+    fit.offset = (currents.front() + currents.back()) / 2;
+    fit.inl = linearity.inl;
+    fit.parked = (dc.parked[0] + dc.parked[1]) / 2;
+    fit.preset_resistance = (dc.preset[1] - dc.preset[0]) / 10e-6;
+    return fit;
+}
+
+std::string pwl_table(const std::vector<BandRow>& rows, int band, double target)
+{
+    const auto points = band_points(rows, band);
+    if (points.size() < 2)
+        throw InputError("band " + std::to_string(band) + " has fewer than two points");
+    std::string table;
+    for (const BandRow* point : points)
+        table += ", " + point->vctrl_text + ", " + format("%.6e", point->frequency - target);
+    return table;
+}
+
+double fba_cycles(const std::vector<DividerRow>& rows, double target)
+{
+    for (const auto& row : rows)
+        if (row.modulus == 8)
+            return row.fba * target;
+    throw InputError("no divider delay for modulus 8");
+}
+
+namespace {
+
+struct Options {
+    std::vector<std::string> positional;
+    std::map<std::string, std::string> named;
+
+    const std::string& text(const std::string& name) const
+    {
+        const auto found = named.find(name);
+        if (found == named.end())
+            throw std::invalid_argument("option --" + name + " is needed");
+        return found->second;
+    }
+
+    double value(const std::string& name) const { return number(text(name), "--" + name); }
+
+    // a number passed on to the parameter file as written
+    const std::string& verbatim(const std::string& name) const
+    {
+        value(name);
+        return text(name);
+    }
+};
+
+Options parse(int argc, char** argv, const std::set<std::string>& allowed, std::size_t count)
+{
+    Options options;
+    for (int index = 2; index < argc; ++index) {
+        const std::string word = argv[index];
+        if (word.size() > 2 && word.compare(0, 2, "--") == 0) {
+            const std::string name = word.substr(2);
+            if (allowed.count(name) == 0)
+                throw std::invalid_argument("unknown option " + word);
+            if (index + 1 >= argc)
+                throw std::invalid_argument("option " + word + " needs a value");
+            if (!options.named.emplace(name, argv[++index]).second)
+                throw std::invalid_argument("option " + word + " is given twice");
+        } else {
+            options.positional.push_back(word);
+        }
+    }
+    if (options.positional.size() != count)
+        throw std::invalid_argument("expected " + std::to_string(count) + " arguments, got " +
+                                    std::to_string(options.positional.size()));
+    return options;
+}
+
+void line(std::string& text, const std::string& words)
+{
+    text += words + "\n";
+}
+
+int fit_params(int argc, char** argv)
+{
+    const Options options = parse(argc, argv,
+                                  {"bands", "transfer", "dc", "divider", "resistance", "c1", "c2",
+                                   "target", "out", "comment", "corner", "vdd", "temp", "fref",
+                                   "vs-pole", "vco-start", "window-low", "window-high", "div-ghz"},
+                                  0);
+    const std::string& corner = options.text("corner");
+    if (corner.empty() || corner.find_first_of(" \t\n") != std::string::npos)
+        throw std::invalid_argument("--corner must be one word");
+    const double fref = options.value("fref");
+    const double target = options.value("target");
+    if (!(fref > 0) || !(target > 0))
+        throw std::invalid_argument("--fref and --target must be positive");
+
+    const double resistance = options.value("resistance");
+    const double c1 = options.value("c1");
+    const double c2 = options.value("c2");
+    if (!(resistance > 0) || !(c1 > 0) || !(c2 > 0))
+        throw std::invalid_argument("--resistance, --c1 and --c2 must be positive");
+
+    const auto bands = read_bands(options.text("bands"));
+    for (int band = 0; band < 16; ++band)
+        if (band_points(bands, band).size() < 2)
+            throw InputError(options.text("bands") + ": band " + std::to_string(band) +
+                             " has fewer than two points");
+    const DcCodes dc = read_dc(options.text("dc"));
+    const DetectorFit detector = fit_detector(read_transfer(options.text("transfer")), dc, fref, target);
+    const auto divider = read_divider(options.text("divider"));
+
+    std::string text;
+    line(text, "# " + options.text("comment"));
+    line(text, "corner " + corner);
+    line(text, "vdd " + options.verbatim("vdd"));
+    line(text, "temp " + options.verbatim("temp"));
+    line(text, "fref " + options.verbatim("fref"));
+    line(text, "filter " + format("%.6e", resistance) + " " + format("%.6e", c1) + " " +
+                   format("%.6e", c2));
+    for (const auto& row : bands)
+        line(text, "band " + std::to_string(row.band) + " " + row.vctrl_text + " " + row.frequency_text);
+    line(text, "vs_pole " + options.verbatim("vs-pole"));
+    line(text, "vco_start " + options.verbatim("vco-start"));
+    line(text, "window " + options.verbatim("window-low") + " " + options.verbatim("window-high"));
+
+    line(text, "pd_current " + format("%.6e", detector.current));
+    for (std::size_t code = 0; code < 8; ++code)
+        line(text, "pd_gain_ratio " + std::to_string(code) + " " + format("%.5f", detector.gain_ratio[code]));
+    line(text, "pd_offset " + format("%.6e", detector.offset));
+    for (std::size_t code = 0; code < detector.inl.size(); ++code)
+        line(text, "pd_inl " + std::to_string(code) + " " + format("%.4f", detector.inl[code]));
+    line(text, "pd_parked " + format("%.6e", detector.parked));
+    line(text, "preset_r " + format("%.2f", detector.preset_resistance));
+    line(text, "vpre " + format("%.5f", dc.vpre));
+    for (std::size_t code = 0; code < 8; ++code)
+        line(text, "cal_step " + std::to_string(code) + " " + format("%.5f", dc.gain[code].up) + " " +
+                       format("%.5f", dc.gain[code].down));
+
+    for (const auto& row : divider)
+        line(text, "div_delay " + std::to_string(row.modulus) + " " + row.text[0] + " " + row.text[1] +
+                       " " + row.text[2]);
+    line(text, "fcnt_divide 2");
+    line(text, "div_frequency " + format("%.6e", options.value("div-ghz") * 1e9));
+
+    // written whole, so a failed fit leaves no partial file behind
+    const std::string& path = options.text("out");
+    std::ofstream out(path);
+    out << text;
+    out.close();
+    if (!out)
+        throw InputError("cannot write " + path);
+    return 0;
+}
+
+int preset(int argc, char** argv)
+{
+    const Options options = parse(argc, argv, {"bands", "target", "band", "nearest"}, 0);
+    const auto rows = read_bands(options.text("bands"));
+    const double target = options.value("target");
+    const bool nearest = options.named.count("nearest") != 0;
+    if (nearest == (options.named.count("band") != 0))
+        throw std::invalid_argument("give exactly one of --band and --nearest");
+    const Preset point = nearest ? nearest_band(rows, options.value("nearest"), target)
+                                 : preset_in_band(rows, whole(options.text("band"), "--band", 0, 15),
+                                                  target);
+    std::printf("band = %d\nvctrl = %.4f\nvs = %.4f\n", point.band, point.vctrl, point.vs);
+    return 0;
+}
+
+int netlist_command(int argc, char** argv)
+{
+    const Options options = parse(argc, argv, {"scale"}, 3);
+    std::printf("value = %.6e\n", netlist_value(options.positional[0], options.positional[1],
+                                                options.positional[2], options.value("scale")));
+    return 0;
+}
+
+int pwl_command(int argc, char** argv)
+{
+    const Options options = parse(argc, argv, {"bands", "band", "target"}, 0);
+    std::printf("%s\n", pwl_table(read_bands(options.text("bands")),
+                                  whole(options.text("band"), "--band", 0, 15), options.value("target"))
+                            .c_str());
+    return 0;
+}
+
+int fba_command(int argc, char** argv)
+{
+    const Options options = parse(argc, argv, {"divider", "target"}, 0);
+    std::printf("fba_cycles = %.6f\n", fba_cycles(read_divider(options.text("divider")), options.value("target")));
+    return 0;
+}
+
+}  // namespace
+
+bool is_fit_command(const std::string& command)
+{
+    return command == "fit-params" || command == "preset" || command == "netlist-value" ||
+           command == "pwl-table" || command == "fba-cycles";
+}
+
+int fit_command(int argc, char** argv)
+{
+    const std::string command = argc > 1 ? argv[1] : "";
+    if (command == "fit-params")
+        return fit_params(argc, argv);
+    if (command == "preset")
+        return preset(argc, argv);
+    if (command == "netlist-value")
+        return netlist_command(argc, argv);
+    if (command == "pwl-table")
+        return pwl_command(argc, argv);
+    if (command == "fba-cycles")
+        return fba_command(argc, argv);
+    throw std::invalid_argument("unknown command '" + command + "'");
+}
+
+}  // namespace tonra::model::fit

@@ -1,0 +1,86 @@
+#pragma once
+
+#include <array>
+#include <string>
+#include <vector>
+
+namespace tonra::model::fit {
+
+// one row of bands.txt, with the text of vctrl and frequency kept for the parameter file
+struct BandRow {
+    int band = 0;
+    double vctrl = 0;
+    double frequency = 0;
+    double vs = 0;
+    std::string vctrl_text;
+    std::string frequency_text;
+};
+
+struct Preset {
+    int band = 0;
+    double vctrl = 0;
+    double vs = 0;
+};
+
+struct DividerRow {
+    int modulus = 0;
+    double fba = 0;
+    std::array<std::string, 3> text;
+};
+
+struct GainCode {
+    double sink = 0;
+    double source = 0;
+    double up = 0;
+    double down = 0;
+};
+
+struct DcCodes {
+    std::array<GainCode, 8> gain{};
+    double vpre = 0;
+    std::array<double, 2> parked{};
+    std::array<double, 2> preset{};
+};
+
+struct DetectorFit {
+    double current = 0;
+    std::array<double, 8> gain_ratio{};
+    double offset = 0;
+    std::vector<double> inl;
+    double parked = 0;
+    double preset_resistance = 0;
+};
+
+// values with SPICE scale suffixes (f p n u m k meg g t), unit letters after them ignored
+double spice_number(const std::string& word);
+
+// the value of an R or C in a subcircuit, written as {VALUE*res_scale} or {VALUE*cap_scale},
+// times scale
+double netlist_value(const std::string& path, const std::string& subckt, const std::string& name,
+                     double scale);
+
+std::vector<BandRow> read_bands(const std::string& path);
+std::vector<double> read_transfer(const std::string& path);
+DcCodes read_dc(const std::string& path);
+std::vector<DividerRow> read_divider(const std::string& path);
+
+// vctrl and vs for the target in the band, linear between the fitted points
+Preset preset_in_band(const std::vector<BandRow>& rows, int band, double target);
+
+// the band whose frequency at vpre is nearest the target, and the target's vctrl in it
+Preset nearest_band(const std::vector<BandRow>& rows, double vpre, double target);
+
+// currents per code fall with the code; fref and target set the duty of the transfer deck
+DetectorFit fit_detector(const std::vector<double>& currents, const DcCodes& dc, double fref,
+                         double target);
+
+// ", vctrl, offset" pairs of a band for a pwl() of the frequency offset from the target
+std::string pwl_table(const std::vector<BandRow>& rows, int band, double target);
+
+double fba_cycles(const std::vector<DividerRow>& rows, double target);
+
+// tonra-model fit-params, preset, netlist-value, pwl-table and fba-cycles
+bool is_fit_command(const std::string& command);
+int fit_command(int argc, char** argv);
+
+}  // namespace tonra::model::fit

@@ -1,0 +1,126 @@
+#include <stdexcept>
+#include <string>
+
+#include "check.hpp"
+#include "fit.hpp"
+#include "model_parameters.hpp"
+#include "tonra/errors.hpp"
+
+using namespace tonra::model::fit;
+using tonra::InputError;
+using tonra::MeasureError;
+using tonra_test::case_path;
+
+namespace {
+
+void check_preset(const Preset& point, int band, double vctrl, double vs)
+{
+    CHECK(point.band == band);
+    CHECK_NEAR(point.vctrl, vctrl, 1e-9);
+    CHECK_NEAR(point.vs, vs, 1e-9);
+}
+
+double filter(const std::string& subckt, const std::string& name, double scale = 1)
+{
+    return netlist_value(case_path("fit_netlist.sp"), subckt, name, scale);
+}
+
+}  // namespace
+
+int main()
+{
+    // preset in a band, on falling and rising segments
+    const auto rows = read_bands(case_path("fit_bands.txt"));
+    check_preset(preset_in_band(rows, 0, 3.6e9), 0, 0.35, 0.29);
+    check_preset(preset_in_band(rows, 0, 3.9e9), 0, 0.25, 0.26);
+    check_preset(preset_in_band(rows, 1, 4.7e9), 1, 0.375, 0.35);
+    check_preset(preset_in_band(rows, 1, 4.3e9), 1, 0.25, 0.31);
+    check_preset(preset_in_band(rows, 1, 4.8e9), 1, 0.4, 0.36);
+    CHECK_THROWS(preset_in_band(rows, 0, 4.5e9), MeasureError);
+    CHECK_THROWS(preset_in_band(rows, 0, 3.3e9), MeasureError);
+    CHECK_THROWS(preset_in_band(rows, 3, 4.0e9), InputError);
+
+    // nearest band at vpre, below and above the middle band, and the file in either order
+    const auto reversed = read_bands(case_path("fit_bands_reversed.txt"));
+    for (const auto* table : {&rows, &reversed}) {
+        check_preset(nearest_band(*table, 0.3, 4.3e9), 1, 0.25, 0.31);
+        check_preset(nearest_band(*table, 0.3, 3.9e9), 0, 0.25, 0.26);
+        check_preset(nearest_band(*table, 0.3, 4.85e9), 2, 0.35, 0.43);
+        check_preset(nearest_band(*table, 0.35, 4.25e9), 1, 0.225, 0.305);
+    }
+    CHECK_THROWS(nearest_band(rows, 0.5, 4.3e9), MeasureError);
+    CHECK_THROWS(nearest_band(rows, 0.3, 5.5e9), MeasureError);
+
+    // band files that must fail
+    CHECK_THROWS(read_bands(case_path("no_such_bands.txt")), InputError);
+    CHECK_THROWS(read_bands(case_path("fit_bands_short.txt")), InputError);
+    CHECK_THROWS(read_bands(case_path("fit_bands_garbled.txt")), InputError);
+    CHECK_THROWS(read_bands(case_path("fit_bands_order.txt")), InputError);
+    CHECK_THROWS(read_bands(case_path("empty.txt")), InputError);
+
+    // detector: lsb -2 uA, a bow of 1 uA at mid-code, gain tails of (code + 1) * 10 uA
+    const auto currents = read_transfer(case_path("fit_transfer.txt"));
+    for (const char* name : {"fit_dc.txt", "fit_dc_reversed.txt"}) {
+        const DetectorFit detector = fit_detector(currents, read_dc(case_path(name)), 500e6, 4.4e9);
+        CHECK_NEAR(detector.current, 140.8e-6, 1e-12);
+        CHECK_NEAR(detector.offset, -6e-6, 1e-15);
+        CHECK(detector.inl.size() == 17);
+        CHECK_NEAR(detector.inl[0], 0, 1e-9);
+        CHECK_NEAR(detector.inl[4], -0.375, 1e-9);
+        CHECK_NEAR(detector.inl[8], -0.5, 1e-9);
+        CHECK_NEAR(detector.inl[16], 0, 1e-9);
+        CHECK_NEAR(detector.gain_ratio[0], 0.25, 1e-12);
+        CHECK_NEAR(detector.gain_ratio[3], 1, 1e-12);
+        CHECK_NEAR(detector.gain_ratio[7], 2, 1e-12);
+        CHECK_NEAR(detector.parked, 0.5e-9, 1e-18);
+        CHECK_NEAR(detector.preset_resistance, 200, 1e-6);
+    }
+    const DcCodes dc = read_dc(case_path("fit_dc.txt"));
+    CHECK_NEAR(dc.vpre, 0.35, 1e-12);
+    CHECK_NEAR(dc.gain[6].up, 0.46, 1e-12);
+    CHECK_NEAR(dc.gain[6].down, 0.24, 1e-12);
+    CHECK_THROWS(fit_detector(read_transfer(case_path("fit_transfer_rising.txt")), dc, 500e6, 4.4e9),
+                 MeasureError);
+    CHECK_THROWS(fit_detector(currents, read_dc(case_path("fit_dc_swapped.txt")), 500e6, 4.4e9),
+                 MeasureError);
+    CHECK_THROWS(read_transfer(case_path("fit_transfer_short.txt")), InputError);
+    CHECK_THROWS(read_transfer(case_path("fit_bands.txt")), InputError);
+    CHECK_THROWS(read_transfer(case_path("no_such_transfer.txt")), InputError);
+    CHECK_THROWS(read_dc(case_path("fit_dc_missing.txt")), InputError);
+    CHECK_THROWS(read_dc(case_path("fit_dc_short.txt")), InputError);
+    CHECK_THROWS(read_dc(case_path("fit_transfer.txt")), InputError);
+
+    // divider and the behavioural oscillator's table
+    const auto divider = read_divider(case_path("fit_divider.txt"));
+    CHECK_NEAR(fba_cycles(divider, 4.4e9), 0.308, 1e-12);
+    CHECK(pwl_table(rows, 1, 4.4e9) == ", 0.2, -2.000000e+08, 0.3, 0.000000e+00, 0.4, 4.000000e+08");
+    CHECK_THROWS(pwl_table(rows, 5, 4.4e9), InputError);
+    CHECK_THROWS(read_divider(case_path("fit_bands.txt")), InputError);
+
+    // SPICE values and the filter's scales
+    CHECK_NEAR(filter("lpf", "Rzero", 1.2), 1920, 1e-9);
+    CHECK_NEAR(filter("lpf", "C1", 0.8), 28e-12, 1e-24);
+    CHECK_NEAR(filter("lpf", "c2"), 1.2e-12, 1e-24);
+    CHECK_NEAR(filter("other", "Rzero"), 1e6, 1e-6);
+    CHECK_NEAR(filter("suffixes", "R1"), 2e6, 1e-6);
+    CHECK_NEAR(filter("suffixes", "R2"), 7, 1e-12);
+    CHECK_NEAR(filter("suffixes", "R3"), 1500, 1e-9);
+    CHECK_NEAR(filter("suffixes", "R4"), 2200, 1e-9);
+    CHECK_NEAR(filter("suffixes", "R5"), 10e-3, 1e-15);
+    CHECK_NEAR(filter("suffixes", "C1"), 3e-15, 1e-27);
+    CHECK_NEAR(filter("suffixes", "C2"), 4e-9, 1e-21);
+    CHECK_NEAR(filter("suffixes", "C3"), 5e-6, 1e-18);
+    CHECK_NEAR(filter("suffixes", "C4"), 2.5e-12, 1e-24);
+    CHECK_NEAR(filter("suffixes", "C5"), 0.5e-12, 1e-24);
+    CHECK_NEAR(spice_number("-2.5e-3"), -2.5e-3, 1e-15);
+    CHECK_NEAR(spice_number("1.6k"), 1600, 1e-9);
+    for (const char* name : {"Rplain", "Rwrong", "Rword", "Rdots", "Rshort", "Rtwice", "Rnone"})
+        CHECK_THROWS(filter("bad", name), InputError);
+    CHECK_THROWS(filter("lpf", "C9"), InputError);
+    CHECK_THROWS(filter("lpf", "Lzero"), std::invalid_argument);
+    CHECK_THROWS(netlist_value(case_path("no_such_netlist.sp"), "lpf", "C1", 1), InputError);
+    for (const char* word : {"", "k", "abc", "1.6k2", "1..6", "--1", "1.6-k"})
+        CHECK_THROWS(spice_number(word), InputError);
+
+    return tonra_test::finish("fit");
+}
