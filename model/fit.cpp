@@ -11,6 +11,7 @@
 #include <sstream>
 #include <stdexcept>
 
+#include "compare.hpp"
 #include "tonra/errors.hpp"
 #include "tonra/inl.hpp"
 
@@ -399,6 +400,26 @@ double fba_cycles(const std::vector<DividerRow>& rows, double target)
     throw InputError("no divider delay for modulus 8");
 }
 
+double correction_percent(const std::string& trace_path, long cycles)
+{
+    if (cycles < 2)
+        throw std::invalid_argument("the correction needs at least two cycles");
+    const TracePoint* first = nullptr;
+    const TracePoint* last = nullptr;
+    const auto trace = read_trace(trace_path);
+    for (const auto& point : trace) {
+        if (point.cycle == 0)
+            first = &point;
+        if (point.cycle == cycles - 1)
+            last = &point;
+    }
+    if (first == nullptr || last == nullptr)
+        throw InputError(trace_path + ": no cycle 0 or " + std::to_string(cycles - 1));
+    if (first->error == 0)
+        throw MeasureError(trace_path + ": no phase error at cycle 0");
+    return 100 * (first->error - last->error) / first->error;
+}
+
 namespace {
 
 struct Options {
@@ -563,12 +584,23 @@ int fba_command(int argc, char** argv)
     return 0;
 }
 
+int correction_command(int argc, char** argv)
+{
+    const Options options = parse(argc, argv, {"cycles"}, 1);
+    const double cycles = options.value("cycles");
+    if (cycles != std::floor(cycles) || cycles < 2 || cycles > 1e6)
+        throw std::invalid_argument("--cycles must be a whole number from 2 on");
+    std::printf("correction_pct = %.2f\n",
+                correction_percent(options.positional[0], static_cast<long>(cycles)));
+    return 0;
+}
+
 }  // namespace
 
 bool is_fit_command(const std::string& command)
 {
     return command == "fit-params" || command == "preset" || command == "netlist-value" ||
-           command == "pwl-table" || command == "fba-cycles";
+           command == "pwl-table" || command == "fba-cycles" || command == "correction";
 }
 
 int fit_command(int argc, char** argv)
@@ -584,6 +616,8 @@ int fit_command(int argc, char** argv)
         return pwl_command(argc, argv);
     if (command == "fba-cycles")
         return fba_command(argc, argv);
+    if (command == "correction")
+        return correction_command(argc, argv);
     throw std::invalid_argument("unknown command '" + command + "'");
 }
 

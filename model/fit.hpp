@@ -79,7 +79,10 @@ std::string pwl_table(const std::vector<BandRow>& rows, int band, double target)
 
 double fba_cycles(const std::vector<DividerRow>& rows, double target);
 
-// tonra-model fit-params, preset, netlist-value, pwl-table and fba-cycles
+// share of the phase error at cycle 0 that is gone by cycle cycles - 1, in percent
+double correction_percent(const std::string& trace_path, long cycles);
+
+// tonra-model fit-params, preset, netlist-value, pwl-table, fba-cycles and correction
 bool is_fit_command(const std::string& command);
 int fit_command(int argc, char** argv);
 

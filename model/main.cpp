@@ -46,6 +46,8 @@ const char* const usage = R"(usage: tonra-model COMMAND ...
         the band's vctrl and frequency offset pairs for a pwl() source
   fba-cycles --divider FILE --target HZ
         the FBA delay at modulus 8 in periods of the target
+  correction TRACE --cycles N
+        correction_pct, the share of cycle 0's phase error gone by cycle N - 1
 
 Exit status: 0 on success, 1 when a figure cannot be made, 2 on bad input or usage.
 )";

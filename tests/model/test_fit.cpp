@@ -97,6 +97,15 @@ int main()
     CHECK_THROWS(pwl_table(rows, 5, 4.4e9), InputError);
     CHECK_THROWS(read_divider(case_path("fit_bands.txt")), InputError);
 
+    // ten-cycle correction share, for errors of either sign
+    CHECK_NEAR(correction_percent(case_path("fit_correction.txt"), 3), 75, 1e-9);
+    CHECK_NEAR(correction_percent(case_path("fit_correction.txt"), 4), 112.5, 1e-9);
+    CHECK_NEAR(correction_percent(case_path("fit_correction_negative.txt"), 3), 75, 1e-9);
+    CHECK_THROWS(correction_percent(case_path("fit_correction.txt"), 5), InputError);
+    CHECK_THROWS(correction_percent(case_path("fit_correction_late.txt"), 3), InputError);
+    CHECK_THROWS(correction_percent(case_path("fit_correction_garbled.txt"), 2), InputError);
+    CHECK_THROWS(correction_percent(case_path("no_such_trace.txt"), 3), InputError);
+
     // SPICE values and the filter's scales
     CHECK_NEAR(filter("lpf", "Rzero", 1.2), 1920, 1e-9);
     CHECK_NEAR(filter("lpf", "C1", 0.8), 28e-12, 1e-24);

@@ -114,5 +114,10 @@ int main(int argc, char** argv)
     CHECK(result.status == 0 && result.output == "fba_cycles = 0.308000\n");
     CHECK(run("fba-cycles --divider " + case_path("fit_bands.txt") + " --target 4.4e9").status == 2);
 
+    result = run("correction " + case_path("fit_correction.txt") + " --cycles 3");
+    CHECK(result.status == 0 && result.output == "correction_pct = 75.00\n");
+    CHECK(run("correction " + case_path("fit_correction_late.txt") + " --cycles 3").status == 2);
+    CHECK(run("correction " + case_path("fit_correction.txt") + " --cycles 2.5").status == 2);
+
     return tonra_test::finish("fit_command");
 }

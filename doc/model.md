@@ -99,6 +99,13 @@ tests/cases/tonra_tt.params is the typical set that the logic bench reads. It wa
 | `tonra-model run PARAMS --nfrac X --event E [--trace FILE]` | the event's figures, locked, band and gain, and a short trace (lines starting `trace:`) |
 | `tonra-model step PARAMS --nfrac X --band B --gain G --vctrl V --step-ps P --cycles N --trace FILE [--lock-cycles L --baseline K]` | cycles, first_error_ps, last_error_ps; the trace has one line `cycle time_s phase_error_s` a reference cycle |
 | `tonra-model compare MODEL_TRACE TRANSISTOR_TRACE --step-ps P [--baseline K]` | agreement_pct, worst_cycle, cycles |
+| `tonra-model fit-params --bands FILE --transfer FILE --dc FILE --divider FILE --resistance OHM --c1 F --c2 F --target HZ --corner C --vdd V --temp T --fref HZ --vs-pole HZ --vco-start S --window-low V --window-high V --div-ghz F --comment TEXT --out PARAMS` | nothing; it writes the parameter file from the model bench's tables, and no file when a table is missing or garbled or the transfer rises with the weight |
+| `tonra-model preset --bands FILE --target HZ --band B` | band, vctrl and vs of the target in band B, linear between the fitted points |
+| `tonra-model preset --bands FILE --target HZ --nearest VPRE` | the same in the band whose frequency at VPRE is nearest the target |
+| `tonra-model netlist-value NETLIST SUBCKT NAME --scale S` | value, of an R or C in SUBCKT written as `{VALUE*res_scale}` or `{VALUE*cap_scale}`, times S |
+| `tonra-model pwl-table --bands FILE --band B --target HZ` | the band's vctrl and frequency offset pairs, each led by a comma, for a pwl() source |
+| `tonra-model fba-cycles --divider FILE --target HZ` | fba_cycles, the FBA delay at modulus 8 in periods of the target |
+| `tonra-model correction TRACE --cycles N` | correction_pct, the share of the phase error of cycle 0 in a trace that is gone by cycle N - 1 |
 
 The exit status is 0 on success, 1 when a figure can't be made (no lock, no settling, event limit) and 2 on bad input or usage.
 
