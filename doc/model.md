@@ -179,4 +179,4 @@ The figures run takes about 1 s of CPU and the logic bench about 3 s. The CI run
 
 Jitter and spurs are not computed yet. The model has no device noise, no supply or temperature drift within a run (the logic bench changes the band table by hand for its time-out case), no mismatch seeds (one INL table a run), and it takes the preset as one resistor onto C1, leaving out the small switch on vctrl.
 
-The model leaves out the slow vctrl tracking path (the track cell), which trims the ring's fixed source so that vctrl returns to vpre while the loop is locked. Its unity-gain frequency around the loop is at most 120 kHz (vco bench at tt, ss and ff, 2026-12-20, schematic), under 1/150 of the least closed-loop bandwidth, so it leaves the bandwidth, the phase margin and the phase-step response as computed. pre holds it at its mid point during band search and gain calibration, and in the 0.3 us after the loop is released it can move the ring by under 0.5 %, which the loop takes up with a few mV of vctrl.
+The model leaves out the slow vctrl tracking path (the track cell), which trims the ring's fixed source so that vctrl returns to vpre while the loop is locked. Its unity-gain frequency around the loop is at most 133 kHz (vco bench at tt, ss, ff and the crossings at 0.665 V, 2026-12-20, schematic), about 1/150 of the least closed-loop bandwidth, so it leaves the bandwidth, the phase margin and the phase-step response as computed. pre holds it at its mid point during band search and gain calibration, and in the 0.3 us after the loop is released it can move the ring by under 0.5 %, which the loop takes up with a few mV of vctrl.
