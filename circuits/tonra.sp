@@ -26,6 +26,7 @@ Xpdpi vdd vss ref refb fba fbab fbb fbbb t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 
 + vbn vbp vctrl dmy pre pdpi
 Xug vdd vss vbn vctrl dmy ugbuf
 Xlpf vdd vctrl vss pre vpre lpf
+Xtrack vdd vss en pre vctrl vpre vbpv trim track
 
 * output driver
 Xdrv vdd vss ck ckout drv
