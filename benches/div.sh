@@ -323,14 +323,25 @@ read_count() {
     echo "$count"
 }
 
+# user and system seconds of every child so far; must run in this shell
+children_cpu() {
+    times > "$SIGNOFF_DIR/times.txt"
+    awk 'NR == 2 { split($1, u, /[ms]/); split($2, s, /[ms]/)
+        printf "%.1f\n", u[1] * 60 + u[2] + s[1] * 60 + s[2] }' "$SIGNOFF_DIR/times.txt"
+}
+
+# maximum step near a fiftieth of the clock period
 fast=208.33
 slow=250
-write_deck fast $fast 41 2 "$STARTUP $STATIC_FAST $DYNAMIC_FAST"
-write_deck slow $slow 30 2.5 "$STARTUP $STATIC_SLOW $DYNAMIC_SLOW"
-write_count_deck count $fast 23 2 3 13 16 20
+write_deck fast $fast 41 4 "$STARTUP $STATIC_FAST $DYNAMIC_FAST"
+write_deck slow $slow 30 5 "$STARTUP $STATIC_SLOW $DYNAMIC_SLOW"
+write_count_deck count $fast 23 4 3 13 16 20
 run_spice fast.sp
+children_cpu > "$SIGNOFF_DIR/fast.cpu"
 run_spice slow.sp
+children_cpu > "$SIGNOFF_DIR/slow.cpu"
 run_spice count.sp
+children_cpu > "$SIGNOFF_DIR/count.cpu"
 check_timing fast 41
 check_timing slow 30
 check_register fast
@@ -382,5 +393,8 @@ echo "div_power_mw = $(power fast vdd_div vdiv 2e-9 41e-9)"
 echo "wreg_power_mw = $(power fast vdd_reg vreg 2e-9 41e-9)"
 echo "fcnt_power_mw = $(power count vdd_cnt vcnt 4e-9 13e-9)"
 echo "fcnt_idle_power_mw = $(power count vdd_cnt vcnt 14.5e-9 15.9e-9)"
+children_cpu > "$SIGNOFF_DIR/all.cpu"
+( cd "$SIGNOFF_DIR" && cat fast.cpu slow.cpu count.cpu all.cpu ) | awk '{ t[NR] = $1 } END {
+    printf "fast_cpu_s = %.1f\nslow_cpu_s = %.1f\ncount_cpu_s = %.1f\ncpu_s = %.1f\n", t[1], t[2] - t[1], t[3] - t[2], t[4] }'
 
 [ "$errors" -eq 0 ] && [ "$faults" -eq 0 ] && [ "$fcnt_errors" -eq 0 ] || exit 1

@@ -48,6 +48,13 @@ Cw_load_ckb load_ckb vss {1f*wire_scale}
 DECK
 }
 
+# user and system seconds of every child so far; must run in this shell
+children_cpu() {
+    times > "$SIGNOFF_DIR/times.txt"
+    awk 'NR == 2 { split($1, u, /[ms]/); split($2, s, /[ms]/)
+        printf "%.1f\n", u[1] * 60 + u[2] + s[1] * 60 + s[2] }' "$SIGNOFF_DIR/times.txt"
+}
+
 # figure FILE NAME: the value of NAME in tonra-meas output
 figure() {
     awk -v n="$2" '$1 == n && $2 == "=" { print $3; found = 1 } END { if (!found) exit 1 }' "$1"
@@ -96,6 +103,7 @@ deck="$SIGNOFF_DIR/search.sp"
     echo ".end"
 } > "$deck"
 run_spice search.sp
+children_cpu > "$SIGNOFF_DIR/search.cpu"
 "$MEAS" span "$SIGNOFF_DIR/search.dat" --to "${TSTOP}e-9" > /dev/null || die "band search stopped before ${TSTOP} ns"
 settled "$SIGNOFF_DIR/search" "$SIGNOFF_DIR/search.dat" "$FIRST" "$WINDOW" "the band search"
 
@@ -119,60 +127,76 @@ nearest() {
 }
 BANDS="$(nearest 4.0) $(nearest 4.8)"
 
-# driver into the sampling load at each band; 1 ps steps for 20-80 % edges
+# driver into the sampling load at both bands; 1 ps steps for 20-80 % edges.
+# One deck switches to the second band 3 ns before its window, so the 20 ns start-up is run once.
 FIRST=20
 WINDOW=3
-TSTOP=$(awk -v f="$FIRST" -v w="$WINDOW" 'BEGIN { print f + w }')
+GAP=3
+SECOND=$(awk -v f="$FIRST" -v w="$WINDOW" -v g="$GAP" 'BEGIN { print f + w + g }')
+TSTOP=$(awk -v s="$SECOND" -v w="$WINDOW" 'BEGIN { print s + w }')
+set -- $BANDS
+first_band=$1 second_band=$2
+switch=$(awk -v f="$FIRST" -v w="$WINDOW" 'BEGIN { printf "%.3f", f + w }')
+switch_end=$(awk -v t="$switch" 'BEGIN { printf "%.3f", t + 0.02 }')
+name=drive
+deck="$SIGNOFF_DIR/$name.sp"
+{
+    echo "* driver at bands $first_band and $second_band, corner $CORNER"
+    write_head
+    echo "Xdrv vdd_drv vss ck out drv"
+    echo "Cw_out out vss {10f*wire_scale}"
+    echo "Csample out vss {50f*cap_scale}"
+    for k in 14 13 12 11 10 9 8 7 6 5 4 3 2 1 0; do
+        before=$([ "$k" -ge "$first_band" ] && echo 1 || echo 0)
+        after=$([ "$k" -ge "$second_band" ] && echo 1 || echo 0)
+        case $before$after in
+            11) echo "Vbt$k bt$k 0 pwl(0 0 100p {vdd})" ;;
+            10) echo "Vbt$k bt$k 0 pwl(0 0 100p {vdd} ${switch}n {vdd} ${switch_end}n 0)" ;;
+            01) echo "Vbt$k bt$k 0 pwl(0 0 ${switch}n 0 ${switch_end}n {vdd})" ;;
+            *) echo "Vbt$k bt$k 0 0" ;;
+        esac
+    done
+    echo ".tran 1p ${TSTOP}n 0 1p"
+    echo ".control"
+    echo "run"
+    echo "let upper = v(out) - $UPPER"
+    echo "set wr_singlescale"
+    echo "set wr_vecnames"
+    echo "wrdata $name.dat v(out) upper v(vdd_drv) i(vdrv) v(ck)"
+    echo ".endc"
+    echo ".end"
+} > "$deck"
+run_spice "$name.sp"
+children_cpu > "$SIGNOFF_DIR/$name.cpu"
+data="$SIGNOFF_DIR/$name.dat"
+"$MEAS" span "$data" --to "${TSTOP}e-9" > /dev/null || die "$name stopped before ${TSTOP} ns"
+
 results="$SIGNOFF_DIR/driver.txt"
 : > "$results"
-for band in $BANDS; do
-    name=$(printf 'drive%02d' "$band")
-    deck="$SIGNOFF_DIR/$name.sp"
-    {
-        echo "* driver at band $band, corner $CORNER"
-        write_head
-        echo "Xdrv vdd_drv vss ck out drv"
-        echo "Cw_out out vss {10f*wire_scale}"
-        echo "Csample out vss {50f*cap_scale}"
-        for k in 14 13 12 11 10 9 8 7 6 5 4 3 2 1 0; do
-            if [ "$k" -ge "$band" ]; then
-                echo "Vbt$k bt$k 0 pwl(0 0 100p {vdd})"
-            else
-                echo "Vbt$k bt$k 0 0"
-            fi
-        done
-        echo ".tran 1p ${TSTOP}n 0 1p"
-        echo ".control"
-        echo "run"
-        echo "let upper = v(out) - $UPPER"
-        echo "set wr_singlescale"
-        echo "set wr_vecnames"
-        echo "wrdata $name.dat v(out) upper v(vdd_drv) i(vdrv) v(ck)"
-        echo ".endc"
-        echo ".end"
-    } > "$deck"
-    run_spice "$name.sp"
-    data="$SIGNOFF_DIR/$name.dat"
-    "$MEAS" span "$data" --to "${TSTOP}e-9" > /dev/null || die "$name stopped before ${TSTOP} ns"
-    settled "$SIGNOFF_DIR/$name" "$data" "$FIRST" "$WINDOW" "band $band"
+for window in "$first_band $FIRST" "$second_band $SECOND"; do
+    set -- $window
+    band=$1 open=$2
+    tag="$SIGNOFF_DIR/$(printf 'drive%02d_%s' "$band" "$open")"
+    settled "$tag" "$data" "$open" "$WINDOW" "band $band"
 
     # 20-80 %: the rise runs from out at 20 % to upper (out less 60 %) at 20 %, the fall the other way
-    from="${FIRST}e-9"
-    "$MEAS" delay "$data" v\(out\) upper --level "$LOW" --edge-a rise --edge-b rise --from "$from" > "$SIGNOFF_DIR/$name.rise" \
+    from="${open}e-9"
+    to="$(awk -v t="$open" -v w="$WINDOW" 'BEGIN { print t + w }')e-9"
+    "$MEAS" delay "$data" v\(out\) upper --level "$LOW" --edge-a rise --edge-b rise --from "$from" --to "$to" > "$tag.rise" \
         || die "no rising edges at the load in band $band"
-    "$MEAS" delay "$data" upper v\(out\) --level "$LOW" --edge-a fall --edge-b fall --from "$from" > "$SIGNOFF_DIR/$name.fall" \
+    "$MEAS" delay "$data" upper v\(out\) --level "$LOW" --edge-a fall --edge-b fall --from "$from" --to "$to" > "$tag.fall" \
         || die "no falling edges at the load in band $band"
-    "$MEAS" duty "$data" v\(out\) --level "$LEVEL" --from "$from" > "$SIGNOFF_DIR/$name.duty" \
+    "$MEAS" duty "$data" v\(out\) --level "$LEVEL" --from "$from" --to "$to" > "$tag.duty" \
         || die "no duty cycle at the load in band $band"
-    "$MEAS" freq "$data" v\(out\) --level "$LEVEL" --from "$from" > "$SIGNOFF_DIR/$name.freq" \
+    "$MEAS" freq "$data" v\(out\) --level "$LEVEL" --from "$from" --to "$to" > "$tag.freq" \
         || die "no frequency at the load in band $band"
-    "$MEAS" power "$data" --v v\(vdd_drv\) --i i\(vdrv\) --from "$from" > "$SIGNOFF_DIR/$name.power" \
+    "$MEAS" power "$data" --v v\(vdd_drv\) --i i\(vdrv\) --from "$from" --to "$to" > "$tag.power" \
         || die "no driver power in band $band"
-    rise=$(figure "$SIGNOFF_DIR/$name.rise" delay_max_ps) || die "no rise time in band $band"
-    fall=$(figure "$SIGNOFF_DIR/$name.fall" delay_max_ps) || die "no fall time in band $band"
-    duty=$(figure "$SIGNOFF_DIR/$name.duty" duty_pct) || die "no duty cycle in band $band"
-    freq=$(figure "$SIGNOFF_DIR/$name.freq" freq_ghz) || die "no frequency in band $band"
-    power=$(figure "$SIGNOFF_DIR/$name.power" power_mw) || die "no driver power in band $band"
+    rise=$(figure "$tag.rise" delay_max_ps) || die "no rise time in band $band"
+    fall=$(figure "$tag.fall" delay_max_ps) || die "no fall time in band $band"
+    duty=$(figure "$tag.duty" duty_pct) || die "no duty cycle in band $band"
+    freq=$(figure "$tag.freq" freq_ghz) || die "no frequency in band $band"
+    power=$(figure "$tag.power" power_mw) || die "no driver power in band $band"
     echo "$band $freq $rise $fall $duty $power" >> "$results"
 done
 
@@ -192,3 +216,8 @@ END {
     printf "duty_pct = %.2f\n", duty
     printf "power_mw = %.4f\n", power
 }' "$results" || die "driver results incomplete"
+
+( cd "$SIGNOFF_DIR" && cat search.cpu drive.cpu ) | awk '{ t[NR] = $1 } END {
+    printf "search_cpu_s = %.1f\ndrive_cpu_s = %.1f\n", t[1], t[2] - t[1] }'
+children_cpu > "$SIGNOFF_DIR/all.cpu"
+echo "cpu_s = $(cat "$SIGNOFF_DIR/all.cpu")"
