@@ -37,7 +37,7 @@ Nholdp trim pre_b vpre vdd pmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=
 
 * steering pair: trim above vpre sources into vbpv and slows the ring
 * zero net current at trim = vpre, up to the tail current either way
-Ntail steer nbias vss vss nmos_slvt l=168n nfin=160 asej=2.24e-13 adej=2.24e-13 psej=8.74e-06 pdej=8.74e-06 $ about 20 % of the vbpv diode current: the ring source moves by +13 to +23 % and -11 to -17 %
+Ntail steer nbias vss vss nmos_slvt l=168n nfin=160 asej=2.24e-13 adej=2.24e-13 psej=8.74e-06 pdej=8.74e-06 $ about 20 % of the vbpv diode current, for +13 to +23 % and -11 to -17 % of the ring source
 Nup src trim steer vss nmos_slvt l=84n nfin=48 asej=6.72e-14 adej=6.72e-14 psej=2.692e-06 pdej=2.692e-06 $ weak inversion keeps the steer node low enough for the tail at ss and -40 C
 Ndown vbpv vpre steer vss nmos_slvt l=84n nfin=48 asej=6.72e-14 adej=6.72e-14 psej=2.692e-06 pdej=2.692e-06 $ 84n against the drain voltages, which differ between the pair
 Nsrcd src src vdd vdd pmos_slvt l=168n nfin=21 asej=2.94e-14 adej=2.94e-14 psej=1.234e-06 pdej=1.234e-06 $ near the vbpv diode's density at full current, so src stays above steer and Ndown turns off
