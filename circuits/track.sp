@@ -9,7 +9,7 @@ Npren pre_b pre vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.5
 * own bias, a copy of the vbpv diode, so that the trim range follows the ring current
 Nbiason bias_s enb vdd vdd pmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-07 pdej=3.16e-07 $ cuts the copy while en is low, a few mV at 9 uA
 Nbiasp nbias vbpv bias_s vdd pmos_slvt l=168n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-07 pdej=3.16e-07 $ 1/32 of the vbpv diode
-Nbiasn nbias nbias vss vss nmos_slvt l=168n nfin=24 asej=3.36e-14 adej=3.36e-14 psej=1.396e-06 pdej=1.396e-06 $ low density, so that a one-fin long copy gives the ota tens of nA
+Nbiasn nbias nbias vss vss nmos_slvt l=168n nfin=24 asej=3.36e-14 adej=3.36e-14 psej=1.396e-06 pdej=1.396e-06 $ low density, so that a one-fin long copy gives the ota about 0.1 uA
 
 * power-down clamps
 Noffbias nbias enb vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-07 pdej=1.54e-07
@@ -35,8 +35,8 @@ Cint trim vss {15p*cap_scale}
 Nholdn trim pre vpre vss nmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-07 pdej=2.08e-07
 Nholdp trim pre_b vpre vdd pmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-07 pdej=2.08e-07
 
-* steering pair: trim above vpre sources into vbpv and slows the ring
-* zero net current at trim = vpre, up to the tail current either way
+* steering pair
+* a trim above vpre sources into vbpv and slows the ring, and the net current is zero at trim = vpre
 Ntail steer nbias vss vss nmos_slvt l=168n nfin=160 asej=2.24e-13 adej=2.24e-13 psej=8.74e-06 pdej=8.74e-06 $ about 20 % of the vbpv diode current, for +13 to +23 % and -11 to -17 % of the ring source
 Nup src trim steer vss nmos_slvt l=84n nfin=48 asej=6.72e-14 adej=6.72e-14 psej=2.692e-06 pdej=2.692e-06 $ weak inversion keeps the steer node low enough for the tail at ss and -40 C
 Ndown vbpv vpre steer vss nmos_slvt l=84n nfin=48 asej=6.72e-14 adej=6.72e-14 psej=2.692e-06 pdej=2.692e-06 $ 84n against the drain voltages, which differ between the pair
