@@ -190,7 +190,13 @@ for window in "$first_band $FIRST" "$second_band $SECOND"; do
         || die "no duty cycle at the load in band $band"
     "$MEAS" freq "$data" v\(out\) --level "$LEVEL" --from "$from" --to "$to" > "$tag.freq" \
         || die "no frequency at the load in band $band"
-    "$MEAS" power "$data" --v v\(vdd_drv\) --i i\(vdrv\) --from "$from" --to "$to" > "$tag.power" \
+
+    # power over whole periods, so the phase of the window does not bias it
+    "$MEAS" edges "$data" v\(out\) --level "$LEVEL" --edge rise --from "$from" --to "$to" > "$tag.edges" \
+        || die "no rising edges at the load in band $band"
+    first_edge=$(awk '$1 == "edge" { print $3; exit }' "$tag.edges")
+    last_edge=$(awk '$1 == "edge" { t = $3 } END { print t }' "$tag.edges")
+    "$MEAS" power "$data" --v v\(vdd_drv\) --i i\(vdrv\) --from "$first_edge" --to "$last_edge" > "$tag.power" \
         || die "no driver power in band $band"
     rise=$(figure "$tag.rise" delay_max_ps) || die "no rise time in band $band"
     fall=$(figure "$tag.fall" delay_max_ps) || die "no fall time in band $band"

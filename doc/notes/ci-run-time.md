@@ -6,8 +6,8 @@
 |---|---|---|---|---|---|
 | vco | 9.2 min | 7.3 min | 7.9 min | 6.4 min (ss, -40 °C, 0.665 V), 7.6 min (ff, 125 °C, 0.665 V) | note on the second bias |
 | pdpi | 12.0 min | 11.9 min | 13.7 min | | note on the PD-PI's headroom, park and preset |
-| div | about 10.5 min a corner | | | | note on the corner crossings |
-| driver | about 4.5 min a corner | | | | note on the corner crossings |
+| div | 4.8 min | 4.8 min | 6.5 min | | note on the run time of the divider and driver benches |
+| driver | 2.3 to 3.3 min | 2.6 to 3.9 min | 3.5 min | | note on the run time of the divider and driver benches |
 | model | 12.1 min | about 13 min | 13.5 min | | note on the run time of the transistor loop |
 | loop (fits and settling run) | 41.6 min | 36.7 min | 46.3 min | | cpu_s of the CI run |
 | logic (logic bench and reset test) | under 0.2 min | | | | |
