@@ -686,7 +686,7 @@ FBA_CYCLES=$("$MODEL" fba-cycles --divider "$SIGNOFF_DIR/div_delays.txt" --targe
 # the reference's first edge at REF_START, as the model's locked step starts. The loop locks for
 # LOCK_CYCLES, and then the reference moves PHASE_ERROR early in the middle of a high half.
 REF_START=0.25e-9
-LOCK_CYCLES=100
+LOCK_CYCLES=60
 BASELINE=20
 PHASE0=$(calc "8 + $FBA_CYCLES - $TARGET * ($REF_START + $TREF / 4)")
 STEP_AT=$(calc "$REF_START + ($LOCK_CYCLES - 0.75) * $TREF")
@@ -774,7 +774,7 @@ done)
 * this deck has no dynamic flops
 .ic v(vctrl)=$VCTRL v(xlpf.zero)=$VCTRL v(vs)=$VCTRL v(phase)=$PHASE0
 .save $SETTLE_SAVED
-.tran 10p $(calc "$STEP_AT + $SETTLE_LIMIT + 10e-9") 0 10p
+.tran 20p $(calc "$STEP_AT + $SETTLE_LIMIT + 10e-9") 0 20p
 
 .control
 set wr_singlescale
