@@ -70,7 +70,7 @@ Preset preset_in_band(const std::vector<BandRow>& rows, int band, double target)
 // the band whose frequency at vpre is nearest the target, and the target's vctrl in it
 Preset nearest_band(const std::vector<BandRow>& rows, double vpre, double target);
 
-// currents per code fall with the code; fref and target set the duty of the transfer deck
+// currents of weights 0 to 16, which fall with the weight
 DetectorFit fit_detector(const std::vector<double>& currents, const DcCodes& dc, double fref,
                          double target);
 

@@ -43,4 +43,4 @@ The awk programs of the bench script as it stood before this change were run on 
 
 The jitter rows were not measured by this run, since the model bench prints no jitter figure yet.
 
-The loop part of the bench was not run with the new commands. Its band table and FBA_CYCLES now come from `pwl-table` and `fba-cycles`, whose output on the tt, ss and ff tables above is identical to the awk's. The ten-cycle correction share is still computed in awk in the bench script.
+`signoff sim signoff/tonra.toml loop --corner tt -j 1` was run on the schematic on 2026-12-20 with the new bench script (cpu_s 1996.8 on a loaded machine). Its parameter file, lock figures (freq_error_khz 29.217, phase_error_ps 12.613) and comparison with the model (agreement_pct 5.1838) are identical to those of the tt loop-bench run made with the awk version, and its settling deck differs from that run's only in file paths, so the preset, band table and FBA_CYCLES are unchanged. The ten-cycle figures differ (ten_correction_pct 92.17 against 92.73) because the ten-cycle deck itself has changed since that run. The ten-cycle correction share is still computed in awk in the bench script.
