@@ -61,7 +61,7 @@ The plan was reviewed before design work by readers who had only the requirement
      - Sixteen kit flip-flops in WREG put about 850 FinFETs in the loop deck, 14 to 35 minutes a corner.
      - blocks CI time
      - WREG of hand-drawn TSPC flops, the deck near 600 FinFETs, the tt run timed first.
-     - Loop bench cpu_s and finfet_devices (786 in the CI run of 2026-12-20, above the 600 of the fix) in the notes on the run time of the transistor loop and of the CI run. The loop bench takes 37 to 46 CPU minutes a corner, so the two-run substitute is due (pending).
+     - Loop bench cpu_s and finfet_devices (786, above the 600 of the fix) in the notes on the run time of the transistor loop and of the CI run. The whole transistor loop took 37 to 46 CPU minutes a corner, so the loop bench now makes the two runs that serve in its place: a settling run with the behavioural oscillator and divider and ten reference cycles of the whole transistor deck from lock (rows ten_cycle_count and ten_cycle_correction, see the note on the two runs).
    * - R2-1
      - Relock keeps the band. After a write of 9.6 while locked at 8.0, or heating, a reference loss leaves the loop in a band that cannot reach the target, until reset.
      - blocks relock and lock over temperature
@@ -80,8 +80,8 @@ The plan was reviewed before design work by readers who had only the requirement
    * - R3-1
      - The ring followed a bias current that rose with temperature: band 9 at vctrl 0.35 V ran at 3.68, 4.41 and 5.20 GHz at -40, 25 and 125 °C, band 15 topped out at 4.05 GHz at ss, 0.665 V and -40 °C, band 0 bottomed at 4.63 GHz at ff, 0.665 V and 125 °C, and a locked loop lost lock after 14 to 25 °C of warming.
      - breaks range at the crossings and lock under warming
-     - The ring's fixed source takes a vgs/R current whose temperature slope holds the ring frequency, with a supply trim, and the band bank was raised by 10 %. The vco bench waits for the ring to start.
-     - vco bench rows range and overlap at slow and cold and at fast, hot and low supply (met in the CI run of 2026-12-20), and lock_over_temperature (vctrl of a loop locked at either end of -40 to 125 °C stays in the usable window at the other end, no band change), missed by 58 to 113 mV because the slow vctrl tracking path is not built yet (pending).
+     - The ring's fixed source takes a vgs/R current whose temperature slope holds the ring frequency, with a supply trim, and the band bank was raised by 10 %. A slow tracking cell integrates vctrl against vpre and steers up to about 20 % of the ring source's diode current, so vctrl returns to vpre while the loop is locked. The vco bench waits for the ring to start.
+     - vco bench rows range and overlap at slow and cold and at fast, hot and low supply, lock_over_temperature (vctrl of a loop locked at either end of -40 to 125 °C stays in the usable window at the other end with the tracking path, no band change) and track_unity (the tracking loop's unity-gain frequency at most 200 kHz). See the note on the slow vctrl tracking path.
    * - R3-2
      - The PD-PI's INL reached 0.56 LSB at the low end of the usable window at ss on matched devices, while the bench measured only at vdd/2.
      - breaks pdpi_inl inside the window

@@ -11,9 +11,9 @@ The whole transistor loop took 37 to 46 CPU minutes a corner in the CI run of 20
 
 The oscillator and divider are behavioural and fitted to the same bench run's decks. The oscillator's frequency is the band table of the band that the model's cold start picked, interpolated linearly in vctrl as the model does, through a first-order lag at the fitted VS pole. Its phase is carried as the target's frequency times time plus the integral of the difference, so it stays exact over long runs. The divider works on that phase. A d_cosim model (benches/cosim/phase_divider.sv) runs the modulator on FBC and moves the count boundary of the next FBA edge on each falling FBC edge, and the deck makes FBA high from the boundary plus the fitted FBA delay for half the high time in oscillator periods, with FBB one period later. The edges come through 100 ohm with about 10 ps of rise. Because an XSPICE bridge reads an analog input once a time step, a divider clocked by a behavioural ck would place its edges with up to a time step of error, so no ck edge is used for timing. The weights take the weight register's timing (falling FBC edge plus 12 ps) and are decoded from a 5-bit count in the deck, because the Icarus bridge takes at most 32 output bits.
 
-The deck has no dynamic flops, so it starts from an operating point with C1 and vctrl held at the table's vctrl for the target. The first FBA edge is placed at quadrature of the first reference edge. After 100 reference cycles the reference moves 100 ps early in the middle of its high half, which makes the feedback late by 100 ps from the next edge on. From 120 ns after the step and every 20 ns, the run reads the frequency error from the move of the 20 ns mean of the oscillator's phase over 80 ns, now and 20 ns earlier, and it stops when both are below 50 kHz, or at 600 ns after the step. A window mean of a ringing error passes through zero, and the interpolator's residue moves the phase at single instants, so one quiet reading is not taken as settled.
+The deck has no dynamic flops, so it starts from an operating point with C1 and vctrl held at the table's vctrl for the target. The first FBA edge is placed at quadrature of the first reference edge. After 60 reference cycles the reference moves 100 ps early in the middle of its high half, which makes the feedback late by 100 ps from the next edge on. From 120 ns after the step and every 20 ns, the run reads the frequency error from the move of the 20 ns mean of the oscillator's phase over 80 ns, now and 20 ns earlier, and it stops when both are below 50 kHz, or at 600 ns after the step. A window mean of a ringing error passes through zero, and the interpolator's residue moves the phase at single instants, so one quiet reading is not taken as settled.
 
-The model is run from the same preset, locks for the same 100 cycles and takes the same step (`tonra-model step ... --lock-cycles 100 --baseline 20`). The comparison takes each trace less its own mean over the 20 cycles before the step (see the model's manual, phase-step comparison).
+The model is run from the same preset, locks for the same 60 cycles and takes the same step (`tonra-model step ... --lock-cycles 60 --baseline 20`). The comparison takes each trace less its own mean over the 20 cycles before the step (see the model's manual, phase-step comparison).
 
 ## Ten-cycle run
 
@@ -25,7 +25,7 @@ The whole transistor deck starts with C1 and vctrl at the settling run's locked 
 
 ## Figures
 
-Runs of the bench's script on 2026-12-20 (schematic, NFRAC 8.825), reusing the fit decks' outputs of the CI run of commit 17266a8 at each corner, with the circuits as committed at 4b6bf69 (the circuits of those fits). The machine was shared with two to five other simulation jobs.
+Runs of the bench's script on 2026-12-20 (schematic, NFRAC 8.825) with 100 cycles of lock and a 10 ps maximum step, reusing the fit decks' outputs of the CI run of commit 17266a8 at each corner, with the circuits as committed at 4b6bf69 (the circuits of those fits). The machine was shared with two to five other simulation jobs. The CI run's figures are in the README.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -45,5 +45,7 @@ Runs of the bench's script on 2026-12-20 (schematic, NFRAC 8.825), reusing the f
 The ten-cycle run's first phase error is about 160 ps rather than 100 ps, because the ring is still a little off its settled frequency when the reference is placed. With the reference placed 3 ns after the ring's fitted start it was 235 to 315 ps, and 6 ns is used.
 
 The first attempt of the settling run started the step with the reference, from a preset with no operating point. The detector's start-up pushed vctrl 70 mV above its preset in the first 9 ns, and the phase swung 250 ps before it settled, while the model, which starts settled, had no such swing, and the agreement was 255 % at tt. Starting from an operating point and stepping from lock brought it to 5.2 %.
+
+The settling run then went to 60 cycles of lock and a 20 ps maximum step. At 20 ps the run has 36 % fewer time points over its first 60 ns than at 10 ps and the per-cycle phase error moves by up to about 2.5 ps, while at 40 ps it moves by up to 10 ps. From the start the phase error is within its residue pattern after about 17 cycles.
 
 The phase offset in lock is about -88 ps in the settling run against -60 ps in the model at tt. The baseline takes the offset out of the comparison, and the offset does not count against lock_phase, which is taken about the mean.
