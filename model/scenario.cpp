@@ -94,6 +94,27 @@ Outcome word_change(const Parameters& parameters, double nfrac, double next, dou
     return judge(session, next * parameters.fref, write, hold);
 }
 
+namespace {
+
+// filter and vs at vctrl, and the ring phased so that the first FBA edge, whose weight is zero,
+// lands at fba_time
+void start_ring(Loop& loop, const Parameters& parameters, const FixedCodes& codes, int band,
+                double vctrl, double fba_time)
+{
+    loop.set_filter(vctrl, vctrl);
+    loop.set_vs(vctrl);
+    const Controls controls = codes.outputs();
+    const double frequency = Oscillator(parameters).frequency(band, vctrl);
+    const double count_end = fba_time - parameters.delay(8 + controls.mod).fba;
+    if (count_end <= 0)
+        throw MeasureError("the step is too large to place the first feedback edge");
+    const double before = std::floor(count_end * frequency);
+    const double first_edge = count_end - before / frequency;
+    loop.set_running(1.0 - first_edge * frequency, static_cast<int>(before) + 1);
+}
+
+}  // namespace
+
 std::vector<TracePoint> phase_step(const Parameters& parameters, double nfrac, int band, int gain,
                                    double vctrl, double step, int cycles)
 {
@@ -101,20 +122,7 @@ std::vector<TracePoint> phase_step(const Parameters& parameters, double nfrac, i
     const double first_rise = period / 2;
     FixedCodes codes(nfrac, band, gain);
     Loop loop(parameters, codes, first_rise);
-    loop.set_filter(vctrl, vctrl);
-    loop.set_vs(vctrl);
-
-    // the ring's edge that ends the first count is placed so that FBA lands at quadrature
-    // plus the step; the weight of that first edge is zero
-    const Controls controls = codes.outputs();
-    const double frequency = Oscillator(parameters).frequency(band, vctrl);
-    const double count_end =
-        first_rise + period / 4 + step - parameters.delay(8 + controls.mod).fba;
-    if (count_end <= 0)
-        throw MeasureError("the step is too large to place the first feedback edge");
-    const double before = std::floor(count_end * frequency);
-    const double first_edge = count_end - before / frequency;
-    loop.set_running(1.0 - first_edge * frequency, static_cast<int>(before) + 1);
+    start_ring(loop, parameters, codes, band, vctrl, first_rise + period / 4 + step);
 
     loop.run_until(first_rise + (cycles + 1) * period);
     std::vector<TracePoint> trace;
@@ -135,15 +143,7 @@ std::vector<TracePoint> locked_step(const Parameters& parameters, double nfrac, 
     const double first_rise = period / 2;
     FixedCodes codes(nfrac, band, gain);
     Loop loop(parameters, codes, first_rise);
-    loop.set_filter(vctrl, vctrl);
-    loop.set_vs(vctrl);
-
-    const Controls controls = codes.outputs();
-    const double frequency = Oscillator(parameters).frequency(band, vctrl);
-    const double count_end = first_rise + period / 4 - parameters.delay(8 + controls.mod).fba;
-    const double before = std::floor(count_end * frequency);
-    const double first_edge = count_end - before / frequency;
-    loop.set_running(1.0 - first_edge * frequency, static_cast<int>(before) + 1);
+    start_ring(loop, parameters, codes, band, vctrl, first_rise + period / 4);
 
     // the move falls in the middle of the reference's high half, clear of both of its edges
     const double at = first_rise + (lock_cycles - 0.75) * period;
