@@ -14,7 +14,7 @@ TONRA is a fractional-N ring PLL that clocks a 4.0 to 4.8 GS/s time-interleaved 
 
 ## Results
 
-Figures are from the CI run of `signoff run signoff/tonra.toml` on 2026-12-20 (commit 17266a8, run "CI 2026-12-20" below), on schematics with the stated wire loads and junction areas. No layout exists, so no figure comes from an extracted layout. Model figures come from the event-driven model with its parameters fitted at the corner in the same bench run. That run ended SIGNOFF FAIL, because lock_tt, missed in it, was not yet in `signoff/pending`. The row is listed there now with its figure, and no run has been made since that change.
+Figures are from the CI run of `bash .ci/run` on a clean clone on 2026-12-20 (commit c8a53a9), which ran `signoff run signoff/tonra.toml` whole on schematics with the stated wire loads and junction areas and ended SIGNOFF OPEN, with every row that failed listed in `signoff/pending`. The one later change to the model's code (commit c252451) leaves its step traces the same byte for byte. No layout exists, so no figure comes from an extracted layout. Model figures come from the event-driven model with its parameters fitted at the corner in the same bench run. The loop rows come from the two runs that serve for the whole transistor loop (see the note on the two runs): the settling run, with the bias, detector, buffer and filter on transistors and the oscillator and divider behavioural and fitted in the same bench run, and ten reference cycles of the whole transistor deck started in lock.
 
 | row | limit | tt | ss | ff | source | status |
 |---|---|---|---|---|---|---|
@@ -32,37 +32,40 @@ Figures are from the CI run of `signoff run signoff/tonra.toml` on 2026-12-20 (c
 | relock (ns) | at most 400 | 293 | 341 | 241 | model, model bench | met |
 | jitter (ps rms, estimate) | at most 5.0 | | | | | pending: the noise estimate is not built yet |
 | jitter_stretch (ps rms, estimate) | at most 3.5 | | | | | stretch row, pending with jitter |
-| lock_tt (kHz) | at most 500 | 874 | | | schematic, loop bench | missed: the settling run stopped early (see the note on the early stop of the settling run) |
-| lock (kHz) | at most 500 | 874 | 718 | 770 | schematic, loop bench | missed, same cause |
-| lock_phase (ps) | at most 30 | 19.5 | 17.5 | 20.0 | schematic, loop bench | met |
-| model_agreement (%) | at most 20 | 90.7 | 87.4 | 115.8 | model against schematic, loop bench | missed: the transistor run's step comes from a loop not yet locked |
-| power_analog (mW) | at most 32 | 3.19 | | | schematic, loop bench | met |
+| lock_tt (kHz) | at most 500 | 6.6 | | | schematic with behavioural oscillator and divider, loop bench settling run | met |
+| lock (kHz) | at most 500 | 6.6 | 20.2 | 27.1 | same | met |
+| lock_phase (ps) | at most 30 | 14.1 | 14.0 | 14.7 | same | met |
+| model_agreement (%) | at most 20 | 5.97 | 5.63 | 6.86 | model against the settling run, 100 ps step from lock | met |
+| power_analog (mW) | at most 32 | 3.23 | | | schematic, loop bench ten-cycle run (every block on transistors) | met |
 | logic_bench, logic_cases, logic_reset | 0 failures, at least 6 cases, 0 unknowns | 0, 20, 0 | | | logic bench around the model, Icarus reset test | met |
 | flow_setup, flow_hold, flow_drc, power_logic | slack at least 0, 0 violations, at most 32 mW | | | | | pending: the flow script is not built yet |
 | ip_power_mw (goal) | at most 32 | | | | | pending: needs power_logic |
 
-The model bench sweeps the calibrated loop over NFRAC 8.0, 8.5, 8.825, 9.0, 9.6 and the vpre word of every band in range, each at its lock point and at both ends of the usable window. The loop bench starts the whole transistor deck (786 FinFETs) at NFRAC 8.825 from the band and gain code that the model's cold start picks, with the feedback late against quadrature, and measures over the last 40 reference cycles. The INL is taken at both ends of the usable window (0.223 and 0.477 V at tt and ss, 0.232 and 0.468 V at ff) under each of 10 fixed seeds.
+The model bench sweeps the calibrated loop over NFRAC 8.0, 8.5, 8.825, 9.0, 9.6 and the vpre word of every band in range, each at its lock point and at both ends of the usable window. The loop bench runs at NFRAC 8.825 in the band and gain code that the model's cold start picks (10 and 1 at tt, 13 and 3 at ss, 5 and 0 at ff), and measures lock over the last 40 reference cycles of the settling run, 220 to 340 ns after a 100 ps step taken from lock. The INL is taken at both ends of the usable window (0.223 and 0.477 V at tt and ss, 0.232 and 0.468 V at ff) under each of 10 fixed seeds.
 
 Project rows, all met at every corner they carry in the same run:
 
 | row | limit | tt | ss | ff | crossing |
 |---|---|---|---|---|---|
-| div_modulus_8, 9, 10 (periods) | within 0.01 | 8.0002, 8.9999, 10.0002 | 8.0002, 8.9998, 10.0003 | 8.0001, 8.9999, 10.0001 | |
+| div_modulus_8, 9, 10 (periods) | within 0.01 | 8.0002, 8.9999, 10.0003 | 8.0002, 8.9999, 10.0003 | 8.0001, 8.9999, 10.0002 | |
 | div_dynamic, fcnt_count (errors) | 0 | 0, 0 | 0, 0 | 0, 0 | |
-| div_skew_rise, div_skew_fall (ps) | within 2 | -0.54, -0.42 | -0.74, -0.52 | -0.44, -0.34 | |
+| div_skew_rise, div_skew_fall (ps) | within 2 | -0.57, -0.40 | -0.75, -0.51 | -0.52, -0.38 | |
 | wreg_timing | 1 | 1 | 1 | 1 | |
 | bias_mismatch (%, worst fixed seed) | at most 5 | 3.47 | 2.82 | 4.17 | |
 | pdpi_parked (uA) | at most 1 | 0.21 | 0.38 | 0.18 | |
 | preset_hold (mV) | at most 5 | 1.91 | 2.06 | 2.96 | |
 | range at slow and cold (ss, 0.665 V, -40 °C) | 4.0 to 4.8 GHz covered, overlap at least 30 % | | | | 2.267 to 4.903 GHz, 39.7 % |
 | range at fast, hot, low supply (ff, 0.665 V, 125 °C) | same | | | | 3.910 to 6.426 GHz, 62.4 % |
-| lock_over_temperature (mV) | at least 0 | -88.0 | -58.1 | -112.5 | missed: the slow vctrl tracking path is not built |
+| lock_over_temperature (mV, with the tracking path) | at least 0 | 123.6 | 110.6 | 95.2 | |
+| track_unity (kHz) | at most 200 | 86.2 | 65.6 | 119.5 | |
+| ten_cycle_count (periods against 10 x NFRAC) | -1 to 1 | -0.25 | -0.25 | -0.25 | |
+| ten_cycle_correction (% of the first cycle's error) | at least 0 | 92.1 | 89.6 | 103.2 | |
 
-The whole CI run took 301 CPU minutes and 64 minutes of wall time on 8 cores, above the 200 CPU minutes that a 2-core machine allows (see the note on the run time of the CI run). Every block's shortest bench was also run once at the four corner crossings outside CI (see the note on the corner crossings). The oscillator fails there at ff with the passives at +20 %, which stays listed.
+`make loop` at NFRAC 8.0 and 9.6 at tt, ss and ff met every loop row (see the note on the transistor loop at the ends of the word range). The whole CI run took 265.5 CPU minutes and 43.2 minutes of wall time on 8 cores, above the 200 CPU minutes that keep a 2-core machine within 120 minutes (see the note on the run time of the CI run), and that stays listed. Every block's shortest bench was also run once at the four corner crossings outside CI (see the note on the corner crossings). The oscillator fails there at ff with the passives at +20 %, which stays listed.
 
 ## Using it
 
-The commands below do all the set-up on a fresh machine of this project's kind (Debian with ngspice 45, Icarus Verilog, Verilator, the ASAP7 kit under `PDK_ROOT` and the `signoff` command installed). The first runs the whole loop on transistors at one corner, the second fits every block at a corner and runs the event-driven model through one event, and the third runs every test.
+The commands below do all the set-up on a fresh machine of this project's kind (Debian with ngspice 45, Icarus Verilog, Verilator, the ASAP7 kit under `PDK_ROOT` and the `signoff` command installed). The first fits every block at one corner and runs the loop's two runs there (the settling run with the behavioural oscillator and divider, and ten reference cycles of the whole transistor deck), the second fits every block at a corner and runs the event-driven model through one event, and the third runs every test.
 
 ```
 make loop CORNER=tt NFRAC=8.825
@@ -80,10 +83,10 @@ The project needs `signoff`, the sign-off command installed on this machine kind
 
 | folder | contents |
 |---|---|
-| `circuits/` | one SPICE subcircuit a block (vco, vco_buf, div, fcnt, wreg, pdpi, ugbuf, lpf, bias, drv), `tonra.sp` wiring them with their wire loads, and `behavioural/` models of the oscillator, divider and detector |
+| `circuits/` | one SPICE subcircuit a block (vco, vco_buf, div, fcnt, wreg, pdpi, ugbuf, lpf, bias, drv, track), `tonra.sp` wiring them with their wire loads, and `behavioural/` models of the oscillator, divider and detector |
 | `rtl/` | synthesisable SystemVerilog of the logic, top `tonra_logic`: sequencer, band search, gain calibration, lock detector, reference watchdog, register block and modulator (see `doc/logic.md`) |
-| `model/` | the event-driven C++17 model around the Verilated logic, its command `tonra-model` and the self-checking logic bench (see `doc/model.md`) |
-| `benches/` | POSIX shell benches run by `signoff`: the block benches, `model.sh` (block fits, the model's figures, and the transistor loop with its comparison), the logic bench, and the d_cosim wrappers of the modulator |
+| `model/` | the event-driven C++17 model around the Verilated logic, its command `tonra-model` (which also does the model bench's fit arithmetic) and the self-checking logic bench (see `doc/model.md`) |
+| `benches/` | POSIX shell benches run by `signoff`: the block benches, `model.sh` (block fits, the model's figures, and the loop's two runs with the comparison), the logic bench, and the d_cosim wrappers of the modulator and of the settling run's phase-domain divider |
 | `src/`, `tools/` | the C++17 measurement library and `tonra-meas`, which every bench uses for edges, periods, frequency and phase error, traces and power |
 | `tests/` | ctest unit tests of the measurement code and the model, the logic's self-checking Icarus benches, the behavioural loop test, and their inputs in `tests/cases/` |
 | `doc/` | the logic and model manuals, the design review table (`doc/design_review.rst`) and notes on design failures, corner crossings and run times (`doc/notes/`) |

@@ -1,15 +1,30 @@
 # Run time of the CI run
 
-`bash .ci/run` on a clean clone with an empty HOME and CI=true, on 2026-12-20 (commit 17266a8), took 64.2 minutes of wall time and 301.4 CPU minutes on 8 cores. That is above the 200 CPU minutes that keep a 2-core machine within its 120 minutes. The build and ctest take about 2 minutes. The CPU times below are from the benches' own cpu_s figures where they print one, and otherwise from runs of the same bench at the same corner on the same day (named in the notes of each block).
+`bash .ci/run` on a clean clone with an empty HOME and CI=true, on 2026-12-20 (commit c8a53a9), took 43.2 minutes of wall time and 265.5 CPU minutes on 8 cores (`time` around the whole run: 263.3 minutes user, 2.2 minutes system). That is above the 200 CPU minutes that keep a 2-core machine within its 120 minutes, so the item ci-cpu-time stays in signoff/pending. The run before it (commit 17266a8, with the whole transistor loop) took 64.2 minutes and 301.4 CPU minutes.
 
-| bench | tt | ss | ff | crossings in CI | source of the time |
+Every bench runs single-threaded, and with eight of them at once on 8 cores each run's wall time was within 1 % of its own cpu_s where it prints one. The table gives the benches' cpu_s where printed (div, driver, loop) and otherwise the time from the run folder's first file to its command log, in minutes.
+
+| bench | tt | ss | ff | crossings in CI | all corners |
 |---|---|---|---|---|---|
-| vco | 9.2 min | 7.3 min | 7.9 min | 6.4 min (ss, -40 °C, 0.665 V), 7.6 min (ff, 125 °C, 0.665 V) | note on the second bias |
-| pdpi | 12.0 min | 11.9 min | 13.7 min | | note on the PD-PI's headroom, park and preset |
-| div | 4.8 min | 4.8 min | 6.5 min | | note on the run time of the divider and driver benches |
-| driver | 2.3 to 3.3 min | 2.6 to 3.9 min | 3.5 min | | note on the run time of the divider and driver benches |
-| model | 12.1 min | about 13 min | 13.5 min | | note on the run time of the transistor loop |
-| loop (fits and settling run) | 41.6 min | 36.7 min | 46.3 min | | cpu_s of the CI run |
-| logic (logic bench and reset test) | under 0.2 min | | | | |
+| vco | 14.9 | 11.2 | 14.5 | 9.7 (ss, -40 °C, 0.665 V), 11.9 (ff, 125 °C, 0.665 V) | 62.2 |
+| pdpi | 14.6 | 14.8 | 14.8 | | 44.2 |
+| div | 7.5 | 6.7 | 7.2 | | 21.4 |
+| driver | 4.1 | 3.8 | 3.9 | | 11.8 |
+| model (fits and the model's figures) | 15.0 | 14.7 | 16.1 | | 45.7 |
+| loop (fits, settling run, ten-cycle run) | 26.4 | 25.6 | 26.7 | | 78.8 |
+| logic (logic bench and reset test) | under 0.1 | | | | |
 
-The loop bench is the longest run and the fits take about a third of it. Above 30 minutes a corner the specification's two-run substitute (a behavioural settling run and ten reference cycles on transistors) serves in place of the whole transistor loop, and building it, with a loop bench that takes only the fits it needs, is how the run comes back under 200 CPU minutes. Until then the item loop-two-run-substitute stays in signoff/pending.
+With every core busy a bench runs 20 to 40 % slower than alone on the shared machine (the vco bench took 9.3, 7.7 and 11.1 minutes alone at tt, ss and ff, see the note on the slow vctrl tracking path). The two runs that replaced the whole transistor loop took the loop bench from 37 to 46 minutes a corner to 26, although the settling run now goes on until the step has settled. Of a loop bench's 26 minutes the fits take 13 to 15, the settling run 4 to 5 and the ten-cycle run about 6 (times between the folder's files).
+
+## Where the rest can come from
+
+These have not been made or run.
+
+| change | estimated saving |
+|---|---|
+| the vco bench at the two crossings skips the drift and trim tables, which no crossing row reads | about 8 min |
+| the vco bench runs the trim ends in every other band near 4.0 to 4.8 GHz (the reach differs by under 0.3 % between bands at tt) | about 4 min |
+| the ten-cycle run starts the ring at once instead of about 15 ns after the start of the run | about 6 min |
+| the loop bench's fits share their decks with the model bench | about 40 min, but each bench makes its own fits, so it needs a bench that prints both benches' figures, which the figure names of the locked rows do not allow |
+
+The first three are short of the 65 minutes needed, so a larger change to the fits or to the vco and pdpi benches is needed as well.

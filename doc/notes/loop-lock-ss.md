@@ -25,3 +25,7 @@ The loop bench now presets from the model bench's fits made in the same run. The
 The settling run's checks read 3094, 314, 200, 143, 133, 113, 82, 55 and 69 kHz over the 40 reference cycles before each check, from 100 ns after the first reference edge in steps of 20 ns. The run ended at 260 ns, and the lock figures over its last 40 reference cycles were 50.2 kHz and 12.6 ps, with a phase offset of +35.7 ps and 2.65 mW. The whole bench took 3589 s of CPU (59.8 min), above the 30 minutes a corner of the specification.
 
 The first phase error was 336 ps instead of 100 ps. The bias starts from zero and the oscillator ran at 3.89 GHz over 10 to 12 ns and 4.12 GHz over 12 to 14 ns against 4.4125 GHz, so the feedback period grew between the FBA edge from which the reference was placed and the step two cycles later. The loop then overshot to 4.48 GHz at 20 ns, and it was within 0.1 MHz of the target by 100 ns. Lock at ss is met by this run, but from a larger step than intended, and the model, which starts in lock, agrees with it only to 76.9 % of the step.
+
+## Attempt 4
+
+The loop bench now makes two runs in place of the whole transistor loop (see the note on the two runs). The settling run starts from an operating point at the fitted table's vctrl, locks for 60 cycles, takes a 100 ps step and runs until settled. In the CI run of 2026-12-20 on commit c8a53a9 it read 20.2 kHz and 14.0 ps at ss (band 13, gain code 3), with the step settled 340 ns after it, and the ten cycles of the whole transistor deck corrected 89.6 % of their first phase error.

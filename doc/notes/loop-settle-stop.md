@@ -15,3 +15,7 @@ The gain constant of the calibration was lowered in the same change (CAL_DESIGN 
 ## Fix
 
 The stop rule must not take a rise in the magnitude of a signed, ringing quantity as the end of settling. The next attempt keeps running while the error over the last 40 cycles exceeds a tenth of the lock limit, or until the model's own step response, run first from the same preset, has settled to within 1 ps, with SETTLE_LIMIT as the count limit. It was not run before the end of this work, so lock_tt and lock stay in signoff/pending with the figures above.
+
+## Outcome
+
+The settling run now has the behavioural oscillator and divider (see the note on the two runs), so it can run until the step has settled. It reads the frequency error from the move of the oscillator phase's 20 ns mean over 80 ns, every 20 ns from 120 ns after the step, and stops when both that reading and the one 20 ns earlier are below 50 kHz, a tenth of the lock limit, or at 600 ns. In the CI run of 2026-12-20 on commit c8a53a9 it stopped 300, 340 and 220 ns after the step at tt, ss and ff, and lock_tt and lock read 6.6, 20.2 and 27.1 kHz.

@@ -5,7 +5,7 @@ The whole transistor loop took 37 to 46 CPU minutes a corner in the CI run of 20
 | run | what is on transistors | what it shows | figures |
 |---|---|---|---|
 | settling run (`settle.sp`) | bias, detector-interpolator, unity-gain buffer and filter, with the top level's wire loads | lock from a preset, the response to a 100 ps phase step from lock, and lock after it | freq_error_khz, phase_error_ps, phase_offset_ps, residue_pp_ps, settle_ns, agreement_pct |
-| ten-cycle run (`ten.sp`) | every block of circuits/tonra.sp, 786 FinFETs | the right count and a correction of the right sign, from lock | ten_count, ten_count_error, ten_step_ps, ten_correction_pct, power_mw |
+| ten-cycle run (`ten.sp`) | every block of circuits/tonra.sp, 813 FinFETs with the tracking cell | the right count and a correction of the right sign, from lock | ten_count, ten_count_error, ten_step_ps, ten_correction_pct, power_mw |
 
 ## Settling run
 
@@ -43,6 +43,8 @@ Runs of the bench's script on 2026-12-20 (schematic, NFRAC 8.825) with 100 cycle
 | ten-cycle run CPU, with the bias operating point | 5.9 min | 5.4 min | 6.0 min |
 
 The ten-cycle run's first phase error is about 160 ps rather than 100 ps, because the ring is still a little off its settled frequency when the reference is placed. With the reference placed 3 ns after the ring's fitted start it was 235 to 315 ps, and 6 ns is used.
+
+In the CI run of 2026-12-20 on commit c8a53a9 (60 cycles of lock, 20 ps maximum step) the loop bench read, at tt, ss and ff: freq_error_khz 6.6, 20.2 and 27.1, phase_error_ps 14.1, 14.0 and 14.7, agreement_pct 5.97, 5.63 and 6.86, settle_ns 300, 340 and 220, ten_count_error -0.25 at each, ten_correction_pct 92.1, 89.6 and 103.2, and power_mw 3.23, 2.64 and 4.13 (813 FinFETs with the tracking cell). The bench took 25.6 to 26.7 CPU minutes a corner with eight jobs on 8 cores.
 
 The first attempt of the settling run started the step with the reference, from a preset with no operating point. The detector's start-up pushed vctrl 70 mV above its preset in the first 9 ns, and the phase swung 250 ps before it settled, while the model, which starts settled, had no such swing, and the agreement was 255 % at tt. Starting from an operating point and stepping from lock brought it to 5.2 %.
 
