@@ -1,5 +1,7 @@
 # Run time of the transistor loop
 
+The loop bench no longer runs the whole transistor loop described here. Two runs serve in its place (see the note on the two runs), and this note keeps the figures that led to them.
+
 The loop bench (`sh benches/model.sh loop`) fits every block at the corner and then runs the whole transistor deck (circuits/tonra.sp with the modulator in d_cosim, 786 FinFETs) from the fitted preset until the phase step has settled. The figures below are from `signoff sim signoff/tonra.toml loop --corner tt` on 2026-12-20 (schematic, NFRAC 8.825), with the circuits as committed at 16:23 UTC that day. The machine was shared with five other simulation jobs, which slows a single-threaded ngspice run by an estimated 1.5 times.
 
 | part | simulated time | CPU time |
