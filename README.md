@@ -14,7 +14,7 @@ TONRA is a fractional-N ring PLL that clocks a 4.0 to 4.8 GS/s time-interleaved 
 
 ## Results
 
-Figures are from the CI run of `bash .ci/run` on a clean clone on 2026-12-20 (commit c8a53a9), which ran `signoff run signoff/tonra.toml` whole on schematics with the stated wire loads and junction areas and ended SIGNOFF OPEN, with every row that failed listed in `signoff/pending`. The one later change to the model's code (commit c252451) leaves its step traces the same byte for byte. No layout exists, so no figure comes from an extracted layout. Model figures come from the event-driven model with its parameters fitted at the corner in the same bench run. The loop rows come from the two runs that serve for the whole transistor loop (see the note on the two runs): the settling run, with the bias, detector, buffer and filter on transistors and the oscillator and divider behavioural and fitted in the same bench run, and ten reference cycles of the whole transistor deck started in lock.
+Figures are from the CI run of `bash .ci/run` on a clean clone on 2026-12-20 (commit c8a53a9), which ran `signoff run signoff/tonra.toml` whole on schematics with the stated wire loads and junction areas and ended SIGNOFF OPEN, with every row that failed listed in `signoff/pending`. A second CI run on commit d29f6d5, which adds a change to the model's code that leaves its step traces the same byte for byte and a shared check file of two ctests, printed the same figures. No layout exists, so no figure comes from an extracted layout. Model figures come from the event-driven model with its parameters fitted at the corner in the same bench run. The loop rows come from the two runs that serve for the whole transistor loop (see the note on the two runs): the settling run, with the bias, detector, buffer and filter on transistors and the oscillator and divider behavioural and fitted in the same bench run, and ten reference cycles of the whole transistor deck started in lock.
 
 | row | limit | tt | ss | ff | source | status |
 |---|---|---|---|---|---|---|
@@ -61,7 +61,7 @@ Project rows, all met at every corner they carry in the same run:
 | ten_cycle_count (periods against 10 x NFRAC) | -1 to 1 | -0.25 | -0.25 | -0.25 | |
 | ten_cycle_correction (% of the first cycle's error) | at least 0 | 92.1 | 89.6 | 103.2 | |
 
-`make loop` at NFRAC 8.0 and 9.6 at tt, ss and ff met every loop row (see the note on the transistor loop at the ends of the word range). The whole CI run took 265.5 CPU minutes and 43.2 minutes of wall time on 8 cores, above the 200 CPU minutes that keep a 2-core machine within 120 minutes (see the note on the run time of the CI run), and that stays listed. Every block's shortest bench was also run once at the four corner crossings outside CI (see the note on the corner crossings). The oscillator fails there at ff with the passives at +20 %, which stays listed.
+`make loop` at NFRAC 8.0 and 9.6 at tt, ss and ff met every loop row (see the note on the transistor loop at the ends of the word range). The whole CI run took 265.5 CPU minutes and 43.2 minutes of wall time on 8 cores (247.7 and 40.7 in the second run), above the 200 CPU minutes that keep a 2-core machine within 120 minutes (see the note on the run time of the CI run), and that stays listed. Every block's shortest bench was also run once at the four corner crossings outside CI (see the note on the corner crossings). The oscillator fails there at ff with the passives at +20 %, which stays listed.
 
 ## Using it
 

@@ -1,6 +1,6 @@
 # Run time of the CI run
 
-`bash .ci/run` on a clean clone with an empty HOME and CI=true, on 2026-12-20 (commit c8a53a9), took 43.2 minutes of wall time and 265.5 CPU minutes on 8 cores (`time` around the whole run: 263.3 minutes user, 2.2 minutes system). That is above the 200 CPU minutes that keep a 2-core machine within its 120 minutes, so the item ci-cpu-time stays in signoff/pending. The run before it (commit 17266a8, with the whole transistor loop) took 64.2 minutes and 301.4 CPU minutes.
+`bash .ci/run` on a clean clone with an empty HOME and CI=true, on 2026-12-20 (commit c8a53a9), took 43.2 minutes of wall time and 265.5 CPU minutes on 8 cores (`time` around the whole run: 263.3 minutes user, 2.2 minutes system). That is above the 200 CPU minutes that keep a 2-core machine within its 120 minutes, so the item ci-cpu-time stays in signoff/pending. A second run on commit d29f6d5 (a model refactor with the same traces, shared ctest checks) printed the same figures and took 40.7 minutes of wall time and 247.7 CPU minutes, with loop 77.7, vco 59.3, model 38.9, pdpi 40.4, div 18.7 and driver 11.7 CPU minutes over all corners. The spread between the two runs is the machine's, since the decks were the same. The run before them (commit 17266a8, with the whole transistor loop) took 64.2 minutes and 301.4 CPU minutes.
 
 Every bench runs single-threaded, and with eight of them at once on 8 cores each run's wall time was within 1 % of its own cpu_s where it prints one. The table gives the benches' cpu_s where printed (div, driver, loop) and otherwise the time from the run folder's first file to its command log, in minutes.
 
@@ -27,4 +27,4 @@ These have not been made or run.
 | the ten-cycle run starts the ring at once instead of about 15 ns after the start of the run | about 6 min |
 | the loop bench's fits share their decks with the model bench | about 40 min, but each bench makes its own fits, so it needs a bench that prints both benches' figures, which the figure names of the locked rows do not allow |
 
-The first three are short of the 65 minutes needed, so a larger change to the fits or to the vco and pdpi benches is needed as well.
+The first three are short of the 48 to 65 minutes needed, so a larger change to the fits or to the vco and pdpi benches is needed as well.
