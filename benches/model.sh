@@ -553,8 +553,9 @@ VCTRL=$(echo "$preset" | figure vctrl)
 VS_PRESET=$(echo "$preset" | figure vs)
 
 # The whole transistor loop would take well over 30 minutes a corner to settle, so two runs serve
-# in its place. The settling run has the behavioural oscillator and divider fitted above, with
-# the bias, detector, buffer, filter and weight register on transistors. The ten-cycle run is the
+# in its place. The settling run has the behavioural oscillator, divider and weight register
+# (the divider's fitted delay, the register's timing), with the bias, detector, buffer and
+# filter on transistors. The ten-cycle run is the
 # whole transistor deck, started in lock, for ten reference cycles after a phase step.
 iverilog -g2012 -o "$SIGNOFF_DIR/logic.vvp" benches/cosim/loop_logic.sv rtl/tonra_modulator.sv \
     || die "the modulator does not compile"
@@ -600,11 +601,12 @@ bias_ic() {
         END { if (count < 5) exit 1 }' "$SIGNOFF_DIR/bias_op.txt" || die "the bias operating point holds too few nodes"
 }
 
-# reference that a .control section starts, and the interpolated FBA edge that places it
+# reference DELAY: 500 MHz behind 100 ohm, first rising edge at DELAY seconds; a .control
+# section may move it with an alter
 reference() {
     cat <<DECK
-Vref refsrc 0 pulse(0 {vdd} 1 20p 20p 980p 2n)
-Vrefb refbsrc 0 pulse({vdd} 0 1 20p 20p 980p 2n)
+Vref refsrc 0 pulse(0 {vdd} $1 20p 20p 980p 2n)
+Vrefb refbsrc 0 pulse({vdd} 0 $1 20p 20p 980p 2n)
 Rref refsrc ref 100
 Rrefb refbsrc refb 100
 DECK
@@ -702,10 +704,7 @@ Vdd vdd 0 {vdd}
 Vss vss 0 0
 Ven en 0 {vdd}
 Vpre pre 0 0
-Vref refsrc 0 pulse(0 {vdd} $REF_START 20p 20p 980p 2n)
-Vrefb refbsrc 0 pulse({vdd} 0 $REF_START 20p 20p 980p 2n)
-Rref refsrc ref 100
-Rrefb refbsrc refb 100
+$(reference "$REF_START")
 Cw_ref ref vss {1f*wire_scale}
 Cw_refb refb vss {1f*wire_scale}
 
@@ -886,7 +885,8 @@ TEN_SAVED="v(ref) v(xtonra.fba) v(xtonra.fbb) v(xtonra.ck) v(ckout) v(xtonra.vct
 * the run starts from the preset state with no operating point, which the TSPC flops lack
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-$(reference)
+* started in the control section
+$(reference 1)
 
 * static codes from the register block
 Xtonra vdd vss en ref refb $(band_levels "$BAND")$(levels "$GAIN" 3)vss vss pre cnt_en

@@ -22,7 +22,6 @@ module phase_divider (
     reg [3:0]  high_time;
     reg [3:0]  next_modulus;
     reg [4:0]  weight;
-    integer    first;
 
     // the bridge's first level is not an edge, so reset is made to fall at 1 ps
     reg early;
@@ -36,11 +35,10 @@ module phase_divider (
         .dout (logic_out)
     );
 
+    // the first FBA edge ends a count of 8; the deck's initial phase assumes it
     initial begin
-        if (!$value$plusargs("first=%d", first))
-            first = 8;
         enable       = 1'b0;
-        boundary     = first[11:0];
+        boundary     = 12'd8;
         high_time    = 4'd9;
         next_modulus = 4'd8;
         weight       = 5'd0;
