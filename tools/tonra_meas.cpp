@@ -1,4 +1,6 @@
+#include <algorithm>
 #include <cerrno>
+#include <cmath>
 #include <cstdio>
 #include <cstdlib>
 #include <exception>
@@ -12,6 +14,7 @@
 #include "tonra/inl.hpp"
 #include "tonra/lock.hpp"
 #include "tonra/measure.hpp"
+#include "tonra/spur.hpp"
 #include "tonra/trace.hpp"
 #include "tonra/wrdata.hpp"
 
@@ -56,8 +59,33 @@ A column may be named as written (v(xdut.outp), vdd#branch) or bare (xdut.outp).
                                         without folder or extension, the first on a tie), and
                                         runs
 
+  spur FILE --clock COL --level V --fref HZ --from T --to T [--vctrl COL --kvco HZ_PER_V]
+       [--scale R]
+                                        edges, period_s, residual_ps, and for the offsets fref
+                                        and 2 fref (named 1 and 2): phi1_rad, phi1_sin_rad,
+                                        phi1_cos_rad, spur1_dbc and the same for 2, from a fit
+                                        of the rising clock edges in the window (a whole number
+                                        of reference periods) to a quadratic in the edge count
+                                        plus both tones; with --vctrl, ripple1_mv, ripple2_mv,
+                                        ripple_spur1_dbc, ripple_spur2_dbc; with --scale, every
+                                        level again as NAME_scaled_dbc, raised by 20 log10(R)
+  lock-point BANDS GAINS --target HZ --vpre V --up V --down V --fref HZ --window-low V
+       --window-high V --cal-design D --cal-ratio R --cal-window N [--range-low HZ
+       --range-high HZ]
+                                        band (nearest the target at vpre), vctrl, kvco_hz_per_v,
+                                        cal_difference, gain_wanted, gain_code, gain_flag,
+                                        current_ratio, gain_hz_per_v (kvco x I(code) / I(3)); with
+                                        the range, worst_gain_hz_per_v, worst_band, worst_hz,
+                                        worst_vctrl, worst_kvco_hz_per_v, worst_code, and
+                                        gain_scale = the larger of 1 and worst over this point
+  high-time --low X --high X --fref HZ  nfrac and high_offset_ps of the word whose divider high
+                                        time, round(NFRAC) half periods, lies furthest from half
+                                        a reference period
+
 An inl FILE holds one line 'code current' for every code from 0 to N in order, with the
-code's mean current in any unit. Blank lines and lines that start with # are skipped.
+code's mean current in any unit. A BANDS file holds 'band vctrl hz' lines, at least three
+vctrl points for every band from the lowest to the highest, and a GAINS file one line 'code
+current' for each gain code from 0 to 7. Blank lines and lines that start with # are skipped.
 
 Exit status: 0 on success, 1 when a figure cannot be made, 2 on bad input or usage.
 )";
@@ -377,6 +405,127 @@ int run(int argc, char** argv)
             std::printf("dnl_max_run = %s\n", worst.dnl_max.run.c_str());
             print("runs", static_cast<double>(runs.size()));
         }
+        return 0;
+    }
+
+    if (command == "spur") {
+        const Arguments arguments =
+            parse(argc, argv, {"clock", "level", "fref", "from", "to", "vctrl", "kvco", "scale"});
+        expect_positional(arguments, 1);
+        const std::string& clock = option(arguments, "clock");
+        const bool ripple = arguments.options.count("vctrl") != 0;
+        if (ripple != (arguments.options.count("kvco") != 0))
+            throw UsageError("--vctrl and --kvco go together");
+        const double fref = number_option(arguments, "fref");
+        const double from = number_option(arguments, "from");
+        const double to = number_option(arguments, "to");
+        const double scale = arguments.options.count("scale") != 0 ? number_option(arguments, "scale") : 1;
+        if (!(scale >= 1))
+            throw UsageError("--scale must be at least 1");
+        std::vector<std::string> wanted{clock};
+        if (ripple)
+            wanted.push_back(option(arguments, "vctrl"));
+        const tonra::Table table = tonra::read_wrdata(arguments.positional[0], wanted);
+        const tonra::Samples& t = tonra::time_scale(table);
+        const tonra::EdgeSpurs spurs = tonra::edge_spurs(
+            tonra::crossings(t, tonra::column(table, clock), number_option(arguments, "level"),
+                             tonra::Edge::rise, from, to),
+            fref, from, to);
+
+        struct Level {
+            std::string name;
+            double dbc;
+        };
+        std::vector<Level> levels{{"spur1", tonra::sideband_dbc(spurs.first.amplitude)},
+                                  {"spur2", tonra::sideband_dbc(spurs.second.amplitude)}};
+        tonra::Ripple tones{};
+        if (ripple) {
+            const double kvco = number_option(arguments, "kvco");
+            tones = tonra::ripple_tones(t, tonra::column(table, wanted[1]), fref, from, to);
+            levels.push_back({"ripple_spur1", tonra::ripple_sideband_dbc(kvco, tones.first.amplitude, fref)});
+            levels.push_back(
+                {"ripple_spur2", tonra::ripple_sideband_dbc(kvco, tones.second.amplitude, 2 * fref)});
+        }
+
+        print("edges", spurs.edges);
+        print("period_s", spurs.period);
+        print("residual_ps", spurs.residual_rms * 1e12);
+        print("phi1_rad", spurs.first.amplitude);
+        print("phi1_sin_rad", spurs.first.sine);
+        print("phi1_cos_rad", spurs.first.cosine);
+        print("phi2_rad", spurs.second.amplitude);
+        print("phi2_sin_rad", spurs.second.sine);
+        print("phi2_cos_rad", spurs.second.cosine);
+        if (ripple) {
+            print("ripple1_mv", tones.first.amplitude * 1e3);
+            print("ripple2_mv", tones.second.amplitude * 1e3);
+        }
+        for (const Level& level : levels)
+            print((level.name + "_dbc").c_str(), level.dbc);
+        if (arguments.options.count("scale") != 0)
+            for (const Level& level : levels)
+                print((level.name + "_scaled_dbc").c_str(), level.dbc + 20 * std::log10(scale));
+        return 0;
+    }
+
+    if (command == "lock-point") {
+        const Arguments arguments = parse(
+            argc, argv, {"target", "vpre", "up", "down", "fref", "window-low", "window-high", "cal-design",
+                         "cal-ratio", "cal-window", "range-low", "range-high"});
+        expect_positional(arguments, 2);
+        const bool range = arguments.options.count("range-low") != 0;
+        if (range != (arguments.options.count("range-high") != 0))
+            throw UsageError("--range-low and --range-high go together");
+        tonra::LockInputs inputs{};
+        inputs.vpre = number_option(arguments, "vpre");
+        inputs.up = number_option(arguments, "up");
+        inputs.down = number_option(arguments, "down");
+        inputs.fref = number_option(arguments, "fref");
+        inputs.window_low = number_option(arguments, "window-low");
+        inputs.window_high = number_option(arguments, "window-high");
+        inputs.calibration = {number_option(arguments, "cal-design"), number_option(arguments, "cal-ratio"),
+                              number_option(arguments, "cal-window")};
+        if (!(inputs.fref > 0) || !(inputs.calibration.design > 0) || !(inputs.calibration.ratio > 1) ||
+            !(inputs.calibration.window > 0))
+            throw UsageError("--fref, --cal-design and --cal-window must be positive and --cal-ratio above 1");
+        if (!(inputs.up > inputs.vpre && inputs.vpre > inputs.down))
+            throw UsageError("the calibration steps must lie above and below vpre (--up > --vpre > --down)");
+        inputs.points = tonra::read_band_points(arguments.positional[0]);
+        inputs.code_currents = tonra::read_gain_currents(arguments.positional[1]);
+
+        const tonra::LockPoint point = tonra::lock_point(inputs, number_option(arguments, "target"));
+        tonra::WorstGain worst{};
+        if (range)
+            worst = tonra::worst_gain(inputs, number_option(arguments, "range-low"),
+                                      number_option(arguments, "range-high"));
+        print("band", point.band);
+        print("vctrl", point.vctrl);
+        print("kvco_hz_per_v", point.kvco);
+        print("cal_difference", point.difference);
+        print("gain_wanted", point.wanted);
+        print("gain_code", point.code);
+        print("gain_flag", point.out_of_range ? 1 : 0);
+        print("current_ratio", point.current_ratio);
+        print("gain_hz_per_v", point.gain);
+        if (range) {
+            print("worst_gain_hz_per_v", worst.gain);
+            print("worst_band", worst.band);
+            print("worst_hz", worst.hz);
+            print("worst_vctrl", worst.vctrl);
+            print("worst_kvco_hz_per_v", worst.kvco);
+            print("worst_code", worst.code);
+            print("gain_scale", std::max(1.0, worst.gain / point.gain));
+        }
+        return 0;
+    }
+
+    if (command == "high-time") {
+        const Arguments arguments = parse(argc, argv, {"low", "high", "fref"});
+        expect_positional(arguments, 0);
+        const tonra::HighTime worst = tonra::worst_high_time(
+            number_option(arguments, "low"), number_option(arguments, "high"), number_option(arguments, "fref"));
+        print("nfrac", worst.nfrac);
+        print("high_offset_ps", worst.offset_s * 1e12);
         return 0;
     }
 
