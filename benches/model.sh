@@ -153,6 +153,8 @@ alter vgain0 = $VDD
 op
 let value = v(vpre)
 set vpre = "\$&value"
+let value = v(vbpv)
+echo "vbpv \$&value" > dc_bias.txt
 let value = v(xlpf.zero)
 set zero0 = "\$&value"
 alter vpark = $VDD
@@ -177,10 +179,12 @@ DECK
 }
 
 write_dc_deck
-rm -f "$SIGNOFF_DIR/dc_codes.txt"
+rm -f "$SIGNOFF_DIR/dc_codes.txt" "$SIGNOFF_DIR/dc_bias.txt"
 run_spice dc.sp
 [ -f "$SIGNOFF_DIR/dc_codes.txt" ] && [ "$(grep -c '^gain ' "$SIGNOFF_DIR/dc_codes.txt")" -eq 8 ] \
     && grep -q '^preset ' "$SIGNOFF_DIR/dc_codes.txt" || die "the dc deck did not finish (see $SIGNOFF_DIR/dc.log)"
+VBPV=$(awk '$1 == "vbpv" && $2 ~ /^[0-9.eE+-]+$/ && $2 > 0 { print $2 }' "$SIGNOFF_DIR/dc_bias.txt" 2>/dev/null)
+[ -n "$VBPV" ] || die "the dc deck gave no vbpv (see $SIGNOFF_DIR/dc.log)"
 
 # oscillator: one deck a band, five vctrl points across the usable window. The operating point
 # holds the ring's nodes at a snapshot of a running ring, so the ring starts at once and the
@@ -256,7 +260,12 @@ write_band_deck() {
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Ven en 0 {vdd}
-$(bias_block 3 0)
+
+* The ring sees the bias only as vbpv's dc level through a pass gate, so vbpv is held at the
+* bias's operating point (gain code 3, psel 00). With the whole bias in the deck the five
+* frequencies agreed within 5e-6 and the deck took 60 % longer.
+Vbpv vbpv 0 $VBPV
+Cw_vbpv vbpv vss {1f*wire_scale}
 
 Vctl vctrl_src 0 pwl($pwl)
 Rctl vctrl_src vctrl 100
