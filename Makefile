@@ -2,6 +2,8 @@ CORNER ?= tt
 NFRAC ?= 8.825
 EVENT ?= refloss:20
 BLOCK ?= vco
+STATED_RUN ?= make test
+DOUBLED_RUN ?= make wires
 
 CORNERS := tt ss ff
 BLOCKS := vco div pdpi driver
@@ -9,7 +11,7 @@ CONFIG := signoff/tonra.toml
 BUILD := build
 JOBS ?= $(shell nproc)
 
-.PHONY: all build check-corner check-nfrac check-block check-event loop model bench test ctest clean
+.PHONY: all build check-corner check-nfrac check-block check-event loop model bench wires test ctest clean
 
 all: build
 
@@ -46,6 +48,15 @@ model: check-corner check-nfrac check-event build
 
 bench: check-corner check-block build
 	signoff sim $(CONFIG) $(BLOCK) --corner $(CORNER)
+
+# every bench at twice the stated wire loads, the PD-PI and spur benches first; then the table
+# of doc/wire-loads.md against the last full run at the stated loads (make test)
+wires: build
+	signoff sim $(CONFIG) pdpi spur --at wire_scale=2 -j $(JOBS) --out $(BUILD)/wires/first
+	signoff sim $(CONFIG) loop model vco div driver --at wire_scale=2 -j $(JOBS) --out $(BUILD)/wires/rest
+	python3 scripts/wire_loads.py --stated $(BUILD)/signoff/tonra/spec/values.csv \
+	    --stated-run "$(STATED_RUN)" --doubled $(BUILD)/wires/first/spec/values.csv \
+	    $(BUILD)/wires/rest/spec/values.csv --doubled-run "$(DOUBLED_RUN)" > $(BUILD)/wires/table.md
 
 ctest: build
 	ctest --test-dir $(BUILD) --output-on-failure
