@@ -18,9 +18,11 @@ COUNT=3
 
 # times in ns. Every deck runs several bands in turn; each point settles for 2 ns and is
 # measured over 1.5 ns. At ss the bias takes about 18 ns to settle after the supply ramp
-# (its long mirrors load the core), so every deck checks that the 1.5 ns before its first
-# window ran at the same frequency as the window.
-FIRST=20
+# (its long mirrors load the core), so a deck with the bias in it opens its first window at
+# FIRST_BIAS, and a deck fed from the bias's operating point at FIRST_RING. Every deck
+# checks that the 1.5 ns before its first window ran at the same frequency as the window.
+FIRST_BIAS=20
+FIRST_RING=16
 SETTLE=2
 WINDOW=1.5
 SETTLED=0.5
@@ -30,22 +32,56 @@ figure() {
     awk -v n="$2" '$1 == n && $2 == "=" { print $3; found = 1 } END { if (!found) exit 1 }' "$1"
 }
 
+# operating_vbpv LOG: 'VOLTS OHMS' of vbpv at gain code 011 from a bias deck's log
+operating_vbpv() {
+    volts=$(figure "$1" vbpv_c3) || die "no vbpv in $1"
+    ohms=$(figure "$1" rbpv_c3) || die "no vbpv resistance in $1"
+    awk -v v="$volts" -v r="$ohms" 'BEGIN { exit !(v > 0.1 && v < 0.7 && r > 1 && r < 1e5) }' \
+        || die "vbpv of $volts V behind $ohms ohm in $1 is not an operating point"
+    echo "$volts $ohms"
+}
+
+# at_own_corner: true when the run is at the temperature and supply that the limits give its
+# corner, false at a crossing (signoff sets SIGNOFF_TEMP and SIGNOFF_VDD from a row's 'at')
+LIMITS=signoff/tonra.limits.toml
+at_own_corner() {
+    [ -f "$LIMITS" ] || die "$LIMITS is missing"
+    listed=$(awk -v name="$CORNER" '
+        function close_corner() { if (block && found_name == "\"" name "\"") { hits++; print volts, temp } }
+        /^\[/ { close_corner(); block = ($0 == "[[corner]]"); found_name = volts = temp = ""; next }
+        block && $1 == "name" && $2 == "=" { found_name = $3 }
+        block && $1 == "vdd" && $2 == "=" { volts = $3 }
+        block && $1 == "temp" && $2 == "=" { temp = $3 }
+        END { close_corner(); if (hits != 1) exit 1 }' "$LIMITS") || die "corner $CORNER is not in $LIMITS once"
+    status=0
+    awk -v listed="$listed" -v vdd="$VDD" -v temp="$TEMP" 'BEGIN {
+        if (split(listed, part, " ") != 2 || part[1] !~ /^[0-9.]+$/ || part[2] !~ /^-?[0-9.]+$/) exit 2
+        exit !((part[1] - vdd) ^ 2 < 1e-12 && (part[2] - temp) ^ 2 < 1e-12)
+    }' || status=$?
+    case $status in
+        0) return 0 ;;
+        1) return 1 ;;
+        *) die "no vdd or temp for corner $CORNER in $LIMITS" ;;
+    esac
+}
+
 # header_at TEMP: the corner's header at another temperature
 header_at() {
     grep -q '^\.temp ' "$SIGNOFF_HEADER" || die "no .temp line in $SIGNOFF_HEADER"
     sed "s/^\.temp .*/.temp $1/" "$SIGNOFF_HEADER" > "$SIGNOFF_DIR/header_t$1.spice"
 }
 
-# bias_deck NAME CELLS CODES: operating points of the bias at each gain code with psel
-# 00, 01 and 10, and the currents of copies of the devices that it feeds (a pdpi unit tail
-# with 0.2 V across it, a pdpi load at vdd/2, the ring's fixed source at 0.28 V). Every
-# op makes a new plot, so each value is printed before the next op.
+# bias_deck NAME HEADER CELLS CODES: operating points of the bias at each gain code with
+# psel 00, 01 and 10, and the currents of copies of the devices that it feeds (a pdpi unit
+# tail with 0.2 V across it, a pdpi load at vdd/2, the ring's fixed source at 0.28 V), and
+# vbpv with its output resistance at psel 00. Every op makes a new plot, so each value is
+# printed before the next op.
 bias_deck() {
-    name=$1 cells=$2 codes=$3
+    name=$1 header=$2 cells=$3 codes=$4
     {
         cat <<DECK
 * bias operating points, $name, corner $CORNER
-.include $SIGNOFF_HEADER
+.include $header
 .include $cells
 
 Vdd vdd 0 {vdd}
@@ -57,6 +93,7 @@ Vgain0 gain0 0 0
 Vpsel1 psel1 0 0
 Vpsel0 psel0 0 0
 Xbias vdd vss en gain2 gain1 gain0 psel1 psel0 vbn vbp vbpv vpre bias
+Iprobe 0 vbpv dc 0 ac 1
 
 * copies, on their own supply
 Vcopy vdd_copy 0 {vdd}
@@ -74,8 +111,9 @@ DECK
                 printf "alter vgain2 dc=%s\nalter vgain1 dc=%s\nalter vgain0 dc=%s\n", int(c / 4) % 2 * v, int(c / 2) % 2 * v, c % 2 * v
                 printf "alter vpsel1 dc=0\nalter vpsel0 dc=0\nop\n"
                 printf "let tail_c%d = -i(vtail)\nlet load_c%d = i(vload)\nlet ring_c%d = i(vring)\n", c, c, c
-                printf "let supply_c%d = -i(vdd)\nlet vpre_c%d = v(vpre)\n", c, c
-                printf "print tail_c%d load_c%d ring_c%d supply_c%d vpre_c%d\n", c, c, c, c, c
+                printf "let supply_c%d = -i(vdd)\nlet vpre_c%d = v(vpre)\nlet vbpv_c%d = v(vbpv)\n", c, c, c
+                printf "print tail_c%d load_c%d ring_c%d supply_c%d vpre_c%d vbpv_c%d\n", c, c, c, c, c, c
+                printf "ac lin 1 1k 1k\nlet rbpv_c%d = real(v(vbpv))\nprint rbpv_c%d\n", c, c
                 printf "alter vpsel0 dc=%s\nop\nlet up_c%d = v(vpre)\nprint up_c%d\n", v, c, c
                 printf "alter vpsel0 dc=0\nalter vpsel1 dc=%s\nop\nlet down_c%d = v(vpre)\nprint down_c%d\n", v, c, c
             }'
@@ -84,7 +122,7 @@ DECK
     } > "$SIGNOFF_DIR/$name.sp"
     run_spice "$name.sp"
     for code in $codes; do
-        for item in tail load ring supply vpre up down; do
+        for item in tail load ring supply vpre vbpv rbpv up down; do
             figure "$SIGNOFF_DIR/$name.log" "${item}_c$code" > /dev/null || die "$name gave no ${item}_c$code"
         done
     done
@@ -110,26 +148,10 @@ slots() {
     }'
 }
 
-# trim_slots VPRE BANDS...: the COUNT points of every band with the tracking cell off, then
-# each band at vpre with the trim at its upper end (trim at vss, most ring current), then at
-# its lower end. The ring's fixed source follows its gate through a pass gate with a pole
-# near 2 ns, so two unmeasured slots follow each step of the trim, and within a block only
-# the band changes.
-trim_slots() {
-    vpre=$1
-    shift
-    slots "$@" | sed 's/ none$/ off/'
-    awk -v vpre="$vpre" -v bands="$*" 'BEGIN {
-        n = split(bands, band, " ")
-        for (i = 0; i < 2; i++) print band[n], vpre, "settle_up"
-        for (j = n; j >= 1; j--) print band[j], vpre, "up"
-        for (i = 0; i < 2; i++) print band[1], vpre, "settle_down"
-        for (j = 1; j <= n; j++) print band[j], vpre, "down"
-    }'
-}
-
-# ends_slots VPRE BANDS...: each band at vpre with the trim at its upper end, then at its
-# lower end, for the corner's own temperature, where the band table is already run
+# ends_slots VPRE BANDS...: each band at vpre with the trim at its upper end (trim at vss,
+# most ring current), then at its lower end. The ring's fixed source follows its gate
+# through a pass gate with a pole near 2 ns, so two unmeasured slots follow the step of the
+# trim, and within a block only the band changes.
 ends_slots() {
     vpre=$1
     shift
@@ -141,9 +163,12 @@ ends_slots() {
     }'
 }
 
-# write_deck NAME HEADER CELLS SLOTS: one run through the slots of the file SLOTS
+# write_deck NAME HEADER CELLS SLOTS VBPV: one run through the slots of the file SLOTS, with
+# the bias block in the deck (VBPV 'bias') or vbpv fed from 'VOLTS OHMS'
 write_deck() {
-    name=$1 header=$2 cells=$3 slotfile=$4
+    name=$1 header=$2 cells=$3 slotfile=$4 vbpv=$5
+    FIRST=$FIRST_RING
+    [ "$vbpv" = bias ] && FIRST=$FIRST_BIAS
     count=$(wc -l < "$slotfile")
     tstop=$(slot "$count")
     deck="$SIGNOFF_DIR/$name.sp"
@@ -170,12 +195,27 @@ Vbuf vdd_buf 0 pwl(0 0 100p {vdd})
 Vaux vdd 0 pwl(0 0 100p {vdd})
 Vss vss 0 0
 
+DECK
+    if [ "$vbpv" = bias ]; then
+        cat >> "$deck" <<DECK
 * bias: enabled, gain code 011, psel 00
 Xbias vdd vss vdd vss vdd vdd vss vss vbn vbp vbpv vpre bias
 Cw_vbn vbn vss {1f*wire_scale}
 Cw_vbp vbp vss {1f*wire_scale}
 Cw_vbpv vbpv vss {1f*wire_scale}
 Cw_vpre vpre vss {1f*wire_scale}
+DECK
+    else
+        cat >> "$deck" <<DECK
+* vbpv at the bias's operating point (gain code 011, psel 00) behind its output
+* resistance, which holds to 1 GHz. The ring draws no dc from vbpv, and the static bias
+* block took a third of the deck's time.
+Vbpv vbpv_op 0 pwl(0 0 100p ${vbpv% *})
+Rbpv vbpv_op vbpv ${vbpv#* }
+Cw_vbpv vbpv vss {1f*wire_scale}
+DECK
+    fi
+    cat >> "$deck" <<DECK
 
 * vctrl from a source behind the filter's series resistor
 Vctl vctrl_src 0 pwl($pwl)
@@ -219,20 +259,16 @@ DECK
     done >> "$deck"
 
     # the tracking cell with its integrator node forced: trim at vss gives the most ring
-    # current and at vdd the least, and en low takes the cell off for the nominal slots
+    # current and at vdd the least
     if awk '$3 != "none" { found = 1 } END { exit !found }' "$slotfile"; then
         awk -v f="$FIRST" -v s="$SETTLE" -v w="$WINDOW" '
-            function on(state) { return state == "off" ? "0" : "{vdd}" }
             function level(state) { return state ~ /down$/ ? "{vdd}" : state ~ /up$/ ? "0" : "" }
             { state[NR - 1] = $3 }
             END {
-                en = "0 " on(state[0])
                 held = level(state[0]); if (held == "") held = "0"
                 trim = "0 " held
                 for (k = 1; k < NR; k++) {
                     t = f - s + k * (s + w)
-                    if (on(state[k]) != on(state[k - 1]))
-                        en = en sprintf(" %.3fn %s %.3fn %s", t, on(state[k - 1]), t + 0.02, on(state[k]))
                     if (level(state[k]) != "" && level(state[k]) != held) {
                         trim = trim sprintf(" %.3fn %s %.3fn %s", t, held, t + 0.02, level(state[k]))
                         held = level(state[k])
@@ -240,7 +276,7 @@ DECK
                 }
                 printf "\n* tracking cell\n"
                 printf "Xtrack vdd vss track_en vss vctrl vpre vbpv trim track\n"
-                printf "Vtrack_en track_en 0 pwl(%s)\n", en
+                printf "Vtrack_en track_en 0 {vdd}\n"
                 printf "Vtrim trim 0 pwl(%s)\n", trim
             }' "$slotfile" >> "$deck"
     fi
@@ -258,8 +294,8 @@ wrdata $name.dat v(ck) v(vctrl) v(vdd_vco) i(vvco) v(vdd_buf) i(vbuf)
 DECK
 }
 
-# run_deck NAME HEADER CELLS SLOTS: one line per slot on stdout, 'band vctrl trim freq', and
-# the oscillator and buffer powers at 0.35 V with the tracking cell absent or off
+# run_deck NAME HEADER CELLS SLOTS VBPV: one line per slot on stdout, 'band vctrl trim freq', and
+# the oscillator and buffer powers at 0.35 V with no tracking cell
 run_deck() {
     name=$1 slotfile=$4
     write_deck "$@"
@@ -290,7 +326,7 @@ run_deck() {
             echo "$name $change" >> "$SIGNOFF_DIR/settling.txt"
         fi
         pvco=- pbuf=-
-        if [ "$v" = 0.3500 ] && { [ "$trim" = none ] || [ "$trim" = off ]; }; then
+        if [ "$v" = 0.3500 ] && [ "$trim" = none ]; then
             "$MEAS" power "$data" --v v\(vdd_vco\) --i i\(vvco\) --from "$from" --to "$to" > "$SIGNOFF_DIR/$name.pvco" \
                 || die "no oscillator power in $name, band $band"
             "$MEAS" power "$data" --v v\(vdd_buf\) --i i\(vbuf\) --from "$from" --to "$to" > "$SIGNOFF_DIR/$name.pbuf" \
@@ -303,10 +339,10 @@ run_deck() {
     done < "$slotfile"
 }
 
-# band_table: the slot lines of run_deck with the tracking cell absent or off, as band lines
+# band_table: the slot lines of run_deck with no tracking cell, as band lines
 # 'band v f v f v f pvco pbuf' sorted by vctrl
 band_table() {
-    awk '$3 == "none" || $3 == "off" {
+    awk '$3 == "none" {
             if (!($1 in seen)) { seen[$1] = 1; order[++bands] = $1 }
             points[$1] = points[$1] " " $2 " " $4
             if ($5 != "-") power[$1] = $5 " " $6
@@ -446,7 +482,7 @@ DECK
 : > "$SIGNOFF_DIR/settling.txt"
 
 # bias, matched: gain ratios, calibration steps, the currents it feeds
-bias_deck bias "$SIGNOFF_NETLIST" "0 1 2 3 4 5 6 7"
+bias_deck bias "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" "0 1 2 3 4 5 6 7"
 awk -f benches/vco_bias.awk -v vdd="$VDD" "$SIGNOFF_DIR/bias.log" || die "bias figures incomplete"
 
 # bias under every fixed seed: worst change of each current, and the seeds with the
@@ -455,7 +491,7 @@ seed=1
 : > "$SIGNOFF_DIR/seeds.txt"
 while [ "$seed" -le "$SEEDS" ]; do
     mismatch_cells "$seed" "seed$seed" bias
-    bias_deck "bias_seed$seed" "$SIGNOFF_DIR/seed$seed.cells" 3
+    bias_deck "bias_seed$seed" "$SIGNOFF_HEADER" "$SIGNOFF_DIR/seed$seed.cells" 3
     printf '%s' "$seed" >> "$SIGNOFF_DIR/seeds.txt"
     for item in tail load ring; do
         printf ' %s' "$(figure "$SIGNOFF_DIR/bias_seed$seed.log" "${item}_c3")" >> "$SIGNOFF_DIR/seeds.txt"
@@ -469,13 +505,16 @@ awk -f benches/vco_seeds.awk -v matched="$matched" "$SIGNOFF_DIR/seeds.txt" > "$
 cat "$SIGNOFF_DIR/seeds.fig"
 slow_seed=$(figure "$SIGNOFF_DIR/seeds.fig" ring_slowest_seed) || die "no slowest seed"
 fast_seed=$(figure "$SIGNOFF_DIR/seeds.fig" ring_fastest_seed) || die "no fastest seed"
+matched_vbpv=$(operating_vbpv "$SIGNOFF_DIR/bias.log")
 
 # band table at the corner, in two decks
 table="$SIGNOFF_DIR/bands.txt"
 slots 0 1 2 3 4 5 6 7 > "$SIGNOFF_DIR/bands_low.slots"
 slots 8 9 10 11 12 13 14 15 > "$SIGNOFF_DIR/bands_high.slots"
-run_deck bands_low "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" "$SIGNOFF_DIR/bands_low.slots" > "$SIGNOFF_DIR/bands_low.txt"
-run_deck bands_high "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" "$SIGNOFF_DIR/bands_high.slots" > "$SIGNOFF_DIR/bands_high.txt"
+run_deck bands_low "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" "$SIGNOFF_DIR/bands_low.slots" "$matched_vbpv" \
+    > "$SIGNOFF_DIR/bands_low.txt"
+run_deck bands_high "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" "$SIGNOFF_DIR/bands_high.slots" "$matched_vbpv" \
+    > "$SIGNOFF_DIR/bands_high.txt"
 band_table "$SIGNOFF_DIR/bands_low.txt" > "$table"
 band_table "$SIGNOFF_DIR/bands_high.txt" >> "$table"
 awk -f benches/vco_bands.awk "$table" > "$SIGNOFF_DIR/bands.fig" || die "band table incomplete"
@@ -485,59 +524,75 @@ grep -v '^f[a-z]*_ghz = ' "$SIGNOFF_DIR/bands.fig" || true
 # band 0 at the fastest
 slots 15 > "$SIGNOFF_DIR/seed_top.slots"
 slots 0 > "$SIGNOFF_DIR/seed_bottom.slots"
-run_deck seed_top "$SIGNOFF_HEADER" "$SIGNOFF_DIR/seed$slow_seed.cells" "$SIGNOFF_DIR/seed_top.slots" \
+slow_vbpv=$(operating_vbpv "$SIGNOFF_DIR/bias_seed$slow_seed.log")
+fast_vbpv=$(operating_vbpv "$SIGNOFF_DIR/bias_seed$fast_seed.log")
+run_deck seed_top "$SIGNOFF_HEADER" "$SIGNOFF_DIR/seed$slow_seed.cells" "$SIGNOFF_DIR/seed_top.slots" "$slow_vbpv" \
     > "$SIGNOFF_DIR/seed_top.slot"
-run_deck seed_bottom "$SIGNOFF_HEADER" "$SIGNOFF_DIR/seed$fast_seed.cells" "$SIGNOFF_DIR/seed_bottom.slots" \
+run_deck seed_bottom "$SIGNOFF_HEADER" "$SIGNOFF_DIR/seed$fast_seed.cells" "$SIGNOFF_DIR/seed_bottom.slots" "$fast_vbpv" \
     > "$SIGNOFF_DIR/seed_bottom.slot"
 band_table "$SIGNOFF_DIR/seed_top.slot" > "$SIGNOFF_DIR/seed_top.txt"
 band_table "$SIGNOFF_DIR/seed_bottom.slot" > "$SIGNOFF_DIR/seed_bottom.txt"
 awk -f benches/vco_range.awk "$SIGNOFF_DIR/bands.fig" "$SIGNOFF_DIR/seed_top.txt" "$SIGNOFF_DIR/seed_bottom.txt" \
     || die "range with the seeds incomplete"
 
-# a locked loop over -40 to 125 C with the tracking path: band tables at both ends of the
-# range, each band also at the vpre of that end with the trim at either end. A target in
-# 4.0 to 4.8 GHz locks in the band whose vpre frequency is nearest, so only the bands with
-# vpre within half a band step of that span are run. At -40 or 125 C the corner's own
-# table serves for its end, and only the trim points are run there.
-case $(awk -v t="$TEMP" 'BEGIN { printf "%g", t }') in
-    -40) own=-40 others=125 ;;
-    125) own=125 others=-40 ;;
-    *) own= others="-40 125" ;;
-esac
-near=$(awk '$5 >= 3.88 && $5 <= 4.92 { printf "%s ", $1 }' "$table")
-[ -n "$near" ] || die "no band runs at 3.88 to 4.92 GHz at vpre"
-ends=
-if [ -n "$own" ]; then
-    track_ops "track_t$own" "$SIGNOFF_HEADER"
-    vpre=$(figure "$SIGNOFF_DIR/track_t$own.fig" vpre) || die "no vpre at $own C"
-    ends_slots "$(printf '%.4f' "$vpre")" $near > "$SIGNOFF_DIR/trim_t$own.slots"
-    run_deck "trim_t$own" "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" "$SIGNOFF_DIR/trim_t$own.slots" \
-        > "$SIGNOFF_DIR/trim_t$own.txt"
-    cp "$table" "$SIGNOFF_DIR/nominal_t$own.txt"
-    ends="$own"
-fi
-for other in $others; do
-    header_at "$other"
-    track_ops "track_t$other" "$SIGNOFF_DIR/header_t$other.spice"
-    vpre=$(figure "$SIGNOFF_DIR/track_t$other.fig" vpre) || die "no vpre at $other C"
-    trim_slots "$(printf '%.4f' "$vpre")" $near > "$SIGNOFF_DIR/trim_t$other.slots"
-    run_deck "trim_t$other" "$SIGNOFF_DIR/header_t$other.spice" "$SIGNOFF_NETLIST" "$SIGNOFF_DIR/trim_t$other.slots" \
-        > "$SIGNOFF_DIR/trim_t$other.txt"
-    band_table "$SIGNOFF_DIR/trim_t$other.txt" > "$SIGNOFF_DIR/nominal_t$other.txt"
-    ends="$ends $other"
-done
+# drift_figures: a locked loop over -40 to 125 C with the tracking path. Band tables at both
+# ends of the range, each band also at the vpre of that end with the trim at either end. A
+# target in 4.0 to 4.8 GHz locks in the band whose vpre frequency is nearest, so only the
+# bands with vpre within half a band step of that span are run. At -40 or 125 C the
+# corner's own table serves for its end.
+drift_figures() {
+    case $(awk -v t="$TEMP" 'BEGIN { printf "%g", t }') in
+        -40) own=-40 others=125 ;;
+        125) own=125 others=-40 ;;
+        *) own= others="-40 125" ;;
+    esac
+    near=$(awk '$5 >= 3.88 && $5 <= 4.92 { printf "%s ", $1 }' "$table")
+    [ -n "$near" ] || die "no band runs at 3.88 to 4.92 GHz at vpre"
+    ends=
+    if [ -n "$own" ]; then
+        track_ops "track_t$own" "$SIGNOFF_HEADER"
+        vpre=$(figure "$SIGNOFF_DIR/track_t$own.fig" vpre) || die "no vpre at $own C"
+        ends_slots "$(printf '%.4f' "$vpre")" $near > "$SIGNOFF_DIR/trim_t$own.slots"
+        run_deck "trim_t$own" "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" "$SIGNOFF_DIR/trim_t$own.slots" bias \
+            > "$SIGNOFF_DIR/trim_t$own.txt"
+        cp "$table" "$SIGNOFF_DIR/nominal_t$own.txt"
+        ends="$own"
+    fi
+    for other in $others; do
+        header_at "$other"
+        track_ops "track_t$other" "$SIGNOFF_DIR/header_t$other.spice"
+        vpre=$(figure "$SIGNOFF_DIR/track_t$other.fig" vpre) || die "no vpre at $other C"
+        bias_deck "bias_t$other" "$SIGNOFF_DIR/header_t$other.spice" "$SIGNOFF_NETLIST" 3
+        other_vbpv=$(operating_vbpv "$SIGNOFF_DIR/bias_t$other.log")
+        slots $near > "$SIGNOFF_DIR/nominal_t$other.slots"
+        run_deck "nominal_t$other" "$SIGNOFF_DIR/header_t$other.spice" "$SIGNOFF_NETLIST" \
+            "$SIGNOFF_DIR/nominal_t$other.slots" "$other_vbpv" > "$SIGNOFF_DIR/nominal_t$other.slot"
+        band_table "$SIGNOFF_DIR/nominal_t$other.slot" > "$SIGNOFF_DIR/nominal_t$other.txt"
+        ends_slots "$(printf '%.4f' "$vpre")" $near > "$SIGNOFF_DIR/trim_t$other.slots"
+        run_deck "trim_t$other" "$SIGNOFF_DIR/header_t$other.spice" "$SIGNOFF_NETLIST" "$SIGNOFF_DIR/trim_t$other.slots" \
+            bias > "$SIGNOFF_DIR/trim_t$other.txt"
+        ends="$ends $other"
+    done
 
-# each end: the cell's operating points, then its trim lines
-set --
-for end in $ends; do
-    {
-        awk '{ print $1, $3 }' "$SIGNOFF_DIR/track_t$end.fig"
-        trim_table "$SIGNOFF_DIR/trim_t$end.txt"
-    } > "$SIGNOFF_DIR/track_t$end.txt"
-    set -- "$@" "$SIGNOFF_DIR/nominal_t$end.txt"
-done
-for end in $ends; do set -- "$@" "$SIGNOFF_DIR/track_t$end.txt"; done
-[ $# -eq 4 ] || die "drift needs two ends"
-awk -f benches/vco_drift.awk -v low="$LOW" -v high="$HIGH" "$@" || die "drift figures incomplete"
+    # each end: the cell's operating points, then its trim lines
+    set --
+    for end in $ends; do
+        {
+            awk '{ print $1, $3 }' "$SIGNOFF_DIR/track_t$end.fig"
+            trim_table "$SIGNOFF_DIR/trim_t$end.txt"
+        } > "$SIGNOFF_DIR/track_t$end.txt"
+        set -- "$@" "$SIGNOFF_DIR/nominal_t$end.txt"
+    done
+    for end in $ends; do set -- "$@" "$SIGNOFF_DIR/track_t$end.txt"; done
+    [ $# -eq 4 ] || die "drift needs two ends"
+    awk -f benches/vco_drift.awk -v low="$LOW" -v high="$HIGH" "$@" || die "drift figures incomplete"
+}
+
+# the crossings are judged on the range alone
+if at_own_corner; then
+    drift_figures
+else
+    echo "note: $CORNER at $TEMP C and $VDD V is a crossing, so the drift and tracking tables are not run" >&2
+fi
 
 awk '{ if ($2 > worst) worst = $2 } END { printf "vco_settling_pct = %.4f\n", worst }' "$SIGNOFF_DIR/settling.txt"
