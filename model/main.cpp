@@ -6,11 +6,13 @@
 #include <exception>
 #include <map>
 #include <set>
+#include <sstream>
 #include <string>
 #include <vector>
 
 #include "compare.hpp"
 #include "fit.hpp"
+#include "noise.hpp"
 #include "oscillator.hpp"
 #include "parameters.hpp"
 #include "scenario.hpp"
@@ -48,6 +50,9 @@ const char* const usage = R"(usage: tonra-model COMMAND ...
         the FBA delay at modulus 8 in periods of the target
   correction TRACE --cycles N
         correction_pct, the share of cycle 0's phase error gone by cycle N - 1
+  jitter PARAMS NOISE [--length S] [--words LIST] [--spectrum FILE]
+        integrated jitter 10 kHz to 100 MHz, an estimate from simulated sensitivities and
+        device noise plus the fractional spurs of noiseless runs, worst word and seed
 
 Exit status: 0 on success, 1 when a figure cannot be made, 2 on bad input or usage.
 )";
@@ -387,6 +392,192 @@ int compare_traces(int argc, char** argv)
     return 0;
 }
 
+// the specification's words, and words near the integers where the interpolator's spurs
+// fall inside the loop's band
+const std::vector<double> jitter_words = {8.0,   8.0002, 8.0005, 8.001, 8.002, 8.005, 8.01, 8.02,
+                                          8.5,   8.825,  8.98,   8.99,  8.998, 9.002, 9.005, 9.01,
+                                          9.6};
+constexpr double band_low = 10e3;
+constexpr double band_high = 100e6;
+
+std::vector<double> word_list(const std::string& text)
+{
+    std::vector<double> words;
+    std::stringstream stream(text);
+    for (std::string item; std::getline(stream, item, ',');) {
+        char* end = nullptr;
+        const double word = std::strtod(item.c_str(), &end);
+        if (item.empty() || *end != '\0')
+            throw UsageError("--words '" + text + "' is not a comma-separated list of numbers");
+        words.push_back(checked_nfrac(word));
+    }
+    return words;
+}
+
+double to_ps(double variance)
+{
+    return std::sqrt(variance) * 1e12;
+}
+
+void write_spectrum(const std::string& path, const RandomSources& sources, const LinearLoop& loop,
+                    const LockedRun& run, const std::vector<std::complex<double>>& spur, double rate,
+                    const std::string& title)
+{
+    std::FILE* file = std::fopen(path.c_str(), "w");
+    if (file == nullptr)
+        throw tonra::InputError(path + ": cannot write the spectrum");
+    const double scale = std::pow(2 * 3.14159265358979323846 * run.output_frequency, 2) / 2;
+    auto dbc = [&](double density) { return 10 * std::log10(std::max(density * scale, 1e-300)); };
+    std::fprintf(file, "# %s\n", title.c_str());
+    std::fprintf(file, "# output phase noise, dBc/Hz (estimate), offset_hz oscillator detector filter"
+                       " divider reference total\n");
+    for (int i = 0; i <= 40; ++i) {
+        const double f = band_low * std::pow(10.0, i / 10.0);
+        const Densities density = output_densities(sources, loop, run.output_frequency, f);
+        std::fprintf(file, "noise %.4e %.2f %.2f %.2f %.2f %.2f %.2f\n", f, dbc(density.oscillator),
+                     dbc(density.detector), dbc(density.filter), dbc(density.divider),
+                     dbc(density.reference), dbc(density.total()));
+    }
+    // the spur run's density, the largest bin of each tenth of a decade
+    std::fprintf(file, "# fractional spurs of the noiseless run, largest bin a tenth of a decade, dBc/Hz\n");
+    const auto n = static_cast<double>(run.timing.size());
+    const double bin = rate / n;
+    const double normal = 2.0 / (rate * 3.0 * n / 8.0);
+    for (int i = 0; i < 40; ++i) {
+        const double from = band_low * std::pow(10.0, i / 10.0);
+        const double to = band_low * std::pow(10.0, (i + 1) / 10.0);
+        double largest = 0;
+        for (std::size_t j = 1; j < spur.size(); ++j) {
+            const double f = static_cast<double>(j) * bin;
+            if (f >= from && f < to)
+                largest = std::max(largest, normal * std::norm(spur[j]));
+        }
+        if (largest > 0)
+            std::fprintf(file, "spur %.4e %.2f\n", std::sqrt(from * to), dbc(largest));
+    }
+    if (std::fclose(file) != 0)
+        throw tonra::InputError(path + ": cannot write the spectrum");
+}
+
+int jitter(int argc, char** argv)
+{
+    const Arguments arguments = parse(argc, argv, {"length", "words", "spectrum"}, 2);
+    const Parameters parameters = read_parameters(arguments.positional[0]);
+    const NoiseData data = read_noise(arguments.positional[1]);
+    const double length = arguments.options.count("length") != 0 ? arguments.number("length") : 100e-6;
+    if (length < 1e-6 || length > 1e-3)
+        throw UsageError("--length must lie from 1 us to 1 ms");
+    const std::vector<double> words =
+        arguments.options.count("words") != 0 ? word_list(arguments.option("words")) : jitter_words;
+    const double rate = parameters.fref;
+
+    RandomSources sources{ring_noise(data), detector_noise(data), divider_jitter(data), data.reference,
+                          parameters.temperature, parameters.fref};
+
+    // mismatch cases: the matched table at the fitted skew, then every seed at both signs of
+    // the skew bound
+    struct Case {
+        int seed;
+        double skew;
+        std::array<double, units + 1> inl;
+    };
+    const auto& fitted = parameters.delay(8);
+    const double fitted_skew = fitted.fbb - fitted.fba - 1.0 / parameters.divider_frequency;
+    std::vector<Case> cases = {{0, fitted_skew, parameters.inl}};
+    for (const auto& [seed, currents] : data.seeds)
+        for (const double sign : {1.0, -1.0})
+            cases.push_back({seed, sign * data.skew_bound, seed_inl(parameters.inl, currents)});
+
+    struct WordResult {
+        double nfrac;
+        LockedRun run;
+        LinearLoop loop;
+        Densities random;
+        std::vector<double> spur;  // variance of each case
+        std::size_t worst_case;
+        double total;
+    };
+    std::vector<WordResult> results;
+    for (const double nfrac : words) {
+        WordResult result{nfrac, locked_run(parameters, nfrac, length), {}, {}, {}, 0, 0};
+        result.loop = loop_at(parameters, result.run, nfrac);
+        result.random = integrated(sources, result.loop, result.run.output_frequency, band_low, band_high);
+        const double period = 1.0 / result.run.output_frequency;
+        for (const Case& item : cases) {
+            const auto extra = interpolation_error(result.run.weights, item.inl, parameters.inl, item.skew,
+                                                   fitted_skew, period);
+            result.spur.push_back(band_variance(perturbed_spectrum(result.run, result.loop, extra, rate),
+                                                result.run.timing.size(), rate, band_low, band_high));
+        }
+        result.worst_case = worst_index(result.spur);
+        result.total = result.random.total() + result.spur[result.worst_case];
+        const std::string name = word_name(nfrac);
+        print("jitter_" + name + "_ps", to_ps(result.total));
+        print("jitter_spur_" + name + "_ps", to_ps(result.spur[result.worst_case]));
+        print("jitter_random_estimate_" + name + "_ps", to_ps(result.random.total()));
+        results.push_back(std::move(result));
+    }
+
+    std::vector<double> totals;
+    for (const WordResult& result : results)
+        totals.push_back(result.total);
+    const WordResult& worst = results[worst_index(totals)];
+    const Case& mismatch = cases[worst.worst_case];
+
+    // the worst word and case again in the event model itself, not through the linear loop
+    const Parameters mismatched = with_mismatch(parameters, mismatch.inl, mismatch.skew);
+    const LockedRun check = locked_run(mismatched, worst.nfrac, length);
+    const std::vector<std::complex<double>> check_spectrum = windowed_spectrum(check.timing);
+    const double check_spur = band_variance(check_spectrum, check.timing.size(), rate, band_low, band_high);
+    const double spur = std::max(check_spur, worst.spur[worst.worst_case]);
+    const double total = worst.random.total() + spur;
+
+    std::vector<double> phase;
+    for (const double delay : check.timing)
+        phase.push_back(2 * 3.14159265358979323846 * check.output_frequency * delay);
+    const Line line = largest_line(phase, rate, band_low, band_high);
+
+    // the free-running ring at 1 MHz from its own frequency, L = (2 pi f0)^2 S / 2
+    const double offset = 2 * 3.14159265358979323846 * 1e6;
+    const double free_timing = (sources.ring.white + sources.ring.flicker / 1e6) / (offset * offset);
+    const double free_dbc = 10 * std::log10(
+        std::pow(2 * 3.14159265358979323846 / sources.ring.period, 2) * free_timing / 2);
+
+    if (arguments.options.count("spectrum") != 0)
+        write_spectrum(arguments.option("spectrum"), sources, worst.loop, check, check_spectrum, rate,
+                       "tonra-model jitter, corner " + parameters.corner + ", NFRAC " +
+                           std::to_string(worst.nfrac) + ", seed " + std::to_string(mismatch.seed));
+
+    RandomSources source_path = sources;
+    source_path.ring.white = sources.ring.source_white;
+    source_path.ring.flicker = sources.ring.source_flicker;
+    const Densities through_source =
+        integrated(source_path, worst.loop, worst.run.output_frequency, band_low, band_high);
+
+    print("jitter_random_estimate_ps", to_ps(worst.random.total()));
+    print("jitter_estimate_oscillator_ps", to_ps(worst.random.oscillator));
+    print("jitter_estimate_oscillator_source_ps", to_ps(through_source.oscillator));
+    print("jitter_estimate_detector_ps", to_ps(worst.random.detector));
+    print("jitter_estimate_filter_ps", to_ps(worst.random.filter));
+    print("jitter_estimate_divider_ps", to_ps(worst.random.divider));
+    print("jitter_estimate_reference_ps", to_ps(worst.random.reference));
+    print("jitter_spur_ps", to_ps(spur));
+    print("jitter_spur_event_ps", to_ps(check_spur));
+    print("jitter_spur_linear_ps", to_ps(worst.spur[worst.worst_case]));
+    print("jitter_spur_matched_ps", to_ps(worst.spur[0]));
+    print("jitter_worst_word", worst.nfrac);
+    print("jitter_worst_seed", mismatch.seed);
+    print("jitter_worst_skew_ps", mismatch.skew * 1e12);
+    print("spur_largest_dbc", line.dbc);
+    print("spur_largest_mhz", line.frequency / 1e6);
+    print("vco_free_1mhz_estimate_dbc", free_dbc);
+    print("vco_flicker_corner_mhz", sources.ring.flicker / sources.ring.white / 1e6);
+    print("isf_rms_s_per_c", sources.ring.sensitivity_rms);
+    print("isf_dc_ratio", std::fabs(sources.ring.sensitivity_dc) / sources.ring.sensitivity_rms);
+    print("jitter_ps", to_ps(total));
+    return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -405,6 +596,8 @@ int main(int argc, char** argv)
             return step(argc, argv);
         if (command == "compare")
             return compare_traces(argc, argv);
+        if (command == "jitter")
+            return jitter(argc, argv);
         if (fit::is_fit_command(command))
             return fit::fit_command(argc, argv);
         if (command == "help" || command == "--help") {
