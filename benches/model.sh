@@ -541,6 +541,7 @@ echo "fba_delay_m8_ps = $(calc "$(param div_delay 3) * 1e12")"
 if [ "$MODE" = model ]; then
     "$MODEL" figures "$PARAMS" > "$SIGNOFF_DIR/figures.txt" || die "tonra-model figures failed on $PARAMS"
     cat "$SIGNOFF_DIR/figures.txt"
+    sh benches/noise.sh "$PARAMS" "$DIV_BAND" "$DIV_VCTRL" || die "the jitter estimate failed"
     if [ -n "${EVENT:-}" ]; then
         "$MODEL" run "$PARAMS" --nfrac "$NFRAC" --event "$EVENT" --trace "$SIGNOFF_DIR/event.txt" \
             > "$SIGNOFF_DIR/event_figures.txt" || die "tonra-model run failed on event $EVENT"
