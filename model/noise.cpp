@@ -418,7 +418,7 @@ CurrentNoise detector_noise(const NoiseData& data)
 
 double divider_jitter(const NoiseData& data)
 {
-    return std::sqrt(data.divider_stages * data.buffer_noise) / data.buffer_slew;
+    return std::sqrt(static_cast<double>(data.divider_stages)) * data.buffer_noise / data.buffer_slew;
 }
 
 double reference_dbc(const std::vector<ProfilePoint>& profile, double offset)

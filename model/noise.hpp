@@ -50,7 +50,7 @@ struct NoiseData {
     std::string source_node;  // the ring's supply node, whose devices are counted apart
     std::vector<DeviceNoise> ring;
     std::vector<StateNoise> detector;
-    double buffer_noise = 0;  // integrated output noise of one buffer stage, V^2
+    double buffer_noise = 0;  // integrated output noise of one clock stage, V rms
     double buffer_slew = 0;   // V/s at the crossing
     int divider_stages = 0;
     std::vector<ProfilePoint> reference;

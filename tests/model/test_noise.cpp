@@ -259,7 +259,7 @@ int main()
         CHECK(data.kicks.size() == 2);
         CHECK(data.seeds.size() == 2);
         CHECK_NEAR(data.skew_bound, 2e-12, 1e-24);
-        CHECK_NEAR(divider_jitter(data), std::sqrt(4 * 1e-6) / 1e10, 1e-20);
+        CHECK_NEAR(divider_jitter(data), 2 * 1e-6 / 1e10, 1e-20);
         CHECK_THROWS(read_noise(cases + "/noise_missing.txt"), tonra::InputError);
         CHECK_THROWS(read_noise(cases + "/noise_garbled.txt"), tonra::InputError);
         CHECK_THROWS(read_noise(cases + "/noise_short.txt"), tonra::InputError);
