@@ -37,8 +37,41 @@ meas() {
     "$MEAS" "$@" || die "tonra-meas $* failed"
 }
 
+# The model and loop benches run the same fitting decks at a corner, at the same time. Each
+# such deck's outputs are kept under build/fits by a hash of its text and of the header and
+# cells that it includes, so whichever bench reaches a deck first runs it and the other waits
+# on its lock and takes the outputs.
+FITS="$ROOT/build/fits"
+mkdir -p "$FITS" || die "cannot make $FITS"
+command -v flock > /dev/null || die "flock is not installed"
+INCLUDED=$({ cat "$SIGNOFF_HEADER"; grep -v '^\*' "$SIGNOFF_NETLIST"; } | sha256sum | cut -d' ' -f1)
+
+# shared_spice DECK OUTPUT...: run_spice on DECK, or the outputs of the same deck's earlier run
+shared_spice() {
+    shared_deck=$1
+    shift
+    shared_key=$({ echo "$INCLUDED"; sed "s|$SIGNOFF_DIR|@|g" "$SIGNOFF_DIR/$shared_deck"; } | sha256sum | cut -c1-32)
+    shared="$FITS/$shared_key"
+    (
+        flock 9 || die "no lock on $shared"
+        if [ -f "$shared/done" ]; then
+            for file in "$@" "${shared_deck%.*}.log"; do
+                cp "$shared/$file" "$SIGNOFF_DIR/$file" || die "$shared lacks $file"
+            done
+        else
+            run_spice "$shared_deck"
+            rm -rf "$shared"
+            mkdir -p "$shared" || die "cannot make $shared"
+            for file in "$@" "${shared_deck%.*}.log"; do
+                cp "$SIGNOFF_DIR/$file" "$shared/$file" || die "$shared_deck wrote no $file"
+            done
+            touch "$shared/done"
+        fi
+    ) 9> "$shared.lock" || exit 1
+}
+
 run_deck() {
-    run_spice "$1.sp"
+    shared_spice "$1.sp" "$1.txt"
     meas span "$SIGNOFF_DIR/$1.txt" --to "$2" > /dev/null
 }
 
@@ -180,7 +213,7 @@ DECK
 
 write_dc_deck
 rm -f "$SIGNOFF_DIR/dc_codes.txt" "$SIGNOFF_DIR/dc_bias.txt"
-run_spice dc.sp
+shared_spice dc.sp dc_codes.txt dc_bias.txt
 [ -f "$SIGNOFF_DIR/dc_codes.txt" ] && [ "$(grep -c '^gain ' "$SIGNOFF_DIR/dc_codes.txt")" -eq 8 ] \
     && grep -q '^preset ' "$SIGNOFF_DIR/dc_codes.txt" || die "the dc deck did not finish (see $SIGNOFF_DIR/dc.log)"
 VBPV=$(awk '$1 == "vbpv" && $2 ~ /^[0-9.eE+-]+$/ && $2 > 0 { print $2 }' "$SIGNOFF_DIR/dc_bias.txt" 2>/dev/null)
