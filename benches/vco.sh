@@ -536,7 +536,7 @@ awk -f benches/vco_range.awk "$SIGNOFF_DIR/bands.fig" "$SIGNOFF_DIR/seed_top.txt
     || die "range with the seeds incomplete"
 
 # drift_figures: a locked loop over -40 to 125 C with the tracking path. Band tables at both
-# ends of the range, each band also at the vpre of that end with the trim at either end. A
+# ends of the range, and the bands at the vpre of that end with the trim at either end. A
 # target in 4.0 to 4.8 GHz locks in the band whose vpre frequency is nearest, so only the
 # bands with vpre within half a band step of that span are run. At -40 or 125 C the
 # corner's own table serves for its end.
@@ -548,11 +548,15 @@ drift_figures() {
     esac
     near=$(awk '$5 >= 3.88 && $5 <= 4.92 { printf "%s ", $1 }' "$table")
     [ -n "$near" ] || die "no band runs at 3.88 to 4.92 GHz at vpre"
+
+    # the trim ends run in every other near band and the last; vco_trims.awk fills the
+    # bands between, whose trim frequencies sit within 0.1 % of their neighbours' geometric mean
+    trimmed=$(echo $near | awk '{ for (i = 1; i <= NF; i++) if (i % 2 == 1 || i == NF) printf "%s ", $i }')
     ends=
     if [ -n "$own" ]; then
         track_ops "track_t$own" "$SIGNOFF_HEADER"
         vpre=$(figure "$SIGNOFF_DIR/track_t$own.fig" vpre) || die "no vpre at $own C"
-        ends_slots "$(printf '%.4f' "$vpre")" $near > "$SIGNOFF_DIR/trim_t$own.slots"
+        ends_slots "$(printf '%.4f' "$vpre")" $trimmed > "$SIGNOFF_DIR/trim_t$own.slots"
         run_deck "trim_t$own" "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" "$SIGNOFF_DIR/trim_t$own.slots" bias \
             > "$SIGNOFF_DIR/trim_t$own.txt"
         cp "$table" "$SIGNOFF_DIR/nominal_t$own.txt"
@@ -568,7 +572,7 @@ drift_figures() {
         run_deck "nominal_t$other" "$SIGNOFF_DIR/header_t$other.spice" "$SIGNOFF_NETLIST" \
             "$SIGNOFF_DIR/nominal_t$other.slots" "$other_vbpv" > "$SIGNOFF_DIR/nominal_t$other.slot"
         band_table "$SIGNOFF_DIR/nominal_t$other.slot" > "$SIGNOFF_DIR/nominal_t$other.txt"
-        ends_slots "$(printf '%.4f' "$vpre")" $near > "$SIGNOFF_DIR/trim_t$other.slots"
+        ends_slots "$(printf '%.4f' "$vpre")" $trimmed > "$SIGNOFF_DIR/trim_t$other.slots"
         run_deck "trim_t$other" "$SIGNOFF_DIR/header_t$other.spice" "$SIGNOFF_NETLIST" "$SIGNOFF_DIR/trim_t$other.slots" \
             bias > "$SIGNOFF_DIR/trim_t$other.txt"
         ends="$ends $other"
@@ -579,7 +583,8 @@ drift_figures() {
     for end in $ends; do
         {
             awk '{ print $1, $3 }' "$SIGNOFF_DIR/track_t$end.fig"
-            trim_table "$SIGNOFF_DIR/trim_t$end.txt"
+            trim_table "$SIGNOFF_DIR/trim_t$end.txt" | awk -f benches/vco_trims.awk -v bands="$near" \
+                || die "trim lines at $end C incomplete"
         } > "$SIGNOFF_DIR/track_t$end.txt"
         set -- "$@" "$SIGNOFF_DIR/nominal_t$end.txt"
     done

@@ -139,6 +139,30 @@ expect 0 vco_drift.awk $window "$reversed" "$three" "$cases/vco_track_cold.txt" 
 near drift_untracked_margin_mv -183 0.01
 near drift_margin_mv 129.5 0.01
 
+# trims: bands 2 and 5 measured, 10 % a band up and down, so bands 3 and 4 read 4.4 and
+# 4.84 GHz up (4.44 and 4.88 if interpolated linearly), in either order of the lines
+trims=$cases/vco_trims.txt
+expect 0 vco_trims.awk -v bands="2 3 4 5" "$trims"
+printf '%s\n' "$out" | grep -qx 'band 3 0.3500 4.4 3.3' || fail "band 3 trims: $out"
+printf '%s\n' "$out" | grep -qx 'band 4 0.3500 4.84 3.63' || fail "band 4 trims: $out"
+[ "$(printf '%s\n' "$out" | wc -l)" -eq 4 ] || fail "four trim lines expected: $out"
+awk '{ line[NR] = $0 } END { for (i = NR; i > 0; i--) print line[i] }' "$trims" > "$reversed"
+expect 0 vco_trims.awk -v bands="2 3 4 5" "$reversed"
+printf '%s\n' "$out" | grep -qx 'band 3 0.3500 4.4 3.3' || fail "band 3 trims, lines reversed: $out"
+
+# an end band missing, bands out of order or not in the list, a band twice, a garbled
+# line, trims at two vpre, no input
+expect 1 vco_trims.awk -v bands="2 3 4 5 6" "$trims"
+expect 1 vco_trims.awk -v bands="5 4 3 2" "$trims"
+expect 1 vco_trims.awk -v bands="2 3 4" "$trims"
+cat "$trims" "$trims" > "$reversed"
+expect 1 vco_trims.awk -v bands="2 3 4 5" "$reversed"
+sed '2s/5.324/5,324/' "$trims" > "$reversed"
+expect 1 vco_trims.awk -v bands="2 3 4 5" "$reversed"
+sed '2s/0.3500/0.3600/' "$trims" > "$reversed"
+expect 1 vco_trims.awk -v bands="2 3 4 5" "$reversed"
+expect 1 vco_trims.awk -v bands="2 3 4 5" "$cases/empty.txt"
+
 # band table: a table of equal 4 % steps and 1.5 GHz/V gives its ends
 awk 'BEGIN {
     split("0.2205 0.2853 0.3500 0.4148 0.4795", v, " ")
