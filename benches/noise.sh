@@ -46,8 +46,8 @@ KICKS=8
 RING_CHARGE=1e-15
 VS_KICKS=2
 VS_CHARGE=20e-15
-START=4e-9
-LEAD=8
+START=10e-9
+LEAD=10
 
 # wrdata of a noise plot to one line a device: PREFIX DEVICE TOTAL FLICKER
 noise_lines() {

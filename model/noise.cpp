@@ -214,6 +214,15 @@ RingSensitivity impulse_sensitivity(const std::vector<Kick>& kicks, std::vector<
     const double rough = (edges[lead.back()] - edges[lead.front()]) /
                          static_cast<double>(lead.size() - 1);
 
+    // a ring still settling from its start would read as a sensitivity, so the two halves of
+    // the lead must agree on the period within 3e-4
+    const std::size_t half = lead.size() / 2;
+    const double early = (edges[lead[half]] - edges[lead.front()]) / static_cast<double>(half);
+    const double late = (edges[lead.back()] - edges[lead[lead.size() - 1 - half]]) / static_cast<double>(half);
+    if (std::fabs(late - early) > 3e-4 * rough)
+        throw MeasureError("the ring's period moves from " + std::to_string(early * 1e12) + " to " +
+                           std::to_string(late * 1e12) + " ps before the first kick");
+
     // segment k holds the settled edges after kick k - 1: the last period or third of the time
     // to the next kick, whichever is longer, and at least 1.5 periods after the kick, so that
     // a slow node's kick has done its work; segment 0 is the lead

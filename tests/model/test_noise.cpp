@@ -90,6 +90,11 @@ int main()
             CHECK_NEAR(point.value, h(point.phase), 2e-3);
         CHECK_NEAR(sensitivity_at(a, 0.3 / 24 + 1.0), h(0.3 / 24), 2e-3);
         CHECK_NEAR(sensitivity_at(a, 0.0), h(23.3 / 24) + 0.7 * (h(0.3 / 24) - h(23.3 / 24)), 2e-3);
+        // a ring still speeding up before the first kick
+        Synthetic drifting = ring;
+        for (std::size_t i = 0; i < 20; ++i)
+            drifting.edges[i] -= 1e-14 * static_cast<double>((20 - i) * (20 - i));
+        CHECK_THROWS(impulse_sensitivity(drifting.kicks, drifting.edges), tonra::MeasureError);
         // no lead before the first kick
         CHECK_THROWS(impulse_sensitivity(ring.kicks, {ring.edges.begin() + 19, ring.edges.end()}),
                      tonra::MeasureError);
