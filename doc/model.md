@@ -106,6 +106,7 @@ tests/cases/tonra_tt.params is the typical set that the logic bench reads. It wa
 | `tonra-model pwl-table --bands FILE --band B --target HZ` | the band's vctrl and frequency offset pairs, each led by a comma, for a pwl() source |
 | `tonra-model fba-cycles --divider FILE --target HZ` | fba_cycles, the FBA delay at modulus 8 in periods of the target |
 | `tonra-model correction TRACE --cycles N` | correction_pct, the share of the phase error of cycle 0 in a trace that is gone by cycle N - 1 |
+| `tonra-model jitter PARAMS NOISE [--length S] [--words LIST] [--spectrum FILE]` | jitter_ps and the figures of the jitter estimate (see Jitter) |
 
 The exit status is 0 on success, 1 when a figure can't be made (no lock, no settling, event limit) and 2 on bad input or usage.
 
@@ -141,6 +142,8 @@ Each test in tests/model/ is a ctest.
 | model_compare | a 3 ps gap at one cycle of a 20 ps step reads 15 % in both orders, an inverted response 200 %, identical traces 0 %; against a 10-cycle baseline, traces 30 ps apart in offset agree exactly (150 % without it) and the 3 ps gap reads 15 % in both orders; too few shared cycles, a zero step, a negative baseline, a missing baseline cycle, a garbled, unordered, empty or missing trace fail |
 | model_parameters | the typical set reads back; a missing file, key, gain code or INL code, an ngspice suffix, a word, a negative capacitor, a counter divide other than 2, an unknown corner, a band with 4 points, a band short of the window, a garbled and an empty file fail |
 | model_step | the response to +20 and -20 ps steps starts at the step within 0.5 ps against the run with no step, overshoots less than 30 %, is within 30 % after 40 cycles and 5 % after 200, and the locked mean error equals the offset's shift less that of the high time round(NFRAC) Tvco/2; from 100 cycles of lock the same steps appear at the first moved edge within 1.5 ps (the loop has acted for a quarter period), with the same decay, and a lock no longer than its baseline fails |
+| model_noise | kicks on a synthetic ring of known sensitivity give it back within 2e-3 of its amplitude; a sine sensitivity h1 sin gives h1^2 S_w / 2 and no flicker term, an offset h0 gives h0^2 K, and the free-running phase noise meets the oscillator tutorial's Gamma_rms^2 S / (2 qmax^2 dw^2) within 1 %; a device between two nodes that move alike adds nothing, between a node and its mirror four times as much; white detector current through a plain type-II loop gives S B / (2 I fref)^2 with B = (wn / 2)(zeta + 1 / (4 zeta)), white ring noise gives W / (8 zeta wn), divider jitter 2 sigma^2 B / fref, each within 1 %; a phase modulation of 0.01 rad at 1.2345 MHz gives a line of 20 log10(0.005) dBc within 0.1 dB and 0.01 / sqrt(2) rad rms within 1 %, while 150 MHz and 1 kHz tones add under 1e-3 of their variance; a unit 16 % strong gives its known INL; the worst is picked in both orders; a missing, garbled or short noise file and detector states that miss part of the cycle fail |
+| model_jitter_command | tonra-model jitter exits 2 with no jitter figure on a missing, garbled or short noise file, a noise file missing, a bad word or a run length out of range |
 
 ## Logic bench
 
@@ -175,8 +178,112 @@ The figures below come from `tonra-model figures` on the parameter files that th
 
 The figures run takes about 1 s of CPU and the logic bench about 3 s. The CI run's own figures are in the README.
 
+## Jitter
+
+The jitter row is an estimate built from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. `tonra-model jitter PARAMS NOISE` combines the random part, which is the device noise of each block carried through the linearised loop, with the fractional spurs of long noiseless runs of the event model. The model bench makes the noise file with benches/noise.sh after its fits, at the lock point of the bench's word (the band whose frequency at vpre is nearest the target, at the vctrl that reaches it), and prints the command's figures.
+
+### Oscillator
+
+The impulse sensitivity h(x) of the ring, the delay of the ring's edges per unit charge injected into a node at phase x of the cycle, comes from one transient of the ring and its buffer at the lock point, with vbpv held at the bias's operating point. The kicks start 10 ns after the ring's start, after a lead of 10 free periods whose two halves must agree in period within 3e-4, because a ring still settling reads as a sensitivity. Two kicks of 20 fC then land on vs 12 periods apart, and eight kicks of 1 fC land on each of s1p, s2p, s3p and outp, 2.5 periods apart and spread over the cycle. The ck edges are fitted with one period for the whole run and one offset between each pair of kicks, taken from the settled edges (the last period or the last third of the interval, whichever is longer, and at least 1.5 periods after the kick). The step of the offset over a kick, divided by its charge, is h at the kick's phase. The n half of the ring is taken as the p half half a period later.
+
+The device noise comes from .noise at 8 points of the cycle. A second deck holds every ring node and vs at its voltage at that point, each through a noiseless 1 ohm sense, with the bias live and vctrl from a source, and reads the noise of every device at each sense at 10 MHz, all generators and the flicker generator alone. A device's noise current flows from drain to source (or through a resistor), so it moves the edges by h(drain) - h(source). A device with neither end on a sensed node, such as the pass gate on the ring source's gate or a bias device, is counted at the sense where it is seen. With S_w the white current density and K the flicker coefficient (S = S_w + K/f), both at each point of the cycle, the ring's timing noise is
+
+S_ring(f) = [ sum over devices of mean(h^2 S_w) + sum over devices of mean(h sqrt(K))^2 / f ] / (2 pi f)^2
+
+in s^2/Hz, the means taken over the cycle. With Gamma = w0 qmax h this is the relation L = Gamma_rms^2 S_w / (2 qmax^2 dw^2) of the tutorial by Lee and Hajimiri (Oscillator Phase Noise: A Tutorial), and its flicker term carries Gamma_dc. The white part is taken as flat, from its value at 10 MHz, which is where the ring's noise counts most in the loop. The ring noise at the bench's lock point serves every word.
+
+### Other sources
+
+| source | what the bench measures | into the loop |
+|---|---|---|
+| detector, buffer and bias | .noise of out held at the lock point's vctrl through a noiseless sense, in each of the four XOR states of a quadrature lock, a quarter of the cycle each, gain code 3 | white densities add by the time in each state, flicker amplitudes by it; current into the filter |
+| filter resistor | none (R from the parameter file, 4kTR at the corner's temperature) | voltage in series with C1, onto vctrl through C2 |
+| divider and clock buffers | .noise of one clock stage of the buffer's output size at its trip point, into the ck load, integrated from 1 MHz to 1 THz, and the ck slew of the transient | white timing at each feedback edge, sqrt(4) stages times the stage's rms noise over the slew; a stage at its trip point is noisier than a switching one, so this is an upper estimate |
+| reference | the assumed source below | phase at 500 MHz |
+
+The reference is an assumed 500 MHz source, for the datasheet to quote:
+
+| offset | 1 kHz | 10 kHz | 100 kHz | 1 MHz | 10 MHz and above |
+|---|---|---|---|---|---|
+| phase noise, dBc/Hz | -110 | -130 | -140 | -150 | -155 |
+
+Each density reaches the output as timing noise through the loop of the lock point (the linearised loop above, at the word's band, gain code and mean voltage on C1). With L(f) the open-loop gain, Z(f) the filter's impedance and G(f) = Kvco / (f_out 2 pi f) / |1 + j f/f_vs| the timing per volt of vctrl,
+
+| source | output timing density |
+|---|---|
+| oscillator | S_ring / \|1 + L\|^2 |
+| detector current S_i | S_i \|Z G\|^2 / \|1 + L\|^2 |
+| filter resistor | 4kTR \|Z_C2 / (R + Z_C1 + Z_C2)\|^2 G^2 / \|1 + L\|^2 |
+| divider jitter sigma | (2 sigma^2 / fref) \|L / (1 + L)\|^2 |
+| reference L_ref(f) | (2 x 10^(L_ref/10) / (2 pi fref)^2) \|L / (1 + L)\|^2 |
+
+Each is integrated from 10 kHz to 100 MHz on a log grid of 100 points a decade.
+
+### Fractional spurs and the requantizer's residue
+
+For each word the event model makes a cold start and then runs 100 us in lock with no noise, which gives bins of 10 kHz, the lower end of the band. The ring's edge delay against the ideal, taken at each reference cycle, less its mean and slope, is Hann-windowed and transformed (FFTW), and its density is summed from 10 kHz to 100 MHz. This holds the requantizer's shaped residue, the matched INL table's spurs and the fitted FBA/FBB skew.
+
+Each mismatch seed changes the interpolator's INL table and the skew. The seed's INL is the matched dynamic table plus the end-point error of its 16 unit tail currents, units 0 to w - 1 on FBB, from an operating point of the detector under the seed's netlist (drawn by the pdpi bench's rule, so the same devices move by the same offsets). The note on the jitter estimate compares this with the pdpi bench's transient seed tables. The skew is taken at both ends of the div bench's bound, +2 ps and -2 ps, for every seed, since the div bench reports only its worst seed. The run's own spectrum moves by the loop's response to the change of each cycle's interpolated edge, -L/(1 + L) times the transform of (INL_seed(w) - INL(w)) Tvco/16 + (skew - fitted skew) w/16 with w the cycle's weight, so that one run a word serves every seed. The worst word and case are then run again in the event model with the seed's table and skew, and the larger of the two figures is kept.
+
+### Words and figures
+
+The sweep holds 8.0, 8.0005, 8.002, 8.005, 8.01, 8.02, 8.5, 8.825, 8.98, 8.99, 9.002, 9.01 and 9.6, the words near the integers being those whose spurs fall inside the loop's band. jitter_ps is the worst word's sqrt(random^2 + spur^2) with its worst case.
+
+| figure | meaning |
+|---|---|
+| jitter_ps | the row's figure, an estimate |
+| jitter_random_estimate_ps | random jitter at the worst word |
+| jitter_estimate_oscillator_ps, _detector_ps, _filter_ps, _divider_ps, _reference_ps | each source at the worst word |
+| jitter_estimate_oscillator_source_ps | the part of the oscillator's that enters through vs (the ring's source, its gate and the bias) |
+| jitter_spur_ps | fractional spurs and residue at the worst word and case, the larger of the event run and the linear figure |
+| jitter_spur_event_ps, jitter_spur_linear_ps, jitter_spur_matched_ps | the event run, the linear figure, and the matched table with the fitted skew |
+| jitter_worst_word, jitter_worst_seed, jitter_worst_skew_ps | the worst case (seed 0 is the matched table) |
+| spur_largest_dbc, spur_largest_mhz | largest line of the event run between 10 kHz and 100 MHz |
+| vco_free_1mhz_estimate_dbc, vco_flicker_corner_mhz | the free-running ring at 1 MHz and its flicker corner |
+| isf_rms_s_per_c, isf_dc_ratio | rms of h over the kicked nodes, and the ratio of its mean to its rms |
+| jitter_WORD_ps, jitter_spur_WORD_ps, jitter_random_estimate_WORD_ps | each word |
+| jitter_cpu_s | CPU of the bench's jitter part (decks and the command) |
+
+`--spectrum FILE` writes the worst word's output phase noise by source and the spur run's density, which scripts/plot_phase_noise.py plots. `--words` and `--length` change the sweep and the run length.
+
+### Noise file
+
+The noise file is text, one item a line, `#` starts a comment. Densities are the V/sqrt(Hz) that ngspice reports across the sense resistor.
+
+| line | meaning |
+|---|---|
+| `sense_ohm R`, `noise_frequency HZ` | the sense resistance and the .noise frequency |
+| `kick NODE TIME CHARGE`, `edge TIME` | the kicks and the ck rising edges of the sensitivity run |
+| `mirror NODE SOURCE SHIFT` | h(NODE, x) = h(SOURCE, x + SHIFT) (optional) |
+| `terminals DEVICE PLUS MINUS` | the nodes between which a ring device's noise flows (optional) |
+| `source_node NODE` | the ring's supply node, whose share is printed apart (optional) |
+| `ring PHASE NODE DEVICE TOTAL FLICKER` | a ring deck density at a sense and point of the cycle |
+| `detector WEIGHT DEVICE TOTAL FLICKER` | a detector deck density in a state with its share of the cycle |
+| `buffer VRMS SLEW` | a clock stage's integrated noise and the ck slew, V/s |
+| `divider_stages N` | stages from ck to the feedback edges |
+| `reference OFFSET DBC` | the reference's profile, at least two points |
+| `seed N I0 ... I15` | the unit tail currents under seed N |
+| `skew_bound S` | the FBB skew taken at both signs |
+
+A missing key, a number that does not parse, an unknown key, detector states that do not cover the cycle or a kick with no settled edge is an error, and the command exits non-zero.
+
+### Results
+
+The figures below come from `signoff sim signoff/tonra.toml model --corner C` on commit bdae19e (2026-12-21, schematic), with the jitter part run again by benches/noise.sh of commit aad33d7 on each bench's fitted files. They are estimates. The note on the jitter estimate gives each source and the attempts to meet the row.
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| jitter_ps | 6.82 | 5.47 | 6.88 | at most 5.0 (stretch 3.5) |
+| jitter_random_estimate_ps | 6.30 | 5.25 | 6.35 | |
+| jitter_spur_ps | 2.61 | 1.56 | 2.64 | |
+| jitter_worst_word | 8.005 | 8.01 | 8.01 | |
+| jitter_cpu_s | 169.9 | 148.3 | 156.2 | about 180 |
+
+The row is not met. Most of the random part is the ring's noise entering through vs, from the pass gate and the bias on the gate of the ring's fixed source. doc/plots/phase_noise.png shows the output phase noise by source at ff and NFRAC 8.01 with seed 4, from the table beside it.
+
+
 ## Not modelled
 
-Jitter and spurs are not computed yet. The model has no device noise, no supply or temperature drift within a run (the logic bench changes the band table by hand for its time-out case), no mismatch seeds (one INL table a run), and it takes the preset as one resistor onto C1, leaving out the small switch on vctrl.
+The event model itself has no device noise (the jitter estimate adds it through the linearised loop), no supply or temperature drift within a run (the logic bench changes the band table by hand for its time-out case), one INL table a run (the jitter estimate runs each seed's table), and it takes the preset as one resistor onto C1, leaving out the small switch on vctrl.
 
 The model leaves out the slow vctrl tracking path (the track cell), which trims the ring's fixed source so that vctrl returns to vpre while the loop is locked. Its unity-gain frequency around the loop is at most 133 kHz (vco bench at tt, ss, ff and the crossings at 0.665 V, 2026-12-20, schematic), about 1/150 of the least closed-loop bandwidth, so it leaves the bandwidth, the phase margin and the phase-step response as computed. pre holds it at its mid point during band search and gain calibration, and in the 0.3 us after the loop is released it can move the ring by under 0.5 %, which the loop takes up with a few mV of vctrl.

@@ -1,0 +1,54 @@
+# Jitter estimate
+
+The jitter row (at most 5.0 ps, 10 kHz to 100 MHz, worst word, fractional spurs included) is not met. The estimate is 6.82 ps at tt, 5.47 ps at ss and 6.88 ps at ff, and in each corner the ring's noise entering through its supply node vs makes most of it. A 5 pF capacitor on the gate of the ring's fixed source brings every corner under the row in the same estimate. It is a change to the oscillator, which is not made here.
+
+## Runs
+
+Each corner's model bench was run with `signoff sim signoff/tonra.toml model --corner C` on commit bdae19e (2026-12-21, schematic). The first sensitivity run of those benches started its kicks 4 ns after the ring's start, before the ring had settled (see below), so benches/noise.sh of commit aad33d7 was run again on each bench's own fitted files (`sh benches/noise.sh PARAMS BAND VCTRL` with that run's header, netlist and directory). The fits are the same in both commits. All figures are estimates from the model.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| jitter_ps | 6.82 | 5.47 | 6.88 |
+| worst word, seed, skew | 8.005, 6, -2 ps | 8.01, 5, +2 ps | 8.01, 4, -2 ps |
+| random, of it | 6.30 | 5.25 | 6.35 |
+| oscillator | 6.15 | 5.10 | 6.19 |
+| oscillator through vs | 6.12 | 5.02 | 6.18 |
+| detector, buffer and bias | 1.38 | 1.24 | 1.42 |
+| filter resistor | 0.11 | 0.12 | 0.10 |
+| divider | 0.04 | 0.07 | 0.02 |
+| reference (assumed source) | 0.06 | 0.06 | 0.06 |
+| fractional spurs and residue | 2.61 | 1.56 | 2.64 |
+| the same, matched table | 1.77 | 1.00 | 1.70 |
+| largest line | -28.2 dBc at 2.5 MHz | -32.3 dBc at 5 MHz | -27.5 dBc at 5 MHz |
+| free-running ring at 1 MHz | -69.7 dBc/Hz | -71.9 dBc/Hz | -69.2 dBc/Hz |
+| jitter_cpu_s | 169.9 (17 words) | 148.3 | 156.2 |
+
+The tt rerun swept 17 words, and the sweep was then cut to 13 to keep the jitter part under 3 CPU minutes. The 4 words left out (8.0002, 8.001, 8.998 and 9.005) came within 0.06 ps of their neighbours at tt. The linear figure for the spurs and the event model's own run of the worst case agreed within 0.01 ps at every corner.
+
+## Largest source
+
+The ring's sensitivity to charge on vs is about -580 s/C at tt, the same at both kicks, so a current noise into vs moves the ring's frequency directly. At the vs sense of the ring deck the largest densities at 10 MHz are those of the pass gate that carries vbpv to the fixed source's gate (Nfgn 1.2e-10 A/sqrt(Hz), Nfgp 5.2e-11) and of the bias's core and vbpv devices (Ncorep2 8.3e-11, Nvbpvsrc 5.8e-11, Rcore 5.1e-11), each multiplied by the fixed source's transconductance. The ring's own stages give about 1.7e-11 a device. The oscillator's share through vs is 6.1 of its 6.2 ps at tt.
+
+## Attempts
+
+Each attempt adds capacitors to a copy of the run's netlist and runs the noise decks again on the same sensitivity run (the capacitors do not move the ring's edges, since vbpv is held in that deck). None of them is in the circuits.
+
+| attempt | tt | ss | ff |
+|---|---|---|---|
+| 1. 5 pF from the fixed source's gate (gfix) to vdd in the oscillator, a pole of the pass gate's resistance near a few MHz | 3.33 ps (oscillator 1.53) | 2.36 ps (oscillator 1.27) | 3.68 ps (oscillator 2.13) |
+| 2. attempt 1 and 10 pF from the detector's tail gate line (vtail) to vss | 3.11 ps (detector 0.70) | not run | not run |
+| 3. 20 pF on gfix and 10 pF on vtail | 2.83 ps (oscillator 0.83) | not run | not run |
+
+With attempt 1 the row is met at every corner and the stretch row at tt and ss. The fractional spurs (2.6 ps at tt and ff) are then the largest part. The white noise of each device is taken from 10 MHz and assumed flat, so the attempts' low-pass on gfix is counted as if it held across the band, which favours them above the pole and penalises them below it, where the loop suppresses the ring anyway.
+
+## Ring not settled before the kicks
+
+The first sensitivity runs started their kicks 4 ns after the ring's start. At ss the ring started only at 5.1 ns and its period was still falling from 245.7 to 225.5 ps over the first kicks, so the period drift read as a sensitivity of about 6100 s/C, ten times the tt figure, and the estimate came to 18.9 ps. At tt the lead's period still moved from 226.81 to 226.39 ps and gave 7.44 ps. The kicks now start 10 ns after the ring's start, after 10 free periods, and tonra-model jitter fails when the two halves of that lead differ in period by more than 3e-4.
+
+## Seed INL from unit currents
+
+The estimate takes each seed's INL as the matched dynamic table plus the end-point error of its 16 unit tail currents from an operating point. At ss, against the pdpi bench's transient seed tables with out at the window's low end (`signoff sim signoff/tonra.toml pdpi --corner ss`, 2026-12-20, the netlist of that run), the seed-induced part of the INL (seed table less the matched table) and the operating-point estimate differ by 0.004 to 0.008 LSB rms over the 17 codes for all 10 seeds, while that part itself is 0.012 to 0.043 LSB rms. The largest INL of each seed agrees within 0.011 LSB. The operating points were taken at vctrl 0.2230 V with the run's own netlist and the pdpi bench's seed rule.
+
+## Left out
+
+The FBA/FBB skew of each seed is not simulated. The div bench's rows bound it at 2 ps, and both signs of that bound are taken for every seed. The band bank's switches and plates reach the ring only through its capacitors and are not counted. The ring's noise is taken at the bench's own lock point and serves every word. The divider is four clock stages, each at its trip point, which is an upper estimate.
