@@ -104,7 +104,7 @@ settled() {
 }
 
 # band search: step from band 15 down to band 0 at vpre, one segment at a time. The first
-# window opens once the ring has started and its virtual supply has settled.
+# window opens at 16 ns, when the ring alone is within 0.02 % of its final frequency.
 FIRST=16
 SETTLE=1.5
 WINDOW=1

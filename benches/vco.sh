@@ -19,8 +19,9 @@ COUNT=3
 # times in ns. Every deck runs several bands in turn; each point settles for 2 ns and is
 # measured over 1.5 ns. At ss the bias takes about 18 ns to settle after the supply ramp
 # (its long mirrors load the core), so a deck with the bias in it opens its first window at
-# FIRST_BIAS, and a deck fed from the bias's operating point at FIRST_RING. Every deck
-# checks that the 1.5 ns before its first window ran at the same frequency as the window.
+# FIRST_BIAS. A deck fed from the bias's operating point opens at FIRST_RING, when the ring
+# alone is within 0.02 % of its final frequency. Every deck checks that the 1.5 ns before
+# its first window ran at the same frequency as the window.
 FIRST_BIAS=20
 FIRST_RING=16
 SETTLE=2

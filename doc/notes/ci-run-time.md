@@ -6,10 +6,10 @@ Every bench runs single-threaded, and with eight of them at once on 8 cores each
 
 | bench | tt | ss | ff | crossings in CI | all corners |
 |---|---|---|---|---|---|
-| vco | 14.9 | 11.2 | 14.5 | 9.7 (ss, -40 °C, 0.665 V), 11.9 (ff, 125 °C, 0.665 V) | 62.2 |
+| vco (in parentheses, one job after the change of 2026-12-21, see the note on the run time of the oscillator and driver benches) | 14.9 (7.3) | 11.2 (5.3) | 14.5 (6.3) | 9.7 (2.9) (ss, -40 °C, 0.665 V), 11.9 (2.8) (ff, 125 °C, 0.665 V) | 62.2 (24.6) |
 | pdpi | 14.6 | 14.8 | 14.8 | | 44.2 |
 | div | 7.5 | 6.7 | 7.2 | | 21.4 |
-| driver | 4.1 | 3.8 | 3.9 | | 11.8 |
+| driver (in parentheses, as for vco) | 4.1 (1.4) | 3.8 (1.8) | 3.9 (1.9) | | 11.8 (5.1) |
 | model (fits and the model's figures) | 15.0 | 14.7 | 16.1 | | 45.7 |
 | loop (fits, settling run, ten-cycle run) | 26.4 | 25.6 | 26.7 | | 78.8 |
 | logic (logic bench and reset test) | under 0.1 | | | | |
