@@ -70,10 +70,14 @@ Tone tone(double sine, double cosine)
     return {sine, cosine, std::hypot(sine, cosine)};
 }
 
-// polynomial of degree 2 in x, then sine and cosine at w1 and w2 of tau
+// a cubic in x, which takes out the loop's settling over a short window, then sine and cosine
+// at w1 and w2 of tau
+constexpr std::size_t first_tone = 4;
+
 Row regressors(double x, double tau, double w1, double w2)
 {
-    return {1.0, x, x * x, std::sin(w1 * tau), std::cos(w1 * tau), std::sin(w2 * tau), std::cos(w2 * tau)};
+    return {1.0, x, x * x, x * x * x, std::sin(w1 * tau), std::cos(w1 * tau), std::sin(w2 * tau),
+            std::cos(w2 * tau)};
 }
 
 bool parse_number(const std::string& word, double& value)
@@ -247,8 +251,8 @@ EdgeSpurs edge_spurs(const Samples& rising, double fref, double from, double to)
     spurs.edges = static_cast<int>(edges.size());
     spurs.period = slope * estimate;
     spurs.residual_rms = std::sqrt(squares / count) * estimate;
-    spurs.first = tone(scale * c[3], scale * c[4]);
-    spurs.second = tone(scale * c[5], scale * c[6]);
+    spurs.first = tone(scale * c[first_tone], scale * c[first_tone + 1]);
+    spurs.second = tone(scale * c[first_tone + 2], scale * c[first_tone + 3]);
     return spurs;
 }
 
@@ -281,7 +285,7 @@ Ripple ripple_tones(const Samples& t, const Samples& v, double fref, double from
         y.push_back(value);
     }
     const Row c = least_squares(rows, y);
-    return {tone(c[3], c[4]), tone(c[5], c[6])};
+    return {tone(c[first_tone], c[first_tone + 1]), tone(c[first_tone + 2], c[first_tone + 3])};
 }
 
 double sideband_dbc(double phi)

@@ -65,8 +65,8 @@ A column may be named as written (v(xdut.outp), vdd#branch) or bare (xdut.outp).
                                         and 2 fref (named 1 and 2): phi1_rad, phi1_sin_rad,
                                         phi1_cos_rad, spur1_dbc and the same for 2, from a fit
                                         of the rising clock edges in the window (a whole number
-                                        of reference periods) to a quadratic in the edge count
-                                        plus both tones; with --vctrl, ripple1_mv, ripple2_mv,
+                                        of reference periods) to a cubic in the edge count plus
+                                        both tones; with --vctrl, ripple1_mv, ripple2_mv,
                                         ripple_spur1_dbc, ripple_spur2_dbc; with --scale, every
                                         level again as NAME_scaled_dbc, raised by 20 log10(R)
   lock-point BANDS GAINS --target HZ --vpre V --up V --down V --fref HZ --window-low V

@@ -98,6 +98,18 @@ void ramp_is_removed()
     CHECK_NEAR(spurs.second.amplitude, 0, 2e-5);
 }
 
+// a settling loop rings at 20 MHz with 0.3 rad while the 500 MHz tone is 0.02 rad; over the
+// four-cycle window the cubic takes the ringing out
+void ringing_is_removed()
+{
+    const auto phi = [](double t) {
+        return 0.3 * std::sin(2 * pi * 20e6 * (t - start) + 1.0) + sine(0.02, fref)(t);
+    };
+    const tonra::EdgeSpurs spurs = tonra::edge_spurs(clock(phi), fref, start, stop);
+    CHECK_NEAR(tonra::sideband_dbc(spurs.first.amplitude), -40.0, 0.05);
+    CHECK_NEAR(spurs.second.amplitude, 0, 1e-4);
+}
+
 // vctrl with 2 mV at 500 MHz and 0.5 mV at 1 GHz on a drift of 1 mV a ns, on an uneven time step
 void ripple()
 {
@@ -222,6 +234,7 @@ int main()
     tone_at_twice_the_reference();
     two_tones();
     ramp_is_removed();
+    ringing_is_removed();
     ripple();
     bad_windows();
     lock_point_in_band_nine();
