@@ -73,7 +73,7 @@ Deck times are in seconds. At tt both ends of the temperature range are other en
 | driver, ss | 3.2 | 1.8 |
 | driver, ff | 3.6 | 1.9 |
 
-The committed vco run at tt was stopped after its tt point, because `signoff sim` without `--at` went on to the tt point at both crossings, so its time is the span between the first and last files of the point. The crossing runs after the change are of commit c88b74c. Commit 49c03f0 changes only the drift tables, which a crossing does not run. In the driver bench the search deck fell from 70.5 to 31.5 s at tt and the drive deck from 123.1 to 51.7 s.
+The committed vco run at tt was stopped after its tt point, because `signoff sim` without `--at` went on to the tt point at both crossings, so its time is the span between the first and last files of the point. The crossing runs after the change are of commit c88b74c. Commit 49c03f0 changes only the drift tables, which a crossing does not run. In the driver bench the search deck fell from 70.5 to 31.5 s at tt and the drive deck from 123.1 to 51.7 s. Runs of commit 01ead8d at tt, whose benches differ from those above in comments only, printed the same figures digit for digit in 6.0 CPU minutes (vco) and 1.5 (driver), which shows the spread of the shared machine.
 
 `signoff/tonra.toml` now gives the vco bench 22 minutes and the driver bench 6, about three times the slowest run above.
 
