@@ -76,7 +76,7 @@ private:
     int line_ = 0;
 };
 
-// fields each key takes after itself; zero for a variable count checked below
+// fields each key takes after itself
 const std::map<std::string, std::size_t> fields = {
     {"sense_ohm", 1},  {"noise_frequency", 1}, {"kick", 3},     {"edge", 1},
     {"mirror", 3},     {"terminals", 3},       {"ring", 5},     {"detector", 4},

@@ -269,7 +269,7 @@ A missing key, a number that does not parse, an unknown key, detector states tha
 
 ### Results
 
-The figures below come from `signoff sim signoff/tonra.toml model --corner C` on commit bdae19e (2026-12-21, schematic), with the jitter part run again by benches/noise.sh of commit aad33d7 on each bench's fitted files. They are estimates. The note on the jitter estimate gives each source and the attempts to meet the row.
+The figures below come from `signoff sim signoff/tonra.toml model --corner C` on commit be907e2 (2026-12-21, schematic). They are estimates. The note on the jitter estimate gives each source and the attempts to meet the row.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
@@ -277,7 +277,7 @@ The figures below come from `signoff sim signoff/tonra.toml model --corner C` on
 | jitter_random_estimate_ps | 6.30 | 5.25 | 6.35 | |
 | jitter_spur_ps | 2.61 | 1.56 | 2.64 | |
 | jitter_worst_word | 8.005 | 8.01 | 8.01 | |
-| jitter_cpu_s | 169.9 | 148.3 | 156.2 | about 180 |
+| jitter_cpu_s | 107.3 | 106.8 | 126.1 | about 180 |
 
 The row is not met. Most of the random part is the ring's noise entering through vs, from the pass gate and the bias on the gate of the ring's fixed source. doc/plots/phase_noise.png shows the output phase noise by source at ff and NFRAC 8.01 with seed 4, from the table beside it.
 

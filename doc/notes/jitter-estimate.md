@@ -4,7 +4,7 @@ The jitter row (at most 5.0 ps, 10 kHz to 100 MHz, worst word, fractional spurs 
 
 ## Runs
 
-Each corner's model bench was run with `signoff sim signoff/tonra.toml model --corner C` on commit bdae19e (2026-12-21, schematic). The first sensitivity run of those benches started its kicks 4 ns after the ring's start, before the ring had settled (see below), so benches/noise.sh of commit aad33d7 was run again on each bench's own fitted files (`sh benches/noise.sh PARAMS BAND VCTRL` with that run's header, netlist and directory). The fits are the same in both commits. All figures are estimates from the model.
+Each corner's model bench was run with `signoff sim signoff/tonra.toml model --corner C` on commit be907e2 (2026-12-21, schematic). All figures are estimates from the model.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -21,9 +21,9 @@ Each corner's model bench was run with `signoff sim signoff/tonra.toml model --c
 | the same, matched table | 1.77 | 1.00 | 1.70 |
 | largest line | -28.2 dBc at 2.5 MHz | -32.3 dBc at 5 MHz | -27.5 dBc at 5 MHz |
 | free-running ring at 1 MHz | -69.7 dBc/Hz | -71.9 dBc/Hz | -69.2 dBc/Hz |
-| jitter_cpu_s | 169.9 (17 words) | 148.3 | 156.2 |
+| jitter_cpu_s | 107.3 | 106.8 | 126.1 |
 
-The tt rerun swept 17 words, and the sweep was then cut to 13 to keep the jitter part under 3 CPU minutes. The 4 words left out (8.0002, 8.001, 8.998 and 9.005) came within 0.06 ps of their neighbours at tt. The linear figure for the spurs and the event model's own run of the worst case agreed within 0.01 ps at every corner.
+An earlier sweep of 17 words took up to 170 CPU seconds at tt and was cut to 13. The 4 words left out (8.0002, 8.001, 8.998 and 9.005) came within 0.06 ps of their neighbours at tt. The linear figure for the spurs and the event model's own run of the worst case agreed within 0.01 ps at every corner.
 
 ## Largest source
 
@@ -43,7 +43,7 @@ With attempt 1 the row is met at every corner and the stretch row at tt and ss. 
 
 ## Ring not settled before the kicks
 
-The first sensitivity runs started their kicks 4 ns after the ring's start. At ss the ring started only at 5.1 ns and its period was still falling from 245.7 to 225.5 ps over the first kicks, so the period drift read as a sensitivity of about 6100 s/C, ten times the tt figure, and the estimate came to 18.9 ps. At tt the lead's period still moved from 226.81 to 226.39 ps and gave 7.44 ps. The kicks now start 10 ns after the ring's start, after 10 free periods, and tonra-model jitter fails when the two halves of that lead differ in period by more than 3e-4.
+The first sensitivity runs (the same benches on commit bdae19e) started their kicks 4 ns after the ring's start. At ss the ring started only at 5.1 ns and its period was still falling from 245.7 to 225.5 ps over the first kicks, so the period drift read as a sensitivity of about 6100 s/C, ten times the tt figure, and the estimate came to 18.9 ps. At tt the lead's period still moved from 226.81 to 226.39 ps and gave 7.44 ps. The kicks now start 10 ns after the ring's start, after 10 free periods, and tonra-model jitter fails when the two halves of that lead differ in period by more than 3e-4.
 
 ## Seed INL from unit currents
 
