@@ -229,6 +229,24 @@ int main()
         CHECK_THROWS(band_variance(std::vector<double>(8, 1.0), rate, 10e3, 100e6), tonra::MeasureError);
     }
 
+    // the loop answers a slow move of the interpolated edge with the opposite move of the ring,
+    // which cancels a ring timing equal to the move and doubles one of the other sign
+    {
+        const double rate = 500e6;
+        LockedRun run{};
+        run.timing = sine(50000, rate, 100e3, 1e-12);
+        const std::vector<double> extra = run.timing;
+        const double alone = band_variance(run.timing, rate, 10e3, 100e6);
+        const double left = band_variance(perturbed_spectrum(run, second_order(), extra, rate), 50000, rate, 10e3, 100e6);
+        CHECK(left < 1e-4 * alone);
+        std::vector<double> opposite;
+        for (const double value : extra)
+            opposite.push_back(-value);
+        const double doubled = band_variance(perturbed_spectrum(run, second_order(), opposite, rate), 50000, rate, 10e3, 100e6);
+        CHECK_NEAR(doubled / alone, 4.0, 0.01);
+        CHECK_THROWS(perturbed_spectrum(run, second_order(), std::vector<double>(10, 0.0), rate), tonra::MeasureError);
+    }
+
     // a seed's INL: unit 0 16 % strong
     {
         std::array<double, units> currents{};
