@@ -594,9 +594,59 @@ drift_figures() {
     awk -f benches/vco_drift.awk -v low="$LOW" -v high="$HIGH" "$@" || die "drift figures incomplete"
 }
 
+# tracking cell under every fixed seed applied to the cell alone: the vctrl offset from vpre at
+# which the ota leaves the integrator still. A locked loop settles there instead of at vpre, so
+# the worst offset comes off the drift margin, which already holds the matched offset (counted
+# twice, a few mV). A dc sweep, because a cold operating point does not converge under every
+# seed at ff.
+track_offsets() {
+    : > "$SIGNOFF_DIR/track_offsets.txt"
+    seed=1
+    while [ "$seed" -le "$SEEDS" ]; do
+        mismatch_cells "$seed" "track_seed$seed" track
+        cat > "$SIGNOFF_DIR/track_seed$seed.sp" <<DECK
+* tracking cell ota offset, seed $seed, corner $CORNER
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_DIR/track_seed$seed.cells
+
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Xbias vdd vss vdd vss vdd vdd vss vss vbn vbp vbpv vpre bias
+Vcopy vdd_copy 0 {vdd}
+Nring ring vbpv vdd_copy vdd_copy pmos_slvt l=168n nfin=448 asej=6.272e-13 adej=6.272e-13 psej=2.429e-05 pdej=2.429e-05
+Vring ring 0 0.28
+Ven track_en 0 {vdd}
+Vpre pre 0 0
+Vctl vctrl vpre 0
+Xtrack vdd vss track_en pre vctrl vpre vbpv trim track
+Vtrim trim vpre 0
+.control
+dc vctl -0.06 0.06 0.0025
+meas dc offset when i(vtrim)=0
+echo "$seed \$&offset" >> track_offsets.txt
+.endc
+.end
+DECK
+        run_spice "track_seed$seed.sp"
+        seed=$((seed + 1))
+    done
+    awk -v seeds="$SEEDS" '
+        $2 ~ /^-?[0-9.]+(e[-+]?[0-9]+)?$/ { value = ($2 < 0 ? -$2 : $2) * 1000; if (value > worst) worst = value; count++ }
+        END {
+            if (count != seeds) exit 1
+            printf "track_offset_seeds_mv = %.2f\n", worst
+        }' "$SIGNOFF_DIR/track_offsets.txt" || die "the tracking cell's offset is missing under some seeds"
+}
+
 # the crossings are judged on the range alone
 if at_own_corner; then
-    drift_figures
+    drift_figures > "$SIGNOFF_DIR/drift.fig"
+    cat "$SIGNOFF_DIR/drift.fig"
+    track_offsets > "$SIGNOFF_DIR/track_offset.fig"
+    cat "$SIGNOFF_DIR/track_offset.fig"
+    margin=$(figure "$SIGNOFF_DIR/drift.fig" drift_margin_mv) || die "no drift margin"
+    offset=$(figure "$SIGNOFF_DIR/track_offset.fig" track_offset_seeds_mv) || die "no tracking offset"
+    echo "drift_margin_seeds_mv = $(awk -v m="$margin" -v o="$offset" 'BEGIN { printf "%.2f", m - o }')"
 else
     echo "note: $CORNER at $TEMP C and $VDD V is a crossing, so the drift and tracking tables are not run" >&2
 fi
