@@ -98,3 +98,7 @@ The times are wall times of one job on the shared machine, against 9:14, 7:15 an
 - The loop bench's ten-cycle run has the cell in the top level. It starts without an operating point and sets trim to vpre in its initial conditions, because a trim left at 0 V would put the ring source up to 23 % high. In the CI run of 2026-12-20 on commit c8a53a9 it corrected 92.1, 89.6 and 103.2 % of its first phase error at tt, ss and ff, and the loop drew 3.23 mW at tt (3.18 mW without the cell in a run of the same deck earlier that day). Over ten reference cycles the integrator cannot move, so these runs do not show the path tracking.
 - At ff the vco bench's time rose by 3.3 minutes, more than the 1.5 minutes a corner that was aimed at (see the figures). Running the trim ends in every other band only, with the reach taken as flat between them (it varies by under 0.3 % between bands at tt), would halve the added time.
 - The pdpi bench was not rerun. It does not include the cell.
+
+## Offset under mismatch
+
+A locked loop with the tracking path settles where the ota leaves the integrator still, which is vpre plus the ota's offset. The vco bench now finds that offset under every fixed seed applied to the tracking cell alone, from a dc sweep of vctrl around vpre with trim held at vpre (a cold operating point did not converge under seed 2 at ff), and takes the worst off the drift margin as the row lock_over_temperature_seeds. `signoff sim signoff/tonra.toml vco --corner ff` (2026-12-21, schematic, commit ee92e62's bench) gave offsets of -15.6 to 31.2 mV over the 10 seeds (seed 8 the worst) and 64.1 mV of margin against the matched 95.2 mV. Seed 8 gave 32.1 and 32.7 mV at tt and ss in the same deck outside the bench.
