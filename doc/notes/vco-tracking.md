@@ -93,7 +93,7 @@ The times are wall times of one job on the shared machine, against 9:14, 7:15 an
 
 ## Not run or not met
 
-- The OTA's offset under mismatch was not run. Its input pair (lvt, 4 fins, l = 168 nm) and mirrors give an estimated input offset of about 12 mV (one sigma), which would move the tracked vctrl from vpre by as much and take up to about 36 mV (three sigma) from drift_margin_mv. The steering pair's mismatch only moves the trim's balance point, which the integrator takes out.
+- The OTA's offset under mismatch was first estimated at about 12 mV (one sigma) from its input pair (lvt, 4 fins, l = 168 nm) and mirrors. It is now run under every fixed seed (see the offset under mismatch, below). The steering pair's mismatch only moves the trim's balance point, which the integrator takes out.
 - The noise that the steering pair and its mirror add to the vbpv node was not estimated. It enters the ring through the 2 ns pole at the source gate, and the loop suppresses it within its bandwidth.
 - The loop bench's ten-cycle run has the cell in the top level. It starts without an operating point and sets trim to vpre in its initial conditions, because a trim left at 0 V would put the ring source up to 23 % high. In the CI run of 2026-12-20 on commit c8a53a9 it corrected 92.1, 89.6 and 103.2 % of its first phase error at tt, ss and ff, and the loop drew 3.23 mW at tt (3.18 mW without the cell in a run of the same deck earlier that day). Over ten reference cycles the integrator cannot move, so these runs do not show the path tracking.
 - At ff the vco bench's time rose by 3.3 minutes, more than the 1.5 minutes a corner that was aimed at (see the figures). Running the trim ends in every other band only, with the reach taken as flat between them (it varies by under 0.3 % between bands at tt), would halve the added time.
