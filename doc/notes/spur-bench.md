@@ -65,6 +65,16 @@ Both rows are met at every corner, by 11 dB or more. The 500 MHz line is the lar
 
 The choice of 8.5 was checked against the neighbouring word 8.45 at ff with `SPUR_WORDS=8.45` on the same copy. 8.45 rounds down to 8 half periods, 53.3 ps short, and read -53.6 dBc at 500 MHz and -42.8 dBc at 1 GHz, against -43.3 and -42.0 dBc at 8.5. At 8.5 the modulator alternates the weights 0 and 8, and the second harmonic of that 250 MHz pattern falls on 500 MHz, which adds to the high-time line.
 
+The words of design review DR-7 were also run at ff outside CI, with `SPUR_WORDS="9.0 9.25 9.6"` on the same copy. Together with the bench's own run they give, in dBc after the scale:
+
+| NFRAC | 8.45 | 8.5 | 8.825 | 9.0 | 9.25 | 9.6 |
+|---|---|---|---|---|---|---|
+| band, gain code | 4, 0 | 4, 0 | 5, 0 | 6, 0 | 7, 0 | 8, 0 |
+| 500 MHz | -53.6 | -43.3 | -45.8 | -51.5 | -53.5 | -45.0 |
+| 1 GHz | -42.8 | -42.0 | -42.4 | -42.1 | -42.5 | -42.8 |
+
+8.5 gives the largest 500 MHz line of these words, as the high-time rule picks it. The 1 GHz line moves by under 1 dB across the words, since it comes from the XOR's ripple at twice the reference, which the word does not change.
+
 ## CPU time
 
 The bench's CPU time is the sum over its ngspice runs, printed as cpu_scan_s, w1_cpu_s, w2_cpu_s and cpu_s. In the runs above, with three to seven other simulations sharing the 8 cores, it took:
