@@ -63,7 +63,7 @@ The figures below come from `signoff sim signoff/tonra.toml spur --corner C -j 1
 
 Both rows are met at every corner, by 11 dB or more. The 500 MHz line is the larger at 8.5 at every corner. The 1 GHz line is the larger at 8.825 at tt and ss, and at 8.5 by 0.4 dB at ff. At 1 GHz the vctrl cross-check reads 6 to 13 dB above the edges, which is about the VS pole's attenuation, and at 500 MHz the two agree within 3 dB at 8.5. At 8.825 the edges read the 500 MHz line 7 to 9 dB above vctrl, since the four-cycle window also holds the word's fractional lines.
 
-The choice of 8.5 was checked against the neighbouring word 8.45 at ff with `SPUR_WORDS=8.45` on the same copy. 8.45 rounds down to 8 half periods, 53.3 ps short, and read -53.6 dBc at 500 MHz and -42.8 dBc at 1 GHz, against -43.3 and -42.0 dBc at 8.5. At 8.5 the modulator alternates the weights 0 and 8, and the second harmonic of that 250 MHz pattern falls on 500 MHz, which adds to the high-time line.
+The choice of 8.5 was checked against the neighbouring word 8.45 at ff with `SPUR_WORDS=8.45` on the same copy. 8.45 rounds down to 8 half periods, 53.3 ps short, and read -53.6 dBc at 500 MHz and -42.8 dBc at 1 GHz, against -43.3 and -42.0 dBc at 8.5. At 8.5 the modulator alternates the weights 0 and 8, and the second harmonic of that 250 MHz pattern falls on 500 MHz. Since 8.45, with nearly the same high-time offset, reads 10 dB lower, most of the line at 8.5 comes from this pattern and not from the high time.
 
 The words of design review DR-7 were also run at ff outside CI, with `SPUR_WORDS="9.0 9.25 9.6"` on the same copy. Together with the bench's own run they give, in dBc after the scale:
 
@@ -77,7 +77,7 @@ The words of design review DR-7 were also run at ff outside CI, with `SPUR_WORDS
 
 ## CPU time
 
-The bench's CPU time is the sum over its ngspice runs, printed as cpu_scan_s, w1_cpu_s, w2_cpu_s and cpu_s. In the runs above, with three to seven other simulations sharing the 8 cores, it took:
+The bench's CPU time is the sum over its ngspice runs, printed as cpu_scan_s, w1_cpu_s, w2_cpu_s and cpu_s. In the runs above, with other simulations sharing the 8 cores (a load of 4 to 7), it took:
 
 | corner | scan (s) | 8.825 (s) | 8.5 (s) | whole (s) | a word (min) |
 |---|---|---|---|---|---|
@@ -85,4 +85,4 @@ The bench's CPU time is the sum over its ngspice runs, printed as cpu_scan_s, w1
 | ss | 69.2 | 100.3 | 98.7 | 268.2 | 2.2 |
 | ff | 72.7 | 203.8 | 158.8 | 435.4 | 3.6 |
 
-An earlier ff run of the same decks on a lighter machine took 351.8 s, 2.9 minutes a word, so the ff figure varies by about a quarter with the load, and it can pass the 3.5 minutes a word of the CI budget. The loop run of the whole top takes about 7 s of CPU a simulated nanosecond, and its operating point about 2 s. The bench's minutes are three times the slowest corner.
+The budget of 3.5 CPU minutes a word is met at tt and ss and missed at ff in these runs. An ff run of the same bench on the working tree half an hour earlier, with fewer jobs on the machine, took 351.8 s (2.9 minutes a word), so the ff figure moves by about a quarter with the load. The loop run of the whole top takes about 7 s of CPU a simulated nanosecond, and its operating point about 2 s. The bench's minutes are three times the slowest corner.
