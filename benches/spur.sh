@@ -454,7 +454,7 @@ $(bit=0; while [ "$bit" -le 15 ]; do
     bit=$((bit + 1))
 done)
 let start = fba_last + weight * $(calc "1 / $target") / 16 + $(calc "$TREF - $TREF / 4")
-if start lt $(calc "$PLACE_AT + 0.1e-9")
+if start lt $(calc "$PLACE_AT + 0.02e-9")
     let start = start + $TREF
 end
 let finish = start + $(calc "($SETTLE_CYCLES + $MEASURE_CYCLES) * $TREF + 50e-12")
