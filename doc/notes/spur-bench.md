@@ -61,11 +61,11 @@ The figures below come from `signoff sim signoff/tonra.toml spur --corner C -j 1
 | vctrl cross-check, 500 MHz and 1 GHz | -46.1, -38.3 | -49.1, -41.6 | -44.4, -35.9 |
 | edge fit residual (ps rms), 8.825 and 8.5 | 0.15, 0.10 | 0.16, 0.06 | 0.13, 0.10 |
 
-Both rows are met at every corner, by 11 dB or more. The 500 MHz line is the larger at 8.5 at every corner. The 1 GHz line is the larger at 8.825 at every corner, by 0.1 to 0.9 dB. At 1 GHz the vctrl cross-check reads 6 to 13 dB above the edges, which is about the VS pole's attenuation, and at 500 MHz the two agree within 3 dB at 8.5. At 8.825 the edges read the 500 MHz line 7 to 9 dB above vctrl, since the four-cycle window also holds the word's fractional lines.
+Both rows are met at every corner, by 11 dB or more. The 500 MHz line is the larger at 8.5 at every corner. The 1 GHz lines of the two words lie within 1 dB of each other at every corner. At 1 GHz the vctrl cross-check reads 6 to 13 dB above the edges, which is about the VS pole's attenuation, and at 500 MHz the two agree within 3 dB at 8.5. At 8.825 the edges read the 500 MHz line 7 to 9 dB above vctrl, since the four-cycle window also holds the word's fractional lines.
 
 The choice of 8.5 was checked against the neighbouring word 8.45 at ff with `SPUR_WORDS=8.45` on the same copy. 8.45 rounds down to 8 half periods, 53.3 ps short, and read -53.6 dBc at 500 MHz and -42.8 dBc at 1 GHz, against -43.3 and -42.0 dBc at 8.5. At 8.5 the modulator alternates the weights 0 and 8, and the second harmonic of that 250 MHz pattern falls on 500 MHz. Since 8.45, with nearly the same high-time offset, reads 10 dB lower, most of the line at 8.5 comes from this pattern and not from the high time.
 
-The words of design review DR-7 were also run at ff outside CI, with `SPUR_WORDS="9.0 9.25 9.6"` on the same copy. Together with the bench's own run they give, in dBc after the scale:
+The words of design review DR-7 were also run at ff outside CI, with `SPUR_WORDS="9.0 9.25 9.6"` on the same copy, before the change of the reference start (their references at 9.0 and 9.25 started one cycle later than the bench now starts them, which leaves one cycle more of settling). Together with the bench's own run they give, in dBc after the scale:
 
 | NFRAC | 8.45 | 8.5 | 8.825 | 9.0 | 9.25 | 9.6 |
 |---|---|---|---|---|---|---|
