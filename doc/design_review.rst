@@ -55,8 +55,8 @@ The plan was reviewed before design work by readers who had only the requirement
    * - DR-9
      - 0.2 LSB rms of INL is 4.0 ps through the closed-loop peak, and the budget came to 4.46 ps against 5 ps.
      - degrades jitter margin
-     - Design target 0.15 LSB rms for the worst seed at every corner.
-     - pdpi bench INL. Pending: the model's jitter sweep with the worst seed's table.
+     - Design target 0.15 LSB rms for the worst seed at every corner. The first detector reached 0.20 to 0.24 LSB, because its tails' output conductance took in out's 1 GHz ripple and dmy's wander with the code. The on steering switch of each unit is now its tail's cascode (see the note on the PD-PI's INL rms).
+     - Project row pdpi_inl_rms on the pdpi bench, the worst INL rms over the fixed seeds and both window ends: 0.112, 0.134 and 0.096 LSB at tt, ss and ff. Pending: the model's jitter sweep with the worst seed's table.
    * - DR-10
      - Sixteen kit flip-flops in WREG put about 850 FinFETs in the loop deck, 14 to 35 minutes a corner.
      - blocks CI time

@@ -21,7 +21,7 @@ Figures are from the CI run of `bash .ci/run` on a clean clone on 2026-12-20 (co
 | range_low (GHz) | at most 4.0 | 2.940 | 2.417 | 3.624 | schematic, vco bench | met |
 | range_high (GHz) | at least 4.8 | 5.631 | 5.000 | 6.214 | schematic, vco bench | met |
 | band_overlap (%) | at least 30 | 56.8 | 32.7 | 69.6 | schematic, vco bench | met |
-| pdpi_inl (LSB, worst of 10 seeds and both window ends) | at most 0.5 | 0.320 | 0.297 | 0.365 | schematic, pdpi bench | met |
+| pdpi_inl (LSB, worst of 10 seeds and both window ends) | at most 0.5 | 0.173 | 0.212 | 0.160 | schematic, pdpi bench of 2026-12-21 | met |
 | spur_500m, spur_1g (dBc) | at most -32 | | | | | pending: the spur bench is not built yet |
 | driver_edge (ps) | at most 25 | 11.2 | 19.4 | 6.7 | schematic, driver bench | met |
 | driver_duty (%) | 45 to 55 | 51.0 | 51.7 | 50.5 | schematic, driver bench | met |
@@ -41,7 +41,7 @@ Figures are from the CI run of `bash .ci/run` on a clean clone on 2026-12-20 (co
 | flow_setup, flow_hold, flow_drc, power_logic | slack at least 0, 0 violations, at most 32 mW | | | | | pending: the flow script is not built yet |
 | ip_power_mw (goal) | at most 32 | | | | | pending: needs power_logic |
 
-The model bench sweeps the calibrated loop over NFRAC 8.0, 8.5, 8.825, 9.0, 9.6 and the vpre word of every band in range, each at its lock point and at both ends of the usable window. The loop bench runs at NFRAC 8.825 in the band and gain code that the model's cold start picks (10 and 1 at tt, 13 and 3 at ss, 5 and 0 at ff), and measures lock over the last 40 reference cycles of the settling run, 220 to 340 ns after a 100 ps step taken from lock. The INL is taken at both ends of the usable window (0.223 and 0.477 V at tt and ss, 0.232 and 0.468 V at ff) under each of 10 fixed seeds.
+The model bench sweeps the calibrated loop over NFRAC 8.0, 8.5, 8.825, 9.0, 9.6 and the vpre word of every band in range, each at its lock point and at both ends of the usable window. The loop bench runs at NFRAC 8.825 in the band and gain code that the model's cold start picks (10 and 1 at tt, 13 and 3 at ss, 5 and 0 at ff), and measures lock over the last 40 reference cycles of the settling run, 220 to 340 ns after a 100 ps step taken from lock. The INL is taken at both ends of the usable window (0.223 and 0.477 V at tt and ss, 0.232 and 0.468 V at ff) under each of 10 fixed seeds. The PD-PI's INL rows come from `signoff sim signoff/tonra.toml pdpi --corner C -j 1` on 2026-12-21, after the detector's tails were cascoded, and not from that CI run.
 
 Project rows, all met at every corner they carry in the same run:
 
@@ -52,6 +52,7 @@ Project rows, all met at every corner they carry in the same run:
 | div_skew_rise, div_skew_fall (ps) | within 2 | -0.57, -0.40 | -0.75, -0.51 | -0.52, -0.38 | |
 | wreg_timing | 1 | 1 | 1 | 1 | |
 | bias_mismatch (%, worst fixed seed) | at most 5 | 3.47 | 2.82 | 4.17 | |
+| pdpi_inl_rms (LSB, worst of 10 seeds and both window ends, design review DR-9) | at most 0.15 | 0.112 | 0.134 | 0.096 | |
 | pdpi_parked (uA) | at most 1 | 0.21 | 0.38 | 0.18 | |
 | preset_hold (mV) | at most 5 | 1.91 | 2.06 | 2.96 | |
 | range at slow and cold (ss, 0.665 V, -40 °C) | 4.0 to 4.8 GHz covered, overlap at least 30 % | | | | 2.267 to 4.903 GHz, 39.7 % |
