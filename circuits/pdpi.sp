@@ -21,10 +21,10 @@ Ncasref vtail vcas vtail_d vss nmos_slvt l=84n nfin=16 asej=2.24e-14 adej=2.24e-
 Nvtail vtail_d vtail tails_ref vss nmos_rvt l=336n nfin=64 asej=8.96e-14 adej=8.96e-14 psej=3.556e-6 pdej=3.556e-6 $ density of a unit tail
 Ntailsref tails_ref vdd vss vss nmos_rvt l=21n nfin=16 asej=2.24e-14 adej=2.24e-14 psej=9.64e-7 pdej=9.64e-7 $ same drop as one unit's share of Ntails
 
-* The on steering switch is the tail's cascode, so out's 1 GHz ripple and dmy's wander no longer
-* reach the tail's vds. An lvt diode at one unit's current density sits a steering switch's vgs
-* plus about 0.1 V above ground at tt, ss and ff, which leaves the cascode in saturation at the
-* window's low end.
+* cascode gate: the on steering switch is its tail's cascode, so out's 1 GHz ripple and dmy's
+* wander no longer reach the tail's vds. an lvt diode at one unit's current density sits a
+* steering switch's vgs plus about 0.1 V above ground at tt, ss and ff, which leaves the cascode
+* in saturation at the window's low end.
 Nmirrorcas vcas copy vdd vdd pmos_lvt l=336n nfin=512 asej=7.168e-13 adej=7.168e-13 psej=2.775e-5 pdej=2.775e-5 $ four units, so vcas is up within a few ns of a start
 Ncasbias vcas vcas vss vss nmos_lvt l=84n nfin=24 asej=3.36e-14 adej=3.36e-14 psej=1.396e-6 pdej=1.396e-6
 Ccas vcas vss {500f*cap_scale} $ the steering gates draw their charge from vcas when the weights change
