@@ -5,12 +5,34 @@ Nenp enb en vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-0
 Nenn enb en vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-07 pdej=1.54e-07 $ 1 fin: logic level only
 
 * source gates, held at vdd while disabled
-Nfgn vbpv en gfix vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-07 pdej=1.54e-07 $ 1 fin: passes a dc gate voltage
-Nfgp vbpv enb gfix vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-07 pdej=1.54e-07 $ 1 fin: passes a dc gate voltage
+Nfgn vbpv en gpass vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-07 pdej=1.54e-07 $ 1 fin: passes a dc gate voltage
+Nfgp vbpv enb gpass vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-07 pdej=1.54e-07 $ 1 fin: passes a dc gate voltage
 Nfgoff gfix en vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-07 pdej=1.54e-07 $ 1 fin: holds the gate at vdd
 Ncgn vctrl en gctl vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-07 pdej=1.54e-07 $ 1 fin: passes a dc gate voltage
 Ncgp vctrl enb gctl vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-07 pdej=1.54e-07 $ 1 fin: passes a dc gate voltage
 Ncgoff gctl en vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-07 pdej=1.54e-07 $ 1 fin: holds the gate at vdd
+
+* gate filter
+* the pass gate's and the bias mirrors' noise reach vs through Nfix, so they are cut near 1 MHz,
+* well above the tracking loop's unity gain and below the loop bandwidth
+Rfix gpass gfix {160k*res_scale} $ about 174 kohm with the pass gate at tt
+Cfix gfix vdd {1p*cap_scale} $ small, so that the bias charges it within nanoseconds at enable; to vdd for supply noise
+
+* filter bypass at enable
+* gfix must fall about 0.4 V at enable, which through Rfix takes microseconds, so a wide
+* transmission gate ties it to vbpv until the ramp crosses the nor's threshold. the ramp is
+* charged from vbpv, so it starts only once the bias runs.
+Nrampsrc ramp vbpv vdd vdd pmos_slvt l=168n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-07 pdej=1.54e-07 $ 1/128 of the vbpv diode, about 2.3 uA
+Nrampoff ramp enb vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-07 pdej=1.54e-07 $ 1 fin: clears the ramp while disabled
+Cramp ramp vss {0.5p*cap_scale} $ bypass opens 60 to 120 ns after en
+Nfastp1 fast_x enb vdd vdd pmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-07 pdej=2.08e-07 $ 2 fins: logic level only
+Nfastp2 fast ramp fast_x vdd pmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-07 pdej=2.08e-07 $ 2 fins: logic level only
+Nfastn1 fast enb vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-07 pdej=1.54e-07 $ 1 fin: logic level only
+Nfastn2 fast ramp vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-07 pdej=1.54e-07 $ 1 fin: logic level only
+Nfastbp fast_b fast vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-07 pdej=1.54e-07 $ 1 fin: logic level only
+Nfastbn fast_b fast vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-07 pdej=1.54e-07 $ 1 fin: logic level only
+Nbypn vbpv fast gfix vss nmos_slvt l=21n nfin=32 asej=4.48e-14 adej=4.48e-14 psej=1.828e-06 pdej=1.828e-06 $ 32 fins: well under the bias's 400 ohm, so vbpv sets the settling
+Nbypp vbpv fast_b gfix vdd pmos_slvt l=21n nfin=32 asej=4.48e-14 adej=4.48e-14 psej=1.828e-06 pdej=1.828e-06 $ 32 fins: carries the first part of the fall from vdd
 
 * split source into the virtual supply
 Nfix vs gfix vdd vdd pmos_slvt l=168n nfin=448 asej=6.272e-13 adej=6.272e-13 psej=2.429e-05 pdej=2.429e-05 $ 3.5x the bias diode at its density; slvt leaves the diode's feed its vds, long for flicker and matching
@@ -204,6 +226,11 @@ Rb3n0 b3n0 vss {100k*res_scale} $ dc path for the floating plate
 * wire loads
 Cw_enb enb vss {0.15f*wire_scale}
 Cw_gfix gfix vss {0.15f*wire_scale}
+Cw_gpass gpass vss {0.15f*wire_scale}
+Cw_ramp ramp vss {0.15f*wire_scale}
+Cw_fast_x fast_x vss {0.15f*wire_scale}
+Cw_fast fast vss {0.15f*wire_scale}
+Cw_fast_b fast_b vss {0.15f*wire_scale}
 Cw_gctl gctl vss {0.15f*wire_scale}
 Cw_vs vs vss {0.15f*wire_scale}
 Cw_sctl sctl vss {0.15f*wire_scale}

@@ -31,15 +31,16 @@ The ring's sensitivity to charge on vs is about -580 s/C at tt, the same at both
 
 ## Attempts
 
-Each attempt adds capacitors to a copy of the run's netlist and runs the noise decks again on the same sensitivity run (the capacitors do not move the ring's edges, since vbpv is held in that deck). None of them is in the circuits.
+Attempts 1 to 3 add capacitors to a copy of the run's netlist and run the noise decks again on the same sensitivity run (the capacitors do not move the ring's edges, since vbpv is held in that deck). None of those three is in the circuits.
 
 | attempt | tt | ss | ff |
 |---|---|---|---|
 | 1. 5 pF from the fixed source's gate (gfix) to vdd in the oscillator, a pole of the pass gate's resistance near a few MHz | 3.33 ps (oscillator 1.53) | 2.36 ps (oscillator 1.27) | 3.68 ps (oscillator 2.13) |
 | 2. attempt 1 and 10 pF from the detector's tail gate line (vtail) to vss | 3.11 ps (detector 0.70) | not run | not run |
 | 3. 20 pF on gfix and 10 pF on vtail | 2.83 ps (oscillator 0.83) | not run | not run |
+| 4. in the oscillator: 160 kohm and 1 pF on gfix behind the pass gate, a pole near 0.9 MHz at tt, with a bypass that holds gfix at vbpv for the first 58 (ff) to 118 ns (ss) after enable | 3.28 ps (oscillator 1.49) | 2.58 ps (oscillator 1.26) | 3.22 ps (oscillator 2.08) |
 
-With attempt 1 the row is met at every corner and the stretch row at tt and ss. The fractional spurs (2.6 ps at tt and ff) are then the largest part. The white noise of each device is taken from 10 MHz and assumed flat, so the attempts' low-pass on gfix is counted as if it held across the band, which favours them above the pole and penalises them below it, where the loop suppresses the ring anyway.
+With attempt 1 the row is met at every corner and the stretch row at tt and ss. The fractional spurs (2.6 ps at tt and ff) are then the largest part. The white noise of each device is taken from 10 MHz and assumed flat, so the attempts' low-pass on gfix is counted as if it held across the band, which favours them above the pole and penalises them below it, where the loop suppresses the ring anyway. Attempt 4 is the change made to the oscillator, run as the whole model bench at each corner on commit 5a17ee6 with the oscillator changed, a commit that also carries the detector's cascoded switches (see the note on the noise on the gate of the ring's fixed source).
 
 ## Ring not settled before the kicks
 
