@@ -75,6 +75,20 @@ The words of design review DR-7 were also run at ff outside CI, with `SPUR_WORDS
 
 8.5 gives the largest 500 MHz line of these words, as the high-time rule picks it. The 1 GHz line moves by under 1 dB across the words, since it comes from the XOR's ripple at twice the reference, which the word does not change.
 
+## Run on the PD-PI with its cascode bias at 500 fF
+
+The bench as committed was run again at tt, ss and ff on 2026-12-21 on a copy of commit 194159a, whose PD-PI takes vcas from four units' current with 500 fF (`signoff sim signoff/tonra.toml spur --corner C -j 1`, schematic). The bands, gain codes and scales are those of the table above. Levels in dBc after the scale, raw levels in parentheses:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| 8.825: 500 MHz, 1 GHz | -48.1 (-50.3), -48.4 (-50.5) | -48.9 (-49.7), -54.5 (-55.3) | -47.8 (-48.4), -42.2 (-42.7) |
+| 8.5: 500 MHz, 1 GHz | -44.2 (-46.5), -49.5 (-51.9) | -46.0 (-47.1), -54.9 (-56.0) | -43.2 (-44.2), -42.1 (-43.1) |
+| spur_500m (limit -32) | -44.2 | -46.0 | -43.2 |
+| spur_1g (limit -32) | -48.4 | -54.5 | -42.1 |
+| CPU: scan, 8.825, 8.5, whole (s) | 67.5, 173.4, 190.6, 431.5 | 96.2, 150.7, 165.2, 412.1 | 89.9, 163.6, 158.9, 412.5 |
+
+The levels move by under 0.4 dB from the run on 3b8ca75. These runs shared the machine at a load of 5 to 7, and took 3.4 to 3.6 CPU minutes a word.
+
 ## CPU time
 
 The bench's CPU time is the sum over its ngspice runs, printed as cpu_scan_s, w1_cpu_s, w2_cpu_s and cpu_s. In the runs above, with other simulations sharing the 8 cores (a load of 4 to 7), it took:
@@ -85,4 +99,4 @@ The bench's CPU time is the sum over its ngspice runs, printed as cpu_scan_s, w1
 | ss | 69.2 | 100.3 | 98.7 | 268.2 | 2.2 |
 | ff | 72.2 | 151.1 | 149.1 | 372.4 | 3.1 |
 
-The budget of 3.5 CPU minutes a word is met at every corner. The ff run before the change of the reference start took 435.4 s (3.6 minutes a word) with more jobs on the machine, 2 ns of it in a late reference start, so the figure moves by about a fifth with the load. The loop run of the whole top takes about 7 s of CPU a simulated nanosecond, and its operating point about 2 s. The bench's minutes are three times the slowest corner.
+The budget of 3.5 CPU minutes a word is met at every corner in these runs. The ff run before the change of the reference start took 435.4 s (3.6 minutes a word) with more jobs on the machine, 2 ns of it in a late reference start, and the runs on commit 194159a below, at a load of 5 to 7, took 3.4 to 3.6 minutes a word (tt over the budget by 0.1 minute). The figure moves by about a fifth with the load, so the budget holds on a quiet machine and is reached on a full one. The loop run of the whole top takes about 7 s of CPU a simulated nanosecond, and its operating point about 2 s. The bench's minutes are three times the slowest corner.
