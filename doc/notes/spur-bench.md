@@ -99,4 +99,4 @@ The bench's CPU time is the sum over its ngspice runs, printed as cpu_scan_s, w1
 | ss | 69.2 | 100.3 | 98.7 | 268.2 | 2.2 |
 | ff | 72.2 | 151.1 | 149.1 | 372.4 | 3.1 |
 
-The budget of 3.5 CPU minutes a word is met at every corner in these runs. The ff run before the change of the reference start took 435.4 s (3.6 minutes a word) with more jobs on the machine, 2 ns of it in a late reference start, and the runs on commit 194159a below, at a load of 5 to 7, took 3.4 to 3.6 minutes a word (tt over the budget by 0.1 minute). The figure moves by about a fifth with the load, so the budget holds on a quiet machine and is reached on a full one. The loop run of the whole top takes about 7 s of CPU a simulated nanosecond, and its operating point about 2 s. The bench's minutes are three times the slowest corner.
+The budget of 3.5 CPU minutes a word is met at every corner in these runs. The ff run before the change of the reference start took 435.4 s (3.6 minutes a word) with more jobs on the machine, 2 ns of it in a late reference start, and the runs on commit 194159a in the section above, at a load of 5 to 7, took 3.4 to 3.6 minutes a word (tt over the budget by 0.1 minute). The figure moves by about a fifth with the load, so the budget holds on a quiet machine and is reached on a full one. The loop run of the whole top takes about 7 s of CPU a simulated nanosecond, and its operating point about 2 s. The bench's minutes are three times the slowest corner.
