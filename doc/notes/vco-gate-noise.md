@@ -63,15 +63,15 @@ The detector's current at gain code 3 is 3.9 % (tt) and 5.1 % (ss) higher than i
 
 | vco bench row | tt | ff | last CI (tt, ff) |
 |---|---|---|---|
-| range_low (GHz) | 2.938 | not run | 2.940, 3.624 |
-| range_high (GHz) | 5.632 | not run | 5.631, 6.214 |
-| band_overlap (%) | 57.7 | not run | 56.8, 69.6 |
-| lock_over_temperature (mV) | 123.6 | not run | 123.6, 95.2 |
-| lock_over_temperature_seeds (mV) | 91.7 | not run | not in that run |
-| track_unity (kHz) | 86.1 | not run | 86.2, 119.5 |
-| bias_mismatch (%) | 3.47 | not run | 3.47, 4.17 |
-| vco bench, CPU seconds | 915 | not run | |
+| range_low (GHz) | 2.938 | 3.623 | 2.940, 3.624 |
+| range_high (GHz) | 5.632 | 6.214 | 5.631, 6.214 |
+| band_overlap (%) | 57.7 | 69.1 | 56.8, 69.6 |
+| lock_over_temperature (mV) | 123.6 | 95.2 | 123.6, 95.2 |
+| lock_over_temperature_seeds (mV) | 91.7 | 64.1 | not in that run |
+| track_unity (kHz) | 86.1 | 121.6 | 86.2, 119.5 |
+| bias_mismatch (%) | 3.47 | 4.17 | 3.47, 4.17 |
+| vco bench, CPU seconds | 915 | 829 | |
 
-The vco bench at tt also ran its crossing rows at 125 and -40 degrees C and 0.665 V, which were all met (range 3.027 to 5.630 and 2.839 to 5.473 GHz). Every deck's settling check passed, the largest change before the first window being 0.05 %.
+Each vco bench also ran its crossing rows at 125 and -40 degrees C and 0.665 V, all met. At tt the range was 3.027 to 5.630 and 2.839 to 5.473 GHz, and at ff 3.910 to 6.433 and 3.681 to 6.228 GHz (the locked crossing row at ff, 125 degrees C, has 3.910 to 6.426 GHz in the last CI). Every deck's settling check passed, the largest change before the first window being 0.05 %.
 
 The filter's effect is taken at 10 MHz and held flat by the estimate. With a plain type-II loop of 21 to 29 MHz bandwidth and 61 degrees of phase margin, a density cut by a single pole at 0.63 to 1.43 MHz integrates to 0.38 to 0.72 of what its 10 MHz value held flat gives (a one-off numerical integration, not a bench), so the simplification does not favour the filter. The filter's pole also sits in the tracking loop, 10 to 12 times above its unity gain, which costs that loop 5 to 6 degrees of phase margin.
