@@ -89,6 +89,20 @@ The bench as committed was run again at tt, ss and ff on 2026-12-21 on a copy of
 
 The levels move by under 0.4 dB from the run on 3b8ca75. These runs shared the machine at a load of 5 to 7, and took 3.4 to 3.6 CPU minutes a word.
 
+## Run on the oscillator with its gate filter
+
+The bench was run a last time at tt, ss and ff on 2026-12-21 on a copy of commit 3e024d6, whose oscillator has 160 kohm and 1 pF on the fixed source's gate (`signoff sim signoff/tonra.toml spur --corner C -j 1`, schematic). The bands and gain codes are those of the tables above. Levels in dBc after the scale, raw levels in parentheses:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| 8.825: 500 MHz, 1 GHz | -48.4 (-50.6), -48.2 (-50.4) | -49.1 (-49.8), -54.9 (-55.7) | -47.9 (-48.5), -42.1 (-42.7) |
+| 8.5: 500 MHz, 1 GHz | -44.1 (-46.6), -49.7 (-52.2) | -45.6 (-46.7), -55.1 (-56.2) | -43.4 (-44.3), -42.0 (-43.0) |
+| spur_500m (limit -32) | -44.1 | -45.6 | -43.4 |
+| spur_1g (limit -32) | -48.2 | -54.9 | -42.0 |
+| CPU: scan, 8.825, 8.5, whole (s) | 68.0, 149.7, 158.6, 376.3 | 90.9, 129.5, 132.5, 353.0 | 82.1, 176.1, 165.8, 424.0 |
+
+Both rows stay met at every corner, within 0.4 dB of the earlier runs. At a load of 3 to 5 the bench took 2.9 to 3.5 CPU minutes a word, ff at the budget.
+
 ## CPU time
 
 The bench's CPU time is the sum over its ngspice runs, printed as cpu_scan_s, w1_cpu_s, w2_cpu_s and cpu_s. In the runs above, with other simulations sharing the 8 cores (a load of 4 to 7), it took:
