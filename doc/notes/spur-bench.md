@@ -101,7 +101,7 @@ The bench was run a last time at tt, ss and ff on 2026-12-21 on a copy of commit
 | spur_1g (limit -32) | -48.2 | -54.9 | -42.0 |
 | CPU: scan, 8.825, 8.5, whole (s) | 68.0, 149.7, 158.6, 376.3 | 90.9, 129.5, 132.5, 353.0 | 82.1, 176.1, 165.8, 424.0 |
 
-Both rows stay met at every corner, within 0.4 dB of the earlier runs. At a load of 3 to 5 the bench took 2.9 to 3.5 CPU minutes a word, ff at the budget.
+Both rows stay met at every corner, within 0.4 dB of the earlier runs. At a load of 3 to 5 the bench took 2.9 to 3.5 CPU minutes a word. ff, at 424.0 s, is 4 s over the 420 s that the budget allows two words.
 
 ## CPU time
 
