@@ -30,8 +30,8 @@ Figures are from the CI run of `bash .ci/run` on a clean clone on 2026-12-20 (co
 | phase_margin (deg) | at least 55 | 62.6 | 61.2 | 62.1 | model, model bench | met |
 | cold_start (us) | at most 2.0 | 1.68 | 1.77 | 1.65 | model, model bench | met |
 | relock (ns) | at most 400 | 293 | 341 | 241 | model, model bench | met |
-| jitter (ps rms, estimate) | at most 5.0 | | | | | pending: the noise estimate is not built yet |
-| jitter_stretch (ps rms, estimate) | at most 3.5 | | | | | stretch row, pending with jitter |
+| jitter (ps rms, estimate) | at most 5.0 | 3.28 | 2.58 | 3.22 | model, model bench of 2026-12-21 | met |
+| jitter_stretch (ps rms, estimate) | at most 3.5 | 3.28 | 2.58 | 3.22 | same | met |
 | lock_tt (kHz) | at most 500 | 6.6 | | | schematic with behavioural oscillator and divider, loop bench settling run | met |
 | lock (kHz) | at most 500 | 6.6 | 20.2 | 27.1 | same | met |
 | lock_phase (ps) | at most 30 | 14.1 | 14.0 | 14.7 | same | met |
@@ -41,7 +41,7 @@ Figures are from the CI run of `bash .ci/run` on a clean clone on 2026-12-20 (co
 | flow_setup, flow_hold, flow_drc, power_logic | slack at least 0, 0 violations, at most 32 mW | | | | | pending: the flow script is not built yet |
 | ip_power_mw (goal) | at most 32 | | | | | pending: needs power_logic |
 
-The model bench sweeps the calibrated loop over NFRAC 8.0, 8.5, 8.825, 9.0, 9.6 and the vpre word of every band in range, each at its lock point and at both ends of the usable window. The loop bench runs at NFRAC 8.825 in the band and gain code that the model's cold start picks (10 and 1 at tt, 13 and 3 at ss, 5 and 0 at ff), and measures lock over the last 40 reference cycles of the settling run, 220 to 340 ns after a 100 ps step taken from lock. The INL is taken at both ends of the usable window (0.223 and 0.477 V at tt and ss, 0.232 and 0.468 V at ff) under each of 10 fixed seeds. The PD-PI's INL rows come from `signoff sim signoff/tonra.toml pdpi --corner C -j 1` on 2026-12-21, after the detector's tails were cascoded, and not from that CI run.
+The model bench sweeps the calibrated loop over NFRAC 8.0, 8.5, 8.825, 9.0, 9.6 and the vpre word of every band in range, each at its lock point and at both ends of the usable window. The loop bench runs at NFRAC 8.825 in the band and gain code that the model's cold start picks (10 and 1 at tt, 13 and 3 at ss, 5 and 0 at ff), and measures lock over the last 40 reference cycles of the settling run, 220 to 340 ns after a 100 ps step taken from lock. The INL is taken at both ends of the usable window (0.223 and 0.477 V at tt and ss, 0.232 and 0.468 V at ff) under each of 10 fixed seeds. The PD-PI's INL rows come from `signoff sim signoff/tonra.toml pdpi --corner C -j 1` on 2026-12-21, after the detector's tails were cascoded, and not from that CI run. The jitter rows come from `signoff sim signoff/tonra.toml model --corner C -j 1` on 2026-12-21, after the filter on the gate of the ring's fixed source, and not from that CI run.
 
 Project rows, all met at every corner they carry in the same run:
 

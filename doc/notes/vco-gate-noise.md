@@ -59,7 +59,7 @@ The model bench (`signoff sim signoff/tonra.toml model --corner C -j 1`) and the
 | relock (ns) | 293 | 337 | 241 | 293, 341, 241 |
 | vco_start (ns, fitted) | 9.21 | 11.73 | 6.99 | 9.46, 11.09, 7.39 |
 
-The detector's current at gain code 3 is 3.9 % (tt) and 5.1 % (ss) higher than in the CI run, from the cascoded switches, which raises the bandwidths. The oscillator change moves the band tables by under 0.3 %.
+The detector's current at gain code 3 is 3.9 % (tt) and 5.1 % (ss) higher than in the CI run, from the cascoded switches, which raises the bandwidths. The oscillator change moves the band tables by under 0.3 %. The model bench was run again at tt and ff on commit fbc9455, which carries this oscillator and a later change to the detector's cascode bias. It gave jitter_ps 3.28 and 3.21 ps and met every model row, in 741 and 818 CPU seconds.
 
 | vco bench row | tt | ff | last CI (tt, ff) |
 |---|---|---|---|
