@@ -34,7 +34,7 @@ Operating points of the bias and cell with a copy of the ring source at 0.28 V (
 
 The ring's frequency moves by only about half the change of the fixed source current, because the vctrl source also feeds VS. At vpre the trim moves the ring by +7.6 to +11.6 % and -6.7 to -10 %, depending on corner and temperature.
 
-The ring's fixed source takes its gate through the oscillator's one-fin enable pass gate, which with the gate capacitance of Nfix makes a pole near 2 ns between vbpv and the ring. It does not matter for a path that moves at tens of kHz, and it filters the cell's noise.
+The ring's fixed source takes its gate through the oscillator's enable pass gate and a 160 kOhm, 1 pF low-pass, a pole near 1 MHz (see the note on the noise on the gate of the ring's fixed source). A bypass ties the gate to vbpv for the first 58 to 118 ns after enable. The pole sits ten times above the path's unity gain, which costs the path about 5 degrees of phase margin, and it filters the cell's noise.
 
 ## Tracking loop
 
@@ -48,7 +48,7 @@ The model omits the path. At about 1/150 of the loop bandwidth or less, it chang
 
 ## Bench
 
-The vco bench's row lock_over_temperature now judges the loop with the tracking path. At each end of -40 to 125 C that is not the corner's own temperature, one deck runs the bands near 4.0 to 4.8 GHz at three vctrl points with the cell off, then every band at vpre with trim forced to vss, then every band at vpre with trim forced to vdd. Two unmeasured slots follow each step of trim, because of the 2 ns pole at the ring's source gate. At the corner's own temperature (ss at 125 C, ff at -40 C) the band table of the corner serves, and a second deck runs the trim ends alone. Forcing trim to a rail gives the same ring current as the OTA driven to saturation by 20 mV of vctrl to within 1 % of the range (track_saturation_pct), and the reach is scaled by that share.
+The vco bench's row lock_over_temperature now judges the loop with the tracking path. At each end of -40 to 125 C that is not the corner's own temperature, one deck runs the bands near 4.0 to 4.8 GHz at three vctrl points with the cell off, then every band at vpre with trim forced to vss, then every band at vpre with trim forced to vdd. Two unmeasured slots follow each step of trim, because of the pass gate's pole at the ring's source gate (the decks end before the gate filter's bypass opens). At the corner's own temperature (ss at 125 C, ff at -40 C) the band table of the corner serves, and a second deck runs the trim ends alone. Forcing trim to a rail gives the same ring current as the OTA driven to saturation by 20 mV of vctrl to within 1 % of the range (track_saturation_pct), and the reach is scaled by that share.
 
 vco_drift.awk takes both tables and both sets of trim points. A target from 4.0 to 4.8 GHz in 10 MHz steps locks at one end in the band whose frequency at vpre is nearest. At either end, vctrl returns to vpre less the OTA's systematic offset while the target lies within the trim's reach at vpre in that band. Otherwise the trim saturates and vctrl is where the band's curve, scaled by the saturated trim's ratio at vpre, meets the target. The figure drift_margin_mv is the least distance of vctrl to the usable window at both ends over every target and both directions, with no band change. The bench also prints the figure without the path (drift_untracked_margin_mv) and the share of the trim's reach used at the worst target (track_used_pct, above 100 when the trim saturates).
 
@@ -94,7 +94,7 @@ The times are wall times of one job on the shared machine, against 9:14, 7:15 an
 ## Not run or not met
 
 - The OTA's offset under mismatch was first estimated at about 12 mV (one sigma) from its input pair (lvt, 4 fins, l = 168 nm) and mirrors. It is now run under every fixed seed (see the offset under mismatch, below). The steering pair's mismatch only moves the trim's balance point, which the integrator takes out.
-- The noise that the steering pair and its mirror add to the vbpv node was not estimated. It enters the ring through the 2 ns pole at the source gate, and the loop suppresses it within its bandwidth.
+- The noise that the steering pair and its mirror add to the vbpv node was not estimated. It enters the ring through the gate filter's 1 MHz pole, and the loop suppresses it within its bandwidth.
 - The loop bench's ten-cycle run has the cell in the top level. It starts without an operating point and sets trim to vpre in its initial conditions, because a trim left at 0 V would put the ring source up to 23 % high. In the CI run of 2026-12-20 on commit c8a53a9 it corrected 92.1, 89.6 and 103.2 % of its first phase error at tt, ss and ff, and the loop drew 3.23 mW at tt (3.18 mW without the cell in a run of the same deck earlier that day). Over ten reference cycles the integrator cannot move, so these runs do not show the path tracking.
 - At ff the vco bench's time rose by 3.3 minutes, more than the 1.5 minutes a corner that was aimed at (see the figures). Running the trim ends in every other band only, with the reach taken as flat between them (it varies by under 0.3 % between bands at tt), would halve the added time.
 - The pdpi bench was not rerun. It does not include the cell.
