@@ -269,18 +269,19 @@ A missing key, a number that does not parse, an unknown key, detector states tha
 
 ### Results
 
-The figures below come from `signoff sim signoff/tonra.toml model --corner C` on commit be907e2 (2026-12-21, schematic). They are estimates. The note on the jitter estimate gives each source and the attempts to meet the row.
+The figures below come from `signoff sim signoff/tonra.toml model --corner C` on commit 3e024d6 (2026-12-21, schematic), with the oscillator's low-pass on the gate of its fixed source. They are estimates.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| jitter_ps | 6.82 | 5.47 | 6.88 | at most 5.0 (stretch 3.5) |
-| jitter_random_estimate_ps | 6.30 | 5.25 | 6.35 | |
-| jitter_spur_ps | 2.61 | 1.56 | 2.64 | |
-| jitter_worst_word | 8.005 | 8.01 | 8.01 | |
-| jitter_cpu_s | 107.3 | 106.8 | 126.1 | about 180 |
+| jitter_ps | 3.28 | 2.60 | 3.21 | at most 5.0 (stretch 3.5) |
+| jitter_random_estimate_ps | 2.04 | 1.77 | 2.54 | |
+| jitter_estimate_oscillator_ps | 1.49 | 1.26 | 2.08 | |
+| jitter_estimate_detector_ps | 1.40 | 1.23 | 1.46 | |
+| jitter_spur_ps | 2.56 | 1.90 | 1.96 | |
+| jitter_worst_word, seed, skew | 8.005, 9, -2 ps | 8.99, 9, -2 ps | 8.01, 9, -2 ps | |
+| jitter_cpu_s | 171.8 | 208.2 | 178.9 | about 180 |
 
-The row is not met. Most of the random part is the ring's noise entering through vs, from the pass gate and the bias on the gate of the ring's fixed source. doc/plots/phase_noise.png shows the output phase noise by source at ff and NFRAC 8.01 with seed 4, from the table beside it.
-
+The row and the stretch row are met at every corner. The fractional spurs are now the largest part at tt. At ss the event model's own run of the worst case gave 1.59 ps against 1.90 ps from the linear figure, and the larger is kept. The jitter part took 208 CPU seconds at ss in this run, above the 3 CPU minutes planned for it, with the machine loaded by other runs (the same decks took 107 to 126 s on commit be907e2). doc/plots/phase_noise.png shows the output phase noise by source at tt and NFRAC 8.005 with seed 9, from the table beside it. The note on the jitter estimate gives the figures before the oscillator's change and the attempts.
 
 ## Not modelled
 

@@ -1,10 +1,10 @@
 # Jitter estimate
 
-The jitter row (at most 5.0 ps, 10 kHz to 100 MHz, worst word, fractional spurs included) is not met. The estimate is 6.82 ps at tt, 5.47 ps at ss and 6.88 ps at ff, and in each corner the ring's noise entering through its supply node vs makes most of it. A 5 pF capacitor on the gate of the ring's fixed source brings every corner under the row in the same estimate. It is a change to the oscillator, which is not made here.
+The jitter row (at most 5.0 ps, 10 kHz to 100 MHz, worst word, fractional spurs included) was first missed. The estimate was 6.82 ps at tt, 5.47 ps at ss and 6.88 ps at ff, and in each corner the ring's noise entering through its supply node vs made most of it. The oscillator's low-pass on the gate of its fixed source (attempt 4 below) brings it to 3.28, 2.60 and 3.21 ps (`signoff sim signoff/tonra.toml model --corner C` on commit 3e024d6, 2026-12-21, schematic, estimates), so the row and the stretch row are met at every corner.
 
 ## Runs
 
-Each corner's model bench was run with `signoff sim signoff/tonra.toml model --corner C` on commit be907e2 (2026-12-21, schematic). All figures are estimates from the model.
+The figures below are those before the oscillator's change, from `signoff sim signoff/tonra.toml model --corner C` on commit be907e2 (2026-12-21, schematic). All figures are estimates from the model.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
