@@ -71,3 +71,28 @@ mismatch_cells() {
         END { if (only != "" && devices == 0) { print "no " only " devices in the netlist" > "/dev/stderr"; exit 1 } }
     ' "$SIGNOFF_NETLIST" > "$SIGNOFF_DIR/$2.cells" || die "mismatch netlist for seed $1 could not be written"
 }
+
+calc() {
+    awk "BEGIN { printf \"%.6e\", $1 }"
+}
+
+# figure NAME: the value of 'NAME = value' on stdin
+figure() {
+    awk -v key="$1" '$1 == key && $2 == "=" { print $3; found = 1 } END { exit !found }'
+}
+
+meas() {
+    "$MEAS" "$@" || die "tonra-meas $* failed"
+}
+
+# bits of a code as supply names, most significant first
+levels() {
+    awk -v code="$1" -v width="$2" 'BEGIN {
+        for (bit = width - 1; bit >= 0; bit--)
+            printf "%s ", (int(code / 2 ^ bit) % 2) ? "vdd" : "vss" }'
+}
+
+# band thermometer: segment k on when k >= band
+band_levels() {
+    awk -v band="$1" 'BEGIN { for (k = 14; k >= 0; k--) printf "%s ", (k >= band) ? "vdd" : "vss" }'
+}

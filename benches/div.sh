@@ -164,10 +164,6 @@ wrdata $name.pwr.txt v(vdd_cnt) i(Vcnt)
 DECK
 }
 
-meas() {
-    "$MEAS" "$@" || die "tonra-meas $* failed"
-}
-
 value() {
     awk -v key="$1" '$1 == key && $2 == "=" { print $3; found = 1 } END { exit !found }' \
         || die "no $1 in a tonra-meas answer"

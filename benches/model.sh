@@ -24,20 +24,7 @@ LEVEL=$(awk -v v="$VDD" 'BEGIN { printf "%.4f", v / 2 }')
 TARGET=$(awk -v n="$NFRAC" -v f="$FREF" 'BEGIN { printf "%.6e", n * f }')
 usable_window
 
-calc() {
-    awk "BEGIN { printf \"%.6e\", $1 }"
-}
-
-# figure NAME: the value of 'NAME = value' on stdin
-figure() {
-    awk -v key="$1" '$1 == key && $2 == "=" { print $3; found = 1 } END { exit !found }'
-}
-
-meas() {
-    "$MEAS" "$@" || die "tonra-meas $* failed"
-}
-
-# The model and loop benches run the same fitting decks at a corner, at the same time. Each
+# The model and loop benches run the same fitting decks at a corner. Each
 # such deck's outputs are kept under build/fits by a hash of its text and of the header and
 # cells that it includes, so whichever bench reaches a deck first runs it and the other waits
 # on its lock and takes the outputs.
@@ -73,18 +60,6 @@ shared_spice() {
 run_deck() {
     shared_spice "$1.sp" "$1.txt"
     meas span "$SIGNOFF_DIR/$1.txt" --to "$2" > /dev/null
-}
-
-# bits of a code as supply names, most significant first
-levels() {
-    awk -v code="$1" -v width="$2" 'BEGIN {
-        for (bit = width - 1; bit >= 0; bit--)
-            printf "%s ", (int(code / 2 ^ bit) % 2) ? "vdd" : "vss" }'
-}
-
-# band thermometer: segment k on when k >= band
-band_levels() {
-    awk -v band="$1" 'BEGIN { for (k = 14; k >= 0; k--) printf "%s ", (k >= band) ? "vdd" : "vss" }'
 }
 
 # user and system time of every child so far; must run in this shell

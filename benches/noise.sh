@@ -16,16 +16,8 @@ AVT=${SIGNOFF_AVT_MV_UM:?}
 LEVEL=$(awk -v v="$VDD" 'BEGIN { printf "%.4f", v / 2 }')
 NOISE="$SIGNOFF_DIR/noise.txt"
 
-calc() {
-    awk "BEGIN { printf \"%.6e\", $1 }"
-}
-
 param() {
     awk -v key="$1" -v field="${2:-2}" '$1 == key { print $field; found = 1; exit } END { exit !found }' "$PARAMS"
-}
-
-band_levels() {
-    awk -v band="$1" 'BEGIN { for (k = 14; k >= 0; k--) printf "%s ", (k >= band) ? "vdd" : "vss" }'
 }
 
 # ring frequency at the lock point, from the band table

@@ -13,10 +13,6 @@ CAP_SCALE=${SIGNOFF_CAP_SCALE:?}
 
 usable_window
 
-calc() {
-    awk "BEGIN { printf \"%.6e\", $1 }"
-}
-
 # clock NAME DELAY [inverted] [PERIOD] gives a square wave with 15 ps edges behind 100 ohm
 clock() {
     if [ "${3:-}" = inverted ]; then low="{vdd}" high=0; else low=0 high="{vdd}"; fi
@@ -318,10 +314,6 @@ DECK
 run_deck() {
     run_spice "$1.sp"
     "$MEAS" span "$SIGNOFF_DIR/$1.txt" --to "$2" > /dev/null || die "$1 stopped short of $2 s"
-}
-
-figure() {
-    awk -v key="$1" '$1 == key && $2 == "=" { print $3; found = 1 } END { exit !found }'
 }
 
 # mean COLUMN FILE FROM TO

@@ -12,34 +12,9 @@ RANGE_HIGH=4.8e9
 SETTLE_CYCLES=2
 MEASURE_CYCLES=4
 
-calc() {
-    awk "BEGIN { printf \"%.6e\", $1 }"
-}
-
-# figure NAME: the value of 'NAME = value' on stdin
-figure() {
-    awk -v key="$1" '$1 == key && $2 == "=" { print $3; found = 1 } END { exit !found }'
-}
-
-meas() {
-    "$MEAS" "$@" || die "tonra-meas $* failed"
-}
-
 # larger A B: the larger of two levels
 larger() {
     awk -v a="$1" -v b="$2" 'BEGIN { print (a + 0 > b + 0) ? a : b }'
-}
-
-# bits of a code as supply names, most significant first
-levels() {
-    awk -v code="$1" -v width="$2" 'BEGIN {
-        for (bit = width - 1; bit >= 0; bit--)
-            printf "%s ", (int(code / 2 ^ bit) % 2) ? "vdd" : "vss" }'
-}
-
-# band thermometer: segment k on when k >= band
-band_levels() {
-    awk -v band="$1" 'BEGIN { for (k = 14; k >= 0; k--) printf "%s ", (k >= band) ? "vdd" : "vss" }'
 }
 
 # children_cpu: CPU seconds of every child so far into CPU; times must run in this shell, never
