@@ -46,17 +46,17 @@ The plan was reviewed before design work by readers who had only the requirement
      - A fixed high count of four periods puts a 53 uA, -31.8 dBc line at 500 MHz at NFRAC 9.6.
      - blocks spur_500m
      - High time of round(NFRAC) half periods, falling edge retimed on ckb.
-     - div bench duty at each high-time code. Pending: the spur bench.
+     - div bench duty at each high-time code. The spur bench on the whole analog top at 8.825 and at 8.5, the word whose high time lies furthest from Tref/2 (see the note on the spur bench), with the level scaled to the largest oscillator gain in range: rows spur_500m and spur_1g.
    * - DR-8
      - Sixteen WREG clock pins on FBB against 1 fF on FBA skew FBB by 8 to 30 ps, a 3.2 ps rms sawtooth at NFRAC 8.01.
      - degrades jitter, blocks it above 12 ps
      - FBA and FBB carry equal loads. A third copy, FBC, clocks the logic and WREG.
-     - div bench skew of (FBB - FBA) - Tvco on both edges at tt, ss and ff. Pending: the model's jitter at 8.01 and 9.01.
+     - div bench skew of (FBB - FBA) - Tvco on both edges at tt, ss and ff. The model bench's jitter estimate sweeps 13 words, 8.01 and 9.01 among them, with both signs of the rows' 2 ps skew bound (see the note on the jitter estimate).
    * - DR-9
      - 0.2 LSB rms of INL is 4.0 ps through the closed-loop peak, and the budget came to 4.46 ps against 5 ps.
      - degrades jitter margin
      - Design target 0.15 LSB rms for the worst seed at every corner. The first detector reached 0.20 to 0.24 LSB, because its tails' output conductance took in out's 1 GHz ripple and dmy's wander with the code. The on steering switch of each unit is now its tail's cascode (see the note on the PD-PI's INL rms).
-     - Project row pdpi_inl_rms on the pdpi bench, the worst INL rms over the fixed seeds and both window ends: 0.112, 0.134 and 0.096 LSB at tt, ss and ff. Pending: the model's jitter sweep with the worst seed's table.
+     - Project row pdpi_inl_rms on the pdpi bench, the worst INL rms over the fixed seeds and both window ends: 0.112, 0.134 and 0.096 LSB at tt, ss and ff. The model bench's jitter estimate takes each fixed seed's INL table at the corner and reports the worst.
    * - DR-10
      - Sixteen kit flip-flops in WREG put about 850 FinFETs in the loop deck, 14 to 35 minutes a corner.
      - blocks CI time
@@ -76,7 +76,7 @@ The plan was reviewed before design work by readers who had only the requirement
      - A fit on the matched interpolator reports about 2.4 ps while a mismatch seed with 0.5 LSB of sine-shaped INL gives over 5 ps for a word near an integer.
      - can hide a jitter miss
      - The jitter row uses the INL table and FBA/FBB skew of each mismatch seed at that corner and reports the worst.
-     - Pending: the model's jitter sweep over seeds.
+     - The model bench's jitter estimate takes each seed's INL table (the matched dynamic table plus the seed's unit tail currents from an operating point, checked against the pdpi bench's transient seed tables at ss) and both signs of the 2 ps skew bound, and reports the worst (see the note on the jitter estimate).
    * - R3-1
      - The ring followed a bias current that rose with temperature: band 9 at vctrl 0.35 V ran at 3.68, 4.41 and 5.20 GHz at -40, 25 and 125 °C, band 15 topped out at 4.05 GHz at ss, 0.665 V and -40 °C, band 0 bottomed at 4.63 GHz at ff, 0.665 V and 125 °C, and a locked loop lost lock after 14 to 25 °C of warming.
      - breaks range at the crossings and lock under warming
