@@ -2,6 +2,7 @@ CORNER ?= tt
 NFRAC ?= 8.825
 EVENT ?= refloss:20
 BLOCK ?= vco
+STATED ?= $(BUILD)/signoff/tonra/spec/values.csv
 STATED_RUN ?= make test
 DOUBLED_RUN ?= make wires
 
@@ -50,11 +51,11 @@ bench: check-corner check-block build
 	signoff sim $(CONFIG) $(BLOCK) --corner $(CORNER)
 
 # every bench at twice the stated wire loads, the PD-PI and spur benches first; then the table
-# of doc/wire-loads.md against the last full run at the stated loads (make test)
+# of doc/wire-loads.md against a full run at the stated loads (make test, or STATED=its values.csv)
 wires: build
 	signoff sim $(CONFIG) pdpi spur --at wire_scale=2 -j $(JOBS) --out $(BUILD)/wires/first
 	signoff sim $(CONFIG) loop model vco div driver --at wire_scale=2 -j $(JOBS) --out $(BUILD)/wires/rest
-	python3 scripts/wire_loads.py --stated $(BUILD)/signoff/tonra/spec/values.csv \
+	python3 scripts/wire_loads.py --stated $(STATED) \
 	    --stated-run "$(STATED_RUN)" --doubled $(BUILD)/wires/first/spec/values.csv \
 	    $(BUILD)/wires/rest/spec/values.csv --doubled-run "$(DOUBLED_RUN)" > $(BUILD)/wires/table.md
 
