@@ -1,8 +1,8 @@
 # Run time of the CI run
 
-`bash .ci/run` on a clean clone with an empty HOME and CI=true, on 2026-12-21 (commit 5fe504f), took 230.6 CPU minutes (228.5 user, 2.2 system) and 46.8 minutes of wall time on 8 cores. For most of that run the machine also ran `make wires` (every bench at twice the wire loads, eight jobs), so its wall time is about that of two CI runs sharing the cores and does not stand for a CI run alone. The CPU time is the CI run's own children. It is above the 200 CPU minutes that keep a 2-core machine within its 120 minutes, so the item ci-cpu-time stays in signoff/pending.
+`bash .ci/run` on a clean clone with an empty HOME and CI=true, on 2026-12-21 (commit ef793f1, whose code is that of 8a91b21), took 202.4 CPU minutes (200.6 user, 1.8 system) and 34.3 minutes of wall time on 8 cores, and ended SIGNOFF OPEN with the same figures as the run of commit 5fe504f. A 2-core machine would take about 101 minutes for the same CPU, inside its 120. The run of commit 5fe504f, earlier that day, took 230.6 CPU minutes and 46.8 minutes of wall time, but for most of it the machine also ran `make wires` (eight more jobs), which made every run slower. The second run shared the machine with the last loop runs of `make wires` for its first ten minutes only.
 
-The runs of 2026-12-20 took 265.5 and 247.7 CPU minutes. Since then the spur bench and the jitter estimate were added (about 23 and 10 CPU minutes), and the detector gained its cascodes (about 20 % more for the pdpi bench), while these changes took out more than that:
+The runs of 2026-12-20 took 265.5 and 247.7 CPU minutes. Since then the spur bench and the jitter estimate were added (about 20 and 10 CPU minutes), and the detector gained its cascodes (about 20 % more for the pdpi bench), while these changes took out more than that:
 
 - the model and loop benches share their fitting decks, and the band decks hold vbpv at the bias's operating point instead of running the static bias (see the note on the fits shared by the model and loop benches);
 - the vco and driver benches drive vbpv the same way, open their first window at 16 ns, run the trim ends in every other band and skip the drift tables at the crossings (see the note on the run time of the vco and driver benches).
@@ -11,20 +11,19 @@ Signoff starts the benches in the order of the rows that name them in the locked
 
 ## By bench
 
-The benches that print cpu_s give their own CPU time. The vco, pdpi and model benches print none (the model bench prints the jitter part's), so the table gives their time from single runs of the same day, taken alone on a shared machine, and their CI share by difference.
+The benches that print cpu_s give their own CPU time in the run of commit ef793f1. The vco, pdpi and model benches print none (the model bench prints the jitter part's), so the table gives their time from single runs of the same day on a shared machine.
 
 | bench | tt | ss | ff | crossings | all corners (min) | source |
 |---|---|---|---|---|---|---|
-| loop (its share of the fits, settling run, ten-cycle run) | 16.8 | 16.8 | 20.7 | | 54.2 | CI cpu_s |
-| spur | 7.5 | 7.3 | 8.2 | | 22.9 | CI cpu_s |
-| div | 7.0 | 6.4 | 6.9 | | 20.4 | CI cpu_s |
-| driver | 2.4 | 2.1 | 2.3 | | 6.8 | CI cpu_s |
-| model, jitter part | 3.3 | 3.2 | 3.4 | | 9.9 | CI jitter_cpu_s |
+| loop (its share of the fits, settling run, ten-cycle run) | 19.0 | 13.2 | 13.7 | | 45.9 | CI cpu_s |
+| spur | 6.6 | 6.1 | 7.6 | | 20.2 | CI cpu_s |
+| div | 6.2 | 5.4 | 6.4 | | 17.9 | CI cpu_s |
+| driver | 2.2 | 1.6 | 2.2 | | 6.1 | CI cpu_s |
+| model, jitter part | 3.2 | 3.0 | 3.6 | | 9.7 | CI jitter_cpu_s |
 | pdpi | 13.6 | 12.7 | 15.3 | | 41.5 | single runs (see the note on the PD-PI's INL rms) |
 | vco | 7.3 | 5.3 | 6.3 | 2.9, 2.8 | 24.6 | single runs (see the vco and driver note) |
-| model, its share of the fits and figures | | | | | about 15 | by difference |
 
-The rows above add up to about 197 CPU minutes with the build and ctest (about 2). The rest of the 230.6 is the longer time that each run takes with every core busy, which the earlier runs put at 20 to 40 %.
+Those rows add up to about 166 CPU minutes. The rest of the 202.4, about 36 minutes, is the model bench's share of the fits and its figures, the build and ctest (about 2 minutes), and the longer time that each run takes with every core busy.
 
 ## Where the rest can come from
 
