@@ -1,6 +1,6 @@
 # Wire loads
 
-No analog block of TONRA is drawn on ASAP7, so the schematics carry estimated wire loads in place of extracted parasitics. Every net has one capacitor to vss written as `{C*wire_scale}`: 0.15 fF on a net inside a block (472 nets), 1 fF on a net between blocks (137), 2 fF on the oscillator buffer's ck and ckb and their loads (15), and 10 fF on the driver's output to the ADC (5). Junction areas and perimeters are on every device. The corners hold wire_scale at 1. Doubling every wire load stands in for layout here, and the table below shows how every row's margin moves when all of them double.
+No analog block of TONRA is drawn on ASAP7, so the schematics carry estimated wire loads in place of extracted parasitics. Every net has one capacitor to vss written as `{C*wire_scale}`. In the circuits these are 0.15 fF on a net inside a block (471 nets), 1 fF on a net between blocks in the top level (31), 2 fF on the oscillator buffer's ck and ckb, and 10 fF on the driver's output to the ADC. The benches put the same kinds of load on the nets they drive. Junction areas and perimeters are on every device. The corners hold wire_scale at 1. Doubling every wire load stands in for layout here, and the table below shows how every row's margin moves when all of them double.
 
 `make wires` runs `signoff sim signoff/tonra.toml BENCH --at wire_scale=2` at tt, ss and ff, the pdpi and spur benches first, then the loop, model, vco, div and driver benches. The logic bench is left out, because it runs the RTL around the model's typical parameter set and has no wire load. `scripts/wire_loads.py` writes the table from signoff's values.csv of both runs. For each row it gives the figure with the least margin over the corners (and the crossings, for the vco bench's crossing rows) and that margin, in the row's unit.
 
