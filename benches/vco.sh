@@ -376,14 +376,13 @@ trim_table() {
 # left free, held by pre, and run into each end by vctrl 20 mV off vpre. The ends are
 # reached by dc sweeps from the balanced state, because a cold operating point with the
 # trim at a rail does not converge at every corner.
-track_ops() {
-    name=$1 header=$2
-    for mode in forced rails free; do
-        {
-            cat <<DECK
-* tracking cell operating points, $name $mode, corner $CORNER
-.include $header
-.include $SIGNOFF_NETLIST
+# track_head TITLE HEADER CELLS: the bias, a copy of the ring's fixed source at 0.28 V, the
+# cell enabled and vctrl at vpre, for the tracking cell's decks
+track_head() {
+    cat <<DECK
+* $1, corner $CORNER
+.include $2
+.include $3
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -394,6 +393,13 @@ Vring ring 0 0.28
 Ven track_en 0 {vdd}
 Vctl vctrl vpre 0
 DECK
+}
+
+track_ops() {
+    name=$1 header=$2
+    for mode in forced rails free; do
+        {
+            track_head "tracking cell operating points, $name $mode" "$header" "$SIGNOFF_NETLIST"
             case $mode in
                 forced) cat <<DECK
 Vpre pre 0 0
@@ -604,20 +610,10 @@ track_offsets() {
     seed=1
     while [ "$seed" -le "$SEEDS" ]; do
         mismatch_cells "$seed" "track_seed$seed" track
-        cat > "$SIGNOFF_DIR/track_seed$seed.sp" <<DECK
-* tracking cell ota offset, seed $seed, corner $CORNER
-.include $SIGNOFF_HEADER
-.include $SIGNOFF_DIR/track_seed$seed.cells
-
-Vdd vdd 0 {vdd}
-Vss vss 0 0
-Xbias vdd vss vdd vss vdd vdd vss vss vbn vbp vbpv vpre bias
-Vcopy vdd_copy 0 {vdd}
-Nring ring vbpv vdd_copy vdd_copy pmos_slvt l=168n nfin=448 asej=6.272e-13 adej=6.272e-13 psej=2.429e-05 pdej=2.429e-05
-Vring ring 0 0.28
-Ven track_en 0 {vdd}
+        {
+            track_head "tracking cell ota offset, seed $seed" "$SIGNOFF_HEADER" "$SIGNOFF_DIR/track_seed$seed.cells"
+            cat <<DECK
 Vpre pre 0 0
-Vctl vctrl vpre 0
 Xtrack vdd vss track_en pre vctrl vpre vbpv trim track
 Vtrim trim vpre 0
 .control
@@ -627,6 +623,7 @@ echo "$seed \$&offset" >> track_offsets.txt
 .endc
 .end
 DECK
+        } > "$SIGNOFF_DIR/track_seed$seed.sp"
         run_spice "track_seed$seed.sp"
         seed=$((seed + 1))
     done
