@@ -907,12 +907,13 @@ Vss vss 0 0
 $(reference 1)
 
 * static codes from the register block
-Xtonra vdd vss en ref refb $(band_levels "$BAND")$(levels "$GAIN" 3)vss vss pre cnt_en
+Xtonra vdd vss en ref refb $(band_levels "$BAND")$(levels "$GAIN" 3)vss vss pre hold cnt_en
 + mod1 mod0 half3 half2 half1 half0
 + d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
 + fbc q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 ckout tonra
 Ven en 0 {vdd}
 Vpre pre 0 0
+Vhold hold 0 0
 Vcnt cnt_en 0 0
 Cadc ckout vss 50f
 

@@ -381,12 +381,13 @@ Vrefb refbsrc 0 pulse({vdd} 0 0.25n 20p 20p 980p 2n)
 Rref refsrc ref 100
 Rrefb refbsrc refb 100
 
-Xtonra vdd vss en ref refb $(band_levels "$band")$(levels "$gain" 3)vss vss pre cnt_en
+Xtonra vdd vss en ref refb $(band_levels "$band")$(levels "$gain" 3)vss vss pre hold cnt_en
 + mod1 mod0 half3 half2 half1 half0
 + d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
 + fbc vss vss vss vss vss vss vss vss vss vss ckout tonra
 Ven en 0 {vdd}
 Vpre pre 0 0
+Vhold hold 0 0
 Vcnt cnt_en 0 0
 Cadc ckout vss 50f
 

@@ -3,7 +3,7 @@
 
 .subckt tonra vdd vss en ref refb
 + bt14 bt13 bt12 bt11 bt10 bt9 bt8 bt7 bt6 bt5 bt4 bt3 bt2 bt1 bt0
-+ gain2 gain1 gain0 psel1 psel0 pre cnt_en
++ gain2 gain1 gain0 psel1 psel0 pre hold cnt_en
 + mod1 mod0 half3 half2 half1 half0
 + d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
 + fbc q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 ckout
@@ -26,7 +26,7 @@ Xpdpi vdd vss ref refb fba fbab fbb fbbb t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 
 + vbn vbp vctrl dmy pre pdpi
 Xug vdd vss vbn vctrl dmy ugbuf
 Xlpf vdd vctrl vss pre vpre lpf
-Xtrack vdd vss en pre vctrl vpre vbpv trim track
+Xtrack vdd vss en hold vctrl vpre vbpv trim track
 
 * output driver
 Xdrv vdd vss ck ckout drv

@@ -1,10 +1,10 @@
-.subckt track vdd vss en pre vctrl vpre vbpv trim
+.subckt track vdd vss en hold vctrl vpre vbpv trim
 
 * logic inverters
 Nenp enb en vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-07 pdej=1.54e-07
 Nenn enb en vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-07 pdej=1.54e-07
-Nprep pre_b pre vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-07 pdej=1.54e-07
-Npren pre_b pre vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-07 pdej=1.54e-07
+Nholdbp hold_b hold vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-07 pdej=1.54e-07
+Nholdbn hold_b hold vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-07 pdej=1.54e-07
 
 * own bias, a copy of the vbpv diode, so that the trim range follows the ring current
 Nbiason bias_s enb vdd vdd pmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-07 pdej=3.16e-07 $ cuts the copy while en is low, a few mV at 9 uA
@@ -31,9 +31,9 @@ Nsinkd ota_sink ota_sink vss vss nmos_slvt l=672n nfin=1 asej=1.4e-15 adej=1.4e-
 Nsinko trim ota_sink vss vss nmos_slvt l=672n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-07 pdej=1.54e-07
 Cint trim vss {15p*cap_scale}
 
-* hold at vpre while pre is high, so that band search and calibration see the nominal ring
-Nholdn trim pre vpre vss nmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-07 pdej=2.08e-07
-Nholdp trim pre_b vpre vdd pmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-07 pdej=2.08e-07
+* hold at vpre while hold is high, so that band search and calibration see the nominal ring
+Nholdn trim hold vpre vss nmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-07 pdej=2.08e-07
+Nholdp trim hold_b vpre vdd pmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-07 pdej=2.08e-07
 
 * steering pair
 * a trim above vpre sources into vbpv and slows the ring, and the net current is zero at trim = vpre
@@ -45,7 +45,7 @@ Nsrc vbpv src vdd vdd pmos_slvt l=168n nfin=20 asej=2.8e-14 adej=2.8e-14 psej=1.
 
 * wire loads
 Cw_enb enb vss {0.15f*wire_scale}
-Cw_pre_b pre_b vss {0.15f*wire_scale}
+Cw_hold_b hold_b vss {0.15f*wire_scale}
 Cw_bias_s bias_s vss {0.15f*wire_scale}
 Cw_nbias nbias vss {0.15f*wire_scale}
 Cw_ota_s ota_s vss {0.15f*wire_scale}
