@@ -96,3 +96,25 @@ levels() {
 band_levels() {
     awk -v band="$1" 'BEGIN { for (k = 14; k >= 0; k--) printf "%s ", (k >= band) ? "vdd" : "vss" }'
 }
+
+# band thermometer as sources on bt14 to bt0, for decks that include benches/decks/ring.sp
+band_sources() {
+    awk -v band="$1" 'BEGIN { for (k = 14; k >= 0; k--) printf "Vbt%d bt%d 0 %s\n", k, k, (k >= band) ? "{vdd}" : "0" }'
+}
+
+# run_stopped NAME: ngspice on NAME.sp for a run that stops and resumes, which leaves
+# "simulation interrupted" in its log
+run_stopped() {
+    (cd "$SIGNOFF_DIR" && ngspice -b "$1.sp" > "$1.log" 2>&1) || die "ngspice failed on $1.sp (see $SIGNOFF_DIR/$1.log)"
+    if grep -E -q -i '^(error|.*fatal)|timestep too small|no simulations run|failed' "$SIGNOFF_DIR/$1.log"; then
+        die "ngspice reported an error on $1.sp (see $SIGNOFF_DIR/$1.log)"
+    fi
+}
+
+# children_cpu: CPU seconds of every child so far; times must run in the bench's own shell, so
+# call it with a redirect to a file, never in a command substitution
+children_cpu() {
+    times > "$SIGNOFF_DIR/times.txt"
+    awk 'NR == 2 { split($1, u, /[ms]/); split($2, s, /[ms]/)
+        printf "%.1f\n", u[1] * 60 + u[2] + s[1] * 60 + s[2] }' "$SIGNOFF_DIR/times.txt"
+}

@@ -319,13 +319,6 @@ read_count() {
     echo "$count"
 }
 
-# user and system seconds of every child so far; must run in this shell
-children_cpu() {
-    times > "$SIGNOFF_DIR/times.txt"
-    awk 'NR == 2 { split($1, u, /[ms]/); split($2, s, /[ms]/)
-        printf "%.1f\n", u[1] * 60 + u[2] + s[1] * 60 + s[2] }' "$SIGNOFF_DIR/times.txt"
-}
-
 # maximum step near a fiftieth of the clock period
 fast=208.33
 slow=250

@@ -80,13 +80,6 @@ Cw_load_ckb load_ckb vss {1f*wire_scale}
 DECK
 }
 
-# user and system seconds of every child so far; must run in this shell
-children_cpu() {
-    times > "$SIGNOFF_DIR/times.txt"
-    awk 'NR == 2 { split($1, u, /[ms]/); split($2, s, /[ms]/)
-        printf "%.1f\n", u[1] * 60 + u[2] + s[1] * 60 + s[2] }' "$SIGNOFF_DIR/times.txt"
-}
-
 # settled FILE DATA FIRST WINDOW NAME: the ring ran within SETTLED % of its first window's
 # frequency over the ns before it
 SETTLED=0.5

@@ -1,0 +1,276 @@
+# sourced after common.sh by the benches that put the analog top at a lock point; needs
+# FREF, TREF, LEVEL and the usable window
+
+RANGE_LOW=4.0e9
+RANGE_HIGH=4.8e9
+
+# calibration rule of the logic, from its top-level defaults
+logic_parameter() {
+    awk -v name="$1" '$1 == "parameter" && $3 == name { sub(/,$/, "", $5); print $5; found = 1; exit }
+        END { exit !found }' "$ROOT/rtl/tonra_logic.sv" || die "no parameter $1 in rtl/tonra_logic.sv"
+}
+
+# static_dc: the static blocks at the preset (benches/decks/dc.sp). Sets VBPV, VPRE, UP and DOWN
+# (the calibration steps at gain code 3), and writes dc_gains.txt, the detector's net current
+# from its two static states at every gain code.
+static_dc() {
+    printf '* bias, tracking cell, detector and filter at dc, corner %s\n.include %s\n.include %s\n.include %s\n.end\n' \
+        "$CORNER" "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" "$ROOT/benches/decks/dc.sp" > "$SIGNOFF_DIR/dc.sp"
+    rm -f "$SIGNOFF_DIR/dc_codes.txt" "$SIGNOFF_DIR/dc_bias.txt"
+    run_spice dc.sp
+    [ -f "$SIGNOFF_DIR/dc_codes.txt" ] && [ "$(grep -c '^gain ' "$SIGNOFF_DIR/dc_codes.txt")" -eq 8 ] \
+        && grep -q '^preset ' "$SIGNOFF_DIR/dc_codes.txt" || die "the dc deck did not finish (see $SIGNOFF_DIR/dc.log)"
+    VBPV=$(awk '$1 == "vbpv" && $2 ~ /^[0-9.eE+-]+$/ && $2 > 0 { print $2 }' "$SIGNOFF_DIR/dc_bias.txt")
+    VPRE=$(awk '$1 == "vpre" { print $2 }' "$SIGNOFF_DIR/dc_codes.txt")
+    UP=$(awk '$1 == "gain" && $2 == 3 { print $5 }' "$SIGNOFF_DIR/dc_codes.txt")
+    DOWN=$(awk '$1 == "gain" && $2 == 3 { print $6 }' "$SIGNOFF_DIR/dc_codes.txt")
+    [ -n "$VBPV" ] && [ -n "$VPRE" ] && [ -n "$UP" ] && [ -n "$DOWN" ] \
+        || die "the dc deck gave no vbpv, vpre or calibration steps (see $SIGNOFF_DIR/dc.log)"
+    awk '$1 == "gain" { printf "%s %.6e\n", $2, $4 - $3 }' "$SIGNOFF_DIR/dc_codes.txt" > "$SIGNOFF_DIR/dc_gains.txt"
+}
+
+# ring_ic PREFIX VS: one stage in mid-swing, the others at the rails, and the buffer's latch set
+# to match, since a latch held at its balance point gives the operating point no solution
+ring_ic() {
+    half=$(calc "$2 / 2")
+    printf 'v(%sxvco.vs)=%s v(%soutp)=0 v(%soutn)=%s v(%sxvco.s1p)=%s v(%sxvco.s1n)=0 ' "$1" "$2" "$1" "$1" "$2" "$1" "$2" "$1"
+    printf 'v(%sxvco.s2p)=%s v(%sxvco.s2n)=0 v(%sxvco.s3p)=%s v(%sxvco.s3n)=%s ' "$1" "$2" "$1" "$1" "$half" "$1" "$half"
+    printf 'v(%sxbuf.xp)=%s v(%sxbuf.xn)=0' "$1" "$VDD" "$1"
+}
+
+# scan_band BAND [IC]: the ring of BAND with vbpv held at VBPV, vctrl at vpre and at the two
+# calibration steps, each settled 2.5 ns, about four VS time constants. The first band starts
+# from a snapshot of a ring in mid-swing and settles 4 ns more; a later band starts from IC, the
+# state of its neighbour's ring running at vpre. Adds to bands.txt and writes bandNN.ic.txt.
+scan_band() {
+    scanned=$1
+    name=$(printf 'band%02d' "$scanned")
+    if [ -n "${2:-}" ]; then
+        early=0
+        start_ic=$(cat "$SIGNOFF_DIR/$2")
+    else
+        early=4e-9
+        start_ic="+ $(ring_ic "" "$(calc "0.4 * $VDD")")"
+    fi
+    up_at=$(calc "$early + 3.5e-9")
+    down_at=$(calc "$early + 7e-9")
+    point_at="$(calc "$early + 2.5e-9") $(calc "$early + 6e-9") $(calc "$early + 9.5e-9")"
+    stop=$(calc "$early + 10.5e-9")
+    cat > "$SIGNOFF_DIR/$name.sp" <<DECK
+* ring of band $scanned at vpre and the calibration steps, corner $CORNER
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Ven en 0 {vdd}
+Vbpv vbpv 0 $VBPV
+Cw_vbpv vbpv vss {1f*wire_scale}
+Vctl vctrl_src 0 pwl(0 $VPRE $up_at $VPRE $(calc "$up_at + 20e-12") $UP $down_at $UP $(calc "$down_at + 20e-12") $DOWN)
+Rctl vctrl_src vctrl 100
+Cw_vctrl vctrl vss {1f*wire_scale}
+$(band_sources "$scanned")
+.include $ROOT/benches/decks/ring.sp
+
+.ic
+$start_ic
+.tran 4p $stop 0 4p
+.control
+set wr_singlescale
+set wr_vecnames
+stop when time > $up_at
+run
+wrdata $name.state.txt all
+delete all
+resume
+wrdata $name.txt v(ck)
+.endc
+.end
+DECK
+    run_stopped "$name"
+    meas span "$SIGNOFF_DIR/$name.txt" --to "$stop" > /dev/null
+
+    # the running ring's node voltages at the end of the vpre window; inner nodes of the
+    # devices cannot be set
+    awk 'NR == 1 { for (j = 1; j <= NF; j++) name[j] = $j; next }
+        { for (j = 1; j <= NF; j++) value[j] = $j }
+        END {
+            for (j = 2; j in name; j++) {
+                node = name[j]
+                if (node ~ /#/ || node ~ /^n\./) continue
+                if (node ~ /^(xvco|xbuf|xdrv)\./ || node == "outp" || node == "outn" || node == "ck" || node == "ckb" || node == "ckout") {
+                    printf "+ v(%s)=%s\n", node, value[j]
+                    count++
+                }
+            }
+            if (count < 20) exit 1
+        }' "$SIGNOFF_DIR/$name.state.txt" > "$SIGNOFF_DIR/$name.ic.txt" || die "no ring state in $name"
+    rm -f "$SIGNOFF_DIR/$name.state.txt"
+    set -- $point_at
+    for vctrl in "$VPRE" "$UP" "$DOWN"; do
+        from=$1 to=$(calc "$1 + 1e-9")
+        shift
+        hz=$(meas freq "$SIGNOFF_DIR/$name.txt" "v(ck)" --level "$LEVEL" --from "$from" --to "$to" | figure freq_ghz) \
+            || die "no frequency in $name at $vctrl V"
+        echo "$scanned $vctrl $(calc "$hz * 1e9")" >> "$SIGNOFF_DIR/bands.txt"
+    done
+}
+
+# frequency of a scanned band at vpre
+at_vpre() {
+    awk -v band="$1" -v vpre="$VPRE" '$1 == band && $2 == vpre { print $3 }' "$SIGNOFF_DIR/bands.txt"
+}
+
+# scan_bands LOW HIGH: from band 8 down until a band lies below LOW at vpre and up until one lies
+# above HIGH; writes bands_sorted.txt and sets SCAN_LOW and SCAN_HIGH
+scan_bands() {
+    : > "$SIGNOFF_DIR/bands.txt"
+    SCAN_LOW=8
+    SCAN_HIGH=8
+    scan_band 8
+    while [ "$SCAN_LOW" -gt 0 ] && awk -v f="$(at_vpre "$SCAN_LOW")" -v r="$1" 'BEGIN { exit !(f > r) }'; do
+        SCAN_LOW=$((SCAN_LOW - 1))
+        scan_band "$SCAN_LOW" "$(printf 'band%02d' $((SCAN_LOW + 1))).ic.txt"
+    done
+    while [ "$SCAN_HIGH" -lt 15 ] && awk -v f="$(at_vpre "$SCAN_HIGH")" -v r="$2" 'BEGIN { exit !(f < r) }'; do
+        SCAN_HIGH=$((SCAN_HIGH + 1))
+        scan_band "$SCAN_HIGH" "$(printf 'band%02d' $((SCAN_HIGH - 1))).ic.txt"
+    done
+    sort -n -k1,1 -s "$SIGNOFF_DIR/bands.txt" > "$SIGNOFF_DIR/bands_sorted.txt"
+}
+
+# lock_point WORD NAME: band and gain code by the logic's calibration rule, vctrl, Kvco and the
+# scale to the largest oscillator gain times detector current in range, into NAME.point.txt;
+# sets POINT_BAND, POINT_GAIN and POINT_VCTRL
+lock_point() {
+    "$MEAS" lock-point "$SIGNOFF_DIR/bands_sorted.txt" "$SIGNOFF_DIR/dc_gains.txt" \
+        --target "$(calc "$1 * $FREF")" --vpre "$VPRE" --up "$UP" --down "$DOWN" --fref "$FREF" \
+        --window-low "$WINDOW_LOW" --window-high "$WINDOW_HIGH" --cal-design "$(logic_parameter CAL_DESIGN)" \
+        --cal-ratio "$(logic_parameter GAIN_RATIO)" --cal-window "$(logic_parameter CAL_WINDOW)" \
+        --range-low "$RANGE_LOW" --range-high "$RANGE_HIGH" > "$SIGNOFF_DIR/$2.point.txt" \
+        || die "no lock point for NFRAC $1"
+    POINT_BAND=$(figure band < "$SIGNOFF_DIR/$2.point.txt")
+    POINT_GAIN=$(figure gain_code < "$SIGNOFF_DIR/$2.point.txt")
+    POINT_VCTRL=$(figure vctrl < "$SIGNOFF_DIR/$2.point.txt")
+}
+
+# static_op NAME GAIN VCTRL: the static blocks at a lock point (bias at the gain code, track
+# holding trim at vpre, the detector and its buffer with out at vctrl, reference and feedback
+# low), written as .ic lines under xtonra into NAME.ic.txt
+static_op() {
+    cat > "$SIGNOFF_DIR/$1.op.sp" <<DECK
+* static blocks at the lock point, corner $CORNER, gain code $2
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Ven en 0 {vdd}
+Vhold hold 0 {vdd}
+Vpark park 0 0
+Vctl vctrl 0 $3
+Xbias vdd vss en $(levels "$2" 3)vss vss vbn vbp vbpv vpre bias
+Xtrack vdd vss en hold vctrl vpre vbpv trim track
+Xpdpi vdd vss vss vdd vss vdd vss vdd $(levels 0 16)vbn vbp vctrl dmy park pdpi
+Xug vdd vss vbn vctrl dmy ugbuf
+.control
+op
+print all > $1.op.txt
+.endc
+.end
+DECK
+    rm -f "$SIGNOFF_DIR/$1.op.txt"
+    run_spice "$1.op.sp"
+    # less the hold inverter, which the run has at hold low
+    awk '$2 != "=" || $1 ~ /#/ || $1 ~ /^n\./ || $1 ~ /hold_b$/ { next }
+        $1 ~ /^x(bias|track|pdpi|ug)\./ || $1 == "vbn" || $1 == "vbp" || $1 == "vbpv" || $1 == "vpre" || $1 == "trim" || $1 == "dmy" {
+            printf "+ v(xtonra.%s)=%s\n", $1, $3; count++ }
+        END { if (count < 40) exit 1 }' "$SIGNOFF_DIR/$1.op.txt" > "$SIGNOFF_DIR/$1.ic.txt" \
+        || die "the operating point of the static blocks holds too few nodes (see $SIGNOFF_DIR/$1.op.txt)"
+}
+
+# held_nodes: the divider's, counter's and weight register's inner nodes, each held at zero for the
+# operating point only, into held.txt. A TSPC node with nothing to hold it leaves the deck no
+# operating point, and under uic the bias starts away from its own and stops the ring for
+# nanoseconds.
+held_nodes() {
+    awk 'BEGIN { cell["div"] = "xdiv"; cell["wreg"] = "xwreg"; cell["fcnt"] = "xcnt" }
+        /^\.subckt / {
+            inside = ($2 in cell)
+            prefix = cell[$2]
+            split("", port)
+            for (i = 3; i <= NF; i++) port[$i] = 1
+            header = 1
+            next
+        }
+        header && /^\+/ { for (i = 2; i <= NF; i++) port[$i] = 1; next }
+        { header = 0 }
+        /^\.ends/ { inside = 0; next }
+        inside && /^[NnRrCc]/ {
+            last = ($1 ~ /^[Nn]/) ? 5 : 3
+            for (i = 2; i <= last; i++) {
+                key = prefix "." $i
+                if ($i in port || $i == "0" || key in seen) continue
+                seen[key] = 1
+                printf "+ v(xtonra.%s)=0\n", key
+                count++
+            }
+        }
+        END { if (count < 50) exit 1 }' "$SIGNOFF_NETLIST" > "$SIGNOFF_DIR/held.txt" \
+        || die "no inner nodes of div and wreg in $SIGNOFF_NETLIST"
+}
+
+# modulator_vvp: the modulator for d_cosim, compiled into the run folder
+modulator_vvp() {
+    iverilog -g2012 -o "$SIGNOFF_DIR/logic.vvp" "$ROOT/benches/cosim/loop_logic.sv" "$ROOT/rtl/tonra_modulator.sv" \
+        || die "the modulator does not compile"
+}
+
+# top_deck NAME WORD BAND GAIN VCTRL: the whole analog top at a lock point with the modulator
+# in d_cosim and the reference running from 0.25 ns, to stdout up to its analysis. The operating
+# point holds C1 and vctrl at VCTRL, the ring, its buffer and the driver where the band's scan
+# found them running at vpre, the static blocks at static_op's point, and the dynamic cells'
+# inner nodes. Needs bandNN.ic.txt, NAME.ic.txt, held.txt and logic.vvp.
+top_deck() {
+    cat <<DECK
+* tonra analog top on transistors at its lock point, corner $CORNER, nfrac $2
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $ROOT/circuits/tonra.sp
+
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+* the reference runs from the start, so that the detector's mean current stays near zero until
+* the divider runs; the control section moves it once
+Vref refsrc 0 pulse(0 {vdd} 0.25n 20p 20p 980p 2n)
+Vrefb refbsrc 0 pulse({vdd} 0 0.25n 20p 20p 980p 2n)
+Rref refsrc ref 100
+Rrefb refbsrc refb 100
+
+Xtonra vdd vss en ref refb $(band_levels "$3")$(levels "$4" 3)vss vss pre hold cnt_en
++ mod1 mod0 half3 half2 half1 half0
++ d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
++ fbc q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 ckout tonra
+Ven en 0 {vdd}
+Vpre pre 0 0
+Vhold hold 0 0
+Vcnt cnt_en 0 0
+Cadc ckout vss 50f
+
+* modulator in d_cosim: fbc in, modulus, high time and weights out
+Vrst rst_n 0 pwl(0 0 200p 0 220p {vdd})
+ain [rst_n fbc] [rst_n_d fbc_d] tobits
+.model tobits adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=5p fall_delay=5p
+alogic [rst_n_d fbc_d] [mod1_d mod0_d half3_d half2_d half1_d half0_d
++ d15_d d14_d d13_d d12_d d11_d d10_d d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d] modulator
+.model modulator d_cosim simulation="ivlng" sim_args=["$SIGNOFF_DIR/logic.vvp" "+nfrac=$2"] delay=50p
+aout [mod1_d mod0_d half3_d half2_d half1_d half0_d
++ d15_d d14_d d13_d d12_d d11_d d10_d d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d]
++ [mod1 mod0 half3 half2 half1 half0 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0] tolevels
+.model tolevels dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=20p t_fall=20p
+
+.ic v(xtonra.vctrl)=$5 v(xtonra.xlpf.zero)=$5
+$(sed 's/v(ckout)/v(CKOUT)/; s/v(/v(xtonra./; s/v(xtonra.CKOUT)/v(ckout)/' "$SIGNOFF_DIR/$(printf 'band%02d' "$3").ic.txt")
+$(cat "$SIGNOFF_DIR/$1.ic.txt")
+$(cat "$SIGNOFF_DIR/held.txt")
+DECK
+}
