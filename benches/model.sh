@@ -546,6 +546,31 @@ echo "fba_delay_m8_ps = $(calc "$(param div_delay 3) * 1e12")"
 
 # model figures
 [ -x "$MODEL" ] || die "$MODEL is not built (run make build)"
+if [ "$MODE" = model ] && [ -n "${NOISE_WORDS:-}" ]; then
+    # sensitivity and noise decks alone at the lock point of every word given (make noise-words);
+    # every word is run and printed, and a word that fails fails the sweep at its end
+    failed=0
+    for word in $NOISE_WORDS; do
+        folder="$SIGNOFF_DIR/word_$word"
+        mkdir -p "$folder"
+        point=$("$MODEL" preset --bands "$table" --target "$(calc "$word * $FREF")" --nearest "$VPRE") || {
+            echo "word $word: no band reaches it inside the usable window"
+            failed=$((failed + 1))
+            continue
+        }
+        band=$(echo "$point" | figure band)
+        vctrl=$(echo "$point" | figure vctrl)
+        if SIGNOFF_DIR="$folder" NOISE_DECKS_ONLY=1 sh benches/noise.sh "$PARAMS" "$band" "$vctrl" > "$folder/noise.out" 2>&1; then
+            echo "word $word: band $band, vctrl $vctrl V, $(grep -c ' = ' "$folder/noise.out") figures"
+        else
+            echo "word $word: band $band, vctrl $vctrl V, failed: $(tail -1 "$folder/noise.out")"
+            failed=$((failed + 1))
+        fi
+    done
+    echo "noise_words_failed = $failed"
+    [ "$failed" -eq 0 ] || exit 1
+    exit 0
+fi
 if [ "$MODE" = model ]; then
     "$MODEL" figures "$PARAMS" > "$SIGNOFF_DIR/figures.txt" || die "tonra-model figures failed on $PARAMS"
     cat "$SIGNOFF_DIR/figures.txt"
