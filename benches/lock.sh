@@ -38,6 +38,25 @@ ring_ic() {
     printf 'v(%sxbuf.xp)=%s v(%sxbuf.xn)=0' "$1" "$VDD" "$1"
 }
 
+# ring_driven BAND PWL: the ring of benches/decks/ring.sp in BAND with vbpv held at VBPV and
+# vctrl from the points PWL behind 100 ohm. The ring sees the bias only as vbpv's dc level
+# through a pass gate; with the whole bias in the deck the frequencies agreed within 5e-6 and
+# the deck took 60 % longer.
+ring_driven() {
+    cat <<DECK
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Ven en 0 {vdd}
+Vbpv vbpv 0 $VBPV
+Cw_vbpv vbpv vss {1f*wire_scale}
+Vctl vctrl_src 0 pwl($2)
+Rctl vctrl_src vctrl 100
+Cw_vctrl vctrl vss {1f*wire_scale}
+$(band_sources "$1")
+.include $ROOT/benches/decks/ring.sp
+DECK
+}
+
 # scan_band BAND [IC]: the ring of BAND with vbpv held at VBPV, vctrl at vpre and at the two
 # calibration steps, each settled 2.5 ns, about four VS time constants. The first band starts
 # from a snapshot of a ring in mid-swing and settles 4 ns more; a later band starts from IC, the
@@ -61,16 +80,7 @@ scan_band() {
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 
-Vdd vdd 0 {vdd}
-Vss vss 0 0
-Ven en 0 {vdd}
-Vbpv vbpv 0 $VBPV
-Cw_vbpv vbpv vss {1f*wire_scale}
-Vctl vctrl_src 0 pwl(0 $VPRE $up_at $VPRE $(calc "$up_at + 20e-12") $UP $down_at $UP $(calc "$down_at + 20e-12") $DOWN)
-Rctl vctrl_src vctrl 100
-Cw_vctrl vctrl vss {1f*wire_scale}
-$(band_sources "$scanned")
-.include $ROOT/benches/decks/ring.sp
+$(ring_driven "$scanned" "0 $VPRE $up_at $VPRE $(calc "$up_at + 20e-12") $UP $down_at $UP $(calc "$down_at + 20e-12") $DOWN")
 
 .ic
 $start_ic
@@ -225,8 +235,9 @@ modulator_vvp() {
         || die "the modulator does not compile"
 }
 
-# top_deck NAME WORD BAND GAIN VCTRL: the whole analog top at a lock point with the modulator
-# in d_cosim and the reference running from 0.25 ns, to stdout up to its analysis. The operating
+# top_deck NAME WORD BAND GAIN VCTRL [REF]: the whole analog top at a lock point with the
+# modulator in d_cosim and the reference's first edge at REF seconds (0.25 ns), to stdout up to
+# its analysis. The operating
 # point holds C1 and vctrl at VCTRL, the ring, its buffer and the driver where the band's scan
 # found them running at vpre, the static blocks at static_op's point, and the dynamic cells'
 # inner nodes. Needs bandNN.ic.txt, NAME.ic.txt, held.txt and logic.vvp.
@@ -239,10 +250,9 @@ top_deck() {
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-* the reference runs from the start, so that the detector's mean current stays near zero until
-* the divider runs; the control section moves it once
-Vref refsrc 0 pulse(0 {vdd} 0.25n 20p 20p 980p 2n)
-Vrefb refbsrc 0 pulse({vdd} 0 0.25n 20p 20p 980p 2n)
+* the control section moves the reference once
+Vref refsrc 0 pulse(0 {vdd} ${6:-0.25e-9} 20p 20p 980p 2n)
+Vrefb refbsrc 0 pulse({vdd} 0 ${6:-0.25e-9} 20p 20p 980p 2n)
 Rref refsrc ref 100
 Rrefb refbsrc refb 100
 

@@ -24,49 +24,11 @@ LEVEL=$(awk -v v="$VDD" 'BEGIN { printf "%.4f", v / 2 }')
 TARGET=$(awk -v n="$NFRAC" -v f="$FREF" 'BEGIN { printf "%.6e", n * f }')
 usable_window
 
-# The model and loop benches run the same fitting decks at a corner. Each
-# such deck's outputs are kept under build/fits by a hash of its text and of the header and
-# cells that it includes, so whichever bench reaches a deck first runs it and the other waits
-# on its lock and takes the outputs.
-FITS="$ROOT/build/fits"
-mkdir -p "$FITS" || die "cannot make $FITS"
-command -v flock > /dev/null || die "flock is not installed"
-INCLUDED=$({ cat "$SIGNOFF_HEADER"; grep -v '^\*' "$SIGNOFF_NETLIST"; } | sha256sum | cut -d' ' -f1)
-
-# shared_spice DECK OUTPUT...: run_spice on DECK, or the outputs of the same deck's earlier run
-shared_spice() {
-    shared_deck=$1
-    shift
-    shared_key=$({ echo "$INCLUDED"; sed "s|$SIGNOFF_DIR|@|g" "$SIGNOFF_DIR/$shared_deck"; } | sha256sum | cut -c1-32)
-    shared="$FITS/$shared_key"
-    (
-        flock 9 || die "no lock on $shared"
-        if [ -f "$shared/done" ]; then
-            for file in "$@" "${shared_deck%.*}.log"; do
-                cp "$shared/$file" "$SIGNOFF_DIR/$file" || die "$shared lacks $file"
-            done
-        else
-            run_spice "$shared_deck"
-            rm -rf "$shared"
-            mkdir -p "$shared" || die "cannot make $shared"
-            for file in "$@" "${shared_deck%.*}.log"; do
-                cp "$SIGNOFF_DIR/$file" "$shared/$file" || die "$shared_deck wrote no $file"
-            done
-            touch "$shared/done"
-        fi
-    ) 9> "$shared.lock" || exit 1
-}
+. benches/lock.sh
 
 run_deck() {
-    shared_spice "$1.sp" "$1.txt"
+    run_spice "$1.sp"
     meas span "$SIGNOFF_DIR/$1.txt" --to "$2" > /dev/null
-}
-
-# user and system time of every child so far; must run in this shell
-children_cpu() {
-    times > "$SIGNOFF_DIR/times.txt"
-    awk 'NR == 2 { split($1, u, /[ms]/); split($2, s, /[ms]/)
-        printf "%.1f", u[1] * 60 + u[2] + s[1] * 60 + s[2] }' "$SIGNOFF_DIR/times.txt"
 }
 
 [ -x "$MODEL" ] || die "$MODEL is not built (run make build)"
@@ -80,119 +42,24 @@ R_FILTER=$(filter_value Rzero "$RES_SCALE")
 C1_FILTER=$(filter_value C1 "$CAP_SCALE")
 C2_FILTER=$(filter_value C2 "$CAP_SCALE")
 
-# bias, detector and filter at dc: vpre and the calibration steps per gain code, the detector
-# current per gain code from its two static states, its parked current, and the preset switch
-write_dc_deck() {
-    cat > "$SIGNOFF_DIR/dc.sp" <<DECK
-* tonra bias, detector and filter at dc, corner $CORNER
-.include $SIGNOFF_HEADER
-.include $SIGNOFF_NETLIST
+# static blocks at dc: vpre and the calibration steps per gain code, the detector current per
+# gain code from its two static states, its parked current, and the preset switch
+static_dc
 
-Vdd vdd 0 {vdd}
-Vss vss 0 0
-Ven en 0 {vdd}
-Vgain2 gain2 0 0
-Vgain1 gain1 0 {vdd}
-Vgain0 gain0 0 {vdd}
-Vpsel1 psel1 0 0
-Vpsel0 psel0 0 0
-Xbias vdd vss en gain2 gain1 gain0 psel1 psel0 vbn vbp vbpv vpre bias
-Cw_vbn vbn vss {1f*wire_scale}
-Cw_vbp vbp vss {1f*wire_scale}
-Cw_vbpv vbpv vss {1f*wire_scale}
-Cw_vpre vpre vss {1f*wire_scale}
-
-* detector with out and dmy held mid-window; ref high, feedback low or high
-Vref ref 0 {vdd}
-Vrefb refb 0 0
-Vfb fb 0 0
-Vfbb fbb_n 0 {vdd}
-Vpark park 0 0
-Xpdpi vdd vss ref refb fb fbb_n fb fbb_n t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0
-+ vbn vbp out dmy park pdpi
-Vout out 0 0.35
-Vdmy dmy 0 0.35
-DECK
-    for bit in 15 14 13 12 11 10 9 8 7 6 5 4 3 2 1 0; do
-        if [ "$bit" -lt 8 ]; then echo "Vt$bit t$bit 0 {vdd}"; else echo "Vt$bit t$bit 0 0"; fi
-    done >> "$SIGNOFF_DIR/dc.sp"
-    cat >> "$SIGNOFF_DIR/dc.sp" <<DECK
-
-* filter preset, with a test current into the node of C1
-Xlpf vdd vctrl vss vdd vpre lpf
-Itest 0 xlpf.zero 0
-DECK
-    cat >> "$SIGNOFF_DIR/dc.sp" <<DECK
-
-.control
-foreach code 0 1 2 3 4 5 6 7
-    let b2 = floor(\$code / 4)
-    let b1 = floor(\$code / 2) - 2 * b2
-    let b0 = \$code - 2 * floor(\$code / 2)
-    alter vgain2 = \$&b2 * $VDD
-    alter vgain1 = \$&b1 * $VDD
-    alter vgain0 = \$&b0 * $VDD
-    alter vfb = 0
-    alter vfbb = $VDD
-    op
-    let value = i(vout)
-    set sink = "\$&value"
-    alter vfb = $VDD
-    alter vfbb = 0
-    op
-    let value = i(vout)
-    set source = "\$&value"
-    alter vpsel0 = $VDD
-    op
-    let value = v(vpre)
-    set up = "\$&value"
-    alter vpsel0 = 0
-    alter vpsel1 = $VDD
-    op
-    let value = v(vpre)
-    set down = "\$&value"
-    alter vpsel1 = 0
-    echo "gain \$code \$sink \$source \$up \$down" >> dc_codes.txt
-end
-
-alter vgain2 = 0
-alter vgain1 = $VDD
-alter vgain0 = $VDD
-op
-let value = v(vpre)
-set vpre = "\$&value"
-let value = v(vbpv)
-echo "vbpv \$&value" > dc_bias.txt
-let value = v(xlpf.zero)
-set zero0 = "\$&value"
-alter vpark = $VDD
-op
-let value = i(vout)
-set parked_a = "\$&value"
-alter vfb = 0
-alter vfbb = $VDD
-op
-let value = i(vout)
-set parked_b = "\$&value"
-alter itest = 10u
-op
-let value = v(xlpf.zero)
-set zero1 = "\$&value"
-echo "vpre \$vpre" >> dc_codes.txt
-echo "parked \$parked_a \$parked_b" >> dc_codes.txt
-echo "preset \$zero0 \$zero1" >> dc_codes.txt
-.endc
-.end
-DECK
-}
-
-write_dc_deck
-rm -f "$SIGNOFF_DIR/dc_codes.txt" "$SIGNOFF_DIR/dc_bias.txt"
-shared_spice dc.sp dc_codes.txt dc_bias.txt
-[ -f "$SIGNOFF_DIR/dc_codes.txt" ] && [ "$(grep -c '^gain ' "$SIGNOFF_DIR/dc_codes.txt")" -eq 8 ] \
-    && grep -q '^preset ' "$SIGNOFF_DIR/dc_codes.txt" || die "the dc deck did not finish (see $SIGNOFF_DIR/dc.log)"
-VBPV=$(awk '$1 == "vbpv" && $2 ~ /^[0-9.eE+-]+$/ && $2 > 0 { print $2 }' "$SIGNOFF_DIR/dc_bias.txt" 2>/dev/null)
-[ -n "$VBPV" ] || die "the dc deck gave no vbpv (see $SIGNOFF_DIR/dc.log)"
+# the loop bench fits the bands around its lock point alone, chosen by the logic's calibration
+# rule from a scan of the bands at vpre that brackets the target
+if [ "$MODE" = loop ]; then
+    RANGE_LOW=$(calc "$TARGET - 1e6")
+    RANGE_HIGH=$(calc "$TARGET + 1e6")
+    scan_bands "$RANGE_LOW" "$RANGE_HIGH"
+    lock_point "$NFRAC" loop
+    BAND=$POINT_BAND
+    GAIN=$POINT_GAIN
+    FITTED="$BAND"
+    echo "bands_scanned = $((SCAN_HIGH - SCAN_LOW + 1))"
+else
+    FITTED="0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15"
+fi
 
 # oscillator: one deck a band, five vctrl points across the usable window. The operating point
 # holds the ring's nodes at a snapshot of a running ring, so the ring starts at once and the
@@ -207,37 +74,6 @@ step_time() {
 }
 BAND_STOP=$(step_time 5)
 
-# ck loads besides the driver: the divider's clock gates (33 fins on ck, 4 on ckb) and the counter's (2)
-ring() {
-    suffix=$1 band=$2 vctrl=$3
-    cat <<DECK
-Xvco$suffix vdd vss en $vctrl vbpv $(band_levels "$band")outp$suffix outn$suffix vco
-Xbuf$suffix vdd vss outp$suffix outn$suffix ck$suffix ckb$suffix vco_buf
-Cw_outp$suffix outp$suffix vss {1f*wire_scale}
-Cw_outn$suffix outn$suffix vss {1f*wire_scale}
-Cw_ck$suffix ck$suffix vss {2f*wire_scale}
-Cw_ckb$suffix ckb$suffix vss {2f*wire_scale}
-Nload_ckp$suffix load_ck$suffix ck$suffix vdd vdd pmos_rvt l=21n nfin=18 asej=2.52e-14 adej=2.52e-14 psej=1.072e-6 pdej=1.072e-6
-Nload_ckn$suffix load_ck$suffix ck$suffix vss vss nmos_rvt l=21n nfin=17 asej=2.38e-14 adej=2.38e-14 psej=1.018e-6 pdej=1.018e-6
-Nload_ckbp$suffix load_ckb$suffix ckb$suffix vdd vdd pmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7
-Nload_ckbn$suffix load_ckb$suffix ckb$suffix vss vss nmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7
-Cw_load_ck$suffix load_ck$suffix vss {1f*wire_scale}
-Cw_load_ckb$suffix load_ckb$suffix vss {1f*wire_scale}
-Xdrv$suffix vdd vss ck$suffix ckout$suffix drv
-Cw_ckout$suffix ckout$suffix vss {10f*wire_scale}
-Cadc$suffix ckout$suffix vss 50f
-DECK
-}
-
-# ring_ic PREFIX VS: one stage in mid-swing, the others at the rails, and the buffer's latch set
-# to match, since a latch held at its balance point gives the operating point no solution
-ring_ic() {
-    half=$(calc "$2 / 2")
-    printf 'v(%sxvco.vs)=%s v(%soutp)=0 v(%soutn)=%s v(%sxvco.s1p)=%s v(%sxvco.s1n)=0 ' "$1" "$2" "$1" "$1" "$2" "$1" "$2" "$1"
-    printf 'v(%sxvco.s2p)=%s v(%sxvco.s2n)=0 v(%sxvco.s3p)=%s v(%sxvco.s3n)=%s ' "$1" "$2" "$1" "$1" "$half" "$1" "$half"
-    printf 'v(%sxbuf.xp)=%s v(%sxbuf.xn)=0' "$1" "$VDD" "$1"
-}
-
 bias_block() {
     cat <<DECK
 Xbias vdd vss en $(levels "$1" 3)$(levels "$2" 2)vbn vbp vbpv vpre bias
@@ -250,7 +86,7 @@ DECK
 
 write_band_deck() {
     band=$1
-    name=$(printf 'band%02d' "$band")
+    name=$(printf 'tune%02d' "$band")
     pwl=$(echo "$POINTS" | awk -v first="$FIRST" -v each="$(calc "$SETTLE + $WINDOW")" '{
         line = "0 " $1
         for (i = 2; i <= NF; i++) {
@@ -278,7 +114,8 @@ Cw_vbpv vbpv vss {1f*wire_scale}
 Vctl vctrl_src 0 pwl($pwl)
 Rctl vctrl_src vctrl 100
 Cw_vctrl vctrl vss {1f*wire_scale}
-$(ring "" "$band" vctrl)
+$(band_sources "$band")
+.include $ROOT/benches/decks/ring.sp
 
 .ic $(ring_ic "" "$(calc "0.4 * $VDD")")
 .tran 4p $BAND_STOP 0 4p
@@ -293,13 +130,12 @@ DECK
     } > "$SIGNOFF_DIR/$name.sp"
 }
 
-table="$SIGNOFF_DIR/bands.txt"
+table="$SIGNOFF_DIR/band_table.txt"
 poles="$SIGNOFF_DIR/poles.txt"
 : > "$table"
 : > "$poles"
-band=0
-while [ "$band" -le 15 ]; do
-    name=$(printf 'band%02d' "$band")
+for band in $FITTED; do
+    name=$(printf 'tune%02d' "$band")
     write_band_deck "$band"
     run_deck "$name" "$BAND_STOP"
     index=0
@@ -321,15 +157,18 @@ while [ "$band" -le 15 ]; do
         echo "$band $v $(calc "$freq * 1e9") $vs" >> "$table"
         index=$((index + 1))
     done
-    band=$((band + 1))
 done
 VS_POLE=$(sort -g "$poles" | head -1)
 
-VPRE=$(awk '$1 == "vpre" { print $2 }' "$SIGNOFF_DIR/dc_codes.txt")
-
-# the divider runs at the target, in the band whose frequency at vpre is nearest it
-div_point=$("$MODEL" preset --bands "$table" --target "$TARGET" --nearest "$VPRE") \
-    || die "no band reaches $TARGET Hz inside the usable window"
+# the divider runs at the target, in the loop's band or in the band whose frequency at vpre is
+# nearest it
+if [ "$MODE" = loop ]; then
+    div_point=$("$MODEL" preset --bands "$table" --target "$TARGET" --band "$BAND") \
+        || die "band $BAND does not reach $TARGET Hz inside the usable window"
+else
+    div_point=$("$MODEL" preset --bands "$table" --target "$TARGET" --nearest "$VPRE") \
+        || die "no band reaches $TARGET Hz inside the usable window"
+fi
 DIV_BAND=$(echo "$div_point" | figure band)
 DIV_VCTRL=$(echo "$div_point" | figure vctrl)
 
@@ -353,7 +192,8 @@ $(bias_block 3 0)
 Vctl vctrl_src 0 $DIV_VCTRL
 Rctl vctrl_src vctrl 100
 Cw_vctrl vctrl vss {1f*wire_scale}
-$(ring "" "$DIV_BAND" vctrl)
+$(band_sources "$DIV_BAND")
+.include $ROOT/benches/decks/ring.sp
 
 Xdiv vdd vss ck ckb mod1 mod0 half3 half2 half1 half0 fba fbab fbb fbbb fbc div
 Xwreg vdd vss fbc d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
@@ -523,7 +363,9 @@ while [ "$code" -le 16 ]; do
 done
 
 # parameter file
-"$MODEL" fit-params --bands "$table" --transfer "$SIGNOFF_DIR/transfer_codes.txt" \
+fitted_option=
+[ "$MODE" = model ] || fitted_option="--fitted-bands $BAND:$BAND"
+"$MODEL" fit-params $fitted_option --bands "$table" --transfer "$SIGNOFF_DIR/transfer_codes.txt" \
     --dc "$SIGNOFF_DIR/dc_codes.txt" --divider "$SIGNOFF_DIR/div_delays.txt" \
     --resistance "$R_FILTER" --c1 "$C1_FILTER" --c2 "$C2_FILTER" --target "$TARGET" \
     --corner "$CORNER" --vdd "$VDD" --temp "$TEMP" --fref "$FREF" --vs-pole "$VS_POLE" \
@@ -583,25 +425,20 @@ if [ "$MODE" = model ]; then
     exit 0
 fi
 
-# preset codes from the model's cold start (band search and gain calibration in the logic),
-# vctrl for the target in that band from the fitted points
-"$MODEL" run "$PARAMS" --nfrac "$NFRAC" --event coldstart > "$SIGNOFF_DIR/coldstart.txt" \
-    || die "tonra-model run failed on the cold start"
-[ "$(figure locked < "$SIGNOFF_DIR/coldstart.txt")" = 1 ] || die "the model did not lock from its cold start"
-BAND=$(figure band < "$SIGNOFF_DIR/coldstart.txt")
-GAIN=$(figure gain < "$SIGNOFF_DIR/coldstart.txt")
+# vctrl for the target in the lock point's band from its fitted points
 preset=$("$MODEL" preset --bands "$table" --target "$TARGET" --band "$BAND") \
     || die "band $BAND does not reach $TARGET Hz inside the usable window"
 VCTRL=$(echo "$preset" | figure vctrl)
-VS_PRESET=$(echo "$preset" | figure vs)
+echo "band = $BAND"
+echo "gain_code = $GAIN"
+echo "preset_vctrl_v = $VCTRL"
 
 # The whole transistor loop would take well over 30 minutes a corner to settle, so two runs serve
 # in its place. The settling run has the behavioural oscillator, divider and weight register
 # (the divider's fitted delay, the register's timing), with the bias, detector, buffer and
 # filter on transistors. The ten-cycle run is the
 # whole transistor deck, started in lock, for ten reference cycles after a phase step.
-iverilog -g2012 -o "$SIGNOFF_DIR/logic.vvp" benches/cosim/loop_logic.sv rtl/tonra_modulator.sv \
-    || die "the modulator does not compile"
+modulator_vvp
 iverilog -g2012 -o "$SIGNOFF_DIR/behavioural.vvp" benches/cosim/phase_divider.sv benches/cosim/loop_logic.sv \
     rtl/tonra_modulator.sv || die "the behavioural divider does not compile"
 PHASE_ERROR=100e-12
@@ -609,40 +446,8 @@ SETTLE_WINDOW=100e-9
 SETTLE_STEP=20e-9
 SETTLE_LIMIT=600e-9
 QUIET=50e3
-# the ten-cycle run places its reference 6 ns after the ring's fitted start from en, once the
-# ring, its supply node and the divider have settled
-FB_AFTER=$(calc "$VCO_START + 6e-9")
 TEN_CYCLES=10
 SPAN=$(awk '$1 == "div_delay" && $2 == 8 { printf "%.6e", $4 - $3 }' "$PARAMS")
-
-# bias operating point at the chosen gain code, so that both runs start with the bias settled
-cat > "$SIGNOFF_DIR/bias_op.sp" <<DECK
-* bias operating point, corner $CORNER, gain code $GAIN
-.include $SIGNOFF_HEADER
-.include $SIGNOFF_NETLIST
-Vdd vdd 0 {vdd}
-Vss vss 0 0
-Ven en 0 {vdd}
-$(bias_block "$GAIN" 0)
-.control
-op
-print all > bias_op.txt
-.endc
-.end
-DECK
-rm -f "$SIGNOFF_DIR/bias_op.txt"
-run_spice bias_op.sp
-[ -s "$SIGNOFF_DIR/bias_op.txt" ] || die "the bias operating point was not written"
-
-# bias_ic PREFIX: .ic values of the bias's nodes under PREFIX (the subcircuit's own inner
-# nodes of the devices cannot be set)
-bias_ic() {
-    awk -v prefix="$1" '
-        $2 != "=" || $1 ~ /#/ { next }
-        $1 ~ /^xbias\./ || $1 == "vbn" || $1 == "vbp" || $1 == "vbpv" || $1 == "vpre" {
-            printf "v(%s%s)=%s ", prefix, $1, $3; count++ }
-        END { if (count < 5) exit 1 }' "$SIGNOFF_DIR/bias_op.txt" || die "the bias operating point holds too few nodes"
-}
 
 # reference DELAY: 500 MHz behind 100 ohm, first rising edge at DELAY seconds; a .control
 # section may move it with an alter
@@ -652,45 +457,6 @@ Vref refsrc 0 pulse(0 {vdd} $1 20p 20p 980p 2n)
 Vrefb refbsrc 0 pulse({vdd} 0 $1 20p 20p 980p 2n)
 Rref refsrc ref 100
 Rrefb refbsrc refb 100
-DECK
-}
-
-# place_reference PREFIX NAME SPAN: stops at FB_AFTER, reads the last interpolated FBA edge, and starts the
-# reference so that the feedback two cycles later comes PHASE_ERROR after quadrature
-place_reference() {
-    cat <<DECK
-stop when time > $FB_AFTER
-run
-meas tran fba_last when v($1fba)=$LEVEL rise=last
-let weight = 0
-DECK
-    bit=0
-    while [ "$bit" -le 15 ]; do
-        printf 'meas tran level%d find v(%st%d) at=$&fba_last\nlet weight = weight + (level%d gt %s)\n' \
-            "$bit" "$1" "$bit" "$bit" "$LEVEL"
-        bit=$((bit + 1))
-    done
-    cat <<DECK
-let step = fba_last + weight * $3 / 16 + $(calc "2 * $TREF - $TREF / 4 - $PHASE_ERROR")
-echo "step \$&step \$&fba_last \$&weight" > $2.step.txt
-alter @vref[pulse] = [ 0 $VDD \$&step 20p 20p 980p 2n ]
-alter @vrefb[pulse] = [ $VDD 0 \$&step 20p 20p 980p 2n ]
-DECK
-}
-
-# modulator in d_cosim: fbc in, modulus, high time and weights out
-modulator() {
-    cat <<DECK
-Vrst rst_n 0 pwl(0 0 200p 0 220p {vdd})
-ain [rst_n fbc] [rst_n_d fbc_d] tobits
-.model tobits adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=5p fall_delay=5p
-alogic [rst_n_d fbc_d] [mod1_d mod0_d half3_d half2_d half1_d half0_d
-+ d15_d d14_d d13_d d12_d d11_d d10_d d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d] modulator
-.model modulator d_cosim simulation="ivlng" sim_args=["$SIGNOFF_DIR/logic.vvp" "+nfrac=$NFRAC"] delay=50p
-aout [mod1_d mod0_d half3_d half2_d half1_d half0_d
-+ d15_d d14_d d13_d d12_d d11_d d10_d d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d]
-+ [mod1 mod0 half3 half2 half1 half0 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0] tolevels
-.model tolevels dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=20p t_fall=20p
 DECK
 }
 
@@ -869,18 +635,15 @@ wrdata settle.txt $SETTLE_SAVED
 DECK
 } > "$SIGNOFF_DIR/settle.sp"
 
-# run_stopped NAME: a run that stops and resumes, which leaves "simulation interrupted" in its log
-run_stopped() {
+# stepped NAME: runs NAME.sp, which stops and resumes, and prints the time of its step
+stepped() {
     rm -f "$SIGNOFF_DIR/$1.step.txt"
-    (cd "$SIGNOFF_DIR" && ngspice -b "$1.sp" > "$1.log" 2>&1) || die "ngspice failed on $1.sp (see $SIGNOFF_DIR/$1.log)"
-    if grep -E -q -i '^(error|.*fatal)|timestep too small|no simulations run|failed' "$SIGNOFF_DIR/$1.log"; then
-        die "ngspice reported an error on $1.sp (see $SIGNOFF_DIR/$1.log)"
-    fi
+    run_stopped "$1"
     awk '$1 == "step" { print $2 }' "$SIGNOFF_DIR/$1.step.txt" 2>/dev/null
 }
 
 rm -f "$SIGNOFF_DIR/settle.settling.txt"
-step_edge=$(run_stopped settle)
+step_edge=$(stepped settle)
 settled=$(awk 'END { print $2 }' "$SIGNOFF_DIR/settle.settling.txt" 2>/dev/null)
 [ -n "$step_edge" ] && [ -n "$settled" ] || die "the settling run made no check (see $SIGNOFF_DIR/settle.log)"
 meas span "$SIGNOFF_DIR/settle.txt" --to "$settled" > /dev/null
@@ -912,50 +675,47 @@ echo "locked_c1_v = $locked_c1"
     --baseline "$BASELINE" > "$SIGNOFF_DIR/compare.txt" || die "tonra-model compare failed"
 grep -E '^agreement_pct = ' "$SIGNOFF_DIR/compare.txt" || die "tonra-model compare printed no agreement_pct"
 
-# ten-cycle run: the whole transistor deck from the locked C1, the bias at its operating point
-TRIM_NET=$(awk '$1 ~ /^[Xx]track/ { print $(NF - 1) }' circuits/tonra.sp)
-TRIM_IC=
-[ -z "$TRIM_NET" ] || TRIM_IC="v(xtonra.$TRIM_NET)=$(awk '$1 == "vpre" { print $2 }' "$PARAMS")"
+# ten-cycle run: the whole transistor deck in the locked configuration from an operating point,
+# C1 and vctrl at the settling run's locked C1, the tracking cell running from trim at vpre, the
+# ring's gate filter in with its bypass open. The reference stays low, which leaves the XOR's
+# mean current at zero, until the divider has run two cycles; it then starts PHASE_ERROR early
+# against the interpolated feedback edge two cycles on.
+PLACE_AT=4.5e-9
+static_op ten "$GAIN" "$locked_c1"
+held_nodes
 TEN_WEIGHTS=$(weights xtonra.)
 TEN_SAVED="v(ref) v(xtonra.fba) v(xtonra.fbb) v(xtonra.ck) v(ckout) v(xtonra.vctrl) v(xtonra.xlpf.zero) v(vdd) i(vdd) $(echo "$TEN_WEIGHTS" | tr ',' ' ')"
 {
+    top_deck ten "$NFRAC" "$BAND" "$GAIN" "$locked_c1" 1
     cat <<DECK
-* tonra loop on transistors, ten reference cycles from lock, corner $CORNER, nfrac $NFRAC
-.include $SIGNOFF_HEADER
-.include $SIGNOFF_NETLIST
-.include $ROOT/circuits/tonra.sp
-
-* the run starts from the preset state with no operating point, which the TSPC flops lack
-Vdd vdd 0 {vdd}
-Vss vss 0 0
-* started in the control section
-$(reference 1)
-
-* static codes from the register block
-Xtonra vdd vss en ref refb $(band_levels "$BAND")$(levels "$GAIN" 3)vss vss pre hold cnt_en
-+ mod1 mod0 half3 half2 half1 half0
-+ d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
-+ fbc q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 ckout tonra
-Ven en 0 {vdd}
-Vpre pre 0 0
-Vhold hold 0 0
-Vcnt cnt_en 0 0
-Cadc ckout vss 50f
-
-$(modulator)
-
-* C1 and vctrl where the settling run locked, the ring in mid-swing, the bias at its operating
-* point, and the tracking path's integrator at vpre, its balance
-.ic v(xtonra.vctrl)=$locked_c1 v(xtonra.xlpf.zero)=$locked_c1 v(xtonra.dmy)=$locked_c1 $TRIM_IC
-+ $(ring_ic xtonra. "$VS_PRESET")
-+ $(bias_ic xtonra.)
-.save $TEN_SAVED
-.tran 4p $(calc "$FB_AFTER + 3 * $TREF + $TEN_CYCLES * $TREF + 1e-9") 0 4p uic
+.save $TEN_SAVED v(xtonra.xvco.ramp) v(xtonra.xvco.fast)
+.tran 4p $(calc "$PLACE_AT + 3 * $TREF + $TEN_CYCLES * $TREF + 1e-9") 0 4p
 
 .control
 set wr_singlescale
 set wr_vecnames
-$(place_reference xtonra. ten "$SPAN")
+stop when time > $PLACE_AT
+run
+* a second FBA edge shows that the divider runs from its held state
+meas tran fba_second when v(xtonra.fba)=$LEVEL rise=2
+meas tran fba_last when v(xtonra.fba)=$LEVEL rise=last
+let weight = 0
+$(bit=0; while [ "$bit" -le 15 ]; do
+    printf 'meas tran level%d find v(xtonra.t%d) at=$&fba_last\nlet weight = weight + (level%d gt %s)\n' \
+        "$bit" "$bit" "$bit" "$LEVEL"
+    bit=$((bit + 1))
+done)
+let step = fba_last + weight * $SPAN / 16 + $(calc "2 * $TREF - $TREF / 4 - $PHASE_ERROR")
+alter @vref[pulse] = [ 0 $VDD \$&step 20p 20p 980p 2n ]
+alter @vrefb[pulse] = [ $VDD 0 \$&step 20p 20p 980p 2n ]
+delete all
+stop when time > \$&step
+resume
+* the gate filter's bypass is open once the ramp is high and the nor's output low
+let ramp = v(xtonra.xvco.ramp)[length(time) - 1]
+let bypass = v(xtonra.xvco.fast)[length(time) - 1]
+echo "step \$&step \$&fba_last \$&weight" > ten.step.txt
+echo "bypass \$&ramp \$&bypass" >> ten.step.txt
 delete all
 resume
 wrdata ten.txt $TEN_SAVED
@@ -964,8 +724,12 @@ wrdata ten.txt $TEN_SAVED
 DECK
 } > "$SIGNOFF_DIR/ten.sp"
 
-ten_edge=$(run_stopped ten)
+ten_edge=$(stepped ten)
 [ -n "$ten_edge" ] || die "the ten-cycle run did not start its reference (see $SIGNOFF_DIR/ten.log)"
+set -- $(awk '$1 == "bypass" { print $2, $3 }' "$SIGNOFF_DIR/ten.step.txt")
+[ $# -eq 2 ] || die "the ten-cycle run wrote no bypass levels (see $SIGNOFF_DIR/ten.log)"
+echo "ten_ramp_v = $1"
+echo "ten_bypass_gate_v = $2"
 ten_end=$(calc "$ten_edge + $TEN_CYCLES * $TREF")
 meas span "$SIGNOFF_DIR/ten.txt" --to "$ten_end" > /dev/null
 meas trace "$SIGNOFF_DIR/ten.txt" --ref "v(ref)" --fba "v(xtonra.fba)" --fbb "v(xtonra.fbb)" \
@@ -973,6 +737,16 @@ meas trace "$SIGNOFF_DIR/ten.txt" --ref "v(ref)" --fba "v(xtonra.fba)" --fbb "v(
     | awk -v cycles="$TEN_CYCLES" '$1 < cycles' > "$SIGNOFF_DIR/ten_trace.txt"
 [ "$(wc -l < "$SIGNOFF_DIR/ten_trace.txt")" -eq "$TEN_CYCLES" ] || die "the ten-cycle run holds fewer than $TEN_CYCLES cycles"
 ten_step_ps=$(awk '$1 == 0 { printf "%.3f", $3 * 1e12 }' "$SIGNOFF_DIR/ten_trace.txt")
+
+# the model for the same ten cycles from the same state: band, gain code, C1 and vctrl, and the
+# first cycle's phase error
+"$MODEL" step "$PARAMS" --nfrac "$NFRAC" --band "$BAND" --gain "$GAIN" --vctrl "$locked_c1" \
+    --step-ps "$ten_step_ps" --cycles "$TEN_CYCLES" --trace "$SIGNOFF_DIR/model_ten_trace.txt" \
+    > "$SIGNOFF_DIR/model_ten.txt" || die "tonra-model step failed on the ten-cycle state"
+"$MODEL" compare "$SIGNOFF_DIR/model_ten_trace.txt" "$SIGNOFF_DIR/ten_trace.txt" --step-ps "$ten_step_ps" \
+    > "$SIGNOFF_DIR/ten_compare.txt" || die "tonra-model compare failed on the ten-cycle traces"
+ten_agreement=$(figure agreement_pct < "$SIGNOFF_DIR/ten_compare.txt") || die "no ten-cycle agreement"
+ten_worst=$(figure worst_cycle < "$SIGNOFF_DIR/ten_compare.txt") || die "no worst cycle of the ten-cycle agreement"
 
 # count: ck periods from the first FBA edge after the reference starts to the one ten later
 fba_edges=$(meas edges "$SIGNOFF_DIR/ten.txt" "v(xtonra.fba)" --level "$LEVEL" --edge rise --from "$ten_edge" \
@@ -989,6 +763,8 @@ grep -E '^power_mw = ' "$SIGNOFF_DIR/power.txt"
 echo "ten_count = $ten_count"
 echo "ten_count_error = $(calc "$ten_count - $TEN_CYCLES * $NFRAC")"
 echo "ten_step_ps = $ten_step_ps"
+echo "ten_agreement_pct = $ten_agreement"
+echo "ten_agreement_worst_cycle = $ten_worst"
 echo "ten_correction_pct = $("$MODEL" correction "$SIGNOFF_DIR/ten_trace.txt" --cycles "$TEN_CYCLES" | figure correction_pct)"
 children_cpu > "$SIGNOFF_DIR/cpu.txt"
 echo "cpu_s = $(cat "$SIGNOFF_DIR/cpu.txt")"

@@ -477,7 +477,8 @@ int fit_params(int argc, char** argv)
     const Options options = parse(argc, argv,
                                   {"bands", "transfer", "dc", "divider", "resistance", "c1", "c2",
                                    "target", "out", "comment", "corner", "vdd", "temp", "fref",
-                                   "vs-pole", "vco-start", "window-low", "window-high", "div-ghz"},
+                                   "vs-pole", "vco-start", "window-low", "window-high", "div-ghz",
+                                   "fitted-bands"},
                                   0);
     const std::string& corner = options.text("corner");
     if (corner.empty() || corner.find_first_of(" \t\n") != std::string::npos)
@@ -493,11 +494,29 @@ int fit_params(int argc, char** argv)
     if (!(resistance > 0) || !(c1 > 0) || !(c2 > 0))
         throw std::invalid_argument("--resistance, --c1 and --c2 must be positive");
 
+    // --fitted-bands LOW:HIGH takes a table of those bands alone
+    int fitted_low = 0;
+    int fitted_high = 15;
+    const bool partial = options.named.count("fitted-bands") != 0;
+    if (partial) {
+        const std::string& range = options.text("fitted-bands");
+        const auto colon = range.find(':');
+        if (colon == std::string::npos)
+            throw std::invalid_argument("--fitted-bands takes LOW:HIGH");
+        fitted_low = whole(range.substr(0, colon), "--fitted-bands", 0, 15);
+        fitted_high = whole(range.substr(colon + 1), "--fitted-bands", fitted_low, 15);
+    }
     const auto bands = read_bands(options.text("bands"));
-    for (int band = 0; band < 16; ++band)
-        if (band_points(bands, band).size() < 2)
+    for (int band = 0; band < 16; ++band) {
+        const std::size_t points = band_points(bands, band).size();
+        const bool fitted = band >= fitted_low && band <= fitted_high;
+        if (fitted && points < 2)
             throw InputError(options.text("bands") + ": band " + std::to_string(band) +
                              " has fewer than two points");
+        if (!fitted && points != 0)
+            throw InputError(options.text("bands") + ": band " + std::to_string(band) +
+                             " lies outside --fitted-bands");
+    }
     const DcCodes dc = read_dc(options.text("dc"));
     const DetectorFit detector = fit_detector(read_transfer(options.text("transfer")), dc, fref, target);
     const auto divider = read_divider(options.text("divider"));
@@ -512,6 +531,8 @@ int fit_params(int argc, char** argv)
                    format("%.6e", c2));
     for (const auto& row : bands)
         line(text, "band " + std::to_string(row.band) + " " + row.vctrl_text + " " + row.frequency_text);
+    if (partial)
+        line(text, "fitted_bands " + std::to_string(fitted_low) + " " + std::to_string(fitted_high));
     line(text, "vs_pole " + options.verbatim("vs-pole"));
     line(text, "vco_start " + options.verbatim("vco-start"));
     line(text, "window " + options.verbatim("window-low") + " " + options.verbatim("window-high"));

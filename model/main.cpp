@@ -38,8 +38,9 @@ const char* const usage = R"(usage: tonra-model COMMAND ...
   fit-params --bands FILE --transfer FILE --dc FILE --divider FILE --resistance OHM
        --c1 F --c2 F --target HZ --corner C --vdd V --temp T --fref HZ
        --vs-pole HZ --vco-start S --window-low V --window-high V --div-ghz F
-       --comment TEXT --out PARAMS
-        the parameter file from the model bench's raw tables
+       --comment TEXT --out PARAMS [--fitted-bands LOW:HIGH]
+        the parameter file from the model bench's raw tables; with --fitted-bands the table
+        holds those bands alone
   preset --bands FILE --target HZ (--band B | --nearest VPRE)
         band, vctrl and vs of the target in band B, or in the band nearest it at VPRE
   netlist-value NETLIST SUBCKT NAME --scale S

@@ -1,6 +1,9 @@
 #include "oscillator.hpp"
 
 #include <cmath>
+#include <string>
+
+#include "tonra/errors.hpp"
 
 namespace tonra::model {
 
@@ -26,9 +29,18 @@ Oscillator::Oscillator(const Parameters& parameters)
 {
 }
 
+const std::vector<BandPoint>& Oscillator::fitted_table(int band) const
+{
+    if (band < parameters_.fitted_low || band > parameters_.fitted_high)
+        throw MeasureError("band " + std::to_string(band) + " was not fitted (bands " +
+                           std::to_string(parameters_.fitted_low) + " to " +
+                           std::to_string(parameters_.fitted_high) + " were)");
+    return parameters_.band_table.at(static_cast<std::size_t>(band));
+}
+
 double Oscillator::frequency(int band, double vs) const
 {
-    const auto& table = parameters_.band_table.at(static_cast<std::size_t>(band));
+    const auto& table = fitted_table(band);
     const std::size_t i = segment(table, vs);
     const BandPoint& a = table[i];
     const BandPoint& b = table[i + 1];
@@ -38,7 +50,7 @@ double Oscillator::frequency(int band, double vs) const
 
 double Oscillator::gain(int band, double vctrl) const
 {
-    const auto& table = parameters_.band_table.at(static_cast<std::size_t>(band));
+    const auto& table = fitted_table(band);
     const std::size_t i = segment(table, vctrl);
     return (table[i + 1].frequency - table[i].frequency) / (table[i + 1].vctrl - table[i].vctrl);
 }

@@ -14,6 +14,7 @@ public:
 
     explicit Oscillator(const Parameters& parameters);
 
+    // throws MeasureError for a band outside the fitted ones
     double frequency(int band, double vs) const;
     double gain(int band, double vctrl) const;  // Hz/V, negative
 
@@ -27,6 +28,8 @@ public:
     double start_delay() const { return start_delay_; }
 
 private:
+    const std::vector<BandPoint>& fitted_table(int band) const;
+
     const Parameters& parameters_;
     double tau_;
     double start_delay_;

@@ -68,12 +68,12 @@ const std::map<std::string, std::size_t> single_keys = {
     {"corner", 1},    {"vdd", 1},         {"temp", 1},        {"fref", 1},
     {"filter", 3},    {"vs_pole", 1},     {"vco_start", 1},   {"window", 2},
     {"pd_current", 1}, {"pd_offset", 1},  {"pd_parked", 1},   {"preset_r", 1},
-    {"vpre", 1},      {"fcnt_divide", 1}, {"div_frequency", 1}};
+    {"vpre", 1},      {"fcnt_divide", 1}, {"div_frequency", 1}, {"fitted_bands", 2}};
 
 const std::map<std::string, std::size_t> table_keys = {
     {"band", 3}, {"pd_gain_ratio", 2}, {"pd_inl", 2}, {"cal_step", 3}, {"div_delay", 4}};
 
-const std::set<std::string> optional_keys = {"div_frequency"};
+const std::set<std::string> optional_keys = {"div_frequency", "fitted_bands"};
 
 }  // namespace
 
@@ -190,6 +190,9 @@ Parameters read_parameters(const std::string& path)
                 reader.fail("the counter divides ck by 2, not " + values[0]);
         } else if (key == "div_frequency") {
             parameters.divider_frequency = reader.positive(values[0]);
+        } else if (key == "fitted_bands") {
+            parameters.fitted_low = reader.integer(values[0], 0, bands - 1);
+            parameters.fitted_high = reader.integer(values[1], parameters.fitted_low, bands - 1);
         }
     }
     reader.at(0);
@@ -215,6 +218,11 @@ Parameters read_parameters(const std::string& path)
 
     for (int band = 0; band < bands; ++band) {
         auto& table = parameters.band_table[static_cast<std::size_t>(band)];
+        if (band < parameters.fitted_low || band > parameters.fitted_high) {
+            if (!table.empty())
+                reader.fail("band " + std::to_string(band) + " lies outside fitted_bands");
+            continue;
+        }
         if (static_cast<int>(table.size()) < least_band_points)
             reader.fail("band " + std::to_string(band) + " has " + std::to_string(table.size()) +
                         " points, at least 5 are needed");

@@ -38,6 +38,9 @@ struct Parameters {
     double c2 = 0;
 
     std::array<std::vector<BandPoint>, bands> band_table;
+    // a loop bench's file holds the bands around its lock point alone
+    int fitted_low = 0;
+    int fitted_high = bands - 1;
     double vs_pole = 0;
     double vco_start = 0;
     double window_low = 0;

@@ -73,6 +73,23 @@ int main(int argc, char** argv)
     const std::string written = contents(params);
     CHECK(!written.empty() && written == contents(case_path("fit_tt.params")));
 
+    // a table of one band, as the loop bench fits; a band outside the range or missing fails
+    const std::string partial = work + "/partial.params";
+    std::remove(partial.c_str());
+    const std::string one_band = " --bands " + case_path("fit_tt_bands_9.txt") + " ";
+    std::string arguments = fit_arguments("fit_tt_transfer.txt", partial);
+    arguments.replace(arguments.find(" --bands "), (" --bands " + case_path("fit_tt_bands.txt") + " ").size(), one_band);
+    CHECK(run(arguments + " --fitted-bands 9:9").status == 0);
+    CHECK(contents(partial).find("\nfitted_bands 9 9\n") != std::string::npos);
+    Result stepped = run("step " + partial + " --nfrac 8.825 --band 9 --gain 3 --vctrl 0.35 --step-ps 100 --cycles 10 --trace " + work + "/partial_trace.txt");
+    CHECK(stepped.status == 0);
+    CHECK(run("step " + partial + " --nfrac 8.825 --band 8 --gain 3 --vctrl 0.35 --step-ps 100 --cycles 10 --trace " + work + "/partial_trace.txt").status == 1);
+    std::remove(partial.c_str());
+    CHECK(run(arguments + " --fitted-bands 8:9").status == 2);
+    CHECK(run(fit_arguments("fit_tt_transfer.txt", partial) + " --fitted-bands 9:9").status == 2);
+    CHECK(run(arguments + " --fitted-bands 9").status == 2);
+    CHECK(contents(partial).empty());
+
     // a failed fit leaves no file
     const std::string failed = work + "/failed.params";
     std::remove(failed.c_str());
