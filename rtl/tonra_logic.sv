@@ -14,6 +14,7 @@ module tonra_logic #(
     output logic [2:0]  gain,
     output logic [1:0]  psel,
     output logic        pre,
+    output logic        track_hold,
     output logic        cnt_en,
     input  logic [9:0]  count,
     output logic [1:0]  mod,
@@ -35,7 +36,7 @@ module tonra_logic #(
     logic [3:0]  band_override;
     logic        gain_override_enable;
     logic [2:0]  gain_override;
-    logic [15:0] status;
+    logic [16:0] status;
     logic [9:0]  last_count;
     logic [9:0]  difference;
 
@@ -165,7 +166,10 @@ module tonra_logic #(
         .therm (weight)
     );
 
-    // the feedback side presets on its own while the reference, and so refclk, is gone
-    assign pre = sequencer_pre || reference_missing;
+    // the feedback side presets on its own while the reference, and so refclk, is gone.
+    // The tracking cell is not held then, because vctrl at vpre leaves its integrator with
+    // no input and it keeps its correction.
+    assign pre        = sequencer_pre || reference_missing;
+    assign track_hold = sequencer_pre;
 
 endmodule

@@ -18,7 +18,7 @@ module tonra_registers (
     output logic [2:0]  gain_override,
 
     // status and counts
-    input  logic [15:0] status,
+    input  logic [16:0] status,
     input  logic [9:0]  last_count,
     input  logic [9:0]  difference,
 
@@ -72,7 +72,7 @@ module tonra_registers (
         case (reg_addr)
             4'd0:    reg_rdata = nfrac;
             4'd1:    reg_rdata = {13'd0, control};
-            4'd2:    reg_rdata = {8'd0, status};
+            4'd2:    reg_rdata = {7'd0, status};
             4'd3:    reg_rdata = {4'd0, difference, last_count};
             default: reg_rdata = '0;
         endcase

@@ -32,7 +32,7 @@ module tonra_sequencer #(
     output logic        hold,
 
     // status
-    output logic [15:0] status,
+    output logic [16:0] status,
     output logic [9:0]  last_count,
     output logic [9:0]  difference
 );
@@ -51,6 +51,8 @@ module tonra_sequencer #(
     localparam int LOCK_WINDOW     = 64;
     localparam int ACQUIRE_LIMIT   = 1023;
     localparam int ACQUIRE_RETRIES = 2;
+    localparam int LOCK_LOSSES     = 4;
+    localparam int LOCK_HELD       = 8191;
     localparam int RELOCK_LIMIT    = 511;
     localparam int READ_DELAY      = 3;
 
@@ -78,6 +80,9 @@ module tonra_sequencer #(
     state_t        state_next;
     logic [9:0]    step_cycles;
     logic [1:0]    acquire_retries;
+    logic [1:0]    lock_losses;
+    logic [12:0]   held_cycles;
+    logic          lock_held;
     logic          outage_last;
     logic          outage_event;
 
@@ -110,10 +115,12 @@ module tonra_sequencer #(
 
     logic          clear_flags;
     logic          set_timeout;
+    logic          set_lock_loss;
     logic          flag_band_low;
     logic          flag_band_high;
     logic          flag_timeout;
     logic          flag_gain_range;
+    logic          flag_lock_loss;
 
     logic [24:0]   target;
     logic [3:0]    band;
@@ -125,6 +132,7 @@ module tonra_sequencer #(
     assign band         = band_override_enable ? band_override : band_searched;
     assign outage_event = outage != outage_last;
     assign lock_enable  = (state == ACQUIRE || state == LOCKED || state == RELOCK) && !window_abort;
+    assign lock_held    = held_cycles == 13'(LOCK_HELD);
 
     tonra_band_search #(
         .REACH_SHIFT (REACH_SHIFT)
@@ -187,6 +195,7 @@ module tonra_sequencer #(
         window_abort      = 1'b0;
         clear_flags       = 1'b0;
         set_timeout       = 1'b0;
+        set_lock_loss     = 1'b0;
 
         if (!run) begin
             state_next   = IDLE;
@@ -276,11 +285,20 @@ module tonra_sequencer #(
                     end
                 end
 
-                // a lost lock keeps the loop running, only a missing reference presets it
+                // a lost lock keeps the loop running, only a missing reference presets it.
+                // Under band override a loop railed within the count tolerance passes and
+                // fails windows in turn, so repeated losses end acquisition as its limit does.
                 LOCKED: begin
                     window_start = window_phase == WINDOW_IDLE;
-                    if (lock_failed)
+                    if (lock_failed && band_override_enable && lock_losses == 2'(LOCK_LOSSES - 1)) begin
+                        set_lock_loss = 1'b1;
+                        if (acquire_retries == 2'(ACQUIRE_RETRIES))
+                            state_next = FAULT;
+                        else
+                            state_next = BAND;
+                    end else if (lock_failed) begin
                         state_next = ACQUIRE;
+                    end
                 end
 
                 FAULT: ;
@@ -304,11 +322,14 @@ module tonra_sequencer #(
             state           <= IDLE;
             step_cycles     <= '0;
             acquire_retries <= '0;
+            lock_losses     <= '0;
+            held_cycles     <= '0;
             outage_last     <= 1'b0;
             flag_band_low   <= 1'b0;
             flag_band_high  <= 1'b0;
             flag_timeout    <= 1'b0;
             flag_gain_range <= 1'b0;
+            flag_lock_loss  <= 1'b0;
             en              <= 1'b0;
             pre             <= 1'b1;
             hold            <= 1'b1;
@@ -324,16 +345,28 @@ module tonra_sequencer #(
             else if (step_cycles != '1)
                 step_cycles <= step_cycles + 10'd1;
 
-            if (state_next == LOCKED || clear_flags)
+            // only a lock held for LOCK_HELD cycles forgives earlier retries and losses
+            if (state_next != LOCKED)
+                held_cycles <= '0;
+            else if (!lock_held)
+                held_cycles <= held_cycles + 13'd1;
+
+            if (lock_held || clear_flags)
                 acquire_retries <= '0;
-            else if (state == ACQUIRE && state_next == BAND)
+            else if ((state == ACQUIRE || state == LOCKED) && state_next == BAND)
                 acquire_retries <= acquire_retries + 2'd1;
+
+            if (lock_held || clear_flags || state_next == BAND)
+                lock_losses <= '0;
+            else if (state == LOCKED && state_next == ACQUIRE && band_override_enable)
+                lock_losses <= lock_losses + 2'd1;
 
             if (clear_flags) begin
                 flag_band_low   <= 1'b0;
                 flag_band_high  <= 1'b0;
                 flag_timeout    <= 1'b0;
                 flag_gain_range <= 1'b0;
+                flag_lock_loss  <= 1'b0;
             end else begin
                 if (band_done) begin
                     flag_band_low  <= band_error_low;
@@ -343,6 +376,8 @@ module tonra_sequencer #(
                     flag_gain_range <= calibration_out_of_range;
                 if (set_timeout)
                     flag_timeout <= 1'b1;
+                if (set_lock_loss)
+                    flag_lock_loss <= 1'b1;
             end
 
             en   <= state_next != IDLE;
@@ -417,7 +452,7 @@ module tonra_sequencer #(
         end
     end
 
-    assign status = {state, flag_gain_range, flag_timeout, flag_band_high, flag_band_low,
+    assign status = {flag_lock_loss, state, flag_gain_range, flag_timeout, flag_band_high, flag_band_low,
                      gain, band, state == LOCKED};
 
 endmodule

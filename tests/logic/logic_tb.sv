@@ -17,6 +17,7 @@ module logic_tb;
     logic [2:0]  gain;
     logic [1:0]  psel;
     logic        pre;
+    logic        track_hold;
     logic        cnt_en;
     logic [9:0]  count = 'x;
     logic [1:0]  mod;
@@ -34,23 +35,24 @@ module logic_tb;
         .GAIN_RATIO (GAIN_RATIO),
         .CAL_DESIGN (CAL_DESIGN)
     ) dut (
-        .refclk    (refclk),
-        .fbc       (fbc),
-        .rst_n     (rst_n),
-        .en        (en),
-        .bt        (bt),
-        .gain      (gain),
-        .psel      (psel),
-        .pre       (pre),
-        .cnt_en    (cnt_en),
-        .count     (count),
-        .mod       (mod),
-        .half      (half),
-        .weight    (weight),
-        .reg_write (reg_write),
-        .reg_addr  (reg_addr),
-        .reg_wdata (reg_wdata),
-        .reg_rdata (reg_rdata)
+        .refclk     (refclk),
+        .fbc        (fbc),
+        .rst_n      (rst_n),
+        .en         (en),
+        .bt         (bt),
+        .gain       (gain),
+        .psel       (psel),
+        .pre        (pre),
+        .track_hold (track_hold),
+        .cnt_en     (cnt_en),
+        .count      (count),
+        .mod        (mod),
+        .half       (half),
+        .weight     (weight),
+        .reg_write  (reg_write),
+        .reg_addr   (reg_addr),
+        .reg_wdata  (reg_wdata),
+        .reg_rdata  (reg_rdata)
     );
 
     // reference, gated to make an outage
@@ -340,6 +342,8 @@ module logic_tb;
     integer      gain_before;
     logic [23:0] data;
     bit          preset_seen;
+    bit          hold_seen;
+    integer      locks;
     bit          searched;
     bit          weight_held;
     logic [15:0] weight_before;
@@ -351,7 +355,7 @@ module logic_tb;
 
         // reset values
         repeat (3) @(posedge reference);
-        check(en === 1'b0 && pre === 1'b1 && cnt_en === 1'b0, "controls in reset");
+        check(en === 1'b0 && pre === 1'b1 && track_hold === 1'b1 && cnt_en === 1'b0, "controls in reset");
         rst_n = 1;
         read_register(4'd0, data);
         check(data === 24'h8d3333, $sformatf("NFRAC reset value %h", data));
@@ -465,9 +469,11 @@ module logic_tb;
         end
         check(pre, $sformatf("preset %0d cycles into the outage", cycles));
         weight_before = weight;
+        hold_seen = track_hold;
         while (cycles < 20) begin
             @(posedge reference);
             weight_held &= weight == weight_before;
+            hold_seen |= track_hold;
             cycles++;
         end
         reference_on = 1;
@@ -478,8 +484,10 @@ module logic_tb;
         while (state() != 4'd7 && cycles < 400) begin
             @(posedge reference);
             searched |= state() == 4'd3;
+            hold_seen |= track_hold;
             cycles++;
         end
+        check(!hold_seen, "tracking hold low through the outage and relock");
         check(state() == 4'd7 && !searched && band_of(bt) == band_before && gain == gain_before,
               $sformatf("relock with band and gain kept, %0d cycles", cycles));
 
@@ -572,6 +580,29 @@ module logic_tb;
         write_register(4'd1, 24'h000003 | (24'd1 << 2) | (24'd9 << 3) | (24'd1 << 7) | (24'd6 << 8));
         wait_state(4'd6, 600, cycles);
         check(band_of(bt) == 9 && gain == 6 && cycles < 100, "band and gain overrides skip search and calibration");
+
+        // railed within the count tolerance under band override: lock comes and goes until
+        // the fourth loss of each attempt, and the third attempt ends in a fault
+        write_register(4'd1, 24'h000002);
+        frequency_offset = 15e6;
+        write_register(4'd1, 24'h000087 | (24'(nearest_band(8.825)) << 3) | (24'd3 << 8));
+        locks = 0;
+        cycles = 0;
+        while (state() != 4'd9 && cycles < 9000) begin
+            @(posedge reference);
+            locks += state() == 4'd7 && dut.sequencer.state_next != 4'd7;
+            cycles++;
+        end
+        check(state() == 4'd9 && dut.status[16] && !dut.status[10] && locks == 12,
+              $sformatf("railed loop under band override: state %0d, %0d lock losses, flags %b",
+                        state(), locks, {dut.status[16], dut.status[10]}));
+        read_register(4'd2, data);
+        check(data[16] === 1'b1, "lock-loss flag on STATUS[16]");
+        frequency_offset = 0;
+        write_register(4'd1, 24'h000002);
+        write_register(4'd1, 24'h000003);
+        repeat (4) @(posedge reference);
+        check(!dut.status[16], "lock-loss flag cleared by a new run");
 
         // no lock at all: two retries, then a fault
         write_register(4'd1, 24'h000002);

@@ -10,6 +10,7 @@ module reset_tb;
     logic [2:0]  gain;
     logic [1:0]  psel;
     logic        pre;
+    logic        track_hold;
     logic        cnt_en;
     logic [1:0]  mod;
     logic [3:0]  half;
@@ -17,33 +18,34 @@ module reset_tb;
     logic [23:0] reg_rdata;
 
     tonra_logic dut (
-        .refclk    (refclk),
-        .fbc       (fbc),
-        .rst_n     (rst_n),
-        .en        (en),
-        .bt        (bt),
-        .gain      (gain),
-        .psel      (psel),
-        .pre       (pre),
-        .cnt_en    (cnt_en),
-        .count     (10'd0),
-        .mod       (mod),
-        .half      (half),
-        .weight    (weight),
-        .reg_write (1'b0),
-        .reg_addr  (4'd0),
-        .reg_wdata (24'd0),
-        .reg_rdata (reg_rdata)
+        .refclk     (refclk),
+        .fbc        (fbc),
+        .rst_n      (rst_n),
+        .en         (en),
+        .bt         (bt),
+        .gain       (gain),
+        .psel       (psel),
+        .pre        (pre),
+        .track_hold (track_hold),
+        .cnt_en     (cnt_en),
+        .count      (10'd0),
+        .mod        (mod),
+        .half       (half),
+        .weight     (weight),
+        .reg_write  (1'b0),
+        .reg_addr   (4'd0),
+        .reg_wdata  (24'd0),
+        .reg_rdata  (reg_rdata)
     );
 
     // fbc a little slower than the reference, as before lock
     always #1000 refclk = ~refclk;
     always #1130 fbc = ~fbc;
 
-    logic [80:0] outputs;
-    logic [80:0] unknown = '0;
+    logic [81:0] outputs;
+    logic [81:0] unknown = '0;
 
-    assign outputs = {en, bt, gain, psel, pre, cnt_en, mod, half, weight, reg_rdata};
+    assign outputs = {en, bt, gain, psel, pre, track_hold, cnt_en, mod, half, weight, reg_rdata};
 
     // bits that are x or z at any sample
     task automatic sample();
