@@ -36,6 +36,7 @@ Status decode_status(std::uint32_t word)
     status.timeout = (word >> 10) & 1;
     status.gain_range = (word >> 11) & 1;
     status.state = static_cast<int>((word >> 12) & 0xf);
+    status.lock_loss = (word >> 16) & 1;
     return status;
 }
 
@@ -144,6 +145,7 @@ Controls Logic::outputs() const
     controls.gain = top_->gain;
     controls.psel = top_->psel;
     controls.pre = top_->pre;
+    controls.track_hold = top_->track_hold;
     controls.cnt_en = top_->cnt_en;
     controls.mod = top_->mod;
     controls.half = top_->half;
@@ -188,6 +190,7 @@ Controls FixedCodes::outputs() const
     controls.gain = gain_;
     controls.psel = 0;
     controls.pre = false;
+    controls.track_hold = false;
     controls.cnt_en = false;
     controls.mod = top_->mod;
     controls.half = top_->half;

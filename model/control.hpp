@@ -17,6 +17,8 @@ struct Controls {
     int gain = 3;
     int psel = 0;
     bool pre = true;
+    // the tracking cell's hold, which the model leaves out with the cell
+    bool track_hold = true;
     bool cnt_en = false;
     int mod = 0;
     int half = 8;
@@ -44,6 +46,7 @@ struct Status {
     bool timeout;
     bool gain_range;
     int state;
+    bool lock_loss;
 };
 
 Status decode_status(std::uint32_t word);

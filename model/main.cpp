@@ -5,6 +5,7 @@
 #include <cstdlib>
 #include <exception>
 #include <map>
+#include <optional>
 #include <set>
 #include <sstream>
 #include <string>
@@ -286,6 +287,8 @@ int run(int argc, char** argv)
 
     int failures = 0;
     Session session(parameters, nfrac);
+    std::optional<Session> stuck_low;
+    const Session* shown = &session;
     if (kind == "coldstart" && value.empty()) {
         const Outcome outcome = cold_start(session, 4e-6, 0.5e-6);
         report("cold start", outcome, failures);
@@ -295,8 +298,12 @@ int run(int argc, char** argv)
         const double cycles = event_number();
         if (cycles < 1 || cycles > 10000 || cycles != std::floor(cycles))
             throw UsageError("refloss needs a whole number of cycles from 1 to 10000");
-        const Outcome high = reference_loss(parameters, nfrac, static_cast<int>(cycles), true, 0.3e-6);
-        const Outcome low = reference_loss(parameters, nfrac, static_cast<int>(cycles), false, 0.3e-6);
+        const Outcome high = reference_loss(session, static_cast<int>(cycles), true, 0.3e-6);
+        const Outcome low =
+            reference_loss(stuck_low.emplace(parameters, nfrac), static_cast<int>(cycles), false, 0.3e-6);
+        // state and trace of the later relock, the one relock_ns gives
+        if (low.settle < 0 || (high.settle >= 0 && low.settle > high.settle))
+            shown = &*stuck_low;
         report("relock with the reference stuck high", high, failures);
         report("relock with the reference stuck low", low, failures);
         if (high.settle >= 0)
@@ -328,7 +335,7 @@ int run(int argc, char** argv)
         }
     } else if (kind == "nfrac") {
         const double next = checked_nfrac(event_number());
-        const Outcome outcome = word_change(parameters, nfrac, next, 0.5e-6);
+        const Outcome outcome = word_change(session, next, 0.5e-6);
         report("lock after the write of NFRAC", outcome, failures);
         if (outcome.settle >= 0)
             print("nfrac_relock_us", outcome.settle * 1e6);
@@ -336,14 +343,14 @@ int run(int argc, char** argv)
         throw UsageError("unknown event '" + event + "'");
     }
 
-    const Status status = session.status();
+    const Status status = shown->status();
     print("locked", status.locked);
     print("band", status.band);
     print("gain", status.gain);
     if (kind == "coldstart" || kind == "step")
         short_trace(session);
     if (arguments.options.count("trace") != 0)
-        write_samples(arguments.option("trace"), session);
+        write_samples(arguments.option("trace"), *shown);
     return failures == 0 ? 0 : 1;
 }
 

@@ -66,10 +66,8 @@ Outcome cold_start(Session& session, double horizon, double hold)
     return judge(session, session.nfrac * session.parameters.fref, 0.0, hold);
 }
 
-Outcome reference_loss(const Parameters& parameters, double nfrac, int cycles,
-                       bool stuck_high, double hold)
+Outcome reference_loss(Session& session, int cycles, bool stuck_high, double hold)
 {
-    Session session(parameters, nfrac);
     const Outcome locked = cold_start(session, lock_time, hold);
     if (locked.settle < 0)
         return {-1, "no lock before the outage: " + locked.failure, locked.status, locked.vctrl};
@@ -78,12 +76,18 @@ Outcome reference_loss(const Parameters& parameters, double nfrac, int cycles,
     reference.outage(session.loop.time(), cycles, stuck_high);
     const double back = reference.return_time();
     session.loop.run_until(back + recovery_time);
-    return judge(session, nfrac * parameters.fref, back, hold);
+    return judge(session, session.nfrac * session.parameters.fref, back, hold);
 }
 
-Outcome word_change(const Parameters& parameters, double nfrac, double next, double hold)
+Outcome reference_loss(const Parameters& parameters, double nfrac, int cycles,
+                       bool stuck_high, double hold)
 {
     Session session(parameters, nfrac);
+    return reference_loss(session, cycles, stuck_high, hold);
+}
+
+Outcome word_change(Session& session, double next, double hold)
+{
     const Outcome locked = cold_start(session, lock_time, hold);
     if (locked.settle < 0)
         return {-1, "no lock before the write: " + locked.failure, locked.status, locked.vctrl};
@@ -91,7 +95,7 @@ Outcome word_change(const Parameters& parameters, double nfrac, double next, dou
     const double write = session.loop.time();
     session.logic.write(nfrac_register, nfrac_word(next));
     session.loop.run_until(write + lock_time);
-    return judge(session, next * parameters.fref, write, hold);
+    return judge(session, next * session.parameters.fref, write, hold);
 }
 
 namespace {

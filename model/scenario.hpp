@@ -49,11 +49,12 @@ struct Outcome {
 Outcome cold_start(Session& session, double horizon, double hold);
 
 // missing reference cycles after lock; settle counts from the reference's return
+Outcome reference_loss(Session& session, int cycles, bool stuck_high, double hold);
 Outcome reference_loss(const Parameters& parameters, double nfrac, int cycles,
                        bool stuck_high, double hold);
 
 // a write of NFRAC in lock; settle counts from the write
-Outcome word_change(const Parameters& parameters, double nfrac, double next, double hold);
+Outcome word_change(Session& session, double next, double hold);
 
 // the loop closed at fixed codes and vctrl, the feedback late by step seconds against
 // quadrature at the first reference edge (cycle 0)
