@@ -333,6 +333,42 @@ Result reference_loss_case(const Parameters& parameters, bool stuck_high)
     return c.result();
 }
 
+// an outage presets C1 and parks the detector, and the tracking cell keeps running
+Result tracking_hold_case(const Parameters& parameters)
+{
+    Case c("tracking hold low through an outage");
+    constexpr double nfrac = 8.825;
+    Session session(parameters, nfrac);
+    History history;
+    bool held_in_search = false;
+    session.loop.on_reference_rise = [&](double at) {
+        history.time.push_back(at);
+        history.status.push_back(session.status());
+        held_in_search = held_in_search ||
+                         (history.status.back().state == band_search && session.loop.controls().track_hold);
+    };
+    session.loop.run_until(3e-6);
+    c.check(held_in_search, "tracking hold low in band search");
+    c.check(session.status().locked, "not locked before the outage");
+    c.check(!session.loop.controls().track_hold, "tracking hold high in lock");
+
+    // refclk stops with the reference, so the outputs are read on a fine grid of time
+    const double start = session.loop.time();
+    session.loop.reference().outage(start, 20, false);
+    const double back = session.loop.reference().return_time();
+    bool preset = false;
+    bool held = false;
+    for (double at = start; at < back + 1e-6; at += 0.25e-9) {
+        session.loop.run_until(at);
+        preset = preset || session.loop.controls().pre;
+        held = held || session.loop.controls().track_hold;
+    }
+    c.check(preset, "no preset during the outage");
+    c.check(!held, "tracking hold raised by the outage");
+    c.check(history.visits(relock, start) && history.last().locked, "no relock after the outage");
+    return c.result();
+}
+
 // a write of NFRAC in lock goes back to band search and locks at the new word
 Result word_write_case(const Parameters& parameters)
 {
@@ -420,6 +456,76 @@ Result gain_case(const Parameters& nominal, double scale)
     const Status& last = history.last();
     check_gain(c, parameters, nfrac, last);
     c.check(history.ever_locked(), "never locked");
+    return c.result();
+}
+
+std::uint32_t band_override(int band)
+{
+    return control_run | control_interpolator | (1u << 2) | (static_cast<std::uint32_t>(band) << 3);
+}
+
+int nearest_band(const Parameters& parameters, double nfrac)
+{
+    const Oscillator ring(parameters);
+    int nearest = 0;
+    for (int b = 1; b < bands; ++b)
+        if (std::fabs(ring.frequency(b, parameters.vpre) - nfrac * parameters.fref) <
+            std::fabs(ring.frequency(nearest, parameters.vpre) - nfrac * parameters.fref))
+            nearest = b;
+    return nearest;
+}
+
+// the nearest band under override locks and holds, with no lock-loss flag
+Result override_hold_case(const Parameters& parameters)
+{
+    constexpr double nfrac = 8.825;
+    const int band = nearest_band(parameters, nfrac);
+    Case c("band override at band " + std::to_string(band) + ", lock held");
+    Session session(parameters, nfrac, band_override(band));
+    History history;
+    history.attach(session);
+    session.loop.run_until(12e-6);
+    check_clean_lock(c, session, history, 0);
+    c.check(history.last().band == band, "band override not kept");
+    c.check(!history.last().lock_loss, "lock-loss flag raised");
+    return c.result();
+}
+
+// under band override the ring's fastest frequency, at vctrl = 0, lies 0.1 % below the target.
+// The beat lifts vctrl off the rail for part of each cycle, and the mean error of about 0.3 % lies
+// inside the lock detector's two counts, so lock comes and goes.
+Result railed_override_case(const Parameters& nominal)
+{
+    Case c("loop railed 0.1 % short under band override");
+    Parameters parameters = nominal;
+    constexpr double nfrac = 8.825;
+    const int band = nearest_band(parameters, nfrac);
+    const double scale = 0.999 * nfrac * parameters.fref / Oscillator(parameters).frequency(band, 0.0);
+    scale_bands(parameters, scale);
+    c.note("band " + std::to_string(band) + format(", bands x %.3f", scale));
+
+    Session session(parameters, nfrac, band_override(band));
+    History history;
+    history.attach(session);
+    session.loop.run_until(20e-6);
+
+    int losses = 0;
+    for (std::size_t i = 1; i < history.time.size(); ++i)
+        losses += history.status[i - 1].locked && !history.status[i].locked;
+    const double flagged = [&] {
+        for (std::size_t i = 0; i < history.time.size(); ++i)
+            if (history.status[i].lock_loss)
+                return history.time[i];
+        return -1.0;
+    }();
+    c.note(std::to_string(losses) + " lock losses");
+    if (flagged >= 0)
+        c.note(format("flagged at %.2f us", flagged * 1e6));
+    c.check(losses >= 4, "lock did not come and go");
+    c.check(flagged >= 0, "lock-loss flag never raised");
+    const Status& last = history.last();
+    c.check(last.state == fault, "final state " + std::to_string(last.state) + ", not fault");
+    c.check(session.loop.controls().pre && session.loop.controls().track_hold, "loop not parked in fault");
     return c.result();
 }
 
@@ -587,12 +693,15 @@ int main(int argc, char** argv)
         [&] { return band_error_case(parameters, 9.6, false); },
         [&] { return reference_loss_case(parameters, true); },
         [&] { return reference_loss_case(parameters, false); },
+        [&] { return tracking_hold_case(parameters); },
         [&] { return word_write_case(parameters); },
         [&] { return relock_timeout_case(parameters); },
         [&] { return gain_case(parameters, 0.7); },
         [&] { return gain_case(parameters, 1.45); },
         [&] { return gain_case(parameters, 0.4); },
         [&] { return register_case(parameters); },
+        [&] { return override_hold_case(parameters); },
+        [&] { return railed_override_case(parameters); },
         [&] { return interpolator_off_case(parameters, 9.0); },
         [&] { return interpolator_off_case(parameters, 8.825); },
         [&] { return lock_hold_case(parameters, 8.825); },
