@@ -28,6 +28,7 @@ rst_n is asserted asynchronously and released in each domain through two flops o
 | gain | 3 | out | detector current code |
 | psel | 2 | out | preset voltage: 00 vpre, 01 vpre + dV, 10 vpre - dV |
 | pre | 1 | out | preset vctrl to the psel voltage and park the detector |
+| track_hold | 1 | out | hold the tracking cell at vpre (hold of the analog top) |
 | cnt_en | 1 | out | fcnt enable, high for exactly one window |
 | count | 10 | in | fcnt q[9:0] |
 | mod | 2 | out | modulus - 8 for the next division cycle |
@@ -38,7 +39,7 @@ rst_n is asserted asynchronously and released in each domain through two flops o
 | reg_wdata | 24 | in | write data |
 | reg_rdata | 24 | out | read data |
 
-en, bt, gain, psel and cnt_en come straight from refclk flops. pre is the OR of a refclk flop and the FBC watchdog's flag. mod and weight come from FBC flops, half is decoded from the modulator's copy of NFRAC, and reg_rdata is a multiplexer of register flops.
+en, bt, gain, psel and cnt_en come straight from refclk flops. pre is the OR of the sequencer's preset, which is a refclk flop, and the FBC watchdog's flag. track_hold is the sequencer's preset alone, so a missing reference presets C1 but leaves the tracking cell running. mod and weight come from FBC flops, half is decoded from the modulator's copy of NFRAC, and reg_rdata is a multiplexer of register flops.
 
 ## Parameters
 
@@ -61,7 +62,7 @@ A write takes effect on the rising refclk edge with reg_write high. reg_rdata sh
 |---|---|---|---|
 | 0 | NFRAC | [23:20] integer part N (8 or 9), [19:0] fraction alpha | 0x8D3333 (8.825) |
 | 1 | CONTROL | [0] run, [1] pi_en, [2] band override enable, [6:3] band override, [7] gain override enable, [10:8] gain override | 0x000002 |
-| 2 | STATUS, read only | [0] locked, [4:1] band, [7:5] gain, [8] band error low, [9] band error high, [10] step time-out, [11] gain calibration out of range, [15:12] sequencer state | 0x000070 |
+| 2 | STATUS, read only | [0] locked, [4:1] band, [7:5] gain, [8] band error low, [9] band error high, [10] step time-out, [11] gain calibration out of range, [15:12] sequencer state, [16] lock-loss flag, set on the fourth lock loss under band override with no lock held for 8191 cycles between them | 0x000070 |
 | 3 | COUNT, read only | [9:0] count of the last window of any kind, [19:10] last calibration difference D | 0 |
 
 A write of NFRAC restarts band search when the sequencer is in band search or a later state, including a fault. Clearing run returns the sequencer to idle from any state. The error flags are sticky. They are cleared when run starts the sequencer from idle and when a write of NFRAC restarts band search, and the band flags are also replaced at the end of every band search.
@@ -72,7 +73,7 @@ With the band override enabled, band search is skipped and bt follows CONTROL[6:
 
 The sequencer waits in idle after reset until run is set. It then enables the bias and oscillator, checks that the ring counts, searches the band, calibrates the gain, and releases the loop. Each step is bounded in reference cycles. A step that runs out sets the time-out flag and goes to the fault state or back to band search, as listed below, and never waits forever.
 
-| code | state | en | pre | length or limit (reference cycles) | exit |
+| code | state | en | pre and track_hold | length or limit (reference cycles) | exit |
 |---|---|---|---|---|---|
 | 0 | IDLE | 0 | 1 | until run | BIAS |
 | 1 | BIAS | 1 | 1 | 25 | OSCILLATOR |
@@ -81,11 +82,11 @@ The sequencer waits in idle after reset until run is set. It then enables the bi
 | 4 | CALIBRATE | 1 | 1 | 2 windows of 24 + 128 + 3 cycles and 10 compare cycles, limit 511 | RELEASE, or FAULT with the time-out flag |
 | 5 | RELEASE | 1 | 1 | 16, psel back to 00 | ACQUIRE |
 | 6 | ACQUIRE | 1 | 0 | lock windows, limit 1023 | LOCKED on a clean window, else BAND with the time-out flag, and FAULT after the second retry |
-| 7 | LOCKED | 1 | 0 | lock windows | ACQUIRE on a failed window |
+| 7 | LOCKED | 1 | 0 | lock windows | ACQUIRE on a failed window, and under band override BAND with the lock-loss flag on the fourth loss (FAULT after the second retry) |
 | 8 | RELOCK | 1 | 0 | lock windows, limit 511 | LOCKED on a clean window, else BAND with the time-out flag |
 | 9 | FAULT | 1 | 1 | until NFRAC is written or run is cleared | BAND or IDLE |
 
-The modulator is held in every state in which pre is high. RELEASE waits for the preset to bring vctrl back from vpre - dV to vpre before the detector is unparked.
+The table gives the sequencer's preset, which pre and track_hold both follow. pre also rises while the reference is missing. The modulator is held in every state in which the preset is high. RELEASE waits for the preset to bring vctrl back from vpre - dV to vpre before the detector is unparked.
 
 The toy-counter bench (tests/logic/logic_tb.sv, Icarus Verilog 13.0, run on 2026-12-20, logic simulation with no analog) gives this cold start from the write of run. The 8-cycle band settle allows for the ring's response to a band change, which is about 1 ns through the VS pole. The 24-cycle calibration settle (48 ns) is about three time constants of the preset at ss, which settles from 150 mV to 10 mV in 45 ns, and the remaining error is averaged over the 256 ns window.
 
@@ -144,8 +145,8 @@ The code steps alone leave the loop gain within r^±0.5 of its design value, +7.
 
 | case in the toy-counter bench | D | code |
 |---|---|---|
-| 1.64 GHz/V at NFRAC 8.825 | 42 | 3 |
-| 1.0 GHz/V | 25 | 6 |
+| 1.64 GHz/V at NFRAC 8.825 | 42 | 1 |
+| 1.0 GHz/V | 25 | 4 |
 | 3.3 GHz/V | 84 | 0, flagged |
 | 0.5 GHz/V | 13 | 7, flagged |
 
@@ -155,11 +156,15 @@ In ACQUIRE, LOCKED and RELOCK the sequencer runs 64-cycle lock windows back to b
 
 The phase test samples refclk on the rising edge of FBC, through two FBC flops and two refclk flops. In lock the raw FBC edge lies between a quarter reference period and a quarter period less one oscillator period after the reference edge, so every sample reads the same value (review case R3-5). A frequency error lets the feedback edge walk across the reference, and the sample changes. The test needs no particular value, only a steady one.
 
-A failed window in LOCKED leaves the loop running. The sequencer goes to ACQUIRE with the detector live, and only a missing reference presets vctrl. ACQUIRE has a limit of 1023 cycles, after which band search restarts. After two such restarts without lock the sequencer stops in the fault state.
+The count test alone accepts a steady error of up to 2 counts in 64 ns, 31.25 MHz at the output for every word. This is 1/(16 NFRAC) of the frequency, 0.78 % at 8.0, 0.71 % at 8.825 and 0.65 % at 9.6. The count of a steady frequency f is the integer just below f x 64 ns or the one above it. At 8.825 (4.4125 GHz, counts 281 to 284 pass) a window is therefore always accepted from -21.9 to +25.0 MHz (-0.50 to +0.57 %) and always rejected beyond -37.5 and +40.6 MHz (-0.85 and +0.92 %). An error near the tolerance also moves the phase sample every NFRAC/(2 x error), 141 ns at 31.25 MHz, so most of its windows fail the phase test as well.
+
+A failed window in LOCKED leaves the loop running. The sequencer goes to ACQUIRE with the detector live, and only a missing reference presets vctrl. ACQUIRE has a limit of 1023 cycles, after which band search restarts. After two such restarts without a held lock the sequencer stops in the fault state.
+
+A loop railed within the count tolerance passes the windows in which its phase sample stays still and fails the others, so lock comes and goes and each loss starts ACQUIRE's limit again. Without an override, band search keeps the target within the reach of the chosen band and the tracking path follows temperature. Under band override nothing else ends it, so the sequencer counts the lock losses. The fourth loss (LOCK_LOSSES = 4) ends the attempt as ACQUIRE's limit does. It sets the lock-loss flag (STATUS[16]) and returns to band search, which the override turns into calibration and a new release, or stops in the fault state after the second retry. The retries and the losses are cleared only by a lock held for 8191 cycles (LOCK_HELD, 16.4 us) and by the events that clear the error flags. A railed loop can hold lock that long only when its error is below NFRAC/(2 x 16.4 us), under 300 kHz at any word, which is inside the 500 kHz of the cold-start row.
 
 ## Reference loss and relock
 
-The reference domain has no clock while the reference is missing, so the watchdog runs on FBC. A 2-bit Gray count of refclk edges crosses into the FBC domain through two flops. The reference counts as missing once more than WATCHDOG_LIMIT = 6 FBC cycles pass with no change of that count. The flag then raises pre, which presets vctrl and parks the detector, and holds the accumulator, while band, gain and the rest of the reference domain keep their values. The first change of the Gray count after the reference returns clears the flag, so pre falls and the loop runs again within about three FBC cycles.
+The reference domain has no clock while the reference is missing, so the watchdog runs on FBC. A 2-bit Gray count of refclk edges crosses into the FBC domain through two flops. The reference counts as missing once more than WATCHDOG_LIMIT = 6 FBC cycles pass with no change of that count. The flag then raises pre, which presets vctrl and parks the detector, and holds the accumulator, while band, gain and the rest of the reference domain keep their values. track_hold stays low. With vctrl at vpre the tracking cell's integrator has no input and keeps its correction, so the loop relocks on a ring that is still trimmed for the die's temperature. The first change of the Gray count after the reference returns clears the flag, so pre falls and the loop runs again within about three FBC cycles.
 
 The fastest FBC is the fastest band divided by 8, 709 MHz at ff in the schematic vco bench, which sees a reference edge at least every two FBC cycles. Six cycles therefore never trigger while the reference runs. A running loop's FBC near 500 MHz flags a missing reference after 7 to 9 FBC cycles (14 to 18 ns), well inside a 20-cycle (40 ns) loss, and the slowest FBC of band search, about 270 MHz at ss (band 0 divided by 10), within about 33 ns. A Gray count rather than a toggle is used so that an FBC slower than the reference still sees a change.
 
@@ -209,7 +214,7 @@ FBC runs at the band's frequency divided by the modulus while the loop is unlock
 | test | what it checks | result |
 |---|---|---|
 | tests/logic/modulator_tb.sv (ctest modulator) | mean modulus, residue, requantizer error, thermometer, high time | 36 passed |
-| tests/logic/logic_tb.sv (ctest logic) | registers, band search over 41 words at four band tables (26 of them beyond an end band), the fifth window, a count tie, calibration codes and range flag, lock held at 1.6 counts and dropped at 2.6 counts either way, a slip with the count right, relock after an outage, lock loss without preset, NFRAC restart and the modulator's new mean modulus, overrides, time-outs, a word written late in band search, idle | 121 passed |
+| tests/logic/logic_tb.sv (ctest logic) | registers, band search over 41 words at four band tables (26 of them beyond an end band), the fifth window, a count tie, calibration codes and range flag, lock held at 1.6 counts and dropped at 2.6 counts either way, a slip with the count right, relock after an outage with track_hold low throughout, lock loss without preset, NFRAC restart and the modulator's new mean modulus, overrides, a loop 15 MHz off under band override (12 lock losses, the lock-loss flag, fault), time-outs, a word written late in band search, idle | 125 passed |
 | benches/logic_reset.sh | output bits unknown after reset with every flop starting unknown | reset_unknowns = 0 |
 
 Copies of the logic with a tie that keeps the upper band, with twice the band reach, with twice the lock tolerance, or with the phase test left out each failed this bench. The logic bench closed around the model is part of the model. The logic bench here uses a toy oscillator and counter. Its bands are geometric at 3.6 % a step with a linear gain, and its loop either locks in quadrature at once or rails at the window's end, so it tests the logic's decisions and not the loop's dynamics.

@@ -50,7 +50,7 @@ Tvco is the ring period of the moment, so FBB stays one period after FBA at any 
 
 ### Logic
 
-The adapter drives refclk, fbc, count and the register port of the Verilated `tonra_logic` and reads its outputs. A register write is presented before a rising refclk edge and taken down after it, and the port otherwise selects STATUS. The count input is refreshed before every refclk edge. For the phase-step command the logic is replaced by the Verilated `tonra_modulator` alone, with the band and gain held and the detector live.
+The adapter drives refclk, fbc, count and the register port of the Verilated `tonra_logic` and reads its outputs. A register write is presented before a rising refclk edge and taken down after it, and the port otherwise selects STATUS. The count input is refreshed before every refclk edge. track_hold is read with the other outputs and drives nothing, because the model has no tracking path (see Not modelled). For the phase-step command the logic is replaced by the Verilated `tonra_modulator` alone, with the band and gain held and the detector live.
 
 ### Event loop
 
@@ -96,7 +96,7 @@ tests/cases/tonra_tt.params is the typical set that the logic bench reads. It wa
 | command | prints |
 |---|---|
 | `tonra-model figures PARAMS` | bandwidth_min_mhz, bandwidth_max_mhz, phase_margin_deg, cold_start_us, relock_ns, and the band, gain, lock point and per-point figures of each word |
-| `tonra-model run PARAMS --nfrac X --event E [--trace FILE]` | the event's figures, locked, band and gain, and a short trace (lines starting `trace:`) |
+| `tonra-model run PARAMS --nfrac X --event E [--trace FILE]` | the event's figures, locked, band and gain at the end of the run, and a short trace (lines starting `trace:`) |
 | `tonra-model step PARAMS --nfrac X --band B --gain G --vctrl V --step-ps P --cycles N --trace FILE [--lock-cycles L --baseline K]` | cycles, first_error_ps, last_error_ps; the trace has one line `cycle time_s phase_error_s` a reference cycle |
 | `tonra-model compare MODEL_TRACE TRANSISTOR_TRACE --step-ps P [--baseline K]` | agreement_pct, worst_cycle, cycles |
 | `tonra-model fit-params --bands FILE --transfer FILE --dc FILE --divider FILE --resistance OHM --c1 F --c2 F --target HZ --corner C --vdd V --temp T --fref HZ --vs-pole HZ --vco-start S --window-low V --window-high V --div-ghz F --comment TEXT --out PARAMS` | nothing; it writes the parameter file from the model bench's tables, and no file when a table is missing or garbled or the transfer rises with the weight |
@@ -114,7 +114,7 @@ The output is within 500 kHz when the mean frequency over the 64 reference cycle
 
 figures runs a cold start at NFRAC 8.0, 8.5, 8.825, 9.0 and 9.6 and at the vpre word of every band that lies between 8.0 and 9.6, each for 4 us. For each it reads the band and gain that the logic chose and the lock point (the mean voltage on C1 over the last 100 ns), and judges the linear loop there and at both ends of the usable window in the same band and gain, wherever the word at that end lies between 8.0 and 9.6. cold_start_us is the slowest word. relock_ns is the worse of two runs at 8.825 that lock for 3 us and then lose 20 reference cycles stuck high or stuck low, measured from the reference's first edge after the outage.
 
-The events of run are coldstart, refloss:N (both stuck levels), step:PS (the reference moved PS earlier after 3 us of lock, so the feedback is late by PS) and nfrac:VALUE (a write of NFRAC after 3 us of lock, timed from the write). The `make model CORNER=C NFRAC=X EVENT=E` target checks its arguments and runs the model bench at that corner, which fits the blocks and calls this command.
+The events of run are coldstart, refloss:N (both stuck levels), step:PS (the reference moved PS earlier after 3 us of lock, so the feedback is late by PS) and nfrac:VALUE (a write of NFRAC after 3 us of lock, timed from the write). locked, band, gain and the trace file come from the run that was made. For refloss:N, which makes two runs, they come from the one with the later relock, whose time relock_ns gives. The `make model CORNER=C NFRAC=X EVENT=E` target checks its arguments and runs the model bench at that corner, which fits the blocks and calls this command.
 
 ## Phase-step comparison
 
@@ -143,6 +143,7 @@ Each test in tests/model/ is a ctest.
 | model_parameters | the typical set reads back; a missing file, key, gain code or INL code, an ngspice suffix, a word, a negative capacitor, a counter divide other than 2, an unknown corner, a band with 4 points, a band short of the window, a garbled and an empty file fail |
 | model_step | the response to +20 and -20 ps steps starts at the step within 0.5 ps against the run with no step, overshoots less than 30 %, is within 30 % after 40 cycles and 5 % after 200, and the locked mean error equals the offset's shift less that of the high time round(NFRAC) Tvco/2; from 100 cycles of lock the same steps appear at the first moved edge within 1.5 ps (the loop has acted for a quarter period), with the same decay, and a lock no longer than its baseline fails |
 | model_noise | kicks on a synthetic ring of known sensitivity give it back within 2e-3 of its amplitude; a sine sensitivity h1 sin gives h1^2 S_w / 2 and no flicker term, an offset h0 gives h0^2 K, and the free-running phase noise meets the oscillator tutorial's Gamma_rms^2 S / (2 qmax^2 dw^2) within 1 %; a device between two nodes that move alike adds nothing, between a node and its mirror four times as much; white detector current through a plain type-II loop gives S B / (2 I fref)^2 with B = (wn / 2)(zeta + 1 / (4 zeta)), white ring noise gives W / (8 zeta wn), divider jitter 2 sigma^2 B / fref, each within 1 %; a phase modulation of 0.01 rad at 1.2345 MHz gives a line of 20 log10(0.005) dBc within 0.1 dB and 0.01 / sqrt(2) rad rms within 1 %, while 150 MHz and 1 kHz tones add under 1e-3 of their variance; the loop's answer to a slow 1 ps move of the interpolated edge cancels a ring timing equal to it and doubles one of the other sign; a unit 16 % strong gives its known INL; the worst is picked in both orders; a missing, garbled or short noise file and detector states that miss part of the cycle fail |
+| model_command | figures prints its five rows, and run locks from a cold start. After refloss:20 at 8.825 and nfrac:9.3, run prints locked 1 with the band and gain that a cold start at the final word picks (bands 9 and 11 on the test set), and its trace runs past the relock. compare gives 15 % for a 3 ps gap in a 20 ps step in both orders, a step trace agrees with itself, and bad words, events, files and bands exit 2 |
 | model_jitter_command | tonra-model jitter exits 2 with no jitter figure on a missing, garbled or short noise file, a noise file missing, a bad word or a run length out of range |
 
 ## Logic bench
@@ -155,10 +156,13 @@ benches/logic.sh runs `tonra-logic-bench tests/cases/tonra_tt.params`, which clo
 | band search across every band boundary | words a quarter, a half and three quarters of the way between adjacent bands' vpre frequencies, within 8.0 to 9.6: the nearest band (either within two counts) and a clean lock at each |
 | target beyond band 0 (NFRAC 8.0) and beyond band 15 (NFRAC 9.6) | every band scaled so that the end band misses the target by 10 % over the window: the band error flag of that end only, band 0 or 15, fault state, no lock ever, detector parked |
 | 20 missing reference cycles, stuck high and stuck low | relock state entered, no band search, band and gain kept, lock regained and held, frequency within 400 ns |
+| tracking hold through an outage | track_hold high in band search and low in lock at 8.825, then 20 cycles stuck low: pre rises, track_hold stays low (read every 0.25 ns up to 1 us after the return), relock |
 | write of NFRAC 9.6 while locked at 8.0 | band search restarted, a new and nearest band, clean lock at the new word |
 | relock that times out | locked at 8.825, the bands made faster during the outage so that the kept band stays 3 % above the target even with vctrl at the supply: relock state, time-out flag, band search, a slower nearest band, lock |
 | gain calibration with I x R at 0.7, 1.45 and 0.4 of nominal | the code that the difference asks for (either neighbour within 0.1 of a boundary), the range flag exactly when the wanted code lies outside 0 to 7 |
 | register read-back | reset values, read-back of NFRAC and CONTROL, writes to STATUS and COUNT ignored, unused addresses read zero, band and gain overrides on the outputs, COUNT after a window |
+| band override at the nearest band | 8.825 with the band that search would pick set by override: a clean lock held to 12 us, band kept, no lock-loss flag |
+| loop railed under band override | the same band with every band scaled so that its frequency at vctrl = 0 lies 0.1 % below the target, which leaves the mean error near 0.3 %, inside the lock detector's two counts: lock asserted and dropped at least four times, the lock-loss flag, the fault state within 20 us, pre and track_hold high |
 | interpolator off at 9.0 and 8.825 | no weight ever high; at 9.0 a clean lock with no phase residue, at 8.825 a residue above half a ring period and the mean frequency within 500 kHz over 1 us |
 | lock held at 8.825, 8.0005 and 9.5999 | lock within 2.5 us held to 5 us, residue within 2.5 LSB |
 | lock dropped on a slip | the reference moved by 0.45 Tref in lock drops lock without a relock, and lock returns |
@@ -287,4 +291,14 @@ The row and the stretch row are met at every corner. The fractional spurs are no
 
 The event model itself has no device noise (the jitter estimate adds it through the linearised loop), no supply or temperature drift within a run (the logic bench changes the band table by hand for its time-out case), one INL table a run (the jitter estimate runs each seed's table), and it takes the preset as one resistor onto C1, leaving out the small switch on vctrl.
 
-The model leaves out the slow vctrl tracking path (the track cell), which trims the ring's fixed source so that vctrl returns to vpre while the loop is locked. Its unity-gain frequency around the loop is at most 133 kHz (vco bench at tt, ss, ff and the crossings at 0.665 V, 2026-12-20, schematic), about 1/150 of the least closed-loop bandwidth, so it leaves the bandwidth, the phase margin and the phase-step response as computed. pre holds it at its mid point during band search and gain calibration, and in the 0.3 us after the loop is released it can move the ring by under 0.5 %, which the loop takes up with a few mV of vctrl.
+The model leaves out the slow vctrl tracking path (the track cell), which trims the ring's fixed source so that vctrl returns to vpre while the loop is locked. The logic's track_hold holds it at its mid point during band search and gain calibration, and in the 0.3 us after the loop is released it can move the ring by under 0.5 %, which the loop takes up with a few mV of vctrl. A reference outage raises pre but not track_hold. vctrl is then preset to vpre, which gives the integrator no input, so the cell keeps the correction that it has built since band search, and the loop relocks on a ring that is still trimmed for the die's present temperature.
+
+The path is far too slow to take part in a relock, which is why the relock figures come from the model without it. The figures below are from the CI run of commit 5fe504f, track_unity from the vco bench (schematic) and relock from the model bench (model).
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| track_unity, largest unity-gain frequency of the tracking path (kHz) | 86.1 | 65.0 | 121.6 |
+| its time constant 1/(2 pi f) (us) | 1.85 | 2.45 | 1.31 |
+| relock (ns) | 293 | 337 | 241 |
+
+Even at ff the time constant of 1.31 us is more than three times the 400 ns within which the relock must settle, and more than five times the relock itself. The same unity-gain frequencies lie below 1/170 of the least closed-loop bandwidth of that run (21.0 MHz at ss), so the path also leaves the bandwidth, the phase margin and the phase-step response as computed. A die that drifts beyond the cell's range during an outage is covered by the relock time-out and band search, which the logic bench checks with a band table changed by hand.
