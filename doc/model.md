@@ -169,7 +169,7 @@ benches/logic.sh runs `tonra-logic-bench tests/cases/tonra_tt.params`, which clo
 
 ## Results on the fitted sets
 
-The figures below come from `tonra-model figures` on the parameter files that the model bench wrote at each corner (`signoff sim signoff/tonra.toml model --corner C`, schematic, 2026-12-20), with GAIN_RATIO 1.16 and CAL_DESIGN 3.4 in the logic. The tt file is tests/cases/tonra_tt.params. The logic bench line is from `sh benches/logic.sh` on that file.
+The figures below come from `tonra-model figures` on the parameter files that the model bench wrote at each corner (`signoff sim signoff/tonra.toml model --corner C`, schematic, 2026-12-20), with GAIN_RATIO 1.16 and CAL_DESIGN 3.4 in the logic. The tt file is tests/cases/tonra_tt.params. The logic bench line is from `signoff sim signoff/tonra.toml logic --corner tt` on that file, on commit 1e8b3ad (model with the Verilated logic, reset_unknowns 0).
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
@@ -178,7 +178,7 @@ The figures below come from `tonra-model figures` on the parameter files that th
 | phase_margin_deg | 62.6 | 61.2 | 62.1 | at least 55 |
 | cold_start_us | 1.68 | 1.77 | 1.65 | at most 2.0 |
 | relock_ns | 293 | 341 | 241 | at most 400 |
-| logic.failures, logic.cases | 0, 20 | | | 0, at least 6 |
+| logic.failures, logic.cases | 0, 23 | | | 0, at least 6 |
 
 The figures run takes about 1 s of CPU and the logic bench about 3 s. The CI run's own figures are in the README.
 
