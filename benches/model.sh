@@ -101,21 +101,7 @@ write_band_deck() {
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 
-Vdd vdd 0 {vdd}
-Vss vss 0 0
-Ven en 0 {vdd}
-
-* The ring sees the bias only as vbpv's dc level through a pass gate, so vbpv is held at the
-* bias's operating point (gain code 3, psel 00). With the whole bias in the deck the five
-* frequencies agreed within 5e-6 and the deck took 60 % longer.
-Vbpv vbpv 0 $VBPV
-Cw_vbpv vbpv vss {1f*wire_scale}
-
-Vctl vctrl_src 0 pwl($pwl)
-Rctl vctrl_src vctrl 100
-Cw_vctrl vctrl vss {1f*wire_scale}
-$(band_sources "$band")
-.include $ROOT/benches/decks/ring.sp
+$(ring_driven "$band" "$pwl")
 
 .ic $(ring_ic "" "$(calc "0.4 * $VDD")")
 .tran 4p $BAND_STOP 0 4p
@@ -678,9 +664,15 @@ grep -E '^agreement_pct = ' "$SIGNOFF_DIR/compare.txt" || die "tonra-model compa
 # ten-cycle run: the whole transistor deck in the locked configuration from an operating point,
 # C1 and vctrl at the settling run's locked C1, the tracking cell running from trim at vpre, the
 # ring's gate filter in with its bypass open. The reference stays low, which leaves the XOR's
-# mean current at zero, until the divider has run two cycles; it then starts PHASE_ERROR early
-# against the interpolated feedback edge two cycles on.
+# mean current at zero, until the divider has run two cycles. It then starts at the settling
+# run's locked phase against the interpolated feedback edge two cycles on, runs TEN_BASELINE
+# cycles in lock, and moves PHASE_ERROR early as in the settling run.
 PLACE_AT=4.5e-9
+TEN_BASELINE=5
+lock_error=$(awk -v baseline="$BASELINE" '$1 < baseline { sum += $3; count++ }
+    END { if (count != baseline) exit 1; printf "%.6e", sum / count }' "$SIGNOFF_DIR/settle_trace.txt") \
+    || die "the settling run's trace holds no baseline"
+echo "lock_error_ps = $(calc "$lock_error * 1e12")"
 static_op ten "$GAIN" "$locked_c1"
 held_nodes
 TEN_WEIGHTS=$(weights xtonra.)
@@ -689,7 +681,7 @@ TEN_SAVED="v(ref) v(xtonra.fba) v(xtonra.fbb) v(xtonra.ck) v(ckout) v(xtonra.vct
     top_deck ten "$NFRAC" "$BAND" "$GAIN" "$locked_c1" 1
     cat <<DECK
 .save $TEN_SAVED v(xtonra.xvco.ramp) v(xtonra.xvco.fast)
-.tran 4p $(calc "$PLACE_AT + 3 * $TREF + $TEN_CYCLES * $TREF + 1e-9") 0 4p
+.tran 4p $(calc "$PLACE_AT + 3 * $TREF + ($TEN_BASELINE + $TEN_CYCLES) * $TREF + 1e-9") 0 4p
 
 .control
 set wr_singlescale
@@ -705,17 +697,24 @@ $(bit=0; while [ "$bit" -le 15 ]; do
         "$bit" "$bit" "$bit" "$LEVEL"
     bit=$((bit + 1))
 done)
-let step = fba_last + weight * $SPAN / 16 + $(calc "2 * $TREF - $TREF / 4 - $PHASE_ERROR")
-alter @vref[pulse] = [ 0 $VDD \$&step 20p 20p 980p 2n ]
-alter @vrefb[pulse] = [ $VDD 0 \$&step 20p 20p 980p 2n ]
+let start = fba_last + weight * $SPAN / 16 + $(calc "2 * $TREF - $TREF / 4") - $lock_error
+let move = start + $(calc "($TEN_BASELINE - 0.75) * $TREF")
+alter @vref[pulse] = [ 0 $VDD \$&start 20p 20p 980p 2n ]
+alter @vrefb[pulse] = [ $VDD 0 \$&start 20p 20p 980p 2n ]
 delete all
-stop when time > \$&step
+stop when time > \$&start
 resume
 * the gate filter's bypass is open once the ramp is high and the nor's output low
 let ramp = v(xtonra.xvco.ramp)[length(time) - 1]
 let bypass = v(xtonra.xvco.fast)[length(time) - 1]
-echo "step \$&step \$&fba_last \$&weight" > ten.step.txt
+echo "step \$&start \$&fba_last \$&weight" > ten.step.txt
 echo "bypass \$&ramp \$&bypass" >> ten.step.txt
+delete all
+stop when time > \$&move
+resume
+let moved = start - $PHASE_ERROR
+alter @vref[pulse] = [ 0 $VDD \$&moved 20p 20p 980p 2n ]
+alter @vrefb[pulse] = [ $VDD 0 \$&moved 20p 20p 980p 2n ]
 delete all
 resume
 wrdata ten.txt $TEN_SAVED
@@ -730,21 +729,24 @@ set -- $(awk '$1 == "bypass" { print $2, $3 }' "$SIGNOFF_DIR/ten.step.txt")
 [ $# -eq 2 ] || die "the ten-cycle run wrote no bypass levels (see $SIGNOFF_DIR/ten.log)"
 echo "ten_ramp_v = $1"
 echo "ten_bypass_gate_v = $2"
-ten_end=$(calc "$ten_edge + $TEN_CYCLES * $TREF")
+TEN_TOTAL=$((TEN_BASELINE + TEN_CYCLES))
+ten_end=$(calc "$ten_edge + $TEN_TOTAL * $TREF")
 meas span "$SIGNOFF_DIR/ten.txt" --to "$ten_end" > /dev/null
 meas trace "$SIGNOFF_DIR/ten.txt" --ref "v(ref)" --fba "v(xtonra.fba)" --fbb "v(xtonra.fbb)" \
     --w-cols "$TEN_WEIGHTS" --fref "$FREF" --level "$LEVEL" --from "$(calc "$ten_edge - 50e-12")" \
-    | awk -v cycles="$TEN_CYCLES" '$1 < cycles' > "$SIGNOFF_DIR/ten_trace.txt"
-[ "$(wc -l < "$SIGNOFF_DIR/ten_trace.txt")" -eq "$TEN_CYCLES" ] || die "the ten-cycle run holds fewer than $TEN_CYCLES cycles"
-ten_step_ps=$(awk '$1 == 0 { printf "%.3f", $3 * 1e12 }' "$SIGNOFF_DIR/ten_trace.txt")
+    | awk -v cycles="$TEN_TOTAL" '$1 < cycles' > "$SIGNOFF_DIR/ten_trace.txt"
+[ "$(wc -l < "$SIGNOFF_DIR/ten_trace.txt")" -eq "$TEN_TOTAL" ] || die "the ten-cycle run holds fewer than $TEN_TOTAL cycles"
+ten_step_ps=$(awk -v baseline="$TEN_BASELINE" '$1 < baseline { sum += $3 } $1 == baseline { first = $3 }
+    END { printf "%.3f", (first - sum / baseline) * 1e12 }' "$SIGNOFF_DIR/ten_trace.txt")
 
-# the model for the same ten cycles from the same state: band, gain code, C1 and vctrl, and the
-# first cycle's phase error
+# the model from the same band, gain code, C1 and vctrl, locked at fixed codes and stepped by the
+# same amount, each trace taken less its own locked mean
 "$MODEL" step "$PARAMS" --nfrac "$NFRAC" --band "$BAND" --gain "$GAIN" --vctrl "$locked_c1" \
-    --step-ps "$ten_step_ps" --cycles "$TEN_CYCLES" --trace "$SIGNOFF_DIR/model_ten_trace.txt" \
-    > "$SIGNOFF_DIR/model_ten.txt" || die "tonra-model step failed on the ten-cycle state"
-"$MODEL" compare "$SIGNOFF_DIR/model_ten_trace.txt" "$SIGNOFF_DIR/ten_trace.txt" --step-ps "$ten_step_ps" \
-    > "$SIGNOFF_DIR/ten_compare.txt" || die "tonra-model compare failed on the ten-cycle traces"
+    --step-ps "$step_ps" --cycles "$TEN_CYCLES" --lock-cycles "$LOCK_CYCLES" --baseline "$TEN_BASELINE" \
+    --trace "$SIGNOFF_DIR/model_ten_trace.txt" > "$SIGNOFF_DIR/model_ten.txt" \
+    || die "tonra-model step failed on the ten-cycle state"
+"$MODEL" compare "$SIGNOFF_DIR/model_ten_trace.txt" "$SIGNOFF_DIR/ten_trace.txt" --step-ps "$step_ps" \
+    --baseline "$TEN_BASELINE" > "$SIGNOFF_DIR/ten_compare.txt" || die "tonra-model compare failed on the ten-cycle traces"
 ten_agreement=$(figure agreement_pct < "$SIGNOFF_DIR/ten_compare.txt") || die "no ten-cycle agreement"
 ten_worst=$(figure worst_cycle < "$SIGNOFF_DIR/ten_compare.txt") || die "no worst cycle of the ten-cycle agreement"
 
@@ -765,7 +767,8 @@ echo "ten_count_error = $(calc "$ten_count - $TEN_CYCLES * $NFRAC")"
 echo "ten_step_ps = $ten_step_ps"
 echo "ten_agreement_pct = $ten_agreement"
 echo "ten_agreement_worst_cycle = $ten_worst"
-echo "ten_correction_pct = $("$MODEL" correction "$SIGNOFF_DIR/ten_trace.txt" --cycles "$TEN_CYCLES" | figure correction_pct)"
+echo "ten_correction_pct = $("$MODEL" correction "$SIGNOFF_DIR/ten_trace.txt" --cycles "$TEN_CYCLES" \
+    --baseline "$TEN_BASELINE" | figure correction_pct)"
 children_cpu > "$SIGNOFF_DIR/cpu.txt"
 echo "cpu_s = $(cat "$SIGNOFF_DIR/cpu.txt")"
 echo "finfet_devices = $(grep -c '^[Nn]' "$SIGNOFF_NETLIST")"

@@ -400,24 +400,38 @@ double fba_cycles(const std::vector<DividerRow>& rows, double target)
     throw InputError("no divider delay for modulus 8");
 }
 
-double correction_percent(const std::string& trace_path, long cycles)
+double correction_percent(const std::string& trace_path, long cycles, long baseline)
 {
     if (cycles < 2)
         throw std::invalid_argument("the correction needs at least two cycles");
+    if (baseline < 0)
+        throw std::invalid_argument("the baseline must not be negative");
     const TracePoint* first = nullptr;
     const TracePoint* last = nullptr;
     const auto trace = read_trace(trace_path);
+    double level = 0;
+    long before = 0;
     for (const auto& point : trace) {
-        if (point.cycle == 0)
+        if (point.cycle < baseline) {
+            level += point.error;
+            ++before;
+        }
+        if (point.cycle == baseline)
             first = &point;
-        if (point.cycle == cycles - 1)
+        if (point.cycle == baseline + cycles - 1)
             last = &point;
     }
+    if (before != baseline)
+        throw InputError(trace_path + ": the baseline needs cycles 0 to " + std::to_string(baseline - 1));
     if (first == nullptr || last == nullptr)
-        throw InputError(trace_path + ": no cycle 0 or " + std::to_string(cycles - 1));
-    if (first->error == 0)
-        throw MeasureError(trace_path + ": no phase error at cycle 0");
-    return 100 * (first->error - last->error) / first->error;
+        throw InputError(trace_path + ": no cycle " + std::to_string(baseline) + " or " +
+                         std::to_string(baseline + cycles - 1));
+    if (baseline > 0)
+        level /= static_cast<double>(baseline);
+    const double step = first->error - level;
+    if (step == 0)
+        throw MeasureError(trace_path + ": no phase error at cycle " + std::to_string(baseline));
+    return 100 * (first->error - last->error) / step;
 }
 
 namespace {
@@ -607,12 +621,18 @@ int fba_command(int argc, char** argv)
 
 int correction_command(int argc, char** argv)
 {
-    const Options options = parse(argc, argv, {"cycles"}, 1);
+    const Options options = parse(argc, argv, {"cycles", "baseline"}, 1);
     const double cycles = options.value("cycles");
     if (cycles != std::floor(cycles) || cycles < 2 || cycles > 1e6)
         throw std::invalid_argument("--cycles must be a whole number from 2 on");
-    std::printf("correction_pct = %.2f\n",
-                correction_percent(options.positional[0], static_cast<long>(cycles)));
+    double baseline = 0;
+    if (options.named.count("baseline") != 0) {
+        baseline = options.value("baseline");
+        if (baseline != std::floor(baseline) || baseline < 1 || baseline > 1e6)
+            throw std::invalid_argument("--baseline must be a whole number from 1 on");
+    }
+    std::printf("correction_pct = %.2f\n", correction_percent(options.positional[0], static_cast<long>(cycles),
+                                                              static_cast<long>(baseline)));
     return 0;
 }
 

@@ -79,8 +79,9 @@ std::string pwl_table(const std::vector<BandRow>& rows, int band, double target)
 
 double fba_cycles(const std::vector<DividerRow>& rows, double target);
 
-// share of the phase error at cycle 0 that is gone by cycle cycles - 1, in percent
-double correction_percent(const std::string& trace_path, long cycles);
+// share of the phase error at cycle baseline that is gone by cycle baseline + cycles - 1, in
+// percent, each error taken less the mean of cycles 0 to baseline - 1
+double correction_percent(const std::string& trace_path, long cycles, long baseline = 0);
 
 // tonra-model fit-params, preset, netlist-value, pwl-table, fba-cycles and correction
 bool is_fit_command(const std::string& command);

@@ -50,8 +50,9 @@ const char* const usage = R"(usage: tonra-model COMMAND ...
         the band's vctrl and frequency offset pairs for a pwl() source
   fba-cycles --divider FILE --target HZ
         the FBA delay at modulus 8 in periods of the target
-  correction TRACE --cycles N
-        correction_pct, the share of cycle 0's phase error gone by cycle N - 1
+  correction TRACE --cycles N [--baseline K]
+        correction_pct, the share of cycle 0's phase error gone by cycle N - 1; with
+        --baseline the cycles count from K and each error is taken less the mean of the first K
   jitter PARAMS NOISE [--length S] [--words LIST] [--spectrum FILE]
         integrated jitter 10 kHz to 100 MHz, an estimate from simulated sensitivities and
         device noise plus the fractional spurs of noiseless runs, worst word and seed

@@ -136,5 +136,13 @@ int main(int argc, char** argv)
     CHECK(run("correction " + case_path("fit_correction_late.txt") + " --cycles 3").status == 2);
     CHECK(run("correction " + case_path("fit_correction.txt") + " --cycles 2.5").status == 2);
 
+    // from lock: cycles 0 and 1 are the baseline at -0.5e-10, the step lands at cycle 2
+    result = run("correction " + case_path("fit_correction_baseline.txt") + " --cycles 3 --baseline 2");
+    CHECK(result.status == 0 && result.output == "correction_pct = 80.00\n");
+    result = run("correction " + case_path("fit_correction_baseline.txt") + " --cycles 3 --baseline 1");
+    CHECK(result.status == 0 && result.output == "correction_pct = 350.00\n");
+    CHECK(run("correction " + case_path("fit_correction_baseline.txt") + " --cycles 4 --baseline 2").status == 2);
+    CHECK(run("correction " + case_path("fit_correction_baseline.txt") + " --cycles 3 --baseline 0").status == 2);
+
     return tonra_test::finish("fit_command");
 }
