@@ -12,11 +12,15 @@ CONFIG := signoff/tonra.toml
 BUILD := build
 JOBS ?= $(shell nproc)
 
-.PHONY: all build check-corner check-nfrac check-block check-event loop model bench wires test ctest clean
+.PHONY: all packages build check-corner check-nfrac check-block check-event loop model bench wires test ctest clean
 
 all: build
 
-build:
+# Debian packages of the build, installed when missing (as root)
+packages:
+	@sh scripts/install_packages.sh packages.txt
+
+build: packages
 	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=Release
 	cmake --build $(BUILD) -j $(JOBS)
 	iverilog -g2012 -o $(BUILD)/loop_logic.vvp benches/cosim/loop_logic.sv rtl/tonra_modulator.sv

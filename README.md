@@ -68,7 +68,7 @@ Every row also holds at twice the stated wire loads (see the report on wire load
 
 ## Using it
 
-The commands below do all the set-up on a fresh machine of this project's kind (Debian with ngspice 45, Icarus Verilog, Verilator, the ASAP7 kit under `PDK_ROOT` and the `signoff` command installed). The first fits every block at one corner and runs the loop's two runs there (the settling run with the behavioural oscillator and divider, and ten reference cycles of the whole transistor deck), the second fits every block at a corner and runs the event-driven model through one event, and the third runs every test.
+The commands below do all the set-up on a fresh machine of this project's kind (Debian with ngspice 45, Icarus Verilog, Verilator, the ASAP7 kit under `PDK_ROOT` and the `signoff` command installed). The first fits every block at one corner and runs the loop's two runs there (the settling run with the behavioural oscillator and divider, and ten reference cycles of the whole transistor deck), the second fits every block at a corner and runs the event-driven model through one event, and the third runs every test. Before it builds, the first command installs whichever Debian packages of `packages.txt` are missing (CMake, g++, FFTW, Python 3 with matplotlib and a few shell tools), which needs root, and every target that builds does the same.
 
 ```
 make loop CORNER=tt NFRAC=8.825
