@@ -12,7 +12,7 @@ CONFIG := signoff/tonra.toml
 BUILD := build
 JOBS ?= $(shell nproc)
 
-.PHONY: all packages build check-corner check-nfrac check-block check-event loop model bench wires test ctest clean
+.PHONY: all packages build check-corner check-nfrac check-block check-event loop model bench crossings wires test ctest clean
 
 all: build
 
@@ -53,6 +53,20 @@ model: check-corner check-nfrac check-event build
 
 bench: check-corner check-block build
 	signoff sim $(CONFIG) $(BLOCK) --corner $(CORNER)
+
+# one bench at the four corner crossings, outside CI; make -j 2 runs two at a time
+crossing_cold := --corner ss --at temp=-40 --at vdd=0.665
+crossing_hot := --corner ff --at temp=125 --at vdd=0.665
+crossing_low := --corner ss --at res_scale=0.8 --at cap_scale=0.8 --at temp=125 --at vdd=0.665
+crossing_high := --corner ff --at res_scale=1.2 --at cap_scale=1.2 --at temp=-40 --at vdd=0.735
+
+CROSSINGS := crossing-cold crossing-hot crossing-low crossing-high
+
+.PHONY: $(CROSSINGS)
+crossings: $(CROSSINGS)
+
+$(CROSSINGS): crossing-%: check-block build
+	signoff sim $(CONFIG) $(BLOCK) $(crossing_$*) -j 1 --out $(BUILD)/crossings/$(BLOCK)/$*
 
 # every bench at twice the stated wire loads, the PD-PI and spur benches first; then the table
 # of doc/wire-loads.md against a full run at the stated loads (make test, or STATED=its values.csv)

@@ -76,7 +76,7 @@ make model CORNER=tt NFRAC=8.825 EVENT=refloss:20
 bash .ci/run
 ```
 
-`bash .ci/run` installs the Debian packages the build uses and calls `make test`, which builds the measurement library, the model around the Verilated logic and the tools from source, runs `ctest`, then runs `signoff run signoff/tonra.toml` whole and prints `signoff/pending`. `EVENT` takes coldstart, refloss:N, step:PS and nfrac:VALUE. Other targets are `make bench BLOCK=vco CORNER=ss` (blocks vco, div, pdpi and driver), `make wires` (every bench at twice the stated wire loads, which writes the table of the report on wire loads into build/wires/table.md), `make build` and `make ctest`. A wrong `CORNER`, an `NFRAC` outside 8.0 to 9.6, an unknown `EVENT` or an unknown `BLOCK` stops with a message before any simulation.
+`bash .ci/run` installs the Debian packages the build uses and calls `make test`, which builds the measurement library, the model around the Verilated logic and the tools from source, runs `ctest`, then runs `signoff run signoff/tonra.toml` whole and prints `signoff/pending`. `EVENT` takes coldstart, refloss:N, step:PS and nfrac:VALUE. Other targets are `make bench BLOCK=vco CORNER=ss` (blocks vco, div, pdpi and driver), `make -j 2 crossings BLOCK=pdpi` (one bench at the four corner crossings, two at a time, into build/crossings), `make wires` (every bench at twice the stated wire loads, which writes the table of the report on wire loads into build/wires/table.md), `make build` and `make ctest`. A wrong `CORNER`, an `NFRAC` outside 8.0 to 9.6, an unknown `EVENT` or an unknown `BLOCK` stops with a message before any simulation.
 
 ## Sign-off
 
