@@ -8,11 +8,6 @@ LOW=$(awk -v v="$VDD" 'BEGIN { printf "%.4f", 0.2 * v }')
 UPPER=$(awk -v v="$VDD" 'BEGIN { printf "%.4f", 0.6 * v }')
 VPRE=0.35
 
-# figure FILE NAME: the value of NAME in tonra-meas output
-figure() {
-    awk -v n="$2" '$1 == n && $2 == "=" { print $3; found = 1 } END { if (!found) exit 1 }' "$1"
-}
-
 # vbpv of the bias at gain code 011 and psel 00, and its output resistance
 cat > "$SIGNOFF_DIR/bias.sp" <<DECK
 * bias operating point, corner $CORNER
@@ -35,8 +30,8 @@ print rbpv_op
 .end
 DECK
 run_spice bias.sp
-VBPV=$(figure "$SIGNOFF_DIR/bias.log" vbpv_op) || die "no vbpv in the bias deck"
-RBPV=$(figure "$SIGNOFF_DIR/bias.log" rbpv_op) || die "no vbpv resistance in the bias deck"
+VBPV=$(figure vbpv_op < "$SIGNOFF_DIR/bias.log") || die "no vbpv in the bias deck"
+RBPV=$(figure rbpv_op < "$SIGNOFF_DIR/bias.log") || die "no vbpv resistance in the bias deck"
 awk -v v="$VBPV" -v r="$RBPV" 'BEGIN { exit !(v > 0.1 && v < 0.7 && r > 1 && r < 1e5) }' \
     || die "vbpv of $VBPV V behind $RBPV ohm is not an operating point"
 
@@ -47,9 +42,8 @@ write_head() {
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 
-Vvco vdd_vco 0 pwl(0 0 100p {vdd})
+Vdd vdd 0 pwl(0 0 100p {vdd})
 Vdrv vdd_drv 0 pwl(0 0 100p {vdd})
-Vaux vdd 0 pwl(0 0 100p {vdd})
 Vss vss 0 0
 
 * vbpv at the bias's operating point behind its output resistance, which holds to 1 GHz.
@@ -62,9 +56,11 @@ Vctl vctrl_src 0 $VPRE
 Rctl vctrl_src vctrl 1.6k
 Cw_vctrl vctrl vss {1f*wire_scale}
 
-Xvco vdd_vco vss vdd vctrl vbpv
+* the ring and its loads as in benches/decks/ring.sp, which is not included because its
+* driver shares vdd with the ring, and power_mw needs the driver on a supply of its own
+Xvco vdd vss vdd vctrl vbpv
 + bt14 bt13 bt12 bt11 bt10 bt9 bt8 bt7 bt6 bt5 bt4 bt3 bt2 bt1 bt0 outp outn vco
-Xbuf vdd_vco vss outp outn ck ckb vco_buf
+Xbuf vdd vss outp outn ck ckb vco_buf
 Cw_outp outp vss {1f*wire_scale}
 Cw_outn outn vss {1f*wire_scale}
 Cw_ck ck vss {2f*wire_scale}
@@ -90,7 +86,9 @@ settled() {
     "$MEAS" freq "$2" v\(ck\) --level "$LEVEL" --from "${3}e-9" \
         --to "$(awk -v f="$3" -v w="$4" 'BEGIN { print f + w "e-9" }')" > "$1.first" \
         || die "no frequency in the first window of $5"
-    change=$(awk -v a="$(figure "$1.early" freq_ghz)" -v b="$(figure "$1.first" freq_ghz)" \
+    early_freq=$(figure freq_ghz < "$1.early") || die "no frequency before the first window of $5"
+    first_freq=$(figure freq_ghz < "$1.first") || die "no frequency in the first window of $5"
+    change=$(awk -v a="$early_freq" -v b="$first_freq" \
         'BEGIN { d = 100 * (a / b - 1); printf "%.4f", d < 0 ? -d : d }')
     awk -v d="$change" -v s="$SETTLED" 'BEGIN { exit !(d <= s) }' \
         || die "the ring in $5 was still settling at $3 ns ($change % in 1 ns)"
@@ -136,7 +134,8 @@ while [ "$band" -ge 0 ]; do
     to=$(awk -v f="$FIRST" -v s="$SETTLE" -v w="$WINDOW" -v b="$band" 'BEGIN { print f + w + (15 - b) * (s + w) "e-9" }')
     "$MEAS" freq "$SIGNOFF_DIR/search.dat" v\(ck\) --level "$LEVEL" --from "$from" --to "$to" > "$SIGNOFF_DIR/search.freq" \
         || die "no frequency in band $band"
-    echo "$band $(figure "$SIGNOFF_DIR/search.freq" freq_ghz)" >> "$table" || die "no frequency in band $band"
+    freq=$(figure freq_ghz < "$SIGNOFF_DIR/search.freq") || die "no frequency in band $band"
+    echo "$band $freq" >> "$table"
     band=$((band - 1))
 done
 
@@ -218,11 +217,11 @@ for window in "$first_band $FIRST" "$second_band $SECOND"; do
     last_edge=$(awk '$1 == "edge" { t = $3 } END { print t }' "$tag.edges")
     "$MEAS" power "$data" --v v\(vdd_drv\) --i i\(vdrv\) --from "$first_edge" --to "$last_edge" > "$tag.power" \
         || die "no driver power in band $band"
-    rise=$(figure "$tag.rise" delay_max_ps) || die "no rise time in band $band"
-    fall=$(figure "$tag.fall" delay_max_ps) || die "no fall time in band $band"
-    duty=$(figure "$tag.duty" duty_pct) || die "no duty cycle in band $band"
-    freq=$(figure "$tag.freq" freq_ghz) || die "no frequency in band $band"
-    power=$(figure "$tag.power" power_mw) || die "no driver power in band $band"
+    rise=$(figure delay_max_ps < "$tag.rise") || die "no rise time in band $band"
+    fall=$(figure delay_max_ps < "$tag.fall") || die "no fall time in band $band"
+    duty=$(figure duty_pct < "$tag.duty") || die "no duty cycle in band $band"
+    freq=$(figure freq_ghz < "$tag.freq") || die "no frequency in band $band"
+    power=$(figure power_mw < "$tag.power") || die "no driver power in band $band"
     echo "$band $freq $rise $fall $duty $power" >> "$results"
 done
 
