@@ -16,7 +16,7 @@ The corners of the specification put process, supply and temperature at their en
 | pdpi | pdpi, ugbuf, lpf | all four |
 | vco | vco, vco_buf, bias | the two passive crossings (its own project rows hold range and overlap at the two temperature crossings in CI) |
 
-The runs were made on clean exports of the named commits while other blocks were still changing, so a run names the commit whose files it used. The command of a run is `signoff sim signoff/tonra.toml BENCH --corner C --at ... -j 1 --out FOLDER`. CPU time is user plus system time of the whole command, ngspice included, on one core. Every run was made on 2026-12-20.
+The runs were made on clean exports of the named commits while other blocks were still changing, so a run names the commit whose files it used. The command of a run is `signoff sim signoff/tonra.toml BENCH --corner C --at ... -j 1 --out FOLDER`, and `make -j 2 crossings BLOCK=BENCH` runs the four of a bench into build/crossings. CPU time is user plus system time of the whole command, ngspice included, on one core. The pdpi runs at commit a649f9a were made on 2026-12-21, two at a time on a machine shared with other simulation jobs, and every other run on 2026-12-20.
 
 ## Runs
 
@@ -46,6 +46,10 @@ Every run is listed, the failed ones too. A run given --at judges the vco bench'
 | pdpi | fast, high passives | 77da7f1 | `--corner ff --at res_scale=1.2 --at cap_scale=1.2 --at temp=-40 --at vdd=0.735` | 15.4 | 1 row met |
 | pdpi | slow and cold | 2895bd9 | `--corner ss --at temp=-40 --at vdd=0.665` | 12.3 | 3 rows met |
 | pdpi | fast and hot at low supply | 2895bd9 | `--corner ff --at temp=125 --at vdd=0.665` | 12.2 | 3 rows met |
+| pdpi | slow and cold | a649f9a | `--corner ss --at temp=-40 --at vdd=0.665` | 9.8 | 4 rows met |
+| pdpi | fast and hot at low supply | a649f9a | `--corner ff --at temp=125 --at vdd=0.665` | 9.3 | 3 rows met, pdpi_inl_rms missed (0.1555 LSB) |
+| pdpi | slow, low passives | a649f9a | `--corner ss --at res_scale=0.8 --at cap_scale=0.8 --at temp=125 --at vdd=0.665` | 9.1 | 3 rows met, pdpi_inl_rms missed (0.2028 LSB) |
+| pdpi | fast, high passives | a649f9a | `--corner ff --at res_scale=1.2 --at cap_scale=1.2 --at temp=-40 --at vdd=0.735` | 10.3 | 2 rows met, pdpi_inl missed (0.9711 LSB), pdpi_inl_rms missed (0.2523 LSB) |
 | vco | slow, low passives | 0d9d02c | `--corner ss --at res_scale=0.8 --at cap_scale=0.8 --at temp=125 --at vdd=0.665` | 11.3 | 10 rows met, lock_over_temperature missed (-77.13 mV) |
 | vco | slow, low passives | de1118d | `--corner ss --at res_scale=0.8 --at cap_scale=0.8 --at temp=125 --at vdd=0.665` | 8.3 | 10 rows met, lock_over_temperature missed (-30.85 mV) |
 | vco | fast, high passives | 77da7f1 | `--corner ff --at res_scale=1.2 --at cap_scale=1.2 --at temp=-40 --at vdd=0.735` | 5.3 | 11 not measured, stopped, no band covers 4.4 GHz |
@@ -54,8 +58,6 @@ Every run is listed, the failed ones too. A run given --at judges the vco bench'
 ## Figures
 
 Each table holds every figure that the bench printed, one column a run, with its commit where a crossing was run twice. A limit is shown where a row of the configuration holds the figure, and "met" or "missed" is the run's own verdict. "Not judged" marks a row that was added to the configuration after the run was made.
-
-INL rms lies between 0.19 and 0.25 LSB at every crossing, above the 0.15 LSB design target of the design review (finding DR-9). No row of the configuration holds it. The pdpi runs before commit b503300 (all but those at 2895bd9) print the older measure of preset_hold_mv, which that commit changed into vctrl's distance from vpre.
 
 ### div
 
@@ -94,58 +96,60 @@ INL rms lies between 0.19 and 0.25 LSB at every crossing, above the 0.15 LSB des
 
 ### pdpi
 
-| figure | limit | slow and cold (0920087) | slow and cold (2895bd9) | fast and hot (0d9d02c) | fast and hot (2895bd9) | slow, low passives (77da7f1) | fast, high passives (77da7f1) |
-|---|---|---|---|---|---|---|---|
-| out_min_lo |  | 0.22863 | 0.208315 | 0.205841 | 0.207316 | 0.200227 | 0.215963 |
-| out_max_lo |  | 0.296417 | 0.235903 | 0.25742 | 0.255367 | 0.245205 | 0.246254 |
-| dmy_min_lo |  | 0.233907 | 0.213813 | 0.208726 | 0.214377 | 0.204909 | 0.217351 |
-| dmy_max_lo |  | 0.308175 | 0.248822 | 0.264151 | 0.277872 | 0.257538 | 0.246997 |
-| out_min_hi |  | 0.456953 | 0.461249 | 0.439991 | 0.441648 | 0.452299 | 0.45095 |
-| out_max_hi |  | 0.52128 | 0.490744 | 0.495082 | 0.492975 | 0.500968 | 0.483209 |
-| dmy_min_hi |  | 0.450873 | 0.454385 | 0.423429 | 0.430127 | 0.428676 | 0.445773 |
-| dmy_max_hi |  | 0.529061 | 0.496064 | 0.48358 | 0.49813 | 0.485396 | 0.475961 |
-| vds_tail_min |  | 0.172239 | 0.158628 | 0.147017 | 0.152866 | 0.129972 | 0.178293 |
-| ripple_pp_mv |  | 41.3 | 29.5 | 55.1 | 51.3 | 48.7 | 32.3 |
-| power_mw |  | 1.3597 | 1.8086 | 1.86024 | 2.48248 | 1.88716 | 1.62956 |
-| inl_matched_lo_lsb |  | 0.2276 | 0.1993 | 0.2794 | 0.2671 | 0.2884 | 0.1964 |
-| dnl_matched_lo_lsb |  | 0.1009 | 0.0905 | 0.0907 | 0.0820 | 0.0833 | 0.0612 |
-| inl_rms_matched_lo_lsb |  | 0.1671 | 0.1442 | 0.1988 | 0.1887 | 0.2059 | 0.1409 |
-| lsb_lo_ua |  | -2.0840 | -2.0906 | -3.0677 | -3.0711 | -2.6196 | -2.2949 |
-| inl_matched_hi_lsb |  | 0.0432 | 0.0438 | 0.0816 | 0.0828 | 0.0405 | 0.1067 |
-| dnl_matched_hi_lsb |  | 0.0186 | 0.0195 | 0.0262 | 0.0283 | 0.0139 | 0.0302 |
-| inl_rms_matched_hi_lsb |  | 0.0262 | 0.0266 | 0.0502 | 0.0529 | 0.0226 | 0.0770 |
-| lsb_hi_ua |  | -2.2927 | -2.2919 | -3.3056 | -3.3025 | -2.8701 | -2.4807 |
-| inl_matched_lsb |  | 0.2276 | 0.1993 | 0.2794 | 0.2671 | 0.2884 | 0.1964 |
-| inl_lsb | <= 0.5 | 0.3277 (met) | 0.3046 (met) | 0.3563 (met) | 0.3446 (met) | 0.3627 (met) | 0.3122 (met) |
-| dnl_lsb |  | 0.1409 | 0.1214 | 0.1242 | 0.1087 | 0.1139 | 0.1366 |
-| inl_rms_lsb |  | 0.2173 | 0.1992 | 0.2380 | 0.2288 | 0.2456 | 0.2002 |
-| parked_current_ua | <= 1.0 | 0.238 (not judged) | 0.205 (met) | 0.277 (not judged) | 0.293 (met) | 0.312 (not judged) | 0.221 (not judged) |
-| preset_hold_mv | <= 5 | 3.75 (not judged) | 1.74 (met) | 2.36 (not judged) | 2.46 (met) | 1.66 (not judged) | 1.75 (not judged) |
-| preset_error_20ns_mv |  | 27.07 | 17.66 | 5.58 | 2.90 | 8.27 | 21.70 |
-| preset_r_ohm |  | 296 | 227 | 237 | 181 | 269 | 264 |
-| preset_hold_c1_mv |  |  | 2.12 |  | 0.18 |  |  |
+The pdpi figures are those of the runs at commit a649f9a, on the detector with cascoded tails (see the note on the INL rms and the cascoded tails). The earlier pdpi runs, listed under Runs, were made on the detector before that change and gave an INL rms of 0.19 to 0.25 LSB at every crossing. The INL rms now meets the 0.15 LSB row (design review DR-9) only at the slow and cold crossing. The runs are discussed under Failures.
 
-The pdpi bench also prints the detector's mean output current (uA) at every weight code, at the low end (lo) and the high end (hi) of the control window. The temperature crossings are taken from the runs at commit 2895bd9.
+| figure | limit | slow and cold | fast and hot | slow, low passives | fast, high passives |
+|---|---|---|---|---|---|
+| out_min_lo |  | 0.2071 | 0.2063 | 0.1999 | 0.2150 |
+| out_max_lo |  | 0.2368 | 0.2557 | 0.2450 | 0.2466 |
+| dmy_min_lo |  | 0.2107 | 0.2132 | 0.2065 | 0.2159 |
+| dmy_max_lo |  | 0.2499 | 0.2819 | 0.2730 | 0.2520 |
+| out_min_hi |  | 0.4610 | 0.4417 | 0.4525 | 0.4511 |
+| out_max_hi |  | 0.4911 | 0.4923 | 0.5002 | 0.4828 |
+| dmy_min_hi |  | 0.4540 | 0.4312 | 0.4323 | 0.4471 |
+| dmy_max_hi |  | 0.4989 | 0.5027 | 0.5027 | 0.4817 |
+| vds_tail_min |  | 0.0947 | 0.1018 | 0.0973 | 0.0926 |
+| ripple_pp_mv |  | 30.0 | 50.6 | 47.7 | 31.6 |
+| power_mw |  | 1.836 | 2.515 | 2.406 | 2.105 |
+| inl_matched_lo_lsb |  | 0.0704 | 0.1545 | 0.2231 | 0.0614 |
+| dnl_matched_lo_lsb |  | 0.0581 | 0.0764 | 0.0665 | 0.0571 |
+| inl_rms_matched_lo_lsb |  | 0.0470 | 0.1087 | 0.1587 | 0.0413 |
+| lsb_lo_ua |  | -2.2704 | -3.1862 | -2.7062 | -2.4618 |
+| inl_matched_hi_lsb |  | 0.0883 | 0.0324 | 0.0555 | 0.0410 |
+| dnl_matched_hi_lsb |  | 0.0210 | 0.0148 | 0.0230 | 0.0269 |
+| inl_rms_matched_hi_lsb |  | 0.0598 | 0.0218 | 0.0382 | 0.0215 |
+| lsb_hi_ua |  | -2.3163 | -3.3174 | -2.9077 | -2.4962 |
+| inl_matched_lsb |  | 0.0883 | 0.1545 | 0.2231 | 0.0614 |
+| inl_lsb | <= 0.5 | 0.2884 (met) | 0.2524 (met) | 0.3004 (met) | 0.9711 (missed) |
+| dnl_lsb |  | 0.2741 | 0.1812 | 0.1567 | 0.9867 |
+| inl_rms_lsb | <= 0.15 | 0.1369 (met) | 0.1555 (missed) | 0.2028 (missed) | 0.2523 (missed) |
+| parked_current_ua | <= 1.0 | 0.233 (met) | 0.293 (met) | 0.338 (met) | 0.174 (met) |
+| preset_hold_mv | <= 5 | 1.81 (met) | 2.45 (met) | 1.77 (met) | 2.08 (met) |
+| preset_hold_c1_mv |  | 2.11 | 0.18 | 0.26 | 0.81 |
+| preset_error_20ns_mv |  | 17.63 | 2.90 | 3.80 | 11.84 |
+| preset_r_ohm |  | 227 | 181 | 211 | 194 |
+
+The pdpi bench also prints the detector's mean output current (uA) at every weight code, at the low end (lo) and the high end (hi) of the control window.
 
 | code | slow and cold lo | slow and cold hi | fast and hot lo | fast and hot hi | slow, low passives lo | slow, low passives hi | fast, high passives lo | fast, high passives hi |
 |---|---|---|---|---|---|---|---|---|
-| 0 | 17.9567 | 7.90843 | 15.6711 | -1.49218 | 19.2842 | -1.94562 | 10.2038 | 3.73043 |
-| 1 | 15.7241 | 5.6612 | 12.3849 | -4.83442 | 16.4464 | -4.81883 | 7.78439 | 1.18314 |
-| 2 | 13.5187 | 3.38746 | 9.11786 | -8.19449 | 13.6454 | -7.70987 | 5.36348 | -1.37233 |
-| 3 | 11.3735 | 1.11613 | 5.92494 | -11.5261 | 10.9131 | -10.5849 | 3.00582 | -3.88553 |
-| 4 | 9.24871 | -1.16279 | 2.76059 | -14.8529 | 8.21027 | -13.4602 | 0.668023 | -6.39024 |
-| 5 | 7.12924 | -3.45077 | -0.386753 | -18.1793 | 5.52456 | -16.3389 | -1.66418 | -8.89365 |
-| 6 | 5.01636 | -5.74551 | -3.51678 | -21.5043 | 2.85542 | -19.2203 | -3.98821 | -11.3934 |
-| 7 | 2.91127 | -8.04538 | -6.62769 | -24.8263 | 0.203976 | -22.1028 | -6.30279 | -13.8885 |
-| 8 | 0.81511 | -10.3489 | -9.71755 | -28.1436 | -2.42815 | -24.9849 | -8.60654 | -16.3779 |
-| 9 | -1.2709 | -12.6546 | -12.7847 | -31.4545 | -5.03955 | -27.8652 | -10.899 | -18.8604 |
-| 10 | -3.34556 | -14.9614 | -15.8269 | -34.7574 | -7.62883 | -30.7424 | -13.1782 | -21.3349 |
-| 11 | -5.32317 | -17.2836 | -18.6463 | -38.0924 | -10.0632 | -33.6329 | -15.3327 | -23.7802 |
-| 12 | -7.4561 | -19.5734 | -21.8309 | -41.3319 | -12.7363 | -36.4813 | -17.693 | -26.2555 |
-| 13 | -9.4908 | -21.8764 | -24.7892 | -44.6023 | -15.252 | -39.3418 | -19.9273 | -28.7012 |
-| 14 | -11.3922 | -24.1801 | -27.6377 | -47.8913 | -17.6863 | -42.2018 | -22.1226 | -31.1153 |
-| 15 | -13.5079 | -26.4703 | -30.608 | -51.1003 | -20.199 | -45.0321 | -24.3407 | -33.5515 |
-| 16 | -15.4931 | -28.7619 | -33.4659 | -54.3314 | -22.6294 | -47.867 | -26.5153 | -35.9603 |
+| 0 | 14.328 | 6.926 | 12.623 | -0.623 | 16.688 | -2.367 | 7.336 | 4.985 |
+| 1 | 11.953 | 4.640 | 9.314 | -3.893 | 13.830 | -5.208 | 4.780 | 2.422 |
+| 2 | 9.628 | 2.360 | 5.983 | -7.215 | 10.952 | -8.108 | 2.261 | -0.110 |
+| 3 | 7.357 | 0.092 | 2.722 | -10.513 | 8.145 | -10.989 | -0.200 | -2.597 |
+| 4 | 5.096 | -2.185 | -0.516 | -13.812 | 5.370 | -13.871 | -2.655 | -5.082 |
+| 5 | 2.833 | -4.474 | -3.743 | -17.115 | 2.614 | -16.760 | -5.111 | -7.568 |
+| 6 | 0.571 | -6.775 | -6.960 | -20.424 | -0.128 | -19.657 | -7.566 | -10.055 |
+| 7 | -1.693 | -9.084 | -10.165 | -23.737 | -2.855 | -22.560 | -10.021 | -12.543 |
+| 8 | -3.956 | -11.401 | -13.359 | -27.055 | -5.566 | -25.469 | -12.475 | -15.032 |
+| 9 | -6.218 | -13.726 | -16.540 | -30.377 | -8.261 | -28.384 | -14.928 | -17.522 |
+| 10 | -8.479 | -16.057 | -19.706 | -33.701 | -10.939 | -31.304 | -17.382 | -20.012 |
+| 11 | -10.636 | -18.409 | -22.649 | -37.065 | -13.465 | -34.242 | -19.703 | -22.478 |
+| 12 | -12.997 | -20.734 | -25.995 | -40.358 | -16.242 | -37.155 | -22.285 | -24.993 |
+| 13 | -15.251 | -23.079 | -29.113 | -43.690 | -18.866 | -40.085 | -24.730 | -27.484 |
+| 14 | -17.390 | -25.436 | -32.145 | -47.056 | -21.420 | -43.028 | -27.179 | -29.959 |
+| 15 | -19.753 | -27.780 | -35.296 | -50.359 | -24.051 | -45.954 | -29.616 | -32.465 |
+| 16 | -21.998 | -30.136 | -38.356 | -53.701 | -26.612 | -48.891 | -32.053 | -34.954 |
 
 ### vco
 
@@ -325,9 +329,19 @@ cap_scale leaves these currents unchanged. At ff a resistor 20 % above nominal t
 
 At ss with resistors and capacitors at -20 %, the vco bench meets range, overlap and bias mismatch but misses its lock-over-temperature row (at least 0 mV). At commit 0d9d02c the least distance of vctrl to the usable window was -77.13 mV, and at commit de1118d, after the bias was re-centred, it was -30.85 mV. In the second run a loop locked at 125 °C near 4.66 GHz in band 8 needs vctrl to move 100.24 mV at -40 °C with no band change, for a 3.06 % frequency drift, and leaves the window. The row holds the temperature compensation of the oscillator (review of the first loop, finding R3-1), and the oscillator and the bias are not mended here, so the case stays listed. The vco bench was not run at the plain ss corner in this work, so whether the low passives make the drift worse is not known from these runs.
 
+### Interpolator INL rms at 0.665 V and 125 °C
+
+At the fast and hot crossing and at the slow, low-passives crossing, both at 0.665 V and 125 °C, the worst INL rms is 0.1555 and 0.2028 LSB (seed 7 at the low end of the window in both), against the 0.15 LSB row. The matched transfer at the low end already carries most of it, with an INL rms of 0.109 and 0.159 LSB against 0.089 LSB at the plain ss corner, while the high end stays below 0.04 LSB. Both crossings put a larger detector current (an LSB of 3.19 and 2.71 uA) at the supply and temperature of the ss corner (2.09 uA). The plain ff corner, with 3.75 uA at 0.735 V and -40 °C, gives 0.059 LSB, so the current alone does not set the bow (corner figures from the note on the INL rms and the cascoded tails). The cause was not run down and no fix was tried.
+
+### Interpolator INL with high passives at ff
+
+At ff with resistors and capacitors at +20 %, one unit in six of the ten seeds switches a code late. At that unit's code the output current moves by 0.3 to 1.0 uA instead of about 2.5 uA, and at the next code by 3.7 to 5.2 uA, at both ends of the window. The INL reaches 0.9711 LSB (seed 5, unit 11, high end) against the 0.5 LSB row, and the INL rms 0.2523 LSB. The late units are unit 0 of seed 3, unit 13 of seed 4, unit 11 of seed 5, unit 3 of seed 7, units 1 and 6 of seed 9 and unit 10 of seed 10. No unit does this at the other three crossings.
+
+A copy of the seed 5 transfer deck at the high end, with the steering gates and vcas written out, shows the slow edge. After t11 rises, unit 11's b-side steering gate (t11_c) takes about 1 ns to reach vcas (0.335 V at this crossing), while t10_c and t12_c take about 0.2 ns. The gate is pulled up by a one-fin lvt pmos (Nbuf11p, l=21n) whose source is vcas, so its gate drive is vcas alone, and under seed 5 its threshold offset is 2.4 sigma (delvtrand = -75.6 mV). The bench holds every code for one 2 ns reference cycle, and the weight bit rises 0.3 ns before that cycle. The slow gate is the only difference found between unit 11 and its neighbours, and why almost the whole step falls into the next code was not followed further. In the loop the weights change every reference cycle, so a late unit would act there too. That was not run, and circuits were not changed in this work.
+
 ## Runs not made
 
 - The vco bench at the slow and cold and at the fast and hot crossings. Its own project rows run it there in CI.
 - Any run of the oscillator or the bias after a fix for the high-passive case at ff, since none exists yet.
-- The div bench after commit de1118d (its blocks did not change after commit 0920087), and the driver and pdpi benches at the passive crossings with the bias of commit 63a7bc0 or later (for pdpi also with the bench of commit b503300). The driver and pdpi benches at the two temperature crossings were run again at commit 2895bd9, which holds the latest blocks.
+- The div bench after commit de1118d (its blocks did not change after commit 0920087), and the driver bench at the passive crossings with the bias of commit 63a7bc0 or later. The driver bench at the two temperature crossings was run again at commit 2895bd9, and the pdpi bench at all four at commit a649f9a, which holds the cascoded tails.
 - No crossing row was added to the configuration, because the only case mended (the driver bench) fails in the same way at the plain ss corner.
