@@ -68,7 +68,7 @@ Every row also holds at twice the stated wire loads (see the report on wire load
 
 ## Using it
 
-The commands below do all the set-up on a fresh machine of this project's kind (Debian with ngspice 45, Icarus Verilog, Verilator, the ASAP7 kit under `PDK_ROOT` and the `signoff` command installed). The first fits every block at one corner and runs the loop's two runs there (the settling run with the behavioural oscillator and divider, and ten reference cycles of the whole transistor deck), the second fits every block at a corner and runs the event-driven model through one event, and the third runs every test.
+The commands below do all the set-up on a fresh machine of this project's kind (Debian with ngspice 45, Icarus Verilog, Verilator, the ASAP7 kit under `PDK_ROOT` and the `signoff` command installed). The first fits every block at one corner and runs the loop's two runs there (the settling run with the behavioural oscillator and divider, and ten reference cycles of the whole transistor deck), the second fits every block at a corner and runs the event-driven model through one event, and the third runs every test. Before it builds, the first command installs whichever Debian packages of `packages.txt` are missing (CMake, g++, FFTW, Python 3 with matplotlib and a few shell tools), which needs root, and every target that builds does the same.
 
 ```
 make loop CORNER=tt NFRAC=8.825
@@ -76,7 +76,7 @@ make model CORNER=tt NFRAC=8.825 EVENT=refloss:20
 bash .ci/run
 ```
 
-`bash .ci/run` installs the Debian packages the build uses and calls `make test`, which builds the measurement library, the model around the Verilated logic and the tools from source, runs `ctest`, then runs `signoff run signoff/tonra.toml` whole and prints `signoff/pending`. `EVENT` takes coldstart, refloss:N, step:PS and nfrac:VALUE. Other targets are `make bench BLOCK=vco CORNER=ss` (blocks vco, div, pdpi and driver), `make wires` (every bench at twice the stated wire loads, which writes the table of the report on wire loads into build/wires/table.md), `make build` and `make ctest`. A wrong `CORNER`, an `NFRAC` outside 8.0 to 9.6, an unknown `EVENT` or an unknown `BLOCK` stops with a message before any simulation.
+`bash .ci/run` installs the Debian packages the build uses and calls `make test`, which builds the measurement library, the model around the Verilated logic and the tools from source, runs `ctest`, then runs `signoff run signoff/tonra.toml` whole and prints `signoff/pending`. `EVENT` takes coldstart, refloss:N, step:PS and nfrac:VALUE. Other targets are `make bench BLOCK=vco CORNER=ss` (blocks vco, div, pdpi and driver), `make -j 2 crossings BLOCK=pdpi` (one bench at the four corner crossings, two at a time, into build/crossings), `make wires` (every bench at twice the stated wire loads, which writes the table of the report on wire loads into build/wires/table.md), `make build` and `make ctest`. A wrong `CORNER`, an `NFRAC` outside 8.0 to 9.6, an unknown `EVENT` or an unknown `BLOCK` stops with a message before any simulation.
 
 ## Sign-off
 
