@@ -665,9 +665,12 @@ grep -E '^agreement_pct = ' "$SIGNOFF_DIR/compare.txt" || die "tonra-model compa
 # C1 and vctrl at the settling run's locked C1, the tracking cell running from trim at vpre, the
 # ring's gate filter in with its bypass open. The reference stays low, which leaves the XOR's
 # mean current at zero, until the divider has run two cycles. It then starts at the settling
-# run's locked phase against the interpolated feedback edge two cycles on, runs TEN_BASELINE
-# cycles in lock, and moves PHASE_ERROR early as in the settling run.
+# run's locked phase against the interpolated feedback edge two cycles on, runs TEN_LOCK cycles
+# to settle and TEN_BASELINE cycles in lock, and moves PHASE_ERROR early as in the settling run.
+# The whole transistor loop locks some 35 ps from the settling run's phase at tt, so without
+# TEN_LOCK its baseline still moves.
 PLACE_AT=4.5e-9
+TEN_LOCK=10
 TEN_BASELINE=5
 lock_error=$(awk -v baseline="$BASELINE" '$1 < baseline { sum += $3; count++ }
     END { if (count != baseline) exit 1; printf "%.6e", sum / count }' "$SIGNOFF_DIR/settle_trace.txt") \
@@ -676,12 +679,12 @@ echo "lock_error_ps = $(calc "$lock_error * 1e12")"
 static_op ten "$GAIN" "$locked_c1"
 held_nodes
 TEN_WEIGHTS=$(weights xtonra.)
-TEN_SAVED="v(ref) v(xtonra.fba) v(xtonra.fbb) v(xtonra.ck) v(ckout) v(xtonra.vctrl) v(xtonra.xlpf.zero) v(vdd) i(vdd) $(echo "$TEN_WEIGHTS" | tr ',' ' ')"
+TEN_SAVED="v(ref) v(xtonra.fba) v(xtonra.fbb) v(fbc) v(xtonra.ck) v(ckout) v(xtonra.vctrl) v(xtonra.xlpf.zero) v(vdd) i(vdd) $(echo "$TEN_WEIGHTS" | tr ',' ' ')"
 {
     top_deck ten "$NFRAC" "$BAND" "$GAIN" "$locked_c1" 1
     cat <<DECK
 .save $TEN_SAVED v(xtonra.xvco.ramp) v(xtonra.xvco.fast)
-.tran 4p $(calc "$PLACE_AT + 3 * $TREF + ($TEN_BASELINE + $TEN_CYCLES) * $TREF + 1e-9") 0 4p
+.tran 4p $(calc "$PLACE_AT + 3 * $TREF + ($TEN_LOCK + $TEN_BASELINE + $TEN_CYCLES) * $TREF + 1e-9") 0 4p
 
 .control
 set wr_singlescale
@@ -698,7 +701,7 @@ $(bit=0; while [ "$bit" -le 15 ]; do
     bit=$((bit + 1))
 done)
 let start = fba_last + weight * $SPAN / 16 + $(calc "2 * $TREF - $TREF / 4") - $lock_error
-let move = start + $(calc "($TEN_BASELINE - 0.75) * $TREF")
+let move = start + $(calc "($TEN_LOCK + $TEN_BASELINE - 0.75) * $TREF")
 alter @vref[pulse] = [ 0 $VDD \$&start 20p 20p 980p 2n ]
 alter @vrefb[pulse] = [ $VDD 0 \$&start 20p 20p 980p 2n ]
 delete all
@@ -729,20 +732,29 @@ set -- $(awk '$1 == "bypass" { print $2, $3 }' "$SIGNOFF_DIR/ten.step.txt")
 [ $# -eq 2 ] || die "the ten-cycle run wrote no bypass levels (see $SIGNOFF_DIR/ten.log)"
 echo "ten_ramp_v = $1"
 echo "ten_bypass_gate_v = $2"
+# the trace from the baseline on, counted from its first cycle
 TEN_TOTAL=$((TEN_BASELINE + TEN_CYCLES))
-ten_end=$(calc "$ten_edge + $TEN_TOTAL * $TREF")
+ten_end=$(calc "$ten_edge + ($TEN_LOCK + $TEN_TOTAL) * $TREF")
 meas span "$SIGNOFF_DIR/ten.txt" --to "$ten_end" > /dev/null
 meas trace "$SIGNOFF_DIR/ten.txt" --ref "v(ref)" --fba "v(xtonra.fba)" --fbb "v(xtonra.fbb)" \
     --w-cols "$TEN_WEIGHTS" --fref "$FREF" --level "$LEVEL" --from "$(calc "$ten_edge - 50e-12")" \
-    | awk -v cycles="$TEN_TOTAL" '$1 < cycles' > "$SIGNOFF_DIR/ten_trace.txt"
+    > "$SIGNOFF_DIR/ten_lock_trace.txt"
+awk -v lock="$TEN_LOCK" -v cycles="$TEN_TOTAL" '$1 >= lock && $1 < lock + cycles { print $1 - lock, $2, $3 }' \
+    "$SIGNOFF_DIR/ten_lock_trace.txt" > "$SIGNOFF_DIR/ten_trace.txt"
 [ "$(wc -l < "$SIGNOFF_DIR/ten_trace.txt")" -eq "$TEN_TOTAL" ] || die "the ten-cycle run holds fewer than $TEN_TOTAL cycles"
 ten_step_ps=$(awk -v baseline="$TEN_BASELINE" '$1 < baseline { sum += $3 } $1 == baseline { first = $3 }
     END { printf "%.3f", (first - sum / baseline) * 1e12 }' "$SIGNOFF_DIR/ten_trace.txt")
 
 # the model from the same band, gain code, C1 and vctrl, locked at fixed codes and stepped by the
-# same amount, each trace taken less its own locked mean
+# same amount, each trace taken less its own locked mean. Its modulator must have taken as many
+# FBC edges before the step as the transistors' did since its reset, because the residue's
+# pattern, which lies on both traces, follows the accumulator; one edge apart read 26 % at tt.
+model_lock=$(meas edges "$SIGNOFF_DIR/ten.txt" "v(fbc)" --level "$LEVEL" --edge rise --from 0.22e-9 \
+    --to "$(calc "$ten_edge + ($TEN_LOCK + $TEN_BASELINE) * $TREF")" | figure edge | wc -l)
+[ "$model_lock" -ge $((TEN_BASELINE + 10)) ] || die "only $model_lock FBC edges before the ten-cycle run's step"
+echo "ten_model_lock_cycles = $model_lock"
 "$MODEL" step "$PARAMS" --nfrac "$NFRAC" --band "$BAND" --gain "$GAIN" --vctrl "$locked_c1" \
-    --step-ps "$step_ps" --cycles "$TEN_CYCLES" --lock-cycles "$LOCK_CYCLES" --baseline "$TEN_BASELINE" \
+    --step-ps "$step_ps" --cycles "$TEN_CYCLES" --lock-cycles "$model_lock" --baseline "$TEN_BASELINE" \
     --trace "$SIGNOFF_DIR/model_ten_trace.txt" > "$SIGNOFF_DIR/model_ten.txt" \
     || die "tonra-model step failed on the ten-cycle state"
 "$MODEL" compare "$SIGNOFF_DIR/model_ten_trace.txt" "$SIGNOFF_DIR/ten_trace.txt" --step-ps "$step_ps" \
@@ -750,8 +762,9 @@ ten_step_ps=$(awk -v baseline="$TEN_BASELINE" '$1 < baseline { sum += $3 } $1 ==
 ten_agreement=$(figure agreement_pct < "$SIGNOFF_DIR/ten_compare.txt") || die "no ten-cycle agreement"
 ten_worst=$(figure worst_cycle < "$SIGNOFF_DIR/ten_compare.txt") || die "no worst cycle of the ten-cycle agreement"
 
-# count: ck periods from the first FBA edge after the reference starts to the one ten later
-fba_edges=$(meas edges "$SIGNOFF_DIR/ten.txt" "v(xtonra.fba)" --level "$LEVEL" --edge rise --from "$ten_edge" \
+# count: ck periods from the first FBA edge after the step to the one ten later
+step_at=$(calc "$ten_edge + ($TEN_LOCK + $TEN_BASELINE - 0.75) * $TREF")
+fba_edges=$(meas edges "$SIGNOFF_DIR/ten.txt" "v(xtonra.fba)" --level "$LEVEL" --edge rise --from "$step_at" \
     | figure edge | head -$((TEN_CYCLES + 1)))
 first_fba=$(echo "$fba_edges" | head -1)
 last_fba=$(echo "$fba_edges" | tail -1)
@@ -759,7 +772,7 @@ last_fba=$(echo "$fba_edges" | tail -1)
 ten_count=$(meas edges "$SIGNOFF_DIR/ten.txt" "v(xtonra.ck)" --level "$LEVEL" --edge rise \
     --from "$first_fba" --to "$last_fba" | figure edge | wc -l)
 
-meas power "$SIGNOFF_DIR/ten.txt" --v "v(vdd)" --i "i(vdd)" --from "$ten_edge" --to "$ten_end" > "$SIGNOFF_DIR/power.txt"
+meas power "$SIGNOFF_DIR/ten.txt" --v "v(vdd)" --i "i(vdd)" --from "$step_at" --to "$ten_end" > "$SIGNOFF_DIR/power.txt"
 
 grep -E '^power_mw = ' "$SIGNOFF_DIR/power.txt"
 echo "ten_count = $ten_count"
