@@ -198,12 +198,12 @@ DECK
         || die "the operating point of the static blocks holds too few nodes (see $SIGNOFF_DIR/$1.op.txt)"
 }
 
-# held_nodes: the divider's, counter's and weight register's inner nodes, each held at zero for the
+# held_nodes: the divider's and weight register's inner nodes, each held at zero for the
 # operating point only, into held.txt. A TSPC node with nothing to hold it leaves the deck no
 # operating point, and under uic the bias starts away from its own and stops the ring for
 # nanoseconds.
 held_nodes() {
-    awk 'BEGIN { cell["div"] = "xdiv"; cell["wreg"] = "xwreg"; cell["fcnt"] = "xcnt" }
+    awk 'BEGIN { cell["div"] = "xdiv"; cell["wreg"] = "xwreg" }
         /^\.subckt / {
             inside = ($2 in cell)
             prefix = cell[$2]
@@ -227,6 +227,45 @@ held_nodes() {
         }
         END { if (count < 50) exit 1 }' "$SIGNOFF_NETLIST" > "$SIGNOFF_DIR/held.txt" \
         || die "no inner nodes of div and wreg in $SIGNOFF_NETLIST"
+}
+
+# counter_state HZ: the idle counter (en low) clocked at HZ for 3 ns from zero, its node voltages
+# at the end as .ic lines under xtonra into counter.ic.txt. Held at zero with the divider's
+# nodes, the counter left the whole top no operating point at ff.
+counter_state() {
+    cat > "$SIGNOFF_DIR/counter.sp" <<DECK
+* idle counter, corner $CORNER
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vcnt cnt_en 0 0
+Vck cksrc 0 pulse(0 {vdd} 0.1n 20p 20p $(calc "0.5 / $1 - 20e-12") $(calc "1 / $1"))
+Rck cksrc ck 100
+Xcnt vdd vss cnt_en ck q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 fcnt
+.tran 2p 3n 0 2p uic
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata counter.txt all
+.endc
+.end
+DECK
+    run_spice counter.sp
+    awk 'NR == 1 { for (j = 1; j <= NF; j++) name[j] = $j; next }
+        { for (j = 1; j <= NF; j++) value[j] = $j; last = $1 }
+        END {
+            if (last < 2.9e-9) exit 1
+            for (j = 2; j in name; j++) {
+                node = name[j]
+                if (node ~ /#/ || node ~ /^n\./) continue
+                if (node ~ /^xcnt\./) { printf "+ v(xtonra.%s)=%s\n", node, value[j]; count++ }
+                if (node ~ /^q[0-9]$/) { printf "+ v(%s)=%s\n", node, value[j]; count++ }
+            }
+            if (count < 40) exit 1
+        }' "$SIGNOFF_DIR/counter.txt" > "$SIGNOFF_DIR/counter.ic.txt" \
+        || die "no counter state (see $SIGNOFF_DIR/counter.log)"
 }
 
 # modulator_vvp: the modulator for d_cosim, compiled into the run folder

@@ -678,10 +678,12 @@ lock_error=$(awk -v baseline="$BASELINE" '$1 < baseline { sum += $3; count++ }
 echo "lock_error_ps = $(calc "$lock_error * 1e12")"
 static_op ten "$GAIN" "$locked_c1"
 held_nodes
+counter_state "$TARGET"
 TEN_WEIGHTS=$(weights xtonra.)
 TEN_SAVED="v(ref) v(xtonra.fba) v(xtonra.fbb) v(fbc) v(xtonra.ck) v(ckout) v(xtonra.vctrl) v(xtonra.xlpf.zero) v(vdd) i(vdd) $(echo "$TEN_WEIGHTS" | tr ',' ' ')"
 {
     top_deck ten "$NFRAC" "$BAND" "$GAIN" "$locked_c1" 1
+    cat "$SIGNOFF_DIR/counter.ic.txt"
     cat <<DECK
 .save $TEN_SAVED v(xtonra.xvco.ramp) v(xtonra.xvco.fast)
 .tran 4p $(calc "$PLACE_AT + 3 * $TREF + ($TEN_LOCK + $TEN_BASELINE + $TEN_CYCLES) * $TREF + 1e-9") 0 4p

@@ -102,3 +102,18 @@ The plan was reviewed before design work by readers who had only the requirement
      - breaks lock and relock at most words
      - Each window's count is compared with 32 x NFRAC within two counts, the reference sampled on FBC must read the same every cycle, and vctrl is preset only while the reference is missing.
      - logic bench cases: lock held at 8.825, 8.0005 and 9.5999, dropped on a slip and on a missing reference.
+   * - R4-1
+     - The band plan cannot cover 4.0 to 4.8 GHz where the resistors and the devices spread apart. At ff, 0.735 V and -40 °C with the passives at +20 % band 15 reaches 4.26 GHz at the window's end and 4.00 GHz at vpre, because the ring's fixed current is a vgs over a resistor and falls as about R^-1.5, while a uniform shift of the bank that mends it breaks the fast, hot, low-supply crossing (bottom 3.910 GHz).
+     - breaks range at two crossings, lock impossible there
+     - Open. A coarse current code on the ring's fixed source chosen by calibration before the bands, or a ring current that does not follow the resistor, with the span widened for 3 % at each end at twice the wire loads.
+     - Not built. Listed in ``signoff/pending`` (crossing-vco-ff-passives-high, crossing-vco-ss-passives-low, crossing-bias-ff-passives-high).
+   * - R4-2
+     - The only whole-transistor run started under uic with the ring's gate-filter bypass closed (the ramp needs about 76 ns, the run lasted about 42 ns), its first error was about 160 ps because the ring was off frequency, and nothing compared it with the model, whose settling-run comparison uses the model's own oscillator table and divider.
+     - model checked against transistors only where both use the same oscillator
+     - The ten-cycle run starts from an operating point in the locked configuration (gate filter in with its bypass open, tracking cell running, C1 and vctrl at the locked C1), settles ten cycles, runs five as a baseline and takes the 100 ps step. The model runs the same ten cycles from the same band, gain code, C1 and vctrl with its modulator in the same state (see the note on the two runs).
+     - Loop bench rows ten_cycle_agreement (largest per-cycle gap as a share of the step, at most 20 %), ten_cycle_step (85 to 115 ps) and ten_cycle_bypass (bypass gate below 0.07 V) at tt, ss and ff, with ten_cycle_count and ten_cycle_correction.
+   * - R4-3
+     - The model and loop benches shared their fitting decks through a cache under build/fits keyed by a hash of the deck's text, which broke the rule that benches share no results, held neither the kit's model files nor the simulator in its key, and survived every run.
+     - breaks the rule that benches share no results
+     - The cache is removed. Each bench runs its own decks in its own run folder from shared deck fragments (benches/decks) and functions (benches/lock.sh); the loop bench fits only its lock point's band (see the note on the fits of the model and loop benches).
+     - The CI run on a clean clone with its CPU time by bench (see the note on the run time of the CI run).
