@@ -12,7 +12,7 @@ CONFIG := signoff/tonra.toml
 BUILD := build
 JOBS ?= $(shell nproc)
 
-.PHONY: all build check-corner check-nfrac check-block check-event loop model bench wires test ctest clean
+.PHONY: all build check-corner check-nfrac check-block check-event loop model bench spur-cross wires test ctest clean
 
 all: build
 
@@ -49,6 +49,10 @@ model: check-corner check-nfrac check-event build
 
 bench: check-corner check-block build
 	signoff sim $(CONFIG) $(BLOCK) --corner $(CORNER)
+
+# the spur bench's cross-check on the whole analog top, outside CI
+spur-cross: check-corner build
+	SPUR_MODE=cross signoff sim $(CONFIG) spur --corner $(CORNER) --out $(BUILD)/spur-cross/$(CORNER)
 
 # every bench at twice the stated wire loads, the PD-PI and spur benches first; then the table
 # of doc/wire-loads.md against a full run at the stated loads (make test, or STATED=its values.csv)

@@ -89,6 +89,7 @@ wrdata $name.txt v(ck)
 DECK
     run_stopped "$name"
     meas span "$SIGNOFF_DIR/$name.txt" --to "$stop" > /dev/null
+    echo "$up_at $down_at $stop" > "$SIGNOFF_DIR/$name.steps.txt"
 
     # the running ring's node voltages at the end of the vpre window; inner nodes of the
     # devices cannot be set
@@ -137,6 +138,26 @@ scan_bands() {
         scan_band "$SCAN_HIGH" "$(printf 'band%02d' $((SCAN_HIGH - 1))).ic.txt"
     done
     sort -n -k1,1 -s "$SIGNOFF_DIR/bands.txt" > "$SIGNOFF_DIR/bands_sorted.txt"
+}
+
+# scan_poles: the VS pole from the frequency's response to each calibration step of every
+# scanned band, one line 'band pole_hz' a step into poles.txt; sets VS_POLE, the highest, which
+# leaves the most of a control tone at the oscillator
+scan_poles() {
+    : > "$SIGNOFF_DIR/poles.txt"
+    for steps in "$SIGNOFF_DIR"/band[0-9][0-9].steps.txt; do
+        [ -f "$steps" ] || die "no band scan to take the VS pole from"
+        name=$(basename "$steps" .steps.txt)
+        set -- $(cat "$steps")
+        for step in "$1 $2" "$2 $3"; do
+            set -- $step
+            pole=$(meas step "$SIGNOFF_DIR/$name.txt" "v(ck)" --level "$LEVEL" --at "$1" \
+                --from "$(calc "$1 - 1e-9")" --to "$2" --final 3 | figure pole_hz) \
+                || die "no step response in $name at $1 s"
+            echo "${name#band} $pole" >> "$SIGNOFF_DIR/poles.txt"
+        done
+    done
+    VS_POLE=$(sort -g -k2,2 "$SIGNOFF_DIR/poles.txt" | tail -n 1 | awk '{ print $2 }')
 }
 
 # lock_point WORD NAME: band and gain code by the logic's calibration rule, vctrl, Kvco and the

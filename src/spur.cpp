@@ -24,12 +24,17 @@ Row least_squares(const std::vector<Row>& rows, const Row& y)
 {
     const std::size_t n = rows.front().size();
     std::vector<Row> a(n, Row(n + 1, 0.0));
-    for (std::size_t k = 0; k < rows.size(); ++k)
+    for (std::size_t k = 0; k < rows.size(); ++k) {
+        const Row& row = rows[k];
         for (std::size_t i = 0; i < n; ++i) {
-            for (std::size_t j = 0; j < n; ++j)
-                a[i][j] += rows[k][i] * rows[k][j];
-            a[i][n] += rows[k][i] * y[k];
+            for (std::size_t j = i; j < n; ++j)
+                a[i][j] += row[i] * row[j];
+            a[i][n] += row[i] * y[k];
         }
+    }
+    for (std::size_t i = 0; i < n; ++i)
+        for (std::size_t j = 0; j < i; ++j)
+            a[i][j] = a[j][i];
 
     for (std::size_t column = 0; column < n; ++column) {
         std::size_t pivot = column;
@@ -65,19 +70,72 @@ int whole_periods(double fref, double from, double to)
     return static_cast<int>(rounded);
 }
 
+// Lines fref / period apart are resolved, and orthogonal to each other, only over a whole
+// number of patterns; a least-squares fit of lines that the window does not resolve returns
+// their vector sum.
+int whole_patterns(double fref, double from, double to, int period)
+{
+    const int cycles = whole_periods(fref, from, to);
+    if (period < 1)
+        throw MeasureError("the pattern must last at least one reference period");
+    if (cycles % period != 0)
+        throw MeasureError("the window holds " + std::to_string(cycles) + " reference periods, not a whole number of " +
+                           std::to_string(period) + "-cycle patterns, so lines " +
+                           std::to_string(fref / period * 1e-6) + " MHz apart are not resolved");
+    return cycles;
+}
+
 Tone tone(double sine, double cosine)
 {
     return {sine, cosine, std::hypot(sine, cosine)};
 }
 
-// a cubic in x, which takes out the loop's settling over a short window, then sine and cosine
-// at w1 and w2 of tau
-constexpr std::size_t first_tone = 4;
+// a cubic in x, which takes out the loop's settling and any drift, then sine and cosine of tau
+// at every line k fref / period for k = 1 to 2 period
+constexpr std::size_t first_line = 4;
 
-Row regressors(double x, double tau, double w1, double w2)
+Row regressors(double x, double tau, double fref, int period)
 {
-    return {1.0, x, x * x, x * x * x, std::sin(w1 * tau), std::cos(w1 * tau), std::sin(w2 * tau),
-            std::cos(w2 * tau)};
+    Row row{1.0, x, x * x, x * x * x};
+    for (int k = 1; k <= 2 * period; ++k) {
+        const double w = 2 * pi * fref * k / period;
+        row.push_back(std::sin(w * tau));
+        row.push_back(std::cos(w * tau));
+    }
+    return row;
+}
+
+Tone line_tone(const Row& c, int k, double scale)
+{
+    const std::size_t at = first_line + 2 * static_cast<std::size_t>(k - 1);
+    return tone(scale * c[at], scale * c[at + 1]);
+}
+
+// the largest line other than those at fref and 2 fref, from fref / 2 up: the lines below lie
+// within the loop's reach, and the cubic shares the window with them
+Line other_line(const Row& c, double fref, int period, double scale)
+{
+    Line other{0.0, {0.0, 0.0, 0.0}};
+    for (int k = (period + 1) / 2; k <= 2 * period; ++k) {
+        if (k == period || k == 2 * period)
+            continue;
+        const Tone candidate = line_tone(c, k, scale);
+        if (candidate.amplitude > other.tone.amplitude)
+            other = {fref * k / period, candidate};
+    }
+    return other;
+}
+
+double residual_rms(const std::vector<Row>& rows, const Row& y, const Row& c)
+{
+    double squares = 0;
+    for (std::size_t k = 0; k < rows.size(); ++k) {
+        double fitted = 0;
+        for (std::size_t i = 0; i < c.size(); ++i)
+            fitted += c[i] * rows[k][i];
+        squares += (y[k] - fitted) * (y[k] - fitted);
+    }
+    return std::sqrt(squares / static_cast<double>(rows.size()));
 }
 
 bool parse_number(const std::string& word, double& value)
@@ -209,14 +267,15 @@ double current_ratio(const LockInputs& inputs, int code)
 
 }  // namespace
 
-EdgeSpurs edge_spurs(const Samples& rising, double fref, double from, double to)
+EdgeSpurs edge_spurs(const Samples& rising, double fref, double from, double to, int period)
 {
-    const int periods = whole_periods(fref, from, to);
+    const int periods = whole_patterns(fref, from, to, period);
     Samples edges;
     for (const double at : rising)
         if (at >= from && at <= to)
             edges.push_back(at);
-    if (edges.size() < 16 || edges.size() < 4 * static_cast<std::size_t>(periods))
+    const std::size_t unknowns = first_line + 4 * static_cast<std::size_t>(period);
+    if (edges.size() < 16 || edges.size() < 4 * static_cast<std::size_t>(periods) || edges.size() < 2 * unknowns)
         throw MeasureError(std::to_string(edges.size()) + " clock edges in " + std::to_string(periods) +
                            " reference periods, too few for the tone at twice the reference");
     for (std::size_t k = 1; k < edges.size(); ++k)
@@ -225,24 +284,14 @@ EdgeSpurs edge_spurs(const Samples& rising, double fref, double from, double to)
 
     const double count = static_cast<double>(edges.size());
     const double estimate = (edges.back() - edges.front()) / (count - 1);
-    const double w1 = 2 * pi * fref;
-    const double w2 = 2 * w1;
     std::vector<Row> rows;
     Row y;
     for (std::size_t k = 0; k < edges.size(); ++k) {
         const double u = static_cast<double>(k) - (count - 1) / 2;
-        rows.push_back(regressors(u / count, edges[k] - from, w1, w2));
+        rows.push_back(regressors(u / count, edges[k] - from, fref, period));
         y.push_back((edges[k] - from) / estimate);
     }
     const Row c = least_squares(rows, y);
-
-    double squares = 0;
-    for (std::size_t k = 0; k < edges.size(); ++k) {
-        double fitted = 0;
-        for (std::size_t i = 0; i < c.size(); ++i)
-            fitted += c[i] * rows[k][i];
-        squares += (y[k] - fitted) * (y[k] - fitted);
-    }
 
     // a late edge is a lagging phase: phi = -2 pi (delay / period)
     const double slope = c[1] / count;
@@ -250,15 +299,16 @@ EdgeSpurs edge_spurs(const Samples& rising, double fref, double from, double to)
     EdgeSpurs spurs{};
     spurs.edges = static_cast<int>(edges.size());
     spurs.period = slope * estimate;
-    spurs.residual_rms = std::sqrt(squares / count) * estimate;
-    spurs.first = tone(scale * c[first_tone], scale * c[first_tone + 1]);
-    spurs.second = tone(scale * c[first_tone + 2], scale * c[first_tone + 3]);
+    spurs.residual_rms = residual_rms(rows, y, c) * estimate;
+    spurs.first = line_tone(c, period, scale);
+    spurs.second = line_tone(c, 2 * period, scale);
+    spurs.other = other_line(c, fref, period, scale);
     return spurs;
 }
 
-Ripple ripple_tones(const Samples& t, const Samples& v, double fref, double from, double to)
+Ripple ripple_tones(const Samples& t, const Samples& v, double fref, double from, double to, int period)
 {
-    const int periods = whole_periods(fref, from, to);
+    const int periods = whole_patterns(fref, from, to, period);
     if (t.size() != v.size() || t.size() < 2)
         throw MeasureError("fewer than two samples");
     if (from < t.front() || to > t.back())
@@ -270,8 +320,6 @@ Ripple ripple_tones(const Samples& t, const Samples& v, double fref, double from
     // a uniform grid of 1000 points a reference period, linear between the samples
     const std::size_t points = 1000 * static_cast<std::size_t>(periods);
     const double width = to - from;
-    const double w1 = 2 * pi * fref;
-    const double w2 = 2 * w1;
     std::vector<Row> rows;
     Row y;
     std::size_t i = 0;
@@ -281,11 +329,12 @@ Ripple ripple_tones(const Samples& t, const Samples& v, double fref, double from
             ++i;
         const double span = t[i + 1] - t[i];
         const double value = span > 0 ? v[i] + (v[i + 1] - v[i]) * (at - t[i]) / span : v[i + 1];
-        rows.push_back(regressors((at - from) / width - 0.5, at - from, w1, w2));
+        rows.push_back(regressors((at - from) / width - 0.5, at - from, fref, period));
         y.push_back(value);
     }
     const Row c = least_squares(rows, y);
-    return {tone(c[first_tone], c[first_tone + 1]), tone(c[first_tone + 2], c[first_tone + 3])};
+    return {line_tone(c, period, 1.0), line_tone(c, 2 * period, 1.0), other_line(c, fref, period, 1.0),
+            residual_rms(rows, y, c)};
 }
 
 double sideband_dbc(double phi)
@@ -300,6 +349,89 @@ double ripple_sideband_dbc(double kvco, double volts, double offset)
     if (!(offset > 0))
         throw MeasureError("the offset must be positive");
     return sideband_dbc(std::fabs(kvco) * volts / offset);
+}
+
+double pole_sideband_dbc(double kvco, double volts, double offset, double pole)
+{
+    if (!(pole > 0))
+        throw MeasureError("the pole must be positive");
+    return ripple_sideband_dbc(kvco, volts / std::hypot(1.0, offset / pole), offset);
+}
+
+std::vector<SequenceStep> read_sequence(const std::string& path)
+{
+    std::vector<int> numbers;
+    const auto lines = read_lines(path, 4, numbers);
+    std::vector<SequenceStep> steps;
+    for (std::size_t i = 0; i < lines.size(); ++i) {
+        double field[4] = {};
+        for (std::size_t j = 0; j < 4; ++j)
+            if (!parse_number(lines[i][j], field[j]) || field[j] != std::floor(field[j]))
+                throw InputError(path + ":" + std::to_string(numbers[i]) + ": not a whole number");
+        if (field[0] != static_cast<double>(i))
+            throw InputError(path + ":" + std::to_string(numbers[i]) + ": edge " + lines[i][0] + " out of order");
+        if (field[1] < 8 || field[1] > 11 || field[2] < 1 || field[2] > 15 || field[3] < 0 || field[3] > 16)
+            throw InputError(path + ":" + std::to_string(numbers[i]) +
+                             ": modulus 8 to 11, half 1 to 15 and weight 0 to 16 expected");
+        steps.push_back({static_cast<int>(field[1]), static_cast<int>(field[2]), static_cast<int>(field[3])});
+    }
+    return steps;
+}
+
+double grid_word(double nfrac)
+{
+    if (!(nfrac >= 8.0 && nfrac <= 9.6))
+        throw MeasureError("the word must lie in 8.0 to 9.6");
+    const double whole = std::floor(nfrac);
+    return whole + std::floor((nfrac - whole) * 1048576.0 + 0.5) / 1048576.0;
+}
+
+std::vector<FeedbackCycle> feedback_cycles(const std::vector<SequenceStep>& steps, double nfrac, double fref,
+                                           double start, int skip, int cycles, int align_from)
+{
+    if (!(fref > 0))
+        throw MeasureError("the reference frequency must be positive");
+    if (skip < 0 || cycles < 1 || align_from < 0 || align_from >= cycles)
+        throw MeasureError("skip, cycles and the aligned cycles must fall inside the run");
+    if (static_cast<std::size_t>(skip) + static_cast<std::size_t>(cycles) > steps.size())
+        throw MeasureError("the sequence holds " + std::to_string(steps.size()) + " edges, fewer than " +
+                           std::to_string(skip + cycles));
+    const double tvco = 1 / (grid_word(nfrac) * fref);
+    const double tref = 1 / fref;
+
+    // FBA edges on the oscillator's grid, each cycle lasting its modulus
+    std::vector<FeedbackCycle> run(static_cast<std::size_t>(cycles));
+    std::vector<double> high(static_cast<std::size_t>(cycles));
+    double fba = 0;
+    double sum = 0;
+    for (int j = 0; j < cycles; ++j) {
+        const SequenceStep& step = steps[static_cast<std::size_t>(skip + j)];
+        FeedbackCycle& cycle = run[static_cast<std::size_t>(j)];
+        cycle.fba_rise = fba;
+        high[static_cast<std::size_t>(j)] = step.half * tvco / 2;
+        cycle.weight = step.weight;
+        cycle.residue = fba + step.weight * tvco / 16 - j * tref;
+        if (j >= align_from)
+            sum += cycle.residue;
+        fba += step.modulus * tvco;
+    }
+    const double shift = start + tref / 4 - sum / (cycles - align_from);
+
+    for (int j = 0; j < cycles; ++j) {
+        FeedbackCycle& cycle = run[static_cast<std::size_t>(j)];
+        cycle.ref = start + j * tref;
+        cycle.fba_rise += shift;
+        cycle.fba_fall = cycle.fba_rise + high[static_cast<std::size_t>(j)];
+        cycle.fbb_rise = cycle.fba_rise + tvco;
+        cycle.fbb_fall = cycle.fbb_rise + high[static_cast<std::size_t>(j)];
+        cycle.residue = cycle.fba_rise + cycle.weight * tvco / 16 - (cycle.ref + tref / 4);
+        // the requantizer keeps the interpolated edge within one weight step of the line
+        if (std::fabs(cycle.residue) > tvco / 16 * 1.001)
+            throw MeasureError("the sequence does not follow the word: the interpolated edge of cycle " +
+                               std::to_string(j) + " lies " + std::to_string(cycle.residue * 1e12) +
+                               " ps off its line, more than a weight step");
+    }
+    return run;
 }
 
 std::vector<BandPoint> read_band_points(const std::string& path)

@@ -59,16 +59,42 @@ A column may be named as written (v(xdut.outp), vdd#branch) or bare (xdut.outp).
                                         without folder or extension, the first on a tie), and
                                         runs
 
-  spur FILE --clock COL --level V --fref HZ --from T --to T [--vctrl COL --kvco HZ_PER_V]
-       [--scale R]
+  spur FILE --clock COL --level V --fref HZ --from T --to T [--period N]
+       [--vctrl COL --kvco HZ_PER_V] [--scale R]
                                         edges, period_s, residual_ps, and for the offsets fref
                                         and 2 fref (named 1 and 2): phi1_rad, phi1_sin_rad,
                                         phi1_cos_rad, spur1_dbc and the same for 2, from a fit
-                                        of the rising clock edges in the window (a whole number
-                                        of reference periods) to a cubic in the edge count plus
-                                        both tones; with --vctrl, ripple1_mv, ripple2_mv,
-                                        ripple_spur1_dbc, ripple_spur2_dbc; with --scale, every
-                                        level again as NAME_scaled_dbc, raised by 20 log10(R)
+                                        of the rising clock edges in the window to a cubic in
+                                        the edge count plus the lines; without --period the
+                                        lines are fref and 2 fref alone, with it every line
+                                        k fref / N up to 2 fref, which resolves a pattern of N
+                                        reference cycles, and other_mhz, other_rad, other_dbc
+                                        give the largest of the rest from fref / 2 up. The
+                                        window must hold a whole number of N-cycle patterns
+                                        (N = 1 without --period). With --vctrl, ripple1_mv,
+                                        ripple2_mv, ripple_spur1_dbc, ripple_spur2_dbc; with
+                                        --scale, every level again as NAME_scaled_dbc, raised
+                                        by 20 log10(R)
+  ripple FILE --vctrl COL --fref HZ --period N --from T --to T --kvco HZ_PER_V --pole HZ
+       [--scale R]
+                                        cycles, ripple1_mv, ripple2_mv, other_mhz, other_mv
+                                        (the largest other line from fref / 2 up),
+                                        residual_mv, and spur1_dbc, spur2_dbc: the control
+                                        voltage's lines at fref and 2 fref, fitted as by spur
+                                        with --period N, each through the oscillator's gain
+                                        and a single pole as 20 log10(kvco V / (f |1 + j f /
+                                        pole|) / 2); with --scale, spur1_scaled_dbc and
+                                        spur2_scaled_dbc
+  feedback SEQUENCE --nfrac X --fref HZ --start T --skip K --cycles N --align-from J
+                                        one line 'cycle ref_s fba_rise_s fba_fall_s fbb_rise_s
+                                        fbb_fall_s weight residue_s' for N reference cycles in
+                                        lock, from edge K of the sequence on: FBA edges one
+                                        modulus of oscillator periods apart at the word's
+                                        exact period (on the 20-bit grid), FBB one period
+                                        after FBA, each high half periods long, and ref at
+                                        T + j / fref, placed so that the interpolated edge
+                                        fba + weight / 16 Tvco averages a quarter reference
+                                        period after ref over the cycles from J on
   lock-point BANDS GAINS --target HZ --vpre V --up V --down V --fref HZ --window-low V
        --window-high V --cal-design D --cal-ratio R --cal-window N [--range-low HZ
        --range-high HZ]
@@ -82,6 +108,9 @@ A column may be named as written (v(xdut.outp), vdd#branch) or bare (xdut.outp).
                                         time, round(NFRAC) half periods, lies furthest from half
                                         a reference period
 
+A SEQUENCE file holds the modulator's outputs after each FBC edge, one line 'edge modulus
+half weight' an edge from edge 0 in order: the weight of an edge, and the modulus and high
+time of the cycle that it starts.
 An inl FILE holds one line 'code current' for every code from 0 to N in order, with the
 code's mean current in any unit. A BANDS file holds 'band vctrl hz' lines, at least three
 vctrl points for every band from the lowest to the highest, and a GAINS file one line 'code
@@ -149,6 +178,15 @@ double number(const std::string& text, const std::string& what)
 double number_option(const Arguments& arguments, const std::string& name)
 {
     return number(option(arguments, name), "--" + name);
+}
+
+// a whole number of at least `least`
+int whole_option(const Arguments& arguments, const std::string& name, int least = 1)
+{
+    const double value = number_option(arguments, name);
+    if (value < least || value != std::floor(value) || value > 1e6)
+        throw UsageError("--" + name + " must be a whole number of at least " + std::to_string(least));
+    return static_cast<int>(value);
 }
 
 double bound(const Arguments& arguments, const std::string& name, double open)
@@ -410,7 +448,7 @@ int run(int argc, char** argv)
 
     if (command == "spur") {
         const Arguments arguments =
-            parse(argc, argv, {"clock", "level", "fref", "from", "to", "vctrl", "kvco", "scale"});
+            parse(argc, argv, {"clock", "level", "fref", "from", "to", "period", "vctrl", "kvco", "scale"});
         expect_positional(arguments, 1);
         const std::string& clock = option(arguments, "clock");
         const bool ripple = arguments.options.count("vctrl") != 0;
@@ -419,6 +457,8 @@ int run(int argc, char** argv)
         const double fref = number_option(arguments, "fref");
         const double from = number_option(arguments, "from");
         const double to = number_option(arguments, "to");
+        const bool patterned = arguments.options.count("period") != 0;
+        const int period = patterned ? whole_option(arguments, "period") : 1;
         const double scale = arguments.options.count("scale") != 0 ? number_option(arguments, "scale") : 1;
         if (!(scale >= 1))
             throw UsageError("--scale must be at least 1");
@@ -430,7 +470,7 @@ int run(int argc, char** argv)
         const tonra::EdgeSpurs spurs = tonra::edge_spurs(
             tonra::crossings(t, tonra::column(table, clock), number_option(arguments, "level"),
                              tonra::Edge::rise, from, to),
-            fref, from, to);
+            fref, from, to, period);
 
         struct Level {
             std::string name;
@@ -441,7 +481,7 @@ int run(int argc, char** argv)
         tonra::Ripple tones{};
         if (ripple) {
             const double kvco = number_option(arguments, "kvco");
-            tones = tonra::ripple_tones(t, tonra::column(table, wanted[1]), fref, from, to);
+            tones = tonra::ripple_tones(t, tonra::column(table, wanted[1]), fref, from, to, period);
             levels.push_back({"ripple_spur1", tonra::ripple_sideband_dbc(kvco, tones.first.amplitude, fref)});
             levels.push_back(
                 {"ripple_spur2", tonra::ripple_sideband_dbc(kvco, tones.second.amplitude, 2 * fref)});
@@ -456,6 +496,11 @@ int run(int argc, char** argv)
         print("phi2_rad", spurs.second.amplitude);
         print("phi2_sin_rad", spurs.second.sine);
         print("phi2_cos_rad", spurs.second.cosine);
+        if (patterned) {
+            print("other_mhz", spurs.other.hz * 1e-6);
+            print("other_rad", spurs.other.tone.amplitude);
+            print("other_dbc", tonra::sideband_dbc(spurs.other.tone.amplitude));
+        }
         if (ripple) {
             print("ripple1_mv", tones.first.amplitude * 1e3);
             print("ripple2_mv", tones.second.amplitude * 1e3);
@@ -465,6 +510,62 @@ int run(int argc, char** argv)
         if (arguments.options.count("scale") != 0)
             for (const Level& level : levels)
                 print((level.name + "_scaled_dbc").c_str(), level.dbc + 20 * std::log10(scale));
+        return 0;
+    }
+
+    if (command == "ripple") {
+        const Arguments arguments =
+            parse(argc, argv, {"vctrl", "fref", "period", "from", "to", "kvco", "pole", "scale"});
+        expect_positional(arguments, 1);
+        const std::string& vctrl = option(arguments, "vctrl");
+        const double fref = number_option(arguments, "fref");
+        const double from = number_option(arguments, "from");
+        const double to = number_option(arguments, "to");
+        const int period = whole_option(arguments, "period");
+        const double kvco = number_option(arguments, "kvco");
+        const double pole = number_option(arguments, "pole");
+        const bool scaled = arguments.options.count("scale") != 0;
+        const double scale = scaled ? number_option(arguments, "scale") : 1;
+        if (!(scale >= 1))
+            throw UsageError("--scale must be at least 1");
+        if (!(kvco > 0) || !(pole > 0))
+            throw UsageError("--kvco and --pole must be positive");
+        const tonra::Table table = tonra::read_wrdata(arguments.positional[0], {vctrl});
+        const tonra::Ripple tones =
+            tonra::ripple_tones(tonra::time_scale(table), tonra::column(table, vctrl), fref, from, to, period);
+        const double spur1 = tonra::pole_sideband_dbc(kvco, tones.first.amplitude, fref, pole);
+        const double spur2 = tonra::pole_sideband_dbc(kvco, tones.second.amplitude, 2 * fref, pole);
+
+        print("cycles", std::round((to - from) * fref));
+        print("ripple1_mv", tones.first.amplitude * 1e3);
+        print("ripple2_mv", tones.second.amplitude * 1e3);
+        print("other_mhz", tones.other.hz * 1e-6);
+        print("other_mv", tones.other.tone.amplitude * 1e3);
+        print("residual_mv", tones.residual_rms * 1e3);
+        print("spur1_dbc", spur1);
+        print("spur2_dbc", spur2);
+        if (scaled) {
+            print("spur1_scaled_dbc", spur1 + 20 * std::log10(scale));
+            print("spur2_scaled_dbc", spur2 + 20 * std::log10(scale));
+        }
+        return 0;
+    }
+
+    if (command == "feedback") {
+        const Arguments arguments =
+            parse(argc, argv, {"nfrac", "fref", "start", "skip", "cycles", "align-from"});
+        expect_positional(arguments, 1);
+        const std::vector<tonra::SequenceStep> steps = tonra::read_sequence(arguments.positional[0]);
+        const int skip = whole_option(arguments, "skip", 0);
+        const std::vector<tonra::FeedbackCycle> run = tonra::feedback_cycles(
+            steps, number_option(arguments, "nfrac"), number_option(arguments, "fref"),
+            number_option(arguments, "start"), skip, whole_option(arguments, "cycles"),
+            whole_option(arguments, "align-from", 0));
+        for (std::size_t j = 0; j < run.size(); ++j) {
+            const tonra::FeedbackCycle& cycle = run[j];
+            std::printf("%zu %.12e %.12e %.12e %.12e %.12e %d %.6e\n", j, cycle.ref, cycle.fba_rise, cycle.fba_fall,
+                        cycle.fbb_rise, cycle.fbb_fall, cycle.weight, cycle.residue);
+        }
         return 0;
     }
 

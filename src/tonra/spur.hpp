@@ -14,31 +14,78 @@ struct Tone {
     double amplitude;
 };
 
-// phase of the clock in radians at the reference frequency and at twice it
+// a line of a pattern that repeats every `period` reference cycles, at k fref / period
+struct Line {
+    double hz;
+    Tone tone;
+};
+
+// phase of the clock in radians at the reference frequency and at twice it; with a period,
+// every line up to twice the reference is fitted, and other is the largest of the rest from
+// half the reference up
 struct EdgeSpurs {
     int edges;
     double period;
     double residual_rms;
     Tone first;
     Tone second;
+    Line other;
 };
 
-// vctrl ripple in volts at the reference frequency and at twice it
+// vctrl ripple in volts at the reference frequency and at twice it, fitted as above
 struct Ripple {
     Tone first;
     Tone second;
+    Line other;
+    double residual_rms;
 };
 
-// the window [from, to] must hold a whole number of reference periods
-EdgeSpurs edge_spurs(const Samples& rising, double fref, double from, double to);
+// The window [from, to] must hold a whole number of patterns of `period` reference cycles, so
+// that the lines fref / period apart are resolved; a shorter window is refused.
+EdgeSpurs edge_spurs(const Samples& rising, double fref, double from, double to, int period = 1);
 
-Ripple ripple_tones(const Samples& t, const Samples& v, double fref, double from, double to);
+Ripple ripple_tones(const Samples& t, const Samples& v, double fref, double from, double to,
+                    int period = 1);
 
 // sideband of a narrow-band phase modulation of amplitude phi
 double sideband_dbc(double phi);
 
 // sideband of a frequency modulation kvco x volts at the offset
 double ripple_sideband_dbc(double kvco, double volts, double offset);
+
+// the same with the control voltage through a single pole before the oscillator
+double pole_sideband_dbc(double kvco, double volts, double offset, double pole);
+
+// the modulator's outputs after one FBC edge: the weight of an edge and the modulus and high
+// time of the cycle that the edge starts
+struct SequenceStep {
+    int modulus;
+    int half;
+    int weight;
+};
+
+std::vector<SequenceStep> read_sequence(const std::string& path);
+
+// feedback and reference edges of one reference cycle in lock at the word's exact period; the
+// interpolated edge fba + weight / 16 Tvco lies residue after a quarter period past ref
+struct FeedbackCycle {
+    double ref;
+    double fba_rise;
+    double fba_fall;
+    double fbb_rise;
+    double fbb_fall;
+    int weight;
+    double residue;
+};
+
+// the word on the modulator's 20-bit grid
+double grid_word(double nfrac);
+
+// cycles edges from step skip on; ref rises at start + j Tref, and the feedback is placed so that
+// the residue averages zero over the cycles from align_from on
+std::vector<FeedbackCycle> feedback_cycles(const std::vector<SequenceStep>& steps, double nfrac,
+                                           double fref, double start, int skip, int cycles,
+                                           int align_from);
 
 // operating point of a word from ring frequencies at three or more vctrl points a band
 struct BandPoint {

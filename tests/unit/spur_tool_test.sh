@@ -45,6 +45,61 @@ near ripple_spur1_dbc -50.458 0.05
 near spur1_scaled_dbc -33.98 0.1
 near ripple_spur1_scaled_dbc -44.437 0.05
 
+# 8.825's lines lie 12.5 MHz apart: 0.02 rad at 500 MHz and 0.005 rad at 512.5 MHz, then the
+# levels swapped; vctrl with 2 mV at 500 MHz and 0.8 mV at 487.5 MHz, then swapped. Over 40
+# cycles each line reads back at its own level; four cycles are refused.
+for order in 1 2; do
+    long=$work/spur_long$order.txt
+    awk -v order="$order" 'BEGIN {
+        pi = 3.14159265358979
+        if (order == 1) { a = 0.02; b = 0.005; c = 0.002; d = 0.0008 } else { a = 0.005; b = 0.02; c = 0.0008; d = 0.002 }
+        print " time            v(ck)           v(vctrl)"
+        for (k = 0; k <= 45000; k++) {
+            t = k * 2e-12
+            tau = t - 5e-9
+            phase = 2 * pi * 4.4125e9 * t + a * sin(2 * pi * 500e6 * tau) + b * sin(2 * pi * 512.5e6 * tau)
+            printf " %.10e  %.10e  %.10e\n", t, 0.35 - 0.35 * cos(phase), 0.35 + 2e5 * t + c * sin(2 * pi * 500e6 * tau) + d * sin(2 * pi * 487.5e6 * tau)
+        }
+    }' > "$long" || exit 1
+    if [ "$order" -eq 1 ]; then a=0.02 b=0.005 c=2 d=0.8; else a=0.005 b=0.02 c=0.8 d=2; fi
+
+    expect 0 spur "$long" --clock ck --level 0.35 --fref 500e6 --from 5e-9 --to 85e-9 --period 40
+    near phi1_sin_rad "$a" 2e-4
+    near other_mhz 512.5 1e-6
+    near other_rad "$b" 2e-4
+    expect 1 spur "$long" --clock ck --level 0.35 --fref 500e6 --from 5e-9 --to 13e-9 --period 40
+
+    # 1.5 GHz/V through a pole at 500 MHz keeps 1 / sqrt(2) at 500 MHz
+    expect 0 ripple "$long" --vctrl vctrl --fref 500e6 --period 40 --from 5e-9 --to 85e-9 \
+        --kvco 1.5e9 --pole 500e6 --scale 2
+    near cycles 40 0
+    near ripple1_mv "$c" 0.002
+    near ripple2_mv 0 0.002
+    near other_mhz 487.5 1e-6
+    near other_mv "$d" 0.002
+    near spur1_dbc "$(awk -v c="$c" 'BEGIN { print 20 * log(1.5e9 * c * 1e-3 / sqrt(2) / 500e6 / 2) / log(10) }')" 0.02
+    near spur1_scaled_dbc "$(awk -v c="$c" 'BEGIN { print 20 * log(1.5e9 * c * 1e-3 / sqrt(2) / 500e6) / log(10) }')" 0.02
+    expect 1 ripple "$long" --vctrl vctrl --fref 500e6 --period 40 --from 5e-9 --to 13e-9 --kvco 1.5e9 --pole 500e6
+done
+expect 2 ripple "$long" --vctrl v\(out\) --fref 500e6 --period 40 --from 5e-9 --to 85e-9 --kvco 1.5e9 --pole 500e6
+expect 2 ripple "$long" --vctrl vctrl --fref 500e6 --period 40 --from 5e-9 --to 85e-9 --kvco 1.5e9
+expect 2 ripple "$long" --vctrl vctrl --fref 500e6 --period 0 --from 5e-9 --to 85e-9 --kvco 1.5e9 --pole 500e6
+expect 2 ripple "$cases/bad_field.txt" --vctrl xdut.ck --fref 500e6 --period 1 --from 0 --to 2e-9 --kvco 1.5e9 --pole 500e6
+
+# 8.5 at 500 MHz: FBA one half period ahead of quadrature at weight 8, high for 4.5 periods
+expect 0 feedback "$cases/spur_sequence.txt" --nfrac 8.5 --fref 500e6 --start 1e-9 --skip 1 --cycles 4 --align-from 0
+first=$(printf '%s\n' "$out" | head -n 1)
+awk -v line="$first" 'BEGIN {
+    split(line, f, " "); tvco = 1 / 4.25e9
+    ok = f[1] == 0 && f[7] == 8 && (f[3] - (1.5e-9 - tvco / 2)) ^ 2 < 1e-32 && (f[4] - f[3] - 4.5 * tvco) ^ 2 < 1e-32
+    ok = ok && (f[5] - f[3] - tvco) ^ 2 < 1e-32 && f[8] * f[8] < 1e-32
+    exit !ok }' || fail "feedback: first cycle $first"
+[ "$(printf '%s\n' "$out" | wc -l)" -eq 4 ] || fail "feedback: not four cycles"
+expect 1 feedback "$cases/spur_sequence.txt" --nfrac 8.5 --fref 500e6 --start 1e-9 --skip 3 --cycles 4 --align-from 0
+expect 1 feedback "$cases/spur_sequence.txt" --nfrac 8.6 --fref 500e6 --start 1e-9 --skip 0 --cycles 6 --align-from 0
+expect 2 feedback "$cases/spur_sequence_garbled.txt" --nfrac 8.5 --fref 500e6 --start 1e-9 --skip 0 --cycles 2 --align-from 0
+expect 2 feedback "$cases/spur_missing.txt" --nfrac 8.5 --fref 500e6 --start 1e-9 --skip 0 --cycles 2 --align-from 0
+
 # lock point of 4.2 GHz in band 9 of the ladder, and the steepest band of 4.0 to 4.4 GHz
 lock() {
     expect "$1" lock-point "$cases/$2" "$cases/$3" --target 4.2e9 --vpre 0.35 --up 0.43 --down 0.27 \

@@ -17,10 +17,11 @@ constexpr double start = 10e-9;
 constexpr double stop = start + 4 / fref;
 
 // rising edges where f0 t + ramp t^2 / 2 + phi(t) / 2 pi reaches a whole number, by Newton steps
-std::vector<double> clock(const std::function<double(double)>& phi, double ramp = 0, double hz = f0)
+std::vector<double> clock(const std::function<double(double)>& phi, double ramp = 0, double hz = f0,
+                          double length = 30e-9)
 {
     std::vector<double> edges;
-    for (int k = 1; k < static_cast<int>(30e-9 * hz); ++k) {
+    for (int k = 1; k < static_cast<int>(length * hz); ++k) {
         double t = k / hz;
         for (int step = 0; step < 30; ++step) {
             const double h = 1e-15;
@@ -144,6 +145,109 @@ void bad_windows()
     CHECK_THROWS(tonra::sideband_dbc(0), tonra::MeasureError);
 }
 
+// 8.825 repeats every 40 reference cycles, so its lines lie 12.5 MHz apart. Over 40 cycles
+// the fit reads 500 MHz and 512.5 MHz each at its own level, in both orders; over four cycles
+// it is refused, where an unresolved fit returns the two lines' vector sum.
+constexpr int pattern = 40;
+constexpr double spacing = fref / pattern;
+constexpr double long_stop = start + pattern / fref;
+
+void resolved_edge_lines()
+{
+    for (const double larger : {0.02, 0.005}) {
+        const double smaller = 0.025 - larger;
+        const auto phi = [=](double t) { return sine(larger, fref)(t) + sine(smaller, fref + spacing)(t); };
+        const std::vector<double> edges = clock(phi, 0, f0, 100e-9);
+        const tonra::EdgeSpurs spurs = tonra::edge_spurs(edges, fref, start, long_stop, pattern);
+        CHECK_NEAR(spurs.first.sine, larger, 3e-5);
+        CHECK_NEAR(spurs.first.cosine, 0, 3e-5);
+        CHECK_NEAR(spurs.other.hz, fref + spacing, 1);
+        CHECK_NEAR(spurs.other.tone.sine, smaller, 3e-5);
+        CHECK_NEAR(spurs.second.amplitude, 0, 3e-5);
+
+        const tonra::EdgeSpurs short_window = tonra::edge_spurs(edges, fref, start, stop);
+        CHECK(std::fabs(short_window.first.amplitude - larger) > 0.002);
+        CHECK_THROWS(tonra::edge_spurs(edges, fref, start, stop, pattern), tonra::MeasureError);
+    }
+}
+
+// vctrl with 2 mV at 500 MHz and 0.8 mV at 487.5 MHz on a drift, then the levels swapped
+std::vector<double> long_ripple(double at_fref, double below, std::vector<double>& t)
+{
+    std::vector<double> v;
+    t.clear();
+    double at = 0;
+    for (int k = 0; at < 95e-9; ++k) {
+        t.push_back(at);
+        v.push_back(0.35 + 2e5 * at + at_fref * std::sin(2 * pi * fref * (at - start)) +
+                    below * std::cos(2 * pi * (fref - spacing) * (at - start)) +
+                    0.0005 * std::cos(2 * pi * 2 * fref * (at - start)));
+        at += (k % 3 == 0) ? 2e-12 : 5e-12;
+    }
+    return v;
+}
+
+void resolved_ripple_lines()
+{
+    for (const double larger : {0.002, 0.0008}) {
+        const double smaller = 0.0028 - larger;
+        std::vector<double> t;
+        const std::vector<double> v = long_ripple(larger, smaller, t);
+        const tonra::Ripple tones = tonra::ripple_tones(t, v, fref, start, long_stop, pattern);
+        CHECK_NEAR(tones.first.sine, larger, 2e-6);
+        CHECK_NEAR(tones.first.cosine, 0, 2e-6);
+        CHECK_NEAR(tones.second.cosine, 0.0005, 2e-6);
+        CHECK_NEAR(tones.other.hz, fref - spacing, 1);
+        CHECK_NEAR(tones.other.tone.cosine, smaller, 2e-6);
+        CHECK(tones.residual_rms < 1e-5);
+
+        // four cycles, and one and a half patterns, do not resolve the lines
+        CHECK_THROWS(tonra::ripple_tones(t, v, fref, start, stop, pattern), tonra::MeasureError);
+        CHECK_THROWS(tonra::ripple_tones(t, v, fref, start, start + 60 / fref, pattern), tonra::MeasureError);
+    }
+}
+
+// 2 mV at 1 GHz through a 250 MHz pole keeps 1 / sqrt(17) of 1.5 GHz/V x 2 mV
+void pole_sideband()
+{
+    CHECK_NEAR(tonra::pole_sideband_dbc(1.5e9, 0.002, 2 * fref, 250e6), -68.7811, 0.01);
+    CHECK_NEAR(tonra::pole_sideband_dbc(1.5e9, 0.002, fref, 250e6), -57.4473, 0.01);
+    CHECK_THROWS(tonra::pole_sideband_dbc(1.5e9, 0.002, fref, 0), tonra::MeasureError);
+}
+
+// 8.5 alternates modulus 8 at weight 0 with modulus 9 at weight 8; every interpolated edge lies
+// on its line, a quarter reference period after ref
+void feedback_at_the_half()
+{
+    const std::vector<tonra::SequenceStep> steps{{8, 9, 0}, {9, 9, 8}, {8, 9, 0}, {9, 9, 8}, {8, 9, 0}, {9, 9, 8}};
+    const double tvco = 1 / (8.5 * fref);
+    const std::vector<tonra::FeedbackCycle> run = tonra::feedback_cycles(steps, 8.5, fref, 1e-9, 1, 4, 0);
+    CHECK(run.size() == 4);
+    CHECK_NEAR(run[0].ref, 1e-9, 1e-18);
+    CHECK_NEAR(run[1].ref, 3e-9, 1e-18);
+    CHECK(run[0].weight == 8 && run[1].weight == 0);
+    CHECK_NEAR(run[0].fba_rise, 1.5e-9 - 0.5 * tvco, 1e-16);
+    CHECK_NEAR(run[1].fba_rise, run[0].fba_rise + 9 * tvco, 1e-16);
+    CHECK_NEAR(run[2].fba_rise, run[1].fba_rise + 8 * tvco, 1e-16);
+    CHECK_NEAR(run[0].fba_fall, run[0].fba_rise + 4.5 * tvco, 1e-16);
+    CHECK_NEAR(run[0].fbb_rise, run[0].fba_rise + tvco, 1e-16);
+    CHECK_NEAR(run[0].fbb_fall, run[0].fbb_rise + 4.5 * tvco, 1e-16);
+    for (const tonra::FeedbackCycle& cycle : run)
+        CHECK_NEAR(cycle.residue, 0, 1e-16);
+
+    // moduli that do not follow the weights leave the line by half a period
+    const std::vector<tonra::SequenceStep> swapped{{9, 9, 0}, {8, 9, 8}, {9, 9, 0}, {8, 9, 8}, {9, 9, 0}};
+    CHECK_THROWS(tonra::feedback_cycles(swapped, 8.5, fref, 1e-9, 0, 4, 0), tonra::MeasureError);
+    CHECK_THROWS(tonra::feedback_cycles(steps, 8.5, fref, 1e-9, 3, 4, 0), tonra::MeasureError);
+    CHECK_THROWS(tonra::feedback_cycles(steps, 7.5, fref, 1e-9, 0, 4, 0), tonra::MeasureError);
+
+    CHECK_NEAR(tonra::grid_word(8.825), 8 + 865075.0 / 1048576, 1e-15);
+    CHECK(tonra::read_sequence(cases + "/spur_sequence.txt").size() == 6);
+    CHECK(tonra::read_sequence(cases + "/spur_sequence.txt")[1].weight == 8);
+    CHECK_THROWS(tonra::read_sequence(cases + "/spur_sequence_garbled.txt"), tonra::InputError);
+    CHECK_THROWS(tonra::read_sequence(cases + "/spur_missing.txt"), tonra::InputError);
+}
+
 // bands 7 to 12 at 4.0 GHz x 1.04^(b - 8) at vpre, linear with -1.6 GHz/V x 1.04^(b - 8)
 tonra::LockInputs ladder(const std::string& bands, const std::string& gains)
 {
@@ -237,6 +341,10 @@ int main()
     ringing_is_removed();
     ripple();
     bad_windows();
+    resolved_edge_lines();
+    resolved_ripple_lines();
+    pole_sideband();
+    feedback_at_the_half();
     lock_point_in_band_nine();
     worst_gain_either_order();
     bad_tables();
