@@ -77,6 +77,18 @@ cross_check() {
     static_op "$name" "$POINT_GAIN" "$POINT_VCTRL"
     held_nodes
     modulator_vvp
+
+    # The counter stands out of the run: cnt_en stays low and no figure reads the count, so its
+    # clock gate alone loads ck and its outputs are held low. With the counter's TSPC nodes held
+    # at zero the operating point did not converge at ff.
+    cat > "$SIGNOFF_DIR/fcnt_load.sp" <<DECK
+.subckt fcnt vdd vss en ck q9 q8 q7 q6 q5 q4 q3 q2 q1 q0
+Nloadp gate ck vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7
+Nloadn gate ck vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7
+Cw_gate gate vss {0.15f*wire_scale}
+$(for bit in 9 8 7 6 5 4 3 2 1 0; do echo "Rq$bit q$bit vss 1k"; done)
+.ends
+DECK
     weights=$(awk 'BEGIN { for (bit = 0; bit < 16; bit++) printf "%sv(xtonra.t%d)", bit ? "," : "", bit }')
     saved="v(ref) v(xtonra.fba) v(xtonra.fbb) v(xtonra.ck) v(xtonra.vctrl) $(echo "$weights" | tr ',' ' ')"
     place_at=3e-9
@@ -84,6 +96,7 @@ cross_check() {
     {
         top_deck "$name" "$word" "$POINT_BAND" "$POINT_GAIN" "$POINT_VCTRL"
         cat <<DECK
+.include fcnt_load.sp
 .save $saved
 .tran 4p $(calc "$place_at + ($settle + $period + 3) * $TREF") 0 4p
 
@@ -165,13 +178,15 @@ inl_deck() {
         printf '* detector transfer at dc, %s, corner %s\n.include %s\n.include %s.cells\n\n' \
             "$name" "$CORNER" "$SIGNOFF_HEADER" "$name"
         cat <<DECK
+Xpdpi vdd vss ref refb fba fbab fbb fbbb weight weight weight weight weight weight weight weight
++ weight weight weight weight weight weight weight weight vbn vbp out dmy park pdpi
+Xug vdd vss vbn out dmy ugbuf
+Xbias vdd vss vdd gain2 gain1 gain0 vss vss vbn vbp vbpv vpre bias
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Ven en 0 {vdd}
 Vgain2 gain2 0 0
 Vgain1 gain1 0 0
 Vgain0 gain0 0 0
-Xbias vdd vss en gain2 gain1 gain0 vss vss vbn vbp vbpv vpre bias
 Vref ref 0 {vdd}
 Vrefb refb 0 0
 Vfba fba 0 {vdd}
@@ -180,9 +195,6 @@ Vfbb fbb 0 0
 Vfbbb fbbb 0 {vdd}
 Vpark park 0 0
 Vweight weight 0 {vdd}
-Xpdpi vdd vss ref refb fba fbab fbb fbbb weight weight weight weight weight weight weight weight
-+ weight weight weight weight weight weight weight weight vbn vbp out dmy park pdpi
-Xug vdd vss vbn out dmy ugbuf
 Vout out 0 0.35
 
 .control
