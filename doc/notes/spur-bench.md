@@ -29,9 +29,11 @@ Each run includes the matched netlist or the seed's and holds these blocks:
 | filter | vctrl, preset low |
 | wire loads | 1 fF times wire_scale on every net between blocks, as in circuits/tonra.sp |
 
+The oscillator's control pass gate and the tracking cell's input pair, which also load vctrl at the top, are left out.
+
 The reference and its complement, FBA, FBB and their complements come from sources behind 100 ohm with 20 ps edges, and the 16 weight bits from sources behind 1 kohm with 20 ps edges. Their timing is the modulator's. benches/cosim/modulator_sequence.sv clocks benches/cosim/loop_logic.sv (with rtl/tonra_modulator.sv) and prints the weight and the modulus and high time that each FBC edge sets up. `tonra-meas feedback` places the FBA edges one modulus of oscillator periods apart at the word's exact period on the modulator's 20-bit grid, FBB one period after FBA, and each high for its high time. It shifts them so that the interpolated edge FBA + w/16 Tvco lies, on average over the window, a quarter reference period after the reference, and it checks that every interpolated edge stays within one weight step of its line, which a modulus paired with the wrong weight breaks. The first 20 edges after reset are skipped. The weights change 50 ps after FBB falls, since the weight register follows the falling FBC edge.
 
-The run starts from an operating point with C1, vctrl and dmy at the lock point's vctrl, and settles four reference cycles. The detector's static offset moves the lock phase away from quadrature by 40 to 110 ps (from the offset of the loads against half the tail current and from the high time), so the run finds it. Over a calibration of 10 cycles at 8.825 or 8 at 8.5 it takes the mean current into the filter and moves the reference by it over the XOR's slope of 2 I / Tref, with I the detector current of the gain code, less the mean residue of the interpolated edges over those cycles. It settles three cycles and repeats the step once. A single step left 4 to 6 ps, because the slope is about 5 % off, and the second leaves under 0.5 ps (phase_left_ps, from the window's mean current). The window follows three more cycles. It holds 40 reference cycles at 8.825, whose pattern repeats every 40 cycles, and 8 at 8.5, four patterns of 2. The filter's mean is not held, so vctrl drifts by the little mean current left. The cubic of the fit takes the drift out.
+The run starts from an operating point with C1, vctrl and dmy at the lock point's vctrl, and settles four reference cycles. The detector's static offset moves the lock phase away from quadrature by 40 to 110 ps (from the offset of the loads against half the tail current and from the high time), so the run finds it. Over a calibration of 10 cycles at 8.825 or 8 at 8.5 it takes the mean current into the filter and moves the reference by it over the XOR's slope of 2 I / Tref, with I the detector current of the gain code, less the mean residue of the interpolated edges over those cycles. It settles three cycles and repeats the step once. A single step left 4 to 6 ps, because the slope is about 5 % off, and the second leaves under 0.5 ps (phase_left_ps, from the window's mean current). Three cycles after the second step the window begins. It holds 40 reference cycles at 8.825, whose pattern repeats every 40 cycles, and 8 at 8.5, four patterns of 2. The filter's mean is not held, so vctrl drifts by the little mean current left. The cubic of the fit takes the drift out.
 
 ## Measurement
 
@@ -45,7 +47,7 @@ for a line of V volts at offset f and the VS pole fvs, which is the first sideba
 
 ## Figures
 
-The figures below come from `signoff sim signoff/tonra.toml spur --corner C --out /tmp/spur/C` at tt, ss and ff on 2026-12-21, with the bench of commit 9565308 (schematic, wire loads and junction areas as in the netlist). Levels are in dBc after the scale. The raw levels lie 20 log10(gain_scale) lower.
+The figures below come from `signoff sim signoff/tonra.toml spur --corner C --out /tmp/spur/C` at tt, ss and ff on 2026-12-21, with the bench of commit 9565308 (schematic, wire loads and junction areas as in the netlist). The tt run repeated on commit 2bae84c gave the same levels. Levels are in dBc after the scale. The raw levels lie 20 log10(gain_scale) lower.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -67,13 +69,27 @@ The figures below come from `signoff sim signoff/tonra.toml spur --corner C --ou
 | spur_500m (limit -32) | -53.1 | -59.4 | -47.8 |
 | spur_1g (limit -32) | -50.1 | -56.8 | -43.5 |
 
-Both rows are met at every corner, by 11.5 dB or more, and ff is the worst corner for both. The 1 GHz line comes from the XOR's ripple at twice the reference and is the same at both words within 0.1 dB. The 500 MHz line is the larger at 8.5, where the divider's high time of 9 half periods is 58.8 ps longer than half a reference period. The worst-INL seed moves every level by under 1.5 dB, and at 8.5 it lowers them: the 500 MHz line at 8.5 comes from the high time, not from the 0/8 weight pattern. At 8.825 the largest fractional line lies at 250 MHz, below the 500 MHz line's offset; it belongs to the jitter row, not to these rows.
+Both rows are met at every corner, by 11.5 dB or more, and ff is the worst corner for both. The 1 GHz line comes from the XOR's ripple at twice the reference and is the same at both words within 0.1 dB. The 500 MHz line is the larger at 8.5, where the divider's high time of 9 half periods is 58.8 ps longer than half a reference period. The worst-INL seed moves every level by under 1.5 dB and lowers those at 8.5, so the 500 MHz line at 8.5 does not grow with the INL of the 0/8 weight pattern. At 8.825 the largest fractional line lies at 250 MHz. It belongs to the jitter row, not to these rows.
 
 ## Whole-top cross-check
 
 `make spur-cross CORNER=C` runs the bench with SPUR_MODE=cross. It finds the lock point of 8.825 as above and runs the whole analog top on transistors from it (lock.sh's top_deck, the modulator in d_cosim), with the reference placed at quadrature 3 ns in. Two reference cycles after the placement it fits the clock's rising edges over four cycles, as the bench did before, and over the 40 cycles of the whole pattern of the same run, and prints both with the same scale.
 
-CROSS_RESULTS
+The counter stands out of this run, as in the bench before: cnt_en stays low and no figure reads the count, so a subcircuit of its clock gate loads ck and holds its outputs low. With the counter on transistors and its TSPC nodes held at zero by held_nodes, the whole top's operating point did not converge at ff, although it did at tt.
+
+The ff run below is `make spur-cross CORNER=ff` on commit 2bae84c (2026-12-21, schematic). The tt run was made on commit 9565308 with the counter on transistors (fcnt among the bench's cells), before the stand-in. Levels are in dBc after the scale, and the detector bench's row at 8.825 is from the figures above.
+
+| figure | tt | ff |
+|---|---|---|
+| four cycles: 500 MHz, 1 GHz | -48.5, -48.1 | -48.0, -42.1 |
+| 40 cycles: 500 MHz, 1 GHz | -46.5, -48.8 | -48.1, -42.3 |
+| 40 cycles: vctrl at 500 MHz and 1 GHz (mV) | 0.78, 11.6 | 1.11, 15.3 |
+| 40 cycles: largest other line | -65.4 at 300 MHz | -56.1 at 300 MHz |
+| frequency error over the 40 cycles (kHz) | 3699 | 530 |
+| detector bench, 8.825 matched: 500 MHz, 1 GHz | -62.1, -50.1 | -56.9, -43.5 |
+| CPU, whole bench (s) | 1001.5 | 823.8 |
+
+At 1 GHz the whole top and the detector bench agree within 1.3 dB. At 500 MHz the four-cycle fit read 2 dB below the resolved line at tt and within 0.1 dB of it at ff. The resolved 500 MHz line of the whole top lies 9 dB (ff) and 16 dB (tt) above the detector bench's, although the whole top's vctrl carries the same 500 MHz line as the detector bench's within 0.1 mV. That part of the line therefore reaches the clock other than through vctrl and the oscillator's gain, which the detector bench leaves out by its definition. Its path was not traced. Every level stays at least 10 dB within the limit of -32 dBc. The tt run was still settling (3.7 MHz of frequency error over the window), so its figures are the less certain.
 
 ## CPU time
 
