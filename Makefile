@@ -12,7 +12,7 @@ CONFIG := signoff/tonra.toml
 BUILD := build
 JOBS ?= $(shell nproc)
 
-.PHONY: all packages build check-corner check-nfrac check-block check-event loop model bench crossings wires test ctest clean
+.PHONY: all packages build check-corner check-nfrac check-block check-event loop model bench crossings spur-cross wires test ctest clean
 
 all: build
 
@@ -67,6 +67,10 @@ crossings: $(CROSSINGS)
 
 $(CROSSINGS): crossing-%: check-block build
 	signoff sim $(CONFIG) $(BLOCK) $(crossing_$*) -j 1 --out $(BUILD)/crossings/$(BLOCK)/$*
+
+# the spur bench's cross-check on the whole analog top, outside CI
+spur-cross: check-corner build
+	SPUR_MODE=cross signoff sim $(CONFIG) spur --corner $(CORNER) --out $(BUILD)/spur-cross/$(CORNER)
 
 # every bench at twice the stated wire loads, the PD-PI and spur benches first; then the table
 # of doc/wire-loads.md against a full run at the stated loads (make test, or STATED=its values.csv)
