@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before design work by readers who had only the requirements and the plan, working concrete cases by hand. A second reading of the plan added cases R2-1 to R2-3. The table keeps each finding with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where the covering part is not built yet, the case stands in ``signoff/pending``.
+The plan was reviewed before design work by readers who had only the requirements and the plan, working concrete cases by hand. A second reading of the plan added cases R2-1 to R2-3. Later readings of the landed design added R3-1 to R3-5 and R4-1 to R4-7, R4-5 to R4-7 from the lesser findings of the last. The table keeps each finding with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where the covering part is not built yet, the case stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -117,3 +117,23 @@ The plan was reviewed before design work by readers who had only the requirement
      - breaks the rule that benches share no results
      - The cache is removed. Each bench runs its own decks in its own run folder from shared deck fragments (benches/decks) and functions (benches/lock.sh); the loop bench fits only its lock point's band (see the note on the fits of the model and loop benches).
      - The CI run on a clean clone with its CPU time by bench (see the note on the run time of the CI run).
+   * - R4-4
+     - The spur bench fitted the clock's edges over four reference cycles (125 MHz resolution) two cycles after a preset. At 8.825 the word's lines, 12.5 MHz apart, fell inside that window, and a fit of unresolved lines returns their vector sum, which can cancel. At 8.5 the 500 MHz line comes mostly from the 0/8 weight pattern, which depends on INL, and no mismatch seed was run.
+     - the spur margin may read low
+     - The spur rows come from the bias, PD-PI, buffer and filter on transistors driven at each word's lock point by the modulator's sequence, over a whole pattern (40 cycles at 8.825, 8 at 8.5) after the lock phase is found, matched and under the seed with the worst INL at the corner, scaled by the largest oscillator gain in range with the VS pole. ``tonra-meas ripple`` refuses a window that holds no whole pattern. The whole-top run stays as a cross-check (see the note on the spur bench).
+     - Spur bench rows spur_500m and spur_1g at tt, ss and ff; ctest spur and spur_tool (two lines 12.5 MHz apart read back over 40 cycles in either order, four cycles refused); ``make spur-cross CORNER=ff`` run once, four-cycle and 40-cycle fits recorded in the spur note.
+   * - R4-5
+     - A reference outage raised pre, which also shorted the tracking integrator to vpre and threw away its temperature correction, and the model leaves the tracking path out of relock.
+     - loses the temperature correction on every outage
+     - The tracking cell has a hold of its own (``track_hold``, the sequencer's preset alone), so an outage presets only C1 and, with vctrl at vpre, the tracking amplifier sees no input and holds. The model's manual gives the tracking path's time constant (1.31 us at ff) against the relock time (at most 337 ns).
+     - Logic bench case: an outage of 20 cycles leaves ``track_hold`` low throughout and relocks. Icarus reset test.
+   * - R4-6
+     - The lock detector's tolerance of two counts is about 0.7 % of frequency, and a loop railed under band override restarted ACQUIRE's limit without end.
+     - a railed loop never reports its fault
+     - The tolerance is stated in frequency in the logic manual (31.25 MHz at the output, 0.65 to 0.78 % over the words). Under band override the fourth lock loss ends the attempt, sets STATUS[16] and, after the second retry, enters FAULT.
+     - Logic bench cases: override at the nearest band holds lock 12 us with no flag; a band 0.1 % short of the target sets the flag at 4.06 us and reaches FAULT.
+   * - R4-7
+     - lock_over_temperature missed (-30.85 mV) at ss with the passives at -20 % was not listed as open, INL rms at the crossings had no figure after the cascoded tails, and bias_mismatch was never judged at ff with the passives at +20 %.
+     - open rows not listed
+     - The pdpi bench was run at the four crossings on the present detector. Every miss is listed.
+     - The pdpi bench at the four crossings on commit a649f9a, by the commands that ``make crossings BLOCK=pdpi`` now runs (see the note on the corner crossings). ``signoff/pending`` lists crossing-vco-ss-passives-low, crossing-bias-ff-passives-high, crossing-pdpi-ff-passives-high (INL 0.9711 LSB), crossing-pdpi-ff-hot and crossing-pdpi-ss-passives-low.
