@@ -667,10 +667,10 @@ grep -E '^agreement_pct = ' "$SIGNOFF_DIR/compare.txt" || die "tonra-model compa
 # mean current at zero, until the divider has run two cycles. It then starts at the settling
 # run's locked phase against the interpolated feedback edge two cycles on, runs TEN_LOCK cycles
 # to settle and TEN_BASELINE cycles in lock, and moves PHASE_ERROR early as in the settling run.
-# The whole transistor loop locks some 35 ps from the settling run's phase at tt, so without
-# TEN_LOCK its baseline still moves.
-PLACE_AT=3.5e-9
-TEN_LOCK=6
+# The ring runs a little fast until the reference starts, so the first cycles lie 20 to 35 ps
+# from the locked phase, and without TEN_LOCK the baseline still moves.
+PLACE_AT=4.5e-9
+TEN_LOCK=10
 TEN_BASELINE=5
 lock_error=$(awk -v baseline="$BASELINE" '$1 < baseline { sum += $3; count++ }
     END { if (count != baseline) exit 1; printf "%.6e", sum / count }' "$SIGNOFF_DIR/settle_trace.txt") \

@@ -1,14 +1,11 @@
 #include "parameters.hpp"
 
 #include <algorithm>
-#include <cerrno>
 #include <cmath>
-#include <cstdlib>
-#include <fstream>
 #include <map>
 #include <set>
-#include <sstream>
 
+#include "key_file.hpp"
 #include "tonra/errors.hpp"
 
 namespace tonra::model {
@@ -16,52 +13,6 @@ namespace tonra::model {
 namespace {
 
 constexpr int least_band_points = 5;
-
-class Reader {
-public:
-    explicit Reader(std::string path) : path_(std::move(path)) {}
-
-    [[noreturn]] void fail(const std::string& message) const
-    {
-        if (line_ > 0)
-            throw InputError(path_ + ":" + std::to_string(line_) + ": " + message);
-        throw InputError(path_ + ": " + message);
-    }
-
-    void at(int line) { line_ = line; }
-
-    double number(const std::string& word) const
-    {
-        const char* begin = word.c_str();
-        char* end = nullptr;
-        errno = 0;
-        const double value = std::strtod(begin, &end);
-        if (end == begin || *end != '\0' || errno == ERANGE || !std::isfinite(value))
-            fail("'" + word + "' is not a plain number in SI units");
-        return value;
-    }
-
-    int integer(const std::string& word, int low, int high) const
-    {
-        const double value = number(word);
-        if (value != std::floor(value) || value < low || value > high)
-            fail("'" + word + "' is not a whole number from " + std::to_string(low) + " to " +
-                 std::to_string(high));
-        return static_cast<int>(value);
-    }
-
-    double positive(const std::string& word) const
-    {
-        const double value = number(word);
-        if (!(value > 0))
-            fail("'" + word + "' must be positive");
-        return value;
-    }
-
-private:
-    std::string path_;
-    int line_ = 0;
-};
 
 // keys that appear once, with their count of values
 const std::map<std::string, std::size_t> single_keys = {
@@ -79,10 +30,7 @@ const std::set<std::string> optional_keys = {"div_frequency", "fitted_bands"};
 
 Parameters read_parameters(const std::string& path)
 {
-    Reader reader(path);
-    std::ifstream file(path);
-    if (!file)
-        reader.fail("cannot open the parameter file");
+    KeyFile reader(path, "parameter file");
 
     Parameters parameters;
     std::set<std::string> seen;
@@ -91,21 +39,8 @@ Parameters read_parameters(const std::string& path)
     std::set<int> step_codes;
     std::set<int> delay_moduli;
 
-    std::string text;
-    int line = 0;
-    while (std::getline(file, text)) {
-        ++line;
-        reader.at(line);
-        const auto hash = text.find('#');
-        if (hash != std::string::npos)
-            text.erase(hash);
-        std::istringstream words(text);
-        std::vector<std::string> fields;
-        for (std::string word; words >> word;)
-            fields.push_back(word);
-        if (fields.empty())
-            continue;
-
+    std::vector<std::string> fields;
+    while (reader.next(fields)) {
         const std::string key = fields.front();
         const std::vector<std::string> values(fields.begin() + 1, fields.end());
         std::size_t expected = 0;
@@ -195,7 +130,6 @@ Parameters read_parameters(const std::string& path)
             parameters.fitted_high = reader.integer(values[1], parameters.fitted_low, bands - 1);
         }
     }
-    reader.at(0);
 
     for (const auto& [key, count] : single_keys)
         if (seen.count(key) == 0 && optional_keys.count(key) == 0)

@@ -26,7 +26,7 @@ The whole transistor deck starts from an operating point in the locked configura
 - the ring, buffer and driver start from the state that the band scan found running at vpre, and the ring's 160 kohm and 1 pF gate filter is in with its bypass open (the ramp at the supply, the bypass gate at 0 V, printed as ten_ramp_v and ten_bypass_gate_v and held to row ten_cycle_bypass);
 - the divider's, counter's and weight register's inner nodes are held at zero for the operating point alone, since a TSPC node with nothing to hold it leaves the deck no operating point.
 
-The reference stays low until 3.5 ns, which leaves the XOR's mean current near zero while the divider runs its first two cycles. It then starts at the settling run's locked phase against the interpolated FBA edge two cycles on. The whole loop runs six cycles to settle and five more as a baseline, and then the reference moves 100 ps early as in the settling run. The first cycles read 20 to 35 ps below the settling run's locked phase, because the ring is still a little fast when the reference starts (at tt vctrl sat 11 mV below C1 in the first cycle and the ring ran at 4.44 GHz against 4.4125 GHz). The settling cycles bring the phase back to within the residue's pattern. With no settling cycles, and the modulators still one edge apart, the baseline was still moving and the largest gap read 49 % at tt.
+The reference stays low until 4.5 ns, which leaves the XOR's mean current near zero while the divider runs its first two cycles. It then starts at the settling run's locked phase against the interpolated FBA edge two cycles on. The whole loop runs ten cycles to settle and five more as a baseline, and then the reference moves 100 ps early as in the settling run. The first cycles read 20 to 35 ps below the settling run's locked phase, because the ring is still a little fast when the reference starts (at tt vctrl sat 11 mV below C1 in the first cycle and the ring ran at 4.44 GHz against 4.4125 GHz). The settling cycles bring the phase back to within the residue's pattern. With no settling cycles, and the modulators still one edge apart, the baseline was still moving and the largest gap read 49 % at tt. Six settling cycles left the model only 14 cycles of lock before its step at tt and ss, and put the first cycle's error at 88 ps at ff, so ten are used.
 
 The model runs from the same band, gain code, C1 and vctrl, locks at fixed codes and takes the same step (`tonra-model step ... --lock-cycles K --baseline 5`), and both traces are taken less their own mean over the five baseline cycles. K is the number of FBC edges that the transistors' modulator took from its reset to the step, so that both modulators reach the step in the same state. The residue's pattern (period five cycles at 8.825, about 25 ps from end to end) lies on both traces, and with the modulators one edge apart the largest gap at tt was 26 % of the step, against 7.5 % with the same state.
 
