@@ -3,13 +3,10 @@
 #include <fftw3.h>
 
 #include <algorithm>
-#include <cerrno>
 #include <cmath>
-#include <cstdlib>
-#include <fstream>
 #include <set>
-#include <sstream>
 
+#include "key_file.hpp"
 #include "oscillator.hpp"
 #include "scenario.hpp"
 #include "tonra/errors.hpp"
@@ -21,60 +18,6 @@ namespace {
 constexpr double pi = 3.14159265358979323846;
 constexpr double boltzmann = 1.380649e-23;
 using Complex = std::complex<double>;
-
-class Reader {
-public:
-    explicit Reader(std::string path) : path_(std::move(path)) {}
-
-    [[noreturn]] void fail(const std::string& message) const
-    {
-        if (line_ > 0)
-            throw InputError(path_ + ":" + std::to_string(line_) + ": " + message);
-        throw InputError(path_ + ": " + message);
-    }
-
-    void at(int line) { line_ = line; }
-
-    double number(const std::string& word) const
-    {
-        const char* begin = word.c_str();
-        char* end = nullptr;
-        errno = 0;
-        const double value = std::strtod(begin, &end);
-        if (end == begin || *end != '\0' || errno == ERANGE || !std::isfinite(value))
-            fail("'" + word + "' is not a plain number in SI units");
-        return value;
-    }
-
-    double positive(const std::string& word) const
-    {
-        const double value = number(word);
-        if (!(value > 0))
-            fail("'" + word + "' must be positive");
-        return value;
-    }
-
-    double non_negative(const std::string& word) const
-    {
-        const double value = number(word);
-        if (value < 0)
-            fail("'" + word + "' must not be negative");
-        return value;
-    }
-
-    int integer(const std::string& word, int low, int high) const
-    {
-        const double value = number(word);
-        if (value != std::floor(value) || value < low || value > high)
-            fail("'" + word + "' is not a whole number from " + std::to_string(low) + " to " +
-                 std::to_string(high));
-        return static_cast<int>(value);
-    }
-
-private:
-    std::string path_;
-    int line_ = 0;
-};
 
 // fields each key takes after itself
 const std::map<std::string, std::size_t> fields = {
@@ -97,27 +40,11 @@ double wrap(double phase)
 
 NoiseData read_noise(const std::string& path)
 {
-    Reader reader(path);
-    std::ifstream file(path);
-    if (!file)
-        reader.fail("cannot read the noise file");
-
+    KeyFile reader(path, "noise file");
     NoiseData data;
     std::set<std::string> seen;
-    std::string text;
-    int number = 0;
-    while (std::getline(file, text)) {
-        reader.at(++number);
-        const auto hash = text.find('#');
-        if (hash != std::string::npos)
-            text.erase(hash);
-        std::istringstream words(text);
-        std::vector<std::string> word;
-        for (std::string item; words >> item;)
-            word.push_back(item);
-        if (word.empty())
-            continue;
-
+    std::vector<std::string> word;
+    while (reader.next(word)) {
         const std::string& key = word[0];
         const auto known = fields.find(key);
         if (known == fields.end())
@@ -177,7 +104,6 @@ NoiseData read_noise(const std::string& path)
         }
     }
 
-    reader.at(0);
     for (const auto& [key, count] : fields)
         if (seen.count(key) == 0 && optional.count(key) == 0)
             reader.fail("no '" + key + "' line");
