@@ -12,7 +12,7 @@ CONFIG := signoff/tonra.toml
 BUILD := build
 JOBS ?= $(shell nproc)
 
-.PHONY: all build check-corner check-nfrac check-block check-event loop model bench wires test ctest clean
+.PHONY: all build check-corner check-nfrac check-block check-event loop model noise-words bench wires test ctest clean
 
 all: build
 
@@ -46,6 +46,13 @@ loop: check-corner check-nfrac build
 
 model: check-corner check-nfrac check-event build
 	NFRAC=$(NFRAC) EVENT=$(EVENT) signoff sim $(CONFIG) model --corner $(CORNER)
+
+# the jitter part's sensitivity and noise decks alone at the lock point of every word of a grid,
+# sixteenths at tt and eighths at ss and ff, 9.6 included
+noise-words: check-corner build
+	NOISE_WORDS="$$(awk -v step=$(if $(filter tt,$(CORNER)),0.0625,0.125) 'BEGIN { \
+	    for (k = 0; 8 + k * step < 9.6 - 1e-9; k++) printf "%.4f ", 8 + k * step; print "9.6000" }')" \
+	    signoff sim $(CONFIG) model --corner $(CORNER) --out $(BUILD)/noise-words/$(CORNER)
 
 bench: check-corner check-block build
 	signoff sim $(CONFIG) $(BLOCK) --corner $(CORNER)

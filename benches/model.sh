@@ -560,7 +560,7 @@ if [ "$MODE" = model ] && [ -n "${NOISE_WORDS:-}" ]; then
         }
         band=$(echo "$point" | figure band)
         vctrl=$(echo "$point" | figure vctrl)
-        if SIGNOFF_DIR="$folder" NOISE_DECKS_ONLY=1 sh benches/noise.sh "$PARAMS" "$band" "$vctrl" > "$folder/noise.out" 2>&1; then
+        if SIGNOFF_DIR="$folder" NOISE_DECKS_ONLY=1 sh benches/noise.sh "$PARAMS" "$band" "$vctrl" "$word" > "$folder/noise.out" 2>&1; then
             echo "word $word: band $band, vctrl $vctrl V, $(grep -c ' = ' "$folder/noise.out") figures"
         else
             echo "word $word: band $band, vctrl $vctrl V, failed: $(tail -1 "$folder/noise.out")"

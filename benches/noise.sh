@@ -1,12 +1,15 @@
 #!/bin/sh
-# sh benches/noise.sh PARAMS BAND VCTRL: the jitter estimate at one corner, run by the model bench
+# sh benches/noise.sh PARAMS BAND VCTRL [WORD]: the jitter estimate at one corner, run by the model
+# bench; with NOISE_DECKS_ONLY set, the decks' figures alone at WORD, without the spur runs
 set -eu
 . benches/common.sh
 
-[ $# -eq 3 ] || die "usage: sh benches/noise.sh PARAMS BAND VCTRL"
+[ $# -eq 3 ] || [ $# -eq 4 ] || die "usage: sh benches/noise.sh PARAMS BAND VCTRL [WORD]"
 PARAMS=$1
 BAND=$2
 VCTRL=$3
+WORD=${4:-}
+[ -z "${NOISE_DECKS_ONLY:-}" ] || [ -n "$WORD" ] || die "NOISE_DECKS_ONLY needs the word"
 bench_setup
 [ -f "$PARAMS" ] || die "no parameter file $PARAMS"
 MODEL="$ROOT/build/bin/tonra-model"
@@ -146,20 +149,8 @@ Vss vss 0 0
 Ven en 0 {vdd}
 Vbpv vbpv 0 $VBPV
 Vctl vctrl 0 $VCTRL
-Xvco vdd vss en vctrl vbpv $(band_levels "$BAND")outp outn vco
-Xbuf vdd vss outp outn ck ckb vco_buf
-Cw_outp outp vss {1f*wire_scale}
-Cw_outn outn vss {1f*wire_scale}
-Cw_ck ck vss {2f*wire_scale}
-Cw_ckb ckb vss {2f*wire_scale}
-
-* ck loads of the divider and counter gates
-Nload_ckp load_ck ck vdd vdd pmos_rvt l=21n nfin=18 asej=2.52e-14 adej=2.52e-14 psej=1.072e-6 pdej=1.072e-6
-Nload_ckn load_ck ck vss vss nmos_rvt l=21n nfin=17 asej=2.38e-14 adej=2.38e-14 psej=1.018e-6 pdej=1.018e-6
-Nload_ckbp load_ckb ckb vdd vdd pmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7
-Nload_ckbn load_ckb ckb vss vss nmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7
-Cw_load_ck load_ck vss {1f*wire_scale}
-Cw_load_ckb load_ckb vss {1f*wire_scale}
+$(band_sources "$BAND")
+.include $ROOT/benches/decks/ring.sp
 
 * charge kicks
 $(kick_sources)
@@ -177,7 +168,7 @@ meas tran first when v(ck)=$LEVEL rise=1 from=$START
 meas tran second when v(ck)=$LEVEL rise=2 from=$START
 let period = second - first
 meas tran low when v(ck)=$(calc "0.4 * $VDD") rise=1 from=$START
-meas tran high when v(ck)=$(calc "0.6 * $VDD") rise=1 from=$START
+meas tran high when v(ck)=$(calc "0.6 * $VDD") rise=1 from=\$&low
 let slew = $(calc "0.2 * $VDD") / (high - low)
 echo "slew \$&slew" > snapshots.txt
 $(snapshot_measures)
@@ -413,9 +404,16 @@ done
     echo "skew_bound 2e-12"
 } > "$NOISE"
 
-"$MODEL" jitter "$PARAMS" "$NOISE" --spectrum "$SIGNOFF_DIR/phase_noise.txt" > "$SIGNOFF_DIR/jitter.txt" \
-    || die "tonra-model jitter failed on $NOISE"
-grep -E '^[a-z0-9_]+ = ' "$SIGNOFF_DIR/jitter.txt"
+# the decks' figures alone: one word, and a run just long enough for its loop
+if [ -n "${NOISE_DECKS_ONLY:-}" ]; then
+    "$MODEL" jitter "$PARAMS" "$NOISE" --words "$WORD" --length 1e-6 > "$SIGNOFF_DIR/jitter.txt" \
+        || die "tonra-model jitter failed on $NOISE"
+    grep -E '^(jitter_random_estimate_ps|jitter_estimate_[a-z_]+|vco_[a-z0-9_]+|isf_[a-z_]+) = ' "$SIGNOFF_DIR/jitter.txt"
+else
+    "$MODEL" jitter "$PARAMS" "$NOISE" --spectrum "$SIGNOFF_DIR/phase_noise.txt" > "$SIGNOFF_DIR/jitter.txt" \
+        || die "tonra-model jitter failed on $NOISE"
+    grep -E '^[a-z0-9_]+ = ' "$SIGNOFF_DIR/jitter.txt"
+fi
 times > "$SIGNOFF_DIR/noise_times.txt"
 awk 'NR == 2 { split($1, u, /[ms]/); split($2, s, /[ms]/)
     printf "jitter_cpu_s = %.1f\n", u[1] * 60 + u[2] + s[1] * 60 + s[2] }' "$SIGNOFF_DIR/noise_times.txt"
