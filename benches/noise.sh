@@ -3,6 +3,7 @@
 # bench; with NOISE_DECKS_ONLY set, the decks' figures alone at WORD, without the spur runs
 set -eu
 . benches/common.sh
+. benches/lock.sh
 
 [ $# -eq 3 ] || [ $# -eq 4 ] || die "usage: sh benches/noise.sh PARAMS BAND VCTRL [WORD]"
 PARAMS=$1
@@ -138,7 +139,6 @@ snapshot_measures() {
     done
 }
 
-half=$(calc "$VDD / 2")
 cat > "$SIGNOFF_DIR/isf.sp" <<DECK
 * ring impulse sensitivity, corner $CORNER, band $BAND, vctrl $VCTRL
 .include $SIGNOFF_HEADER
@@ -155,8 +155,10 @@ $(band_sources "$BAND")
 * charge kicks
 $(kick_sources)
 
-.ic v(xvco.vs)=$(calc "0.4 * $VDD") v(outp)=0 v(outn)=$VDD v(xvco.s1p)=$VDD v(xvco.s1n)=0
-+ v(xvco.s2p)=$VDD v(xvco.s2n)=0 v(xvco.s3p)=$half v(xvco.s3n)=$half v(xbuf.xp)=$VDD v(xbuf.xn)=0
+* the bypass logic is held as it settles after enable, with ramp high and the bypass open, so
+* that the operating point never has to resolve the ramp, whose only feed is a 2 uA source
+.ic $(ring_ic "" "$(calc "0.4 * $VDD")")
++ v(xvco.ramp)=$VDD v(xvco.fast_x)=$VDD v(xvco.fast)=0 v(xvco.fast_b)=$VDD
 .options reltol=1e-4
 .tran 1p $ISF_STOP 0 1p
 .control
@@ -187,7 +189,9 @@ SLEW=$(awk '$1 == "slew" && $2 > 0 { print $2 }' "$SIGNOFF_DIR/snapshots.txt")
 [ -s "$SIGNOFF_DIR/isf_edges.txt" ] || die "no ring edges in the sensitivity run"
 
 # ring noise: every ring node held at each snapshot through a noiseless 1 ohm sense, the bias
-# live, one noise point at 10 MHz a sensed node
+# live, one noise point at 10 MHz a sensed node. The ring stands alone here, not through
+# benches/decks/ring.sp, because the buffer's and the loads' devices would add their noise at the
+# senses, and the buffer line below counts the clock stages apart.
 ring_sources() {
     for node in $RING_NODES; do
         name=$(echo "$node" | tr '.' '_')
