@@ -159,7 +159,10 @@ $(kick_sources)
 * that the operating point never has to resolve the ramp, whose only feed is a 2 uA source
 .ic $(ring_ic "" "$(calc "0.4 * $VDD")")
 + v(xvco.ramp)=$VDD v(xvco.fast_x)=$VDD v(xvco.fast)=0 v(xvco.fast_b)=$VDD
-.options reltol=1e-4
+* The sources of en, the band code and vbpv carry only the gates' displacement current, which
+* at the first tiny step after a kick's corner missed the default 1 pA and stopped the run
+* (timestep too small at band 10, 0.3874 V, tt). 100 pA stays far below reltol of the ring's mA.
+.options reltol=1e-4 abstol=1e-10
 .tran 1p $ISF_STOP 0 1p
 .control
 set wr_singlescale
