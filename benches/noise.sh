@@ -160,9 +160,9 @@ $(kick_sources)
 .ic $(ring_ic "" "$(calc "0.4 * $VDD")")
 + v(xvco.ramp)=$VDD v(xvco.fast_x)=$VDD v(xvco.fast)=0 v(xvco.fast_b)=$VDD
 * The sources of en, the band code and vbpv carry only the gates' displacement current, which
-* at the first tiny step after a kick's corner missed the default 1 pA and stopped the run
-* (timestep too small at band 10, 0.3874 V, tt). 100 pA stays far below reltol of the ring's mA.
-.options reltol=1e-4 abstol=1e-10
+* at the first steps after the vs kick's corner missed the default 1 pA and then 100 pA and stopped
+* the run (timestep too small at tt, bands 10 and 11). 10 nA stays below reltol of the ring's mA.
+.options reltol=1e-4 abstol=1e-8
 .tran 1p $ISF_STOP 0 1p
 .control
 set wr_singlescale
