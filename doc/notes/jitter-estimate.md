@@ -2,6 +2,8 @@
 
 The jitter row (at most 5.0 ps, 10 kHz to 100 MHz, worst word, fractional spurs included) was first missed. The estimate was 6.82 ps at tt, 5.47 ps at ss and 6.88 ps at ff, and in each corner the ring's noise entering through its supply node vs made most of it. The oscillator's low-pass on the gate of its fixed source (attempt 4 below) brings it to 3.28, 2.60 and 3.21 ps (`signoff sim signoff/tonra.toml model --corner C` on commit 3e024d6, 2026-12-21, schematic, estimates), so the row and the stretch row are met at every corner.
 
+The sensitivity deck now includes the ring with its clock loads, its driver and the 50 fF sampling load from benches/decks/ring.sp, starts from the shared ring_ic with the bypass logic held as settled, and holds branch currents to 10 nA. On commit 45322b9 the model bench at tt (`NFRAC=8.825 signoff sim signoff/tonra.toml model --corner tt --out /tmp/noise/tt`, schematic, estimate) gives 3.29 ps (random part 2.05 ps, spurs 2.56 ps, worst word 8.005, seed 9) against 3.28 ps in the CI run, with jitter_cpu_s of 132.5 on a machine running other benches.
+
 ## Runs
 
 The figures below are those before the oscillator's change, from `signoff sim signoff/tonra.toml model --corner C` on commit be907e2 (2026-12-21, schematic). All figures are estimates from the model.
@@ -24,6 +26,24 @@ The figures below are those before the oscillator's change, from `signoff sim si
 | jitter_cpu_s | 107.3 | 106.8 | 126.1 |
 
 An earlier sweep of 17 words took up to 170 CPU seconds at tt and was cut to 13. The 4 words left out (8.0002, 8.001, 8.998 and 9.005) came within 0.06 ps of their neighbours at tt. The linear figure for the spurs and the event model's own run of the worst case agreed within 0.01 ps at every corner.
+
+## Words of the sweep
+
+Most of the jitter part's time goes to its decks. tonra-model jitter itself, 13 words and the check run, takes 17.5 to 23.6 CPU seconds a corner on the parameter and noise files of the grid runs (see the note on the jitter decks at every word). On those files the worst word is 8.005 at tt, 8.99 at ss and 8.01 at ff, and the near-integer words come to the following jitter_ps, in ps.
+
+| word | tt | ss | ff |
+|---|---|---|---|
+| 8.0005 | 3.17 | 2.43 | 3.15 |
+| 8.002 | 3.22 | 2.45 | 3.17 |
+| 8.005 | 3.28 | 2.47 | 3.21 |
+| 8.01 | 3.24 | 2.43 | 3.23 |
+| 8.02 | 2.98 | 2.30 | 3.10 |
+| 8.98 | 2.99 | 2.55 | 3.12 |
+| 8.99 | 3.10 | 2.64 | 3.16 |
+| 9.002 | 2.96 | 2.56 | 3.02 |
+| 9.01 | 2.99 | 2.54 | 3.07 |
+
+The tt column uses the noise file of word 8.0 (band 7) and ss that of 8.75 (band 13), both from commit d77f9d9, and ff that of 8.5 (band 4) from commit 0c947a1. Leaving out 8.0005, 8.02, 8.98 and 9.002 keeps the worst word of every corner and gives the same jitter_ps, but it saves only about 7 CPU seconds a corner (16.2 s against 23.6 s at ff), so the sweep keeps its 13 words.
 
 ## Largest source
 
@@ -52,4 +72,4 @@ The estimate takes each seed's INL as the matched dynamic table plus the end-poi
 
 ## Left out
 
-The FBA/FBB skew of each seed is not simulated. The div bench's rows bound it at 2 ps, and both signs of that bound are taken for every seed. The band bank's switches and plates reach the ring only through its capacitors and are not counted. The ring's noise is taken at the bench's own lock point and serves every word. The divider is four clock stages, each at its trip point, which is an upper estimate.
+The FBA/FBB skew of each seed is not simulated. The div bench's rows bound it at 2 ps, and both signs of that bound are taken for every seed. The band bank's switches and plates reach the ring only through its capacitors and are not counted. The ring's noise is taken at the bench's own lock point and serves every word. The note on the jitter decks at every word gives the random part at each word's own lock point. The divider is four clock stages, each at its trip point, which is an upper estimate.
