@@ -1,12 +1,16 @@
 #!/bin/sh
-# sh benches/noise.sh PARAMS BAND VCTRL: the jitter estimate at one corner, run by the model bench
+# sh benches/noise.sh PARAMS BAND VCTRL [WORD]: the jitter estimate at one corner, run by the model
+# bench; with NOISE_DECKS_ONLY set, the decks' figures alone at WORD, without the spur runs
 set -eu
 . benches/common.sh
+. benches/lock.sh
 
-[ $# -eq 3 ] || die "usage: sh benches/noise.sh PARAMS BAND VCTRL"
+[ $# -eq 3 ] || [ $# -eq 4 ] || die "usage: sh benches/noise.sh PARAMS BAND VCTRL [WORD]"
 PARAMS=$1
 BAND=$2
 VCTRL=$3
+WORD=${4:-}
+[ -z "${NOISE_DECKS_ONLY:-}" ] || [ -n "$WORD" ] || die "NOISE_DECKS_ONLY needs the word"
 bench_setup
 [ -f "$PARAMS" ] || die "no parameter file $PARAMS"
 MODEL="$ROOT/build/bin/tonra-model"
@@ -135,7 +139,6 @@ snapshot_measures() {
     done
 }
 
-half=$(calc "$VDD / 2")
 cat > "$SIGNOFF_DIR/isf.sp" <<DECK
 * ring impulse sensitivity, corner $CORNER, band $BAND, vctrl $VCTRL
 .include $SIGNOFF_HEADER
@@ -146,27 +149,20 @@ Vss vss 0 0
 Ven en 0 {vdd}
 Vbpv vbpv 0 $VBPV
 Vctl vctrl 0 $VCTRL
-Xvco vdd vss en vctrl vbpv $(band_levels "$BAND")outp outn vco
-Xbuf vdd vss outp outn ck ckb vco_buf
-Cw_outp outp vss {1f*wire_scale}
-Cw_outn outn vss {1f*wire_scale}
-Cw_ck ck vss {2f*wire_scale}
-Cw_ckb ckb vss {2f*wire_scale}
-
-* ck loads of the divider and counter gates
-Nload_ckp load_ck ck vdd vdd pmos_rvt l=21n nfin=18 asej=2.52e-14 adej=2.52e-14 psej=1.072e-6 pdej=1.072e-6
-Nload_ckn load_ck ck vss vss nmos_rvt l=21n nfin=17 asej=2.38e-14 adej=2.38e-14 psej=1.018e-6 pdej=1.018e-6
-Nload_ckbp load_ckb ckb vdd vdd pmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7
-Nload_ckbn load_ckb ckb vss vss nmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7
-Cw_load_ck load_ck vss {1f*wire_scale}
-Cw_load_ckb load_ckb vss {1f*wire_scale}
+$(band_sources "$BAND")
+.include $ROOT/benches/decks/ring.sp
 
 * charge kicks
 $(kick_sources)
 
-.ic v(xvco.vs)=$(calc "0.4 * $VDD") v(outp)=0 v(outn)=$VDD v(xvco.s1p)=$VDD v(xvco.s1n)=0
-+ v(xvco.s2p)=$VDD v(xvco.s2n)=0 v(xvco.s3p)=$half v(xvco.s3n)=$half v(xbuf.xp)=$VDD v(xbuf.xn)=0
-.options reltol=1e-4
+* the bypass logic is held as it settles after enable, with ramp high and the bypass open, so
+* that the operating point never has to resolve the ramp, whose only feed is a 2 uA source
+.ic $(ring_ic "" "$(calc "0.4 * $VDD")")
++ v(xvco.ramp)=$VDD v(xvco.fast_x)=$VDD v(xvco.fast)=0 v(xvco.fast_b)=$VDD
+* The sources of en, the band code and vbpv carry only the gates' displacement current, which
+* at the first steps after the vs kick's corner missed the default 1 pA and then 100 pA and stopped
+* the run (timestep too small at tt, bands 10 and 11). 10 nA stays below reltol of the ring's mA.
+.options reltol=1e-4 abstol=1e-8
 .tran 1p $ISF_STOP 0 1p
 .control
 set wr_singlescale
@@ -177,7 +173,7 @@ meas tran first when v(ck)=$LEVEL rise=1 from=$START
 meas tran second when v(ck)=$LEVEL rise=2 from=$START
 let period = second - first
 meas tran low when v(ck)=$(calc "0.4 * $VDD") rise=1 from=$START
-meas tran high when v(ck)=$(calc "0.6 * $VDD") rise=1 from=$START
+meas tran high when v(ck)=$(calc "0.6 * $VDD") rise=1 from=\$&low
 let slew = $(calc "0.2 * $VDD") / (high - low)
 echo "slew \$&slew" > snapshots.txt
 $(snapshot_measures)
@@ -196,7 +192,9 @@ SLEW=$(awk '$1 == "slew" && $2 > 0 { print $2 }' "$SIGNOFF_DIR/snapshots.txt")
 [ -s "$SIGNOFF_DIR/isf_edges.txt" ] || die "no ring edges in the sensitivity run"
 
 # ring noise: every ring node held at each snapshot through a noiseless 1 ohm sense, the bias
-# live, one noise point at 10 MHz a sensed node
+# live, one noise point at 10 MHz a sensed node. The ring stands alone here, not through
+# benches/decks/ring.sp, because the buffer's and the loads' devices would add their noise at the
+# senses, and the buffer line below counts the clock stages apart.
 ring_sources() {
     for node in $RING_NODES; do
         name=$(echo "$node" | tr '.' '_')
@@ -413,9 +411,16 @@ done
     echo "skew_bound 2e-12"
 } > "$NOISE"
 
-"$MODEL" jitter "$PARAMS" "$NOISE" --spectrum "$SIGNOFF_DIR/phase_noise.txt" > "$SIGNOFF_DIR/jitter.txt" \
-    || die "tonra-model jitter failed on $NOISE"
-grep -E '^[a-z0-9_]+ = ' "$SIGNOFF_DIR/jitter.txt"
+# the decks' figures alone: one word, and a run just long enough for its loop
+if [ -n "${NOISE_DECKS_ONLY:-}" ]; then
+    "$MODEL" jitter "$PARAMS" "$NOISE" --words "$WORD" --length 1e-6 > "$SIGNOFF_DIR/jitter.txt" \
+        || die "tonra-model jitter failed on $NOISE"
+    grep -E '^(jitter_random_estimate_ps|jitter_estimate_[a-z_]+|vco_[a-z0-9_]+|isf_[a-z_]+) = ' "$SIGNOFF_DIR/jitter.txt"
+else
+    "$MODEL" jitter "$PARAMS" "$NOISE" --spectrum "$SIGNOFF_DIR/phase_noise.txt" > "$SIGNOFF_DIR/jitter.txt" \
+        || die "tonra-model jitter failed on $NOISE"
+    grep -E '^[a-z0-9_]+ = ' "$SIGNOFF_DIR/jitter.txt"
+fi
 times > "$SIGNOFF_DIR/noise_times.txt"
 awk 'NR == 2 { split($1, u, /[ms]/); split($2, s, /[ms]/)
     printf "jitter_cpu_s = %.1f\n", u[1] * 60 + u[2] + s[1] * 60 + s[2] }' "$SIGNOFF_DIR/noise_times.txt"
