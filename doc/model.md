@@ -188,7 +188,7 @@ The jitter row is an estimate built from simulated sensitivities and device nois
 
 ### Oscillator
 
-The impulse sensitivity h(x) of the ring, the delay of the ring's edges per unit charge injected into a node at phase x of the cycle, comes from one transient of the ring and its buffer at the lock point, with vbpv held at the bias's operating point. The kicks start 10 ns after the ring's start, after a lead of 10 free periods whose two halves must agree in period within 3e-4, because a ring still settling reads as a sensitivity. Two kicks of 20 fC then land on vs 12 periods apart, and eight kicks of 1 fC land on each of s1p, s2p, s3p and outp, 2.5 periods apart and spread over the cycle. The ck edges are fitted with one period for the whole run and one offset between each pair of kicks, taken from the settled edges (the last period or the last third of the interval, whichever is longer, and at least 1.5 periods after the kick). The step of the offset over a kick, divided by its charge, is h at the kick's phase. The n half of the ring is taken as the p half half a period later.
+The impulse sensitivity h(x) of the ring, the delay of the ring's edges per unit charge injected into a node at phase x of the cycle, comes from one transient of the ring with its buffer, the divider's and counter's clock loads and the driver into the 50 fF sampling load (the deck fragment benches/decks/ring.sp) at the lock point, with vbpv held at the bias's operating point and the gate filter's bypass logic held as settled after enable. The kicks start 10 ns after the ring's start, after a lead of 10 free periods whose two halves must agree in period within 3e-4, because a ring still settling reads as a sensitivity. Two kicks of 20 fC then land on vs 12 periods apart, and eight kicks of 1 fC land on each of s1p, s2p, s3p and outp, 2.5 periods apart and spread over the cycle. The ck edges are fitted with one period for the whole run and one offset between each pair of kicks, taken from the settled edges (the last period or the last third of the interval, whichever is longer, and at least 1.5 periods after the kick). The step of the offset over a kick, divided by its charge, is h at the kick's phase. The n half of the ring is taken as the p half half a period later.
 
 The device noise comes from .noise at 8 points of the cycle. A second deck holds every ring node and vs at its voltage at that point, each through a noiseless 1 ohm sense, with the bias live and vctrl from a source, and reads the noise of every device at each sense at 10 MHz, all generators and the flicker generator alone. A device's noise current flows from drain to source (or through a resistor), so it moves the edges by h(drain) - h(source). A device with neither end on a sensed node, such as the pass gate on the ring source's gate or a bias device, is counted at the sense where it is seen. With S_w the white current density and K the flicker coefficient (S = S_w + K/f), both at each point of the cycle, the ring's timing noise is
 
