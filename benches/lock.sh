@@ -289,6 +289,21 @@ DECK
         || die "no counter state (see $SIGNOFF_DIR/counter.log)"
 }
 
+# last_feedback: control lines that read the last FBA edge of the whole top so far (fba_last) and
+# the weight that it carries (weight). The first FBA edge after the operating point may come from
+# a divider state held at zero, so a second edge must have come.
+last_feedback() {
+    printf 'meas tran fba_second when v(xtonra.fba)=%s rise=2\n' "$LEVEL"
+    printf 'meas tran fba_last when v(xtonra.fba)=%s rise=last\n' "$LEVEL"
+    echo "let weight = 0"
+    bit=0
+    while [ "$bit" -le 15 ]; do
+        printf 'meas tran level%d find v(xtonra.t%d) at=$&fba_last\nlet weight = weight + (level%d gt %s)\n' \
+            "$bit" "$bit" "$bit" "$LEVEL"
+        bit=$((bit + 1))
+    done
+}
+
 # modulator_vvp: the modulator for d_cosim, compiled into the run folder
 modulator_vvp() {
     iverilog -g2012 -o "$SIGNOFF_DIR/logic.vvp" "$ROOT/benches/cosim/loop_logic.sv" "$ROOT/rtl/tonra_modulator.sv" \

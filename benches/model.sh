@@ -693,15 +693,7 @@ set wr_singlescale
 set wr_vecnames
 stop when time > $PLACE_AT
 run
-* a second FBA edge shows that the divider runs from its held state
-meas tran fba_second when v(xtonra.fba)=$LEVEL rise=2
-meas tran fba_last when v(xtonra.fba)=$LEVEL rise=last
-let weight = 0
-$(bit=0; while [ "$bit" -le 15 ]; do
-    printf 'meas tran level%d find v(xtonra.t%d) at=$&fba_last\nlet weight = weight + (level%d gt %s)\n' \
-        "$bit" "$bit" "$bit" "$LEVEL"
-    bit=$((bit + 1))
-done)
+$(last_feedback)
 let start = fba_last + weight * $SPAN / 16 + $(calc "2 * $TREF - $TREF / 4") - $lock_error
 let move = start + $(calc "($TEN_LOCK + $TEN_BASELINE - 0.75) * $TREF")
 alter @vref[pulse] = [ 0 $VDD \$&start 20p 20p 980p 2n ]

@@ -105,17 +105,8 @@ set wr_singlescale
 set wr_vecnames
 stop when time > $place_at
 run
-* the reference edge one or two cycles after the last interpolated feedback edge, less Tref/4;
-* the first FBA edge after the operating point may come from a divider state held at zero, so
-* a second edge must have come
-meas tran fba_second when v(xtonra.fba)=$LEVEL rise=2
-meas tran fba_last when v(xtonra.fba)=$LEVEL rise=last
-let weight = 0
-$(bit=0; while [ "$bit" -le 15 ]; do
-    printf 'meas tran level%d find v(xtonra.t%d) at=$&fba_last\nlet weight = weight + (level%d gt %s)\n' \
-        "$bit" "$bit" "$bit" "$LEVEL"
-    bit=$((bit + 1))
-done)
+* the reference edge one or two cycles after the last interpolated feedback edge, less Tref/4
+$(last_feedback)
 let start = fba_last + weight * $(calc "1 / ($word * $FREF)") / 16 + $(calc "$TREF - $TREF / 4")
 if start lt $(calc "$place_at + 0.02e-9")
     let start = start + $TREF
