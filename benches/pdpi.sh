@@ -213,46 +213,27 @@ DECK
 
 # Static transfer: the weights step through 0..16 while FBA and FBB are both low, one
 # reference cycle each as in lock, after four lead cycles at code 0 in which the local tail
-# mirror and dmy settle from the operating point. Out's mean is held at the low end of the
-# window for the first sweep and at the high end for the second.
+# mirror and dmy settle from the operating point. Out's mean is held at one end of the window.
 # Holding each code for a second cycle reads up to 0.04 LSB less INL at ss.
 CODE_CYCLES=1
 LEAD_CYCLES=4
-
-# The turn between the sweeps takes the place of the high end's lead. The weights fall to
-# code 0 as it starts, while FBA and FBB are still low, and the hold ramps to the high end.
-# Switches tie C1 and the snubber's capacitor to the hold until 0.3 ns before the turn's third
-# cycle, because their 56 ns and 4 ns poles otherwise keep out off the new level for many
-# cycles. With a turn of three cycles the first codes of the second sweep read up to 0.01 LSB
-# off those of a run of their own.
-TURN_CYCLES=4
-LEVEL_RAMP=1e-9
-
-# code_start END CODE
 code_start() {
-    if [ "$1" = lo ]; then first=$LEAD_CYCLES; else first=$((LEAD_CYCLES + 17 * CODE_CYCLES + TURN_CYCLES)); fi
-    calc "$T0 + ($first + $2 * $CODE_CYCLES) * $TREF"
+    calc "$T0 + ($LEAD_CYCLES + $1 * $CODE_CYCLES) * $TREF"
 }
-TURN_START=$(code_start lo 17)
-TRANSFER_STOP=$(calc "$(code_start hi 17) + 0.2e-9")
+TRANSFER_STOP=$(calc "$(code_start 17) + 0.2e-9")
 
 # the weights come from sources behind 1 kohm with 20 ps edges, in step with the codes
 weight_sources() {
-    fall=$(calc "$TURN_START + 50e-12")
     for bit in 15 14 13 12 11 10 9 8 7 6 5 4 3 2 1 0; do
-        first=$(calc "$(code_start lo "$((bit + 1))") - 0.3e-9")
-        second=$(calc "$(code_start hi "$((bit + 1))") - 0.3e-9")
-        printf 'Vt%s t%s_src 0 pwl(0 0 %s 0 %s {vdd} %s {vdd} %s 0 %s 0 %s {vdd})\nRt%s t%s_src t%s 1k\n' \
-            "$bit" "$bit" "$first" "$(calc "$first + 20e-12")" "$fall" "$(calc "$fall + 20e-12")" \
-            "$second" "$(calc "$second + 20e-12")" "$bit" "$bit" "$bit"
+        edge=$(calc "$(code_start "$((bit + 1))") - 0.3e-9")
+        printf 'Vt%s t%s_src 0 pwl(0 0 %s 0 %s {vdd})\nRt%s t%s_src t%s 1k\n' \
+            "$bit" "$bit" "$edge" "$(calc "$edge + 20e-12")" "$bit" "$bit" "$bit"
     done
 }
 
-# transfer NAME: out's mean held at the low end, then at the high end
+# transfer NAME LEVEL: out's mean held at LEVEL
 transfer_deck() {
-    name=$1
-    ramp_end=$(calc "$TURN_START + $LEVEL_RAMP")
-    release=$(calc "$TURN_START + 2 * $TREF - 0.3e-9")
+    name=$1 level=$2
     {
         common_deck "$name"
         printf 'Vpsel1 psel1 0 0\nVpsel0 psel0 0 0\nVpark park 0 0\nVpre pre 0 0\n'
@@ -260,12 +241,8 @@ transfer_deck() {
         weight_sources
         cat <<DECK
 
-$(hold_out "pwl(0 $WINDOW_LOW $TURN_START $WINDOW_LOW $ramp_end $WINDOW_HIGH)")
-Vturn turn 0 pwl(0 0 $TURN_START 0 $(calc "$TURN_START + 20e-12") 1 $release 1 $(calc "$release + 20e-12") 0)
-Sturn_zero xlpf.zero hold turn 0 turn
-Sturn_snub snub hold turn 0 turn
-.model turn sw(vt=0.5 vh=0 ron=1 roff=1e12)
-.ic v(vctrl)=$WINDOW_LOW v(xlpf.zero)=$WINDOW_LOW v(dmy)=$WINDOW_LOW
+$(hold_out "$level")
+.ic v(vctrl)=$level v(xlpf.zero)=$level v(dmy)=$level
 .tran 1p $TRANSFER_STOP 0 20p
 
 .control
@@ -356,14 +333,14 @@ larger() {
     awk -v a="$1" -v b="$2" 'BEGIN { print (b > a) ? b : a }'
 }
 
-# per-code mean out current of one sweep of a transfer run, one line 'code current' each, in uA
+# per-code mean out current of a transfer run, one line 'code current' each, in uA
 code_currents() {
     code=0
     while [ "$code" -le 16 ]; do
-        from=$(calc "$(code_start "$2" "$code") + ($CODE_CYCLES - 1) * $TREF")
-        to=$(code_start "$2" "$((code + 1))")
+        from=$(calc "$(code_start "$code") + ($CODE_CYCLES - 1) * $TREF")
+        to=$(code_start "$((code + 1))")
         mean=$(mean_of "i(vout)" "$SIGNOFF_DIR/$1.txt" "$from" "$to") \
-            || die "no mean current for code $code at the $2 end in $1"
+            || die "no mean current for code $code in $1"
         echo "$code $(calc "$mean * 1e6")"
         code=$((code + 1))
     done
@@ -428,39 +405,37 @@ echo "ripple_pp_mv = $(calc "$ripple_max * 1000" | awk '{ printf "%.1f", $1 }')"
 echo "power_mw = $(figure power_mw < "$SIGNOFF_DIR/power.txt")"
 
 # static transfer at both ends of the window, matched and under every seed
-name=transfer
-cp "$SIGNOFF_NETLIST" "$SIGNOFF_DIR/$name.cells"
-transfer_deck "$name"
-run_deck "$name" "$TRANSFER_STOP"
-matched_runs=""
+matched_runs="" seed_runs=""
 for end in lo hi; do
-    code_currents "$name" "$end" > "$SIGNOFF_DIR/${name}_$end.codes"
+    if [ "$end" = lo ]; then level=$WINDOW_LOW; else level=$WINDOW_HIGH; fi
+
+    name="transfer_$end"
+    cp "$SIGNOFF_NETLIST" "$SIGNOFF_DIR/$name.cells"
+    transfer_deck "$name" "$level"
+    run_deck "$name" "$TRANSFER_STOP"
+    code_currents "$name" > "$SIGNOFF_DIR/$name.codes"
     while read -r code current; do
         echo "iout_${end}_w${code}_ua = $current"
-    done < "$SIGNOFF_DIR/${name}_$end.codes"
-    linearity "${name}_$end"
-    linearity_figure "inl_matched_${end}_lsb" "${name}_$end.inl" inl_max_lsb
-    linearity_figure "dnl_matched_${end}_lsb" "${name}_$end.inl" dnl_max_lsb
-    linearity_figure "inl_rms_matched_${end}_lsb" "${name}_$end.inl" inl_rms_lsb
-    linearity_figure "lsb_${end}_ua" "${name}_$end.inl" lsb
-    matched_runs="$matched_runs $SIGNOFF_DIR/${name}_$end.codes"
-done
+    done < "$SIGNOFF_DIR/$name.codes"
+    linearity "$name"
+    linearity_figure "inl_matched_${end}_lsb" "$name.inl" inl_max_lsb
+    linearity_figure "dnl_matched_${end}_lsb" "$name.inl" dnl_max_lsb
+    linearity_figure "inl_rms_matched_${end}_lsb" "$name.inl" inl_rms_lsb
+    linearity_figure "lsb_${end}_ua" "$name.inl" lsb
+    matched_runs="$matched_runs $SIGNOFF_DIR/$name.codes"
 
-seed=1 seed_runs_lo="" seed_runs_hi=""
-while [ "$seed" -le "$SEEDS" ]; do
-    name="seed$seed"
-    mismatch_cells "$seed" "$name"
-    transfer_deck "$name"
-    run_deck "$name" "$TRANSFER_STOP"
-    for end in lo hi; do
-        code_currents "$name" "$end" > "$SIGNOFF_DIR/${name}_$end.codes"
-        linearity "${name}_$end"
+    seed=1
+    while [ "$seed" -le "$SEEDS" ]; do
+        name="seed${seed}_$end"
+        mismatch_cells "$seed" "$name"
+        transfer_deck "$name" "$level"
+        run_deck "$name" "$TRANSFER_STOP"
+        code_currents "$name" > "$SIGNOFF_DIR/$name.codes"
+        linearity "$name"
+        seed_runs="$seed_runs $SIGNOFF_DIR/$name.codes"
+        seed=$((seed + 1))
     done
-    seed_runs_lo="$seed_runs_lo $SIGNOFF_DIR/${name}_lo.codes"
-    seed_runs_hi="$seed_runs_hi $SIGNOFF_DIR/${name}_hi.codes"
-    seed=$((seed + 1))
 done
-seed_runs="$seed_runs_lo $seed_runs_hi"
 
 # worst over the ends, and over the seeds and ends; the reports name the run of each figure
 "$MEAS" inl-worst $matched_runs > "$SIGNOFF_DIR/matched.inl" || die "no worst matched linearity"
