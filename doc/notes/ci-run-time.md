@@ -27,10 +27,14 @@ Those rows add up to about 166 CPU minutes. The rest of the 202.4, about 36 minu
 
 ## Where the rest can come from
 
-These have not been made or run.
+None of these has been made. The first and the last have not been run, and the second was tried and not kept.
 
 | change | estimated saving |
 |---|---|
 | the ten-cycle run starts from an operating point, with the dividers' and weight register's inner nodes held at zero, as the spur bench's loop run does, instead of under uic, where the ring starts about 15 ns late (see the note on the fits shared by the model and loop benches) | about 8 min |
-| the pdpi bench runs both ends of the window in one transfer deck a seed, which saves one lead and one operating point a pair | about 4 min |
+| the pdpi bench runs both ends of the window in one transfer deck a seed, which saves one lead and one operating point a pair | about 4 min estimated, about 1 min from the time points of a trial, not kept |
 | the jitter estimate sweeps fewer words near the integers, where neighbours came within 0.06 ps at tt | about 3 min |
+
+The merged pdpi deck was tried with `signoff sim signoff/tonra.toml pdpi --corner C` at tt and ss (schematic, commit df44cb7 against commit 61b9766) and reverted in the next commit. The high end's operating point costs only about 1 s of CPU, and the turn between the two sweeps needs as many cycles as the lead that it replaces. With a turn of three cycles the first codes at the high end read up to 0.01 LSB off at tt. With four, every figure of the low end and every row's figure were unchanged, and the high end's matched INL moved by 0.0006 LSB at tt, but at ss its code 0 moved by 0.033 LSB and inl_rms_matched_hi_lsb went from 0.022 to 0.037 LSB. The merged deck writes 6,256 time points where the two decks wrote 6,319, which puts the saving near 1.5 s a seed pair, about 17 s a corner. That is inside the spread of whole-bench times on the shared machine, where the bench took 708 s before and 721 s after at tt and 656 s and 697 s at ss.
+
+The div bench offers no saving of this kind. Each of count_m8, count_m9 and count_m10 is the mean of the only two static cycles of its modulus at 4.8 GHz, the last edges that the skew figures use come 0.5 ns (4.8 GHz) and 0.4 ns (4.0 GHz) before the stop, and the step is already the one that the counts need (see the note on the run time of the divider and driver benches). The counter in the 4.8 GHz deck would carry its devices over 41 ns in place of 23 ns and load ck. Its run at tt on commit 61b9766 took 281 s (fast deck 148 s, slow 90 s, counter 27 s).
