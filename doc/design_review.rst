@@ -61,7 +61,7 @@ The plan was reviewed before design work by readers who had only the requirement
      - Sixteen kit flip-flops in WREG put about 850 FinFETs in the loop deck, 14 to 35 minutes a corner.
      - blocks CI time
      - WREG of hand-drawn TSPC flops, the deck near 600 FinFETs, the tt run timed first.
-     - Loop bench cpu_s and finfet_devices (813 with the tracking cell, above the 600 of the fix) in the notes on the run time of the transistor loop and of the CI run. The whole transistor loop took 37 to 46 CPU minutes a corner, so the loop bench now makes the two runs that serve in its place: a settling run with the behavioural oscillator and divider and ten reference cycles of the whole transistor deck from lock (rows ten_cycle_count and ten_cycle_correction, see the note on the two runs).
+     - Loop bench cpu_s and finfet_devices (858 with the tracking cell and the counter, above the 600 of the fix) in the notes on the run time of the transistor loop and of the CI run. The whole transistor loop took 37 to 46 CPU minutes a corner, so the loop bench now makes the two runs that serve in its place: a settling run with the behavioural oscillator and divider and the ten-cycle run of the whole transistor deck in the locked configuration (rows ten_cycle_count, ten_cycle_correction and, since R4-2, ten_cycle_agreement, see the note on the two runs).
    * - R2-1
      - Relock keeps the band. After a write of 9.6 while locked at 8.0, or heating, a reference loss leaves the loop in a band that cannot reach the target, until reset.
      - blocks relock and lock over temperature

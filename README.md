@@ -14,7 +14,7 @@ TONRA is a fractional-N ring PLL that clocks a 4.0 to 4.8 GS/s time-interleaved 
 
 ## Results
 
-Figures are from the CI run of `bash .ci/run` on a clean clone on 2026-12-21 (commit 5fe504f), which ran `signoff run signoff/tonra.toml` whole on schematics with the stated wire loads and junction areas and ended SIGNOFF OPEN, with every row that failed listed in `signoff/pending`. No layout exists, so no figure comes from an extracted layout. Model figures come from the event-driven model with its parameters fitted at the corner in the same bench run. The jitter is an estimate from simulated sensitivities and device noise (see the note on the jitter estimate). The loop rows come from the two runs that serve for the whole transistor loop (see the note on the two runs): the settling run, with the bias, detector, buffer and filter on transistors and the oscillator and divider behavioural and fitted in the same bench run, and ten reference cycles of the whole transistor deck started in lock. The spur rows come from the whole analog top on transistors, locked at each word.
+Figures are from the CI run of `bash .ci/run` on a clean clone on 2026-12-21 (commit 635941b), which ran `signoff run signoff/tonra.toml` whole on schematics with the stated wire loads and junction areas and ended SIGNOFF OPEN, with every row that failed listed in `signoff/pending`. No layout exists, so no figure comes from an extracted layout. Model figures come from the event-driven model with its parameters fitted at the corner in the same bench run. The jitter is an estimate from simulated sensitivities and device noise (see the note on the jitter estimate). The loop rows come from the two runs that serve for the whole transistor loop (see the note on the two runs): the settling run, with the bias, detector, buffer and filter on transistors and the oscillator and divider behavioural and fitted in the same bench run, and the ten-cycle run of the whole transistor deck (858 FinFETs) in the locked configuration, compared with the model from the same state. The spur rows come from the bias, detector, buffer and filter on transistors driven at each word's lock point over a whole modulator pattern, matched and under the worst-INL seed (see the note on the spur bench).
 
 | row | limit | tt | ss | ff | source | status |
 |---|---|---|---|---|---|---|
@@ -22,27 +22,27 @@ Figures are from the CI run of `bash .ci/run` on a clean clone on 2026-12-21 (co
 | range_high (GHz) | at least 4.8 | 5.632 | 5.007 | 6.214 | schematic, vco bench | met |
 | band_overlap (%) | at least 30 | 57.7 | 33.6 | 69.1 | schematic, vco bench | met |
 | pdpi_inl (LSB, worst of 10 seeds and both window ends) | at most 0.5 | 0.173 | 0.212 | 0.160 | schematic, pdpi bench | met |
-| spur_500m (dBc, worse of NFRAC 8.825 and 8.5) | at most -32 | -44.1 | -45.6 | -43.4 | schematic, spur bench, scaled to the largest oscillator gain in range | met |
-| spur_1g (dBc, same) | at most -32 | -48.2 | -54.9 | -42.0 | same | met |
+| spur_500m (dBc, worst of NFRAC 8.825 and 8.5, matched and worst-INL seed) | at most -32 | -53.1 | -59.4 | -47.8 | schematic, spur bench (detector and filter), scaled to the largest oscillator gain in range | met |
+| spur_1g (dBc, same) | at most -32 | -50.1 | -56.8 | -43.5 | same | met |
 | driver_edge (ps) | at most 25 | 11.2 | 19.4 | 6.7 | schematic, driver bench | met |
 | driver_duty (%) | 45 to 55 | 51.0 | 51.7 | 50.5 | schematic, driver bench | met |
-| bandwidth_low (MHz) | at least 18 | 21.4 | 21.0 | 22.3 | model, model bench | met |
-| bandwidth_high (MHz) | at most 32 | 28.7 | 25.7 | 24.4 | model, model bench | met |
-| phase_margin (deg) | at least 55 | 62.2 | 60.6 | 62.2 | model, model bench | met |
-| cold_start (us) | at most 2.0 | 1.68 | 1.80 | 1.65 | model, model bench | met |
-| relock (ns) | at most 400 | 293 | 337 | 241 | model, model bench | met |
-| jitter (ps rms, estimate) | at most 5.0 | 3.28 | 2.60 | 3.21 | model, model bench (estimate) | met |
-| jitter_stretch (ps rms, estimate) | at most 3.5 | 3.28 | 2.60 | 3.21 | same | met |
-| lock_tt (kHz) | at most 500 | 29.6 | | | schematic with behavioural oscillator and divider, loop bench settling run | met |
-| lock (kHz) | at most 500 | 29.6 | 23.3 | 33.8 | same | met |
-| lock_phase (ps) | at most 30 | 13.3 | 14.3 | 14.0 | same | met |
-| model_agreement (%) | at most 20 | 5.17 | 5.60 | 5.99 | model against the settling run, 100 ps step from lock | met |
-| power_analog (mW) | at most 32 | 3.26 | | | schematic, loop bench ten-cycle run (every block on transistors) | met |
-| logic_bench, logic_cases, logic_reset | 0 failures, at least 6 cases, 0 unknowns | 0, 20, 0 | | | logic bench around the model, Icarus reset test | met |
+| bandwidth_low (MHz) | at least 18 | 21.1 | 21.2 | 22.4 | model, model bench | met |
+| bandwidth_high (MHz) | at most 32 | 28.9 | 25.8 | 23.9 | model, model bench | met |
+| phase_margin (deg) | at least 55 | 62.1 | 60.5 | 62.3 | model, model bench | met |
+| cold_start (us) | at most 2.0 | 1.67 | 1.74 | 1.65 | model, model bench | met |
+| relock (ns) | at most 400 | 293 | 335 | 241 | model, model bench | met |
+| jitter (ps rms, estimate) | at most 5.0 | 3.29 | 2.56 | 3.21 | model, model bench (estimate) | met |
+| jitter_stretch (ps rms, estimate) | at most 3.5 | 3.29 | 2.56 | 3.21 | same | met |
+| lock_tt (kHz) | at most 500 | 40.8 | | | schematic with behavioural oscillator and divider, loop bench settling run | met |
+| lock (kHz) | at most 500 | 40.8 | 37.5 | 76.0 | same | met |
+| lock_phase (ps) | at most 30 | 13.7 | 14.7 | 14.1 | same | met |
+| model_agreement (%) | at most 20 | 5.28 | 6.03 | 6.90 | model against the settling run, 100 ps step from lock | met |
+| power_analog (mW) | at most 32 | 3.26 | | | schematic, loop bench ten-cycle run (every block on transistors), over the ten cycles after the step | met |
+| logic_bench, logic_cases, logic_reset | 0 failures, at least 6 cases, 0 unknowns | 0, 23, 0 | | | logic bench around the model, Icarus reset test | met |
 | flow_setup, flow_hold, flow_drc, power_logic | slack at least 0, 0 violations, at most 32 mW | | | | | pending: the flow script is not built yet |
 | ip_power_mw (goal) | at most 32 | | | | | pending: needs power_logic |
 
-The model bench sweeps the calibrated loop over NFRAC 8.0, 8.5, 8.825, 9.0, 9.6 and the vpre word of every band in range, each at its lock point and at both ends of the usable window, and its jitter estimate over 13 words from 8.0 to 9.6 (8.0005, 8.01, 8.99 and 9.01 among them) with each fixed seed's INL table and both signs of the 2 ps skew bound. The loop bench runs at NFRAC 8.825 in the band and gain code that the model's cold start picks (10 and 1 at tt, 13 and 3 at ss, 5 and 0 at ff), and measures lock over the last 40 reference cycles of the settling run, which ends 240 to 300 ns after a 100 ps step taken from lock. The INL is taken at both ends of the usable window (0.223 and 0.477 V at tt and ss, 0.232 and 0.468 V at ff) under each of 10 fixed seeds. The spur bench runs NFRAC 8.825 and 8.5, the word whose high time lies furthest from half a reference period.
+The model bench sweeps the calibrated loop over NFRAC 8.0, 8.5, 8.825, 9.0, 9.6 and the vpre word of every band in range, each at its lock point and at both ends of the usable window, and its jitter estimate over 13 words from 8.0 to 9.6 (8.0005, 8.01, 8.99 and 9.01 among them) with each fixed seed's INL table and both signs of the 2 ps skew bound. The loop bench runs at NFRAC 8.825 in the band and gain code that the logic's band search and calibration rule picks from the bench's own scan of the bands (10 and 1 at tt, 13 and 4 at ss, 5 and 0 at ff), and measures lock over the last 40 reference cycles of the settling run, which ends 240 to 300 ns after a 100 ps step taken from lock. The ten-cycle run settles ten cycles, takes a baseline of five and the same 100 ps step, and the model runs the same cycles from the same band, gain code, C1, vctrl and modulator state. The INL is taken at both ends of the usable window (0.223 and 0.477 V at tt and ss, 0.232 and 0.468 V at ff) under each of 10 fixed seeds. The spur bench runs NFRAC 8.825 over its whole 40-cycle pattern and 8.5, the word whose high time lies furthest from half a reference period, over four patterns of two cycles.
 
 Project rows, all met at every corner they carry in the same run:
 
@@ -61,14 +61,17 @@ Project rows, all met at every corner they carry in the same run:
 | lock_over_temperature (mV, with the tracking path) | at least 0 | 123.6 | 110.6 | 95.2 | |
 | lock_over_temperature_seeds (mV, less the tracking cell's worst offset under the fixed seeds) | at least 0 | 91.7 | 78.2 | 64.1 | |
 | track_unity (kHz) | at most 200 | 86.1 | 65.0 | 121.6 | |
-| ten_cycle_count (periods against 10 x NFRAC) | -1 to 1 | -0.25 | -0.25 | -0.25 | |
-| ten_cycle_correction (% of the first cycle's error) | at least 0 | 129.2 | 115.2 | 109.8 | |
+| ten_cycle_count (periods against 10 x NFRAC) | -1 to 1 | 0.75 | 0.75 | 0.75 | |
+| ten_cycle_correction (% of the step) | at least 0 | 97.3 | 109.9 | 103.2 | |
+| ten_cycle_agreement (largest per-cycle gap against the model, % of the step, design review R4-2) | at most 20 | 7.50 | 7.91 | 11.46 | |
+| ten_cycle_step (first cycle's error after the step, ps) | 85 to 115 | 105.1 | 104.0 | 102.2 | |
+| ten_cycle_bypass (gate of the oscillator's gate-filter bypass at the first reference edge, V) | at most 0.07 | 1.9e-7 | 1.7e-5 | 1.6e-8 | |
 
-Every row also holds at twice the stated wire loads (see the report on wire loads). A second CI run on commit ef793f1, whose benches differ only in where five shell helpers are defined, printed the same figures and took 202.4 CPU minutes and 34.3 minutes of wall time on 8 cores, about 101 minutes on a 2-core machine (see the note on the run time of the CI run). Every block's shortest bench was also run once at the four corner crossings outside CI (see the note on the corner crossings). The oscillator fails there at ff with the passives at +20 %, which stays listed.
+Every row that existed on commit 8a91b21 also held at twice the stated wire loads (see the report on wire loads). The ten-cycle rows and the spur rows of the present spur bench have not been run at twice the wire loads yet, which stays listed. The CI run took 178.2 CPU minutes and 31.3 minutes of wall time on 8 cores, about 89 minutes on a 2-core machine (see the note on the run time of the CI run). Every block's shortest bench was also run once at the four corner crossings outside CI (see the note on the corner crossings). The oscillator fails there at ff with the passives at +20 %, lock_over_temperature at ss with the passives at -20 %, and the PD-PI's INL rms at three crossings and its INL at ff with the passives at +20 %, which all stay listed.
 
 ## Using it
 
-The commands below do all the set-up on a fresh machine of this project's kind (Debian with ngspice 45, Icarus Verilog, Verilator, the ASAP7 kit under `PDK_ROOT` and the `signoff` command installed). The first fits every block at one corner and runs the loop's two runs there (the settling run with the behavioural oscillator and divider, and ten reference cycles of the whole transistor deck), the second fits every block at a corner and runs the event-driven model through one event, and the third runs every test. Before it builds, the first command installs whichever Debian packages of `packages.txt` are missing (CMake, g++, FFTW, Python 3 with matplotlib and a few shell tools), which needs root, and every target that builds does the same.
+The commands below do all the set-up on a fresh machine of this project's kind (Debian with ngspice 45, Icarus Verilog, Verilator, the ASAP7 kit under `PDK_ROOT` and the `signoff` command installed). The first fits what the loop's two runs need at one corner (the static blocks, a scan of the bands around the target, the lock point's band, the divider and the detector's transfer) and runs them there (the settling run with the behavioural oscillator and divider, and the ten-cycle run of the whole transistor deck, each against the model), the second fits every block at a corner and runs the event-driven model through one event, and the third runs every test. Before it builds, the first command installs whichever Debian packages of `packages.txt` are missing (CMake, g++, FFTW, Python 3 with matplotlib and a few shell tools), which needs root, and every target that builds does the same.
 
 ```
 make loop CORNER=tt NFRAC=8.825
@@ -76,7 +79,7 @@ make model CORNER=tt NFRAC=8.825 EVENT=refloss:20
 bash .ci/run
 ```
 
-`bash .ci/run` installs the Debian packages the build uses and calls `make test`, which builds the measurement library, the model around the Verilated logic and the tools from source, runs `ctest`, then runs `signoff run signoff/tonra.toml` whole and prints `signoff/pending`. `EVENT` takes coldstart, refloss:N, step:PS and nfrac:VALUE. Other targets are `make bench BLOCK=vco CORNER=ss` (blocks vco, div, pdpi and driver), `make -j 2 crossings BLOCK=pdpi` (one bench at the four corner crossings, two at a time, into build/crossings), `make wires` (every bench at twice the stated wire loads, which writes the table of the report on wire loads into build/wires/table.md), `make build` and `make ctest`. A wrong `CORNER`, an `NFRAC` outside 8.0 to 9.6, an unknown `EVENT` or an unknown `BLOCK` stops with a message before any simulation.
+`bash .ci/run` installs the Debian packages the build uses and calls `make test`, which builds the measurement library, the model around the Verilated logic and the tools from source, runs `ctest`, then runs `signoff run signoff/tonra.toml` whole and prints `signoff/pending`. `EVENT` takes coldstart, refloss:N, step:PS and nfrac:VALUE. Other targets are `make bench BLOCK=vco CORNER=ss` (blocks vco, div, pdpi and driver), `make -j 2 crossings BLOCK=pdpi` (one bench at the four corner crossings, two at a time, into build/crossings), `make noise-words CORNER=tt` (the jitter estimate's sensitivity and noise decks at the lock point of every word of a grid), `make spur-cross CORNER=ff` (the spur bench's cross-check on the whole analog top), `make wires` (every bench at twice the stated wire loads, which writes the table of the report on wire loads into build/wires/table.md), `make build` and `make ctest`. A wrong `CORNER`, an `NFRAC` outside 8.0 to 9.6, an unknown `EVENT` or an unknown `BLOCK` stops with a message before any simulation.
 
 ## Sign-off
 
@@ -89,7 +92,7 @@ The project needs `signoff`, the sign-off command installed on this machine kind
 | `circuits/` | one SPICE subcircuit a block (vco, vco_buf, div, fcnt, wreg, pdpi, ugbuf, lpf, bias, drv, track), `tonra.sp` wiring them with their wire loads, and `behavioural/` models of the oscillator, divider and detector |
 | `rtl/` | synthesisable SystemVerilog of the logic, top `tonra_logic`: sequencer, band search, gain calibration, lock detector, reference watchdog, register block and modulator (see `doc/logic.md`) |
 | `model/` | the event-driven C++17 model around the Verilated logic, its command `tonra-model` (which also does the model bench's fit arithmetic) and the self-checking logic bench (see `doc/model.md`) |
-| `benches/` | POSIX shell benches run by `signoff`: the block benches, the spur bench on the whole analog top, `model.sh` (block fits, which the model and loop benches share, the model's figures with the jitter estimate of `noise.sh`, and the loop's two runs with the comparison), the logic bench, and the d_cosim wrappers of the modulator and of the settling run's phase-domain divider |
+| `benches/` | POSIX shell benches run by `signoff`: the block benches, the spur bench on the detector and filter, `model.sh` (the model bench's fits, figures and the jitter estimate of `noise.sh`, and the loop bench's own fits, two runs and comparisons), the logic bench, `common.sh` and `lock.sh` (the functions that put the analog top at a lock point), `decks/` (deck fragments that several benches include: the ring with its loads, the static blocks at dc), and the d_cosim wrappers of the modulator and of the settling run's phase-domain divider |
 | `src/`, `tools/` | the C++17 measurement library and `tonra-meas`, which every bench uses for edges, periods, frequency and phase error, traces and power |
 | `tests/` | ctest unit tests of the measurement code and the model, the logic's self-checking Icarus benches, the behavioural loop test, and their inputs in `tests/cases/` |
 | `doc/` | the logic and model manuals, the design review table (`doc/design_review.rst`) and notes on design failures, corner crossings and run times (`doc/notes/`) |

@@ -29,3 +29,5 @@ The first phase error was 336 ps instead of 100 ps. The bias starts from zero an
 ## Attempt 4
 
 The loop bench now makes two runs in place of the whole transistor loop (see the note on the two runs). The settling run starts from an operating point at the fitted table's vctrl, locks for 60 cycles, takes a 100 ps step and runs until settled. In the CI run of 2026-12-20 on commit c8a53a9 it read 20.2 kHz and 14.0 ps at ss (band 13, gain code 3), with the step settled 340 ns after it, and the ten cycles of the whole transistor deck corrected 89.6 % of their first phase error.
+
+The loop bench has since stopped taking the model bench's fits. It makes its own and picks the band and gain code by the logic's rule from its own scan of the bands (see the note on the fits of the model and loop benches).

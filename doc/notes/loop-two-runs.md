@@ -38,7 +38,27 @@ The model runs from the same band, gain code, C1 and vctrl, locks at fixed codes
 
 ## Figures
 
-FIGURES
+The figures come from the CI run of commit 635941b on 2026-12-21 (`bash .ci/run` on a clean clone, schematic, NFRAC 8.825).
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| bands scanned, band, gain code | 3, 10, 1 | 6, 13, 4 | 4, 5, 0 |
+| freq_error_khz, last 40 cycles of the settling run | 40.8 | 37.5 | 76.0 |
+| phase_error_ps | 13.7 | 14.7 | 14.1 |
+| phase_offset_ps (the locked phase against quadrature) | -88.2 | -49.9 | -92.8 |
+| settle_ns after the step | 280 | 260 | 240 |
+| agreement_pct (settling run) | 5.28 | 6.03 | 6.90 |
+| locked C1 (V) | 0.3838 | 0.3399 | 0.3518 |
+| ten_ramp_v, ten_bypass_gate_v | 0.700, 1.9e-7 | 0.665, 1.7e-5 | 0.735, 1.6e-8 |
+| FBC edges before the step (the model's lock cycles) | 19 | 19 | 19 |
+| ten_step_ps | 105.1 | 104.0 | 102.2 |
+| ten_agreement_pct, at cycle (of the 15 from the baseline) | 7.50, 14 | 7.91, 11 | 11.46, 14 |
+| ten_count (10 x NFRAC = 88.25), ten_count_error | 89, 0.75 | 89, 0.75 | 89, 0.75 |
+| ten_correction_pct | 97.3 | 109.9 | 103.2 |
+| power_mw over the ten cycles | 3.26 | 2.80 | 4.17 |
+| bench CPU (cpu_s), with its own fits | 18.0 min | 15.8 min | 18.9 min |
+
+Of the bench's CPU at tt, the ten-cycle run takes about 11 minutes and the settling run about 4 (from the files' times of a single run at tt earlier the same day, with the same decks but for the counter's start).
 
 ## History
 
