@@ -38,6 +38,22 @@ ring_ic() {
     printf 'v(%sxbuf.xp)=%s v(%sxbuf.xn)=0' "$1" "$VDD" "$1"
 }
 
+# state_lines FILE PATTERN LEAST: .ic lines of the last row of a wrdata FILE for every node whose
+# name matches PATTERN, less the devices' own inner nodes, which cannot be set; fails with fewer
+# than LEAST
+state_lines() {
+    awk -v keep="$2" -v least="$3" 'NR == 1 { for (j = 1; j <= NF; j++) name[j] = $j; next }
+        { for (j = 1; j <= NF; j++) value[j] = $j }
+        END {
+            for (j = 2; j in name; j++)
+                if (name[j] !~ /#/ && name[j] !~ /^n\./ && name[j] ~ keep) {
+                    printf "+ v(%s)=%s\n", name[j], value[j]
+                    count++
+                }
+            if (count < least) exit 1
+        }' "$1"
+}
+
 # ring_driven BAND PWL: the ring of benches/decks/ring.sp in BAND with vbpv held at VBPV and
 # vctrl from the points PWL behind 100 ohm. The ring sees the bias only as vbpv's dc level
 # through a pass gate; with the whole bias in the deck the frequencies agreed within 5e-6 and
@@ -101,21 +117,9 @@ DECK
     meas span "$SIGNOFF_DIR/$name.txt" --to "$stop" > /dev/null
     echo "$up_at $down_at $stop" > "$SIGNOFF_DIR/$name.steps.txt"
 
-    # the running ring's node voltages at the end of the vpre window; inner nodes of the
-    # devices cannot be set
-    awk 'NR == 1 { for (j = 1; j <= NF; j++) name[j] = $j; next }
-        { for (j = 1; j <= NF; j++) value[j] = $j }
-        END {
-            for (j = 2; j in name; j++) {
-                node = name[j]
-                if (node ~ /#/ || node ~ /^n\./) continue
-                if (node ~ /^(xvco|xbuf|xdrv)\./ || node == "outp" || node == "outn" || node == "ck" || node == "ckb" || node == "ckout") {
-                    printf "+ v(%s)=%s\n", node, value[j]
-                    count++
-                }
-            }
-            if (count < 20) exit 1
-        }' "$SIGNOFF_DIR/$name.state.txt" > "$SIGNOFF_DIR/$name.ic.txt" || die "no ring state in $name"
+    # the running ring's node voltages at the end of the vpre window
+    state_lines "$SIGNOFF_DIR/$name.state.txt" '^(xvco|xbuf|xdrv)\.|^(outp|outn|ck|ckb|ckout)$' 20 \
+        > "$SIGNOFF_DIR/$name.ic.txt" || die "no ring state in $name"
     rm -f "$SIGNOFF_DIR/$name.state.txt"
     set -- $point_at
     for vctrl in "$VPRE" "$UP" "$DOWN"; do
@@ -270,23 +274,15 @@ set wr_singlescale
 set wr_vecnames
 run
 wrdata counter.txt all
+wrdata counter_ck.txt v(ck)
 .endc
 .end
 DECK
     run_spice counter.sp
-    awk 'NR == 1 { for (j = 1; j <= NF; j++) name[j] = $j; next }
-        { for (j = 1; j <= NF; j++) value[j] = $j; last = $1 }
-        END {
-            if (last < 2.9e-9) exit 1
-            for (j = 2; j in name; j++) {
-                node = name[j]
-                if (node ~ /#/ || node ~ /^n\./) continue
-                if (node ~ /^xcnt\./) { printf "+ v(xtonra.%s)=%s\n", node, value[j]; count++ }
-                if (node ~ /^q[0-9]$/) { printf "+ v(%s)=%s\n", node, value[j]; count++ }
-            }
-            if (count < 40) exit 1
-        }' "$SIGNOFF_DIR/counter.txt" > "$SIGNOFF_DIR/counter.ic.txt" \
+    meas span "$SIGNOFF_DIR/counter_ck.txt" --to 2.9e-9 > /dev/null
+    state_lines "$SIGNOFF_DIR/counter.txt" '^xcnt\.|^q[0-9]$' 40 > "$SIGNOFF_DIR/counter.state.txt" \
         || die "no counter state (see $SIGNOFF_DIR/counter.log)"
+    sed 's/v(xcnt\./v(xtonra.xcnt./' "$SIGNOFF_DIR/counter.state.txt" > "$SIGNOFF_DIR/counter.ic.txt"
 }
 
 # last_feedback: control lines that read the last FBA edge of the whole top so far (fba_last) and
@@ -312,8 +308,7 @@ modulator_vvp() {
 
 # top_deck NAME WORD BAND GAIN VCTRL [REF]: the whole analog top at a lock point with the
 # modulator in d_cosim and the reference's first edge at REF seconds (0.25 ns), to stdout up to
-# its analysis. The operating
-# point holds C1 and vctrl at VCTRL, the ring, its buffer and the driver where the band's scan
+# its analysis. The operating point holds C1 and vctrl at VCTRL, the ring, its buffer and the driver where the band's scan
 # found them running at vpre, the static blocks at static_op's point, and the dynamic cells'
 # inner nodes. Needs bandNN.ic.txt, NAME.ic.txt, held.txt and logic.vvp.
 top_deck() {

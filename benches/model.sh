@@ -411,10 +411,8 @@ if [ "$MODE" = model ]; then
     exit 0
 fi
 
-# vctrl for the target in the lock point's band from its fitted points
-preset=$("$MODEL" preset --bands "$table" --target "$TARGET" --band "$BAND") \
-    || die "band $BAND does not reach $TARGET Hz inside the usable window"
-VCTRL=$(echo "$preset" | figure vctrl)
+# vctrl for the target in the lock point's band, where the divider ran
+VCTRL=$DIV_VCTRL
 echo "band = $BAND"
 echo "gain_code = $GAIN"
 echo "preset_vctrl_v = $VCTRL"

@@ -625,14 +625,10 @@ int correction_command(int argc, char** argv)
     const double cycles = options.value("cycles");
     if (cycles != std::floor(cycles) || cycles < 2 || cycles > 1e6)
         throw std::invalid_argument("--cycles must be a whole number from 2 on");
-    double baseline = 0;
-    if (options.named.count("baseline") != 0) {
-        baseline = options.value("baseline");
-        if (baseline != std::floor(baseline) || baseline < 1 || baseline > 1e6)
-            throw std::invalid_argument("--baseline must be a whole number from 1 on");
-    }
-    std::printf("correction_pct = %.2f\n", correction_percent(options.positional[0], static_cast<long>(cycles),
-                                                              static_cast<long>(baseline)));
+    const long baseline =
+        options.named.count("baseline") != 0 ? whole(options.text("baseline"), "--baseline", 1, 1000000) : 0;
+    std::printf("correction_pct = %.2f\n",
+                correction_percent(options.positional[0], static_cast<long>(cycles), baseline));
     return 0;
 }
 
