@@ -11,8 +11,11 @@ BLOCKS := vco div pdpi driver
 CONFIG := signoff/tonra.toml
 BUILD := build
 JOBS ?= $(shell nproc)
+FLOW_RUN ?= $(BUILD)/flow
+FLOW_CORES ?= 2
+PYTHON_EXE ?= python3
 
-.PHONY: all packages build check-corner check-nfrac check-block check-event loop model noise-words bench crossings spur-cross wires test ctest clean
+.PHONY: all packages build check-corner check-nfrac check-block check-event loop model noise-words bench crossings spur-cross wires flow layout-plot test ctest clean
 
 all: build
 
@@ -87,6 +90,13 @@ wires: build
 	python3 scripts/wire_loads.py --stated $(STATED) \
 	    --stated-run "$(STATED_RUN)" --doubled $(BUILD)/wires/first/spec/values.csv \
 	    $(BUILD)/wires/rest/spec/values.csv --doubled-run "$(DOUBLED_RUN)" > $(BUILD)/wires/table.md
+
+# the logic through the stock OpenROAD flow into FLOW_RUN, and the PNG of its routed layout
+flow:
+	NUM_CORES=$(FLOW_CORES) sh flow/flow.sh $(FLOW_RUN)
+
+layout-plot:
+	$(PYTHON_EXE) flow/layout_png.py $(FLOW_RUN) doc/plots/logic_layout.png
 
 ctest: build
 	ctest --test-dir $(BUILD) --output-on-failure

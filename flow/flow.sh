@@ -1,0 +1,62 @@
+#!/bin/sh
+# tonra_logic through the stock OpenROAD flow on asap7, timed after routing at the flow's
+# slow and fast corners, power at tt
+# usage: sh flow/flow.sh [RUN_FOLDER]   (default $SIGNOFF_DIR; NUM_CORES, default 2)
+set -eu
+. benches/common.sh
+
+SIGNOFF_DIR=${1:-${SIGNOFF_DIR:-}}
+[ -n "$SIGNOFF_DIR" ] || die "give a run folder or set SIGNOFF_DIR"
+mkdir -p "$SIGNOFF_DIR"
+SIGNOFF_DIR=$(cd "$SIGNOFF_DIR" && pwd)
+[ -n "${FLOW_HOME:-}" ] && [ -f "$FLOW_HOME/Makefile" ] || die "FLOW_HOME is not set or has no Makefile"
+for tool in openroad yosys tclsh make; do
+    command -v $tool > /dev/null || die "$tool is not installed"
+done
+ROOT=$(pwd)
+FLOW="$ROOT/flow"
+RUN="$SIGNOFF_DIR/orfs"
+CORES=${NUM_CORES:-2}
+rm -rf "$RUN"
+mkdir -p "$RUN"
+
+orfs() {
+    (cd "$RUN" && make -s -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$FLOW/config.mk" \
+        WORK_HOME="$RUN" NUM_CORES="$CORES" "$@")
+}
+
+# the logic's outputs must fit the analog top's weight register and divider
+if [ -n "${SIGNOFF_NETLIST:-}" ]; then
+    [ -f "$SIGNOFF_NETLIST" ] || die "SIGNOFF_NETLIST $SIGNOFF_NETLIST is missing"
+    ports=$(awk 'tolower($1) == ".subckt" && ($2 == "wreg" || $2 == "div") {
+        for (i = 3; i <= NF; i++) if ($i ~ /^(d|mod|half)[0-9]+$/) { sub(/[0-9]+$/, "", $i); n[$i]++ } }
+        END { printf "%d %d %d", n["d"], n["mod"], n["half"] }' "$SIGNOFF_NETLIST")
+    [ "$ports" = "16 2 4" ] || die "wreg and div in $SIGNOFF_NETLIST take $ports weight, mod and half lines, the logic drives 16 2 4"
+fi
+
+orfs > "$SIGNOFF_DIR/orfs.log" 2>&1 || die "the flow stopped (see $SIGNOFF_DIR/orfs.log)"
+RESULTS="$RUN/results/asap7/tonra_logic/base"
+for file in 6_final.odb 6_final.spef 6_final.gds; do
+    [ -f "$RESULTS/$file" ] || die "the flow left no $file"
+done
+
+# one corner's liberty in each session
+libraries() {
+    orfs "print-$1" | sed -n "s/^$1: //p"
+}
+measure() {
+    FLOW_MODE=$1 FLOW_LIBS=$(libraries "$2") FLOW_ODB="$RESULTS/6_final.odb" \
+        FLOW_SPEF="$RESULTS/6_final.spef" FLOW_SDC="$FLOW/tonra_logic.sdc" \
+        openroad -no_init -no_splash -threads "$CORES" -exit "$FLOW/measure.tcl" \
+        > "$SIGNOFF_DIR/$3.txt" 2>&1 || die "the $3 measurement failed (see $SIGNOFF_DIR/$3.txt)"
+}
+measure timing WC_NLDM_LIB_FILES slow
+measure timing BC_NLDM_LIB_FILES fast
+measure power TC_NLDM_LIB_FILES typical
+
+tclsh "$FLOW/figures.tcl" "$SIGNOFF_DIR/slow.txt" "$SIGNOFF_DIR/fast.txt" "$SIGNOFF_DIR/typical.txt" \
+    "$RUN/logs/asap7/tonra_logic/base/5_2_route.log" "$RUN/reports/asap7/tonra_logic/base/5_route_drc.rpt" \
+    > "$SIGNOFF_DIR/figures.txt" || die "the flow's figures could not be read"
+cat "$SIGNOFF_DIR/figures.txt"
+children_cpu > "$SIGNOFF_DIR/cpu.txt"
+echo "flow.cpu_s = $(cat "$SIGNOFF_DIR/cpu.txt")"
