@@ -20,7 +20,7 @@ word() {
 slow=$cases/flow_slow.txt
 fast=$cases/flow_fast.txt
 typical=$cases/flow_typical.txt
-clean_log=$cases/flow_route_clean.log
+clean_log=$cases/flow_route_clean_log.txt
 clean_report=$cases/flow_route_clean.rpt
 
 # slow has the worse setup and fast the worse hold, in either order
@@ -46,10 +46,10 @@ for order in "$slow $cases/flow_fast_unclocked.txt" "$cases/flow_fast_unclocked.
 done
 
 # the router's last iteration, listed in its report
-expect 0 "$slow" "$fast" "$typical" "$cases/flow_route_two.log" "$cases/flow_route_two.rpt"
+expect 0 "$slow" "$fast" "$typical" "$cases/flow_route_two_log.txt" "$cases/flow_route_two.rpt"
 word flow.route_violations 2
-expect 1 "$slow" "$fast" "$typical" "$cases/flow_route_two.log" "$clean_report"
-expect 1 "$slow" "$fast" "$typical" "$cases/flow_route_garbled.log" "$clean_report"
+expect 1 "$slow" "$fast" "$typical" "$cases/flow_route_two_log.txt" "$clean_report"
+expect 1 "$slow" "$fast" "$typical" "$cases/flow_route_garbled_log.txt" "$clean_report"
 expect 1 "$slow" "$fast" "$typical" "$clean_log" "$cases/missing.rpt"
 
 # missing, garbled or unconstrained measurements
