@@ -12,11 +12,6 @@ tool=figures
 
 . "$root/tests/unit/tool_checks.sh"
 
-word() {
-    value=$(printf '%s\n' "$out" | sed -n "s/^$1 = //p")
-    [ "$value" = "$2" ] || fail "$1 = '$value', expected $2"
-}
-
 slow=$cases/flow_slow.txt
 fast=$cases/flow_fast.txt
 typical=$cases/flow_typical.txt

@@ -7,12 +7,6 @@ failures=0
 
 . "$(dirname "$0")/tool_checks.sh"
 
-# word NAME EXPECTED: checks the line 'NAME = word' of the last run
-word() {
-    value=$(printf '%s\n' "$out" | sed -n "s/^$1 = //p")
-    [ "$value" = "$2" ] || fail "$1 = '$value', expected $2"
-}
-
 bow=$cases/inl_bow.txt
 falling=$cases/inl_falling.txt
 bump=$cases/inl_bump.txt

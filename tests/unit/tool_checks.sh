@@ -27,3 +27,9 @@ near() {
         'BEGIN { d = value - expected; if (d < 0) d = -d; exit !(d <= tolerance) }' ||
         fail "$1 = $value, expected $2"
 }
+
+# word NAME EXPECTED: checks the line 'NAME = word' of the last run
+word() {
+    value=$(printf '%s\n' "$out" | sed -n "s/^$1 = //p")
+    [ "$value" = "$2" ] || fail "$1 = '$value', expected $2"
+}
