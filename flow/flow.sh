@@ -20,6 +20,11 @@ CORES=${NUM_CORES:-2}
 rm -rf "$RUN"
 mkdir -p "$RUN"
 
+# the run, for the layout plot's note
+commit=$(git rev-parse --short HEAD 2> /dev/null || echo unknown)
+[ -z "$(git status --porcelain 2> /dev/null)" ] || commit="$commit with local changes"
+echo "flow/flow.sh in $SIGNOFF_DIR, NUM_CORES=$CORES, commit $commit, $(date -u +%Y-%m-%d)" > "$SIGNOFF_DIR/run.txt"
+
 orfs() {
     (cd "$RUN" && make -s -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$FLOW/config.mk" \
         WORK_HOME="$RUN" NUM_CORES="$CORES" "$@")
