@@ -97,10 +97,10 @@ if { $power <= 0 } {
   fail "$typical_path: no power"
 }
 
-puts [format "flow.setup_slack_ns = %.4f" $setup]
-puts [format "flow.hold_slack_ns = %.4f" $hold]
-puts "flow.route_violations = $violations"
-puts "flow.unclocked_registers = $unclocked"
-puts [format "flow.power_mw = %.4f" $power]
-puts [format "flow.area_um2 = %.2f" [dict get $typical area_um2]]
-puts [format "flow.core_area_um2 = %.2f" [dict get $typical core_area_um2]]
+puts [format "setup_slack_ns = %.4f" $setup]
+puts [format "hold_slack_ns = %.4f" $hold]
+puts "route_violations = $violations"
+puts "unclocked_registers = $unclocked"
+puts [format "power_mw = %.4f" $power]
+puts [format "area_um2 = %.2f" [dict get $typical area_um2]]
+puts [format "core_area_um2 = %.2f" [dict get $typical core_area_um2]]

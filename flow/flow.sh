@@ -64,4 +64,4 @@ tclsh "$FLOW/figures.tcl" "$SIGNOFF_DIR/slow.txt" "$SIGNOFF_DIR/fast.txt" "$SIGN
     > "$SIGNOFF_DIR/figures.txt" || die "the flow's figures could not be read"
 cat "$SIGNOFF_DIR/figures.txt"
 children_cpu > "$SIGNOFF_DIR/cpu.txt"
-echo "flow.cpu_s = $(cat "$SIGNOFF_DIR/cpu.txt")"
+echo "cpu_s = $(cat "$SIGNOFF_DIR/cpu.txt")"

@@ -22,27 +22,27 @@ clean_report=$cases/flow_route_clean.rpt
 for order in "$slow $fast" "$fast $slow"; do
     # shellcheck disable=SC2086
     expect 0 $order "$typical" "$clean_log" "$clean_report"
-    near flow.setup_slack_ns 0.1205 1e-6
-    near flow.hold_slack_ns 0.0085 1e-6
-    word flow.route_violations 0
-    word flow.unclocked_registers 0
-    near flow.power_mw 0.386 1e-6
-    near flow.area_um2 545.12 0.01
-    near flow.core_area_um2 1180.5 0.01
+    near setup_slack_ns 0.1205 1e-6
+    near hold_slack_ns 0.0085 1e-6
+    word route_violations 0
+    word unclocked_registers 0
+    near power_mw 0.386 1e-6
+    near area_um2 545.12 0.01
+    near core_area_um2 1180.5 0.01
 done
 
 # a negative slack and unclocked registers at one corner, in either order
 for order in "$slow $cases/flow_fast_unclocked.txt" "$cases/flow_fast_unclocked.txt $slow"; do
     # shellcheck disable=SC2086
     expect 0 $order "$typical" "$clean_log" "$clean_report"
-    near flow.setup_slack_ns -0.0145 1e-6
-    near flow.hold_slack_ns 0.0315 1e-6
-    word flow.unclocked_registers 66
+    near setup_slack_ns -0.0145 1e-6
+    near hold_slack_ns 0.0315 1e-6
+    word unclocked_registers 66
 done
 
 # the router's last iteration, listed in its report
 expect 0 "$slow" "$fast" "$typical" "$cases/flow_route_two_log.txt" "$cases/flow_route_two.rpt"
-word flow.route_violations 2
+word route_violations 2
 expect 1 "$slow" "$fast" "$typical" "$cases/flow_route_two_log.txt" "$clean_report"
 expect 1 "$slow" "$fast" "$typical" "$cases/flow_route_garbled_log.txt" "$clean_report"
 expect 1 "$slow" "$fast" "$typical" "$clean_log" "$cases/missing.rpt"
