@@ -79,7 +79,7 @@ make model CORNER=tt NFRAC=8.825 EVENT=refloss:20
 bash .ci/run
 ```
 
-`bash .ci/run` installs the Debian packages the build uses and calls `make test`, which builds the measurement library, the model around the Verilated logic and the tools from source, runs `ctest`, then runs `signoff run signoff/tonra.toml` whole and prints `signoff/pending`. `EVENT` takes coldstart, refloss:N, step:PS and nfrac:VALUE. Other targets are `make bench BLOCK=vco CORNER=ss` (blocks vco, div, pdpi and driver), `make -j 2 crossings BLOCK=pdpi` (one bench at the four corner crossings, two at a time, into build/crossings), `make noise-words CORNER=tt` (the jitter estimate's sensitivity and noise decks at the lock point of every word of a grid), `make spur-cross CORNER=ff` (the spur bench's cross-check on the whole analog top), `make wires` (every bench at twice the stated wire loads, which writes the table of the report on wire loads into build/wires/table.md), `make build` and `make ctest`. A wrong `CORNER`, an `NFRAC` outside 8.0 to 9.6, an unknown `EVENT` or an unknown `BLOCK` stops with a message before any simulation.
+`bash .ci/run` installs the Debian packages the build uses and calls `make test`, which builds the measurement library, the model around the Verilated logic and the tools from source, runs `ctest`, then runs `signoff run signoff/tonra.toml` whole and prints `signoff/pending`. `EVENT` takes coldstart, refloss:N, step:PS and nfrac:VALUE. Other targets are `make bench BLOCK=vco CORNER=ss` (blocks vco, div, pdpi and driver), `make -j 2 crossings BLOCK=pdpi` (one bench at the four corner crossings, two at a time, into build/crossings), `make noise-words CORNER=tt` (the jitter estimate's sensitivity and noise decks at the lock point of every word of a grid), `make spur-cross CORNER=ff` (the spur bench's cross-check on the whole analog top), `make wires` (every bench at twice the stated wire loads, which writes the table of the report on wire loads into build/wires/table.md), `make flow` (the logic through the stock OpenROAD flow into build/flow, see the flow manual), `make layout-plot` (the PNG of that run's routed layout), `make build` and `make ctest`. A wrong `CORNER`, an `NFRAC` outside 8.0 to 9.6, an unknown `EVENT` or an unknown `BLOCK` stops with a message before any simulation.
 
 ## Sign-off
 
@@ -90,6 +90,7 @@ The project needs `signoff`, the sign-off command installed on this machine kind
 | folder | contents |
 |---|---|
 | `circuits/` | one SPICE subcircuit a block (vco, vco_buf, div, fcnt, wreg, pdpi, ugbuf, lpf, bias, drv, track), `tonra.sp` wiring them with their wire loads, and `behavioural/` models of the oscillator, divider and detector |
+| `flow/` | the OpenROAD flow of the logic: its configuration, SDC, bench script, measurement and figure scripts, and the layout plot's script (see `doc/flow.md`) |
 | `rtl/` | synthesisable SystemVerilog of the logic, top `tonra_logic`: sequencer, band search, gain calibration, lock detector, reference watchdog, register block and modulator (see `doc/logic.md`) |
 | `model/` | the event-driven C++17 model around the Verilated logic, its command `tonra-model` (which also does the model bench's fit arithmetic) and the self-checking logic bench (see `doc/model.md`) |
 | `benches/` | POSIX shell benches run by `signoff`: the block benches, the spur bench on the detector and filter, `model.sh` (the model bench's fits, figures and the jitter estimate of `noise.sh`, and the loop bench's own fits, two runs and comparisons), the logic bench, `common.sh` and `lock.sh` (the functions that put the analog top at a lock point), `decks/` (deck fragments that several benches include: the ring with its loads, the static blocks at dc), and the d_cosim wrappers of the modulator and of the settling run's phase-domain divider |

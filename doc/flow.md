@@ -53,6 +53,26 @@ Combinational nets take the activity that OpenSTA propagates from these. No simu
 
 ## Results
 
-RUN_RESULTS
+The figures below come from `NUM_CORES=4 signoff sim signoff/tonra.toml flow --corner tt` at commit ee1d661 (2026-12-21), on the routed layout with the flow's own extraction. The run at NUM_CORES=2 under signoff at commit 194ea6d, whose flow files were the same, gave the same figures to the last digit (see the note on the run time of the flow bench).
+
+| figure | slow (SS, 0.63 V, 100 °C) | fast (FF, 0.77 V, 25 °C) | printed | row |
+|---|---|---|---|---|
+| setup slack (ns) | 0.0555 | 0.2390 | setup_slack_ns = 0.0555 | flow_setup, met |
+| hold slack (ns) | 0.0560 | 0.0257 | hold_slack_ns = 0.0257 | flow_hold, met |
+| router violations after the last iteration | | | route_violations = 0 | flow_drc, met |
+| registers that no clock reaches (of 384) | 0 | 0 | unclocked_registers = 0 | flow_clocked, met |
+| power at tt, locked at NFRAC 8.825 (mW, estimate) | | | power_mw = 0.590 | power_logic, met |
+| cell area without fillers and taps (um2) | | | area_um2 = 598.55 | |
+| core area (um2) | | | core_area_um2 = 1566.7 | |
+
+The power divides into 0.204 mW in the registers, 0.196 mW in the combinational cells and 0.190 mW in the two clock trees, with 0.4 uW of leakage. With the analog blocks' 3.26 mW at tt the IP draws 3.85 mW. The routed block is 36.4 um square. The detailed router ended clean after its fourth iteration (1014, 80, 23 and 0 violations).
+
+The run took 29.3 CPU minutes and 11.9 minutes of wall time at NUM_CORES=4, and the run at NUM_CORES=2 took 29.9 CPU minutes and 18.4 minutes, with other jobs on the machine. Both are over the flow's share of a CI run, and most of it is detailed routing (see the note on the run time of the flow bench).
+
+## Verification
+
+`tests/flow/figures_test.sh` (ctest flow_figures) feeds `flow/figures.tcl` known measurement files and router reports from `tests/cases/`. It checks the conversion to ns and mW, the worse corner of setup and hold with either corner worse and in either order, the count of unclocked registers, and the router's count against its report. A missing file, a garbled or missing line, a slack with no constrained path, a register count that differs between the corners, and a report that lists fewer violations than the log all make it fail.
+
+The fault `flow_fbc_port` (tests/faults/flow_fbc_port.patch) declares the fbc clock on a mistyped port, which leaves it virtual. Applied to a copy of commit 194ea6d and run by hand with NUM_CORES=2, the flow ran to the end with no tree on fbc and printed unclocked_registers = 81 (check_setup counts the same 81 clock pins), so flow_clocked fails. Its setup and hold slacks (0.0389 and 0.0196 ns) stayed positive, because the unclocked registers drop out of timing.
 
 The flow's `make lvs` fails as installed, so no LVS of the routed logic is claimed.

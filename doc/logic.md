@@ -207,7 +207,7 @@ The modulator reads NFRAC and pi_en from a copy in the register block. The copy 
 
 The flow must treat the copy, the count and refclk-as-data as timing exceptions (false paths into the FBC and refclk flops that sample them), and time everything else in its own clock.
 
-FBC runs at the band's frequency divided by the modulus while the loop is unlocked, up to 709 MHz at ff in band 15. The FBC logic is held but not gated until the loop is released. It stays clocked, so it must hold timing at the fastest FBC, taken as 750 MHz (1.33 ns). The FBC domain contains the synchronisers, a 4-bit watchdog counter, the phase sample and the modulator, whose longest paths are single 20-bit additions and a 20-bit comparison. The flow has not yet timed it. A rough synthesis outside the project (Yosys with the stock flow's Kogge-Stone carry map and its ABC speed script, ASAP7 RVT SS libraries, ideal clocks and no wire loads, 2026-12-20) gave 188 ps of setup slack on FBC at 1.333 ns and 555 ps on refclk at 2 ns, for about 450 um2 of cells.
+FBC runs at the band's frequency divided by the modulus while the loop is unlocked, up to 709 MHz at ff in band 15. The FBC logic is held but not gated until the loop is released. It stays clocked, so it must hold timing at the fastest FBC, taken as 750 MHz (1.33 ns). The FBC domain contains the synchronisers, a 4-bit watchdog counter, the phase sample and the modulator, whose longest paths are single 20-bit additions and a 20-bit comparison. After routing, the stock OpenROAD flow leaves 55 ps of setup slack at the slow corner and 26 ps of hold slack at the fast one, with a 5 % derate, over both clocks (see the flow manual). A rough synthesis outside the project (Yosys with the stock flow's Kogge-Stone carry map and its ABC speed script, ASAP7 RVT SS libraries, ideal clocks and no wire loads, 2026-12-20) gave 188 ps of setup slack on FBC at 1.333 ns and 555 ps on refclk at 2 ns, for about 450 um2 of cells.
 
 ## Verification
 
