@@ -1,6 +1,5 @@
 #!/bin/sh
-# tonra_logic through the stock OpenROAD flow on asap7, timed after routing at the flow's
-# slow and fast corners, power at tt
+# the logic through the stock OpenROAD flow
 # usage: sh flow/flow.sh [RUN_FOLDER]   (default $SIGNOFF_DIR; NUM_CORES, default 2)
 set -eu
 . benches/common.sh

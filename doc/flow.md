@@ -53,7 +53,7 @@ Combinational nets take the activity that OpenSTA propagates from these. No simu
 
 ## Results
 
-The figures below come from `NUM_CORES=4 signoff sim signoff/tonra.toml flow --corner tt` at commit ee1d661 (2026-12-21), on the routed layout with the flow's own extraction. The run at NUM_CORES=2 under signoff at commit 194ea6d, whose flow files were the same, gave the same figures to the last digit (see the note on the run time of the flow bench).
+The figures below come from `NUM_CORES=4 signoff sim signoff/tonra.toml flow --corner tt` at commit ee1d661 (2026-12-21), on the routed layout with the flow's own extraction, and signoff held every flow row met. The run at NUM_CORES=2 under signoff at commit 194ea6d, whose flow files were the same, gave the same figures to the last digit (see the note on the run time of the flow bench). `doc/plots/logic_layout.png` shows the routing (M2 to M6) of the same run.
 
 | figure | slow (SS, 0.63 V, 100 °C) | fast (FF, 0.77 V, 25 °C) | printed | row |
 |---|---|---|---|---|
@@ -65,9 +65,9 @@ The figures below come from `NUM_CORES=4 signoff sim signoff/tonra.toml flow --c
 | cell area without fillers and taps (um2) | | | area_um2 = 598.55 | |
 | core area (um2) | | | core_area_um2 = 1566.7 | |
 
-The power divides into 0.204 mW in the registers, 0.196 mW in the combinational cells and 0.190 mW in the two clock trees, with 0.4 uW of leakage. With the analog blocks' 3.26 mW at tt the IP draws 3.85 mW. The routed block is 36.4 um square. The detailed router ended clean after its fourth iteration (1014, 80, 23 and 0 violations).
+The power divides into 0.204 mW in the registers, 0.196 mW in the combinational cells and 0.190 mW in the two clock trees, with 0.4 uW of leakage. With the analog blocks' 3.26 mW at tt the IP draws 3.85 mW. The routed block is 43.8 um square. The detailed router ended clean after its fourth iteration (1014, 80, 23 and 0 violations).
 
-The run took 29.3 CPU minutes and 11.9 minutes of wall time at NUM_CORES=4, and the run at NUM_CORES=2 took 29.9 CPU minutes and 18.4 minutes, with other jobs on the machine. Both are over the flow's share of a CI run, and most of it is detailed routing (see the note on the run time of the flow bench).
+The run took 29.9 CPU minutes and 11.5 minutes of wall time at NUM_CORES=4, and the run at NUM_CORES=2 took 29.9 CPU minutes and 18.4 minutes, with other jobs on the machine. Both are over the flow's share of a CI run, and most of it is detailed routing (see the note on the run time of the flow bench).
 
 ## Verification
 
