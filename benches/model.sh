@@ -408,6 +408,8 @@ if [ "$MODE" = model ]; then
             > "$SIGNOFF_DIR/event_figures.txt" || die "tonra-model run failed on event $EVENT"
         cat "$SIGNOFF_DIR/event_figures.txt"
     fi
+    children_cpu > "$SIGNOFF_DIR/cpu.txt"
+    echo "cpu_s = $(cat "$SIGNOFF_DIR/cpu.txt")"
     exit 0
 fi
 

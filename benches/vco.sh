@@ -649,3 +649,5 @@ else
 fi
 
 awk '{ if ($2 > worst) worst = $2 } END { printf "vco_settling_pct = %.4f\n", worst }' "$SIGNOFF_DIR/settling.txt"
+children_cpu > "$SIGNOFF_DIR/cpu.txt"
+echo "cpu_s = $(cat "$SIGNOFF_DIR/cpu.txt")"
