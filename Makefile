@@ -12,7 +12,7 @@ CONFIG := signoff/tonra.toml
 BUILD := build
 JOBS ?= $(shell nproc)
 
-.PHONY: all packages build check-corner check-nfrac check-block check-event loop model noise-words bench crossings spur-cross wires test ctest clean
+.PHONY: all packages build check-corner check-nfrac check-block check-event loop model noise-words bench crossings spur-cross power-blocks wires test ctest clean
 
 all: build
 
@@ -78,6 +78,10 @@ $(CROSSINGS): crossing-%: check-block build
 # the spur bench's cross-check on the whole analog top, outside CI
 spur-cross: check-corner build
 	SPUR_MODE=cross signoff sim $(CONFIG) spur --corner $(CORNER) --out $(BUILD)/spur-cross/$(CORNER)
+
+# every analog block's supply power in the loop bench's ten-cycle run at tt, outside CI
+power-blocks: check-nfrac build
+	POWER_BLOCKS=1 NFRAC=$(NFRAC) signoff sim $(CONFIG) loop --corner tt --out $(BUILD)/power-blocks
 
 # every bench at twice the stated wire loads, the PD-PI and spur benches first; then the table
 # of doc/wire-loads.md against a full run at the stated loads (make test, or STATED=its values.csv)

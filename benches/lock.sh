@@ -354,3 +354,86 @@ $(cat "$SIGNOFF_DIR/$1.ic.txt")
 $(cat "$SIGNOFF_DIR/held.txt")
 DECK
 }
+
+# flat_top: the deck of top_deck on stdin with the analog top's blocks placed at the deck's own
+# level, under the names that the hierarchy gives them (xtonra.xbias, xtonra.vctrl), and a probe
+# on the supply terminal of each block. ngspice's .probe reaches only instances at the top level;
+# the circuit and every node name stay those of the hierarchical deck.
+flat_top() {
+    awk -v top="$ROOT/circuits/tonra.sp" '
+        function logical(line) {
+            if (line ~ /^\+/) { sub(/^\+/, " ", line); text[count] = text[count] line }
+            else if (line !~ /^\*/ && line ~ /[^ \t]/) text[++count] = line
+        }
+        function net(node) {
+            if (node in port) return port[node]
+            return node == "0" ? node : "xtonra." tolower(node)
+        }
+        BEGIN {
+            while ((getline line < top) > 0) logical(line)
+            close(top)
+            inside = 0
+            for (k = 1; k <= count; k++) {
+                n = split(text[k], field)
+                if (tolower(field[1]) == ".subckt" && field[2] == "tonra") {
+                    inside = 1
+                    for (j = 3; j <= n; j++) name[++ports] = field[j]
+                } else if (tolower(field[1]) == ".ends") {
+                    inside = 0
+                } else if (inside) {
+                    body[++lines] = text[k]
+                }
+            }
+            if (ports < 10 || lines < 10) { print "error: no subckt tonra in " top > "/dev/stderr"; exit 1 }
+            count = 0
+        }
+        /^Xtonra / { taking = 1; wiring = $0; next }
+        taking && /^\+/ { sub(/^\+/, " "); wiring = wiring $0; next }
+        taking {
+            taking = 0
+            flat()
+        }
+        index($0, ".include ") == 1 && $2 == top { next }
+        { print }
+        END { if (taking) flat(); if (!done) { print "error: no Xtonra instance in the deck" > "/dev/stderr"; exit 1 } }
+        function flat(    n, j, k, line, kind, probes) {
+            n = split(wiring, field)
+            if (n - 2 != ports) { print "error: Xtonra has " n - 2 " nets for " ports " ports" > "/dev/stderr"; exit 1 }
+            for (j = 1; j <= ports; j++) port[name[j]] = field[j + 1]
+            print "* the analog top placed flat, with a probe on the supply terminal of every block"
+            probes = ""
+            for (k = 1; k <= lines; k++) {
+                n = split(body[k], field)
+                kind = tolower(substr(field[1], 1, 1))
+                if (kind == "x") {
+                    line = "xtonra." tolower(field[1])
+                    for (j = 2; j < n; j++) line = line " " net(field[j])
+                    print line " " field[n]
+                    probes = probes " I(xtonra." tolower(field[1]) ",1)"
+                } else if (kind == "c" || kind == "r") {
+                    line = field[1] " " net(field[2]) " " net(field[3])
+                    for (j = 4; j <= n; j++) line = line " " field[j]
+                    print line
+                } else {
+                    print "error: no rule for the line " body[k] " of " top > "/dev/stderr"
+                    exit 1
+                }
+            }
+            print ".probe" probes
+            done = 1
+        }
+    '
+}
+
+# block_columns: NAME=COLUMN for the supply probe of every block of the flat top, NAME being the
+# block's subcircuit
+block_columns() {
+    awk 'function take() { if (instance != "") printf "%s%s=xtonra.%s:vdd#branch", count++ ? "," : "", cell, instance; instance = "" }
+        /^\.subckt tonra / { inside = 1; next }
+        /^\.ends/ { take(); inside = 0 }
+        !inside { next }
+        /^\+/ { cell = $NF; next }
+        { take() }
+        /^X/ { instance = tolower($1); cell = $NF }
+        END { if (count < 10) exit 1 }' "$ROOT/circuits/tonra.sp" || die "no blocks in circuits/tonra.sp"
+}

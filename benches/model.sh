@@ -679,8 +679,23 @@ held_nodes
 counter_state "$TARGET"
 TEN_WEIGHTS=$(weights xtonra.)
 TEN_SAVED="v(ref) v(xtonra.fba) v(xtonra.fbb) v(fbc) v(xtonra.ck) v(ckout) v(xtonra.vctrl) v(xtonra.xlpf.zero) v(vdd) i(vdd) $(echo "$TEN_WEIGHTS" | tr ',' ' ')"
+
+# with POWER_BLOCKS set (make power-blocks, outside CI) the top is placed flat with a probe on
+# every block's supply terminal, and the run also gives each block's power
+TEN_WRITTEN=$TEN_SAVED
+if [ -n "${POWER_BLOCKS:-}" ]; then
+    BLOCK_COLUMNS=$(block_columns)
+    TEN_WRITTEN="$TEN_SAVED $(echo "$BLOCK_COLUMNS" | tr ',' '\n' | sed 's/^[^=]*=//' | tr '\n' ' ')"
+fi
+ten_top() {
+    if [ -n "${POWER_BLOCKS:-}" ]; then
+        top_deck "$@" | flat_top || die "the analog top could not be placed flat"
+    else
+        top_deck "$@"
+    fi
+}
 {
-    top_deck ten "$NFRAC" "$BAND" "$GAIN" "$locked_c1" 1
+    ten_top ten "$NFRAC" "$BAND" "$GAIN" "$locked_c1" 1
     cat "$SIGNOFF_DIR/counter.ic.txt"
     cat <<DECK
 .save $TEN_SAVED v(xtonra.xvco.ramp) v(xtonra.xvco.fast)
@@ -712,7 +727,7 @@ alter @vref[pulse] = [ 0 $VDD \$&moved 20p 20p 980p 2n ]
 alter @vrefb[pulse] = [ $VDD 0 \$&moved 20p 20p 980p 2n ]
 delete all
 resume
-wrdata ten.txt $TEN_SAVED
+wrdata ten.txt $TEN_WRITTEN
 .endc
 .end
 DECK
@@ -767,6 +782,11 @@ ten_count=$(meas edges "$SIGNOFF_DIR/ten.txt" "v(xtonra.ck)" --level "$LEVEL" --
 meas power "$SIGNOFF_DIR/ten.txt" --v "v(vdd)" --i "i(vdd)" --from "$step_at" --to "$ten_end" > "$SIGNOFF_DIR/power.txt"
 
 grep -E '^power_mw = ' "$SIGNOFF_DIR/power.txt"
+if [ -n "${POWER_BLOCKS:-}" ]; then
+    meas block-power "$SIGNOFF_DIR/ten.txt" --v "v(vdd)" --supply "i(vdd)" --blocks "$BLOCK_COLUMNS" \
+        --from "$step_at" --to "$ten_end" > "$SIGNOFF_DIR/block_power.txt"
+    sed 's/^/block_/' "$SIGNOFF_DIR/block_power.txt"
+fi
 echo "ten_count = $ten_count"
 echo "ten_count_error = $(calc "$ten_count - $TEN_CYCLES * $NFRAC")"
 echo "ten_step_ps = $ten_step_ps"

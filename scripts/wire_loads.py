@@ -28,14 +28,18 @@ def load_rows(config):
 def load_values(paths):
     values = {}
     for path in paths:
-        with open(path, newline="") as handle:
+        try:
+            handle = open(path, newline="")
+        except OSError as error:
+            sys.exit(f"error: {path}: {error.strerror}")
+        with handle:
             reader = csv.DictReader(handle)
             if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
                 sys.exit(f"error: {path} is not a values.csv of signoff")
             for line in reader:
                 try:
                     value = float(line["value"])
-                except ValueError:
+                except (TypeError, ValueError):
                     sys.exit(f"error: {path}: '{line['value']}' of row {line['row']} is not a number")
                 values.setdefault(line["row"], []).append((line["where"], value))
     return values
@@ -60,10 +64,14 @@ def limit_text(spec):
     return " and ".join(parts) + (f" {unit}" if unit else "")
 
 
+def worst_entry(spec, entries):
+    return min(entries, key=lambda entry: margin(spec, entry[1]))
+
+
 def worst(spec, entries):
     if not entries:
         return "not run", ""
-    where, value = min(entries, key=lambda entry: margin(spec, entry[1]))
+    where, value = worst_entry(spec, entries)
     return f"{value:.4g} ({where})", f"{margin(spec, value):.4g}"
 
 

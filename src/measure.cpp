@@ -150,15 +150,20 @@ Extremes extremes(const Samples& t, const Samples& v, double from, double to)
     return result;
 }
 
-// ngspice's branch current runs into the source's positive node, so a delivering supply reads negative
-double supply_power(const Samples& t, const Samples& v, const Samples& i, double from, double to)
+double drawn_power(const Samples& t, const Samples& v, const Samples& i, double from, double to)
 {
     check_sizes(t, v);
     check_sizes(t, i);
     Samples product(t.size());
     for (std::size_t k = 0; k < t.size(); ++k)
         product[k] = v[k] * i[k];
-    return -time_weighted_mean(t, product, from, to);
+    return time_weighted_mean(t, product, from, to);
+}
+
+// ngspice's branch current runs into the source's positive node, so a delivering supply reads negative
+double supply_power(const Samples& t, const Samples& v, const Samples& i, double from, double to)
+{
+    return -drawn_power(t, v, i, from, to);
 }
 
 Samples edge_delays(const Samples& edges_a, const Samples& edges_b)

@@ -8,6 +8,7 @@
 #include <set>
 #include <sstream>
 #include <string>
+#include <utility>
 #include <vector>
 
 #include "tonra/errors.hpp"
@@ -31,6 +32,11 @@ A column may be named as written (v(xdut.outp), vdd#branch) or bare (xdut.outp).
   extremes FILE COL                     min, max
   mean FILE COL                         mean, trapezoidal and time-weighted
   power FILE --v COL --i COL            power_mw, positive for a supply delivering power
+  block-power FILE --v COL --supply COL --blocks NAME=COL,...
+                                        NAME_mw for every block, from a current into its
+                                        supply terminal (an ngspice .probe), sum_mw, their sum,
+                                        supply_mw, the supply's power as by power, and
+                                        difference_mw and difference_pct, supply_mw less sum_mw
   edges FILE COL --level V --edge rise|fall
                                         edge = t for every crossing, in seconds
   delay FILE COLA COLB --level V --edge-a rise|fall --edge-b rise|fall
@@ -271,6 +277,48 @@ int run(int argc, char** argv)
             tonra::time_scale(table), tonra::column(table, voltage), tonra::column(table, current),
             bound(arguments, "from", tonra::data_start), bound(arguments, "to", tonra::data_end));
         print("power_mw", watts * 1e3);
+        return 0;
+    }
+
+    if (command == "block-power") {
+        const Arguments arguments = parse(argc, argv, {"from", "to", "v", "supply", "blocks"});
+        expect_positional(arguments, 1);
+        const std::string& voltage = option(arguments, "v");
+        const std::string& supply = option(arguments, "supply");
+        std::vector<std::pair<std::string, std::string>> blocks;
+        std::vector<std::string> names{voltage, supply};
+        for (const std::string& item : split_list(option(arguments, "blocks"))) {
+            const std::size_t equals = item.find('=');
+            if (equals == 0 || equals == std::string::npos || equals + 1 == item.size())
+                throw UsageError("--blocks takes NAME=COLUMN items, not '" + item + "'");
+            const std::string name = item.substr(0, equals);
+            if (name == "sum" || name == "supply" || name == "difference")
+                throw UsageError("a block may not be named " + name);
+            for (const auto& block : blocks)
+                if (block.first == name)
+                    throw UsageError("block " + name + " is given twice");
+            blocks.emplace_back(name, item.substr(equals + 1));
+            names.push_back(blocks.back().second);
+        }
+        const tonra::Table table = tonra::read_wrdata(arguments.positional[0], names);
+        const tonra::Samples& t = tonra::time_scale(table);
+        const tonra::Samples& v = tonra::column(table, voltage);
+        const double from = bound(arguments, "from", tonra::data_start);
+        const double to = bound(arguments, "to", tonra::data_end);
+
+        double sum = 0.0;
+        for (const auto& block : blocks) {
+            const double watts = tonra::drawn_power(t, v, tonra::column(table, block.second), from, to);
+            print((block.first + "_mw").c_str(), watts * 1e3);
+            sum += watts;
+        }
+        const double total = tonra::supply_power(t, v, tonra::column(table, supply), from, to);
+        if (total <= 0.0)
+            throw tonra::MeasureError("the supply " + supply + " delivers no power in the window");
+        print("sum_mw", sum * 1e3);
+        print("supply_mw", total * 1e3);
+        print("difference_mw", (total - sum) * 1e3);
+        print("difference_pct", (total - sum) / total * 100.0);
         return 0;
     }
 

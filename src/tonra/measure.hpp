@@ -48,6 +48,10 @@ Extremes extremes(const Samples& t, const Samples& v,
 double supply_power(const Samples& t, const Samples& v, const Samples& i,
                     double from = data_start, double to = data_end);
 
+// mean v x i of a current that flows into a block's supply terminal
+double drawn_power(const Samples& t, const Samples& v, const Samples& i,
+                   double from = data_start, double to = data_end);
+
 Samples edge_delays(const Samples& edges_a, const Samples& edges_b);
 DelayStatistics delay_statistics(const Samples& delays);
 

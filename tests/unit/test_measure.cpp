@@ -167,6 +167,10 @@ void power_of_supply()
     const std::vector<double> current = tonra_test::sample(t, step);
     CHECK_NEAR(tonra::supply_power(t, v, current), 0.7 * 2e-3, 1e-12);
     CHECK_NEAR(tonra::supply_power(t, v, current, 0.6e-9, 1e-9), 0.7 * 3e-3, 1e-12);
+
+    // a block's probe current runs into its terminal, the opposite way to the supply's branch
+    CHECK_NEAR(tonra::drawn_power(t, v, sinking), 0.7e-3, 1e-12);
+    CHECK_NEAR(tonra::drawn_power(t, v, current, 0.6e-9, 1e-9), -0.7 * 3e-3, 1e-12);
 }
 
 void windows_outside_data()

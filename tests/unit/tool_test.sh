@@ -51,6 +51,27 @@ near power_mw 0.7 1e-12
 expect 0 power "$clock" --v 'v(vdd)' --i 'i(vdd)' --from 1e-10 --to 3e-10
 near power_mw 0.7 1e-12
 
+# block powers from probe currents into each block's supply terminal, 0.1 mA drawn elsewhere
+blocks=$cases/block_power.txt
+expect 0 block-power "$blocks" --v 'v(vdd)' --supply 'i(vdd)' --blocks 'a=xtonra.xa:vdd#branch,b=xtonra.xb:vdd#branch'
+near a_mw 0.7 1e-12
+near b_mw 2.093 1e-12
+near sum_mw 2.793 1e-12
+near supply_mw 2.863 1e-12
+near difference_mw 0.07 1e-12
+near difference_pct 2.44499 1e-4
+expect 0 block-power "$blocks" --v 'v(vdd)' --supply 'i(vdd)' --blocks 'b=xtonra.xb:vdd#branch' --from 0.6e-9
+near b_mw 2.8 1e-12
+near supply_mw 3.57 1e-12
+near difference_mw 0.77 1e-12
+expect 1 block-power "$blocks" --v 'v(vdd)' --supply 'xtonra.xa:vdd#branch' --blocks 'a=xtonra.xa:vdd#branch'
+expect 2 block-power "$blocks" --v 'v(vdd)' --supply 'i(vdd)' --blocks 'a=xtonra.xc:vdd#branch'
+expect 2 block-power "$blocks" --v 'v(vdd)' --supply 'i(vdd)' --blocks 'xtonra.xa:vdd#branch'
+expect 2 block-power "$blocks" --v 'v(vdd)' --supply 'i(vdd)' --blocks 'sum=xtonra.xa:vdd#branch'
+expect 2 block-power "$blocks" --v 'v(vdd)' --supply 'i(vdd)' --blocks 'a=xtonra.xa:vdd#branch,a=xtonra.xb:vdd#branch'
+expect 2 block-power "$cases/missing.txt" --v 'v(vdd)' --supply 'i(vdd)' --blocks 'a=xtonra.xa:vdd#branch'
+expect 2 block-power "$cases/block_power_garbled.txt" --v 'v(vdd)' --supply 'i(vdd)' --blocks 'a=xtonra.xa:vdd#branch'
+
 expect 0 delay "$cases/repeated_time.txt" xdut.ck xdut.ckd --level 0.35 --edge-a rise --edge-b rise
 near delay_min_ps 20 1e-6
 near delay_max_ps 30 1e-6
