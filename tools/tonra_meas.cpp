@@ -306,15 +306,15 @@ int run(int argc, char** argv)
         const double from = bound(arguments, "from", tonra::data_start);
         const double to = bound(arguments, "to", tonra::data_end);
 
+        const double total = tonra::supply_power(t, v, tonra::column(table, supply), from, to);
+        if (total <= 0.0)
+            throw tonra::MeasureError("the supply " + supply + " delivers no power in the window");
         double sum = 0.0;
         for (const auto& block : blocks) {
             const double watts = tonra::drawn_power(t, v, tonra::column(table, block.second), from, to);
             print((block.first + "_mw").c_str(), watts * 1e3);
             sum += watts;
         }
-        const double total = tonra::supply_power(t, v, tonra::column(table, supply), from, to);
-        if (total <= 0.0)
-            throw tonra::MeasureError("the supply " + supply + " delivers no power in the window");
         print("sum_mw", sum * 1e3);
         print("supply_mw", total * 1e3);
         print("difference_mw", (total - sum) * 1e3);
