@@ -5,6 +5,7 @@ BLOCK ?= vco
 STATED ?= $(BUILD)/signoff/tonra/spec/values.csv
 STATED_RUN ?= make test
 DOUBLED_RUN ?= make wires
+SHEET_RUN ?=
 
 CORNERS := tt ss ff
 BLOCKS := vco div pdpi driver
@@ -12,7 +13,7 @@ CONFIG := signoff/tonra.toml
 BUILD := build
 JOBS ?= $(shell nproc)
 
-.PHONY: all packages build check-corner check-nfrac check-block check-event loop model noise-words bench crossings spur-cross power-blocks wires test ctest clean
+.PHONY: all packages build check-corner check-nfrac check-block check-event loop model noise-words bench crossings spur-cross power-blocks datasheet wires test ctest clean
 
 all: build
 
@@ -82,6 +83,14 @@ spur-cross: check-corner build
 # every analog block's supply power in the loop bench's ten-cycle run at tt, outside CI
 power-blocks: check-nfrac build
 	POWER_BLOCKS=1 NFRAC=$(NFRAC) signoff sim $(CONFIG) loop --corner tt --out $(BUILD)/power-blocks
+
+# the datasheet's rows from a whole run's values.csv, which SHEET_RUN must name (command, commit),
+# and the area of every analog block from its schematic
+datasheet:
+	@[ -n "$(SHEET_RUN)" ] || { echo "error: SHEET_RUN must name the run of $(STATED)" >&2; exit 2; }
+	python3 scripts/datasheet.py --values $(STATED) --run "$(SHEET_RUN)" --wire-loads doc/wire-loads.md \
+	    --sheet doc/datasheet.md
+	python3 scripts/area.py --config $(CONFIG) --sheet doc/datasheet.md
 
 # every bench at twice the stated wire loads, the PD-PI and spur benches first; then the table
 # of doc/wire-loads.md against a full run at the stated loads (make test, or STATED=its values.csv)

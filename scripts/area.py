@@ -7,7 +7,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from datasheet import replace_block
+from datasheet import write_block
 
 FIN_PITCH = 27e-9
 GATE_PITCH = 54e-9
@@ -167,11 +167,7 @@ def main():
             if name in cells:
                 sys.exit(f"error: subckt {name} is given twice")
             cells[name] = tally
-    block = table(cells)
-    if arguments.sheet is None:
-        print(block)
-    else:
-        replace_block(arguments.sheet, BEGIN, END, block)
+    write_block(arguments.sheet, BEGIN, END, table(cells))
 
 
 if __name__ == "__main__":

@@ -8,15 +8,16 @@ import tomllib
 from pathlib import Path
 
 
+def included_files(config):
+    # includes are relative to the project's root, the working directory, as in signoff
+    includes = tomllib.loads(config.read_text()).get("include", [])
+    return [Path(include) for include in ([includes] if isinstance(includes, str) else includes)]
+
+
 def load_rows(config):
     rows = []
     seen = set()
-    # includes are relative to the project's root, the working directory, as in signoff
-    text = tomllib.loads(config.read_text())
-    includes = text.get("include", [])
-    files = [Path(include) for include in ([includes] if isinstance(includes, str) else includes)]
-    files.append(config)
-    for path in files:
+    for path in included_files(config) + [config]:
         for spec in tomllib.loads(path.read_text()).get("spec", []):
             if spec["name"] in seen:
                 sys.exit(f"error: row {spec['name']} is given twice")

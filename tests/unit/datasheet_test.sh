@@ -1,11 +1,8 @@
 #!/bin/sh
 # runs from the source directory: the datasheet's rows, worst corner and margin, in both orders
-cd "$1" || exit 1
 failures=0
-fail() {
-    echo "FAIL: $*" >&2
-    failures=$((failures + 1))
-}
+. "$(dirname "$0")/tool_checks.sh"
+cd "$1" || exit 1
 work=$(mktemp -d)
 trap 'rm -rf "$work"' EXIT
 
@@ -29,6 +26,19 @@ for values in sheet_values.csv sheet_values_reversed.csv; do
     row '| total_mw (goal) | at most 5 | no figure |  | power + power_logic | not run | pending: needs power_logic |'
     row 'Twice the wire loads: run b, from the report on wire loads.'
 done
+
+# the specification's rows come before the project's
+out=$(sheet --values tests/cases/sheet_values.csv) || fail "no table"
+echo "$out" | awk '/^\| gain / { gain = NR } /^Rows of the project:$/ { middle = NR } /^\| offset / { offset = NR }
+    END { exit !(gain && gain < middle && middle < offset) }' || fail "rows in the wrong table: $out"
+
+# the project's own rows with the figures of README's results table (CI run of commit 635941b)
+out=$(python3 scripts/datasheet.py --values tests/cases/values_635941b.csv --run "run c") || fail "no table of the project"
+row '| range_high | at least 4.8 GHz | 5.007 (ss) | 0.207 | schematic, vco bench | met |'
+row '| range_high_slow_cold | at least 4.8 GHz | 4.904 (ss temp=-40 vdd=0.665) | 0.104 | schematic, vco bench | met |'
+row '| jitter | at most 5 ps | 3.29 (tt) | 1.71 | model, estimated from simulated sensitivities and device noise, model bench | met |'
+row '| flow_setup | at least 0 ns | no figure |  | flow bench | pending: the OpenROAD flow script for the logic is not built yet |'
+row '| ip_power_mw (goal) | at most 32 | no figure |  | power_analog + power_logic | pending: needs power_logic from the flow, which is not built yet |'
 
 # a goal with both terms gives their sum at the corner they share
 cp tests/cases/sheet_values.csv "$work/both.csv"

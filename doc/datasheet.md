@@ -1,0 +1,291 @@
+# TONRA datasheet
+
+TONRA is a fractional-N ring PLL that clocks a 4.0 to 4.8 GS/s time-interleaved ADC. It multiplies a 500 MHz reference by NFRAC = 8.0 to 9.6, so the output covers 4.0 to 4.8 GHz in steps of 476.8 Hz (a 20-bit fraction). A first-order phase accumulator dithers an 8-to-10 divider, and its residue, requantized to sixteenths of an oscillator period, sets the weights of a hybrid phase/current-mode interpolator (HPC-PI) that is merged into a CML XOR phase detector. The divider's quantization error is cancelled in the charge domain with no calibration of the interpolator, which lets the loop run at a closed-loop bandwidth near 25 MHz. The technique follows R. K. Nandwana et al., "A Calibration-Free Fractional-N Ring PLL Using Hybrid Phase/Current-Mode Phase Interpolation Method", IEEE Journal of Solid-State Circuits, 2015.
+
+The IP is pre-layout on the ASAP7 predictive FinFET kit at 0.7 V ±5 % from -40 to 125 °C. It consists of the analog top (`circuits/tonra.sp`, 858 FinFETs in eleven blocks) and the synthesisable logic (`rtl/`, top `tonra_logic`). No block is drawn, so every figure below comes from the schematic, with estimated wire loads and junction areas, or from the event-driven model fitted to the schematic at each corner.
+
+## Block diagram
+
+```
+ REF 500 MHz ──► PD-PI (4 CML XORs, 16-unit DAC) ──► LPF (R, C1, C2) ──► VCTRL
+                   ▲ FBA   ▲ FBB     ▲ T[15:0]                              │
+                   │       │         │ WREG                                 ▼
+                 DIV 8..10 (TSPC, retime) ◄── VCO_BUF ◄── VCO (split source, VS, 16 bands)
+                   │ FBC ▲ MOD, HALF   └──► FCNT (VCO/2 counter)   └──► DRV ──► ADC clock (50 fF)
+                   ▼     │
+                 LOGIC (accumulator, requantizer; sequencer, band search, gain calibration, lock, registers)
+```
+
+| block | subcircuit | function |
+|---|---|---|
+| bias | bias | constant-gm bias, detector current DAC (gain[2:0]), preset voltages vpre and vpre ± dV |
+| oscillator | vco | four-stage pseudo-differential ring with split source, 15-segment band bank and gate filter |
+| oscillator buffer | vco_buf | AC-coupled buffer with replica-inverter bias, ck and ckb |
+| divider | div | 8-to-10 multi-modulus divider, TSPC first stage, retimed FBA, FBB one period later, FBC copy |
+| counter | fcnt | 10-bit ripple counter of ck/2 for band search, calibration and lock windows |
+| weight register | wreg | TSPC register of the 16 thermometer weights, loaded on the falling FBC edge |
+| detector and interpolator | pdpi | four CML XORs with current-source loads, 16 weighted tail units, charge pump |
+| unity-gain buffer | ugbuf | holds the detector's dummy output at the mean of vctrl |
+| loop filter | lpf | R in series with C1, C2 in shunt, preset switches |
+| tracking path | track | slow integrator that trims the ring's fixed source so that vctrl returns to vpre |
+| output driver | drv | tapered inverter chain into the ADC's 50 fF sampling load |
+
+## Pins and supplies
+
+The IP has one supply. The logic and every analog block run from vdd.
+
+| supply | nominal | range | note |
+|---|---|---|---|
+| vdd | 0.70 V | 0.665 to 0.735 V | analog top and logic |
+| vss | 0 V | | ground |
+
+The user connects the pins below. The reference drives the analog top (ref, refb) and is also the logic's clock (refclk).
+
+| pin | width | direction | function |
+|---|---|---|---|
+| ref, refb | 1, 1 | in | 500 MHz reference and its complement, rail to rail (the benches drive them through 100 ohm with 20 ps edges) |
+| ckout | 1 | out | output clock, 4.0 to 4.8 GHz, into the ADC's 50 fF sampling load |
+| rst_n | 1 | in | asynchronous reset of the logic, active low |
+| reg_write | 1 | in | register write strobe, taken on the rising refclk edge |
+| reg_addr | 4 | in | register address |
+| reg_wdata | 24 | in | write data |
+| reg_rdata | 24 | out | read data of the addressed register, combinational |
+
+The logic drives the analog top through the nets below, which stay inside the IP.
+
+| net | width | from | to | function |
+|---|---|---|---|---|
+| en | 1 | logic | bias, vco, track | bias and oscillator enable |
+| bt14 to bt0 | 15 | logic (bt) | vco | band thermometer, bt[k] = 1 when k >= band |
+| gain2 to gain0 | 3 | logic | bias | detector current code |
+| psel1, psel0 | 2 | logic | bias | preset voltage: 00 vpre, 01 vpre + dV, 10 vpre - dV |
+| pre | 1 | logic | pdpi, lpf | preset vctrl to the psel voltage and park the detector |
+| hold | 1 | logic (track_hold) | track | hold the tracking cell at vpre |
+| cnt_en | 1 | logic | fcnt | counter enable, high for exactly one window |
+| q9 to q0 | 10 | fcnt | logic (count) | count of the last window |
+| mod1, mod0 | 2 | logic | div | modulus - 8 for the next division cycle |
+| half3 to half0 | 4 | logic | div | high time in oscillator half periods, round(NFRAC) |
+| d15 to d0 | 16 | logic (weight) | wreg | thermometer weights of the interpolator |
+| fbc | 1 | div | logic, wreg | divider's third copy, clock of the modulator domain |
+
+## Operating modes
+
+In the fractional mode, which every figure of this datasheet is taken in, NFRAC holds N (8 or 9) in bits [23:20] and the fraction alpha in bits [19:0], and CONTROL has run and pi_en set (0x000003). The modulator picks each division modulus from the accumulator's carry and sets the 16 interpolator weights from its requantized residue, so the interpolated feedback edge follows the fractional phase.
+
+In the integer mode the fraction is written as zero and pi_en is cleared (CONTROL = 0x000001). The modulus then stays at N, the interpolator weights are all zero, and the detector compares FBA alone. Integer words are 8.0 and 9.0 (4.0 and 4.5 GHz). A fractional word with pi_en cleared leaves the divider's quantization error uncancelled in the loop and is not a supported setting. No bench measures the integer mode.
+
+With the band override (CONTROL[2] and the band in CONTROL[6:3]) band search is skipped and bt follows the written band one cycle after the write, in every state. With the gain override (CONTROL[7] and the code in CONTROL[10:8]) gain calibration is skipped and gain follows the written code. Under band override the sequencer counts lock losses, and the fourth loss without a lock held for 8191 cycles sets the lock-loss flag (STATUS[16]) and restarts the attempt. The two overrides serve bring-up and test. Band search keeps the target within the reach of the band that it picks, and an override does not.
+
+## Start-up
+
+After power-up the reference must run. rst_n is then released, NFRAC is written, and CONTROL is written with run set. The sequencer enables the bias and oscillator, checks that the ring counts, searches the band, calibrates the detector current and releases the loop. Each step is bounded in reference cycles, and a step that runs out sets the time-out flag (STATUS[10]) and goes to the fault state or back to band search. STATUS[0] reads 1 once a lock window is clean.
+
+| step | reference cycles | time |
+|---|---|---|
+| BIAS | 25 | 50 ns |
+| OSCILLATOR | 20 | 40 ns |
+| BAND, four windows | 310 | 620 ns |
+| BAND, fifth window when needed | 77 | 154 ns |
+| CALIBRATE | 324 | 648 ns |
+| RELEASE | 16 | 32 ns |
+| write of run to release | 697 (774 with the fifth window) | 1.39 us (1.55 us) |
+| acquisition to within 500 kHz, then lock windows of 64 cycles | | |
+
+These cycle counts come from the logic's toy-counter bench in Icarus (see the logic manual, section Sequencer). The whole cold start, from the release of reset to an output within 500 kHz with band search included, is the row cold_start, at most 1.74 us over the corners and words (model). After a loss of 20 reference cycles the loop presets vctrl, keeps its band, gain and tracking trim, and relocks within 335 ns at the worst corner (row relock, model).
+
+![Lock transient](plots/lock_transient.png)
+
+The lock transient plot is made elsewhere in the project and is not in this commit.
+
+## Registers
+
+A write takes effect on the rising refclk edge with reg_write high. Addresses 4 to 15 read zero. Writes to STATUS, COUNT and unused addresses are ignored.
+
+| address | name | bits | reset |
+|---|---|---|---|
+| 0 | NFRAC | [23:20] integer part N (8 or 9), [19:0] fraction alpha | 0x8D3333 (8.825) |
+| 1 | CONTROL | [0] run, [1] pi_en, [2] band override enable, [6:3] band override, [7] gain override enable, [10:8] gain override | 0x000002 |
+| 2 | STATUS, read only | see below | 0x000070 |
+| 3 | COUNT, read only | [9:0] count of the last window of any kind, [19:10] last calibration difference D | 0 |
+
+| STATUS bits | field |
+|---|---|
+| [0] | locked |
+| [4:1] | band |
+| [7:5] | gain code |
+| [8] | band error low (target below the reach of band 0) |
+| [9] | band error high (target above the reach of band 15) |
+| [10] | step time-out |
+| [11] | gain calibration out of range |
+| [15:12] | sequencer state (0 IDLE, 1 BIAS, 2 OSCILLATOR, 3 BAND, 4 CALIBRATE, 5 RELEASE, 6 ACQUIRE, 7 LOCKED, 8 RELOCK, 9 FAULT) |
+| [16] | lock-loss flag under band override |
+
+A write of NFRAC restarts band search when the sequencer is in band search or a later state, including the fault state. Clearing run returns the sequencer to idle from any state. The error flags are sticky. They are cleared when run starts the sequencer from idle and when a write of NFRAC restarts band search.
+
+## Loop
+
+| parameter | value | source |
+|---|---|---|
+| reference | 500 MHz | |
+| division ratio | 8.0 to 9.6, modulus 8 to 10 | |
+| frequency step | 476.8 Hz (500 MHz / 2^20) | |
+| interpolator | 16 units, one LSB is a sixteenth of the oscillator period, 13.0 to 15.6 ps | |
+| loop filter | R = 1.6 kOhm, C1 = 35 pF, C2 = 1.2 pF, each ±20 % over the corners | circuits/lpf.sp |
+| detector current at gain code 3 | 200 uA, codes 0 to 7 at 0.65 to 1.75 times it | model bench at tt (tests/cases/tonra_tt.params, 2026-12-20, schematic) |
+| pole of the oscillator's control path | 245 MHz | same run |
+| closed-loop bandwidth | 21.1 to 28.9 MHz over corners, words, bands and window ends | rows bandwidth_low and bandwidth_high (model) |
+| phase margin | at least 60.5° | row phase_margin (model) |
+| lock window | 64 reference cycles, a count within 2 of 32 x NFRAC and a steady phase sample | logic manual, section Lock detection |
+| tracking path | unity-gain frequency at most 121.6 kHz | row track_unity (schematic) |
+
+The gain calibration counts the oscillator at vpre + dV and vpre - dV, where dV is a replica of the detector current in a resistor of the filter's kind, so the count difference measures I x R x Kvco. The code is chosen to hold the loop gain within about ±8 % of its design value (see the logic manual, section Gain calibration).
+
+![Tuning curves](plots/tuning_curves.png)
+
+The tuning-curve plot is made elsewhere in the project and is not in this commit.
+
+## Performance
+
+Every row of the specification and every row that the project added is listed below with its limit, its worst figure over the corners and the corner that gave it, its margin in the row's unit, and its source. The source names the kind of figure and the bench that made it. A schematic figure comes from transistors in ngspice with the stated wire loads and junction areas. A model figure comes from the event-driven model, whose parameters the same bench fits to the schematic at that corner. The ten-cycle run is the whole transistor deck started in lock for ten reference cycles after a phase step, which serves with the settling run in place of the whole transistor loop (see the note on the two runs). The jitter rows are estimates from simulated sensitivities and device noise, because ngspice's devices are silent in transient. The column on twice the wire loads gives the worst figure and margin of the same row with every wire load doubled, from the report on wire loads.
+
+The table is generated. Its figures are those of the CI run of commit 635941b as printed, rounded, in the README's results table, and typed into `tests/cases/values_635941b.csv`. signoff's own values.csv of that run is not on this machine. `make datasheet SHEET_RUN="..."` writes the table again from build/signoff/tonra/spec/values.csv of a whole run, together with the area table.
+
+<!-- begin rows: generated by scripts/datasheet.py; edit the script or its inputs, not this table -->
+
+Rows of the specification:
+
+| row | limit | worst (where) | margin | source | twice the wire loads: worst (where), margin | status |
+|---|---|---|---|---|---|---|
+| range_low | at most 4 GHz | 3.623 (ff) | 0.377 | schematic, vco bench | 3.613 (ff wire_scale=2.0), 0.3869 | met |
+| range_high | at least 4.8 GHz | 5.007 (ss) | 0.207 | schematic, vco bench | 4.929 (ss wire_scale=2.0), 0.1291 | met |
+| band_overlap | at least 30 % | 33.6 (ss) | 3.6 | schematic, vco bench | 35.54 (ss wire_scale=2.0), 5.54 | met |
+| pdpi_inl | at most 0.5 LSB | 0.212 (ss) | 0.288 | schematic, pdpi bench | 0.2244 (ff wire_scale=2.0), 0.2756 | met |
+| spur_500m | at most -32 dBc | -47.8 (ff) | 15.8 | schematic, spur bench | -44.09 (ff wire_scale=2.0), 12.09 | met |
+| spur_1g | at most -32 dBc | -43.5 (ff) | 11.5 | schematic, spur bench | -42.13 (ff wire_scale=2.0), 10.13 | met |
+| driver_edge | at most 25 ps | 19.4 (ss) | 5.6 | schematic, driver bench | 21.52 (ss wire_scale=2.0), 3.48 | met |
+| driver_duty | at least 45 and at most 55 % | 51.7 (ss) | 3.3 | schematic, driver bench | 51.56 (ss wire_scale=2.0), 3.44 | met |
+| bandwidth_low | at least 18 MHz | 21.1 (tt) | 3.1 | model, model bench | 20.35 (ss wire_scale=2.0), 2.351 | met |
+| bandwidth_high | at most 32 MHz | 28.9 (tt) | 3.1 | model, model bench | 28.49 (tt wire_scale=2.0), 3.509 | met |
+| phase_margin | at least 55 deg | 60.5 (ss) | 5.5 | model, model bench | 60.63 (ss wire_scale=2.0), 5.627 | met |
+| cold_start | at most 2 us | 1.74 (ss) | 0.26 | model, model bench | 1.736 (ss wire_scale=2.0), 0.264 | met |
+| relock | at most 400 ns | 335 (ss) | 65 | model, model bench | 331 (ss wire_scale=2.0), 69 | met |
+| jitter | at most 5 ps | 3.29 (tt) | 1.71 | model, estimated from simulated sensitivities and device noise, model bench | 3.348 (tt wire_scale=2.0), 1.652 | met |
+| jitter_stretch (stretch) | at most 3.5 ps | 3.29 (tt) | 0.21 | model, estimate, model bench | not run | met, stretch |
+| lock_tt | at most 500 kHz | 40.8 (tt) | 459.2 | schematic, loop bench | 3.157 (tt wire_scale=2.0), 496.8 | met |
+| lock | at most 500 kHz | 76 (ff) | 424 | schematic, loop bench | 96.81 (ff wire_scale=2.0), 403.2 | met |
+| lock_phase | at most 30 ps | 14.7 (ss) | 15.3 | schematic, loop bench | 14.98 (ff wire_scale=2.0), 15.02 | met |
+| model_agreement | at most 20 % | 6.9 (ff) | 13.1 | model against the schematic, loop bench | 6.163 (ss wire_scale=2.0), 13.84 | met |
+| power_analog | at most 32 mW | 3.26 (tt) | 28.74 | schematic, loop bench | 3.429 (tt wire_scale=2.0), 28.57 | met |
+| logic_bench | at most 0 | 0 (tt) | 0 | logic bench | not run | met |
+| logic_cases | at least 6 | 23 (tt) | 17 | logic bench | not run | met |
+| logic_reset | at most 0 | 0 (tt) | 0 | logic bench | not run | met |
+| flow_setup | at least 0 ns | no figure |  | flow bench | not run | pending: the OpenROAD flow script for the logic is not built yet |
+| flow_hold | at least 0 ns | no figure |  | flow bench | not run | pending: the OpenROAD flow script for the logic is not built yet |
+| flow_drc | at most 0 | no figure |  | flow bench | not run | pending: the OpenROAD flow script for the logic is not built yet |
+| power_logic | at most 32 mW | no figure |  | OpenROAD estimate, flow bench | not run | pending: the OpenROAD flow script for the logic is not built yet |
+| ip_power_mw (goal) | at most 32 | no figure |  | power_analog + power_logic | not run | pending: needs power_logic from the flow, which is not built yet |
+
+Rows of the project:
+
+| row | limit | worst (where) | margin | source | twice the wire loads: worst (where), margin | status |
+|---|---|---|---|---|---|---|
+| div_modulus_8 | at least 7.99 and at most 8.01 | 8 (tt) | 0.0098 | schematic, div bench | 8 (tt wire_scale=2.0), 0.0098 | met |
+| div_modulus_9 | at least 8.99 and at most 9.01 | 9 (tt) | 0.0099 | schematic, div bench | 9 (tt wire_scale=2.0), 0.0098 | met |
+| div_modulus_10 | at least 9.99 and at most 10.01 | 10 (tt) | 0.0097 | schematic, div bench | 10 (ss wire_scale=2.0), 0.0097 | met |
+| div_dynamic | at most 0 | 0 (tt) | 0 | schematic, div bench | 0 (tt wire_scale=2.0), 0 | met |
+| div_skew_rise | at least -2 and at most 2 ps | -0.75 (ss) | 1.25 | schematic, div bench | -0.629 (ss wire_scale=2.0), 1.371 | met |
+| div_skew_fall | at least -2 and at most 2 ps | -0.51 (ss) | 1.49 | schematic, div bench | 1.002 (ss wire_scale=2.0), 0.998 | met |
+| wreg_timing | at least 1 | 1 (tt) | 0 | schematic, div bench | 1 (tt wire_scale=2.0), 0 | met |
+| fcnt_count | at most 0 | 0 (tt) | 0 | schematic, div bench | 0 (tt wire_scale=2.0), 0 | met |
+| range_low_fast_hot | at most 4 GHz | 3.91 (ff temp=125 vdd=0.665) | 0.09 | schematic, vco bench | 3.9 (ff temp=125 vdd=0.665 wire_scale=2.0), 0.1 | met |
+| range_high_fast_hot | at least 4.8 GHz | 6.433 (ff temp=125 vdd=0.665) | 1.633 | schematic, vco bench | 6.35 (ff temp=125 vdd=0.665 wire_scale=2.0), 1.55 | met |
+| band_overlap_fast_hot | at least 30 % | 63.1 (ff temp=125 vdd=0.665) | 33.1 | schematic, vco bench | 63.66 (ff temp=125 vdd=0.665 wire_scale=2.0), 33.66 | met |
+| range_low_slow_cold | at most 4 GHz | 2.266 (ss temp=-40 vdd=0.665) | 1.734 | schematic, vco bench | 2.26 (ss temp=-40 vdd=0.665 wire_scale=2.0), 1.74 | met |
+| range_high_slow_cold | at least 4.8 GHz | 4.904 (ss temp=-40 vdd=0.665) | 0.104 | schematic, vco bench | 4.824 (ss temp=-40 vdd=0.665 wire_scale=2.0), 0.0239 | met |
+| band_overlap_slow_cold | at least 30 % | 41.2 (ss temp=-40 vdd=0.665) | 11.2 | schematic, vco bench | 42.79 (ss temp=-40 vdd=0.665 wire_scale=2.0), 12.79 | met |
+| lock_over_temperature | at least 0 mV | 95.2 (ff) | 95.2 | schematic, vco bench | 95.23 (ff wire_scale=2.0), 95.23 | met |
+| lock_over_temperature_seeds | at least 0 mV | 64.1 (ff) | 64.1 | schematic, vco bench | 64.07 (ff wire_scale=2.0), 64.07 | met |
+| track_unity | at most 200 kHz | 121.6 (ff) | 78.4 | schematic, vco bench | 120.5 (ff wire_scale=2.0), 79.52 | met |
+| bias_mismatch | at most 5 % | 4.17 (ff) | 0.83 | schematic, vco bench | 4.167 (ff wire_scale=2.0), 0.833 | met |
+| pdpi_inl_rms | at most 0.15 LSB | 0.134 (ss) | 0.016 | schematic, pdpi bench | 0.1374 (ss wire_scale=2.0), 0.0126 | met |
+| pdpi_parked | at most 1 uA | 0.38 (ss) | 0.62 | schematic, pdpi bench | 0.393 (ss wire_scale=2.0), 0.607 | met |
+| preset_hold | at most 5 mV | 2.96 (ff) | 2.04 | schematic, pdpi bench | 2.92 (ff wire_scale=2.0), 2.08 | met |
+| ten_cycle_count | at least -1 and at most 1 cycles | 0.75 (tt) | 0.25 | schematic, ten-cycle run, loop bench | -0.25 (tt wire_scale=2.0), 0.75 | met |
+| ten_cycle_correction | at least 0 % | 97.3 (tt) | 97.3 | schematic, ten-cycle run, loop bench | 86.69 (ss wire_scale=2.0), 86.69 | met |
+| ten_cycle_agreement | at most 20 % | 11.46 (ff) | 8.54 | schematic, ten-cycle run, against the model, loop bench | not run | met |
+| ten_cycle_step | at least 85 and at most 115 ps | 105.1 (tt) | 9.9 | schematic, ten-cycle run, loop bench | not run | met |
+| ten_cycle_bypass | at most 0.07 V | 1.7e-05 (ss) | 0.06998 | schematic, ten-cycle run, loop bench | not run | met |
+
+Figures: the CI run of commit 635941b (`bash .ci/run`, 2026-12-21, schematic, corners tt, ss and ff), as printed in the README's results table.
+Twice the wire loads: `make wires` on commit 8a91b21 (2026-12-21), 215.9 CPU minutes, from the report on wire loads.
+
+<!-- end rows -->
+
+The doubled wire loads come from `make wires` on commit 8a91b21. Their spur rows were made by the earlier spur bench on the whole analog top, which the present bench on the detector and filter has replaced, and the rows ten_cycle_agreement, ten_cycle_step and ten_cycle_bypass have no figure at twice the loads yet. Both stay listed in signoff/pending.
+
+Besides the rows, signoff/pending lists these results of the corner crossings, each from the block's shortest bench run once outside CI (see the note on the corner crossings).
+
+| crossing | result |
+|---|---|
+| ff, 0.735 V, -40 °C, passives at +20 % | no band reaches 4.4 GHz (band 15 at 4.00 GHz at vpre), vco bench. bias_mismatch (4.967 % against 5 %) was not judged there |
+| ss, 0.665 V, 125 °C, passives at -20 % | lock_over_temperature reads -30.85 mV, vco bench at commit de1118d |
+| ff, 0.735 V, -40 °C, passives at +20 % | pdpi_inl 0.9711 LSB (limit 0.5) and pdpi_inl_rms 0.2523 LSB (limit 0.15), pdpi bench at commit a649f9a |
+| ff, 0.665 V, 125 °C | pdpi_inl_rms 0.1555 LSB (limit 0.15), pdpi bench at commit a649f9a |
+| ss, 0.665 V, 125 °C, passives at -20 % | pdpi_inl_rms 0.2028 LSB (limit 0.15), pdpi bench at commit a649f9a |
+
+![Phase noise](plots/phase_noise.png)
+
+The phase-noise plot shows the output phase noise by source at tt and NFRAC 8.005 with seed 9, the jitter row's worst word at tt. It is an estimate from simulated sensitivities and device noise, from `signoff sim signoff/tonra.toml model --corner tt` on commit 3e024d6 (schematic). The table beside it names its run.
+
+## Power
+
+POWER_SECTION
+
+## Area
+
+No analog block is drawn on ASAP7, so the area of each block is estimated from its schematic by `scripts/area.py` under the rule below. The rule counts every FinFET, resistor and capacitor of the block's subcircuit and leaves out the wire loads, which stand for wiring and not for devices.
+
+| element | area |
+|---|---|
+| FinFET | (nfin + 2) fin pitches of 27 nm across by L plus one gate pitch of 54 nm along, the two extra fins standing for the diffusion break. The block's FinFETs are then counted twice for wells, taps, spacing and local wiring |
+| resistor | a 100 nm wide strip of a 400 ohm/sq resistor layer, R / 400 squares long, with 100 nm of spacing beside it and 200 nm for its two heads. ASAP7 has no resistor device, so the sheet is assumed |
+| capacitor | a MOM capacitor at 2 fF/um2. ASAP7 defines no capacitor device, so the density is assumed |
+
+<!-- begin area: generated by scripts/area.py; edit the script or the circuits, not this table -->
+
+| block | FinFETs | fins | FinFETs (um2) | resistors | resistors (um2) | capacitors | capacitance (pF) | capacitors (um2) | block (um2) |
+|---|---|---|---|---|---|---|---|---|---|
+| vco | 67 | 7936 | 22.15 | 70 | 311.05 | 64 | 12.124 | 6062.1 | 6417.4 |
+| vco_buf | 14 | 76 | 0.21 | 2 | 10.08 | 2 | 0.020 | 10.0 | 20.5 |
+| div | 166 | 274 | 1.23 | 0 | 0.00 | 0 | 0.000 | 0.0 | 2.5 |
+| fcnt | 128 | 141 | 0.92 | 0 | 0.00 | 0 | 0.000 | 0.0 | 1.8 |
+| wreg | 176 | 240 | 1.20 | 0 | 0.00 | 0 | 0.000 | 0.0 | 2.4 |
+| pdpi | 196 | 3922 | 26.29 | 0 | 0.00 | 1 | 0.500 | 250.0 | 302.6 |
+| ugbuf | 12 | 800 | 4.70 | 0 | 0.00 | 1 | 1.200 | 600.0 | 609.4 |
+| lpf | 6 | 240 | 0.51 | 1 | 0.12 | 2 | 36.200 | 18100.0 | 18101.1 |
+| bias | 58 | 10423 | 156.98 | 4 | 0.67 | 0 | 0.000 | 0.0 | 314.6 |
+| drv | 8 | 316 | 0.67 | 0 | 0.00 | 0 | 0.000 | 0.0 | 1.3 |
+| track | 27 | 356 | 2.37 | 0 | 0.00 | 1 | 15.000 | 7500.0 | 7504.7 |
+| all analog blocks | 858 | 24724 | 217.23 | 77 | 321.92 | 71 | 65.044 | 32522.1 | 33278.4 |
+
+<!-- end area -->
+
+The capacitors take nearly all of the area: C1 of the loop filter (35 pF), the tracking path's integrator (15 pF) and the oscillator's VS capacitor (10 pF). A MOS capacitor of the kit's thin oxide would be several times denser, but C1 sits near vctrl (0.22 to 0.48 V), where a MOS capacitor is far from strong inversion. The logic's area is flow.area_um2 of the logic's implementation below.
+
+## Logic implementation
+
+The logic goes through the kit's stock OpenROAD flow by a short script that another part of the project builds, and its figures are not made yet. The table keeps their places.
+
+| figure | meaning | value |
+|---|---|---|
+| flow.area_um2 | placed standard-cell area of tonra_logic | not made yet |
+| flow.setup_slack_ns | worst setup slack of the routed logic at the slow and fast corners, 5 % derate | not made yet (row flow_setup, pending) |
+| flow.hold_slack_ns | worst hold slack, same corners | not made yet (row flow_hold, pending) |
+| flow.route_violations | router violations of the routed logic | not made yet (row flow_drc, pending) |
+| flow.power_mw | power of the routed logic at the reference rate (OpenROAD estimate) | not made yet (row power_logic, pending) |
+
+The flow's `make lvs` fails as installed, so no LVS figure is claimed for the logic. A rough synthesis outside the project gave about 450 um2 of cells (see the logic manual, section Clock domains and timing), which is no flow figure.
+
+![Logic layout](plots/logic_layout.png)
+
+The layout plot is made elsewhere in the project and is not in this commit.
