@@ -128,7 +128,7 @@ def count(path):
 def table(cells):
     um2 = 1e12
     lines = [BEGIN, "",
-             "| block | FinFETs | fins | FinFETs (um2) | resistors | resistors (um2) | capacitors | capacitance (pF) "
+             "| block | FinFETs | fins | FinFETs before the overhead (um2) | resistors | resistors (um2) | capacitors | capacitance (pF) "
              "| capacitors (um2) | block (um2) |",
              "|---|---|---|---|---|---|---|---|---|---|"]
     total = {key: 0.0 for key in next(iter(cells.values()))}

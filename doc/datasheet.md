@@ -138,7 +138,7 @@ A write of NFRAC restarts band search when the sequencer is in band search or a 
 | lock window | 64 reference cycles, a count within 2 of 32 x NFRAC and a steady phase sample | logic manual, section Lock detection |
 | tracking path | unity-gain frequency at most 121.6 kHz | row track_unity (schematic) |
 
-The gain calibration counts the oscillator at vpre + dV and vpre - dV, where dV is a replica of the detector current in a resistor of the filter's kind, so the count difference measures I x R x Kvco. The code is chosen to hold the loop gain within about ±8 % of its design value (see the logic manual, section Gain calibration).
+The gain calibration counts the oscillator at vpre + dV and vpre - dV, where dV is a replica of the detector current in a resistor of the filter's kind, so the count difference measures I x R x Kvco. The code steps alone hold the loop gain within +7.7 and -7.2 % of its design value, and the uneven steps of the current DAC move a few words up to about 11 % from it (see the logic manual, section Gain calibration).
 
 ![Tuning curves](plots/tuning_curves.png)
 
@@ -146,7 +146,7 @@ The tuning-curve plot is made elsewhere in the project and is not in this commit
 
 ## Performance
 
-Every row of the specification and every row that the project added is listed below with its limit, its worst figure over the corners and the corner that gave it, its margin in the row's unit, and its source. The source names the kind of figure and the bench that made it. A schematic figure comes from transistors in ngspice with the stated wire loads and junction areas. A model figure comes from the event-driven model, whose parameters the same bench fits to the schematic at that corner. The ten-cycle run is the whole transistor deck started in lock for ten reference cycles after a phase step, which serves with the settling run in place of the whole transistor loop (see the note on the two runs). The jitter rows are estimates from simulated sensitivities and device noise, because ngspice's devices are silent in transient. The column on twice the wire loads gives the worst figure and margin of the same row with every wire load doubled, from the report on wire loads.
+Every row of the specification and every row that the project added is listed below with its limit, its worst figure over the corners and the corner that gave it, its margin in the row's unit, and its source. The source names the kind of figure and the bench that made it. A schematic figure comes from transistors in ngspice with the stated wire loads and junction areas. A model figure comes from the event-driven model, whose parameters the same bench fits to the schematic at that corner. The ten-cycle run is the whole transistor deck started in lock for ten reference cycles after a phase step, which serves with the settling run in place of the whole transistor loop (see the note on the two runs). The rows lock_tt, lock, lock_phase and model_agreement come from the settling run, in which the bias, detector, buffer and filter are transistors and the oscillator and divider are behavioural, fitted in the same bench run, although the source that the locked rows give reads schematic. The jitter rows are estimates from simulated sensitivities and device noise, because ngspice's devices are silent in transient. The column on twice the wire loads gives the worst figure and margin of the same row with every wire load doubled, from the report on wire loads.
 
 The table is generated. Its figures are those of the CI run of commit 635941b as printed, rounded, in the README's results table, and typed into `tests/cases/values_635941b.csv`. signoff's own values.csv of that run is not on this machine. `make datasheet SHEET_RUN="..."` writes the table again from build/signoff/tonra/spec/values.csv of a whole run, together with the area table.
 
@@ -239,7 +239,29 @@ The phase-noise plot shows the output phase noise by source at tt and NFRAC 8.00
 
 ## Power
 
-POWER_SECTION
+Each analog block's supply power at tt was measured in the loop bench's ten-cycle run, the whole transistor top in the locked configuration at NFRAC 8.825 (band 10, gain code 1), over the ten reference cycles after the phase step, the same window as the row power_analog. For this run the top's blocks are placed at the deck's own level under their hierarchical names, because ngspice's `.probe` reaches only top-level instances, and a probe on each block's supply terminal gives its current. The circuit, its nodes and its sources are those of the CI deck. `tonra-meas block-power` takes each block's mean power and the supply's.
+
+| block | power (mW) | share of the supply |
+|---|---|---|
+| bias | 1.885 | 57.8 % |
+| vco | 0.795 | 24.4 % |
+| drv | 0.204 | 6.3 % |
+| pdpi | 0.142 | 4.3 % |
+| ugbuf | 0.129 | 4.0 % |
+| track | 0.042 | 1.3 % |
+| vco_buf | 0.041 | 1.3 % |
+| div | 0.018 | 0.5 % |
+| wreg | 0.004 | 0.1 % |
+| fcnt | 0.002 | 0.05 % |
+| lpf | 3.3e-7 | |
+| sum of the blocks | 3.2626 | |
+| supply vdd | 3.2626 | |
+
+The blocks add up to the supply's power within 2.1e-7 mW (6e-6 %), their sum being the larger. Besides the blocks' supply terminals, vdd also reaches the band and gain inputs that the deck ties to it, which carry no probe.
+
+The run was `make power-blocks` (`POWER_BLOCKS=1 signoff sim signoff/tonra.toml loop --corner tt`) on commit a5c2ecf, schematic, one core, 1491 CPU seconds. Its row figures at tt match the CI run of commit 635941b (power_analog 3.263 mW against 3.26 mW, lock 40.85 kHz, model_agreement 5.28 %). Its ten-cycle figures differ from that run by little (ten_cycle_agreement 7.55 % against 7.50 %, ten_cycle_step 105.2 ps against 105.1 ps), which was not traced to the flat placement or to the commits between.
+
+The counter's cnt_en is low in the ten-cycle run, so fcnt's figure is that of an idle counter. In the LOCKED state the sequencer runs lock windows back to back and the counter counts, which this run does not measure. The logic's power is flow.power_mw of the logic's implementation, not made yet, so the whole IP's power (the goal ip_power_mw, at most 32 mW) stays pending.
 
 ## Area
 
@@ -253,7 +275,7 @@ No analog block is drawn on ASAP7, so the area of each block is estimated from i
 
 <!-- begin area: generated by scripts/area.py; edit the script or the circuits, not this table -->
 
-| block | FinFETs | fins | FinFETs (um2) | resistors | resistors (um2) | capacitors | capacitance (pF) | capacitors (um2) | block (um2) |
+| block | FinFETs | fins | FinFETs before the overhead (um2) | resistors | resistors (um2) | capacitors | capacitance (pF) | capacitors (um2) | block (um2) |
 |---|---|---|---|---|---|---|---|---|---|
 | vco | 67 | 7936 | 22.15 | 70 | 311.05 | 64 | 12.124 | 6062.1 | 6417.4 |
 | vco_buf | 14 | 76 | 0.21 | 2 | 10.08 | 2 | 0.020 | 10.0 | 20.5 |
@@ -270,7 +292,7 @@ No analog block is drawn on ASAP7, so the area of each block is estimated from i
 
 <!-- end area -->
 
-The capacitors take nearly all of the area: C1 of the loop filter (35 pF), the tracking path's integrator (15 pF) and the oscillator's VS capacitor (10 pF). A MOS capacitor of the kit's thin oxide would be several times denser, but C1 sits near vctrl (0.22 to 0.48 V), where a MOS capacitor is far from strong inversion. The logic's area is flow.area_um2 of the logic's implementation below.
+Under this rule the analog blocks come to about 0.033 mm2, 98 % of it capacitors. C1 of the loop filter (35 pF), the tracking path's integrator (15 pF) and the oscillator's VS capacitor (10 pF) take most of it. A MOS capacitor would be denser, but C1 sits near vctrl (0.22 to 0.48 V), where a thin-oxide MOS capacitor is far from strong inversion. The logic's area is flow.area_um2 of the logic's implementation below.
 
 ## Logic implementation
 
