@@ -85,10 +85,12 @@ power-blocks: check-nfrac build
 	POWER_BLOCKS=1 NFRAC=$(NFRAC) signoff sim $(CONFIG) loop --corner tt --out $(BUILD)/power-blocks
 
 # the datasheet's rows from a whole run's values.csv, which SHEET_RUN must name (command, commit),
-# and the area of every analog block from its schematic
+# and the area of every analog block from its schematic. SHEET_RUN reaches the shell through the
+# environment, so that quotes or backticks in it are never run as commands.
+export SHEET_RUN
 datasheet:
-	@[ -n "$(SHEET_RUN)" ] || { echo "error: SHEET_RUN must name the run of $(STATED)" >&2; exit 2; }
-	python3 scripts/datasheet.py --values $(STATED) --run "$(SHEET_RUN)" --wire-loads doc/wire-loads.md \
+	@[ -n "$$SHEET_RUN" ] || { echo "error: SHEET_RUN must name the run of $(STATED)" >&2; exit 2; }
+	python3 scripts/datasheet.py --values $(STATED) --run "$$SHEET_RUN" --wire-loads doc/wire-loads.md \
 	    --sheet doc/datasheet.md
 	python3 scripts/area.py --config $(CONFIG) --sheet doc/datasheet.md
 
