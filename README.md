@@ -85,7 +85,7 @@ bash .ci/run
 
 The project needs `signoff`, the sign-off command installed on this machine kind (`signoff help`). It runs the benches of `signoff/tonra.toml` at the tt, ss and ff corners of `signoff/tonra.limits.toml` and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. Rows that are not met or not built yet are listed, each with its reason, in `signoff/pending`, which CI prints. While that list has rows, the last line reads SIGNOFF OPEN.
 
-The faults check plants four bugs, each a patch under `tests/faults/` that is applied to a copy of the project and never to the product, and each must turn a met row into a failed one with a figure. The first two are slips in circuits and the third in the logic. Their figures and run times are in the note on the planted faults.
+The faults check of `signoff/tonra.toml` plants four bugs, each in a copy of the project and never in the product, and each must turn a met row into a failed one with a figure. The slips in the circuits and the logic are patches under `tests/faults/`, and their figures and run times are in the note on the planted faults.
 
 | fault | caught by | row |
 |---|---|---|
