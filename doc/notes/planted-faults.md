@@ -48,7 +48,7 @@ Each faulty bench ran to its end and printed every figure at every corner, so no
 
 ## CPU time
 
-The faults check reruns an entry's bench at every corner of its row, so the model and driver entries each cost three runs and the logic entry one run and a rebuild. CPU time below is user plus system time of the whole `signoff sim` command, ngspice included. On the shared machine the same bench took longer than in the CI run (the driver bench at tt took 141 s here against 84 s there), so these are upper figures for an idle machine.
+The faults check reruns an entry's bench at every corner of its row, so the model and driver entries each cost three runs and the logic entry one run and a rebuild. CPU time below is user plus system time of the whole `signoff sim` command, ngspice included. On the shared machine the same bench took longer than in the CI run (the driver bench at tt took 141 s here against 84 s there), and these figures are likely above those of an idle machine.
 
 | entry | tt | ss | ff | all (min) |
 |---|---|---|---|---|
@@ -56,8 +56,12 @@ The faults check reruns an entry's bench at every corner of its row, so the mode
 | drv_pullup_quarter, driver bench | 2.38 | 2.13 | 2.41 | 6.9 |
 | band_search_farther, rebuild (`make build` with JOBS=1) and logic bench | 2.30 and 0.09 | | | 2.4 |
 
-ONLY_FAULTS
+## The faults check alone
+
+`signoff run signoff/tonra.toml --only faults -j 1 -v --out FOLDER` was started once, on 2026-12-21, on an export of commit 550c42d with a build. For each entry it copied the project to a folder of its own, applied the patch with `patch -p1 --batch --forward` and ran `signoff run signoff/tonra.toml --only =spec --items=ROW` in the copy, which runs the row's bench at every corner of the row. The driver entry failed driver_edge at 69.96 ps at ss (three values from 21.89 to 69.96 ps, two outside) in 241 s of wall time, and the model entry failed bandwidth_high at 37.4762 MHz at ss (three values from 25.328 to 37.476 MHz, two outside) in 1895 s, the same figures as the runs above.
+
+After these two entries the check started a clean run of the whole spec in the exported tree (`--only =spec` with no item given), beginning with the vco bench at ss. `--only faults` therefore costs a whole spec run besides the faulty benches. The run was stopped there, after 40.5 minutes of wall time and 35.7 CPU minutes, before the logic entry had started, so the logic entry was checked only by the run in the table above (the same patch and build command, in a copy). Whether a whole `signoff run` reuses its own spec figures for the clean side was not tried.
 
 ## C1 at a tenth, tried and not kept
 
-C1 was first written at a tenth (3.5 pF), which moves the zero above the crossover. In the same kind of run the model bench at tt printed phase_margin 15.98 deg and bandwidth_high 36.85 MHz (14.9 CPU minutes). At ss the bench stopped before its figures, because `tonra-model figures` exits when a relock fails, and the relock with the reference stuck high ended 215 MHz from its target. A bench that stops is no catch, so the slip was replaced by C1 ten times too large. The ff run of that slip was stopped after its model figures (phase margin 12.64 deg), before its jitter estimate.
+C1 was first written at a tenth (3.5 pF, the patch of commit 0d0a167), which moves the zero above the crossover. In the same kind of run the model bench at tt printed phase_margin 15.98 deg and bandwidth_high 36.85 MHz (14.9 CPU minutes). At ss the bench stopped before its figures, because `tonra-model figures` exits when a relock fails, and the relock with the reference stuck high ended 215 MHz from its target. A bench that stops is no catch, so the slip was replaced by C1 ten times too large. The ff run of that slip was stopped after its model figures (phase margin 12.64 deg), before its jitter estimate.
