@@ -12,7 +12,7 @@ CONFIG := signoff/tonra.toml
 BUILD := build
 JOBS ?= $(shell nproc)
 
-.PHONY: all packages build check-corner check-nfrac check-block check-event loop model noise-words bench crossings spur-cross wires test ctest clean
+.PHONY: all packages build check-corner check-nfrac check-block check-event loop model noise-words bench crossings spur-cross wires plots plot-figures plot-layout test ctest clean
 
 all: build
 
@@ -87,6 +87,55 @@ wires: build
 	python3 scripts/wire_loads.py --stated $(STATED) \
 	    --stated-run "$(STATED_RUN)" --doubled $(BUILD)/wires/first/spec/values.csv \
 	    $(BUILD)/wires/rest/spec/values.csv --doubled-run "$(DOUBLED_RUN)" > $(BUILD)/wires/table.md
+
+# the datasheet's plots: the model bench at every corner (band scans, phase noise) and the loop
+# bench at tt, each into its own folder of build/plots with a run record beside it, then the
+# scripts into doc/plots. make -j 4 plots runs the four benches side by side.
+PLOTS ?= doc/plots
+PLOT_NFRAC := 8.825
+PLOT_RUNS := plot-model-tt plot-model-ss plot-model-ff plot-loop-tt
+# matplotlib comes from the Debian package, so the scripts run under Debian's python3
+PLOT_PYTHON ?= /usr/bin/python3
+
+plot_model = env -u EVENT -u NOISE_WORDS NFRAC=$(PLOT_NFRAC) signoff sim $(CONFIG) model --corner $(1) -j 1 \
+    --out $(BUILD)/plots/model-$(1)
+plot_loop = NFRAC=$(PLOT_NFRAC) signoff sim $(CONFIG) loop --corner tt -j 1 --out $(BUILD)/plots/loop-tt
+
+# record NAME CORNER COMMAND: the run record of build/plots/NAME, taken before the run and moved
+# into its folder after it
+define record
+	mkdir -p $(BUILD)/plots
+	printf 'command = %s\ncorner = %s\nnfrac = %s\ncommit = %s%s\ndate = %s\n' '$(strip $(3))' $(2) $(PLOT_NFRAC) \
+	    "$$(git rev-parse --short HEAD)" "$$(git status --porcelain --untracked-files=no | grep -q . && echo ' with local changes')" \
+	    "$$(date -u +%Y-%m-%d)" > $(BUILD)/plots/$(1).run
+endef
+
+.PHONY: $(PLOT_RUNS)
+plots: $(PLOT_RUNS)
+	$(MAKE) plot-figures
+
+plot-model-tt plot-model-ss plot-model-ff: plot-model-%: build
+	rm -rf $(BUILD)/plots/model-$*
+	$(call record,model-$*,$*,$(call plot_model,$*))
+	$(call plot_model,$*) > $(BUILD)/plots/model-$*.log
+	mv $(BUILD)/plots/model-$*.run $(BUILD)/plots/model-$*/run.txt
+
+plot-loop-tt: build
+	rm -rf $(BUILD)/plots/loop-tt
+	$(call record,loop-tt,tt,$(plot_loop))
+	$(plot_loop) > $(BUILD)/plots/loop-tt.log
+	mv $(BUILD)/plots/loop-tt.run $(BUILD)/plots/loop-tt/run.txt
+
+# the scripts alone, on the runs already in build/plots
+plot-figures: plot-layout
+	$(PLOT_PYTHON) scripts/plot_tuning.py $(BUILD)/plots/model-tt $(BUILD)/plots/model-ss $(BUILD)/plots/model-ff \
+	    --image $(PLOTS)/tuning.png --text $(PLOTS)/tuning.txt
+	$(PLOT_PYTHON) scripts/plot_lock.py $(BUILD)/plots/loop-tt --log $(BUILD)/plots/loop-tt.log --out $(PLOTS)
+	$(PLOT_PYTHON) scripts/plot_phase_noise.py $(BUILD)/plots/model-tt/spec/model/tt/phase_noise.txt \
+	    $(PLOTS)/phase_noise.png --run $(BUILD)/plots/model-tt --text $(PLOTS)/phase_noise.txt
+
+# the logic's layout plot comes from the flow, which is not built yet
+plot-layout:
 
 ctest: build
 	ctest --test-dir $(BUILD) --output-on-failure

@@ -10,7 +10,12 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from plot_runs import read_record, save_png  # noqa: E402
+
 SOURCES = ["oscillator", "detector", "filter", "divider", "reference", "total"]
+SOURCE = ("estimate: the event-driven model with sensitivities and device noise simulated on the schematic's "
+          "transistors\n(ring, detector, buffer, divider stages and filter); the reference is an assumed source")
 
 
 def read_table(path):
@@ -44,7 +49,11 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("table", type=Path, help="spectrum table (tonra-model jitter --spectrum)")
     parser.add_argument("image", type=Path, help="PNG to write")
+    parser.add_argument("--run", type=Path, help="run folder of the model bench, with its run.txt")
+    parser.add_argument("--text", type=Path, help="copy of the table to write, with the run named in it")
     arguments = parser.parse_args()
+    if (arguments.run is None) != (arguments.text is None):
+        raise SystemExit("error: --run and --text go together")
 
     title, noise, spurs = read_table(arguments.table)
     offsets = [row[0] for row in noise]
@@ -62,9 +71,17 @@ def main():
     axes.set_ylim(bottom=max(min(row[-1] for row in noise) - 40, -200))
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7, loc="lower left")
-    axes.set_title(title, fontsize=8)
+    axes.set_title(f"{title}\n{SOURCE}", fontsize=7)
     figure.tight_layout()
-    figure.savefig(arguments.image, dpi=120)
+    save_png(figure, arguments.image, dpi=120)
+    if arguments.text is not None:
+        record = read_record(arguments.run)
+        lines = arguments.table.read_text().splitlines()
+        lines.insert(1, f"# written by tonra-model jitter --spectrum in {record['command']} (corner {record['corner']}, "
+                        f"commit {record['commit']}, {record['date']}); an estimate from the model with "
+                        f"sensitivities and device noise simulated on the schematic; {arguments.image.name} is made "
+                        f"from it by scripts/plot_phase_noise.py")
+        arguments.text.write_text("\n".join(lines) + "\n")
     return 0
 
 

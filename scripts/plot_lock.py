@@ -1,0 +1,254 @@
+#!/usr/bin/env python3
+"""Plots the loop bench's settling run and ten-cycle run, each against the model, from its run folder."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from plot_runs import (bench_folder, fail, read_figures, read_numbers, read_record, read_wrdata,  # noqa: E402
+                       run_line, save_png)
+
+TREF_NS = 2.0
+SETTLING_SOURCE = ("bias, detector-interpolator, unity-gain buffer and filter on transistors; "
+                   "oscillator and divider behavioural, fitted in the same bench run")
+TEN_SOURCE = "every block on transistors (whole analog top, 858 FinFETs)"
+
+
+def read_trace(path):
+    rows = read_numbers(path, 3)
+    cycles = [int(row[0]) for row in rows]
+    if any(cycle != row[0] for cycle, row in zip(cycles, rows)):
+        fail(f"{path}: a cycle number is not whole")
+    if cycles != list(range(cycles[0], cycles[0] + len(cycles))):
+        fail(f"{path}: the cycles do not follow one another")
+    return {cycle: row[2] * 1e12 for cycle, row in zip(cycles, rows)}
+
+
+def step_pair(model_path, run_path, compare_path, step_ps):
+    """Both traces less their own mean over the baseline, as the bench's comparison takes them.
+
+    The baseline is the number of cycles before the first compared one. The comparison file gives
+    how many cycles it compared and its largest gap, which the traces here must reproduce.
+    """
+    model = read_trace(model_path)
+    run = read_trace(run_path)
+    figures = read_figures(compare_path)
+    for name in ("agreement_pct", "worst_cycle", "cycles"):
+        if name not in figures:
+            fail(f"{compare_path} has no {name}")
+    shared = sorted(set(model) & set(run))
+    compared = int(figures["cycles"])
+    if not shared or shared[0] != 0 or compared < 1 or compared > len(shared):
+        fail(f"{compare_path}: {compared} compared cycles do not fit the traces {model_path} and {run_path}")
+    baseline = shared[-1] + 1 - compared
+    if baseline < 1:
+        fail(f"{compare_path}: no baseline cycle before the {compared} compared ones")
+    model_mean = sum(model[k] for k in range(baseline)) / baseline
+    run_mean = sum(run[k] for k in range(baseline)) / baseline
+    model_steps = {k - baseline: value - model_mean for k, value in model.items()}
+    run_steps = {k - baseline: value - run_mean for k, value in run.items()}
+
+    gaps = {k: abs(model_steps[k] - run_steps[k]) / abs(step_ps) * 100 for k in range(0, compared)}
+    worst = max(gaps, key=gaps.get)
+    if abs(gaps[worst] - figures["agreement_pct"]) > 0.01 + 1e-4 * figures["agreement_pct"]:
+        fail(f"{compare_path}: agreement {figures['agreement_pct']} % is not the {gaps[worst]:.3f} % "
+             f"of the traces with a baseline of {baseline} cycles")
+    return model_steps, run_steps, baseline, figures["agreement_pct"], worst
+
+
+def read_step_time(path):
+    if not path.is_file():
+        fail(f"{path} is missing")
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0] == "step":
+            try:
+                return float(words[1]) * 1e9
+            except ValueError:
+                break
+    fail(f"{path} has no 'step TIME' line")
+
+
+def read_settled(path):
+    """The time of the settling run's last check, the end of its lock window."""
+    if not path.is_file():
+        fail(f"{path} is missing")
+    checks = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        try:
+            if len(words) != 4 or words[0] != "settling":
+                raise ValueError
+            checks.append(float(words[1]) * 1e9)
+        except ValueError:
+            fail(f"{path}:{number}: not a 'settling TIME EARLY LATE' line")
+    if not checks:
+        fail(f"{path} holds no check")
+    return checks[-1]
+
+
+def read_bench_figures(log):
+    """The figures that the loop bench printed, from signoff's log of its run."""
+    figures = read_figures(log)
+    wanted = ("step_ps", "freq_error_khz", "phase_error_ps", "settle_ns", "agreement_pct", "ten_step_ps",
+              "ten_agreement_pct", "ten_correction_pct", "band", "gain_code", "locked_c1_v",
+              "ten_model_lock_cycles")
+    missing = [name for name in wanted if name not in figures]
+    if missing:
+        fail(f"{log} has no {', '.join(missing)}")
+    return figures
+
+
+def control_panel(axes, time, vctrl, zero, title):
+    axes.plot(time, vctrl, linewidth=0.4, color="tab:blue", label="vctrl")
+    axes.plot(time, zero, linewidth=1.2, color="tab:orange", label="C1 (filter's zero node)")
+    axes.set_xlabel("time (ns)")
+    axes.set_ylabel("voltage (V)")
+    axes.set_xlim(time[0], time[-1])
+    axes.grid(True, linewidth=0.3)
+    axes.set_title(title, fontsize=8)
+
+
+def phase_panel(axes, model, run, run_label, agreement, worst, step_ps):
+    cycles = sorted(run)
+    axes.axhline(step_ps, color="0.6", linewidth=0.8, linestyle=":")
+    axes.axhline(0, color="0.6", linewidth=0.8)
+    axes.plot(cycles, [run[k] for k in cycles], marker="o", markersize=2.5, linewidth=1.0, label=run_label)
+    shown = [k for k in sorted(model) if cycles[0] <= k <= cycles[-1]]
+    axes.plot(shown, [model[k] for k in shown], marker="x", markersize=3, linewidth=1.0,
+              label="model, same codes, vctrl and step")
+    axes.axvline(-0.5, color="firebrick", linewidth=0.8, linestyle="--")
+    axes.annotate(f"largest gap {agreement:.2f} % of the step (cycle {worst})", (0.99, 0.95),
+                  xycoords="axes fraction", ha="right", va="top", fontsize=7)
+    axes.set_xlabel("reference cycle from the step (2 ns each)")
+    axes.set_ylabel("phase error less its baseline mean (ps)")
+    axes.set_xlim(cycles[0] - 0.5, cycles[-1] + 0.5)
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=7, loc="center right")
+
+
+def settling_plot(bench, figures, image, point):
+    time, vctrl, zero = read_wrdata(bench / "settle.txt", ["v(vctrl)", "v(xlpf.zero)"])
+    time = [t * 1e9 for t in time]
+    step = read_step_time(bench / "settle.step.txt")
+    settled = read_settled(bench / "settle.settling.txt")
+    model, run, baseline, agreement, worst = step_pair(bench / "model_trace.txt", bench / "settle_trace.txt",
+                                                       bench / "compare.txt", figures["step_ps"])
+
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(8, 6.4))
+    control_panel(top, time, vctrl, zero, "vctrl and C1 over the whole run")
+    top.axvline(step, color="firebrick", linewidth=0.8, linestyle="--", label=f"{figures['step_ps']:g} ps step")
+    lock_from = settled - 40 * TREF_NS
+    top.axvspan(lock_from, settled, color="0.9", zorder=0, label="last 40 cycles (lock figures)")
+    top.legend(fontsize=7, loc="upper right")
+    phase_panel(bottom, model, run, "settling run", agreement, worst, figures["step_ps"])
+    bottom.set_title(f"per-cycle phase error from {baseline} cycles before the step", fontsize=8)
+    figure.suptitle(f"Lock transient at {point}, band {figures['band']:g}, gain code "
+                    f"{figures['gain_code']:g}: settling run\n({SETTLING_SOURCE})", fontsize=9)
+    figure.tight_layout()
+    save_png(figure, image)
+    return {"baseline": baseline, "agreement": agreement, "worst": worst, "step": step, "settled": settled,
+            "model": model, "run": run}
+
+
+def ten_cycle_plot(bench, figures, image, point):
+    time, vctrl, zero = read_wrdata(bench / "ten.txt", ["v(xtonra.vctrl)", "v(xtonra.xlpf.zero)"])
+    time = [t * 1e9 for t in time]
+    start = read_step_time(bench / "ten.step.txt")
+    model, run, baseline, agreement, worst = step_pair(bench / "model_ten_trace.txt", bench / "ten_trace.txt",
+                                                       bench / "ten_compare.txt", figures["step_ps"])
+
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(8, 6.4))
+    control_panel(top, time, vctrl, zero, "vctrl and C1 over the whole run")
+    top.axvline(start, color="0.3", linewidth=0.8, linestyle=":", label="reference starts")
+    top.legend(fontsize=7, loc="upper right")
+    phase_panel(bottom, model, run, "whole transistor loop", agreement, worst, figures["step_ps"])
+    bottom.set_title(f"per-cycle phase error, {baseline} baseline cycles, the step and ten cycles after it",
+                     fontsize=8)
+    figure.suptitle(f"Lock transient at {point}, band {figures['band']:g}, gain code "
+                    f"{figures['gain_code']:g}: ten-cycle run\n({TEN_SOURCE})", fontsize=9)
+    figure.tight_layout()
+    save_png(figure, image)
+    return {"baseline": baseline, "agreement": agreement, "worst": worst, "start": start, "model": model,
+            "run": run}
+
+
+def settling_text(record, figures, result, image, point):
+    return "\n".join([
+        f"# written by scripts/plot_lock.py from the loop bench's run folder; {image.name} is plotted from it",
+        "",
+        f"Settling run of the loop bench at {point}, from {run_line(record)}.",
+        "Schematic with the stated wire loads: the bias, detector-interpolator, unity-gain buffer and filter are",
+        "on transistors, and the oscillator and divider are behavioural, fitted in the same bench run. The",
+        "model's trace is the event-driven model's step from the same preset and lock cycles (model).",
+        "",
+        "| figure | value |",
+        "|---|---|",
+        f"| band, gain code | {figures['band']:g}, {figures['gain_code']:g} |",
+        f"| step (ps), at (ns) | {figures['step_ps']:g}, {result['step']:.2f} |",
+        f"| settle_ns after the step | {figures['settle_ns']:g} |",
+        f"| freq_error_khz, phase_error_ps (last 40 cycles) | {figures['freq_error_khz']:g}, "
+        f"{figures['phase_error_ps']:g} |",
+        f"| agreement_pct, at cycle (from {result['baseline']} baseline cycles) | {result['agreement']:g}, "
+        f"{result['worst']} |",
+        "",
+    ])
+
+
+def ten_cycle_text(record, figures, result, image, point):
+    lines = [
+        f"# written by scripts/plot_lock.py from the loop bench's run folder; {image.name} is plotted from it",
+        "",
+        f"Ten-cycle run of the loop bench at {point}, from {run_line(record)}.",
+        "Schematic with the stated wire loads, every block of the analog top on transistors, started from an",
+        f"operating point in the locked configuration at the settling run's locked C1 ({figures['locked_c1_v']:g} V).",
+        "The model's trace is the event-driven model's step from the same band, gain code, C1, vctrl and",
+        f"modulator state ({figures['ten_model_lock_cycles']:g} lock cycles) (model).",
+        "",
+        "| figure | value |",
+        "|---|---|",
+        f"| ten_step_ps | {figures['ten_step_ps']:g} |",
+        f"| ten_agreement_pct, at cycle (from the step) | {result['agreement']:g}, {result['worst']} |",
+        f"| ten_correction_pct | {figures['ten_correction_pct']:g} |",
+        "",
+        "Phase error less each trace's mean over its baseline cycles (ps):",
+        "",
+        "| cycle from the step | transistors | model |",
+        "|---|---|---|",
+    ]
+    for cycle in sorted(result["run"]):
+        model = result["model"].get(cycle)
+        lines.append(f"| {cycle} | {result['run'][cycle]:.2f} | {'' if model is None else f'{model:.2f}'} |")
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("run", type=Path, help="run folder of the loop bench at tt (with its run.txt)")
+    parser.add_argument("--log", type=Path, required=True, help="signoff's output of that run")
+    parser.add_argument("--out", type=Path, required=True, help="folder for the PNGs and their text files")
+    arguments = parser.parse_args()
+
+    record = read_record(arguments.run)
+    bench = bench_folder(arguments.run, "loop", record["corner"])
+    figures = read_bench_figures(arguments.log)
+    settling_image = arguments.out / "lock_settling.png"
+    ten_image = arguments.out / "lock_ten_cycle.png"
+    if "nfrac" not in record:
+        fail(f"{arguments.run}/run.txt has no nfrac")
+    point = f"{record['corner']}, NFRAC {record['nfrac']}"
+    settling = settling_plot(bench, figures, settling_image, point)
+    ten = ten_cycle_plot(bench, figures, ten_image, point)
+    settling_image.with_suffix(".txt").write_text(settling_text(record, figures, settling, settling_image, point))
+    ten_image.with_suffix(".txt").write_text(ten_cycle_text(record, figures, ten, ten_image, point))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
