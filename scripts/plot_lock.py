@@ -17,16 +17,20 @@ from plot_runs import (bench_folder, fail, read_figures, read_numbers, read_reco
 TREF_NS = 2.0
 SETTLING_SOURCE = ("bias, detector-interpolator, unity-gain buffer and filter on transistors; "
                    "oscillator and divider behavioural, fitted in the same bench run")
-TEN_SOURCE = "every block on transistors (whole analog top, 858 FinFETs)"
+TEN_SOURCE = "every block of the analog top on transistors, {:g} FinFETs"
+SHOWN_BEFORE = 10
 
 
-def read_trace(path):
+def read_trace(path, times=None):
+    """Phase error in ps by cycle; TIMES, when given, gets each cycle's reference edge in ns."""
     rows = read_numbers(path, 3)
     cycles = [int(row[0]) for row in rows]
     if any(cycle != row[0] for cycle, row in zip(cycles, rows)):
         fail(f"{path}: a cycle number is not whole")
     if cycles != list(range(cycles[0], cycles[0] + len(cycles))):
         fail(f"{path}: the cycles do not follow one another")
+    if times is not None:
+        times.update({cycle: row[1] * 1e9 for cycle, row in zip(cycles, rows)})
     return {cycle: row[2] * 1e12 for cycle, row in zip(cycles, rows)}
 
 
@@ -37,7 +41,8 @@ def step_pair(model_path, run_path, compare_path, step_ps):
     how many cycles it compared and its largest gap, which the traces here must reproduce.
     """
     model = read_trace(model_path)
-    run = read_trace(run_path)
+    times = {}
+    run = read_trace(run_path, times)
     figures = read_figures(compare_path)
     for name in ("agreement_pct", "worst_cycle", "cycles"):
         if name not in figures:
@@ -59,7 +64,8 @@ def step_pair(model_path, run_path, compare_path, step_ps):
     if abs(gaps[worst] - figures["agreement_pct"]) > 0.01 + 1e-4 * figures["agreement_pct"]:
         fail(f"{compare_path}: agreement {figures['agreement_pct']} % is not the {gaps[worst]:.3f} % "
              f"of the traces with a baseline of {baseline} cycles")
-    return model_steps, run_steps, baseline, figures["agreement_pct"], worst
+    return {"model": model_steps, "run": run_steps, "baseline": baseline, "agreement": figures["agreement_pct"],
+            "worst": worst, "first_edge": times[baseline]}
 
 
 def read_step_time(path):
@@ -98,33 +104,34 @@ def read_bench_figures(log):
     figures = read_figures(log)
     wanted = ("step_ps", "freq_error_khz", "phase_error_ps", "settle_ns", "agreement_pct", "ten_step_ps",
               "ten_agreement_pct", "ten_correction_pct", "band", "gain_code", "locked_c1_v",
-              "ten_model_lock_cycles")
+              "ten_model_lock_cycles", "finfet_devices")
     missing = [name for name in wanted if name not in figures]
     if missing:
         fail(f"{log} has no {', '.join(missing)}")
     return figures
 
 
-def control_panel(axes, time, vctrl, zero, title):
+def control_panel(axes, time, vctrl, zero):
     axes.plot(time, vctrl, linewidth=0.4, color="tab:blue", label="vctrl")
-    axes.plot(time, zero, linewidth=1.2, color="tab:orange", label="C1 (filter's zero node)")
+    axes.plot(time, zero, linewidth=1.2, color="tab:orange", label="C1 (the filter's zero node)")
     axes.set_xlabel("time (ns)")
     axes.set_ylabel("voltage (V)")
     axes.set_xlim(time[0], time[-1])
     axes.grid(True, linewidth=0.3)
-    axes.set_title(title, fontsize=8)
 
 
-def phase_panel(axes, model, run, run_label, agreement, worst, step_ps):
+def phase_panel(axes, pair, run_label, step_ps):
+    run = pair["run"]
+    model = pair["model"]
     cycles = sorted(run)
     axes.axhline(step_ps, color="0.6", linewidth=0.8, linestyle=":")
     axes.axhline(0, color="0.6", linewidth=0.8)
     axes.plot(cycles, [run[k] for k in cycles], marker="o", markersize=2.5, linewidth=1.0, label=run_label)
     shown = [k for k in sorted(model) if cycles[0] <= k <= cycles[-1]]
     axes.plot(shown, [model[k] for k in shown], marker="x", markersize=3, linewidth=1.0,
-              label="model, same codes, vctrl and step")
-    axes.axvline(-0.5, color="firebrick", linewidth=0.8, linestyle="--")
-    axes.annotate(f"largest gap {agreement:.2f} % of the step (cycle {worst})", (0.99, 0.95),
+              label="model from the same state and step")
+    axes.axvline(-0.5, color="firebrick", linewidth=0.8, linestyle="--", label=f"{step_ps:g} ps step")
+    axes.annotate(f"largest gap {pair['agreement']:.2f} % of the step (cycle {pair['worst']})", (0.99, 0.95),
                   xycoords="axes fraction", ha="right", va="top", fontsize=7)
     axes.set_xlabel("reference cycle from the step (2 ns each)")
     axes.set_ylabel("phase error less its baseline mean (ps)")
@@ -138,93 +145,100 @@ def settling_plot(bench, figures, image, point):
     time = [t * 1e9 for t in time]
     step = read_step_time(bench / "settle.step.txt")
     settled = read_settled(bench / "settle.settling.txt")
-    model, run, baseline, agreement, worst = step_pair(bench / "model_trace.txt", bench / "settle_trace.txt",
-                                                       bench / "compare.txt", figures["step_ps"])
+    pair = step_pair(bench / "model_trace.txt", bench / "settle_trace.txt", bench / "compare.txt",
+                     figures["step_ps"])
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(8, 6.4))
-    control_panel(top, time, vctrl, zero, "vctrl and C1 over the whole run")
-    top.axvline(step, color="firebrick", linewidth=0.8, linestyle="--", label=f"{figures['step_ps']:g} ps step")
-    lock_from = settled - 40 * TREF_NS
-    top.axvspan(lock_from, settled, color="0.9", zorder=0, label="last 40 cycles (lock figures)")
+    control_panel(top, time, vctrl, zero)
+    top.axvline(step, color="firebrick", linewidth=0.8, linestyle="--", label="reference moves (step)")
+    top.axvspan(settled - 40 * TREF_NS, settled, color="0.9", zorder=0, label="last 40 cycles (lock figures)")
     top.legend(fontsize=7, loc="upper right")
-    phase_panel(bottom, model, run, "settling run", agreement, worst, figures["step_ps"])
-    bottom.set_title(f"per-cycle phase error from {baseline} cycles before the step", fontsize=8)
-    figure.suptitle(f"Lock transient at {point}, band {figures['band']:g}, gain code "
-                    f"{figures['gain_code']:g}: settling run\n({SETTLING_SOURCE})", fontsize=9)
+    top.set_title("vctrl and C1 from the preset to the run's end", fontsize=8)
+    phase_panel(bottom, pair, "settling run", figures["step_ps"])
+    bottom.set_title(f"per-cycle phase error from {pair['baseline']} cycles before the step (shown from "
+                     f"{SHOWN_BEFORE} before)", fontsize=8)
+    bottom.set_xlim(-SHOWN_BEFORE - 0.5, max(pair["run"]) + 0.5)
+    figure.suptitle(f"Lock transient at {point}, band {figures['band']:g}, gain code {figures['gain_code']:g}: "
+                    f"settling run\n({SETTLING_SOURCE})", fontsize=9)
     figure.tight_layout()
     save_png(figure, image)
-    return {"baseline": baseline, "agreement": agreement, "worst": worst, "step": step, "settled": settled,
-            "model": model, "run": run}
+    pair.update(step=step, settled=settled)
+    return pair
 
 
 def ten_cycle_plot(bench, figures, image, point):
     time, vctrl, zero = read_wrdata(bench / "ten.txt", ["v(xtonra.vctrl)", "v(xtonra.xlpf.zero)"])
     time = [t * 1e9 for t in time]
     start = read_step_time(bench / "ten.step.txt")
-    model, run, baseline, agreement, worst = step_pair(bench / "model_ten_trace.txt", bench / "ten_trace.txt",
-                                                       bench / "ten_compare.txt", figures["step_ps"])
+    pair = step_pair(bench / "model_ten_trace.txt", bench / "ten_trace.txt", bench / "ten_compare.txt",
+                     figures["step_ps"])
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(8, 6.4))
-    control_panel(top, time, vctrl, zero, "vctrl and C1 over the whole run")
+    control_panel(top, time, vctrl, zero)
     top.axvline(start, color="0.3", linewidth=0.8, linestyle=":", label="reference starts")
+    top.axvline(pair["first_edge"], color="firebrick", linewidth=0.8, linestyle="--",
+                label="first reference edge after the step")
     top.legend(fontsize=7, loc="upper right")
-    phase_panel(bottom, model, run, "whole transistor loop", agreement, worst, figures["step_ps"])
-    bottom.set_title(f"per-cycle phase error, {baseline} baseline cycles, the step and ten cycles after it",
+    top.set_title("vctrl and C1 from the operating point to the run's end", fontsize=8)
+    phase_panel(bottom, pair, "whole transistor loop", figures["step_ps"])
+    bottom.set_title(f"per-cycle phase error, {pair['baseline']} baseline cycles, the step and the cycles after it",
                      fontsize=8)
-    figure.suptitle(f"Lock transient at {point}, band {figures['band']:g}, gain code "
-                    f"{figures['gain_code']:g}: ten-cycle run\n({TEN_SOURCE})", fontsize=9)
+    figure.suptitle(f"Lock transient at {point}, band {figures['band']:g}, gain code {figures['gain_code']:g}: "
+                    f"ten-cycle run\n({TEN_SOURCE.format(figures['finfet_devices'])})", fontsize=9)
     figure.tight_layout()
     save_png(figure, image)
-    return {"baseline": baseline, "agreement": agreement, "worst": worst, "start": start, "model": model,
-            "run": run}
+    pair.update(start=start)
+    return pair
 
 
-def settling_text(record, figures, result, image, point):
+def settling_text(record, figures, pair, image, point):
     return "\n".join([
         f"# written by scripts/plot_lock.py from the loop bench's run folder; {image.name} is plotted from it",
         "",
         f"Settling run of the loop bench at {point}, from {run_line(record)}.",
-        "Schematic with the stated wire loads: the bias, detector-interpolator, unity-gain buffer and filter are",
-        "on transistors, and the oscillator and divider are behavioural, fitted in the same bench run. The",
-        "model's trace is the event-driven model's step from the same preset and lock cycles (model).",
+        "It is a schematic run with the stated wire loads. The bias, detector-interpolator, unity-gain buffer",
+        "and filter are on transistors, and the oscillator and divider are behavioural, fitted in the same",
+        "bench run. The second trace comes from the event-driven model, run from the same preset and lock",
+        "cycles and given the same step. Each trace is taken less its own mean over the baseline cycles.",
         "",
         "| figure | value |",
         "|---|---|",
         f"| band, gain code | {figures['band']:g}, {figures['gain_code']:g} |",
-        f"| step (ps), at (ns) | {figures['step_ps']:g}, {result['step']:.2f} |",
+        f"| step (ps), reference moved at (ns) | {figures['step_ps']:g}, {pair['step']:.2f} |",
         f"| settle_ns after the step | {figures['settle_ns']:g} |",
         f"| freq_error_khz, phase_error_ps (last 40 cycles) | {figures['freq_error_khz']:g}, "
         f"{figures['phase_error_ps']:g} |",
-        f"| agreement_pct, at cycle (from {result['baseline']} baseline cycles) | {result['agreement']:g}, "
-        f"{result['worst']} |",
+        f"| agreement_pct, at cycle from the step ({pair['baseline']} baseline cycles) | {pair['agreement']:g}, "
+        f"{pair['worst']} |",
         "",
     ])
 
 
-def ten_cycle_text(record, figures, result, image, point):
+def ten_cycle_text(record, figures, pair, image, point):
     lines = [
         f"# written by scripts/plot_lock.py from the loop bench's run folder; {image.name} is plotted from it",
         "",
         f"Ten-cycle run of the loop bench at {point}, from {run_line(record)}.",
-        "Schematic with the stated wire loads, every block of the analog top on transistors, started from an",
-        f"operating point in the locked configuration at the settling run's locked C1 ({figures['locked_c1_v']:g} V).",
-        "The model's trace is the event-driven model's step from the same band, gain code, C1, vctrl and",
-        f"modulator state ({figures['ten_model_lock_cycles']:g} lock cycles) (model).",
+        "It is a schematic run with the stated wire loads and every block of the analog top on transistors,",
+        f"started from an operating point in the locked configuration at the settling run's locked C1",
+        f"({figures['locked_c1_v']:g} V). The second trace comes from the event-driven model, run from the same",
+        f"band, gain code, C1, vctrl and modulator state ({figures['ten_model_lock_cycles']:g} lock cycles) and",
+        "given the same step. Each trace is taken less its own mean over the baseline cycles.",
         "",
         "| figure | value |",
         "|---|---|",
         f"| ten_step_ps | {figures['ten_step_ps']:g} |",
-        f"| ten_agreement_pct, at cycle (from the step) | {result['agreement']:g}, {result['worst']} |",
+        f"| ten_agreement_pct, at cycle from the step | {pair['agreement']:g}, {pair['worst']} |",
         f"| ten_correction_pct | {figures['ten_correction_pct']:g} |",
         "",
-        "Phase error less each trace's mean over its baseline cycles (ps):",
+        "Phase error less each trace's baseline mean (ps):",
         "",
         "| cycle from the step | transistors | model |",
         "|---|---|---|",
     ]
-    for cycle in sorted(result["run"]):
-        model = result["model"].get(cycle)
-        lines.append(f"| {cycle} | {result['run'][cycle]:.2f} | {'' if model is None else f'{model:.2f}'} |")
+    for cycle in sorted(pair["run"]):
+        model = pair["model"].get(cycle)
+        lines.append(f"| {cycle} | {pair['run'][cycle]:.2f} | {'' if model is None else f'{model:.2f}'} |")
     return "\n".join(lines) + "\n"
 
 
