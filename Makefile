@@ -90,7 +90,8 @@ wires: build
 
 # the datasheet's plots: the model bench at every corner (band scans, phase noise) and the loop
 # bench at tt, each into its own folder of build/plots with a run record beside it, then the
-# scripts into doc/plots. make -j 4 plots runs the four benches side by side.
+# scripts into doc/plots. make -j 4 plots runs the four benches side by side, about 60 CPU minutes
+# in all, of which the loop bench takes 25.
 PLOTS ?= doc/plots
 PLOT_NFRAC := 8.825
 PLOT_RUNS := plot-model-tt plot-model-ss plot-model-ff plot-loop-tt
@@ -130,7 +131,7 @@ plot-loop-tt: build
 plot-figures: plot-layout
 	$(PLOT_PYTHON) scripts/plot_tuning.py $(BUILD)/plots/model-tt $(BUILD)/plots/model-ss $(BUILD)/plots/model-ff \
 	    --image $(PLOTS)/tuning.png --text $(PLOTS)/tuning.txt
-	$(PLOT_PYTHON) scripts/plot_lock.py $(BUILD)/plots/loop-tt --log $(BUILD)/plots/loop-tt.log --out $(PLOTS)
+	$(PLOT_PYTHON) scripts/plot_lock.py $(BUILD)/plots/loop-tt --out $(PLOTS)
 	$(PLOT_PYTHON) scripts/plot_phase_noise.py $(BUILD)/plots/model-tt/spec/model/tt/phase_noise.txt \
 	    $(PLOTS)/phase_noise.png --run $(BUILD)/plots/model-tt --text $(PLOTS)/phase_noise.txt
 

@@ -15,7 +15,7 @@ from plot_runs import (bench_folder, fail, read_figures, read_numbers, read_reco
                        run_line, save_png)
 
 TREF_NS = 2.0
-SETTLING_SOURCE = ("bias, detector-interpolator, unity-gain buffer and filter on transistors; "
+SETTLING_SOURCE = ("bias, detector-interpolator, unity-gain buffer and filter on transistors;\n"
                    "oscillator and divider behavioural, fitted in the same bench run")
 TEN_SOURCE = "every block of the analog top on transistors, {:g} FinFETs"
 SHOWN_BEFORE = 10
@@ -100,7 +100,7 @@ def read_settled(path):
 
 
 def read_bench_figures(log):
-    """The figures that the loop bench printed, from signoff's log of its run."""
+    """The figures that the loop bench printed, from its output in its run folder."""
     figures = read_figures(log)
     wanted = ("step_ps", "freq_error_khz", "phase_error_ps", "settle_ns", "agreement_pct", "ten_step_ps",
               "ten_agreement_pct", "ten_correction_pct", "band", "gain_code", "locked_c1_v",
@@ -117,13 +117,16 @@ def control_panel(axes, time, vctrl, zero):
     axes.set_xlabel("time (ns)")
     axes.set_ylabel("voltage (V)")
     axes.set_xlim(time[0], time[-1])
+    # room below the traces for the legend
+    low, high = min(vctrl + zero), max(vctrl + zero)
+    axes.set_ylim(low - 0.4 * (high - low), high + 0.05 * (high - low))
     axes.grid(True, linewidth=0.3)
 
 
-def phase_panel(axes, pair, run_label, step_ps):
+def phase_panel(axes, pair, run_label, step_ps, first=None):
     run = pair["run"]
     model = pair["model"]
-    cycles = sorted(run)
+    cycles = sorted(k for k in run if first is None or k >= first)
     axes.axhline(step_ps, color="0.6", linewidth=0.8, linestyle=":")
     axes.axhline(0, color="0.6", linewidth=0.8)
     axes.plot(cycles, [run[k] for k in cycles], marker="o", markersize=2.5, linewidth=1.0, label=run_label)
@@ -137,57 +140,56 @@ def phase_panel(axes, pair, run_label, step_ps):
     axes.set_ylabel("phase error less its baseline mean (ps)")
     axes.set_xlim(cycles[0] - 0.5, cycles[-1] + 0.5)
     axes.grid(True, linewidth=0.3)
-    axes.legend(fontsize=7, loc="center right")
+    axes.legend(fontsize=7, loc="upper right", bbox_to_anchor=(1, 0.9))
+
+
+def lock_figure(bench, wave, columns, traces, figures):
+    """The two panels of a run: vctrl and C1 from its waveform, and the per-cycle pair of its traces."""
+    time, vctrl, zero = read_wrdata(bench / wave, columns)
+    pair = step_pair(*(bench / name for name in traces), figures["step_ps"])
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(8, 6.4))
+    control_panel(top, [t * 1e9 for t in time], vctrl, zero)
+    return figure, top, bottom, pair
+
+
+def finish(figure, top, bottom, pair, run_label, title, image, figures, first=None):
+    top.legend(fontsize=7, loc="lower center", ncol=2)
+    phase_panel(bottom, pair, run_label, figures["step_ps"], first)
+    figure.suptitle(title, fontsize=9)
+    figure.tight_layout()
+    save_png(figure, image)
 
 
 def settling_plot(bench, figures, image, point):
-    time, vctrl, zero = read_wrdata(bench / "settle.txt", ["v(vctrl)", "v(xlpf.zero)"])
-    time = [t * 1e9 for t in time]
     step = read_step_time(bench / "settle.step.txt")
     settled = read_settled(bench / "settle.settling.txt")
-    pair = step_pair(bench / "model_trace.txt", bench / "settle_trace.txt", bench / "compare.txt",
-                     figures["step_ps"])
-
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(8, 6.4))
-    control_panel(top, time, vctrl, zero)
+    figure, top, bottom, pair = lock_figure(bench, "settle.txt", ["v(vctrl)", "v(xlpf.zero)"],
+                                            ["model_trace.txt", "settle_trace.txt", "compare.txt"], figures)
     top.axvline(step, color="firebrick", linewidth=0.8, linestyle="--", label="reference moves (step)")
     top.axvspan(settled - 40 * TREF_NS, settled, color="0.9", zorder=0, label="last 40 cycles (lock figures)")
-    top.legend(fontsize=7, loc="upper right")
     top.set_title("vctrl and C1 from the preset to the run's end", fontsize=8)
-    phase_panel(bottom, pair, "settling run", figures["step_ps"])
-    bottom.set_title(f"per-cycle phase error from {pair['baseline']} cycles before the step (shown from "
-                     f"{SHOWN_BEFORE} before)", fontsize=8)
-    bottom.set_xlim(-SHOWN_BEFORE - 0.5, max(pair["run"]) + 0.5)
-    figure.suptitle(f"Lock transient at {point}, band {figures['band']:g}, gain code {figures['gain_code']:g}: "
-                    f"settling run\n({SETTLING_SOURCE})", fontsize=9)
-    figure.tight_layout()
-    save_png(figure, image)
+    bottom.set_title(f"per-cycle phase error, baseline of {pair['baseline']} cycles before the step "
+                     f"(the last {SHOWN_BEFORE} shown)", fontsize=8)
+    finish(figure, top, bottom, pair, "settling run",
+           f"Lock transient at {point}, band {figures['band']:g}, gain code {figures['gain_code']:g}: "
+           f"settling run\n({SETTLING_SOURCE})", image, figures, first=-SHOWN_BEFORE)
     pair.update(step=step, settled=settled)
     return pair
 
 
 def ten_cycle_plot(bench, figures, image, point):
-    time, vctrl, zero = read_wrdata(bench / "ten.txt", ["v(xtonra.vctrl)", "v(xtonra.xlpf.zero)"])
-    time = [t * 1e9 for t in time]
     start = read_step_time(bench / "ten.step.txt")
-    pair = step_pair(bench / "model_ten_trace.txt", bench / "ten_trace.txt", bench / "ten_compare.txt",
-                     figures["step_ps"])
-
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(8, 6.4))
-    control_panel(top, time, vctrl, zero)
+    figure, top, bottom, pair = lock_figure(bench, "ten.txt", ["v(xtonra.vctrl)", "v(xtonra.xlpf.zero)"],
+                                            ["model_ten_trace.txt", "ten_trace.txt", "ten_compare.txt"], figures)
     top.axvline(start, color="0.3", linewidth=0.8, linestyle=":", label="reference starts")
     top.axvline(pair["first_edge"], color="firebrick", linewidth=0.8, linestyle="--",
                 label="first reference edge after the step")
-    top.legend(fontsize=7, loc="upper right")
     top.set_title("vctrl and C1 from the operating point to the run's end", fontsize=8)
-    phase_panel(bottom, pair, "whole transistor loop", figures["step_ps"])
     bottom.set_title(f"per-cycle phase error, {pair['baseline']} baseline cycles, the step and the cycles after it",
                      fontsize=8)
-    figure.suptitle(f"Lock transient at {point}, band {figures['band']:g}, gain code {figures['gain_code']:g}: "
-                    f"ten-cycle run\n({TEN_SOURCE.format(figures['finfet_devices'])})", fontsize=9)
-    figure.tight_layout()
-    save_png(figure, image)
-    pair.update(start=start)
+    finish(figure, top, bottom, pair, "whole transistor loop",
+           f"Lock transient at {point}, band {figures['band']:g}, gain code {figures['gain_code']:g}: "
+           f"ten-cycle run\n({TEN_SOURCE.format(figures['finfet_devices'])})", image, figures)
     return pair
 
 
@@ -245,13 +247,12 @@ def ten_cycle_text(record, figures, pair, image, point):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", type=Path, help="run folder of the loop bench at tt (with its run.txt)")
-    parser.add_argument("--log", type=Path, required=True, help="signoff's output of that run")
     parser.add_argument("--out", type=Path, required=True, help="folder for the PNGs and their text files")
     arguments = parser.parse_args()
 
     record = read_record(arguments.run)
     bench = bench_folder(arguments.run, "loop", record["corner"])
-    figures = read_bench_figures(arguments.log)
+    figures = read_bench_figures(bench / "command.log")
     settling_image = arguments.out / "lock_settling.png"
     ten_image = arguments.out / "lock_ten_cycle.png"
     if "nfrac" not in record:

@@ -74,9 +74,10 @@ cp "$cases/plot_run_trace.txt" "$loop/settle_trace.txt"
 cp "$cases/plot_run_trace_late.txt" "$loop/ten_trace.txt"
 cp "$cases/plot_compare.txt" "$loop/compare.txt"
 cp "$cases/plot_compare_late.txt" "$loop/ten_compare.txt"
+cp "$cases/plot_figures.txt" "$loop/command.log"
 
 lock() {
-    "$python" "$root/scripts/plot_lock.py" "$work/loop" --log "$cases/plot_loop.log" --out "$work" 2> "$work/error.txt"
+    "$python" "$root/scripts/plot_lock.py" "$work/loop" --out "$work" 2> "$work/error.txt"
 }
 
 lock || fail "no lock plots: $(cat "$work/error.txt")"
@@ -101,9 +102,9 @@ cp "$cases/plot_run_trace.txt" "$loop/settle_trace.txt"
 rm "$loop/ten.step.txt"
 lock && fail "a missing step file gave plots"
 cp "$cases/plot_step.txt" "$loop/ten.step.txt"
-grep -v '^step_ps' "$cases/plot_loop.log" > "$work/short.log"
-"$python" "$root/scripts/plot_lock.py" "$work/loop" --log "$work/short.log" --out "$work" 2> /dev/null \
-    && fail "a log without step_ps gave plots"
+grep -v '^step_ps' "$cases/plot_figures.txt" > "$loop/command.log"
+lock && fail "bench output without step_ps gave plots"
+cp "$cases/plot_figures.txt" "$loop/command.log"
 lock || fail "the restored lock files gave no plots: $(cat "$work/error.txt")"
 
 # phase noise: the table's copy names the run and says it is an estimate
