@@ -79,8 +79,8 @@ def main():
         lines = arguments.table.read_text().splitlines()
         lines.insert(1, f"# written by tonra-model jitter --spectrum in {record['command']} (corner {record['corner']}, "
                         f"commit {record['commit']}, {record['date']}); an estimate from the model with "
-                        f"sensitivities and device noise simulated on the schematic; {arguments.image.name} is made "
-                        f"from it by scripts/plot_phase_noise.py")
+                        f"sensitivities and device noise simulated on the schematic and an assumed reference source; "
+                        f"{arguments.image.name} is made from it by scripts/plot_phase_noise.py")
         arguments.text.write_text("\n".join(lines) + "\n")
     return 0
 
