@@ -90,8 +90,8 @@ wires: build
 
 # the datasheet's plots: the model bench at every corner (band scans, phase noise) and the loop
 # bench at tt, each into its own folder of build/plots with a run record beside it, then the
-# scripts into doc/plots. make -j 4 plots runs the four benches side by side, about 60 CPU minutes
-# in all, of which the loop bench takes 25.
+# scripts into doc/plots. make -j 4 plots runs the four benches side by side, about 50 CPU minutes
+# in all, of which the loop bench takes 17.
 PLOTS ?= doc/plots
 PLOT_NFRAC := 8.825
 PLOT_RUNS := plot-model-tt plot-model-ss plot-model-ff plot-loop-tt
