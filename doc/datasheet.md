@@ -93,9 +93,13 @@ After power-up the reference must run. rst_n is then released, NFRAC is written,
 
 These cycle counts come from the logic's toy-counter bench in Icarus (see the logic manual, section Sequencer). The whole cold start, from the release of reset to an output within 500 kHz with band search included, is the row cold_start, at most 1.74 us over the corners and words (model). After a loss of 20 reference cycles the loop presets vctrl, keeps its band, gain and tracking trim, and relocks within 335 ns at the worst corner (row relock, model).
 
-![Lock transient](plots/lock_transient.png)
+![Settling run](plots/lock_settling.png)
 
-The lock transient plot is made elsewhere in the project and is not in this commit.
+The settling run of the loop bench at tt and NFRAC 8.825 has the bias, detector-interpolator, unity-gain buffer and filter on transistors, with the oscillator and divider behavioural and fitted in the same bench run. It shows vctrl and C1 through a 100 ps reference step, and the phase error of each reference cycle against the model's (largest gap 5.28 % of the step). The text beside the plot names its run.
+
+![Ten-cycle run](plots/lock_ten_cycle.png)
+
+The ten-cycle run of the same bench run has every block of the analog top on transistors (858 FinFETs), started in the locked configuration. It shows vctrl and C1, and the phase error of each reference cycle after the 100 ps step against the model's from the same state (largest gap 7.50 % of the step).
 
 ## Registers
 
@@ -140,9 +144,9 @@ A write of NFRAC restarts band search when the sequencer is in band search or a 
 
 The gain calibration counts the oscillator at vpre + dV and vpre - dV, where dV is a replica of the detector current in a resistor of the filter's kind, so the count difference measures I x R x Kvco. The code steps alone hold the loop gain within +7.7 and -7.2 % of its design value, and the uneven steps of the current DAC move a few words up to about 11 % from it (see the logic manual, section Gain calibration).
 
-![Tuning curves](plots/tuning_curves.png)
+![Tuning curves](plots/tuning.png)
 
-The tuning-curve plot is made elsewhere in the project and is not in this commit.
+The tuning curves of the 16 bands at tt, ss and ff come from the model bench's band decks (schematic, stated wire loads), which run the ring, its buffer, the clock gates and the driver into the sampling load on transistors at five vctrl points across the usable window. The range and overlap rows come from the vco bench, whose decks carry their own clock loads and whose range rows take the worse of the matched bias and the extreme mismatch seeds, so the ends of these curves are not those rows (band 0's top at tt reads 2.905 GHz here against range_low 2.938 GHz). The text beside the plot names its runs.
 
 ## Performance
 
@@ -235,7 +239,7 @@ Besides the rows, signoff/pending lists these results of the corner crossings, e
 
 ![Phase noise](plots/phase_noise.png)
 
-The phase-noise plot shows the output phase noise by source at tt and NFRAC 8.005 with seed 9, the jitter row's worst word at tt. It is an estimate from simulated sensitivities and device noise, from `signoff sim signoff/tonra.toml model --corner tt` on commit 3e024d6 (schematic). The table beside it names its run.
+The phase-noise plot shows the output phase noise by source at tt and NFRAC 8.005 with seed 9, the jitter row's worst word at tt. It is an estimate from simulated sensitivities and device noise, from the model bench at tt on commit 21fc0c4 (`make plot-model-tt`, schematic). The table beside it names its run.
 
 ## Power
 
