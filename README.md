@@ -85,11 +85,11 @@ bash .ci/run
 
 The project needs `signoff`, the sign-off command installed on this machine kind (`signoff help`). It runs the benches of `signoff/tonra.toml` at the tt, ss and ff corners of `signoff/tonra.limits.toml` and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. Rows that are not met or not built yet are listed, each with its reason, in `signoff/pending`, which CI prints. While that list has rows, the last line reads SIGNOFF OPEN.
 
-The faults check of `signoff/tonra.toml` plants four bugs, each in a copy of the project and never in the product, and each must turn a met row into a failed one with a figure. The slips in the circuits and the logic are patches under `tests/faults/`, and their figures and run times are in the note on the planted faults.
+The faults check of `signoff/tonra.toml` plants four bugs, each in a copy of the project and never in the product, and each must turn a met row into a failed one with a figure. The slips in the circuits and the logic are patches under `tests/faults/`, and their figures and run times are in the note on the planted faults. The filter fault is planted only by `signoff run signoff/tonra.toml --release`, not in CI, because the faults check starts once every bench has ended and this fault reruns the model bench at three corners, about 30 CPU minutes and 10 more minutes of wall time, which would take CI past 40 minutes on 8 cores.
 
 | fault | caught by | row |
 |---|---|---|
-| C1 of the loop filter written as 350 pF in place of 35 pF (`lpf_c1_tenfold.patch`) | model bench | bandwidth_high |
+| C1 of the loop filter written as 350 pF in place of 35 pF (`lpf_c1_tenfold.patch`) | model bench, release runs only | bandwidth_high |
 | the driver's last pmos written with 32 fins in place of 128 (`drv_pullup_quarter.patch`) | driver bench | driver_edge |
 | band search keeps the farther of its two bracketing bands (`band_search_farther.patch`) | logic bench | logic_bench |
 | layout fault (to be written) | the flow's rows | |

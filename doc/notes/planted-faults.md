@@ -56,6 +56,8 @@ The faults check reruns an entry's bench at every corner of its row, so the mode
 | drv_pullup_quarter, driver bench | 2.38 | 2.13 | 2.41 | 6.9 |
 | band_search_farther, rebuild (`make build` with JOBS=1) and logic bench | 2.30 and 0.09 | | | 2.4 |
 
+The filter entry carries `release = true`, so only a release run plants it. The faults check starts once every bench has ended, and the loop bench, the last to end, sets the end of the spec run at about 31 minutes (see the note on the run time), so the filter entry's 30.6 CPU minutes at three corners would add about 10 minutes of wall time and take CI past 40 minutes on 8 cores.
+
 ## The faults check alone
 
 `signoff run signoff/tonra.toml --only faults -j 1 -v --out FOLDER` was started once, on 2026-12-21, on an export of commit 550c42d with a build. For each entry it copied the project to a folder of its own, applied the patch with `patch -p1 --batch --forward` and ran `signoff run signoff/tonra.toml --only =spec --items=ROW` in the copy, which runs the row's bench at every corner of the row. The driver entry failed driver_edge at 69.96 ps at ss (three values from 21.89 to 69.96 ps, two outside) in 241 s of wall time, and the model entry failed bandwidth_high at 37.4762 MHz at ss (three values from 25.328 to 37.476 MHz, two outside) in 1895 s, the same figures as the runs above.
