@@ -8,15 +8,16 @@ import tomllib
 from pathlib import Path
 
 
+def included_files(config):
+    # includes are relative to the project's root, the working directory, as in signoff
+    includes = tomllib.loads(config.read_text()).get("include", [])
+    return [Path(include) for include in ([includes] if isinstance(includes, str) else includes)]
+
+
 def load_rows(config):
     rows = []
     seen = set()
-    # includes are relative to the project's root, the working directory, as in signoff
-    text = tomllib.loads(config.read_text())
-    includes = text.get("include", [])
-    files = [Path(include) for include in ([includes] if isinstance(includes, str) else includes)]
-    files.append(config)
-    for path in files:
+    for path in included_files(config) + [config]:
         for spec in tomllib.loads(path.read_text()).get("spec", []):
             if spec["name"] in seen:
                 sys.exit(f"error: row {spec['name']} is given twice")
@@ -28,14 +29,18 @@ def load_rows(config):
 def load_values(paths):
     values = {}
     for path in paths:
-        with open(path, newline="") as handle:
+        try:
+            handle = open(path, newline="")
+        except OSError as error:
+            sys.exit(f"error: {path}: {error.strerror}")
+        with handle:
             reader = csv.DictReader(handle)
             if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
                 sys.exit(f"error: {path} is not a values.csv of signoff")
             for line in reader:
                 try:
                     value = float(line["value"])
-                except ValueError:
+                except (TypeError, ValueError):
                     sys.exit(f"error: {path}: '{line['value']}' of row {line['row']} is not a number")
                 values.setdefault(line["row"], []).append((line["where"], value))
     return values
@@ -60,10 +65,14 @@ def limit_text(spec):
     return " and ".join(parts) + (f" {unit}" if unit else "")
 
 
+def worst_entry(spec, entries):
+    return min(entries, key=lambda entry: margin(spec, entry[1]))
+
+
 def worst(spec, entries):
     if not entries:
         return "not run", ""
-    where, value = min(entries, key=lambda entry: margin(spec, entry[1]))
+    where, value = worst_entry(spec, entries)
     return f"{value:.4g} ({where})", f"{margin(spec, value):.4g}"
 
 

@@ -79,11 +79,20 @@ make model CORNER=tt NFRAC=8.825 EVENT=refloss:20
 bash .ci/run
 ```
 
-`bash .ci/run` installs the Debian packages the build uses and calls `make test`, which builds the measurement library, the model around the Verilated logic and the tools from source, runs `ctest`, then runs `signoff run signoff/tonra.toml` whole and prints `signoff/pending`. `EVENT` takes coldstart, refloss:N, step:PS and nfrac:VALUE. Other targets are `make bench BLOCK=vco CORNER=ss` (blocks vco, div, pdpi and driver), `make -j 2 crossings BLOCK=pdpi` (one bench at the four corner crossings, two at a time, into build/crossings), `make noise-words CORNER=tt` (the jitter estimate's sensitivity and noise decks at the lock point of every word of a grid), `make spur-cross CORNER=ff` (the spur bench's cross-check on the whole analog top), `make wires` (every bench at twice the stated wire loads, which writes the table of the report on wire loads into build/wires/table.md), `make flow` (the logic through the stock OpenROAD flow into build/flow, see the flow manual), `make layout-plot` (the PNG of that run's routed layout), `make build` and `make ctest`. A wrong `CORNER`, an `NFRAC` outside 8.0 to 9.6, an unknown `EVENT` or an unknown `BLOCK` stops with a message before any simulation.
+`bash .ci/run` installs the Debian packages the build uses and calls `make test`, which builds the measurement library, the model around the Verilated logic and the tools from source, runs `ctest`, then runs `signoff run signoff/tonra.toml` whole and prints `signoff/pending`. `EVENT` takes coldstart, refloss:N, step:PS and nfrac:VALUE. Other targets are `make bench BLOCK=vco CORNER=ss` (blocks vco, div, pdpi and driver), `make -j 2 crossings BLOCK=pdpi` (one bench at the four corner crossings, two at a time, into build/crossings), `make noise-words CORNER=tt` (the jitter estimate's sensitivity and noise decks at the lock point of every word of a grid), `make spur-cross CORNER=ff` (the spur bench's cross-check on the whole analog top), `make wires` (every bench at twice the stated wire loads, which writes the table of the report on wire loads into build/wires/table.md), `make power-blocks` (the loop bench at tt with a supply probe on every analog block, into build/power-blocks), `make datasheet SHEET_RUN="..."` (the datasheet's rows from a whole run's values.csv, and its area table), `make flow` (the logic through the stock OpenROAD flow into build/flow, see the flow manual), `make plots` (the model bench at tt, ss and ff and the loop bench at tt into build/plots, each with a run record, then the plots of `doc/plots/` with a text file each that names the run; `make -j 4 plots` runs the four benches side by side, and `make plot-figures` remakes the plots from the runs already there, the layout plot from build/flow), `make build` and `make ctest`. A wrong `CORNER`, an `NFRAC` outside 8.0 to 9.6, an unknown `EVENT` or an unknown `BLOCK` stops with a message before any simulation.
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on this machine kind (`signoff help`). It runs the benches of `signoff/tonra.toml` at the tt, ss and ff corners of `signoff/tonra.limits.toml` and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. Rows that are not met or not built yet are listed, each with its reason, in `signoff/pending`, which CI prints. While that list has rows, the last line reads SIGNOFF OPEN.
+
+The faults check of `signoff/tonra.toml` plants four bugs, each in a copy of the project and never in the product, and each must turn a met row into a failed one with a figure. The slips in the circuits and the logic are patches under `tests/faults/`, and their figures and run times are in the note on the planted faults. The filter fault is planted only by `signoff run signoff/tonra.toml --release`, not in CI, because the faults check starts once every bench has ended and this fault reruns the model bench at three corners, about 30 CPU minutes and 10 more minutes of wall time, which would take CI past 40 minutes on 8 cores.
+
+| fault | caught by | row |
+|---|---|---|
+| C1 of the loop filter written as 350 pF in place of 35 pF (`lpf_c1_tenfold.patch`) | model bench, release runs only | bandwidth_high |
+| the driver's last pmos written with 32 fins in place of 128 (`drv_pullup_quarter.patch`) | driver bench | driver_edge |
+| band search keeps the farther of its two bracketing bands (`band_search_farther.patch`) | logic bench | logic_bench |
+| layout fault (to be written) | the flow's rows | |
 
 ## Layout of the sources
 
@@ -96,5 +105,5 @@ The project needs `signoff`, the sign-off command installed on this machine kind
 | `benches/` | POSIX shell benches run by `signoff`: the block benches, the spur bench on the detector and filter, `model.sh` (the model bench's fits, figures and the jitter estimate of `noise.sh`, and the loop bench's own fits, two runs and comparisons), the logic bench, `common.sh` and `lock.sh` (the functions that put the analog top at a lock point), `decks/` (deck fragments that several benches include: the ring with its loads, the static blocks at dc), and the d_cosim wrappers of the modulator and of the settling run's phase-domain divider |
 | `src/`, `tools/` | the C++17 measurement library and `tonra-meas`, which every bench uses for edges, periods, frequency and phase error, traces and power |
 | `tests/` | ctest unit tests of the measurement code and the model, the logic's self-checking Icarus benches, the behavioural loop test, and their inputs in `tests/cases/` |
-| `doc/` | the logic and model manuals, the design review table (`doc/design_review.rst`) and notes on design failures, corner crossings and run times (`doc/notes/`) |
-| `scripts/` | the generators of the phase-noise plot (`doc/plots/`) and of the table of the report on wire loads |
+| `doc/` | the datasheet, the logic and model manuals, the design review table (`doc/design_review.rst`) and notes on design failures, corner crossings and run times (`doc/notes/`) |
+| `scripts/` | the generators of the plots of `doc/plots/` (tuning curves, the loop's two runs against the model, phase noise), of the table of the report on wire loads, and of the datasheet's rows and area tables |
