@@ -98,13 +98,15 @@ datasheet:
 	python3 scripts/area.py --config $(CONFIG) --sheet doc/datasheet.md
 
 # every bench at twice the stated wire loads, the PD-PI and spur benches first; then the table
-# of doc/wire-loads.md against a full run at the stated loads (make test, or STATED=its values.csv)
+# of doc/wire-loads.md against a full run at the stated loads (make test, or STATED=its values.csv).
+# The runs' names reach the shell through the environment, as SHEET_RUN does.
+export STATED_RUN DOUBLED_RUN
 wires: build
 	signoff sim $(CONFIG) pdpi spur --at wire_scale=2 -j $(JOBS) --out $(BUILD)/wires/first
 	signoff sim $(CONFIG) loop model vco div driver --at wire_scale=2 -j $(JOBS) --out $(BUILD)/wires/rest
 	python3 scripts/wire_loads.py --stated $(STATED) \
-	    --stated-run "$(STATED_RUN)" --doubled $(BUILD)/wires/first/spec/values.csv \
-	    $(BUILD)/wires/rest/spec/values.csv --doubled-run "$(DOUBLED_RUN)" > $(BUILD)/wires/table.md
+	    --stated-run "$$STATED_RUN" --doubled $(BUILD)/wires/first/spec/values.csv \
+	    $(BUILD)/wires/rest/spec/values.csv --doubled-run "$$DOUBLED_RUN" > $(BUILD)/wires/table.md
 
 # the logic through the stock OpenROAD flow into FLOW_RUN
 flow:

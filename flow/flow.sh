@@ -15,7 +15,7 @@ done
 ROOT=$(pwd)
 FLOW="$ROOT/flow"
 RUN="$SIGNOFF_DIR/orfs"
-CORES=${NUM_CORES:-2}
+CORES=${NUM_CORES:-4}
 rm -rf "$RUN"
 mkdir -p "$RUN"
 
@@ -38,16 +38,33 @@ if [ -n "${SIGNOFF_NETLIST:-}" ]; then
     [ "$ports" = "16 2 4" ] || die "wreg and div in $SIGNOFF_NETLIST take $ports weight, mod and half lines, the logic drives 16 2 4"
 fi
 
-orfs > "$SIGNOFF_DIR/orfs.log" 2>&1 || die "the flow stopped (see $SIGNOFF_DIR/orfs.log)"
 RESULTS="$RUN/results/asap7/tonra_logic/base"
-for file in 6_final.odb 6_final.spef 6_final.gds; do
-    [ -f "$RESULTS/$file" ] || die "the flow left no $file"
-done
 
 # one corner's liberty in each session
 libraries() {
     orfs "print-$1" | sed -n "s/^$1: //p"
 }
+
+# constraints first: a register that no clock reaches is reported from the synthesised
+# netlist, and the block is not placed and routed, so its other figures are not printed
+orfs synth > "$SIGNOFF_DIR/synth.log" 2>&1 || die "synthesis stopped (see $SIGNOFF_DIR/synth.log)"
+[ -f "$RESULTS/1_synth.odb" ] || die "synthesis left no 1_synth.odb"
+FLOW_MODE=clocks FLOW_LIBS=$(libraries WC_NLDM_LIB_FILES) FLOW_ODB="$RESULTS/1_synth.odb" \
+    FLOW_SDC="$FLOW/tonra_logic.sdc" \
+    openroad -no_init -no_splash -threads "$CORES" -exit "$FLOW/measure.tcl" \
+    > "$SIGNOFF_DIR/clocks.txt" 2>&1 || die "the clock check failed (see $SIGNOFF_DIR/clocks.txt)"
+unclocked=$(awk '$1 == "unclocked_registers" && $2 == "=" && $3 ~ /^[0-9]+$/ { print $3; n++ }
+    END { exit n != 1 }' "$SIGNOFF_DIR/clocks.txt") || die "the clock check printed no count (see $SIGNOFF_DIR/clocks.txt)"
+if [ "$unclocked" != 0 ]; then
+    echo "unclocked_registers = $unclocked"
+    echo "note: $unclocked registers of the synthesised logic have no clock, so the flow stops before the floorplan and prints no other figure" >&2
+    exit 0
+fi
+
+orfs > "$SIGNOFF_DIR/orfs.log" 2>&1 || die "the flow stopped (see $SIGNOFF_DIR/orfs.log)"
+for file in 6_final.odb 6_final.spef 6_final.gds; do
+    [ -f "$RESULTS/$file" ] || die "the flow left no $file"
+done
 measure() {
     FLOW_MODE=$1 FLOW_LIBS=$(libraries "$2") FLOW_ODB="$RESULTS/6_final.odb" \
         FLOW_SPEF="$RESULTS/6_final.spef" FLOW_SDC="$FLOW/tonra_logic.sdc" \

@@ -1,8 +1,12 @@
-# the routed logic at one corner, its liberty loaded alone
-foreach name {FLOW_MODE FLOW_ODB FLOW_SPEF FLOW_SDC FLOW_LIBS} {
+# the logic at one corner, its liberty loaded alone
+proc need { name } {
   if { ![info exists ::env($name)] || $::env($name) == "" } {
     error "$name is not set"
   }
+  return $::env($name)
+}
+foreach name {FLOW_MODE FLOW_ODB FLOW_SDC FLOW_LIBS} {
+  need $name
 }
 
 read_db $::env(FLOW_ODB)
@@ -15,28 +19,35 @@ proc figure { name value } {
   puts "$name = $value"
 }
 
+# registers that no clock reaches, as check_setup -no_clock counts them
+proc unclocked_registers {} {
+  set registers 0
+  set unclocked 0
+  foreach pin [all_registers -clock_pins] {
+    incr registers
+    if { [llength [get_property $pin clocks]] == 0 } {
+      incr unclocked
+    }
+  }
+  figure registers $registers
+  figure unclocked_registers $unclocked
+  check_setup -verbose
+}
+
 switch $::env(FLOW_MODE) {
+  clocks {
+    unclocked_registers
+  }
   timing {
     set_propagated_clock [all_clocks]
-    read_spef $::env(FLOW_SPEF)
+    read_spef [need FLOW_SPEF]
     report_parasitic_annotation
 
     figure time_unit_s [sta::unit_scale time]
     figure setup_slack [sta::worst_slack -max]
     figure hold_slack [sta::worst_slack -min]
 
-    # registers that no clock reaches, as check_setup -no_clock counts them
-    set registers 0
-    set unclocked 0
-    foreach pin [all_registers -clock_pins] {
-      incr registers
-      if { [llength [get_property $pin clocks]] == 0 } {
-        incr unclocked
-      }
-    }
-    figure registers $registers
-    figure unclocked_registers $unclocked
-    check_setup -verbose
+    unclocked_registers
 
     report_checks -path_delay max -group_path_count 3
     report_checks -path_delay min -group_path_count 3
@@ -45,7 +56,7 @@ switch $::env(FLOW_MODE) {
     # a locked loop at NFRAC 8.825: fbc runs at the reference rate
     create_clock -name fbc -period 2000 [get_ports fbc]
     set_propagated_clock [all_clocks]
-    read_spef $::env(FLOW_SPEF)
+    read_spef [need FLOW_SPEF]
 
     # data inputs: the bus is idle in lock, and fcnt counts ck/2 (2.21 GHz at 4.41 GHz)
     # for 64 of every 68 reference cycles, so q0 makes 4.15 transitions a cycle and each
@@ -102,6 +113,6 @@ switch $::env(FLOW_MODE) {
     figure core_area_um2 [expr { double([$core dx]) * [$core dy] / $dbu / $dbu }]
   }
   default {
-    error "FLOW_MODE must be timing or power, not $::env(FLOW_MODE)"
+    error "FLOW_MODE must be clocks, timing or power, not $::env(FLOW_MODE)"
   }
 }

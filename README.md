@@ -92,7 +92,7 @@ The faults check of `signoff/tonra.toml` plants four bugs, each in a copy of the
 | C1 of the loop filter written as 350 pF in place of 35 pF (`lpf_c1_tenfold.patch`) | model bench, release runs only | bandwidth_high |
 | the driver's last pmos written with 32 fins in place of 128 (`drv_pullup_quarter.patch`) | driver bench | driver_edge |
 | band search keeps the farther of its two bracketing bands (`band_search_farther.patch`) | logic bench | logic_bench |
-| layout fault (to be written) | the flow's rows | |
+| the fbc clock declared on a mistyped port in the flow's SDC, so that no fbc register is clocked (`flow_fbc_port.patch`) | flow bench, which stops after synthesis | flow_clocked |
 
 ## Layout of the sources
 

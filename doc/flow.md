@@ -1,6 +1,6 @@
 # Logic flow
 
-The logic (`tonra_logic`, see the logic manual) is placed and routed by the stock OpenROAD-flow-scripts of this machine (`$FLOW_HOME`, OpenROAD 26Q2, Yosys 0.69) on the asap7 platform with the RVT cells. `flow/flow.sh` runs `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk` in a run folder of its own, times the routed result at the slow and the fast corner, one corner loaded in each OpenROAD session, estimates its power with the typical libraries, and prints the figures as `name = value` lines. `signoff` runs it as the command bench `flow` with no corners, and `make flow` runs it into `build/flow`. Nothing is written into the source tree. `make plot-layout` draws `doc/plots/logic_layout.png` from the routed GDS of `build/flow` with `flow/layout_png.py`, and writes the note beside it that names the run.
+The logic (`tonra_logic`, see the logic manual) is placed and routed by the stock OpenROAD-flow-scripts of this machine (`$FLOW_HOME`, OpenROAD 26Q2, Yosys 0.69) on the asap7 platform with the RVT cells. `flow/flow.sh` runs `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk` in a run folder of its own, times the routed result at the slow and the fast corner, one corner loaded in each OpenROAD session, estimates its power with the typical libraries, and prints the figures as `name = value` lines. The constraints are checked first: after synthesis the SDC is read onto the synthesised netlist with the slow libraries, and if any register has no clock the bench prints unclocked_registers and stops before the floorplan, so the other flow rows have no figure and fail. The flow runs with NUM_CORES = 4 unless the environment sets it. `signoff` runs it as the command bench `flow` with no corners, and `make flow` runs it into `build/flow`. Nothing is written into the source tree. `make plot-layout` draws `doc/plots/logic_layout.png` from the routed GDS of `build/flow` with `flow/layout_png.py`, and writes the note beside it that names the run.
 
 ## Settings
 
@@ -73,6 +73,6 @@ The run took 29.9 CPU minutes and 11.5 minutes of wall time at NUM_CORES=4, and 
 
 `tests/flow/figures_test.sh` (ctest flow_figures) feeds `flow/figures.tcl` known measurement files and router reports from `tests/cases/`. It checks the conversion to ns and mW, the worse corner of setup and hold with either corner worse and in either order, the count of unclocked registers, and the router's count against its report. A missing file, a garbled or missing line, a slack with no constrained path, a register count that differs between the corners, and a report that lists fewer violations than the log all make it fail.
 
-The fault `flow_fbc_port` (tests/faults/flow_fbc_port.patch) declares the fbc clock on a mistyped port, which leaves it virtual. It carries release = true, so only `signoff run --release` plants it, because it reruns the whole flow. Applied to a copy of commit 194ea6d and run by hand with NUM_CORES=2, the flow ran to the end with no tree on fbc and printed unclocked_registers = 81 (check_setup counts the same 81 clock pins), so flow_clocked fails. Its setup and hold slacks (0.0389 and 0.0196 ns) stayed positive, because the unclocked registers drop out of timing.
+The fault `flow_fbc_port` (tests/faults/flow_fbc_port.patch) declares the fbc clock on a mistyped port, which leaves it virtual, and CI's faults check plants it. Applied to a copy of commit 194ea6d and run by hand with NUM_CORES=2, before the clock check after synthesis existed, the flow ran to the end with no tree on fbc and printed unclocked_registers = 81 (check_setup counts the same 81 clock pins), with setup and hold slacks (0.0389 and 0.0196 ns) still positive, because the unclocked registers drop out of timing. With the clock check, the same patch applied to a copy of the working tree after commit ee1d661 and run by hand (`sh flow/flow.sh`, NUM_CORES=4) stopped after synthesis with unclocked_registers = 81 in 41 s of wall time and 0.7 CPU minutes, so flow_clocked fails.
 
 The flow's `make lvs` fails as installed, so no LVS of the routed logic is claimed.

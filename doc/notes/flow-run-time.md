@@ -16,3 +16,5 @@ In the second run the detailed router took 24.5 of the 37.3 CPU minutes and 12.7
 The block has 384 flip-flops, all DFFASRHQNx1 because every register has an asynchronous reset, and the floorplan's tie repair adds one TIEHI cell for each unused set input (386 cells). The floorplan barely moves the router's work. The first iterations left 1014, 1173 and 1138 violations at utilisations of 35, 45 and 55 %, each of the first two iterations took 8 to 11 CPU minutes in every run, and the denser floorplans needed four and six iterations. All routed runs met every flow row (setup 0.065 and 0.052 ns, hold 0.027 and 0.024 ns, no violations, 0.587 and 0.585 mW in the fifth and sixth). flow/config.mk keeps 35 % and 0.50, the cheapest of the three.
 
 Not tried yet: the global router's layer adjustment (0.25 on asap7) and fewer tie cells.
+
+Fix for the fault's share: the flow bench now reads the SDC onto the synthesised netlist before the floorplan and stops there when a register has no clock, so the planted fault of the mistyped fbc port costs only synthesis (41 s of wall time and 0.7 CPU minutes by hand), and CI plants it. The flow itself runs with NUM_CORES = 4 by default, which at the end of a CI run, when most benches have ended, shortens its wall time (11.5 minutes at 4 cores against 18.4 at 2, the same CPU). The flow's own CPU, about 30 minutes, stays over the share first planned for it and is recorded in the note on the run time of the CI run.
