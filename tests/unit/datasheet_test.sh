@@ -32,8 +32,8 @@ out=$(sheet --values tests/cases/sheet_values.csv) || fail "no table"
 echo "$out" | awk '/^\| gain / { gain = NR } /^Rows of the project:$/ { middle = NR } /^\| offset / { offset = NR }
     END { exit !(gain && gain < middle && middle < offset) }' || fail "rows in the wrong table: $out"
 
-# the project's own rows with the figures of README's results table (CI run of commit 635941b)
-out=$(python3 scripts/datasheet.py --values tests/cases/values_635941b.csv --run "run c") || fail "no table of the project"
+# the project's own rows with the figures of README's results table and the pending list of the CI run of commit 635941b
+out=$(python3 scripts/datasheet.py --values tests/cases/values_635941b.csv --pending tests/cases/pending_635941b --run "run c") || fail "no table of the project"
 row '| range_high | at least 4.8 GHz | 5.007 (ss) | 0.207 | schematic, vco bench | met |'
 row '| range_high_slow_cold | at least 4.8 GHz | 4.904 (ss temp=-40 vdd=0.665) | 0.104 | schematic, vco bench | met |'
 row '| jitter | at most 5 ps | 3.29 (tt) | 1.71 | model, estimated from simulated sensitivities and device noise, model bench | met |'
