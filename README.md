@@ -14,7 +14,7 @@ TONRA is a fractional-N ring PLL that clocks a 4.0 to 4.8 GS/s time-interleaved 
 
 ## Results
 
-Figures are from the CI run of `bash .ci/run` on a clean clone on 2026-12-21 (commit 635941b), which ran `signoff run signoff/tonra.toml` whole on schematics with the stated wire loads and junction areas and ended SIGNOFF OPEN, with every row that failed listed in `signoff/pending`. No layout exists, so no figure comes from an extracted layout. Model figures come from the event-driven model with its parameters fitted at the corner in the same bench run. The jitter is an estimate from simulated sensitivities and device noise (see the note on the jitter estimate). The loop rows come from the two runs that serve for the whole transistor loop (see the note on the two runs): the settling run, with the bias, detector, buffer and filter on transistors and the oscillator and divider behavioural and fitted in the same bench run, and the ten-cycle run of the whole transistor deck (858 FinFETs) in the locked configuration, compared with the model from the same state. The spur rows come from the bias, detector, buffer and filter on transistors driven at each word's lock point over a whole modulator pattern, matched and under the worst-INL seed (see the note on the spur bench).
+Figures are from the CI run of `bash .ci/run` on a clean clone on 2026-12-21 (commit bf8f478), which ran `signoff run signoff/tonra.toml` whole on schematics with the stated wire loads and junction areas, and ended SIGNOFF PASS, with all 53 spec items, the goal and the three faults planted in CI passing. The project's own rows in `signoff/pending` (corner crossings outside CI, the run time of CI and others) stay open. No analog block is drawn, so no analog figure comes from an extracted layout. The flow rows come from the logic placed and routed by the kit's stock OpenROAD flow, with the flow's own extraction. The figures of the rows met in the CI run of commit 635941b did not move. Model figures come from the event-driven model with its parameters fitted at the corner in the same bench run. The jitter is an estimate from simulated sensitivities and device noise (see the note on the jitter estimate). The loop rows come from the two runs that serve for the whole transistor loop (see the note on the two runs): the settling run, with the bias, detector, buffer and filter on transistors and the oscillator and divider behavioural and fitted in the same bench run, and the ten-cycle run of the whole transistor deck (858 FinFETs) in the locked configuration, compared with the model from the same state. The spur rows come from the bias, detector, buffer and filter on transistors driven at each word's lock point over a whole modulator pattern, matched and under the worst-INL seed (see the note on the spur bench).
 
 | row | limit | tt | ss | ff | source | status |
 |---|---|---|---|---|---|---|
@@ -39,8 +39,12 @@ Figures are from the CI run of `bash .ci/run` on a clean clone on 2026-12-21 (co
 | model_agreement (%) | at most 20 | 5.28 | 6.03 | 6.90 | model against the settling run, 100 ps step from lock | met |
 | power_analog (mW) | at most 32 | 3.26 | | | schematic, loop bench ten-cycle run (every block on transistors), over the ten cycles after the step | met |
 | logic_bench, logic_cases, logic_reset | 0 failures, at least 6 cases, 0 unknowns | 0, 23, 0 | | | logic bench around the model, Icarus reset test | met |
-| flow_setup, flow_hold, flow_drc, power_logic | slack at least 0, 0 violations, at most 32 mW | | | | | pending: the flow script is not built yet |
-| ip_power_mw (goal) | at most 32 | | | | | pending: needs power_logic |
+| flow_setup (ns) | at least 0 | 0.0555 | | | routed logic, flow bench, worst of the slow and fast corners with a 5 % derate | met |
+| flow_hold (ns) | at least 0 | 0.0257 | | | same | met |
+| flow_drc | 0 violations | 0 | | | routed logic, the detailed router's count after its last iteration | met |
+| flow_clocked (project row) | 0 registers with no clock | 0 | | | flow bench, OpenSTA | met |
+| power_logic (mW) | at most 32 | 0.590 | | | routed logic at tt, OpenROAD estimate with the activities of a loop locked at NFRAC 8.825 | met |
+| ip_power_mw (goal) | at most 32 | 3.853 | | | power_analog + power_logic | met |
 
 The model bench sweeps the calibrated loop over NFRAC 8.0, 8.5, 8.825, 9.0, 9.6 and the vpre word of every band in range, each at its lock point and at both ends of the usable window, and its jitter estimate over 13 words from 8.0 to 9.6 (8.0005, 8.01, 8.99 and 9.01 among them) with each fixed seed's INL table and both signs of the 2 ps skew bound. The loop bench runs at NFRAC 8.825 in the band and gain code that the logic's band search and calibration rule picks from the bench's own scan of the bands (10 and 1 at tt, 13 and 4 at ss, 5 and 0 at ff), and measures lock over the last 40 reference cycles of the settling run, which ends 240 to 300 ns after a 100 ps step taken from lock. The ten-cycle run settles ten cycles, takes a baseline of five and the same 100 ps step, and the model runs the same cycles from the same band, gain code, C1, vctrl and modulator state. The INL is taken at both ends of the usable window (0.223 and 0.477 V at tt and ss, 0.232 and 0.468 V at ff) under each of 10 fixed seeds. The spur bench runs NFRAC 8.825 over its whole 40-cycle pattern and 8.5, the word whose high time lies furthest from half a reference period, over four patterns of two cycles.
 
@@ -83,7 +87,7 @@ bash .ci/run
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on this machine kind (`signoff help`). It runs the benches of `signoff/tonra.toml` at the tt, ss and ff corners of `signoff/tonra.limits.toml` and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. Rows that are not met or not built yet are listed, each with its reason, in `signoff/pending`, which CI prints. While that list has rows, the last line reads SIGNOFF OPEN.
+The project needs `signoff`, the sign-off command installed on this machine kind (`signoff help`). It runs the benches of `signoff/tonra.toml` at the tt, ss and ff corners of `signoff/tonra.limits.toml` and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. Rows that are not met or not built yet are listed, each with its reason, in `signoff/pending`, which CI prints. A row keyed by one of signoff's items (NAME:CHECK:ITEM) keeps the last line at SIGNOFF OPEN while that item fails. The project's own rows, keyed with no colon, are printed but not judged by `signoff`, so a run can end SIGNOFF PASS while they stand, and no release is made while one does.
 
 The faults check of `signoff/tonra.toml` plants four bugs, each in a copy of the project and never in the product, and each must turn a met row into a failed one with a figure. The slips in the circuits and the logic are patches under `tests/faults/`, and their figures and run times are in the note on the planted faults. The filter fault is planted only by `signoff run signoff/tonra.toml --release`, not in CI, because the faults check starts once every bench has ended and this fault reruns the model bench at three corners, about 30 CPU minutes and 10 more minutes of wall time, which would take CI past 40 minutes on 8 cores.
 
