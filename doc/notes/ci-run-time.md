@@ -1,5 +1,34 @@
 # Run time of the CI run
 
+`bash .ci/run` on a clean clone with no build folder, an empty HOME and CI=true, on 2026-12-21 (commit bf8f478), took 304.0 CPU minutes and 49.6 minutes of wall time on 8 cores, over the budget of 240 and 40. It ended SIGNOFF PASS, with 53 of 53 spec items, the goal ip_power_mw and the three faults that CI plants passing. The spec check took 44.7 minutes and the faults check 3.1 minutes. A 2-core machine would need about 152 minutes for the same CPU, over its 120.
+
+The run adds the flow bench (39.1 CPU minutes at NUM_CORES = 4) and the faults check to the run of commit 635941b below, and every other bench printed the same figures as there. Those benches nevertheless took 40 to 55 % more CPU than in that run, the spur bench, which ran in the first wave before the flow started, among them (11.1 against 7.1 minutes at tt). The machine was slower: the driver bench at tt on the clone of this run, `signoff sim signoff/tonra.toml driver --corner tt -j 1`, took 99.7 s alone and 111 to 133 s eight at a time (eight copies side by side, nothing else running), against 84 s in the CI run of commit 635941b and 117 s in this one. Scaled by the driver bench's 84 to 117 s, this run would have taken about 218 CPU minutes and 36 minutes on the machine of that run, which is an estimate and not a run.
+
+The loop bench started about 16 minutes into the run and its ff run ended at 46 minutes, setting the end of the spec check. Signoff starts the benches in the order of the rows that name them in the locked limits, so the loop, flow and div benches start only once the vco, pdpi, spur, driver and model runs have taken their places.
+
+## By bench, commit bf8f478
+
+Every bench but the logic bench prints its own CPU time (cpu_s, the user and system time of the bench's shell and every child it has waited for). The flow bench runs OpenROAD with four threads, and its cpu_s counts all of them.
+
+| bench | tt | ss | ff | crossings | all (min) | ended (min into the run) |
+|---|---|---|---|---|---|---|
+| loop (its fits, settling run, ten-cycle run) | 25.6 | 22.8 | 25.4 | | 73.8 | 42, 43, 46 |
+| pdpi | 16.2 | 15.8 | 16.3 | | 48.3 | 17 |
+| model (fits, figures, jitter estimate) | 13.9 | 12.8 | 15.1 | | 41.8 | 26 to 28 |
+| model, its jitter part alone | 2.8 | 2.5 | 3.1 | | 8.4 | |
+| flow (OpenROAD, four threads) | 39.1 | | | | 39.1 | 36 |
+| spur | 11.1 | 11.1 | 10.9 | | 33.1 | 12, 12, 19 |
+| vco | 8.9 | 7.1 | 9.2 | 3.2 (ff hot), 3.4 (ss cold) | 31.8 | 8 to 10, crossings 31 and 33 |
+| div | 6.0 | 5.6 | 6.4 | | 18.0 | 26 to 34 |
+| driver | 2.0 | 1.8 | 2.1 | | 5.9 | 12 to 14 |
+| fault drv_pullup_quarter (driver bench) | 1.6 | 1.8 | 1.5 | | 4.9 | 47 to 49 |
+| fault flow_fbc_port (synthesis and the clock check) | 0.7 | | | | 0.7 | 46 |
+| fault band_search_farther (whole rebuild, logic bench) | | | | | not printed | 48 |
+
+The rows add up to 297.4 minutes. The rest of the 304.0 is the build and ctest, the logic bench, the logic fault's rebuild and the flow fault, whose CPU is taken from its run by hand (0.7 minutes), because the flow bench prints no cpu_s when it stops after synthesis.
+
+## Run of commit 635941b
+
 `bash .ci/run` on a clean clone with no build folder, an empty HOME and CI=true, on 2026-12-21 (commit 635941b), took 178.2 CPU minutes (176.6 user, 1.6 system) and 31.3 minutes of wall time on 8 cores, and ended SIGNOFF OPEN with 48 of 52 spec items passed, the four that failed being the flow rows in signoff/pending. A 2-core machine would take about 89 minutes for the same CPU, inside its 120. Nothing else ran on the machine.
 
 The run of commit ef793f1 took 202.4 CPU minutes and 34.3 minutes of wall time. Since then:
@@ -10,7 +39,7 @@ The run of commit ef793f1 took 202.4 CPU minutes and 34.3 minutes of wall time. 
 
 Signoff starts the benches in the order of the rows that name them in the locked limits (vco, pdpi, spur, driver, model, loop, then the project's div), not in the order of signoff/tonra.toml. The loop bench, the longest, started about 12 minutes into the run and set its end.
 
-## By bench
+## By bench, commit 635941b
 
 The loop, spur, div and driver benches print their own CPU time (cpu_s, the user and system time of the bench's shell and every child it has waited for). The vco, pdpi and model benches print none, so their time was sampled once a second from /proc during the same run, as the same sum for each bench's shell. A sample can miss the last children before the shell exits, so those three rows are lower bounds: the sampled figure of the driver bench was 0.5 to 0.8 minutes below its own cpu_s at tt and ss, and that of the loop bench 7 minutes below at ss.
 
@@ -36,6 +65,8 @@ None of these has been made.
 |---|---|
 | the ten-cycle run places its reference closer to the locked phase, so that fewer than ten settling cycles serve; with six, the model had only 14 cycles of lock before its step at tt and ss and the first cycle's error read 88 ps at ff | about 1.5 min a corner |
 | the jitter estimate sweeps fewer words near the integers (8.0005, 8.02, 8.98 and 9.002), whose neighbours came within 0.06 ps at tt; the worst word of every corner stays | about 7 s a corner (see the note on the jitter estimate) |
+| the flow's detailed router, 24.5 of its CPU minutes in a run by hand: every register is a DFFASRHQNx1 with a TIEHI cell on its unused set input (386 tie cells among 5325 instances), and most combinational cells are the calibration's multipliers; registers without reset where reset is not needed, and a calibration product formed over several cycles, would shrink the block | not estimated; the block's router time grows with its instances and their pin access (see the note on the run time of the flow bench) |
+| the flow at NUM_CORES = 2 rather than 4, so that fewer threads than cores run while every worker is busy | not measured in a CI run; at 2 and 4 the flow itself took the same CPU by hand |
 
 The merged pdpi transfer deck (both ends of the window in one deck a seed) was tried with `signoff sim signoff/tonra.toml pdpi --corner C` at tt and ss (schematic, commit df44cb7 against commit 61b9766) and reverted in the next commit. The high end's operating point costs only about 1 s of CPU, and the turn between the two sweeps needs as many cycles as the lead that it replaces. With a turn of three cycles the first codes at the high end read up to 0.01 LSB off at tt. With four, every figure of the low end and every row's figure were unchanged, and the high end's matched INL moved by 0.0006 LSB at tt, but at ss its code 0 moved by 0.033 LSB and inl_rms_matched_hi_lsb went from 0.022 to 0.037 LSB. The merged deck writes 6,256 time points where the two decks wrote 6,319, which puts the saving near 1.5 s a seed pair, about 17 s a corner.
 
