@@ -71,7 +71,7 @@ Project rows, all met at every corner they carry in the same run:
 | ten_cycle_step (first cycle's error after the step, ps) | 85 to 115 | 105.1 | 104.0 | 102.2 | |
 | ten_cycle_bypass (gate of the oscillator's gate-filter bypass at the first reference edge, V) | at most 0.07 | 1.9e-7 | 1.7e-5 | 1.6e-8 | |
 
-Every row that existed on commit 8a91b21 also held at twice the stated wire loads (see the report on wire loads). The ten-cycle rows and the spur rows of the present spur bench have not been run at twice the wire loads yet, which stays listed. The CI run took 178.2 CPU minutes and 31.3 minutes of wall time on 8 cores, about 89 minutes on a 2-core machine (see the note on the run time of the CI run). Every block's shortest bench was also run once at the four corner crossings outside CI (see the note on the corner crossings). The oscillator fails there at ff with the passives at +20 %, lock_over_temperature at ss with the passives at -20 %, and the PD-PI's INL rms at three crossings and its INL at ff with the passives at +20 %, which all stay listed.
+Every row that existed on commit 8a91b21 also held at twice the stated wire loads (see the report on wire loads). The ten-cycle rows and the spur rows of the present spur bench have not been run at twice the wire loads yet, which stays listed. The CI run took 304.0 CPU minutes and 49.6 minutes of wall time on 8 cores, over the budget of 240 CPU minutes and 40 minutes, which stays listed (ci-run-time). The flow bench adds 39.1 CPU minutes, and the benches that did not change took 40 to 55 % more CPU than in the run of commit 635941b (178.2 CPU minutes and 31.3 minutes), on a machine measured slower with the same driver bench (see the note on the run time of the CI run). Every block's shortest bench was also run once at the four corner crossings outside CI (see the note on the corner crossings). The oscillator fails there at ff with the passives at +20 %, lock_over_temperature at ss with the passives at -20 %, and the PD-PI's INL rms at three crossings and its INL at ff with the passives at +20 %, which all stay listed.
 
 ## Using it
 
