@@ -13,7 +13,7 @@ CONFIG := signoff/tonra.toml
 BUILD := build
 JOBS ?= $(shell nproc)
 FLOW_RUN ?= $(BUILD)/flow
-FLOW_CORES ?= 2
+FLOW_CORES ?= 4
 PYTHON_EXE ?= python3
 
 .PHONY: all packages build check-corner check-nfrac check-block check-event loop model noise-words bench crossings spur-cross power-blocks datasheet wires flow plots plot-figures plot-layout test ctest clean
@@ -113,9 +113,9 @@ flow:
 	NUM_CORES=$(FLOW_CORES) sh flow/flow.sh $(FLOW_RUN)
 
 # the datasheet's plots: the model bench at every corner (band scans, phase noise) and the loop
-# bench at tt, each into its own folder of build/plots with a run record beside it, then the
-# scripts into doc/plots. make -j 4 plots runs the four benches side by side, about 50 CPU minutes
-# in all, of which the loop bench takes 17.
+# bench at tt, each into its own folder of build/plots with a run record beside it, and the flow
+# into FLOW_RUN, then the scripts into doc/plots. make -j 4 plots runs the four benches side by
+# side, about 50 CPU minutes in all, of which the loop bench takes 17, and the flow about 30 more.
 PLOTS ?= doc/plots
 PLOT_NFRAC := 8.825
 PLOT_RUNS := plot-model-tt plot-model-ss plot-model-ff plot-loop-tt
@@ -136,7 +136,7 @@ define record
 endef
 
 .PHONY: $(PLOT_RUNS)
-plots: $(PLOT_RUNS)
+plots: $(PLOT_RUNS) flow
 	$(MAKE) plot-figures
 
 plot-model-tt plot-model-ss plot-model-ff: plot-model-%: build

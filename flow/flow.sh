@@ -1,6 +1,6 @@
 #!/bin/sh
 # the logic through the stock OpenROAD flow
-# usage: sh flow/flow.sh [RUN_FOLDER]   (default $SIGNOFF_DIR; NUM_CORES, default 2)
+# usage: sh flow/flow.sh [RUN_FOLDER]   (default $SIGNOFF_DIR; NUM_CORES, default 4)
 set -eu
 . benches/common.sh
 

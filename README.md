@@ -83,7 +83,7 @@ make model CORNER=tt NFRAC=8.825 EVENT=refloss:20
 bash .ci/run
 ```
 
-`bash .ci/run` installs the Debian packages the build uses and calls `make test`, which builds the measurement library, the model around the Verilated logic and the tools from source, runs `ctest`, then runs `signoff run signoff/tonra.toml` whole and prints `signoff/pending`. `EVENT` takes coldstart, refloss:N, step:PS and nfrac:VALUE. Other targets are `make bench BLOCK=vco CORNER=ss` (blocks vco, div, pdpi and driver), `make -j 2 crossings BLOCK=pdpi` (one bench at the four corner crossings, two at a time, into build/crossings), `make noise-words CORNER=tt` (the jitter estimate's sensitivity and noise decks at the lock point of every word of a grid), `make spur-cross CORNER=ff` (the spur bench's cross-check on the whole analog top), `make wires` (every bench at twice the stated wire loads, which writes the table of the report on wire loads into build/wires/table.md), `make power-blocks` (the loop bench at tt with a supply probe on every analog block, into build/power-blocks), `make datasheet SHEET_RUN="..."` (the datasheet's rows from a whole run's values.csv, and its area table), `make flow` (the logic through the stock OpenROAD flow into build/flow, see the flow manual), `make plots` (the model bench at tt, ss and ff and the loop bench at tt into build/plots, each with a run record, then the plots of `doc/plots/` with a text file each that names the run; `make -j 4 plots` runs the four benches side by side, and `make plot-figures` remakes the plots from the runs already there, the layout plot from build/flow), `make build` and `make ctest`. A wrong `CORNER`, an `NFRAC` outside 8.0 to 9.6, an unknown `EVENT` or an unknown `BLOCK` stops with a message before any simulation.
+`bash .ci/run` installs the Debian packages the build uses and calls `make test`, which builds the measurement library, the model around the Verilated logic and the tools from source, runs `ctest`, then runs `signoff run signoff/tonra.toml` whole and prints `signoff/pending`. `EVENT` takes coldstart, refloss:N, step:PS and nfrac:VALUE. Other targets are `make bench BLOCK=vco CORNER=ss` (blocks vco, div, pdpi and driver), `make -j 2 crossings BLOCK=pdpi` (one bench at the four corner crossings, two at a time, into build/crossings), `make noise-words CORNER=tt` (the jitter estimate's sensitivity and noise decks at the lock point of every word of a grid), `make spur-cross CORNER=ff` (the spur bench's cross-check on the whole analog top), `make wires` (every bench at twice the stated wire loads, which writes the table of the report on wire loads into build/wires/table.md), `make power-blocks` (the loop bench at tt with a supply probe on every analog block, into build/power-blocks), `make datasheet SHEET_RUN="..."` (the datasheet's rows from a whole run's values.csv, and its area table), `make flow` (the logic through the stock OpenROAD flow into build/flow, see the flow manual), `make plots` (the model bench at tt, ss and ff and the loop bench at tt into build/plots, each with a run record, and the flow into build/flow, then the plots of `doc/plots/` with a text file each that names the run; `make -j 4 plots` runs the four benches side by side, and `make plot-figures` remakes the plots from the runs already there, the layout plot from build/flow), `make build` and `make ctest`. A wrong `CORNER`, an `NFRAC` outside 8.0 to 9.6, an unknown `EVENT` or an unknown `BLOCK` stops with a message before any simulation.
 
 ## Sign-off
 
