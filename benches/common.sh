@@ -97,6 +97,23 @@ band_levels() {
     awk -v band="$1" 'BEGIN { for (k = 14; k >= 0; k--) printf "%s ", (k >= band) ? "vdd" : "vss" }'
 }
 
+# coarse code as sources on cc1 and cc0
+coarse_sources() {
+    awk -v code="$1" 'BEGIN {
+        if (code !~ /^[0-3]$/) exit 1
+        printf "Vcc1 cc1 0 %s\nVcc0 cc0 0 %s\n", int(code / 2) ? "{vdd}" : "0", code % 2 ? "{vdd}" : "0" }'
+}
+
+# coarse_choice HZ VPRE: the coarse code that the logic picks for a ring at HZ with code 1, band 8
+# and vctrl at VPRE, from the logic itself (tonra-model coarse); coarse.txt keeps the input
+coarse_choice() {
+    printf 'fref 500e6\ncoarse 1 8 %s %s\n' "$2" "$1" > "$SIGNOFF_DIR/coarse.txt"
+    "$ROOT/build/bin/tonra-model" coarse "$SIGNOFF_DIR/coarse.txt" > "$SIGNOFF_DIR/coarse.out" \
+        || die "tonra-model coarse failed on $SIGNOFF_DIR/coarse.txt"
+    awk '$1 == "coarse_code" && $2 == "=" && $3 ~ /^[0-3]$/ { print $3; found = 1 } END { exit !found }' \
+        "$SIGNOFF_DIR/coarse.out" || die "no coarse code in $SIGNOFF_DIR/coarse.out"
+}
+
 # band thermometer as sources on bt14 to bt0, for decks that include benches/decks/ring.sp
 band_sources() {
     awk -v band="$1" 'BEGIN { for (k = 14; k >= 0; k--) printf "Vbt%d bt%d 0 %s\n", k, k, (k >= band) ? "{vdd}" : "0" }'

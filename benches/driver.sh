@@ -58,7 +58,7 @@ Cw_vctrl vctrl vss {1f*wire_scale}
 
 * the ring and its loads as in benches/decks/ring.sp, which is not included because its
 * driver shares vdd with the ring, and power_mw needs the driver on a supply of its own
-Xvco vdd vss vdd vctrl vbpv
+Xvco vdd vss vdd vctrl vbpv cc1 cc0
 + bt14 bt13 bt12 bt11 bt10 bt9 bt8 bt7 bt6 bt5 bt4 bt3 bt2 bt1 bt0 outp outn vco
 Xbuf vdd vss outp outn ck ckb vco_buf
 Cw_outp outp vss {1f*wire_scale}
@@ -73,6 +73,7 @@ Nload_ckbp load_ckb ckb vdd vdd pmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 
 Nload_ckbn load_ckb ckb vss vss nmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7
 Cw_load_ck load_ck vss {1f*wire_scale}
 Cw_load_ckb load_ckb vss {1f*wire_scale}
+$(coarse_sources "$COARSE")
 DECK
 }
 
@@ -93,6 +94,30 @@ settled() {
     awk -v d="$change" -v s="$SETTLED" 'BEGIN { exit !(d <= s) }' \
         || die "the ring in $5 was still settling at $3 ns ($change % in 1 ns)"
 }
+
+# coarse code: the logic's choice from the ring at code 1, band 8 and vpre over 1 ns at 16 ns
+COARSE=1
+{
+    echo "* coarse calibration at vpre, corner $CORNER"
+    write_head
+    echo "Xdrv vdd_drv vss ck out drv"
+    echo "Cw_out out vss {10f*wire_scale}"
+    echo "Csample out vss {50f*cap_scale}"
+    band_sources 8
+    echo ".tran 4p 17n 0 4p"
+    echo ".control"
+    echo "run"
+    echo "set wr_singlescale"
+    echo "set wr_vecnames"
+    echo "wrdata coarse.dat v(ck)"
+    echo ".endc"
+    echo ".end"
+} > "$SIGNOFF_DIR/coarse.sp"
+run_spice coarse.sp
+"$MEAS" span "$SIGNOFF_DIR/coarse.dat" --to 17e-9 > /dev/null || die "the coarse calibration stopped before 17 ns"
+settled "$SIGNOFF_DIR/coarse" "$SIGNOFF_DIR/coarse.dat" 16 1 "the coarse calibration"
+COARSE=$(coarse_choice "$(awk -v f="$first_freq" 'BEGIN { printf "%.6e", f * 1e9 }')" "$VPRE") || die "no coarse code"
+echo "coarse_code = $COARSE"
 
 # band search: step from band 15 down to band 0 at vpre, one segment at a time. The first
 # window opens at 16 ns, when the ring alone is within 0.02 % of its final frequency.

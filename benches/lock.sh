@@ -54,7 +54,7 @@ state_lines() {
         }' "$1"
 }
 
-# ring_driven BAND PWL: the ring of benches/decks/ring.sp in BAND with vbpv held at VBPV and
+# ring_driven BAND PWL: the ring of benches/decks/ring.sp in BAND at code COARSE with vbpv held at VBPV and
 # vctrl from the points PWL behind 100 ohm. The ring sees the bias only as vbpv's dc level
 # through a pass gate; with the whole bias in the deck the frequencies agreed within 5e-6 and
 # the deck took 60 % longer.
@@ -69,8 +69,52 @@ Vctl vctrl_src 0 pwl($2)
 Rctl vctrl_src vctrl 100
 Cw_vctrl vctrl vss {1f*wire_scale}
 $(band_sources "$1")
+$(coarse_sources "$COARSE")
 .include $ROOT/benches/decks/ring.sp
 DECK
+}
+
+# coarse_ring CODE: the ring of band 8 at code CODE and vpre, settled as a first band scan is, into
+# coarseC.txt; prints its frequency in Hz
+coarse_ring() {
+    name=coarse$1
+    cat > "$SIGNOFF_DIR/$name.sp" <<DECK
+* ring of band 8 at coarse code $1 and vpre, corner $CORNER
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+
+$(COARSE=$1 ring_driven 8 "0 $VPRE")
+
+.ic $(ring_ic "" "$(calc "0.4 * $VDD")")
+.tran 4p 7.5e-9 0 4p
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata $name.txt v(ck)
+.endc
+.end
+DECK
+    run_spice "$name.sp"
+    meas span "$SIGNOFF_DIR/$name.txt" --to 7.5e-9 > /dev/null
+    ghz=$(meas freq "$SIGNOFF_DIR/$name.txt" "v(ck)" --level "$LEVEL" --from 6.5e-9 --to 7.5e-9 | figure freq_ghz) \
+        || die "no frequency in $name"
+    calc "$ghz * 1e9"
+}
+
+# coarse_calibration: the logic's choice of coarse code from the ring at code 1, band 8 and vpre,
+# as at cold start; sets COARSE and writes coarse_points.txt, the model's 'coarse' lines for code
+# 1 and the chosen code. Needs VBPV and VPRE.
+coarse_calibration() {
+    hz=$(coarse_ring 1) || die "the coarse calibration ring did not run"
+    COARSE=$(coarse_choice "$hz" "$VPRE") || die "no coarse code"
+    echo "coarse 1 8 $VPRE $hz" > "$SIGNOFF_DIR/coarse_points.txt"
+    if [ "$COARSE" != 1 ]; then
+        chosen=$(coarse_ring "$COARSE") || die "the ring at coarse code $COARSE did not run"
+        echo "coarse $COARSE 8 $VPRE $chosen" >> "$SIGNOFF_DIR/coarse_points.txt"
+    fi
+    echo "coarse_code = $COARSE"
+    echo "coarse_ring_ghz = $(calc "$hz * 1e-9")"
 }
 
 # scan_band BAND [IC]: the ring of BAND with vbpv held at VBPV, vctrl at vpre and at the two
@@ -326,7 +370,7 @@ Vrefb refbsrc 0 pulse({vdd} 0 ${6:-0.25e-9} 20p 20p 980p 2n)
 Rref refsrc ref 100
 Rrefb refbsrc refb 100
 
-Xtonra vdd vss en ref refb $(band_levels "$3")$(levels "$4" 3)vss vss pre hold cnt_en
+Xtonra vdd vss en ref refb $(band_levels "$3")$(levels "$COARSE" 2)$(levels "$4" 3)vss vss pre hold cnt_en
 + mod1 mod0 half3 half2 half1 half0
 + d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
 + fbc q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 ckout tonra

@@ -45,6 +45,7 @@ C2_FILTER=$(filter_value C2 "$CAP_SCALE")
 # static blocks at dc: vpre and the calibration steps per gain code, the detector current per
 # gain code from its two static states, its parked current, and the preset switch
 static_dc
+coarse_calibration
 
 # the loop bench fits the bands around its lock point alone, chosen by the logic's calibration
 # rule from a scan of the bands at vpre that brackets the target
@@ -179,6 +180,7 @@ Vctl vctrl_src 0 $DIV_VCTRL
 Rctl vctrl_src vctrl 100
 Cw_vctrl vctrl vss {1f*wire_scale}
 $(band_sources "$DIV_BAND")
+$(coarse_sources "$COARSE")
 .include $ROOT/benches/decks/ring.sp
 
 Xdiv vdd vss ck ckb mod1 mod0 half3 half2 half1 half0 fba fbab fbb fbbb fbc div
@@ -358,6 +360,7 @@ fitted_option=
     --vco-start "$VCO_START" --window-low "$WINDOW_LOW" --window-high "$WINDOW_HIGH" \
     --div-ghz "$DIV_FREQ" --comment "benches/model.sh $MODE, corner $CORNER, NFRAC $NFRAC, $(date -u +%Y-%m-%d)" \
     --out "$PARAMS" || die "tonra-model fit-params failed on the tables in $SIGNOFF_DIR"
+{ echo "coarse_code $COARSE"; cat "$SIGNOFF_DIR/coarse_points.txt"; } >> "$PARAMS"
 
 param() {
     awk -v key="$1" -v field="${2:-2}" '$1 == key { print $field; found = 1; exit } END { exit !found }' "$PARAMS"

@@ -33,6 +33,7 @@ FREQUENCY=$(awk -v band="$BAND" -v v="$VCTRL" '$1 == "band" && $2 == band {
         printf "%.6e", y[i] + (y[i + 1] - y[i]) * (v - x[i]) / (x[i + 1] - x[i]) }' "$PARAMS") \
     || die "band $BAND is not in $PARAMS"
 PERIOD=$(calc "1 / $FREQUENCY")
+COARSE=$(param coarse_code) || die "no coarse code in $PARAMS"
 
 # sensed and kicked nodes of the ring; the n half mirrors the p half half a period later
 RING_NODES="xvco.s1p xvco.s2p xvco.s3p outp xvco.s1n xvco.s2n xvco.s3n outn xvco.vs"
@@ -150,6 +151,7 @@ Ven en 0 {vdd}
 Vbpv vbpv 0 $VBPV
 Vctl vctrl 0 $VCTRL
 $(band_sources "$BAND")
+$(coarse_sources "$COARSE")
 .include $ROOT/benches/decks/ring.sp
 
 * charge kicks
@@ -228,7 +230,7 @@ Vss vss 0 0
 Ven en 0 {vdd}
 $(bias_block)
 Vctl vctrl 0 $VCTRL
-Xvco vdd vss en vctrl vbpv $(band_levels "$BAND")outp outn vco
+Xvco vdd vss en vctrl vbpv $(levels "$COARSE" 2)$(band_levels "$BAND")outp outn vco
 $(ring_sources)
 .control
 set wr_singlescale

@@ -37,6 +37,7 @@ static_dc
 echo "vpre_v = $VPRE"
 echo "cal_up_v = $UP"
 echo "cal_down_v = $DOWN"
+coarse_calibration
 scan_bands "$RANGE_LOW" "$RANGE_HIGH"
 echo "bands_scanned = $((SCAN_HIGH - SCAN_LOW + 1))"
 scan_poles

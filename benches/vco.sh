@@ -165,7 +165,8 @@ ends_slots() {
 }
 
 # write_deck NAME HEADER CELLS SLOTS VBPV: one run through the slots of the file SLOTS, with
-# the bias block in the deck (VBPV 'bias') or vbpv fed from 'VOLTS OHMS'
+# the bias block in the deck (VBPV 'bias') or vbpv fed from 'VOLTS OHMS'. A slot's fourth field,
+# where there is one, is its coarse code; otherwise the ring runs at COARSE.
 write_deck() {
     name=$1 header=$2 cells=$3 slotfile=$4 vbpv=$5
     FIRST=$FIRST_RING
@@ -223,7 +224,7 @@ Vctl vctrl_src 0 pwl($pwl)
 Rctl vctrl_src vctrl 1.6k
 Cw_vctrl vctrl vss {1f*wire_scale}
 
-Xvco vdd_vco vss vdd vctrl vbpv
+Xvco vdd_vco vss vdd vctrl vbpv cc1 cc0
 + bt14 bt13 bt12 bt11 bt10 bt9 bt8 bt7 bt6 bt5 bt4 bt3 bt2 bt1 bt0 outp outn vco
 Xbuf vdd_buf vss outp outn ck ckb vco_buf
 Cw_outp outp vss {1f*wire_scale}
@@ -254,6 +255,24 @@ DECK
                     t = f - s + i * (s + w)
                     line = line sprintf(" %.3fn %s %.3fn %s", t, level, t + 0.02, next_level)
                     level = next_level
+                }
+                print line ")"
+            }' "$slotfile"
+    done >> "$deck"
+
+    # coarse code, bit by bit
+    for bit in 1 0; do
+        awk -v bit="$bit" -v code="$COARSE" -v f="$FIRST" -v s="$SETTLE" -v w="$WINDOW" '
+            function level(c) { return int(c / 2 ^ bit) % 2 ? "{vdd}" : "0" }
+            { code_at[NR - 1] = NF >= 4 ? $4 : code }
+            END {
+                held = level(code_at[0])
+                line = sprintf("Vcc%d cc%d 0 pwl(0 %s", bit, bit, held)
+                for (i = 1; i < NR; i++) {
+                    if (level(code_at[i]) == held) continue
+                    t = f - s + i * (s + w)
+                    line = line sprintf(" %.3fn %s %.3fn %s", t, held, t + 0.02, level(code_at[i]))
+                    held = level(code_at[i])
                 }
                 print line ")"
             }' "$slotfile"
@@ -312,7 +331,7 @@ run_deck() {
     early=$(figure "$SIGNOFF_DIR/$name.early" freq_ghz) || die "the ring in $name had not started"
 
     k=0
-    while read -r band v trim; do
+    while read -r band v trim code; do
         case $trim in settle_*) k=$((k + 1)); continue ;; esac
         from=$(slot "$k")
         from=$(awk -v t="$from" -v s="$SETTLE" 'BEGIN { print t + s "e-9" }')
@@ -513,6 +532,20 @@ cat "$SIGNOFF_DIR/seeds.fig"
 slow_seed=$(figure "$SIGNOFF_DIR/seeds.fig" ring_slowest_seed) || die "no slowest seed"
 fast_seed=$(figure "$SIGNOFF_DIR/seeds.fig" ring_fastest_seed) || die "no fastest seed"
 matched_vbpv=$(operating_vbpv "$SIGNOFF_DIR/bias.log")
+
+# coarse code: band 8 at vpre at every code, the first at code 1, and the code that the logic
+# picks from that one; coarse_points.txt holds the model's 'coarse CODE BAND VCTRL HZ' lines
+COARSE=1
+printf '8 0.3500 none %s\n' 1 0 2 3 > "$SIGNOFF_DIR/coarse.slots"
+run_deck coarse "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" "$SIGNOFF_DIR/coarse.slots" "$matched_vbpv" \
+    > "$SIGNOFF_DIR/coarse.slot"
+paste -d ' ' "$SIGNOFF_DIR/coarse.slots" "$SIGNOFF_DIR/coarse.slot" |
+    awk 'NF >= 8 && $8 == $8 + 0 { printf "coarse %s %s %s %.6e\n", $4, $1, $2, $8 * 1e9; n++ } END { exit n != 4 }' \
+    > "$SIGNOFF_DIR/coarse_points.txt" || die "the coarse deck did not measure four codes"
+ring_hz=$(awk '$2 == 1 { print $5 }' "$SIGNOFF_DIR/coarse_points.txt")
+COARSE=$(coarse_choice "$ring_hz" 0.3500) || die "no coarse code"
+awk '{ printf "coarse_f%d_ghz = %.4f\n", $2, $5 * 1e-9 }' "$SIGNOFF_DIR/coarse_points.txt"
+echo "coarse_code = $COARSE"
 
 # band table at the corner, in two decks
 table="$SIGNOFF_DIR/bands.txt"

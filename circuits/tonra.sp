@@ -2,7 +2,7 @@
 * the logic (modulator, sequencer) sits outside and drives the code ports
 
 .subckt tonra vdd vss en ref refb
-+ bt14 bt13 bt12 bt11 bt10 bt9 bt8 bt7 bt6 bt5 bt4 bt3 bt2 bt1 bt0
++ bt14 bt13 bt12 bt11 bt10 bt9 bt8 bt7 bt6 bt5 bt4 bt3 bt2 bt1 bt0 cc1 cc0
 + gain2 gain1 gain0 psel1 psel0 pre hold cnt_en
 + mod1 mod0 half3 half2 half1 half0
 + d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
@@ -12,7 +12,7 @@
 Xbias vdd vss en gain2 gain1 gain0 psel1 psel0 vbn vbp vbpv vpre bias
 
 * oscillator and buffer
-Xvco vdd vss en vctrl vbpv bt14 bt13 bt12 bt11 bt10 bt9 bt8 bt7 bt6 bt5 bt4 bt3 bt2 bt1 bt0 outp outn vco
+Xvco vdd vss en vctrl vbpv cc1 cc0 bt14 bt13 bt12 bt11 bt10 bt9 bt8 bt7 bt6 bt5 bt4 bt3 bt2 bt1 bt0 outp outn vco
 Xbuf vdd vss outp outn ck ckb vco_buf
 
 * divider, counter, weight register

@@ -1,8 +1,20 @@
-.subckt vco vdd vss en vctrl vbpv bt14 bt13 bt12 bt11 bt10 bt9 bt8 bt7 bt6 bt5 bt4 bt3 bt2 bt1 bt0 outp outn
+.subckt vco vdd vss en vctrl vbpv cc1 cc0 bt14 bt13 bt12 bt11 bt10 bt9 bt8 bt7 bt6 bt5 bt4 bt3 bt2 bt1 bt0 outp outn
 
 * enable
 Nenp enb en vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-07 pdej=1.54e-07 $ 1 fin: logic level only
 Nenn enb en vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-07 pdej=1.54e-07 $ 1 fin: logic level only
+
+* coarse code decoder, switch a on from code 1, b from code 2, c at code 3
+Ndecap1 dec_x cc1 vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-07 pdej=1.54e-07
+Ndecap2 sa_b cc0 dec_x vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-07 pdej=1.54e-07
+Ndecan1 sa_b cc1 vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-07 pdej=1.54e-07
+Ndecan2 sa_b cc0 vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-07 pdej=1.54e-07
+Ndecbp sb_b cc1 vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-07 pdej=1.54e-07
+Ndecbn sb_b cc1 vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-07 pdej=1.54e-07
+Ndeccp1 sc_b cc1 vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-07 pdej=1.54e-07
+Ndeccp2 sc_b cc0 vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-07 pdej=1.54e-07
+Ndeccn1 sc_b cc1 dec_y vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-07 pdej=1.54e-07
+Ndeccn2 dec_y cc0 vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-07 pdej=1.54e-07
 
 * source gates, held at vdd while disabled
 Nfgn vbpv en gpass vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-07 pdej=1.54e-07 $ 1 fin: passes a dc gate voltage
@@ -35,7 +47,17 @@ Nbypn vbpv fast gfix vss nmos_slvt l=21n nfin=32 asej=4.48e-14 adej=4.48e-14 pse
 Nbypp vbpv fast_b gfix vdd pmos_slvt l=21n nfin=32 asej=4.48e-14 adej=4.48e-14 psej=1.828e-06 pdej=1.828e-06 $ 32 fins: carries the first part of the fall from vdd
 
 * split source into the virtual supply
-Nfix vs gfix vdd vdd pmos_slvt l=168n nfin=448 asej=6.272e-13 adej=6.272e-13 psej=2.429e-05 pdej=2.429e-05 $ 3.5x the bias diode at its density; slvt leaves the diode's feed its vds, long for flicker and matching
+Nfix vs gfix vdd vdd pmos_slvt l=168n nfin=360 asej=5.04e-13 adej=5.04e-13 psej=1.954e-05 pdej=1.954e-05 $ 2.8x the bias diode at its density; slvt leaves the diode's feed its vds, long for flicker and matching
+
+* coarse code, parts of the fixed source for 1.0, 1.4 and 1.8 times the current of code 1
+* the ring's frequency rises as about the 0.6th power of its current, so the steps grow upward
+* the switches sit in the drains, so a code change leaves gfix and its filter undisturbed
+Nfixa fixa gfix vdd vdd pmos_slvt l=168n nfin=88 asej=1.232e-13 adej=1.232e-13 psej=4.852e-06 pdej=4.852e-06
+Nfixb fixb gfix vdd vdd pmos_slvt l=168n nfin=180 asej=2.52e-13 adej=2.52e-13 psej=9.82e-06 pdej=9.82e-06
+Nfixc fixc gfix vdd vdd pmos_slvt l=168n nfin=180 asej=2.52e-13 adej=2.52e-13 psej=9.82e-06 pdej=9.82e-06
+Nswa fixa sa_b vs vdd pmos_slvt l=21n nfin=44 asej=6.16e-14 adej=6.16e-14 psej=2.476e-06 pdej=2.476e-06 $ a fin for two of the source, tens of mV at code 3
+Nswb fixb sb_b vs vdd pmos_slvt l=21n nfin=90 asej=1.26e-13 adej=1.26e-13 psej=4.96e-06 pdej=4.96e-06 $ a fin for two of the source, tens of mV at code 3
+Nswc fixc sc_b vs vdd pmos_slvt l=21n nfin=90 asej=1.26e-13 adej=1.26e-13 psej=4.96e-06 pdej=4.96e-06 $ a fin for two of the source, tens of mV at code 3
 Rctl vdd sctl {1.05k*res_scale} $ degeneration sets the gain over corners
 Nctl vs gctl sctl vdd pmos_slvt l=21n nfin=80 asej=1.12e-13 adej=1.12e-13 psej=4.42e-06 pdej=4.42e-06 $ 80 fins slvt: the window sits near threshold
 Nvsoff vs enb vss vss nmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-07 pdej=2.08e-07 $ 2 fins: empties cvs when disabled
@@ -233,6 +255,14 @@ Cw_fast fast vss {0.15f*wire_scale}
 Cw_fast_b fast_b vss {0.15f*wire_scale}
 Cw_gctl gctl vss {0.15f*wire_scale}
 Cw_vs vs vss {0.15f*wire_scale}
+Cw_dec_x dec_x vss {0.15f*wire_scale}
+Cw_dec_y dec_y vss {0.15f*wire_scale}
+Cw_sa_b sa_b vss {0.15f*wire_scale}
+Cw_sb_b sb_b vss {0.15f*wire_scale}
+Cw_sc_b sc_b vss {0.15f*wire_scale}
+Cw_fixa fixa vss {0.15f*wire_scale}
+Cw_fixb fixb vss {0.15f*wire_scale}
+Cw_fixc fixc vss {0.15f*wire_scale}
 Cw_sctl sctl vss {0.15f*wire_scale}
 Cw_s1p s1p vss {0.15f*wire_scale}
 Cw_s1n s1n vss {0.15f*wire_scale}

@@ -1,0 +1,42 @@
+# Coarse current code of the ring
+
+The band bank spans about a factor of two at every corner, but the ring's fixed source current is a vgs over a resistor and falls as about R^-1.5, and the band capacitors follow cap_scale. Where the resistors and capacitors sit at +20 % with fast devices, the whole bank moved down by a factor of 1.8 against the fast, hot, low-supply crossing, and no placement of the bank covered 4.0 to 4.8 GHz at both (design review R4-1). A fixed-source current that does not follow the resistor would still leave the capacitors, so the ring now has a coarse current code on its fixed source, chosen by calibration before band search.
+
+## Circuit
+
+The fixed source is split into a base of 360 fins and three switched parts of 88, 180 and 180 fins, all on gfix. A decoder in the ring turns on part a from code 1, part b from code 2 and part c at code 3, so codes 0 to 3 give 0.80, 1.00, 1.40 and 1.80 times the current of code 1, which is the 448 fins of the earlier ring. The switches sit in the drains, between each part and vs, so a code change moves no charge onto gfix and its 160 kOhm filter. A code held in the bias would have moved vbpv, and gfix would then settle with the filter's 160 ns time constant.
+
+The ring's frequency rises as about the 0.6th power of its current, because vs rises with the current. The steps of current therefore grow upward, so that the top code reaches far enough at fast devices with high passives.
+
+## Measured steps
+
+Band 8 at 0.35 V, ring and buffer on the bias, schematic, one deck a condition (ad hoc decks on the first cut of the circuit, 2026-12-21):
+
+| condition | code 1 (GHz) | code 0 | code 2 | code 3 |
+|---|---|---|---|---|
+| tt | 4.138 | 0.881 | 1.221 | 1.423 |
+| ss | 3.519 | 0.899 | 1.187 | 1.373 |
+| ff | 4.850 | 0.877 | 1.231 | 1.439 |
+| ss, 0.665 V, -40 °C | 3.346 | 0.866 | 1.249 | 1.487 |
+| ff, 0.665 V, 125 °C, passives -20 % | 5.136 | 0.901 | 1.184 | 1.345 |
+| ss, 0.665 V, 125 °C, passives -20 % | 4.719 | 0.905 | 1.176 | 1.333 |
+| ff, 0.735 V, -40 °C, passives +20 % | 2.886 | 0.875 | 1.242 | 1.468 |
+
+The other codes are given as ratios to code 1.
+
+## Calibration rule
+
+The range rows need the bottom of band 0 below 3.883 GHz and the top of band 15 above 4.944 GHz, 3 % inside 4.0 and 4.8 GHz. In the vco bench's band tables before the change, band 0's bottom sat at 0.66 to 0.76 of band 8's frequency at vpre and band 15's top at 1.26 to 1.49 of it, the narrowest spread being that of the fast, hot, low-supply crossing. Band 8 at vpre must therefore run between 3.883 / 0.763 = 5.09 GHz and 4.944 / 1.255 = 3.94 GHz at the chosen code.
+
+The logic counts the ring at code 1 and band 8 with vctrl preset, in one 32-cycle window (the count is 32 times the frequency in GHz, 0.7 % resolution), and picks the code that brings band 8 nearest 4.22 GHz. The boundaries lie at the geometric means of neighbouring codes' frequencies, with the tt ratios:
+
+| count N at code 1 | band 8 at code 1 | code |
+|---|---|---|
+| below 102 | below 3.173 GHz | 3 |
+| 102 to 121 | 3.173 to 3.821 GHz | 2 |
+| 122 to 143 | 3.821 to 4.473 GHz | 1 |
+| above 143 | above 4.473 GHz | 0 |
+
+The centre 4.22 GHz puts tt in the middle of code 1's bin (4.134 GHz), so the typical part keeps the ring of the earlier design. ss then takes code 2 (4.18 GHz at the chosen code), ff code 0 (4.25 GHz), the two slow crossings code 2 and the fast crossing with high passives code 3 (4.24 GHz). The fast, hot, low-supply crossing and the slow one with low passives take code 0, at 4.63 and 4.27 GHz. Every condition lands between 4.14 and 4.63 GHz, at least 9 % inside the 3.94 to 5.09 GHz window.
+
+The window costs 32 cycles and the counter's read, about 70 ns of cold start. The code is chosen again only at a cold start, so relock, a new word and a restarted band search keep it.
