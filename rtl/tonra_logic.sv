@@ -4,13 +4,18 @@ module tonra_logic #(
     parameter int  CAL_WINDOW     = 128,
     parameter int  LOCK_TOLERANCE = 2,
     parameter int  REACH_SHIFT    = 5,
-    parameter int  WATCHDOG_LIMIT = 6
+    parameter int  WATCHDOG_LIMIT = 6,
+    parameter int  COARSE_WINDOW  = 32,
+    parameter int  COARSE_UP2     = 111,
+    parameter int  COARSE_UP1     = 128,
+    parameter int  COARSE_DOWN    = 156
 ) (
     input  logic        refclk,
     input  logic        fbc,
     input  logic        rst_n,
     output logic        en,
     output logic [14:0] bt,
+    output logic [1:0]  coarse,
     output logic [2:0]  gain,
     output logic [1:0]  psel,
     output logic        pre,
@@ -36,7 +41,9 @@ module tonra_logic #(
     logic [3:0]  band_override;
     logic        gain_override_enable;
     logic [2:0]  gain_override;
-    logic [16:0] status;
+    logic        coarse_override_enable;
+    logic [1:0]  coarse_override;
+    logic [18:0] status;
     logic [9:0]  last_count;
     logic [9:0]  difference;
 
@@ -71,27 +78,29 @@ module tonra_logic #(
     );
 
     tonra_registers registers (
-        .clk                  (refclk),
-        .rst_n                (reference_rst_n),
-        .reg_write            (reg_write),
-        .reg_addr             (reg_addr),
-        .reg_wdata            (reg_wdata),
-        .reg_rdata            (reg_rdata),
-        .nfrac                (nfrac),
-        .nfrac_written        (nfrac_written),
-        .run                  (run),
-        .band_override_enable (band_override_enable),
-        .band_override        (band_override),
-        .gain_override_enable (gain_override_enable),
-        .gain_override        (gain_override),
-        .status               (status),
-        .last_count           (last_count),
-        .difference           (difference),
-        .sequencer_hold       (sequencer_hold),
-        .hold_request         (hold_request),
-        .modulator_nint       (modulator_nint),
-        .modulator_alpha      (modulator_alpha),
-        .modulator_pi_en      (modulator_pi_en)
+        .clk                    (refclk),
+        .rst_n                  (reference_rst_n),
+        .reg_write              (reg_write),
+        .reg_addr               (reg_addr),
+        .reg_wdata              (reg_wdata),
+        .reg_rdata              (reg_rdata),
+        .nfrac                  (nfrac),
+        .nfrac_written          (nfrac_written),
+        .run                    (run),
+        .band_override_enable   (band_override_enable),
+        .band_override          (band_override),
+        .gain_override_enable   (gain_override_enable),
+        .gain_override          (gain_override),
+        .coarse_override_enable (coarse_override_enable),
+        .coarse_override        (coarse_override),
+        .status                 (status),
+        .last_count             (last_count),
+        .difference             (difference),
+        .sequencer_hold         (sequencer_hold),
+        .hold_request           (hold_request),
+        .modulator_nint         (modulator_nint),
+        .modulator_alpha        (modulator_alpha),
+        .modulator_pi_en        (modulator_pi_en)
     );
 
     tonra_sequencer #(
@@ -99,30 +108,37 @@ module tonra_logic #(
         .CAL_DESIGN     (CAL_DESIGN),
         .CAL_WINDOW     (CAL_WINDOW),
         .LOCK_TOLERANCE (LOCK_TOLERANCE),
-        .REACH_SHIFT    (REACH_SHIFT)
+        .REACH_SHIFT    (REACH_SHIFT),
+        .COARSE_WINDOW  (COARSE_WINDOW),
+        .COARSE_UP2     (COARSE_UP2),
+        .COARSE_UP1     (COARSE_UP1),
+        .COARSE_DOWN    (COARSE_DOWN)
     ) sequencer (
-        .clk                  (refclk),
-        .rst_n                (reference_rst_n),
-        .run                  (run),
-        .nfrac                (nfrac),
-        .nfrac_written        (nfrac_written),
-        .band_override_enable (band_override_enable),
-        .band_override        (band_override),
-        .gain_override_enable (gain_override_enable),
-        .gain_override        (gain_override),
-        .count                (count),
-        .phase                (phase_synchronized),
-        .outage               (outage_synchronized),
-        .en                   (en),
-        .bt                   (bt),
-        .gain                 (gain),
-        .psel                 (psel),
-        .pre                  (sequencer_pre),
-        .cnt_en               (cnt_en),
-        .hold                 (sequencer_hold),
-        .status               (status),
-        .last_count           (last_count),
-        .difference           (difference)
+        .clk                    (refclk),
+        .rst_n                  (reference_rst_n),
+        .run                    (run),
+        .nfrac                  (nfrac),
+        .nfrac_written          (nfrac_written),
+        .band_override_enable   (band_override_enable),
+        .band_override          (band_override),
+        .gain_override_enable   (gain_override_enable),
+        .gain_override          (gain_override),
+        .coarse_override_enable (coarse_override_enable),
+        .coarse_override        (coarse_override),
+        .count                  (count),
+        .phase                  (phase_synchronized),
+        .outage                 (outage_synchronized),
+        .en                     (en),
+        .bt                     (bt),
+        .gain                   (gain),
+        .psel                   (psel),
+        .pre                    (sequencer_pre),
+        .cnt_en                 (cnt_en),
+        .hold                   (sequencer_hold),
+        .coarse                 (coarse),
+        .status                 (status),
+        .last_count             (last_count),
+        .difference             (difference)
     );
 
     // reference edges cross as a Gray count, so a slow fbc still sees them change

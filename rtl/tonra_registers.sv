@@ -16,9 +16,11 @@ module tonra_registers (
     output logic [3:0]  band_override,
     output logic        gain_override_enable,
     output logic [2:0]  gain_override,
+    output logic        coarse_override_enable,
+    output logic [1:0]  coarse_override,
 
     // status and counts
-    input  logic [16:0] status,
+    input  logic [18:0] status,
     input  logic [9:0]  last_count,
     input  logic [9:0]  difference,
 
@@ -33,24 +35,26 @@ module tonra_registers (
     localparam logic [23:0] NFRAC_RESET = {4'd8, 20'd865075};
     localparam int          SETTLE      = 8;
 
-    logic [10:0] control;
+    logic [13:0] control;
     logic [2:0]  held_cycles;
     logic [2:0]  stable_cycles;
     logic        pending;
     logic        pi_en;
 
-    assign run                  = control[0];
-    assign pi_en                = control[1];
-    assign band_override_enable = control[2];
-    assign band_override        = control[6:3];
-    assign gain_override_enable = control[7];
-    assign gain_override        = control[10:8];
+    assign run                    = control[0];
+    assign pi_en                  = control[1];
+    assign band_override_enable   = control[2];
+    assign band_override          = control[6:3];
+    assign gain_override_enable   = control[7];
+    assign gain_override          = control[10:8];
+    assign coarse_override_enable = control[11];
+    assign coarse_override        = control[13:12];
 
     // writes
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             nfrac         <= NFRAC_RESET;
-            control       <= 11'b000_0_0000_0_1_0;
+            control       <= 14'b00_0_000_0_0000_0_1_0;
             nfrac_written <= 1'b0;
         end else begin
             nfrac_written <= 1'b0;
@@ -60,7 +64,7 @@ module tonra_registers (
                         nfrac         <= reg_wdata;
                         nfrac_written <= 1'b1;
                     end
-                    4'd1: control <= reg_wdata[10:0];
+                    4'd1: control <= reg_wdata[13:0];
                     default: ;
                 endcase
             end
@@ -71,8 +75,8 @@ module tonra_registers (
     always_comb begin
         case (reg_addr)
             4'd0:    reg_rdata = nfrac;
-            4'd1:    reg_rdata = {13'd0, control};
-            4'd2:    reg_rdata = {7'd0, status};
+            4'd1:    reg_rdata = {10'd0, control};
+            4'd2:    reg_rdata = {5'd0, status};
             4'd3:    reg_rdata = {4'd0, difference, last_count};
             default: reg_rdata = '0;
         endcase

@@ -3,7 +3,11 @@ module tonra_sequencer #(
     parameter real CAL_DESIGN     = 3.4,
     parameter int  CAL_WINDOW     = 128,
     parameter int  LOCK_TOLERANCE = 2,
-    parameter int  REACH_SHIFT    = 5
+    parameter int  REACH_SHIFT    = 5,
+    parameter int  COARSE_WINDOW  = 32,
+    parameter int  COARSE_UP2     = 111,
+    parameter int  COARSE_UP1     = 128,
+    parameter int  COARSE_DOWN    = 156
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -16,6 +20,8 @@ module tonra_sequencer #(
     input  logic [3:0]  band_override,
     input  logic        gain_override_enable,
     input  logic [2:0]  gain_override,
+    input  logic        coarse_override_enable,
+    input  logic [1:0]  coarse_override,
 
     // counter and feedback monitor, the last two already synchronized
     input  logic [9:0]  count,
@@ -30,9 +36,10 @@ module tonra_sequencer #(
     output logic        pre,
     output logic        cnt_en,
     output logic        hold,
+    output logic [1:0]  coarse,
 
     // status
-    output logic [16:0] status,
+    output logic [18:0] status,
     output logic [9:0]  last_count,
     output logic [9:0]  difference
 );
@@ -42,6 +49,7 @@ module tonra_sequencer #(
     localparam int OSC_WINDOW      = 16;
     localparam int OSC_MINIMUM     = 16;
     localparam int OSC_LIMIT       = 128;
+    localparam int COARSE_LIMIT    = 63;
     localparam int BAND_SETTLE     = 8;
     localparam int BAND_WINDOW     = 64;
     localparam int BAND_LIMIT      = 511;
@@ -66,7 +74,8 @@ module tonra_sequencer #(
         ACQUIRE    = 4'd6,
         LOCKED     = 4'd7,
         RELOCK     = 4'd8,
-        FAULT      = 4'd9
+        FAULT      = 4'd9,
+        COARSE     = 4'd10
     } state_t;
 
     typedef enum logic [1:0] {
@@ -109,6 +118,10 @@ module tonra_sequencer #(
     logic          calibration_done;
     logic          calibration_out_of_range;
 
+    logic          coarse_done;
+    logic [1:0]    coarse_rule;
+    logic [1:0]    coarse_chosen;
+
     logic          lock_enable;
     logic          lock_clean;
     logic          lock_failed;
@@ -124,12 +137,15 @@ module tonra_sequencer #(
 
     logic [24:0]   target;
     logic [3:0]    band;
+    logic          start_band;
     logic          parked;
 
     // 32 x NFRAC with 15 fraction bits is NFRAC's own word
     assign target = {1'b0, nfrac};
 
-    assign band         = band_override_enable ? band_override : band_searched;
+    // the ring check and the coarse window count band 8, whatever band search last held
+    assign start_band   = state == COARSE || (!band_override_enable && (state == BIAS || state == OSCILLATOR));
+    assign band         = start_band ? 4'd8 : band_override_enable ? band_override : band_searched;
     assign outage_event = outage != outage_last;
     assign lock_enable  = (state == ACQUIRE || state == LOCKED || state == RELOCK) && !window_abort;
     assign lock_held    = held_cycles == 13'(LOCK_HELD);
@@ -193,6 +209,7 @@ module tonra_sequencer #(
         window_settle     = '0;
         window_cycles     = 8'(LOCK_WINDOW);
         window_abort      = 1'b0;
+        coarse_done       = 1'b0;
         clear_flags       = 1'b0;
         set_timeout       = 1'b0;
         set_lock_loss     = 1'b0;
@@ -200,7 +217,7 @@ module tonra_sequencer #(
         if (!run) begin
             state_next   = IDLE;
             window_abort = 1'b1;
-        end else if (nfrac_written && state >= BAND) begin
+        end else if (nfrac_written && state >= BAND && state <= FAULT) begin
             state_next   = BAND;
             window_abort = 1'b1;
             clear_flags  = 1'b1;
@@ -209,6 +226,8 @@ module tonra_sequencer #(
             window_abort = 1'b1;
         end else if (outage_event && state >= RELEASE && state <= RELOCK) begin
             state_next   = RELOCK;
+            window_abort = 1'b1;
+        end else if (outage_event && state == COARSE) begin
             window_abort = 1'b1;
         end else begin
             case (state)
@@ -225,14 +244,34 @@ module tonra_sequencer #(
 
                 // the ring must count before band search starts
                 OSCILLATOR: if (window_done) begin
-                    if (last_count >= 10'(OSC_MINIMUM)) begin
+                    if (last_count >= 10'(OSC_MINIMUM) && coarse_override_enable) begin
                         state_next = BAND;
+                    end else if (last_count >= 10'(OSC_MINIMUM)) begin
+                        state_next    = COARSE;
+                        window_start  = 1'b1;
+                        window_cycles = 8'(COARSE_WINDOW);
                     end else if (step_cycles >= 10'(OSC_LIMIT)) begin
                         state_next  = FAULT;
                         set_timeout = 1'b1;
                     end else begin
                         window_start  = 1'b1;
                         window_cycles = 8'(OSC_WINDOW);
+                    end
+                end
+
+                // one window at band 8 and code 1, restarted after an outage
+                COARSE: begin
+                    window_cycles = 8'(COARSE_WINDOW);
+                    if (window_done) begin
+                        state_next  = BAND;
+                        coarse_done = 1'b1;
+                    end else if (coarse_override_enable) begin
+                        state_next = BAND;
+                    end else if (step_cycles == 10'(COARSE_LIMIT)) begin
+                        state_next  = FAULT;
+                        set_timeout = 1'b1;
+                    end else begin
+                        window_start = window_phase == WINDOW_IDLE;
                     end
                 end
 
@@ -316,6 +355,17 @@ module tonra_sequencer #(
             calibration_start = 1'b1;
     end
 
+    always_comb begin
+        if (last_count < 10'(COARSE_UP2))
+            coarse_rule = 2'd3;
+        else if (last_count < 10'(COARSE_UP1))
+            coarse_rule = 2'd2;
+        else if (last_count > 10'(COARSE_DOWN))
+            coarse_rule = 2'd0;
+        else
+            coarse_rule = 2'd1;
+    end
+
     // sequencer registers
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -335,6 +385,8 @@ module tonra_sequencer #(
             hold            <= 1'b1;
             bt              <= '1;
             gain            <= 3'd3;
+            coarse_chosen   <= 2'd1;
+            coarse          <= 2'd1;
         end else begin
             state       <= state_next;
             outage_last <= outage;
@@ -361,6 +413,12 @@ module tonra_sequencer #(
             else if (state == LOCKED && state_next == ACQUIRE && band_override_enable)
                 lock_losses <= lock_losses + 2'd1;
 
+            // chosen again only on a start from idle
+            if (state == IDLE && state_next == BIAS)
+                coarse_chosen <= 2'd1;
+            else if (coarse_done)
+                coarse_chosen <= coarse_rule;
+
             if (clear_flags) begin
                 flag_band_low   <= 1'b0;
                 flag_band_high  <= 1'b0;
@@ -386,7 +444,8 @@ module tonra_sequencer #(
 
             for (int k = 0; k < 15; k++)
                 bt[k] <= 4'(k) >= band;
-            gain <= gain_override_enable ? gain_override : calibration_code;
+            gain   <= gain_override_enable ? gain_override : calibration_code;
+            coarse <= coarse_override_enable ? coarse_override : coarse_chosen;
         end
     end
 
@@ -452,7 +511,7 @@ module tonra_sequencer #(
         end
     end
 
-    assign status = {flag_lock_loss, state, flag_gain_range, flag_timeout, flag_band_high, flag_band_low,
+    assign status = {coarse, flag_lock_loss, state, flag_gain_range, flag_timeout, flag_band_high, flag_band_low,
                      gain, band, state == LOCKED};
 
 endmodule

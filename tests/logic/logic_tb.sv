@@ -14,6 +14,7 @@ module logic_tb;
     logic        rst_n = 0;
     logic        en;
     logic [14:0] bt;
+    logic [1:0]  coarse;
     logic [2:0]  gain;
     logic [1:0]  psel;
     logic        pre;
@@ -40,6 +41,7 @@ module logic_tb;
         .rst_n      (rst_n),
         .en         (en),
         .bt         (bt),
+        .coarse     (coarse),
         .gain       (gain),
         .psel       (psel),
         .pre        (pre),
@@ -71,6 +73,8 @@ module logic_tb;
     bit     oscillator_dead = 0;
     bit     fixed_counts = 0;
     real    fixed_count [0:15];
+    bit     coarse_scaled = 0;
+    real    coarse_scale [0:3] = '{0.80, 1.0, 1.18, 1.34};
 
     function automatic integer band_of(input logic [14:0] thermometer);
         return 15 - $countones(thermometer);
@@ -79,6 +83,8 @@ module logic_tb;
     function automatic real band_frequency(input integer band);
         if (fixed_counts)
             return fixed_count[band] / 64e-9;
+        if (coarse_scaled)
+            return band_base * band_ratio ** band * coarse_scale[coarse];
         return band_base * band_ratio ** band;
     endfunction
 
@@ -115,6 +121,7 @@ module logic_tb;
 
     // fcnt: counts ck/2 while cnt_en is high and is valid from 2 to 20 ns after it falls
     realtime count_start;
+    realtime count_length;
     real     count_frequency;
     bit      frequency_moved = 0;
     integer  count_serial = 0;
@@ -134,6 +141,7 @@ module logic_tb;
         integer serial;
         count_serial++;
         serial = count_serial;
+        count_length = $realtime - count_start;
         value = $rtoi(count_frequency / 2.0 * ($realtime - count_start) * 1e-12 + (pre ? 0.0 : count_offset) + 0.5);
         count = 'x;
         #2000;
@@ -318,7 +326,7 @@ module logic_tb;
         write_register(4'd0, nfrac_word(value));
         write_register(4'd1, 24'h000003);
         wait_state(4'd6, 1000, released);
-        check(released <= 780, $sformatf("%s: loop released after %0d cycles", name, released));
+        check(released <= 820, $sformatf("%s: loop released after %0d cycles", name, released));
         check(band_of(bt) == nearest_band(value),
               $sformatf("%s: band %0d, nearest %0d", name, band_of(bt), nearest_band(value)));
         read_register(4'd3, data);
@@ -335,6 +343,46 @@ module logic_tb;
         check(!frequency_moved, $sformatf("%s: no band or step change while counting", name));
         $display("%s: band %0d, difference %0d, gain %0d, released at %0d cycles, locked %0d later",
                  name, band_of(bt), difference, gain, released, cycles);
+    endtask
+
+    // band 0 placed so that the coarse window, at band 8 and code 1, counts the given value
+    function automatic real base_for_count(input real value);
+        return value / 32e-9 / band_ratio ** 8;
+    endfunction
+
+    // a start from idle to the end of the coarse window: reference cycles of its count,
+    // windows ended, and whether the code stayed 1 throughout
+    task automatic coarse_start(input real value, output integer high, output integer windows, output bit held);
+        integer cycles;
+        integer serial;
+        band_base = base_for_count(value);
+        restart();
+        wait_state(4'd10, 200, cycles);
+        serial = count_serial;
+        held = 1;
+        cycles = 0;
+        while (state() == 4'd10 && cycles < 200) begin
+            @(posedge reference);
+            held &= coarse == 2'd1;
+            cycles++;
+        end
+        windows = count_serial - serial;
+        high = $rtoi(count_length / 2000.0 + 0.5);
+    endtask
+
+    task automatic coarse_bin(input integer value, input logic [1:0] expected);
+        integer      high;
+        integer      windows;
+        bit          held;
+        logic [23:0] status_word;
+        logic [23:0] count_word;
+        coarse_start(value + 0.2, high, windows, held);
+        read_register(4'd2, status_word);
+        read_register(4'd3, count_word);
+        check(status_word[15:12] == 4'd3 && coarse == expected && status_word[18:17] == expected
+              && count_word[9:0] == 10'(value) && high == 32 && windows == 1 && held,
+              $sformatf("coarse count %0d: code %0d, STATUS code %0d, count %0d, %0d cycles in %0d windows, held %b, expected code %0d",
+                        value, coarse, status_word[18:17], count_word[9:0], high, windows, held, expected));
     endtask
 
     integer      cycles;
@@ -362,7 +410,7 @@ module logic_tb;
         read_register(4'd1, data);
         check(data === 24'h000002, $sformatf("CONTROL reset value %h", data));
         read_register(4'd2, data);
-        check(data === ((24'd3 << 5) | (24'd8 << 1)), $sformatf("STATUS reset value %h", data));
+        check(data === ((24'd1 << 17) | (24'd3 << 5) | (24'd8 << 1)), $sformatf("STATUS reset value %h", data));
         read_register(4'd3, data);
         check(data === 24'h0, "COUNT reset value");
         read_register(4'd7, data);
@@ -374,7 +422,7 @@ module logic_tb;
         check(data === 24'h912345, "NFRAC written");
         write_register(4'd1, 24'h7ff7fe);
         read_register(4'd1, data);
-        check(data === 24'h0007fe, "CONTROL keeps bits 10 to 0");
+        check(data === 24'h0037fe, "CONTROL keeps bits 13 to 0");
         write_register(4'd2, 24'hffffff);
         write_register(4'd3, 24'hffffff);
         read_register(4'd2, data);
@@ -577,9 +625,10 @@ module logic_tb;
 
         // overrides
         write_register(4'd1, 24'h000002);
-        write_register(4'd1, 24'h000003 | (24'd1 << 2) | (24'd9 << 3) | (24'd1 << 7) | (24'd6 << 8));
+        write_register(4'd1, 24'h000003 | (24'd1 << 2) | (24'd9 << 3) | (24'd1 << 7) | (24'd6 << 8) | (24'd1 << 11) | (24'd1 << 12));
         wait_state(4'd6, 600, cycles);
-        check(band_of(bt) == 9 && gain == 6 && cycles < 100, "band and gain overrides skip search and calibration");
+        check(band_of(bt) == 9 && gain == 6 && coarse == 2'd1 && cycles < 100,
+              "band, gain and coarse overrides skip search, calibration and the coarse window");
 
         // railed within the count tolerance under band override: lock comes and goes until
         // the fourth loss of each attempt, and the third attempt ends in a fault
@@ -619,6 +668,93 @@ module logic_tb;
         wait_state(4'd9, 400, cycles);
         check(state() == 4'd9 && dut.status[10], "oscillator time-out");
         oscillator_dead = 0;
+
+        // coarse code from the count of one 32-cycle window, both sides of every threshold
+        coarse_scaled = 1;
+        coarse_bin(100, 2'd3);
+        coarse_bin(110, 2'd3);
+        coarse_bin(111, 2'd2);
+        coarse_bin(120, 2'd2);
+        coarse_bin(127, 2'd2);
+        coarse_bin(128, 2'd1);
+        coarse_bin(141, 2'd1);
+        coarse_bin(156, 2'd1);
+        coarse_bin(157, 2'd0);
+        coarse_bin(170, 2'd0);
+
+        // a slow ring locks at code 3, and a new word keeps the code
+        band_base = base_for_count(100.2);
+        cold_start(8.825, "slow ring at coarse code 3");
+        check(coarse == 2'd3, $sformatf("slow ring locked at coarse code %0d", coarse));
+        searched = 0;
+        hold_seen = 0;
+        nfrac_value = 9.3;
+        write_register(4'd0, nfrac_word(9.3));
+        cycles = 0;
+        while ((state() != 4'd7 || !searched) && cycles < 1500) begin
+            @(posedge reference);
+            searched |= state() == 4'd3;
+            hold_seen |= state() == 4'd10 || coarse != 2'd3;
+            cycles++;
+        end
+        check(searched && state() == 4'd7 && !hold_seen && band_of(bt) == nearest_band(9.3),
+              $sformatf("new word at coarse code 3: state %0d, code %0d, band %0d", state(), coarse, band_of(bt)));
+
+        // an outage in the window restarts it
+        begin
+            integer high;
+            integer windows;
+            bit     held;
+            band_base = base_for_count(141.2);
+            restart();
+            wait_state(4'd10, 200, cycles);
+            repeat (10) @(posedge reference);
+            @(negedge reference);
+            reference_on = 0;
+            repeat (20) @(posedge reference);
+            reference_on = 1;
+            cycles = 0;
+            windows = count_serial;
+            while (state() == 4'd10 && cycles < 200) begin
+                @(posedge reference);
+                cycles++;
+            end
+            windows = count_serial - windows;
+            read_register(4'd3, data);
+            check(state() == 4'd3 && coarse == 2'd1 && data[9:0] == 10'd141 && windows == 2,
+                  $sformatf("outage in the coarse window: state %0d, code %0d, count %0d, %0d windows",
+                            state(), coarse, data[9:0], windows));
+        end
+
+        // the override acts at once and skips the window
+        write_register(4'd1, 24'h000002 | (24'd1 << 11) | (24'd0 << 12));
+        repeat (2) @(posedge reference);
+        check(coarse == 2'd0, "coarse override acts in idle");
+        write_register(4'd1, 24'h000003 | (24'd1 << 11) | (24'd2 << 12));
+        repeat (2) @(posedge reference);
+        searched = 0;
+        hold_seen = 0;
+        cycles = 0;
+        while (state() != 4'd3 && cycles < 200) begin
+            @(posedge reference);
+            searched |= state() == 4'd10;
+            hold_seen |= coarse != 2'd2;
+            cycles++;
+        end
+        read_register(4'd2, data);
+        check(state() == 4'd3 && !searched && !hold_seen && data[18:17] == 2'd2,
+              $sformatf("coarse override: state %0d, window seen %b, code %0d", state(), searched, data[18:17]));
+
+        // a window that never ends is a time-out
+        write_register(4'd1, 24'h000002);
+        write_register(4'd1, 24'h000003);
+        wait_state(4'd10, 200, cycles);
+        force dut.sequencer.window_done = 1'b0;
+        wait_state(4'd9, 100, cycles);
+        release dut.sequencer.window_done;
+        check(state() == 4'd9 && dut.status[10] && cycles < 70, $sformatf("coarse window time-out after %0d cycles", cycles));
+        coarse_scaled = 0;
+        band_base = 3.6e9;
 
         // run low goes back to idle
         write_register(4'd1, 24'h000002);
