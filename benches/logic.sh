@@ -1,5 +1,6 @@
 #!/bin/sh
-# logic closed around the model's typical parameter set, then the Icarus reset test
+# logic closed around the model's typical parameter set and each crossing's set, then the
+# Icarus reset test
 set -eu
 . benches/common.sh
 
@@ -15,8 +16,15 @@ segments=$(awk 'tolower($1) == ".subckt" && $2 == "vco" {
     for (i = 3; i <= NF; i++) if ($i ~ /^bt[0-9]+$/) n++; print n + 0 }' "$SIGNOFF_NETLIST")
 [ "$segments" = 15 ] || die "the vco in $SIGNOFF_NETLIST has ${segments:-no} band segments, the logic drives 15"
 
+# the crossings' sets, written from the vco bench's runs at the crossings
+set --
+for crossing in "$(pwd)"/tests/cases/tonra_*.params; do
+    [ -f "$crossing" ] && [ "$crossing" != "$PARAMS" ] && set -- "$@" "$crossing"
+done
+echo "crossing sets: $#" >&2
+
 # one line per case in the log, the figures on stdout
-"$BENCH" "$PARAMS" > "$SIGNOFF_DIR/logic.out" 2> "$SIGNOFF_DIR/logic.log" \
+"$BENCH" "$PARAMS" "$@" > "$SIGNOFF_DIR/logic.out" 2> "$SIGNOFF_DIR/logic.log" \
     || die "the logic bench did not run (see $SIGNOFF_DIR/logic.log)"
 cat "$SIGNOFF_DIR/logic.log" >&2
 grep -E -q '^failures = [0-9]+$' "$SIGNOFF_DIR/logic.out" || die "the logic bench printed no failures line"

@@ -37,6 +37,7 @@ Status decode_status(std::uint32_t word)
     status.gain_range = (word >> 11) & 1;
     status.state = static_cast<int>((word >> 12) & 0xf);
     status.lock_loss = (word >> 16) & 1;
+    status.coarse = static_cast<int>((word >> 17) & 0x3);
     return status;
 }
 
@@ -61,9 +62,19 @@ Logic::Logic() : context_(std::make_unique<VerilatedContext>())
     top_->reg_addr = status_register;
     top_->reg_wdata = 0;
 
-    // a real falling edge on rst_n, so the asynchronous reset acts from the first eval
+    // Verilator starts every flop at zero, the reset synchronizers' outputs among them, so a
+    // falling rst_n alone would reach no flop behind them. Both clocks run with rst_n high
+    // until the synchronizers release, and the falling rst_n then resets every flop.
     top_->rst_n = 1;
     top_->eval();
+    for (int cycle = 0; cycle < 3; ++cycle) {
+        top_->refclk = 1;
+        top_->fbc = 1;
+        top_->eval();
+        top_->refclk = 0;
+        top_->fbc = 0;
+        top_->eval();
+    }
     top_->rst_n = 0;
     top_->eval();
 }
@@ -142,6 +153,7 @@ Controls Logic::outputs() const
     Controls controls;
     controls.en = top_->en;
     controls.band = band_of(top_->bt);
+    controls.coarse = top_->coarse;
     controls.gain = top_->gain;
     controls.psel = top_->psel;
     controls.pre = top_->pre;
@@ -153,8 +165,8 @@ Controls Logic::outputs() const
     return controls;
 }
 
-FixedCodes::FixedCodes(double nfrac, int band, int gain, bool interpolator)
-    : context_(std::make_unique<VerilatedContext>()), band_(band), gain_(gain)
+FixedCodes::FixedCodes(double nfrac, int band, int gain, int coarse, bool interpolator)
+    : context_(std::make_unique<VerilatedContext>()), band_(band), gain_(gain), coarse_(coarse)
 {
     const std::uint32_t word = nfrac_word(nfrac);
     top_ = std::make_unique<Vtonra_modulator>(context_.get());
@@ -187,6 +199,7 @@ Controls FixedCodes::outputs() const
     Controls controls;
     controls.en = true;
     controls.band = band_;
+    controls.coarse = coarse_;
     controls.gain = gain_;
     controls.psel = 0;
     controls.pre = false;

@@ -14,6 +14,7 @@ namespace tonra::model {
 struct Controls {
     bool en = false;
     int band = 0;
+    int coarse = 1;
     int gain = 3;
     int psel = 0;
     bool pre = true;
@@ -47,6 +48,7 @@ struct Status {
     bool gain_range;
     int state;
     bool lock_loss;
+    int coarse;
 };
 
 Status decode_status(std::uint32_t word);
@@ -82,7 +84,7 @@ private:
 // fixed codes around the modulator alone, for a loop started at its preset codes
 class FixedCodes : public Control {
 public:
-    FixedCodes(double nfrac, int band, int gain, bool interpolator = true);
+    FixedCodes(double nfrac, int band, int gain, int coarse, bool interpolator = true);
     ~FixedCodes() override;
 
     void reference(bool) override {}
@@ -95,6 +97,7 @@ private:
     std::unique_ptr<Vtonra_modulator> top_;
     int band_;
     int gain_;
+    int coarse_;
 };
 
 }  // namespace tonra::model

@@ -3,6 +3,7 @@
 #include <cstdio>
 #include <exception>
 #include <functional>
+#include <set>
 #include <string>
 #include <vector>
 
@@ -26,7 +27,8 @@ enum State : int {
     acquire = 6,
     locked_state = 7,
     relock = 8,
-    fault = 9
+    fault = 9,
+    coarse_window = 10
 };
 
 // design values of the logic's gain calibration
@@ -135,16 +137,22 @@ struct History {
     const Status& last() const { return status.back(); }
 };
 
-// band the search must keep: the nearest at vpre, either of two within two counts
-bool right_band(const Parameters& parameters, double nfrac, int band)
+std::uint32_t coarse_override(int code)
+{
+    return (1u << 11) | (static_cast<std::uint32_t>(code) << 12);
+}
+
+// band the search must keep: the nearest at vpre at the coarse code in use, either of two
+// within two counts
+bool right_band(const Parameters& parameters, double nfrac, int band, int code)
 {
     const Oscillator ring(parameters);
     const double target = nfrac * parameters.fref;
     const double resolution = 2.0 / (count_window / (2 * parameters.fref));
     double best = INFINITY;
     for (int b = 0; b < bands; ++b)
-        best = std::min(best, std::fabs(ring.frequency(b, parameters.vpre) - target));
-    return std::fabs(ring.frequency(band, parameters.vpre) - target) <= best + resolution;
+        best = std::min(best, std::fabs(ring.frequency(b, code, parameters.vpre) - target));
+    return std::fabs(ring.frequency(band, code, parameters.vpre) - target) <= best + resolution;
 }
 
 // gain code from the calibration difference D of the model's own steps at code 3
@@ -154,12 +162,13 @@ struct GainExpectation {
     bool out_of_range;
 };
 
-GainExpectation expected_gain(const Parameters& parameters, double nfrac, int band)
+GainExpectation expected_gain(const Parameters& parameters, double nfrac, int band, int coarse)
 {
     const Oscillator ring(parameters);
     const CalibrationStep& step = parameters.calibration[3];
-    const double difference = (ring.frequency(band, step.down) - ring.frequency(band, step.up)) *
-                              calibration_window / (2 * parameters.fref);
+    const double difference =
+        (ring.frequency(band, coarse, step.down) - ring.frequency(band, coarse, step.up)) *
+        calibration_window / (2 * parameters.fref);
     const double wanted =
         3 + std::log(calibration_design * nfrac / difference) / std::log(gain_ratio);
     const long code = std::lround(wanted);
@@ -168,7 +177,7 @@ GainExpectation expected_gain(const Parameters& parameters, double nfrac, int ba
 
 void check_gain(Case& c, const Parameters& parameters, double nfrac, const Status& status)
 {
-    const GainExpectation expected = expected_gain(parameters, nfrac, status.band);
+    const GainExpectation expected = expected_gain(parameters, nfrac, status.band, status.coarse);
     c.note("gain " + std::to_string(status.gain) + format(" (wanted %.2f)", expected.wanted));
     // a wanted code within a tenth of a boundary may round either way on the count
     const double edge = std::fabs(expected.wanted - std::floor(expected.wanted) - 0.5);
@@ -202,7 +211,8 @@ void check_clean_lock(Case& c, const Session& session, const History& history, d
             "lock point outside the usable window");
 }
 
-// cold start to lock within 2 us, right band and gain, no flags
+// cold start to lock within 2 us, the coarse code the band table was measured at, right band
+// and gain, no flags
 Result cold_start_case(const Parameters& parameters, double nfrac)
 {
     Case c("cold start at NFRAC " + format("%.4g", nfrac));
@@ -217,9 +227,78 @@ Result cold_start_case(const Parameters& parameters, double nfrac)
         c.check(outcome.settle <= cold_start_limit, "settled after 2 us");
     }
     const Status& last = history.last();
-    c.note("band " + std::to_string(last.band));
-    c.check(right_band(parameters, nfrac, last.band), "band " + std::to_string(last.band) + " is not the nearest");
+    c.note("coarse " + std::to_string(last.coarse) + ", band " + std::to_string(last.band));
+    c.check(history.visits(coarse_window, 0), "no coarse window");
+    c.check(last.coarse == parameters.coarse_code, "coarse code " + std::to_string(last.coarse) + " instead of " +
+                                                       std::to_string(parameters.coarse_code));
+    c.check(right_band(parameters, nfrac, last.band, last.coarse),
+            "band " + std::to_string(last.band) + " is not the nearest");
     check_gain(c, parameters, nfrac, last);
+    check_clean_lock(c, session, history, 0);
+    return c.result();
+}
+
+// a crossing's own set: cold starts over 4.0 to 4.8 GHz, each at the coarse code the vco
+// bench's calibration chose, in the nearest band at that code, within 2 us and unflagged
+Result crossing_case(const Parameters& parameters, const std::string& name)
+{
+    Case c("crossing " + name + ", cold starts over 4.0 to 4.8 GHz");
+    constexpr int words = 9;
+    double worst = 0;
+    std::set<int> chosen;
+    for (int i = 0; i < words; ++i) {
+        const double nfrac = 8.0 + 1.6 * i / (words - 1);
+        const std::string word = format("NFRAC %.2f", nfrac);
+        Session session(parameters, nfrac);
+        History history;
+        history.attach(session);
+        const Outcome outcome = cold_start(session, 4e-6, 0.5e-6);
+        c.check(outcome.settle >= 0, word + ": frequency never settled: " + outcome.failure);
+        if (outcome.settle >= 0) {
+            worst = std::max(worst, outcome.settle);
+            c.check(outcome.settle <= cold_start_limit, word + format(": settled after %.3f us", outcome.settle * 1e6));
+        }
+        const Status& last = history.last();
+        chosen.insert(last.coarse);
+        c.check(last.coarse == parameters.coarse_code, word + ": coarse code " + std::to_string(last.coarse) +
+                                                           ", the vco bench chose " +
+                                                           std::to_string(parameters.coarse_code));
+        c.check(right_band(parameters, nfrac, last.band, last.coarse),
+                word + ": band " + std::to_string(last.band) + " is not the nearest");
+        c.check(!last.band_low && !last.band_high && !last.timeout && !last.gain_range && !last.lock_loss,
+                word + ": a flag is raised");
+        c.check(last.locked && history.holds_lock(history.lock_time()), word + ": lock not held");
+    }
+    std::string codes;
+    for (const int code : chosen)
+        codes += (codes.empty() ? "" : " and ") + std::to_string(code);
+    c.note(std::to_string(words) + " words, coarse " + codes + format(", slowest %.3f us", worst * 1e6));
+    return c.result();
+}
+
+// the coarse override holds the code from the write on, and no coarse window runs
+Result coarse_override_case(const Parameters& parameters, int code)
+{
+    Case c("coarse override at code " + std::to_string(code));
+    constexpr double nfrac = 8.825;
+    Session session(parameters, nfrac, control_run | control_interpolator | coarse_override(code));
+    History history;
+    history.attach(session);
+    const Outcome outcome = cold_start(session, 4e-6, 0.5e-6);
+
+    c.check(outcome.settle >= 0, "frequency never settled: " + outcome.failure);
+    if (outcome.settle >= 0)
+        c.note(format("settled %.3f us", outcome.settle * 1e6));
+    bool held = true;
+    for (std::size_t i = 0; i < history.time.size(); ++i)
+        if (history.status[i].state != idle)
+            held = held && history.status[i].coarse == code;
+    c.check(held, "STATUS left the override's code");
+    c.check(session.loop.controls().coarse == code, "the ring does not run at the override's code");
+    c.check(!history.visits(coarse_window, 0), "a coarse window ran under the override");
+    const Status& last = history.last();
+    c.note("band " + std::to_string(last.band));
+    c.check(right_band(parameters, nfrac, last.band, code), "band " + std::to_string(last.band) + " is not the nearest");
     check_clean_lock(c, session, history, 0);
     return c.result();
 }
@@ -244,7 +323,7 @@ Result boundary_case(const Parameters& parameters)
             session.loop.run_until(3e-6);
             const Status& last = history.last();
             const std::string word = format("NFRAC %.5f", nfrac);
-            c.check(right_band(parameters, nfrac, last.band),
+            c.check(right_band(parameters, nfrac, last.band, last.coarse),
                     word + ": band " + std::to_string(last.band) + " is not the nearest");
             c.check(last.locked && !last.band_low && !last.band_high && !last.timeout,
                     word + ": no clean lock");
@@ -271,7 +350,8 @@ void scale_bands(Parameters& parameters, double scale)
             point.frequency *= scale;
 }
 
-// the bands moved so that the end band misses the target by 10 %
+// the bands moved so that the end band misses the target by 10 %, the coarse code held at
+// the table's own by its override
 Result band_error_case(const Parameters& nominal, double nfrac, bool low)
 {
     Case c(std::string("target beyond band ") + (low ? "0" : "15"));
@@ -282,7 +362,8 @@ Result band_error_case(const Parameters& nominal, double nfrac, bool low)
     scale_bands(parameters, scale);
     c.note(format("bands x %.3f", scale));
 
-    Session session(parameters, nfrac);
+    Session session(parameters, nfrac,
+                    control_run | control_interpolator | coarse_override(parameters.coarse_code));
     History history;
     history.attach(session);
     session.loop.run_until(4e-6);
@@ -387,7 +468,9 @@ Result word_write_case(const Parameters& parameters)
     c.check(search >= 0, "band search not restarted");
     const Status& last = history.last();
     c.check(last.band != before.band, "band unchanged");
-    c.check(right_band(parameters, 9.6, last.band), "band " + std::to_string(last.band) + " is not the nearest");
+    c.check(last.coarse == before.coarse, "coarse code changed");
+    c.check(right_band(parameters, 9.6, last.band, last.coarse),
+            "band " + std::to_string(last.band) + " is not the nearest");
     try {
         const double settle = settle_time(session.loop.samples(), judging_window(parameters),
                                           9.6 * parameters.fref, frequency_tolerance, write, 0.5e-6);
@@ -433,7 +516,8 @@ Result relock_timeout_case(const Parameters& nominal)
     c.note("band " + std::to_string(before.band) + " to " + std::to_string(last.band));
     c.check(last.band < before.band, "no slower band chosen");
     c.check(last.locked, "not locked at the end");
-    c.check(right_band(parameters, nfrac, last.band), "band is not the nearest after the drift");
+    c.check(last.coarse == before.coarse, "coarse code changed");
+    c.check(right_band(parameters, nfrac, last.band, last.coarse), "band is not the nearest after the drift");
     return c.result();
 }
 
@@ -464,6 +548,7 @@ std::uint32_t band_override(int band)
     return control_run | control_interpolator | (1u << 2) | (static_cast<std::uint32_t>(band) << 3);
 }
 
+// at the code the band table was measured at
 int nearest_band(const Parameters& parameters, double nfrac)
 {
     const Oscillator ring(parameters);
@@ -491,7 +576,8 @@ Result override_hold_case(const Parameters& parameters)
     return c.result();
 }
 
-// under band override the ring's fastest frequency, at vctrl = 0, lies 0.1 % below the target.
+// under band override, and the coarse override at the table's code, the ring's fastest
+// frequency, at vctrl = 0, lies 0.1 % below the target.
 // The beat lifts vctrl off the rail for part of each cycle, and the mean error of about 0.3 % lies
 // inside the lock detector's two counts, so lock comes and goes.
 Result railed_override_case(const Parameters& nominal)
@@ -504,7 +590,7 @@ Result railed_override_case(const Parameters& nominal)
     scale_bands(parameters, scale);
     c.note("band " + std::to_string(band) + format(", bands x %.3f", scale));
 
-    Session session(parameters, nfrac, band_override(band));
+    Session session(parameters, nfrac, band_override(band) | coarse_override(parameters.coarse_code));
     History history;
     history.attach(session);
     session.loop.run_until(20e-6);
@@ -544,14 +630,17 @@ Result register_case(const Parameters& parameters)
     session.loop.run_until(2e-9);
     c.check(read(nfrac_register) == 0x8D3333, "NFRAC reset value");
     c.check(read(control_register) == 0x000002, "CONTROL reset value");
-    c.check(decode_status(read(status_register)).state == idle, "not idle after reset");
+    const Status reset = decode_status(read(status_register));
+    c.check(reset.state == idle, "not idle after reset");
+    c.check(reset.coarse == 1 && session.loop.controls().coarse == 1, "coarse code not 1 after reset");
 
     session.loop.run_until(20e-9);
     c.check(read(nfrac_register) == nfrac_word(8.825), "NFRAC read-back");
     c.check(read(control_register) == 0, "CONTROL read-back of zero");
 
     const std::uint32_t word = nfrac_word(9.0625);
-    const std::uint32_t control = control_interpolator | (1u << 2) | (5u << 3) | (1u << 7) | (6u << 8);
+    const std::uint32_t control =
+        control_interpolator | (1u << 2) | (5u << 3) | (1u << 7) | (6u << 8) | coarse_override(3);
     session.logic.write(nfrac_register, word);
     session.logic.write(control_register, control);
     session.logic.write(status_register, 0xffffff);
@@ -567,7 +656,8 @@ Result register_case(const Parameters& parameters)
     // overrides act at once, then run counts windows into COUNT
     c.check(session.loop.controls().band == 5, "band override not on bt");
     c.check(session.loop.controls().gain == 6, "gain override not on gain");
-    session.logic.write(control_register, control | control_run);
+    c.check(session.loop.controls().coarse == 3 && status.coarse == 3, "coarse override not on coarse and STATUS");
+    session.logic.write(control_register, (control & ~coarse_override(3)) | control_run);
     session.loop.run_until(1e-6);
     const std::uint32_t count = read(count_register);
     c.check((count & 0x3ff) > 0, "COUNT holds no window");
@@ -672,13 +762,23 @@ Result slip_case(const Parameters& parameters)
 
 int main(int argc, char** argv)
 {
-    if (argc != 2) {
-        std::fprintf(stderr, "usage: tonra-logic-bench PARAMS\n");
+    if (argc < 2) {
+        std::fprintf(stderr, "usage: tonra-logic-bench PARAMS [CROSSING_PARAMS...]\n");
         return 2;
     }
     Parameters parameters;
+    std::vector<std::pair<std::string, Parameters>> crossings;
     try {
         parameters = read_parameters(argv[1]);
+        for (int i = 2; i < argc; ++i) {
+            // tonra_slow_cold.params is the crossing slow_cold
+            std::string name = argv[i];
+            name = name.substr(name.find_last_of('/') + 1);
+            if (name.compare(0, 6, "tonra_") == 0)
+                name = name.substr(6);
+            name = name.substr(0, name.rfind(".params"));
+            crossings.emplace_back(name, read_parameters(argv[i]));
+        }
     } catch (const std::exception& error) {
         std::fprintf(stderr, "error: %s\n", error.what());
         return 2;
@@ -708,7 +808,10 @@ int main(int argc, char** argv)
         [&] { return lock_hold_case(parameters, 8.0005); },
         [&] { return lock_hold_case(parameters, 9.5999); },
         [&] { return slip_case(parameters); },
+        [&] { return coarse_override_case(parameters, 2); },
     };
+    for (const auto& [name, crossing] : crossings)
+        cases.push_back([&name = name, &crossing = crossing] { return crossing_case(crossing, name); });
 
     int failures = 0;
     int count = 0;

@@ -48,7 +48,7 @@ void Loop::set_running(double phase, int remaining)
 
     running_ = true;
     ring_.phase = phase;
-    period_ = 1.0 / oscillator_.frequency(controls_.band, ring_.vs);
+    period_ = 1.0 / oscillator_.frequency(controls_.band, controls_.coarse, ring_.vs);
     divider_.preload(remaining, controls_.mod);
 }
 
@@ -138,7 +138,7 @@ void Loop::handle(const Event& event)
         if (controls_.en && !running_) {
             running_ = true;
             ring_.phase = 0;
-            period_ = 1.0 / oscillator_.frequency(controls_.band, ring_.vs);
+            period_ = 1.0 / oscillator_.frequency(controls_.band, controls_.coarse, ring_.vs);
             last_edge_ = -1;
         }
         break;
@@ -166,7 +166,7 @@ void Loop::run_until(double stop)
 
         bool ring_edge = false;
         if (running_ && dt > 0) {
-            const double within = oscillator_.edge_within(ring_, controls_.band,
+            const double within = oscillator_.edge_within(ring_, controls_.band, controls_.coarse,
                                                           filter_state_.vctrl, end.vctrl, dt);
             if (within >= 0) {
                 ring_edge = true;
@@ -177,7 +177,8 @@ void Loop::run_until(double stop)
         }
         if (dt > 0) {
             const Oscillator::State advanced =
-                oscillator_.advance(ring_, controls_.band, filter_state_.vctrl, end.vctrl, dt);
+                oscillator_.advance(ring_, controls_.band, controls_.coarse, filter_state_.vctrl,
+                                    end.vctrl, dt);
             ring_.vs = advanced.vs;
             if (running_)
                 ring_.phase = advanced.phase;

@@ -11,6 +11,7 @@
 #include <string>
 #include <vector>
 
+#include "coarse.hpp"
 #include "compare.hpp"
 #include "fit.hpp"
 #include "noise.hpp"
@@ -29,10 +30,14 @@ const char* const usage = R"(usage: tonra-model COMMAND ...
         bandwidth_min_mhz, bandwidth_max_mhz, phase_margin_deg, cold_start_us, relock_ns
   run PARAMS --nfrac X --event E [--trace FILE]
         E is coldstart, refloss:N, step:PS or nfrac:VALUE
-  step PARAMS --nfrac X --band B --gain G --vctrl V --step-ps P --cycles N --trace FILE
-       [--lock-cycles L --baseline K]
-        per reference cycle phase error after a step, the loop at fixed codes; with
-        --lock-cycles the loop locks first and the trace starts K cycles before the step
+  step PARAMS --nfrac X --band B --gain G [--coarse C] --vctrl V --step-ps P --cycles N
+       --trace FILE [--lock-cycles L --baseline K]
+        per reference cycle phase error after a step, the loop at fixed codes (the coarse code
+        by default the file's coarse_code); with --lock-cycles the loop locks first and the
+        trace starts K cycles before the step
+  coarse FILE
+        coarse_code and coarse_count, the logic's choice from its coarse window at band 8, with
+        the ring at the file's coarse points (fref, coarse_code and coarse C B V F lines)
   compare MODEL_TRACE TRANSISTOR_TRACE --step-ps P [--baseline K]
         agreement_pct, the largest gap of the phase error as a share of the step; with
         --baseline each trace is taken less its mean over its first K cycles
@@ -181,8 +186,10 @@ int figures(int argc, char** argv)
         cold_start_worst = std::max(cold_start_worst, outcome.settle);
         const int band = outcome.status.band;
         const int gain = outcome.status.gain;
+        const int coarse = outcome.status.coarse;
         const double vctrl = session.mean_zero(100e-9);
         print("band_" + name, band);
+        print("coarse_" + name, coarse);
         print("gain_" + name, gain);
         print("vctrl_" + name, vctrl);
         print("cold_start_us_" + name, outcome.settle * 1e6);
@@ -196,12 +203,13 @@ int figures(int argc, char** argv)
         std::vector<Point> points = {{vctrl, nfrac, "lock"}};
         for (const auto& [end, label] : {std::pair{parameters.window_low, "low"},
                                          std::pair{parameters.window_high, "high"}}) {
-            const double word = oscillator.frequency(band, end) / parameters.fref;
+            const double word = oscillator.frequency(band, coarse, end) / parameters.fref;
             if (word >= 8.0 && word <= 9.6)
                 points.push_back({end, word, label});
         }
         for (const Point& point : points) {
-            const LoopResponse response = response_at(parameters, point.nfrac, band, gain, point.vctrl);
+            const LoopResponse response =
+                response_at(parameters, point.nfrac, band, gain, coarse, point.vctrl);
             print("bandwidth_" + name + "_" + point.label + "_mhz", response.bandwidth / 1e6);
             print("phase_margin_" + name + "_" + point.label + "_deg", response.phase_margin);
             bandwidth_min = std::min(bandwidth_min, response.bandwidth / 1e6);
@@ -348,6 +356,7 @@ int run(int argc, char** argv)
     const Status status = shown->status();
     print("locked", status.locked);
     print("band", status.band);
+    print("coarse", status.coarse);
     print("gain", status.gain);
     if (kind == "coldstart" || kind == "step")
         short_trace(session);
@@ -360,11 +369,14 @@ int step(int argc, char** argv)
 {
     const Arguments arguments = parse(
         argc, argv,
-        {"nfrac", "band", "gain", "vctrl", "step-ps", "cycles", "trace", "lock-cycles", "baseline"}, 1);
+        {"nfrac", "band", "gain", "coarse", "vctrl", "step-ps", "cycles", "trace", "lock-cycles", "baseline"},
+        1);
     const Parameters parameters = read_parameters(arguments.positional[0]);
     const double nfrac = checked_nfrac(arguments.number("nfrac"));
     const int band = arguments.integer("band", 0, 15);
     const int gain = arguments.integer("gain", 0, 7);
+    const int coarse = arguments.options.count("coarse") != 0 ? arguments.integer("coarse", 0, 3)
+                                                              : parameters.coarse_code;
     const double vctrl = arguments.number("vctrl");
     const double step_size = arguments.number("step-ps") * 1e-12;
     const int cycles = arguments.integer("cycles", 1, 100000);
@@ -374,16 +386,25 @@ int step(int argc, char** argv)
     if (locked != (arguments.options.count("baseline") != 0))
         throw UsageError("--lock-cycles and --baseline go together");
     const std::vector<TracePoint> trace =
-        locked ? locked_step(parameters, nfrac, band, gain, vctrl, step_size,
+        locked ? locked_step(parameters, nfrac, band, gain, coarse, vctrl, step_size,
                              arguments.integer("lock-cycles", 2, 100000),
                              arguments.integer("baseline", 1, 10000), cycles)
-               : phase_step(parameters, nfrac, band, gain, vctrl, step_size, cycles);
+               : phase_step(parameters, nfrac, band, gain, coarse, vctrl, step_size, cycles);
     write_trace(path, trace);
     if (trace.empty())
         throw tonra::MeasureError("no feedback edge met a reference edge");
     print("cycles", static_cast<double>(trace.size()));
     print("first_error_ps", trace.front().error * 1e12);
     print("last_error_ps", trace.back().error * 1e12);
+    return 0;
+}
+
+int coarse(int argc, char** argv)
+{
+    const Arguments arguments = parse(argc, argv, {}, 1);
+    const CoarseChoice choice = coarse_choice(read_coarse_file(arguments.positional[0]));
+    print("coarse_code", choice.code);
+    print("coarse_count", choice.count);
     return 0;
 }
 
@@ -604,6 +625,8 @@ int main(int argc, char** argv)
             return step(argc, argv);
         if (command == "compare")
             return compare_traces(argc, argv);
+        if (command == "coarse")
+            return coarse(argc, argv);
         if (command == "jitter")
             return jitter(argc, argv);
         if (fit::is_fit_command(command))

@@ -562,7 +562,8 @@ LockedRun locked_run(const Parameters& parameters, double nfrac, double length)
     session.loop.run_until(start + length);
     const double target = nfrac * parameters.fref;
 
-    LockedRun run{outcome.status.band, outcome.status.gain, session.mean_zero(100e-9), target, {}, {}};
+    LockedRun run{outcome.status.band, outcome.status.gain, outcome.status.coarse,
+                  session.mean_zero(100e-9), target, {}, {}};
     for (const Sample& sample : session.loop.samples())
         if (sample.time >= start)
             run.timing.push_back(-(sample.cycles - target * sample.time) / target);
@@ -585,7 +586,7 @@ LinearLoop loop_at(const Parameters& parameters, const LockedRun& run, double nf
     loop.resistance = parameters.resistance;
     loop.c1 = parameters.c1;
     loop.c2 = parameters.c2;
-    loop.kvco = std::fabs(oscillator.gain(run.band, run.vctrl));
+    loop.kvco = std::fabs(oscillator.gain(run.band, run.coarse, run.vctrl));
     loop.n = nfrac;
     loop.delay = 1.0 / (4 * parameters.fref);
     loop.vs_pole = parameters.vs_pole;

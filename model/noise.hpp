@@ -158,6 +158,7 @@ std::size_t worst_index(const std::vector<double>& values);
 struct LockedRun {
     int band;
     int gain;
+    int coarse;
     double vctrl;
     double output_frequency;
     std::vector<double> timing;  // delay of the ring's edges at each reference cycle, s

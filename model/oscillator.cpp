@@ -1,5 +1,6 @@
 #include "oscillator.hpp"
 
+#include <array>
 #include <cmath>
 #include <string>
 
@@ -20,13 +21,58 @@ std::size_t segment(const std::vector<BandPoint>& table, double v)
     return i;
 }
 
+// bands at which the coarse points are measured, the ratio between them linear in its log
+constexpr std::array<int, 3> coarse_bands = {0, 8, 15};
+
 }  // namespace
 
 Oscillator::Oscillator(const Parameters& parameters)
     : parameters_(parameters),
       tau_(1.0 / (2 * pi * parameters.vs_pole)),
-      start_delay_(parameters.vco_start)
+      start_delay_(parameters.vco_start),
+      table_code_(parameters.coarse_code)
 {
+    for (int code = 0; code < coarse_codes; ++code) {
+        auto& ratio = coarse_ratio_[static_cast<std::size_t>(code)];
+        if (code == table_code_) {
+            ratio.fill(1.0);
+            coarse_measured_[static_cast<std::size_t>(code)] = true;
+            continue;
+        }
+
+        std::array<double, coarse_bands.size()> log_ratio{};
+        bool measured = true;
+        for (std::size_t i = 0; i < coarse_bands.size(); ++i) {
+            const CoarsePoint* point = find_coarse_point(parameters.coarse_points, code, coarse_bands[i]);
+            const CoarsePoint* base = find_coarse_point(parameters.coarse_points, table_code_, coarse_bands[i]);
+            if (point == nullptr || base == nullptr) {
+                measured = false;
+                break;
+            }
+            log_ratio[i] = std::log(point->frequency / base->frequency);
+        }
+        coarse_measured_[static_cast<std::size_t>(code)] = measured;
+        if (!measured)
+            continue;
+
+        for (int band = 0; band < bands; ++band) {
+            const std::size_t i = band <= coarse_bands[1] ? 0 : 1;
+            const double share = static_cast<double>(band - coarse_bands[i]) /
+                                 static_cast<double>(coarse_bands[i + 1] - coarse_bands[i]);
+            ratio[static_cast<std::size_t>(band)] =
+                std::exp(log_ratio[i] + share * (log_ratio[i + 1] - log_ratio[i]));
+        }
+    }
+}
+
+double Oscillator::coarse_ratio(int band, int code) const
+{
+    if (code < 0 || code >= coarse_codes)
+        throw MeasureError("coarse code " + std::to_string(code) + " does not exist");
+    if (!coarse_measured_[static_cast<std::size_t>(code)])
+        throw MeasureError("coarse code " + std::to_string(code) + " has no coarse points at bands 0, 8 and 15"
+                           " beside those of code " + std::to_string(table_code_) + ", the band table's own");
+    return coarse_ratio_[static_cast<std::size_t>(code)].at(static_cast<std::size_t>(band));
 }
 
 const std::vector<BandPoint>& Oscillator::fitted_table(int band) const
@@ -38,24 +84,25 @@ const std::vector<BandPoint>& Oscillator::fitted_table(int band) const
     return parameters_.band_table.at(static_cast<std::size_t>(band));
 }
 
-double Oscillator::frequency(int band, double vs) const
+double Oscillator::frequency(int band, int code, double vs) const
 {
     const auto& table = fitted_table(band);
     const std::size_t i = segment(table, vs);
     const BandPoint& a = table[i];
     const BandPoint& b = table[i + 1];
     const double f = a.frequency + (b.frequency - a.frequency) * (vs - a.vctrl) / (b.vctrl - a.vctrl);
-    return std::fmax(f, frequency_floor);
+    return std::fmax(f * coarse_ratio(band, code), frequency_floor);
 }
 
-double Oscillator::gain(int band, double vctrl) const
+double Oscillator::gain(int band, int code, double vctrl) const
 {
     const auto& table = fitted_table(band);
     const std::size_t i = segment(table, vctrl);
-    return (table[i + 1].frequency - table[i].frequency) / (table[i + 1].vctrl - table[i].vctrl);
+    return (table[i + 1].frequency - table[i].frequency) / (table[i + 1].vctrl - table[i].vctrl) *
+           coarse_ratio(band, code);
 }
 
-Oscillator::State Oscillator::advance(const State& state, int band, double vctrl0,
+Oscillator::State Oscillator::advance(const State& state, int band, int code, double vctrl0,
                                       double vctrl1, double dt) const
 {
     // first-order response to a ramp, written so that a very short step stays exact
@@ -63,21 +110,21 @@ Oscillator::State Oscillator::advance(const State& state, int band, double vctrl
     const double lag = dt > 0 ? -std::expm1(-dt / tau_) * tau_ / dt : 1.0;
     const double vs = vctrl1 - (vctrl1 - vctrl0) * lag + (state.vs - vctrl0) * decay;
 
-    const double f0 = frequency(band, state.vs);
-    const double f1 = frequency(band, vs);
+    const double f0 = frequency(band, code, state.vs);
+    const double f1 = frequency(band, code, vs);
     return {state.phase + (f0 + f1) / 2 * dt, vs};
 }
 
-double Oscillator::edge_within(const State& state, int band, double vctrl0, double vctrl1,
+double Oscillator::edge_within(const State& state, int band, int code, double vctrl0, double vctrl1,
                                double dt) const
 {
-    const State end = advance(state, band, vctrl0, vctrl1, dt);
+    const State end = advance(state, band, code, vctrl0, vctrl1, dt);
     if (end.phase < 1.0)
         return -1.0;
 
     // phase(t) = phase0 + f0 t + (f1 - f0) t^2 / (2 dt)
-    const double f0 = frequency(band, state.vs);
-    const double f1 = frequency(band, end.vs);
+    const double f0 = frequency(band, code, state.vs);
+    const double f1 = frequency(band, code, end.vs);
     const double a = (f1 - f0) / (2 * dt);
     const double b = f0;
     const double c = state.phase - 1.0;

@@ -1,5 +1,7 @@
 #pragma once
 
+#include <array>
+
 #include "parameters.hpp"
 
 namespace tonra::model {
@@ -14,15 +16,23 @@ public:
 
     explicit Oscillator(const Parameters& parameters);
 
-    // throws MeasureError for a band outside the fitted ones
-    double frequency(int band, double vs) const;
-    double gain(int band, double vctrl) const;  // Hz/V, negative
+    // throws MeasureError for a band outside the fitted ones, or a coarse code other than
+    // the table's own without its coarse points
+    double frequency(int band, int code, double vs) const;
+    double gain(int band, int code, double vctrl) const;  // Hz/V, negative
+
+    // at the code the band table was measured at
+    double frequency(int band, double vs) const { return frequency(band, table_code_, vs); }
+    double gain(int band, double vctrl) const { return gain(band, table_code_, vctrl); }
+
+    // frequency at code over frequency at the table's code, for the same band and vctrl
+    double coarse_ratio(int band, int code) const;
 
     // vctrl taken as a ramp from vctrl0 to vctrl1 over dt
-    State advance(const State& state, int band, double vctrl0, double vctrl1, double dt) const;
+    State advance(const State& state, int band, int code, double vctrl0, double vctrl1, double dt) const;
 
     // time within dt at which the phase reaches 1, or a negative number
-    double edge_within(const State& state, int band, double vctrl0, double vctrl1,
+    double edge_within(const State& state, int band, int code, double vctrl0, double vctrl1,
                        double dt) const;
 
     double start_delay() const { return start_delay_; }
@@ -33,6 +43,9 @@ private:
     const Parameters& parameters_;
     double tau_;
     double start_delay_;
+    int table_code_;
+    std::array<bool, coarse_codes> coarse_measured_{};
+    std::array<std::array<double, bands>, coarse_codes> coarse_ratio_{};
 };
 
 // lowest frequency of the ring beyond its table

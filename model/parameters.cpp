@@ -19,14 +19,39 @@ const std::map<std::string, std::size_t> single_keys = {
     {"corner", 1},    {"vdd", 1},         {"temp", 1},        {"fref", 1},
     {"filter", 3},    {"vs_pole", 1},     {"vco_start", 1},   {"window", 2},
     {"pd_current", 1}, {"pd_offset", 1},  {"pd_parked", 1},   {"preset_r", 1},
-    {"vpre", 1},      {"fcnt_divide", 1}, {"div_frequency", 1}, {"fitted_bands", 2}};
+    {"vpre", 1},      {"fcnt_divide", 1}, {"div_frequency", 1}, {"fitted_bands", 2},
+    {"coarse_code", 1}};
 
 const std::map<std::string, std::size_t> table_keys = {
-    {"band", 3}, {"pd_gain_ratio", 2}, {"pd_inl", 2}, {"cal_step", 3}, {"div_delay", 4}};
+    {"band", 3}, {"pd_gain_ratio", 2}, {"pd_inl", 2}, {"cal_step", 3}, {"div_delay", 4}, {"coarse", 4}};
 
-const std::set<std::string> optional_keys = {"div_frequency", "fitted_bands"};
+const std::set<std::string> optional_keys = {"div_frequency", "fitted_bands", "coarse_code", "coarse"};
 
 }  // namespace
+
+const CoarsePoint* find_coarse_point(const std::vector<CoarsePoint>& points, int code, int band)
+{
+    for (const CoarsePoint& point : points)
+        if (point.code == code && point.band == band)
+            return &point;
+    return nullptr;
+}
+
+void add_coarse_point(const KeyFile& reader, const std::vector<std::string>& values,
+                      std::vector<CoarsePoint>& points)
+{
+    const CoarsePoint point{reader.integer(values[0], 0, coarse_codes - 1),
+                            reader.integer(values[1], 0, bands - 1), reader.number(values[2]),
+                            reader.positive(values[3])};
+    if (find_coarse_point(points, point.code, point.band) != nullptr)
+        reader.fail("coarse point for code " + values[0] + " at band " + values[1] + " is given twice");
+
+    // a ratio between codes holds only at one vctrl
+    for (const CoarsePoint& other : points)
+        if (other.band == point.band && std::fabs(other.vctrl - point.vctrl) > 1e-3)
+            reader.fail("coarse points at band " + values[1] + " differ in vctrl");
+    points.push_back(point);
+}
 
 Parameters read_parameters(const std::string& path)
 {
@@ -125,6 +150,10 @@ Parameters read_parameters(const std::string& path)
                 reader.fail("the counter divides ck by 2, not " + values[0]);
         } else if (key == "div_frequency") {
             parameters.divider_frequency = reader.positive(values[0]);
+        } else if (key == "coarse_code") {
+            parameters.coarse_code = reader.integer(values[0], 0, coarse_codes - 1);
+        } else if (key == "coarse") {
+            add_coarse_point(reader, values, parameters.coarse_points);
         } else if (key == "fitted_bands") {
             parameters.fitted_low = reader.integer(values[0], 0, bands - 1);
             parameters.fitted_high = reader.integer(values[1], parameters.fitted_low, bands - 1);
@@ -135,7 +164,7 @@ Parameters read_parameters(const std::string& path)
         if (seen.count(key) == 0 && optional_keys.count(key) == 0)
             reader.fail("missing key '" + key + "'");
     for (const auto& [key, count] : table_keys)
-        if (seen.count(key) == 0)
+        if (seen.count(key) == 0 && optional_keys.count(key) == 0)
             reader.fail("missing key '" + key + "'");
 
     // whole tables

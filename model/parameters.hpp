@@ -10,8 +10,19 @@ constexpr int bands = 16;
 constexpr int gain_codes = 8;
 constexpr int units = 16;
 constexpr int moduli = 3;
+constexpr int coarse_codes = 4;
+
+class KeyFile;
 
 struct BandPoint {
+    double vctrl;
+    double frequency;
+};
+
+// the ring at one coarse code, band and vctrl
+struct CoarsePoint {
+    int code;
+    int band;
     double vctrl;
     double frequency;
 };
@@ -45,6 +56,9 @@ struct Parameters {
     double vco_start = 0;
     double window_low = 0;
     double window_high = 0;
+    // the band table was measured at this code; other codes scale it by the coarse points
+    int coarse_code = 1;
+    std::vector<CoarsePoint> coarse_points;
 
     double pd_current = 0;
     std::array<double, gain_codes> gain_ratio{};
@@ -66,5 +80,12 @@ struct Parameters {
 
 // throws tonra::InputError naming the file and line
 Parameters read_parameters(const std::string& path);
+
+// one line "coarse C B V F"; a code and band given twice, or at another vctrl than the
+// band's other points, fails the reader
+void add_coarse_point(const KeyFile& reader, const std::vector<std::string>& values,
+                      std::vector<CoarsePoint>& points);
+
+const CoarsePoint* find_coarse_point(const std::vector<CoarsePoint>& points, int code, int band);
 
 }  // namespace tonra::model

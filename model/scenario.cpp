@@ -102,13 +102,13 @@ namespace {
 
 // filter and vs at vctrl, and the ring phased so that the first FBA edge, whose weight is zero,
 // lands at fba_time
-void start_ring(Loop& loop, const Parameters& parameters, const FixedCodes& codes, int band,
-                double vctrl, double fba_time)
+void start_ring(Loop& loop, const Parameters& parameters, const FixedCodes& codes, double vctrl,
+                double fba_time)
 {
     loop.set_filter(vctrl, vctrl);
     loop.set_vs(vctrl);
     const Controls controls = codes.outputs();
-    const double frequency = Oscillator(parameters).frequency(band, vctrl);
+    const double frequency = Oscillator(parameters).frequency(controls.band, controls.coarse, vctrl);
     const double count_end = fba_time - parameters.delay(8 + controls.mod).fba;
     if (count_end <= 0)
         throw MeasureError("the step is too large to place the first feedback edge");
@@ -120,13 +120,13 @@ void start_ring(Loop& loop, const Parameters& parameters, const FixedCodes& code
 }  // namespace
 
 std::vector<TracePoint> phase_step(const Parameters& parameters, double nfrac, int band, int gain,
-                                   double vctrl, double step, int cycles)
+                                   int coarse, double vctrl, double step, int cycles)
 {
     const double period = 1.0 / parameters.fref;
     const double first_rise = period / 2;
-    FixedCodes codes(nfrac, band, gain);
+    FixedCodes codes(nfrac, band, gain, coarse);
     Loop loop(parameters, codes, first_rise);
-    start_ring(loop, parameters, codes, band, vctrl, first_rise + period / 4 + step);
+    start_ring(loop, parameters, codes, vctrl, first_rise + period / 4 + step);
 
     loop.run_until(first_rise + (cycles + 1) * period);
     std::vector<TracePoint> trace;
@@ -138,16 +138,16 @@ std::vector<TracePoint> phase_step(const Parameters& parameters, double nfrac, i
 }
 
 std::vector<TracePoint> locked_step(const Parameters& parameters, double nfrac, int band, int gain,
-                                    double vctrl, double step, int lock_cycles, int baseline,
-                                    int cycles)
+                                    int coarse, double vctrl, double step, int lock_cycles,
+                                    int baseline, int cycles)
 {
     if (baseline < 1 || lock_cycles <= baseline)
         throw MeasureError("the lock must run longer than its baseline of at least one cycle");
     const double period = 1.0 / parameters.fref;
     const double first_rise = period / 2;
-    FixedCodes codes(nfrac, band, gain);
+    FixedCodes codes(nfrac, band, gain, coarse);
     Loop loop(parameters, codes, first_rise);
-    start_ring(loop, parameters, codes, band, vctrl, first_rise + period / 4);
+    start_ring(loop, parameters, codes, vctrl, first_rise + period / 4);
 
     // the move falls in the middle of the reference's high half, clear of both of its edges
     const double at = first_rise + (lock_cycles - 0.75) * period;
@@ -164,7 +164,7 @@ std::vector<TracePoint> locked_step(const Parameters& parameters, double nfrac, 
     return trace;
 }
 
-LoopResponse response_at(const Parameters& parameters, double nfrac, int band, int gain,
+LoopResponse response_at(const Parameters& parameters, double nfrac, int band, int gain, int coarse,
                          double vctrl)
 {
     const Oscillator oscillator(parameters);
@@ -173,7 +173,7 @@ LoopResponse response_at(const Parameters& parameters, double nfrac, int band, i
     loop.resistance = parameters.resistance;
     loop.c1 = parameters.c1;
     loop.c2 = parameters.c2;
-    loop.kvco = std::fabs(oscillator.gain(band, vctrl));
+    loop.kvco = std::fabs(oscillator.gain(band, coarse, vctrl));
     loop.n = nfrac;
     loop.delay = 1.0 / (4 * parameters.fref);
     loop.vs_pole = parameters.vs_pole;

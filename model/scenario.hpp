@@ -59,16 +59,16 @@ Outcome word_change(Session& session, double next, double hold);
 // the loop closed at fixed codes and vctrl, the feedback late by step seconds against
 // quadrature at the first reference edge (cycle 0)
 std::vector<TracePoint> phase_step(const Parameters& parameters, double nfrac, int band, int gain,
-                                   double vctrl, double step, int cycles);
+                                   int coarse, double vctrl, double step, int cycles);
 
 // the loop closed at fixed codes from vctrl with the first feedback edge at quadrature, run for
 // lock_cycles reference cycles, then the reference moved step seconds early; the trace holds the
 // baseline cycles before the move and then cycles from it, numbered from 0
 std::vector<TracePoint> locked_step(const Parameters& parameters, double nfrac, int band, int gain,
-                                    double vctrl, double step, int lock_cycles, int baseline,
-                                    int cycles);
+                                    int coarse, double vctrl, double step, int lock_cycles,
+                                    int baseline, int cycles);
 
-LoopResponse response_at(const Parameters& parameters, double nfrac, int band, int gain,
+LoopResponse response_at(const Parameters& parameters, double nfrac, int band, int gain, int coarse,
                          double vctrl);
 
 }  // namespace tonra::model

@@ -121,6 +121,7 @@ module tonra_sequencer #(
     logic          coarse_done;
     logic [1:0]    coarse_rule;
     logic [1:0]    coarse_chosen;
+    logic [1:0]    coarse_chosen_next;
 
     logic          lock_enable;
     logic          lock_clean;
@@ -366,6 +367,15 @@ module tonra_sequencer #(
             coarse_rule = 2'd1;
     end
 
+    // chosen again only on a start from idle
+    always_comb begin
+        coarse_chosen_next = coarse_chosen;
+        if (state == IDLE && state_next == BIAS)
+            coarse_chosen_next = 2'd1;
+        else if (coarse_done)
+            coarse_chosen_next = coarse_rule;
+    end
+
     // sequencer registers
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -413,11 +423,7 @@ module tonra_sequencer #(
             else if (state == LOCKED && state_next == ACQUIRE && band_override_enable)
                 lock_losses <= lock_losses + 2'd1;
 
-            // chosen again only on a start from idle
-            if (state == IDLE && state_next == BIAS)
-                coarse_chosen <= 2'd1;
-            else if (coarse_done)
-                coarse_chosen <= coarse_rule;
+            coarse_chosen <= coarse_chosen_next;
 
             if (clear_flags) begin
                 flag_band_low   <= 1'b0;
@@ -445,7 +451,7 @@ module tonra_sequencer #(
             for (int k = 0; k < 15; k++)
                 bt[k] <= 4'(k) >= band;
             gain   <= gain_override_enable ? gain_override : calibration_code;
-            coarse <= coarse_override_enable ? coarse_override : coarse_chosen;
+            coarse <= coarse_override_enable ? coarse_override : coarse_chosen_next;
         end
     end
 

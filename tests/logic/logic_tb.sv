@@ -363,7 +363,8 @@ module logic_tb;
         cycles = 0;
         while (state() == 4'd10 && cycles < 200) begin
             @(posedge reference);
-            held &= coarse == 2'd1;
+            if (state() == 4'd10)
+                held &= coarse == 2'd1;
             cycles++;
         end
         windows = count_serial - serial;

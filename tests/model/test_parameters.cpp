@@ -38,6 +38,26 @@ int main()
     CHECK_THROWS(read_parameters(variant("few_points", "band 4 0.35")), InputError);
     CHECK_THROWS(read_parameters(variant("narrow", "", "band 7 0.47950", "band 7 0.40000 4.0e9")), InputError);
 
+    // coarse points: none by default, the table at code 1
+    CHECK(parameters.coarse_code == 1 && parameters.coarse_points.empty());
+    const auto coarse = read_parameters(
+        variant("coarse", "", "corner", "corner tt\ncoarse_code 2\ncoarse 2 8 0.35 4.2e9\ncoarse 0 8 0.35 3.1e9"));
+    CHECK(coarse.coarse_code == 2 && coarse.coarse_points.size() == 2);
+    CHECK(coarse.coarse_points.back().code == 0 && coarse.coarse_points.back().band == 8);
+    CHECK_NEAR(coarse.coarse_points.back().frequency, 3.1e9, 1.0);
+    CHECK_THROWS(read_parameters(variant("coarse_twice", "", "corner",
+                                         "corner tt\ncoarse 2 8 0.35 4.2e9\ncoarse 2 8 0.35 4.3e9")),
+                 InputError);
+    CHECK_THROWS(read_parameters(variant("coarse_vctrl", "", "corner",
+                                         "corner tt\ncoarse 2 8 0.35 4.2e9\ncoarse 0 8 0.30 3.1e9")),
+                 InputError);
+    CHECK_THROWS(read_parameters(variant("coarse_code_4", "", "corner", "corner tt\ncoarse 4 8 0.35 4.2e9")),
+                 InputError);
+    CHECK_THROWS(read_parameters(variant("coarse_short", "", "corner", "corner tt\ncoarse 2 8 4.2e9")), InputError);
+    CHECK_THROWS(read_parameters(variant("coarse_code_twice", "", "corner", "corner tt\ncoarse_code 1\ncoarse_code 2")),
+                 InputError);
+    CHECK_THROWS(read_parameters(variant("coarse_code_range", "", "corner", "corner tt\ncoarse_code 4")), InputError);
+
     // garbled and empty files
     CHECK_THROWS(read_parameters(case_path("model_garbled.txt")), InputError);
     CHECK_THROWS(read_parameters(case_path("empty.txt")), InputError);

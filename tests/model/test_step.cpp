@@ -18,11 +18,11 @@ int main()
     // response to a step is the difference from the run without one
     constexpr double vctrl = 0.3487;
     constexpr int cycles = 200;
-    const auto still = phase_step(parameters, 8.825, 9, 3, vctrl, 0, cycles);
+    const auto still = phase_step(parameters, 8.825, 9, 3, 1, vctrl, 0, cycles);
     CHECK(still.size() == cycles);
 
     for (const double step : {20e-12, -20e-12}) {
-        const auto trace = phase_step(parameters, 8.825, 9, 3, vctrl, step, cycles);
+        const auto trace = phase_step(parameters, 8.825, 9, 3, 1, vctrl, step, cycles);
         CHECK(trace.size() == cycles);
         CHECK(trace.front().cycle == 0);
         CHECK_NEAR(trace.front().error - still.front().error, step, 0.5e-12);
@@ -37,10 +37,10 @@ int main()
     }
 
     // the same step from lock: the trace starts 10 cycles before the reference moves
-    const auto locked_still = locked_step(parameters, 8.825, 9, 3, vctrl, 0, 100, 10, cycles);
+    const auto locked_still = locked_step(parameters, 8.825, 9, 3, 1, vctrl, 0, 100, 10, cycles);
     CHECK(locked_still.size() == cycles + 10);
     for (const double step : {20e-12, -20e-12}) {
-        const auto trace = locked_step(parameters, 8.825, 9, 3, vctrl, step, 100, 10, cycles);
+        const auto trace = locked_step(parameters, 8.825, 9, 3, 1, vctrl, step, 100, 10, cycles);
         CHECK(trace.size() == cycles + 10);
         CHECK(trace.front().cycle == 0);
         CHECK_NEAR(trace[9].error, locked_still[9].error, 1e-15);
@@ -49,7 +49,7 @@ int main()
         CHECK(std::fabs(trace[50].error - locked_still[50].error) < 0.3 * std::fabs(step));
         CHECK(std::fabs(trace.back().error - locked_still.back().error) < 0.05 * std::fabs(step));
     }
-    CHECK_THROWS(locked_step(parameters, 8.825, 9, 3, vctrl, 20e-12, 10, 10, cycles), tonra::MeasureError);
+    CHECK_THROWS(locked_step(parameters, 8.825, 9, 3, 1, vctrl, 20e-12, 10, 10, cycles), tonra::MeasureError);
 
     // in lock the mean error is the offset current's shift less that of the long high time
     double sum = 0;
