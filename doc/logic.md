@@ -25,6 +25,7 @@ rst_n is asserted asynchronously and released in each domain through two flops o
 | rst_n | 1 | in | asynchronous reset, active low |
 | en | 1 | out | bias and oscillator enable |
 | bt | 15 | out | band thermometer, bt[k] = 1 when k >= band |
+| coarse | 2 | out | coarse current code of the ring's fixed source, to the vco's cc1 and cc0 |
 | gain | 3 | out | detector current code |
 | psel | 2 | out | preset voltage: 00 vpre, 01 vpre + dV, 10 vpre - dV |
 | pre | 1 | out | preset vctrl to the psel voltage and park the detector |
@@ -39,7 +40,7 @@ rst_n is asserted asynchronously and released in each domain through two flops o
 | reg_wdata | 24 | in | write data |
 | reg_rdata | 24 | out | read data |
 
-en, bt, gain, psel and cnt_en come straight from refclk flops. pre is the OR of the sequencer's preset, which is a refclk flop, and the FBC watchdog's flag. track_hold is the sequencer's preset alone, so a missing reference presets C1 but leaves the tracking cell running. mod and weight come from FBC flops, half is decoded from the modulator's copy of NFRAC, and reg_rdata is a multiplexer of register flops.
+en, bt, coarse, gain, psel and cnt_en come straight from refclk flops. pre is the OR of the sequencer's preset, which is a refclk flop, and the FBC watchdog's flag. track_hold is the sequencer's preset alone, so a missing reference presets C1 but leaves the tracking cell running. mod and weight come from FBC flops, half is decoded from the modulator's copy of NFRAC, and reg_rdata is a multiplexer of register flops.
 
 ## Parameters
 
@@ -51,6 +52,10 @@ en, bt, gain, psel and cnt_en come straight from refclk flops. pre is the OR of 
 | LOCK_TOLERANCE | 2 | largest difference in counts between a lock window and 32 x NFRAC |
 | REACH_SHIFT | 5 | an end band reaches 2^-REACH_SHIFT of the target count beyond its vpre count |
 | WATCHDOG_LIMIT | 6 | FBC cycles without a reference edge before the reference counts as missing |
+| COARSE_WINDOW | 32 | coarse window in reference cycles |
+| COARSE_UP2 | 111 | a coarse count below this gives code 3 |
+| COARSE_UP1 | 128 | a coarse count below this, and not below COARSE_UP2, gives code 2 |
+| COARSE_DOWN | 156 | a coarse count above this gives code 0 |
 
 GAIN_RATIO and CAL_DESIGN are real parameters that set constants at elaboration, so a model can override them (Verilator `-G`).
 
@@ -61,23 +66,24 @@ A write takes effect on the rising refclk edge with reg_write high. reg_rdata sh
 | address | name | bits | reset |
 |---|---|---|---|
 | 0 | NFRAC | [23:20] integer part N (8 or 9), [19:0] fraction alpha | 0x8D3333 (8.825) |
-| 1 | CONTROL | [0] run, [1] pi_en, [2] band override enable, [6:3] band override, [7] gain override enable, [10:8] gain override | 0x000002 |
-| 2 | STATUS, read only | [0] locked, [4:1] band, [7:5] gain, [8] band error low, [9] band error high, [10] step time-out, [11] gain calibration out of range, [15:12] sequencer state, [16] lock-loss flag, set on the fourth lock loss under band override with no lock held for 8191 cycles between them | 0x000070 |
+| 1 | CONTROL | [0] run, [1] pi_en, [2] band override enable, [6:3] band override, [7] gain override enable, [10:8] gain override, [11] coarse override enable, [13:12] coarse override | 0x000002 |
+| 2 | STATUS, read only | [0] locked, [4:1] band, [7:5] gain, [8] band error low, [9] band error high, [10] step time-out, [11] gain calibration out of range, [15:12] sequencer state, [16] lock-loss flag, set on the fourth lock loss under band override with no lock held for 8191 cycles between them, [18:17] coarse code in use | 0x020070 |
 | 3 | COUNT, read only | [9:0] count of the last window of any kind, [19:10] last calibration difference D | 0 |
 
 A write of NFRAC restarts band search when the sequencer is in band search or a later state, including a fault. Clearing run returns the sequencer to idle from any state. The error flags are sticky. They are cleared when run starts the sequencer from idle and when a write of NFRAC restarts band search, and the band flags are also replaced at the end of every band search.
 
-With the band override enabled, band search is skipped and bt follows CONTROL[6:3] one cycle after the write, in every state. With the gain override enabled, calibration is skipped and gain follows CONTROL[10:8].
+With the band override enabled, band search is skipped and bt follows CONTROL[6:3] one cycle after the write, in every state but COARSE. With the gain override enabled, calibration is skipped and gain follows CONTROL[10:8]. With the coarse override enabled, the coarse window is skipped and coarse follows CONTROL[13:12] one cycle after the write, in every state.
 
 ## Sequencer
 
-The sequencer waits in idle after reset until run is set. It then enables the bias and oscillator, checks that the ring counts, searches the band, calibrates the gain, and releases the loop. Each step is bounded in reference cycles. A step that runs out sets the time-out flag and goes to the fault state or back to band search, as listed below, and never waits forever.
+The sequencer waits in idle after reset until run is set. It then enables the bias and oscillator, checks that the ring counts, chooses the coarse code, searches the band, calibrates the gain, and releases the loop. Each step is bounded in reference cycles. A step that runs out sets the time-out flag and goes to the fault state or back to band search, as listed below, and never waits forever.
 
 | code | state | en | pre and track_hold | length or limit (reference cycles) | exit |
 |---|---|---|---|---|---|
 | 0 | IDLE | 0 | 1 | until run | BIAS |
 | 1 | BIAS | 1 | 1 | 25 | OSCILLATOR |
-| 2 | OSCILLATOR | 1 | 1 | 16-cycle windows until the count is at least 16, limit 128 | BAND, or FAULT with the time-out flag |
+| 2 | OSCILLATOR | 1 | 1 | 16-cycle windows until the count is at least 16, limit 128 | COARSE (BAND under the coarse override), or FAULT with the time-out flag |
+| 10 | COARSE | 1 | 1 | one window of 32 + 3 cycles, limit 63 | BAND, or FAULT with the time-out flag |
 | 3 | BAND | 1 | 1 | 4 or 5 windows of 8 + 64 + 3 cycles, limit 511 | CALIBRATE, FAULT on a band error, or FAULT with the time-out flag |
 | 4 | CALIBRATE | 1 | 1 | 2 windows of 24 + 128 + 3 cycles and 10 compare cycles, limit 511 | RELEASE, or FAULT with the time-out flag |
 | 5 | RELEASE | 1 | 1 | 16, psel back to 00 | ACQUIRE |
@@ -94,13 +100,14 @@ The toy-counter bench (tests/logic/logic_tb.sv, Icarus Verilog 13.0, run on 2026
 |---|---|---|
 | BIAS | 25 | 50 ns |
 | OSCILLATOR | 20 | 40 ns |
+| COARSE | 37 | 74 ns |
 | BAND, four windows | 310 | 620 ns |
 | BAND, fifth window when needed | 77 | 154 ns |
 | CALIBRATE | 324 | 648 ns |
 | RELEASE | 16 | 32 ns |
-| write of run to release | 697 (774 with the fifth window) | 1.39 us (1.55 us) |
+| write of run to release | 734 (811 with the fifth window) | 1.47 us (1.62 us) |
 
-This leaves 450 ns of the 2 us cold start for acquisition and settling to within 500 kHz, which the model must show.
+This leaves 380 ns of the 2 us cold start for acquisition and settling to within 500 kHz, which the model must show.
 
 ## Count windows
 
@@ -109,11 +116,29 @@ Every measurement is one count window. cnt_en is held low during the settle time
 | window | settle | length | count at the target |
 |---|---|---|---|
 | oscillator check | 0 | 16 | f x 16 ns |
+| coarse | 0 | 32 | f x 32 ns |
 | band search | 8 | 64 | 32 x NFRAC |
 | calibration | 24 | 128 | 64 x NFRAC |
 | lock | 0 | 64 | 32 x NFRAC |
 
 Since fcnt counts ck/2, a window of W reference cycles counts f x W x 1 ns. The 128-cycle window stays below 1024 up to 8 GHz. A wrap would still cancel in the 10-bit calibration difference.
+
+## Coarse current code
+
+The ring's fixed source has a base segment and two switched segments, cc0 and cc1, and the code 2 x cc1 + cc0 sets the ring's speed at every band (about 0.80, 1.00, 1.18 and 1.34 times that of code 1). The code is chosen once per start from idle, before band search, from one count of the ring at band 8 and code 1 with vctrl preset to vpre and the detector parked. The ring check before it also runs at band 8, so the band does not change at the window's start, except under the band override, whose band is replaced by band 8 for the window alone.
+
+The window has no settle time and counts N, the integer part of f x 32 ns at band 8 to within one count. The code is then
+
+| count | code | band 8 at code 1 |
+|---|---|---|
+| N < COARSE_UP2 (111) | 3 | below 3.47 GHz |
+| COARSE_UP2 <= N < COARSE_UP1 (128) | 2 | 3.47 to 4.00 GHz |
+| COARSE_UP1 <= N <= COARSE_DOWN (156) | 1 | 4.00 to 4.91 GHz |
+| N > COARSE_DOWN | 0 | above 4.91 GHz |
+
+The thresholds are provisional and are set with the vco bench's runs at the crossings. coarse is 1 from reset, is set to 1 when run starts the sequencer from idle, and takes the chosen code at the end of the window, when the sequencer moves to band search. The code is then held through band search, calibration, lock, relock, fault, a write of NFRAC, a failed acquisition and an outage, all of which restart at most band search. It is also held in idle, so STATUS keeps the last code after run is cleared, and the ring is off there.
+
+An outage during the window aborts it, and a new window starts once the reference returns, because a window that ran without refclk counts too long. The window's limit of 63 cycles, which restarts with the window, ends in the fault state with the time-out flag. Under the coarse override the sequencer goes from the ring check straight to band search and never enters COARSE, and setting the override during the window leaves COARSE at once without a new code.
 
 ## Band search
 
@@ -214,11 +239,11 @@ FBC runs at the band's frequency divided by the modulus while the loop is unlock
 | test | what it checks | result |
 |---|---|---|
 | tests/logic/modulator_tb.sv (ctest modulator) | mean modulus, residue, requantizer error, thermometer, high time | 36 passed |
-| tests/logic/logic_tb.sv (ctest logic) | registers, band search over 41 words at four band tables (26 of them beyond an end band), the fifth window, a count tie, calibration codes and range flag, lock held at 1.6 counts and dropped at 2.6 counts either way, a slip with the count right, relock after an outage with track_hold low throughout, lock loss without preset, NFRAC restart and the modulator's new mean modulus, overrides, a loop 15 MHz off under band override (12 lock losses, the lock-loss flag, fault), time-outs, a word written late in band search, idle | 125 passed |
-| benches/logic_reset.sh | output bits unknown after reset with every flop starting unknown | reset_unknowns = 0 |
+| tests/logic/logic_tb.sv (ctest logic) | registers, band search over 41 words at four band tables (26 of them beyond an end band), the fifth window, a count tie, calibration codes and range flag, lock held at 1.6 counts and dropped at 2.6 counts either way, a slip with the count right, relock after an outage with track_hold low throughout, lock loss without preset, NFRAC restart and the modulator's new mean modulus, overrides, a loop 15 MHz off under band override (12 lock losses, the lock-loss flag, fault), time-outs, a word written late in band search, the coarse code at counts 110, 111, 127, 128, 156 and 157 and within each bin (a 32-cycle window, code 1 throughout it, STATUS and COUNT), lock at code 3 and the code kept through a new word, an outage in the coarse window, the coarse override and the coarse time-out, idle | 149 passed |
+| benches/logic_reset.sh | output bits and register bits unknown after reset with every flop starting unknown, and the four registers against their reset values | reset_unknowns = 0, no wrong value |
 
 Copies of the logic with a tie that keeps the upper band, with twice the band reach, with twice the lock tolerance, or with the phase test left out each failed this bench. The logic bench closed around the model is part of the model. The logic bench here uses a toy oscillator and counter. Its bands are geometric at 3.6 % a step with a linear gain, and its loop either locks in quadrature at once or rails at the window's end, so it tests the logic's decisions and not the loop's dynamics.
 
-The reset test runs tonra_logic in Icarus with both clocks running, holds rst_n low for five reference cycles, and counts the output bits that are X or Z in reset, one cycle after release and 20 cycles after release. A copy of the logic without the reset of the modulator's modulus gave reset_unknowns = 2, and a copy without the reset of the gain output gave 3.
+The reset test runs tonra_logic in Icarus with both clocks running, holds rst_n low for five reference cycles, and counts the output bits and the bits of each register read that are X or Z in reset, one cycle after release and 20 cycles after release. A register that reads other than its reset value at any of these points stops the test. A copy of the logic without the reset of the modulator's modulus gave reset_unknowns = 2, and a copy without the reset of the gain output gave 3.
 
 `verilator --lint-only -Wall`, `iverilog -g2012 -Wall` and Yosys `read_slang` followed by `synth` pass on the whole logic with no warnings. The generic Yosys synthesis has about 3500 cells, most of them in the calibration multipliers.

@@ -35,6 +35,8 @@ R and C1 in series and C2 in shunt on vctrl make a two-state linear network. Wit
 
 vs follows vctrl through the first-order VS pole, tau = 1/(2 pi vs_pole), with vctrl taken as a ramp over each step. The frequency is f(band, vs), linear between the band table's points, extended linearly beyond its ends and never below 100 MHz. The phase integrates f by the trapezoidal rule, and a rising edge falls where the phase reaches one, found from the quadratic phase within the step. The ring starts vco_start after en rises and stops when en falls.
 
+The band table holds the ring at one coarse code, coarse_code. At another code C the table is scaled by R(C, band), the ratio of the coarse point of code C to that of coarse_code at the same band. R is interpolated linearly in its logarithm over the band index between bands 0, 8 and 15, and Kvco takes the same scale. A code whose points at those three bands, or coarse_code's own, are missing cannot be used, and the oscillator then stops the run with an error. The ring and the counter run at the code that the logic drives.
+
 ### Divider, weight register and counter
 
 The divider counts rising ring edges. The edge that ends a cycle of modulus M places the feedback edges.
@@ -50,7 +52,7 @@ Tvco is the ring period of the moment, so FBB stays one period after FBA at any 
 
 ### Logic
 
-The adapter drives refclk, fbc, count and the register port of the Verilated `tonra_logic` and reads its outputs. A register write is presented before a rising refclk edge and taken down after it, and the port otherwise selects STATUS. The count input is refreshed before every refclk edge. track_hold is read with the other outputs and drives nothing, because the model has no tracking path (see Not modelled). For the phase-step command the logic is replaced by the Verilated `tonra_modulator` alone, with the band and gain held and the detector live.
+The adapter drives refclk, fbc, count and the register port of the Verilated `tonra_logic` and reads its outputs. Verilator starts every flop at zero, the reset synchronizers' outputs among them, so a falling rst_n alone would reset no flop behind them. The adapter therefore runs both clocks with rst_n high for three cycles before it lowers rst_n, and the logic leaves construction in its reset state. A register write is presented before a rising refclk edge and taken down after it, and the port otherwise selects STATUS. The count input is refreshed before every refclk edge. track_hold is read with the other outputs and drives nothing, because the model has no tracking path (see Not modelled). For the phase-step command the logic is replaced by the Verilated `tonra_modulator` alone, with the band and gain held and the detector live.
 
 ### Event loop
 
@@ -88,16 +90,19 @@ The model bench writes the file at each corner. It is text with one item a line,
 | `div_delay MOD FBA FBB FBC` | delays from the ring edge that ends the count, MOD 8, 9 and 10 |
 | `div_frequency HZ` | ring frequency of the div_delay fit (optional, sets the FBB skew) |
 | `fcnt_divide 2` | the counter counts ck/2 |
+| `coarse_code C` | coarse code at which the band lines were measured (optional, 1 by default) |
+| `coarse C B VCTRL FREQ` | frequency of band B at code C and vctrl, at vpre for bands 0, 8 and 15 (optional, one vctrl a band) |
 
-tests/cases/tonra_tt.params is the typical set that the logic bench reads. It was written by the model bench at tt, and its first line names that run. The model's unit tests read their own copy, tests/cases/model_known.txt, whose numbers their known answers are tied to, so that a new fit does not move them.
+tests/cases/tonra_tt.params is the typical set that the logic bench reads. It was written by the model bench at tt, and its first line names that run. Its coarse lines are the design estimates, 0.80, 1.00, 1.18 and 1.34 times the band table at vpre, until the model bench measures them. tests/cases/crossing_synthetic_slow.params stands in for a crossing. It is made by tests/model/synthetic_crossing.sh from the typical set with the ring at 0.70 of its speed at every code and the band table moved to code 3, which the logic chooses there. The model's unit tests read their own copy, tests/cases/model_known.txt, whose numbers their known answers are tied to, so that a new fit does not move them.
 
 ## Command
 
 | command | prints |
 |---|---|
-| `tonra-model figures PARAMS` | bandwidth_min_mhz, bandwidth_max_mhz, phase_margin_deg, cold_start_us, relock_ns, and the band, gain, lock point and per-point figures of each word |
-| `tonra-model run PARAMS --nfrac X --event E [--trace FILE]` | the event's figures, locked, band and gain at the end of the run, and a short trace (lines starting `trace:`) |
-| `tonra-model step PARAMS --nfrac X --band B --gain G --vctrl V --step-ps P --cycles N --trace FILE [--lock-cycles L --baseline K]` | cycles, first_error_ps, last_error_ps; the trace has one line `cycle time_s phase_error_s` a reference cycle |
+| `tonra-model figures PARAMS` | bandwidth_min_mhz, bandwidth_max_mhz, phase_margin_deg, cold_start_us, relock_ns, and the band, coarse code, gain, lock point and per-point figures of each word |
+| `tonra-model run PARAMS --nfrac X --event E [--trace FILE]` | the event's figures, locked, band, coarse and gain at the end of the run, and a short trace (lines starting `trace:`) |
+| `tonra-model step PARAMS --nfrac X --band B --gain G [--coarse C] --vctrl V --step-ps P --cycles N --trace FILE [--lock-cycles L --baseline K]` | cycles, first_error_ps, last_error_ps; the trace has one line `cycle time_s phase_error_s` a reference cycle; the coarse code is coarse_code unless given |
+| `tonra-model coarse FILE` | coarse_code and coarse_count, the code that the Verilated logic chooses from reset and the count of its coarse window, with the ring at FILE's points for the band and code the logic drives; FILE holds `fref`, an optional `coarse_code` and `coarse` lines, the line of code 1 at band 8 among them |
 | `tonra-model compare MODEL_TRACE TRANSISTOR_TRACE --step-ps P [--baseline K]` | agreement_pct, worst_cycle, cycles |
 | `tonra-model fit-params --bands FILE --transfer FILE --dc FILE --divider FILE --resistance OHM --c1 F --c2 F --target HZ --corner C --vdd V --temp T --fref HZ --vs-pole HZ --vco-start S --window-low V --window-high V --div-ghz F --comment TEXT --out PARAMS` | nothing; it writes the parameter file from the model bench's tables, and no file when a table is missing or garbled or the transfer rises with the weight |
 | `tonra-model preset --bands FILE --target HZ --band B` | band, vctrl and vs of the target in band B, linear between the fitted points |
@@ -137,35 +142,39 @@ Each test in tests/model/ is a ctest.
 | model_linear | the first loop of the design review (320 uA, 2.2 kOhm, 16 pF, 0.5 pF, 1 GHz/V, Kpd = I/pi per radian, N = 8.825) gives 34.1 MHz and 70.2 deg as a plain type-II loop and 42.7 MHz and 60.2 deg with a 0.5 ns averaging delay and a VS pole at 250 MHz, each within 0.05, crossover 24.7 MHz; the planned loop of the PD-PI first cut (192 uA, 1.6 kOhm, 35 pF, 1.2 pF, 1.5 GHz/V, Tref/4, 250 MHz) gives 29.4, 26.3 and 23.7 MHz at N = 8.0, 8.8 and 9.6, and 16.1 MHz, 62.8 deg and 1.2 dB of peaking at 8.8 |
 | model_filter | a current step from rest against the analytic charge and R-C1 relaxation within 1 nV, one long step equal to a thousand short ones, the preset's time constant near preset_r (C1 + C2) |
 | model_detector | mean current +I/2, 0, -I/2 at 0, Tref/4 and Tref/2, slope -I/pi per radian, weights 8 and 16 move quadrature by half and one ring period, offset and gain ratio scaling, INL shift sign |
-| model_oscillator | table interpolation and extrapolation, the floor, edges exactly 1/f apart at constant vctrl, vs at 1 - 1/e of a step after one time constant, a vanishing step leaving vs in place |
+| model_oscillator | table interpolation and extrapolation, the floor, edges exactly 1/f apart at constant vctrl, vs at 1 - 1/e of a step after one time constant, a vanishing step leaving vs in place; with code 3 at 1.2, 1.3 and 1.5 times code 1 at bands 0, 8 and 15, the ratio at bands 4 and 12 from the log-linear rule, frequency and Kvco at band 8 scaled by 1.3, edges 1/(1.3 f) apart, a table at code 3 read at code 1 divided by 1.3, and codes without points failing |
 | model_blocks | 20 missing rising edges for either stuck level, levels during the outage and the return edge, the counter's count, hold and clear, moduli taken from the previous cycle's code, FBA delay and the FBB spacing with skew |
 | model_compare | a 3 ps gap at one cycle of a 20 ps step reads 15 % in both orders, an inverted response 200 %, identical traces 0 %; against a 10-cycle baseline, traces 30 ps apart in offset agree exactly (150 % without it) and the 3 ps gap reads 15 % in both orders; too few shared cycles, a zero step, a negative baseline, a missing baseline cycle, a garbled, unordered, empty or missing trace fail |
-| model_parameters | the typical set reads back; a missing file, key, gain code or INL code, an ngspice suffix, a word, a negative capacitor, a counter divide other than 2, an unknown corner, a band with 4 points, a band short of the window, a garbled and an empty file fail |
+| model_parameters | the typical set reads back, with coarse_code 1 and no coarse points, and coarse lines read back; a missing file, key, gain code or INL code, an ngspice suffix, a word, a negative capacitor, a counter divide other than 2, an unknown corner, a band with 4 points, a band short of the window, a coarse point given twice, at another vctrl than its band's, of code 4 or short of a value, coarse_code given twice or out of range, a garbled and an empty file fail |
 | model_step | the response to +20 and -20 ps steps starts at the step within 0.5 ps against the run with no step, overshoots less than 30 %, is within 30 % after 40 cycles and 5 % after 200, and the locked mean error equals the offset's shift less that of the high time round(NFRAC) Tvco/2; from 100 cycles of lock the same steps appear at the first moved edge within 1.5 ps (the loop has acted for a quarter period), with the same decay, and a lock no longer than its baseline fails |
 | model_noise | kicks on a synthetic ring of known sensitivity give it back within 2e-3 of its amplitude; a sine sensitivity h1 sin gives h1^2 S_w / 2 and no flicker term, an offset h0 gives h0^2 K, and the free-running phase noise meets the oscillator tutorial's Gamma_rms^2 S / (2 qmax^2 dw^2) within 1 %; a device between two nodes that move alike adds nothing, between a node and its mirror four times as much; white detector current through a plain type-II loop gives S B / (2 I fref)^2 with B = (wn / 2)(zeta + 1 / (4 zeta)), white ring noise gives W / (8 zeta wn), divider jitter 2 sigma^2 B / fref, each within 1 %; a phase modulation of 0.01 rad at 1.2345 MHz gives a line of 20 log10(0.005) dBc within 0.1 dB and 0.01 / sqrt(2) rad rms within 1 %, while 150 MHz and 1 kHz tones add under 1e-3 of their variance; the loop's answer to a slow 1 ps move of the interpolated edge cancels a ring timing equal to it and doubles one of the other sign; a unit 16 % strong gives its known INL; the worst is picked in both orders; a missing, garbled or short noise file and detector states that miss part of the cycle fail |
 | model_command | figures prints its five rows, and run locks from a cold start. After refloss:20 at 8.825 and nfrac:9.3, run prints locked 1 with the band and gain that a cold start at the final word picks (bands 9 and 11 on the test set), and its trace runs past the relock. compare gives 15 % for a 3 ps gap in a 20 ps step in both orders, a step trace agrees with itself, and bad words, events, files and bands exit 2 |
+| model_coarse_command | tonra-model coarse gives codes 3, 2, 2, 1, 1 and 0 at counts 110, 111, 127, 128, 156 and 157 exactly, and code 3 at count 92 or 93 from the synthetic crossing's points; a ring too slow for the ring check exits 1; a garbled file, one without the point of code 1 at band 8, a missing file, a parameter file and no file exit 2 |
+| logic_bench | tonra-logic-bench on the typical set and the synthetic crossing: no failures in 25 cases, coarse code 1 at tt and 3 on the crossing, the coarse override case passing; with the crossing's coarse_code changed to 2 every one of its 9 words is missed for the code; a missing or garbled crossing file exits 2 |
 | model_jitter_command | tonra-model jitter exits 2 with no jitter figure on a missing, garbled or short noise file, a noise file missing, a bad word or a run length out of range |
 
 ## Logic bench
 
-benches/logic.sh runs `tonra-logic-bench tests/cases/tonra_tt.params`, which closes the logic's loops around the model and checks each case, then runs the Icarus reset test (benches/logic_reset.sh) and passes on its reset_unknowns line. It also checks that the vco in the netlist has the 15 band lines that the logic drives. It prints `failures` (missed checks over all cases) and `cases`, and one line per case on stderr. Each case below varies the typical set.
+benches/logic.sh runs `tonra-logic-bench tests/cases/tonra_tt.params CROSSING...`, which closes the logic's loops around the model and checks each case, then runs the Icarus reset test (benches/logic_reset.sh) and passes on its reset_unknowns line. The crossing sets are every other tests/cases/tonra_*.params, written from the vco bench's runs at the crossings (slow_cold, fast_hot, passives_low and passives_high), and each adds one case. The bench also checks that the vco in the netlist has the 15 band lines that the logic drives. It prints `failures` (missed checks over all cases) and `cases`, and one line per case on stderr. Each case below but the crossings varies the typical set.
 
 | case | checks |
 |---|---|
-| cold start at NFRAC 8.0, 8.825 and 9.6 | settled within 2 us, the nearest band at vpre, the gain code that the calibration difference asks for, lock asserted and held, no flags, lock point inside the window |
+| cold start at NFRAC 8.0, 8.825 and 9.6 | settled within 2 us, a coarse window run and the code of the set's coarse_code chosen, the nearest band at vpre at that code, the gain code that the calibration difference asks for, lock asserted and held, no flags, lock point inside the window |
 | band search across every band boundary | words a quarter, a half and three quarters of the way between adjacent bands' vpre frequencies, within 8.0 to 9.6: the nearest band (either within two counts) and a clean lock at each |
-| target beyond band 0 (NFRAC 8.0) and beyond band 15 (NFRAC 9.6) | every band scaled so that the end band misses the target by 10 % over the window: the band error flag of that end only, band 0 or 15, fault state, no lock ever, detector parked |
+| target beyond band 0 (NFRAC 8.0) and beyond band 15 (NFRAC 9.6) | every band scaled so that the end band misses the target by 10 % over the window, the coarse code held at coarse_code by its override: the band error flag of that end only, band 0 or 15, fault state, no lock ever, detector parked |
 | 20 missing reference cycles, stuck high and stuck low | relock state entered, no band search, band and gain kept, lock regained and held, frequency within 400 ns |
 | tracking hold through an outage | track_hold high in band search and low in lock at 8.825, then 20 cycles stuck low: pre rises, track_hold stays low (read every 0.25 ns up to 1 us after the return), relock |
-| write of NFRAC 9.6 while locked at 8.0 | band search restarted, a new and nearest band, clean lock at the new word |
-| relock that times out | locked at 8.825, the bands made faster during the outage so that the kept band stays 3 % above the target even with vctrl at the supply: relock state, time-out flag, band search, a slower nearest band, lock |
+| write of NFRAC 9.6 while locked at 8.0 | band search restarted, the coarse code kept, a new and nearest band, clean lock at the new word |
+| relock that times out | locked at 8.825, the bands made faster during the outage so that the kept band stays 3 % above the target even with vctrl at the supply: relock state, time-out flag, band search, the coarse code kept, a slower nearest band, lock |
 | gain calibration with I x R at 0.7, 1.45 and 0.4 of nominal | the code that the difference asks for (either neighbour within 0.1 of a boundary), the range flag exactly when the wanted code lies outside 0 to 7 |
-| register read-back | reset values, read-back of NFRAC and CONTROL, writes to STATUS and COUNT ignored, unused addresses read zero, band and gain overrides on the outputs, COUNT after a window |
+| register read-back | reset values with coarse code 1, read-back of NFRAC and CONTROL, writes to STATUS and COUNT ignored, unused addresses read zero, band, gain and coarse overrides on the outputs and the coarse override in STATUS, COUNT after a window |
 | band override at the nearest band | 8.825 with the band that search would pick set by override: a clean lock held to 12 us, band kept, no lock-loss flag |
-| loop railed under band override | the same band with every band scaled so that its frequency at vctrl = 0 lies 0.1 % below the target, which leaves the mean error near 0.3 %, inside the lock detector's two counts: lock asserted and dropped at least four times, the lock-loss flag, the fault state within 20 us, pre and track_hold high |
+| loop railed under band override | the coarse override at coarse_code, the same band with every band scaled so that its frequency at vctrl = 0 lies 0.1 % below the target, which leaves the mean error near 0.3 %, inside the lock detector's two counts: lock asserted and dropped at least four times, the lock-loss flag, the fault state within 20 us, pre and track_hold high |
 | interpolator off at 9.0 and 8.825 | no weight ever high; at 9.0 a clean lock with no phase residue, at 8.825 a residue above half a ring period and the mean frequency within 500 kHz over 1 us |
 | lock held at 8.825, 8.0005 and 9.5999 | lock within 2.5 us held to 5 us, residue within 2.5 LSB |
 | lock dropped on a slip | the reference moved by 0.45 Tref in lock drops lock without a relock, and lock returns |
+| coarse override at code 2 | 8.825 with CONTROL[13:11] set to code 2: no coarse window, code 2 in STATUS from the start and on the ring, the nearest band at code 2, a clean lock |
+| crossing | a crossing's own set, cold starts at 9 words from 8.0 to 9.6 (4.0 to 4.8 GHz): each settled within 2 us, at the coarse code that the set's coarse_code names, in the nearest band at vpre at that code, with no flag and lock held |
 
 ## Results on the fitted sets
 
@@ -180,7 +189,9 @@ The figures below come from `tonra-model figures` on the parameter files that th
 | relock_ns | 293 | 341 | 241 | at most 400 |
 | logic.failures, logic.cases | 0, 23 | | | 0, at least 6 |
 
-The figures run takes about 1 s of CPU and the logic bench about 3 s. The CI run's own figures are in the README.
+The coarse window was added to the logic after these runs. On the tt set, `tonra-model figures` then gives cold_start_us 1.78 (1.67 to 1.78 over its words, the code 1 at every word) and relock_ns 268, with the bandwidth and margin unchanged, and the logic bench gives 0 failures in 24 cases. The window costs 74 ns of every cold start, so the ss set, which is not kept in the tree and was not rerun, should stay near 1.85 us.
+
+The figures run takes about 1 s of CPU and the logic bench about 4 s. The CI run's own figures are in the README.
 
 ## Jitter
 
