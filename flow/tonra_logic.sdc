@@ -23,7 +23,7 @@ set_load 2 [all_outputs]
 # The blocks act on these levels, and the sequencer waits at least 8 reference cycles
 # after a change before it counts, except for cnt_en, whose window length only needs
 # both edges on one path. A quarter period is left for the analog top's wires.
-set static_controls [get_ports {en bt[*] gain[*] psel[*] pre track_hold cnt_en}]
+set static_controls [get_ports {en bt[*] coarse[*] gain[*] psel[*] pre track_hold cnt_en}]
 set_output_delay -clock refclk -max 500 $static_controls
 set_output_delay -clock refclk -min 0 $static_controls
 

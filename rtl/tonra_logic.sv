@@ -6,9 +6,9 @@ module tonra_logic #(
     parameter int  REACH_SHIFT    = 5,
     parameter int  WATCHDOG_LIMIT = 6,
     parameter int  COARSE_WINDOW  = 32,
-    parameter int  COARSE_UP2     = 111,
-    parameter int  COARSE_UP1     = 128,
-    parameter int  COARSE_DOWN    = 156
+    parameter int  COARSE_UP2     = 102,
+    parameter int  COARSE_UP1     = 122,
+    parameter int  COARSE_DOWN    = 143
 ) (
     input  logic        refclk,
     input  logic        fbc,

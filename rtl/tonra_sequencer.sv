@@ -5,9 +5,9 @@ module tonra_sequencer #(
     parameter int  LOCK_TOLERANCE = 2,
     parameter int  REACH_SHIFT    = 5,
     parameter int  COARSE_WINDOW  = 32,
-    parameter int  COARSE_UP2     = 111,
-    parameter int  COARSE_UP1     = 128,
-    parameter int  COARSE_DOWN    = 156
+    parameter int  COARSE_UP2     = 102,
+    parameter int  COARSE_UP1     = 122,
+    parameter int  COARSE_DOWN    = 143
 ) (
     input  logic        clk,
     input  logic        rst_n,

@@ -672,16 +672,16 @@ module logic_tb;
 
         // coarse code from the count of one 32-cycle window, both sides of every threshold
         coarse_scaled = 1;
-        coarse_bin(100, 2'd3);
-        coarse_bin(110, 2'd3);
-        coarse_bin(111, 2'd2);
-        coarse_bin(120, 2'd2);
-        coarse_bin(127, 2'd2);
-        coarse_bin(128, 2'd1);
-        coarse_bin(141, 2'd1);
-        coarse_bin(156, 2'd1);
-        coarse_bin(157, 2'd0);
-        coarse_bin(170, 2'd0);
+        coarse_bin(92, 2'd3);
+        coarse_bin(101, 2'd3);
+        coarse_bin(102, 2'd2);
+        coarse_bin(112, 2'd2);
+        coarse_bin(121, 2'd2);
+        coarse_bin(122, 2'd1);
+        coarse_bin(132, 2'd1);
+        coarse_bin(143, 2'd1);
+        coarse_bin(144, 2'd0);
+        coarse_bin(160, 2'd0);
 
         // a slow ring locks at code 3, and a new word keeps the code
         band_base = base_for_count(100.2);

@@ -25,16 +25,16 @@ expect() {
     esac
 }
 
-# both sides of each threshold: below 111 code 3, below 128 code 2, above 156 code 0
-expect 0 coarse_count_110.txt 3 110 110
-expect 0 coarse_count_111.txt 2 111 111
-expect 0 coarse_count_127.txt 2 127 127
-expect 0 coarse_count_128.txt 1 128 128
-expect 0 coarse_count_156.txt 1 156 156
-expect 0 coarse_count_157.txt 0 157 157
+# both sides of each threshold: below 102 code 3, below 122 code 2, above 143 code 0
+expect 0 coarse_count_101.txt 3 101 101
+expect 0 coarse_count_102.txt 2 102 102
+expect 0 coarse_count_121.txt 2 121 121
+expect 0 coarse_count_122.txt 1 122 122
+expect 0 coarse_count_143.txt 1 143 143
+expect 0 coarse_count_144.txt 0 144 144
 
-# every code and the end bands given, the window counts 92.8
-expect 0 coarse_slow.txt 3 92 93
+# every code and the end bands given, the window counts 87.5
+expect 0 coarse_slow.txt 3 87 88
 
 # no window: a ring too slow for the ring check, then bad input
 expect 1 coarse_dead.txt

@@ -53,9 +53,9 @@ en, bt, coarse, gain, psel and cnt_en come straight from refclk flops. pre is th
 | REACH_SHIFT | 5 | an end band reaches 2^-REACH_SHIFT of the target count beyond its vpre count |
 | WATCHDOG_LIMIT | 6 | FBC cycles without a reference edge before the reference counts as missing |
 | COARSE_WINDOW | 32 | coarse window in reference cycles |
-| COARSE_UP2 | 111 | a coarse count below this gives code 3 |
-| COARSE_UP1 | 128 | a coarse count below this, and not below COARSE_UP2, gives code 2 |
-| COARSE_DOWN | 156 | a coarse count above this gives code 0 |
+| COARSE_UP2 | 102 | a coarse count below this gives code 3 |
+| COARSE_UP1 | 122 | a coarse count below this, and not below COARSE_UP2, gives code 2 |
+| COARSE_DOWN | 143 | a coarse count above this gives code 0 |
 
 GAIN_RATIO and CAL_DESIGN are real parameters that set constants at elaboration, so a model can override them (Verilator `-G`).
 
@@ -125,18 +125,18 @@ Since fcnt counts ck/2, a window of W reference cycles counts f x W x 1 ns. The 
 
 ## Coarse current code
 
-The ring's fixed source has a base segment and two switched segments, cc0 and cc1, and the code 2 x cc1 + cc0 sets the ring's speed at every band (about 0.80, 1.00, 1.18 and 1.34 times that of code 1). The code is chosen once per start from idle, before band search, from one count of the ring at band 8 and code 1 with vctrl preset to vpre and the detector parked. The ring check before it also runs at band 8, so the band does not change at the window's start, except under the band override, whose band is replaced by band 8 for the window alone.
+The ring's fixed source has a base segment and two switched segments, cc0 and cc1, and the code 2 x cc1 + cc0 sets the ring's speed at every band (about 0.88, 1.00, 1.22 and 1.42 times that of code 1 at tt). The code is chosen once per start from idle, before band search, from one count of the ring at band 8 and code 1 with vctrl preset to vpre and the detector parked. The ring check before it also runs at band 8, so the band does not change at the window's start, except under the band override, whose band is replaced by band 8 for the window alone.
 
 The window has no settle time and counts N, the integer part of f x 32 ns at band 8 to within one count. The code is then
 
 | count | code | band 8 at code 1 |
 |---|---|---|
-| N < COARSE_UP2 (111) | 3 | below 3.47 GHz |
-| COARSE_UP2 <= N < COARSE_UP1 (128) | 2 | 3.47 to 4.00 GHz |
-| COARSE_UP1 <= N <= COARSE_DOWN (156) | 1 | 4.00 to 4.91 GHz |
-| N > COARSE_DOWN | 0 | above 4.91 GHz |
+| N < COARSE_UP2 (102) | 3 | below 3.19 GHz |
+| COARSE_UP2 <= N < COARSE_UP1 (122) | 2 | 3.19 to 3.81 GHz |
+| COARSE_UP1 <= N <= COARSE_DOWN (143) | 1 | 3.81 to 4.50 GHz |
+| N > COARSE_DOWN | 0 | above 4.50 GHz |
 
-The thresholds are provisional and are set with the vco bench's runs at the crossings. coarse is 1 from reset, is set to 1 when run starts the sequencer from idle, and takes the chosen code at the end of the window, when the sequencer moves to band search. The code is then held through band search, calibration, lock, relock, fault, a write of NFRAC, a failed acquisition and an outage, all of which restart at most band search. It is also held in idle, so STATUS keeps the last code after run is cleared, and the ring is off there.
+The thresholds bring band 8 at vpre nearest 4.22 GHz at the chosen code (see the design note on the coarse code). coarse is 1 from reset, is set to 1 when run starts the sequencer from idle, and takes the chosen code at the end of the window, when the sequencer moves to band search. The code is then held through band search, calibration, lock, relock, fault, a write of NFRAC, a failed acquisition and an outage, all of which restart at most band search. It is also held in idle, so STATUS keeps the last code after run is cleared, and the ring is off there.
 
 An outage during the window aborts it, and a new window starts once the reference returns, because a window that ran without refclk counts too long. The window's limit of 63 cycles, which restarts with the window, ends in the fault state with the time-out flag. Under the coarse override the sequencer goes from the ring check straight to band search and never enters COARSE, and setting the override during the window leaves COARSE at once without a new code.
 

@@ -93,7 +93,7 @@ The model bench writes the file at each corner. It is text with one item a line,
 | `coarse_code C` | coarse code at which the band lines were measured (optional, 1 by default) |
 | `coarse C B VCTRL FREQ` | frequency of band B at code C and vctrl, at vpre for bands 0, 8 and 15 (optional, one vctrl a band) |
 
-tests/cases/tonra_tt.params is the typical set that the logic bench reads. It was written by the model bench at tt, and its first line names that run. Its coarse lines are the design estimates, 0.80, 1.00, 1.18 and 1.34 times the band table at vpre, until the model bench measures them. tests/cases/crossing_synthetic_slow.params stands in for a crossing. It is made by tests/model/synthetic_crossing.sh from the typical set with the ring at 0.70 of its speed at every code and the band table moved to code 3, which the logic chooses there. The model's unit tests read their own copy, tests/cases/model_known.txt, whose numbers their known answers are tied to, so that a new fit does not move them.
+tests/cases/tonra_tt.params is the typical set that the logic bench reads. It was written by the model bench at tt, and its first line names that run. Its coarse lines are the design estimates, 0.80, 1.00, 1.18 and 1.34 times the band table at vpre, until the model bench measures them. tests/cases/crossing_synthetic_slow.params stands in for a crossing. It is made by tests/model/synthetic_crossing.sh from the typical set with the ring at 0.66 of its speed at every code and the band table moved to code 3, which the logic chooses there. The model's unit tests read their own copy, tests/cases/model_known.txt, whose numbers their known answers are tied to, so that a new fit does not move them.
 
 ## Command
 
