@@ -102,17 +102,18 @@ DECK
     calc "$ghz * 1e9"
 }
 
-# coarse_calibration: the logic's choice of coarse code from the ring at code 1, band 8 and vpre,
-# as at cold start; sets COARSE and writes coarse_points.txt, the model's 'coarse' lines for code
-# 1 and the chosen code. Needs VBPV and VPRE.
+# coarse_calibration [all]: the logic's choice of coarse code from the ring at code 1, band 8 and
+# vpre, as at cold start; sets COARSE and writes coarse_points.txt, the model's 'coarse' lines for
+# code 1 and the chosen code, or with 'all' for every code. Needs VBPV and VPRE.
 coarse_calibration() {
     hz=$(coarse_ring 1) || die "the coarse calibration ring did not run"
     COARSE=$(coarse_choice "$hz" "$VPRE") || die "no coarse code"
     echo "coarse 1 8 $VPRE $hz" > "$SIGNOFF_DIR/coarse_points.txt"
-    if [ "$COARSE" != 1 ]; then
-        chosen=$(coarse_ring "$COARSE") || die "the ring at coarse code $COARSE did not run"
-        echo "coarse $COARSE 8 $VPRE $chosen" >> "$SIGNOFF_DIR/coarse_points.txt"
-    fi
+    for other in 0 2 3; do
+        [ "${1:-}" = all ] || [ "$other" = "$COARSE" ] || continue
+        other_hz=$(coarse_ring "$other") || die "the ring at coarse code $other did not run"
+        echo "coarse $other 8 $VPRE $other_hz" >> "$SIGNOFF_DIR/coarse_points.txt"
+    done
     echo "coarse_code = $COARSE"
     echo "coarse_ring_ghz = $(calc "$hz * 1e-9")"
 }

@@ -45,7 +45,7 @@ C2_FILTER=$(filter_value C2 "$CAP_SCALE")
 # static blocks at dc: vpre and the calibration steps per gain code, the detector current per
 # gain code from its two static states, its parked current, and the preset switch
 static_dc
-coarse_calibration
+if [ "$MODE" = model ]; then coarse_calibration all; else coarse_calibration; fi
 
 # the loop bench fits the bands around its lock point alone, chosen by the logic's calibration
 # rule from a scan of the bands at vpre that brackets the target

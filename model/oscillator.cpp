@@ -1,7 +1,9 @@
 #include "oscillator.hpp"
 
+#include <algorithm>
 #include <array>
 #include <cmath>
+#include <vector>
 #include <string>
 
 #include "tonra/errors.hpp"
@@ -40,27 +42,33 @@ Oscillator::Oscillator(const Parameters& parameters)
             continue;
         }
 
-        std::array<double, coarse_bands.size()> log_ratio{};
-        bool measured = true;
-        for (std::size_t i = 0; i < coarse_bands.size(); ++i) {
-            const CoarsePoint* point = find_coarse_point(parameters.coarse_points, code, coarse_bands[i]);
-            const CoarsePoint* base = find_coarse_point(parameters.coarse_points, table_code_, coarse_bands[i]);
-            if (point == nullptr || base == nullptr) {
-                measured = false;
-                break;
-            }
-            log_ratio[i] = std::log(point->frequency / base->frequency);
+        // the bands of 0, 8 and 15 with points at both codes; band 8 must be one, and a ratio
+        // given at band 8 alone holds at every band
+        std::vector<int> at;
+        std::vector<double> log_ratio;
+        for (const int band : coarse_bands) {
+            const CoarsePoint* point = find_coarse_point(parameters.coarse_points, code, band);
+            const CoarsePoint* base = find_coarse_point(parameters.coarse_points, table_code_, band);
+            if (point == nullptr || base == nullptr)
+                continue;
+            at.push_back(band);
+            log_ratio.push_back(std::log(point->frequency / base->frequency));
         }
+        const bool measured = std::find(at.begin(), at.end(), coarse_bands[1]) != at.end();
         coarse_measured_[static_cast<std::size_t>(code)] = measured;
         if (!measured)
             continue;
 
         for (int band = 0; band < bands; ++band) {
-            const std::size_t i = band <= coarse_bands[1] ? 0 : 1;
-            const double share = static_cast<double>(band - coarse_bands[i]) /
-                                 static_cast<double>(coarse_bands[i + 1] - coarse_bands[i]);
-            ratio[static_cast<std::size_t>(band)] =
-                std::exp(log_ratio[i] + share * (log_ratio[i + 1] - log_ratio[i]));
+            std::size_t i = 0;
+            while (i + 1 < at.size() && band > at[i + 1])
+                ++i;
+            double value = log_ratio[i];
+            if (i + 1 < at.size() && band > at[i]) {
+                const double share = static_cast<double>(band - at[i]) / static_cast<double>(at[i + 1] - at[i]);
+                value += share * (log_ratio[i + 1] - log_ratio[i]);
+            }
+            ratio[static_cast<std::size_t>(band)] = std::exp(value);
         }
     }
 }
@@ -70,7 +78,7 @@ double Oscillator::coarse_ratio(int band, int code) const
     if (code < 0 || code >= coarse_codes)
         throw MeasureError("coarse code " + std::to_string(code) + " does not exist");
     if (!coarse_measured_[static_cast<std::size_t>(code)])
-        throw MeasureError("coarse code " + std::to_string(code) + " has no coarse points at bands 0, 8 and 15"
+        throw MeasureError("coarse code " + std::to_string(code) + " has no coarse point at band 8"
                            " beside those of code " + std::to_string(table_code_) + ", the band table's own");
     return coarse_ratio_[static_cast<std::size_t>(code)].at(static_cast<std::size_t>(band));
 }

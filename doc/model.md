@@ -35,7 +35,7 @@ R and C1 in series and C2 in shunt on vctrl make a two-state linear network. Wit
 
 vs follows vctrl through the first-order VS pole, tau = 1/(2 pi vs_pole), with vctrl taken as a ramp over each step. The frequency is f(band, vs), linear between the band table's points, extended linearly beyond its ends and never below 100 MHz. The phase integrates f by the trapezoidal rule, and a rising edge falls where the phase reaches one, found from the quadratic phase within the step. The ring starts vco_start after en rises and stops when en falls.
 
-The band table holds the ring at one coarse code, coarse_code. At another code C the table is scaled by R(C, band), the ratio of the coarse point of code C to that of coarse_code at the same band. R is interpolated linearly in its logarithm over the band index between bands 0, 8 and 15, and Kvco takes the same scale. A code whose points at those three bands, or coarse_code's own, are missing cannot be used, and the oscillator then stops the run with an error. The ring and the counter run at the code that the logic drives.
+The band table holds the ring at one coarse code, coarse_code. At another code C the table is scaled by R(C, band), the ratio of the coarse point of code C to that of coarse_code at the same band. R is interpolated linearly in its logarithm over the band index between those of bands 0, 8 and 15 that have points at both codes, and holds beyond the outer ones, so a ratio given at band 8 alone holds at every band. Kvco takes the same scale. A code with no point at band 8, or whose band 8 lacks coarse_code's own point, cannot be used, and the oscillator then stops the run with an error. The ring and the counter run at the code that the logic drives.
 
 ### Divider, weight register and counter
 
@@ -91,7 +91,7 @@ The model bench writes the file at each corner. It is text with one item a line,
 | `div_frequency HZ` | ring frequency of the div_delay fit (optional, sets the FBB skew) |
 | `fcnt_divide 2` | the counter counts ck/2 |
 | `coarse_code C` | coarse code at which the band lines were measured (optional, 1 by default) |
-| `coarse C B VCTRL FREQ` | frequency of band B at code C and vctrl, at vpre for bands 0, 8 and 15 (optional, one vctrl a band) |
+| `coarse C B VCTRL FREQ` | frequency of band B at code C and vctrl, at vpre, for band 8 and optionally bands 0 and 15 (one vctrl a band) |
 
 tests/cases/tonra_tt.params is the typical set that the logic bench reads. It was written by the model bench at tt, and its first line names that run. Its coarse lines are the design estimates, 0.80, 1.00, 1.18 and 1.34 times the band table at vpre, until the model bench measures them. tests/cases/crossing_synthetic_slow.params stands in for a crossing. It is made by tests/model/synthetic_crossing.sh from the typical set with the ring at 0.66 of its speed at every code and the band table moved to code 3, which the logic chooses there. The model's unit tests read their own copy, tests/cases/model_known.txt, whose numbers their known answers are tied to, so that a new fit does not move them.
 
