@@ -49,7 +49,7 @@ Nbypp vbpv fast_b gfix vdd pmos_slvt l=21n nfin=32 asej=4.48e-14 adej=4.48e-14 p
 * split source into the virtual supply
 Nfix vs gfix vdd vdd pmos_slvt l=168n nfin=360 asej=5.04e-13 adej=5.04e-13 psej=1.954e-05 pdej=1.954e-05 $ 2.8x the bias diode at its density; slvt leaves the diode's feed its vds, long for flicker and matching
 
-* coarse code, parts of the fixed source for 1.0, 1.4 and 1.8 times the current of code 1
+* coarse code, parts of the fixed source: codes 0 to 3 give 0.8, 1.0, 1.4 and 1.8 times the current of code 1
 * the ring's frequency rises as about the 0.6th power of its current, so the steps grow upward
 * the switches sit in the drains, so a code change leaves gfix and its filter undisturbed
 Nfixa fixa gfix vdd vdd pmos_slvt l=168n nfin=88 asej=1.232e-13 adej=1.232e-13 psej=4.852e-06 pdej=4.852e-06
@@ -58,8 +58,20 @@ Nfixc fixc gfix vdd vdd pmos_slvt l=168n nfin=180 asej=2.52e-13 adej=2.52e-13 ps
 Nswa fixa sa_b vs vdd pmos_slvt l=21n nfin=44 asej=6.16e-14 adej=6.16e-14 psej=2.476e-06 pdej=2.476e-06 $ a fin for two of the source, tens of mV at code 3
 Nswb fixb sb_b vs vdd pmos_slvt l=21n nfin=90 asej=1.26e-13 adej=1.26e-13 psej=4.96e-06 pdej=4.96e-06 $ a fin for two of the source, tens of mV at code 3
 Nswc fixc sc_b vs vdd pmos_slvt l=21n nfin=90 asej=1.26e-13 adej=1.26e-13 psej=4.96e-06 pdej=4.96e-06 $ a fin for two of the source, tens of mV at code 3
-Rctl vdd sctl {1.05k*res_scale} $ degeneration sets the gain over corners
-Nctl vs gctl sctl vdd pmos_slvt l=21n nfin=80 asej=1.12e-13 adej=1.12e-13 psej=4.42e-06 pdej=4.42e-06 $ 80 fins slvt: the window sits near threshold
+Rctl vdd sctl {1.3125k*res_scale} $ degeneration sets the gain over corners
+Nctl vs gctl sctl vdd pmos_slvt l=21n nfin=64 asej=8.96e-14 adej=8.96e-14 psej=3.556e-06 pdej=3.556e-06 $ slvt: the window sits near threshold
+
+* the control source has parts in the coarse code's proportions, so that every code keeps the
+* gain's share of the ring current and the bands' overlap
+Rctla vdd sctla {5.25k*res_scale}
+Rctlb vdd sctlb {2.625k*res_scale}
+Rctlc vdd sctlc {2.625k*res_scale}
+Nctla ctla gctl sctla vdd pmos_slvt l=21n nfin=16 asej=2.24e-14 adej=2.24e-14 psej=9.64e-07 pdej=9.64e-07
+Nctlb ctlb gctl sctlb vdd pmos_slvt l=21n nfin=32 asej=4.48e-14 adej=4.48e-14 psej=1.828e-06 pdej=1.828e-06
+Nctlc ctlc gctl sctlc vdd pmos_slvt l=21n nfin=32 asej=4.48e-14 adej=4.48e-14 psej=1.828e-06 pdej=1.828e-06
+Nswctla ctla sa_b vs vdd pmos_slvt l=21n nfin=8 asej=1.12e-14 adej=1.12e-14 psej=5.32e-07 pdej=5.32e-07
+Nswctlb ctlb sb_b vs vdd pmos_slvt l=21n nfin=16 asej=2.24e-14 adej=2.24e-14 psej=9.64e-07 pdej=9.64e-07
+Nswctlc ctlc sc_b vs vdd pmos_slvt l=21n nfin=16 asej=2.24e-14 adej=2.24e-14 psej=9.64e-07 pdej=9.64e-07
 Nvsoff vs enb vss vss nmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-07 pdej=2.08e-07 $ 2 fins: empties cvs when disabled
 Cvs vs vss {10p*cap_scale} $ pole near 250 MHz with the ring's 60 ohm
 
@@ -264,6 +276,12 @@ Cw_fixa fixa vss {0.15f*wire_scale}
 Cw_fixb fixb vss {0.15f*wire_scale}
 Cw_fixc fixc vss {0.15f*wire_scale}
 Cw_sctl sctl vss {0.15f*wire_scale}
+Cw_sctla sctla vss {0.15f*wire_scale}
+Cw_sctlb sctlb vss {0.15f*wire_scale}
+Cw_sctlc sctlc vss {0.15f*wire_scale}
+Cw_ctla ctla vss {0.15f*wire_scale}
+Cw_ctlb ctlb vss {0.15f*wire_scale}
+Cw_ctlc ctlc vss {0.15f*wire_scale}
 Cw_s1p s1p vss {0.15f*wire_scale}
 Cw_s1n s1n vss {0.15f*wire_scale}
 Cw_s2p s2p vss {0.15f*wire_scale}

@@ -19,7 +19,7 @@ The IP is pre-layout on the ASAP7 predictive FinFET kit at 0.7 V ±5 % from -40 
 | block | subcircuit | function |
 |---|---|---|
 | bias | bias | constant-gm bias, detector current DAC (gain[2:0]), preset voltages vpre and vpre ± dV |
-| oscillator | vco | four-stage pseudo-differential ring with split source, 15-segment band bank and gate filter |
+| oscillator | vco | four-stage pseudo-differential ring with split source, coarse current code, 15-segment band bank and gate filter |
 | oscillator buffer | vco_buf | AC-coupled buffer with replica-inverter bias, ck and ckb |
 | divider | div | 8-to-10 multi-modulus divider, TSPC first stage, retimed FBA, FBB one period later, FBC copy |
 | counter | fcnt | 10-bit ripple counter of ck/2 for band search, calibration and lock windows |
@@ -57,6 +57,7 @@ The logic drives the analog top through the nets below, which stay inside the IP
 |---|---|---|---|---|
 | en | 1 | logic | bias, vco, track | bias and oscillator enable |
 | bt14 to bt0 | 15 | logic (bt) | vco | band thermometer, bt[k] = 1 when k >= band |
+| cc1, cc0 | 2 | logic (coarse) | vco | coarse current code of the ring's fixed source |
 | gain2 to gain0 | 3 | logic | bias | detector current code |
 | psel1, psel0 | 2 | logic | bias | preset voltage: 00 vpre, 01 vpre + dV, 10 vpre - dV |
 | pre | 1 | logic | pdpi, lpf | preset vctrl to the psel voltage and park the detector |
@@ -74,21 +75,22 @@ In the fractional mode, which every figure of this datasheet is taken in, NFRAC 
 
 In the integer mode the fraction is written as zero and pi_en is cleared (CONTROL = 0x000001). The modulus then stays at N, the interpolator weights are all zero, and the detector compares FBA alone. Integer words are 8.0 and 9.0 (4.0 and 4.5 GHz). A fractional word with pi_en cleared leaves the divider's quantization error uncancelled in the loop and is not a supported setting. No bench measures the integer mode.
 
-With the band override (CONTROL[2] and the band in CONTROL[6:3]) band search is skipped and bt follows the written band one cycle after the write, in every state. With the gain override (CONTROL[7] and the code in CONTROL[10:8]) gain calibration is skipped and gain follows the written code. Under band override the sequencer counts lock losses, and the fourth loss without a lock held for 8191 cycles sets the lock-loss flag (STATUS[16]) and restarts the attempt. The two overrides serve bring-up and test. Band search keeps the target within the reach of the band that it picks, and an override does not.
+With the band override (CONTROL[2] and the band in CONTROL[6:3]) band search is skipped and bt follows the written band one cycle after the write, in every state. With the gain override (CONTROL[7] and the code in CONTROL[10:8]) gain calibration is skipped and gain follows the written code. Under band override the sequencer counts lock losses, and the fourth loss without a lock held for 8191 cycles sets the lock-loss flag (STATUS[16]) and restarts the attempt. With the coarse override (CONTROL[11] and the code in CONTROL[13:12]) the coarse window is skipped and the ring runs at the written code. The three overrides serve bring-up and test. Band search keeps the target within the reach of the band that it picks, and an override does not.
 
 ## Start-up
 
-After power-up the reference must run. rst_n is then released, NFRAC is written, and CONTROL is written with run set. The sequencer enables the bias and oscillator, checks that the ring counts, searches the band, calibrates the detector current and releases the loop. Each step is bounded in reference cycles, and a step that runs out sets the time-out flag (STATUS[10]) and goes to the fault state or back to band search. STATUS[0] reads 1 once a lock window is clean.
+After power-up the reference must run. rst_n is then released, NFRAC is written, and CONTROL is written with run set. The sequencer enables the bias and oscillator, checks that the ring counts, picks the ring's coarse current code, searches the band, calibrates the detector current and releases the loop. Each step is bounded in reference cycles, and a step that runs out sets the time-out flag (STATUS[10]) and goes to the fault state or back to band search. STATUS[0] reads 1 once a lock window is clean.
 
 | step | reference cycles | time |
 |---|---|---|
 | BIAS | 25 | 50 ns |
 | OSCILLATOR | 20 | 40 ns |
+| COARSE | 37 | 74 ns |
 | BAND, four windows | 310 | 620 ns |
 | BAND, fifth window when needed | 77 | 154 ns |
 | CALIBRATE | 324 | 648 ns |
 | RELEASE | 16 | 32 ns |
-| write of run to release | 697 (774 with the fifth window) | 1.39 us (1.55 us) |
+| write of run to release | 734 (811 with the fifth window) | 1.47 us (1.62 us) |
 | acquisition to within 500 kHz, then lock windows of 64 cycles | | |
 
 These cycle counts come from the logic's toy-counter bench in Icarus (see the logic manual, section Sequencer). The whole cold start, from the release of reset to an output within 500 kHz with band search included, is the row cold_start, at most 1.74 us over the corners and words (model). After a loss of 20 reference cycles the loop presets vctrl, keeps its band, gain and tracking trim, and relocks within 335 ns at the worst corner (row relock, model).
@@ -108,8 +110,8 @@ A write takes effect on the rising refclk edge with reg_write high. Addresses 4 
 | address | name | bits | reset |
 |---|---|---|---|
 | 0 | NFRAC | [23:20] integer part N (8 or 9), [19:0] fraction alpha | 0x8D3333 (8.825) |
-| 1 | CONTROL | [0] run, [1] pi_en, [2] band override enable, [6:3] band override, [7] gain override enable, [10:8] gain override | 0x000002 |
-| 2 | STATUS, read only | see below | 0x000070 |
+| 1 | CONTROL | [0] run, [1] pi_en, [2] band override enable, [6:3] band override, [7] gain override enable, [10:8] gain override, [11] coarse override enable, [13:12] coarse override | 0x000002 |
+| 2 | STATUS, read only | see below | 0x020070 |
 | 3 | COUNT, read only | [9:0] count of the last window of any kind, [19:10] last calibration difference D | 0 |
 
 | STATUS bits | field |
@@ -121,8 +123,9 @@ A write takes effect on the rising refclk edge with reg_write high. Addresses 4 
 | [9] | band error high (target above the reach of band 15) |
 | [10] | step time-out |
 | [11] | gain calibration out of range |
-| [15:12] | sequencer state (0 IDLE, 1 BIAS, 2 OSCILLATOR, 3 BAND, 4 CALIBRATE, 5 RELEASE, 6 ACQUIRE, 7 LOCKED, 8 RELOCK, 9 FAULT) |
+| [15:12] | sequencer state (0 IDLE, 1 BIAS, 2 OSCILLATOR, 3 BAND, 4 CALIBRATE, 5 RELEASE, 6 ACQUIRE, 7 LOCKED, 8 RELOCK, 9 FAULT, 10 COARSE) |
 | [16] | lock-loss flag under band override |
+| [18:17] | coarse code in use |
 
 A write of NFRAC restarts band search when the sequencer is in band search or a later state, including the fault state. Clearing run returns the sequencer to idle from any state. The error flags are sticky. They are cleared when run starts the sequencer from idle and when a write of NFRAC restarts band search.
 
