@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Plots the oscillator's tuning curves, every band at each corner, from the model bench's band scans."""
+"""Plots the oscillator's tuning curves, every band at each corner, and band 8 at vpre at every coarse code,
+from the model bench's band scans."""
 
 import argparse
 import sys
@@ -14,16 +15,53 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from plot_runs import bench_folder, fail, read_numbers, read_record, run_line, save_png  # noqa: E402
 
 BANDS = 16
+CODES = 4
+COARSE_BAND = 8
 RANGE_GHZ = (4.0, 4.8)
+
+
+def read_coarse(path, lines):
+    codes = [words for words in lines if words[0] == "coarse_code"]
+    if not codes:
+        fail(f"{path}: no 'coarse_code' line")
+    if len(codes) > 1 or len(codes[0]) != 2 or codes[0][1] not in [str(code) for code in range(CODES)]:
+        fail(f"{path}: the coarse_code line is not one code 0 to {CODES - 1}")
+    in_use = int(codes[0][1])
+
+    points = {}
+    for words in lines:
+        if words[0] != "coarse":
+            continue
+        try:
+            if len(words) != 5:
+                raise ValueError
+            code, band = int(words[1]), int(words[2])
+            vctrl, frequency = float(words[3]), float(words[4])
+        except ValueError:
+            fail(f"{path}: '{' '.join(words)}' is not 'coarse CODE BAND VCTRL HZ'")
+        if not 0 <= code < CODES or not 0 <= band < BANDS or not frequency > 0:
+            fail(f"{path}: '{' '.join(words)}' has a code, band or frequency out of range")
+        if (code, band) in points:
+            fail(f"{path}: two coarse points for code {code} at band {band}")
+        points[code, band] = (vctrl, frequency * 1e-9)
+
+    missing = [str(code) for code in range(CODES) if (code, COARSE_BAND) not in points]
+    if missing:
+        fail(f"{path}: no coarse point at band {COARSE_BAND} for code {', '.join(missing)}")
+    band_points = [points[code, COARSE_BAND] for code in range(CODES)]
+    if max(p[0] for p in band_points) - min(p[0] for p in band_points) > 1e-3:
+        fail(f"{path}: the coarse points at band {COARSE_BAND} differ in vctrl")
+    return in_use, band_points
 
 
 def read_params(path):
     if not path.is_file():
         fail(f"{path} is missing")
+    lines = [line.split() for line in path.read_text().splitlines()]
+    lines = [words for words in lines if words]
     params = {}
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if words and words[0] in ("corner", "vdd", "temp", "window"):
+    for words in lines:
+        if words[0] in ("corner", "vdd", "temp", "window"):
             params[words[0]] = words[1:]
     for key, count in (("corner", 1), ("vdd", 1), ("temp", 1), ("window", 2)):
         if len(params.get(key, [])) != count:
@@ -36,16 +74,18 @@ def read_params(path):
         fail(f"{path}: the vdd, temp or window line is not numeric")
     if not low < high:
         fail(f"{path}: the window {low} to {high} V is empty")
-    return params["corner"][0], vdd, temp, (low, high)
+    in_use, coarse = read_coarse(path, lines)
+    return {"corner": params["corner"][0], "vdd": vdd, "temp": temp, "window": (low, high),
+            "in_use": in_use, "coarse": coarse}
 
 
 def read_corner(folder):
     record = read_record(folder)
     corner = record["corner"]
     bench = bench_folder(folder, "model", corner)
-    params_corner, vdd, temp, window = read_params(bench / "tonra.params")
-    if params_corner != corner:
-        fail(f"{bench}: the parameters are of corner {params_corner}, the run record says {corner}")
+    params = read_params(bench / "tonra.params")
+    if params["corner"] != corner:
+        fail(f"{bench}: the parameters are of corner {params['corner']}, the run record says {corner}")
 
     # band_table.txt: band vctrl_v frequency_hz vs_v, one line a point
     bands = {}
@@ -60,7 +100,7 @@ def read_corner(folder):
         points.sort()
         if any(a[0] == b[0] for a, b in zip(points, points[1:])):
             fail(f"{bench}/band_table.txt: band {band} has two points at one vctrl")
-    return {"record": record, "corner": corner, "vdd": vdd, "temp": temp, "window": window, "bands": bands}
+    return dict(params, record=record, bands=bands)
 
 
 def draw(corners, image):
@@ -81,8 +121,16 @@ def draw(corners, image):
                       linewidth=1.0, color=colours(0.85 * band / (BANDS - 1)))
             axes.annotate(str(band), points[0], xytext=(-3, 0), textcoords="offset points",
                           ha="right", va="center", fontsize=5.5)
+        for code, (vctrl, frequency) in enumerate(data["coarse"]):
+            in_use = code == data["in_use"]
+            axes.plot(vctrl, frequency, marker="o", markersize=4, linestyle="none", color="black",
+                      markerfacecolor="black" if in_use else "white", zorder=3,
+                      label=f"band {COARSE_BAND} at vpre by coarse code (filled: in use)" if in_use else None)
+            axes.annotate(str(code), (vctrl, frequency), xytext=(4, 0), textcoords="offset points",
+                          va="center", fontsize=6.5, fontweight="bold" if in_use else "normal")
         axes.set_xlim(low - 0.045, high + 0.03)
-        axes.set_title(f"{data['corner']}, {data['vdd']:.3f} V, {data['temp']:g} °C", fontsize=9)
+        axes.set_title(f"{data['corner']}, {data['vdd']:.3f} V, {data['temp']:g} °C, code {data['in_use']}",
+                       fontsize=9)
         axes.set_xlabel("vctrl (V)")
         axes.grid(True, linewidth=0.3)
     panels[0].set_ylabel("oscillator frequency at ck (GHz)")
@@ -105,9 +153,10 @@ def table_text(corners, image, script):
         "loads, not from the model: the model bench's band decks (one a band) run the ring, its buffer, the",
         "divider's and counter's clock gates and the driver into the sampling load on transistors, with vbpv",
         "held at the bias's operating point, and measure ck over 1 ns at five vctrl points across the usable",
-        "window. The range and overlap rows of the datasheet come from the vco bench instead, whose decks",
-        "carry their own clock loads and whose range rows take the worse of the matched bias and the extreme",
-        "mismatch seeds, so the ends of these curves are not those rows.",
+        "window. Band 8 is also run at vpre at each coarse code in the same way. The range and overlap rows",
+        "of the datasheet come from the vco bench instead, whose decks carry their own clock loads and whose",
+        "range rows take the worse of the matched bias and the extreme mismatch seeds, so the ends of these",
+        "curves are not those rows.",
         "",
         "Runs:",
         "",
@@ -125,6 +174,17 @@ def table_text(corners, image, script):
             if [p[0] for p in row] != points:
                 fail(f"corner {data['corner']}: band {band} was scanned at other vctrl points than band 0")
             lines.append(f"| {band} | " + " | ".join(f"{p[1]:.4f}" for p in row) + " |")
+
+        in_use = data["in_use"]
+        reference = data["coarse"][in_use][1]
+        lines += ["", f"Band {COARSE_BAND} at vpre ({data['coarse'][in_use][0]:.4f} V) at {data['corner']}, "
+                  "by coarse code:", ""]
+        lines += ["| code | GHz | ratio to code in use |", "|---|---|---|"]
+        for code, (_, frequency) in enumerate(data["coarse"]):
+            mark = " (in use)" if code == in_use else ""
+            lines.append(f"| {code}{mark} | {frequency:.4f} | {frequency / reference:.3f} |")
+        lines += ["", f"The band table above is at code {in_use}, which the calibration picks at "
+                  f"{data['corner']}, and the other codes move every band by about their ratio at band {COARSE_BAND}."]
     return "\n".join(lines) + "\n"
 
 

@@ -23,6 +23,7 @@ model_run() {
     folder=$work/$1/spec/model/$2
     mkdir -p "$folder"
     sed "s/^corner tt$/corner $2/" "$cases/fit_tt.params" > "$folder/tonra.params"
+    cat "$cases/plot_coarse_tt.txt" >> "$folder/tonra.params"
     cp "$cases/fit_tt_bands.txt" "$folder/band_table.txt"
     sed "s/^corner = tt$/corner = $2/" "$cases/plot_run.txt" > "$work/$1/run.txt"
 }
@@ -31,11 +32,13 @@ tuning() {
     "$python" "$root/scripts/plot_tuning.py" "$@" --image "$work/tuning.png" --text "$work/tuning.txt" 2> "$work/error.txt"
 }
 
-# tuning curves: GHz by band and vctrl, the same with the table's lines in either order
+# tuning curves: GHz by band and vctrl and band 8 by coarse code, the same with the lines in either order
 model_run tt tt
 model_run ss ss
 model_run reversed ff
 sort -r "$cases/fit_tt_bands.txt" > "$work/reversed/spec/model/ff/band_table.txt"
+{ sed 's/^corner tt$/corner ff/' "$cases/fit_tt.params"; sort -r "$cases/plot_coarse_tt.txt"; } \
+    > "$work/reversed/spec/model/ff/tonra.params"
 tuning "$work/tt" "$work/ss" "$work/reversed" || fail "no tuning plot: $(cat "$work/error.txt")"
 [ "$(grep -c '^| 0 | 3.2104 | 3.1317 | 3.0521 | 2.9764 | 2.9088 |$' "$work/tuning.txt")" -eq 3 ] \
     || fail "band 0 is not 3.2104 to 2.9088 GHz at every corner"
@@ -43,6 +46,29 @@ grep -q '^| 15 | ' "$work/tuning.txt" || fail "no band 15"
 grep -q 'schematic with the stated wire' "$work/tuning.txt" || fail "the tuning text does not name the schematic"
 size=$(wc -c < "$work/tuning.png" 2> /dev/null || echo 0)
 [ "$size" -gt 10000 ] && [ "$size" -lt 150000 ] || fail "tuning plot of $size bytes"
+for row in '0 | 3.6442 | 0.880' '1 (in use) | 4.1412 | 1.000' '2 | 5.0522 | 1.220' '3 | 5.8805 | 1.420'; do
+    [ "$(grep -c "^| $row |\$" "$work/tuning.txt")" -eq 3 ] || fail "no band 8 row '$row' at every corner"
+done
+[ "$(grep -c 'table above is at code 1,' "$work/tuning.txt")" -eq 3 ] || fail "the tuning text does not give code 1"
+
+# coarse_case SCRIPT: a tt run whose coarse lines are edited by the sed SCRIPT
+model_run coarse tt
+coarse_case() {
+    { cat "$cases/fit_tt.params"; sed "$1" "$cases/plot_coarse_tt.txt"; } > "$work/coarse/spec/model/tt/tonra.params"
+    tuning "$work/coarse"
+}
+
+# no coarse lines, a garbled or long line, a missing code or coarse_code fail
+coarse_case '/^coarse/d' && fail "parameters without coarse lines gave a plot"
+grep -q coarse_code "$work/error.txt" || fail "parameters without coarse lines: $(cat "$work/error.txt")"
+coarse_case '/^coarse 2 /s/5.052236e+09/5.05x/' && fail "a garbled coarse line gave a plot"
+grep -q "'coarse 2 8 0.35009 5.05x'" "$work/error.txt" || fail "a garbled coarse line: $(cat "$work/error.txt")"
+coarse_case '/^coarse 2 /s/$/ 1/' && fail "a coarse line of six fields gave a plot"
+coarse_case '/^coarse 3 /d' && fail "parameters without code 3 gave a plot"
+grep -q 'band 8 for code 3$' "$work/error.txt" || fail "parameters without code 3: $(cat "$work/error.txt")"
+coarse_case '/^coarse_code /d' && fail "parameters without coarse_code gave a plot"
+grep -q "no 'coarse_code' line" "$work/error.txt" || fail "parameters without coarse_code: $(cat "$work/error.txt")"
+coarse_case '' || fail "the restored coarse lines gave no plot: $(cat "$work/error.txt")"
 
 # a garbled, short or missing table, a wrong corner and a repeated corner fail
 model_run bad tt
@@ -54,8 +80,10 @@ rm "$work/bad/spec/model/tt/band_table.txt"
 tuning "$work/bad" && fail "a missing band table gave a plot"
 tuning "$work/tt" "$work/tt" && fail "a corner given twice gave a plot"
 model_run wrong ss
-sed 's/^corner ss$/corner ff/' "$cases/fit_tt.params" > "$work/wrong/spec/model/ss/tonra.params"
+sed 's/^corner tt$/corner ff/' "$cases/fit_tt.params" > "$work/wrong/spec/model/ss/tonra.params"
+cat "$cases/plot_coarse_tt.txt" >> "$work/wrong/spec/model/ss/tonra.params"
 tuning "$work/wrong" && fail "parameters of another corner gave a plot"
+grep -q 'of corner ff' "$work/error.txt" || fail "parameters of another corner: $(cat "$work/error.txt")"
 rm "$work/tt/run.txt"
 tuning "$work/ss" "$work/tt" && fail "a run without its record gave a plot"
 
