@@ -47,29 +47,30 @@ Nbypn vbpv fast gfix vss nmos_slvt l=21n nfin=32 asej=4.48e-14 adej=4.48e-14 pse
 Nbypp vbpv fast_b gfix vdd pmos_slvt l=21n nfin=32 asej=4.48e-14 adej=4.48e-14 psej=1.828e-06 pdej=1.828e-06 $ 32 fins: carries the first part of the fall from vdd
 
 * split source into the virtual supply
-Nfix vs gfix vdd vdd pmos_slvt l=168n nfin=360 asej=5.04e-13 adej=5.04e-13 psej=1.954e-05 pdej=1.954e-05 $ 2.8x the bias diode at its density; slvt leaves the diode's feed its vds, long for flicker and matching
+Nfix vs gfix vdd vdd pmos_slvt l=168n nfin=404 asej=5.656e-13 adej=5.656e-13 psej=2.192e-05 pdej=2.192e-05 $ 3.2x the bias diode at its density; slvt leaves the diode's feed its vds, long for flicker and matching
 
-* coarse code, parts of the fixed source: codes 0 to 3 give 0.8, 1.0, 1.4 and 1.8 times the current of code 1
-* the ring's frequency rises as about the 0.6th power of its current, so the steps grow upward
+* coarse code, parts of the fixed source: codes 0 to 3 give 0.9, 1.0, 1.4 and 1.8 times the current of code 1
+* the ring's frequency rises as about the 0.6th power of its current, so the steps grow upward.
+* code 0 stays at 0.9, because at 0.8 the ring's swing at band 15 no longer drives the buffer at ss, 125 C
 * the switches sit in the drains, so a code change leaves gfix and its filter undisturbed
-Nfixa fixa gfix vdd vdd pmos_slvt l=168n nfin=88 asej=1.232e-13 adej=1.232e-13 psej=4.852e-06 pdej=4.852e-06
+Nfixa fixa gfix vdd vdd pmos_slvt l=168n nfin=44 asej=6.16e-14 adej=6.16e-14 psej=2.476e-06 pdej=2.476e-06
 Nfixb fixb gfix vdd vdd pmos_slvt l=168n nfin=180 asej=2.52e-13 adej=2.52e-13 psej=9.82e-06 pdej=9.82e-06
 Nfixc fixc gfix vdd vdd pmos_slvt l=168n nfin=180 asej=2.52e-13 adej=2.52e-13 psej=9.82e-06 pdej=9.82e-06
-Nswa fixa sa_b vs vdd pmos_slvt l=21n nfin=44 asej=6.16e-14 adej=6.16e-14 psej=2.476e-06 pdej=2.476e-06 $ a fin for two of the source, tens of mV at code 3
+Nswa fixa sa_b vs vdd pmos_slvt l=21n nfin=22 asej=3.08e-14 adej=3.08e-14 psej=1.288e-06 pdej=1.288e-06 $ a fin for two of the source, tens of mV at code 3
 Nswb fixb sb_b vs vdd pmos_slvt l=21n nfin=90 asej=1.26e-13 adej=1.26e-13 psej=4.96e-06 pdej=4.96e-06 $ a fin for two of the source, tens of mV at code 3
 Nswc fixc sc_b vs vdd pmos_slvt l=21n nfin=90 asej=1.26e-13 adej=1.26e-13 psej=4.96e-06 pdej=4.96e-06 $ a fin for two of the source, tens of mV at code 3
-Rctl vdd sctl {1.3125k*res_scale} $ degeneration sets the gain over corners
-Nctl vs gctl sctl vdd pmos_slvt l=21n nfin=64 asej=8.96e-14 adej=8.96e-14 psej=3.556e-06 pdej=3.556e-06 $ slvt: the window sits near threshold
+Rctl vdd sctl {1.1667k*res_scale} $ degeneration sets the gain over corners
+Nctl vs gctl sctl vdd pmos_slvt l=21n nfin=72 asej=1.008e-13 adej=1.008e-13 psej=3.988e-06 pdej=3.988e-06 $ slvt: the window sits near threshold
 
 * the control source has parts in the coarse code's proportions, so that every code keeps the
 * gain's share of the ring current and the bands' overlap
-Rctla vdd sctla {5.25k*res_scale}
+Rctla vdd sctla {10.5k*res_scale}
 Rctlb vdd sctlb {2.625k*res_scale}
 Rctlc vdd sctlc {2.625k*res_scale}
-Nctla ctla gctl sctla vdd pmos_slvt l=21n nfin=16 asej=2.24e-14 adej=2.24e-14 psej=9.64e-07 pdej=9.64e-07
+Nctla ctla gctl sctla vdd pmos_slvt l=21n nfin=8 asej=1.12e-14 adej=1.12e-14 psej=5.32e-07 pdej=5.32e-07
 Nctlb ctlb gctl sctlb vdd pmos_slvt l=21n nfin=32 asej=4.48e-14 adej=4.48e-14 psej=1.828e-06 pdej=1.828e-06
 Nctlc ctlc gctl sctlc vdd pmos_slvt l=21n nfin=32 asej=4.48e-14 adej=4.48e-14 psej=1.828e-06 pdej=1.828e-06
-Nswctla ctla sa_b vs vdd pmos_slvt l=21n nfin=8 asej=1.12e-14 adej=1.12e-14 psej=5.32e-07 pdej=5.32e-07
+Nswctla ctla sa_b vs vdd pmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-07 pdej=3.16e-07
 Nswctlb ctlb sb_b vs vdd pmos_slvt l=21n nfin=16 asej=2.24e-14 adej=2.24e-14 psej=9.64e-07 pdej=9.64e-07
 Nswctlc ctlc sc_b vs vdd pmos_slvt l=21n nfin=16 asej=2.24e-14 adej=2.24e-14 psej=9.64e-07 pdej=9.64e-07
 Nvsoff vs enb vss vss nmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-07 pdej=2.08e-07 $ 2 fins: empties cvs when disabled

@@ -55,7 +55,7 @@ en, bt, coarse, gain, psel and cnt_en come straight from refclk flops. pre is th
 | COARSE_WINDOW | 32 | coarse window in reference cycles |
 | COARSE_UP2 | 102 | a coarse count below this gives code 3 |
 | COARSE_UP1 | 122 | a coarse count below this, and not below COARSE_UP2, gives code 2 |
-| COARSE_DOWN | 143 | a coarse count above this gives code 0 |
+| COARSE_DOWN | 146 | a coarse count above this gives code 0 |
 
 GAIN_RATIO and CAL_DESIGN are real parameters that set constants at elaboration, so a model can override them (Verilator `-G`).
 
@@ -125,7 +125,7 @@ Since fcnt counts ck/2, a window of W reference cycles counts f x W x 1 ns. The 
 
 ## Coarse current code
 
-The ring's fixed source has a base segment and two switched segments, cc0 and cc1, and the code 2 x cc1 + cc0 sets the ring's speed at every band (about 0.88, 1.00, 1.22 and 1.42 times that of code 1 at tt). The code is chosen once per start from idle, before band search, from one count of the ring at band 8 and code 1 with vctrl preset to vpre and the detector parked. The ring check before it also runs at band 8, so the band does not change at the window's start, except under the band override, whose band is replaced by band 8 for the window alone.
+The ring's fixed source has a base segment and two switched segments, cc0 and cc1, and the code 2 x cc1 + cc0 sets the ring's speed at every band (about 0.95, 1.00, 1.21 and 1.40 times that of code 1). The code is chosen once per start from idle, before band search, from one count of the ring at band 8 and code 1 with vctrl preset to vpre and the detector parked. The ring check before it also runs at band 8, so the band does not change at the window's start, except under the band override, whose band is replaced by band 8 for the window alone.
 
 The window has no settle time and counts N, the integer part of f x 32 ns at band 8 to within one count. The code is then
 
@@ -133,8 +133,8 @@ The window has no settle time and counts N, the integer part of f x 32 ns at ban
 |---|---|---|
 | N < COARSE_UP2 (102) | 3 | below 3.19 GHz |
 | COARSE_UP2 <= N < COARSE_UP1 (122) | 2 | 3.19 to 3.81 GHz |
-| COARSE_UP1 <= N <= COARSE_DOWN (143) | 1 | 3.81 to 4.50 GHz |
-| N > COARSE_DOWN | 0 | above 4.50 GHz |
+| COARSE_UP1 <= N <= COARSE_DOWN (146) | 1 | 3.81 to 4.59 GHz |
+| N > COARSE_DOWN | 0 | above 4.59 GHz |
 
 The thresholds bring band 8 at vpre nearest 4.22 GHz at the chosen code (see the design note on the coarse code). coarse is 1 from reset, is set to 1 when run starts the sequencer from idle, and takes the chosen code at the end of the window, when the sequencer moves to band search. The code is then held through band search, calibration, lock, relock, fault, a write of NFRAC, a failed acquisition and an outage, all of which restart at most band search. It is also held in idle, so STATUS keeps the last code after run is cleared, and the ring is off there.
 

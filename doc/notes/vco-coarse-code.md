@@ -4,13 +4,15 @@ The band bank spans about a factor of two at every corner, but the ring's fixed 
 
 ## Circuit
 
-The fixed source is split into a base of 360 fins and three switched parts of 88, 180 and 180 fins, all on gfix. A decoder in the ring turns on part a from code 1, part b from code 2 and part c at code 3, so codes 0 to 3 give 0.80, 1.00, 1.40 and 1.80 times the current of code 1, which is the 448 fins of the earlier ring. The switches sit in the drains, between each part and vs, so a code change moves no charge onto gfix and its 160 kOhm filter. A code held in the bias would have moved vbpv, and gfix would then settle with the filter's 160 ns time constant.
+The fixed source is split into a base of 404 fins and three switched parts of 44, 180 and 180 fins, all on gfix. A decoder in the ring turns on part a from code 1, part b from code 2 and part c at code 3, so codes 0 to 3 give 0.90, 1.00, 1.40 and 1.80 times the current of code 1, which is the 448 fins of the earlier ring. The switches sit in the drains, between each part and vs, so a code change moves no charge onto gfix and its 160 kOhm filter. A code held in the bias would have moved vbpv, and gfix would then settle with the filter's 160 ns time constant.
 
 The ring's frequency rises as about the 0.6th power of its current, because vs rises with the current. The steps of current therefore grow upward, so that the top code reaches far enough at fast devices with high passives.
 
+The control source is split in the same proportions (72, 8, 32 and 32 fins, each with its own degeneration resistor and drain switch), so that the gain keeps its share of the ring current at every code. In the first cut only the fixed source had a code. At the slow, cold crossing the logic then picked code 2, each band tuned over a smaller share of its frequency, and the least overlap of the bands that cover 4.0 to 4.8 GHz fell from 41.2 % at code 1 to 28.0 %, under the 30 % row (vco bench at commit 334a133). With the split control source the same crossing keeps code 2, and the ss corner at code 2 reads 40.8 % (commit c4aa1ed).
+
 ## Measured steps
 
-Band 8 at 0.35 V, ring and buffer on the bias, schematic, one deck a condition (ad hoc decks on the first cut of the circuit, 2026-12-21):
+Band 8 at 0.35 V, ring and buffer on the bias, schematic, one deck a condition (ad hoc decks on the first cut of the circuit, whose control source had no code, 2026-12-21):
 
 | condition | code 1 (GHz) | code 0 | code 2 | code 3 |
 |---|---|---|---|---|
