@@ -62,17 +62,18 @@ Nswc fixc sc_b vs vdd pmos_slvt l=21n nfin=90 asej=1.26e-13 adej=1.26e-13 psej=4
 Rctl vdd sctl {1.1667k*res_scale} $ degeneration sets the gain over corners
 Nctl vs gctl sctl vdd pmos_slvt l=21n nfin=72 asej=1.008e-13 adej=1.008e-13 psej=3.988e-06 pdej=3.988e-06 $ slvt: the window sits near threshold
 
-* the control source has parts in the coarse code's proportions, so that every code keeps the
-* gain's share of the ring current and the bands' overlap
+* the control source has parts too, so that the bands keep their overlap at codes 2 and 3. they
+* add 0.9, 1.0, 1.25 and 1.5 times the gain of code 1, less than the fixed source's steps, so that
+* the gain stays inside the detector current's calibration range at fast devices
 Rctla vdd sctla {10.5k*res_scale}
-Rctlb vdd sctlb {2.625k*res_scale}
-Rctlc vdd sctlc {2.625k*res_scale}
+Rctlb vdd sctlb {4.2k*res_scale}
+Rctlc vdd sctlc {4.2k*res_scale}
 Nctla ctla gctl sctla vdd pmos_slvt l=21n nfin=8 asej=1.12e-14 adej=1.12e-14 psej=5.32e-07 pdej=5.32e-07
-Nctlb ctlb gctl sctlb vdd pmos_slvt l=21n nfin=32 asej=4.48e-14 adej=4.48e-14 psej=1.828e-06 pdej=1.828e-06
-Nctlc ctlc gctl sctlc vdd pmos_slvt l=21n nfin=32 asej=4.48e-14 adej=4.48e-14 psej=1.828e-06 pdej=1.828e-06
+Nctlb ctlb gctl sctlb vdd pmos_slvt l=21n nfin=20 asej=2.8e-14 adej=2.8e-14 psej=1.18e-06 pdej=1.18e-06
+Nctlc ctlc gctl sctlc vdd pmos_slvt l=21n nfin=20 asej=2.8e-14 adej=2.8e-14 psej=1.18e-06 pdej=1.18e-06
 Nswctla ctla sa_b vs vdd pmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-07 pdej=3.16e-07
-Nswctlb ctlb sb_b vs vdd pmos_slvt l=21n nfin=16 asej=2.24e-14 adej=2.24e-14 psej=9.64e-07 pdej=9.64e-07
-Nswctlc ctlc sc_b vs vdd pmos_slvt l=21n nfin=16 asej=2.24e-14 adej=2.24e-14 psej=9.64e-07 pdej=9.64e-07
+Nswctlb ctlb sb_b vs vdd pmos_slvt l=21n nfin=10 asej=1.4e-14 adej=1.4e-14 psej=6.4e-07 pdej=6.4e-07
+Nswctlc ctlc sc_b vs vdd pmos_slvt l=21n nfin=10 asej=1.4e-14 adej=1.4e-14 psej=6.4e-07 pdej=6.4e-07
 Nvsoff vs enb vss vss nmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-07 pdej=2.08e-07 $ 2 fins: empties cvs when disabled
 Cvs vs vss {10p*cap_scale} $ pole near 250 MHz with the ring's 60 ohm
 

@@ -105,8 +105,8 @@ The plan was reviewed before design work by readers who had only the requirement
    * - R4-1
      - The band plan cannot cover 4.0 to 4.8 GHz where the resistors and the devices spread apart. At ff, 0.735 V and -40 °C with the passives at +20 % band 15 reaches 4.26 GHz at the window's end and 4.00 GHz at vpre, because the ring's fixed current is a vgs over a resistor and falls as about R^-1.5, while a uniform shift of the bank that mends it breaks the fast, hot, low-supply crossing (bottom 3.910 GHz).
      - breaks range at two crossings, lock impossible there
-     - Open. A coarse current code on the ring's fixed source chosen by calibration before the bands, or a ring current that does not follow the resistor, with the span widened for 3 % at each end at twice the wire loads.
-     - Not built. Listed in ``signoff/pending`` (crossing-vco-ff-passives-high, crossing-vco-ss-passives-low, crossing-bias-ff-passives-high).
+     - A two-bit coarse current code on the ring's fixed and control sources (0.9, 1.0, 1.4 and 1.8 times code 1), chosen by the logic from one 32-cycle count of band 8 at vpre before band search, so that band 8 lands near 4.22 GHz at every corner and crossing (see the design note on the coarse code). Override and status in CONTROL[13:11] and STATUS[18:17]; the model scales its band table by the measured coarse points.
+     - vco bench rows range_low, range_high and band_overlap at the four crossings, bias_mismatch at each, lock_over_temperature and lock_over_temperature_seeds at the two passive crossings, in every CI run; logic bench cases on the four crossings' band tables with the target swept over 4.0 to 4.8 GHz; the figures at twice the wire loads in the note on the corner crossings.
    * - R4-2
      - The only whole-transistor run started under uic with the ring's gate-filter bypass closed (the ramp needs about 76 ns, the run lasted about 42 ns), its first error was about 160 ps because the ring was off frequency, and nothing compared it with the model, whose settling-run comparison uses the model's own oscillator table and divider.
      - model checked against transistors only where both use the same oscillator

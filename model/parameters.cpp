@@ -12,7 +12,7 @@ namespace tonra::model {
 
 namespace {
 
-constexpr int least_band_points = 5;
+constexpr int least_band_points = 3;
 
 // keys that appear once, with their count of values
 const std::map<std::string, std::size_t> single_keys = {
@@ -188,7 +188,7 @@ Parameters read_parameters(const std::string& path)
         }
         if (static_cast<int>(table.size()) < least_band_points)
             reader.fail("band " + std::to_string(band) + " has " + std::to_string(table.size()) +
-                        " points, at least 5 are needed");
+                        " points, at least 3 are needed");
         std::sort(table.begin(), table.end(),
                   [](const BandPoint& a, const BandPoint& b) { return a.vctrl < b.vctrl; });
         for (std::size_t i = 1; i < table.size(); ++i)

@@ -35,7 +35,7 @@ int main()
     CHECK_THROWS(read_parameters(variant("corner", "", "corner", "corner nokit")), InputError);
 
     // too few band points, and a band short of the window
-    CHECK_THROWS(read_parameters(variant("few_points", "band 4 0.35")), InputError);
+    CHECK_THROWS(read_parameters(variant("few_points", "band 4 0.")), InputError);
     CHECK_THROWS(read_parameters(variant("narrow", "", "band 7 0.47950", "band 7 0.40000 4.0e9")), InputError);
 
     // coarse points: none by default, the table at code 1

@@ -30,15 +30,23 @@ The other codes are given as ratios to code 1.
 
 The range rows need the bottom of band 0 below 3.883 GHz and the top of band 15 above 4.944 GHz, 3 % inside 4.0 and 4.8 GHz. In the vco bench's band tables before the change, band 0's bottom sat at 0.66 to 0.76 of band 8's frequency at vpre and band 15's top at 1.26 to 1.49 of it, the narrowest spread being that of the fast, hot, low-supply crossing. Band 8 at vpre must therefore run between 3.883 / 0.763 = 5.09 GHz and 4.944 / 1.255 = 3.94 GHz at the chosen code.
 
-The logic counts the ring at code 1 and band 8 with vctrl preset, in one 32-cycle window (the count is 32 times the frequency in GHz, 0.7 % resolution), and picks the code that brings band 8 nearest 4.22 GHz. The boundaries lie at the geometric means of neighbouring codes' frequencies, with the tt ratios:
+The logic counts the ring at code 1 and band 8 with vctrl preset, in one 32-cycle window (the count is 32 times the frequency in GHz, 0.7 % resolution), and picks a code that brings band 8 near 4.22 GHz. The boundaries between codes 1, 2 and 3 lie at the geometric means of neighbouring codes' frequencies. Code 0 moves the ring by only about 5 %, and only the fast, hot, low-supply crossing needs it, so its boundary sits higher, 10 % above tt, where both code 0 and code 1 keep the window.
 
 | count N at code 1 | band 8 at code 1 | code |
 |---|---|---|
-| below 102 | below 3.173 GHz | 3 |
-| 102 to 121 | 3.173 to 3.821 GHz | 2 |
-| 122 to 143 | 3.821 to 4.473 GHz | 1 |
-| above 143 | above 4.473 GHz | 0 |
+| below 102 | below 3.19 GHz | 3 |
+| 102 to 121 | 3.19 to 3.81 GHz | 2 |
+| 122 to 146 | 3.81 to 4.59 GHz | 1 |
+| above 146 | above 4.59 GHz | 0 |
 
-The centre 4.22 GHz puts tt in the middle of code 1's bin (4.134 GHz), so the typical part keeps the ring of the earlier design. ss then takes code 2 (4.18 GHz at the chosen code), ff code 0 (4.25 GHz), the two slow crossings code 2 and the fast crossing with high passives code 3 (4.24 GHz). The fast, hot, low-supply crossing and the slow one with low passives take code 0, at 4.63 and 4.27 GHz. Every condition lands between 4.14 and 4.63 GHz, at least 9 % inside the 3.94 to 5.09 GHz window.
+tt (4.14 GHz at code 1) sits 8 % inside code 1's bin at either end, so the typical part keeps the ring of the earlier design. ss and the slow, cold crossing take code 2, the fast crossing with high passives code 3, and ff, the fast, hot, low-supply crossing and the slow crossing with low passives code 0.
 
-The window costs 32 cycles and the counter's read, about 70 ns of cold start. The code is chosen again only at a cold start, so relock, a new word and a restarted band search keep it.
+The window costs 32 cycles and the counter's read, about 74 ns of cold start. The code is chosen again only at a cold start, so relock, a new word and a restarted band search keep it.
+
+## Attempts
+
+| commit | code 0 | control source | result |
+|---|---|---|---|
+| 334a133 | 0.8 | one part, no code | slow and cold at code 2: overlap 28.0 %, under 30 % |
+| c4aa1ed | 0.8 | split with the code | slow and cold overlap 47.5 %; slow with low passives at code 0: band 15 at the window's high end gave no full-swing ck (the buffer's output stayed above 0.49 V), so the vco bench stopped |
+| 3a674bc | 0.9 | split with the code | see the note on the corner crossings |
