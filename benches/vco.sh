@@ -403,6 +403,10 @@ track_head() {
 .include $2
 .include $3
 
+* 1 pS from every node to ground: without it the ota's operating point with the trim forced
+* 10 mV off vpre does not converge at ff, -40 C with the passives at +20 %. It adds under a pA.
+.options rshunt=1e12
+
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Xbias vdd vss vdd vss vdd vdd vss vss vbn vbp vbpv vpre bias

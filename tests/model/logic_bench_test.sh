@@ -12,8 +12,8 @@ fail() {
     failures=$((failures + 1))
 }
 
-# the typical set and the synthetic slow crossing, which calibrates to coarse code 3
-"$bench" "$cases/tonra_tt.params" "$cases/crossing_synthetic_slow.params" > "$work/bench.out" 2> "$work/bench.log"
+# the frozen typical set and the synthetic slow crossing, which calibrates to coarse code 3
+"$bench" "$cases/logic_known.params" "$cases/crossing_synthetic_slow.params" > "$work/bench.out" 2> "$work/bench.log"
 [ $? -eq 0 ] || fail "the bench did not run on the typical set and the slow crossing"
 grep -q '^failures = 0$' "$work/bench.out" || fail "misses on the typical set or the slow crossing: $(grep -c 'miss:' "$work/bench.log")"
 grep -q '^cases = 25$' "$work/bench.out" || fail "not 25 cases: $(grep '^cases' "$work/bench.out")"
@@ -25,16 +25,16 @@ grep -E -q '^coarse override at code 2 .* pass' "$work/bench.log" || fail "no pa
 
 # a crossing whose vco bench chose code 2 is missed at every word
 sed 's/^coarse_code 3$/coarse_code 2/' "$cases/crossing_synthetic_slow.params" > "$work/tonra_wrong_code.params"
-"$bench" "$cases/tonra_tt.params" "$work/tonra_wrong_code.params" > "$work/wrong.out" 2> "$work/wrong.log"
+"$bench" "$cases/logic_known.params" "$work/tonra_wrong_code.params" > "$work/wrong.out" 2> "$work/wrong.log"
 [ $? -eq 0 ] || fail "the bench did not run with the wrong code"
 misses=$(grep -c 'miss: NFRAC .*: coarse code 3, the vco bench chose 2' "$work/wrong.log")
 [ "$misses" -eq 9 ] || fail "$misses words missed for the wrong coarse code, expected 9"
 grep -q '^failures = 0$' "$work/wrong.out" && fail "no failures with the wrong coarse code"
 
 # crossing files that cannot be read
-"$bench" "$cases/tonra_tt.params" "$cases/no_such_crossing.params" > /dev/null 2>&1
+"$bench" "$cases/logic_known.params" "$cases/no_such_crossing.params" > /dev/null 2>&1
 [ $? -eq 2 ] || fail "a missing crossing file did not exit 2"
-"$bench" "$cases/tonra_tt.params" "$cases/model_garbled.txt" > /dev/null 2>&1
+"$bench" "$cases/logic_known.params" "$cases/model_garbled.txt" > /dev/null 2>&1
 [ $? -eq 2 ] || fail "a garbled crossing file did not exit 2"
 
 [ "$failures" -eq 0 ] || exit 1

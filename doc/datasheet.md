@@ -57,7 +57,7 @@ The logic drives the analog top through the nets below, which stay inside the IP
 |---|---|---|---|---|
 | en | 1 | logic | bias, vco, track | bias and oscillator enable |
 | bt14 to bt0 | 15 | logic (bt) | vco | band thermometer, bt[k] = 1 when k >= band |
-| cc1, cc0 | 2 | logic (coarse) | vco | coarse current code of the ring's fixed source |
+| cc1, cc0 | 2 | logic (coarse) | vco | coarse current code of the ring's fixed and control sources |
 | gain2 to gain0 | 3 | logic | bias | detector current code |
 | psel1, psel0 | 2 | logic | bias | preset voltage: 00 vpre, 01 vpre + dV, 10 vpre - dV |
 | pre | 1 | logic | pdpi, lpf | preset vctrl to the psel voltage and park the detector |
@@ -142,6 +142,7 @@ A write of NFRAC restarts band search when the sequencer is in band search or a 
 | pole of the oscillator's control path | 245 MHz | same run |
 | closed-loop bandwidth | 21.1 to 28.9 MHz over corners, words, bands and window ends | rows bandwidth_low and bandwidth_high (model) |
 | phase margin | at least 60.5° | row phase_margin (model) |
+| coarse current code | 0.9, 1.0, 1.4 and 1.8 times the ring's source current of code 1, chosen at cold start from one 32-cycle count of band 8 at vpre (tt takes code 1, ss code 2, ff code 0) | design note on the coarse code, vco bench |
 | lock window | 64 reference cycles, a count within 2 of 32 x NFRAC and a steady phase sample | logic manual, section Lock detection |
 | tracking path | unity-gain frequency at most 121.6 kHz | row track_unity (schematic) |
 

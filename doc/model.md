@@ -93,7 +93,7 @@ The model bench writes the file at each corner. It is text with one item a line,
 | `coarse_code C` | coarse code at which the band lines were measured (optional, 1 by default) |
 | `coarse C B VCTRL FREQ` | frequency of band B at code C and vctrl, at vpre, for band 8 and optionally bands 0 and 15 (one vctrl a band) |
 
-tests/cases/tonra_tt.params is the typical set that the logic bench reads. It was written by the model bench at tt, and its first line names that run. Its coarse lines are the design estimates, 0.80, 1.00, 1.18 and 1.34 times the band table at vpre, until the model bench measures them. tests/cases/crossing_synthetic_slow.params stands in for a crossing. It is made by tests/model/synthetic_crossing.sh from the typical set with the ring at 0.66 of its speed at every code and the band table moved to code 3, which the logic chooses there. The model's unit tests read their own copy, tests/cases/model_known.txt, whose numbers their known answers are tied to, so that a new fit does not move them.
+tests/cases/tonra_tt.params is the typical set that the logic bench reads. It was written by the model bench at tt, and its first line names that run. Its coarse lines are band 8 at vpre at every code, measured by the same run. The logic bench's own test reads a frozen copy of an earlier typical set, tests/cases/logic_known.params, so that a new fit does not move its known answers. tests/cases/crossing_synthetic_slow.params stands in for a crossing in that test. It is made by tests/model/synthetic_crossing.sh from the frozen set with the ring at 0.66 of its speed at every code and the band table moved to code 3, which the logic chooses there. The model's unit tests read their own copy, tests/cases/model_known.txt, whose numbers their known answers are tied to, so that a new fit does not move them.
 
 ## Command
 

@@ -18,6 +18,37 @@ The corners of the specification put process, supply and temperature at their en
 
 The runs were made on clean exports of the named commits while other blocks were still changing, so a run names the commit whose files it used. The command of a run is `signoff sim signoff/tonra.toml BENCH --corner C --at ... -j 1 --out FOLDER`, and `make -j 2 crossings BLOCK=BENCH` runs the four of a bench into build/crossings. CPU time is user plus system time of the whole command, ngspice included, on one core. The pdpi runs at commit a649f9a were made on 2026-12-21, two at a time on a machine shared with other simulation jobs, and every other run on 2026-12-20.
 
+## Oscillator with the coarse code
+
+The ring now has a coarse current code, chosen by the logic before band search (see the design note on the coarse code). The vco bench calibrates it as the logic does, from the ring at code 1, band 8 and vpre, and measures every band at the chosen code. Its range, overlap and bias mismatch rows run at all four crossings in CI, and its drift rows at the two passive crossings. The runs below were made outside CI with `make crossing-NAME BLOCK=vco` and `signoff sim`, each on a clean export of the named commit, on 2026-12-21. At a crossing `signoff sim` also runs the points where the rows' own crossings combine with the one given, and those were stopped once the crossing itself had ended, unless listed.
+
+| crossing | commit | code | band 8 at code 1 (GHz) | range (GHz) | overlap (%) | bias mismatch (%) | drift margin (mV), with seeds |
+|---|---|---|---|---|---|---|---|
+| slow and cold | f97530f | 2 | 3.338 | 2.901 to 6.091 | 41.47 | 3.840 | not run at a crossing of temperature |
+| fast and hot at low supply | 3a674bc | 0 | 5.136 | 3.689 to 6.102 | 60.57 | 3.100 | not run at a crossing of temperature |
+| slow, low passives | 3a674bc | 0 | 4.727 | 3.337 to 5.771 | 56.67 | 2.219 | 109.86, 78.61 |
+| fast, high passives | f97530f | 3 | 2.881 | 3.023 to 6.107 | 61.07 | 4.967 | not run (stopped after the range), see the release run |
+| ss corner (for comparison) | f97530f | 2 | 3.513 | 2.978 to 5.977 | 35.53 | 2.821 | not run (stopped after the range), see the release run |
+
+Codes 0 and 1 use neither of the parts that commit f97530f changed, so the runs of commit 3a674bc at code 0 stand for the final ring. The range is the worse of the matched bias and the extreme seeds', as in the rows. At every crossing both ends keep more than 3 % of margin at the stated wire loads (the nearest is the bottom of the fast, hot crossing, 7.8 % under 4.0 GHz). Their figures at twice the wire loads are under Wire loads below.
+
+Earlier cuts of the coarse code failed at the crossings, and their runs are in the design note's attempts. With only the fixed source coded, the slow, cold crossing at code 2 had 28.0 % overlap (commit 334a133). With code 0 at 0.8 of code 1, band 15 at the slow crossing with low passives gave no full-swing ck at the window's high end (commit c4aa1ed).
+
+### Wire loads
+
+The vco bench was run at each crossing with twice the stated wire loads (`signoff sim signoff/tonra.toml vco ... --at wire_scale=2`, commit f97530f, outside CI):
+
+| crossing | code | range (GHz) | overlap (%) | margin under 4.0 and over 4.8 GHz |
+|---|---|---|---|---|
+| slow and cold | 2 | 2.894 to 5.994 | 42.93 | 27.7 %, 24.9 % |
+| fast and hot at low supply | 0 | 3.678 to 6.020 | 61.74 | 8.1 %, 25.4 % |
+| slow, low passives | 0 | no figure | | the bench stopped |
+| fast, high passives | 3 | 3.016 to 6.021 | 62.03 | 24.6 %, 25.4 % |
+
+At the slow crossing with low passives and code 0, band 14 at the high end of the window (about 5.1 GHz) gave no full-swing ck, and the bench stopped there. Band 13 at the same vctrl ran. The buffer's output stayed near the upper rail, as with code 0 at 0.8 of code 1 at the stated loads (see the design note's attempts). No band whose frequency at vpre is near 4.0 to 4.8 GHz runs that fast, but the bench measures every band, and the case stays listed. At fast devices with high passives the range was measured, and the tracking cell's first operating point then failed to converge, which the bench's 1 pS shunt on the tracking decks now prevents (commit after f97530f); its drift figures at twice the wire loads were not made.
+
+The logic bench's four crossing sets (tests/cases/tonra_slow_cold.params and the like) are written by scripts/crossing_params.sh from these runs' band tables and coarse points, with the typical set's other parameters.
+
 ## Runs
 
 Every run is listed, the failed ones too. A run given --at judges the vco bench's own crossing rows at its own point as well, so each vco run below counts the range and overlap figures three times.
@@ -323,11 +354,11 @@ The ring source current falls faster than the bias resistor rises, and it is low
 | ff | 0.735 | -40 | 1.0 | 0.884 | 12.44 |
 | ff | 0.735 | -40 | 1.2 | 0.672 | 10.26 |
 
-cap_scale leaves these currents unchanged. At ff a resistor 20 % above nominal takes 24 % off the ring source, and the ring then runs on less current than at the ss corner, with the band bank capacitors 20 % larger. The case stays listed, because the oscillator and the bias are not mended here. A fix must make the ring source less dependent on the bias resistor and on the threshold, or move the band bank so that 4.0 to 4.8 GHz stays covered at this crossing.
+cap_scale leaves these currents unchanged. At ff a resistor 20 % above nominal takes 24 % off the ring source, and the ring then runs on less current than at the ss corner, with the band bank capacitors 20 % larger. The coarse code mends this case. The logic picks code 3 at this crossing, and the bands cover 3.023 to 6.107 GHz (see Oscillator with the coarse code).
 
 ### Drift of a locked loop with low passives at ss
 
-At ss with resistors and capacitors at -20 %, the vco bench meets range, overlap and bias mismatch but misses its lock-over-temperature row (at least 0 mV). At commit 0d9d02c the least distance of vctrl to the usable window was -77.13 mV, and at commit de1118d, after the bias was re-centred, it was -30.85 mV. In the second run a loop locked at 125 °C near 4.66 GHz in band 8 needs vctrl to move 100.24 mV at -40 °C with no band change, for a 3.06 % frequency drift, and leaves the window. The row holds the temperature compensation of the oscillator (review of the first loop, finding R3-1), and the oscillator and the bias are not mended here, so the case stays listed. The vco bench was not run at the plain ss corner in this work, so whether the low passives make the drift worse is not known from these runs.
+At ss with resistors and capacitors at -20 %, the vco bench meets range, overlap and bias mismatch but misses its lock-over-temperature row (at least 0 mV). At commit 0d9d02c the least distance of vctrl to the usable window was -77.13 mV, and at commit de1118d, after the bias was re-centred, it was -30.85 mV. In the second run a loop locked at 125 °C near 4.66 GHz in band 8 needs vctrl to move 100.24 mV at -40 °C with no band change, for a 3.06 % frequency drift, and leaves the window. The row holds the temperature compensation of the oscillator (review of the first loop, finding R3-1), and the oscillator and the bias are not mended here, so the case stays listed. The vco bench was not run at the plain ss corner in this work, so whether the low passives make the drift worse is not known from these runs. With the coarse code the logic picks code 0 at this crossing, and the margin is 109.86 mV (78.61 mV less the tracking cell's worst offset), in band 4 near 4.0 GHz with a 2.0 % drift (commit 3a674bc). Why code 0 drifts less was not run down.
 
 ### Interpolator INL rms at 0.665 V and 125 °C
 
