@@ -15,6 +15,10 @@ Ndeccp1 sc_b cc1 vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.
 Ndeccp2 sc_b cc0 vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-07 pdej=1.54e-07
 Ndeccn1 sc_b cc1 dec_y vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-07 pdej=1.54e-07
 Ndeccn2 dec_y cc0 vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-07 pdej=1.54e-07
+* the stacks' inner nodes float at codes 0 and 3, which left ff at -40 C with no operating point;
+* 10 Mohm holds each of them, tens of nA at most
+Rdecx dec_x vdd {10meg*res_scale}
+Rdecy dec_y vss {10meg*res_scale}
 
 * source gates, held at vdd while disabled
 Nfgn vbpv en gpass vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-07 pdej=1.54e-07 $ 1 fin: passes a dc gate voltage

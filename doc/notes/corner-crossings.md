@@ -24,11 +24,11 @@ The ring now has a coarse current code, chosen by the logic before band search (
 
 | crossing | commit | code | band 8 at code 1 (GHz) | range (GHz) | overlap (%) | bias mismatch (%) | drift margin (mV), with seeds |
 |---|---|---|---|---|---|---|---|
-| slow and cold | f97530f | 2 | 3.338 | 2.901 to 6.091 | 41.47 | 3.840 | not run at a crossing of temperature |
+| slow and cold | f97530f | 2 | 3.345 | 2.901 to 6.091 | 41.47 | 3.840 | not run at a crossing of temperature |
 | fast and hot at low supply | 3a674bc | 0 | 5.136 | 3.689 to 6.102 | 60.57 | 3.100 | not run at a crossing of temperature |
 | slow, low passives | 3a674bc | 0 | 4.727 | 3.337 to 5.771 | 56.67 | 2.219 | 109.86, 78.61 |
-| fast, high passives | f97530f | 3 | 2.881 | 3.023 to 6.107 | 61.07 | 4.967 | not run (stopped after the range), see the release run |
-| ss corner (for comparison) | f97530f | 2 | 3.513 | 2.978 to 5.977 | 35.53 | 2.821 | not run (stopped after the range), see the release run |
+| fast, high passives | f97530f | 3 | 2.881 | 3.023 to 6.107 | 61.07 | 4.967 | 94.55, 60.82 (release run of commit 5d5aafa) |
+| ss corner (for comparison) | f97530f | 2 | 3.513 | 2.978 to 5.977 | 35.53 | 2.821 | 110.63, 78.16 |
 
 Codes 0 and 1 use neither of the parts that commit f97530f changed, so the runs of commit 3a674bc at code 0 stand for the final ring. The range is the worse of the matched bias and the extreme seeds', as in the rows. At every crossing both ends keep more than 3 % of margin at the stated wire loads (the nearest is the bottom of the fast, hot crossing, 7.8 % under 4.0 GHz). Their figures at twice the wire loads are under Wire loads below.
 
@@ -45,9 +45,35 @@ The vco bench was run at each crossing with twice the stated wire loads (`signof
 | slow, low passives | 0 | no figure | | the bench stopped |
 | fast, high passives | 3 | 3.016 to 6.021 | 62.03 | 24.6 %, 25.4 % |
 
-At the slow crossing with low passives and code 0, band 14 at the high end of the window (about 5.1 GHz) gave no full-swing ck, and the bench stopped there. Band 13 at the same vctrl ran. The buffer's output stayed near the upper rail, as with code 0 at 0.8 of code 1 at the stated loads (see the design note's attempts). No band whose frequency at vpre is near 4.0 to 4.8 GHz runs that fast, but the bench measures every band, and the case stays listed. At fast devices with high passives the range was measured, and the tracking cell's first operating point then failed to converge, which the bench's 1 pS shunt on the tracking decks now prevents (commit after f97530f); its drift figures at twice the wire loads were not made.
+At the slow crossing with low passives and code 0, band 14 at the high end of the window (about 5.1 GHz) gave no full-swing ck, and the bench stopped there. Band 13 at the same vctrl ran. The buffer's output stayed near the upper rail, as with code 0 at 0.8 of code 1 at the stated loads (see the design note's attempts). No band whose frequency at vpre is near 4.0 to 4.8 GHz runs that fast, but the bench measures every band, and the case stays listed. At fast devices with high passives the range was measured, and the tracking cell's first operating point then failed to converge, which the bench's 1 pS shunt on the tracking decks prevents from commit 5d5aafa on; its drift figures at twice the wire loads were not made.
 
 The logic bench's four crossing sets (tests/cases/tonra_slow_cold.params and the like) are written by scripts/crossing_params.sh from these runs' band tables and coarse points, with the typical set's other parameters.
+
+## Block benches on the final ring
+
+The driver and divider benches were run again at the four crossings on commit f97530f, whose oscillator is the final one, with `make -j 4 crossings BLOCK=driver` and then `BLOCK=div`, outside CI on 2026-12-21. The driver bench calibrates the coarse code itself and chose the same codes as the vco bench (2, 0, 0 and 3 at slow and cold, fast and hot, slow with low passives and fast with high passives). Every row was met. CPU is the bench's own cpu_s, ngspice included.
+
+| bench | crossing | figures | CPU (s) |
+|---|---|---|---|
+| driver | slow and cold | transition 15.29 ps, duty 51.52 % | 184.1 |
+| driver | fast and hot at low supply | transition 9.53 ps, duty 50.84 % | 178.7 |
+| driver | slow, low passives | transition 15.11 ps, duty 51.71 % | 164.5 |
+| driver | fast, high passives | transition 8.41 ps, duty 50.40 % | 191.3 |
+| div | slow and cold | moduli 8.0002, 8.9999, 10.0002; skew -0.637 and -0.492 ps; no counter, register or dynamic error | 390.3 |
+| div | fast and hot at low supply | moduli 8.0002, 8.9998, 10.0002; skew -0.615 and -0.459 ps; no error | 333.3 |
+| div | slow, low passives | moduli 8.0002, 8.9998, 10.0002; skew -0.759 and -0.515 ps; no error | 335.9 |
+| div | fast, high passives | moduli 8.0001, 8.9999, 10.0001; skew -0.459 and -0.443 ps; no error | 392.7 |
+
+The pdpi bench was run at the four crossings on the same commit with `make -j 4 crossings BLOCK=pdpi`. Its blocks did not change after commit a649f9a, and it printed the figures of those runs again, so the three misses listed under Failures stand (pdpi_inl 0.9711 LSB with high passives at ff; pdpi_inl_rms 0.1555, 0.2028 and 0.2523 LSB at the fast, hot crossing and at both passive crossings). No fix was tried in this work.
+
+| crossing | pdpi_inl (LSB) | pdpi_inl_rms (LSB) | parked (uA) | preset hold (mV) | CPU (s) |
+|---|---|---|---|---|---|
+| slow and cold | 0.2884 | 0.1369 | 0.233 | 1.81 | 878.7 |
+| fast and hot at low supply | 0.2524 | 0.1555 (missed) | 0.293 | 2.45 | 862.5 |
+| slow, low passives | 0.3004 | 0.2028 (missed) | 0.338 | 1.77 | 843.2 |
+| fast, high passives | 0.9711 (missed) | 0.2523 (missed) | 0.174 | 2.08 | 858.6 |
+
+The spur, model and loop benches were not run at the crossings. The vco bench's CI rows and the logic bench's crossing cases hold the oscillator and the logic there, and the loop's own rows stand at tt, ss and ff alone.
 
 ## Runs
 

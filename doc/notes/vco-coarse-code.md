@@ -8,11 +8,11 @@ The fixed source is split into a base of 404 fins and three switched parts of 44
 
 The ring's frequency rises as about the 0.6th power of its current, because vs rises with the current. The steps of current therefore grow upward, so that the top code reaches far enough at fast devices with high passives.
 
-The control source is split in the same proportions (72, 8, 32 and 32 fins, each with its own degeneration resistor and drain switch), so that the gain keeps its share of the ring current at every code. In the first cut only the fixed source had a code. At the slow, cold crossing the logic then picked code 2, each band tuned over a smaller share of its frequency, and the least overlap of the bands that cover 4.0 to 4.8 GHz fell from 41.2 % at code 1 to 28.0 %, under the 30 % row (vco bench at commit 334a133). With the split control source the same crossing keeps code 2, and the ss corner at code 2 reads 40.8 % (commit c4aa1ed).
+The control source is split as well (72, 8, 20 and 20 fins, each with its own degeneration resistor and drain switch), so that the bands keep their overlap at the higher codes. Its parts add 1.0, 1.25 and 1.5 times the gain of code 1 at codes 1 to 3, less than the fixed source's steps, because a gain scaled with the whole current put the detector current's calibration out of range at fast devices with high passives. In the first cut only the fixed source had a code, and at the slow, cold crossing the logic picked code 2, each band tuned over a smaller share of its frequency, and the least overlap of the bands that cover 4.0 to 4.8 GHz fell from 41.2 % at code 1 to 28.0 %, under the 30 % row (vco bench at commit 334a133). With the control source split in the fixed source's own proportions (72, 8, 32 and 32 fins) the logic bench's cold starts at fast devices with high passives, code 3, raised the gain calibration's range flag at every word (gain -2.24 to -2.78 GHz/V at vpre, commit 3a674bc). With the final split the overlap there is 41.5 % and those cold starts pass.
 
 ## Measured steps
 
-Band 8 at 0.35 V, ring and buffer on the bias, schematic, one deck a condition (ad hoc decks on the first cut of the circuit, whose control source had no code, 2026-12-21):
+Band 8 at 0.35 V, ring and buffer on the bias, schematic, one deck a condition (ad hoc decks on the first cut of the circuit, with code 0 at 0.8 of code 1 and no code on the control source, 2026-12-21). The thresholds below were set from these:
 
 | condition | code 1 (GHz) | code 0 | code 2 | code 3 |
 |---|---|---|---|---|
@@ -43,10 +43,26 @@ tt (4.14 GHz at code 1) sits 8 % inside code 1's bin at either end, so the typic
 
 The window costs 32 cycles and the counter's read, about 74 ns of cold start. The code is chosen again only at a cold start, so relock, a new word and a restarted band search keep it.
 
+## The final ring
+
+Band 8 at vpre by code, in GHz, with the code that the logic picks (schematic, the runs named, 2026-12-21). The model bench's deck carries the driver and its sampling load, the vco bench's the clock gates alone.
+
+| condition | run | code 0 | code 1 | code 2 | code 3 | picked |
+|---|---|---|---|---|---|---|
+| tt | model bench at tt, commit f97530f | 3.850 | 4.122 | 5.103 | 5.968 | 1 |
+| ss | vco bench at ss, commit f97530f | 3.324 | 3.521 | 4.235 | 4.930 | 2 |
+| ss, 0.665 V, -40 °C | vco bench, commit f97530f | 3.110 | 3.345 | 4.225 | 5.036 | 2 |
+| ff, 0.735 V, -40 °C, passives +20 % | vco bench, commit f97530f | 2.672 | 2.882 | 3.651 | 4.361 | 3 |
+| ff, 0.665 V, 125 °C, passives -20 % | vco bench, commit 3a674bc | 4.849 | 5.136 | | | 0 |
+| ss, 0.665 V, 125 °C, passives -20 % | vco bench, commit 3a674bc | 4.477 | 4.727 | | | 0 |
+
+Codes 0 and 1 of commit 3a674bc are those of the final ring, whose later change touched only parts b and c. At the picked code band 8 runs at 4.12 to 4.85 GHz, inside the 3.94 to 5.09 GHz window everywhere, the nearest edge being the fast, hot crossing's 5 % under the top.
+
 ## Attempts
 
 | commit | code 0 | control source | result |
 |---|---|---|---|
 | 334a133 | 0.8 | one part, no code | slow and cold at code 2: overlap 28.0 %, under 30 % |
 | c4aa1ed | 0.8 | split with the code | slow and cold overlap 47.5 %; slow with low passives at code 0: band 15 at the window's high end gave no full-swing ck (the buffer's output stayed above 0.49 V), so the vco bench stopped |
-| 3a674bc | 0.9 | split with the code | see the note on the corner crossings |
+| 3a674bc | 0.9 | split with the code | slow with low passives at code 0: range met, drift margin 109.86 mV; fast with high passives at code 3: the logic bench's cold starts raise the gain calibration's range flag |
+| f97530f | 0.9 | parts b and c at 20 fins | every crossing met at the stated wire loads; at twice them the slow crossing with low passives stops at band 14 (see the note on the corner crossings) |
