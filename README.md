@@ -14,39 +14,43 @@ TONRA is a fractional-N ring PLL that clocks a 4.0 to 4.8 GS/s time-interleaved 
 
 ## Results
 
-Figures are from the CI run of `bash .ci/run` on a clean clone on 2026-12-21 (commit bf8f478), which ran `signoff run signoff/tonra.toml` whole on schematics with the stated wire loads and junction areas, and ended SIGNOFF PASS, with all 53 spec items, the goal and the three faults planted in CI passing. The project's own rows in `signoff/pending` (corner crossings outside CI, the run time of CI and others) stay open. No analog block is drawn, so no analog figure comes from an extracted layout. The flow rows come from the logic placed and routed by the kit's stock OpenROAD flow, with the flow's own extraction. The figures of the rows met in the CI run of commit 635941b did not move. Model figures come from the event-driven model with its parameters fitted at the corner in the same bench run. The jitter is an estimate from simulated sensitivities and device noise (see the note on the jitter estimate). The loop rows come from the two runs that serve for the whole transistor loop (see the note on the two runs): the settling run, with the bias, detector, buffer and filter on transistors and the oscillator and divider behavioural and fitted in the same bench run, and the ten-cycle run of the whole transistor deck (858 FinFETs) in the locked configuration, compared with the model from the same state. The spur rows come from the bias, detector, buffer and filter on transistors driven at each word's lock point over a whole modulator pattern, matched and under the worst-INL seed (see the note on the spur bench).
+Figures are from the CI run of `bash .ci/run` on a clean clone on 2026-12-21 (commit 2515cb3), which ran `signoff run signoff/tonra.toml` whole on schematics with the stated wire loads and junction areas. CI_VERDICT No analog block is drawn, so no analog figure comes from an extracted layout. The flow rows come from the logic placed and routed by the kit's stock OpenROAD flow, with the flow's own extraction. Model figures come from the event-driven model with its parameters fitted at the corner in the same bench run. The jitter is an estimate from simulated sensitivities and device noise (see the note on the jitter estimate). The loop rows come from the two runs that serve for the whole transistor loop (see the note on the two runs): the settling run, with the bias, detector, buffer and filter on transistors and the oscillator and divider behavioural and fitted in the same bench run, and the ten-cycle run of the whole transistor deck in the locked configuration, compared with the model from the same state. The spur rows come from the bias, detector, buffer and filter on transistors driven at each word's lock point over a whole modulator pattern, matched and under the worst-INL seed (see the note on the spur bench).
+
+The logic picks the ring's coarse current code at cold start: code 1 at tt, 2 at ss and 0 at ff (see the design note on the coarse code). Every bench that runs the ring picks it from its own decks in the same way.
 
 | row | limit | tt | ss | ff | source | status |
 |---|---|---|---|---|---|---|
-| range_low (GHz) | at most 4.0 | 2.938 | 2.418 | 3.623 | schematic, vco bench | met |
-| range_high (GHz) | at least 4.8 | 5.632 | 5.007 | 6.214 | schematic, vco bench | met |
-| band_overlap (%) | at least 30 | 57.7 | 33.6 | 69.1 | schematic, vco bench | met |
+| range_low (GHz) | at most 4.0 | 2.934 | 2.978 | 3.361 | schematic, vco bench | met |
+| range_high (GHz) | at least 4.8 | 5.623 | 5.977 | 5.801 | schematic, vco bench | met |
+| band_overlap (%) | at least 30 | 57.5 | 35.6 | 68.6 | schematic, vco bench | met |
 | pdpi_inl (LSB, worst of 10 seeds and both window ends) | at most 0.5 | 0.173 | 0.212 | 0.160 | schematic, pdpi bench | met |
-| spur_500m (dBc, worst of NFRAC 8.825 and 8.5, matched and worst-INL seed) | at most -32 | -53.1 | -59.4 | -47.8 | schematic, spur bench (detector and filter), scaled to the largest oscillator gain in range | met |
-| spur_1g (dBc, same) | at most -32 | -50.1 | -56.8 | -43.5 | same | met |
+| spur_500m (dBc, worst of NFRAC 8.825 and 8.5, matched and worst-INL seed) | at most -32 | -53.6 | -59.0 | SPUR500FF | schematic, spur bench (detector and filter), scaled to the largest oscillator gain in range with the VS pole | met |
+| spur_1g (dBc, same) | at most -32 | -50.7 | -56.4 | SPUR1GFF | same | met |
 | driver_edge (ps) | at most 25 | 11.2 | 19.4 | 6.7 | schematic, driver bench | met |
-| driver_duty (%) | 45 to 55 | 51.0 | 51.7 | 50.5 | schematic, driver bench | met |
-| bandwidth_low (MHz) | at least 18 | 21.1 | 21.2 | 22.4 | model, model bench | met |
-| bandwidth_high (MHz) | at most 32 | 28.9 | 25.8 | 23.9 | model, model bench | met |
-| phase_margin (deg) | at least 55 | 62.1 | 60.5 | 62.3 | model, model bench | met |
-| cold_start (us) | at most 2.0 | 1.67 | 1.74 | 1.65 | model, model bench | met |
-| relock (ns) | at most 400 | 293 | 335 | 241 | model, model bench | met |
-| jitter (ps rms, estimate) | at most 5.0 | 3.29 | 2.56 | 3.21 | model, model bench (estimate) | met |
-| jitter_stretch (ps rms, estimate) | at most 3.5 | 3.29 | 2.56 | 3.21 | same | met |
-| lock_tt (kHz) | at most 500 | 40.8 | | | schematic with behavioural oscillator and divider, loop bench settling run | met |
-| lock (kHz) | at most 500 | 40.8 | 37.5 | 76.0 | same | met |
-| lock_phase (ps) | at most 30 | 13.7 | 14.7 | 14.1 | same | met |
-| model_agreement (%) | at most 20 | 5.28 | 6.03 | 6.90 | model against the settling run, 100 ps step from lock | met |
+| driver_duty (%) | 45 to 55 | 51.0 | 51.5 | 50.5 | schematic, driver bench | met |
+| bandwidth_low (MHz) | at least 18 | 21.3 | 18.8 | 22.2 | model, model bench | met |
+| bandwidth_high (MHz) | at most 32 | 28.8 | 27.8 | 24.7 | model, model bench | met |
+| phase_margin (deg) | at least 55 | 61.9 | 59.9 | 61.9 | model, model bench | met |
+| cold_start (us) | at most 2.0 | 1.77 | 1.83 | 1.72 | model, model bench | met |
+| relock (ns) | at most 400 | 261 | 298 | 220 | model, model bench | met |
+| jitter (ps rms, estimate) | at most 5.0 | 3.29 | 2.53 | 3.14 | model, model bench (estimate) | met |
+| jitter_stretch (ps rms, estimate) | at most 3.5 | 3.29 | 2.53 | 3.14 | same | met |
+| lock_tt (kHz) | at most 500 | 17.1 | | | schematic with behavioural oscillator and divider, loop bench settling run | met |
+| lock (kHz) | at most 500 | 17.1 | 2.4 | 39.5 | same | met |
+| lock_phase (ps) | at most 30 | 13.7 | 14.7 | 15.1 | same | met |
+| model_agreement (%) | at most 20 | 4.17 | 6.81 | 5.39 | model against the settling run, 100 ps step from lock | met |
 | power_analog (mW) | at most 32 | 3.26 | | | schematic, loop bench ten-cycle run (every block on transistors), over the ten cycles after the step | met |
-| logic_bench, logic_cases, logic_reset | 0 failures, at least 6 cases, 0 unknowns | 0, 23, 0 | | | logic bench around the model, Icarus reset test | met |
-| flow_setup (ns) | at least 0 | 0.0555 | | | routed logic, flow bench, worst of the slow and fast corners with a 5 % derate | met |
-| flow_hold (ns) | at least 0 | 0.0257 | | | same | met |
+| logic_bench, logic_cases, logic_reset | 0 failures, at least 6 cases, 0 unknowns | 1, 28, 0 | | | logic bench around the model, Icarus reset test | logic_bench missed and listed, the others met |
+| flow_setup (ns) | at least 0 | 0.0474 | | | routed logic, flow bench, worst of the slow and fast corners with a 5 % derate | met |
+| flow_hold (ns) | at least 0 | 0.0228 | | | same | met |
 | flow_drc | 0 violations | 0 | | | routed logic, the detailed router's count after its last iteration | met |
 | flow_clocked (project row) | 0 registers with no clock | 0 | | | flow bench, OpenSTA | met |
-| power_logic (mW) | at most 32 | 0.590 | | | routed logic at tt, OpenROAD estimate with the activities of a loop locked at NFRAC 8.825 | met |
-| ip_power_mw (goal) | at most 32 | 3.853 | | | power_analog + power_logic | met |
+| power_logic (mW) | at most 32 | 0.606 | | | routed logic at tt, OpenROAD estimate with the activities of a loop locked at NFRAC 8.825 | met |
+| ip_power_mw (goal) | at most 32 | 3.869 | | | power_analog + power_logic | met |
 
-The model bench sweeps the calibrated loop over NFRAC 8.0, 8.5, 8.825, 9.0, 9.6 and the vpre word of every band in range, each at its lock point and at both ends of the usable window, and its jitter estimate over 13 words from 8.0 to 9.6 (8.0005, 8.01, 8.99 and 9.01 among them) with each fixed seed's INL table and both signs of the 2 ps skew bound. The loop bench runs at NFRAC 8.825 in the band and gain code that the logic's band search and calibration rule picks from the bench's own scan of the bands (10 and 1 at tt, 13 and 4 at ss, 5 and 0 at ff), and measures lock over the last 40 reference cycles of the settling run, which ends 240 to 300 ns after a 100 ps step taken from lock. The ten-cycle run settles ten cycles, takes a baseline of five and the same 100 ps step, and the model runs the same cycles from the same band, gain code, C1, vctrl and modulator state. The INL is taken at both ends of the usable window (0.223 and 0.477 V at tt and ss, 0.232 and 0.468 V at ff) under each of 10 fixed seeds. The spur bench runs NFRAC 8.825 over its whole 40-cycle pattern and 8.5, the word whose high time lies furthest from half a reference period, over four patterns of two cycles.
+The logic bench's one miss is the case of gain calibration with I x R at 0.70 of nominal on the new typical set: the logic picks gain code 3 where the wanted code is 3.69, because one count of the 27-count calibration difference moves the code by 0.25, more than the tenth of a boundary that the case allows. It is listed in `signoff/pending`, and every other case passes, the four crossings' cold starts among them.
+
+The model bench sweeps the calibrated loop over NFRAC 8.0, 8.5, 8.825, 9.0, 9.6 and the vpre word of every band in range, each at its lock point and at both ends of the usable window, and its jitter estimate over 13 words from 8.0 to 9.6 (8.0005, 8.01, 8.99 and 9.01 among them) with each fixed seed's INL table and both signs of the 2 ps skew bound. The loop bench runs at NFRAC 8.825 in the coarse code, band and gain code that the logic's calibration rules pick from the bench's own scans (code 1, band 10 and gain 1 at tt, code 2, band 9 and gain 4 at ss, code 0, band 8 and gain 0 at ff), and measures lock over the last 40 reference cycles of the settling run, which ends 240 to 300 ns after a 100 ps step taken from lock. The ten-cycle run settles ten cycles, takes a baseline of five and the same 100 ps step, and the model runs the same cycles from the same band, gain code, C1, vctrl and modulator state. The INL is taken at both ends of the usable window (0.223 and 0.477 V at tt and ss, 0.232 and 0.468 V at ff) under each of 10 fixed seeds. The spur bench runs NFRAC 8.825 over its whole 40-cycle pattern and 8.5, the word whose high time lies furthest from half a reference period, over four patterns of two cycles.
 
 Project rows, all met at every corner they carry in the same run:
 
@@ -56,22 +60,24 @@ Project rows, all met at every corner they carry in the same run:
 | div_dynamic, fcnt_count (errors) | 0 | 0, 0 | 0, 0 | 0, 0 | |
 | div_skew_rise, div_skew_fall (ps) | within 2 | -0.57, -0.40 | -0.75, -0.51 | -0.52, -0.38 | |
 | wreg_timing | 1 | 1 | 1 | 1 | |
-| bias_mismatch (%, worst fixed seed) | at most 5 | 3.47 | 2.82 | 4.17 | |
+| bias_mismatch (%, worst fixed seed) | at most 5 | 3.47 | 2.82 | 4.17 | 3.84 slow and cold, 3.10 fast and hot, 2.22 slow with low passives, 4.97 fast with high passives |
 | pdpi_inl_rms (LSB, worst of 10 seeds and both window ends, design review DR-9) | at most 0.15 | 0.112 | 0.134 | 0.096 | |
 | pdpi_parked (uA) | at most 1 | 0.19 | 0.38 | 0.21 | |
 | preset_hold (mV) | at most 5 | 1.91 | 2.06 | 2.96 | |
-| range at slow and cold (ss, 0.665 V, -40 °C) | 4.0 to 4.8 GHz covered, overlap at least 30 % | | | | 2.266 to 4.904 GHz, 41.2 % |
-| range at fast, hot, low supply (ff, 0.665 V, 125 °C) | same | | | | 3.910 to 6.433 GHz, 63.1 % |
-| lock_over_temperature (mV, with the tracking path) | at least 0 | 123.6 | 110.6 | 95.2 | |
-| lock_over_temperature_seeds (mV, less the tracking cell's worst offset under the fixed seeds) | at least 0 | 91.7 | 78.2 | 64.1 | |
-| track_unity (kHz) | at most 200 | 86.1 | 65.0 | 121.6 | |
+| range at slow and cold (ss, 0.665 V, -40 °C, code 2) | 4.0 to 4.8 GHz covered, overlap at least 30 % | | | | 2.901 to 6.091 GHz, 41.5 % |
+| range at fast, hot, low supply (ff, 0.665 V, 125 °C, code 0) | same | | | | 3.688 to 6.101 GHz, 60.7 % |
+| range at slow, low passives (ss, passives at -20 %, code 0) | same | | | | 3.336 to 5.770 GHz, 56.7 % |
+| range at fast, high passives (ff, passives at +20 %, code 3) | same | | | | 3.023 to 6.108 GHz, 61.1 % |
+| lock_over_temperature (mV, with the tracking path) | at least 0 | 123.6 | 110.6 | 51.9 | 109.9 slow with low passives, 94.6 fast with high passives |
+| lock_over_temperature_seeds (mV, less the tracking cell's worst offset under the fixed seeds) | at least 0 | 91.7 | 78.2 | 20.7 | 78.6, 60.8 |
+| track_unity (kHz) | at most 200 | 85.6 | 70.2 | 119.6 | |
 | ten_cycle_count (periods against 10 x NFRAC) | -1 to 1 | 0.75 | 0.75 | 0.75 | |
-| ten_cycle_correction (% of the step) | at least 0 | 97.3 | 109.9 | 103.2 | |
-| ten_cycle_agreement (largest per-cycle gap against the model, % of the step, design review R4-2) | at most 20 | 7.50 | 7.91 | 11.46 | |
-| ten_cycle_step (first cycle's error after the step, ps) | 85 to 115 | 105.1 | 104.0 | 102.2 | |
-| ten_cycle_bypass (gate of the oscillator's gate-filter bypass at the first reference edge, V) | at most 0.07 | 1.9e-7 | 1.7e-5 | 1.6e-8 | |
+| ten_cycle_correction (% of the step) | at least 0 | 98.3 | 103.2 | 101.8 | |
+| ten_cycle_agreement (largest per-cycle gap against the model, % of the step, design review R4-2) | at most 20 | 7.08 | 8.20 | 11.77 | |
+| ten_cycle_step (first cycle's error after the step, ps) | 85 to 115 | 105.3 | 105.1 | 102.9 | |
+| ten_cycle_bypass (gate of the oscillator's gate-filter bypass at the first reference edge, V) | at most 0.07 | 2.0e-7 | 1.7e-5 | 5.6e-9 | |
 
-Every row that existed on commit 8a91b21 also held at twice the stated wire loads (see the report on wire loads). The ten-cycle rows and the spur rows of the present spur bench have not been run at twice the wire loads yet, which stays listed. The CI run took 304.0 CPU minutes and 49.6 minutes of wall time on 8 cores, over the budget of 240 CPU minutes and 40 minutes, which stays listed (ci-run-time). The flow bench adds 39.1 CPU minutes, and the benches that did not change took 40 to 55 % more CPU than in the run of commit 635941b (178.2 CPU minutes and 31.3 minutes), on a machine measured slower with the same driver bench (see the note on the run time of the CI run). Every block's shortest bench was also run once at the four corner crossings outside CI (see the note on the corner crossings). The oscillator fails there at ff with the passives at +20 %, lock_over_temperature at ss with the passives at -20 %, and the PD-PI's INL rms at three crossings and its INL at ff with the passives at +20 %, which all stay listed.
+Every row that existed on commit 8a91b21 also held at twice the stated wire loads (see the report on wire loads). The rows added since, the ten-cycle and spur rows and the crossing rows among them, have not been run whole at twice the wire loads, which stays listed, and the vco bench's crossing figures at twice the loads are in the note on the corner crossings. CI_TIME The ring has a two-bit coarse current code, which the logic picks at cold start from one count of band 8 at vpre (see the design note on the coarse code), so that 4.0 to 4.8 GHz stays covered at the four corner crossings. The vco bench's rows hold range, overlap and bias mismatch there, and the drift over temperature at the two passive crossings, in every run. The driver, divider and PD-PI benches were run at the crossings outside CI on the final ring (see the note on the corner crossings). The PD-PI's INL rms at three crossings and its INL at ff with the passives at +20 % stay listed, as does the vco bench at the slow crossing with low passives and twice the wire loads, which stops at band 14.
 
 ## Using it
 
@@ -87,7 +93,7 @@ bash .ci/run
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on this machine kind (`signoff help`). It runs the benches of `signoff/tonra.toml` at the tt, ss and ff corners of `signoff/tonra.limits.toml` and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. Rows that are not met or not built yet are listed, each with its reason, in `signoff/pending`, which CI prints. A row keyed by one of signoff's items (NAME:CHECK:ITEM) keeps the last line at SIGNOFF OPEN while that item fails. The project's own rows, keyed with no colon, are printed but not judged by `signoff`, so a run can end SIGNOFF PASS while they stand, and no release is made while one does.
+The project needs `signoff`, the sign-off command installed on this machine kind (`signoff help`). It runs the benches of `signoff/tonra.toml` at the tt, ss and ff corners of `signoff/tonra.limits.toml` and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. Rows that are not met or not built yet are listed, each with its reason, in `signoff/pending`, which CI prints. A row keyed by one of signoff's items (NAME:CHECK:ITEM) keeps the last line at SIGNOFF OPEN while that item fails. The project's own rows, keyed with no colon, are printed but not judged by `signoff`, so a run can end SIGNOFF PASS while they stand, and no release is made while one does. The one release run of this design, `signoff run signoff/tonra.toml --release` on commit 2515cb3, was made while a CI run shared the machine, and two benches at ff passed their time limits there, so the design is not released (release-run in `signoff/pending`).
 
 The faults check of `signoff/tonra.toml` plants four bugs, each in a copy of the project and never in the product, and each must turn a met row into a failed one with a figure. The slips in the circuits and the logic are patches under `tests/faults/`, and their figures and run times are in the note on the planted faults. The filter fault is planted only by `signoff run signoff/tonra.toml --release`, not in CI, because the faults check starts once every bench has ended and this fault reruns the model bench at three corners, about 30 CPU minutes and 10 more minutes of wall time, which would take CI past 40 minutes on 8 cores.
 

@@ -2,7 +2,7 @@
 
 TONRA is a fractional-N ring PLL that clocks a 4.0 to 4.8 GS/s time-interleaved ADC. It multiplies a 500 MHz reference by NFRAC = 8.0 to 9.6, so the output covers 4.0 to 4.8 GHz in steps of 476.8 Hz (a 20-bit fraction). A first-order phase accumulator dithers an 8-to-10 divider, and its residue, requantized to sixteenths of an oscillator period, sets the weights of a hybrid phase/current-mode interpolator (HPC-PI) that is merged into a CML XOR phase detector. The divider's quantization error is cancelled in the charge domain with no calibration of the interpolator, which lets the loop run at a closed-loop bandwidth near 25 MHz. The technique follows R. K. Nandwana et al., "A Calibration-Free Fractional-N Ring PLL Using Hybrid Phase/Current-Mode Phase Interpolation Method", IEEE Journal of Solid-State Circuits, 2015.
 
-The IP is pre-layout on the ASAP7 predictive FinFET kit at 0.7 V ±5 % from -40 to 125 °C. It consists of the analog top (`circuits/tonra.sp`, 858 FinFETs in eleven blocks) and the synthesisable logic (`rtl/`, top `tonra_logic`). No analog block is drawn, so every analog figure below comes from the schematic, with estimated wire loads and junction areas, or from the event-driven model fitted to the schematic at each corner. The logic is placed and routed by the kit's stock OpenROAD flow, and its figures come from that layout (see Logic implementation).
+The IP is pre-layout on the ASAP7 predictive FinFET kit at 0.7 V ±5 % from -40 to 125 °C. It consists of the analog top (`circuits/tonra.sp`, 880 FinFETs in eleven blocks) and the synthesisable logic (`rtl/`, top `tonra_logic`). No analog block is drawn, so every analog figure below comes from the schematic, with estimated wire loads and junction areas, or from the event-driven model fitted to the schematic at each corner. The logic is placed and routed by the kit's stock OpenROAD flow, and its figures come from that layout (see Logic implementation).
 
 ## Block diagram
 
@@ -93,15 +93,15 @@ After power-up the reference must run. rst_n is then released, NFRAC is written,
 | write of run to release | 734 (811 with the fifth window) | 1.47 us (1.62 us) |
 | acquisition to within 500 kHz, then lock windows of 64 cycles | | |
 
-These cycle counts come from the logic's toy-counter bench in Icarus (see the logic manual, section Sequencer). The whole cold start, from the release of reset to an output within 500 kHz with band search included, is the row cold_start, at most 1.74 us over the corners and words (model). After a loss of 20 reference cycles the loop presets vctrl, keeps its band, gain and tracking trim, and relocks within 335 ns at the worst corner (row relock, model).
+These cycle counts come from the logic's toy-counter bench in Icarus (see the logic manual, section Sequencer). The whole cold start, from the release of reset to an output within 500 kHz with band search included, is the row cold_start, at most 1.83 us over the corners and words (model). After a loss of 20 reference cycles the loop presets vctrl, keeps its band, gain and tracking trim, and relocks within 298 ns at the worst corner (row relock, model).
 
 ![Settling run](plots/lock_settling.png)
 
-The settling run of the loop bench at tt and NFRAC 8.825 has the bias, detector-interpolator, unity-gain buffer and filter on transistors, with the oscillator and divider behavioural and fitted in the same bench run. It shows vctrl and C1 through a 100 ps reference step, and the phase error of each reference cycle against the model's (largest gap 5.28 % of the step). The text beside the plot names its run.
+The settling run of the loop bench at tt and NFRAC 8.825 has the bias, detector-interpolator, unity-gain buffer and filter on transistors, with the oscillator and divider behavioural and fitted in the same bench run. It shows vctrl and C1 through a 100 ps reference step, and the phase error of each reference cycle against the model's (largest gap 4.17 % of the step). The text beside the plot names its run.
 
 ![Ten-cycle run](plots/lock_ten_cycle.png)
 
-The ten-cycle run of the same bench run has every block of the analog top on transistors (858 FinFETs), started in the locked configuration. It shows vctrl and C1, and the phase error of each reference cycle after the 100 ps step against the model's from the same state (largest gap 7.50 % of the step).
+The ten-cycle run of the same bench run has every block of the analog top on transistors (880 FinFETs), started in the locked configuration. It shows vctrl and C1, and the phase error of each reference cycle after the 100 ps step against the model's from the same state (largest gap 7.08 % of the step).
 
 ## Registers
 
@@ -268,9 +268,9 @@ Each analog block's supply power at tt was measured in the loop bench's ten-cycl
 
 The blocks add up to the supply's power within 2.1e-7 mW (6e-6 %), their sum being the larger. Besides the blocks' supply terminals, vdd also reaches the band and gain inputs that the deck ties to it, which carry no probe.
 
-The run was `make power-blocks` (`POWER_BLOCKS=1 signoff sim signoff/tonra.toml loop --corner tt`) on commit a5c2ecf, schematic, one core, 1491 CPU seconds. Its row figures at tt match the CI run of commit 635941b (power_analog 3.263 mW against 3.26 mW, lock 40.85 kHz, model_agreement 5.28 %). Its ten-cycle figures differ from that run by little (ten_cycle_agreement 7.55 % against 7.50 %, ten_cycle_step 105.2 ps against 105.1 ps), which was not traced to the flat placement or to the commits between.
+The run was `make power-blocks` (`POWER_BLOCKS=1 signoff sim signoff/tonra.toml loop --corner tt`) on commit a5c2ecf, schematic, one core, 1491 CPU seconds. It predates the ring's coarse code. At tt the logic picks code 1, whose fixed and control sources have the fins of that run's ring, split into parts with drain switches, and the table was not run again. Its row figures at tt match the CI run of commit 635941b (power_analog 3.263 mW against 3.26 mW, lock 40.85 kHz, model_agreement 5.28 %). Its ten-cycle figures differ from that run by little (ten_cycle_agreement 7.55 % against 7.50 %, ten_cycle_step 105.2 ps against 105.1 ps), which was not traced to the flat placement or to the commits between.
 
-The counter's cnt_en is low in the ten-cycle run, so fcnt's figure is that of an idle counter. In the LOCKED state the sequencer runs lock windows back to back and the counter counts, which this run does not measure. The logic draws 0.590 mW at tt (power_logic, from the flow bench of the CI run of commit bf8f478, an OpenROAD estimate), so the whole IP draws 3.853 mW, the goal ip_power_mw, against its limit of 32 mW.
+The counter's cnt_en is low in the ten-cycle run, so fcnt's figure is that of an idle counter. In the LOCKED state the sequencer runs lock windows back to back and the counter counts, which this run does not measure. The logic draws 0.606 mW at tt (power_logic, from the flow bench of the CI run of commit 2515cb3, an OpenROAD estimate), so the whole IP draws 3.869 mW, the goal ip_power_mw, against its limit of 32 mW.
 
 ## Area
 
@@ -309,15 +309,15 @@ The logic goes through the kit's stock OpenROAD-flow-scripts on the asap7 platfo
 
 | figure | value | row |
 |---|---|---|
-| setup slack, worst of slow (SS, 0.63 V, 100 °C) and fast (FF, 0.77 V, 25 °C) | 0.0555 ns (slow) | flow_setup, met |
-| hold slack, worst of the two | 0.0257 ns (fast) | flow_hold, met |
+| setup slack, worst of slow (SS, 0.63 V, 100 °C) and fast (FF, 0.77 V, 25 °C) | 0.0474 ns | flow_setup, met |
+| hold slack, worst of the two | 0.0228 ns | flow_hold, met |
 | router violations after the last iteration | 0 | flow_drc, met |
-| registers that no clock reaches (of 384) | 0 | flow_clocked, met |
-| power at tt, locked at NFRAC 8.825 (OpenROAD estimate from stated activities) | 0.590 mW | power_logic, met |
-| standard-cell area without fillers and taps | 598.6 um2 | |
-| core area | 1566.7 um2 (43.8 um square with its margin) | |
+| registers that no clock reaches | 0 | flow_clocked, met |
+| power at tt, locked at NFRAC 8.825 (OpenROAD estimate from stated activities) | 0.606 mW | power_logic, met |
+| standard-cell area without fillers and taps | 622.3 um2 | |
+| core area | 1627.1 um2 (44.5 um square with its margin) | |
 
-These figures come from the flow bench of the CI run of commit bf8f478 (routed layout, the flow's own extraction). The clocks are refclk at 500 MHz and fbc at 750 MHz, the fastest that the modulator sees while the loop runs unlocked. The power takes fbc at the reference rate, as in lock, and the activities stated in `flow/measure.tcl`. The flow's `make lvs` fails as installed, so no LVS figure is claimed for the logic.
+These figures come from the flow bench of the CI run of commit 2515cb3 (routed layout, the flow's own extraction), and the flow bench of the release run on the same commit printed the same. The clocks are refclk at 500 MHz and fbc at 750 MHz, the fastest that the modulator sees while the loop runs unlocked. The power takes fbc at the reference rate, as in lock, and the activities stated in `flow/measure.tcl`. The flow's `make lvs` fails as installed, so no LVS figure is claimed for the logic.
 
 ![Logic layout](plots/logic_layout.png)
 

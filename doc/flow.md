@@ -65,6 +65,8 @@ The figures below come from `NUM_CORES=4 signoff sim signoff/tonra.toml flow --c
 | cell area without fillers and taps (um2) | | | area_um2 = 598.55 | |
 | core area (um2) | | | core_area_um2 = 1566.7 | |
 
+After the ring's coarse code was added to the logic (393 registers), the flow bench of the release run of commit 2515cb3 printed setup_slack_ns = 0.0474, hold_slack_ns = 0.0228, route_violations = 0, unclocked_registers = 0, power_mw = 0.6061, area_um2 = 622.27 and core_area_um2 = 1627.14, in 45.7 CPU minutes with another whole run on the machine. The breakdown below is that of commit ee1d661.
+
 The power divides into 0.204 mW in the registers, 0.196 mW in the combinational cells and 0.190 mW in the two clock trees, with 0.4 uW of leakage. With the analog blocks' 3.26 mW at tt the IP draws 3.85 mW. The routed block is 43.8 um square. The detailed router ended clean after its fourth iteration (1014, 80, 23 and 0 violations).
 
 The run took 29.9 CPU minutes and 11.5 minutes of wall time at NUM_CORES=4, and the run at NUM_CORES=2 took 29.9 CPU minutes and 18.4 minutes, with other jobs on the machine. Both are over the flow's share of a CI run, and most of it is detailed routing (see the note on the run time of the flow bench).

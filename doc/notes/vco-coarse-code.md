@@ -1,6 +1,6 @@
 # Coarse current code of the ring
 
-The band bank spans about a factor of two at every corner, but the ring's fixed source current is a vgs over a resistor and falls as about R^-1.5, and the band capacitors follow cap_scale. Where the resistors and capacitors sit at +20 % with fast devices, the whole bank moved down by a factor of 1.8 against the fast, hot, low-supply crossing, and no placement of the bank covered 4.0 to 4.8 GHz at both (design review R4-1). A fixed-source current that does not follow the resistor would still leave the capacitors, so the ring now has a coarse current code on its fixed source, chosen by calibration before band search.
+The band bank spans about a factor of two at every corner, but the ring's fixed source current is a vgs over a resistor and falls as about R^-1.5, and the band capacitors follow cap_scale. Where the resistors and capacitors sit at +20 % with fast devices, the whole bank moved down by a factor of 1.8 against the fast, hot, low-supply crossing, and no placement of the bank covered 4.0 to 4.8 GHz at both (design review R4-1). A fixed-source current that does not follow the resistor would still leave the capacitors, so the ring now has a coarse current code on its fixed and control sources, chosen by calibration before band search.
 
 ## Circuit
 
@@ -8,7 +8,7 @@ The fixed source is split into a base of 404 fins and three switched parts of 44
 
 The ring's frequency rises as about the 0.6th power of its current, because vs rises with the current. The steps of current therefore grow upward, so that the top code reaches far enough at fast devices with high passives.
 
-The control source is split as well (72, 8, 20 and 20 fins, each with its own degeneration resistor and drain switch), so that the bands keep their overlap at the higher codes. Its parts add 1.0, 1.25 and 1.5 times the gain of code 1 at codes 1 to 3, less than the fixed source's steps, because a gain scaled with the whole current put the detector current's calibration out of range at fast devices with high passives. In the first cut only the fixed source had a code, and at the slow, cold crossing the logic picked code 2, each band tuned over a smaller share of its frequency, and the least overlap of the bands that cover 4.0 to 4.8 GHz fell from 41.2 % at code 1 to 28.0 %, under the 30 % row (vco bench at commit 334a133). With the control source split in the fixed source's own proportions (72, 8, 32 and 32 fins) the logic bench's cold starts at fast devices with high passives, code 3, raised the gain calibration's range flag at every word (gain -2.24 to -2.78 GHz/V at vpre, commit 3a674bc). With the final split the overlap there is 41.5 % and those cold starts pass.
+The control source is split as well (72, 8, 20 and 20 fins, each with its own degeneration resistor and drain switch), so that the bands keep their overlap at the higher codes. Its parts add 1.0, 1.25 and 1.5 times the gain of code 1 at codes 1 to 3, less than the fixed source's steps, because a gain scaled with the whole current put the detector current's calibration out of range at fast devices with high passives. In the first cut only the fixed source had a code, and at the slow, cold crossing the logic picked code 2, each band tuned over a smaller share of its frequency, and the least overlap of the bands that cover 4.0 to 4.8 GHz fell from 41.2 % at code 1 to 28.0 %, under the 30 % row (vco bench at commit 334a133). With the control source split in the fixed source's own proportions (72, 8, 32 and 32 fins) the logic bench's cold starts at fast devices with high passives, code 3, raised the gain calibration's range flag at every word (gain -2.24 to -2.78 GHz/V at vpre, commit 3a674bc). With the final split the slow, cold crossing keeps 41.5 % of overlap and those cold starts pass.
 
 ## Measured steps
 
@@ -39,7 +39,7 @@ The logic counts the ring at code 1 and band 8 with vctrl preset, in one 32-cycl
 | 122 to 146 | 3.81 to 4.59 GHz | 1 |
 | above 146 | above 4.59 GHz | 0 |
 
-tt (4.14 GHz at code 1) sits 8 % inside code 1's bin at either end, so the typical part keeps the ring of the earlier design. ss and the slow, cold crossing take code 2, the fast crossing with high passives code 3, and ff, the fast, hot, low-supply crossing and the slow crossing with low passives code 0.
+tt (4.12 GHz at code 1) sits at least 8 % inside code 1's bin, so the typical part keeps the ring of the earlier design. ss and the slow, cold crossing take code 2, the fast crossing with high passives code 3, and ff, the fast, hot, low-supply crossing and the slow crossing with low passives code 0.
 
 The window costs 32 cycles and the counter's read, about 74 ns of cold start. The code is chosen again only at a cold start, so relock, a new word and a restarted band search keep it.
 
@@ -56,7 +56,7 @@ Band 8 at vpre by code, in GHz, with the code that the logic picks (schematic, t
 | ff, 0.665 V, 125 °C, passives -20 % | vco bench, commit 3a674bc | 4.849 | 5.136 | | | 0 |
 | ss, 0.665 V, 125 °C, passives -20 % | vco bench, commit 3a674bc | 4.477 | 4.727 | | | 0 |
 
-Codes 0 and 1 of commit 3a674bc are those of the final ring, whose later change touched only parts b and c. At the picked code band 8 runs at 4.12 to 4.85 GHz, inside the 3.94 to 5.09 GHz window everywhere, the nearest edge being the fast, hot crossing's 5 % under the top.
+Codes 0 and 1 of commit 3a674bc are those of the final ring, whose later changes touched only parts b and c and the decoder's holding resistors. At the picked code band 8 runs at 4.12 to 4.85 GHz, inside the 3.94 to 5.09 GHz window everywhere, the nearest edge being the fast, hot crossing's 5 % under the top.
 
 ## Attempts
 
@@ -66,3 +66,4 @@ Codes 0 and 1 of commit 3a674bc are those of the final ring, whose later change 
 | c4aa1ed | 0.8 | split with the code | slow and cold overlap 47.5 %; slow with low passives at code 0: band 15 at the window's high end gave no full-swing ck (the buffer's output stayed above 0.49 V), so the vco bench stopped |
 | 3a674bc | 0.9 | split with the code | slow with low passives at code 0: range met, drift margin 109.86 mV; fast with high passives at code 3: the logic bench's cold starts raise the gain calibration's range flag |
 | f97530f | 0.9 | parts b and c at 20 fins | every crossing met at the stated wire loads; at twice them the slow crossing with low passives stops at band 14 (see the note on the corner crossings) |
+| 5d5aafa | 0.9 | the same | the release run's model, loop and spur benches stopped at ff: at code 0 the inner nodes of the decoder's stacks floated, and the ring decks that start from an operating point found none at -40 C; 10 Mohm now holds each node (commit 2515cb3) |
