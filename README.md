@@ -24,8 +24,8 @@ The logic picks the ring's coarse current code at cold start: code 1 at tt, 2 at
 | range_high (GHz) | at least 4.8 | 5.623 | 5.977 | 5.801 | schematic, vco bench | met |
 | band_overlap (%) | at least 30 | 57.5 | 35.6 | 68.6 | schematic, vco bench | met |
 | pdpi_inl (LSB, worst of 10 seeds and both window ends) | at most 0.5 | 0.173 | 0.212 | 0.160 | schematic, pdpi bench | met |
-| spur_500m (dBc, worst of NFRAC 8.825 and 8.5, matched and worst-INL seed) | at most -32 | -53.6 | -59.0 | SPUR500FF | schematic, spur bench (detector and filter), scaled to the largest oscillator gain in range with the VS pole | met |
-| spur_1g (dBc, same) | at most -32 | -50.7 | -56.4 | SPUR1GFF | same | met |
+| spur_500m (dBc, worst of NFRAC 8.825 and 8.5, matched and worst-INL seed) | at most -32 | -53.6 | -59.0 | -47.5 | schematic, spur bench (detector and filter), scaled to the largest oscillator gain in range with the VS pole | met |
+| spur_1g (dBc, same) | at most -32 | -50.7 | -56.4 | -44.8 | same | met |
 | driver_edge (ps) | at most 25 | 11.2 | 19.4 | 6.7 | schematic, driver bench | met |
 | driver_duty (%) | 45 to 55 | 51.0 | 51.5 | 50.5 | schematic, driver bench | met |
 | bandwidth_low (MHz) | at least 18 | 21.3 | 18.8 | 22.2 | model, model bench | met |
