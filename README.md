@@ -14,7 +14,7 @@ TONRA is a fractional-N ring PLL that clocks a 4.0 to 4.8 GS/s time-interleaved 
 
 ## Results
 
-Figures are from the CI run of `bash .ci/run` on a clean clone on 2026-12-21 (commit 2515cb3), which ran `signoff run signoff/tonra.toml` whole on schematics with the stated wire loads and junction areas. CI_VERDICT No analog block is drawn, so no analog figure comes from an extracted layout. The flow rows come from the logic placed and routed by the kit's stock OpenROAD flow, with the flow's own extraction. Model figures come from the event-driven model with its parameters fitted at the corner in the same bench run. The jitter is an estimate from simulated sensitivities and device noise (see the note on the jitter estimate). The loop rows come from the two runs that serve for the whole transistor loop (see the note on the two runs): the settling run, with the bias, detector, buffer and filter on transistors and the oscillator and divider behavioural and fitted in the same bench run, and the ten-cycle run of the whole transistor deck in the locked configuration, compared with the model from the same state. The spur rows come from the bias, detector, buffer and filter on transistors driven at each word's lock point over a whole modulator pattern, matched and under the worst-INL seed (see the note on the spur bench).
+Figures are from the CI run of `bash .ci/run` on a clean clone on 2026-12-21 (commit 2515cb3), which ran `signoff run signoff/tonra.toml` whole on schematics with the stated wire loads and junction areas. Its spec check ended OPEN with 66 of 67 items met, logic_bench being the one listed miss, and the goal passed. No analog block is drawn, so no analog figure comes from an extracted layout. The flow rows come from the logic placed and routed by the kit's stock OpenROAD flow, with the flow's own extraction. Model figures come from the event-driven model with its parameters fitted at the corner in the same bench run. The jitter is an estimate from simulated sensitivities and device noise (see the note on the jitter estimate). The loop rows come from the two runs that serve for the whole transistor loop (see the note on the two runs): the settling run, with the bias, detector, buffer and filter on transistors and the oscillator and divider behavioural and fitted in the same bench run, and the ten-cycle run of the whole transistor deck in the locked configuration, compared with the model from the same state. The spur rows come from the bias, detector, buffer and filter on transistors driven at each word's lock point over a whole modulator pattern, matched and under the worst-INL seed (see the note on the spur bench).
 
 The logic picks the ring's coarse current code at cold start: code 1 at tt, 2 at ss and 0 at ff (see the design note on the coarse code). Every bench that runs the ring picks it from its own decks in the same way.
 
@@ -77,7 +77,7 @@ Project rows, all met at every corner they carry in the same run:
 | ten_cycle_step (first cycle's error after the step, ps) | 85 to 115 | 105.3 | 105.1 | 102.9 | |
 | ten_cycle_bypass (gate of the oscillator's gate-filter bypass at the first reference edge, V) | at most 0.07 | 2.0e-7 | 1.7e-5 | 5.6e-9 | |
 
-Every row that existed on commit 8a91b21 also held at twice the stated wire loads (see the report on wire loads). The rows added since, the ten-cycle and spur rows and the crossing rows among them, have not been run whole at twice the wire loads, which stays listed, and the vco bench's crossing figures at twice the loads are in the note on the corner crossings. CI_TIME The ring has a two-bit coarse current code, which the logic picks at cold start from one count of band 8 at vpre (see the design note on the coarse code), so that 4.0 to 4.8 GHz stays covered at the four corner crossings. The vco bench's rows hold range, overlap and bias mismatch there, and the drift over temperature at the two passive crossings, in every run. The driver, divider and PD-PI benches were run at the crossings outside CI on the final ring (see the note on the corner crossings). The PD-PI's INL rms at three crossings and its INL at ff with the passives at +20 % stay listed, as does the vco bench at the slow crossing with low passives and twice the wire loads, which stops at band 14.
+Every row that existed on commit 8a91b21 also held at twice the stated wire loads (see the report on wire loads). The rows added since, the ten-cycle and spur rows and the crossing rows among them, have not been run whole at twice the wire loads, which stays listed, and the vco bench's crossing figures at twice the loads are in the note on the corner crossings. The CI run of commit 2515cb3 took 43.8 minutes for its spec check alone, its faults check still to come when this was written, and the budget of 240 CPU minutes and 40 minutes stays listed (ci-run-time). The ring has a two-bit coarse current code, which the logic picks at cold start from one count of band 8 at vpre (see the design note on the coarse code), so that 4.0 to 4.8 GHz stays covered at the four corner crossings. The vco bench's rows hold range, overlap and bias mismatch there, and the drift over temperature at the two passive crossings, in every run. The driver, divider and PD-PI benches were run at the crossings outside CI on the final ring (see the note on the corner crossings). The PD-PI's INL rms at three crossings and its INL at ff with the passives at +20 % stay listed, as does the vco bench at the slow crossing with low passives and twice the wire loads, which stops at band 14.
 
 ## Using it
 

@@ -164,34 +164,34 @@ Rows of the specification:
 
 | row | limit | worst (where) | margin | source | twice the wire loads: worst (where), margin | status |
 |---|---|---|---|---|---|---|
-| range_low | at most 4 GHz | 3.623 (ff) | 0.3772 | schematic, vco bench | 3.613 (ff wire_scale=2.0), 0.3869 | met |
-| range_high | at least 4.8 GHz | 5.007 (ss) | 0.207 | schematic, vco bench | 4.929 (ss wire_scale=2.0), 0.1291 | met |
-| band_overlap | at least 30 % | 33.59 (ss) | 3.59 | schematic, vco bench | 35.54 (ss wire_scale=2.0), 5.54 | met |
+| range_low | at most 4 GHz | 3.361 (ff) | 0.6395 | schematic, vco bench | 3.613 (ff wire_scale=2.0), 0.3869 | met |
+| range_high | at least 4.8 GHz | 5.623 (tt) | 0.8233 | schematic, vco bench | 4.929 (ss wire_scale=2.0), 0.1291 | met |
+| band_overlap | at least 30 % | 35.57 (ss) | 5.57 | schematic, vco bench | 35.54 (ss wire_scale=2.0), 5.54 | met |
 | pdpi_inl | at most 0.5 LSB | 0.2118 (ss) | 0.2882 | schematic, pdpi bench | 0.2244 (ff wire_scale=2.0), 0.2756 | met |
-| spur_500m | at most -32 dBc | -47.77 (ff) | 15.77 | schematic, spur bench | -44.09 (ff wire_scale=2.0), 12.09 | met |
-| spur_1g | at most -32 dBc | -43.48 (ff) | 11.48 | schematic, spur bench | -42.13 (ff wire_scale=2.0), 10.13 | met |
+| spur_500m | at most -32 dBc | -47.52 (ff) | 15.52 | schematic, spur bench | -44.09 (ff wire_scale=2.0), 12.09 | met |
+| spur_1g | at most -32 dBc | -44.76 (ff) | 12.76 | schematic, spur bench | -42.13 (ff wire_scale=2.0), 10.13 | met |
 | driver_edge | at most 25 ps | 19.35 (ss) | 5.65 | schematic, driver bench | 21.52 (ss wire_scale=2.0), 3.48 | met |
-| driver_duty | at least 45 and at most 55 % | 51.7 (ss) | 3.3 | schematic, driver bench | 51.56 (ss wire_scale=2.0), 3.44 | met |
-| bandwidth_low | at least 18 MHz | 21.07 (tt) | 3.072 | model, model bench | 20.35 (ss wire_scale=2.0), 2.351 | met |
-| bandwidth_high | at most 32 MHz | 28.86 (tt) | 3.14 | model, model bench | 28.49 (tt wire_scale=2.0), 3.509 | met |
-| phase_margin | at least 55 deg | 60.46 (ss) | 5.459 | model, model bench | 60.63 (ss wire_scale=2.0), 5.627 | met |
-| cold_start | at most 2 us | 1.744 (ss) | 0.256 | model, model bench | 1.736 (ss wire_scale=2.0), 0.264 | met |
-| relock | at most 400 ns | 335 (ss) | 65 | model, model bench | 331 (ss wire_scale=2.0), 69 | met |
-| jitter | at most 5 ps | 3.287 (tt) | 1.713 | model, estimated from simulated sensitivities and device noise, model bench | 3.348 (tt wire_scale=2.0), 1.652 | met |
-| jitter_stretch (stretch) | at most 3.5 ps | 3.287 (tt) | 0.2135 | model, estimate, model bench | not run | met, stretch |
-| lock_tt | at most 500 kHz | 40.85 (tt) | 459.2 | schematic, loop bench | 3.157 (tt wire_scale=2.0), 496.8 | met |
-| lock | at most 500 kHz | 76.02 (ff) | 424 | schematic, loop bench | 96.81 (ff wire_scale=2.0), 403.2 | met |
-| lock_phase | at most 30 ps | 14.68 (ss) | 15.32 | schematic, loop bench | 14.98 (ff wire_scale=2.0), 15.02 | met |
-| model_agreement | at most 20 % | 6.9 (ff) | 13.1 | model against the schematic, loop bench | 6.163 (ss wire_scale=2.0), 13.84 | met |
+| driver_duty | at least 45 and at most 55 % | 51.45 (ss) | 3.55 | schematic, driver bench | 51.56 (ss wire_scale=2.0), 3.44 | met |
+| bandwidth_low | at least 18 MHz | 18.84 (ss) | 0.8372 | model, model bench | 20.35 (ss wire_scale=2.0), 2.351 | met |
+| bandwidth_high | at most 32 MHz | 28.8 (tt) | 3.198 | model, model bench | 28.49 (tt wire_scale=2.0), 3.509 | met |
+| phase_margin | at least 55 deg | 59.92 (ss) | 4.917 | model, model bench | 60.63 (ss wire_scale=2.0), 5.627 | met |
+| cold_start | at most 2 us | 1.828 (ss) | 0.172 | model, model bench | 1.736 (ss wire_scale=2.0), 0.264 | met |
+| relock | at most 400 ns | 298 (ss) | 102 | model, model bench | 331 (ss wire_scale=2.0), 69 | met |
+| jitter | at most 5 ps | 3.292 (tt) | 1.708 | model, estimated from simulated sensitivities and device noise, model bench | 3.348 (tt wire_scale=2.0), 1.652 | met |
+| jitter_stretch (stretch) | at most 3.5 ps | 3.292 (tt) | 0.2075 | model, estimate, model bench | not run | met, stretch |
+| lock_tt | at most 500 kHz | 17.1 (tt) | 482.9 | schematic, loop bench | 3.157 (tt wire_scale=2.0), 496.8 | met |
+| lock | at most 500 kHz | 39.49 (ff) | 460.5 | schematic, loop bench | 96.81 (ff wire_scale=2.0), 403.2 | met |
+| lock_phase | at most 30 ps | 15.1 (ff) | 14.9 | schematic, loop bench | 14.98 (ff wire_scale=2.0), 15.02 | met |
+| model_agreement | at most 20 % | 6.812 (ss) | 13.19 | model against the schematic, loop bench | 6.163 (ss wire_scale=2.0), 13.84 | met |
 | power_analog | at most 32 mW | 3.263 (tt) | 28.74 | schematic, loop bench | 3.429 (tt wire_scale=2.0), 28.57 | met |
-| logic_bench | at most 0 | 0 (tt) | 0 | logic bench | not run | met |
-| logic_cases | at least 6 | 23 (tt) | 17 | logic bench | not run | met |
+| logic_bench | at most 0 | 1 (tt) | -1 | logic bench | not run | unmet, pending: on the typical set of the model bench at tt on commit f97530f, the case of gain calibration with I x R at 0.70 of nominal picks gain code 3 where the wanted code is 3.69 (4 when rounded): one count of the 27-count calibration difference moves the code by 0.25, more than the 0.1 of a boundary that the case allows; the previous typical set passed the case, and every other case, the four crossings' among them, passes |
+| logic_cases | at least 6 | 28 (tt) | 22 | logic bench | not run | met |
 | logic_reset | at most 0 | 0 (tt) | 0 | logic bench | not run | met |
-| flow_setup | at least 0 ns | 0.0555 (tt) | 0.0555 | flow bench | not run | met |
-| flow_hold | at least 0 ns | 0.0257 (tt) | 0.0257 | flow bench | not run | met |
+| flow_setup | at least 0 ns | 0.0474 (tt) | 0.0474 | flow bench | not run | met |
+| flow_hold | at least 0 ns | 0.0228 (tt) | 0.0228 | flow bench | not run | met |
 | flow_drc | at most 0 | 0 (tt) | 0 | flow bench | not run | met |
-| power_logic | at most 32 mW | 0.5904 (tt) | 31.41 | OpenROAD estimate, flow bench | not run | met |
-| ip_power_mw (goal) | at most 32 | 3.853 (tt) | 28.15 | power_analog + power_logic | not run | met |
+| power_logic | at most 32 mW | 0.6061 (tt) | 31.39 | OpenROAD estimate, flow bench | not run | met |
+| ip_power_mw (goal) | at most 32 | 3.869 (tt) | 28.13 | power_analog + power_logic | not run | met |
 
 Rows of the project:
 
@@ -205,27 +205,41 @@ Rows of the project:
 | div_skew_fall | at least -2 and at most 2 ps | -0.513 (ss) | 1.487 | schematic, div bench | 1.002 (ss wire_scale=2.0), 0.998 | met |
 | wreg_timing | at least 1 | 1 (tt) | 0 | schematic, div bench | 1 (tt wire_scale=2.0), 0 | met |
 | fcnt_count | at most 0 | 0 (tt) | 0 | schematic, div bench | 0 (tt wire_scale=2.0), 0 | met |
-| range_low_fast_hot | at most 4 GHz | 3.91 (ff temp=125 vdd=0.665) | 0.0902 | schematic, vco bench | 3.9 (ff temp=125 vdd=0.665 wire_scale=2.0), 0.1 | met |
-| range_high_fast_hot | at least 4.8 GHz | 6.433 (ff temp=125 vdd=0.665) | 1.633 | schematic, vco bench | 6.35 (ff temp=125 vdd=0.665 wire_scale=2.0), 1.55 | met |
-| band_overlap_fast_hot | at least 30 % | 63.1 (ff temp=125 vdd=0.665) | 33.1 | schematic, vco bench | 63.66 (ff temp=125 vdd=0.665 wire_scale=2.0), 33.66 | met |
-| range_low_slow_cold | at most 4 GHz | 2.266 (ss temp=-40 vdd=0.665) | 1.734 | schematic, vco bench | 2.26 (ss temp=-40 vdd=0.665 wire_scale=2.0), 1.74 | met |
-| range_high_slow_cold | at least 4.8 GHz | 4.904 (ss temp=-40 vdd=0.665) | 0.1042 | schematic, vco bench | 4.824 (ss temp=-40 vdd=0.665 wire_scale=2.0), 0.0239 | met |
-| band_overlap_slow_cold | at least 30 % | 41.17 (ss temp=-40 vdd=0.665) | 11.17 | schematic, vco bench | 42.79 (ss temp=-40 vdd=0.665 wire_scale=2.0), 12.79 | met |
-| lock_over_temperature | at least 0 mV | 95.23 (ff) | 95.23 | schematic, vco bench | 95.23 (ff wire_scale=2.0), 95.23 | met |
-| lock_over_temperature_seeds | at least 0 mV | 64.07 (ff) | 64.07 | schematic, vco bench | 64.07 (ff wire_scale=2.0), 64.07 | met |
-| track_unity | at most 200 kHz | 121.6 (ff) | 78.43 | schematic, vco bench | 120.5 (ff wire_scale=2.0), 79.52 | met |
+| range_low_fast_hot | at most 4 GHz | 3.688 (ff temp=125 vdd=0.665) | 0.3125 | schematic, vco bench | 3.9 (ff temp=125 vdd=0.665 wire_scale=2.0), 0.1 | met |
+| range_high_fast_hot | at least 4.8 GHz | 6.101 (ff temp=125 vdd=0.665) | 1.301 | schematic, vco bench | 6.35 (ff temp=125 vdd=0.665 wire_scale=2.0), 1.55 | met |
+| band_overlap_fast_hot | at least 30 % | 60.65 (ff temp=125 vdd=0.665) | 30.65 | schematic, vco bench | 63.66 (ff temp=125 vdd=0.665 wire_scale=2.0), 33.66 | met |
+| range_low_slow_cold | at most 4 GHz | 2.901 (ss temp=-40 vdd=0.665) | 1.099 | schematic, vco bench | 2.26 (ss temp=-40 vdd=0.665 wire_scale=2.0), 1.74 | met |
+| range_high_slow_cold | at least 4.8 GHz | 6.091 (ss temp=-40 vdd=0.665) | 1.291 | schematic, vco bench | 4.824 (ss temp=-40 vdd=0.665 wire_scale=2.0), 0.0239 | met |
+| band_overlap_slow_cold | at least 30 % | 41.47 (ss temp=-40 vdd=0.665) | 11.47 | schematic, vco bench | 42.79 (ss temp=-40 vdd=0.665 wire_scale=2.0), 12.79 | met |
+| range_low_ss_passives_low | at most 4 GHz | 3.336 (ss cap_scale=0.8 res_scale=0.8) | 0.6638 | schematic, vco bench | not run | met |
+| range_high_ss_passives_low | at least 4.8 GHz | 5.77 (ss cap_scale=0.8 res_scale=0.8) | 0.9703 | schematic, vco bench | not run | met |
+| band_overlap_ss_passives_low | at least 30 % | 56.7 (ss cap_scale=0.8 res_scale=0.8) | 26.7 | schematic, vco bench | not run | met |
+| range_low_ff_passives_high | at most 4 GHz | 3.023 (ff cap_scale=1.2 res_scale=1.2) | 0.9772 | schematic, vco bench | not run | met |
+| range_high_ff_passives_high | at least 4.8 GHz | 6.107 (ff cap_scale=1.2 res_scale=1.2) | 1.308 | schematic, vco bench | not run | met |
+| band_overlap_ff_passives_high | at least 30 % | 61.07 (ff cap_scale=1.2 res_scale=1.2) | 31.07 | schematic, vco bench | not run | met |
+| lock_over_temperature | at least 0 mV | 51.9 (ff) | 51.9 | schematic, vco bench | 95.23 (ff wire_scale=2.0), 95.23 | met |
+| lock_over_temperature_seeds | at least 0 mV | 20.74 (ff) | 20.74 | schematic, vco bench | 64.07 (ff wire_scale=2.0), 64.07 | met |
+| track_unity | at most 200 kHz | 119.6 (ff) | 80.43 | schematic, vco bench | 120.5 (ff wire_scale=2.0), 79.52 | met |
 | bias_mismatch | at most 5 % | 4.167 (ff) | 0.833 | schematic, vco bench | 4.167 (ff wire_scale=2.0), 0.833 | met |
+| lock_over_temperature_ss_passives_low | at least 0 mV | 109.9 (ss cap_scale=0.8 res_scale=0.8) | 109.9 | schematic, vco bench | not run | met |
+| lock_over_temperature_seeds_ss_passives_low | at least 0 mV | 78.61 (ss cap_scale=0.8 res_scale=0.8) | 78.61 | schematic, vco bench | not run | met |
+| lock_over_temperature_ff_passives_high | at least 0 mV | 94.55 (ff cap_scale=1.2 res_scale=1.2) | 94.55 | schematic, vco bench | not run | met |
+| lock_over_temperature_seeds_ff_passives_high | at least 0 mV | 60.82 (ff cap_scale=1.2 res_scale=1.2) | 60.82 | schematic, vco bench | not run | met |
+| bias_mismatch_fast_hot | at most 5 % | 3.1 (ff temp=125 vdd=0.665) | 1.9 | schematic, vco bench | not run | met |
+| bias_mismatch_slow_cold | at most 5 % | 3.84 (ss temp=-40 vdd=0.665) | 1.16 | schematic, vco bench | not run | met |
+| bias_mismatch_ss_passives_low | at most 5 % | 2.219 (ss cap_scale=0.8 res_scale=0.8) | 2.781 | schematic, vco bench | not run | met |
+| bias_mismatch_ff_passives_high | at most 5 % | 4.967 (ff cap_scale=1.2 res_scale=1.2) | 0.033 | schematic, vco bench | not run | met |
 | pdpi_inl_rms | at most 0.15 LSB | 0.1343 (ss) | 0.0157 | schematic, pdpi bench | 0.1374 (ss wire_scale=2.0), 0.0126 | met |
 | pdpi_parked | at most 1 uA | 0.379 (ss) | 0.621 | schematic, pdpi bench | 0.393 (ss wire_scale=2.0), 0.607 | met |
 | preset_hold | at most 5 mV | 2.96 (ff) | 2.04 | schematic, pdpi bench | 2.92 (ff wire_scale=2.0), 2.08 | met |
 | ten_cycle_count | at least -1 and at most 1 cycles | 0.75 (tt) | 0.25 | schematic, ten-cycle run, loop bench | -0.25 (tt wire_scale=2.0), 0.75 | met |
-| ten_cycle_correction | at least 0 % | 97.26 (tt) | 97.26 | schematic, ten-cycle run, loop bench | 86.69 (ss wire_scale=2.0), 86.69 | met |
-| ten_cycle_agreement | at most 20 % | 11.46 (ff) | 8.543 | schematic, ten-cycle run, against the model, loop bench | not run | met |
-| ten_cycle_step | at least 85 and at most 115 ps | 105.1 (tt) | 9.858 | schematic, ten-cycle run, loop bench | not run | met |
-| ten_cycle_bypass | at most 0.07 V | 1.738e-05 (ss) | 0.06998 | schematic, ten-cycle run, loop bench | not run | met |
+| ten_cycle_correction | at least 0 % | 98.26 (tt) | 98.26 | schematic, ten-cycle run, loop bench | 86.69 (ss wire_scale=2.0), 86.69 | met |
+| ten_cycle_agreement | at most 20 % | 11.77 (ff) | 8.227 | schematic, ten-cycle run, against the model, loop bench | not run | met |
+| ten_cycle_step | at least 85 and at most 115 ps | 105.3 (tt) | 9.71 | schematic, ten-cycle run, loop bench | not run | met |
+| ten_cycle_bypass | at most 0.07 V | 1.739e-05 (ss) | 0.06998 | schematic, ten-cycle run, loop bench | not run | met |
 | flow_clocked | at most 0 | 0 (tt) | 0 | OpenSTA, flow bench | not run | met |
 
-Figures: CI run of `bash .ci/run` on a clean clone, commit bf8f478, 2026-12-21 (signoff run signoff/tonra.toml, SIGNOFF PASS on every item it judged).
+Figures: CI run of `bash .ci/run` on a clean clone, commit 2515cb3, 2026-12-21 (signoff run signoff/tonra.toml, spec check SIGNOFF OPEN with 66 of 67 items met and logic_bench listed).
 Twice the wire loads: `make wires` on commit 8a91b21 (2026-12-21), 215.9 CPU minutes, from the report on wire loads.
 
 <!-- end rows -->
@@ -286,7 +300,7 @@ No analog block is drawn on ASAP7, so the area of each block is estimated from i
 
 | block | FinFETs | fins | FinFETs before the overhead (um2) | resistors | resistors (um2) | capacitors | capacitance (pF) | capacitors (um2) | block (um2) |
 |---|---|---|---|---|---|---|---|---|---|
-| vco | 67 | 7936 | 22.15 | 70 | 311.05 | 64 | 12.124 | 6062.1 | 6417.4 |
+| vco | 89 | 8572 | 24.98 | 75 | 1312.20 | 64 | 12.124 | 6062.1 | 7424.2 |
 | vco_buf | 14 | 76 | 0.21 | 2 | 10.08 | 2 | 0.020 | 10.0 | 20.5 |
 | div | 166 | 274 | 1.23 | 0 | 0.00 | 0 | 0.000 | 0.0 | 2.5 |
 | fcnt | 128 | 141 | 0.92 | 0 | 0.00 | 0 | 0.000 | 0.0 | 1.8 |
@@ -297,7 +311,7 @@ No analog block is drawn on ASAP7, so the area of each block is estimated from i
 | bias | 58 | 10423 | 156.98 | 4 | 0.67 | 0 | 0.000 | 0.0 | 314.6 |
 | drv | 8 | 316 | 0.67 | 0 | 0.00 | 0 | 0.000 | 0.0 | 1.3 |
 | track | 27 | 356 | 2.37 | 0 | 0.00 | 1 | 15.000 | 7500.0 | 7504.7 |
-| all analog blocks | 858 | 24724 | 217.23 | 77 | 321.92 | 71 | 65.044 | 32522.1 | 33278.4 |
+| all analog blocks | 880 | 25360 | 220.06 | 82 | 1323.07 | 71 | 65.044 | 32522.1 | 34285.2 |
 
 <!-- end area -->
 
