@@ -77,7 +77,7 @@ Project rows, all met at every corner they carry in the same run:
 | ten_cycle_step (first cycle's error after the step, ps) | 85 to 115 | 105.3 | 105.1 | 102.9 | |
 | ten_cycle_bypass (gate of the oscillator's gate-filter bypass at the first reference edge, V) | at most 0.07 | 2.0e-7 | 1.7e-5 | 5.6e-9 | |
 
-Every row that existed on commit 8a91b21 also held at twice the stated wire loads (see the report on wire loads). The rows added since, the ten-cycle and spur rows and the crossing rows among them, have not been run whole at twice the wire loads, which stays listed, and the vco bench's crossing figures at twice the loads are in the note on the corner crossings. The CI run of commit 2515cb3 took 43.8 minutes for its spec check alone, its faults check still to come when this was written, and the budget of 240 CPU minutes and 40 minutes stays listed (ci-run-time). The ring has a two-bit coarse current code, which the logic picks at cold start from one count of band 8 at vpre (see the design note on the coarse code), so that 4.0 to 4.8 GHz stays covered at the four corner crossings. The vco bench's rows hold range, overlap and bias mismatch there, and the drift over temperature at the two passive crossings, in every run. The driver, divider and PD-PI benches were run at the crossings outside CI on the final ring (see the note on the corner crossings). The PD-PI's INL rms at three crossings and its INL at ff with the passives at +20 % stay listed, as does the vco bench at the slow crossing with low passives and twice the wire loads, which stops at band 14.
+Every row that existed on commit 8a91b21 also held at twice the stated wire loads (see the report on wire loads). The rows added since, the ten-cycle and spur rows and the crossing rows among them, have not been run whole at twice the wire loads, which stays listed, and the vco bench's crossing figures at twice the loads are in the note on the corner crossings. The CI run of commit 2515cb3 took 327.5 CPU minutes and 50.2 minutes of wall time, over the budget of 240 and 40, which stays listed (ci-run-time), and ended SIGNOFF FAIL because the planted band-search fault cannot be caught while logic_bench misses (now listed). The ring has a two-bit coarse current code, which the logic picks at cold start from one count of band 8 at vpre (see the design note on the coarse code), so that 4.0 to 4.8 GHz stays covered at the four corner crossings. The vco bench's rows hold range, overlap and bias mismatch there, and the drift over temperature at the two passive crossings, in every run. The driver, divider and PD-PI benches were run at the crossings outside CI on the final ring (see the note on the corner crossings). The PD-PI's INL rms at three crossings and its INL at ff with the passives at +20 % stay listed, as does the vco bench at the slow crossing with low passives and twice the wire loads, which stops at band 14.
 
 ## Using it
 
