@@ -58,7 +58,7 @@ Cw_vctrl vctrl vss {1f*wire_scale}
 
 * the ring and its loads as in benches/decks/ring.sp, which is not included because its
 * driver shares vdd with the ring, and power_mw needs the driver on a supply of its own
-Xvco vdd vss vdd vctrl vbpv cc1 cc0
+Xvco vdd vss vdd vdd vctrl vbpv cc1 cc0
 + bt14 bt13 bt12 bt11 bt10 bt9 bt8 bt7 bt6 bt5 bt4 bt3 bt2 bt1 bt0 outp outn vco
 Xbuf vdd vss outp outn ck ckb vco_buf
 Cw_outp outp vss {1f*wire_scale}

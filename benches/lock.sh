@@ -57,12 +57,13 @@ state_lines() {
 # ring_driven BAND PWL: the ring of benches/decks/ring.sp in BAND at code COARSE with vbpv held at VBPV and
 # vctrl from the points PWL behind 100 ohm. The ring sees the bias only as vbpv's dc level
 # through a pass gate; with the whole bias in the deck the frequencies agreed within 5e-6 and
-# the deck took 60 % longer.
+# the deck took 60 % longer. pre is high, as in band search and calibration.
 ring_driven() {
     cat <<DECK
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Ven en 0 {vdd}
+Vpre pre 0 {vdd}
 Vbpv vbpv 0 $VBPV
 Cw_vbpv vbpv vss {1f*wire_scale}
 Vctl vctrl_src 0 pwl($2)

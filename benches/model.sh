@@ -174,6 +174,7 @@ write_div_deck() {
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Ven en 0 pwl(0 0 $EN_AT 0 $(calc "$EN_AT + 20e-12") {vdd})
+Vpre pre 0 {vdd}
 $(bias_block 3 0)
 
 Vctl vctrl_src 0 $DIV_VCTRL

@@ -148,6 +148,7 @@ cat > "$SIGNOFF_DIR/isf.sp" <<DECK
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Ven en 0 {vdd}
+Vpre pre 0 0
 Vbpv vbpv 0 $VBPV
 Vctl vctrl 0 $VCTRL
 $(band_sources "$BAND")
@@ -230,7 +231,7 @@ Vss vss 0 0
 Ven en 0 {vdd}
 $(bias_block)
 Vctl vctrl 0 $VCTRL
-Xvco vdd vss en vctrl vbpv $(levels "$COARSE" 2)$(band_levels "$BAND")outp outn vco
+Xvco vdd vss en vss vctrl vbpv $(levels "$COARSE" 2)$(band_levels "$BAND")outp outn vco
 $(ring_sources)
 .control
 set wr_singlescale

@@ -164,6 +164,27 @@ ends_slots() {
     }'
 }
 
+# ring_block VCO BUF: the ring on supply VCO with pre high, as in band search, its buffer on BUF,
+# and their next stages: the clock gates of the divider (33 fins on ck, 4 on ckb), the counter
+# (2 on ck) and the driver (4 on ck)
+ring_block() {
+    cat <<DECK
+Xvco $1 vss vdd vdd vctrl vbpv cc1 cc0
++ bt14 bt13 bt12 bt11 bt10 bt9 bt8 bt7 bt6 bt5 bt4 bt3 bt2 bt1 bt0 outp outn vco
+Xbuf $2 vss outp outn ck ckb vco_buf
+Cw_outp outp vss {1f*wire_scale}
+Cw_outn outn vss {1f*wire_scale}
+Cw_ck ck vss {2f*wire_scale}
+Cw_ckb ckb vss {2f*wire_scale}
+Nload_ckp load_ck ck vdd vdd pmos_rvt l=21n nfin=20 asej=2.8e-14 adej=2.8e-14 psej=1.18e-6 pdej=1.18e-6
+Nload_ckn load_ck ck vss vss nmos_rvt l=21n nfin=19 asej=2.66e-14 adej=2.66e-14 psej=1.126e-6 pdej=1.126e-6
+Nload_ckbp load_ckb ckb vdd vdd pmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7
+Nload_ckbn load_ckb ckb vss vss nmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7
+Cw_load_ck load_ck vss {1f*wire_scale}
+Cw_load_ckb load_ckb vss {1f*wire_scale}
+DECK
+}
+
 # write_deck NAME HEADER CELLS SLOTS VBPV: one run through the slots of the file SLOTS, with
 # the bias block in the deck (VBPV 'bias') or vbpv fed from 'VOLTS OHMS'. A slot's fourth field,
 # where there is one, is its coarse code; otherwise the ring runs at COARSE.
@@ -224,22 +245,7 @@ Vctl vctrl_src 0 pwl($pwl)
 Rctl vctrl_src vctrl 1.6k
 Cw_vctrl vctrl vss {1f*wire_scale}
 
-Xvco vdd_vco vss vdd vctrl vbpv cc1 cc0
-+ bt14 bt13 bt12 bt11 bt10 bt9 bt8 bt7 bt6 bt5 bt4 bt3 bt2 bt1 bt0 outp outn vco
-Xbuf vdd_buf vss outp outn ck ckb vco_buf
-Cw_outp outp vss {1f*wire_scale}
-Cw_outn outn vss {1f*wire_scale}
-Cw_ck ck vss {2f*wire_scale}
-Cw_ckb ckb vss {2f*wire_scale}
-
-* next stages: the clock gates of the divider (33 fins on ck, 4 on ckb),
-* the counter (2 on ck) and the driver (4 on ck)
-Nload_ckp load_ck ck vdd vdd pmos_rvt l=21n nfin=20 asej=2.8e-14 adej=2.8e-14 psej=1.18e-6 pdej=1.18e-6
-Nload_ckn load_ck ck vss vss nmos_rvt l=21n nfin=19 asej=2.66e-14 adej=2.66e-14 psej=1.126e-6 pdej=1.126e-6
-Nload_ckbp load_ckb ckb vdd vdd pmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7
-Nload_ckbn load_ckb ckb vss vss nmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7
-Cw_load_ck load_ck vss {1f*wire_scale}
-Cw_load_ckb load_ckb vss {1f*wire_scale}
+$(ring_block vdd_vco vdd_buf)
 
 * band thermometer, bt[k] high for k >= band
 DECK
@@ -540,16 +546,99 @@ matched_vbpv=$(operating_vbpv "$SIGNOFF_DIR/bias.log")
 # coarse code: band 8 at vpre at every code, the first at code 1, and the code that the logic
 # picks from that one; coarse_points.txt holds the model's 'coarse CODE BAND VCTRL HZ' lines
 COARSE=1
-printf '8 0.3500 none %s\n' 1 0 2 3 > "$SIGNOFF_DIR/coarse.slots"
+VPRE=$(figure "$SIGNOFF_DIR/bias.log" vpre_c3) || die "no vpre in the bias deck"
+VPRE=$(printf '%.4f' "$VPRE")
+printf "8 $VPRE none %s\n" 1 0 2 3 > "$SIGNOFF_DIR/coarse.slots"
 run_deck coarse "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" "$SIGNOFF_DIR/coarse.slots" "$matched_vbpv" \
     > "$SIGNOFF_DIR/coarse.slot"
 paste -d ' ' "$SIGNOFF_DIR/coarse.slots" "$SIGNOFF_DIR/coarse.slot" |
     awk 'NF >= 8 && $8 == $8 + 0 { printf "coarse %s %s %s %.6e\n", $4, $1, $2, $8 * 1e9; n++ } END { exit n != 4 }' \
     > "$SIGNOFF_DIR/coarse_points.txt" || die "the coarse deck did not measure four codes"
 ring_hz=$(awk '$2 == 1 { print $5 }' "$SIGNOFF_DIR/coarse_points.txt")
-COARSE=$(coarse_choice "$ring_hz" 0.3500) || die "no coarse code"
+COARSE=$(coarse_choice "$ring_hz" "$VPRE") || die "no coarse code"
 awk '{ printf "coarse_f%d_ghz = %.4f\n", $2, $5 * 1e-9 }' "$SIGNOFF_DIR/coarse_points.txt"
 echo "coarse_code = $COARSE"
+
+# coarse_step NAME CODE SWITCH: a cold start from the supply ramp, as the logic runs it: bias,
+# tracking cell held, preset and ring at band 8 with the bypass held by pre, the coarse code at 1
+# until SWITCH ns and CODE after it. Prints the frequency in GHz over the first band-search
+# window, 8 + 64 reference cycles after the coarse window's end at 164 ns.
+STEP_SWITCH=164
+STEP_FROM=180
+STEP_TO=308
+coarse_step() {
+    name=$1 code=$2 switch=$3
+    {
+        cat <<DECK
+* coarse step at cold start, code 1 to $code at $switch ns, corner $CORNER
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+
+Vdd vdd 0 pwl(0 0 100p {vdd})
+Vss vss 0 0
+Ven en 0 pwl(0 0 100p {vdd})
+Vpre pre 0 pwl(0 0 100p {vdd})
+Xbias vdd vss en vss vdd vdd vss vss vbn vbp vbpv vpre bias
+Xlpf vdd vctrl vss pre vpre lpf
+Xtrack vdd vss en pre vctrl vpre vbpv trim track
+Cw_vbn vbn vss {1f*wire_scale}
+Cw_vbp vbp vss {1f*wire_scale}
+Cw_vbpv vbpv vss {1f*wire_scale}
+Cw_vpre vpre vss {1f*wire_scale}
+Cw_vctrl vctrl vss {1f*wire_scale}
+$(band_sources 8)
+DECK
+        for bit in 1 0; do
+            awk -v bit="$bit" -v code="$code" -v t="$switch" 'BEGIN {
+                from = int(1 / 2 ^ bit) % 2 ? "{vdd}" : "0"
+                to = int(code / 2 ^ bit) % 2 ? "{vdd}" : "0"
+                if (t > 0) printf "Vcc%d cc%d 0 pwl(0 0 100p %s %.3fn %s %.3fn %s)\n", bit, bit, from, t, from, t + 0.02, to
+                else printf "Vcc%d cc%d 0 pwl(0 0 100p %s)\n", bit, bit, to
+            }'
+        done
+        cat <<DECK
+$(ring_block vdd vdd)
+
+.tran 4p ${STEP_TO}n 0 4p
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata $name.dat v(ck)
+.endc
+.end
+DECK
+    } > "$SIGNOFF_DIR/$name.sp"
+    run_spice "$name.sp"
+    "$MEAS" span "$SIGNOFF_DIR/$name.dat" --to "${STEP_TO}e-9" > /dev/null || die "$name stopped before $STEP_TO ns"
+}
+
+# window_ghz NAME FROM TO: band 8's frequency in NAME.dat from FROM to TO ns
+window_ghz() {
+    "$MEAS" freq "$SIGNOFF_DIR/$1.dat" v\(ck\) --level "$LEVEL" --from "$2e-9" --to "$3e-9" \
+        > "$SIGNOFF_DIR/$1.freq" || die "no frequency in $1 from $2 to $3 ns"
+    figure "$SIGNOFF_DIR/$1.freq" freq_ghz || die "no frequency in $1 from $2 to $3 ns"
+}
+
+# the coarse step rows, at ss and at ff with the passives at +20 %, where the logic's step is
+# largest: band 8 in the first band-search window after the step against the same cold start
+# with the code held from the first cycle, and that held ring's drift between the window's halves
+if { [ "$CORNER" = ss ] && at_own_corner; } ||
+    { [ "$CORNER" = ff ] && [ "${SIGNOFF_RES_SCALE:-}" = 1.2 ] && [ "${SIGNOFF_CAP_SCALE:-}" = 1.2 ]; }; then
+    [ "$COARSE" != 1 ] || die "the logic keeps code 1 at $CORNER, so the coarse step row has no step"
+    coarse_step coarse_step "$COARSE" "$STEP_SWITCH"
+    coarse_step coarse_held "$COARSE" 0
+    middle=$(( (STEP_FROM + STEP_TO) / 2 ))
+    stepped=$(window_ghz coarse_step "$STEP_FROM" "$STEP_TO")
+    held=$(window_ghz coarse_held "$STEP_FROM" "$STEP_TO")
+    early=$(window_ghz coarse_held "$STEP_FROM" "$middle")
+    late=$(window_ghz coarse_held "$middle" "$STEP_TO")
+    echo "coarse_step_ghz = $stepped"
+    echo "coarse_held_ghz = $held"
+    awk -v a="$stepped" -v b="$held" -v e="$early" -v l="$late" 'BEGIN {
+        d = 100 * (a / b - 1); printf "coarse_step_pct = %.4f\n", d < 0 ? -d : d
+        d = 100 * (e / l - 1); printf "coarse_drift_pct = %.4f\n", d < 0 ? -d : d }'
+fi
 
 # band table at the corner, in two decks
 table="$SIGNOFF_DIR/bands.txt"

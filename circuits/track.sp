@@ -32,8 +32,11 @@ Nsinko trim ota_sink vss vss nmos_slvt l=672n nfin=1 asej=1.4e-15 adej=1.4e-15 p
 Cint trim vss {15p*cap_scale}
 
 * hold at vpre while hold is high, so that band search and calibration see the nominal ring
-Nholdn trim hold vpre vss nmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-07 pdej=2.08e-07
-Nholdp trim hold_b vpre vdd pmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-07 pdej=2.08e-07
+* 24 lvt fins preset the 15 pF integrator within 90 ns of enable at ss. with 2 rvt fins trim
+* still lagged vpre by 50 mV at 300 ns, and the ring counted in the coarse window and band search
+* ran 2 % off its settled frequency
+Nholdn trim hold vpre vss nmos_lvt l=21n nfin=24 asej=3.36e-14 adej=3.36e-14 psej=1.396e-06 pdej=1.396e-06
+Nholdp trim hold_b vpre vdd pmos_lvt l=21n nfin=24 asej=3.36e-14 adej=3.36e-14 psej=1.396e-06 pdej=1.396e-06
 
 * steering pair
 * a trim above vpre sources into vbpv and slows the ring, and the net current is zero at trim = vpre

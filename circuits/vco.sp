@@ -1,4 +1,4 @@
-.subckt vco vdd vss en vctrl vbpv cc1 cc0 bt14 bt13 bt12 bt11 bt10 bt9 bt8 bt7 bt6 bt5 bt4 bt3 bt2 bt1 bt0 outp outn
+.subckt vco vdd vss en pre vctrl vbpv cc1 cc0 bt14 bt13 bt12 bt11 bt10 bt9 bt8 bt7 bt6 bt5 bt4 bt3 bt2 bt1 bt0 outp outn
 
 * enable
 Nenp enb en vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-07 pdej=1.54e-07 $ 1 fin: logic level only
@@ -34,17 +34,25 @@ Ncgoff gctl en vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54
 Rfix gpass gfix {160k*res_scale} $ about 174 kohm with the pass gate at tt
 Cfix gfix vdd {1p*cap_scale} $ small, so that the bias charges it within nanoseconds at enable; to vdd for supply noise
 
-* filter bypass at enable
+* filter bypass at enable and while the loop is parked
 * gfix must fall about 0.4 V at enable, which through Rfix takes microseconds, so a wide
-* transmission gate ties it to vbpv until the ramp crosses the nor's threshold. the ramp is
+* transmission gate ties it to vbpv until the ramp crosses the gate's threshold. the ramp is
 * charged from vbpv, so it starts only once the bias runs.
+* pre also holds the bypass on. a coarse step moves the gate charge of the switched parts, which
+* through Rfix settles over 300 ns, so the filter goes in only when the loop is released.
 Nrampsrc ramp vbpv vdd vdd pmos_slvt l=168n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-07 pdej=1.54e-07 $ 1/128 of the vbpv diode, about 2.3 uA
 Nrampoff ramp enb vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-07 pdej=1.54e-07 $ 1 fin: clears the ramp while disabled
-Cramp ramp vss {0.5p*cap_scale} $ bypass opens 60 to 120 ns after en
-Nfastp1 fast_x enb vdd vdd pmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-07 pdej=2.08e-07 $ 2 fins: logic level only
-Nfastp2 fast ramp fast_x vdd pmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-07 pdej=2.08e-07 $ 2 fins: logic level only
-Nfastn1 fast enb vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-07 pdej=1.54e-07 $ 1 fin: logic level only
-Nfastn2 fast ramp vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-07 pdej=1.54e-07 $ 1 fin: logic level only
+Cramp ramp vss {0.5p*cap_scale} $ bypass opens 60 to 120 ns after en, with pre low
+
+* fast = en and (ramp low or pre), logic level only
+Nprebp preb pre vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-07 pdej=1.54e-07
+Nprebn preb pre vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-07 pdej=1.54e-07
+Nfastp1 fast_x enb vdd vdd pmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-07 pdej=2.08e-07
+Nfastp2 fast ramp fast_x vdd pmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-07 pdej=2.08e-07
+Nfastp3 fast preb fast_x vdd pmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-07 pdej=2.08e-07
+Nfastn1 fast enb vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-07 pdej=1.54e-07
+Nfastn2 fast ramp fast_y vss nmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-07 pdej=2.08e-07
+Nfastn3 fast_y preb vss vss nmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-07 pdej=2.08e-07
 Nfastbp fast_b fast vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-07 pdej=1.54e-07 $ 1 fin: logic level only
 Nfastbn fast_b fast vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-07 pdej=1.54e-07 $ 1 fin: logic level only
 Nbypn vbpv fast gfix vss nmos_slvt l=21n nfin=32 asej=4.48e-14 adej=4.48e-14 psej=1.828e-06 pdej=1.828e-06 $ 32 fins: well under the bias's 400 ohm, so vbpv sets the settling
@@ -56,7 +64,8 @@ Nfix vs gfix vdd vdd pmos_slvt l=168n nfin=404 asej=5.656e-13 adej=5.656e-13 pse
 * coarse code, parts of the fixed source: codes 0 to 3 give 0.9, 1.0, 1.4 and 1.8 times the current of code 1
 * the ring's frequency rises as about the 0.6th power of its current, so the steps grow upward.
 * code 0 stays at 0.9, because at 0.8 the ring's swing at band 15 no longer drives the buffer at ss, 125 C
-* the switches sit in the drains, so a code change leaves gfix and its filter undisturbed
+* the switches sit in the drains, so vs sees the step at once, but the parts' gate charge moves
+* with their drains, and the code changes only while pre holds the filter's bypass on
 Nfixa fixa gfix vdd vdd pmos_slvt l=168n nfin=44 asej=6.16e-14 adej=6.16e-14 psej=2.476e-06 pdej=2.476e-06
 Nfixb fixb gfix vdd vdd pmos_slvt l=168n nfin=180 asej=2.52e-13 adej=2.52e-13 psej=9.82e-06 pdej=9.82e-06
 Nfixc fixc gfix vdd vdd pmos_slvt l=168n nfin=180 asej=2.52e-13 adej=2.52e-13 psej=9.82e-06 pdej=9.82e-06
@@ -271,6 +280,8 @@ Cw_ramp ramp vss {0.15f*wire_scale}
 Cw_fast_x fast_x vss {0.15f*wire_scale}
 Cw_fast fast vss {0.15f*wire_scale}
 Cw_fast_b fast_b vss {0.15f*wire_scale}
+Cw_fast_y fast_y vss {0.15f*wire_scale}
+Cw_preb preb vss {0.15f*wire_scale}
 Cw_gctl gctl vss {0.15f*wire_scale}
 Cw_vs vs vss {0.15f*wire_scale}
 Cw_dec_x dec_x vss {0.15f*wire_scale}

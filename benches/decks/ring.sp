@@ -1,6 +1,6 @@
 * ring, buffer and their loads as at the analog top; the deck drives vdd, vss, en, vctrl,
-* vbpv, cc1, cc0 and bt14 to bt0
-Xvco vdd vss en vctrl vbpv cc1 cc0 bt14 bt13 bt12 bt11 bt10 bt9 bt8 bt7 bt6 bt5 bt4 bt3 bt2 bt1 bt0 outp outn vco
+* pre, vbpv, cc1, cc0 and bt14 to bt0
+Xvco vdd vss en pre vctrl vbpv cc1 cc0 bt14 bt13 bt12 bt11 bt10 bt9 bt8 bt7 bt6 bt5 bt4 bt3 bt2 bt1 bt0 outp outn vco
 Xbuf vdd vss outp outn ck ckb vco_buf
 Cw_outp outp vss {1f*wire_scale}
 Cw_outn outn vss {1f*wire_scale}
