@@ -774,15 +774,13 @@ echo "ten_model_lock_cycles = $model_lock"
 ten_agreement=$(figure agreement_pct < "$SIGNOFF_DIR/ten_compare.txt") || die "no ten-cycle agreement"
 ten_worst=$(figure worst_cycle < "$SIGNOFF_DIR/ten_compare.txt") || die "no worst cycle of the ten-cycle agreement"
 
-# count: ck periods from the first FBA edge after the step to the one ten later
+# count: ck periods between the reference edges that bound the ten cycles after the step, both
+# ends interpolated between ck crossings
 step_at=$(calc "$ten_edge + ($TEN_LOCK + $TEN_BASELINE - 0.75) * $TREF")
-fba_edges=$(meas edges "$SIGNOFF_DIR/ten.txt" "v(xtonra.fba)" --level "$LEVEL" --edge rise --from "$step_at" \
-    | figure edge | head -$((TEN_CYCLES + 1)))
-first_fba=$(echo "$fba_edges" | head -1)
-last_fba=$(echo "$fba_edges" | tail -1)
-[ "$(echo "$fba_edges" | wc -l)" -eq $((TEN_CYCLES + 1)) ] || die "fewer than $((TEN_CYCLES + 1)) FBA edges in the ten-cycle run"
-ten_count=$(meas edges "$SIGNOFF_DIR/ten.txt" "v(xtonra.ck)" --level "$LEVEL" --edge rise \
-    --from "$first_fba" --to "$last_fba" | figure edge | wc -l)
+meas count "$SIGNOFF_DIR/ten.txt" --clock "v(xtonra.ck)" --ref "v(ref)" --level "$LEVEL" --from "$step_at" \
+    --cycles "$TEN_CYCLES" --nfrac "$NFRAC" > "$SIGNOFF_DIR/count.txt"
+ten_count=$(figure periods < "$SIGNOFF_DIR/count.txt") || die "no period count in the ten-cycle run"
+ten_count_error=$(figure count_error < "$SIGNOFF_DIR/count.txt") || die "no count error in the ten-cycle run"
 
 meas power "$SIGNOFF_DIR/ten.txt" --v "v(vdd)" --i "i(vdd)" --from "$step_at" --to "$ten_end" > "$SIGNOFF_DIR/power.txt"
 
@@ -793,7 +791,7 @@ if [ -n "${POWER_BLOCKS:-}" ]; then
     sed 's/^/block_/' "$SIGNOFF_DIR/block_power.txt"
 fi
 echo "ten_count = $ten_count"
-echo "ten_count_error = $(calc "$ten_count - $TEN_CYCLES * $NFRAC")"
+echo "ten_count_error = $ten_count_error"
 echo "ten_step_ps = $ten_step_ps"
 echo "ten_agreement_pct = $ten_agreement"
 echo "ten_agreement_worst_cycle = $ten_worst"

@@ -214,4 +214,44 @@ bool reaches(const Samples& t, double stop)
     return !t.empty() && t.back() >= stop - slack(stop);
 }
 
+namespace {
+
+// whole rises up to `at` plus the elapsed share of the period that holds it
+double clock_phase(const Samples& rises, double at)
+{
+    const auto after = std::upper_bound(rises.begin(), rises.end(), at);
+    if (after == rises.begin())
+        throw MeasureError("no clock rise at or before " + format(at) + " s");
+    if (after == rises.end())
+        throw MeasureError("no clock rise after " + format(at) + " s");
+    const auto index = static_cast<std::size_t>(after - rises.begin()) - 1;
+    return static_cast<double>(index) + (at - rises[index]) / (rises[index + 1] - rises[index]);
+}
+
+}  // namespace
+
+double periods_between(const Samples& clock_rises, double from, double to)
+{
+    if (!(to > from))
+        throw MeasureError("the count ends at " + format(to) + " s, not after its start at " +
+                           format(from) + " s");
+    if (!std::is_sorted(clock_rises.begin(), clock_rises.end()))
+        throw std::invalid_argument("clock rises out of order");
+    return clock_phase(clock_rises, to) - clock_phase(clock_rises, from);
+}
+
+PeriodCount count_periods(const Samples& clock_rises, const Samples& reference_rises, double from,
+                          int cycles)
+{
+    if (cycles < 1)
+        throw std::invalid_argument("a count needs at least one reference cycle");
+    const auto first = std::lower_bound(reference_rises.begin(), reference_rises.end(), from);
+    if (reference_rises.end() - first <= cycles)
+        throw MeasureError(std::to_string(reference_rises.end() - first) + " reference rises from " +
+                           format(from) + " s, " + std::to_string(cycles + 1) + " needed");
+    const double start = *first;
+    const double stop = *(first + cycles);
+    return {start, stop, periods_between(clock_rises, start, stop)};
+}
+
 }  // namespace tonra

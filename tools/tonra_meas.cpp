@@ -39,6 +39,12 @@ A column may be named as written (v(xdut.outp), vdd#branch) or bare (xdut.outp).
                                         difference_mw and difference_pct, supply_mw less sum_mw
   edges FILE COL --level V --edge rise|fall
                                         edge = t for every crossing, in seconds
+  count FILE --clock COL --ref COL --level V --from T --cycles N --nfrac X
+                                        ref_first_s, ref_last_s, periods, count_error: clock
+                                        periods from the first rising crossing of the reference
+                                        at or after T to the one N cycles later, each end
+                                        interpolated between the clock's rising crossings
+                                        around it, and periods less N x X
   delay FILE COLA COLB --level V --edge-a rise|fall --edge-b rise|fall
                                         delay_mean_ps, delay_min_ps, delay_max_ps, pairs
                                         (each A edge to the next B edge; A edges after
@@ -335,6 +341,27 @@ int run(int argc, char** argv)
             throw tonra::MeasureError("no crossing of " + name + " in the window");
         for (const double at : edges)
             print("edge", at);
+        return 0;
+    }
+
+    if (command == "count") {
+        const Arguments arguments = parse(argc, argv, {"clock", "ref", "level", "from", "cycles", "nfrac"});
+        expect_positional(arguments, 1);
+        const std::string& clock = option(arguments, "clock");
+        const std::string& reference = option(arguments, "ref");
+        const double level = number_option(arguments, "level");
+        const int cycles = whole_option(arguments, "cycles");
+        const double nfrac = number_option(arguments, "nfrac");
+        const tonra::Table table = tonra::read_wrdata(arguments.positional[0], {clock, reference});
+        const tonra::Samples& t = tonra::time_scale(table);
+        const tonra::PeriodCount count = tonra::count_periods(
+            tonra::crossings(t, tonra::column(table, clock), level, tonra::Edge::rise),
+            tonra::crossings(t, tonra::column(table, reference), level, tonra::Edge::rise),
+            number_option(arguments, "from"), cycles);
+        print("ref_first_s", count.first);
+        print("ref_last_s", count.last);
+        print("periods", count.periods);
+        print("count_error", count.periods - cycles * nfrac);
         return 0;
     }
 

@@ -23,6 +23,12 @@ struct Extremes {
     double max;
 };
 
+struct PeriodCount {
+    double first;    // reference rise that opens the count
+    double last;     // reference rise `cycles` later
+    double periods;  // clock periods between them
+};
+
 struct DelayStatistics {
     double mean;
     double min;
@@ -59,5 +65,12 @@ double duty_cycle(const Samples& t, const Samples& v, double level,
                   double from = data_start, double to = data_end);
 
 bool reaches(const Samples& t, double stop);
+
+// clock periods from `from` to `to`, each end placed between the two clock rises around it
+double periods_between(const Samples& clock_rises, double from, double to);
+
+// clock periods between the first reference rise at or after `from` and the one `cycles` later
+PeriodCount count_periods(const Samples& clock_rises, const Samples& reference_rises, double from,
+                          int cycles);
 
 }  // namespace tonra

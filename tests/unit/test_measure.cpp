@@ -196,6 +196,51 @@ void data_reaches_stop()
     CHECK(!tonra::reaches({}, 1e-9));
 }
 
+// reference rises every 2 ns from 1.3 ns, 20 ps ramps, high for 980 ps
+Pwl reference(int cycles)
+{
+    Pwl wave(0.0);
+    for (int k = 0; k < cycles; ++k) {
+        wave.step(1.3e-9 + k * 2e-9, 20 * ps, 0.7);
+        wave.step(2.3e-9 + k * 2e-9, 20 * ps, 0.0);
+    }
+    return wave;
+}
+
+void periods_between_reference_edges()
+{
+    // 8.825 reference periods of a sine at 4.4125 GHz, so whole edges would read 88 or 89
+    const std::vector<double> t = tonra_test::grid(26e-9, 1 * ps);
+    auto sine = [&](double f) {
+        return tonra::crossings(t, tonra_test::sample(t, [&](double at) {
+                                    return 0.35 + 0.3 * std::sin(2 * pi * f * at + 0.4);
+                                }),
+                                0.35, Edge::rise);
+    };
+    const tonra::Samples clock_rises = sine(4.4125e9);
+    const tonra::Samples reference_rises =
+        tonra::crossings(t, tonra_test::sample(t, reference(12)), 0.35, Edge::rise);
+
+    const tonra::PeriodCount ten = tonra::count_periods(clock_rises, reference_rises, 1e-9, 10);
+    CHECK_NEAR(ten.first, 1.3e-9, 1e-15);
+    CHECK_NEAR(ten.last, 21.3e-9, 1e-15);
+    CHECK_NEAR(ten.periods, 88.25, 1e-4);
+    CHECK_NEAR(tonra::count_periods(clock_rises, reference_rises, 4e-9, 3).periods, 26.475, 1e-4);
+    CHECK_NEAR(tonra::count_periods(sine(2.20625e9), reference_rises, 1e-9, 10).periods, 44.125, 1e-4);
+
+    // ends inside a period, in both orders
+    CHECK_NEAR(tonra::periods_between(clock_rises, 2e-9, 2.1e-9), 0.44125, 1e-4);
+    CHECK_THROWS(tonra::periods_between(clock_rises, 2.1e-9, 2e-9), tonra::MeasureError);
+    CHECK_THROWS(tonra::periods_between(clock_rises, 3e-9, 3e-9), tonra::MeasureError);
+
+    // an end with no clock rise on one side, and too few reference rises
+    CHECK_THROWS(tonra::periods_between(clock_rises, 1e-12, 2e-9), tonra::MeasureError);
+    CHECK_THROWS(tonra::periods_between(clock_rises, 2e-9, 25.99e-9), tonra::MeasureError);
+    CHECK_THROWS(tonra::count_periods(clock_rises, reference_rises, 1e-9, 12), tonra::MeasureError);
+    CHECK_THROWS(tonra::count_periods(clock_rises, {}, 1e-9, 1), tonra::MeasureError);
+    CHECK_THROWS(tonra::count_periods({}, reference_rises, 1e-9, 1), tonra::MeasureError);
+}
+
 void edge_names()
 {
     CHECK(tonra::parse_edge("rise") == Edge::rise);
@@ -216,6 +261,7 @@ int main()
     power_of_supply();
     windows_outside_data();
     data_reaches_stop();
+    periods_between_reference_edges();
     edge_names();
     return tonra_test::finish("measure");
 }

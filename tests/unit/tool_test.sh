@@ -106,6 +106,28 @@ expect 1 trace "$lock" --ref ref --fba fba --fbb fbb --w-cols "$wcols" --fref 50
 expect 2 trace "$lock" --ref ref --fba fba --fbb fbb --w-cols t0,t4 --fref 500e6 --level 0.35
 expect 2 trace "$cases/bad_field.txt" --ref ref --fba fba --fbb fbb --w-cols "$wcols" --fref 500e6 --level 0.35
 
+# clock periods between reference rises: 4.0 GHz up to a clock rise at 1.4 ns and 4.5 GHz after,
+# reference rises every 2 ns from 1 ns, high 0.6 ns, so the falls would count 0.2 periods more
+count=$cases/count_chirp.txt
+expect 0 count "$count" --clock 'v(ck)' --ref 'v(ref)' --level 0.35 --from 0.5e-9 --cycles 10 --nfrac 9.0
+near ref_first_s 1e-9 1e-15
+near ref_last_s 21e-9 1e-15
+near periods 89.8 1e-4
+near count_error -0.2 1e-4
+expect 0 count "$count" --clock 'v(ck)' --ref 'v(ref)' --level 0.35 --from 0.5e-9 --cycles 1 --nfrac 8.0
+near periods 8.8 1e-4
+near count_error 0.8 1e-4
+expect 0 count "$count" --clock 'v(ck)' --ref 'v(ref)' --level 0.35 --from 1.1e-9 --cycles 10 --nfrac 9.0
+near ref_first_s 3e-9 1e-15
+near periods 90 1e-4
+expect 1 count "$count" --clock 'v(ck)' --ref 'v(ref)' --level 0.35 --from 0.5e-9 --cycles 12 --nfrac 9.0
+expect 1 count "$count" --clock 'v(ck)' --ref 'v(ref)' --level 0.8 --from 0.5e-9 --cycles 10 --nfrac 9.0
+expect 2 count "$cases/count_garbled.txt" --clock 'v(ck)' --ref 'v(ref)' --level 0.35 --from 0 --cycles 1 --nfrac 9.0
+expect 2 count "$cases/missing.txt" --clock 'v(ck)' --ref 'v(ref)' --level 0.35 --from 0 --cycles 1 --nfrac 9.0
+expect 2 count "$count" --clock 'v(ckb)' --ref 'v(ref)' --level 0.35 --from 0.5e-9 --cycles 10 --nfrac 9.0
+expect 2 count "$count" --clock 'v(ck)' --ref 'v(ref)' --level 0.35 --from 0.5e-9 --cycles 10
+expect 2 count "$count" --clock 'v(ck)' --ref 'v(ref)' --level 0.35 --from 0.5e-9 --cycles 0 --nfrac 9.0
+
 # figures that cannot be made
 expect 1 span "$clock" --to 9e-10
 expect 1 freq "$clock" xdut.ck --level 0.8

@@ -32,7 +32,7 @@ The model runs from the same band, gain code, C1 and vctrl, locks at fixed codes
 
 - ten_step_ps is the first cycle's phase error after the step less the baseline mean, 100 ps within 15 ps by row ten_cycle_step. It differs from 100 ps by the pattern's value in that cycle.
 - ten_agreement_pct is the largest per-cycle gap between the model's and the transistors' phase errors over the ten cycles after the step, as a share of the step (row ten_cycle_agreement, at most 20 %). This compares the model's oscillator, divider and interpolator with transistors, which the settling run cannot.
-- ten_count is the number of oscillator periods between the first FBA edge after the step and the tenth after it. A first-order modulator keeps the sum of any ten of its moduli within one of 10 x NFRAC, so ten_count_error lies in (-1, 1) when every modulus is right (row ten_cycle_count).
+- ten_count is the number of oscillator periods between the reference edge of the first cycle after the step and the reference edge ten cycles later, with both ends interpolated between the ck crossings around them (`tonra-meas count`), and ten_count_error is ten_count less 10 x NFRAC, held to -1 to 1 periods by row ten_cycle_count. Besides any slipped or extra period, it carries the change of the phase error over the ten cycles in oscillator periods, which is the step's correction. Until commit COMMIT the count was of whole ck edges between the first FBA edge after the step and the tenth after it, which at NFRAC 8.825 could read only -0.25 or 0.75.
 - ten_correction_pct is the share of the step that has been corrected by the tenth cycle, below zero for a correction of the wrong sign (row ten_cycle_correction).
 - power_mw is the supply power over the ten cycles after the step (row power_analog).
 
