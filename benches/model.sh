@@ -403,7 +403,11 @@ if [ "$MODE" = model ] && [ -n "${NOISE_WORDS:-}" ]; then
     exit 0
 fi
 if [ "$MODE" = model ]; then
-    "$MODEL" figures "$PARAMS" > "$SIGNOFF_DIR/figures.txt" || die "tonra-model figures failed on $PARAMS"
+    # status 3 is a cold start or relock given up, printed at the time it was given up, which
+    # fails its row on the figure while the bench goes on
+    figures_status=0
+    "$MODEL" figures "$PARAMS" > "$SIGNOFF_DIR/figures.txt" || figures_status=$?
+    [ "$figures_status" -eq 0 ] || [ "$figures_status" -eq 3 ] || die "tonra-model figures failed on $PARAMS"
     cat "$SIGNOFF_DIR/figures.txt"
     sh benches/noise.sh "$PARAMS" "$DIV_BAND" "$DIV_VCTRL" || die "the jitter estimate failed"
     if [ -n "${EVENT:-}" ]; then

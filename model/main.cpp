@@ -27,7 +27,9 @@ namespace {
 const char* const usage = R"(usage: tonra-model COMMAND ...
 
   figures PARAMS
-        bandwidth_min_mhz, bandwidth_max_mhz, phase_margin_deg, cold_start_us, relock_ns
+        bandwidth_min_mhz, bandwidth_max_mhz, phase_margin_deg, cold_start_us, relock_ns; a cold
+        start or relock that never settles is printed at the time it was given up, with a line
+        that says why, and the command exits 3 once every figure is printed
   run PARAMS --nfrac X --event E [--trace FILE]
         E is coldstart, refloss:N, step:PS or nfrac:VALUE
   step PARAMS --nfrac X --band B --gain G [--coarse C] --vctrl V --step-ps P --cycles N
@@ -62,7 +64,8 @@ const char* const usage = R"(usage: tonra-model COMMAND ...
         integrated jitter 10 kHz to 100 MHz, an estimate from simulated sensitivities and
         device noise plus the fractional spurs of noiseless runs, worst word and seed
 
-Exit status: 0 on success, 1 when a figure cannot be made, 2 on bad input or usage.
+Exit status: 0 on success, 1 when a figure cannot be made, 2 on bad input or usage, 3 when
+figures gave up on a cold start or relock.
 )";
 
 class UsageError : public std::runtime_error {
@@ -157,6 +160,17 @@ void report(const std::string& what, const Outcome& outcome, int& failures)
     }
 }
 
+// an attempt that never settled counts at the time it was given up, beyond its row's limit, so
+// the row fails on its figure and the other figures are still made
+double unsettled(const std::string& what, const Outcome& outcome, const std::string& figure,
+                 double scale, const char* unit, int& failures)
+{
+    std::printf("%s did not settle: %s; %s is the %.6g %s at which it was given up\n", what.c_str(),
+                outcome.failure.c_str(), figure.c_str(), outcome.given_up * scale, unit);
+    ++failures;
+    return outcome.given_up;
+}
+
 int figures(int argc, char** argv)
 {
     const Arguments arguments = parse(argc, argv, {}, 1);
@@ -180,9 +194,17 @@ int figures(int argc, char** argv)
         const std::string name = word_name(nfrac);
         Session session(parameters, nfrac);
         const Outcome outcome = cold_start(session, 4e-6, 0.5e-6);
-        report("cold start at NFRAC " + std::to_string(nfrac), outcome, failures);
-        if (outcome.settle < 0)
+        if (outcome.settle < 0) {
+            // no band, gain or lock point, so the word has no response figures
+            const std::string figure = "cold_start_us_" + name;
+            char word[32];
+            std::snprintf(word, sizeof word, "%.4g", nfrac);
+            const double given_up =
+                unsettled(std::string("cold start at NFRAC ") + word, outcome, figure, 1e6, "us", failures);
+            print(figure, given_up * 1e6);
+            cold_start_worst = std::max(cold_start_worst, given_up);
             continue;
+        }
         cold_start_worst = std::max(cold_start_worst, outcome.settle);
         const int band = outcome.status.band;
         const int gain = outcome.status.gain;
@@ -222,21 +244,24 @@ int figures(int argc, char** argv)
     for (const bool stuck_high : {true, false}) {
         const Outcome outcome = reference_loss(parameters, 8.825, 20, stuck_high, 0.3e-6);
         const std::string label = stuck_high ? "high" : "low";
-        report("relock with the reference stuck " + label, outcome, failures);
-        if (outcome.settle >= 0) {
-            print("relock_" + label + "_ns", outcome.settle * 1e9);
-            relock_worst = std::max(relock_worst, outcome.settle);
-        }
+        const std::string figure = "relock_" + label + "_ns";
+        const double relock = outcome.settle >= 0
+                                  ? outcome.settle
+                                  : unsettled("relock with the reference stuck " + label, outcome, figure,
+                                              1e9, "ns", failures);
+        print(figure, relock * 1e9);
+        relock_worst = std::max(relock_worst, relock);
     }
 
-    if (failures != 0)
-        return 1;
-    print("bandwidth_min_mhz", bandwidth_min);
-    print("bandwidth_max_mhz", bandwidth_max);
-    print("phase_margin_deg", margin_min);
+    // with no word locked there is no response to give
+    if (std::isfinite(margin_min)) {
+        print("bandwidth_min_mhz", bandwidth_min);
+        print("bandwidth_max_mhz", bandwidth_max);
+        print("phase_margin_deg", margin_min);
+    }
     print("cold_start_us", cold_start_worst * 1e6);
     print("relock_ns", relock_worst * 1e9);
-    return 0;
+    return failures == 0 ? 0 : 3;
 }
 
 void short_trace(const Session& session)

@@ -15,7 +15,8 @@ constexpr double recovery_time = 1.5e-6;
 
 Outcome judge(const Session& session, double target, double from, double hold)
 {
-    Outcome outcome{-1, "", session.status(), session.loop.filter_state().vctrl};
+    Outcome outcome{-1, "", session.status(), session.loop.filter_state().vctrl,
+                    session.loop.time() - from};
     try {
         outcome.settle = settle_time(session.loop.samples(), judging_window(session.parameters),
                                      target, frequency_tolerance, from, hold) -
@@ -70,7 +71,8 @@ Outcome reference_loss(Session& session, int cycles, bool stuck_high, double hol
 {
     const Outcome locked = cold_start(session, lock_time, hold);
     if (locked.settle < 0)
-        return {-1, "no lock before the outage: " + locked.failure, locked.status, locked.vctrl};
+        return {-1, "no lock before the outage: " + locked.failure, locked.status, locked.vctrl,
+                locked.given_up};
 
     Reference& reference = session.loop.reference();
     reference.outage(session.loop.time(), cycles, stuck_high);
@@ -90,7 +92,8 @@ Outcome word_change(Session& session, double next, double hold)
 {
     const Outcome locked = cold_start(session, lock_time, hold);
     if (locked.settle < 0)
-        return {-1, "no lock before the write: " + locked.failure, locked.status, locked.vctrl};
+        return {-1, "no lock before the write: " + locked.failure, locked.status, locked.vctrl,
+                locked.given_up};
 
     const double write = session.loop.time();
     session.logic.write(nfrac_register, nfrac_word(next));

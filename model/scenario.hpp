@@ -44,11 +44,13 @@ struct Outcome {
     std::string failure;
     Status status;
     double vctrl;
+    double given_up = 0;  // s from the reference point to the end of the run, when not reached
 };
 
 Outcome cold_start(Session& session, double horizon, double hold);
 
-// missing reference cycles after lock; settle counts from the reference's return
+// missing reference cycles after lock; settle counts from the reference's return, and without a
+// lock before the outage given_up counts from reset
 Outcome reference_loss(Session& session, int cycles, bool stuck_high, double hold);
 Outcome reference_loss(const Parameters& parameters, double nfrac, int cycles,
                        bool stuck_high, double hold);

@@ -45,6 +45,52 @@ expect 0 figures "$params"
 for name in bandwidth_min_mhz bandwidth_max_mhz phase_margin_deg cold_start_us relock_ns; do
     present "$name"
 done
+
+# above NAME LIMIT: the last run's 'NAME = value' lies above LIMIT
+above() {
+    value=$(printf '%s\n' "$out" | sed -n "s/^$1 = //p")
+    awk -v value="$value" -v limit="$2" 'BEGIN { exit !(value != "" && value + 0 > limit) }' ||
+        fail "$1 = '$value', expected above $2"
+}
+
+# said TEXT: a line of the last run's stdout holds TEXT
+said() {
+    printf '%s\n' "$out" | grep -q -F "$1" || fail "no line '$1' in output"
+}
+
+# nothing on stderr, where a line 'error: ...' would void a signoff run
+quiet() {
+    [ -z "$("$tool" "$@" 2>&1 > /dev/null)" ] || fail "printed on stderr: $*"
+}
+
+# figures with both relocks given up at 1.5 us, past the 400 ns of relock_ns, and every other
+# figure still printed
+expect 3 figures "$cases/model_relock_fails.txt"
+near relock_high_ns 1500 1e-6
+near relock_low_ns 1500 1e-6
+near relock_ns 1500 1e-6
+above relock_ns 400
+said "relock with the reference stuck high did not settle: the output holds its target for only"
+said "relock with the reference stuck low did not settle"
+for name in bandwidth_min_mhz bandwidth_max_mhz phase_margin_deg cold_start_us cold_start_us_8p825; do
+    present "$name"
+done
+quiet figures "$cases/model_relock_fails.txt"
+
+# figures with four cold starts given up at 4 us, past the 2 us of cold_start_us, the other words'
+# figures and both relocks still printed
+expect 3 figures "$cases/model_cold_start_fails.txt"
+near cold_start_us_9p6 4 1e-9
+near cold_start_us 4 1e-9
+above cold_start_us 2
+said "cold start at NFRAC 9.6 did not settle: the output ends"
+[ "$(printf '%s\n' "$out" | grep -c 'did not settle')" -eq 4 ] || fail "expected 4 cold starts given up: $out"
+printf '%s\n' "$out" | grep -q '^bandwidth_9p6_' && fail "bandwidth printed for a cold start given up"
+for name in bandwidth_min_mhz bandwidth_max_mhz phase_margin_deg relock_ns cold_start_us_8p825 band_8p825; do
+    present "$name"
+done
+quiet figures "$cases/model_cold_start_fails.txt"
+
 expect 2 figures "$cases/no_such_model.txt"
 expect 2 figures "$cases/model_garbled.txt"
 expect 2 figures

@@ -113,11 +113,13 @@ tests/cases/tonra_tt.params is the typical set that the logic bench reads. It wa
 | `tonra-model correction TRACE --cycles N` | correction_pct, the share of the phase error of cycle 0 in a trace that is gone by cycle N - 1 |
 | `tonra-model jitter PARAMS NOISE [--length S] [--words LIST] [--spectrum FILE]` | jitter_ps and the figures of the jitter estimate (see Jitter) |
 
-The exit status is 0 on success, 1 when a figure can't be made (no lock, no settling, event limit) and 2 on bad input or usage.
+The exit status is 0 on success, 1 when a figure can't be made (no lock, no settling, event limit) and 2 on bad input or usage. figures exits 3 when it gave up on a cold start or a relock, after every figure has been printed (see below).
 
 The output is within 500 kHz when the mean frequency over the 64 reference cycles ending at a sample (the logic's own lock window, 128 ns) lies within 500 kHz of NFRAC x fref, and it has settled at the first such sample after which every sample stays within it to the end of the run. The time is the end of that window, so it is late by up to the window's length. A shorter window is not used because the interpolator's INL makes a slow phase wander at words near an integer. At NFRAC 8.0135 with a fitted tt INL table of 0.18 LSB, a 16-cycle window reads up to 370 kHz of frequency error in lock, which is a fractional spur and belongs to the jitter row. The run must hold it for at least 0.5 us after a cold start and 0.3 us after a relock, or the figure fails. A run starts with rst_n released at time zero, and NFRAC and CONTROL (run and pi_en) are written on the fifth and sixth rising refclk edges, after the reset synchronizer.
 
 figures runs a cold start at NFRAC 8.0, 8.5, 8.825, 9.0 and 9.6 and at the vpre word of every band that lies between 8.0 and 9.6, each for 4 us. For each it reads the band and gain that the logic chose and the lock point (the mean voltage on C1 over the last 100 ns), and judges the linear loop there and at both ends of the usable window in the same band and gain, wherever the word at that end lies between 8.0 and 9.6. cold_start_us is the slowest word. relock_ns is the worse of two runs at 8.825 that lock for 3 us and then lose 20 reference cycles stuck high or stuck low, measured from the reference's first edge after the outage.
+
+A cold start or relock that never settles is printed at the simulated time at which it was given up, the end of its run (4 us after reset for a cold start, 1.5 us after the reference's return for a relock, and 3 us after reset for a relock that found no lock before the outage). These times lie beyond the limits of cold_start_us and relock_ns, so the row fails on its figure. A line before the figure names the attempt and the reason (for example `relock with the reference stuck high did not settle: the output holds its target for only 126.000000 ns; relock_high_ns is the 1500 ns at which it was given up`). A word whose cold start was given up has no band, gain or response figures, and the bandwidth and margin rows are taken over the other words. They are left out when no word settled. The command goes on to the other words and the relocks and then exits 3. The model bench takes status 3 as figures made and goes on, and any other non-zero status stops it.
 
 The events of run are coldstart, refloss:N (both stuck levels), step:PS (the reference moved PS earlier after 3 us of lock, so the feedback is late by PS) and nfrac:VALUE (a write of NFRAC after 3 us of lock, timed from the write). locked, band, gain and the trace file come from the run that was made. For refloss:N, which makes two runs, they come from the one with the later relock, whose time relock_ns gives. The `make model CORNER=C NFRAC=X EVENT=E` target checks its arguments and runs the model bench at that corner, which fits the blocks and calls this command.
 
@@ -148,7 +150,7 @@ Each test in tests/model/ is a ctest.
 | model_parameters | the typical set reads back, with coarse_code 1 and no coarse points, and coarse lines read back; a missing file, key, gain code or INL code, an ngspice suffix, a word, a negative capacitor, a counter divide other than 2, an unknown corner, a band with no points, a band short of the window, a coarse point given twice, at another vctrl than its band's, of code 4 or short of a value, coarse_code given twice or out of range, a garbled and an empty file fail |
 | model_step | the response to +20 and -20 ps steps starts at the step within 0.5 ps against the run with no step, overshoots less than 30 %, is within 30 % after 40 cycles and 5 % after 200, and the locked mean error equals the offset's shift less that of the high time round(NFRAC) Tvco/2; from 100 cycles of lock the same steps appear at the first moved edge within 1.5 ps (the loop has acted for a quarter period), with the same decay, and a lock no longer than its baseline fails |
 | model_noise | kicks on a synthetic ring of known sensitivity give it back within 2e-3 of its amplitude; a sine sensitivity h1 sin gives h1^2 S_w / 2 and no flicker term, an offset h0 gives h0^2 K, and the free-running phase noise meets the oscillator tutorial's Gamma_rms^2 S / (2 qmax^2 dw^2) within 1 %; a device between two nodes that move alike adds nothing, between a node and its mirror four times as much; white detector current through a plain type-II loop gives S B / (2 I fref)^2 with B = (wn / 2)(zeta + 1 / (4 zeta)), white ring noise gives W / (8 zeta wn), divider jitter 2 sigma^2 B / fref, each within 1 %; a phase modulation of 0.01 rad at 1.2345 MHz gives a line of 20 log10(0.005) dBc within 0.1 dB and 0.01 / sqrt(2) rad rms within 1 %, while 150 MHz and 1 kHz tones add under 1e-3 of their variance; the loop's answer to a slow 1 ps move of the interpolated edge cancels a ring timing equal to it and doubles one of the other sign; a unit 16 % strong gives its known INL; the worst is picked in both orders; a missing, garbled or short noise file and detector states that miss part of the cycle fail |
-| model_command | figures prints its five rows, and run locks from a cold start. After refloss:20 at 8.825 and nfrac:9.3, run prints locked 1 with the band and gain that a cold start at the final word picks (bands 9 and 11 on the test set), and its trace runs past the relock. compare gives 15 % for a 3 ps gap in a 20 ps step in both orders, a step trace agrees with itself, and bad words, events, files and bands exit 2 |
+| model_command | figures prints its five rows, and run locks from a cold start. On tests/cases/model_relock_fails.txt (C1 2.2 pF, C2 3.6 pF) figures exits 3 with both relocks and relock_ns at 1500 ns, a line for each, and the other rows printed, and on tests/cases/model_cold_start_fails.txt (C1 1.2 pF) with four words and cold_start_us at 4 us, no response figures for those words, and the relocks printed, neither with anything on stderr. After refloss:20 at 8.825 and nfrac:9.3, run prints locked 1 with the band and gain that a cold start at the final word picks (bands 9 and 11 on the test set), and its trace runs past the relock. compare gives 15 % for a 3 ps gap in a 20 ps step in both orders, a step trace agrees with itself, and bad words, events, files and bands exit 2 |
 | model_coarse_command | tonra-model coarse gives codes 3, 2, 2, 1, 1 and 0 at counts 110, 111, 127, 128, 156 and 157 exactly, and code 3 at count 92 or 93 from the synthetic crossing's points; a ring too slow for the ring check exits 1; a garbled file, one without the point of code 1 at band 8, a missing file, a parameter file and no file exit 2 |
 | logic_bench | tonra-logic-bench on the typical set and the synthetic crossing: no failures in 25 cases, coarse code 1 at tt and 3 on the crossing, the coarse override case passing; with the crossing's coarse_code changed to 2 every one of its 9 words is missed for the code; a missing or garbled crossing file exits 2 |
 | model_jitter_command | tonra-model jitter exits 2 with no jitter figure on a missing, garbled or short noise file, a noise file missing, a bad word or a run length out of range |

@@ -67,3 +67,5 @@ After these two entries the check started a clean run of the whole spec in the e
 ## C1 at a tenth, tried and not kept
 
 C1 was first written at a tenth (3.5 pF, the patch of commit 0d0a167), which moves the zero above the crossover. In the same kind of run the model bench at tt printed phase_margin 15.98 deg and bandwidth_high 36.85 MHz (14.9 CPU minutes). At ss the bench stopped before its figures, because `tonra-model figures` exits when a relock fails, and the relock with the reference stuck high ended 215 MHz from its target. A bench that stops is no catch, so the slip was replaced by C1 ten times too large. The ff run of that slip was stopped after its model figures (phase margin 12.64 deg), before its jitter estimate.
+
+`tonra-model figures` now prints a cold start or relock that never settles at the simulated time at which it was given up (1.5 us after the reference's return for a relock, beyond the 400 ns of relock_ns), with a line that gives the reason, and exits 3 once every figure is printed. The model bench takes that status as figures made and goes on, so the row fails on its figure (see the model manual). The slip at a tenth was not run again.
