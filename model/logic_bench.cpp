@@ -378,6 +378,56 @@ Result band_error_case(const Parameters& nominal, double nfrac, bool low)
     return c.result();
 }
 
+// the ring slowed so that the coarse window moves the code from 1 to 2, and the target at the
+// midpoint of two adjacent bands at vpre at code 2
+Result coarse_midpoint_case(const Parameters& nominal)
+{
+    constexpr int code = 2;
+    Case c("band midpoint at coarse code 2, chosen at cold start");
+    Parameters parameters = nominal;
+
+    // band 8 at code 1 to 3.5 GHz, a count of 112 in the middle of code 2's bin
+    scale_bands(parameters, 3.5e9 / Oscillator(parameters).frequency(8, 1, parameters.vpre));
+    const Oscillator ring(parameters);
+    int lower = -1;
+    double nfrac = 0;
+    for (int band = 0; band + 1 < bands; ++band) {
+        const double middle = (ring.frequency(band, code, parameters.vpre) +
+                               ring.frequency(band + 1, code, parameters.vpre)) / 2 / parameters.fref;
+        if (middle >= 8.0 && middle <= 9.6 && (lower < 0 || std::fabs(middle - 8.8) < std::fabs(nfrac - 8.8))) {
+            lower = band;
+            nfrac = middle;
+        }
+    }
+    c.check(lower >= 0, "no band midpoint at code 2 lies from 8.0 to 9.6");
+    if (lower < 0)
+        return c.result();
+    c.note(format("NFRAC %.5f", nfrac) + ", bands " + std::to_string(lower) + " and " + std::to_string(lower + 1));
+
+    Session session(parameters, nfrac);
+    History history;
+    history.attach(session);
+    const Outcome outcome = cold_start(session, 4e-6, 0.5e-6);
+
+    bool from_one = false;
+    for (std::size_t i = 0; i < history.time.size(); ++i)
+        from_one = from_one || (history.status[i].state == coarse_window && history.status[i].coarse == 1);
+    c.check(from_one, "no coarse window at code 1");
+    const Status& last = history.last();
+    c.check(last.coarse == code && session.loop.controls().coarse == code,
+            "coarse code " + std::to_string(last.coarse) + " instead of 2");
+    c.note("band " + std::to_string(last.band));
+    c.check(last.band == lower || last.band == lower + 1,
+            "band " + std::to_string(last.band) + " brackets nothing");
+    c.check(outcome.settle >= 0, "frequency never settled: " + outcome.failure);
+    if (outcome.settle >= 0) {
+        c.note(format("settled %.3f us", outcome.settle * 1e6));
+        c.check(outcome.settle <= cold_start_limit, "settled after 2 us");
+    }
+    check_clean_lock(c, session, history, 0);
+    return c.result();
+}
+
 // lock, then cycles of missing reference; relock keeps band and gain
 Result reference_loss_case(const Parameters& parameters, bool stuck_high)
 {
@@ -809,6 +859,7 @@ int main(int argc, char** argv)
         [&] { return lock_hold_case(parameters, 9.5999); },
         [&] { return slip_case(parameters); },
         [&] { return coarse_override_case(parameters, 2); },
+        [&] { return coarse_midpoint_case(parameters); },
     };
     for (const auto& [name, crossing] : crossings)
         cases.push_back([&name = name, &crossing = crossing] { return crossing_case(crossing, name); });

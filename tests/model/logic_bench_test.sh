@@ -16,12 +16,14 @@ fail() {
 "$bench" "$cases/logic_known.params" "$cases/crossing_synthetic_slow.params" > "$work/bench.out" 2> "$work/bench.log"
 [ $? -eq 0 ] || fail "the bench did not run on the typical set and the slow crossing"
 grep -q '^failures = 0$' "$work/bench.out" || fail "misses on the typical set or the slow crossing: $(grep -c 'miss:' "$work/bench.log")"
-grep -q '^cases = 25$' "$work/bench.out" || fail "not 25 cases: $(grep '^cases' "$work/bench.out")"
+grep -q '^cases = 26$' "$work/bench.out" || fail "not 26 cases: $(grep '^cases' "$work/bench.out")"
 grep -E -q '^crossing crossing_synthetic_slow, .* pass .*9 words, coarse 3' "$work/bench.log" ||
     fail "no passing crossing case at coarse code 3"
 grep -E -q '^cold start at NFRAC 8.825 .* pass .*coarse 1,' "$work/bench.log" ||
     fail "no passing cold start at coarse code 1 on the typical set"
 grep -E -q '^coarse override at code 2 .* pass' "$work/bench.log" || fail "no passing coarse override case"
+grep -E -q '^band midpoint at coarse code 2, chosen at cold start .* pass ' "$work/bench.log" ||
+    fail "no passing band midpoint case at coarse code 2"
 
 # a crossing whose vco bench chose code 2 is missed at every word
 sed 's/^coarse_code 3$/coarse_code 2/' "$cases/crossing_synthetic_slow.params" > "$work/tonra_wrong_code.params"

@@ -35,7 +35,7 @@ R and C1 in series and C2 in shunt on vctrl make a two-state linear network. Wit
 
 vs follows vctrl through the first-order VS pole, tau = 1/(2 pi vs_pole), with vctrl taken as a ramp over each step. The frequency is f(band, vs), linear between the band table's points, extended linearly beyond its ends and never below 100 MHz. The phase integrates f by the trapezoidal rule, and a rising edge falls where the phase reaches one, found from the quadratic phase within the step. The ring starts vco_start after en rises and stops when en falls.
 
-The band table holds the ring at one coarse code, coarse_code. At another code C the table is scaled by R(C, band), the ratio of the coarse point of code C to that of coarse_code at the same band. R is interpolated linearly in its logarithm over the band index between those of bands 0, 8 and 15 that have points at both codes, and holds beyond the outer ones, so a ratio given at band 8 alone holds at every band. Kvco takes the same scale. A code with no point at band 8, or whose band 8 lacks coarse_code's own point, cannot be used, and the oscillator then stops the run with an error. The ring and the counter run at the code that the logic drives.
+The band table holds the ring at one coarse code, coarse_code. At another code C the table is scaled by R(C, band), the ratio of the coarse point of code C to that of coarse_code at the same band. R is interpolated linearly in its logarithm over the band index between those of bands 0, 8 and 15 that have points at both codes, and holds beyond the outer ones, so a ratio given at band 8 alone holds at every band. Kvco takes the same scale. A code with no point at band 8, or whose band 8 lacks coarse_code's own point, cannot be used, and the oscillator then stops the run with an error. The ring and the counter run at the code that the logic drives. A new code takes effect at once, with no settling of its own, because the logic sets it at the end of the coarse window while the loop is parked (pre high), when the gate filter's bypass holds the filter's node at vbpv. The ring then follows the code through the VS pole alone (about 1 ns), inside the 8-cycle settle before band search's first count.
 
 ### Divider, weight register and counter
 
@@ -152,7 +152,7 @@ Each test in tests/model/ is a ctest.
 | model_noise | kicks on a synthetic ring of known sensitivity give it back within 2e-3 of its amplitude; a sine sensitivity h1 sin gives h1^2 S_w / 2 and no flicker term, an offset h0 gives h0^2 K, and the free-running phase noise meets the oscillator tutorial's Gamma_rms^2 S / (2 qmax^2 dw^2) within 1 %; a device between two nodes that move alike adds nothing, between a node and its mirror four times as much; white detector current through a plain type-II loop gives S B / (2 I fref)^2 with B = (wn / 2)(zeta + 1 / (4 zeta)), white ring noise gives W / (8 zeta wn), divider jitter 2 sigma^2 B / fref, each within 1 %; a phase modulation of 0.01 rad at 1.2345 MHz gives a line of 20 log10(0.005) dBc within 0.1 dB and 0.01 / sqrt(2) rad rms within 1 %, while 150 MHz and 1 kHz tones add under 1e-3 of their variance; the loop's answer to a slow 1 ps move of the interpolated edge cancels a ring timing equal to it and doubles one of the other sign; a unit 16 % strong gives its known INL; the worst is picked in both orders; a missing, garbled or short noise file and detector states that miss part of the cycle fail |
 | model_command | figures prints its five rows, and run locks from a cold start. On tests/cases/model_relock_fails.txt (C1 2.2 pF, C2 3.6 pF) figures exits 3 with both relocks and relock_ns at 1500 ns, a line for each, and the other rows printed, and on tests/cases/model_cold_start_fails.txt (C1 1.2 pF) with four words and cold_start_us at 4 us, no response figures for those words, and the relocks printed, neither with anything on stderr. After refloss:20 at 8.825 and nfrac:9.3, run prints locked 1 with the band and gain that a cold start at the final word picks (bands 9 and 11 on the test set), and its trace runs past the relock. compare gives 15 % for a 3 ps gap in a 20 ps step in both orders, a step trace agrees with itself, and bad words, events, files and bands exit 2 |
 | model_coarse_command | tonra-model coarse gives codes 3, 2, 2, 1, 1 and 0 at counts 110, 111, 127, 128, 156 and 157 exactly, and code 3 at count 92 or 93 from the synthetic crossing's points; a ring too slow for the ring check exits 1; a garbled file, one without the point of code 1 at band 8, a missing file, a parameter file and no file exit 2 |
-| logic_bench | tonra-logic-bench on the typical set and the synthetic crossing: no failures in 25 cases, coarse code 1 at tt and 3 on the crossing, the coarse override case passing; with the crossing's coarse_code changed to 2 every one of its 9 words is missed for the code; a missing or garbled crossing file exits 2 |
+| logic_bench | tonra-logic-bench on the typical set and the synthetic crossing: no failures in 26 cases, coarse code 1 at tt and 3 on the crossing, the coarse override and band midpoint cases passing; with the crossing's coarse_code changed to 2 every one of its 9 words is missed for the code; a missing or garbled crossing file exits 2 |
 | model_jitter_command | tonra-model jitter exits 2 with no jitter figure on a missing, garbled or short noise file, a noise file missing, a bad word or a run length out of range |
 
 ## Logic bench
@@ -176,6 +176,7 @@ benches/logic.sh runs `tonra-logic-bench tests/cases/tonra_tt.params CROSSING...
 | lock held at 8.825, 8.0005 and 9.5999 | lock within 2.5 us held to 5 us, residue within 2.5 LSB |
 | lock dropped on a slip | the reference moved by 0.45 Tref in lock drops lock without a relock, and lock returns |
 | coarse override at code 2 | 8.825 with CONTROL[13:11] set to code 2: no coarse window, code 2 in STATUS from the start and on the ring, the nearest band at code 2, a clean lock |
+| band midpoint at coarse code 2 | every band scaled so that band 8 at vpre reads 3.5 GHz at code 1 (a count of 112, in the middle of code 2's bin), and the target at the midpoint of the two adjacent bands' vpre frequencies at code 2 that lies nearest NFRAC 8.8: a coarse window at code 1, code 2 in STATUS and on the ring after it, one of the two bracketing bands kept, settled within 2 us, a clean lock |
 | crossing | a crossing's own set, cold starts at 9 words from 8.0 to 9.6 (4.0 to 4.8 GHz): each settled within 2 us, at the coarse code that the set's coarse_code names, in the nearest band at vpre at that code, with no flag and lock held |
 
 ## Results on the fitted sets
