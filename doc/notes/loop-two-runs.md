@@ -32,7 +32,7 @@ The model runs from the same band, gain code, C1 and vctrl, locks at fixed codes
 
 - ten_step_ps is the first cycle's phase error after the step less the baseline mean, 100 ps within 15 ps by row ten_cycle_step. It differs from 100 ps by the pattern's value in that cycle.
 - ten_agreement_pct is the largest per-cycle gap between the model's and the transistors' phase errors over the ten cycles after the step, as a share of the step (row ten_cycle_agreement, at most 20 %). This compares the model's oscillator, divider and interpolator with transistors, which the settling run cannot.
-- ten_count is the number of oscillator periods between the reference edge of the first cycle after the step and the reference edge ten cycles later, with both ends interpolated between the ck crossings around them (`tonra-meas count`), and ten_count_error is ten_count less 10 x NFRAC, held to -1 to 1 periods by row ten_cycle_count. Besides any slipped or extra period, it carries the change of the phase error over the ten cycles in oscillator periods, which is the step's correction. Until commit COMMIT the count was of whole ck edges between the first FBA edge after the step and the tenth after it, which at NFRAC 8.825 could read only -0.25 or 0.75.
+- ten_count is the number of oscillator periods between the reference edge of the first cycle after the step and the reference edge ten cycles later, with both ends interpolated between the ck crossings around them (`tonra-meas count`), and ten_count_error is ten_count less 10 x NFRAC, held to -1 to 1 periods by row ten_cycle_count. Besides any slipped or extra period, it carries the change of the phase error over the ten cycles in oscillator periods, which is the step's correction. Before commit 08fa9a4 the count was of whole ck edges between the first FBA edge after the step and the tenth after it, which at NFRAC 8.825 could read only -0.25 or 0.75.
 - ten_correction_pct is the share of the step that has been corrected by the tenth cycle, below zero for a correction of the wrong sign (row ten_cycle_correction).
 - power_mw is the supply power over the ten cycles after the step (row power_analog).
 
@@ -57,6 +57,8 @@ The figures come from the CI run of commit 635941b on 2026-12-21 (`bash .ci/run`
 | ten_correction_pct | 97.3 | 109.9 | 103.2 |
 | power_mw over the ten cycles | 3.26 | 2.80 | 4.17 |
 | bench CPU (cpu_s), with its own fits | 18.0 min | 15.8 min | 18.9 min |
+
+The ten_count row of the table is the whole-edge count. The interpolated count was run at tt alone, by `signoff sim signoff/tonra.toml loop --corner tt -j 1` on commit 08fa9a4 (2026-12-21, schematic, NFRAC 8.825): ten_count 88.681 and ten_count_error 0.431 periods, the reference edges 20.000 ns apart. In that run ten_step_ps read 105.29, ten_agreement_pct 7.08, ten_correction_pct 98.26 and ten_bypass_gate_v 2.0e-7 V, as in the CI run of commit 2515cb3, and the bench took 622.6 CPU seconds. The corrected part of the step, 98.26 % of 105.29 ps, is 103.5 ps, or 0.457 of the 226.6 ps period, which accounts for most of the count error. ss and ff were not run with the new count.
 
 Of the bench's CPU at tt, the ten-cycle run takes about 11 minutes and the settling run about 4 (from the files' times of a single run at tt earlier the same day, with the same decks but for the counter's start).
 
