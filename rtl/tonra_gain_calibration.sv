@@ -1,6 +1,6 @@
 module tonra_gain_calibration #(
     parameter real GAIN_RATIO = 1.16,
-    parameter real CAL_DESIGN = 3.4
+    parameter real CAL_DESIGN = 14.45
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -9,10 +9,12 @@ module tonra_gain_calibration #(
     input  logic [23:0] nfrac,
     input  logic        window_done,
     input  logic [9:0]  count,
+    input  logic        qp,
+    input  logic [1:0]  rb,
     output logic        measure,
     output logic [1:0]  psel,
     output logic [2:0]  code,
-    output logic [9:0]  difference,
+    output logic [11:0] difference,
     output logic        done,
     output logic        out_of_range
 );
@@ -43,12 +45,16 @@ module tonra_gain_calibration #(
     } phase_t;
 
     phase_t      phase;
-    logic [9:0]  upper_count;
+    logic [10:0] ck_edges;
+    logic [1:0]  ckb_low;
+    logic [1:0]  ckb_lead;
+    logic [11:0] half_periods;
+    logic [11:0] upper_half_periods;
     logic [3:0]  index;
     logic [3:0]  boundaries_below;
     logic [15:0] boundary_value;
-    logic [25:0] scaled;
-    logic [25:0] product;
+    logic [27:0] scaled;
+    logic [27:0] product;
     logic [39:0] wanted;
     logic [39:0] wanted_product;
     logic        boundary_below;
@@ -68,28 +74,35 @@ module tonra_gain_calibration #(
         endcase
     end
 
-    // a difference of 512 or more is a negative one and counts as zero
-    assign scaled         = difference[9] ? '0 : {16'd0, difference} * {10'd0, boundary_value};
+    // half periods of the window: ck edges are 2 q - qp, and the ckb edges lie within one
+    // of them, so their two low bits (2 rb1 - rb0) place them
+    assign ck_edges     = {count, 1'b0} - {10'd0, qp};
+    assign ckb_low      = {rb[1], 1'b0} - {1'b0, rb[0]};
+    assign ckb_lead     = ckb_low - ck_edges[1:0] + 2'd1;
+    assign half_periods = {ck_edges, 1'b0} + {10'd0, ckb_lead} - 12'd1;
+
+    // a difference of 2048 or more is a negative one and counts as zero
+    assign scaled         = difference[11] ? '0 : {16'd0, difference} * {12'd0, boundary_value};
     assign wanted_product = {16'd0, nfrac} * {24'd0, DESIGN};
 
     // products are registered, so each compare uses the previous index
-    assign boundary_below = {product, 16'd0} < {2'd0, wanted};
+    assign boundary_below = {product, 16'd0} < {4'd0, wanted};
     assign total_below    = boundaries_below + {3'd0, boundary_below};
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            phase            <= WAIT;
-            psel             <= 2'b00;
-            code             <= 3'd3;
-            upper_count      <= '0;
-            difference       <= '0;
-            index            <= '0;
-            boundaries_below <= '0;
-            product          <= '0;
-            wanted           <= '0;
-            measure          <= 1'b0;
-            done             <= 1'b0;
-            out_of_range     <= 1'b0;
+            phase              <= WAIT;
+            psel               <= 2'b00;
+            code               <= 3'd3;
+            upper_half_periods <= '0;
+            difference         <= '0;
+            index              <= '0;
+            boundaries_below   <= '0;
+            product            <= '0;
+            wanted             <= '0;
+            measure            <= 1'b0;
+            done               <= 1'b0;
+            out_of_range       <= 1'b0;
         end else begin
             measure <= 1'b0;
             done    <= 1'b0;
@@ -110,15 +123,15 @@ module tonra_gain_calibration #(
 
                     // vpre + dV, the slower step
                     UPPER: if (window_done) begin
-                        upper_count <= count;
-                        phase       <= LOWER;
-                        psel        <= 2'b10;
-                        measure     <= 1'b1;
+                        upper_half_periods <= half_periods;
+                        phase              <= LOWER;
+                        psel               <= 2'b10;
+                        measure            <= 1'b1;
                     end
 
-                    // the counter may wrap once, which the 10-bit difference absorbs
+                    // the counter may wrap once, which the 12-bit difference absorbs
                     LOWER: if (window_done) begin
-                        difference       <= count - upper_count;
+                        difference       <= half_periods - upper_half_periods;
                         phase            <= COMPARE;
                         psel             <= 2'b00;
                         index            <= '0;

@@ -1,7 +1,7 @@
 module tonra_logic #(
     parameter real GAIN_RATIO     = 1.16,
-    parameter real CAL_DESIGN     = 3.4,
-    parameter int  CAL_WINDOW     = 128,
+    parameter real CAL_DESIGN     = 14.45,
+    parameter int  CAL_WINDOW     = 136,
     parameter int  LOCK_TOLERANCE = 2,
     parameter int  REACH_SHIFT    = 5,
     parameter int  WATCHDOG_LIMIT = 6,
@@ -22,6 +22,8 @@ module tonra_logic #(
     output logic        track_hold,
     output logic        cnt_en,
     input  logic [9:0]  count,
+    input  logic        qp,
+    input  logic [1:0]  rb,
     output logic [1:0]  mod,
     output logic [3:0]  half,
     output logic [15:0] weight,
@@ -45,7 +47,7 @@ module tonra_logic #(
     logic [1:0]  coarse_override;
     logic [18:0] status;
     logic [9:0]  last_count;
-    logic [9:0]  difference;
+    logic [11:0] difference;
 
     logic        sequencer_pre;
     logic        sequencer_hold;
@@ -126,6 +128,8 @@ module tonra_logic #(
         .coarse_override_enable (coarse_override_enable),
         .coarse_override        (coarse_override),
         .count                  (count),
+        .qp                     (qp),
+        .rb                     (rb),
         .phase                  (phase_synchronized),
         .outage                 (outage_synchronized),
         .en                     (en),

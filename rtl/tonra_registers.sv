@@ -22,7 +22,7 @@ module tonra_registers (
     // status and counts
     input  logic [18:0] status,
     input  logic [9:0]  last_count,
-    input  logic [9:0]  difference,
+    input  logic [11:0] difference,
 
     // modulator copy, changed only while the modulator is held
     input  logic        sequencer_hold,
@@ -77,7 +77,7 @@ module tonra_registers (
             4'd0:    reg_rdata = nfrac;
             4'd1:    reg_rdata = {10'd0, control};
             4'd2:    reg_rdata = {5'd0, status};
-            4'd3:    reg_rdata = {4'd0, difference, last_count};
+            4'd3:    reg_rdata = {2'd0, difference, last_count};
             default: reg_rdata = '0;
         endcase
     end

@@ -1,7 +1,7 @@
 module tonra_sequencer #(
     parameter real GAIN_RATIO     = 1.16,
-    parameter real CAL_DESIGN     = 3.4,
-    parameter int  CAL_WINDOW     = 128,
+    parameter real CAL_DESIGN     = 14.45,
+    parameter int  CAL_WINDOW     = 136,
     parameter int  LOCK_TOLERANCE = 2,
     parameter int  REACH_SHIFT    = 5,
     parameter int  COARSE_WINDOW  = 32,
@@ -25,6 +25,8 @@ module tonra_sequencer #(
 
     // counter and feedback monitor, the last two already synchronized
     input  logic [9:0]  count,
+    input  logic        qp,
+    input  logic [1:0]  rb,
     input  logic        phase,
     input  logic        outage,
 
@@ -41,7 +43,7 @@ module tonra_sequencer #(
     // status
     output logic [18:0] status,
     output logic [9:0]  last_count,
-    output logic [9:0]  difference
+    output logic [11:0] difference
 );
 
     // step lengths and limits in reference cycles
@@ -103,6 +105,8 @@ module tonra_sequencer #(
     logic [7:0]    window_settle;
     logic [7:0]    window_cycles;
     logic          window_abort;
+    logic          last_qp;
+    logic [1:0]    last_rb;
 
     logic          band_start;
     logic          band_measure;
@@ -179,6 +183,8 @@ module tonra_sequencer #(
         .nfrac        (nfrac),
         .window_done  (window_done),
         .count        (last_count),
+        .qp           (last_qp),
+        .rb           (last_rb),
         .measure      (calibration_measure),
         .psel         (calibration_psel),
         .code         (calibration_code),
@@ -467,6 +473,8 @@ module tonra_sequencer #(
             window_done   <= 1'b0;
             cnt_en        <= 1'b0;
             last_count    <= '0;
+            last_qp       <= 1'b0;
+            last_rb       <= '0;
         end else begin
             window_done <= 1'b0;
             if (window_abort) begin
@@ -508,6 +516,8 @@ module tonra_sequencer #(
                             window_phase <= WINDOW_IDLE;
                             window_done  <= 1'b1;
                             last_count   <= count;
+                            last_qp      <= qp;
+                            last_rb      <= rb;
                         end else begin
                             window_timer <= window_timer - 8'd1;
                         end

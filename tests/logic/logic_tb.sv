@@ -3,7 +3,8 @@
 module logic_tb;
 
     localparam real GAIN_RATIO = 1.16;
-    localparam real CAL_DESIGN = 3.4;
+    localparam real CAL_DESIGN = 14.45;
+    localparam real CAL_TIME   = 272e-9;
     localparam real VPRE_STEP  = 0.099;
     localparam real WINDOW     = 0.13;
 
@@ -21,6 +22,8 @@ module logic_tb;
     logic        track_hold;
     logic        cnt_en;
     logic [9:0]  count = 'x;
+    logic        qp = 'x;
+    logic [1:0]  rb = 'x;
     logic [1:0]  mod;
     logic [3:0]  half;
     logic [15:0] weight;
@@ -48,6 +51,8 @@ module logic_tb;
         .track_hold (track_hold),
         .cnt_en     (cnt_en),
         .count      (count),
+        .qp         (qp),
+        .rb         (rb),
         .mod        (mod),
         .half       (half),
         .weight     (weight),
@@ -119,17 +124,26 @@ module logic_tb;
         return en && !pre && !oscillator_dead && reachable() && frequency_offset == 0;
     endfunction
 
-    // fcnt: counts ck/2 while cnt_en is high and is valid from 2 to 20 ns after it falls
+    // fcnt: ck and ckb edges while cnt_en is high, valid from 2 to 20 ns after it falls.
+    // Every window starts on a ck edge, so q is the rounded half count, except the
+    // calibration windows, which start at a phase of their own so that qp and rb take
+    // every value.
     realtime count_start;
     realtime count_length;
     real     count_frequency;
     bit      frequency_moved = 0;
     integer  count_serial = 0;
+    integer  calibration_serial = 0;
+    integer  half_periods_up = 0;
+    integer  half_periods_down = 0;
+    bit [2:0] ckb_leads_seen = '0;
 
     always @(posedge cnt_en) begin
         count_start = $realtime;
         count_frequency = oscillator_frequency();
         count = 'x;
+        qp = 'x;
+        rb = 'x;
     end
 
     always @(bt or psel or pre)
@@ -137,19 +151,43 @@ module logic_tb;
             frequency_moved = 1;
 
     always @(negedge cnt_en) begin
-        integer value;
         integer serial;
+        real    start;
+        real    cycles;
+        integer ck_edges;
+        integer ckb_edges;
         count_serial++;
         serial = count_serial;
         count_length = $realtime - count_start;
-        value = $rtoi(count_frequency / 2.0 * ($realtime - count_start) * 1e-12 + (pre ? 0.0 : count_offset) + 0.5);
+        start = 0.0;
+        if (psel != 2'b00) begin
+            calibration_serial++;
+            start = 0.382 * calibration_serial - $floor(0.382 * calibration_serial);
+        end
+        cycles = count_frequency * count_length * 1e-12 + (pre ? 0.0 : 2.0 * count_offset);
+        ck_edges = $rtoi($floor(start + cycles));
+        ckb_edges = $rtoi($floor(start + cycles - 0.5) - $floor(start - 0.5));
+        if (psel == 2'b01)
+            half_periods_up = ck_edges + ckb_edges;
+        if (psel == 2'b10)
+            half_periods_down = ck_edges + ckb_edges;
+        if (psel != 2'b00)
+            ckb_leads_seen[ckb_edges - ck_edges + 1] = 1'b1;
         count = 'x;
+        qp = 'x;
+        rb = 'x;
         #2000;
-        if (serial == count_serial)
-            count = 10'(value);
+        if (serial == count_serial) begin
+            count = 10'((ck_edges + 1) / 2);
+            qp = 1'(ck_edges % 2);
+            rb = {1'(((ckb_edges + 1) / 2) % 2), 1'(ckb_edges % 2)};
+        end
         #18000;
-        if (serial == count_serial)
+        if (serial == count_serial) begin
             count = 'x;
+            qp = 'x;
+            rb = 'x;
+        end
     end
 
     // fbc: quadrature to the reference when locked, else free at f / NFRAC
@@ -299,12 +337,17 @@ module logic_tb;
         band_base = 3.6e9;
     endtask
 
-    function automatic integer expected_code(input integer difference, input real value);
+    // a difference of 2048 or more is a negative one and counts as zero
+    function automatic integer expected_code(input real difference, input real value);
         real ideal;
-        if (difference == 0)
+        if (difference <= 0.0 || difference >= 2048.0)
             return 8;
         ideal = 3.0 + $ln(CAL_DESIGN * value / difference) / $ln(GAIN_RATIO);
         return $rtoi($floor(ideal + 0.5));
+    endfunction
+
+    function automatic integer clamped(input integer code);
+        return code < 0 ? 0 : code > 7 ? 7 : code;
     endfunction
 
     task automatic restart();
@@ -319,6 +362,7 @@ module logic_tb;
         integer      released;
         integer      difference;
         integer      wanted;
+        real         exact;
         logic [23:0] data;
         frequency_moved = 0;
         nfrac_value = value;
@@ -326,17 +370,21 @@ module logic_tb;
         write_register(4'd0, nfrac_word(value));
         write_register(4'd1, 24'h000003);
         wait_state(4'd6, 1000, released);
-        check(released <= 820, $sformatf("%s: loop released after %0d cycles", name, released));
+        check(released <= 830, $sformatf("%s: loop released after %0d cycles", name, released));
         check(band_of(bt) == nearest_band(value),
               $sformatf("%s: band %0d, nearest %0d", name, band_of(bt), nearest_band(value)));
         read_register(4'd3, data);
         check(!$isunknown(data), $sformatf("%s: count read while valid", name));
-        difference = data[19:10];
-        check(difference > 2.0 * kvco * VPRE_STEP * 128e-9 - 1.5 && difference < 2.0 * kvco * VPRE_STEP * 128e-9 + 1.5,
-              $sformatf("%s: calibration difference %0d", name, difference));
+        // half periods: twice the step of 2 dV in frequency over the 272 ns window
+        difference = data[21:10];
+        exact = 4.0 * kvco * VPRE_STEP * CAL_TIME;
+        check(difference == half_periods_down - half_periods_up && difference > exact - 2.0 && difference < exact + 2.0,
+              $sformatf("%s: calibration difference %0d, toy counter %0d, exact %.2f", name, difference,
+                        half_periods_down - half_periods_up, exact));
         wanted = expected_code(difference, value);
-        check(gain == (wanted < 0 ? 0 : wanted > 7 ? 7 : wanted),
-              $sformatf("%s: gain code %0d, wanted %0d", name, gain, wanted));
+        check(gain == clamped(wanted), $sformatf("%s: gain code %0d, wanted %0d", name, gain, wanted));
+        check(clamped(wanted) == clamped(expected_code(exact, value)),
+              $sformatf("%s: gain code %0d, %0d from the exact difference", name, gain, expected_code(exact, value)));
         check(dut.status[11] == (wanted < 0 || wanted > 7), $sformatf("%s: calibration range flag", name));
         wait_state(4'd7, 400, cycles);
         check(state() == 4'd7 && dut.status[0], $sformatf("%s: locked %0d cycles after release", name, cycles));
@@ -454,14 +502,30 @@ module logic_tb;
         band_sweep(3.6e9);
         band_sweep(4.4e9);
 
-        // gain codes from the oscillator's gain
+        // gain codes from the oscillator's gain; at 1.07 GHz/V the difference is about 115,
+        // and the wanted code 3.68 lies 0.18 from its boundary
         kvco = 1.0e9;
         cold_start(8.825, "kvco 1.0 GHz/V");
+        kvco = 1.07e9;
+        cold_start(8.825, "kvco 1.07 GHz/V");
         kvco = 3.3e9;
         cold_start(8.825, "kvco 3.3 GHz/V");
         kvco = 0.5e9;
         cold_start(8.825, "kvco 0.5 GHz/V");
+
+        // a ring that speeds up at the higher step gives a negative difference
+        kvco = -0.3e9;
+        write_register(4'd1, 24'h000002);
+        write_register(4'd1, 24'h000003);
+        wait_state(4'd5, 1000, cycles);
+        read_register(4'd3, data);
+        check(state() == 4'd5 && data[21] && data[21:10] == 12'(half_periods_down - half_periods_up)
+              && gain == 3'd7 && dut.status[11],
+              $sformatf("negative difference %0d: state %0d, gain %0d, flag %b", 12'(half_periods_down - half_periods_up),
+                        state(), gain, dut.status[11]));
         kvco = 1.64e9;
+        check(ckb_leads_seen == 3'b111, $sformatf("calibration windows with ckb edges one behind, even and one ahead: %b",
+                                                  ckb_leads_seen));
 
         // equal distances keep the lower band
         fixed_counts = 1;

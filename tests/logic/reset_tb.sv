@@ -32,6 +32,8 @@ module reset_tb;
         .track_hold (track_hold),
         .cnt_en     (cnt_en),
         .count      (10'd0),
+        .qp         (1'b0),
+        .rb         (2'd0),
         .mod        (mod),
         .half       (half),
         .weight     (weight),
