@@ -90,10 +90,10 @@ CoarseChoice coarse_choice(const CoarseFile& file)
         }
 
         const bool rising = edge % 2 == 1;
-        logic.count(counter.q());
+        logic.count(counter.outputs(phase));
         logic.reference(rising);
         controls = logic.outputs();
-        counter.enable(controls.cnt_en);
+        counter.enable(controls.cnt_en, phase);
         if (!rising)
             continue;
 

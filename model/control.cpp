@@ -58,6 +58,8 @@ Logic::Logic() : context_(std::make_unique<VerilatedContext>())
     top_->refclk = 0;
     top_->fbc = 0;
     top_->count = 0;
+    top_->qp = 0;
+    top_->rb = 0;
     top_->reg_write = 0;
     top_->reg_addr = status_register;
     top_->reg_wdata = 0;
@@ -142,9 +144,11 @@ void Logic::feedback(bool level)
     top_->eval();
 }
 
-void Logic::count(int q)
+void Logic::count(const Count& count)
 {
-    top_->count = static_cast<std::uint16_t>(q & 0x3ff);
+    top_->count = static_cast<std::uint16_t>(count.q & 0x3ff);
+    top_->qp = static_cast<std::uint8_t>(count.qp & 1);
+    top_->rb = static_cast<std::uint8_t>(count.rb & 3);
     top_->eval();
 }
 

@@ -4,6 +4,8 @@
 #include <deque>
 #include <memory>
 
+#include "counter.hpp"
+
 class Vtonra_logic;
 class Vtonra_modulator;
 class VerilatedContext;
@@ -31,7 +33,7 @@ public:
     virtual ~Control() = default;
     virtual void reference(bool level) = 0;
     virtual void feedback(bool level) = 0;
-    virtual void count(int q) = 0;
+    virtual void count(const Count& count) = 0;
     virtual Controls outputs() const = 0;
 };
 
@@ -71,7 +73,7 @@ public:
 
     void reference(bool level) override;
     void feedback(bool level) override;
-    void count(int q) override;
+    void count(const Count& count) override;
     Controls outputs() const override;
 
 private:
@@ -89,7 +91,7 @@ public:
 
     void reference(bool) override {}
     void feedback(bool level) override;
-    void count(int) override {}
+    void count(const Count&) override {}
     Controls outputs() const override;
 
 private:

@@ -33,8 +33,8 @@ enum State : int {
 
 // design values of the logic's gain calibration
 constexpr double gain_ratio = 1.16;
-constexpr double calibration_design = 3.4;
-constexpr double calibration_window = 128;
+constexpr double calibration_design = 14.45;
+constexpr double calibration_window = 136;
 constexpr double count_window = 64;
 constexpr double cold_start_limit = 2e-6;
 constexpr double relock_limit = 400e-9;
@@ -43,6 +43,8 @@ struct Result {
     std::string name;
     std::vector<std::string> misses;
     std::string note;
+    // loop gain at the calibrated code against the design, where the wanted code is in range
+    double gain_error = NAN;
 };
 
 class Case {
@@ -54,6 +56,8 @@ public:
         if (!passed)
             result_.misses.push_back(what);
     }
+
+    void gain_error(double error) { result_.gain_error = error; }
 
     void note(const std::string& text)
     {
@@ -155,8 +159,10 @@ bool right_band(const Parameters& parameters, double nfrac, int band, int code)
     return std::fabs(ring.frequency(band, code, parameters.vpre) - target) <= best + resolution;
 }
 
-// gain code from the calibration difference D of the model's own steps at code 3
+// gain code from the calibration difference D of the model's own steps at code 3, in half
+// periods of the ring over the window
 struct GainExpectation {
+    double difference;
     double wanted;  // unrounded code
     int code;
     bool out_of_range;
@@ -167,18 +173,37 @@ GainExpectation expected_gain(const Parameters& parameters, double nfrac, int ba
     const Oscillator ring(parameters);
     const CalibrationStep& step = parameters.calibration[3];
     const double difference =
-        (ring.frequency(band, coarse, step.down) - ring.frequency(band, coarse, step.up)) *
-        calibration_window / (2 * parameters.fref);
+        2 * (ring.frequency(band, coarse, step.down) - ring.frequency(band, coarse, step.up)) *
+        calibration_window / parameters.fref;
     const double wanted =
         3 + std::log(calibration_design * nfrac / difference) / std::log(gain_ratio);
     const long code = std::lround(wanted);
-    return {wanted, static_cast<int>(std::clamp(code, 0L, 7L)), code < 0 || code > 7};
+    return {difference, wanted, static_cast<int>(std::clamp(code, 0L, 7L)), code < 0 || code > 7};
 }
 
-void check_gain(Case& c, const Parameters& parameters, double nfrac, const Status& status)
+// COUNT[21:10], the logic's last calibration difference
+int logic_difference(Session& session)
 {
+    session.logic.select(count_register);
+    const std::uint32_t word = session.logic.read();
+    session.logic.select(status_register);
+    return static_cast<int>((word >> 10) & 0xfff);
+}
+
+void check_gain(Case& c, Session& session, double nfrac, const Status& status)
+{
+    const Parameters& parameters = session.parameters;
     const GainExpectation expected = expected_gain(parameters, nfrac, status.band, status.coarse);
-    c.note("gain " + std::to_string(status.gain) + format(" (wanted %.2f)", expected.wanted));
+    c.note("gain " + std::to_string(status.gain) + format(" (wanted %.2f", expected.wanted) +
+           format(", D %.1f,", expected.difference) + " logic " + std::to_string(logic_difference(session)) + ")");
+
+    // the detector current sets the loop gain, D x I(code) / I(3) against CAL_DESIGN x NFRAC
+    if (!expected.out_of_range) {
+        const double error = expected.difference * parameters.gain_ratio.at(static_cast<std::size_t>(status.gain)) /
+                                 (calibration_design * nfrac) - 1;
+        c.gain_error(error);
+        c.note(format("loop gain %+.1f %%", error * 100));
+    }
     // a wanted code within a tenth of a boundary may round either way on the count
     const double edge = std::fabs(expected.wanted - std::floor(expected.wanted) - 0.5);
     if (edge < 0.1 && expected.wanted > -0.5 && expected.wanted < 7.5)
@@ -233,7 +258,7 @@ Result cold_start_case(const Parameters& parameters, double nfrac)
                                                        std::to_string(parameters.coarse_code));
     c.check(right_band(parameters, nfrac, last.band, last.coarse),
             "band " + std::to_string(last.band) + " is not the nearest");
-    check_gain(c, parameters, nfrac, last);
+    check_gain(c, session, nfrac, last);
     check_clean_lock(c, session, history, 0);
     return c.result();
 }
@@ -538,7 +563,7 @@ Result gain_case(const Parameters& nominal, double scale)
     history.attach(session);
     session.loop.run_until(3e-6);
     const Status& last = history.last();
-    check_gain(c, parameters, nfrac, last);
+    check_gain(c, session, nfrac, last);
     c.check(history.ever_locked(), "never locked");
     return c.result();
 }
@@ -815,6 +840,7 @@ int main(int argc, char** argv)
 
     int failures = 0;
     int count = 0;
+    double worst_gain_error = NAN;
     for (const auto& run : cases) {
         Result result;
         try {
@@ -825,6 +851,9 @@ int main(int argc, char** argv)
         }
         ++count;
         failures += static_cast<int>(result.misses.size());
+        if (!std::isnan(result.gain_error) &&
+            (std::isnan(worst_gain_error) || std::fabs(result.gain_error) > std::fabs(worst_gain_error)))
+            worst_gain_error = result.gain_error;
         std::fprintf(stderr, "%-58s %s%s%s\n", result.name.c_str(),
                      result.misses.empty() ? "pass" : "MISS", result.note.empty() ? "" : "  ",
                      result.note.c_str());
@@ -833,5 +862,7 @@ int main(int argc, char** argv)
     }
     std::printf("failures = %d\n", failures);
     std::printf("cases = %d\n", count);
+    if (!std::isnan(worst_gain_error))
+        std::printf("gain_error_worst_pct = %.2f\n", worst_gain_error * 100);
     return 0;
 }

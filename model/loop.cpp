@@ -20,7 +20,7 @@ Loop::Loop(const Parameters& parameters, Control& control, double reference_orig
     // the logic sees its first reference edge at the first edge after the start
     ref_level_ = reference_.level(0.0);
     controls_ = control_.outputs();
-    counter_.enable(controls_.cnt_en);
+    counter_.enable(controls_.cnt_en, ring_.phase);
     wreg_ = controls_.weight;
     divider_.preload(8 + controls_.mod, controls_.mod);
     if (controls_.en)
@@ -86,7 +86,7 @@ void Loop::apply_outputs()
 {
     const Controls before = controls_;
     controls_ = control_.outputs();
-    counter_.enable(controls_.cnt_en);
+    counter_.enable(controls_.cnt_en, ring_.phase);
     if (controls_.en && !before.en) {
         pending_.push({time_ + oscillator_.start_delay(), Kind::start, true});
     } else if (!controls_.en && before.en) {
@@ -201,7 +201,7 @@ void Loop::run_until(double stop)
         }
         if (edge.time <= time_) {
             ref_level_ = edge.level;
-            control_.count(counter_.q());
+            control_.count(counter_.outputs(ring_.phase));
             control_.reference(edge.level);
             apply_outputs();
             if (edge.level) {

@@ -245,10 +245,11 @@ struct CodeChoice {
     bool out_of_range;
 };
 
+// D counts half periods of the ring over each window, as the logic does
 CodeChoice choose_code(const LockInputs& inputs, const Curve& curve, double nfrac)
 {
-    const double difference = (curve.hz(inputs.down, inputs.vpre) - curve.hz(inputs.up, inputs.vpre)) *
-                              inputs.calibration.window / (2 * inputs.fref);
+    const double difference = 2 * (curve.hz(inputs.down, inputs.vpre) - curve.hz(inputs.up, inputs.vpre)) *
+                              inputs.calibration.window / inputs.fref;
     if (!(difference > 0))
         throw MeasureError("band " + std::to_string(curve.band) +
                            " counts no faster at the lower calibration step");

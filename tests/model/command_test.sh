@@ -56,11 +56,11 @@ present cold_start_us
 near locked 1 0
 band_8p825=$(printf '%s\n' "$out" | sed -n 's/^band = //p')
 gain_8p825=$(printf '%s\n' "$out" | sed -n 's/^gain = //p')
-expect 0 run "$params" --nfrac 9.3 --event coldstart
-band_9p3=$(printf '%s\n' "$out" | sed -n 's/^band = //p')
-gain_9p3=$(printf '%s\n' "$out" | sed -n 's/^gain = //p')
-[ -n "$band_8p825" ] && [ -n "$band_9p3" ] && [ "$band_8p825" != "$band_9p3" ] ||
-    fail "cold starts at 8.825 and 9.3 gave bands '$band_8p825' and '$band_9p3'"
+expect 0 run "$params" --nfrac 9.4 --event coldstart
+band_9p4=$(printf '%s\n' "$out" | sed -n 's/^band = //p')
+gain_9p4=$(printf '%s\n' "$out" | sed -n 's/^gain = //p')
+[ -n "$band_8p825" ] && [ -n "$band_9p4" ] && [ "$band_8p825" != "$band_9p4" ] ||
+    fail "cold starts at 8.825 and 9.4 gave bands '$band_8p825' and '$band_9p4'"
 
 # run after a relock or a word change: the state and trace are those of the run made
 expect 0 run "$params" --nfrac 8.825 --event refloss:20 --trace "$work/refloss.txt"
@@ -70,11 +70,11 @@ near band "$band_8p825" 0
 near gain "$gain_8p825" 0
 awk '!/^#/ { last = $1 } END { exit !(last > 4e-6) }' "$work/refloss.txt" ||
     fail "refloss trace ends before the relock"
-expect 0 run "$params" --nfrac 8.825 --event nfrac:9.3 --trace "$work/nfrac.txt"
+expect 0 run "$params" --nfrac 8.825 --event nfrac:9.4 --trace "$work/nfrac.txt"
 present nfrac_relock_us
 near locked 1 0
-near band "$band_9p3" 0
-near gain "$gain_9p3" 0
+near band "$band_9p4" 0
+near gain "$gain_9p4" 0
 awk '!/^#/ { last = $1 } END { exit !(last > 5e-6) }' "$work/nfrac.txt" ||
     fail "nfrac trace ends before the new word's lock"
 

@@ -50,17 +50,28 @@ int main()
     moved.move(10.5e-9, -20e-12);
     CHECK_NEAR(moved.next_edge(11.5e-9).time, 12e-9 - 20e-12, 1e-18);
 
-    // counter: ck/2 while enabled, held after, cleared on the next enable
+    // counter: ck/2 while enabled, held after, cleared on the next enable. Opened at phase
+    // 0.7, 567 ck edges and a close at 0.2 leave 566 ckb edges (q 284, qp 1, rb 10), and a
+    // close at 0.6 567 (rb 01).
     Counter counter;
-    counter.enable(true);
-    for (int i = 0; i < 565; ++i)
+    counter.enable(true, 0.7);
+    for (int i = 0; i < 567; ++i)
         counter.clock();
-    CHECK(counter.q() == 282);
-    counter.enable(false);
+    CHECK(counter.outputs(0.2).q == 284 && counter.outputs(0.2).qp == 1);
+    CHECK(counter.ckb_edges(0.2) == 566 && counter.outputs(0.2).rb == 2);
+    CHECK(counter.ckb_edges(0.6) == 567 && counter.outputs(0.6).rb == 1);
+    counter.enable(false, 0.2);
     counter.clock();
-    CHECK(counter.q() == 282);
-    counter.enable(true);
-    CHECK(counter.q() == 0);
+    const tonra::model::Count held = counter.outputs(0.9);
+    CHECK(held.q == 284 && held.qp == 1 && held.rb == 2);
+    counter.enable(true, 0.1);
+    CHECK(counter.outputs(0.1).q == 0 && counter.outputs(0.1).qp == 0 && counter.outputs(0.1).rb == 0);
+
+    // opened at 0.1 and closed at 0.6 after 564 ck edges: 565 ckb edges, q 282, qp 0, rb 11
+    for (int i = 0; i < 564; ++i)
+        counter.clock();
+    counter.enable(false, 0.6);
+    CHECK(counter.outputs(0.0).q == 282 && counter.outputs(0.0).qp == 0 && counter.outputs(0.0).rb == 3);
 
     // divider: modulus from the code of the cycle before, delays and the one-period spacing
     const auto parameters = tonra_test::model_parameters();

@@ -103,8 +103,8 @@ expect 2 feedback "$cases/spur_missing.txt" --nfrac 8.5 --fref 500e6 --start 1e-
 # lock point of 4.2 GHz in band 9 of the ladder, and the steepest band of 4.0 to 4.4 GHz
 lock() {
     expect "$1" lock-point "$cases/$2" "$cases/$3" --target 4.2e9 --vpre 0.35 --up 0.43 --down 0.27 \
-        --fref 500e6 --window-low 0.223 --window-high 0.477 --cal-design 3.4 --cal-ratio 1.16 \
-        --cal-window 128 --range-low 4.0e9 --range-high 4.4e9
+        --fref 500e6 --window-low 0.223 --window-high 0.477 --cal-design 14.45 --cal-ratio 1.16 \
+        --cal-window 136 --range-low 4.0e9 --range-high 4.4e9
 }
 lock 0 spur_bands.txt spur_gains.txt
 near band 9 0

@@ -260,19 +260,20 @@ tonra::LockInputs ladder(const std::string& bands, const std::string& gains)
     inputs.fref = fref;
     inputs.window_low = 0.223;
     inputs.window_high = 0.477;
-    inputs.calibration = {3.4, 1.16, 128};
+    inputs.calibration = {14.45, 1.16, 136};
     return inputs;
 }
 
 // 4.2 GHz: band 9 (4.16 GHz at vpre) against band 10 (4.3264 GHz); vctrl 0.35 - 0.04 / 1.664;
-// D = 1.664 GHz/V x 0.16 V x 128 ns = 34.08, wanted 3 + ln(3.4 x 8.4 / 34.08) / ln(1.16) = 1.8097
+// D = 2 x 1.664 GHz/V x 0.16 V x 272 ns = 144.83 half periods,
+// wanted 3 + ln(14.45 x 8.4 / 144.83) / ln(1.16) = 1.8097
 void lock_point_in_band_nine()
 {
     const tonra::LockPoint point = tonra::lock_point(ladder("spur_bands.txt", "spur_gains.txt"), 4.2e9);
     CHECK(point.band == 9);
     CHECK_NEAR(point.vctrl, 0.35 - 0.04 / 1.664, 1e-6);
     CHECK_NEAR(point.kvco, 1.664e9, 1e3);
-    CHECK_NEAR(point.difference, 34.07872, 1e-3);
+    CHECK_NEAR(point.difference, 144.83456, 1e-3);
     CHECK_NEAR(point.wanted, 1.80969, 1e-4);
     CHECK(point.code == 2);
     CHECK(!point.out_of_range);
