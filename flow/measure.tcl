@@ -60,13 +60,16 @@ switch $::env(FLOW_MODE) {
 
     # data inputs: the bus is idle in lock, and fcnt counts ck/2 (2.21 GHz at 4.41 GHz)
     # for 64 of every 68 reference cycles, so q0 makes 4.15 transitions a cycle and each
-    # higher bit half as many
+    # higher bit half as many. The prescalers qp and rb0 toggle on every ck and ckb edge,
+    # and rb1 as often as q0.
     set_power_activity -input_ports [get_ports {rst_n reg_write reg_addr[*] reg_wdata[*]}] \
       -activity 0 -clock refclk
     for { set bit 0 } { $bit < 10 } { incr bit } {
       set_power_activity -input_ports [get_ports "count\[$bit\]"] \
         -activity [expr { 4.15 / (1 << $bit) }] -clock refclk
     }
+    set_power_activity -input_ports [get_ports {qp rb[0]}] -activity 8.3 -clock refclk
+    set_power_activity -input_ports [get_ports {rb[1]}] -activity 4.15 -clock refclk
 
     # registers, by their outputs
     # The rest of the refclk domain runs the lock windows' cycle counters and the Gray

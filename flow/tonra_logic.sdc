@@ -14,7 +14,7 @@ set_timing_derate -late 1.05
 # drivers and loads
 # Every output sees a between-block wire of 1 fF, as in the analog top, and one or two
 # gates of the block it drives.
-set data_inputs [get_ports {rst_n count[*] reg_write reg_addr[*] reg_wdata[*]}]
+set data_inputs [get_ports {rst_n count[*] qp rb[*] reg_write reg_addr[*] reg_wdata[*]}]
 set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [get_ports {refclk fbc}]
 set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y $data_inputs
 set_load 2 [all_outputs]
@@ -44,15 +44,16 @@ set fbc_outputs [get_ports {mod[*] half[*] weight[*]}]
 set_output_delay -clock fbc -clock_fall -max 100 $fbc_outputs
 set_output_delay -clock fbc -clock_fall -min 0 $fbc_outputs
 
-# counter value
+# counter value, with its prescaler bit and the ckb bits
 # fcnt's ripple settles 2 ns after cnt_en falls and holds for 18 ns more. cnt_en leaves
 # within 1500 ps of its edge (the static budget above), so the count is valid 3500 ps
 # after that edge, and the sequencer takes it on the third edge after it.
-set_input_delay -clock refclk -max 3500 [get_ports {count[*]}]
-set_input_delay -clock refclk -min 0 [get_ports {count[*]}]
-set_multicycle_path -setup 3 -from [get_ports {count[*]}]
+set counter_inputs [get_ports {count[*] qp rb[*]}]
+set_input_delay -clock refclk -max 3500 $counter_inputs
+set_input_delay -clock refclk -min 0 $counter_inputs
+set_multicycle_path -setup 3 -from $counter_inputs
 # the count is still at every edge that hold would check
-set_false_path -hold -from [get_ports {count[*]}]
+set_false_path -hold -from $counter_inputs
 
 # asynchronous reset
 # rst_n clears only the two reset synchronisers, and each releases into a stage that
