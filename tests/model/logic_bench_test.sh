@@ -23,6 +23,15 @@ grep -E -q '^cold start at NFRAC 8.825 .* pass .*coarse 1,' "$work/bench.log" ||
     fail "no passing cold start at coarse code 1 on the typical set"
 grep -E -q '^coarse override at code 2 .* pass' "$work/bench.log" || fail "no passing coarse override case"
 
+# the 0.70 case at its rounded code, and the worst loop-gain error that of the case lines
+grep -E -q '^gain calibration with I x R at 0.70 of nominal +pass  gain 4 ' "$work/bench.log" ||
+    fail "no gain code 4 with I x R at 0.70 of nominal"
+worst=$(sed -n 's/^gain_error_worst_pct = //p' "$work/bench.out")
+largest=$(sed -n 's/.*loop gain \([-+][0-9.]*\) %.*/\1/p' "$work/bench.log" |
+    awk '{ size = $1 < 0 ? -$1 : $1; if (size > most) { most = size; worst = $1 } } END { print worst + 0 }')
+[ -n "$worst" ] && awk -v a="$worst" -v b="$largest" 'BEGIN { exit !(a - b < 0.06 && b - a < 0.06 && b != 0) }' ||
+    fail "gain_error_worst_pct '$worst' is not the largest loop-gain error of the cases ($largest)"
+
 # a crossing whose vco bench chose code 2 is missed at every word
 sed 's/^coarse_code 3$/coarse_code 2/' "$cases/crossing_synthetic_slow.params" > "$work/tonra_wrong_code.params"
 "$bench" "$cases/logic_known.params" "$work/tonra_wrong_code.params" > "$work/wrong.out" 2> "$work/wrong.log"
