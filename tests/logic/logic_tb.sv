@@ -523,6 +523,8 @@ module logic_tb;
               && gain == 3'd7 && dut.status[11],
               $sformatf("negative difference %0d: state %0d, gain %0d, flag %b", 12'(half_periods_down - half_periods_up),
                         state(), gain, dut.status[11]));
+        $display("kvco -0.3 GHz/V: difference %0d (%0d in 12 bits), gain %0d, flag %b", half_periods_down - half_periods_up,
+                 data[21:10], gain, dut.status[11]);
         kvco = 1.64e9;
         check(ckb_leads_seen == 3'b111, $sformatf("calibration windows with ckb edges one behind, even and one ahead: %b",
                                                   ckb_leads_seen));
