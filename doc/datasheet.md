@@ -146,7 +146,7 @@ A write of NFRAC restarts band search when the sequencer is in band search or a 
 | lock window | 64 reference cycles, a count within 2 of 32 x NFRAC and a steady phase sample | logic manual, section Lock detection |
 | tracking path | unity-gain frequency at most 121.6 kHz | row track_unity (schematic) |
 
-The gain calibration counts the oscillator at vpre + dV and vpre - dV, where dV is a replica of the detector current in a resistor of the filter's kind, so the count difference measures I x R x Kvco. The code steps alone hold the loop gain within +7.7 and -7.2 % of its design value, and the uneven steps of the current DAC move a few words up to about 11 % from it (see the logic manual, section Gain calibration).
+The gain calibration counts the oscillator at vpre + dV and vpre - dV, where dV is a replica of the detector current in a resistor of the filter's kind, so the count difference measures I x R x Kvco. Each window of 136 reference cycles is counted in half periods of the ring, from fcnt's q, its prescaler bit qp and its two ckb bits rb. The code steps alone hold the loop gain within +7.7 and -7.2 % of its design value, and the uneven steps of the current DAC (1.10 to 1.21 at tt) move a few words further, up to +10.6 % in the logic bench (gain_error_worst_pct = 10.58, model with the Verilated logic on the typical set, commit a95d546). The count itself is within two half periods, and the difference is at least 59 of them over the calibration's range, where a count is 1.7 % of the loop gain (see the logic manual, section Gain calibration).
 
 ![Tuning curves](plots/tuning.png)
 

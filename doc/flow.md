@@ -28,7 +28,7 @@ The SDC (`flow/tonra_logic.sdc`, in ps and fF) sets a derate of 5 % on every cel
 | en, bt, gain, psel, pre, track_hold, cnt_en | output, refclk, max 500 ps | the analog blocks act on levels, and the sequencer waits 8 or more cycles after a change before it counts. cnt_en's window needs both edges on one path. A quarter period is left for the analog top's wires |
 | mod, half, weight | output, falling fbc, max 100 ps | the divider takes mod and half at the end of the high time, two inverters ahead of FBC at the logic's port, and WREG loads the weights on the falling FBC edge |
 | reg_write, reg_addr, reg_wdata; reg_rdata | input max 800 ps, min 0; output max 800 ps | the host's bus is synchronous to refclk, and the read multiplexer keeps 400 ps |
-| count | input, refclk, max 3500 ps, setup multicycle 3, no hold check | fcnt settles 2 ns after cnt_en falls and holds for 18 ns more, and the sequencer reads it on the third edge after cnt_en's |
+| count, qp, rb | input, refclk, max 3500 ps, setup multicycle 3, no hold check | fcnt settles 2 ns after cnt_en falls and holds for 18 ns more, and the sequencer reads all three on the third edge after cnt_en's |
 | rst_n | false path | it clears only the two reset synchronisers, each of which releases into a stage that still holds its reset value |
 | every output | 2 fF | a 1 fF between-block wire, as in the analog top, and one or two gates |
 
@@ -42,6 +42,7 @@ Setup and hold are taken after routing, on the extracted parasitics of the flow 
 |---|---|
 | refclk, fbc | 500 MHz each (FBC at the reference rate in lock) |
 | count[k] | 4.15 / 2^k transitions a reference cycle (fcnt counts 2.21 GHz for 64 of every 68 cycles) |
+| qp, rb[0]; rb[1] | 8.3 and 4.15 transitions a reference cycle (the prescalers toggle on every ck and ckb edge) |
 | register bus, rst_n | still |
 | accumulator, its error register, the weight code | 0.5 a cycle |
 | modulus bit 0 | 0.35 a cycle (no carry on 17.5 % of the edges), bit 1 still |

@@ -31,7 +31,9 @@ rst_n is asserted asynchronously and released in each domain through two flops o
 | pre | 1 | out | preset vctrl to the psel voltage and park the detector |
 | track_hold | 1 | out | hold the tracking cell at vpre (hold of the analog top) |
 | cnt_en | 1 | out | fcnt enable, high for exactly one window |
-| count | 10 | in | fcnt q[9:0] |
+| count | 10 | in | fcnt q[9:0], ceil(N_ck / 2) of the N_ck ck edges in the window |
+| qp | 1 | in | fcnt qp, its ck prescaler, N_ck mod 2 |
+| rb | 2 | in | fcnt rb1 and rb0, ceil(N_ckb / 2) mod 2 and N_ckb mod 2 of the N_ckb ckb edges |
 | mod | 2 | out | modulus - 8 for the next division cycle |
 | half | 4 | out | high time in oscillator half periods, round(NFRAC) |
 | weight | 16 | out | thermometer weights to WREG d[15:0] |
@@ -47,8 +49,8 @@ en, bt, coarse, gain, psel and cnt_en come straight from refclk flops. pre is th
 | parameter | default | meaning |
 |---|---|---|
 | GAIN_RATIO | 1.16 | ratio r of the detector current between adjacent gain codes |
-| CAL_DESIGN | 3.4 | design calibration difference D per unit of NFRAC, for a 128-cycle window at gain code 3 |
-| CAL_WINDOW | 128 | calibration window in reference cycles |
+| CAL_DESIGN | 14.45 | design calibration difference D per unit of NFRAC, in half periods of the ring over a 136-cycle window at gain code 3 |
+| CAL_WINDOW | 136 | calibration window in reference cycles |
 | LOCK_TOLERANCE | 2 | largest difference in counts between a lock window and 32 x NFRAC |
 | REACH_SHIFT | 5 | an end band reaches 2^-REACH_SHIFT of the target count beyond its vpre count |
 | WATCHDOG_LIMIT | 6 | FBC cycles without a reference edge before the reference counts as missing |
@@ -68,7 +70,7 @@ A write takes effect on the rising refclk edge with reg_write high. reg_rdata sh
 | 0 | NFRAC | [23:20] integer part N (8 or 9), [19:0] fraction alpha | 0x8D3333 (8.825) |
 | 1 | CONTROL | [0] run, [1] pi_en, [2] band override enable, [6:3] band override, [7] gain override enable, [10:8] gain override, [11] coarse override enable, [13:12] coarse override | 0x000002 |
 | 2 | STATUS, read only | [0] locked, [4:1] band, [7:5] gain, [8] band error low, [9] band error high, [10] step time-out, [11] gain calibration out of range, [15:12] sequencer state, [16] lock-loss flag, set on the fourth lock loss under band override with no lock held for 8191 cycles between them, [18:17] coarse code in use | 0x020070 |
-| 3 | COUNT, read only | [9:0] count of the last window of any kind, [19:10] last calibration difference D | 0 |
+| 3 | COUNT, read only | [9:0] count q of the last window of any kind, [21:10] last calibration difference D in half periods | 0 |
 
 A write of NFRAC restarts band search when the sequencer is in band search or a later state, including a fault. Clearing run returns the sequencer to idle from any state. The error flags are sticky. They are cleared when run starts the sequencer from idle and when a write of NFRAC restarts band search, and the band flags are also replaced at the end of every band search.
 
@@ -85,7 +87,7 @@ The sequencer waits in idle after reset until run is set. It then enables the bi
 | 2 | OSCILLATOR | 1 | 1 | 16-cycle windows until the count is at least 16, limit 128 | COARSE (BAND under the coarse override), or FAULT with the time-out flag |
 | 10 | COARSE | 1 | 1 | one window of 32 + 3 cycles, limit 63 | BAND, or FAULT with the time-out flag |
 | 3 | BAND | 1 | 1 | 4 or 5 windows of 8 + 64 + 3 cycles, limit 511 | CALIBRATE, FAULT on a band error, or FAULT with the time-out flag |
-| 4 | CALIBRATE | 1 | 1 | 2 windows of 24 + 128 + 3 cycles and 10 compare cycles, limit 511 | RELEASE, or FAULT with the time-out flag |
+| 4 | CALIBRATE | 1 | 1 | 2 windows of 24 + 136 + 3 cycles and 10 compare cycles, limit 511 | RELEASE, or FAULT with the time-out flag |
 | 5 | RELEASE | 1 | 1 | 16, psel back to 00 | ACQUIRE |
 | 6 | ACQUIRE | 1 | 0 | lock windows, limit 1023 | LOCKED on a clean window, else BAND with the time-out flag, and FAULT after the second retry |
 | 7 | LOCKED | 1 | 0 | lock windows | ACQUIRE on a failed window, and under band override BAND with the lock-loss flag on the fourth loss (FAULT after the second retry) |
@@ -94,7 +96,7 @@ The sequencer waits in idle after reset until run is set. It then enables the bi
 
 The table gives the sequencer's preset, which pre and track_hold both follow. pre also rises while the reference is missing. The modulator is held in every state in which the preset is high. RELEASE waits for the preset to bring vctrl back from vpre - dV to vpre before the detector is unparked.
 
-The toy-counter bench (tests/logic/logic_tb.sv, Icarus Verilog 13.0, run on 2026-12-20, logic simulation with no analog) gives this cold start from the write of run. The 8-cycle band settle allows for the ring's response to a band change, which is about 1 ns through the VS pole. The 24-cycle calibration settle (48 ns) is about three time constants of the preset at ss, which settles from 150 mV to 10 mV in 45 ns, and the remaining error is averaged over the 256 ns window.
+The toy-counter bench (tests/logic/logic_tb.sv, `ctest -R logic`, Icarus Verilog 13.0, on commit 4d9792b, 2026-12-21, logic simulation with no analog) gives this cold start from the write of run. The 8-cycle band settle allows for the ring's response to a band change, which is about 1 ns through the VS pole. The 24-cycle calibration settle (48 ns) is about three time constants of the preset at ss, which settles from 150 mV to 10 mV in 45 ns, and the remaining error is averaged over the 272 ns window.
 
 | step | cycles | time |
 |---|---|---|
@@ -103,38 +105,38 @@ The toy-counter bench (tests/logic/logic_tb.sv, Icarus Verilog 13.0, run on 2026
 | COARSE | 37 | 74 ns |
 | BAND, four windows | 310 | 620 ns |
 | BAND, fifth window when needed | 77 | 154 ns |
-| CALIBRATE | 324 | 648 ns |
+| CALIBRATE | 340 | 680 ns |
 | RELEASE | 16 | 32 ns |
-| write of run to release | 734 (811 with the fifth window) | 1.47 us (1.62 us) |
+| write of run to release | 750 (827 with the fifth window) | 1.50 us (1.65 us) |
 
-This leaves 380 ns of the 2 us cold start for acquisition and settling to within 500 kHz, which the model must show.
+This leaves about 350 ns of the 2 us cold start for acquisition and settling to within 500 kHz, which the model must show. The 136-cycle calibration windows cost 16 cycles (32 ns) more than the earlier 128-cycle ones (see the design note on the gain calibration's resolution).
 
 ## Count windows
 
-Every measurement is one count window. cnt_en is held low during the settle time, high for exactly the window length, and low again. fcnt clears on the rising edge of cnt_en and holds its count after the falling edge. The count is taken on the third refclk edge after cnt_en falls, 6 ns later, inside the 2 to 20 ns in which fcnt's ripple outputs are valid. Lock windows run back to back with no settle time, one every 68 cycles.
+Every measurement is one count window. cnt_en is held low during the settle time, high for exactly the window length, and low again. fcnt clears on the rising edge of cnt_en and holds its count after the falling edge. The count, qp and rb are taken together on the third refclk edge after cnt_en falls, 6 ns later, inside the 2 to 20 ns in which fcnt's ripple outputs are valid. Lock windows run back to back with no settle time, one every 68 cycles.
 
 | window | settle | length | count at the target |
 |---|---|---|---|
 | oscillator check | 0 | 16 | f x 16 ns |
 | coarse | 0 | 32 | f x 32 ns |
 | band search | 8 | 64 | 32 x NFRAC |
-| calibration | 24 | 128 | 64 x NFRAC |
+| calibration | 24 | 136 | 68 x NFRAC in q, 272 x NFRAC half periods in S |
 | lock | 0 | 64 | 32 x NFRAC |
 
-Since fcnt counts ck/2, a window of W reference cycles counts f x W x 1 ns. The 128-cycle window stays below 1024 up to 8 GHz. A wrap would still cancel in the 10-bit calibration difference.
+Since fcnt counts ck/2, a window of W reference cycles counts f x W x 1 ns in q, to within one count. Band search, the coarse window and the lock detector use q alone. Gain calibration also reads qp and rb and counts half periods (see Gain calibration). In the 136-cycle window q stays below 1024 and S below 4096 up to 7.5 GHz, and a wrap would still cancel in the 12-bit calibration difference.
 
 ## Coarse current code
 
 The ring's fixed source has a base segment and two switched segments, cc0 and cc1, and the code 2 x cc1 + cc0 sets the ring's speed at every band (about 0.95, 1.00, 1.21 and 1.40 times that of code 1). The code is chosen once per start from idle, before band search, from one count of the ring at band 8 and code 1 with vctrl preset to vpre and the detector parked. The ring check before it also runs at band 8, so the band does not change at the window's start, except under the band override, whose band is replaced by band 8 for the window alone.
 
-The window has no settle time and counts N, the integer part of f x 32 ns at band 8 to within one count. The code is then
+The window has no settle time and counts N = q at band 8. Since q = ceil(N_ck / 2), N lies between f x 32 ns - 0.5 and f x 32 ns + 1, whatever the ring's phase at the window's start, so a count of T or more is certain from f x 32 ns = T - 0.5 and impossible below T - 1. The frequencies below are taken at T - 0.75. The code is then
 
 | count | code | band 8 at code 1 |
 |---|---|---|
-| N < COARSE_UP2 (102) | 3 | below 3.19 GHz |
-| COARSE_UP2 <= N < COARSE_UP1 (122) | 2 | 3.19 to 3.81 GHz |
-| COARSE_UP1 <= N <= COARSE_DOWN (146) | 1 | 3.81 to 4.59 GHz |
-| N > COARSE_DOWN | 0 | above 4.59 GHz |
+| N < COARSE_UP2 (102) | 3 | below 3.16 GHz |
+| COARSE_UP2 <= N < COARSE_UP1 (122) | 2 | 3.16 to 3.79 GHz |
+| COARSE_UP1 <= N <= COARSE_DOWN (146) | 1 | 3.79 to 4.57 GHz |
+| N > COARSE_DOWN | 0 | above 4.57 GHz |
 
 The thresholds bring band 8 at vpre nearest 4.22 GHz at the chosen code (see the design note on the coarse code). coarse is 1 from reset, is set to 1 when run starts the sequencer from idle, and takes the chosen code at the end of the window, when the sequencer moves to band search. The code is then held through band search, calibration, lock, relock, fault, a write of NFRAC, a failed acquisition and an outage, all of which restart at most band search. It is also held in idle, so STATUS keeps the last code after run is cleared, and the ring is off there.
 
@@ -150,13 +152,17 @@ When only one bracket exists the result is band 0 or band 15. The band error low
 
 ## Gain calibration
 
-Calibration counts one 128-cycle window at psel = 01 (vpre + dV, the slower step) and one at psel = 10 (vpre - dV), at gain code 3. dV is the replica of the detector current at the present code in a resistor of the filter's kind, so the difference
+Calibration counts one 136-cycle window at psel = 01 (vpre + dV, the slower step) and one at psel = 10 (vpre - dV), at gain code 3. dV is the replica of the detector current at the present code in a resistor of the filter's kind. Each window is measured in half periods of the ring, as S = N_ck + N_ckb, the rising edges of ck and of ckb while cnt_en is high. fcnt gives N_ck = 2 q - qp and the two low bits of N_ckb, (2 rb1 - rb0) mod 4. ck and ckb alternate, so N_ckb lies within one edge of N_ck, and
 
-D = count(10) - count(01) = |Kvco| x Irep x Rrep x CAL_WINDOW x 2 ns
+N_ckb = N_ck + ((2 rb1 - rb0 - N_ck + 1) mod 4) - 1.
 
-is proportional to I x R x Kvco, the loop gain's own product (review case R2-2). D scales linearly with the window, with dV and with |Kvco|. D / NFRAC is therefore proportional to the loop gain I x R x Kvco / NFRAC.
+S resolves half a ring period, four times the resolution of q. The difference
 
-CAL_DESIGN is D / NFRAC at the design loop gain for a 128-cycle window. Its default of 3.4 was set on the model with the block fits of the model bench at tt, ss and ff (`signoff sim signoff/tonra.toml model --corner C`, schematic, 2026-12-20), so that the calibrated closed-loop bandwidth sits near the middle of 18 to 32 MHz at every corner: 20.7 to 26.9 MHz at tt, 20.4 to 24.0 MHz at ss and 22.1 to 23.7 MHz at ff over the swept words and both window ends. Calibration then picks codes 1 and 2 at tt, 3 at ss and 0 at ff. The first value, 4.7, was taken from the first-cut oscillator and the earlier, smaller calibration steps, and put the bandwidth at 28 to 40 MHz at tt once the second bias was in.
+D = S(10) - S(01) = |Kvco| x Irep x Rrep x CAL_WINDOW x 8 ns
+
+is proportional to I x R x Kvco, the loop gain's own product (review case R2-2). D scales linearly with the window, with dV and with |Kvco|. D / NFRAC is therefore proportional to the loop gain I x R x Kvco / NFRAC. S and D are 12 bits wide, so a wrap of the counter between the two windows cancels.
+
+CAL_DESIGN is D / NFRAC at the design loop gain, in half periods over a 136-cycle window. Its value of 14.45 is the earlier 3.4 counts of ck/2 over 128 cycles times 4 x 136 / 128, so the loop gain that calibration aims at is unchanged. The 3.4 was set on the model with the block fits of the model bench at tt, ss and ff (`signoff sim signoff/tonra.toml model --corner C`, schematic, 2026-12-20), so that the calibrated closed-loop bandwidth sits near the middle of 18 to 32 MHz at every corner: 20.7 to 26.9 MHz at tt, 20.4 to 24.0 MHz at ss and 22.1 to 23.7 MHz at ff over the swept words and both window ends. Calibration then picks codes 1 and 2 at tt, 3 at ss and 0 at ff. The first value, 4.7, was taken from the first-cut oscillator and the earlier, smaller calibration steps, and put the bandwidth at 28 to 40 MHz at tt once the second bias was in.
 
 GAIN_RATIO is the mean step of the bias's gain DAC at tt, whose codes give 0.635, 0.756, 0.887, 1, 1.207, 1.417, 1.632 and 1.805 of the code 3 current (vco bench at tt, 2026-12-20).
 
@@ -164,16 +170,35 @@ The current steps are geometric with ratio r = GAIN_RATIO, so code c gives D x r
 
 c = 3 + round(log_r(CAL_DESIGN x NFRAC / D)),
 
-found without logarithms by counting the nine boundaries j = 0 to 8 with D x r^(j - 3.5) < CAL_DESIGN x NFRAC and subtracting one. The boundaries are constants with 12 fraction bits and CAL_DESIGN has 8. One product is formed a cycle and compared in the next, so the comparison takes 10 cycles. When no boundary or all nine lie below, the wanted code is outside 0 to 7. The code is then clamped to 0 or 7 and the calibration range flag is set, and the sequencer goes on to release the loop. A difference of 512 or more in 10 bits is a negative one and counts as zero, which asks for code 7 and sets the flag.
+found without logarithms by counting the nine boundaries j = 0 to 8 with D x r^(j - 3.5) < CAL_DESIGN x NFRAC and subtracting one. The boundaries are constants with 12 fraction bits, and CAL_DESIGN has 8 (14.449 for 14.45). One product is formed a cycle and compared in the next, so the comparison takes 10 cycles. When no boundary or all nine lie below, the wanted code is outside 0 to 7. The code is then clamped to 0 or 7 and the calibration range flag is set, and the sequencer goes on to release the loop. A difference of 2048 or more in 12 bits is a negative one and counts as zero, which asks for code 7 and sets the flag.
 
-The code steps alone leave the loop gain within r^±0.5 of its design value, +7.7 % and -7.2 % at r = 1.16. The count of D at tt has ±1 count of quantization, ±2.4 %. With the uneven steps of the DAC (1.10 to 1.21) a few words land up to about 11 % from the design value, which the bandwidth rows absorb.
+### Accuracy
+
+The code steps alone leave the loop gain within r^±0.5 of its design value, +7.7 % and -7.2 % at r = 1.16. The DAC's steps are uneven, 1.10 to 1.21 between neighbouring codes at tt, and a code whose step is larger than r moves the loop gain further from the design value near its boundaries.
+
+The count adds little to this. S of each window lies within one count of 2 f x CAL_WINDOW / fref whatever the ring's phase at the window's start, so D lies within two counts of its exact value. One count moves the loop gain by 1/D and the code by log(1 + 1/D) / log(r). D is smallest where calibration asks for code 7.5 at NFRAC 8.0, CAL_DESIGN x 8.0 / r^4.5 = 59, where a count is 1.7 % of the loop gain and 0.11 of a code. With I x R at 0.70 of nominal on the typical set, D is 115 and a count 0.058 of a code. The cold starts on that set have D of 147 to 173.
+
+The logic bench prints the loop gain that each calibrated case ends at, D x I(code) / I(3) against CAL_DESIGN x NFRAC with the model's own D and DAC, and the worst of them as gain_error_worst_pct. `signoff sim signoff/tonra.toml logic --out build/runs/logic` on commit a95d546 (model with the Verilated logic, typical set tests/cases/tonra_tt.params) gave:
+
+| case | wanted code | D, model and logic | code | loop gain against design |
+|---|---|---|---|---|
+| cold start at NFRAC 8.0 | 1.37 | 147.3, 148 | 1 | -2.8 % |
+| cold start at NFRAC 8.825 | 1.39 | 161.9, 161 | 1 | -3.2 % |
+| cold start at NFRAC 9.6 | 1.54 | 172.3, 173 | 2 | +10.6 % |
+| I x R at 0.70 of nominal | 3.69 | 115.2, 116 | 4 | +8.4 % |
+| I x R at 0.40 of nominal | 7.45 | 65.9, 65 | 7 | -8.2 % |
+| worst (gain_error_worst_pct) | | | | +10.58 % |
+
+The worst case is NFRAC 9.6, whose wanted code lies 0.04 above the boundary between codes 1 and 2, where the DAC's step is 1.17. The bandwidth rows absorb it (21.4 to 28.8 MHz over the words of `tonra-model figures` on the same set, see the model manual). The case at 1.45 of nominal asks for code -1.03 and is clamped to 0 with the range flag.
 
 | case in the toy-counter bench | D | code |
 |---|---|---|
-| 1.64 GHz/V at NFRAC 8.825 | 42 | 1 |
-| 1.0 GHz/V | 25 | 4 |
-| 3.3 GHz/V | 84 | 0, flagged |
-| 0.5 GHz/V | 13 | 7, flagged |
+| 1.64 GHz/V at NFRAC 8.825 | 177 | 1 |
+| 1.0 GHz/V | 107 | 4 |
+| 1.07 GHz/V, wanted code 3.68 | 115 | 4 |
+| 3.3 GHz/V | 355 | 0, flagged |
+| 0.5 GHz/V | 54 | 7, flagged |
+| -0.3 GHz/V | -31 (4065 in 12 bits) | 7, flagged |
 
 ## Lock detection
 
@@ -228,9 +253,9 @@ The modulator reads NFRAC and pi_en from a copy in the register block. The copy 
 | reference Gray count | refclk | fbc | two-flop synchroniser, one bit changes an edge |
 | refclk as data | refclk | fbc | phase sample, two flops |
 | outage toggle and phase sample | fbc | refclk | two-flop synchroniser |
-| count | fcnt | refclk | quasi-static, taken 6 ns after cnt_en falls |
+| count, qp and rb | fcnt | refclk | quasi-static, taken together 6 ns after cnt_en falls |
 
-The flow must treat the copy, the count and refclk-as-data as timing exceptions (false paths into the FBC and refclk flops that sample them), and time everything else in its own clock.
+The flow must treat the copy, the count with qp and rb, and refclk-as-data as timing exceptions (false paths into the FBC and refclk flops that sample them), and time everything else in its own clock.
 
 FBC runs at the band's frequency divided by the modulus while the loop is unlocked, up to 709 MHz at ff in band 15. The FBC logic is held but not gated until the loop is released. It stays clocked, so it must hold timing at the fastest FBC, taken as 750 MHz (1.33 ns). The FBC domain contains the synchronisers, a 4-bit watchdog counter, the phase sample and the modulator, whose longest paths are single 20-bit additions and a 20-bit comparison. After routing, the stock OpenROAD flow leaves 55 ps of setup slack at the slow corner and 26 ps of hold slack at the fast one, with a 5 % derate, over both clocks (see the flow manual). A rough synthesis outside the project (Yosys with the stock flow's Kogge-Stone carry map and its ABC speed script, ASAP7 RVT SS libraries, ideal clocks and no wire loads, 2026-12-20) gave 188 ps of setup slack on FBC at 1.333 ns and 555 ps on refclk at 2 ns, for about 450 um2 of cells.
 
@@ -239,11 +264,11 @@ FBC runs at the band's frequency divided by the modulus while the loop is unlock
 | test | what it checks | result |
 |---|---|---|
 | tests/logic/modulator_tb.sv (ctest modulator) | mean modulus, residue, requantizer error, thermometer, high time | 36 passed |
-| tests/logic/logic_tb.sv (ctest logic) | registers, band search over 41 words at four band tables (26 of them beyond an end band), the fifth window, a count tie, calibration codes and range flag, lock held at 1.6 counts and dropped at 2.6 counts either way, a slip with the count right, relock after an outage with track_hold low throughout, lock loss without preset, NFRAC restart and the modulator's new mean modulus, overrides, a loop 15 MHz off under band override (12 lock losses, the lock-loss flag, fault), time-outs, a word written late in band search, the coarse code at counts 110, 111, 127, 128, 156 and 157 and within each bin (a 32-cycle window, code 1 throughout it, STATUS and COUNT), lock at code 3 and the code kept through a new word, an outage in the coarse window, the coarse override and the coarse time-out, idle | 149 passed |
+| tests/logic/logic_tb.sv (ctest logic) | registers, band search over 41 words at four band tables (26 of them beyond an end band), the fifth window, a count tie, calibration codes and range flag with qp and rb from the toy counter (each calibration window starting at its own ring phase, so that the ckb count runs one behind, even and one ahead, and COUNT's D equal to the toy's own half-period difference and within two counts of the exact one), a difference near 115 whose code is that of the exact difference, a negative difference, lock held at 1.6 counts and dropped at 2.6 counts either way, a slip with the count right, relock after an outage with track_hold low throughout, lock loss without preset, NFRAC restart and the modulator's new mean modulus, overrides, a loop 15 MHz off under band override (12 lock losses, the lock-loss flag, fault), time-outs, a word written late in band search, the coarse code at counts 101, 102, 121, 122, 146 and 147 and within each bin (a 32-cycle window, code 1 throughout it, STATUS and COUNT), lock at code 3 and the code kept through a new word, an outage in the coarse window, the coarse override and the coarse time-out, idle | 171 passed |
 | benches/logic_reset.sh | output bits and register bits unknown after reset with every flop starting unknown, and the four registers against their reset values | reset_unknowns = 0, no wrong value |
 
-Copies of the logic with a tie that keeps the upper band, with twice the band reach, with twice the lock tolerance, or with the phase test left out each failed this bench. The logic bench closed around the model is part of the model. The logic bench here uses a toy oscillator and counter. Its bands are geometric at 3.6 % a step with a linear gain, and its loop either locks in quadrature at once or rails at the window's end, so it tests the logic's decisions and not the loop's dynamics.
+Copies of the logic with a tie that keeps the upper band, with twice the band reach, with twice the lock tolerance, or with the phase test left out each failed this bench, and so did copies whose half-period count swapped rb1 and rb0 or took N_ck as 2 q + qp (commit 563f26c). The logic bench closed around the model is part of the model. The logic bench here uses a toy oscillator and counter. Its bands are geometric at 3.6 % a step with a linear gain, and its loop either locks in quadrature at once or rails at the window's end, so it tests the logic's decisions and not the loop's dynamics.
 
 The reset test runs tonra_logic in Icarus with both clocks running, holds rst_n low for five reference cycles, and counts the output bits and the bits of each register read that are X or Z in reset, one cycle after release and 20 cycles after release. A register that reads other than its reset value at any of these points stops the test. A copy of the logic without the reset of the modulator's modulus gave reset_unknowns = 2, and a copy without the reset of the gain output gave 3.
 
-`verilator --lint-only -Wall`, `iverilog -g2012 -Wall` and Yosys `read_slang` followed by `synth` pass on the whole logic with no warnings. The generic Yosys synthesis has about 3500 cells, most of them in the calibration multipliers.
+`verilator --lint-only -Wall`, `iverilog -g2012 -Wall` and Yosys `read_slang` followed by `synth` pass on the whole logic with no warnings. The generic Yosys synthesis has 4269 cells, most of them in the calibration multipliers (3737 before the half-period count, which widened D, its product and the upper window's count by 2 bits each).

@@ -11,7 +11,7 @@ The model is an event-driven C++17 simulator of the whole loop around the Verila
 | filter | model/filter.cpp | vctrl, voltage on C1 |
 | oscillator | model/oscillator.cpp | phase, vs |
 | divider and WREG | model/divider.cpp, model/loop.cpp | count, modulus, weight register |
-| counter | model/counter.cpp | ck edges since the window opened |
+| counter | model/counter.cpp | ck edges since the window opened, the ring's phase at its ends |
 | logic | model/control.cpp | Verilated tonra_logic |
 | loop | model/loop.cpp | event queue, records |
 
@@ -48,11 +48,17 @@ The divider counts rising ring edges. The edge that ends a cycle of modulus M pl
 | FBC rising | FBB + d_FBC - d_FBB |
 | falling edges | the rising edge plus half x Tvco/2 |
 
-Tvco is the ring period of the moment, so FBB stays one period after FBA at any frequency. Without div_frequency the skew is taken as zero. The modulus and high time for the next cycle are those that the logic presents when the cycle ends, which holds the divider's contract that codes set after FBC edge k serve cycle k + 1. WREG takes the logic's weights on the falling FBC edge. The counter counts ck/2 while cnt_en is high, holds when it falls, and clears when it rises.
+Tvco is the ring period of the moment, so FBB stays one period after FBA at any frequency. Without div_frequency the skew is taken as zero. The modulus and high time for the next cycle are those that the logic presents when the cycle ends, which holds the divider's contract that codes set after FBC edge k serve cycle k + 1. WREG takes the logic's weights on the falling FBC edge.
+
+The counter counts the ring's rising edges N_ck while cnt_en is high, holds when it falls, and clears when it rises. ckb rises as the ring's phase passes one half, so the count of ckb edges follows from the phase at the window's ends,
+
+N_ckb = N_ck + [phase at the end >= 1/2] - [phase at the start >= 1/2],
+
+and the counter gives fcnt's outputs q = ceil(N_ck / 2) mod 1024, qp = N_ck mod 2, rb1 = ceil(N_ckb / 2) mod 2 and rb0 = N_ckb mod 2. Before the half-period count the model took q as floor(N_ck / 2), which reads half a count below fcnt on average.
 
 ### Logic
 
-The adapter drives refclk, fbc, count and the register port of the Verilated `tonra_logic` and reads its outputs. Verilator starts every flop at zero, the reset synchronizers' outputs among them, so a falling rst_n alone would reset no flop behind them. The adapter therefore runs both clocks with rst_n high for three cycles before it lowers rst_n, and the logic leaves construction in its reset state. A register write is presented before a rising refclk edge and taken down after it, and the port otherwise selects STATUS. The count input is refreshed before every refclk edge. track_hold is read with the other outputs and drives nothing, because the model has no tracking path (see Not modelled). For the phase-step command the logic is replaced by the Verilated `tonra_modulator` alone, with the band and gain held and the detector live.
+The adapter drives refclk, fbc, count, qp, rb and the register port of the Verilated `tonra_logic` and reads its outputs. Verilator starts every flop at zero, the reset synchronizers' outputs among them, so a falling rst_n alone would reset no flop behind them. The adapter therefore runs both clocks with rst_n high for three cycles before it lowers rst_n, and the logic leaves construction in its reset state. A register write is presented before a rising refclk edge and taken down after it, and the port otherwise selects STATUS. The counter's outputs are refreshed before every refclk edge. track_hold is read with the other outputs and drives nothing, because the model has no tracking path (see Not modelled). For the phase-step command the logic is replaced by the Verilated `tonra_modulator` alone, with the band and gain held and the detector live.
 
 ### Event loop
 
@@ -143,19 +149,19 @@ Each test in tests/model/ is a ctest.
 | model_filter | a current step from rest against the analytic charge and R-C1 relaxation within 1 nV, one long step equal to a thousand short ones, the preset's time constant near preset_r (C1 + C2) |
 | model_detector | mean current +I/2, 0, -I/2 at 0, Tref/4 and Tref/2, slope -I/pi per radian, weights 8 and 16 move quadrature by half and one ring period, offset and gain ratio scaling, INL shift sign |
 | model_oscillator | table interpolation and extrapolation, the floor, edges exactly 1/f apart at constant vctrl, vs at 1 - 1/e of a step after one time constant, a vanishing step leaving vs in place; with code 3 at 1.2, 1.3 and 1.5 times code 1 at bands 0, 8 and 15, the ratio at bands 4 and 12 from the log-linear rule, frequency and Kvco at band 8 scaled by 1.3, edges 1/(1.3 f) apart, a table at code 3 read at code 1 divided by 1.3, and codes without points failing |
-| model_blocks | 20 missing rising edges for either stuck level, levels during the outage and the return edge, the counter's count, hold and clear, moduli taken from the previous cycle's code, FBA delay and the FBB spacing with skew |
+| model_blocks | 20 missing rising edges for either stuck level, levels during the outage and the return edge, the counter's q, qp and rb with the window opened and closed on either side of the half period (567 ck edges from phase 0.7 to 0.2 read q 284, qp 1, rb 10 and 566 ckb edges, and 564 from 0.1 to 0.6 read q 282, qp 0, rb 11), its hold and clear, moduli taken from the previous cycle's code, FBA delay and the FBB spacing with skew |
 | model_compare | a 3 ps gap at one cycle of a 20 ps step reads 15 % in both orders, an inverted response 200 %, identical traces 0 %; against a 10-cycle baseline, traces 30 ps apart in offset agree exactly (150 % without it) and the 3 ps gap reads 15 % in both orders; too few shared cycles, a zero step, a negative baseline, a missing baseline cycle, a garbled, unordered, empty or missing trace fail |
 | model_parameters | the typical set reads back, with coarse_code 1 and no coarse points, and coarse lines read back; a missing file, key, gain code or INL code, an ngspice suffix, a word, a negative capacitor, a counter divide other than 2, an unknown corner, a band with no points, a band short of the window, a coarse point given twice, at another vctrl than its band's, of code 4 or short of a value, coarse_code given twice or out of range, a garbled and an empty file fail |
 | model_step | the response to +20 and -20 ps steps starts at the step within 0.5 ps against the run with no step, overshoots less than 30 %, is within 30 % after 40 cycles and 5 % after 200, and the locked mean error equals the offset's shift less that of the high time round(NFRAC) Tvco/2; from 100 cycles of lock the same steps appear at the first moved edge within 1.5 ps (the loop has acted for a quarter period), with the same decay, and a lock no longer than its baseline fails |
 | model_noise | kicks on a synthetic ring of known sensitivity give it back within 2e-3 of its amplitude; a sine sensitivity h1 sin gives h1^2 S_w / 2 and no flicker term, an offset h0 gives h0^2 K, and the free-running phase noise meets the oscillator tutorial's Gamma_rms^2 S / (2 qmax^2 dw^2) within 1 %; a device between two nodes that move alike adds nothing, between a node and its mirror four times as much; white detector current through a plain type-II loop gives S B / (2 I fref)^2 with B = (wn / 2)(zeta + 1 / (4 zeta)), white ring noise gives W / (8 zeta wn), divider jitter 2 sigma^2 B / fref, each within 1 %; a phase modulation of 0.01 rad at 1.2345 MHz gives a line of 20 log10(0.005) dBc within 0.1 dB and 0.01 / sqrt(2) rad rms within 1 %, while 150 MHz and 1 kHz tones add under 1e-3 of their variance; the loop's answer to a slow 1 ps move of the interpolated edge cancels a ring timing equal to it and doubles one of the other sign; a unit 16 % strong gives its known INL; the worst is picked in both orders; a missing, garbled or short noise file and detector states that miss part of the cycle fail |
-| model_command | figures prints its five rows, and run locks from a cold start. After refloss:20 at 8.825 and nfrac:9.3, run prints locked 1 with the band and gain that a cold start at the final word picks (bands 9 and 11 on the test set), and its trace runs past the relock. compare gives 15 % for a 3 ps gap in a 20 ps step in both orders, a step trace agrees with itself, and bad words, events, files and bands exit 2 |
-| model_coarse_command | tonra-model coarse gives codes 3, 2, 2, 1, 1 and 0 at counts 110, 111, 127, 128, 156 and 157 exactly, and code 3 at count 92 or 93 from the synthetic crossing's points; a ring too slow for the ring check exits 1; a garbled file, one without the point of code 1 at band 8, a missing file, a parameter file and no file exit 2 |
-| logic_bench | tonra-logic-bench on the typical set and the synthetic crossing: no failures in 25 cases, coarse code 1 at tt and 3 on the crossing, the coarse override case passing; with the crossing's coarse_code changed to 2 every one of its 9 words is missed for the code; a missing or garbled crossing file exits 2 |
+| model_command | figures prints its five rows, and run locks from a cold start. After refloss:20 at 8.825 and nfrac:9.4, run prints locked 1 with the band and gain that a cold start at the final word picks (bands 9 and 11 on the test set; 9.3 lies within a count of a tie between bands 10 and 11, so its band depends on the ring's phase at each window), and its trace runs past the relock. compare gives 15 % for a 3 ps gap in a 20 ps step in both orders, a step trace agrees with itself, and bad words, events, files and bands exit 2 |
+| model_coarse_command | tonra-model coarse gives codes 3, 2, 2, 1, 1 and 0 at counts 101, 102, 121, 122, 146 and 147 exactly (each ring at f x 32 ns a quarter count below the middle of fcnt's bin, which ceil(N_ck / 2) reads as the same count from any phase), and code 3 at count 92 or 93 from the synthetic crossing's points; a ring too slow for the ring check exits 1; a garbled file, one without the point of code 1 at band 8, a missing file, a parameter file and no file exit 2 |
+| logic_bench | tonra-logic-bench on the typical set and the synthetic crossing: no failures in 25 cases, coarse code 1 at tt and 3 on the crossing, the coarse override case passing, gain code 4 with I x R at 0.70 of nominal, and gain_error_worst_pct the largest loop-gain error of the case lines; with the crossing's coarse_code changed to 2 every one of its 9 words is missed for the code; a missing or garbled crossing file exits 2 |
 | model_jitter_command | tonra-model jitter exits 2 with no jitter figure on a missing, garbled or short noise file, a noise file missing, a bad word or a run length out of range |
 
 ## Logic bench
 
-benches/logic.sh runs `tonra-logic-bench tests/cases/tonra_tt.params CROSSING...`, which closes the logic's loops around the model and checks each case, then runs the Icarus reset test (benches/logic_reset.sh) and passes on its reset_unknowns line. The crossing sets are every other tests/cases/tonra_*.params, written from the vco bench's runs at the crossings (slow_cold, fast_hot, passives_low and passives_high), and each adds one case. The bench also checks that the vco in the netlist has the 15 band lines that the logic drives. It prints `failures` (missed checks over all cases) and `cases`, and one line per case on stderr. Each case below but the crossings varies the typical set.
+benches/logic.sh runs `tonra-logic-bench tests/cases/tonra_tt.params CROSSING...`, which closes the logic's loops around the model and checks each case, then runs the Icarus reset test (benches/logic_reset.sh) and passes on its reset_unknowns line. The crossing sets are every other tests/cases/tonra_*.params, written from the vco bench's runs at the crossings (slow_cold, fast_hot, passives_low and passives_high), and each adds one case. The bench also checks that the vco in the netlist has the 15 band lines that the logic drives. It prints `failures` (missed checks over all cases), `cases` and `gain_error_worst_pct`, and one line per case on stderr. gain_error_worst_pct is the largest loop-gain error of the calibrated cases whose wanted code lies in range, D x I(code) / I(3) against CAL_DESIGN x NFRAC, with D = 2 (f_down - f_up) x 136 / fref from the set's own calibration steps at code 3 and I(code) from its pd_gain_ratio lines. Each of those cases prints its D, the logic's D from COUNT and its loop gain. Each case below but the crossings varies the typical set.
 
 | case | checks |
 |---|---|
@@ -166,7 +172,7 @@ benches/logic.sh runs `tonra-logic-bench tests/cases/tonra_tt.params CROSSING...
 | tracking hold through an outage | track_hold high in band search and low in lock at 8.825, then 20 cycles stuck low: pre rises, track_hold stays low (read every 0.25 ns up to 1 us after the return), relock |
 | write of NFRAC 9.6 while locked at 8.0 | band search restarted, the coarse code kept, a new and nearest band, clean lock at the new word |
 | relock that times out | locked at 8.825, the bands made faster during the outage so that the kept band stays 3 % above the target even with vctrl at the supply: relock state, time-out flag, band search, the coarse code kept, a slower nearest band, lock |
-| gain calibration with I x R at 0.7, 1.45 and 0.4 of nominal | the code that the difference asks for (either neighbour within 0.1 of a boundary), the range flag exactly when the wanted code lies outside 0 to 7 |
+| gain calibration with I x R at 0.7, 1.45 and 0.4 of nominal | the code that the difference D = 2 (f_down - f_up) x 136 / fref asks for with CAL_DESIGN 14.45 (either neighbour within 0.1 of a boundary), the range flag exactly when the wanted code lies outside 0 to 7 |
 | register read-back | reset values with coarse code 1, read-back of NFRAC and CONTROL, writes to STATUS and COUNT ignored, unused addresses read zero, band, gain and coarse overrides on the outputs and the coarse override in STATUS, COUNT after a window |
 | band override at the nearest band | 8.825 with the band that search would pick set by override: a clean lock held to 12 us, band kept, no lock-loss flag |
 | loop railed under band override | the coarse override at coarse_code, the same band with every band scaled so that its frequency at vctrl = 0 lies 0.1 % below the target, which leaves the mean error near 0.3 %, inside the lock detector's two counts: lock asserted and dropped at least four times, the lock-loss flag, the fault state within 20 us, pre and track_hold high |
@@ -191,7 +197,19 @@ The figures below come from `tonra-model figures` on the parameter files that th
 
 The coarse window was added to the logic after these runs. On the tt set, `tonra-model figures` then gives cold_start_us 1.78 (1.67 to 1.78 over its words, the code 1 at every word) and relock_ns 268, with the bandwidth and margin unchanged, and the logic bench gives 0 failures in 24 cases. The window costs 74 ns of every cold start, so the ss set, which is not kept in the tree and was not rerun, should stay near 1.85 us.
 
-The figures run takes about 1 s of CPU and the logic bench about 4 s. The CI run's own figures are in the README.
+Gain calibration then moved to the half-period count over 136-cycle windows, with CAL_DESIGN 14.45 (see the design note on the gain calibration's resolution). On the tt set `tonra-model figures` gives, on commit a95d546 against a build of commit e66fa91 (model, tt):
+
+| figure | before, e66fa91 | half-period count, a95d546 |
+|---|---|---|
+| bandwidth_min_mhz | 21.26 | 21.44 |
+| bandwidth_max_mhz | 28.80 | 28.80 |
+| phase_margin_deg | 61.9 | 61.9 |
+| cold_start_us | 1.772 | 1.804 |
+| relock_ns | 261 | 261 |
+
+The windows add 32 ns to every cold start. The finer count moves the code at two of the nine words, 9.6 and 9.2665, which now take code 2 where they took 1. The logic bench gives 0 failures in 28 cases (see the logic manual, section Gain calibration). The model bench was not rerun at ss and ff with the new count.
+
+The figures run takes about 1 s of CPU and the logic bench about 5 s. The CI run's own figures are in the README.
 
 ## Jitter
 
