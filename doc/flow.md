@@ -66,7 +66,7 @@ The figures below come from `NUM_CORES=4 signoff sim signoff/tonra.toml flow --c
 | cell area without fillers and taps (um2) | | | area_um2 = 598.55 | |
 | core area (um2) | | | core_area_um2 = 1566.7 | |
 
-After the ring's coarse code was added to the logic (393 registers), the flow bench of the release run of commit 2515cb3 printed setup_slack_ns = 0.0474, hold_slack_ns = 0.0228, route_violations = 0, unclocked_registers = 0, power_mw = 0.6061, area_um2 = 622.27 and core_area_um2 = 1627.14, in 45.7 CPU minutes with another whole run on the machine. The breakdown below is that of commit ee1d661.
+After the ring's coarse code was added to the logic (393 registers), the flow bench of the release run of commit 2515cb3 printed setup_slack_ns = 0.0474, hold_slack_ns = 0.0228, route_violations = 0, unclocked_registers = 0, power_mw = 0.6061, area_um2 = 622.27 and core_area_um2 = 1627.14, in 45.7 CPU minutes with another whole run on the machine. With the half-period count of the gain calibration (405 registers), `signoff sim signoff/tonra.toml flow --out build/runs/flow` on commit d3c0359 (NUM_CORES=4, 2026-12-21) printed setup_slack_ns = 0.0294, hold_slack_ns = 0.0252, route_violations = 0, unclocked_registers = 0, power_mw = 0.6544, area_um2 = 663.32 and core_area_um2 = 1740.12, in 18.5 CPU minutes and about 11.5 minutes of wall time, and every flow row was met. Its worst setup path is the register read from reg_addr to reg_rdata at the slow corner. The breakdown below is that of commit ee1d661.
 
 The power divides into 0.204 mW in the registers, 0.196 mW in the combinational cells and 0.190 mW in the two clock trees, with 0.4 uW of leakage. With the analog blocks' 3.26 mW at tt the IP draws 3.85 mW. The routed block is 43.8 um square. The detailed router ended clean after its fourth iteration (1014, 80, 23 and 0 violations).
 

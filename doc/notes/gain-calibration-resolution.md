@@ -14,7 +14,7 @@ The count is resolved to half a ring period. fcnt now gives the state of its ck 
 
 N_ck and N_ckb are the rising edges of ck and ckb in the window. The logic forms N_ck = 2 q - qp. Since ck and ckb alternate, N_ckb lies within one edge of N_ck, and (2 rb1 - rb0) mod 4 places it, N_ckb = N_ck + ((2 rb1 - rb0 - N_ck + 1) mod 4) - 1. Calibration takes S = N_ck + N_ckb of each window, which counts half periods, and D = S(10) - S(01). Band search, the coarse window and the lock detector keep q alone, with their counts and thresholds unchanged.
 
-The window also grew from 128 to 136 cycles. A longer window alone would have needed four times the length, 768 more cycles (1.54 us) of cold start, and the prescaler bit alone would have doubled the resolution.
+The window also grew from 128 to 136 cycles, so that one count is less than 0.06 of a code at 0.70 of nominal (four times 27 alone, 108, would give 0.062). A longer window alone would have needed four times the length, 768 more cycles (1.54 us) of cold start, and the prescaler bit alone would have doubled the resolution.
 
 ## Arithmetic
 
