@@ -28,7 +28,7 @@ The SDC (`flow/tonra_logic.sdc`, in ps and fF) sets a derate of 5 % on every cel
 | en, bt, gain, psel, pre, track_hold, cnt_en | output, refclk, max 500 ps | the analog blocks act on levels, and the sequencer waits 8 or more cycles after a change before it counts. cnt_en's window needs both edges on one path. A quarter period is left for the analog top's wires |
 | mod, half, weight | output, falling fbc, max 100 ps | the divider takes mod and half at the end of the high time, two inverters ahead of FBC at the logic's port, and WREG loads the weights on the falling FBC edge |
 | reg_write, reg_addr, reg_wdata; reg_rdata | input max 800 ps, min 0; output max 800 ps | the host's bus is synchronous to refclk, and the read multiplexer keeps 400 ps |
-| count | input, refclk, max 3500 ps, setup multicycle 3, no hold check | fcnt settles 2 ns after cnt_en falls and holds for 18 ns more, and the sequencer reads it on the third edge after cnt_en's |
+| count, qp, rb | input, refclk, max 3500 ps, setup multicycle 3, no hold check | fcnt settles 2 ns after cnt_en falls and holds for 18 ns more, and the sequencer reads all three on the third edge after cnt_en's |
 | rst_n | false path | it clears only the two reset synchronisers, each of which releases into a stage that still holds its reset value |
 | every output | 2 fF | a 1 fF between-block wire, as in the analog top, and one or two gates |
 
@@ -42,6 +42,7 @@ Setup and hold are taken after routing, on the extracted parasitics of the flow 
 |---|---|
 | refclk, fbc | 500 MHz each (FBC at the reference rate in lock) |
 | count[k] | 4.15 / 2^k transitions a reference cycle (fcnt counts 2.21 GHz for 64 of every 68 cycles) |
+| qp, rb[0]; rb[1] | 8.3 and 4.15 transitions a reference cycle (the prescalers toggle on every ck and ckb edge) |
 | register bus, rst_n | still |
 | accumulator, its error register, the weight code | 0.5 a cycle |
 | modulus bit 0 | 0.35 a cycle (no carry on 17.5 % of the edges), bit 1 still |
@@ -65,7 +66,7 @@ The figures below come from `NUM_CORES=4 signoff sim signoff/tonra.toml flow --c
 | cell area without fillers and taps (um2) | | | area_um2 = 598.55 | |
 | core area (um2) | | | core_area_um2 = 1566.7 | |
 
-After the ring's coarse code was added to the logic (393 registers), the flow bench of the release run of commit 2515cb3 printed setup_slack_ns = 0.0474, hold_slack_ns = 0.0228, route_violations = 0, unclocked_registers = 0, power_mw = 0.6061, area_um2 = 622.27 and core_area_um2 = 1627.14, in 45.7 CPU minutes with another whole run on the machine. The breakdown below is that of commit ee1d661.
+After the ring's coarse code was added to the logic (393 registers), the flow bench of the release run of commit 2515cb3 printed setup_slack_ns = 0.0474, hold_slack_ns = 0.0228, route_violations = 0, unclocked_registers = 0, power_mw = 0.6061, area_um2 = 622.27 and core_area_um2 = 1627.14, in 45.7 CPU minutes with another whole run on the machine. With the half-period count of the gain calibration (405 registers), `signoff sim signoff/tonra.toml flow --out build/runs/flow` on commit d3c0359 (NUM_CORES=4, 2026-12-21) printed setup_slack_ns = 0.0294, hold_slack_ns = 0.0252, route_violations = 0, unclocked_registers = 0, power_mw = 0.6544, area_um2 = 663.32 and core_area_um2 = 1740.12, in 18.5 CPU minutes and about 11.5 minutes of wall time, and every flow row was met. Its worst setup path is the register read from reg_addr to reg_rdata at the slow corner. The breakdown below is that of commit ee1d661.
 
 The power divides into 0.204 mW in the registers, 0.196 mW in the combinational cells and 0.190 mW in the two clock trees, with 0.4 uW of leakage. With the analog blocks' 3.26 mW at tt the IP draws 3.85 mW. The routed block is 43.8 um square. The detailed router ended clean after its fourth iteration (1014, 80, 23 and 0 violations).
 
