@@ -14,6 +14,12 @@ case $MODE in
     pdpi|cross) ;;
     *) die "SPUR_MODE=$MODE is not pdpi or cross" ;;
 esac
+CUT=${SPUR_CUT:-none}
+case $CUT in
+    none) ;;
+    divider|vbpv) [ "$MODE" = cross ] || die "SPUR_CUT=$CUT needs SPUR_MODE=cross" ;;
+    *) die "SPUR_CUT=$CUT is not none, divider or vbpv" ;;
+esac
 . benches/lock.sh
 
 # larger A B: the larger of two levels
@@ -67,6 +73,41 @@ pattern() {
         || die "the pattern of word $1 lasts more than 64 reference cycles"
 }
 
+# cut_top CUT [VBPV]: circuits/tonra.sp with one path to the ring cut, for the diagnostic runs of the
+# cross-check. divider: the divider is clocked through ideal copies of ck and ckb, and its own
+# clock gates (31 fins on ck and 4 on ckb) are replaced by fixed inverters, so the
+# ring and its buffer see the same load in every cycle. vbpv: the ring's vbpv pin is held by an
+# ideal source at the static operating point, away from the bias's vbpv net.
+cut_top() {
+    case $1 in
+        divider)
+            from='^Xdiv vdd vss ck ckb '
+            to='Xdiv vdd vss ck_div ckb_div '
+            added=$(cat <<CUT
+Ecut_ck ck_div vss ck vss 1
+Ecut_ckb ckb_div vss ckb vss 1
+Ncut_ckp cut_ck ck vdd vdd pmos_rvt l=21n nfin=18 asej=2.52e-14 adej=2.52e-14 psej=1.072e-6 pdej=1.072e-6
+Ncut_ckn cut_ck ck vss vss nmos_rvt l=21n nfin=13 asej=1.82e-14 adej=1.82e-14 psej=8.02e-7 pdej=8.02e-7
+Ncut_ckbp cut_ckb ckb vdd vdd pmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7
+Ncut_ckbn cut_ckb ckb vss vss nmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7
+Cw_cut_ck cut_ck vss {1f*wire_scale}
+Cw_cut_ckb cut_ckb vss {1f*wire_scale}
+CUT
+)
+            ;;
+        vbpv)
+            from='^Xvco vdd vss en vctrl vbpv '
+            to='Xvco vdd vss en vctrl vbpv_ring '
+            added="Vcut_vbpv vbpv_ring vss $2"
+            ;;
+    esac
+    awk -v from="$from" -v to="$to" -v added="$added" '
+        $0 ~ from { sub(from, to); changed++ }
+        /^\.ends/ && changed == 1 { print "* path cut for a diagnostic run"; print added }
+        { print }
+        END { if (changed != 1) exit 1 }' "$ROOT/circuits/tonra.sp" || die "circuits/tonra.sp has no line for the $1 cut"
+}
+
 # Cross-check outside CI: the whole analog top on transistors locked at the word, its clock
 # edges fitted over four reference cycles two cycles after the reference is placed, and over
 # the whole pattern of the same run
@@ -91,11 +132,24 @@ $(for bit in 9 8 7 6 5 4 3 2 1 0; do echo "Rq$bit q$bit vss 1k"; done)
 .ends
 DECK
     weights=$(awk 'BEGIN { for (bit = 0; bit < 16; bit++) printf "%sv(xtonra.t%d)", bit ? "," : "", bit }')
-    saved="v(ref) v(xtonra.fba) v(xtonra.fbb) v(xtonra.ck) v(xtonra.vctrl) $(echo "$weights" | tr ',' ' ')"
+    saved="v(ref) v(xtonra.fba) v(xtonra.fbb) v(xtonra.ck) v(xtonra.vctrl) v(xtonra.vbpv) $(echo "$weights" | tr ',' ' ')"
+    top="$ROOT/circuits/tonra.sp"
+    if [ "$CUT" != none ]; then
+        top="$SIGNOFF_DIR/tonra_cut.sp"
+        vbpv=$(awk '$1 == "vbpv" && $2 == "=" { print $3 }' "$SIGNOFF_DIR/$name.op.txt")
+        [ -n "$vbpv" ] || die "no vbpv in $SIGNOFF_DIR/$name.op.txt"
+        echo "cross_op_vbpv_v = $vbpv"
+        cut_top "$CUT" "$vbpv" > "$top"
+    fi
+    echo "cross_cut = $CUT"
     place_at=3e-9
     settle=2
     {
-        top_deck "$name" "$word" "$POINT_BAND" "$POINT_GAIN" "$POINT_VCTRL"
+        top_deck "$name" "$word" "$POINT_BAND" "$POINT_GAIN" "$POINT_VCTRL" \
+            | awk -v product="$ROOT/circuits/tonra.sp" -v top="$top" '
+                $1 == ".include" && $2 == product { $2 = top; swapped++ }
+                { print }
+                END { exit swapped != 1 }' || die "the whole-top deck does not include $ROOT/circuits/tonra.sp"
         cat <<DECK
 .include fcnt_load.sp
 .save $saved
@@ -150,6 +204,18 @@ DECK
     done
     echo "cross_whole_other_mhz = $(figure other_mhz < "$SIGNOFF_DIR/$name.whole.txt")"
     echo "cross_whole_other_dbc = $(figure other_dbc < "$SIGNOFF_DIR/$name.whole.txt")"
+
+    # vctrl's lines as the detector bench turns them into sidebands, and the bias's vbpv net
+    for net in vctrl vbpv; do
+        "$MEAS" ripple "$SIGNOFF_DIR/$name.txt" --vctrl "v(xtonra.$net)" --fref "$FREF" --period "$period" \
+            --from "$from" --to "$(calc "$from + $period * $TREF")" --kvco "$(figure kvco_hz_per_v < "$point")" \
+            --pole "$VS_POLE" --scale "$(figure gain_scale < "$point")" > "$SIGNOFF_DIR/$name.$net.txt" \
+            || die "no ripple fit of $net in $name"
+    done
+    echo "cross_whole_vctrl_spur_500m_dbc = $(figure spur1_scaled_dbc < "$SIGNOFF_DIR/$name.vctrl.txt")"
+    echo "cross_whole_vctrl_spur_1g_dbc = $(figure spur2_scaled_dbc < "$SIGNOFF_DIR/$name.vctrl.txt")"
+    echo "cross_whole_vbpv_500m_mv = $(figure ripple1_mv < "$SIGNOFF_DIR/$name.vbpv.txt")"
+    echo "cross_whole_vbpv_1g_mv = $(figure ripple2_mv < "$SIGNOFF_DIR/$name.vbpv.txt")"
 }
 
 if [ "$MODE" = cross ]; then
