@@ -73,7 +73,7 @@ Both rows are met at every corner, by 11.5 dB or more, and ff is the worst corne
 
 ## Whole-top cross-check
 
-`make spur-cross CORNER=C` runs the bench with SPUR_MODE=cross. It finds the lock point of 8.825 as above and runs the whole analog top on transistors from it (lock.sh's top_deck, the modulator in d_cosim), with the reference placed at quadrature 3 ns in. Two reference cycles after the placement it fits the clock's rising edges over four cycles, as the bench did before, and over the 40 cycles of the whole pattern of the same run, and prints both with the same scale.
+`make spur-cross CORNER=C` runs the bench with SPUR_MODE=cross. It finds the lock point of 8.825 as above and runs the whole analog top on transistors from it (lock.sh's top_deck, the modulator in d_cosim), with the reference placed at quadrature 3 ns in. Two reference cycles after the placement it fits the clock's rising edges over four cycles, as the bench did before, and over the 40 cycles of the whole pattern of the same run, and prints both with the same scale. Over the same 40 cycles it also fits the whole top's vctrl as the detector bench does (cross_whole_vctrl_spur_500m_dbc and cross_whole_vctrl_spur_1g_dbc, with the run's Kvco, VS pole and scale), so the clock's lines can be compared with the part that vctrl explains, and the bias's vbpv net at 500 MHz and 1 GHz (cross_whole_vbpv_500m_mv, cross_whole_vbpv_1g_mv).
 
 The counter stands out of this run, as in the bench before: cnt_en stays low and no figure reads the count, so a subcircuit of its clock gate loads ck and holds its outputs low. With the counter on transistors and its TSPC nodes held at zero by held_nodes, the whole top's operating point did not converge at ff, although it did at tt.
 
@@ -89,7 +89,40 @@ The ff run below is `make spur-cross CORNER=ff` on commit 2bae84c (2026-12-21, s
 | detector bench, 8.825 matched: 500 MHz, 1 GHz | -62.1, -50.1 | -56.9, -43.5 |
 | CPU, whole bench (s) | 1001.5 | 823.8 |
 
-At 1 GHz the whole top and the detector bench agree within 1.3 dB. At 500 MHz the four-cycle fit read 2 dB below the resolved line at tt and within 0.1 dB of it at ff. The resolved 500 MHz line of the whole top lies 9 dB (ff) and 16 dB (tt) above the detector bench's, although the whole top's vctrl carries the same 500 MHz line as the detector bench's within 0.1 mV. That part of the line therefore reaches the clock other than through vctrl and the oscillator's gain, which the detector bench leaves out by its definition. Its path was not traced. Every level stays at least 10 dB within the limit of -32 dBc. The tt run was still settling (3.7 MHz of frequency error over the window), so its figures are the less certain.
+At 1 GHz the whole top and the detector bench agree within 1.3 dB. At 500 MHz the four-cycle fit read 2 dB below the resolved line at tt and within 0.1 dB of it at ff. The resolved 500 MHz line of the whole top lies 9 dB (ff) and 16 dB (tt) above the detector bench's, although the whole top's vctrl carries the same 500 MHz line as the detector bench's within 0.1 mV. That part of the line therefore reaches the clock other than through vctrl and the oscillator's gain, which the detector bench leaves out by its definition. Its path is the divider's load on the ring and its buffer (see below). Every level stays at least 10 dB within the limit of -32 dBc. The tt run was still settling (3.7 MHz of frequency error over the window), so its figures are the less certain.
+
+### Path of the 500 MHz line
+
+The path was found with diagnostic copies of the cross-check deck, each with one path cut, which `SPUR_CUT` selects in the cross mode:
+
+    SPUR_MODE=cross SPUR_CUT=CUT signoff sim signoff/tonra.toml spur --corner ff --out build/runs/NAME
+
+The bench writes a copy of circuits/tonra.sp into the run folder (tonra_cut.sp) with the cut, and the deck includes that copy in place of the product's top. Nothing else in the deck changes. The cuts are outside CI and the product.
+
+| SPUR_CUT | cut |
+|---|---|
+| none | the cross-check as it is |
+| divider | the divider is clocked through ideal voltage copies of ck and ckb, and ck and ckb drive fixed inverters with the fins of the divider's clock gates instead (31 on ck, 4 on ckb), so the ring and its buffer see the same load in every cycle whatever the divider's state and modulus |
+| vbpv | the ring's vbpv pin is held by an ideal source at the static operating point's vbpv (0.3521 V at ff), apart from the bias's vbpv net, which keeps the tracking cell and its wire load |
+
+Every deck drives vdd from one ideal source, so the ring and the divider share no supply impedance and a separate ring supply cannot change the run. That cut was not run.
+
+The runs below are at ff on commit 9edfb02 (2026-12-21, schematic), each in one thread, two at a time, with a load average of 5 to 13 on the machine, these runs included. The lock point is that of the current ring (band 8, gain code 0, vctrl 0.401 V, Kvco 1.86 GHz/V, gain scale 1.10, VS pole 392 MHz), not that of the table above. The last column is the uncut cross-check at twice the wire loads (`--at wire_scale=2`, as `make wires` sets it), whose lock point is band 8, vctrl 0.382 V, Kvco 1.88 GHz/V and VS pole 405 MHz. Levels are in dBc after the scale and come from the 40-cycle fit.
+
+| figure | none | divider | vbpv | none, wire_scale 2 |
+|---|---|---|---|---|
+| clock at 500 MHz | -47.8 | -56.8 | -47.7 | -48.3 |
+| clock at 500 MHz, four cycles | -47.9 | -57.1 | -47.9 | -49.2 |
+| clock at 1 GHz | -43.2 | -43.4 | -43.2 | -43.4 |
+| vctrl at 500 MHz (mV) | 0.95 | 0.95 | 0.95 | 0.92 |
+| vctrl's sideband at 500 MHz | -58.4 | -58.4 | -58.4 | -58.4 |
+| clock above vctrl's sideband at 500 MHz (dB) | 10.6 | 1.6 | 10.8 | 10.1 |
+| vbpv net at 500 MHz (nV) | 2.1 | 1.7 | 1.5 | 2.5 |
+| largest other line | -55.7 at 300 MHz | -56.4 at 300 MHz | -56.3 at 300 MHz | -56.2 at 300 MHz |
+| frequency error over the 40 cycles (kHz) | 2418 | 2435 | 2472 | 4398 |
+| CPU, whole bench (s) | 481.0 | 508.1 | 494.6 | 479.8 |
+
+The divider cut removes the excess: the clock's 500 MHz line falls by 9.1 dB to within 1.6 dB of vctrl's sideband, while vctrl's own line and the 1 GHz line stay within 0.2 dB. Holding the ring's vbpv ideal changes the line by 0.1 dB, and the bias's vbpv net carries only nanovolts at 500 MHz. The rest of the line therefore comes from the divider's clock gates, whose load and kickback on ck and ckb depend on the divider's state within each reference cycle and so move the clock's edges in a pattern that repeats at the reference. These runs do not separate the pull on the ring from the delay of the buffer's edges, since the cut removes both. The line is part of the product's clock, and the detector bench does not contain it. At twice the wire loads the line is 0.6 dB lower (-48.3 dBc), so the doubled loads cost nothing at 500 MHz. The 500 MHz line stays at least 15.7 dB and the 1 GHz line 11.2 dB within the limit of -32 dBc in every run. The 300 MHz line does not follow the divider cut. The whole bench took 8 to 8.5 CPU minutes in each run, of which the scan took 68 s.
 
 ## CPU time
 
