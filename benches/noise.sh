@@ -157,10 +157,7 @@ $(coarse_sources "$COARSE")
 * charge kicks
 $(kick_sources)
 
-* the bypass logic is held as it settles after enable, with ramp high and the bypass open, so
-* that the operating point never has to resolve the ramp, whose only feed is a 2 uA source
 .ic $(ring_ic "" "$(calc "0.4 * $VDD")")
-+ v(xvco.ramp)=$VDD v(xvco.fast_x)=$VDD v(xvco.fast)=0 v(xvco.fast_b)=$VDD
 * The sources of en, the band code and vbpv carry only the gates' displacement current, which
 * at the first steps after the vs kick's corner missed the default 1 pA and then 100 pA and stopped
 * the run (timestep too small at tt, bands 10 and 11). 10 nA stays below reltol of the ring's mA.
