@@ -79,6 +79,31 @@ crossings: $(CROSSINGS)
 $(CROSSINGS): crossing-%: check-block build
 	signoff sim $(CONFIG) $(BLOCK) $(crossing_$*) -j 1 --out $(BUILD)/crossings/$(BLOCK)/$*
 
+# the model bench at one crossing into build/crossings/model/NAME with its run record, then the
+# logic bench's set for that crossing from the fitted parameters (make crossing-set-cold), outside
+# CI. A row that the crossing misses leaves signoff sim failing, so the script judges the run.
+set_cold := slow_cold
+set_hot := fast_hot
+set_low := ss_passives_low
+set_high := ff_passives_high
+CROSSING_SETS := crossing-set-cold crossing-set-hot crossing-set-low crossing-set-high
+crossing_model = env -u EVENT -u NOISE_WORDS NFRAC=8.825 signoff sim $(CONFIG) model $(crossing_$(1)) -j 1 \
+    --out $(BUILD)/crossings/model/$(1)
+
+.PHONY: crossing-sets $(CROSSING_SETS)
+crossing-sets: $(CROSSING_SETS)
+
+$(CROSSING_SETS): crossing-set-%: build
+	rm -rf $(BUILD)/crossings/model/$*
+	mkdir -p $(BUILD)/crossings/model
+	printf 'command = %s\ncommit = %s%s\ndate = %s\n' '$(strip $(call crossing_model,$*))' \
+	    "$$(git rev-parse --short HEAD)" "$$(git status --porcelain --untracked-files=no | grep -q . && echo ' with local changes')" \
+	    "$$(date -u +%Y-%m-%d)" > $(BUILD)/crossings/model/$*.run
+	-$(call crossing_model,$*) > $(BUILD)/crossings/model/$*.log 2>&1
+	mv $(BUILD)/crossings/model/$*.run $(BUILD)/crossings/model/$*/run.txt
+	sh scripts/crossing_params.sh $(BUILD)/crossings/model/$* $(set_$*) > $(BUILD)/crossings/model/$*.params
+	mv $(BUILD)/crossings/model/$*.params tests/cases/tonra_$(set_$*).params
+
 # the spur bench's cross-check on the whole analog top, outside CI
 spur-cross: check-corner build
 	SPUR_MODE=cross signoff sim $(CONFIG) spur --corner $(CORNER) --out $(BUILD)/spur-cross/$(CORNER)

@@ -16,7 +16,7 @@ segments=$(awk 'tolower($1) == ".subckt" && $2 == "vco" {
     for (i = 3; i <= NF; i++) if ($i ~ /^bt[0-9]+$/) n++; print n + 0 }' "$SIGNOFF_NETLIST")
 [ "$segments" = 15 ] || die "the vco in $SIGNOFF_NETLIST has ${segments:-no} band segments, the logic drives 15"
 
-# the crossings' sets, written by scripts/crossing_params.sh from the vco bench's runs there
+# the crossings' sets, written by scripts/crossing_params.sh from the model bench's runs there
 set --
 for name in slow_cold fast_hot ss_passives_low ff_passives_high; do
     crossing="$(pwd)/tests/cases/tonra_$name.params"

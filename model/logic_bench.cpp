@@ -238,14 +238,16 @@ Result cold_start_case(const Parameters& parameters, double nfrac)
     return c.result();
 }
 
-// a crossing's own set: cold starts over 4.0 to 4.8 GHz, each at the coarse code the vco
-// bench's calibration chose, in the nearest band at that code, within 2 us and unflagged
+// a crossing's own set: cold starts over 4.0 to 4.8 GHz, each at the coarse code the model
+// bench's calibration chose, in the nearest band at that code, at the gain code that the set's
+// own calibration steps ask for, within 2 us and unflagged
 Result crossing_case(const Parameters& parameters, const std::string& name)
 {
     Case c("crossing " + name + ", cold starts over 4.0 to 4.8 GHz");
     constexpr int words = 9;
     double worst = 0;
     std::set<int> chosen;
+    std::set<int> gains;
     for (int i = 0; i < words; ++i) {
         const double nfrac = 8.0 + 1.6 * i / (words - 1);
         const std::string word = format("NFRAC %.2f", nfrac);
@@ -260,19 +262,28 @@ Result crossing_case(const Parameters& parameters, const std::string& name)
         }
         const Status& last = history.last();
         chosen.insert(last.coarse);
+        gains.insert(last.gain);
         c.check(last.coarse == parameters.coarse_code, word + ": coarse code " + std::to_string(last.coarse) +
-                                                           ", the vco bench chose " +
+                                                           ", the model bench chose " +
                                                            std::to_string(parameters.coarse_code));
         c.check(right_band(parameters, nfrac, last.band, last.coarse),
                 word + ": band " + std::to_string(last.band) + " is not the nearest");
+        Case gain(word);
+        check_gain(gain, parameters, nfrac, last);
+        for (const std::string& miss : gain.result().misses)
+            c.check(false, word + ": " + miss);
         c.check(!last.band_low && !last.band_high && !last.timeout && !last.gain_range && !last.lock_loss,
                 word + ": a flag is raised");
         c.check(last.locked && history.holds_lock(history.lock_time()), word + ": lock not held");
     }
-    std::string codes;
-    for (const int code : chosen)
-        codes += (codes.empty() ? "" : " and ") + std::to_string(code);
-    c.note(std::to_string(words) + " words, coarse " + codes + format(", slowest %.3f us", worst * 1e6));
+    const auto listed = [](const std::set<int>& values) {
+        std::string text;
+        for (const int value : values)
+            text += (text.empty() ? "" : " and ") + std::to_string(value);
+        return text;
+    };
+    c.note(std::to_string(words) + " words, coarse " + listed(chosen) + ", gain " + listed(gains) +
+           format(", slowest %.3f us", worst * 1e6));
     return c.result();
 }
 

@@ -17,8 +17,8 @@ fail() {
 [ $? -eq 0 ] || fail "the bench did not run on the typical set and the slow crossing"
 grep -q '^failures = 0$' "$work/bench.out" || fail "misses on the typical set or the slow crossing: $(grep -c 'miss:' "$work/bench.log")"
 grep -q '^cases = 25$' "$work/bench.out" || fail "not 25 cases: $(grep '^cases' "$work/bench.out")"
-grep -E -q '^crossing crossing_synthetic_slow, .* pass .*9 words, coarse 3' "$work/bench.log" ||
-    fail "no passing crossing case at coarse code 3"
+grep -E -q '^crossing crossing_synthetic_slow, .* pass .*9 words, coarse 3, gain [0-7]' "$work/bench.log" ||
+    fail "no passing crossing case at coarse code 3 with its gain codes"
 grep -E -q '^cold start at NFRAC 8.825 .* pass .*coarse 1,' "$work/bench.log" ||
     fail "no passing cold start at coarse code 1 on the typical set"
 grep -E -q '^coarse override at code 2 .* pass' "$work/bench.log" || fail "no passing coarse override case"
@@ -27,7 +27,7 @@ grep -E -q '^coarse override at code 2 .* pass' "$work/bench.log" || fail "no pa
 sed 's/^coarse_code 3$/coarse_code 2/' "$cases/crossing_synthetic_slow.params" > "$work/tonra_wrong_code.params"
 "$bench" "$cases/logic_known.params" "$work/tonra_wrong_code.params" > "$work/wrong.out" 2> "$work/wrong.log"
 [ $? -eq 0 ] || fail "the bench did not run with the wrong code"
-misses=$(grep -c 'miss: NFRAC .*: coarse code 3, the vco bench chose 2' "$work/wrong.log")
+misses=$(grep -c 'miss: NFRAC .*: coarse code 3, the model bench chose 2' "$work/wrong.log")
 [ "$misses" -eq 9 ] || fail "$misses words missed for the wrong coarse code, expected 9"
 grep -q '^failures = 0$' "$work/wrong.out" && fail "no failures with the wrong coarse code"
 

@@ -150,12 +150,13 @@ Each test in tests/model/ is a ctest.
 | model_noise | kicks on a synthetic ring of known sensitivity give it back within 2e-3 of its amplitude; a sine sensitivity h1 sin gives h1^2 S_w / 2 and no flicker term, an offset h0 gives h0^2 K, and the free-running phase noise meets the oscillator tutorial's Gamma_rms^2 S / (2 qmax^2 dw^2) within 1 %; a device between two nodes that move alike adds nothing, between a node and its mirror four times as much; white detector current through a plain type-II loop gives S B / (2 I fref)^2 with B = (wn / 2)(zeta + 1 / (4 zeta)), white ring noise gives W / (8 zeta wn), divider jitter 2 sigma^2 B / fref, each within 1 %; a phase modulation of 0.01 rad at 1.2345 MHz gives a line of 20 log10(0.005) dBc within 0.1 dB and 0.01 / sqrt(2) rad rms within 1 %, while 150 MHz and 1 kHz tones add under 1e-3 of their variance; the loop's answer to a slow 1 ps move of the interpolated edge cancels a ring timing equal to it and doubles one of the other sign; a unit 16 % strong gives its known INL; the worst is picked in both orders; a missing, garbled or short noise file and detector states that miss part of the cycle fail |
 | model_command | figures prints its five rows, and run locks from a cold start. After refloss:20 at 8.825 and nfrac:9.3, run prints locked 1 with the band and gain that a cold start at the final word picks (bands 9 and 11 on the test set), and its trace runs past the relock. compare gives 15 % for a 3 ps gap in a 20 ps step in both orders, a step trace agrees with itself, and bad words, events, files and bands exit 2 |
 | model_coarse_command | tonra-model coarse gives codes 3, 2, 2, 1, 1 and 0 at counts 110, 111, 127, 128, 156 and 157 exactly, and code 3 at count 92 or 93 from the synthetic crossing's points; a ring too slow for the ring check exits 1; a garbled file, one without the point of code 1 at band 8, a missing file, a parameter file and no file exit 2 |
-| logic_bench | tonra-logic-bench on the typical set and the synthetic crossing: no failures in 25 cases, coarse code 1 at tt and 3 on the crossing, the coarse override case passing; with the crossing's coarse_code changed to 2 every one of its 9 words is missed for the code; a missing or garbled crossing file exits 2 |
+| logic_bench | tonra-logic-bench on the typical set and the synthetic crossing: no failures in 25 cases, coarse code 1 at tt and 3 on the crossing with its gain codes noted, the coarse override case passing; with the crossing's coarse_code changed to 2 every one of its 9 words is missed for the code; a missing or garbled crossing file exits 2 |
+| crossing_params | scripts/crossing_params.sh on a run folder at the slow and cold crossing gives three comment lines with the script, the crossing, the run's command, commit and date and the header's point, then the parameter file whole; a run without cpu_s or without its record, no parameter file or two, a file at another temperature than its header, one short of a calibration step or a coarse point, and a missing folder fail |
 | model_jitter_command | tonra-model jitter exits 2 with no jitter figure on a missing, garbled or short noise file, a noise file missing, a bad word or a run length out of range |
 
 ## Logic bench
 
-benches/logic.sh runs `tonra-logic-bench tests/cases/tonra_tt.params CROSSING...`, which closes the logic's loops around the model and checks each case, then runs the Icarus reset test (benches/logic_reset.sh) and passes on its reset_unknowns line. The crossing sets are every other tests/cases/tonra_*.params, written from the vco bench's runs at the crossings (slow_cold, fast_hot, passives_low and passives_high), and each adds one case. The bench also checks that the vco in the netlist has the 15 band lines that the logic drives. It prints `failures` (missed checks over all cases) and `cases`, and one line per case on stderr. Each case below but the crossings varies the typical set.
+benches/logic.sh runs `tonra-logic-bench tests/cases/tonra_tt.params CROSSING...`, which closes the logic's loops around the model and checks each case, then runs the Icarus reset test (benches/logic_reset.sh) and passes on its reset_unknowns line. The crossing sets are every other tests/cases/tonra_*.params (slow_cold, fast_hot, ss_passives_low and ff_passives_high), and each adds one case. Each is the fitted parameter file of a model bench run at its crossing, whole, so its detector current, gain ratios, INL, calibration steps, band table and coarse points are the crossing's own. `make crossing-set-cold` (and -hot, -low, -high) runs the model bench at the crossing into build/crossings/model/NAME with a run record and then writes the set with scripts/crossing_params.sh, whose first comment lines name the script, the run's command and commit, and the point of the run's header. The script refuses a run that stopped before its figures, one without its record, and a file at another point than its header or short of a coarse point or calibration step. The bench also checks that the vco in the netlist has the 15 band lines that the logic drives. It prints `failures` (missed checks over all cases) and `cases`, and one line per case on stderr. Each case below but the crossings varies the typical set.
 
 | case | checks |
 |---|---|
@@ -174,7 +175,7 @@ benches/logic.sh runs `tonra-logic-bench tests/cases/tonra_tt.params CROSSING...
 | lock held at 8.825, 8.0005 and 9.5999 | lock within 2.5 us held to 5 us, residue within 2.5 LSB |
 | lock dropped on a slip | the reference moved by 0.45 Tref in lock drops lock without a relock, and lock returns |
 | coarse override at code 2 | 8.825 with CONTROL[13:11] set to code 2: no coarse window, code 2 in STATUS from the start and on the ring, the nearest band at code 2, a clean lock |
-| crossing | a crossing's own set, cold starts at 9 words from 8.0 to 9.6 (4.0 to 4.8 GHz): each settled within 2 us, at the coarse code that the set's coarse_code names, in the nearest band at vpre at that code, with no flag and lock held |
+| crossing | a crossing's own set, cold starts at 9 words from 8.0 to 9.6 (4.0 to 4.8 GHz): each settled within 2 us, at the coarse code that the set's coarse_code names, in the nearest band at vpre at that code, at the gain code that the set's own calibration steps ask for (either neighbour within 0.1 of a boundary), with no flag and lock held |
 
 ## Results on the fitted sets
 
