@@ -248,6 +248,8 @@ Result crossing_case(const Parameters& parameters, const std::string& name)
     double worst = 0;
     std::set<int> chosen;
     std::set<int> gains;
+    double wanted_low = INFINITY;
+    double wanted_high = -INFINITY;
     for (int i = 0; i < words; ++i) {
         const double nfrac = 8.0 + 1.6 * i / (words - 1);
         const std::string word = format("NFRAC %.2f", nfrac);
@@ -268,6 +270,9 @@ Result crossing_case(const Parameters& parameters, const std::string& name)
                                                            std::to_string(parameters.coarse_code));
         c.check(right_band(parameters, nfrac, last.band, last.coarse),
                 word + ": band " + std::to_string(last.band) + " is not the nearest");
+        const double wanted = expected_gain(parameters, nfrac, last.band, last.coarse).wanted;
+        wanted_low = std::min(wanted_low, wanted);
+        wanted_high = std::max(wanted_high, wanted);
         Case gain(word);
         check_gain(gain, parameters, nfrac, last);
         for (const std::string& miss : gain.result().misses)
@@ -283,6 +288,7 @@ Result crossing_case(const Parameters& parameters, const std::string& name)
         return text;
     };
     c.note(std::to_string(words) + " words, coarse " + listed(chosen) + ", gain " + listed(gains) +
+           format(" (wanted %.2f", wanted_low) + format(" to %.2f)", wanted_high) +
            format(", slowest %.3f us", worst * 1e6));
     return c.result();
 }
