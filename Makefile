@@ -81,7 +81,8 @@ $(CROSSINGS): crossing-%: check-block build
 
 # the model bench at one crossing into build/crossings/model/NAME with its run record, then the
 # logic bench's set for that crossing from the fitted parameters (make crossing-set-cold), outside
-# CI. A row that the crossing misses leaves signoff sim failing, so the script judges the run.
+# CI. A row that the crossing misses leaves signoff sim failing, so the script judges the run. The
+# run record leaves out the four sets themselves, which the model bench does not read.
 set_cold := slow_cold
 set_hot := fast_hot
 set_low := ss_passives_low
@@ -97,7 +98,8 @@ $(CROSSING_SETS): crossing-set-%: build
 	rm -rf $(BUILD)/crossings/model/$*
 	mkdir -p $(BUILD)/crossings/model
 	printf 'command = %s\ncommit = %s%s\ndate = %s\n' '$(strip $(call crossing_model,$*))' \
-	    "$$(git rev-parse --short HEAD)" "$$(git status --porcelain --untracked-files=no | grep -q . && echo ' with local changes')" \
+	    "$$(git rev-parse --short HEAD)" \
+	    "$$(git status --porcelain --untracked-files=no -- . ':!tests/cases/tonra_*.params' | grep -q . && echo ' with local changes')" \
 	    "$$(date -u +%Y-%m-%d)" > $(BUILD)/crossings/model/$*.run
 	-$(call crossing_model,$*) > $(BUILD)/crossings/model/$*.log 2>&1
 	mv $(BUILD)/crossings/model/$*.run $(BUILD)/crossings/model/$*/run.txt
