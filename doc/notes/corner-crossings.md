@@ -15,6 +15,7 @@ The corners of the specification put process, supply and temperature at their en
 | driver | drv | all four |
 | pdpi | pdpi, ugbuf, lpf | all four |
 | vco | vco, vco_buf, bias | the two passive crossings (its own project rows hold range and overlap at the two temperature crossings in CI) |
+| model | every analog block, fitted into the loop model | all four |
 
 The runs were made on clean exports of the named commits while other blocks were still changing, so a run names the commit whose files it used. The command of a run is `signoff sim signoff/tonra.toml BENCH --corner C --at ... -j 1 --out FOLDER`, and `make -j 2 crossings BLOCK=BENCH` runs the four of a bench into build/crossings. CPU time is user plus system time of the whole command, ngspice included, on one core. The pdpi runs at commit a649f9a were made on 2026-12-21, two at a time on a machine shared with other simulation jobs, and every other run on 2026-12-20.
 
@@ -47,7 +48,7 @@ The vco bench was run at each crossing with twice the stated wire loads (`signof
 
 At the slow crossing with low passives and code 0, band 14 at the high end of the window (about 5.1 GHz) gave no full-swing ck, and the bench stopped there. Band 13 at the same vctrl ran. The buffer's output stayed near the upper rail, as with code 0 at 0.8 of code 1 at the stated loads (see the design note's attempts). No band whose frequency at vpre is near 4.0 to 4.8 GHz runs that fast, but the bench measures every band, and the case stays listed. At fast devices with high passives the range was measured, and the tracking cell's first operating point then failed to converge, which the bench's 1 pS shunt on the tracking decks prevents from commit 5d5aafa on; its drift figures at twice the wire loads were not made.
 
-The logic bench's four crossing sets (tests/cases/tonra_slow_cold.params and the like) are written by scripts/crossing_params.sh from these runs' band tables and coarse points, with the typical set's other parameters.
+The logic bench's four crossing sets (tests/cases/tonra_slow_cold.params and the like) were first written from these runs' band tables and coarse points, with the typical set's other parameters. They now come whole from the model bench at each crossing (see Model bench below).
 
 ## Block benches on the final ring
 
@@ -73,7 +74,52 @@ The pdpi bench was run at the four crossings on the same commit with `make -j 4 
 | slow, low passives | 0.3004 | 0.2028 (missed) | 0.338 | 1.77 | 843.2 |
 | fast, high passives | 0.9711 (missed) | 0.2523 (missed) | 0.174 | 2.08 | 858.6 |
 
-The spur, model and loop benches were not run at the crossings. The vco bench's CI rows and the logic bench's crossing cases hold the oscillator and the logic there, and the loop's own rows stand at tt, ss and ff alone.
+The spur and loop benches were not run at the crossings. The vco bench's CI rows and the logic bench's crossing cases hold the oscillator and the logic there, and the loop's own rows stand at tt, ss and ff alone.
+
+## Model bench
+
+The model bench fits the loop model from the block decks at the crossing and takes the loop's figures from the model, so every figure in this section is the model's, fitted on the schematic. It was run once at each crossing on commit 5e35570, outside CI, with one command a crossing, `make crossing-set-cold` (and -hot, -low, -high). The command runs `env -u EVENT -u NOISE_WORDS NFRAC=8.825 signoff sim signoff/tonra.toml model OPTIONS -j 1 --out build/crossings/model/NAME` with the crossing's options of the Makefile, writes the run's command and commit beside it, and then writes the logic bench's set for the crossing from the run's fitted parameter file with scripts/crossing_params.sh. `make -j 2 crossing-sets` runs all four, two at a time. The runs at the two passive crossings name the commit "with local changes", which were the sets that the first two runs had written and which the model bench does not read. The runs were made on 2026-12-21, two at a time, and each took 6.6 to 7.4 CPU minutes.
+
+These runs are the first record of the loop at the crossings, and they were made on the present design. The oscillator (the gate filter's bypass held while the loop is parked), the detector's steering drivers and the gain calibration's count (a half-period count, CAL_WINDOW 136) were being changed at the same time, so the figures must be taken again on the final design with the same four commands, which also rewrite the four sets.
+
+| figure | limit | slow and cold | fast and hot | slow, low passives | fast, high passives | ss corner |
+|---|---|---|---|---|---|---|
+| bandwidth_min_mhz | at least 18 | 16.1578 (missed) | 23.1754 | 19.1263 | 24.3004 | 18.8372 |
+| bandwidth_max_mhz | at most 32 | 25.8475 | 26.7029 | 26.4903 | 26.3832 | 27.7854 |
+| phase_margin_deg | at least 55 | 61.3796 | 61.4159 | 56.9502 | 62.0129 | 59.9176 |
+| cold_start_us | at most 2 | 1.810 | 1.756 | 1.746 | 1.832 | 1.828 |
+| relock_ns | at most 400 | 290 | 216 | 225 | 251 | 298 |
+| jitter_ps | at most 5 (stretch 3.5) | 2.913 | 2.842 | 2.585 | 3.874 (stretch missed) | 2.527 |
+| coarse code | | 2 | 0 | 0 | 3 | 2 |
+| band at NFRAC 8.0, 8.825, 9.6 | | 7, 9, 11 | 1, 5, 8 | 4, 8, 10 | 6, 8, 10 | 6, 9, 11 |
+| gain code over the words | | 2 | 2 and 3 | 3 and 4 | 0 | 3 and 4 |
+| cpu_s | | 433.6 | 399.0 | 403.0 | 441.8 | 395.8 |
+
+The ss column is the same bench at the plain ss corner on the same commit (`env -u EVENT -u NOISE_WORDS NFRAC=8.825 signoff sim signoff/tonra.toml model --corner ss -j 1 --out build/runs/model-ss`). Its bandwidth_min_mhz, phase_margin_deg, cold_start_us and relock_ns are those that the datasheet gives at ss from the CI run of commit 2515cb3, so the mended start of the band decks (see Failures) leaves the corners' figures unchanged. The bands and gain codes are those that the model's cold start picks at each word of the figures run.
+
+Every figure but two is met. At the slow and cold crossing the lowest bandwidth is 16.16 MHz, at NFRAC 9.6 with vctrl at the window's high end in band 11 (coarse code 2, gain code 2). Its lock points give 22.69 MHz at the least and the window's low ends 24.17 MHz. At the fast crossing with high passives the jitter estimate is 3.874 ps, within the 5 ps row but over the 3.5 ps stretch goal. Both are under Failures. Code 3, which raises the control gain 1.5 times, is chosen at the fast crossing with high passives alone, and its bandwidths there lie from 24.30 to 26.38 MHz.
+
+### The logic bench's sets
+
+Each crossing set is now the model bench's fitted parameter file of its crossing, whole: its detector current, gain ratios, offset and INL, its calibration steps, filter, band table of five points a band and coarse points. Its first comment lines name scripts/crossing_params.sh, the run's command and commit, and the point of the run's header. Before, the sets carried the typical set's detector current, calibration steps and filter (207.3 uA, 0.44291 and 0.26298 V at gain code 3, 1.6 kohm, 35 pF and 1.2 pF).
+
+| set | pd_current (uA) | cal_step at code 3 (V) | vpre (V) | filter R, C1, C2 |
+|---|---|---|---|---|
+| slow_cold | 166.2 | 0.42689, 0.24587 | 0.33242 | 1.92 kohm, 42 pF, 1.44 pF |
+| fast_hot | 236.5 | 0.41607, 0.25457 | 0.33331 | 1.28 kohm, 28 pF, 0.96 pF |
+| ss_passives_low | 206.7 | 0.41383, 0.25448 | 0.33033 | 1.28 kohm, 28 pF, 0.96 pF |
+| ff_passives_high | 179.7 | 0.45854, 0.28222 | 0.36835 | 1.92 kohm, 42 pF, 1.44 pF |
+
+The logic bench's crossing case now also checks every word's gain code against the code that the set's own calibration steps ask for, as the cold-start cases do on the typical set. `tonra-logic-bench tests/cases/tonra_tt.params` with the four sets (commit 30e5ea0) passes every crossing case. Only the gain case at 0.70 of nominal I x R on the typical set misses, as listed in signoff/pending.
+
+| set | coarse code | gain code picked | wanted code | slowest cold start (us) |
+|---|---|---|---|---|
+| slow_cold | 2 | 2 | 2.03 to 2.32 | 1.810 |
+| fast_hot | 0 | 3 | 2.66 to 2.81 | 1.768 |
+| ss_passives_low | 0 | 3 and 4 | 3.44 to 3.70 | 1.746 |
+| ff_passives_high | 3 | 0 | -0.03 to 0.29 | 1.832 |
+
+At the fast crossing with high passives the calibration asks for the bottom of its range, and a wanted code 0.47 lower would raise the range flag.
 
 ## Runs
 
@@ -111,6 +157,14 @@ Every run is listed, the failed ones too. A run given --at judges the vco bench'
 | vco | slow, low passives | de1118d | `--corner ss --at res_scale=0.8 --at cap_scale=0.8 --at temp=125 --at vdd=0.665` | 8.3 | 10 rows met, lock_over_temperature missed (-30.85 mV) |
 | vco | fast, high passives | 77da7f1 | `--corner ff --at res_scale=1.2 --at cap_scale=1.2 --at temp=-40 --at vdd=0.735` | 5.3 | 11 not measured, stopped, no band covers 4.4 GHz |
 | vco | fast, high passives | 2891488 | `--corner ff --at res_scale=1.2 --at cap_scale=1.2 --at temp=-40 --at vdd=0.735` | 4.6 | 11 not measured, stopped, no band covers 4.4 GHz |
+| model, NFRAC 8.0 | slow and cold | e66fa91 | `--corner ss --at temp=-40 --at vdd=0.665` | 1.6 (wall time) | 7 not measured, stopped, no operating point in band 6's deck |
+| model | fast and hot at low supply | e66fa91, its jitter part with the ring start of 8cb0c06 | `--corner ff --at temp=125 --at vdd=0.665` | 7.0 | 7 rows met, the figures of the run at 5e35570 |
+| model | slow and cold | 5e35570 | `--corner ss --at temp=-40 --at vdd=0.665` | 7.2 | 6 rows met, bandwidth_low missed (16.1578 MHz) |
+| model | fast and hot at low supply | 5e35570 | `--corner ff --at temp=125 --at vdd=0.665` | 6.7 | 7 rows met |
+| model | slow, low passives | 5e35570 | `--corner ss --at res_scale=0.8 --at cap_scale=0.8 --at temp=125 --at vdd=0.665` | 6.7 | 7 rows met |
+| model | fast, high passives | 5e35570 | `--corner ff --at res_scale=1.2 --at cap_scale=1.2 --at temp=-40 --at vdd=0.735` | 7.4 | 6 rows met, jitter_stretch missed (3.87404 ps) |
+| model | none (ss corner) | 5e35570 | `--corner ss` | 6.6 | 7 rows met |
+| model, NFRAC 8.0 | slow and cold | 5e35570 | `--corner ss --at temp=-40 --at vdd=0.665` | 7.1 | 6 rows met, bandwidth_low missed (16.1365 MHz) |
 
 ## Figures
 
@@ -396,9 +450,29 @@ At ff with resistors and capacitors at +20 %, one unit in six of the ten seeds s
 
 A copy of the seed 5 transfer deck at the high end, with the steering gates and vcas written out, shows the slow edge. After t11 rises, unit 11's b-side steering gate (t11_c) takes about 1 ns to reach vcas (0.335 V at this crossing), while t10_c and t12_c take about 0.2 ns. The gate is pulled up by a one-fin lvt pmos (Nbuf11p, l=21n) whose source is vcas, so its gate drive is vcas alone, and under seed 5 its threshold offset is 2.4 sigma (delvtrand = -75.6 mV). The bench holds every code for one 2 ns reference cycle, and the weight bit rises 0.3 ns before that cycle. The slow gate is the only difference found between unit 11 and its neighbours, and why almost the whole step falls into the next code was not followed further. In the loop the weights change every reference cycle, so a late unit would act there too. That was not run, and circuits were not changed in this work.
 
+### Model bench band deck with no operating point, slow and cold
+
+At the slow and cold crossing the model bench stopped in the deck of band 6 (tune06.sp), so it printed no model row (`NFRAC=8.0 signoff sim signoff/tonra.toml model --corner ss --at temp=-40 --at vdd=0.665 -j 1`, commit e66fa91). ngspice found no operating point: Newton, gmin stepping and source stepping failed, and the transient operating point stopped with the time step too small at the initial time point, at xvco.enb, with every node NaN. The decks before it in that run (the four coarse decks and bands 0 to 5) had converged, each only after gmin stepping.
+
+The band and coarse decks start from the ring's synthetic snapshot (one stage in mid-swing, the others at the rails, the buffer's latch set to match), which left the gate filter's bypass logic free. The operating point then had to resolve the ramp node, whose only feed is the 2 uA ramp source with its clear device off, and the nor and the wide bypass gate behind it. The jitter part's sensitivity deck already held that logic for this reason. The snapshot now holds it too, as it stands once settled after enable (ramp at vdd, the nor's output low, the bypass open), for every deck that starts from it (commit 8cb0c06). Nothing in the circuit changed. The same state is reached where the free start had converged. Bands 0 to 5 and the coarse points of the run on commit 5e35570 at this crossing agree with those of the failed run within 3.3e-7 at every point (band 0 at 0.223 V 3.099057 GHz in both).
+
+With the held start, every deck of the model bench converged at the four crossings and at ss (38 decks a run, none with a failed step). The failed command, rerun on commit 5e35570, ran to its figures. Most decks still need gmin stepping.
+
+A band deck's first window (6 to 7 ns, vctrl at the window's low end) does not see a settled ring. A copy of band 0's deck of the failed run with vctrl held at 0.223 V for 40 ns reads 3.0991 GHz there and 3.1018 to 3.1029 GHz from 10 to 39 ns, so the first point is about 0.1 % low. The same copy started from the final state of the coarse deck, a running ring, reads 3.1022 GHz in the first window. The band decks were left as they are, because the change would move every corner's band table, and the figures above carry that error.
+
+### Bandwidth at the top of the control window, slow and cold
+
+At ss, 0.665 V and -40 °C the bandwidth at the window's high end (vctrl 0.477 V) is 16.16 to 16.62 MHz at every word that can lock there, against the 18 MHz row. The oscillator's gain falls at the top of the window. In band 11 at code 2 it is 1.70 GHz/V between 0.287 and 0.350 V and 1.11 GHz/V between 0.414 and 0.477 V, 0.65 of it, against 1.77 and 1.53 GHz/V (0.86) at tt. The gain calibration measures the gain between its two steps around vpre (0.246 and 0.427 V at code 3) and picks gain code 2 here, wanted 2.03 to 2.32, so it cannot see the top segment. The control device is a slvt pmos whose gate follows vctrl, and at the low supply and -40 °C little gate drive is left at 0.477 V. The oscillator belongs to other work in progress, and no fix was tried here.
+
+### Jitter estimate with high passives at ff
+
+At ff, 0.735 V and -40 °C with the passives at +20 % the jitter estimate is 3.874 ps, against 2.527 to 2.913 ps at the other crossings and at ss. The 5 ps row is met and the 3.5 ps stretch goal is missed. The lock point is at coarse code 3 and gain code 0, the largest ring current with the smallest detector current. The share of each source was not taken apart in this work.
+
 ## Runs not made
 
 - The vco bench at the slow and cold and at the fast and hot crossings. Its own project rows run it there in CI.
 - Any run of the oscillator or the bias after a fix for the high-passive case at ff, since none exists yet.
 - The div bench after commit de1118d (its blocks did not change after commit 0920087), and the driver bench at the passive crossings with the bias of commit 63a7bc0 or later. The driver bench at the two temperature crossings was run again at commit 2895bd9, and the pdpi bench at all four at commit a649f9a, which holds the cascoded tails.
 - No crossing row was added to the configuration, because the only case mended (the driver bench) fails in the same way at the plain ss corner.
+- The model bench at tt and ff after the ring start was mended, and at the crossings at twice the wire loads. Only the ss corner was run.
+- The loop and spur benches at any crossing.
