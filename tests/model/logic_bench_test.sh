@@ -23,7 +23,7 @@ grep -E -q '^cold start at NFRAC 8.825 .* pass .*coarse 1,' "$work/bench.log" ||
     fail "no passing cold start at coarse code 1 on the typical set"
 grep -E -q '^coarse override at code 2 .* pass' "$work/bench.log" || fail "no passing coarse override case"
 
-# a crossing whose vco bench chose code 2 is missed at every word
+# a crossing whose model bench chose code 2 is missed at every word
 sed 's/^coarse_code 3$/coarse_code 2/' "$cases/crossing_synthetic_slow.params" > "$work/tonra_wrong_code.params"
 "$bench" "$cases/logic_known.params" "$work/tonra_wrong_code.params" > "$work/wrong.out" 2> "$work/wrong.log"
 [ $? -eq 0 ] || fail "the bench did not run with the wrong code"
