@@ -159,11 +159,12 @@ Each test in tests/model/ is a ctest.
 | model_command | figures prints its five rows, and run locks from a cold start. On tests/cases/model_relock_fails.txt (C1 2.2 pF, C2 3.6 pF) figures exits 3 with both relocks and relock_ns at 1500 ns, a line for each, and the other rows printed, and on tests/cases/model_cold_start_fails.txt (C1 1.2 pF) with four words and cold_start_us at 4 us, no response figures for those words, and the relocks printed, neither with anything on stderr. After refloss:20 at 8.825 and nfrac:9.4, run prints locked 1 with the band and gain that a cold start at the final word picks (bands 9 and 11 on the test set; 9.3 lies within a count of a tie between bands 10 and 11, so its band depends on the ring's phase at each window), and its trace runs past the relock. compare gives 15 % for a 3 ps gap in a 20 ps step in both orders, a step trace agrees with itself, and bad words, events, files and bands exit 2 |
 | model_coarse_command | tonra-model coarse gives codes 3, 2, 2, 1, 1 and 0 at counts 101, 102, 121, 122, 146 and 147 exactly (each ring at f x 32 ns a quarter count below the middle of fcnt's bin, which ceil(N_ck / 2) reads as the same count from any phase), and code 3 at count 92 or 93 from the synthetic crossing's points; a ring too slow for the ring check exits 1; a garbled file, one without the point of code 1 at band 8, a missing file, a parameter file and no file exit 2 |
 | logic_bench | tonra-logic-bench on the typical set and the synthetic crossing: no failures in 26 cases, coarse code 1 at tt and 3 on the crossing, the coarse override and band midpoint cases passing, gain code 4 with I x R at 0.70 of nominal, and gain_error_worst_pct the largest loop-gain error of the case lines; with the crossing's coarse_code changed to 2 every one of its 9 words is missed for the code; a missing or garbled crossing file exits 2 |
+| crossing_params | scripts/crossing_params.sh on a run folder at the slow and cold crossing gives three comment lines with the script, the crossing, the run's command, commit and date and the header's point, then the parameter file whole; a run without cpu_s or without its record, no parameter file or two, a file at another temperature than its header, one short of a calibration step or a coarse point, and a missing folder fail |
 | model_jitter_command | tonra-model jitter exits 2 with no jitter figure on a missing, garbled or short noise file, a noise file missing, a bad word or a run length out of range |
 
 ## Logic bench
 
-benches/logic.sh runs `tonra-logic-bench tests/cases/tonra_tt.params CROSSING...`, which closes the logic's loops around the model and checks each case, then runs the Icarus reset test (benches/logic_reset.sh) and passes on its reset_unknowns line. The crossing sets are every other tests/cases/tonra_*.params, written from the vco bench's runs at the crossings (slow_cold, fast_hot, passives_low and passives_high), and each adds one case. The bench also checks that the vco in the netlist has the 15 band lines that the logic drives. It prints `failures` (missed checks over all cases), `cases` and `gain_error_worst_pct`, and one line per case on stderr. gain_error_worst_pct is the largest loop-gain error of the calibrated cases whose wanted code lies in range, D x I(code) / I(3) against CAL_DESIGN x NFRAC, with D = 2 (f_down - f_up) x 136 / fref from the set's own calibration steps at code 3 and I(code) from its pd_gain_ratio lines. Each of those cases prints its D, the logic's D from COUNT and its loop gain. Each case below but the crossings varies the typical set.
+benches/logic.sh runs `tonra-logic-bench tests/cases/tonra_tt.params CROSSING...`, which closes the logic's loops around the model and checks each case, then runs the Icarus reset test (benches/logic_reset.sh) and passes on its reset_unknowns line. The crossing sets are every other tests/cases/tonra_*.params (slow_cold, fast_hot, ss_passives_low and ff_passives_high), and each adds one case. Each is the fitted parameter file of a model bench run at its crossing, whole, so its detector current, gain ratios, INL, calibration steps, band table and coarse points are the crossing's own. `make crossing-set-cold` (and -hot, -low, -high) runs the model bench at the crossing into build/crossings/model/NAME with a run record and then writes the set with scripts/crossing_params.sh, whose first comment lines name the script, the run's command and commit, and the point of the run's header. The script refuses a run that stopped before its figures, one without its record, and a file at another point than its header or short of a coarse point or calibration step. The bench also checks that the vco in the netlist has the 15 band lines that the logic drives. It prints `failures` (missed checks over all cases), `cases` and `gain_error_worst_pct`, and one line per case on stderr. gain_error_worst_pct is the largest loop-gain error of the calibrated cases whose wanted code lies in range, D x I(code) / I(3) against CAL_DESIGN x NFRAC, with D = 2 (f_down - f_up) x 136 / fref from the set's own calibration steps at code 3 and I(code) from its pd_gain_ratio lines. Each of those cases prints its D, the logic's D from COUNT and its loop gain. Each case below but the crossings varies the typical set.
 
 | case | checks |
 |---|---|
@@ -183,7 +184,7 @@ benches/logic.sh runs `tonra-logic-bench tests/cases/tonra_tt.params CROSSING...
 | lock dropped on a slip | the reference moved by 0.45 Tref in lock drops lock without a relock, and lock returns |
 | coarse override at code 2 | 8.825 with CONTROL[13:11] set to code 2: no coarse window, code 2 in STATUS from the start and on the ring, the nearest band at code 2, a clean lock |
 | band midpoint at coarse code 2 | every band scaled so that band 8 at vpre reads 3.5 GHz at code 1 (a count of 112, in the middle of code 2's bin), and the target at the midpoint of the two adjacent bands' vpre frequencies at code 2 that lies nearest NFRAC 8.8: a coarse window at code 1, code 2 in STATUS and on the ring after it, one of the two bracketing bands kept, settled within 2 us, a clean lock |
-| crossing | a crossing's own set, cold starts at 9 words from 8.0 to 9.6 (4.0 to 4.8 GHz): each settled within 2 us, at the coarse code that the set's coarse_code names, in the nearest band at vpre at that code, with no flag and lock held |
+| crossing | a crossing's own set, cold starts at 9 words from 8.0 to 9.6 (4.0 to 4.8 GHz): each settled within 2 us, at the coarse code that the set's coarse_code names, in the nearest band at vpre at that code, at the gain code that the set's own calibration steps ask for (either neighbour within 0.1 of a boundary), with no flag and lock held |
 
 ## Results on the fitted sets
 
