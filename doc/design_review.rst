@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before design work by readers who had only the requirements and the plan, working concrete cases by hand. A second reading of the plan added cases R2-1 to R2-3. Later readings of the landed design added R3-1 to R3-5 and R4-1 to R4-7, R4-5 to R4-7 from the lesser findings of the last. The table keeps each finding with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where the covering part is not built yet, the case stands in ``signoff/pending``.
+The plan was reviewed before design work by readers who had only the requirements and the plan, working concrete cases by hand. A second reading of the plan added cases R2-1 to R2-3. Later readings of the landed design added R3-1 to R3-5, R4-1 to R4-7 (R4-5 to R4-7 from the lesser findings of that reading) and R5-1 to R5-5. The table keeps each finding with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where the covering part is not built yet, the case stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -137,3 +137,28 @@ The plan was reviewed before design work by readers who had only the requirement
      - open rows not listed
      - The pdpi bench was run at the four crossings on the present detector. Every miss is listed.
      - The pdpi bench at the four crossings on commit a649f9a, by the commands that ``make crossings BLOCK=pdpi`` now runs (see the note on the corner crossings). ``signoff/pending`` lists crossing-vco-ss-passives-low, crossing-bias-ff-passives-high, crossing-pdpi-ff-passives-high (INL 0.9711 LSB), crossing-pdpi-ff-hot and crossing-pdpi-ss-passives-low.
+   * - R5-1
+     - The coarse code was applied 164 ns after en, after the enable ramp had opened the gate filter's bypass (60 to 120 ns), and the switched parts' gate charge settled through the 160 kOhm filter while band search counted. At ss, band 8, code 1 to 2: gfix - vbpv -2.39 mV at 180 ns and -0.23 mV at 420 ns, the ring 1.9 % fast at 180 ns against a band step of about 3.5 %. The tracking cell's two-fin hold switch also preset its 15 pF integrator with a time constant near 170 ns, so the ring drifted by 1.4 % across the first band-search window whatever the code.
+     - band search can keep the farther band; eats the lock-over-temperature margin
+     - The bypass is held on while pre is high (ring check, coarse window, band search, calibration), so the code step settles through vbpv and the VS pole in a few nanoseconds, and the filter goes in at the release of the loop. The tracking cell's hold switch is 24 lvt fins a side, which presets the integrator within 0.1 % of the ring's settled current by 90 ns at ss. No cold-start time is added, and the model has no settling for the step (see the design note on the coarse step).
+     - vco bench rows coarse_step (at most 0.2 %) and coarse_drift (at most 0.05 %) at ss and at ff with the passives at +20 %: cold starts from the supply ramp with the bias, preset and tracking cell on transistors, stepped and held. Logic bench case: target at the midpoint of two bands at code 2 after the logic's own coarse change.
+   * - R5-2
+     - Gain calibration counted ck/2 over two 128-cycle windows. With I x R at 0.70 of nominal D = 27 counts and one count moved the code by 0.25, so the logic picked 3 where 3.69 was wanted, the logic bench failed that case, and the planted band-search fault could catch nothing.
+     - loop gain 11 % off; blocks a planted fault
+     - fcnt gives its ck prescaler's state and a two-bit count of ckb edges, and calibration counts half periods over 136-cycle windows: D = 115 at 0.70 of nominal, 0.058 of a code a count, 32 ns more cold start (see the note on the resolution of the gain calibration).
+     - Logic bench with the 0.70 case unchanged (gain 4, no failure in 28 cases); the band-search fault caught by the logic bench in the faults check; div bench row fcnt_count judging q, qp and rb against the counted edges; toy-counter bench ctest logic.
+   * - R5-3
+     - At ff, 0.735 V, -40 °C with the passives at +20 % the PD-PI read INL 0.97 LSB and INL rms 0.25 LSB, because one unit's b-side steering gate, pulled up by a one-fin pmos from vcas, reached vcas about 1 ns late; the INL rms read 0.156 and 0.203 LSB at two other crossings.
+     - INL limit broken at a crossing
+     - R5-3-FIX
+     - R5-3-RUN
+   * - R5-4
+     - The logic bench's crossing sets carried the typical set's detector current and calibration steps, and the model's bandwidth and phase margin had never been taken at a crossing, where code 3 raises the control gain 1.5 times. A model bench run at ss, 0.665 V, -40 °C stopped at a band deck that found no starting point.
+     - bandwidth unknown where the code is 3
+     - R5-4-FIX
+     - R5-4-RUN
+   * - R5-5
+     - A clean-clone CI run of commit e66fa91 on 8 idle cores took 246.6 CPU minutes and 38.0 minutes, against the specification's 30 minutes; total CPU bounds the wall time, so reordering the benches did not serve.
+     - landing time; slows every change
+     - The CPU itself brought down: the flow's block made smaller and each bench's decks trimmed to what its figures need.
+     - Not yet built; listed in ``signoff/pending`` as ci-run-time.

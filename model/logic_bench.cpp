@@ -299,7 +299,7 @@ Result crossing_case(const Parameters& parameters, const std::string& name)
         wanted_low = std::min(wanted_low, wanted);
         wanted_high = std::max(wanted_high, wanted);
         Case gain(word);
-        check_gain(gain, parameters, nfrac, last);
+        check_gain(gain, session, nfrac, last);
         for (const std::string& miss : gain.result().misses)
             c.check(false, word + ": " + miss);
         c.check(!last.band_low && !last.band_high && !last.timeout && !last.gain_range && !last.lock_loss,
