@@ -398,9 +398,10 @@ trim_table() {
 # track_ops NAME HEADER: operating points of the bias and tracking cell with the ring
 # source copy at 0.28 V. The integrator node is forced from vpre for the ota's gain, the
 # steering slope and the node's capacitance (.ac at 10 kHz), and forced to the rails; then
-# left free, held by pre, and run into each end by vctrl 20 mV off vpre. The ends are
-# reached by dc sweeps from the balanced state, because a cold operating point with the
-# trim at a rail does not converge at every corner.
+# left free, held by pre, and run into each end by vctrl 20 mV off vpre. The ends and the
+# trim 10 mV off vpre are reached by dc sweeps from the balanced state, because a cold
+# operating point there does not converge at every corner (at ss, -40 C with the 24-fin hold
+# gate, the op 10 mV off vpre found none).
 # track_head TITLE HEADER CELLS: the bias, a copy of the ring's fixed source at 0.28 V, the
 # cell enabled and vctrl at vpre, for the tracking cell's decks
 track_head() {
@@ -445,15 +446,10 @@ let ring_mid = i(vring)
 let ota_mid = i(vtrim)
 let vpre = v(vpre)
 print ring_mid ota_mid vpre
-alter vtrim dc=0.01
-op
-let ring_plus = i(vring)
-print ring_plus
-alter vtrim dc=-0.01
-op
-let ring_minus = i(vring)
-print ring_minus
-alter vtrim dc=0
+dc vtrim 0 0.01 0.0025
+meas dc ring_plus find i(vring) at=0.01
+dc vtrim 0 -0.01 -0.0025
+meas dc ring_minus find i(vring) at=-0.01
 alter vctl dc=0.005
 op
 let ota_plus = i(vtrim)
