@@ -29,18 +29,25 @@ static_dc() {
     awk '$1 == "gain" { printf "%s %.6e\n", $2, $4 - $3 }' "$SIGNOFF_DIR/dc_codes.txt" > "$SIGNOFF_DIR/dc_gains.txt"
 }
 
-# ring_ic PREFIX VS: one stage in mid-swing, the others at the rails, and the buffer's latch set
-# to match, since a latch held at its balance point gives the operating point no solution. The
-# bypass logic is held as it settles after enable (ramp high, bypass open), so that the operating
-# point never has to resolve the ramp, whose only feed is a 2 uA source. Left free, the ramp took
-# Newton, gmin and source stepping to NaN at ss, 0.665 V, -40 C in band 6; where the free start
-# converged, the held one reaches the same state.
+# ring_ic PREFIX VS [PRE]: one stage in mid-swing, the others at the rails, and the buffer's latch
+# set to match, since a latch held at its balance point gives the operating point no solution. The
+# bypass logic is held as it settles after enable (ramp high), with the bypass on where PRE is high
+# (the default, as in band search) and open where it is low, so that the operating point never has
+# to resolve the ramp, whose only feed is a 2 uA source. Left free, the ramp took Newton, gmin and
+# source stepping to NaN at ss, 0.665 V, -40 C in band 6; where the free start converged, the held
+# one reaches the same state.
 ring_ic() {
     half=$(calc "$2 / 2")
     printf 'v(%sxvco.vs)=%s v(%soutp)=0 v(%soutn)=%s v(%sxvco.s1p)=%s v(%sxvco.s1n)=0 ' "$1" "$2" "$1" "$1" "$2" "$1" "$2" "$1"
     printf 'v(%sxvco.s2p)=%s v(%sxvco.s2n)=0 v(%sxvco.s3p)=%s v(%sxvco.s3n)=%s ' "$1" "$2" "$1" "$1" "$half" "$1" "$half"
     printf 'v(%sxbuf.xp)=%s v(%sxbuf.xn)=0\n' "$1" "$VDD" "$1"
-    printf '+ v(%sxvco.ramp)=%s v(%sxvco.fast_x)=%s v(%sxvco.fast)=0 v(%sxvco.fast_b)=%s' "$1" "$VDD" "$1" "$VDD" "$1" "$1" "$VDD"
+    if [ "${3:-high}" = high ]; then
+        printf '+ v(%sxvco.ramp)=%s v(%sxvco.fast_x)=%s v(%sxvco.preb)=0 v(%sxvco.fast)=%s v(%sxvco.fast_b)=0' \
+            "$1" "$VDD" "$1" "$VDD" "$1" "$1" "$VDD" "$1"
+    else
+        printf '+ v(%sxvco.ramp)=%s v(%sxvco.fast_x)=%s v(%sxvco.preb)=%s v(%sxvco.fast)=0 v(%sxvco.fast_b)=%s' \
+            "$1" "$VDD" "$1" "$VDD" "$1" "$VDD" "$1" "$1" "$VDD"
+    fi
 }
 
 # state_lines FILE PATTERN LEAST: .ic lines of the last row of a wrdata FILE for every node whose

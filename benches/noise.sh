@@ -158,7 +158,7 @@ $(coarse_sources "$COARSE")
 * charge kicks
 $(kick_sources)
 
-.ic $(ring_ic "" "$(calc "0.4 * $VDD")")
+.ic $(ring_ic "" "$(calc "0.4 * $VDD")" low)
 * The sources of en, the band code and vbpv carry only the gates' displacement current, which
 * at the first steps after the vs kick's corner missed the default 1 pA and then 100 pA and stopped
 * the run (timestep too small at tt, bands 10 and 11). 10 nA stays below reltol of the ring's mA.
