@@ -60,10 +60,12 @@ The logic drives the analog top through the nets below, which stay inside the IP
 | cc1, cc0 | 2 | logic (coarse) | vco | coarse current code of the ring's fixed and control sources |
 | gain2 to gain0 | 3 | logic | bias | detector current code |
 | psel1, psel0 | 2 | logic | bias | preset voltage: 00 vpre, 01 vpre + dV, 10 vpre - dV |
-| pre | 1 | logic | pdpi, lpf | preset vctrl to the psel voltage and park the detector |
+| pre | 1 | logic | pdpi, lpf, vco | preset vctrl to the psel voltage, park the detector, and hold the ring's gate-filter bypass on |
 | hold | 1 | logic (track_hold) | track | hold the tracking cell at vpre |
 | cnt_en | 1 | logic | fcnt | counter enable, high for exactly one window |
-| q9 to q0 | 10 | fcnt | logic (count) | count of the last window |
+| q9 to q0 | 10 | fcnt | logic (count) | count of the last window, ck rising edges halved and rounded up |
+| qp | 1 | fcnt | logic | the count of ck rising edges is odd |
+| rb1, rb0 | 2 | fcnt | logic | two-bit count of ckb rising edges in the same window, which with q and qp gives the half-period count of gain calibration |
 | mod1, mod0 | 2 | logic | div | modulus - 8 for the next division cycle |
 | half3 to half0 | 4 | logic | div | high time in oscillator half periods, round(NFRAC) |
 | d15 to d0 | 16 | logic (weight) | wreg | thermometer weights of the interpolator |
@@ -88,9 +90,9 @@ After power-up the reference must run. rst_n is then released, NFRAC is written,
 | COARSE | 37 | 74 ns |
 | BAND, four windows | 310 | 620 ns |
 | BAND, fifth window when needed | 77 | 154 ns |
-| CALIBRATE | 324 | 648 ns |
+| CALIBRATE | 340 | 680 ns |
 | RELEASE | 16 | 32 ns |
-| write of run to release | 734 (811 with the fifth window) | 1.47 us (1.62 us) |
+| write of run to release | 750 (827 with the fifth window) | 1.50 us (1.65 us) |
 | acquisition to within 500 kHz, then lock windows of 64 cycles | | |
 
 These cycle counts come from the logic's toy-counter bench in Icarus (see the logic manual, section Sequencer). The whole cold start, from the release of reset to an output within 500 kHz with band search included, is the row cold_start, at most 1.83 us over the corners and words (model). After a loss of 20 reference cycles the loop presets vctrl, keeps its band, gain and tracking trim, and relocks within 298 ns at the worst corner (row relock, model).
@@ -112,7 +114,7 @@ A write takes effect on the rising refclk edge with reg_write high. Addresses 4 
 | 0 | NFRAC | [23:20] integer part N (8 or 9), [19:0] fraction alpha | 0x8D3333 (8.825) |
 | 1 | CONTROL | [0] run, [1] pi_en, [2] band override enable, [6:3] band override, [7] gain override enable, [10:8] gain override, [11] coarse override enable, [13:12] coarse override | 0x000002 |
 | 2 | STATUS, read only | see below | 0x020070 |
-| 3 | COUNT, read only | [9:0] count of the last window of any kind, [19:10] last calibration difference D | 0 |
+| 3 | COUNT, read only | [9:0] count of the last window of any kind, [21:10] last calibration difference D, in half periods | 0 |
 
 | STATUS bits | field |
 |---|---|

@@ -28,7 +28,7 @@ rst_n is asserted asynchronously and released in each domain through two flops o
 | coarse | 2 | out | coarse current code of the ring's fixed source, to the vco's cc1 and cc0 |
 | gain | 3 | out | detector current code |
 | psel | 2 | out | preset voltage: 00 vpre, 01 vpre + dV, 10 vpre - dV |
-| pre | 1 | out | preset vctrl to the psel voltage and park the detector |
+| pre | 1 | out | preset vctrl to the psel voltage, park the detector and hold the ring's gate-filter bypass on |
 | track_hold | 1 | out | hold the tracking cell at vpre (hold of the analog top) |
 | cnt_en | 1 | out | fcnt enable, high for exactly one window |
 | count | 10 | in | fcnt q[9:0], ceil(N_ck / 2) of the N_ck ck edges in the window |

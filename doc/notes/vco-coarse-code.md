@@ -4,7 +4,7 @@ The band bank spans about a factor of two at every corner, but the ring's fixed 
 
 ## Circuit
 
-The fixed source is split into a base of 404 fins and three switched parts of 44, 180 and 180 fins, all on gfix. A decoder in the ring turns on part a from code 1, part b from code 2 and part c at code 3, so codes 0 to 3 give 0.90, 1.00, 1.40 and 1.80 times the current of code 1, which is the 448 fins of the earlier ring. The switches sit in the drains, between each part and vs, so a code change moves no charge onto gfix and its 160 kOhm filter. A code held in the bias would have moved vbpv, and gfix would then settle with the filter's 160 ns time constant.
+The fixed source is split into a base of 404 fins and three switched parts of 44, 180 and 180 fins, all on gfix. A decoder in the ring turns on part a from code 1, part b from code 2 and part c at code 3, so codes 0 to 3 give 0.90, 1.00, 1.40 and 1.80 times the current of code 1, which is the 448 fins of the earlier ring. The switches sit in the drains, between each part and vs, so vs sees the step at once. A part's gate charge still moves as its drain leaves vdd for vs, and with the gate filter's bypass open that charge settled through the 160 kOhm filter for about 300 ns, while band search counted (design review R5-1). The filter's bypass is therefore held on while the loop is parked, so the code step settles through vbpv within nanoseconds (see the design note on the coarse step).
 
 The ring's frequency rises as about the 0.6th power of its current, because vs rises with the current. The steps of current therefore grow upward, so that the top code reaches far enough at fast devices with high passives.
 
