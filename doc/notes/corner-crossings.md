@@ -99,6 +99,23 @@ The ss column is the same bench at the plain ss corner on the same commit (`env 
 
 Every figure but two is met. At the slow and cold crossing the lowest bandwidth is 16.16 MHz, at NFRAC 9.6 with vctrl at the window's high end in band 11 (coarse code 2, gain code 2). Its lock points give 22.69 MHz at the least and the window's low ends 24.17 MHz. At the fast crossing with high passives the jitter estimate is 3.874 ps, within the 5 ps row but over the 3.5 ps stretch goal. Both are under Failures. Code 3, which raises the control gain 1.5 times, is chosen at the fast crossing with high passives alone, and its bandwidths there lie from 24.30 to 26.38 MHz.
 
+The four commands were run again on commit 1e91658 (`make -j 4 crossing-sets`, 2026-12-22), with the gate filter's bypass held while the loop is parked, the tracking cell's 24-fin hold gate and the half-period gain calibration in place, and the detector's steering drivers not yet changed. The sets in tests/cases come from these runs.
+
+| figure | limit | slow and cold | fast and hot | slow, low passives | fast, high passives |
+|---|---|---|---|---|---|
+| bandwidth_min_mhz | at least 18 | 16.1866 (missed) | 23.8867 | 19.3398 | 24.3881 |
+| bandwidth_max_mhz | at most 32 | 25.8298 | 26.7776 | 26.6498 | 26.6326 |
+| phase_margin_deg | at least 55 | 61.3662 | 61.4657 | 56.9573 | 61.9537 |
+| cold_start_us | at most 2 | 1.876 | 1.754 | 1.748 | 1.874 |
+| relock_ns | at most 400 | 309 | 216 | 228 | 243 |
+| jitter_ps | at most 5 (stretch 3.5) | 2.820 | 2.841 | 2.464 | 3.754 (stretch missed) |
+| coarse code | | 2 | 0 | 0 | 3 |
+| band at NFRAC 8.0, 8.825, 9.6 | | 7, 9, 11 | 1, 5, 7 | 4, 7, 10 | 6, 8, 10 |
+| gain code over the words | | 2 | 3 | 3 and 4 | 0 |
+| cpu_s | | 477.1 | 440.0 | 434.3 | 491.4 |
+
+The finer calibration leaves the slow and cold crossing's lowest bandwidth where it was, because that figure is set by the oscillator's gain at the window's high end and not by the code's resolution.
+
 ### The logic bench's sets
 
 Each crossing set is now the model bench's fitted parameter file of its crossing, whole: its detector current, gain ratios, offset and INL, its calibration steps, filter, band table of five points a band and coarse points. Its first comment lines name scripts/crossing_params.sh, the run's command and commit, and the point of the run's header. Before, the sets carried the typical set's detector current, calibration steps and filter (207.3 uA, 0.44291 and 0.26298 V at gain code 3, 1.6 kohm, 35 pF and 1.2 pF).
