@@ -11,6 +11,7 @@
 #include <utility>
 #include <vector>
 
+#include "tonra/count.hpp"
 #include "tonra/errors.hpp"
 #include "tonra/inl.hpp"
 #include "tonra/lock.hpp"
@@ -110,6 +111,21 @@ A column may be named as written (v(xdut.outp), vdd#branch) or bare (xdut.outp).
                                         the range, worst_gain_hz_per_v, worst_band, worst_hz,
                                         worst_vctrl, worst_kvco_hz_per_v, worst_code, and
                                         gain_scale = the larger of 1 and worst over this point
+  count FILE --ck COL --ckb COL --gate COL --enable COL --q C9,...,C0 --qp COL --rb1 COL
+       --rb0 COL --level V --read S --runt-never S --runt-always S [--from T]
+                                        one line 'window K open_s close_s read_s start ck_low
+                                        ck_high n_ck ckb_low ckb_high n_ckb misses' for every
+                                        gated window (gate high) from T on, then windows,
+                                        exact_high, exact_low and misses. The outputs are read
+                                        S after enable falls: n_ck = 2 q - qp, and n_ckb the
+                                        neighbour of n_ck whose residue mod 4 is 2 rb1 - rb0
+                                        (none when there is none). ck_low to ck_high is the
+                                        count of ck pulses that overlap the window, a pulse
+                                        that overlaps it by more than --runt-never and less
+                                        than --runt-always counting either way, and the same
+                                        for ckb. A miss is a count outside its range. start is
+                                        high or low, ck at the window's opening; the figure
+                                        fails unless a window of each start has exact ranges
   high-time --low X --high X --fref HZ  nfrac and high_offset_ps of the word whose divider high
                                         time, round(NFRAC) half periods, lies furthest from half
                                         a reference period
@@ -665,6 +681,52 @@ int run(int argc, char** argv)
             print("worst_code", worst.code);
             print("gain_scale", std::max(1.0, worst.gain / point.gain));
         }
+        return 0;
+    }
+
+    if (command == "count") {
+        const Arguments arguments =
+            parse(argc, argv, {"ck", "ckb", "gate", "enable", "q", "qp", "rb1", "rb0", "level", "read",
+                               "runt-never", "runt-always", "from"});
+        expect_positional(arguments, 1);
+        const std::vector<std::string> bits = split_list(option(arguments, "q"));
+        if (bits.empty() || bits.size() > 10)
+            throw UsageError("--q needs 1 to 10 columns, most significant first");
+        std::vector<std::string> wanted{option(arguments, "ck"),  option(arguments, "ckb"),
+                                        option(arguments, "gate"), option(arguments, "enable"),
+                                        option(arguments, "qp"),  option(arguments, "rb1"),
+                                        option(arguments, "rb0")};
+        wanted.insert(wanted.end(), bits.begin(), bits.end());
+        const tonra::RuntLimits runts{number_option(arguments, "runt-never"),
+                                      number_option(arguments, "runt-always")};
+        if (!(runts.never >= 0 && runts.always > runts.never))
+            throw UsageError("--runt-never and --runt-always need 0 <= never < always");
+        const double read = number_option(arguments, "read");
+        if (!(read > 0))
+            throw UsageError("--read must be positive");
+
+        const tonra::Table table = tonra::read_wrdata(arguments.positional[0], wanted);
+        tonra::CounterColumns columns{&tonra::column(table, wanted[0]), &tonra::column(table, wanted[1]),
+                                      &tonra::column(table, wanted[2]), &tonra::column(table, wanted[3]),
+                                      {},
+                                      &tonra::column(table, wanted[4]), &tonra::column(table, wanted[5]),
+                                      &tonra::column(table, wanted[6])};
+        for (const std::string& name : bits)
+            columns.q.push_back(&tonra::column(table, name));
+        const tonra::CountCheck check =
+            tonra::check_counts(tonra::time_scale(table), columns, number_option(arguments, "level"), read, runts,
+                                bound(arguments, "from", tonra::data_start));
+        for (std::size_t k = 0; k < check.windows.size(); ++k) {
+            const tonra::CountWindow& entry = check.windows[k];
+            const std::string ckb = entry.n_ckb ? std::to_string(*entry.n_ckb) : "none";
+            std::printf("window %zu %.12e %.12e %.12e %s %d %d %d %d %d %s %d\n", k + 1, entry.open, entry.close,
+                        entry.read, entry.ck_high ? "high" : "low", entry.ck.low, entry.ck.high, entry.n_ck,
+                        entry.ckb.low, entry.ckb.high, ckb.c_str(), entry.misses);
+        }
+        print("windows", static_cast<double>(check.windows.size()));
+        print("exact_high", check.exact_high);
+        print("exact_low", check.exact_low);
+        print("misses", check.misses);
         return 0;
     }
 

@@ -106,6 +106,34 @@ expect 1 trace "$lock" --ref ref --fba fba --fbb fbb --w-cols "$wcols" --fref 50
 expect 2 trace "$lock" --ref ref --fba fba --fbb fbb --w-cols t0,t4 --fref 500e6 --level 0.35
 expect 2 trace "$cases/bad_field.txt" --ref ref --fba fba --fbb fbb --w-cols "$wcols" --fref 500e6 --level 0.35
 
+# a counter window that starts with ck high and one that starts with ck low: N_ck and N_ckb
+# are 7 and 6 in the first and 8 and 9 in the second, read 2 ns after en falls
+count=$cases/count_windows.txt
+bits=q9,q8,q7,q6,q5,q4,q3,q2,q1,q0
+counter() {
+    expect "$1" count "$2" --ck "$3" --ckb "$4" --gate xcnt.en_late --enable en --q "$bits" --qp qp \
+        --rb1 "$5" --rb0 "$6" --level 0.35 --read 2e-9 --runt-never 10e-12 --runt-always "${7:-60e-12}" ${8:+--from "$8"}
+}
+counter 0 "$count" 'v(ck)' ckb rb1 rb0
+near windows 2 0
+near exact_high 1 0
+near exact_low 1 0
+near misses 0 0
+printf '%s\n' "$out" | grep -q '^window 1 1.070000000000e-09 2.340000000000e-09 4.240000000000e-09 high 7 7 7 6 6 6 0$' \
+    || fail "first count window: $out"
+printf '%s\n' "$out" | grep -q '^window 2 .* low 8 8 8 9 9 9 0$' || fail "second count window: $out"
+# ck and ckb swapped miss on both sides of both windows, rb1 and rb0 swapped in the first window
+counter 0 "$count" ckb ck rb1 rb0
+near misses 4 0
+counter 0 "$count" ck ckb rb0 rb1
+near misses 1 0
+# one start phase only, or the 80 ps start runt made uncertain, leaves a check that cannot be made
+counter 1 "$count" ck ckb rb1 rb0 60e-12 3e-9
+counter 1 "$count" ck ckb rb1 rb0 90e-12
+counter 2 "$cases/count_garbled.txt" ck ckb rb1 rb0
+counter 2 "$count" ck ckb rb1 rb2
+counter 2 "$count" ck ckb rb1 rb0 5e-12
+
 # figures that cannot be made
 expect 1 span "$clock" --to 9e-10
 expect 1 freq "$clock" xdut.ck --level 0.8
