@@ -16,6 +16,11 @@ DYNAMIC_SLOW="9:9 8:9 10:9 9:10"
 # edges before this are the start-up of the uic run
 SETTLE=2e-9
 
+# a clock pulse that overlaps a counter window by RUNT_NEVER or less is never counted, by
+# RUNT_ALWAYS or more it always is (see the note on the half-period count)
+RUNT_NEVER=5e-12
+RUNT_ALWAYS=65e-12
+
 # thermometer weights loaded by wreg, one per cycle
 WEIGHTS="0 16 5 11 1 15 8 3 12 7 16 0 9 2 14 6 10 4 13 1 16 0 8 15 3 11 5 12"
 
@@ -126,7 +131,11 @@ wrdata $name.pwr.txt v(vdd_div) i(Vdiv) v(vdd_reg) i(Vreg)
 DECK
 }
 
-# write_count_deck NAME TCK_PS TSTOP_NS STEP_PS EN_ON EN_OFF EN_ON EN_OFF (ns)
+# write_count_deck NAME TCK_PS TSTOP_NS STEP_PS EN_ON EN_OFF EN_ON EN_OFF (ns): two windows as
+# given, then one placed to start with ck high and one with ckb high, each opening 17 ps after
+# that clock rises and closing 87 ps after a later rise, which keeps both clocks' pulses at
+# either end clear of runts (RUNT_NEVER, RUNT_ALWAYS). The deck stops after the first window,
+# takes the en to en_late delays and the clock phase from it, and places the other two.
 write_count_deck() {
     name=$1 tck=$2 tstop=$3 step=$4
     deck="$SIGNOFF_DIR/$name.sp"
@@ -134,7 +143,7 @@ write_count_deck() {
     cat >> "$deck" <<DECK
 
 Vcnt vdd_cnt 0 {vdd}
-Xcnt vdd_cnt vss en ck q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 fcnt
+Xcnt vdd_cnt vss en ck ckb q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 qp rb1 rb0 fcnt
 Cw_q9 q9 vss {1f*wire_scale}
 Cw_q8 q8 vss {1f*wire_scale}
 Cw_q7 q7 vss {1f*wire_scale}
@@ -145,19 +154,39 @@ Cw_q3 q3 vss {1f*wire_scale}
 Cw_q2 q2 vss {1f*wire_scale}
 Cw_q1 q1 vss {1f*wire_scale}
 Cw_q0 q0 vss {1f*wire_scale}
+Cw_qp qp vss {1f*wire_scale}
+Cw_rb1 rb1 vss {1f*wire_scale}
+Cw_rb0 rb0 vss {1f*wire_scale}
 
-* enable from the reference domain, 1 kohm and 20 ps edges
-Ven ensrc 0 pwl(0 0 ${5}n 0 ${5}.02n {vdd} ${6}n {vdd} ${6}.02n 0
+* enable from the reference domain, 1 kohm and 20 ps edges; the placed windows start parked
+Ven ensrc0 0 pwl(0 0 ${5}n 0 ${5}.02n {vdd} ${6}n {vdd} ${6}.02n 0
 + ${7}n 0 ${7}.02n {vdd} ${8}n {vdd} ${8}.02n 0)
+Vhigh ensrc1 ensrc0 pulse(0 {vdd} 1 20p 20p 1n 2)
+Vlow ensrc ensrc1 pulse(0 {vdd} 1 20p 20p 1n 2)
 Ren ensrc en 1k
 Cw_en en vss {1f*wire_scale}
 
 .tran ${step}p ${tstop}n uic
 .control
-run
 set wr_singlescale
 set wr_vecnames
-wrdata $name.cnt.txt v(ck) v(en) v(q9) v(q8) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0)
+stop when time > $(calc "$6e-9 + 1e-9")
+run
+meas tran gate_open when v(xcnt.en_late)=$LEVEL rise=1 td=2n
+meas tran gate_close when v(xcnt.en_late)=$LEVEL fall=1 td=2n
+meas tran ck_rise when v(ck)=$LEVEL rise=1 td=10n
+meas tran ckb_rise when v(ckb)=$LEVEL rise=1 td=10n
+let lead_open = gate_open - $5e-9
+let lead_close = gate_close - $6e-9
+let high_at = ck_rise + 60 * ${tck}e-12 + 17e-12 - lead_open
+let high_width = 6 * ${tck}e-12 + 70e-12 + lead_open - lead_close - 20e-12
+let low_at = ckb_rise + 80 * ${tck}e-12 + 17e-12 - lead_open
+let low_width = 8 * ${tck}e-12 + 70e-12 + lead_open - lead_close - 20e-12
+alter @vhigh[pulse] = [ 0 $VDD \$&high_at 20p 20p \$&high_width 1 ]
+alter @vlow[pulse] = [ 0 $VDD \$&low_at 20p 20p \$&low_width 1 ]
+delete all
+resume
+wrdata $name.cnt.txt v(ck) v(ckb) v(en) v(xcnt.en_late) v(q9) v(q8) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0) v(qp) v(rb1) v(rb0)
 wrdata $name.pwr.txt v(vdd_cnt) i(Vcnt)
 .endc
 .end
@@ -324,18 +353,18 @@ fast=208.33
 slow=250
 write_deck fast $fast 41 4 "$STARTUP $STATIC_FAST $DYNAMIC_FAST"
 write_deck slow $slow 30 5 "$STARTUP $STATIC_SLOW $DYNAMIC_SLOW"
-write_count_deck count $fast 23 4 3 13 16 20
+write_count_deck count $fast 31 4 3 13 16 20
 run_spice fast.sp
 children_cpu > "$SIGNOFF_DIR/fast.cpu"
 run_spice slow.sp
 children_cpu > "$SIGNOFF_DIR/slow.cpu"
-run_spice count.sp
+run_stopped count
 children_cpu > "$SIGNOFF_DIR/count.cpu"
 check_timing fast 41
 check_timing slow 30
 check_register fast
 check_register slow
-meas span "$SIGNOFF_DIR/count.cnt.txt" --to 23e-9 > /dev/null
+meas span "$SIGNOFF_DIR/count.cnt.txt" --to 31e-9 > /dev/null
 
 figure() {
     awk -v tag="$1" -v key="$2" '$1 == tag { for (i = 2; i < NF; i++) if ($i == key) { print $(i + 1); found = 1 } }
@@ -347,8 +376,16 @@ count=$(read_count count 15)
 count_again=$(read_count count 22)
 expected=$(awk -v t="$fast" 'BEGIN { printf "%.1f", 10e3 / t / 2 }')
 expected_again=$(awk -v t="$fast" 'BEGIN { printf "%.1f", 4e3 / t / 2 }')
-fcnt_errors=$(awk -v a="$count" -v ea="$expected" -v b="$count_again" -v eb="$expected_again" '
+count_misses=$(awk -v a="$count" -v ea="$expected" -v b="$count_again" -v eb="$expected_again" '
     BEGIN { if (a - ea > 1 || ea - a > 1) e++; if (b - eb > 1 || eb - b > 1) e++; print e + 0 }')
+
+# every window again as N_ck = 2 q - qp and N_ckb from rb1, rb0 and N_ck, against the gated edges
+meas count "$SIGNOFF_DIR/count.cnt.txt" --ck "v(ck)" --ckb "v(ckb)" --gate "v(xcnt.en_late)" --enable "v(en)" \
+    --q "v(q9),v(q8),v(q7),v(q6),v(q5),v(q4),v(q3),v(q2),v(q1),v(q0)" --qp "v(qp)" \
+    --rb1 "v(rb1)" --rb0 "v(rb0)" --level "$LEVEL" --read 2e-9 --runt-never "$RUNT_NEVER" \
+    --runt-always "$RUNT_ALWAYS" --from "$SETTLE" > "$SIGNOFF_DIR/count.windows"
+half_misses=$(value misses < "$SIGNOFF_DIR/count.windows")
+fcnt_errors=$((count_misses + half_misses))
 
 errors=$(( $(figure fast errors timing) + $(figure slow errors timing) ))
 faults=$(( $(figure fast faults register) + $(figure slow faults register) ))
@@ -375,6 +412,10 @@ echo "skew_fbc_ps = $(worst "$(figure fast skew_fbc timing)" "$(figure slow skew
 echo "fcnt_count = $count"
 echo "fcnt_expected = $expected"
 echo "fcnt_count_again = $count_again"
+echo "fcnt_windows = $(value windows < "$SIGNOFF_DIR/count.windows")"
+echo "fcnt_exact_high = $(value exact_high < "$SIGNOFF_DIR/count.windows")"
+echo "fcnt_exact_low = $(value exact_low < "$SIGNOFF_DIR/count.windows")"
+echo "fcnt_half_period_misses = $half_misses"
 echo "fcnt_errors = $fcnt_errors"
 echo "wreg_ok = $([ "$faults" -eq 0 ] && echo 1 || echo 0)"
 echo "dyn_errors = $errors"

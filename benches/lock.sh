@@ -311,8 +311,10 @@ Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vcnt cnt_en 0 0
 Vck cksrc 0 pulse(0 {vdd} 0.1n 20p 20p $(calc "0.5 / $1 - 20e-12") $(calc "1 / $1"))
+Vckb ckbsrc 0 pulse({vdd} 0 0.1n 20p 20p $(calc "0.5 / $1 - 20e-12") $(calc "1 / $1"))
 Rck cksrc ck 100
-Xcnt vdd vss cnt_en ck q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 fcnt
+Rckb ckbsrc ckb 100
+Xcnt vdd vss cnt_en ck ckb q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 qp rb1 rb0 fcnt
 .tran 2p 3n 0 2p uic
 .control
 set wr_singlescale
@@ -325,7 +327,7 @@ wrdata counter_ck.txt v(ck)
 DECK
     run_spice counter.sp
     meas span "$SIGNOFF_DIR/counter_ck.txt" --to 2.9e-9 > /dev/null
-    state_lines "$SIGNOFF_DIR/counter.txt" '^xcnt\.|^q[0-9]$' 40 > "$SIGNOFF_DIR/counter.state.txt" \
+    state_lines "$SIGNOFF_DIR/counter.txt" '^xcnt\.|^(q[0-9]|qp|rb[01])$' 40 > "$SIGNOFF_DIR/counter.state.txt" \
         || die "no counter state (see $SIGNOFF_DIR/counter.log)"
     sed 's/v(xcnt\./v(xtonra.xcnt./' "$SIGNOFF_DIR/counter.state.txt" > "$SIGNOFF_DIR/counter.ic.txt"
 }
@@ -374,7 +376,7 @@ Rrefb refbsrc refb 100
 Xtonra vdd vss en ref refb $(band_levels "$3")$(levels "$COARSE" 2)$(levels "$4" 3)vss vss pre hold cnt_en
 + mod1 mod0 half3 half2 half1 half0
 + d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
-+ fbc q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 ckout tonra
++ fbc q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 qp rb1 rb0 ckout tonra
 Ven en 0 {vdd}
 Vpre pre 0 0
 Vhold hold 0 0

@@ -80,14 +80,19 @@ cross_check() {
     modulator_vvp
 
     # The counter stands out of the run: cnt_en stays low and no figure reads the count, so its
-    # clock gate alone loads ck and its outputs are held low. With the counter's TSPC nodes held
-    # at zero the operating point did not converge at ff.
+    # clock gates alone load ck and ckb and its outputs are held low. With the counter's TSPC
+    # nodes held at zero the operating point did not converge at ff.
     cat > "$SIGNOFF_DIR/fcnt_load.sp" <<DECK
-.subckt fcnt vdd vss en ck q9 q8 q7 q6 q5 q4 q3 q2 q1 q0
+.subckt fcnt vdd vss en ck ckb q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 qp rb1 rb0
 Nloadp gate ck vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7
 Nloadn gate ck vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7
+Nloadbp gateb ckb vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7
+Nloadbn gateb ckb vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7
 Cw_gate gate vss {0.15f*wire_scale}
-$(for bit in 9 8 7 6 5 4 3 2 1 0; do echo "Rq$bit q$bit vss 1k"; done)
+Cw_gateb gateb vss {0.15f*wire_scale}
+$(for bit in 9 8 7 6 5 4 3 2 1 0 p; do echo "Rq$bit q$bit vss 1k"; done)
+Rrb1 rb1 vss 1k
+Rrb0 rb0 vss 1k
 .ends
 DECK
     weights=$(awk 'BEGIN { for (bit = 0; bit < 16; bit++) printf "%sv(xtonra.t%d)", bit ? "," : "", bit }')

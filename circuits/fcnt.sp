@@ -1,5 +1,5 @@
-.subckt fcnt vdd vss en ck q9 q8 q7 q6 q5 q4 q3 q2 q1 q0
-* clear pulse as en rises, then the clock gate opens
+.subckt fcnt vdd vss en ck ckb q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 qp rb1 rb0
+* clear pulse as en rises, then the clock gates open
 Nde0p e1 en vdd vdd pmos_rvt l=84n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin, 84 nm: slow stage sets the clear pulse width
 Nde0n e1 en vss vss nmos_rvt l=84n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin, 84 nm: slow stage sets the clear pulse width
 Nde1p e2 e1 vdd vdd pmos_rvt l=84n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin, 84 nm: slow stage sets the clear pulse width
@@ -10,6 +10,8 @@ Nrsp1 clrn en vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e
 Nrsp2 clrn enb_late vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: minimum
 Nrsn1 clrn en rs_a vss nmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ 2 fins: fast falling edge on the clear line
 Nrsn2 rs_a enb_late vss vss nmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ 2 fins: fast falling edge on the clear line
+Nclp clr clrn vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: drives two gates
+Ncln clr clrn vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: drives two gates
 Nelp en_late enb_late vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: minimum
 Neln en_late enb_late vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: minimum
 Ngkp1 gkb ck vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: keeps the load on ck small
@@ -18,6 +20,12 @@ Ngkn1 gkb ck gk_a vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e
 Ngkn2 gk_a en_late vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: minimum
 Ngcp gck gkb vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: drives one stage
 Ngcn gck gkb vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: drives one stage
+Ngbp1 gkbb ckb vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: the same load on ckb as on ck
+Ngbp2 gkbb en_late vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: minimum
+Ngbn1 gkbb ckb gkb_a vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: the same load on ckb as on ck
+Ngbn2 gkb_a en_late vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: minimum
+Ngbcp gckb gkbb vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: drives one stage
+Ngbcn gckb gkbb vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: drives one stage
 
 * ck/2 prescaler
 Nsp1 s_x ck2 vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: minimum
@@ -30,18 +38,23 @@ Nspr s_y clrn vdd vdd pmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e
 Nsp5 s_c gck vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: minimum
 Nsp4 ck2 s_y s_c vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: minimum
 Nsn4 ck2 s_y vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: minimum
+* bit 0 clocks on the inverse of ck2, so q counts the rising edges of ck2
+Nsip ck2b ck2 vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: minimum
+Nsin ck2b ck2 vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: minimum
+Nqpp qp ck2b vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: a wire and one logic input
+Nqpn qp ck2b vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: a wire and one logic input
 
-* bit 0
+* bit 0, cleared on its output, because its clock is high while clearing
 Nc0p1 c0_x q0 vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: minimum
-Nc0n2 c0_x ck2 c0_a vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: minimum
+Nc0n2 c0_x ck2b c0_a vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: minimum
 Nc0n1 c0_a q0 vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: minimum
-Nc0n3 c0_y ck2 vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: loses to the clear device
-Nc0p3 c0_b ck2 vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: minimum
+Nc0n3 c0_y ck2b vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: minimum
+Nc0p3 c0_b ck2b vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: minimum
 Nc0p2 c0_y c0_x c0_b vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: minimum
-Nc0pr c0_y clrn vdd vdd pmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ 2 fins: overrides the predischarge while clearing
-Nc0p5 c0_c ck2 vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: minimum
+Nc0p5 c0_c ck2b vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: minimum
 Nc0p4 q0 c0_y c0_c vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: minimum
 Nc0n4 q0 c0_y vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: minimum
+Nc0nr q0 clr vss vss nmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ 2 fins: overrides the pull-up while clearing
 
 * bit 1
 Nc1p1 c1_x q1 vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: minimum
@@ -151,22 +164,56 @@ Nc9p5 c9_c q8 vdd vdd pmos_rvt l=42n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e
 Nc9p4 q9 c9_y c9_c vdd pmos_rvt l=42n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin, 42 nm: holds the bit through a 128 ns window
 Nc9n4 q9 c9_y vss vss nmos_rvt l=42n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin, 42 nm: holds the bit through a 128 ns window
 
+* ckb/2 prescaler
+Ntp1 t_x ckb2 vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: minimum
+Ntn2 t_x gckb t_a vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: minimum
+Ntn1 t_a ckb2 vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: minimum
+Ntn3 t_y gckb vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: loses to the clear device
+Ntp3 t_b gckb vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: minimum
+Ntp2 t_y t_x t_b vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: minimum
+Ntpr t_y clrn vdd vdd pmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ 2 fins: overrides the predischarge while clearing
+Ntp5 t_c gckb vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: minimum
+Ntp4 ckb2 t_y t_c vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: minimum
+Ntn4 ckb2 t_y vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: minimum
+* the bit clocks on the inverse of ckb2
+Ntip ckb2b ckb2 vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: minimum
+Ntin ckb2b ckb2 vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: minimum
+Nr0p rb0 ckb2b vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: a wire and one logic input
+Nr0n rb0 ckb2b vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: a wire and one logic input
+
+* ckb count, bit 1, cleared as bit 0
+Nr1p1 r1_x rb1 vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: minimum
+Nr1n2 r1_x ckb2b r1_a vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: minimum
+Nr1n1 r1_a rb1 vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: minimum
+Nr1n3 r1_y ckb2b vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: minimum
+Nr1p3 r1_b ckb2b vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: minimum
+Nr1p2 r1_y r1_x r1_b vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: minimum
+Nr1p5 r1_c ckb2b vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: minimum
+Nr1p4 rb1 r1_y r1_c vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: minimum
+Nr1n4 rb1 r1_y vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ 1 fin: minimum
+Nr1nr rb1 clr vss vss nmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ 2 fins: overrides the pull-up while clearing
+
 * wire loads
 Cw_e1 e1 vss {0.15f*wire_scale}
 Cw_e2 e2 vss {0.15f*wire_scale}
 Cw_enb_late enb_late vss {0.15f*wire_scale}
 Cw_clrn clrn vss {0.15f*wire_scale}
 Cw_rs_a rs_a vss {0.15f*wire_scale}
+Cw_clr clr vss {0.15f*wire_scale}
 Cw_en_late en_late vss {0.15f*wire_scale}
 Cw_gkb gkb vss {0.15f*wire_scale}
 Cw_gk_a gk_a vss {0.15f*wire_scale}
 Cw_gck gck vss {0.15f*wire_scale}
+Cw_gkbb gkbb vss {0.15f*wire_scale}
+Cw_gkb_a gkb_a vss {0.15f*wire_scale}
+Cw_gckb gckb vss {0.15f*wire_scale}
 Cw_s_x s_x vss {0.15f*wire_scale}
 Cw_ck2 ck2 vss {0.15f*wire_scale}
 Cw_s_a s_a vss {0.15f*wire_scale}
 Cw_s_y s_y vss {0.15f*wire_scale}
 Cw_s_b s_b vss {0.15f*wire_scale}
 Cw_s_c s_c vss {0.15f*wire_scale}
+Cw_ck2b ck2b vss {0.15f*wire_scale}
 Cw_c0_x c0_x vss {0.15f*wire_scale}
 Cw_c0_a c0_a vss {0.15f*wire_scale}
 Cw_c0_y c0_y vss {0.15f*wire_scale}
@@ -217,4 +264,16 @@ Cw_c9_a c9_a vss {0.15f*wire_scale}
 Cw_c9_y c9_y vss {0.15f*wire_scale}
 Cw_c9_b c9_b vss {0.15f*wire_scale}
 Cw_c9_c c9_c vss {0.15f*wire_scale}
+Cw_t_x t_x vss {0.15f*wire_scale}
+Cw_ckb2 ckb2 vss {0.15f*wire_scale}
+Cw_t_a t_a vss {0.15f*wire_scale}
+Cw_t_y t_y vss {0.15f*wire_scale}
+Cw_t_b t_b vss {0.15f*wire_scale}
+Cw_t_c t_c vss {0.15f*wire_scale}
+Cw_ckb2b ckb2b vss {0.15f*wire_scale}
+Cw_r1_x r1_x vss {0.15f*wire_scale}
+Cw_r1_a r1_a vss {0.15f*wire_scale}
+Cw_r1_y r1_y vss {0.15f*wire_scale}
+Cw_r1_b r1_b vss {0.15f*wire_scale}
+Cw_r1_c r1_c vss {0.15f*wire_scale}
 .ends fcnt

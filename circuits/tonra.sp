@@ -6,7 +6,7 @@
 + gain2 gain1 gain0 psel1 psel0 pre hold cnt_en
 + mod1 mod0 half3 half2 half1 half0
 + d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
-+ fbc q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 ckout
++ fbc q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 qp rb1 rb0 ckout
 
 * bias
 Xbias vdd vss en gain2 gain1 gain0 psel1 psel0 vbn vbp vbpv vpre bias
@@ -17,7 +17,7 @@ Xbuf vdd vss outp outn ck ckb vco_buf
 
 * divider, counter, weight register
 Xdiv vdd vss ck ckb mod1 mod0 half3 half2 half1 half0 fba fbab fbb fbbb fbc div
-Xcnt vdd vss cnt_en ck q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 fcnt
+Xcnt vdd vss cnt_en ck ckb q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 qp rb1 rb0 fcnt
 Xwreg vdd vss fbc d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
 + t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 wreg
 
