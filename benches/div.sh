@@ -131,13 +131,14 @@ wrdata $name.pwr.txt v(vdd_div) i(Vdiv) v(vdd_reg) i(Vreg)
 DECK
 }
 
-# write_count_deck NAME TCK_PS TSTOP_NS STEP_PS EN_ON EN_OFF EN_ON EN_OFF (ns): two windows as
-# given, then one placed to start with ck high and one with ckb high, each opening 17 ps after
-# that clock rises and closing 87 ps after a later rise, which keeps both clocks' pulses at
-# either end clear of runts (RUNT_NEVER, RUNT_ALWAYS). The deck stops after the first window,
-# takes the en to en_late delays and the clock phase from it, and places the other two.
+# write_count_deck NAME TCK_PS TSTOP_NS STEP_PS EN_ON EN_OFF EN_ON EN_OFF (ns) HIGH LOW: two
+# windows as given, then one placed to start with ck high and one with ckb high, HIGH and LOW
+# clock periods after the first rise of that clock from 10 ns on. Each opens 17 ps after its
+# clock rises and closes 87 ps after a later rise, which keeps both clocks' pulses at either end
+# clear of runts (RUNT_NEVER, RUNT_ALWAYS). The deck stops after the first window, takes the en
+# to en_late delays from it, and places the other two.
 write_count_deck() {
-    name=$1 tck=$2 tstop=$3 step=$4
+    name=$1 tck=$2 tstop=$3 step=$4 high=$9 low=${10}
     deck="$SIGNOFF_DIR/$name.sp"
     clocks "counter at $tck ps" "$tck" > "$deck"
     cat >> "$deck" <<DECK
@@ -178,9 +179,9 @@ meas tran ck_rise when v(ck)=$LEVEL rise=1 td=10n
 meas tran ckb_rise when v(ckb)=$LEVEL rise=1 td=10n
 let lead_open = gate_open - $5e-9
 let lead_close = gate_close - $6e-9
-let high_at = ck_rise + 60 * ${tck}e-12 + 17e-12 - lead_open
+let high_at = ck_rise + $high * ${tck}e-12 + 17e-12 - lead_open
 let high_width = 6 * ${tck}e-12 + 70e-12 + lead_open - lead_close - 20e-12
-let low_at = ckb_rise + 80 * ${tck}e-12 + 17e-12 - lead_open
+let low_at = ckb_rise + $low * ${tck}e-12 + 17e-12 - lead_open
 let low_width = 8 * ${tck}e-12 + 70e-12 + lead_open - lead_close - 20e-12
 alter @vhigh[pulse] = [ 0 $VDD \$&high_at 20p 20p \$&high_width 1 ]
 alter @vlow[pulse] = [ 0 $VDD \$&low_at 20p 20p \$&low_width 1 ]
@@ -351,9 +352,29 @@ read_count() {
 # maximum step near a fiftieth of the clock period
 fast=208.33
 slow=250
+
+# FCNT_HOLD=1, outside CI: the counter alone with its windows 22 ns apart, every output read 2 ns
+# and 20 ns after en falls
+if [ -n "${FCNT_HOLD:-}" ]; then
+    write_count_deck hold $fast 102 4 3 11 33 37 229 335
+    run_stopped hold
+    meas span "$SIGNOFF_DIR/hold.cnt.txt" --to 102e-9 > /dev/null
+    for read in 2 20; do
+        meas count "$SIGNOFF_DIR/hold.cnt.txt" --ck "v(ck)" --ckb "v(ckb)" --gate "v(xcnt.en_late)" --enable "v(en)" \
+            --q "v(q9),v(q8),v(q7),v(q6),v(q5),v(q4),v(q3),v(q2),v(q1),v(q0)" --qp "v(qp)" \
+            --rb1 "v(rb1)" --rb0 "v(rb0)" --level "$LEVEL" --read "${read}e-9" --runt-never "$RUNT_NEVER" \
+            --runt-always "$RUNT_ALWAYS" --from "$SETTLE" > "$SIGNOFF_DIR/hold.$read.windows"
+        echo "fcnt_hold_windows_${read}ns = $(value windows < "$SIGNOFF_DIR/hold.$read.windows")"
+        echo "fcnt_hold_misses_${read}ns = $(value misses < "$SIGNOFF_DIR/hold.$read.windows")"
+    done
+    children_cpu > "$SIGNOFF_DIR/hold.cpu"
+    echo "cpu_s = $(cat "$SIGNOFF_DIR/hold.cpu")"
+    [ "$(value misses < "$SIGNOFF_DIR/hold.20.windows")" -eq 0 ] || exit 1
+    exit 0
+fi
 write_deck fast $fast 41 4 "$STARTUP $STATIC_FAST $DYNAMIC_FAST"
 write_deck slow $slow 30 5 "$STARTUP $STATIC_SLOW $DYNAMIC_SLOW"
-write_count_deck count $fast 31 4 3 13 16 20
+write_count_deck count $fast 31 4 3 13 16 20 60 80
 run_spice fast.sp
 children_cpu > "$SIGNOFF_DIR/fast.cpu"
 run_spice slow.sp
