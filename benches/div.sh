@@ -356,9 +356,9 @@ slow=250
 # FCNT_HOLD=1, outside CI: the counter alone with its windows 22 ns apart, every output read 2 ns
 # and 20 ns after en falls
 if [ -n "${FCNT_HOLD:-}" ]; then
-    write_count_deck hold $fast 102 4 3 11 33 37 229 335
+    write_count_deck hold $fast 110 4 3 17 39 43 258 365
     run_stopped hold
-    meas span "$SIGNOFF_DIR/hold.cnt.txt" --to 102e-9 > /dev/null
+    meas span "$SIGNOFF_DIR/hold.cnt.txt" --to 110e-9 > /dev/null
     for read in 2 20; do
         meas count "$SIGNOFF_DIR/hold.cnt.txt" --ck "v(ck)" --ckb "v(ckb)" --gate "v(xcnt.en_late)" --enable "v(en)" \
             --q "v(q9),v(q8),v(q7),v(q6),v(q5),v(q4),v(q3),v(q2),v(q1),v(q0)" --qp "v(qp)" \
