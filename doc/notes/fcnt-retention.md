@@ -7,3 +7,5 @@ A bit keeps its state only as long as its clock input stays in one phase, becaus
 Every device of bits q5 to q9 was made 42 nm long. A 64 reference cycle window at 4.0 GHz, ss and 125 °C then counted 256, as expected, and bit q9 kept its low state for 250 ns. An 84 nm version held longer still, but its slow stages left a carry through q5 to q8 unfinished 1 ns after en fell (the count read 192 for 256). At 42 nm the last carry through all nine bits takes 0.84 ns at ss, so the count is read 2 ns after en falls.
 
 The low bits stay at 21 nm, because their clocks change every few nanoseconds while counting. With the clock stopped they lose a held state in 50 ns to 100 ns at ss and 125 °C, so the logic must read the count between 2 ns and 20 ns after en falls.
+
+In that held count of 15 the clock of every high bit above bit 0 was itself high. A high bit whose clock, the bit below, was held low at about 0.12 V lost its state 9 ns after en fell at ss and 125 °C (q3 of a count of 10). Bits 1 to 4 now have 42 nm devices on the nodes that hold such a bit, and counts of 34, 10 and 4 hold 20 ns (see the note on the half-period count in the frequency counter, section on holding the count).
