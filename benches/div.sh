@@ -349,6 +349,14 @@ read_count() {
     echo "$count"
 }
 
+# count_windows NAME READ_S: every window of a count deck, its outputs read READ_S after en falls
+count_windows() {
+    meas count "$SIGNOFF_DIR/$1.cnt.txt" --ck "v(ck)" --ckb "v(ckb)" --gate "v(xcnt.en_late)" --enable "v(en)" \
+        --q "v(q9),v(q8),v(q7),v(q6),v(q5),v(q4),v(q3),v(q2),v(q1),v(q0)" --qp "v(qp)" --rb1 "v(rb1)" \
+        --rb0 "v(rb0)" --level "$LEVEL" --read "$2" --runt-never "$RUNT_NEVER" --runt-always "$RUNT_ALWAYS" \
+        --from "$SETTLE"
+}
+
 # maximum step near a fiftieth of the clock period
 fast=208.33
 slow=250
@@ -360,10 +368,7 @@ if [ -n "${FCNT_HOLD:-}" ]; then
     run_stopped hold
     meas span "$SIGNOFF_DIR/hold.cnt.txt" --to 110e-9 > /dev/null
     for read in 2 20; do
-        meas count "$SIGNOFF_DIR/hold.cnt.txt" --ck "v(ck)" --ckb "v(ckb)" --gate "v(xcnt.en_late)" --enable "v(en)" \
-            --q "v(q9),v(q8),v(q7),v(q6),v(q5),v(q4),v(q3),v(q2),v(q1),v(q0)" --qp "v(qp)" \
-            --rb1 "v(rb1)" --rb0 "v(rb0)" --level "$LEVEL" --read "${read}e-9" --runt-never "$RUNT_NEVER" \
-            --runt-always "$RUNT_ALWAYS" --from "$SETTLE" > "$SIGNOFF_DIR/hold.$read.windows"
+        count_windows hold "${read}e-9" > "$SIGNOFF_DIR/hold.$read.windows"
         echo "fcnt_hold_windows_${read}ns = $(value windows < "$SIGNOFF_DIR/hold.$read.windows")"
         echo "fcnt_hold_misses_${read}ns = $(value misses < "$SIGNOFF_DIR/hold.$read.windows")"
     done
@@ -401,10 +406,7 @@ count_misses=$(awk -v a="$count" -v ea="$expected" -v b="$count_again" -v eb="$e
     BEGIN { if (a - ea > 1 || ea - a > 1) e++; if (b - eb > 1 || eb - b > 1) e++; print e + 0 }')
 
 # every window again as N_ck = 2 q - qp and N_ckb from rb1, rb0 and N_ck, against the gated edges
-meas count "$SIGNOFF_DIR/count.cnt.txt" --ck "v(ck)" --ckb "v(ckb)" --gate "v(xcnt.en_late)" --enable "v(en)" \
-    --q "v(q9),v(q8),v(q7),v(q6),v(q5),v(q4),v(q3),v(q2),v(q1),v(q0)" --qp "v(qp)" \
-    --rb1 "v(rb1)" --rb0 "v(rb0)" --level "$LEVEL" --read 2e-9 --runt-never "$RUNT_NEVER" \
-    --runt-always "$RUNT_ALWAYS" --from "$SETTLE" > "$SIGNOFF_DIR/count.windows"
+count_windows count 2e-9 > "$SIGNOFF_DIR/count.windows"
 half_misses=$(value misses < "$SIGNOFF_DIR/count.windows")
 fcnt_errors=$((count_misses + half_misses))
 
