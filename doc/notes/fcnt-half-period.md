@@ -60,7 +60,7 @@ For every window, tonra-meas count reads q, qp, rb1 and rb0 2 ns after en falls 
 | fcnt_power_mw | 0.00788 | 0.01828 | 0.00698 | 0.01617 | 0.00894 | 0.02101 |
 | count_cpu_s | 16.3 | 23.9 | 14.8 | 23.3 | 14.4 | 24.7 |
 
-Every div row is met at the three corners. The windows read:
+Every div row is met at the three corners, and the div bench at tt and the hold run below at ss gave the same figures again at commit 6b768f9. The loop bench at tt (`NFRAC=8.825 signoff sim signoff/tonra.toml loop --corner tt --out build/runs/loop_tt`, commit 0ca4c6b, whose circuits are those of commit dcef6de) met its ten rows with the new counter in the whole top, power_analog 3.264 mW. The windows read:
 
 | window | start | tt N_ck / N_ckb (range) | ss | ff |
 |---|---|---|---|---|
