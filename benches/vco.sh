@@ -165,8 +165,8 @@ ends_slots() {
 }
 
 # ring_block VCO BUF: the ring on supply VCO with pre high, as in band search, its buffer on BUF,
-# and their next stages: the clock gates of the divider (33 fins on ck, 4 on ckb), the counter
-# (2 on ck) and the driver (4 on ck)
+# and their next stages: the clock gates of the divider (31 fins on ck, 4 on ckb), the counter
+# (2 on each) and the driver (4 on ck)
 ring_block() {
     cat <<DECK
 Xvco $1 vss vdd vdd vctrl vbpv cc1 cc0
@@ -176,10 +176,10 @@ Cw_outp outp vss {1f*wire_scale}
 Cw_outn outn vss {1f*wire_scale}
 Cw_ck ck vss {2f*wire_scale}
 Cw_ckb ckb vss {2f*wire_scale}
-Nload_ckp load_ck ck vdd vdd pmos_rvt l=21n nfin=20 asej=2.8e-14 adej=2.8e-14 psej=1.18e-6 pdej=1.18e-6
-Nload_ckn load_ck ck vss vss nmos_rvt l=21n nfin=19 asej=2.66e-14 adej=2.66e-14 psej=1.126e-6 pdej=1.126e-6
-Nload_ckbp load_ckb ckb vdd vdd pmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7
-Nload_ckbn load_ckb ckb vss vss nmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7
+Nload_ckp load_ck ck vdd vdd pmos_rvt l=21n nfin=19 asej=2.66e-14 adej=2.66e-14 psej=1.126e-06 pdej=1.126e-06
+Nload_ckn load_ck ck vss vss nmos_rvt l=21n nfin=18 asej=2.52e-14 adej=2.52e-14 psej=1.072e-06 pdej=1.072e-06
+Nload_ckbp load_ckb ckb vdd vdd pmos_rvt l=21n nfin=3 asej=4.2e-15 adej=4.2e-15 psej=2.62e-07 pdej=2.62e-07
+Nload_ckbn load_ckb ckb vss vss nmos_rvt l=21n nfin=3 asej=4.2e-15 adej=4.2e-15 psej=2.62e-07 pdej=2.62e-07
 Cw_load_ck load_ck vss {1f*wire_scale}
 Cw_load_ckb load_ckb vss {1f*wire_scale}
 DECK

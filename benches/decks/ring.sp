@@ -7,11 +7,11 @@ Cw_outn outn vss {1f*wire_scale}
 Cw_ck ck vss {2f*wire_scale}
 Cw_ckb ckb vss {2f*wire_scale}
 
-* clock gates of the divider (33 fins on ck, 4 on ckb) and the counter (2 on ck)
-Nload_ckp load_ck ck vdd vdd pmos_rvt l=21n nfin=18 asej=2.52e-14 adej=2.52e-14 psej=1.072e-6 pdej=1.072e-6
-Nload_ckn load_ck ck vss vss nmos_rvt l=21n nfin=17 asej=2.38e-14 adej=2.38e-14 psej=1.018e-6 pdej=1.018e-6
-Nload_ckbp load_ckb ckb vdd vdd pmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7
-Nload_ckbn load_ckb ckb vss vss nmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7
+* clock gates of the divider (31 fins on ck, 4 on ckb) and the counter (2 on each)
+Nload_ckp load_ck ck vdd vdd pmos_rvt l=21n nfin=17 asej=2.38e-14 adej=2.38e-14 psej=1.018e-06 pdej=1.018e-06
+Nload_ckn load_ck ck vss vss nmos_rvt l=21n nfin=16 asej=2.24e-14 adej=2.24e-14 psej=9.64e-07 pdej=9.64e-07
+Nload_ckbp load_ckb ckb vdd vdd pmos_rvt l=21n nfin=3 asej=4.2e-15 adej=4.2e-15 psej=2.62e-07 pdej=2.62e-07
+Nload_ckbn load_ckb ckb vss vss nmos_rvt l=21n nfin=3 asej=4.2e-15 adej=4.2e-15 psej=2.62e-07 pdej=2.62e-07
 Cw_load_ck load_ck vss {1f*wire_scale}
 Cw_load_ckb load_ckb vss {1f*wire_scale}
 
