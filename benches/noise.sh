@@ -306,8 +306,8 @@ Vin in 0 0 ac 1
 Np ck in vdd vdd pmos_rvt l=21n nfin=12 asej=1.68e-14 adej=1.68e-14 psej=7.48e-07 pdej=7.48e-07
 Nn ck in vss vss nmos_rvt l=21n nfin=12 asej=1.68e-14 adej=1.68e-14 psej=7.48e-07 pdej=7.48e-07
 Cw_ck ck vss {2f*wire_scale}
-Nload_ckp load_ck ck vdd vdd pmos_rvt l=21n nfin=18 asej=2.52e-14 adej=2.52e-14 psej=1.072e-6 pdej=1.072e-6
-Nload_ckn load_ck ck vss vss nmos_rvt l=21n nfin=17 asej=2.38e-14 adej=2.38e-14 psej=1.018e-6 pdej=1.018e-6
+Nload_ckp load_ck ck vdd vdd pmos_rvt l=21n nfin=17 asej=2.38e-14 adej=2.38e-14 psej=1.018e-06 pdej=1.018e-06
+Nload_ckn load_ck ck vss vss nmos_rvt l=21n nfin=16 asej=2.24e-14 adej=2.24e-14 psej=9.64e-07 pdej=9.64e-07
 Cw_load_ck load_ck vss {1f*wire_scale}
 .control
 op
