@@ -48,7 +48,7 @@ The logic picks the ring's coarse current code at cold start: code 1 at tt, 2 at
 | power_logic (mW) | at most 32 | 0.606 | | | routed logic at tt, OpenROAD estimate with the activities of a loop locked at NFRAC 8.825 | met |
 | ip_power_mw (goal) | at most 32 | 3.869 | | | power_analog + power_logic | met |
 
-The logic bench's one miss is the case of gain calibration with I x R at 0.70 of nominal on the new typical set: the logic picks gain code 3 where the wanted code is 3.69, because one count of the 27-count calibration difference moves the code by 0.25, more than the tenth of a boundary that the case allows. It is listed in `signoff/pending`, and every other case passes, the four crossings' cold starts among them.
+In that run the logic bench missed one case, gain calibration with I x R at 0.70 of nominal, where one count of the 27-count calibration difference moved the code by 0.25. The half-period count described below mends it.
 
 The model bench sweeps the calibrated loop over NFRAC 8.0, 8.5, 8.825, 9.0, 9.6 and the vpre word of every band in range, each at its lock point and at both ends of the usable window, and its jitter estimate over 13 words from 8.0 to 9.6 (8.0005, 8.01, 8.99 and 9.01 among them) with each fixed seed's INL table and both signs of the 2 ps skew bound. The loop bench runs at NFRAC 8.825 in the coarse code, band and gain code that the logic's calibration rules pick from the bench's own scans (code 1, band 10 and gain 1 at tt, code 2, band 9 and gain 4 at ss, code 0, band 8 and gain 0 at ff), and measures lock over the last 40 reference cycles of the settling run, which ends 240 to 300 ns after a 100 ps step taken from lock. The ten-cycle run settles ten cycles, takes a baseline of five and the same 100 ps step, and the model runs the same cycles from the same band, gain code, C1, vctrl and modulator state. The INL is taken at both ends of the usable window (0.223 and 0.477 V at tt and ss, 0.232 and 0.468 V at ff) under each of 10 fixed seeds. The spur bench runs NFRAC 8.825 over its whole 40-cycle pattern and 8.5, the word whose high time lies furthest from half a reference period, over four patterns of two cycles.
 
@@ -77,7 +77,22 @@ Project rows, all met at every corner they carry in the same run:
 | ten_cycle_step (first cycle's error after the step, ps) | 85 to 115 | 105.3 | 105.1 | 102.9 | |
 | ten_cycle_bypass (gate of the oscillator's gate-filter bypass at the first reference edge, V) | at most 0.07 | 2.0e-7 | 1.7e-5 | 5.6e-9 | |
 
-Every row that existed on commit 8a91b21 also held at twice the stated wire loads (see the report on wire loads). The rows added since, the ten-cycle and spur rows and the crossing rows among them, have not been run whole at twice the wire loads, which stays listed, and the vco bench's crossing figures at twice the loads are in the note on the corner crossings. The CI run of commit 2515cb3 took 327.5 CPU minutes and 50.2 minutes of wall time, over the budget of 240 and 40, which stays listed (ci-run-time), and ended SIGNOFF FAIL because the planted band-search fault cannot be caught while logic_bench misses (now listed). The ring has a two-bit coarse current code, which the logic picks at cold start from one count of band 8 at vpre (see the design note on the coarse code), so that 4.0 to 4.8 GHz stays covered at the four corner crossings. The vco bench's rows hold range, overlap and bias mismatch there, and the drift over temperature at the two passive crossings, in every run. The driver, divider and PD-PI benches were run at the crossings outside CI on the final ring (see the note on the corner crossings). The PD-PI's INL rms at three crossings and its INL at ff with the passives at +20 % stay listed, as does the vco bench at the slow crossing with low passives and twice the wire loads, which stops at band 14.
+Every row that existed on commit 8a91b21 also held at twice the stated wire loads (see the report on wire loads). The rows added since, the ten-cycle and spur rows and the crossing rows among them, have not been run whole at twice the wire loads, which stays listed, and the vco bench's crossing figures at twice the loads are in the note on the corner crossings. The CI run of commit 2515cb3 took 327.5 CPU minutes and 50.2 minutes of wall time, over the budget of 240 and 40, which stays listed (ci-run-time), and ended SIGNOFF FAIL because the planted band-search fault could not be caught while logic_bench missed. With the gain case mended, a copy of the logic with the fault planted misses 45 checks in the logic bench (run by hand, not yet in a faults check). The ring has a two-bit coarse current code, which the logic picks at cold start from one count of band 8 at vpre (see the design note on the coarse code), so that 4.0 to 4.8 GHz stays covered at the four corner crossings. The vco bench's rows hold range, overlap and bias mismatch there, and the drift over temperature at the two passive crossings, in every run. The driver, divider and PD-PI benches were run at the crossings outside CI on the final ring (see the note on the corner crossings). The PD-PI's INL rms at three crossings and its INL at ff with the passives at +20 % stay listed, as does the vco bench at the slow crossing with low passives and twice the wire loads, which stops at band 14.
+
+### Since that run
+
+The work after commit 2515cb3 changed the design in five places, each run at the corners that it touches but not yet in a whole CI run (see the design review table, R5-1 to R5-4).
+
+| change | run | figures |
+|---|---|---|
+| the ring's gate-filter bypass held on while pre is high, so a coarse step settles through vbpv; the tracking cell's hold gate at 24 lvt fins, so its integrator presets before the coarse window (design note on the coarse step) | vco bench at ss and at ff with the passives at +20 %, commit 44fcb38, schematic | coarse_step 0.0000 and 0.0031 %, coarse_drift 0.0001 and 0.0001 % (limits 0.2 and 0.05 %); lock_over_temperature 110.64 and 94.53 mV, lock_over_temperature_seeds 78.17 and 60.79 mV |
+| gain calibration on a half-period count (fcnt's prescaler state and a two-bit ckb count), 136-cycle windows (note on the resolution of the gain calibration) | logic bench, commit 9324685 | 0 failures in 29 cases, the 0.70 case at gain 4 for a wanted 3.69, worst loop-gain error 10.58 % |
+| | model bench at ss, commit 7c6f05a, model | bandwidth 22.69 to 27.85 MHz, phase margin 59.80°, cold start 1.89 us, relock 347 ns, jitter 2.487 ps (estimate) |
+| | div bench at tt, ss and ff, commit dcef6de, schematic | fcnt_count 0 errors with qp and rb judged against the counted edges, every div row met |
+| ten_cycle_count from interpolated edges | loop bench at tt, commit 08fa9a4 | 0.431 periods (limit -1 to 1) |
+| PDPI_ROW | | |
+
+The model bench was run at the four crossings on commit 1e91658 (note on the corner crossings). Every row is met there but the lowest bandwidth at slow devices, -40 °C and the low supply, 16.19 MHz at NFRAC 9.6 with vctrl at the usable window's high end, where the oscillator's gain is 0.65 of its gain near vpre, and the jitter stretch goal at fast devices with the passives at +20 % (3.754 ps against 3.5 ps). Both are listed. The whole top's excess 500 MHz line was traced to the divider's clock load on the ring and its buffer (note on the spur bench), which is listed as well.
 
 ## Using it
 
@@ -89,7 +104,7 @@ make model CORNER=tt NFRAC=8.825 EVENT=refloss:20
 bash .ci/run
 ```
 
-`bash .ci/run` installs the Debian packages the build uses and calls `make test`, which builds the measurement library, the model around the Verilated logic and the tools from source, runs `ctest`, then runs `signoff run signoff/tonra.toml` whole and prints `signoff/pending`. `EVENT` takes coldstart, refloss:N, step:PS and nfrac:VALUE. Other targets are `make bench BLOCK=vco CORNER=ss` (blocks vco, div, pdpi and driver), `make -j 2 crossings BLOCK=pdpi` (one bench at the four corner crossings, two at a time, into build/crossings), `make noise-words CORNER=tt` (the jitter estimate's sensitivity and noise decks at the lock point of every word of a grid), `make spur-cross CORNER=ff` (the spur bench's cross-check on the whole analog top), `make wires` (every bench at twice the stated wire loads, which writes the table of the report on wire loads into build/wires/table.md), `make power-blocks` (the loop bench at tt with a supply probe on every analog block, into build/power-blocks), `make datasheet SHEET_RUN="..."` (the datasheet's rows from a whole run's values.csv, and its area table), `make flow` (the logic through the stock OpenROAD flow into build/flow, see the flow manual), `make plots` (the model bench at tt, ss and ff and the loop bench at tt into build/plots, each with a run record, and the flow into build/flow, then the plots of `doc/plots/` with a text file each that names the run; `make -j 4 plots` runs the four benches side by side, and `make plot-figures` remakes the plots from the runs already there, the layout plot from build/flow), `make build` and `make ctest`. A wrong `CORNER`, an `NFRAC` outside 8.0 to 9.6, an unknown `EVENT` or an unknown `BLOCK` stops with a message before any simulation.
+`bash .ci/run` installs the Debian packages the build uses and calls `make test`, which builds the measurement library, the model around the Verilated logic and the tools from source, runs `ctest`, then runs `signoff run signoff/tonra.toml` whole and prints `signoff/pending`. `EVENT` takes coldstart, refloss:N, step:PS and nfrac:VALUE. Other targets are `make bench BLOCK=vco CORNER=ss` (blocks vco, div, pdpi and driver), `make -j 2 crossings BLOCK=pdpi` (one bench at the four corner crossings, two at a time, into build/crossings), `make -j 2 crossing-sets` (the model bench at the four crossings, into build/crossings/model, which rewrites the logic bench's crossing sets in tests/cases), `make noise-words CORNER=tt` (the jitter estimate's sensitivity and noise decks at the lock point of every word of a grid), `make spur-cross CORNER=ff` (the spur bench's cross-check on the whole analog top), `make wires` (every bench at twice the stated wire loads, which writes the table of the report on wire loads into build/wires/table.md), `make power-blocks` (the loop bench at tt with a supply probe on every analog block, into build/power-blocks), `make datasheet SHEET_RUN="..."` (the datasheet's rows from a whole run's values.csv, and its area table), `make flow` (the logic through the stock OpenROAD flow into build/flow, see the flow manual), `make plots` (the model bench at tt, ss and ff and the loop bench at tt into build/plots, each with a run record, and the flow into build/flow, then the plots of `doc/plots/` with a text file each that names the run; `make -j 4 plots` runs the four benches side by side, and `make plot-figures` remakes the plots from the runs already there, the layout plot from build/flow), `make build` and `make ctest`. A wrong `CORNER`, an `NFRAC` outside 8.0 to 9.6, an unknown `EVENT` or an unknown `BLOCK` stops with a message before any simulation.
 
 ## Sign-off
 
