@@ -43,10 +43,10 @@ Nfba0 fb_hi fba side0a vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej
 Nfbab0 fb_lo fbab side0a vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfbb0 fb_hi fbb side0b vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfbbb0 fb_lo fbbb side0b vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
-Ninv0p t0_b t0 vcas vdd pmos_lvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ the steering gates swing from 0 to vcas
+Ninv0p t0_b t0 vcas vdd pmos_lvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7 $ the steering gates swing from 0 to vcas, so a pull-up is driven by vcas alone. With 4 fins its offset halves, and the slowest gate of the ten seeds rises in 0.11 ns at ff and -40 C with high passives (0.88 ns with one fin)
 Ninv0n t0_b t0 vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7
-Nbuf0p t0_c t0_b vcas vdd pmos_lvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7
-Nbuf0n t0_c t0_b vss vss nmos_lvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7 $ lvt, its gate sees at most vcas
+Nbuf0p t0_c t0_b vcas vdd pmos_lvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7 $ not slvt, whose leakage at 125 C moved vcas by 2 mV with the code
+Nbuf0n t0_c t0_b vss vss nmos_lvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ lvt, its gate sees at most vcas
 
 * unit 1
 Ntail1 unit1 vtail tails vss nmos_rvt l=336n nfin=64 asej=8.96e-14 adej=8.96e-14 psej=3.556e-6 pdej=3.556e-6
@@ -56,10 +56,10 @@ Nfba1 fb_hi fba side1a vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej
 Nfbab1 fb_lo fbab side1a vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfbb1 fb_hi fbb side1b vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfbbb1 fb_lo fbbb side1b vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
-Ninv1p t1_b t1 vcas vdd pmos_lvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7
+Ninv1p t1_b t1 vcas vdd pmos_lvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Ninv1n t1_b t1 vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7
-Nbuf1p t1_c t1_b vcas vdd pmos_lvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7
-Nbuf1n t1_c t1_b vss vss nmos_lvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7
+Nbuf1p t1_c t1_b vcas vdd pmos_lvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
+Nbuf1n t1_c t1_b vss vss nmos_lvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7
 
 * unit 2
 Ntail2 unit2 vtail tails vss nmos_rvt l=336n nfin=64 asej=8.96e-14 adej=8.96e-14 psej=3.556e-6 pdej=3.556e-6
@@ -69,10 +69,10 @@ Nfba2 fb_hi fba side2a vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej
 Nfbab2 fb_lo fbab side2a vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfbb2 fb_hi fbb side2b vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfbbb2 fb_lo fbbb side2b vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
-Ninv2p t2_b t2 vcas vdd pmos_lvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7
+Ninv2p t2_b t2 vcas vdd pmos_lvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Ninv2n t2_b t2 vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7
-Nbuf2p t2_c t2_b vcas vdd pmos_lvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7
-Nbuf2n t2_c t2_b vss vss nmos_lvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7
+Nbuf2p t2_c t2_b vcas vdd pmos_lvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
+Nbuf2n t2_c t2_b vss vss nmos_lvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7
 
 * unit 3
 Ntail3 unit3 vtail tails vss nmos_rvt l=336n nfin=64 asej=8.96e-14 adej=8.96e-14 psej=3.556e-6 pdej=3.556e-6
@@ -82,10 +82,10 @@ Nfba3 fb_hi fba side3a vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej
 Nfbab3 fb_lo fbab side3a vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfbb3 fb_hi fbb side3b vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfbbb3 fb_lo fbbb side3b vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
-Ninv3p t3_b t3 vcas vdd pmos_lvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7
+Ninv3p t3_b t3 vcas vdd pmos_lvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Ninv3n t3_b t3 vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7
-Nbuf3p t3_c t3_b vcas vdd pmos_lvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7
-Nbuf3n t3_c t3_b vss vss nmos_lvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7
+Nbuf3p t3_c t3_b vcas vdd pmos_lvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
+Nbuf3n t3_c t3_b vss vss nmos_lvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7
 
 * unit 4
 Ntail4 unit4 vtail tails vss nmos_rvt l=336n nfin=64 asej=8.96e-14 adej=8.96e-14 psej=3.556e-6 pdej=3.556e-6
@@ -95,10 +95,10 @@ Nfba4 fb_hi fba side4a vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej
 Nfbab4 fb_lo fbab side4a vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfbb4 fb_hi fbb side4b vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfbbb4 fb_lo fbbb side4b vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
-Ninv4p t4_b t4 vcas vdd pmos_lvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7
+Ninv4p t4_b t4 vcas vdd pmos_lvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Ninv4n t4_b t4 vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7
-Nbuf4p t4_c t4_b vcas vdd pmos_lvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7
-Nbuf4n t4_c t4_b vss vss nmos_lvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7
+Nbuf4p t4_c t4_b vcas vdd pmos_lvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
+Nbuf4n t4_c t4_b vss vss nmos_lvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7
 
 * unit 5
 Ntail5 unit5 vtail tails vss nmos_rvt l=336n nfin=64 asej=8.96e-14 adej=8.96e-14 psej=3.556e-6 pdej=3.556e-6
@@ -108,10 +108,10 @@ Nfba5 fb_hi fba side5a vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej
 Nfbab5 fb_lo fbab side5a vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfbb5 fb_hi fbb side5b vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfbbb5 fb_lo fbbb side5b vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
-Ninv5p t5_b t5 vcas vdd pmos_lvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7
+Ninv5p t5_b t5 vcas vdd pmos_lvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Ninv5n t5_b t5 vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7
-Nbuf5p t5_c t5_b vcas vdd pmos_lvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7
-Nbuf5n t5_c t5_b vss vss nmos_lvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7
+Nbuf5p t5_c t5_b vcas vdd pmos_lvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
+Nbuf5n t5_c t5_b vss vss nmos_lvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7
 
 * unit 6
 Ntail6 unit6 vtail tails vss nmos_rvt l=336n nfin=64 asej=8.96e-14 adej=8.96e-14 psej=3.556e-6 pdej=3.556e-6
@@ -121,10 +121,10 @@ Nfba6 fb_hi fba side6a vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej
 Nfbab6 fb_lo fbab side6a vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfbb6 fb_hi fbb side6b vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfbbb6 fb_lo fbbb side6b vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
-Ninv6p t6_b t6 vcas vdd pmos_lvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7
+Ninv6p t6_b t6 vcas vdd pmos_lvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Ninv6n t6_b t6 vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7
-Nbuf6p t6_c t6_b vcas vdd pmos_lvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7
-Nbuf6n t6_c t6_b vss vss nmos_lvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7
+Nbuf6p t6_c t6_b vcas vdd pmos_lvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
+Nbuf6n t6_c t6_b vss vss nmos_lvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7
 
 * unit 7
 Ntail7 unit7 vtail tails vss nmos_rvt l=336n nfin=64 asej=8.96e-14 adej=8.96e-14 psej=3.556e-6 pdej=3.556e-6
@@ -134,10 +134,10 @@ Nfba7 fb_hi fba side7a vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej
 Nfbab7 fb_lo fbab side7a vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfbb7 fb_hi fbb side7b vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfbbb7 fb_lo fbbb side7b vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
-Ninv7p t7_b t7 vcas vdd pmos_lvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7
+Ninv7p t7_b t7 vcas vdd pmos_lvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Ninv7n t7_b t7 vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7
-Nbuf7p t7_c t7_b vcas vdd pmos_lvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7
-Nbuf7n t7_c t7_b vss vss nmos_lvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7
+Nbuf7p t7_c t7_b vcas vdd pmos_lvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
+Nbuf7n t7_c t7_b vss vss nmos_lvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7
 
 * unit 8
 Ntail8 unit8 vtail tails vss nmos_rvt l=336n nfin=64 asej=8.96e-14 adej=8.96e-14 psej=3.556e-6 pdej=3.556e-6
@@ -147,10 +147,10 @@ Nfba8 fb_hi fba side8a vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej
 Nfbab8 fb_lo fbab side8a vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfbb8 fb_hi fbb side8b vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfbbb8 fb_lo fbbb side8b vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
-Ninv8p t8_b t8 vcas vdd pmos_lvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7
+Ninv8p t8_b t8 vcas vdd pmos_lvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Ninv8n t8_b t8 vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7
-Nbuf8p t8_c t8_b vcas vdd pmos_lvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7
-Nbuf8n t8_c t8_b vss vss nmos_lvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7
+Nbuf8p t8_c t8_b vcas vdd pmos_lvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
+Nbuf8n t8_c t8_b vss vss nmos_lvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7
 
 * unit 9
 Ntail9 unit9 vtail tails vss nmos_rvt l=336n nfin=64 asej=8.96e-14 adej=8.96e-14 psej=3.556e-6 pdej=3.556e-6
@@ -160,10 +160,10 @@ Nfba9 fb_hi fba side9a vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej
 Nfbab9 fb_lo fbab side9a vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfbb9 fb_hi fbb side9b vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfbbb9 fb_lo fbbb side9b vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
-Ninv9p t9_b t9 vcas vdd pmos_lvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7
+Ninv9p t9_b t9 vcas vdd pmos_lvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Ninv9n t9_b t9 vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7
-Nbuf9p t9_c t9_b vcas vdd pmos_lvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7
-Nbuf9n t9_c t9_b vss vss nmos_lvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7
+Nbuf9p t9_c t9_b vcas vdd pmos_lvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
+Nbuf9n t9_c t9_b vss vss nmos_lvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7
 
 * unit 10
 Ntail10 unit10 vtail tails vss nmos_rvt l=336n nfin=64 asej=8.96e-14 adej=8.96e-14 psej=3.556e-6 pdej=3.556e-6
@@ -173,10 +173,10 @@ Nfba10 fb_hi fba side10a vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 ps
 Nfbab10 fb_lo fbab side10a vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfbb10 fb_hi fbb side10b vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfbbb10 fb_lo fbbb side10b vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
-Ninv10p t10_b t10 vcas vdd pmos_lvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7
+Ninv10p t10_b t10 vcas vdd pmos_lvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Ninv10n t10_b t10 vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7
-Nbuf10p t10_c t10_b vcas vdd pmos_lvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7
-Nbuf10n t10_c t10_b vss vss nmos_lvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7
+Nbuf10p t10_c t10_b vcas vdd pmos_lvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
+Nbuf10n t10_c t10_b vss vss nmos_lvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7
 
 * unit 11
 Ntail11 unit11 vtail tails vss nmos_rvt l=336n nfin=64 asej=8.96e-14 adej=8.96e-14 psej=3.556e-6 pdej=3.556e-6
@@ -186,10 +186,10 @@ Nfba11 fb_hi fba side11a vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 ps
 Nfbab11 fb_lo fbab side11a vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfbb11 fb_hi fbb side11b vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfbbb11 fb_lo fbbb side11b vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
-Ninv11p t11_b t11 vcas vdd pmos_lvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7
+Ninv11p t11_b t11 vcas vdd pmos_lvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Ninv11n t11_b t11 vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7
-Nbuf11p t11_c t11_b vcas vdd pmos_lvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7
-Nbuf11n t11_c t11_b vss vss nmos_lvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7
+Nbuf11p t11_c t11_b vcas vdd pmos_lvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
+Nbuf11n t11_c t11_b vss vss nmos_lvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7
 
 * unit 12
 Ntail12 unit12 vtail tails vss nmos_rvt l=336n nfin=64 asej=8.96e-14 adej=8.96e-14 psej=3.556e-6 pdej=3.556e-6
@@ -199,10 +199,10 @@ Nfba12 fb_hi fba side12a vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 ps
 Nfbab12 fb_lo fbab side12a vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfbb12 fb_hi fbb side12b vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfbbb12 fb_lo fbbb side12b vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
-Ninv12p t12_b t12 vcas vdd pmos_lvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7
+Ninv12p t12_b t12 vcas vdd pmos_lvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Ninv12n t12_b t12 vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7
-Nbuf12p t12_c t12_b vcas vdd pmos_lvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7
-Nbuf12n t12_c t12_b vss vss nmos_lvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7
+Nbuf12p t12_c t12_b vcas vdd pmos_lvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
+Nbuf12n t12_c t12_b vss vss nmos_lvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7
 
 * unit 13
 Ntail13 unit13 vtail tails vss nmos_rvt l=336n nfin=64 asej=8.96e-14 adej=8.96e-14 psej=3.556e-6 pdej=3.556e-6
@@ -212,10 +212,10 @@ Nfba13 fb_hi fba side13a vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 ps
 Nfbab13 fb_lo fbab side13a vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfbb13 fb_hi fbb side13b vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfbbb13 fb_lo fbbb side13b vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
-Ninv13p t13_b t13 vcas vdd pmos_lvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7
+Ninv13p t13_b t13 vcas vdd pmos_lvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Ninv13n t13_b t13 vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7
-Nbuf13p t13_c t13_b vcas vdd pmos_lvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7
-Nbuf13n t13_c t13_b vss vss nmos_lvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7
+Nbuf13p t13_c t13_b vcas vdd pmos_lvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
+Nbuf13n t13_c t13_b vss vss nmos_lvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7
 
 * unit 14
 Ntail14 unit14 vtail tails vss nmos_rvt l=336n nfin=64 asej=8.96e-14 adej=8.96e-14 psej=3.556e-6 pdej=3.556e-6
@@ -225,10 +225,10 @@ Nfba14 fb_hi fba side14a vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 ps
 Nfbab14 fb_lo fbab side14a vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfbb14 fb_hi fbb side14b vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfbbb14 fb_lo fbbb side14b vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
-Ninv14p t14_b t14 vcas vdd pmos_lvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7
+Ninv14p t14_b t14 vcas vdd pmos_lvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Ninv14n t14_b t14 vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7
-Nbuf14p t14_c t14_b vcas vdd pmos_lvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7
-Nbuf14n t14_c t14_b vss vss nmos_lvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7
+Nbuf14p t14_c t14_b vcas vdd pmos_lvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
+Nbuf14n t14_c t14_b vss vss nmos_lvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7
 
 * unit 15
 Ntail15 unit15 vtail tails vss nmos_rvt l=336n nfin=64 asej=8.96e-14 adej=8.96e-14 psej=3.556e-6 pdej=3.556e-6
@@ -238,10 +238,10 @@ Nfba15 fb_hi fba side15a vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 ps
 Nfbab15 fb_lo fbab side15a vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfbb15 fb_hi fbb side15b vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Nfbbb15 fb_lo fbbb side15b vss nmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
-Ninv15p t15_b t15 vcas vdd pmos_lvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7
+Ninv15p t15_b t15 vcas vdd pmos_lvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
 Ninv15n t15_b t15 vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7
-Nbuf15p t15_c t15_b vcas vdd pmos_lvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7
-Nbuf15n t15_c t15_b vss vss nmos_lvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7
+Nbuf15p t15_c t15_b vcas vdd pmos_lvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-7 pdej=3.16e-7
+Nbuf15n t15_c t15_b vss vss nmos_lvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7
 
 * wire loads
 Cw_load load vss {0.15f*wire_scale}
