@@ -16,7 +16,7 @@ The corners of the specification put process, supply and temperature at their en
 | pdpi | pdpi, ugbuf, lpf | all four |
 | vco | vco, vco_buf, bias | the two passive crossings (its own project rows hold range and overlap at the two temperature crossings in CI) |
 
-The runs were made on clean exports of the named commits while other blocks were still changing, so a run names the commit whose files it used. The command of a run is `signoff sim signoff/tonra.toml BENCH --corner C --at ... -j 1 --out FOLDER`, and `make -j 2 crossings BLOCK=BENCH` runs the four of a bench into build/crossings. CPU time is user plus system time of the whole command, ngspice included, on one core. The pdpi runs at commit a649f9a were made on 2026-12-21, two at a time on a machine shared with other simulation jobs, and every other run on 2026-12-20.
+The runs were made on clean exports of the named commits while other blocks were still changing, so a run names the commit whose files it used. The command of a run is `signoff sim signoff/tonra.toml BENCH --corner C --at ... -j 1 --out FOLDER`, and `make -j 2 crossings BLOCK=BENCH` runs the four of a bench into build/crossings. CPU time is user plus system time of the whole command, ngspice included, on one core. The pdpi runs at commit a649f9a were made on 2026-12-21, two at a time on a machine shared with other simulation jobs, those at commit c5f7991 on 2026-12-22, two at a time, and every other run on 2026-12-20.
 
 ## Oscillator with the coarse code
 
@@ -64,7 +64,7 @@ The driver and divider benches were run again at the four crossings on commit f9
 | div | slow, low passives | moduli 8.0002, 8.9998, 10.0002; skew -0.759 and -0.515 ps; no error | 335.9 |
 | div | fast, high passives | moduli 8.0001, 8.9999, 10.0001; skew -0.459 and -0.443 ps; no error | 392.7 |
 
-The pdpi bench was run at the four crossings on the same commit with `make -j 4 crossings BLOCK=pdpi`. Its blocks did not change after commit a649f9a, and it printed the figures of those runs again, so the three misses listed under Failures stand (pdpi_inl 0.9711 LSB with high passives at ff; pdpi_inl_rms 0.1555, 0.2028 and 0.2523 LSB at the fast, hot crossing and at both passive crossings). No fix was tried in this work.
+The pdpi bench was run at the four crossings on the same commit with `make -j 4 crossings BLOCK=pdpi`. Its blocks did not change after commit a649f9a, and it printed the figures of those runs again, so it gave the three misses below (pdpi_inl 0.9711 LSB with high passives at ff, and pdpi_inl_rms 0.1555, 0.2028 and 0.2523 LSB at the fast, hot crossing and at both passive crossings). They were mended in part by the sized steering drivers (see PD-PI with sized steering drivers).
 
 | crossing | pdpi_inl (LSB) | pdpi_inl_rms (LSB) | parked (uA) | preset hold (mV) | CPU (s) |
 |---|---|---|---|---|---|
@@ -72,6 +72,22 @@ The pdpi bench was run at the four crossings on the same commit with `make -j 4 
 | fast and hot at low supply | 0.2524 | 0.1555 (missed) | 0.293 | 2.45 | 862.5 |
 | slow, low passives | 0.3004 | 0.2028 (missed) | 0.338 | 1.77 | 843.2 |
 | fast, high passives | 0.9711 (missed) | 0.2523 (missed) | 0.174 | 2.08 | 858.6 |
+
+## PD-PI with sized steering drivers
+
+The steering gates' pull-ups are lvt pmos of 4 fins and the b-side pull-down an lvt nmos of 2 fins from commit c5f7991 on (see the design note on the steering gate drivers). The pdpi bench was run at the four crossings with `make -j 2 crossings BLOCK=pdpi` on that commit, which writes build/crossings/pdpi/cold, hot, low and high, and at tt, ss and ff with `signoff sim signoff/tonra.toml pdpi --corner C -j 1 --out FOLDER`, outside CI on 2026-12-22. Every figure comes from the schematic. The worst run is the seed and end of the window that the bench's worst-case report names. CPU is the bench's cpu_s on a machine shared with other jobs.
+
+| corner or crossing | pdpi_inl (LSB) | worst run | pdpi_inl_rms (LSB) | worst run | parked (uA) | preset hold (mV) | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.1581 | seed 4, low end | 0.0827 | seed 7, low end | 0.187 | 1.91 | 448.3 |
+| ss | 0.1960 | seed 4, low end | 0.1142 | seed 7, low end | 0.379 | 2.06 | 432.0 |
+| ff | 0.1296 | seed 8, low end | 0.0730 | seed 8, low end | 0.208 | 2.96 | 473.3 |
+| slow and cold | 0.2060 | seed 5, high end | 0.1158 | seed 2, high end | 0.233 | 1.81 | 379.4 |
+| fast and hot at low supply | 0.2317 | seed 4, low end | 0.1332 | seed 7, low end | 0.293 | 2.44 | 361.8 |
+| slow, low passives | 0.2777 | seed 4, low end | 0.1814 (missed) | seed 7, low end | 0.338 | 1.77 | 388.6 |
+| fast, high passives | 0.1292 | seed 3, high end | 0.0589 | seed 8, low end | 0.174 | 2.08 | 399.1 |
+
+Every other row of the bench was met at every corner and crossing. The slow crossing with low passives still misses pdpi_inl_rms (see Failures). The same bench on a clean export of commit e66fa91, run on the same machine, read pdpi_inl 0.1733, 0.2118 and 0.1604 LSB and pdpi_inl_rms 0.1118, 0.1343 and 0.0962 LSB at tt, ss and ff, and 0.9711 and 0.2523 LSB with high passives at ff. The bench's CPU time did not change: run side by side at tt it took 373.5 s after and 382.4 s before, and the decks accepted the same number of time points within 0.02 %.
 
 The spur, model and loop benches were not run at the crossings. The vco bench's CI rows and the logic bench's crossing cases hold the oscillator and the logic there, and the loop's own rows stand at tt, ss and ff alone.
 
@@ -107,6 +123,11 @@ Every run is listed, the failed ones too. A run given --at judges the vco bench'
 | pdpi | fast and hot at low supply | a649f9a | `--corner ff --at temp=125 --at vdd=0.665` | 9.3 | 3 rows met, pdpi_inl_rms missed (0.1555 LSB) |
 | pdpi | slow, low passives | a649f9a | `--corner ss --at res_scale=0.8 --at cap_scale=0.8 --at temp=125 --at vdd=0.665` | 9.1 | 3 rows met, pdpi_inl_rms missed (0.2028 LSB) |
 | pdpi | fast, high passives | a649f9a | `--corner ff --at res_scale=1.2 --at cap_scale=1.2 --at temp=-40 --at vdd=0.735` | 10.3 | 2 rows met, pdpi_inl missed (0.9711 LSB), pdpi_inl_rms missed (0.2523 LSB) |
+| pdpi | fast, high passives | e66fa91 | `--corner ff --at res_scale=1.2 --at cap_scale=1.2 --at temp=-40 --at vdd=0.735` | 6.3 | 2 rows met, pdpi_inl missed (0.9711 LSB), pdpi_inl_rms missed (0.2523 LSB) |
+| pdpi | slow and cold | c5f7991 | `--corner ss --at temp=-40 --at vdd=0.665` | 6.3 | 4 rows met |
+| pdpi | fast and hot at low supply | c5f7991 | `--corner ff --at temp=125 --at vdd=0.665` | 6.0 | 4 rows met |
+| pdpi | slow, low passives | c5f7991 | `--corner ss --at res_scale=0.8 --at cap_scale=0.8 --at temp=125 --at vdd=0.665` | 6.5 | 3 rows met, pdpi_inl_rms missed (0.1814 LSB) |
+| pdpi | fast, high passives | c5f7991 | `--corner ff --at res_scale=1.2 --at cap_scale=1.2 --at temp=-40 --at vdd=0.735` | 6.7 | 4 rows met |
 | vco | slow, low passives | 0d9d02c | `--corner ss --at res_scale=0.8 --at cap_scale=0.8 --at temp=125 --at vdd=0.665` | 11.3 | 10 rows met, lock_over_temperature missed (-77.13 mV) |
 | vco | slow, low passives | de1118d | `--corner ss --at res_scale=0.8 --at cap_scale=0.8 --at temp=125 --at vdd=0.665` | 8.3 | 10 rows met, lock_over_temperature missed (-30.85 mV) |
 | vco | fast, high passives | 77da7f1 | `--corner ff --at res_scale=1.2 --at cap_scale=1.2 --at temp=-40 --at vdd=0.735` | 5.3 | 11 not measured, stopped, no band covers 4.4 GHz |
@@ -153,60 +174,61 @@ Each table holds every figure that the bench printed, one column a run, with its
 
 ### pdpi
 
-The pdpi figures are those of the runs at commit a649f9a, on the detector with cascoded tails (see the note on the INL rms and the cascoded tails). The earlier pdpi runs, listed under Runs, were made on the detector before that change and gave an INL rms of 0.19 to 0.25 LSB at every crossing. The INL rms now meets the 0.15 LSB row (design review DR-9) only at the slow and cold crossing. The runs are discussed under Failures.
+The pdpi figures are those of the runs at commit c5f7991, on the detector with cascoded tails and sized steering drivers (see the note on the INL rms and the cascoded tails and the design note on the steering gate drivers). The runs at commit a649f9a, with one-fin drivers, are summed up under Block benches on the final ring, and the earlier pdpi runs, listed under Runs, were made on the detector before the cascodes and gave an INL rms of 0.19 to 0.25 LSB at every crossing.
 
 | figure | limit | slow and cold | fast and hot | slow, low passives | fast, high passives |
 |---|---|---|---|---|---|
-| out_min_lo |  | 0.2071 | 0.2063 | 0.1999 | 0.2150 |
-| out_max_lo |  | 0.2368 | 0.2557 | 0.2450 | 0.2466 |
-| dmy_min_lo |  | 0.2107 | 0.2132 | 0.2065 | 0.2159 |
+| out_min_lo |  | 0.2070 | 0.2063 | 0.1999 | 0.2150 |
+| out_max_lo |  | 0.2367 | 0.2557 | 0.2450 | 0.2465 |
+| dmy_min_lo |  | 0.2104 | 0.2132 | 0.2064 | 0.2159 |
 | dmy_max_lo |  | 0.2499 | 0.2819 | 0.2730 | 0.2520 |
-| out_min_hi |  | 0.4610 | 0.4417 | 0.4525 | 0.4511 |
-| out_max_hi |  | 0.4911 | 0.4923 | 0.5002 | 0.4828 |
-| dmy_min_hi |  | 0.4540 | 0.4312 | 0.4323 | 0.4471 |
+| out_min_hi |  | 0.4610 | 0.4417 | 0.4524 | 0.4511 |
+| out_max_hi |  | 0.4909 | 0.4923 | 0.5001 | 0.4826 |
+| dmy_min_hi |  | 0.4537 | 0.4312 | 0.4322 | 0.4471 |
 | dmy_max_hi |  | 0.4989 | 0.5027 | 0.5027 | 0.4817 |
-| vds_tail_min |  | 0.0947 | 0.1018 | 0.0973 | 0.0926 |
-| ripple_pp_mv |  | 30.0 | 50.6 | 47.7 | 31.6 |
+| vds_tail_min |  | 0.0956 | 0.1023 | 0.0978 | 0.0932 |
+| ripple_pp_mv |  | 30.0 | 50.6 | 47.7 | 31.5 |
 | power_mw |  | 1.836 | 2.515 | 2.406 | 2.105 |
-| inl_matched_lo_lsb |  | 0.0704 | 0.1545 | 0.2231 | 0.0614 |
-| dnl_matched_lo_lsb |  | 0.0581 | 0.0764 | 0.0665 | 0.0571 |
-| inl_rms_matched_lo_lsb |  | 0.0470 | 0.1087 | 0.1587 | 0.0413 |
-| lsb_lo_ua |  | -2.2704 | -3.1862 | -2.7062 | -2.4618 |
-| inl_matched_hi_lsb |  | 0.0883 | 0.0324 | 0.0555 | 0.0410 |
-| dnl_matched_hi_lsb |  | 0.0210 | 0.0148 | 0.0230 | 0.0269 |
-| inl_rms_matched_hi_lsb |  | 0.0598 | 0.0218 | 0.0382 | 0.0215 |
-| lsb_hi_ua |  | -2.3163 | -3.3174 | -2.9077 | -2.4962 |
-| inl_matched_lsb |  | 0.0883 | 0.1545 | 0.2231 | 0.0614 |
-| inl_lsb | <= 0.5 | 0.2884 (met) | 0.2524 (met) | 0.3004 (met) | 0.9711 (missed) |
-| dnl_lsb |  | 0.2741 | 0.1812 | 0.1567 | 0.9867 |
-| inl_rms_lsb | <= 0.15 | 0.1369 (met) | 0.1555 (missed) | 0.2028 (missed) | 0.2523 (missed) |
+| inl_matched_lo_lsb |  | 0.0454 | 0.1306 | 0.1980 | 0.0346 |
+| dnl_matched_lo_lsb |  | 0.0551 | 0.0745 | 0.0646 | 0.0552 |
+| inl_rms_matched_lo_lsb |  | 0.0299 | 0.0914 | 0.1404 | 0.0227 |
+| lsb_lo_ua |  | -2.2671 | -3.1908 | -2.7132 | -2.4555 |
+| inl_matched_hi_lsb |  | 0.1103 | 0.0446 | 0.0693 | 0.0133 |
+| dnl_matched_hi_lsb |  | 0.0384 | 0.0223 | 0.0330 | 0.0098 |
+| inl_rms_matched_hi_lsb |  | 0.0771 | 0.0311 | 0.0489 | 0.0054 |
+| lsb_hi_ua |  | -2.3095 | -3.3161 | -2.9063 | -2.4887 |
+| inl_matched_lsb |  | 0.1103 | 0.1306 | 0.1980 | 0.0346 |
+| inl_lsb | <= 0.5 | 0.2060 (met) | 0.2317 (met) | 0.2777 (met) | 0.1292 (met) |
+| dnl_lsb |  | 0.1584 | 0.1803 | 0.1553 | 0.1687 |
+| inl_rms_lsb | <= 0.15 | 0.1158 (met) | 0.1332 (met) | 0.1814 (missed) | 0.0589 (met) |
 | parked_current_ua | <= 1.0 | 0.233 (met) | 0.293 (met) | 0.338 (met) | 0.174 (met) |
-| preset_hold_mv | <= 5 | 1.81 (met) | 2.45 (met) | 1.77 (met) | 2.08 (met) |
+| preset_hold_mv | <= 5 | 1.81 (met) | 2.44 (met) | 1.77 (met) | 2.08 (met) |
 | preset_hold_c1_mv |  | 2.11 | 0.18 | 0.26 | 0.81 |
 | preset_error_20ns_mv |  | 17.63 | 2.90 | 3.80 | 11.84 |
 | preset_r_ohm |  | 227 | 181 | 211 | 194 |
+| cpu_s |  | 379.4 | 361.8 | 388.6 | 399.1 |
 
 The pdpi bench also prints the detector's mean output current (uA) at every weight code, at the low end (lo) and the high end (hi) of the control window.
 
 | code | slow and cold lo | slow and cold hi | fast and hot lo | fast and hot hi | slow, low passives lo | slow, low passives hi | fast, high passives lo | fast, high passives hi |
 |---|---|---|---|---|---|---|---|---|
-| 0 | 14.328 | 6.926 | 12.623 | -0.623 | 16.688 | -2.367 | 7.336 | 4.985 |
-| 1 | 11.953 | 4.640 | 9.314 | -3.893 | 13.830 | -5.208 | 4.780 | 2.422 |
-| 2 | 9.628 | 2.360 | 5.983 | -7.215 | 10.952 | -8.108 | 2.261 | -0.110 |
-| 3 | 7.357 | 0.092 | 2.722 | -10.513 | 8.145 | -10.989 | -0.200 | -2.597 |
-| 4 | 5.096 | -2.185 | -0.516 | -13.812 | 5.370 | -13.871 | -2.655 | -5.082 |
-| 5 | 2.833 | -4.474 | -3.743 | -17.115 | 2.614 | -16.760 | -5.111 | -7.568 |
-| 6 | 0.571 | -6.775 | -6.960 | -20.424 | -0.128 | -19.657 | -7.566 | -10.055 |
-| 7 | -1.693 | -9.084 | -10.165 | -23.737 | -2.855 | -22.560 | -10.021 | -12.543 |
-| 8 | -3.956 | -11.401 | -13.359 | -27.055 | -5.566 | -25.469 | -12.475 | -15.032 |
-| 9 | -6.218 | -13.726 | -16.540 | -30.377 | -8.261 | -28.384 | -14.928 | -17.522 |
-| 10 | -8.479 | -16.057 | -19.706 | -33.701 | -10.939 | -31.304 | -17.382 | -20.012 |
-| 11 | -10.636 | -18.409 | -22.649 | -37.065 | -13.465 | -34.242 | -19.703 | -22.478 |
-| 12 | -12.997 | -20.734 | -25.995 | -40.358 | -16.242 | -37.155 | -22.285 | -24.993 |
-| 13 | -15.251 | -23.079 | -29.113 | -43.690 | -18.866 | -40.085 | -24.730 | -27.484 |
-| 14 | -17.390 | -25.436 | -32.145 | -47.056 | -21.420 | -43.028 | -27.179 | -29.959 |
-| 15 | -19.753 | -27.780 | -35.296 | -50.359 | -24.051 | -45.954 | -29.616 | -32.465 |
-| 16 | -21.998 | -30.136 | -38.356 | -53.701 | -26.612 | -48.891 | -32.053 | -34.954 |
+| 0 | 14.348 | 6.932 | 12.681 | -0.588 | 16.746 | -2.322 | 7.350 | 4.996 |
+| 1 | 12.023 | 4.712 | 9.393 | -3.830 | 13.903 | -5.133 | 4.856 | 2.502 |
+| 2 | 9.711 | 2.447 | 6.075 | -7.142 | 11.034 | -8.023 | 2.358 | -0.008 |
+| 3 | 7.446 | 0.184 | 2.820 | -10.436 | 8.230 | -10.900 | -0.096 | -2.489 |
+| 4 | 5.188 | -2.089 | -0.415 | -13.732 | 5.456 | -13.780 | -2.546 | -4.969 |
+| 5 | 2.927 | -4.376 | -3.640 | -17.033 | 2.698 | -16.668 | -4.998 | -7.451 |
+| 6 | 0.666 | -6.673 | -6.857 | -20.340 | -0.047 | -19.563 | -7.450 | -9.935 |
+| 7 | -1.595 | -8.979 | -10.064 | -23.653 | -2.779 | -22.465 | -9.902 | -12.420 |
+| 8 | -3.857 | -11.294 | -13.262 | -26.970 | -5.497 | -25.375 | -12.354 | -14.906 |
+| 9 | -6.120 | -13.616 | -16.449 | -30.292 | -8.201 | -28.290 | -14.805 | -17.393 |
+| 10 | -8.381 | -15.945 | -19.624 | -33.617 | -10.889 | -31.211 | -17.256 | -19.881 |
+| 11 | -10.539 | -18.296 | -22.577 | -36.984 | -13.427 | -34.151 | -19.576 | -22.347 |
+| 12 | -12.903 | -20.619 | -25.935 | -40.279 | -16.218 | -37.067 | -22.158 | -24.860 |
+| 13 | -15.161 | -22.963 | -29.068 | -43.615 | -18.858 | -40.000 | -24.605 | -27.350 |
+| 14 | -17.303 | -25.319 | -32.117 | -46.986 | -21.429 | -42.949 | -27.057 | -29.826 |
+| 15 | -19.673 | -27.663 | -35.288 | -50.297 | -24.082 | -45.879 | -29.497 | -32.332 |
+| 16 | -21.925 | -30.020 | -38.371 | -53.645 | -26.666 | -48.824 | -31.939 | -34.823 |
 
 ### vco
 
@@ -388,17 +410,15 @@ At ss with resistors and capacitors at -20 %, the vco bench meets range, overlap
 
 ### Interpolator INL rms at 0.665 V and 125 °C
 
-At the fast and hot crossing and at the slow, low-passives crossing, both at 0.665 V and 125 °C, the worst INL rms is 0.1555 and 0.2028 LSB (seed 7 at the low end of the window in both), against the 0.15 LSB row. The matched transfer at the low end already carries most of it, with an INL rms of 0.109 and 0.159 LSB against 0.089 LSB at the plain ss corner, while the high end stays below 0.04 LSB. Both crossings put a larger detector current (an LSB of 3.19 and 2.71 uA) at the supply and temperature of the ss corner (2.09 uA). The plain ff corner, with 3.75 uA at 0.735 V and -40 °C, gives 0.059 LSB, so the current alone does not set the bow (corner figures from the note on the INL rms and the cascoded tails). The cause was not run down and no fix was tried.
+At the fast and hot crossing and at the slow, low-passives crossing, both at 0.665 V and 125 °C, the worst INL rms was 0.1555 and 0.2028 LSB with one-fin steering drivers (commit a649f9a), and it is 0.1332 and 0.1814 LSB with the sized drivers (commit c5f7991), against the 0.15 LSB row. Seed 7 at the low end of the window is the worst in all four runs. The matched transfer at the low end carries most of it (0.091 and 0.140 LSB). There dmy's mean rises by about 30 mV from code 0 to code 16 while out's is held, because the buffer carries the dmy leg's change of mean current and does not follow out's 1 GHz ripple. The on steering switch, with only 65 to 73 mV of vds at 125 °C, passes this to the tail. In copies of the transfer deck at the slow crossing with low passives, dmy forced onto out gave 0.033 LSB matched and 0.060 LSB over the seeds, and a buffer of twice the width and current 0.124 and 0.160 LSB. Wider feedback switches and a stiffer vcas gained at most 0.014 LSB, and a lower vcas made the seeds worse. The slow crossing with low passives stays listed, and the attempts are in the design note on the steering gate drivers.
 
 ### Interpolator INL with high passives at ff
 
-At ff with resistors and capacitors at +20 %, one unit in six of the ten seeds switches a code late. At that unit's code the output current moves by 0.3 to 1.0 uA instead of about 2.5 uA, and at the next code by 3.7 to 5.2 uA, at both ends of the window. The INL reaches 0.9711 LSB (seed 5, unit 11, high end) against the 0.5 LSB row, and the INL rms 0.2523 LSB. The late units are unit 0 of seed 3, unit 13 of seed 4, unit 11 of seed 5, unit 3 of seed 7, units 1 and 6 of seed 9 and unit 10 of seed 10. No unit does this at the other three crossings.
-
-A copy of the seed 5 transfer deck at the high end, with the steering gates and vcas written out, shows the slow edge. After t11 rises, unit 11's b-side steering gate (t11_c) takes about 1 ns to reach vcas (0.335 V at this crossing), while t10_c and t12_c take about 0.2 ns. The gate is pulled up by a one-fin lvt pmos (Nbuf11p, l=21n) whose source is vcas, so its gate drive is vcas alone, and under seed 5 its threshold offset is 2.4 sigma (delvtrand = -75.6 mV). The bench holds every code for one 2 ns reference cycle, and the weight bit rises 0.3 ns before that cycle. The slow gate is the only difference found between unit 11 and its neighbours, and why almost the whole step falls into the next code was not followed further. In the loop the weights change every reference cycle, so a late unit would act there too. That was not run, and circuits were not changed in this work.
+At ff with resistors and capacitors at +20 %, one unit in six of the ten seeds switched a code late with one-fin steering drivers (commit a649f9a). The INL reached 0.9711 LSB (seed 5, unit 11, high end) against the 0.5 LSB row, and the INL rms 0.2523 LSB. The late units were unit 0 of seed 3, unit 13 of seed 4, unit 11 of seed 5, unit 3 of seed 7, units 1 and 6 of seed 9 and unit 10 of seed 10. Unit 11's b-side gate under seed 5 took 0.88 ns to reach vcas, because its one-fin pull-up is driven by vcas alone and its offset was 2.4 sigma, and the unit had no path while its a-side gate was already off. With 4-fin pull-ups the slowest gate rises in 0.11 ns, and the crossing reads pdpi_inl 0.1292 LSB and pdpi_inl_rms 0.0589 LSB (commit c5f7991, see the design note on the steering gate drivers).
 
 ## Runs not made
 
 - The vco bench at the slow and cold and at the fast and hot crossings. Its own project rows run it there in CI.
 - Any run of the oscillator or the bias after a fix for the high-passive case at ff, since none exists yet.
-- The div bench after commit de1118d (its blocks did not change after commit 0920087), and the driver bench at the passive crossings with the bias of commit 63a7bc0 or later. The driver bench at the two temperature crossings was run again at commit 2895bd9, and the pdpi bench at all four at commit a649f9a, which holds the cascoded tails.
+- The div bench after commit de1118d (its blocks did not change after commit 0920087), and the driver bench at the passive crossings with the bias of commit 63a7bc0 or later. The driver bench at the two temperature crossings was run again at commit 2895bd9, and the pdpi bench at all four at commit a649f9a, which holds the cascoded tails, and at commit c5f7991, which holds the sized steering drivers.
 - No crossing row was added to the configuration, because the only case mended (the driver bench) fails in the same way at the plain ss corner.
