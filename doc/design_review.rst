@@ -150,13 +150,13 @@ The plan was reviewed before design work by readers who had only the requirement
    * - R5-3
      - At ff, 0.735 V, -40 °C with the passives at +20 % the PD-PI read INL 0.97 LSB and INL rms 0.25 LSB, because one unit's b-side steering gate, pulled up by a one-fin pmos from vcas, reached vcas about 1 ns late; the INL rms read 0.156 and 0.203 LSB at two other crossings.
      - INL limit broken at a crossing
-     - R5-3-FIX
-     - R5-3-RUN
+     - The steering gates' pull-ups are 4-fin lvt pmos and the b-side pull-down a 2-fin lvt nmos, so the slowest gate over the ten seeds rises in 0.11 ns at both -40 °C crossings. vcas dips by under 1 mV at a switch and was not stiffened. At ss with the passives at -20 % the remaining INL rms comes from the unity-gain buffer's dmy ripple through the steering cascodes (see the design note on the steering gate drivers).
+     - ``make crossings BLOCK=pdpi`` and the pdpi bench at tt, ss and ff on commit c5f7991, in the note on the corner crossings: INL at most 0.278 LSB everywhere; INL rms met at every corner and at three crossings, 0.1814 LSB at ss with the passives at -20 % after three recorded attempts, listed in ``signoff/pending``.
    * - R5-4
      - The logic bench's crossing sets carried the typical set's detector current and calibration steps, and the model's bandwidth and phase margin had never been taken at a crossing, where code 3 raises the control gain 1.5 times. A model bench run at ss, 0.665 V, -40 °C stopped at a band deck that found no starting point.
      - bandwidth unknown where the code is 3
-     - R5-4-FIX
-     - R5-4-RUN
+     - Each crossing set is the model bench's fitted parameter file at its crossing, whole (``make crossing-sets``, scripts/crossing_params.sh), so its cold starts calibrate against the crossing's own detector current and steps. The band decks' start holds the bypass logic as it settles, which gave the slow and cold crossing its operating point.
+     - Logic bench crossing cases with their own calibration (all four pass, each word's gain code checked against the set's steps). The model bench at the four crossings on commit 1e91658, in the note on the corner crossings: every row met but bandwidth_low at the slow and cold crossing (16.19 MHz) and the jitter stretch goal at ff with the passives at +20 % (3.754 ps), both listed in ``signoff/pending``.
    * - R5-5
      - A clean-clone CI run of commit e66fa91 on 8 idle cores took 246.6 CPU minutes and 38.0 minutes, against the specification's 30 minutes; total CPU bounds the wall time, so reordering the benches did not serve.
      - landing time; slows every change

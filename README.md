@@ -77,7 +77,7 @@ Project rows, all met at every corner they carry in the same run:
 | ten_cycle_step (first cycle's error after the step, ps) | 85 to 115 | 105.3 | 105.1 | 102.9 | |
 | ten_cycle_bypass (gate of the oscillator's gate-filter bypass at the first reference edge, V) | at most 0.07 | 2.0e-7 | 1.7e-5 | 5.6e-9 | |
 
-Every row that existed on commit 8a91b21 also held at twice the stated wire loads (see the report on wire loads). The rows added since, the ten-cycle and spur rows and the crossing rows among them, have not been run whole at twice the wire loads, which stays listed, and the vco bench's crossing figures at twice the loads are in the note on the corner crossings. The CI run of commit 2515cb3 took 327.5 CPU minutes and 50.2 minutes of wall time, over the budget of 240 and 40, which stays listed (ci-run-time), and ended SIGNOFF FAIL because the planted band-search fault could not be caught while logic_bench missed. With the gain case mended, a copy of the logic with the fault planted misses 45 checks in the logic bench (run by hand, not yet in a faults check). The ring has a two-bit coarse current code, which the logic picks at cold start from one count of band 8 at vpre (see the design note on the coarse code), so that 4.0 to 4.8 GHz stays covered at the four corner crossings. The vco bench's rows hold range, overlap and bias mismatch there, and the drift over temperature at the two passive crossings, in every run. The driver, divider and PD-PI benches were run at the crossings outside CI on the final ring (see the note on the corner crossings). The PD-PI's INL rms at three crossings and its INL at ff with the passives at +20 % stay listed, as does the vco bench at the slow crossing with low passives and twice the wire loads, which stops at band 14.
+Every row that existed on commit 8a91b21 also held at twice the stated wire loads (see the report on wire loads). The rows added since, the ten-cycle and spur rows and the crossing rows among them, have not been run whole at twice the wire loads, which stays listed, and the vco bench's crossing figures at twice the loads are in the note on the corner crossings. The CI run of commit 2515cb3 took 327.5 CPU minutes and 50.2 minutes of wall time, over the budget of 240 and 40, which stays listed (ci-run-time), and ended SIGNOFF FAIL because the planted band-search fault could not be caught while logic_bench missed. With the gain case mended, a copy of the logic with the fault planted misses 45 checks in the logic bench (run by hand, not yet in a faults check). The ring has a two-bit coarse current code, which the logic picks at cold start from one count of band 8 at vpre (see the design note on the coarse code), so that 4.0 to 4.8 GHz stays covered at the four corner crossings. The vco bench's rows hold range, overlap and bias mismatch there, and the drift over temperature at the two passive crossings, in every run. The driver, divider and PD-PI benches were run at the crossings outside CI on the final ring (see the note on the corner crossings). Of the PD-PI's crossing misses, only its INL rms at ss with the passives at -20 % stays listed (see below), as does the vco bench at the slow crossing with low passives and twice the wire loads, which stops at band 14.
 
 ### Since that run
 
@@ -90,7 +90,7 @@ The work after commit 2515cb3 changed the design in five places, each run at the
 | | model bench at ss, commit 7c6f05a, model | bandwidth 22.69 to 27.85 MHz, phase margin 59.80°, cold start 1.89 us, relock 347 ns, jitter 2.487 ps (estimate) |
 | | div bench at tt, ss and ff, commit dcef6de, schematic | fcnt_count 0 errors with qp and rb judged against the counted edges, every div row met |
 | ten_cycle_count from interpolated edges | loop bench at tt, commit 08fa9a4 | 0.431 periods (limit -1 to 1) |
-| PDPI_ROW | | |
+| the PD-PI's steering gate drivers at 4 lvt fins (pull-ups) and 2 (b-side pull-down), so that no unit's gate reaches vcas late at a crossing (design note on the steering gate drivers) | pdpi bench at tt, ss, ff and the four crossings, commit c5f7991, schematic | pdpi_inl_rms 0.083, 0.114 and 0.073 LSB at the corners; at ff with the passives at +20 % INL 0.129 LSB and INL rms 0.059 LSB (were 0.971 and 0.252); INL rms 0.1814 LSB at ss with the passives at -20 % stays listed |
 
 The model bench was run at the four crossings on commit 1e91658 (note on the corner crossings). Every row is met there but the lowest bandwidth at slow devices, -40 °C and the low supply, 16.19 MHz at NFRAC 9.6 with vctrl at the usable window's high end, where the oscillator's gain is 0.65 of its gain near vpre, and the jitter stretch goal at fast devices with the passives at +20 % (3.754 ps against 3.5 ps). Both are listed. The whole top's excess 500 MHz line was traced to the divider's clock load on the ring and its buffer (note on the spur bench), which is listed as well.
 

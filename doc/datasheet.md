@@ -248,15 +248,14 @@ Twice the wire loads: `make wires` on commit 8a91b21 (2026-12-21), 215.9 CPU min
 
 The doubled wire loads come from `make wires` on commit 8a91b21. Their spur rows were made by the earlier spur bench on the whole analog top, which the present bench on the detector and filter has replaced, and the rows ten_cycle_agreement, ten_cycle_step and ten_cycle_bypass have no figure at twice the loads yet. Both stay listed in signoff/pending.
 
-Besides the rows, signoff/pending lists these results of the corner crossings, each from the block's shortest bench run once outside CI (see the note on the corner crossings).
+Besides the rows, signoff/pending lists these results of the corner crossings, each from a bench run outside CI (see the note on the corner crossings). The range at ff with the passives at +20 % and the drift of a locked loop at ss with the passives at -20 %, which earlier runs missed, are met since the coarse current code and are rows of every CI run.
 
 | crossing | result |
 |---|---|
-| ff, 0.735 V, -40 °C, passives at +20 % | no band reaches 4.4 GHz (band 15 at 4.00 GHz at vpre), vco bench. bias_mismatch (4.967 % against 5 %) was not judged there |
-| ss, 0.665 V, 125 °C, passives at -20 % | lock_over_temperature reads -30.85 mV, vco bench at commit de1118d |
-| ff, 0.735 V, -40 °C, passives at +20 % | pdpi_inl 0.9711 LSB (limit 0.5) and pdpi_inl_rms 0.2523 LSB (limit 0.15), pdpi bench at commit a649f9a |
-| ff, 0.665 V, 125 °C | pdpi_inl_rms 0.1555 LSB (limit 0.15), pdpi bench at commit a649f9a |
-| ss, 0.665 V, 125 °C, passives at -20 % | pdpi_inl_rms 0.2028 LSB (limit 0.15), pdpi bench at commit a649f9a |
+| ss, 0.665 V, -40 °C | bandwidth_low 16.19 MHz (limit 18) at NFRAC 9.6 with vctrl at the usable window's high end, model bench at commit 1e91658 |
+| ff, 0.735 V, -40 °C, passives at +20 % | jitter 3.754 ps (estimate), over the 3.5 ps stretch goal and within the 5 ps row, model bench at commit 1e91658 |
+| ss, 0.665 V, 125 °C, passives at -20 %, twice the wire loads | the vco bench stops at band 14, which gives no full-swing ck at the window's high end, vco bench at commit f97530f |
+| ss, 0.665 V, 125 °C, passives at -20 % | pdpi_inl_rms 0.1814 LSB (limit 0.15), pdpi bench at commit c5f7991, after three recorded attempts (see the design note on the steering gate drivers) |
 
 ![Phase noise](plots/phase_noise.png)
 
