@@ -726,7 +726,9 @@ drift_figures() {
 # which the ota leaves the integrator still. A locked loop settles there instead of at vpre, so
 # the worst offset comes off the drift margin, which already holds the matched offset (counted
 # twice, a few mV). A dc sweep, because a cold operating point does not converge under every
-# seed at ff.
+# seed at ff. trim sits 1 uV above vpre: with the hold gate's 24 fins at exactly zero vds the first
+# point found no operating point at ff under seed 4 (and at other seeds and crossings with other
+# sweep directions); 1 uV moves the offset by under 0.1 uV.
 track_offsets() {
     : > "$SIGNOFF_DIR/track_offsets.txt"
     seed=1
@@ -737,7 +739,7 @@ track_offsets() {
             cat <<DECK
 Vpre pre 0 0
 Xtrack vdd vss track_en pre vctrl vpre vbpv trim track
-Vtrim trim vpre 0
+Vtrim trim vpre 1e-6
 .control
 dc vctl -0.06 0.06 0.0025
 meas dc offset when i(vtrim)=0
