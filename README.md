@@ -14,41 +14,41 @@ TONRA is a fractional-N ring PLL that clocks a 4.0 to 4.8 GS/s time-interleaved 
 
 ## Results
 
-Figures are from the CI run of `bash .ci/run` on a clean clone on 2026-12-21 (commit 2515cb3), which ran `signoff run signoff/tonra.toml` whole on schematics with the stated wire loads and junction areas. Its spec check ended OPEN with 66 of 67 items met, logic_bench being the one listed miss, and the goal passed. No analog block is drawn, so no analog figure comes from an extracted layout. The flow rows come from the logic placed and routed by the kit's stock OpenROAD flow, with the flow's own extraction. Model figures come from the event-driven model with its parameters fitted at the corner in the same bench run. The jitter is an estimate from simulated sensitivities and device noise (see the note on the jitter estimate). The loop rows come from the two runs that serve for the whole transistor loop (see the note on the two runs): the settling run, with the bias, detector, buffer and filter on transistors and the oscillator and divider behavioural and fitted in the same bench run, and the ten-cycle run of the whole transistor deck in the locked configuration, compared with the model from the same state. The spur rows come from the bias, detector, buffer and filter on transistors driven at each word's lock point over a whole modulator pattern, matched and under the worst-INL seed (see the note on the spur bench).
+Figures are from the CI run of `bash .ci/run` on a clean clone on 2026-12-22 (commit a3907e0), which ran `signoff run signoff/tonra.toml` whole on schematics with the stated wire loads and junction areas. It ended SIGNOFF PASS: the spec check met 71 of 71 items, the goal passed, and the faults check caught the three faults that CI plants. No analog block is drawn, so no analog figure comes from an extracted layout. The flow rows come from the logic placed and routed by the kit's stock OpenROAD flow, with the flow's own extraction. Model figures come from the event-driven model with its parameters fitted at the corner in the same bench run. The jitter is an estimate from simulated sensitivities and device noise (see the note on the jitter estimate). The loop rows come from the two runs that serve for the whole transistor loop (see the note on the two runs): the settling run, with the bias, detector, buffer and filter on transistors and the oscillator and divider behavioural and fitted in the same bench run, and the ten-cycle run of the whole transistor deck in the locked configuration, compared with the model from the same state. The spur rows come from the bias, detector, buffer and filter on transistors driven at each word's lock point over a whole modulator pattern, matched and under the worst-INL seed (see the note on the spur bench).
 
 The logic picks the ring's coarse current code at cold start: code 1 at tt, 2 at ss and 0 at ff (see the design note on the coarse code). Every bench that runs the ring picks it from its own decks in the same way.
 
 | row | limit | tt | ss | ff | source | status |
 |---|---|---|---|---|---|---|
-| range_low (GHz) | at most 4.0 | 2.934 | 2.978 | 3.361 | schematic, vco bench | met |
+| range_low (GHz) | at most 4.0 | 2.934 | 2.978 | 3.360 | schematic, vco bench | met |
 | range_high (GHz) | at least 4.8 | 5.623 | 5.977 | 5.801 | schematic, vco bench | met |
-| band_overlap (%) | at least 30 | 57.5 | 35.6 | 68.6 | schematic, vco bench | met |
-| pdpi_inl (LSB, worst of 10 seeds and both window ends) | at most 0.5 | 0.173 | 0.212 | 0.160 | schematic, pdpi bench | met |
-| spur_500m (dBc, worst of NFRAC 8.825 and 8.5, matched and worst-INL seed) | at most -32 | -53.6 | -59.0 | -47.5 | schematic, spur bench (detector and filter), scaled to the largest oscillator gain in range with the VS pole | met |
-| spur_1g (dBc, same) | at most -32 | -50.7 | -56.4 | -44.8 | same | met |
+| band_overlap (%) | at least 30 | 57.5 | 35.5 | 69.4 | schematic, vco bench | met |
+| pdpi_inl (LSB, worst of 10 seeds and both window ends) | at most 0.5 | 0.158 | 0.196 | 0.130 | schematic, pdpi bench | met |
+| spur_500m (dBc, worst of NFRAC 8.825 and 8.5, matched and worst-INL seed) | at most -32 | -53.5 | -59.0 | -48.5 | schematic, spur bench (detector and filter), scaled to the largest oscillator gain in range with the VS pole | met |
+| spur_1g (dBc, same) | at most -32 | -50.7 | -56.5 | -44.7 | same | met |
 | driver_edge (ps) | at most 25 | 11.2 | 19.4 | 6.7 | schematic, driver bench | met |
 | driver_duty (%) | 45 to 55 | 51.0 | 51.5 | 50.5 | schematic, driver bench | met |
-| bandwidth_low (MHz) | at least 18 | 21.3 | 18.8 | 22.2 | model, model bench | met |
-| bandwidth_high (MHz) | at most 32 | 28.8 | 27.8 | 24.7 | model, model bench | met |
-| phase_margin (deg) | at least 55 | 61.9 | 59.9 | 61.9 | model, model bench | met |
-| cold_start (us) | at most 2.0 | 1.77 | 1.83 | 1.72 | model, model bench | met |
-| relock (ns) | at most 400 | 261 | 298 | 220 | model, model bench | met |
-| jitter (ps rms, estimate) | at most 5.0 | 3.29 | 2.53 | 3.14 | model, model bench (estimate) | met |
-| jitter_stretch (ps rms, estimate) | at most 3.5 | 3.29 | 2.53 | 3.14 | same | met |
-| lock_tt (kHz) | at most 500 | 17.1 | | | schematic with behavioural oscillator and divider, loop bench settling run | met |
-| lock (kHz) | at most 500 | 17.1 | 2.4 | 39.5 | same | met |
-| lock_phase (ps) | at most 30 | 13.7 | 14.7 | 15.1 | same | met |
-| model_agreement (%) | at most 20 | 4.17 | 6.81 | 5.39 | model against the settling run, 100 ps step from lock | met |
-| power_analog (mW) | at most 32 | 3.26 | | | schematic, loop bench ten-cycle run (every block on transistors), over the ten cycles after the step | met |
-| logic_bench, logic_cases, logic_reset | 0 failures, at least 6 cases, 0 unknowns | 1, 28, 0 | | | logic bench around the model, Icarus reset test | logic_bench missed and listed, the others met |
-| flow_setup (ns) | at least 0 | 0.0474 | | | routed logic, flow bench, worst of the slow and fast corners with a 5 % derate | met |
-| flow_hold (ns) | at least 0 | 0.0228 | | | same | met |
-| flow_drc | 0 violations | 0 | | | routed logic, the detailed router's count after its last iteration | met |
-| flow_clocked (project row) | 0 registers with no clock | 0 | | | flow bench, OpenSTA | met |
-| power_logic (mW) | at most 32 | 0.606 | | | routed logic at tt, OpenROAD estimate with the activities of a loop locked at NFRAC 8.825 | met |
-| ip_power_mw (goal) | at most 32 | 3.869 | | | power_analog + power_logic | met |
+| bandwidth_low (MHz) | at least 18 | 21.2 | 22.7 | 22.2 | model, model bench | met |
+| bandwidth_high (MHz) | at most 32 | 29.0 | 27.9 | 24.9 | model, model bench | met |
+| phase_margin (deg) | at least 55 | 61.9 | 59.8 | 61.9 | model, model bench | met |
+| cold_start (us) | at most 2.0 | 1.83 | 1.89 | 1.77 | model, model bench | met |
+| relock (ns) | at most 400 | 268 | 347 | 238 | model, model bench | met |
+| jitter (ps rms, estimate) | at most 5.0 | 3.27 | 2.51 | 3.13 | model, model bench (estimate) | met |
+| jitter_stretch (ps rms, estimate) | at most 3.5 | 3.27 | 2.51 | 3.13 | same | met |
+| lock_tt (kHz) | at most 500 | 10.3 |  |  | schematic with behavioural oscillator and divider, loop bench settling run | met |
+| lock (kHz) | at most 500 | 10.3 | 55.5 | 76.8 | same | met |
+| lock_phase (ps) | at most 30 | 13.6 | 13.9 | 14.5 | same | met |
+| model_agreement (%) | at most 20 | 4.77 | 6.67 | 4.49 | model against the settling run, 100 ps step from lock | met |
+| power_analog (mW) | at most 32 | 3.26 |  |  | schematic, loop bench ten-cycle run (every block on transistors), over the ten cycles after the step | met |
+| logic_bench, logic_cases, logic_reset | 0 failures, at least 6 cases, 0 unknowns | 0, 29, 0 | | | logic bench around the model, Icarus reset test | met |
+| flow_setup (ns) | at least 0 | 0.0294 |  |  | routed logic, flow bench, worst of the slow and fast corners with a 5 % derate | met |
+| flow_hold (ns) | at least 0 | 0.0252 |  |  | same | met |
+| flow_drc | 0 violations | 0 |  |  | routed logic, the detailed router's count after its last iteration | met |
+| flow_clocked (project row) | 0 registers with no clock | 0 |  |  | flow bench, OpenSTA | met |
+| power_logic (mW) | at most 32 | 0.654 |  |  | routed logic at tt, OpenROAD estimate with the activities of a loop locked at NFRAC 8.825 | met |
+| ip_power_mw (goal) | at most 32 | 3.917 | | | power_analog + power_logic | met |
 
-In that run the logic bench missed one case, gain calibration with I x R at 0.70 of nominal, where one count of the 27-count calibration difference moved the code by 0.25. The half-period count described below mends it.
+The logic bench passes every case, the gain calibration with I x R at 0.70 of nominal among them (gain 4 for a wanted 3.69), since calibration counts half periods (see below).
 
 The model bench sweeps the calibrated loop over NFRAC 8.0, 8.5, 8.825, 9.0, 9.6 and the vpre word of every band in range, each at its lock point and at both ends of the usable window, and its jitter estimate over 13 words from 8.0 to 9.6 (8.0005, 8.01, 8.99 and 9.01 among them) with each fixed seed's INL table and both signs of the 2 ps skew bound. The loop bench runs at NFRAC 8.825 in the coarse code, band and gain code that the logic's calibration rules pick from the bench's own scans (code 1, band 10 and gain 1 at tt, code 2, band 9 and gain 4 at ss, code 0, band 8 and gain 0 at ff), and measures lock over the last 40 reference cycles of the settling run, which ends 240 to 300 ns after a 100 ps step taken from lock. The ten-cycle run settles ten cycles, takes a baseline of five and the same 100 ps step, and the model runs the same cycles from the same band, gain code, C1, vctrl and modulator state. The INL is taken at both ends of the usable window (0.223 and 0.477 V at tt and ss, 0.232 and 0.468 V at ff) under each of 10 fixed seeds. The spur bench runs NFRAC 8.825 over its whole 40-cycle pattern and 8.5, the word whose high time lies furthest from half a reference period, over four patterns of two cycles.
 
@@ -59,29 +59,31 @@ Project rows, all met at every corner they carry in the same run:
 | div_modulus_8, 9, 10 (periods) | within 0.01 | 8.0002, 8.9999, 10.0003 | 8.0002, 8.9999, 10.0003 | 8.0001, 8.9999, 10.0002 | |
 | div_dynamic, fcnt_count (errors) | 0 | 0, 0 | 0, 0 | 0, 0 | |
 | div_skew_rise, div_skew_fall (ps) | within 2 | -0.57, -0.40 | -0.75, -0.51 | -0.52, -0.38 | |
-| wreg_timing | 1 | 1 | 1 | 1 | |
+| wreg_timing | 1 | 1 | 1 | 1 |  |
 | bias_mismatch (%, worst fixed seed) | at most 5 | 3.47 | 2.82 | 4.17 | 3.84 slow and cold, 3.10 fast and hot, 2.22 slow with low passives, 4.97 fast with high passives |
-| pdpi_inl_rms (LSB, worst of 10 seeds and both window ends, design review DR-9) | at most 0.15 | 0.112 | 0.134 | 0.096 | |
-| pdpi_parked (uA) | at most 1 | 0.19 | 0.38 | 0.21 | |
-| preset_hold (mV) | at most 5 | 1.91 | 2.06 | 2.96 | |
+| pdpi_inl_rms (LSB, worst of 10 seeds and both window ends, design review DR-9) | at most 0.15 | 0.083 | 0.114 | 0.073 |  |
+| pdpi_parked (uA) | at most 1 | 0.19 | 0.38 | 0.21 |  |
+| preset_hold (mV) | at most 5 | 1.91 | 2.06 | 2.96 |  |
 | range at slow and cold (ss, 0.665 V, -40 °C, code 2) | 4.0 to 4.8 GHz covered, overlap at least 30 % | | | | 2.901 to 6.091 GHz, 41.5 % |
-| range at fast, hot, low supply (ff, 0.665 V, 125 °C, code 0) | same | | | | 3.688 to 6.101 GHz, 60.7 % |
-| range at slow, low passives (ss, passives at -20 %, code 0) | same | | | | 3.336 to 5.770 GHz, 56.7 % |
-| range at fast, high passives (ff, passives at +20 %, code 3) | same | | | | 3.023 to 6.108 GHz, 61.1 % |
-| lock_over_temperature (mV, with the tracking path) | at least 0 | 123.6 | 110.6 | 51.9 | 109.9 slow with low passives, 94.6 fast with high passives |
-| lock_over_temperature_seeds (mV, less the tracking cell's worst offset under the fixed seeds) | at least 0 | 91.7 | 78.2 | 20.7 | 78.6, 60.8 |
-| track_unity (kHz) | at most 200 | 85.6 | 70.2 | 119.6 | |
-| ten_cycle_count (periods against 10 x NFRAC) | -1 to 1 | 0.75 | 0.75 | 0.75 | |
-| ten_cycle_correction (% of the step) | at least 0 | 98.3 | 103.2 | 101.8 | |
-| ten_cycle_agreement (largest per-cycle gap against the model, % of the step, design review R4-2) | at most 20 | 7.08 | 8.20 | 11.77 | |
-| ten_cycle_step (first cycle's error after the step, ps) | 85 to 115 | 105.3 | 105.1 | 102.9 | |
-| ten_cycle_bypass (gate of the oscillator's gate-filter bypass at the first reference edge, V) | at most 0.07 | 2.0e-7 | 1.7e-5 | 5.6e-9 | |
+| range at fast, hot, low supply (ff, 0.665 V, 125 °C, code 0) | same | | | | 3.688 to 6.101 GHz, 62.2 % |
+| range at slow, low passives (ss, passives at -20 %, code 0) | same | | | | 3.336 to 5.770 GHz, 57.2 % |
+| range at fast, high passives (ff, passives at +20 %, code 3) | same | | | | 3.023 to 6.107 GHz, 61.0 % |
+| lock_over_temperature (mV, with the tracking path) | at least 0 | 123.6 | 110.6 | 58.0 | 109.9 slow with low passives, 94.5 fast with high passives |
+| lock_over_temperature_seeds (mV, less the tracking cell's worst offset under the fixed seeds) | at least 0 | 91.7 | 78.2 | 26.8 | 78.6, 60.8 |
+| track_unity (kHz) | at most 200 | 85.4 | 70.3 | 119.4 |  |
+| ten_cycle_count (periods against 10 x NFRAC) | -1 to 1 | 0.41 | 0.43 | 0.42 |  |
+| ten_cycle_correction (% of the step) | at least 0 | 93.5 | 97.2 | 96.2 |  |
+| ten_cycle_agreement (largest per-cycle gap against the model, % of the step, design review R4-2) | at most 20 | 11.82 | 13.82 | 17.38 |  |
+| ten_cycle_step (first cycle's error after the step, ps) | 85 to 115 | 106.3 | 106.8 | 104.0 |  |
+| ten_cycle_bypass (gate of the oscillator's gate-filter bypass at the first reference edge, V) | at most 0.07 | 3.9e-7 | 3.5e-5 | 2.0e-8 |  |
+| coarse_step (band 8 in the first band-search window after the coarse step against the code held, design review R5-1, %) | at most 0.2 | | 0.0000 | | 0.0032 fast with high passives |
+| coarse_drift (the held ring's two window halves, %) | at most 0.05 | | 0.0001 | | 0.0001 fast with high passives |
 
-Every row that existed on commit 8a91b21 also held at twice the stated wire loads (see the report on wire loads). The rows added since, the ten-cycle and spur rows and the crossing rows among them, have not been run whole at twice the wire loads, which stays listed, and the vco bench's crossing figures at twice the loads are in the note on the corner crossings. The CI run of commit 2515cb3 took 327.5 CPU minutes and 50.2 minutes of wall time, over the budget of 240 and 40, which stays listed (ci-run-time), and ended SIGNOFF FAIL because the planted band-search fault could not be caught while logic_bench missed. With the gain case mended, a copy of the logic with the fault planted misses 45 checks in the logic bench (run by hand, not yet in a faults check). The ring has a two-bit coarse current code, which the logic picks at cold start from one count of band 8 at vpre (see the design note on the coarse code), so that 4.0 to 4.8 GHz stays covered at the four corner crossings. The vco bench's rows hold range, overlap and bias mismatch there, and the drift over temperature at the two passive crossings, in every run. The driver, divider and PD-PI benches were run at the crossings outside CI on the final ring (see the note on the corner crossings). Of the PD-PI's crossing misses, only its INL rms at ss with the passives at -20 % stays listed (see below), as does the vco bench at the slow crossing with low passives and twice the wire loads, which stops at band 14.
+Every row that existed on commit 8a91b21 also held at twice the stated wire loads (see the report on wire loads). The rows added since, the ten-cycle and spur rows and the crossing rows among them, have not been run whole at twice the wire loads, which stays listed, and the vco bench's crossing figures at twice the loads are in the note on the corner crossings. The CI run of commit a3907e0 took 211.5 CPU minutes and 39.2 minutes of wall time on 8 cores, over the specification's aim of 30 minutes and the budget of 200 CPU minutes, which stays listed (ci-run-time). The ring has a two-bit coarse current code, which the logic picks at cold start from one count of band 8 at vpre (see the design note on the coarse code), so that 4.0 to 4.8 GHz stays covered at the four corner crossings. The vco bench's rows hold range, overlap and bias mismatch there, and the drift over temperature at the two passive crossings, in every run. The driver, divider and PD-PI benches were run at the crossings outside CI on the final ring (see the note on the corner crossings). Of the PD-PI's crossing misses, only its INL rms at ss with the passives at -20 % stays listed (see below), as does the vco bench at the slow crossing with low passives and twice the wire loads, which stops at band 14.
 
-### Since that run
+### Changes since commit 2515cb3
 
-The work after commit 2515cb3 changed the design in five places, each run at the corners that it touches but not yet in a whole CI run (see the design review table, R5-1 to R5-4).
+The work after the CI run of commit 2515cb3 changed the design in five places (see the design review table, R5-1 to R5-4). The table gives each change with the bench runs made while it was built. The CI run of commit a3907e0 above holds all of them.
 
 | change | run | figures |
 |---|---|---|

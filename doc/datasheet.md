@@ -95,7 +95,7 @@ After power-up the reference must run. rst_n is then released, NFRAC is written,
 | write of run to release | 750 (827 with the fifth window) | 1.50 us (1.65 us) |
 | acquisition to within 500 kHz, then lock windows of 64 cycles | | |
 
-These cycle counts come from the logic's toy-counter bench in Icarus (see the logic manual, section Sequencer). The whole cold start, from the release of reset to an output within 500 kHz with band search included, is the row cold_start, at most 1.83 us over the corners and words (model). After a loss of 20 reference cycles the loop presets vctrl, keeps its band, gain and tracking trim, and relocks within 298 ns at the worst corner (row relock, model).
+These cycle counts come from the logic's toy-counter bench in Icarus (see the logic manual, section Sequencer). The whole cold start, from the release of reset to an output within 500 kHz with band search included, is the row cold_start, at most 1.89 us over the corners and words (model). After a loss of 20 reference cycles the loop presets vctrl, keeps its band, gain and tracking trim, and relocks within 347 ns at the worst corner (row relock, model).
 
 ![Settling run](plots/lock_settling.png)
 
@@ -166,34 +166,34 @@ Rows of the specification:
 
 | row | limit | worst (where) | margin | source | twice the wire loads: worst (where), margin | status |
 |---|---|---|---|---|---|---|
-| range_low | at most 4 GHz | 3.361 (ff) | 0.6395 | schematic, vco bench | 3.613 (ff wire_scale=2.0), 0.3869 | met |
-| range_high | at least 4.8 GHz | 5.623 (tt) | 0.8233 | schematic, vco bench | 4.929 (ss wire_scale=2.0), 0.1291 | met |
-| band_overlap | at least 30 % | 35.57 (ss) | 5.57 | schematic, vco bench | 35.54 (ss wire_scale=2.0), 5.54 | met |
-| pdpi_inl | at most 0.5 LSB | 0.2118 (ss) | 0.2882 | schematic, pdpi bench | 0.2244 (ff wire_scale=2.0), 0.2756 | met |
-| spur_500m | at most -32 dBc | -47.52 (ff) | 15.52 | schematic, spur bench | -44.09 (ff wire_scale=2.0), 12.09 | met |
-| spur_1g | at most -32 dBc | -44.76 (ff) | 12.76 | schematic, spur bench | -42.13 (ff wire_scale=2.0), 10.13 | met |
+| range_low | at most 4 GHz | 3.36 (ff) | 0.6399 | schematic, vco bench | 3.613 (ff wire_scale=2.0), 0.3869 | met |
+| range_high | at least 4.8 GHz | 5.623 (tt) | 0.8234 | schematic, vco bench | 4.929 (ss wire_scale=2.0), 0.1291 | met |
+| band_overlap | at least 30 % | 35.54 (ss) | 5.54 | schematic, vco bench | 35.54 (ss wire_scale=2.0), 5.54 | met |
+| pdpi_inl | at most 0.5 LSB | 0.196 (ss) | 0.304 | schematic, pdpi bench | 0.2244 (ff wire_scale=2.0), 0.2756 | met |
+| spur_500m | at most -32 dBc | -48.49 (ff) | 16.49 | schematic, spur bench | -44.09 (ff wire_scale=2.0), 12.09 | met |
+| spur_1g | at most -32 dBc | -44.68 (ff) | 12.68 | schematic, spur bench | -42.13 (ff wire_scale=2.0), 10.13 | met |
 | driver_edge | at most 25 ps | 19.35 (ss) | 5.65 | schematic, driver bench | 21.52 (ss wire_scale=2.0), 3.48 | met |
-| driver_duty | at least 45 and at most 55 % | 51.45 (ss) | 3.55 | schematic, driver bench | 51.56 (ss wire_scale=2.0), 3.44 | met |
-| bandwidth_low | at least 18 MHz | 18.84 (ss) | 0.8372 | model, model bench | 20.35 (ss wire_scale=2.0), 2.351 | met |
-| bandwidth_high | at most 32 MHz | 28.8 (tt) | 3.198 | model, model bench | 28.49 (tt wire_scale=2.0), 3.509 | met |
-| phase_margin | at least 55 deg | 59.92 (ss) | 4.917 | model, model bench | 60.63 (ss wire_scale=2.0), 5.627 | met |
-| cold_start | at most 2 us | 1.828 (ss) | 0.172 | model, model bench | 1.736 (ss wire_scale=2.0), 0.264 | met |
-| relock | at most 400 ns | 298 (ss) | 102 | model, model bench | 331 (ss wire_scale=2.0), 69 | met |
-| jitter | at most 5 ps | 3.292 (tt) | 1.708 | model, estimated from simulated sensitivities and device noise, model bench | 3.348 (tt wire_scale=2.0), 1.652 | met |
-| jitter_stretch (stretch) | at most 3.5 ps | 3.292 (tt) | 0.2075 | model, estimate, model bench | not run | met, stretch |
-| lock_tt | at most 500 kHz | 17.1 (tt) | 482.9 | schematic, loop bench | 3.157 (tt wire_scale=2.0), 496.8 | met |
-| lock | at most 500 kHz | 39.49 (ff) | 460.5 | schematic, loop bench | 96.81 (ff wire_scale=2.0), 403.2 | met |
-| lock_phase | at most 30 ps | 15.1 (ff) | 14.9 | schematic, loop bench | 14.98 (ff wire_scale=2.0), 15.02 | met |
-| model_agreement | at most 20 % | 6.812 (ss) | 13.19 | model against the schematic, loop bench | 6.163 (ss wire_scale=2.0), 13.84 | met |
+| driver_duty | at least 45 and at most 55 % | 51.47 (ss) | 3.53 | schematic, driver bench | 51.56 (ss wire_scale=2.0), 3.44 | met |
+| bandwidth_low | at least 18 MHz | 21.24 (tt) | 3.239 | model, model bench | 20.35 (ss wire_scale=2.0), 2.351 | met |
+| bandwidth_high | at most 32 MHz | 28.99 (tt) | 3.014 | model, model bench | 28.49 (tt wire_scale=2.0), 3.509 | met |
+| phase_margin | at least 55 deg | 59.79 (ss) | 4.789 | model, model bench | 60.63 (ss wire_scale=2.0), 5.627 | met |
+| cold_start | at most 2 us | 1.89 (ss) | 0.11 | model, model bench | 1.736 (ss wire_scale=2.0), 0.264 | met |
+| relock | at most 400 ns | 347 (ss) | 53 | model, model bench | 331 (ss wire_scale=2.0), 69 | met |
+| jitter | at most 5 ps | 3.273 (tt) | 1.727 | model, estimated from simulated sensitivities and device noise, model bench | 3.348 (tt wire_scale=2.0), 1.652 | met |
+| jitter_stretch (stretch) | at most 3.5 ps | 3.273 (tt) | 0.2266 | model, estimate, model bench | not run | met, stretch |
+| lock_tt | at most 500 kHz | 10.3 (tt) | 489.7 | schematic, loop bench | 3.157 (tt wire_scale=2.0), 496.8 | met |
+| lock | at most 500 kHz | 76.75 (ff) | 423.2 | schematic, loop bench | 96.81 (ff wire_scale=2.0), 403.2 | met |
+| lock_phase | at most 30 ps | 14.47 (ff) | 15.53 | schematic, loop bench | 14.98 (ff wire_scale=2.0), 15.02 | met |
+| model_agreement | at most 20 % | 6.665 (ss) | 13.33 | model against the schematic, loop bench | 6.163 (ss wire_scale=2.0), 13.84 | met |
 | power_analog | at most 32 mW | 3.263 (tt) | 28.74 | schematic, loop bench | 3.429 (tt wire_scale=2.0), 28.57 | met |
-| logic_bench | at most 0 | 1 (tt) | -1 | logic bench | not run | unmet, pending: on the typical set of the model bench at tt on commit f97530f, the case of gain calibration with I x R at 0.70 of nominal picks gain code 3 where the wanted code is 3.69 (4 when rounded): one count of the 27-count calibration difference moves the code by 0.25, more than the 0.1 of a boundary that the case allows; the previous typical set passed the case, and every other case, the four crossings' among them, passes |
-| logic_cases | at least 6 | 28 (tt) | 22 | logic bench | not run | met |
+| logic_bench | at most 0 | 0 (tt) | 0 | logic bench | not run | met |
+| logic_cases | at least 6 | 29 (tt) | 23 | logic bench | not run | met |
 | logic_reset | at most 0 | 0 (tt) | 0 | logic bench | not run | met |
-| flow_setup | at least 0 ns | 0.0474 (tt) | 0.0474 | flow bench | not run | met |
-| flow_hold | at least 0 ns | 0.0228 (tt) | 0.0228 | flow bench | not run | met |
+| flow_setup | at least 0 ns | 0.0294 (tt) | 0.0294 | flow bench | not run | met |
+| flow_hold | at least 0 ns | 0.0252 (tt) | 0.0252 | flow bench | not run | met |
 | flow_drc | at most 0 | 0 (tt) | 0 | flow bench | not run | met |
-| power_logic | at most 32 mW | 0.6061 (tt) | 31.39 | OpenROAD estimate, flow bench | not run | met |
-| ip_power_mw (goal) | at most 32 | 3.869 (tt) | 28.13 | power_analog + power_logic | not run | met |
+| power_logic | at most 32 mW | 0.6544 (tt) | 31.35 | OpenROAD estimate, flow bench | not run | met |
+| ip_power_mw (goal) | at most 32 | 3.917 (tt) | 28.08 | power_analog + power_logic | not run | met |
 
 Rows of the project:
 
@@ -209,39 +209,43 @@ Rows of the project:
 | fcnt_count | at most 0 | 0 (tt) | 0 | schematic, div bench | 0 (tt wire_scale=2.0), 0 | met |
 | range_low_fast_hot | at most 4 GHz | 3.688 (ff temp=125 vdd=0.665) | 0.3125 | schematic, vco bench | 3.9 (ff temp=125 vdd=0.665 wire_scale=2.0), 0.1 | met |
 | range_high_fast_hot | at least 4.8 GHz | 6.101 (ff temp=125 vdd=0.665) | 1.301 | schematic, vco bench | 6.35 (ff temp=125 vdd=0.665 wire_scale=2.0), 1.55 | met |
-| band_overlap_fast_hot | at least 30 % | 60.65 (ff temp=125 vdd=0.665) | 30.65 | schematic, vco bench | 63.66 (ff temp=125 vdd=0.665 wire_scale=2.0), 33.66 | met |
+| band_overlap_fast_hot | at least 30 % | 62.21 (ff temp=125 vdd=0.665) | 32.21 | schematic, vco bench | 63.66 (ff temp=125 vdd=0.665 wire_scale=2.0), 33.66 | met |
 | range_low_slow_cold | at most 4 GHz | 2.901 (ss temp=-40 vdd=0.665) | 1.099 | schematic, vco bench | 2.26 (ss temp=-40 vdd=0.665 wire_scale=2.0), 1.74 | met |
-| range_high_slow_cold | at least 4.8 GHz | 6.091 (ss temp=-40 vdd=0.665) | 1.291 | schematic, vco bench | 4.824 (ss temp=-40 vdd=0.665 wire_scale=2.0), 0.0239 | met |
-| band_overlap_slow_cold | at least 30 % | 41.47 (ss temp=-40 vdd=0.665) | 11.47 | schematic, vco bench | 42.79 (ss temp=-40 vdd=0.665 wire_scale=2.0), 12.79 | met |
+| range_high_slow_cold | at least 4.8 GHz | 6.09 (ss temp=-40 vdd=0.665) | 1.29 | schematic, vco bench | 4.824 (ss temp=-40 vdd=0.665 wire_scale=2.0), 0.0239 | met |
+| band_overlap_slow_cold | at least 30 % | 41.45 (ss temp=-40 vdd=0.665) | 11.45 | schematic, vco bench | 42.79 (ss temp=-40 vdd=0.665 wire_scale=2.0), 12.79 | met |
 | range_low_ss_passives_low | at most 4 GHz | 3.336 (ss cap_scale=0.8 res_scale=0.8) | 0.6638 | schematic, vco bench | not run | met |
-| range_high_ss_passives_low | at least 4.8 GHz | 5.77 (ss cap_scale=0.8 res_scale=0.8) | 0.9703 | schematic, vco bench | not run | met |
-| band_overlap_ss_passives_low | at least 30 % | 56.7 (ss cap_scale=0.8 res_scale=0.8) | 26.7 | schematic, vco bench | not run | met |
-| range_low_ff_passives_high | at most 4 GHz | 3.023 (ff cap_scale=1.2 res_scale=1.2) | 0.9772 | schematic, vco bench | not run | met |
-| range_high_ff_passives_high | at least 4.8 GHz | 6.107 (ff cap_scale=1.2 res_scale=1.2) | 1.308 | schematic, vco bench | not run | met |
-| band_overlap_ff_passives_high | at least 30 % | 61.07 (ff cap_scale=1.2 res_scale=1.2) | 31.07 | schematic, vco bench | not run | met |
-| lock_over_temperature | at least 0 mV | 51.9 (ff) | 51.9 | schematic, vco bench | 95.23 (ff wire_scale=2.0), 95.23 | met |
-| lock_over_temperature_seeds | at least 0 mV | 20.74 (ff) | 20.74 | schematic, vco bench | 64.07 (ff wire_scale=2.0), 64.07 | met |
-| track_unity | at most 200 kHz | 119.6 (ff) | 80.43 | schematic, vco bench | 120.5 (ff wire_scale=2.0), 79.52 | met |
+| range_high_ss_passives_low | at least 4.8 GHz | 5.77 (ss cap_scale=0.8 res_scale=0.8) | 0.9702 | schematic, vco bench | not run | met |
+| band_overlap_ss_passives_low | at least 30 % | 57.16 (ss cap_scale=0.8 res_scale=0.8) | 27.16 | schematic, vco bench | not run | met |
+| range_low_ff_passives_high | at most 4 GHz | 3.023 (ff cap_scale=1.2 res_scale=1.2) | 0.9773 | schematic, vco bench | not run | met |
+| range_high_ff_passives_high | at least 4.8 GHz | 6.107 (ff cap_scale=1.2 res_scale=1.2) | 1.307 | schematic, vco bench | not run | met |
+| band_overlap_ff_passives_high | at least 30 % | 61.04 (ff cap_scale=1.2 res_scale=1.2) | 31.04 | schematic, vco bench | not run | met |
+| lock_over_temperature | at least 0 mV | 57.98 (ff) | 57.98 | schematic, vco bench | 95.23 (ff wire_scale=2.0), 95.23 | met |
+| lock_over_temperature_seeds | at least 0 mV | 26.81 (ff) | 26.81 | schematic, vco bench | 64.07 (ff wire_scale=2.0), 64.07 | met |
+| track_unity | at most 200 kHz | 119.4 (ff) | 80.62 | schematic, vco bench | 120.5 (ff wire_scale=2.0), 79.52 | met |
 | bias_mismatch | at most 5 % | 4.167 (ff) | 0.833 | schematic, vco bench | 4.167 (ff wire_scale=2.0), 0.833 | met |
 | lock_over_temperature_ss_passives_low | at least 0 mV | 109.9 (ss cap_scale=0.8 res_scale=0.8) | 109.9 | schematic, vco bench | not run | met |
-| lock_over_temperature_seeds_ss_passives_low | at least 0 mV | 78.61 (ss cap_scale=0.8 res_scale=0.8) | 78.61 | schematic, vco bench | not run | met |
-| lock_over_temperature_ff_passives_high | at least 0 mV | 94.55 (ff cap_scale=1.2 res_scale=1.2) | 94.55 | schematic, vco bench | not run | met |
-| lock_over_temperature_seeds_ff_passives_high | at least 0 mV | 60.82 (ff cap_scale=1.2 res_scale=1.2) | 60.82 | schematic, vco bench | not run | met |
+| lock_over_temperature_seeds_ss_passives_low | at least 0 mV | 78.62 (ss cap_scale=0.8 res_scale=0.8) | 78.62 | schematic, vco bench | not run | met |
+| lock_over_temperature_ff_passives_high | at least 0 mV | 94.53 (ff cap_scale=1.2 res_scale=1.2) | 94.53 | schematic, vco bench | not run | met |
+| lock_over_temperature_seeds_ff_passives_high | at least 0 mV | 60.79 (ff cap_scale=1.2 res_scale=1.2) | 60.79 | schematic, vco bench | not run | met |
 | bias_mismatch_fast_hot | at most 5 % | 3.1 (ff temp=125 vdd=0.665) | 1.9 | schematic, vco bench | not run | met |
 | bias_mismatch_slow_cold | at most 5 % | 3.84 (ss temp=-40 vdd=0.665) | 1.16 | schematic, vco bench | not run | met |
 | bias_mismatch_ss_passives_low | at most 5 % | 2.219 (ss cap_scale=0.8 res_scale=0.8) | 2.781 | schematic, vco bench | not run | met |
 | bias_mismatch_ff_passives_high | at most 5 % | 4.967 (ff cap_scale=1.2 res_scale=1.2) | 0.033 | schematic, vco bench | not run | met |
-| pdpi_inl_rms | at most 0.15 LSB | 0.1343 (ss) | 0.0157 | schematic, pdpi bench | 0.1374 (ss wire_scale=2.0), 0.0126 | met |
+| coarse_step | at most 0.2 % | 0 (ss) | 0.2 | schematic, vco bench | not run | met |
+| coarse_step_ff_passives_high | at most 0.2 % | 0.0032 (ff cap_scale=1.2 res_scale=1.2) | 0.1968 | schematic, vco bench | not run | met |
+| coarse_drift | at most 0.05 % | 0.0001 (ss) | 0.0499 | schematic, vco bench | not run | met |
+| coarse_drift_ff_passives_high | at most 0.05 % | 0.0001 (ff cap_scale=1.2 res_scale=1.2) | 0.0499 | schematic, vco bench | not run | met |
+| pdpi_inl_rms | at most 0.15 LSB | 0.1142 (ss) | 0.0358 | schematic, pdpi bench | 0.1374 (ss wire_scale=2.0), 0.0126 | met |
 | pdpi_parked | at most 1 uA | 0.379 (ss) | 0.621 | schematic, pdpi bench | 0.393 (ss wire_scale=2.0), 0.607 | met |
 | preset_hold | at most 5 mV | 2.96 (ff) | 2.04 | schematic, pdpi bench | 2.92 (ff wire_scale=2.0), 2.08 | met |
-| ten_cycle_count | at least -1 and at most 1 cycles | 0.75 (tt) | 0.25 | schematic, ten-cycle run, loop bench | -0.25 (tt wire_scale=2.0), 0.75 | met |
-| ten_cycle_correction | at least 0 % | 98.26 (tt) | 98.26 | schematic, ten-cycle run, loop bench | 86.69 (ss wire_scale=2.0), 86.69 | met |
-| ten_cycle_agreement | at most 20 % | 11.77 (ff) | 8.227 | schematic, ten-cycle run, against the model, loop bench | not run | met |
-| ten_cycle_step | at least 85 and at most 115 ps | 105.3 (tt) | 9.71 | schematic, ten-cycle run, loop bench | not run | met |
-| ten_cycle_bypass | at most 0.07 V | 1.739e-05 (ss) | 0.06998 | schematic, ten-cycle run, loop bench | not run | met |
+| ten_cycle_count | at least -1 and at most 1 periods | 0.4294 (ss) | 0.5706 | schematic, ten-cycle run, loop bench | -0.25 (tt wire_scale=2.0), 0.75 | met |
+| ten_cycle_correction | at least 0 % | 93.51 (tt) | 93.51 | schematic, ten-cycle run, loop bench | 86.69 (ss wire_scale=2.0), 86.69 | met |
+| ten_cycle_agreement | at most 20 % | 17.38 (ff) | 2.623 | schematic, ten-cycle run, against the model, loop bench | not run | met |
+| ten_cycle_step | at least 85 and at most 115 ps | 106.8 (ss) | 8.23 | schematic, ten-cycle run, loop bench | not run | met |
+| ten_cycle_bypass | at most 0.07 V | 3.472e-05 (ss) | 0.06997 | schematic, ten-cycle run, loop bench | not run | met |
 | flow_clocked | at most 0 | 0 (tt) | 0 | OpenSTA, flow bench | not run | met |
 
-Figures: CI run of `bash .ci/run` on a clean clone, commit 2515cb3, 2026-12-21 (signoff run signoff/tonra.toml, spec check SIGNOFF OPEN with 66 of 67 items met and logic_bench listed).
+Figures: CI run of `bash .ci/run` on a clean clone, commit a3907e0, 2026-12-22 (signoff run signoff/tonra.toml, SIGNOFF PASS with 71 of 71 spec items, the goal and 3 of 3 faults).
 Twice the wire loads: `make wires` on commit 8a91b21 (2026-12-21), 215.9 CPU minutes, from the report on wire loads.
 
 <!-- end rows -->
@@ -285,7 +289,7 @@ The blocks add up to the supply's power within 2.1e-7 mW (6e-6 %), their sum bei
 
 The run was `make power-blocks` (`POWER_BLOCKS=1 signoff sim signoff/tonra.toml loop --corner tt`) on commit a5c2ecf, schematic, one core, 1491 CPU seconds. It predates the ring's coarse code. At tt the logic picks code 1, whose fixed and control sources have the fins of that run's ring, split into parts with drain switches, and the table was not run again. Its row figures at tt match the CI run of commit 635941b (power_analog 3.263 mW against 3.26 mW, lock 40.85 kHz, model_agreement 5.28 %). Its ten-cycle figures differ from that run by little (ten_cycle_agreement 7.55 % against 7.50 %, ten_cycle_step 105.2 ps against 105.1 ps), which was not traced to the flat placement or to the commits between.
 
-The counter's cnt_en is low in the ten-cycle run, so fcnt's figure is that of an idle counter. In the LOCKED state the sequencer runs lock windows back to back and the counter counts, which this run does not measure. The logic draws 0.606 mW at tt (power_logic, from the flow bench of the CI run of commit 2515cb3, an OpenROAD estimate), so the whole IP draws 3.869 mW, the goal ip_power_mw, against its limit of 32 mW.
+The counter's cnt_en is low in the ten-cycle run, so fcnt's figure is that of an idle counter. In the LOCKED state the sequencer runs lock windows back to back and the counter counts, which this run does not measure. The logic draws 0.654 mW at tt (power_logic, from the flow bench of the CI run of commit a3907e0, an OpenROAD estimate), so the whole IP draws 3.917 mW, the goal ip_power_mw, against its limit of 32 mW.
 
 ## Area
 
@@ -301,18 +305,18 @@ No analog block is drawn on ASAP7, so the area of each block is estimated from i
 
 | block | FinFETs | fins | FinFETs before the overhead (um2) | resistors | resistors (um2) | capacitors | capacitance (pF) | capacitors (um2) | block (um2) |
 |---|---|---|---|---|---|---|---|---|---|
-| vco | 89 | 8572 | 24.98 | 75 | 1312.20 | 64 | 12.124 | 6062.1 | 7424.2 |
+| vco | 93 | 8579 | 25.01 | 75 | 1312.20 | 64 | 12.124 | 6062.1 | 7424.3 |
 | vco_buf | 14 | 76 | 0.21 | 2 | 10.08 | 2 | 0.020 | 10.0 | 20.5 |
 | div | 166 | 274 | 1.23 | 0 | 0.00 | 0 | 0.000 | 0.0 | 2.5 |
-| fcnt | 128 | 141 | 0.92 | 0 | 0.00 | 0 | 0.000 | 0.0 | 1.8 |
+| fcnt | 164 | 179 | 1.17 | 0 | 0.00 | 0 | 0.000 | 0.0 | 2.3 |
 | wreg | 176 | 240 | 1.20 | 0 | 0.00 | 0 | 0.000 | 0.0 | 2.4 |
-| pdpi | 196 | 3922 | 26.29 | 0 | 0.00 | 1 | 0.500 | 250.0 | 302.6 |
+| pdpi | 196 | 4034 | 26.51 | 0 | 0.00 | 1 | 0.500 | 250.0 | 303.0 |
 | ugbuf | 12 | 800 | 4.70 | 0 | 0.00 | 1 | 1.200 | 600.0 | 609.4 |
 | lpf | 6 | 240 | 0.51 | 1 | 0.12 | 2 | 36.200 | 18100.0 | 18101.1 |
 | bias | 58 | 10423 | 156.98 | 4 | 0.67 | 0 | 0.000 | 0.0 | 314.6 |
 | drv | 8 | 316 | 0.67 | 0 | 0.00 | 0 | 0.000 | 0.0 | 1.3 |
-| track | 27 | 356 | 2.37 | 0 | 0.00 | 1 | 15.000 | 7500.0 | 7504.7 |
-| all analog blocks | 880 | 25360 | 220.06 | 82 | 1323.07 | 71 | 65.044 | 32522.1 | 34285.2 |
+| track | 27 | 400 | 2.45 | 0 | 0.00 | 1 | 15.000 | 7500.0 | 7504.9 |
+| all analog blocks | 920 | 25561 | 220.65 | 82 | 1323.07 | 71 | 65.044 | 32522.1 | 34286.4 |
 
 <!-- end area -->
 
@@ -324,15 +328,15 @@ The logic goes through the kit's stock OpenROAD-flow-scripts on the asap7 platfo
 
 | figure | value | row |
 |---|---|---|
-| setup slack, worst of slow (SS, 0.63 V, 100 °C) and fast (FF, 0.77 V, 25 °C) | 0.0474 ns | flow_setup, met |
-| hold slack, worst of the two | 0.0228 ns | flow_hold, met |
+| setup slack, worst of slow (SS, 0.63 V, 100 °C) and fast (FF, 0.77 V, 25 °C) | 0.0294 ns | flow_setup, met |
+| hold slack, worst of the two | 0.0252 ns | flow_hold, met |
 | router violations after the last iteration | 0 | flow_drc, met |
 | registers that no clock reaches | 0 | flow_clocked, met |
-| power at tt, locked at NFRAC 8.825 (OpenROAD estimate from stated activities) | 0.606 mW | power_logic, met |
-| standard-cell area without fillers and taps | 622.3 um2 | |
-| core area | 1627.1 um2 (44.5 um square with its margin) | |
+| power at tt, locked at NFRAC 8.825 (OpenROAD estimate from stated activities) | 0.654 mW | power_logic, met |
+| standard-cell area without fillers and taps | 663.3 um2 | |
+| core area | 1740.1 um2 | |
 
-These figures come from the flow bench of the CI run of commit 2515cb3 (routed layout, the flow's own extraction), and the flow bench of the release run on the same commit printed the same. The clocks are refclk at 500 MHz and fbc at 750 MHz, the fastest that the modulator sees while the loop runs unlocked. The power takes fbc at the reference rate, as in lock, and the activities stated in `flow/measure.tcl`. The flow's `make lvs` fails as installed, so no LVS figure is claimed for the logic.
+These figures come from the flow bench of the CI run of commit a3907e0 (routed layout, the flow's own extraction). The clocks are refclk at 500 MHz and fbc at 750 MHz, the fastest that the modulator sees while the loop runs unlocked. The power takes fbc at the reference rate, as in lock, and the activities stated in `flow/measure.tcl`. The flow's `make lvs` fails as installed, so no LVS figure is claimed for the logic.
 
 ![Logic layout](plots/logic_layout.png)
 
