@@ -6,6 +6,23 @@ The run adds the flow bench (39.1 CPU minutes at NUM_CORES = 4) and the faults c
 
 The loop bench started about 16 minutes into the run and its ff run ended at 46 minutes, setting the end of the spec check. Signoff starts the benches in the order of the rows that name them in the locked limits, so the loop, flow and div benches start only once the vco, pdpi, spur, driver and model runs have taken their places.
 
+## By bench, commit a3907e0
+
+`bash .ci/run` on a clean clone of commit a3907e0 on 2026-12-22, on 8 idle cores, took 211.5 CPU minutes and 39.2 minutes of wall time and ended SIGNOFF PASS (71 of 71 spec items, the goal, 3 of 3 faults). The spec check took 35.1 minutes and the faults check 2.6 minutes. The figures below are each bench run's cpu_s, in minutes.
+
+| bench | tt | ss | ff | crossings | all (min) |
+|---|---|---|---|---|---|
+| vco | 6.0 | 14.4 | 5.7 | 14.0 (ff, passives +20 %), 13.9 (ss, passives -20 %), 2.8 (ss, -40 C), 2.8 (ff, 125 C) | 59.6 |
+| loop | 13.5 | 12.7 | 14.4 | | 40.6 |
+| model | 8.4 | 8.2 | 9.3 | | 25.9 |
+| pdpi | 8.5 | 7.7 | 7.7 | | 23.9 |
+| flow (OpenROAD, four threads) | 20.7 | | | | 20.7 |
+| spur | 5.9 | 6.0 | 5.3 | | 17.3 |
+| div | 3.4 | 3.4 | 3.8 | | 10.6 |
+| driver | 1.3 | 1.3 | 1.4 | | 4.0 |
+
+The vco bench is now the largest. Its runs at ss and at ff with the passives at +20 % carry the two cold-start decks of the coarse step rows (about 5 minutes each), and its runs at the two passive crossings and at ss run the drift tables at both temperature ends.
+
 ## By bench, commit bf8f478
 
 Every bench but the logic bench prints its own CPU time (cpu_s, the user and system time of the bench's shell and every child it has waited for). The flow bench runs OpenROAD with four threads, and its cpu_s counts all of them.
