@@ -41,13 +41,10 @@ ring_ic() {
     printf 'v(%sxvco.vs)=%s v(%soutp)=0 v(%soutn)=%s v(%sxvco.s1p)=%s v(%sxvco.s1n)=0 ' "$1" "$2" "$1" "$1" "$2" "$1" "$2" "$1"
     printf 'v(%sxvco.s2p)=%s v(%sxvco.s2n)=0 v(%sxvco.s3p)=%s v(%sxvco.s3n)=%s ' "$1" "$2" "$1" "$1" "$half" "$1" "$half"
     printf 'v(%sxbuf.xp)=%s v(%sxbuf.xn)=0\n' "$1" "$VDD" "$1"
-    if [ "${3:-high}" = high ]; then
-        printf '+ v(%sxvco.ramp)=%s v(%sxvco.fast_x)=%s v(%sxvco.preb)=0 v(%sxvco.fast)=%s v(%sxvco.fast_b)=0' \
-            "$1" "$VDD" "$1" "$VDD" "$1" "$1" "$VDD" "$1"
-    else
-        printf '+ v(%sxvco.ramp)=%s v(%sxvco.fast_x)=%s v(%sxvco.preb)=%s v(%sxvco.fast)=0 v(%sxvco.fast_b)=%s' \
-            "$1" "$VDD" "$1" "$VDD" "$1" "$VDD" "$1" "$1" "$VDD"
-    fi
+    bypass_on=$VDD bypass_off=0
+    [ "${3:-high}" = high ] || { bypass_on=0; bypass_off=$VDD; }
+    printf '+ v(%sxvco.ramp)=%s v(%sxvco.fast_x)=%s v(%sxvco.preb)=%s v(%sxvco.fast)=%s v(%sxvco.fast_b)=%s' \
+        "$1" "$VDD" "$1" "$VDD" "$1" "$bypass_off" "$1" "$bypass_on" "$1" "$bypass_off"
 }
 
 # state_lines FILE PATTERN LEAST: .ic lines of the last row of a wrdata FILE for every node whose

@@ -96,8 +96,8 @@ CUT
 )
             ;;
         vbpv)
-            from='^Xvco vdd vss en vctrl vbpv '
-            to='Xvco vdd vss en vctrl vbpv_ring '
+            from='^Xvco vdd vss en pre vctrl vbpv '
+            to='Xvco vdd vss en pre vctrl vbpv_ring '
             added="Vcut_vbpv vbpv_ring vss $2"
             ;;
     esac

@@ -557,8 +557,8 @@ echo "coarse_code = $COARSE"
 
 # coarse_step NAME CODE SWITCH: a cold start from the supply ramp, as the logic runs it: bias,
 # tracking cell held, preset and ring at band 8 with the bypass held by pre, the coarse code at 1
-# until SWITCH ns and CODE after it. Prints the frequency in GHz over the first band-search
-# window, 8 + 64 reference cycles after the coarse window's end at 164 ns.
+# until SWITCH ns and CODE after it, into NAME.dat. The first band-search window runs from
+# STEP_FROM to STEP_TO, 8 + 64 reference cycles after the coarse window's end at 164 ns.
 STEP_SWITCH=164
 STEP_FROM=180
 STEP_TO=308
