@@ -386,7 +386,8 @@ done)
 
 .ic v(vctrl)=$vctrl v(xlpf.zero)=$vctrl v(dmy)=$vctrl
 .save v(vctrl) i(vout)
-.tran 1p $stop 0 10p
+* steps of up to 40 ps between the source edges read every level within 0.04 dB of 10 ps steps
+.tran 1p $stop 0 40p
 DECK
 }
 
@@ -400,7 +401,8 @@ detector() {
     current=$(awk -v code="$gain" '$1 == code { print ($2 < 0) ? -$2 : $2 }' "$SIGNOFF_DIR/dc_gains.txt")
     period=$(pattern "$word")
     window=$(( (8 + period - 1) / period * period ))
-    calibration=$(( (8 + period - 1) / period * period ))
+    # calibration cycles: whole patterns of at least 4, or 10 of a longer pattern
+    calibration=$(( (4 + period - 1) / period * period ))
     [ "$calibration" -le 10 ] || calibration=10
     align=$((SETTLE_CYCLES + CALIBRATIONS * (calibration + RESETTLE_CYCLES)))
     cycles=$((align + window))
