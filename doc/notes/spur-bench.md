@@ -33,7 +33,7 @@ The oscillator's control pass gate and the tracking cell's input pair, which als
 
 The reference and its complement, FBA, FBB and their complements come from sources behind 100 ohm with 20 ps edges, and the 16 weight bits from sources behind 1 kohm with 20 ps edges. Their timing is the modulator's. benches/cosim/modulator_sequence.sv clocks benches/cosim/loop_logic.sv (with rtl/tonra_modulator.sv) and prints the weight and the modulus and high time that each FBC edge sets up. `tonra-meas feedback` places the FBA edges one modulus of oscillator periods apart at the word's exact period on the modulator's 20-bit grid, FBB one period after FBA, and each high for its high time. It shifts them so that the interpolated edge FBA + w/16 Tvco lies, on average over the window, a quarter reference period after the reference, and it checks that every interpolated edge stays within one weight step of its line, which a modulus paired with the wrong weight breaks. The first 20 edges after reset are skipped. The weights change 50 ps after FBB falls, since the weight register follows the falling FBC edge.
 
-The run starts from an operating point with C1, vctrl and dmy at the lock point's vctrl, and settles four reference cycles. The detector's static offset moves the lock phase away from quadrature by 40 to 110 ps (from the offset of the loads against half the tail current and from the high time), so the run finds it. Over a calibration of 10 cycles at 8.825 or 8 at 8.5 it takes the mean current into the filter and moves the reference by it over the XOR's slope of 2 I / Tref, with I the detector current of the gain code, less the mean residue of the interpolated edges over those cycles. It settles three cycles and repeats the step once. A single step left 4 to 6 ps, because the slope is about 5 % off, and the second leaves under 0.5 ps (phase_left_ps, from the window's mean current). Three cycles after the second step the window begins. It holds 40 reference cycles at 8.825, whose pattern repeats every 40 cycles, and 8 at 8.5, four patterns of 2. The filter's mean is not held, so vctrl drifts by the little mean current left. The cubic of the fit takes the drift out.
+The run starts from an operating point with C1, vctrl and dmy at the lock point's vctrl, and settles four reference cycles. The detector's static offset moves the lock phase away from quadrature by 40 to 110 ps (from the offset of the loads against half the tail current and from the high time), so the run finds it. Over a calibration of 10 cycles at 8.825 or 4 at 8.5 it takes the mean current into the filter and moves the reference by it over the XOR's slope of 2 I / Tref, with I the detector current of the gain code, less the mean residue of the interpolated edges over those cycles. It settles three cycles and repeats the step once. A single step left 4 to 6 ps, because the slope is about 5 % off, and the second leaves under 2 ps (phase_left_ps, from the window's mean current). Three cycles after the second step the window begins. It holds 40 reference cycles at 8.825, whose pattern repeats every 40 cycles, and 8 at 8.5, four patterns of 2. The filter's mean is not held, so vctrl drifts by the little mean current left. The cubic of the fit takes the drift out. The transient steps at most 40 ps (see the note on the run time of the spur bench).
 
 ## Measurement
 
@@ -126,12 +126,4 @@ The divider cut removes the excess: the clock's 500 MHz line falls by 9.1 dB to 
 
 ## CPU time
 
-The bench prints cpu_scan_s (dc deck, band scan and lock points), cpu_inl_s (the seed decks), w1_cpu_s and w2_cpu_s (both runs of a word) and cpu_s. In the runs above, with other simulations on the machine at a load of 5 to 7:
-
-| corner | scan (s) | seeds (s) | 8.825 (s) | 8.5 (s) | whole (s) |
-|---|---|---|---|---|---|
-| tt | 64.0 | 12.2 | 222.1 | 107.2 | 405.5 |
-| ss | 72.0 | 9.1 | 237.1 | 107.0 | 425.2 |
-| ff | 99.0 | 22.0 | 226.2 | 95.8 | 443.0 |
-
-A detector run at 8.825 covers 140 ns and takes about 110 s, and one at 8.5 covers 68 ns and takes about 50 s. The bench's minutes in signoff/tonra.toml are three times the slowest corner.
+The bench prints cpu_scan_s (dc deck, band scan and lock points), cpu_inl_s (the seed decks), w1_cpu_s and w2_cpu_s (both runs of a word) and cpu_s. With commit 4a046fc a detector run at 8.825 covers 140 ns and one at 8.5 covers 52 ns. Run side by side at tt, the matched decks took 34.2 s and 13.7 s, and the whole bench took 181.5 to 221.7 s a corner at a load of 8 to 12 (see the note on the run time of the spur bench). The time limit of 22 minutes in signoff/tonra.toml was set for the slower bench before that commit.
