@@ -618,9 +618,12 @@ window_ghz() {
 
 # the coarse step rows, at ss and at ff with the passives at +20 %, where the logic's step is
 # largest: band 8 in the first band-search window after the step against the same cold start
-# with the code held from the first cycle, and that held ring's drift between the window's halves
-if { [ "$CORNER" = ss ] && at_own_corner; } ||
-    { [ "$CORNER" = ff ] && [ "${SIGNOFF_RES_SCALE:-}" = 1.2 ] && [ "${SIGNOFF_CAP_SCALE:-}" = 1.2 ]; }; then
+# with the code held from the first cycle, and that held ring's drift between the window's halves.
+# Both points have the passives at +20 % (the ss corner's own), and no coarse row reads the ss
+# crossing with the passives at -20 %, so its run skips the two cold starts.
+passives_high=$(awk -v r="${SIGNOFF_RES_SCALE:-}" -v c="${SIGNOFF_CAP_SCALE:-}" \
+    'BEGIN { print (r != "" && c != "" && r == 1.2 && c == 1.2) ? "yes" : "no" }')
+if [ "$passives_high" = yes ] && { { [ "$CORNER" = ss ] && at_own_corner; } || [ "$CORNER" = ff ]; }; then
     [ "$COARSE" != 1 ] || die "the logic keeps code 1 at $CORNER, so the coarse step row has no step"
     coarse_step coarse_step "$COARSE" "$STEP_SWITCH"
     coarse_step coarse_held "$COARSE" 0
