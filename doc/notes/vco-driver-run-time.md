@@ -31,7 +31,7 @@ A deck fed from the operating point therefore opens its first window at 16 ns, a
 
 ## Crossing runs
 
-The bench reads the corner's own temperature and supply from the corners of the limits file and compares them with the temperature and supply that signoff passes. Where they differ, the run is a crossing. It then runs the bias, the band table and the extreme seeds, prints their figures, and skips the drift and tracking tables. A corner that is missing from the limits file, or listed there twice or without vdd or temp, stops the bench. A run that changes only resistors or capacitors (the passive crossings) is not a crossing in this sense and makes the whole sequence.
+The bench reads the corner's own temperature and supply from the corners of the limits file and compares them with the temperature and supply that signoff passes. Where they differ, the run is a crossing. It then runs the bias, the band table and the extreme seeds, prints their figures, and skips the drift and tracking tables. A corner that is missing from the limits file, or listed there twice or without vdd or temp, stops the bench. A run that changes only resistors or capacitors (the passive crossings) is not a crossing in this sense and makes the whole sequence, apart from the coarse step's cold starts (see Coarse step runs, below).
 
 ## Tables at the other end of the temperature range
 
@@ -121,3 +121,26 @@ The band search chose the same bands at every corner (7 and 12 at tt, 11 and 15 
 - The trim decks keep the bias and its 20 ns start. At ss the first trim slot is still read about 0.1 % low, which is what vco_settling_pct reports there (0.0986).
 - The times above are single `signoff sim` runs on a shared machine. No whole CI run was made after the change, and in the last CI run the vco bench took 30 to 60 % longer than alone.
 - A `signoff sim` run with `--at` at a crossing now reports lock_over_temperature and track_unity as not measured and exits non-zero, because it judges every row at the point given. `signoff run` judges those rows at the corners only.
+
+## Coarse step runs
+
+The coarse step rows are judged at ss and at ff with the passives at +20 %, and their two cold starts (308 ns each, with the bias, the filter and the tracking cell on transistors) cost about 230 CPU seconds each, so that the pair takes more than the rest of a run at ss. The bench used to start them in every ss run at the corner's own temperature and supply, so the ss crossing with the passives at -20 % ran them as well, although no row reads coarse_step_pct or coarse_drift_pct there. They now run only where res_scale and cap_scale are both 1.2, which is ss at its own corner and the ff crossing. The report of `signoff run signoff/tonra.toml --only spec` on commit 7f53082 judges the coarse rows at those two points alone. A `signoff sim` run at the ss crossing lists the four coarse rows as not measured, as it does for every row that belongs to another point.
+
+| run | cpu_s, commit 7f53082 | cpu_s, commit d353222 |
+|---|---|---|
+| ss, passives at -20 % | 760.2 | 310.3 |
+| ss | 729.6 | 846.8 |
+| ff, passives at +20 % | 788.8 | 876.5 |
+
+The runs of commit 7f53082 are that spec check (eight jobs on 8 cores). The runs of commit d353222 are `signoff sim signoff/tonra.toml vco --corner C --at res_scale=R --at cap_scale=R --at temp=T --at vdd=V -j 1` at each point, made while other jobs held the machine at a load of about 10. Every figure is from the schematic. The runs at ss and at the ff crossing ran the same decks as before, and each printed its 172 figures the same digit for digit, so their 16 % and 11 % more CPU is the heavier load. Scaled by the run at ss, the ss crossing's 310.3 s corresponds to about 267 s in the spec check. At the ss crossing every figure that both runs print is the same digit for digit, and the changed run no longer prints coarse_step_ghz, coarse_held_ghz, coarse_step_pct and coarse_drift_pct (4.485228071 GHz, 4.485228443 GHz, 0.0000 % and 0.0000 % before).
+
+The seven vco runs of that spec check took 3130.8 CPU seconds (tt 280.9, ss 729.6, ff 255.2, ss with the passives at -20 % 760.2, ff with the passives at +20 % 788.8, ss at -40 °C 159.5, ff at 125 °C 156.6). With the ss crossing at about 267 s the bench comes to about 2640 s (44 minutes). This is an estimate from single runs and not a CI run.
+
+### Where the CPU goes
+
+Every transient of the bench steps at its 4 ps maximum throughout (77,017 points in a 308 ns cold start), so a deck's CPU is its length times its circuit's cost per point. In the spec check above the run at ss spent 231 and 234 s in the two cold starts, 38 and 46 s in the band decks, 43 and 64 s in the trim decks at 125 and -40 °C, 50 s in the band table at -40 °C, 22 s in the two seed decks, 11 s in the coarse deck and a few seconds in the operating points and the ten offset sweeps. ngspice's own account of the coarse deck at ss gives 3.04 Newton iterations a point, 90 % of the time in loading the devices and 1.3 % in the matrix solve, so another solver cannot give back more than about 1 %, and all that lies outside the device loads about 9 %.
+
+The rows define the coarse step's reference as a cold start with the code held from the first cycle, and the stepped run must go through the logic's own sequence, so the two cold starts cannot share a prefix or start from an operating point without changing what the rows measure. The runs at ss and at the ff crossing therefore stay at 12 to 13 CPU minutes each, and the bench near 44.
+
+A 4.6 ps maximum step in the two cold starts at ss (50 steps a cycle at band 8, standalone decks of commit 7f53082) gave 13 % fewer points. Band 8's frequency in the window fell by 0.032 % in both runs (held: 4.295412 to 4.294056 GHz), coarse_step_pct read 0.0002 % and coarse_drift_pct 0.0000 %. It was not kept, because the printed frequencies would move by far more than their resolution to save about a minute in each of the two runs.
+
