@@ -623,20 +623,18 @@ window_ghz() {
 # crossing with the passives at -20 %, so its run skips the two cold starts.
 passives_high=$(awk -v r="${SIGNOFF_RES_SCALE:-}" -v c="${SIGNOFF_CAP_SCALE:-}" \
     'BEGIN { print (r != "" && c != "" && r == 1.2 && c == 1.2) ? "yes" : "no" }')
+step_pid= held_pid=
 if [ "$passives_high" = yes ] && { { [ "$CORNER" = ss ] && at_own_corner; } || [ "$CORNER" = ff ]; }; then
     [ "$COARSE" != 1 ] || die "the logic keeps code 1 at $CORNER, so the coarse step row has no step"
-    coarse_step coarse_step "$COARSE" "$STEP_SWITCH"
-    coarse_step coarse_held "$COARSE" 0
-    middle=$(( (STEP_FROM + STEP_TO) / 2 ))
-    stepped=$(window_ghz coarse_step "$STEP_FROM" "$STEP_TO")
-    held=$(window_ghz coarse_held "$STEP_FROM" "$STEP_TO")
-    early=$(window_ghz coarse_held "$STEP_FROM" "$middle")
-    late=$(window_ghz coarse_held "$middle" "$STEP_TO")
-    echo "coarse_step_ghz = $stepped"
-    echo "coarse_held_ghz = $held"
-    awk -v a="$stepped" -v b="$held" -v e="$early" -v l="$late" 'BEGIN {
-        d = 100 * (a / b - 1); printf "coarse_step_pct = %.4f\n", d < 0 ? -d : d
-        d = 100 * (e / l - 1); printf "coarse_drift_pct = %.4f\n", d < 0 ? -d : d }'
+
+    # the two cold starts are the run's longest decks, about four minutes each at ss. They run
+    # beside the rest of the bench, one thread each, so that the ff crossing, which signoff
+    # starts last, does not end the spec check. Both are waited for before the cpu figure.
+    trap 'kill $step_pid $held_pid 2> /dev/null || true' EXIT
+    ( coarse_step coarse_step "$COARSE" "$STEP_SWITCH" ) &
+    step_pid=$!
+    ( coarse_step coarse_held "$COARSE" 0 ) &
+    held_pid=$!
 fi
 
 # band table at the corner, in two decks
@@ -776,5 +774,22 @@ else
 fi
 
 awk '{ if ($2 > worst) worst = $2 } END { printf "vco_settling_pct = %.4f\n", worst }' "$SIGNOFF_DIR/settling.txt"
+
+if [ -n "$step_pid" ]; then
+    wait "$step_pid" || die "the stepped cold start failed (see $SIGNOFF_DIR/coarse_step.log)"
+    wait "$held_pid" || die "the held cold start failed (see $SIGNOFF_DIR/coarse_held.log)"
+    trap - EXIT
+    middle=$(( (STEP_FROM + STEP_TO) / 2 ))
+    stepped=$(window_ghz coarse_step "$STEP_FROM" "$STEP_TO")
+    held=$(window_ghz coarse_held "$STEP_FROM" "$STEP_TO")
+    early=$(window_ghz coarse_held "$STEP_FROM" "$middle")
+    late=$(window_ghz coarse_held "$middle" "$STEP_TO")
+    echo "coarse_step_ghz = $stepped"
+    echo "coarse_held_ghz = $held"
+    awk -v a="$stepped" -v b="$held" -v e="$early" -v l="$late" 'BEGIN {
+        d = 100 * (a / b - 1); printf "coarse_step_pct = %.4f\n", d < 0 ? -d : d
+        d = 100 * (e / l - 1); printf "coarse_drift_pct = %.4f\n", d < 0 ? -d : d }'
+fi
+
 children_cpu > "$SIGNOFF_DIR/cpu.txt"
 echo "cpu_s = $(cat "$SIGNOFF_DIR/cpu.txt")"
