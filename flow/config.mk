@@ -23,10 +23,6 @@ export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 export HOLD_SLACK_MARGIN  = 20
 export SETUP_SLACK_MARGIN = 20
 
-# routing ends at M5: the block's wires use M2 to M4 and barely reach M5, and each layer
-# left out shrinks every detailed-route worker's grid
-export MAX_ROUTING_LAYER = M5
-
 # floorplan
 export CORE_UTILIZATION = 35
 export CORE_ASPECT_RATIO = 1
