@@ -35,8 +35,7 @@ module tonra_gain_calibration #(
     localparam logic [15:0] BOUNDARY_8 = boundary(8);
 
     // design difference per unit of NFRAC, 8 fraction bits
-    localparam logic [15:0] DESIGN      = 16'($rtoi(256.0 * CAL_DESIGN + 0.5));
-    localparam int          DESIGN_BITS = $clog2(int'(DESIGN) + 1);
+    localparam logic [15:0] DESIGN = 16'($rtoi(256.0 * CAL_DESIGN + 0.5));
 
     typedef enum logic [1:0] {
         WAIT,
@@ -57,7 +56,7 @@ module tonra_gain_calibration #(
     logic [27:0] scaled;
     logic [27:0] product;
     logic [39:0] wanted;
-    logic [4:0]  design_bit;
+    logic [39:0] wanted_product;
     logic        boundary_below;
     logic [3:0]  total_below;
 
@@ -84,47 +83,32 @@ module tonra_gain_calibration #(
 
     // a difference of 2048 or more is a negative one and counts as zero
     assign scaled         = difference[11] ? '0 : {16'd0, difference} * {12'd0, boundary_value};
+    assign wanted_product = {16'd0, nfrac} * {24'd0, DESIGN};
 
     // products are registered, so each compare uses the previous index
     assign boundary_below = {product, 16'd0} < {4'd0, wanted};
     assign total_below    = boundaries_below + {3'd0, boundary_below};
 
-    // datapath registers, each written before it is read, so they take no reset
-    always_ff @(posedge clk) begin
-        product <= scaled;
-
-        if (phase == UPPER && window_done)
-            upper_half_periods <= half_periods;
-
-        // NFRAC x DESIGN is formed one bit of DESIGN a cycle from the top, well inside the
-        // upper window. nfrac holds meanwhile, because a write to it restarts band search.
-        if (start)
-            wanted <= '0;
-        else if (design_bit != 5'd0)
-            wanted <= {wanted[38:0], 1'b0} + (DESIGN[design_bit - 5'd1] ? {16'd0, nfrac} : 40'd0);
-    end
-
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            phase            <= WAIT;
-            psel             <= 2'b00;
-            code             <= 3'd3;
-            difference       <= '0;
-            index            <= '0;
-            boundaries_below <= '0;
-            design_bit       <= '0;
-            measure          <= 1'b0;
-            done             <= 1'b0;
-            out_of_range     <= 1'b0;
+            phase              <= WAIT;
+            psel               <= 2'b00;
+            code               <= 3'd3;
+            upper_half_periods <= '0;
+            difference         <= '0;
+            index              <= '0;
+            boundaries_below   <= '0;
+            product            <= '0;
+            wanted             <= '0;
+            measure            <= 1'b0;
+            done               <= 1'b0;
+            out_of_range       <= 1'b0;
         end else begin
             measure <= 1'b0;
             done    <= 1'b0;
 
-            if (design_bit != 5'd0)
-                design_bit <= design_bit - 5'd1;
-
             if (start) begin
-                design_bit   <= 5'(DESIGN_BITS);
+                wanted       <= wanted_product;
                 phase        <= UPPER;
                 psel         <= 2'b01;
                 code         <= 3'd3;
@@ -139,9 +123,10 @@ module tonra_gain_calibration #(
 
                     // vpre + dV, the slower step
                     UPPER: if (window_done) begin
-                        phase   <= LOWER;
-                        psel    <= 2'b10;
-                        measure <= 1'b1;
+                        upper_half_periods <= half_periods;
+                        phase              <= LOWER;
+                        psel               <= 2'b10;
+                        measure            <= 1'b1;
                     end
 
                     // the counter may wrap once, which the 12-bit difference absorbs
@@ -155,6 +140,7 @@ module tonra_gain_calibration #(
 
                     // one boundary a cycle, then the code is the count less one, clamped
                     COMPARE: begin
+                        product <= scaled;
                         if (index != 4'd0)
                             boundaries_below <= total_below;
                         if (index != 4'd9) begin
