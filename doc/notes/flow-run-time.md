@@ -27,7 +27,7 @@ In the spec check of commit 7f53082 (`signoff run signoff/tonra.toml --only spec
 
 Two changes were run with `signoff sim signoff/tonra.toml flow -j 1 --out build/runs/NAME` at NUM_CORES = 4, one flow at a time, while other jobs kept the machine at a load average of 6 to 12. Commit 7f53082 was run the same way from an archive of it (`git archive 7f53082`) for a baseline on the same machine.
 
-- Commit 5670b23 formed CAL_DESIGN x NFRAC in the gain calibration by shift and add, one bit of the 12-bit constant a cycle during the upper window, in place of the constant multiplier, and took the reset off the product, the upper window's count and the wanted value, each of which is written before it is read. Synthesis gave 4050 cells against 4813. The logic bench (29 cases) and the reset test printed the same lines as commit 7f53082, `make ctest` passed 36 of 36, and the model bench at ss printed its 170 figures unchanged (cold_start_us = 1.89), because no cycle moved.
+- Commit 5670b23 formed CAL_DESIGN x NFRAC in the gain calibration by shift and add, one bit of the 12-bit constant a cycle during the upper window, in place of the constant multiplier, and took the reset off the product, the upper window's count and the wanted value, each of which is written before it is read. The flow's synthesis gave 4050 cells against 4813. The logic bench (29 cases) and the reset test printed the same lines as commit 7f53082, `make ctest` passed 36 of 36, and the model bench at ss printed its 170 figures unchanged (cold_start_us = 1.89), because no cycle moved.
 - Commit b29e01a set MAX_ROUTING_LAYER = M5 on top of it. The routed block used M2 to M4 and 185 um of M5 before.
 
 | run (folder) | commit | instances | first two iterations (CPU min) | detailed routing (CPU min) | cpu_s (min) | setup (ns) | hold (ns) | power (mW) | area (um2) |
