@@ -51,7 +51,7 @@ The plan was reviewed before design work by readers who had only the requirement
      - Sixteen WREG clock pins on FBB against 1 fF on FBA skew FBB by 8 to 30 ps, a 3.2 ps rms sawtooth at NFRAC 8.01.
      - degrades jitter, blocks it above 12 ps
      - FBA and FBB carry equal loads. A third copy, FBC, clocks the logic and WREG.
-     - div bench skew of (FBB - FBA) - Tvco on both edges at tt, ss and ff. The model bench's jitter estimate sweeps 13 words, 8.01 and 9.01 among them, with both signs of the rows' 2 ps skew bound (see the note on the jitter estimate).
+     - div bench skew of (FBB - FBA) - Tvco on both edges at tt, ss and ff. The model bench's jitter estimate sweeps nine words, 8.01 and 9.01 among them, with both signs of the rows' 2 ps skew bound (see the note on the jitter estimate).
    * - DR-9
      - 0.2 LSB rms of INL is 4.0 ps through the closed-loop peak, and the budget came to 4.46 ps against 5 ps.
      - degrades jitter margin

@@ -448,9 +448,9 @@ int compare_traces(int argc, char** argv)
 }
 
 // the specification's words, and words near the integers where the interpolator's spurs
-// fall inside the loop's band
-const std::vector<double> jitter_words = {8.0,  8.0005, 8.002, 8.005, 8.01,  8.02, 8.5,
-                                          8.825, 8.98,  8.99,  9.002, 9.01, 9.6};
+// fall inside the loop's band. 8.0005, 8.02, 8.98 and 9.002 were dropped: each came within
+// 0.06 ps of a neighbour and none was the worst word at any corner.
+const std::vector<double> jitter_words = {8.0, 8.002, 8.005, 8.01, 8.5, 8.825, 8.99, 9.01, 9.6};
 constexpr double band_low = 10e3;
 constexpr double band_high = 100e6;
 

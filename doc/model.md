@@ -264,7 +264,7 @@ Each mismatch seed changes the interpolator's INL table and the skew. The seed's
 
 ### Words and figures
 
-The sweep holds 8.0, 8.0005, 8.002, 8.005, 8.01, 8.02, 8.5, 8.825, 8.98, 8.99, 9.002, 9.01 and 9.6, the words near the integers being those whose spurs fall inside the loop's band. jitter_ps is the worst word's sqrt(random^2 + spur^2) with its worst case.
+The sweep holds 8.0, 8.002, 8.005, 8.01, 8.5, 8.825, 8.99, 9.01 and 9.6, the words near the integers being those whose spurs fall inside the loop's band. jitter_ps is the worst word's sqrt(random^2 + spur^2) with its worst case.
 
 | figure | meaning |
 |---|---|

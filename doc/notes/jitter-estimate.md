@@ -29,7 +29,7 @@ An earlier sweep of 17 words took up to 170 CPU seconds at tt and was cut to 13.
 
 ## Words of the sweep
 
-Most of the jitter part's time goes to its decks. tonra-model jitter itself, 13 words and the check run, takes 17.5 to 23.6 CPU seconds a corner on the parameter and noise files of the grid runs (see the note on the jitter decks at every word). On those files the worst word is 8.005 at tt, 8.99 at ss and 8.01 at ff, and the near-integer words come to the following jitter_ps, in ps.
+Most of the jitter part's time goes to its decks. tonra-model jitter itself, with 13 words and the check run, took 17.5 to 23.6 CPU seconds a corner on the parameter and noise files of the grid runs (see the note on the jitter decks at every word). On those files the worst word is 8.005 at tt, 8.99 at ss and 8.01 at ff, and the near-integer words come to the following jitter_ps, in ps.
 
 | word | tt | ss | ff |
 |---|---|---|---|
@@ -43,7 +43,7 @@ Most of the jitter part's time goes to its decks. tonra-model jitter itself, 13 
 | 9.002 | 2.96 | 2.56 | 3.02 |
 | 9.01 | 2.99 | 2.54 | 3.07 |
 
-The tt column uses the noise file of word 8.0 (band 7) and ss that of 8.75 (band 13), both from commit d77f9d9, and ff that of 8.5 (band 4) from commit 0c947a1. Leaving out 8.0005, 8.02, 8.98 and 9.002 keeps the worst word of every corner and gives the same jitter_ps, but it saves only about 7 CPU seconds a corner (16.2 s against 23.6 s at ff), so the sweep keeps its 13 words.
+The tt column uses the noise file of word 8.0 (band 7) and ss that of 8.75 (band 13), both from commit d77f9d9, and ff that of 8.5 (band 4) from commit 0c947a1. Leaving out 8.0005, 8.02, 8.98 and 9.002 keeps the worst word of every corner and gives the same jitter_ps, so the sweep now holds the other nine words. On the parameter and noise files of the tt model run of the spec check of commit 7f53082, tonra-model jitter took 16.5 CPU seconds with 13 words and 11.1 with nine, and every line of its output other than those of the four words was the same.
 
 ## Largest source
 
