@@ -33,6 +33,14 @@ run_deck() {
 
 [ -x "$MODEL" ] || die "$MODEL is not built (run make build)"
 
+# KLU gives the default solver's waveforms within rounding and 6 to 8 % less CPU on the band,
+# divider and whole-top decks. Every deck that feeds the settling run keeps the default solver,
+# because its stop rule turns on differences of that size (it ended 40 ns later with KLU in the
+# divider deck).
+SOLVER=".options klu"
+FIT_SOLVER=
+[ "$MODE" = loop ] || FIT_SOLVER=$SOLVER
+
 # filter from the netlist, with the corner's scales
 filter_value() {
     "$MODEL" netlist-value "$SIGNOFF_NETLIST" lpf "$1" --scale "$2" | figure value \
@@ -105,6 +113,7 @@ write_band_deck() {
 $(ring_driven "$band" "$pwl")
 
 .ic $(ring_ic "" "$(calc "0.4 * $VDD")")
+$FIT_SOLVER
 .tran 4p $BAND_STOP 0 4p
 .control
 set wr_singlescale
@@ -227,6 +236,7 @@ DECK
         done
         cat <<DECK
 
+$FIT_SOLVER
 .tran 4p $DIV_STOP 0 4p uic
 .control
 set wr_singlescale
@@ -709,6 +719,7 @@ ten_top() {
     cat "$SIGNOFF_DIR/counter.ic.txt"
     cat <<DECK
 .save $TEN_SAVED v(xtonra.xvco.ramp) v(xtonra.xvco.fast)
+$SOLVER
 .tran 4p $(calc "$PLACE_AT + 3 * $TREF + ($TEN_LOCK + $TEN_BASELINE + $TEN_CYCLES) * $TREF + 1e-9") 0 4p
 
 .control
@@ -735,7 +746,11 @@ resume
 let moved = start - $PHASE_ERROR
 alter @vref[pulse] = [ 0 $VDD \$&moved 20p 20p 980p 2n ]
 alter @vrefb[pulse] = [ $VDD 0 \$&moved 20p 20p 980p 2n ]
+* the run ends half a nanosecond after the last reference edge, which leaves the count its
+* closing ck edge
+let finish = start + $(calc "($TEN_LOCK + $TEN_BASELINE + $TEN_CYCLES) * $TREF + 0.5e-9")
 delete all
+stop when time > \$&finish
 resume
 wrdata ten.txt $TEN_WRITTEN
 .endc
