@@ -33,7 +33,7 @@ The jitter estimate sweeps nine words instead of 13 (see the note on the jitter 
 
 ## Figures
 
-After the change, `signoff sim signoff/tonra.toml loop --corner C -j 1` was run at tt, ss and ff (schematic, NFRAC 8.825, three at a time on a shared machine). Every figure of the fits and the settling run is the same as in the spec check of commit 7f53082, to the last printed digit, and so is the parameter file. The ten-cycle figures moved by the amounts below, which is the tolerance stated for this change. The tt column equals the run of the unchanged deck with KLU alone, so the earlier end moves no figure.
+After the change, `signoff sim signoff/tonra.toml loop --corner C -j 1` was run at tt, ss and ff (schematic, NFRAC 8.825, three at a time on a shared machine) from the working tree of commit 2fe313a before its last edit, which renamed a variable and leaves an empty line in the loop's divider deck. Every figure of the fits and the settling run is the same as in the spec check of commit 7f53082, to the last printed digit, and so is the parameter file. The ten-cycle figures moved by the amounts below, which is the tolerance stated for this change. The tt column equals the run of the unchanged deck with KLU alone, so the earlier end moves no figure.
 
 | figure | tt before | tt after | ss before | ss after | ff before | ff after | tolerance |
 |---|---|---|---|---|---|---|---|
@@ -44,14 +44,27 @@ After the change, `signoff sim signoff/tonra.toml loop --corner C -j 1` was run 
 | power_mw | 3.262926 | 3.262938 | 3.007477 | 3.007478 | 4.043606 | 4.043606 | 0.001 % |
 | ten_bypass_gate_v | 3.93455e-7 | 3.93434e-7 | 3.47245e-5 | 3.47245e-5 | 1.95478e-8 | 1.95371e-8 | 1e-10 V |
 
-The machine carried other helpers' simulations at a load of 8 to 10 during these runs, against eight jobs in the spec check, and the divider deck at ss took 216 s against 70 s. cpu_s came to 765.6 s at tt, 716.8 s at ss and 827.7 s at ff, so it shows no saving, while the ten-cycle deck itself took 452, 393 and 497 s against 517, 438 and 541 s.
+`signoff sim signoff/tonra.toml model --corner C -j 1` was run at tt, ss and ff on commit 2fe313a in the same way. The model's rows read the same figures as in the spec check, cold_start_us (1.826, 1.89, 1.77) and relock_ns (268, 347, 238) among them, but for the changes below. The band table moved by at most one unit in its seventh digit (6e-7), and the fitted divider delays by at most 0.0011 ps.
+
+| figure | tt before | tt after | ss before | ss after | ff before | ff after | tolerance |
+|---|---|---|---|---|---|---|---|
+| vs_pole in the parameter file (MHz) | 230.917710 | 230.917712 | 169.504023 | 169.504014 | 362.612216 | 362.622883 | 5e-5 of the figure |
+| vco_start_ns | 9.308854 | 9.308860 | 10.83209 | 10.83209 | 7.529663 | 7.529664 | 1e-5 ns |
+| fba_delay_m8_ps | 71.11583 | 71.11501 | 99.80574 | 99.80570 | 51.86276 | 51.86268 | 0.002 ps |
+| bandwidth_min_mhz | 21.2394 | 21.2394 | 22.7042 | 22.7042 | 22.2361 | 22.2357 | 0.001 MHz |
+| phase_margin_deg | 61.8847 | 61.8847 | 59.7887 | 59.7887 | 61.9164 | 61.9163 | 0.001 deg |
+| jitter_ps | 3.27341 | 3.27340 | 2.50603 | 2.50606 | 3.13008 | 3.13007 | 0.0001 ps |
+
+The tonra.params files of the crossings in tests/cases were made by this bench and were not made again. Made now, they would differ from the files of the old bench by these amounts.
+
+The machine carried other helpers' simulations at a load of 8 to 10 during these runs, against eight jobs in the spec check, and the divider deck at ss took 216 s against 70 s. The loop bench's cpu_s came to 765.6 s at tt, 716.8 s at ss and 827.7 s at ff, so it shows no saving, while the ten-cycle deck itself took 452, 393 and 497 s against 517, 438 and 541 s. The model bench's came to 656.0, 629.1 and 677.9 s against 480.2, 460.4 and 521.4 s, with jitter_cpu_s at 153.8, 138.6 and 161.2 s against 123.7, 109.8 and 129.5 s for fewer words, so those runs give no measure of the saving. The savings above are from the decks run side by side.
 
 ## Not changed
 
-The ten-cycle run still settles ten cycles. Its baseline is not at rest: the mean phase error over cycles 0 to 4, 5 to 9 and 10 to 14 after the first reference edge reads -119.9, -105.2 and -91.6 ps at tt, -88.3, -72.6 and -57.5 ps at ss and -130.2, -114.3 and -101.4 ps at ff (spec check of commit 7f53082). The ring runs 4.405 to 4.410 GHz over the ten cycles against 4.4125 GHz, because C1 starts at the settling run's locked value, which holds the behavioural ring of the band table at the target and not the whole top's ring. The drift of about 3 ps a cycle sets most of the gap to the model (11.8 % at tt and 17.4 % at ff), so fewer settling cycles would raise ten_agreement_pct at ff towards its 20 % limit. A closer reference placement does not help, since the drift comes from the frequency and not from the phase at the first edge. A C1 preset at the whole top's own locked value would remove the drift and allow fewer settling cycles, but it needs that ring's frequency against vctrl, and it would move every ten-cycle figure.
+The ten-cycle run still settles ten cycles. Its baseline is not at rest: the mean phase error over cycles 0 to 4, 5 to 9 and 10 to 14 after the first reference edge reads -119.9, -105.2 and -91.6 ps at tt, -88.3, -72.6 and -57.5 ps at ss and -130.2, -114.3 and -101.4 ps at ff (spec check of commit 7f53082). In 2 ns windows from the second cycle to the step, the ring runs at 4.401 to 4.410 GHz at tt and ff against 4.4125 GHz, because C1 starts at the settling run's locked value, which holds the behavioural ring of the band table at the target and not the whole top's ring. The drift of about 3 ps a cycle sets most of the gap to the model (11.8 % at tt and 17.4 % at ff), so fewer settling cycles would raise ten_agreement_pct at ff towards its 20 % limit. A closer reference placement does not help, since the drift comes from the frequency and not from the phase at the first edge. A C1 preset at the whole top's own locked value would remove the drift and allow fewer settling cycles, but it needs that ring's frequency against vctrl, and it would move every ten-cycle figure.
 
 The band decks keep their 7 ns start. At tt the ring's frequency still rises by 0.04 % a nanosecond over 5 to 7 ns in bands 0, 10 and 15, so a shorter start would move the first point of every band.
 
 A maximum step of 10 ps in the transfer deck took 38.7 s against 60.9 s, but it moved the 17 code currents by 24 to 70 nA (up to 0.025 LSB), so the deck keeps 5 ps.
 
-The loop bench's target of 8.5 CPU minutes a corner and the model bench's 6.5 are not met by these changes. On the idle machine the ten-cycle deck falls by about 12 % and the loop bench by about 6 %, and the model bench by about 4 % (10 s on its band decks, 7 s on the divider deck, 5 s on the jitter words).
+The loop bench's target of 8.5 CPU minutes a corner and the model bench's 6.5 are not met by these changes. From the decks run side by side, the ten-cycle deck is estimated to fall by about 12 % (about 50 s at tt), the loop bench by about 6 % and the model bench by about 5 % (10 s on its band decks, 7 s on the divider deck, 5 s on the jitter words). These are estimates, not a run of either whole bench on an idle machine.
