@@ -59,6 +59,8 @@ The tonra.params files of the crossings in tests/cases were made by this bench a
 
 The machine carried other helpers' simulations at a load of 8 to 10 during these runs, against eight jobs in the spec check, and the divider deck at ss took 216 s against 70 s. The loop bench's cpu_s came to 765.6 s at tt, 716.8 s at ss and 827.7 s at ff, so it shows no saving, while the ten-cycle deck itself took 452, 393 and 497 s against 517, 438 and 541 s. The model bench's came to 656.0, 629.1 and 677.9 s against 480.2, 460.4 and 521.4 s, with jitter_cpu_s at 153.8, 138.6 and 161.2 s against 123.7, 109.8 and 129.5 s for fewer words, so those runs give no measure of the saving. The savings above are from the decks run side by side.
 
+For a comparison under one load, the loop bench of commit 7f53082 and that of commit 2fe313a were run side by side at tt outside signoff (`sh benches/model.sh loop` with the environment, header and netlist of the tt run above, in folders of their own under build/exp), with one other simulation on the machine and a load of 7 to 8. Their figures equal those of the spec check and of the tt run above. cpu_s came to 812.6 s before and 695.4 s after (14 % less), and the ten-cycle deck took 413 s and 319 s. The model bench was run the same way at tt, the two side by side at a load of about 7: cpu_s came to 578.0 s before and 567.0 s after (2 % less), the band decks took 219 s and 210 s, the divider deck 115 s and 111 s, and jitter_cpu_s read 147.5 s and 149.0 s.
+
 ## Not changed
 
 The ten-cycle run still settles ten cycles. Its baseline is not at rest: the mean phase error over cycles 0 to 4, 5 to 9 and 10 to 14 after the first reference edge reads -119.9, -105.2 and -91.6 ps at tt, -88.3, -72.6 and -57.5 ps at ss and -130.2, -114.3 and -101.4 ps at ff (spec check of commit 7f53082). In 2 ns windows from the second cycle to the step, the ring runs at 4.401 to 4.410 GHz at tt and ff against 4.4125 GHz, because C1 starts at the settling run's locked value, which holds the behavioural ring of the band table at the target and not the whole top's ring. The drift of about 3 ps a cycle sets most of the gap to the model (11.8 % at tt and 17.4 % at ff), so fewer settling cycles would raise ten_agreement_pct at ff towards its 20 % limit. A closer reference placement does not help, since the drift comes from the frequency and not from the phase at the first edge. A C1 preset at the whole top's own locked value would remove the drift and allow fewer settling cycles, but it needs that ring's frequency against vctrl, and it would move every ten-cycle figure.
@@ -67,4 +69,4 @@ The band decks keep their 7 ns start. At tt the ring's frequency still rises by 
 
 A maximum step of 10 ps in the transfer deck took 38.7 s against 60.9 s, but it moved the 17 code currents by 24 to 70 nA (up to 0.025 LSB), so the deck keeps 5 ps.
 
-The loop bench's target of 8.5 CPU minutes a corner and the model bench's 6.5 are not met by these changes. From the decks run side by side, the ten-cycle deck is estimated to fall by about 12 % (about 50 s at tt), the loop bench by about 6 % and the model bench by about 5 % (10 s on its band decks, 7 s on the divider deck, 5 s on the jitter words). These are estimates, not a run of either whole bench on an idle machine.
+The loop bench's target of 8.5 CPU minutes a corner and the model bench's 6.5 are not met by these changes. Side by side at tt, the loop bench fell by 14 % and the model bench by 2 %.
