@@ -57,7 +57,7 @@ After the change, `signoff sim signoff/tonra.toml loop --corner C -j 1` was run 
 
 The tonra.params files of the crossings in tests/cases were made by this bench and were not made again. Made now, they would differ from the files of the old bench by these amounts.
 
-The machine carried other helpers' simulations at a load of 8 to 10 during these runs, against eight jobs in the spec check, and the divider deck at ss took 216 s against 70 s. The loop bench's cpu_s came to 765.6 s at tt, 716.8 s at ss and 827.7 s at ff, so it shows no saving, while the ten-cycle deck itself took 452, 393 and 497 s against 517, 438 and 541 s. The model bench's came to 656.0, 629.1 and 677.9 s against 480.2, 460.4 and 521.4 s, with jitter_cpu_s at 153.8, 138.6 and 161.2 s against 123.7, 109.8 and 129.5 s for fewer words, so those runs give no measure of the saving. The savings above are from the decks run side by side.
+The machine carried other simulations at a load of 8 to 10 during these runs, against eight jobs in the spec check, and the divider deck at ss took 216 s against 70 s. The loop bench's cpu_s came to 765.6 s at tt, 716.8 s at ss and 827.7 s at ff, so it shows no saving, while the ten-cycle deck itself took 452, 393 and 497 s against 517, 438 and 541 s. The model bench's came to 656.0, 629.1 and 677.9 s against 480.2, 460.4 and 521.4 s, with jitter_cpu_s at 153.8, 138.6 and 161.2 s against 123.7, 109.8 and 129.5 s for fewer words, so those runs give no measure of the saving. The savings above are from the decks run side by side.
 
 For a comparison under one load, the loop bench of commit 7f53082 and that of commit 2fe313a were run side by side at tt outside signoff (`sh benches/model.sh loop` with the environment, header and netlist of the tt run above, in folders of their own under build/exp), with one other simulation on the machine and a load of 7 to 8. Their figures equal those of the spec check and of the tt run above. cpu_s came to 812.6 s before and 695.4 s after (14 % less), and the ten-cycle deck took 413 s and 319 s. The model bench was run the same way at tt, the two side by side at a load of about 7: cpu_s came to 578.0 s before and 567.0 s after (2 % less), the band decks took 219 s and 210 s, the divider deck 115 s and 111 s, and jitter_cpu_s read 147.5 s and 149.0 s.
 
