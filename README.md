@@ -50,7 +50,7 @@ The logic picks the ring's coarse current code at cold start: code 1 at tt, 2 at
 
 The logic bench passes every case, the gain calibration with I x R at 0.70 of nominal among them (gain 4 for a wanted 3.69), since calibration counts half periods (see below).
 
-The model bench sweeps the calibrated loop over NFRAC 8.0, 8.5, 8.825, 9.0, 9.6 and the vpre word of every band in range, each at its lock point and at both ends of the usable window, and its jitter estimate over 13 words from 8.0 to 9.6 (8.0005, 8.01, 8.99 and 9.01 among them) with each fixed seed's INL table and both signs of the 2 ps skew bound. The loop bench runs at NFRAC 8.825 in the coarse code, band and gain code that the logic's calibration rules pick from the bench's own scans (code 1, band 10 and gain 1 at tt, code 2, band 9 and gain 4 at ss, code 0, band 8 and gain 0 at ff), and measures lock over the last 40 reference cycles of the settling run, which ends 240 to 300 ns after a 100 ps step taken from lock. The ten-cycle run settles ten cycles, takes a baseline of five and the same 100 ps step, and the model runs the same cycles from the same band, gain code, C1, vctrl and modulator state. The INL is taken at both ends of the usable window (0.223 and 0.477 V at tt and ss, 0.232 and 0.468 V at ff) under each of 10 fixed seeds. The spur bench runs NFRAC 8.825 over its whole 40-cycle pattern and 8.5, the word whose high time lies furthest from half a reference period, over four patterns of two cycles.
+The model bench sweeps the calibrated loop over NFRAC 8.0, 8.5, 8.825, 9.0, 9.6 and the vpre word of every band in range, each at its lock point and at both ends of the usable window, and its jitter estimate over 9 words from 8.0 to 9.6 (8.002, 8.005, 8.01, 8.99 and 9.01 among them) with each fixed seed's INL table and both signs of the 2 ps skew bound. The loop bench runs at NFRAC 8.825 in the coarse code, band and gain code that the logic's calibration rules pick from the bench's own scans (code 1, band 10 and gain 1 at tt, code 2, band 9 and gain 4 at ss, code 0, band 8 and gain 0 at ff), and measures lock over the last 40 reference cycles of the settling run, which ends 240 to 300 ns after a 100 ps step taken from lock. The ten-cycle run settles ten cycles, takes a baseline of five and the same 100 ps step, and the model runs the same cycles from the same band, gain code, C1, vctrl and modulator state. The INL is taken at both ends of the usable window (0.223 and 0.477 V at tt and ss, 0.232 and 0.468 V at ff) under each of 10 fixed seeds. The spur bench runs NFRAC 8.825 over its whole 40-cycle pattern and 8.5, the word whose high time lies furthest from half a reference period, over two patterns of two cycles.
 
 Project rows, all met at every corner they carry in the same run:
 
