@@ -88,6 +88,7 @@ hold_out() {
 # tail drain-source voltages, one vector a unit
 TAIL_VDS=$(awk 'BEGIN { for (unit = 0; unit < 16; unit++) printf "let vds%d = v(xpdpi.unit%d) - v(xpdpi.tails)\n", unit, unit }')
 TAIL_COLUMNS=$(awk 'BEGIN { for (unit = 0; unit < 16; unit++) printf "vds%d ", unit }')
+TAIL_NODES=$(awk 'BEGIN { for (unit = 0; unit < 16; unit++) printf "v(xpdpi.unit%d) ", unit }')
 
 # window NAME VCTRL: the weight register steps w through 0, 8 and 16, one segment each, with
 # FBA led by w/16 of an oscillator period so that the interpolated edge stays at quadrature,
@@ -97,7 +98,8 @@ TAIL_COLUMNS=$(awk 'BEGIN { for (unit = 0; unit < 16; unit++) printf "vds%d ", u
 # without the register (t held at w = 0, vctrl forced), taken with the detector parked and
 # released 100 ps into the run. From a bare uic start the loads came up before the tails and
 # pushed vctrl 80 mV above the window, and from an unparked operating point the static XOR
-# state emptied dmy before the first edge.
+# state emptied dmy before the first edge. The window decks keep the default solver, because
+# their uic start from the operating point that KLU solved took more iterations than KLU saved.
 WINDOW_CODES="0 8 16"
 WINDOW_LEAD=5
 WINDOW_CYCLES=2
@@ -197,6 +199,7 @@ window_deck() {
 $(hold_out "$vctrl")
 .include $name.ic
 .ic v(snub)=$vctrl
+.save v(vctrl) v(dmy) v(vdd) i(vdd) v(xpdpi.tails) $TAIL_NODES
 .tran 1p $WINDOW_STOP 0 10p uic
 
 .control
@@ -243,6 +246,8 @@ transfer_deck() {
 
 $(hold_out "$level")
 .ic v(vctrl)=$level v(xlpf.zero)=$level v(dmy)=$level
+.options klu
+.save i(vout)
 .tran 1p $TRANSFER_STOP 0 20p
 
 .control
@@ -296,6 +301,8 @@ park_deck() {
         done
         cat <<DECK
 
+.options klu
+.save i(vout) v(vctrl) v(xlpf.zero) v(vpre)
 .tran 1p $PARK_STOP 0 20p
 
 .control
