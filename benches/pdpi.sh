@@ -88,7 +88,6 @@ hold_out() {
 # tail drain-source voltages, one vector a unit
 TAIL_VDS=$(awk 'BEGIN { for (unit = 0; unit < 16; unit++) printf "let vds%d = v(xpdpi.unit%d) - v(xpdpi.tails)\n", unit, unit }')
 TAIL_COLUMNS=$(awk 'BEGIN { for (unit = 0; unit < 16; unit++) printf "vds%d ", unit }')
-TAIL_NODES=$(awk 'BEGIN { for (unit = 0; unit < 16; unit++) printf "v(xpdpi.unit%d) ", unit }')
 
 # window NAME VCTRL: the weight register steps w through 0, 8 and 16, one segment each, with
 # FBA led by w/16 of an oscillator period so that the interpolated edge stays at quadrature,
@@ -199,7 +198,6 @@ window_deck() {
 $(hold_out "$vctrl")
 .include $name.ic
 .ic v(snub)=$vctrl
-.save v(vctrl) v(dmy) v(vdd) i(vdd) v(xpdpi.tails) $TAIL_NODES
 .tran 1p $WINDOW_STOP 0 10p uic
 
 .control
@@ -247,7 +245,6 @@ transfer_deck() {
 $(hold_out "$level")
 .ic v(vctrl)=$level v(xlpf.zero)=$level v(dmy)=$level
 .options klu
-.save i(vout)
 .tran 1p $TRANSFER_STOP 0 20p
 
 .control
@@ -302,7 +299,6 @@ park_deck() {
         cat <<DECK
 
 .options klu
-.save i(vout) v(vctrl) v(xlpf.zero) v(vpre)
 .tran 1p $PARK_STOP 0 20p
 
 .control
