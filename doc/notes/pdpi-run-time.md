@@ -26,7 +26,7 @@ A 40 ps step would take away 27 % of the transfer decks' time points, but it mov
 
 ## Results
 
-Before: the spec check of commit 7f53082 above. After: `signoff sim signoff/tonra.toml pdpi --corner C -j 1 --out build/runs/NAME` (schematic, ten seeds) at tt and ss on the commit of this note (runs g_tt and g_ss), and at ff and at the crossing of the slow transistors with the passives at -20 % (`--corner ss --at res_scale=0.8 --at cap_scale=0.8 --at temp=125 --at vdd=0.665`) on commit 8e23a5e (runs f_ff and f_low). Commit 8e23a5e differs from this one only in its .save lines, which select what a deck keeps and not what it computes. The crossing's before figures are those of the note on the steering gate drivers (commit c5f7991, whose bench and circuits are those of commit 7f53082), which records pdpi_inl, pdpi_inl_rms and the two matched INL rms figures.
+Before: the spec check of commit 7f53082 above. After: `signoff sim signoff/tonra.toml pdpi --corner C -j 1 --out build/runs/NAME` (schematic, ten seeds) on commit 25a035e at tt, ss, ff and the crossing of the slow transistors with the passives at -20 % (`--corner ss --at res_scale=0.8 --at cap_scale=0.8 --at temp=125 --at vdd=0.665`), runs g_tt, g_ss, g_ff and g_low. The same runs on commit 8e23a5e, which also had .save lines, read the same figures to the last digit. The crossing's before figures are those of the note on the steering gate drivers (commit c5f7991, whose bench and circuits are those of commit 7f53082), which records pdpi_inl, pdpi_inl_rms and the two matched INL rms figures.
 
 The tolerances are 0.0001 LSB on every INL and DNL figure, 0.001 uA on every code current and LSB, 0.1 mV on every window voltage and 0.01 mW on the power, and the park and preset figures must read the same to the digits printed. Every figure is within them. At tt, ss and ff the window, park and preset figures read exactly as before, the code currents moved by at most 0.0001 uA (iout_hi_w10_ua at ss), and every INL and DNL figure reads the same to four places.
 
@@ -44,7 +44,7 @@ The tolerances are 0.0001 LSB on every INL and DNL figure, 0.001 uA on every cod
 
 ## CPU time
 
-The after runs were made two at a time on a machine shared with other simulation jobs at a load of 4 to 12 on 8 cores, where seed 10 at the high end at ss took 22 s in one run and 40 s in a run beside it. Their cpu_s (391.9 s at tt and 379.3 s at ss in runs g_tt and g_ss, 366.3 s at ff and 352.0 s at the crossing in runs f_ff and f_low) cannot resolve a change of a few percent against the 366.5, 362.5 and 367.0 s of the spec check. The saving was therefore taken from copies of the matched transfer deck at the low end at tt, run before and after side by side in three pairs with `rusage all`. The after deck was that of commit 8e23a5e, whose .save line changes none of the figures in the table.
+The after runs were made two at a time on a machine shared with other simulation jobs at a load of 4 to 12 on 8 cores, where seed 10 at the high end at ss took 22 s in one run and 40 s in a run beside it. Their cpu_s (391.9 s at tt, 379.3 s at ss, 476.0 s at ff and 476.4 s at the crossing) cannot resolve a change of a few percent against the 366.5, 362.5 and 367.0 s of the spec check. The saving was therefore taken from copies of the matched transfer deck at the low end at tt, run before and after side by side in three pairs with `rusage all`. The after deck was that of commit 8e23a5e, whose .save line changes none of the figures in the table.
 
 | per transfer deck | before | after |
 |---|---|---|
