@@ -97,7 +97,8 @@ TAIL_COLUMNS=$(awk 'BEGIN { for (unit = 0; unit < 16; unit++) printf "vds%d ", u
 # without the register (t held at w = 0, vctrl forced), taken with the detector parked and
 # released 100 ps into the run. From a bare uic start the loads came up before the tails and
 # pushed vctrl 80 mV above the window, and from an unparked operating point the static XOR
-# state emptied dmy before the first edge.
+# state emptied dmy before the first edge. The window decks keep the default solver, because
+# their uic start from the operating point that KLU solved took more iterations than KLU saved.
 WINDOW_CODES="0 8 16"
 WINDOW_LEAD=5
 WINDOW_CYCLES=2
@@ -243,6 +244,7 @@ transfer_deck() {
 
 $(hold_out "$level")
 .ic v(vctrl)=$level v(xlpf.zero)=$level v(dmy)=$level
+.options klu
 .tran 1p $TRANSFER_STOP 0 20p
 
 .control
@@ -296,6 +298,7 @@ park_deck() {
         done
         cat <<DECK
 
+.options klu
 .tran 1p $PARK_STOP 0 20p
 
 .control
