@@ -24,8 +24,9 @@ commit=$(git rev-parse --short HEAD 2> /dev/null || echo unknown)
 [ -z "$(git status --porcelain 2> /dev/null)" ] || commit="$commit with local changes"
 echo "flow/flow.sh in $SIGNOFF_DIR, NUM_CORES=$CORES, commit $commit, $(date -u +%Y-%m-%d)" > "$SIGNOFF_DIR/run.txt"
 
+# the stock flow's stages must run in order, so a jobserver of a calling make -j is not passed on
 orfs() {
-    (cd "$RUN" && make -s -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$FLOW/config.mk" \
+    (cd "$RUN" && env -u MAKEFLAGS -u MFLAGS make -s -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$FLOW/config.mk" \
         WORK_HOME="$RUN" NUM_CORES="$CORES" "$@")
 }
 
