@@ -160,5 +160,5 @@ The plan was reviewed before design work by readers who had only the requirement
    * - R5-5
      - A clean-clone CI run of commit e66fa91 on 8 idle cores took 246.6 CPU minutes and 38.0 minutes, against the specification's 30 minutes; total CPU bounds the wall time, so reordering the benches did not serve.
      - landing time; slows every change
-     - The CPU itself brought down: the flow's block made smaller and each bench's decks trimmed to what its figures need.
-     - Not yet built; listed in ``signoff/pending`` as ci-run-time.
+     - The decks trimmed where a figure provably stays (the spur bench's step, the ten-cycle run's end, the KLU solver on the ten-cycle, band, divider, transfer and park decks, nine jitter words), the coarse step's cold starts run only where their rows are read and beside the rest of the vco bench, and the crossing rows started before the divider's. A smaller flow block and a routing limit saved nothing and were reverted.
+     - The CI run of commit f842ab9 on a clean clone: 188.0 CPU minutes and 28.3 minutes, SIGNOFF PASS, every figure within its stated tolerance of the spec check of commit 7f53082 (note on the run time of the CI run).

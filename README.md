@@ -14,7 +14,7 @@ TONRA is a fractional-N ring PLL that clocks a 4.0 to 4.8 GS/s time-interleaved 
 
 ## Results
 
-Figures are from the CI run of `bash .ci/run` on a clean clone on 2026-12-22 (commit a3907e0), which ran `signoff run signoff/tonra.toml` whole on schematics with the stated wire loads and junction areas. It ended SIGNOFF PASS: the spec check met 71 of 71 items, the goal passed, and the faults check caught the three faults that CI plants. No analog block is drawn, so no analog figure comes from an extracted layout. The flow rows come from the logic placed and routed by the kit's stock OpenROAD flow, with the flow's own extraction. Model figures come from the event-driven model with its parameters fitted at the corner in the same bench run. The jitter is an estimate from simulated sensitivities and device noise (see the note on the jitter estimate). The loop rows come from the two runs that serve for the whole transistor loop (see the note on the two runs): the settling run, with the bias, detector, buffer and filter on transistors and the oscillator and divider behavioural and fitted in the same bench run, and the ten-cycle run of the whole transistor deck in the locked configuration, compared with the model from the same state. The spur rows come from the bias, detector, buffer and filter on transistors driven at each word's lock point over a whole modulator pattern, matched and under the worst-INL seed (see the note on the spur bench).
+Figures are from the release run, `signoff run signoff/tonra.toml --release` on commit f842ab9 on 2026-12-22, alone on 8 cores, on schematics with the stated wire loads and junction areas. It ended SIGNOFF PASS: the spec check met 71 of 71 items, the goal passed, and the faults check caught all four planted faults (see the release note). No analog block is drawn, so no analog figure comes from an extracted layout. The flow rows come from the logic placed and routed by the kit's stock OpenROAD flow, with the flow's own extraction. Model figures come from the event-driven model with its parameters fitted at the corner in the same bench run. The jitter is an estimate from simulated sensitivities and device noise (see the note on the jitter estimate). The loop rows come from the two runs that serve for the whole transistor loop (see the note on the two runs): the settling run, with the bias, detector, buffer and filter on transistors and the oscillator and divider behavioural and fitted in the same bench run, and the ten-cycle run of the whole transistor deck in the locked configuration, compared with the model from the same state. The spur rows come from the bias, detector, buffer and filter on transistors driven at each word's lock point over a whole modulator pattern, matched and under the worst-INL seed (see the note on the spur bench).
 
 The logic picks the ring's coarse current code at cold start: code 1 at tt, 2 at ss and 0 at ff (see the design note on the coarse code). Every bench that runs the ring picks it from its own decks in the same way.
 
@@ -72,18 +72,18 @@ Project rows, all met at every corner they carry in the same run:
 | lock_over_temperature_seeds (mV, less the tracking cell's worst offset under the fixed seeds) | at least 0 | 91.7 | 78.2 | 26.8 | 78.6, 60.8 |
 | track_unity (kHz) | at most 200 | 85.4 | 70.3 | 119.4 |  |
 | ten_cycle_count (periods against 10 x NFRAC) | -1 to 1 | 0.41 | 0.43 | 0.42 |  |
-| ten_cycle_correction (% of the step) | at least 0 | 93.5 | 97.2 | 96.2 |  |
-| ten_cycle_agreement (largest per-cycle gap against the model, % of the step, design review R4-2) | at most 20 | 11.82 | 13.82 | 17.38 |  |
+| ten_cycle_correction (% of the step) | at least 0 | 93.6 | 97.2 | 96.2 |  |
+| ten_cycle_agreement (largest per-cycle gap against the model, % of the step, design review R4-2) | at most 20 | 11.69 | 13.82 | 17.38 |  |
 | ten_cycle_step (first cycle's error after the step, ps) | 85 to 115 | 106.3 | 106.8 | 104.0 |  |
 | ten_cycle_bypass (gate of the oscillator's gate-filter bypass at the first reference edge, V) | at most 0.07 | 3.9e-7 | 3.5e-5 | 2.0e-8 |  |
 | coarse_step (band 8 in the first band-search window after the coarse step against the code held, design review R5-1, %) | at most 0.2 | | 0.0000 | | 0.0032 fast with high passives |
 | coarse_drift (the held ring's two window halves, %) | at most 0.05 | | 0.0001 | | 0.0001 fast with high passives |
 
-Every row that existed on commit 8a91b21 also held at twice the stated wire loads (see the report on wire loads). The rows added since, the ten-cycle and spur rows and the crossing rows among them, have not been run whole at twice the wire loads, which stays listed, and the vco bench's crossing figures at twice the loads are in the note on the corner crossings. The CI run of commit a3907e0 took 211.5 CPU minutes and 39.2 minutes of wall time on 8 cores, over the specification's aim of 30 minutes and the budget of 200 CPU minutes, which stays listed (ci-run-time). The ring has a two-bit coarse current code, which the logic picks at cold start from one count of band 8 at vpre (see the design note on the coarse code), so that 4.0 to 4.8 GHz stays covered at the four corner crossings. The vco bench's rows hold range, overlap and bias mismatch there, and the drift over temperature at the two passive crossings, in every run. The driver, divider and PD-PI benches were run at the crossings outside CI on the final ring (see the note on the corner crossings). Of the PD-PI's crossing misses, only its INL rms at ss with the passives at -20 % stays listed (see below), as does the vco bench at the slow crossing with low passives and twice the wire loads, which stops at band 14.
+Every row that ran at twice the stated wire loads held there, and every end of the range kept more than 3 % of margin, at the corners and the crossings (see the report on wire loads, from `make wires` on commits 6eac5d9 and 8bcaf59, whose circuits are those of the release). The vco bench at ss with the passives at -20 % stops at twice the loads, because band 14 at the top of the window gives no full-swing ck, so the seven rows of that crossing have no figure there, which stays listed. The CI run of commit f842ab9 on a clean clone took 188.0 CPU minutes and 28.3 minutes of wall time on 8 cores, within the specification's aim of 30 minutes and the budget of 200 CPU minutes, and ended SIGNOFF PASS (see the note on the run time of the CI run, which gives the CPU of every bench run). The ring has a two-bit coarse current code, which the logic picks at cold start from one count of band 8 at vpre (see the design note on the coarse code), so that 4.0 to 4.8 GHz stays covered at the four corner crossings. The vco bench's rows hold range, overlap and bias mismatch there, and the drift over temperature at the two passive crossings, in every run. The driver, divider and PD-PI benches were run at the crossings outside CI on the final ring (see the note on the corner crossings). Of the PD-PI's crossing misses, only its INL rms at ss with the passives at -20 % stays listed (see below).
 
 ### Changes since commit 2515cb3
 
-The work after the CI run of commit 2515cb3 changed the design in five places (see the design review table, R5-1 to R5-4). The table gives each change with the bench runs made while it was built. The CI run of commit a3907e0 above holds all of them.
+The work after the CI run of commit 2515cb3 changed the design in five places (see the design review table, R5-1 to R5-4). The table gives each change with the bench runs made while it was built. The release run above holds all of them.
 
 | change | run | figures |
 |---|---|---|
@@ -110,9 +110,9 @@ bash .ci/run
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on this machine kind (`signoff help`). It runs the benches of `signoff/tonra.toml` at the tt, ss and ff corners of `signoff/tonra.limits.toml` and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. Rows that are not met or not built yet are listed, each with its reason, in `signoff/pending`, which CI prints. A row keyed by one of signoff's items (NAME:CHECK:ITEM) keeps the last line at SIGNOFF OPEN while that item fails. The project's own rows, keyed with no colon, are printed but not judged by `signoff`, so a run can end SIGNOFF PASS while they stand, and no release is made while one does. The one release run of this design, `signoff run signoff/tonra.toml --release` on commit 2515cb3, was made while a CI run shared the machine, and two benches at ff passed their time limits there, so the design is not released (release-run in `signoff/pending`).
+The project needs `signoff`, the sign-off command installed on this machine kind (`signoff help`). It runs the benches of `signoff/tonra.toml` at the tt, ss and ff corners of `signoff/tonra.limits.toml` and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. Rows that are not met or not built yet are listed, each with its reason, in `signoff/pending`, which CI prints. A row keyed by one of signoff's items (NAME:CHECK:ITEM) keeps the last line at SIGNOFF OPEN while that item fails. The project's own rows, keyed with no colon, are printed but not judged by `signoff`, so a run can end SIGNOFF PASS while they stand, and no release is made while one does. The release run, `signoff run signoff/tonra.toml --release` on commit f842ab9, was made alone on the machine and ended SIGNOFF PASS in 36.9 minutes and 200.4 CPU minutes. The project's rows that stand in `signoff/pending` are listed in the release note with their figures, and not every one of them has yet been shown out of reach.
 
-The faults check of `signoff/tonra.toml` plants four bugs, each in a copy of the project and never in the product, and each must turn a met row into a failed one with a figure. The slips in the circuits and the logic are patches under `tests/faults/`, and their figures and run times are in the note on the planted faults. The filter fault is planted only by `signoff run signoff/tonra.toml --release`, not in CI, because the faults check starts once every bench has ended and this fault reruns the model bench at three corners, about 30 CPU minutes and 10 more minutes of wall time, which would take CI past 40 minutes on 8 cores.
+The faults check of `signoff/tonra.toml` plants four bugs, each in a copy of the project and never in the product, and each must turn a met row into a failed one with a figure. The slips in the circuits and the logic are patches under `tests/faults/`, and their figures and run times are in the note on the planted faults. The filter fault is planted only by `signoff run signoff/tonra.toml --release`, not in CI, because the faults check starts once every bench has ended and this fault reruns the model bench at three corners, which took the release run's faults check to 14.1 minutes against 2.7 in CI. The release run on commit f842ab9 caught it on bandwidth_high (35.71 MHz at ss).
 
 | fault | caught by | row |
 |---|---|---|

@@ -1,5 +1,36 @@
 # Run time of the CI run
 
+`bash .ci/run` on a clean clone of commit f842ab9 on 2026-12-22 (no build folder, an empty HOME, CI=true, nothing else on the 8 cores) took 188.0 CPU minutes and 28.3 minutes of wall time, within the specification's aim of 30 minutes and the budget of 200 CPU minutes. It ended SIGNOFF PASS: the spec check met 71 of 71 items in 24.4 minutes, the goal passed, and the faults check caught 3 of 3 faults in 2.7 minutes. The longest bench run was the loop bench at ff, 16.4 minutes from its start 8 minutes into the spec check, which also ended the check. The figures below are each bench run's cpu_s, in minutes.
+
+| bench | tt | ss | ff | crossings | all (min) |
+|---|---|---|---|---|---|
+| vco | 5.5 | 13.9 | 5.0 | 14.0 (ff, passives +20 %), 5.0 (ss, passives -20 %), 2.8 (ss, -40 C), 2.6 (ff, 125 C) | 48.9 |
+| loop | 13.1 | 12.2 | 13.8 | | 39.0 |
+| model | 9.0 | 8.4 | 9.6 | | 26.9 |
+| flow (OpenROAD, four threads) | 20.8 | | | | 20.8 |
+| pdpi | 7.0 | 6.8 | 7.0 | | 20.7 |
+| div | 3.3 | 3.0 | 3.5 | | 9.8 |
+| spur | 2.9 | 2.8 | 3.4 | | 9.1 |
+| driver | 1.5 | 1.4 | 1.3 | | 4.2 |
+
+The rows add up to 179.4 minutes. The rest of the 188.0 is the build and ctest, the logic bench and the faults check.
+
+## What brought it down
+
+The run of commit a3907e0 took 211.5 CPU minutes and 39.2 minutes, and the spec check of commit 7f53082 (`signoff run signoff/tonra.toml --only spec` on a worktree, nothing else running) took 181 CPU minutes and 31.9 minutes. In that check the vco bench's two passive crossings started 18 and 19 minutes in, when signoff reached the project's crossing rows, and the run at ff with the passives at +20 % ended the check 13 minutes later. Between the two commits:
+
+- the vco bench runs the coarse step's two cold starts only at the two points whose rows read them, and runs them as background jobs beside the rest of the bench, so that a run with them ends with the longer of the two parts (note on the run time of the oscillator and driver benches);
+- the project's crossing rows come before the divider's in signoff/tonra.toml, so the four crossing runs start before the three div runs;
+- the spur bench's detector decks step at most 40 ps, and the 8.5 runs calibrate over two patterns (note on the run time of the spur bench);
+- the loop bench's ten-cycle run and the model bench's band and divider decks use the KLU solver, the ten-cycle run ends half a nanosecond after its last reference edge, and the jitter estimate sweeps nine words (note on the run time of the loop and model benches);
+- the pdpi bench's transfer and park decks use the KLU solver (note on the run time of the PD-PI bench).
+
+The flow bench was tried with a smaller calibration block and a routing limit, which saved nothing beyond the spread of its runs and were reverted (note on the run time of the flow bench).
+
+Every figure of the CI run of commit f842ab9 was compared with the spec check of commit 7f53082, row by row in signoff's values.csv (148 values). 119 are the same to the printed digit. The others moved within the tolerance that each bench's note states: the spur levels by at most 0.011 dB (tolerance 0.05 dB), ten_cycle_agreement by 0.13 % at tt and under 0.004 % elsewhere (0.2 %), ten_cycle_correction by at most 0.12 % (0.2 %), ten_cycle_step by at most 0.027 ps (0.05 ps), ten_cycle_count by at most 0.0002 periods (0.001), jitter by at most 0.00003 ps (0.0001 ps), bandwidth_low at ff by 0.0004 MHz, phase_margin at ff by 0.0001 degree and power_analog by 1e-5 mW.
+
+## Run of commit bf8f478
+
 `bash .ci/run` on a clean clone with no build folder, an empty HOME and CI=true, on 2026-12-21 (commit bf8f478), took 304.0 CPU minutes and 49.6 minutes of wall time on 8 cores, over the budget of 240 and 40. It ended SIGNOFF PASS, with 53 of 53 spec items, the goal ip_power_mw and the three faults that CI plants passing. The spec check took 44.7 minutes and the faults check 3.1 minutes. A 2-core machine would need about 152 minutes for the same CPU, over its 120.
 
 The run adds the flow bench (39.1 CPU minutes at NUM_CORES = 4) and the faults check to the run of commit 635941b below, and every other bench printed the same figures as there. Those benches nevertheless took 40 to 55 % more CPU than in that run, the spur bench, which ran in the first wave before the flow started, among them (11.1 against 7.1 minutes at tt). The machine was slower: the driver bench at tt on the clone of this run, `signoff sim signoff/tonra.toml driver --corner tt -j 1`, took 99.7 s alone and 111 to 133 s eight at a time (eight copies side by side, nothing else running), against 84 s in the CI run of commit 635941b and 117 s in this one. Scaled by the driver bench's 84 to 117 s, this run would have taken about 218 CPU minutes and 36 minutes on the machine of that run, which is an estimate and not a run.
@@ -76,7 +107,7 @@ The rows add up to at least 168 minutes. The rest of the 178.2 is the build and 
 
 ## Where more can come from
 
-None of these has been made.
+This table was written after the run of commit 635941b. Of its rows, the jitter estimate's shorter sweep has since been made. Fewer settling cycles in the ten-cycle run do not serve, because its baseline still drifts by about 3 ps a cycle from C1's starting value (note on the run time of the loop and model benches). The flow's smaller block and fewer layers saved nothing (note on the run time of the flow bench), and the flow at two cores was not tried.
 
 | change | estimated saving |
 |---|---|

@@ -82,7 +82,7 @@ The mean net current into out while parked, by psel level (00, 01, 10), is +0.01
 
 ## Not met or not done
 
-- INL rms over codes (worst seed and end) is above the 0.15 LSB design target of design review DR-9 (figures above). The bow sits at the low end of the window. Matched at ss and the low end, with two cycles a code, an ideal buffer on dmy took the rms from 0.21 to 0.16 LSB, doubling C2 did the same, and both together gave 0.11 LSB. The remaining error thus follows dmy and the 1 GHz ripple of out and dmy (pending row ugbuf-ripple) rather than the tails' headroom. Longer tails (l=672n) and wider steering or feedback switches made it worse.
+- INL rms over codes (worst seed and end) is above the 0.15 LSB design target of design review DR-9 (figures above). The bow sits at the low end of the window. Matched at ss and the low end, with two cycles a code, an ideal buffer on dmy took the rms from 0.21 to 0.16 LSB, doubling C2 did the same, and both together gave 0.11 LSB. The remaining error thus follows dmy and the 1 GHz ripple of out and dmy (named in the pending row crossing-pdpi-ss-passives-low) rather than the tails' headroom. Longer tails (l=672n) and wider steering or feedback switches made it worse.
 - The static offset at quadrature (iout at w = 8) moves along the window, from -4 to -7 uA at the low end to -18 to -20 uA at the high end, because the loads (l=84n, at the density of the bias's vbp diode) lose current at low vsd. The loop absorbs it as a static phase offset of up to about 120 ps at ss.
 - 20 ns after a psel step, C1 is still 1.4 to 19.5 mV from vpre (preset_error_20ns_mv, worst at ss). The switch is about 90 Ohm of the 160 to 250 Ohm, and the rest is the source of vpre in the bias.
 - The bench takes 11.5 to 14.6 CPU-minutes a corner, against 16 to 17 for the first cut, which measured at vdd/2 only. A transfer run now costs about a quarter of the first cut's (one cycle a code, 20 ps steps), but there are twice as many. Steps of 30 ps moved single codes by up to 0.17 uA (0.07 LSB), and gear integration moved the matched INL at tt by 0.04 LSB, so neither was taken.

@@ -40,7 +40,7 @@ These copies of the matched transfer deck at the low end of this crossing, on th
 | vcas from an ideal source at its own level | 0.137 | 0.169 |
 | vcas diode at 48 fins (vcas 50 mV lower, unit node at 0.075 V) | 0.077 | 0.188 |
 
-dmy's departure from out, both the anti-phase 1 GHz ripple and the wander of its mean, sets the bow (see the pending item ugbuf-ripple). A lower vcas gives the cascodes more vds, but it takes the same amount from the tails, whose higher gds then multiplies the cascodes' offsets, so the seeds read worse.
+dmy's departure from out, both the anti-phase 1 GHz ripple and the wander of its mean, sets the bow (named in the pending row crossing-pdpi-ss-passives-low). A lower vcas gives the cascodes more vds, but it takes the same amount from the tails, whose higher gds then multiplies the cascodes' offsets, so the seeds read worse.
 
 ## Attempts
 

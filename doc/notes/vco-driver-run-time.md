@@ -142,7 +142,7 @@ Every transient of the bench steps at its 4 ps maximum throughout (77,017 points
 
 The rows define the coarse step's reference as a cold start with the code held from the first cycle, and the stepped run must go through the logic's own sequence, so the two cold starts cannot share a prefix or start from an operating point without changing what the rows measure. The runs at ss and at the ff crossing therefore stay at 12 to 13 CPU minutes each, and the bench near 44.
 
-Their wall time is another matter. Signoff starts the crossing runs last, when the loop and model benches still hold most cores, and in the spec check of commit 7f53082 the ff crossing started 19 minutes in and ended the check 13 minutes later. The two cold starts now run as background jobs of the bench, one ngspice thread each, from the moment the coarse code is known, beside the band, seed, trim and drift decks, and the bench waits for both before it reads their windows and prints its cpu figure. A run then ends with the longer of the rest of the bench and one cold start. At the ff crossing with the passives at +20 % (`signoff sim signoff/tonra.toml vco --corner ff --at res_scale=1.2 --at cap_scale=1.2 --at temp=-40 --at vdd=0.735 -j 1`, commit of this change, at a load of about 9 on 8 cores) the run took 452 s of wall time and 1096 CPU seconds and printed every figure of the spec check of commit 7f53082 the same digit for digit. The CPU is unchanged by the change itself, and the higher figure is the load.
+Their wall time is another matter. Signoff starts the crossing runs last, when the loop and model benches still hold most cores, and in the spec check of commit 7f53082 the ff crossing started 19 minutes in and ended the check 13 minutes later. The two cold starts now run as background jobs of the bench, one ngspice thread each, from the moment the coarse code is known, beside the band, seed, trim and drift decks, and the bench waits for both before it reads their windows and prints its cpu figure. A run then ends with the longer of the rest of the bench and one cold start. At the ff crossing with the passives at +20 % (`signoff sim signoff/tonra.toml vco --corner ff --at res_scale=1.2 --at cap_scale=1.2 --at temp=-40 --at vdd=0.735 -j 1` on the decks of commit 1f4fd02, at a load of about 9 on 8 cores) the run took 452 s of wall time and 1096 CPU seconds and printed every figure of the spec check of commit 7f53082 the same digit for digit. The CPU is unchanged by the change itself, and the higher figure is the load.
 
 A 4.6 ps maximum step in the two cold starts at ss (50 steps a cycle at band 8, standalone decks of commit 7f53082) gave 13 % fewer points. Band 8's frequency in the window fell by 0.032 % in both runs (held: 4.295412 to 4.294056 GHz), coarse_step_pct read 0.0002 % and coarse_drift_pct 0.0000 %. It was not kept, because the printed frequencies would move by far more than their resolution to save about a minute in each of the two runs.
 
