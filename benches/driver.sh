@@ -102,7 +102,8 @@ COARSE=1
     write_head
     echo "Xdrv vdd_drv vss ck out drv"
     echo "Cw_out out vss {10f*wire_scale}"
-    echo "Csample out vss {50f*cap_scale}"
+    echo ".include $ROOT/benches/decks/adc_load.sp"
+    echo "Xadc out vss adc_load"
     band_sources 8
     echo ".tran 4p 17n 0 4p"
     echo ".control"
@@ -131,7 +132,8 @@ deck="$SIGNOFF_DIR/search.sp"
     write_head
     echo "Xdrv vdd_drv vss ck out drv"
     echo "Cw_out out vss {10f*wire_scale}"
-    echo "Csample out vss {50f*cap_scale}"
+    echo ".include $ROOT/benches/decks/adc_load.sp"
+    echo "Xadc out vss adc_load"
     for k in 14 13 12 11 10 9 8 7 6 5 4 3 2 1 0; do
         on=$(awk -v f="$FIRST" -v s="$SETTLE" -v w="$WINDOW" -v k="$k" 'BEGIN { printf "%.3f", f + w + (14 - k) * (s + w) }')
         echo "Vbt$k bt$k 0 pwl(0 0 ${on}n 0 $(awk -v t="$on" 'BEGIN { printf "%.3f", t + 0.02 }')n {vdd})"
@@ -189,7 +191,8 @@ deck="$SIGNOFF_DIR/$name.sp"
     write_head
     echo "Xdrv vdd_drv vss ck out drv"
     echo "Cw_out out vss {10f*wire_scale}"
-    echo "Csample out vss {50f*cap_scale}"
+    echo ".include $ROOT/benches/decks/adc_load.sp"
+    echo "Xadc out vss adc_load"
     for k in 14 13 12 11 10 9 8 7 6 5 4 3 2 1 0; do
         before=$([ "$k" -ge "$first_band" ] && echo 1 || echo 0)
         after=$([ "$k" -ge "$second_band" ] && echo 1 || echo 0)

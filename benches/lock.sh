@@ -391,7 +391,8 @@ Ven en 0 {vdd}
 Vpre pre 0 0
 Vhold hold 0 0
 Vcnt cnt_en 0 0
-Cadc ckout vss 50f
+.include $ROOT/benches/decks/adc_load.sp
+Xadc ckout vss adc_load
 
 * modulator in d_cosim: fbc in, modulus, high time and weights out
 Vrst rst_n 0 pwl(0 0 200p 0 220p {vdd})

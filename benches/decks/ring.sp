@@ -18,4 +18,5 @@ Cw_load_ckb load_ckb vss {1f*wire_scale}
 * output driver into the sampling load
 Xdrv vdd vss ck ckout drv
 Cw_ckout ckout vss {10f*wire_scale}
-Cadc ckout vss 50f
+.include adc_load.sp
+Xadc ckout vss adc_load
