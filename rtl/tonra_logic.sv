@@ -8,7 +8,7 @@ module tonra_logic #(
     parameter int  COARSE_WINDOW  = 32,
     parameter int  COARSE_UP2     = 102,
     parameter int  COARSE_UP1     = 122,
-    parameter int  COARSE_DOWN    = 146
+    parameter int  COARSE_DOWN    = 145
 ) (
     input  logic        refclk,
     input  logic        fbc,

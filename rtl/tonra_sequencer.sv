@@ -7,7 +7,7 @@ module tonra_sequencer #(
     parameter int  COARSE_WINDOW  = 32,
     parameter int  COARSE_UP2     = 102,
     parameter int  COARSE_UP1     = 122,
-    parameter int  COARSE_DOWN    = 146
+    parameter int  COARSE_DOWN    = 145
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -362,6 +362,7 @@ module tonra_sequencer #(
             calibration_start = 1'b1;
     end
 
+    // the thresholds are set for q = ceil(N_ck / 2), which reads half a count above a floor count
     always_comb begin
         if (last_count < 10'(COARSE_UP2))
             coarse_rule = 2'd3;

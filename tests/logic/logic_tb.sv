@@ -745,8 +745,8 @@ module logic_tb;
         coarse_bin(121, 2'd2);
         coarse_bin(122, 2'd1);
         coarse_bin(132, 2'd1);
-        coarse_bin(146, 2'd1);
-        coarse_bin(147, 2'd0);
+        coarse_bin(145, 2'd1);
+        coarse_bin(146, 2'd0);
         coarse_bin(160, 2'd0);
 
         // a slow ring locks at code 3, and a new word keeps the code

@@ -25,13 +25,13 @@ expect() {
     esac
 }
 
-# both sides of each threshold: below 102 code 3, below 122 code 2, above 146 code 0
+# both sides of each threshold: below 102 code 3, below 122 code 2, above 145 code 0
 expect 0 coarse_count_101.txt 3 101 101
 expect 0 coarse_count_102.txt 2 102 102
 expect 0 coarse_count_121.txt 2 121 121
 expect 0 coarse_count_122.txt 1 122 122
-expect 0 coarse_count_146.txt 1 146 146
-expect 0 coarse_count_147.txt 0 147 147
+expect 0 coarse_count_145.txt 1 145 145
+expect 0 coarse_count_146.txt 0 146 146
 
 # every code and the end bands given, the window counts 87.5
 expect 0 coarse_slow.txt 3 87 88
