@@ -57,7 +57,7 @@ en, bt, coarse, gain, psel and cnt_en come straight from refclk flops. pre is th
 | COARSE_WINDOW | 32 | coarse window in reference cycles |
 | COARSE_UP2 | 102 | a coarse count below this gives code 3 |
 | COARSE_UP1 | 122 | a coarse count below this, and not below COARSE_UP2, gives code 2 |
-| COARSE_DOWN | 146 | a coarse count above this gives code 0 |
+| COARSE_DOWN | 145 | a coarse count above this gives code 0 |
 
 GAIN_RATIO and CAL_DESIGN are real parameters that set constants at elaboration, so a model can override them (Verilator `-G`).
 
@@ -127,18 +127,18 @@ Since fcnt counts ck/2, a window of W reference cycles counts f x W x 1 ns in q,
 
 ## Coarse current code
 
-The ring's fixed source has a base segment and two switched segments, cc0 and cc1, and the code 2 x cc1 + cc0 sets the ring's speed at every band (about 0.95, 1.00, 1.21 and 1.40 times that of code 1). The code is chosen once per start from idle, before band search, from one count of the ring at band 8 and code 1 with vctrl preset to vpre and the detector parked. The ring check before it also runs at band 8, so the band does not change at the window's start, except under the band override, whose band is replaced by band 8 for the window alone.
+The ring's fixed and control sources each have a base and three switched parts, which a decoder in the ring turns on from cc1 and cc0. The code 2 x cc1 + cc0 sets the ring's speed at every band, about 0.93, 1.00, 1.24 and 1.45 times that of code 1 at tt. The code is chosen once per start from idle, before band search, from one count of the ring at band 8 and code 1 with vctrl preset to vpre and the detector parked. The ring check before it also runs at band 8, so the band does not change at the window's start, except under the band override, whose band is replaced by band 8 for the window alone.
 
-The window has no settle time and counts N = q at band 8. Since q = ceil(N_ck / 2), N lies between f x 32 ns - 0.5 and f x 32 ns + 1, whatever the ring's phase at the window's start, so a count of T or more is certain from f x 32 ns = T - 0.5 and impossible below T - 1. The frequencies below are taken at T - 0.75. The code is then
+The window has no settle time and counts N = q at band 8. Since q = ceil(N_ck / 2), N lies between f x 32 ns - 0.5 and f x 32 ns + 1, whatever the ring's phase at the window's start, so a count of T or more is certain from f x 32 ns = T - 0.5 and impossible below T - 1. The frequencies below are taken at T - 0.75, where either count is equally likely. The code is then
 
 | count | code | band 8 at code 1 |
 |---|---|---|
 | N < COARSE_UP2 (102) | 3 | below 3.16 GHz |
 | COARSE_UP2 <= N < COARSE_UP1 (122) | 2 | 3.16 to 3.79 GHz |
-| COARSE_UP1 <= N <= COARSE_DOWN (146) | 1 | 3.79 to 4.57 GHz |
-| N > COARSE_DOWN | 0 | above 4.57 GHz |
+| COARSE_UP1 <= N <= COARSE_DOWN (145) | 1 | 3.79 to 4.54 GHz |
+| N > COARSE_DOWN | 0 | above 4.54 GHz |
 
-The thresholds bring band 8 at vpre nearest 4.22 GHz at the chosen code (see the design note on the coarse code). coarse is 1 from reset, is set to 1 when run starts the sequencer from idle, and takes the chosen code at the end of the window, when the sequencer moves to band search. The code is then held through band search, calibration, lock, relock, fault, a write of NFRAC, a failed acquisition and an outage, all of which restart at most band search. It is also held in idle, so STATUS keeps the last code after run is cleared, and the ring is off there.
+The thresholds bring band 8 at vpre nearest 4.22 GHz at the chosen code and are derived for the ceil count (see the design note on the coarse code). coarse is 1 from reset, is set to 1 when run starts the sequencer from idle, and takes the chosen code at the end of the window, when the sequencer moves to band search. The code is then held through band search, calibration, lock, relock, fault, a write of NFRAC, a failed acquisition and an outage, all of which restart at most band search. It is also held in idle, so STATUS keeps the last code after run is cleared, and the ring is off there.
 
 An outage during the window aborts it, and a new window starts once the reference returns, because a window that ran without refclk counts too long. The window's limit of 63 cycles, which restarts with the window, ends in the fault state with the time-out flag. Under the coarse override the sequencer goes from the ring check straight to band search and never enters COARSE, and setting the override during the window leaves COARSE at once without a new code.
 
@@ -264,7 +264,7 @@ FBC runs at the band's frequency divided by the modulus while the loop is unlock
 | test | what it checks | result |
 |---|---|---|
 | tests/logic/modulator_tb.sv (ctest modulator) | mean modulus, residue, requantizer error, thermometer, high time | 36 passed |
-| tests/logic/logic_tb.sv (ctest logic) | registers, band search over 41 words at four band tables (26 of them beyond an end band), the fifth window, a count tie, calibration codes and range flag with qp and rb from the toy counter (each calibration window starting at its own ring phase, so that the ckb count runs one behind, even and one ahead, and COUNT's D equal to the toy's own half-period difference and within two counts of the exact one), a difference near 115 whose code is that of the exact difference, a negative difference, lock held at 1.6 counts and dropped at 2.6 counts either way, a slip with the count right, relock after an outage with track_hold low throughout, lock loss without preset, NFRAC restart and the modulator's new mean modulus, overrides, a loop 15 MHz off under band override (12 lock losses, the lock-loss flag, fault), time-outs, a word written late in band search, the coarse code at counts 101, 102, 121, 122, 146 and 147 and within each bin (a 32-cycle window, code 1 throughout it, STATUS and COUNT), lock at code 3 and the code kept through a new word, an outage in the coarse window, the coarse override and the coarse time-out, idle | 171 passed |
+| tests/logic/logic_tb.sv (ctest logic) | registers, band search over 41 words at four band tables (26 of them beyond an end band), the fifth window, a count tie, calibration codes and range flag with qp and rb from the toy counter (each calibration window starting at its own ring phase, so that the ckb count runs one behind, even and one ahead, and COUNT's D equal to the toy's own half-period difference and within two counts of the exact one), a difference near 115 whose code is that of the exact difference, a negative difference, lock held at 1.6 counts and dropped at 2.6 counts either way, a slip with the count right, relock after an outage with track_hold low throughout, lock loss without preset, NFRAC restart and the modulator's new mean modulus, overrides, a loop 15 MHz off under band override (12 lock losses, the lock-loss flag, fault), time-outs, a word written late in band search, the coarse code at counts 101, 102, 121, 122, 145 and 146 and within each bin (a 32-cycle window, code 1 throughout it, STATUS and COUNT), lock at code 3 and the code kept through a new word, an outage in the coarse window, the coarse override and the coarse time-out, idle | 171 passed |
 | benches/logic_reset.sh | output bits and register bits unknown after reset with every flop starting unknown, and the four registers against their reset values | reset_unknowns = 0, no wrong value |
 
 Copies of the logic with a tie that keeps the upper band, with twice the band reach, with twice the lock tolerance, or with the phase test left out each failed this bench, and so did copies whose half-period count swapped rb1 and rb0 or took N_ck as 2 q + qp (commit 563f26c). The logic bench closed around the model is part of the model. The logic bench here uses a toy oscillator and counter. Its bands are geometric at 3.6 % a step with a linear gain, and its loop either locks in quadrature at once or rails at the window's end, so it tests the logic's decisions and not the loop's dynamics.
