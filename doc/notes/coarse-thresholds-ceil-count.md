@@ -12,7 +12,7 @@ The design note's rule was applied again with the ceil count and the code ratios
 | codes 2 and 1 | 3.794 | 3.805 (122) | 3.789 (122) | 3.789 (122) |
 | codes 1 and 0 | 4.547 | 4.586 (146) | 4.570 (146) | 4.539 (145) |
 
-With the final ring's larger steps (1.24 and 1.45 at codes 2 and 3, against 1.22 and 1.42 in the first cut) the half count took the two upper boundaries closer to the rule, and only code 0's boundary moved. It now sits at 1.098 times tt's 4.134 GHz, against 1.105 times with 146.
+With the final ring's larger steps (1.24 and 1.45 at codes 2 and 3, against 1.22 and 1.42 in the first cut) the half count took the two upper boundaries closer to the rule, and only COARSE_DOWN had to change. It now sits at 1.098 times tt's 4.134 GHz, against 1.105 times with 146.
 
 No code changed at any corner or crossing. The nearest condition is the slow crossing with low passives, whose 152.16 counts at code 1 keep 6.66 counts (4.4 %) above code 0's boundary, against 5.66 counts (3.7 %) with 146. The margins of every corner and crossing are in the design note.
 
@@ -22,5 +22,5 @@ The threshold tests moved with COARSE_DOWN. The logic testbench checks counts 14
 
 | check | command | commit | result |
 |---|---|---|---|
-| ctest | `make ctest` | 18daae6 | 36 of 36 passed, the logic testbench 171 checks |
+| ctest | `make ctest` | 73544da, whose code is that of 18daae6 | 36 of 36 passed, the logic testbench 171 checks |
 | logic bench and reset test | `signoff sim signoff/tonra.toml logic -j 1 --out build/runs/logic` | 18daae6 | 0 failures in 29 cases, reset_unknowns = 0, the crossing sets at codes 2, 0, 0 and 3 |
