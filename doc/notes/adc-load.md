@@ -11,9 +11,9 @@ ring.sp and the whole-top deck wrote a fixed 50 fF, while the driver bench wrote
 | bench | rows | where the load changed |
 |---|---|---|
 | driver | driver_edge, driver_duty | nowhere, the bench already scaled the load |
-| model | bandwidth_low, bandwidth_high, phase_margin, cold_start, relock, jitter, jitter_stretch | ss (60 fF), ff (40 fF) and the four crossings |
-| loop | lock, lock_phase, model_agreement and the five ten_cycle rows | ss and ff |
-| spur | spur_500m, spur_1g | ss and ff |
+| model | bandwidth_low, bandwidth_high, phase_margin, cold_start, relock, jitter, jitter_stretch | ss (60 fF), ff (40 fF) and the four crossings, tt by round-off |
+| loop | lock_tt, lock, lock_phase, model_agreement, power_analog and the five ten_cycle rows | ss and ff, tt by round-off |
+| spur | spur_500m, spur_1g | ss and ff, tt by round-off |
 | vco, pdpi, div, logic | none | their decks carry no sampling load |
 
 The moves are expected to be small, because the ring behind the driver hardly sees the load. In an ad hoc copy of the loop bench's coarse ring deck (benches/lock.sh through ring.sp, on the driver bench's ss header and netlist) band 8 at code 1 ran at 3.540654 GHz with both 50 fF and 60 fF. In copies of the driver bench's coarse deck it moved by less than 1e-8 at ss (60 fF against 50 fF) and by 4.7e-6 at ff (4.842642 GHz with 40 fF against 4.842619 GHz with 50 fF). These decks were run on commit 18daae6, schematic. The coarse code, band and fitted oscillator of each bench should therefore stay where they were, and the rows move only through the driver's own current and edges. The model, loop and spur benches were not run again here.
