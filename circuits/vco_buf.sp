@@ -17,11 +17,13 @@ Np1n xn gn vdd vdd pmos_rvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-07
 Nn1n xn gn vss vss nmos_rvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-07 pdej=3.16e-07 $ 4 fins: drives the output stage
 
 * weak cross-coupled pair holds xp and xn complementary, so the duty cycle follows
-* the crossing of inp and inn rather than the ring's unequal rise and fall
-Nxpp xp xn vdd vdd pmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-07 pdej=2.08e-07 $ 2 fins: weak against the first stage
-Nxpn xp xn vss vss nmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-07 pdej=2.08e-07 $ 2 fins: weak against the first stage
-Nxnp xn xp vdd vdd pmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-07 pdej=2.08e-07 $ 2 fins: weak against the first stage
-Nxnn xn xp vss vss nmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-07 pdej=2.08e-07 $ 2 fins: weak against the first stage
+* the crossing of inp and inn rather than the ring's unequal rise and fall.
+* at 2 fins the pair held xp part way when the ring swung only 0.22 V (ss, 125 C, passives
+* at -20 %, code 0, top of the window), and at twice the wire loads ck lost its swing near 5 GHz
+Nxpp xp xn vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-07 pdej=1.54e-07 $ 1 fin: a quarter of the first stage
+Nxpn xp xn vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-07 pdej=1.54e-07 $ 1 fin: a quarter of the first stage
+Nxnp xn xp vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-07 pdej=1.54e-07 $ 1 fin: a quarter of the first stage
+Nxnn xn xp vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-07 pdej=1.54e-07 $ 1 fin: a quarter of the first stage
 
 * output stages, equal so the ring sees equal loads
 Np2p ck xp vdd vdd pmos_rvt l=21n nfin=12 asej=1.68e-14 adej=1.68e-14 psej=7.48e-07 pdej=7.48e-07 $ 12 fins: divider, counter and driver gates on ck
