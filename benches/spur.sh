@@ -30,7 +30,12 @@ larger() {
 # words: 8.825 and the one whose high time of round(NFRAC) half periods lies furthest from Tref/2
 high_time=$("$MEAS" high-time --low 8.0 --high 9.6 --fref "$FREF") || die "tonra-meas high-time failed"
 WORST_WORD=$(echo "$high_time" | figure nfrac)
-if [ "$MODE" = cross ]; then WORDS=8.825; else WORDS=${SPUR_WORDS:-"8.825 $WORST_WORD"}; fi
+if [ "$MODE" = cross ]; then
+    WORDS=${SPUR_WORDS:-8.825}
+    [ "$(echo $WORDS | wc -w)" -eq 1 ] || die "the cross-check runs one word, not '$WORDS'"
+else
+    WORDS=${SPUR_WORDS:-"8.825 $WORST_WORD"}
+fi
 for word in $WORDS; do
     awk -v n="$word" 'BEGIN { exit !(n ~ /^[0-9]+(\.[0-9]+)?$/ && n + 0 >= 8.0 && n + 0 <= 9.6) }' \
         || die "word $word is not a number from 8.0 to 9.6"
@@ -110,12 +115,13 @@ CUT
 
 # Cross-check outside CI: the whole analog top on transistors locked at the word, its clock
 # edges fitted over four reference cycles two cycles after the reference is placed, and over
-# the whole pattern of the same run
+# whole patterns of the same run, at least 8 cycles as in the detector runs
 cross_check() {
     word=$1
     name=cross
     point="$SIGNOFF_DIR/w1.point.txt"
     period=$(pattern "$word")
+    window=$(( (8 + period - 1) / period * period ))
     static_op "$name" "$POINT_GAIN" "$POINT_VCTRL"
     held_nodes
     modulator_vvp
@@ -158,7 +164,7 @@ DECK
         cat <<DECK
 .include fcnt_load.sp
 .save $saved
-.tran 4p $(calc "$place_at + ($settle + $period + 3) * $TREF") 0 4p
+.tran 4p $(calc "$place_at + ($settle + $window + 3) * $TREF") 0 4p
 
 .control
 set wr_singlescale
@@ -171,7 +177,7 @@ let start = fba_last + weight * $(calc "1 / ($word * $FREF)") / 16 + $(calc "$TR
 if start lt $(calc "$place_at + 0.02e-9")
     let start = start + $TREF
 end
-let finish = start + $(calc "($settle + $period) * $TREF + 50e-12")
+let finish = start + $(calc "($settle + $window) * $TREF + 50e-12")
 echo "start \$&start \$&fba_last \$&weight" > $name.start.txt
 alter @vref[pulse] = [ 0 $VDD \$&start 20p 20p 980p 2n ]
 alter @vrefb[pulse] = [ $VDD 0 \$&start 20p 20p 980p 2n ]
@@ -188,13 +194,13 @@ DECK
     set -- $(cat "$SIGNOFF_DIR/$name.start.txt" 2>/dev/null)
     [ "${1:-}" = start ] || die "the whole-top run did not place its reference (see $SIGNOFF_DIR/$name.log)"
     from=$(calc "$2 + $settle * $TREF")
-    meas span "$SIGNOFF_DIR/$name.txt" --to "$(calc "$from + $period * $TREF")" > /dev/null
+    meas span "$SIGNOFF_DIR/$name.txt" --to "$(calc "$from + $window * $TREF")" > /dev/null
     meas lock "$SIGNOFF_DIR/$name.txt" --out "v(xtonra.ck)" --ref "v(ref)" --fba "v(xtonra.fba)" \
-        --fbb "v(xtonra.fbb)" --w-cols "$weights" --nfrac "$word" --fref "$FREF" --cycles "$period" \
+        --fbb "v(xtonra.fbb)" --w-cols "$weights" --nfrac "$word" --fref "$FREF" --cycles "$window" \
         --level "$LEVEL" > "$SIGNOFF_DIR/$name.lock.txt"
     echo "cross_freq_error_khz = $(figure freq_error_khz < "$SIGNOFF_DIR/$name.lock.txt")"
     echo "cross_phase_offset_ps = $(figure phase_offset_ps < "$SIGNOFF_DIR/$name.lock.txt")"
-    for cycles in 4 "$period"; do
+    for cycles in 4 "$window"; do
         if [ "$cycles" = 4 ]; then fit=four; lines=""; else fit=whole; lines="--period $period"; fi
         meas spur "$SIGNOFF_DIR/$name.txt" --clock "v(xtonra.ck)" --level "$LEVEL" --fref "$FREF" \
             --from "$from" --to "$(calc "$from + $cycles * $TREF")" $lines --vctrl "v(xtonra.vctrl)" \
@@ -213,7 +219,7 @@ DECK
     # vctrl's lines as the detector bench turns them into sidebands, and the bias's vbpv net
     for net in vctrl vbpv; do
         "$MEAS" ripple "$SIGNOFF_DIR/$name.txt" --vctrl "v(xtonra.$net)" --fref "$FREF" --period "$period" \
-            --from "$from" --to "$(calc "$from + $period * $TREF")" --kvco "$(figure kvco_hz_per_v < "$point")" \
+            --from "$from" --to "$(calc "$from + $window * $TREF")" --kvco "$(figure kvco_hz_per_v < "$point")" \
             --pole "$VS_POLE" --scale "$(figure gain_scale < "$point")" > "$SIGNOFF_DIR/$name.$net.txt" \
             || die "no ripple fit of $net in $name"
     done
