@@ -17,8 +17,8 @@ esac
 CUT=${SPUR_CUT:-none}
 case $CUT in
     none) ;;
-    divider|vbpv) [ "$MODE" = cross ] || die "SPUR_CUT=$CUT needs SPUR_MODE=cross" ;;
-    *) die "SPUR_CUT=$CUT is not none, divider or vbpv" ;;
+    divider|vbpv|clkbuf) [ "$MODE" = cross ] || die "SPUR_CUT=$CUT needs SPUR_MODE=cross" ;;
+    *) die "SPUR_CUT=$CUT is not none, divider, vbpv or clkbuf" ;;
 esac
 . benches/lock.sh
 
@@ -82,9 +82,33 @@ pattern() {
 # cross-check. divider: the divider is clocked through ideal copies of ck and ckb, and its own
 # clock gates (31 fins on ck and 4 on ckb) are replaced by fixed inverters, so the
 # ring and its buffer see the same load in every cycle. vbpv: the ring's vbpv pin is held by an
-# ideal source at the static operating point, away from the bias's vbpv net.
+# ideal source at the static operating point, away from the bias's vbpv net. clkbuf: the divider
+# is clocked through two inverters on each of ck and ckb, whose inputs and fixed inverters
+# together carry the fins of the divider's clock gates, so the lock point of the ring decks holds.
 cut_top() {
     case $1 in
+        clkbuf)
+            from='^Xdiv vdd vss ck ckb '
+            to='Xdiv vdd vss ck_div ckb_div '
+            added=$(cat <<CUT
+Ncb_ck1p ck_mid ck vdd vdd pmos_rvt l=21n nfin=3 asej=4.2e-15 adej=4.2e-15 psej=2.62e-7 pdej=2.62e-7
+Ncb_ck1n ck_mid ck vss vss nmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7
+Ncb_ck2p ck_div ck_mid vdd vdd pmos_rvt l=21n nfin=10 asej=1.4e-14 adej=1.4e-14 psej=6.4e-7 pdej=6.4e-7
+Ncb_ck2n ck_div ck_mid vss vss nmos_rvt l=21n nfin=8 asej=1.12e-14 adej=1.12e-14 psej=5.32e-7 pdej=5.32e-7
+Ncb_ckb1p ckb_mid ckb vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7
+Ncb_ckb1n ckb_mid ckb vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7
+Ncb_ckb2p ckb_div ckb_mid vdd vdd pmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7
+Ncb_ckb2n ckb_div ckb_mid vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7
+Ncut_ckp cut_ck ck vdd vdd pmos_rvt l=21n nfin=15 asej=2.1e-14 adej=2.1e-14 psej=9.1e-7 pdej=9.1e-7
+Ncut_ckn cut_ck ck vss vss nmos_rvt l=21n nfin=11 asej=1.54e-14 adej=1.54e-14 psej=6.94e-7 pdej=6.94e-7
+Cw_ck_mid ck_mid vss {1f*wire_scale}
+Cw_ckb_mid ckb_mid vss {1f*wire_scale}
+Cw_ck_div ck_div vss {1f*wire_scale}
+Cw_ckb_div ckb_div vss {1f*wire_scale}
+Cw_cut_ck cut_ck vss {1f*wire_scale}
+CUT
+)
+            ;;
         divider)
             from='^Xdiv vdd vss ck ckb '
             to='Xdiv vdd vss ck_div ckb_div '
