@@ -1,0 +1,62 @@
+# Buffer swing at the top of the window
+
+The oscillator buffer (vco_buf) couples outp and outn through 10 fF into two inverters that are self-biased at the trip point of a replica. A cross-coupled pair between their outputs (xp and xn) keeps the two sides complementary, and two 12-fin inverters drive ck and ckb. The ring runs from its virtual supply vs, so its swing shrinks with the ring current, and the buffer must restore full swing from whatever the ring gives at the lowest current of the window.
+
+## Failure
+
+At ss, 0.665 V and 125 °C with res_scale and cap_scale at 0.8 and twice the wire loads, the logic picks coarse code 0 and the vco bench stopped in its band table: band 14 at the high end of the window (vctrl 0.477 V) gave no crossing of vdd/2 on ck. This was seen in `make wires` on commits 8bcaf59 and f97530f, and the seven rows of that crossing had no figure at twice the loads.
+
+## Cause
+
+The ring was running and the buffer was not following it. Copies of the vco bench's band deck were run with the bias in the deck, one band a deck, vctrl stepped from 0.223 to 0.350, 0.477 and 0.500 V and the coarse code at 0, on the circuits of commit 6e5beac (`ngspice -b` in a scratch folder, outside the benches). Over the window at 0.477 V:
+
+| band, wire loads | ring (GHz) | vs (V) | outp (V) | gp (V) | xp (V) | ck (V) |
+|---|---|---|---|---|---|---|
+| 14, twice | 5.149 | 0.257 | 0.019 to 0.236 | 0.238 to 0.437 | 0.226 to 0.657 | 0.000 to 0.369 |
+| 15, twice | 5.307 | 0.257 | 0.019 to 0.236 | 0.238 to 0.437 | 0.269 to 0.660 | 0.000 to 0.214 |
+| 13, twice | 5.000 | 0.257 | 0.019 to 0.235 | 0.236 to 0.436 | 0.011 to 0.461 | 0.188 to 0.668 |
+| 12, twice | 4.849 | 0.257 | 0.019 to 0.235 | 0.236 to 0.437 | 0.027 to 0.518 | 0.008 to 0.668 |
+| 14, stated | 5.233 | 0.257 | 0.019 to 0.236 | 0.233 to 0.440 | 0.057 to 0.549 | 0.000 to 0.668 |
+
+At code 0 and the top of the window vs sits at 0.257 V, so the ring swings only 0.22 V. The coupling keeps about 90 % of it at the first stage's gates (gp), about 0.1 V either side of the 0.338 V trip point. With so little drive the first stage conducts a small part of its full current, while the cross-coupled pair, once it has regenerated, has its full gate drive. At 2 fins against the first stage's 4 the pair therefore held xp and xn part way, on one side or the other from band to band, and ck lost its swing from about 5 GHz at twice the loads. Band 12 at 4.85 GHz, at the top of the range, was already near that edge.
+
+## Attempts
+
+Each was a copy of the same decks at twice the loads with one change to vco_buf. The figure is ck's range over 30 to 32 ns, with vctrl at 0.477 V, in bands 14 and 13 (and 15 and 12 where run). The table above is from the same window.
+
+| change | ck in band 14 (V) | ck in band 13 (V) | other bands |
+|---|---|---|---|
+| none | 0.000 to 0.369 | 0.188 to 0.668 | band 15: 0.000 to 0.214 |
+| cross-coupled pair at 1 fin | 0.000 to 0.669 | 0.000 to 0.669 | band 15 and 12: 0.000 to 0.668 and 0.669 |
+| first stage and replica lvt | 0.000 to 0.670 | 0.000 to 0.670 | |
+| first stage at 6 fins, replica at 3 | 0.000 to 0.669 | 0.000 to 0.669 | |
+| coupling capacitors at 20 fF | 0.015 to 0.668 | 0.000 to 0.668 | |
+
+The ring's frequency moved by under 0.2 % in every attempt. Larger coupling capacitors left ck short of the lower rail in band 14. The pair at 1 fin was kept, because it adds neither the first stage's static current (lvt) nor input capacitance on the ring (6 fins), and the pair still holds xp and xn complementary at the corners.
+
+## Fix and runs
+
+The cross-coupled pair is 1 fin a device from commit 6110078 on. The vco bench was then run at the crossing at twice the loads:
+
+    signoff sim signoff/tonra.toml vco --corner ss --at res_scale=0.8 --at cap_scale=0.8 --at temp=125 --at vdd=0.665 --at wire_scale=2 -j 1 --out build/runs/vco-low-w2
+
+on commit 6110078 (schematic), and every row of the crossing has its figure there:
+
+| row | limit | figure |
+|---|---|---|
+| range_low_ss_passives_low (GHz) | at most 4.0 | 3.326 |
+| range_high_ss_passives_low (GHz) | at least 4.8 | 5.683 |
+| band_overlap_ss_passives_low (%) | at least 30 | 58.37 |
+| lock_over_temperature_ss_passives_low (mV) | at least 0 | 109.87 |
+| lock_over_temperature_seeds_ss_passives_low (mV) | at least 0 | 78.62 |
+| bias_mismatch_ss_passives_low (%) | at most 5 | 2.219 |
+
+Band 14 at 0.477 V reads 5.150 GHz and band 15 5.304 GHz. The run took 266.5 CPU seconds (cpu_s).
+
+The same command without `--at wire_scale=2`, on commit a225415 (the same circuits), reads 3.335 to 5.769 GHz with 57.19 % of overlap, 109.87 and 78.62 mV of drift margin and 2.219 % of bias mismatch, against 3.336 to 5.770 GHz and 57.16 % in the release run, in 312.2 CPU seconds. The driver bench at ss on commit a225415 (`signoff sim signoff/tonra.toml driver --corner ss -j 1`) reads a transition of 19.35 ps and a duty cycle of 51.80 %, against 19.35 ps and 51.47 % in the release run, in 86.7 CPU seconds. The weaker pair moves the duty cycle by 0.33 %.
+
+The bench's measurement was not changed. Band search could not pick band 14 at this crossing in any case, because its frequency at vpre (5.33 GHz) lies 0.6 GHz above the top of the range, and the band search stops at the band nearest its target.
+
+## Benches that the change moves
+
+vco_buf is in the decks of the vco, driver, div, model, loop and spur benches, so every row of those benches can move at every corner and crossing. The runs above and the spur bench's cross-checks (see the note on the spur bench) are the only ones made on the changed buffer. The vco bench at tt, ss, ff and the other crossings, the driver bench at tt and ff, and the div, model, loop and spur benches were not rerun, so the release run's figures stand for the earlier buffer until a whole run is made.
