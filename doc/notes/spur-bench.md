@@ -73,7 +73,7 @@ Both rows are met at every corner, by 11.5 dB or more, and ff is the worst corne
 
 ## Whole-top cross-check
 
-`make spur-cross CORNER=C` runs the bench with SPUR_MODE=cross. It finds the lock point of 8.825 as above and runs the whole analog top on transistors from it (lock.sh's top_deck, the modulator in d_cosim), with the reference placed at quadrature 3 ns in. Two reference cycles after the placement it fits the clock's rising edges over four cycles, as the bench did before, and over the 40 cycles of the whole pattern of the same run, and prints both with the same scale. Over the same 40 cycles it also fits the whole top's vctrl as the detector bench does (cross_whole_vctrl_spur_500m_dbc and cross_whole_vctrl_spur_1g_dbc, with the run's Kvco, VS pole and scale), so the clock's lines can be compared with the part that vctrl explains, and the bias's vbpv net at 500 MHz and 1 GHz (cross_whole_vbpv_500m_mv, cross_whole_vbpv_1g_mv).
+`make spur-cross CORNER=C` runs the bench with SPUR_MODE=cross. It finds the lock point of 8.825 as above, or of the one word that SPUR_WORDS gives, and runs the whole analog top on transistors from it (lock.sh's top_deck, the modulator in d_cosim), with the reference placed at quadrature 3 ns in. Two reference cycles after the placement it fits the clock's rising edges over four cycles, as the bench did before, and over whole patterns of at least 8 cycles of the same run (the 40 cycles of 8.825, four patterns of 2 at 8.5), and prints both with the same scale. Over the same cycles it also fits the whole top's vctrl as the detector bench does (cross_whole_vctrl_spur_500m_dbc and cross_whole_vctrl_spur_1g_dbc, with the run's Kvco, VS pole and scale), so the clock's lines can be compared with the part that vctrl explains, and the bias's vbpv net at 500 MHz and 1 GHz (cross_whole_vbpv_500m_mv, cross_whole_vbpv_1g_mv).
 
 The counter stands out of this run, as in the bench before: cnt_en stays low and no figure reads the count, so a subcircuit of its clock gate loads ck and holds its outputs low. With the counter on transistors and its TSPC nodes held at zero by held_nodes, the whole top's operating point did not converge at ff, although it did at tt.
 
@@ -104,6 +104,7 @@ The bench writes a copy of circuits/tonra.sp into the run folder (tonra_cut.sp) 
 | none | the cross-check as it is |
 | divider | the divider is clocked through ideal voltage copies of ck and ckb, and ck and ckb drive fixed inverters with the fins of the divider's clock gates instead (31 on ck, 4 on ckb), so the ring and its buffer see the same load in every cycle whatever the divider's state and modulus |
 | vbpv | the ring's vbpv pin is held by an ideal source at the static operating point's vbpv (0.3521 V at ff), apart from the bias's vbpv net, which keeps the tracking cell and its wire load |
+| clkbuf | the divider is clocked through two rvt inverters on each of ck and ckb (3p and 2n fins, then 10p and 8n, on ck; 1p and 1n, then 2p and 1n, on ckb), and a fixed inverter of 15p and 11n fins on ck makes up the divider's 31 fins, so the ring and its buffer see the load of the ring decks and a fixed one. It stands for a clock buffer in front of the divider |
 
 Every deck drives vdd from one ideal source, so the ring and the divider share no supply impedance and a separate ring supply cannot change the run. That cut was not run.
 
@@ -123,6 +124,43 @@ The runs below are at ff on commit 9edfb02 (2026-12-21, schematic), each in one 
 | CPU, whole bench (s) | 481.0 | 508.1 | 494.6 | 479.8 |
 
 The divider cut removes the excess: the clock's 500 MHz line falls by 9.1 dB to within 1.6 dB of vctrl's sideband, while vctrl's own line and the 1 GHz line stay within 0.2 dB. Holding the ring's vbpv ideal changes the line by 0.1 dB, and the bias's vbpv net carries only nanovolts at 500 MHz. The rest of the line therefore comes from the divider's clock gates, whose load and kickback on ck and ckb depend on the divider's state within each reference cycle and so move the clock's edges in a pattern that repeats at the reference. These runs do not separate the pull on the ring from the delay of the buffer's edges, since the cut removes both. The line is part of the product's clock, and the detector bench does not contain it. At twice the wire loads the line is 0.6 dB lower (-48.3 dBc), so the doubled loads cost nothing at 500 MHz. The 500 MHz line stays at least 15.7 dB and the 1 GHz line 11.2 dB within the limit of -32 dBc in every run. The 300 MHz line does not follow the divider cut. The whole bench took 8 to 8.5 CPU minutes in each run, of which the scan took 68 s.
+
+### Corners, the word 8.5 and a clock buffer
+
+The cross-check was run at tt, ss and ff at 8.825 and at ff at 8.5, each in one thread, the two ff runs at 8.825 side by side and the two at 8.5 beside a vco or driver bench run, with the commands below (schematic, 2026-12-22). Every run was on commit a225415, whose oscillator buffer has its cross-coupled pair at 1 fin (see the note on the buffer swing). The same tt run on commit 6e5beac, with the earlier buffer, read the 500 MHz line at -46.7 dBc as well (-48.4 dBc over four cycles, 1 GHz at -49.8 dBc, vctrl's sideband at -62.5 dBc, 472.8 CPU seconds).
+
+    SPUR_MODE=cross signoff sim signoff/tonra.toml spur --corner C -j 1 --out build/runs/NAME
+    SPUR_MODE=cross SPUR_WORDS=8.5 signoff sim signoff/tonra.toml spur --corner ff -j 1 --out build/runs/NAME
+    SPUR_MODE=cross SPUR_CUT=clkbuf ... (the same commands with the cut)
+
+Levels are in dBc after the scale, from the fit over whole patterns.
+
+| figure | tt, 8.825 | ss, 8.825 | ff, 8.825 | ff, 8.5 | ff, 8.825, clkbuf | ff, 8.5, clkbuf |
+|---|---|---|---|---|---|---|
+| band, gain code, vctrl (V) | 10, 1, 0.383 | 9, 4, 0.388 | 8, 0, 0.403 | 6, 0, 0.342 | 8, 0, 0.403 | 6, 0, 0.342 |
+| Kvco (GHz/V), gain scale, VS pole (MHz) | 1.61, 1.28, 249 | 1.25, 1.08, 184 | 1.86, 1.10, 392 | 1.88, 1.09, 392 | 1.86, 1.10, 392 | 1.88, 1.09, 392 |
+| cycles fitted | 40 | 40 | 40 | 8 | 40 | 8 |
+| clock at 500 MHz | -46.7 | -47.5 | -47.3 | -43.5 | -59.1 | -47.9 |
+| clock at 500 MHz, four cycles | -47.7 | -48.7 | -45.3 | -43.5 | -59.3 | -48.3 |
+| vctrl's sideband at 500 MHz | -62.4 | -68.0 | -54.3 | -48.5 | -56.9 | -49.0 |
+| clock above vctrl's sideband at 500 MHz (dB) | 15.7 | 20.6 | 7.0 | 5.0 | -2.2 | 1.1 |
+| clock at 1 GHz | -50.2 | -56.0 | -43.6 | -43.5 | -43.8 | -43.5 |
+| vctrl's sideband at 1 GHz | -50.8 | -56.6 | -44.9 | -44.9 | -44.9 | -44.9 |
+| largest other line | -62.3 at 300 MHz | -64.5 at 300 MHz | -62.0 at 300 MHz | -56.7 at 250 MHz | -57.1 at 300 MHz | -58.5 at 250 MHz |
+| frequency error over the window (kHz) | 3103 | 5733 | 1667 | 13100 | 569 | 13769 |
+| CPU, whole bench (s) | 436.7 | 430.8 | 469.8 | 249.6 | 490.9 | 249.1 |
+
+The excess of the clock's 500 MHz line over vctrl's sideband is found at every corner and at both words, 5.0 to 20.6 dB. The clock's line itself lies at -46.7 to -47.5 dBc at 8.825 at every corner, while vctrl's sideband moves with the corner's gain and pole, so the excess is largest where the detector's own line is smallest. At 8.5 the line is -43.5 dBc, the highest level of every run, 11.5 dB within the limit of -32 dBc. The 1 GHz line of the clock follows vctrl's within 1.5 dB everywhere, so only the 500 MHz line carries the divider's part.
+
+With the clock buffer of the clkbuf cut the clock's 500 MHz line falls by 11.8 dB at 8.825 and 4.4 dB at 8.5, to within 1.1 dB of vctrl's sideband or below it, and the 1 GHz line stays within 0.2 dB. A buffer in front of the divider therefore mends the path. It has not been made a block of the product. Its input must carry the fins of the divider's clock gates, so that the ring decks of the lock-point functions (benches/decks/ring.sp) and the vco bench keep their load. Its delay of two inverters adds to the feedback path, whose divider the model bench fits, for itself and the loop bench, from a deck that clocks the divider from ck directly (benches/model.sh), and the div bench does not contain it. Those benches would have to take the buffer in before it can be judged.
+
+### What the spur rows hold
+
+The rows spur_500m and spur_1g are the detector bench's, so they hold the control voltage's ripple from the bias, PD-PI, buffer and filter on transistors, turned into sidebands through the oscillator's gain, the VS pole and the largest gain in range. They leave out the divider's load on the ring and its buffer and the oscillator's own supply and bias paths, which the whole top holds. The counter is in neither, since the whole top carries only a stand-in of its clock gates. The whole top's worst 500 MHz line, -43.5 dBc at ff and 8.5, lies 5.0 dB above the row's -48.5 dBc at ff in the release run and 11.5 dB within the limit. Every whole-top level of these runs stays at least 11.5 dB within -32 dBc.
+
+### Cost and CI
+
+The cross-check took 430.8 to 490.9 CPU seconds a run at 8.825, of which the scan took 51.6 to 77.4 s, and 249.6 s at 8.5, whose window is 8 cycles. Run at 8.825 at the three corners it would add about 23 CPU minutes to CI, which takes 130 to 190 CPU minutes today against a budget of 200, so it is not in CI. The run at ff and 8.5, which gave the highest level, costs about 4.2 CPU minutes and would fit as a project row, with a limit of -32 dBc on cross_whole_spur_500m_dbc. It has not been added.
 
 ## CPU time
 
