@@ -4,7 +4,7 @@ The oscillator buffer (vco_buf) couples outp and outn through 10 fF into two inv
 
 ## Failure
 
-At ss, 0.665 V and 125 °C with res_scale and cap_scale at 0.8 and twice the wire loads, the logic picks coarse code 0 and the vco bench stopped in its band table: band 14 at the high end of the window (vctrl 0.477 V) gave no crossing of vdd/2 on ck. This was seen in `make wires` on commits 8bcaf59 and f97530f, and the seven rows of that crossing had no figure at twice the loads.
+At ss, 0.665 V and 125 °C with res_scale and cap_scale at 0.8 and twice the wire loads, the logic picks coarse code 0 and the vco bench stopped in its band table: band 14 at the high end of the window (vctrl 0.477 V) gave no crossing of vdd/2 on ck. This was seen in the runs at twice the loads on commits f97530f and 8bcaf59 (the second from `make wires`), and the seven rows of that crossing had no figure at twice the loads.
 
 ## Cause
 

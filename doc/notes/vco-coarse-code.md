@@ -65,5 +65,5 @@ Codes 0 and 1 of commit 3a674bc are those of the final ring, whose later changes
 | 334a133 | 0.8 | one part, no code | slow and cold at code 2: overlap 28.0 %, under 30 % |
 | c4aa1ed | 0.8 | split with the code | slow and cold overlap 47.5 %; slow with low passives at code 0: band 15 at the window's high end gave no full-swing ck (the buffer's output stayed above 0.49 V), so the vco bench stopped |
 | 3a674bc | 0.9 | split with the code | slow with low passives at code 0: range met, drift margin 109.86 mV; fast with high passives at code 3: the logic bench's cold starts raise the gain calibration's range flag |
-| f97530f | 0.9 | parts b and c at 20 fins | every crossing met at the stated wire loads; at twice them the slow crossing with low passives stops at band 14 (see the note on the corner crossings) |
+| f97530f | 0.9 | parts b and c at 20 fins | every crossing met at the stated wire loads; at twice them the slow crossing with low passives stops at band 14 (see the note on the corner crossings), which the buffer's cross-coupled pair at 1 fin mends from commit 6110078 on (see the note on the buffer swing) |
 | 5d5aafa | 0.9 | the same | the release run's model, loop and spur benches stopped at ff: at code 0 the inner nodes of the decoder's stacks floated, and the ring decks that start from an operating point found none at -40 C; 10 Mohm now holds each node (commit 2515cb3) |
