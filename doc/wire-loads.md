@@ -88,7 +88,7 @@ Stated loads: `bash .ci/run` on a clean clone of commit f842ab9 (2026-12-22). Tw
 
 Every row that ran at twice the loads holds there. The logic and flow rows have no wire load in their runs and were not run.
 
-The vco bench at ss with the passives at -20 % (0.665 V, 125 °C) stopped at twice the loads in these runs, as it did on commit f97530f. The logic picks coarse code 0 there, and band 14 at the top of the usable window (vctrl 0.477 V) gave no full-swing ck, because the oscillator buffer's cross-coupled pair held its first stage part way when the ring swung only 0.22 V. The pair is 1 fin a device from commit 6110078 on (see the note on the buffer swing). On that commit the crossing at twice the loads reads 3.326 to 5.683 GHz with 58.37 % of overlap, a drift margin of 109.87 mV (78.62 mV with the seeds) and a bias mismatch of 2.219 %, so every end of its range keeps more than 3 % of margin as well (`signoff sim signoff/tonra.toml vco --corner ss --at res_scale=0.8 --at cap_scale=0.8 --at temp=125 --at vdd=0.665 --at wire_scale=2 -j 1`, schematic). The table above is from the earlier buffer, and `make wires` has not been run on the new one.
+The vco bench at ss with the passives at -20 % (0.665 V, 125 °C) stopped at twice the loads in these runs, as it did on commit f97530f. The logic picks coarse code 0 there, and band 14 at the top of the usable window (vctrl 0.477 V) gave no full-swing ck, because the oscillator buffer's cross-coupled pair held the first stage's outputs part way when the ring swung only 0.22 V. The pair is 1 fin a device from commit 6110078 on (see the note on the buffer swing). On that commit the crossing at twice the loads reads 3.326 to 5.683 GHz with 58.37 % of overlap, a drift margin of 109.87 mV (78.62 mV with the seeds) and a bias mismatch of 2.219 %, so every end of its range keeps more than 3 % of margin as well (`signoff sim signoff/tonra.toml vco --corner ss --at res_scale=0.8 --at cap_scale=0.8 --at temp=125 --at vdd=0.665 --at wire_scale=2 -j 1`, schematic). The table above is from the earlier buffer, and `make wires` has not been run on the new one.
 
 ## Where the margins move
 

@@ -46,11 +46,13 @@ The vco bench was run at each crossing with twice the stated wire loads (`signof
 | slow, low passives | 0 | no figure | | the bench stopped |
 | fast, high passives | 3 | 3.016 to 6.021 | 62.03 | 24.6 %, 25.4 % |
 
-At the slow crossing with low passives and code 0, band 14 at the high end of the window (about 5.1 GHz) gave no full-swing ck, and the bench stopped there. The ring was running with 0.22 V of swing, and the buffer's cross-coupled pair held its first stage part way (see the note on the buffer swing). With the pair at 1 fin a device (commit 6110078) the same run gives every row of the crossing:
+At the slow crossing with low passives and code 0, band 14 at the high end of the window (about 5.1 GHz) gave no full-swing ck, and the bench stopped there. The ring was running with 0.22 V of swing, and the buffer's cross-coupled pair held the first stage's outputs part way (see the note on the buffer swing). With the pair at 1 fin a device (commit 6110078) the same run gives every row of the crossing:
 
 | crossing | commit | code | range (GHz) | overlap (%) | drift margin (mV), with seeds | bias mismatch (%) | CPU (s) |
 |---|---|---|---|---|---|---|---|
-| slow, low passives, twice the wire loads | 6110078 | 0 | 3.326 to 5.683 | 58.37 | 109.87, 78.62 | 2.219 | 266.5 | At fast devices with high passives the range was measured, and the tracking cell's first operating point then failed to converge, which the bench's 1 pS shunt on the tracking decks prevents from commit 5d5aafa on; its drift figures at twice the wire loads were not made.
+| slow, low passives, twice the wire loads | 6110078 | 0 | 3.326 to 5.683 | 58.37 | 109.87, 78.62 | 2.219 | 266.5 |
+
+At fast devices with high passives the range was measured, and the tracking cell's first operating point then failed to converge, which the bench's 1 pS shunt on the tracking decks prevents from commit 5d5aafa on; its drift figures at twice the wire loads were not made.
 
 The logic bench's four crossing sets (tests/cases/tonra_slow_cold.params and the like) were first written from these runs' band tables and coarse points, with the typical set's other parameters. They now come whole from the model bench at each crossing (see Model bench below).
 
