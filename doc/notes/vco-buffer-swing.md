@@ -53,10 +53,21 @@ on commit 6110078 (schematic), and every row of the crossing has its figure ther
 
 Band 14 at 0.477 V reads 5.150 GHz and band 15 5.304 GHz. The run took 266.5 CPU seconds (cpu_s).
 
-The same command without `--at wire_scale=2`, on commit a225415 (the same circuits), reads 3.335 to 5.769 GHz with 57.19 % of overlap, 109.87 and 78.62 mV of drift margin and 2.219 % of bias mismatch, against 3.336 to 5.770 GHz and 57.16 % in the release run, in 312.2 CPU seconds. The driver bench at ss on commit a225415 (`signoff sim signoff/tonra.toml driver --corner ss -j 1`) reads a transition of 19.35 ps and a duty cycle of 51.80 %, against 19.35 ps and 51.47 % in the release run, in 86.7 CPU seconds. The weaker pair moves the duty cycle by 0.33 %. The vco bench at tt on the same commit (`signoff sim signoff/tonra.toml vco --corner tt -j 1`) reads 2.934 to 5.622 GHz, 57.50 % of overlap, drift margins of 123.56 and 91.71 mV and a bias mismatch of 3.467 %, against 2.934 to 5.623 GHz, 57.5 %, 123.6 and 91.7 mV and 3.47 % in the release run, in 301.8 CPU seconds. The runs that signoff added at tt with the crossings' parameters were stopped. The div bench at ss (`signoff sim signoff/tonra.toml div --corner ss -j 1`) reads moduli of 8.0002, 8.9999 and 10.0003 periods, skews of -0.716 and -0.517 ps against -0.75 and -0.51 ps in the release run, and no dynamic, register or counter error, in 174.3 CPU seconds.
+The runs below were made at the stated loads on commits a225415 to 6744ff2, which change only benches/spur.sh and notes after commit 6110078, so their circuits are those of the fix. Each is `signoff sim signoff/tonra.toml BENCH --corner C -j 1` with the crossing's `--at` options where one is named. The release run's figures are given beside them.
 
-The bench's measurement was not changed. Band search could not pick band 14 at this crossing in any case, because its frequency at vpre (5.33 GHz) lies 0.6 GHz above the top of the range, and the band search stops at the band nearest its target.
+| bench, corner | figures | release run | CPU (s) |
+|---|---|---|---|
+| vco, ss with the passives at -20 % | 3.335 to 5.769 GHz, 57.19 %, drift margin 109.87 and 78.62 mV, bias mismatch 2.219 % | 3.336 to 5.770 GHz, 57.16 %, 109.9 and 78.62 mV, 2.219 % | 312.2 |
+| vco, tt | 2.934 to 5.622 GHz, 57.50 %, drift margin 123.56 and 91.71 mV, bias mismatch 3.467 % | 2.934 to 5.623 GHz, 57.5 %, 123.6 and 91.7 mV, 3.47 % | 301.8 |
+| driver, ss | transition 19.35 ps, duty 51.80 % | 19.35 ps, 51.47 % | 86.7 |
+| driver, ff | transition 6.66 ps, duty 50.36 % | 6.7 ps, 50.5 % | 71.5 |
+| div, ss | moduli 8.0002, 8.9999 and 10.0003, skews -0.716 and -0.517 ps, no dynamic, register or counter error | the same moduli, skews -0.75 and -0.51 ps | 174.3 |
+| spur, ff | spur_500m -48.58 dBc, spur_1g -44.78 dBc | -48.5 dBc, -44.69 dBc | 168.2 |
+
+The weaker pair moves the duty cycle by 0.33 % at most. The runs that signoff added to the vco bench at tt with the crossings' parameters were stopped.
+
+The bench's measurement was not changed. Band search could not pick band 14 at this crossing in any case. A target in 4.0 to 4.8 GHz locks in the band whose frequency at vpre is nearest, band 10 or 11 at the top of the range here (4.72 and 4.86 GHz at twice the loads), while band 14 runs at 5.33 GHz at vpre.
 
 ## Benches that the change moves
 
-vco_buf is in the decks of the vco, driver, div, model, loop and spur benches, so every row of those benches can move at every corner and crossing. The runs above and the spur bench's cross-checks (see the note on the spur bench) are the only ones made on the changed buffer. The vco bench at ss, ff and the other crossings, the driver bench at tt and ff, the div bench at tt and ff, and the model, loop and spur benches were not rerun, so the release run's figures stand for the earlier buffer until a whole run is made.
+vco_buf is in the decks of the vco, driver, div, model, loop and spur benches, so every row of those benches can move at every corner and crossing. The runs above and the spur bench's cross-checks (see the note on the spur bench) are the only ones made on the changed buffer. The vco bench at ss, ff and the other crossings, the driver bench at tt, the div bench at tt and ff, the spur bench at tt and ss, and the model and loop benches were not rerun, so the release run's figures stand for the earlier buffer until a whole run is made.
