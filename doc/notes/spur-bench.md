@@ -127,7 +127,7 @@ The divider cut removes the excess: the clock's 500 MHz line falls by 9.1 dB to 
 
 ### Corners, the word 8.5 and a clock buffer
 
-The cross-check was run at tt, ss and ff at 8.825 and at ff at 8.5, each in one thread, the two ff runs at 8.825 side by side and the two at 8.5 beside a vco or driver bench run, with the commands below (schematic, 2026-12-22). Every run was on commit a225415, whose oscillator buffer has its cross-coupled pair at 1 fin (see the note on the buffer swing). The same tt run on commit 6e5beac, with the earlier buffer, read the 500 MHz line at -46.7 dBc as well (-48.4 dBc over four cycles, 1 GHz at -49.8 dBc, vctrl's sideband at -62.5 dBc, 472.8 CPU seconds).
+The cross-check was run at tt, ss and ff at 8.825 and at ff at 8.5, each in one thread, the two ff runs at 8.825 side by side and the two at 8.5 beside a vco or driver bench run, with the commands below (schematic, 2026-12-22). Every run was on commit a225415 or 0c36ef6, which differ in notes alone, and whose oscillator buffer has its cross-coupled pair at 1 fin (see the note on the buffer swing). The same tt run on commit 6e5beac, with the earlier buffer, read the 500 MHz line at -46.7 dBc as well (-48.4 dBc over four cycles, 1 GHz at -49.8 dBc, vctrl's sideband at -62.5 dBc, 472.8 CPU seconds).
 
     SPUR_MODE=cross signoff sim signoff/tonra.toml spur --corner C -j 1 --out build/runs/NAME
     SPUR_MODE=cross SPUR_WORDS=8.5 signoff sim signoff/tonra.toml spur --corner ff -j 1 --out build/runs/NAME
