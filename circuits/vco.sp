@@ -72,18 +72,18 @@ Nfixc fixc gfix vdd vdd pmos_slvt l=168n nfin=180 asej=2.52e-13 adej=2.52e-13 ps
 Nswa fixa sa_b vs vdd pmos_slvt l=21n nfin=22 asej=3.08e-14 adej=3.08e-14 psej=1.288e-06 pdej=1.288e-06 $ a fin for two of the source, tens of mV at code 3
 Nswb fixb sb_b vs vdd pmos_slvt l=21n nfin=90 asej=1.26e-13 adej=1.26e-13 psej=4.96e-06 pdej=4.96e-06 $ a fin for two of the source, tens of mV at code 3
 Nswc fixc sc_b vs vdd pmos_slvt l=21n nfin=90 asej=1.26e-13 adej=1.26e-13 psej=4.96e-06 pdej=4.96e-06 $ a fin for two of the source, tens of mV at code 3
-Rctl vdd sctl {1.1667k*res_scale} $ degeneration sets the gain over corners
-Nctl vs gctl sctl vdd pmos_slvt l=21n nfin=72 asej=1.008e-13 adej=1.008e-13 psej=3.988e-06 pdej=3.988e-06 $ slvt: the window sits near threshold
+Rctl vdd sctl {1.2833k*res_scale} $ degeneration sets the gain over corners, and holds it near vpre as the width grows
+Nctl vs gctl sctl vdd pmos_slvt l=21n nfin=216 asej=3.024e-13 adej=3.024e-13 psej=1.176e-05 pdej=1.176e-05 $ slvt, wide: at the window's top, slow and cold, it runs in weak inversion, where the width sets the gain
 
 * the control source has parts too, so that the bands keep their overlap at codes 2 and 3. they
 * add 0.9, 1.0, 1.25 and 1.5 times the gain of code 1, less than the fixed source's steps, so that
 * the gain stays inside the detector current's calibration range at fast devices
-Rctla vdd sctla {10.5k*res_scale}
-Rctlb vdd sctlb {4.2k*res_scale}
-Rctlc vdd sctlc {4.2k*res_scale}
-Nctla ctla gctl sctla vdd pmos_slvt l=21n nfin=8 asej=1.12e-14 adej=1.12e-14 psej=5.32e-07 pdej=5.32e-07
-Nctlb ctlb gctl sctlb vdd pmos_slvt l=21n nfin=20 asej=2.8e-14 adej=2.8e-14 psej=1.18e-06 pdej=1.18e-06
-Nctlc ctlc gctl sctlc vdd pmos_slvt l=21n nfin=20 asej=2.8e-14 adej=2.8e-14 psej=1.18e-06 pdej=1.18e-06
+Rctla vdd sctla {11.55k*res_scale}
+Rctlb vdd sctlb {4.62k*res_scale}
+Rctlc vdd sctlc {4.62k*res_scale}
+Nctla ctla gctl sctla vdd pmos_slvt l=21n nfin=24 asej=3.36e-14 adej=3.36e-14 psej=1.396e-06 pdej=1.396e-06
+Nctlb ctlb gctl sctlb vdd pmos_slvt l=21n nfin=60 asej=8.4e-14 adej=8.4e-14 psej=3.34e-06 pdej=3.34e-06
+Nctlc ctlc gctl sctlc vdd pmos_slvt l=21n nfin=60 asej=8.4e-14 adej=8.4e-14 psej=3.34e-06 pdej=3.34e-06
 Nswctla ctla sa_b vs vdd pmos_slvt l=21n nfin=4 asej=5.6e-15 adej=5.6e-15 psej=3.16e-07 pdej=3.16e-07
 Nswctlb ctlb sb_b vs vdd pmos_slvt l=21n nfin=10 asej=1.4e-14 adej=1.4e-14 psej=6.4e-07 pdej=6.4e-07
 Nswctlc ctlc sc_b vs vdd pmos_slvt l=21n nfin=10 asej=1.4e-14 adej=1.4e-14 psej=6.4e-07 pdej=6.4e-07
