@@ -37,6 +37,9 @@ const char* const usage = R"(usage: tonra-model COMMAND ...
         per reference cycle phase error after a step, the loop at fixed codes (the coarse code
         by default the file's coarse_code); with --lock-cycles the loop locks first and the
         trace starts K cycles before the step
+  response PARAMS --nfrac X --band B --gain G [--coarse C] --vctrl V
+        bandwidth_mhz, phase_margin_deg and kvco_ghz_per_v of the linearised loop at that point,
+        for codes chosen elsewhere (the coarse code by default the file's coarse_code)
   coarse FILE
         coarse_code and coarse_count, the logic's choice from its coarse window at band 8, with
         the ring at the file's coarse points (fref, coarse_code and coarse C B V F lines)
@@ -634,6 +637,25 @@ int jitter(int argc, char** argv)
 
 }  // namespace
 
+int response(int argc, char** argv)
+{
+    const Arguments arguments = parse(argc, argv, {"nfrac", "band", "gain", "coarse", "vctrl"}, 1);
+    const Parameters parameters = read_parameters(arguments.positional[0]);
+    const double nfrac = checked_nfrac(arguments.number("nfrac"));
+    const int band = arguments.integer("band", 0, 15);
+    const int gain = arguments.integer("gain", 0, 7);
+    const int coarse = arguments.options.count("coarse") != 0 ? arguments.integer("coarse", 0, 3)
+                                                              : parameters.coarse_code;
+    const double vctrl = arguments.number("vctrl");
+
+    const Oscillator oscillator(parameters);
+    const LoopResponse loop = response_at(parameters, nfrac, band, gain, coarse, vctrl);
+    print("bandwidth_mhz", loop.bandwidth / 1e6);
+    print("phase_margin_deg", loop.phase_margin);
+    print("kvco_ghz_per_v", std::fabs(oscillator.gain(band, coarse, vctrl)) / 1e9);
+    return 0;
+}
+
 int main(int argc, char** argv)
 {
     if (argc < 2) {
@@ -648,6 +670,8 @@ int main(int argc, char** argv)
             return run(argc, argv);
         if (command == "step")
             return step(argc, argv);
+        if (command == "response")
+            return response(argc, argv);
         if (command == "compare")
             return compare_traces(argc, argv);
         if (command == "coarse")

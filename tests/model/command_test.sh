@@ -157,6 +157,26 @@ near agreement_pct 0 1e-9
 expect 2 step "$params" --nfrac 8.825 --band 16 --gain 3 --vctrl 0.35 --step-ps 20 --cycles 100 \
     --trace "$work/step.txt"
 
+# response: the figures run's own lock point at 8.825, the band table's slope between its points,
+# and the larger current of gain 7 against gain 0 at the same point
+expect 0 figures "$params"
+lock_mhz=$(printf '%s\n' "$out" | sed -n 's/^bandwidth_8p825_lock_mhz = //p')
+lock_vctrl=$(printf '%s\n' "$out" | sed -n 's/^vctrl_8p825 = //p')
+lock_band=$(printf '%s\n' "$out" | sed -n 's/^band_8p825 = //p')
+lock_gain=$(printf '%s\n' "$out" | sed -n 's/^gain_8p825 = //p')
+expect 0 response "$params" --nfrac 8.825 --band "$lock_band" --gain "$lock_gain" --vctrl "$lock_vctrl"
+near bandwidth_mhz "$lock_mhz" 1e-3
+present phase_margin_deg
+expect 0 response "$params" --nfrac 8.825 --band 9 --gain 0 --vctrl 0.30
+near kvco_ghz_per_v 1.69375 1e-4
+low_mhz=$(printf '%s\n' "$out" | sed -n 's/^bandwidth_mhz = //p')
+expect 0 response "$params" --nfrac 8.825 --band 9 --gain 7 --vctrl 0.30
+above bandwidth_mhz "$(awk -v b="$low_mhz" 'BEGIN { print 1.5 * b }')"
+expect 2 response "$params" --nfrac 8.825 --band 9 --gain 8 --vctrl 0.30
+expect 2 response "$params" --nfrac 8.825 --band 9 --gain 3
+expect 2 response "$cases/model_garbled.txt" --nfrac 8.825 --band 9 --gain 3 --vctrl 0.30
+expect 2 response "$cases/no_such_model.txt" --nfrac 8.825 --band 9 --gain 3 --vctrl 0.30
+
 if [ "$failures" -ne 0 ]; then
     echo "command: $failures checks failed" >&2
     exit 1

@@ -108,6 +108,7 @@ tests/cases/tonra_tt.params is the typical set that the logic bench reads. It wa
 | `tonra-model figures PARAMS` | bandwidth_min_mhz, bandwidth_max_mhz, phase_margin_deg, cold_start_us, relock_ns, and the band, coarse code, gain, lock point and per-point figures of each word |
 | `tonra-model run PARAMS --nfrac X --event E [--trace FILE]` | the event's figures, locked, band, coarse and gain at the end of the run, and a short trace (lines starting `trace:`) |
 | `tonra-model step PARAMS --nfrac X --band B --gain G [--coarse C] --vctrl V --step-ps P --cycles N --trace FILE [--lock-cycles L --baseline K]` | cycles, first_error_ps, last_error_ps; the trace has one line `cycle time_s phase_error_s` a reference cycle; the coarse code is coarse_code unless given |
+| `tonra-model response PARAMS --nfrac X --band B --gain G [--coarse C] --vctrl V` | bandwidth_mhz, phase_margin_deg and kvco_ghz_per_v of the linearised loop at codes given by hand, for a state that the figures command does not reach, such as a calibration made at another temperature |
 | `tonra-model coarse FILE` | coarse_code and coarse_count, the code that the Verilated logic chooses from reset and the count of its coarse window, with the ring at FILE's points for the band and code the logic drives; FILE holds `fref`, an optional `coarse_code` and `coarse` lines, the line of code 1 at band 8 among them |
 | `tonra-model compare MODEL_TRACE TRANSISTOR_TRACE --step-ps P [--baseline K]` | agreement_pct, worst_cycle, cycles |
 | `tonra-model fit-params --bands FILE --transfer FILE --dc FILE --divider FILE --resistance OHM --c1 F --c2 F --target HZ --corner C --vdd V --temp T --fref HZ --vs-pole HZ --vco-start S --window-low V --window-high V --div-ghz F --comment TEXT --out PARAMS` | nothing; it writes the parameter file from the model bench's tables, and no file when a table is missing or garbled or the transfer rises with the weight |
