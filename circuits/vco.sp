@@ -24,8 +24,8 @@ Rdecy dec_y vss {10meg*res_scale}
 Nfgn vbpv en gpass vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-07 pdej=1.54e-07 $ 1 fin: passes a dc gate voltage
 Nfgp vbpv enb gpass vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-07 pdej=1.54e-07 $ 1 fin: passes a dc gate voltage
 Nfgoff gfix en vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-07 pdej=1.54e-07 $ 1 fin: holds the gate at vdd
-Ncgn vctrl en gctl vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-07 pdej=1.54e-07 $ 1 fin: passes a dc gate voltage
-Ncgp vctrl enb gctl vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-07 pdej=1.54e-07 $ 1 fin: passes a dc gate voltage
+Ncgn vctrl en gctl vss nmos_rvt l=21n nfin=3 asej=4.2e-15 adej=4.2e-15 psej=2.62e-07 pdej=2.62e-07 $ 3 fins: with the control source's gates it makes a pole near 1 GHz, above the vs pole
+Ncgp vctrl enb gctl vdd pmos_rvt l=21n nfin=3 asej=4.2e-15 adej=4.2e-15 psej=2.62e-07 pdej=2.62e-07 $ 3 fins: with the control source's gates it makes a pole near 1 GHz, above the vs pole
 Ncgoff gctl en vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-07 pdej=1.54e-07 $ 1 fin: holds the gate at vdd
 
 * gate filter
