@@ -499,7 +499,9 @@ A band deck's first window (6 to 7 ns, vctrl at the window's low end) does not s
 
 ### Bandwidth at the top of the control window, slow and cold
 
-At ss, 0.665 V and -40 °C the bandwidth at the window's high end (vctrl 0.477 V) is 16.16 to 16.62 MHz at every word that can lock there, against the 18 MHz row. The oscillator's gain falls at the top of the window. In band 11 at code 2 it is 1.70 GHz/V between 0.287 and 0.350 V and 1.11 GHz/V between 0.414 and 0.477 V, 0.65 of it, against 1.77 and 1.53 GHz/V (0.86) at tt. The gain calibration measures the gain between its two steps around vpre (0.246 and 0.427 V at code 3) and picks gain code 2 here, wanted 2.03 to 2.32, so it cannot see the top segment. The control device is a slvt pmos whose gate follows vctrl, and at the low supply and -40 °C little gate drive is left at 0.477 V. The oscillator belongs to other work in progress, and no fix was tried here.
+At ss, 0.665 V and -40 °C the bandwidth at the window's high end (vctrl 0.477 V) was 16.16 to 16.62 MHz at every word that can lock there, against the 18 MHz row. The oscillator's gain fell at the top of the window. In band 11 at code 2 it was 1.70 GHz/V between 0.287 and 0.350 V and 1.11 GHz/V between 0.414 and 0.477 V, 0.65 of it, against 1.77 and 1.53 GHz/V (0.86) at tt. The gain calibration measures the gain between its two steps around vpre (0.246 and 0.427 V at code 3) and picked gain code 2 here, so it could not see the top segment. The control device is a slvt pmos whose gate follows vctrl, and at the low supply and -40 °C it runs in weak inversion at 0.477 V.
+
+The control source now has three times the fins with 10 % more degeneration, and the pass gate onto its gates 3 fins (commit 7a7e264). The model bench at this crossing reads bandwidth_min_mhz 20.2609 MHz. The state in which the loop reaches the window's top, the loop calibrated at the other end of the temperature range, the attempt and the checks at the corners and crossings are in the note on the bandwidth at the top of the control window.
 
 ### Jitter estimate with high passives at ff
 
