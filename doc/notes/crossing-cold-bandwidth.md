@@ -71,7 +71,7 @@ The first run mended the row, but the three times larger gate load on gctl behin
 
 ## Checks
 
-The model bench was run on commit 7a7e264 at tt, ss and ff and at the four crossings, and the vco bench at tt (commit 7a7e264) and at ss (commit 79002b9, whose ring differs from the final one only in the pass gate, which carries no dc current). Every bandwidth row is met. The figures before the change are those of the release run (commit f842ab9) at the corners and of the crossing runs on commit 1e91658 (see the note on the corner crossings), with the cold crossing from the run on commit 6e5beac above.
+The model bench was run on commit 7a7e264 at tt, ss and ff and at the four crossings, and the vco bench at tt and ff (commit 7a7e264) and at ss (commit 79002b9, whose ring differs from the final one only in the pass gate, which carries no dc current). Every bandwidth row is met. The figures before the change are those of the release run (commit f842ab9) at the corners and of the crossing runs on commit 1e91658 (see the note on the corner crossings), with the cold crossing from the run on commit 6e5beac above.
 
 | corner or crossing | bandwidth_low (MHz) | bandwidth_high (MHz) | phase margin (deg) | cold start (us) | relock (ns) | jitter (ps, estimate) | gain codes |
 |---|---|---|---|---|---|---|---|
@@ -85,24 +85,26 @@ The model bench was run on commit 7a7e264 at tt, ss and ff and at the four cross
 
 The jitter stretch goal at fast devices with high passives stays missed, 3.825 ps against 3.754 ps before, and stays listed. There the gain calibration now asks for codes 0.07 to 0.31, against -0.03 to 0.29 before, so it stays clear of its range flag. The relock at the cold crossing, 387 ns against 400 ns, is the closest figure. It is set by where NFRAC 8.825 falls in its band, not by the loop's dynamics, and the same word lies 68 mV under vpre there and within 36 mV of it at the other corners and crossings.
 
-The vco bench met every row it measured. At tt the coarse step and coarse drift rows and their crossing with high passives were not measured, because `--corner tt` runs rows that the configuration holds at ss or ff alone and the ring does not step its code at tt.
+The vco bench met every row it measured. The coarse step and coarse drift rows that the configuration holds at ss alone printed no figure at tt and ff, nor their crossing with high passives at tt, because `--corner C` runs every row at C and the ring does not step its code there.
 
-| figure | tt, 7a7e264 | tt before | ss, 79002b9 | ss before |
-|---|---|---|---|---|
-| range (GHz) | 2.969 to 5.699 | 2.934 to 5.623 | 3.019 to 6.060 | 2.978 to 5.977 |
-| band_overlap (%) | 58.68 | 57.5 | 36.95 | 35.5 |
-| range and overlap at -40 °C and 0.665 V (GHz, %) | 2.851 to 5.525, 59.3 | | 2.916 to 6.151, 44.85 | 2.901 to 6.091, 41.5 |
-| lock_over_temperature (mV) | 120.21 | 123.6 | 110.64 | 110.6 |
-| lock_over_temperature_seeds (mV) | 88.36 | 91.7 | 78.16 | 78.2 |
-| track_unity (kHz) | 82.1 | 85.4 | 65.17 | 70.3 |
-| bias_mismatch (%) | 3.467 | 3.47 | 2.821 | 2.82 |
-| coarse_step, coarse_drift (%) | not measured | | 0, 0 | 0.0000, 0.0001 |
+| figure | tt, 7a7e264 | tt before | ss, 79002b9 | ss before | ff, 7a7e264 | ff before |
+|---|---|---|---|---|---|---|
+| range (GHz) | 2.969 to 5.699 | 2.934 to 5.623 | 3.019 to 6.060 | 2.978 to 5.977 | 3.397 to 5.864 | 3.360 to 5.801 |
+| band_overlap (%) | 58.68 | 57.5 | 36.95 | 35.5 | 69.49 | 69.4 |
+| range and overlap at -40 °C and 0.665 V (GHz, %) | 2.851 to 5.525, 59.3 | | 2.916 to 6.151, 44.85 | 2.901 to 6.091, 41.5 | 3.438 to 5.878, 66.7 | |
+| lock_over_temperature (mV) | 120.21 | 123.6 | 110.64 | 110.6 | 36.47 | 58.0 |
+| lock_over_temperature_seeds (mV) | 88.36 | 91.7 | 78.16 | 78.2 | 5.30 | 26.8 |
+| track_unity (kHz) | 82.1 | 85.4 | 65.17 | 70.3 | 117.15 | 119.4 |
+| bias_mismatch (%) | 3.467 | 3.47 | 2.821 | 2.82 | 4.167 | 4.17 |
+| coarse_step, coarse_drift (%) | not measured | | 0, 0 | 0.0000, 0.0001 | 0.003, 0.0001 with high passives | 0.0032, 0.0001 |
 
-VCO_FF
+At ff, 125 °C and 0.665 V the range is 3.744 to 6.202 GHz, so the nearest end keeps 6.4 % under 4.0 GHz (7.8 % before).
+
+The change costs drift margin at ff. The ring at vpre now moves by 10.04 % over temperature in its worst band (band 5 near 4.06 GHz), where the note on the slow vctrl tracking path gave 8.12 %. The control source, which the trim does not steer, now carries more of the ring's current, which is the likely cause, but it was not run down. The trim saturates (track_used_pct 126.5) and vctrl moves, so lock_over_temperature reads 36.47 mV and lock_over_temperature_seeds 5.30 mV at ff, against 58.0 and 26.8 mV in the release run. Both are met, but the second has little left. Holding the control source's current at vpre at fast devices, with more degeneration than 10 %, was not tried.
 
 ## Not run
 
 - The loop, spur, pdpi, driver and div benches. The loop bench fits the ring at its lock point, and the spur bench scales its lines to the largest oscillator gain in range, so both move with this change.
-- The vco bench at the four crossings with their own process, and at twice the wire loads.
+- The vco bench at the four crossings with their own process (`signoff sim --corner C` runs a crossing's rows at C's process), and at twice the wire loads.
 - The logic bench's crossing sets in tests/cases were not rewritten (`make crossing-set-NAME` writes them), so they hold the ring before this change.
 - The cross-temperature states at tt and ff and at the passive crossings, and any change of the calibration that would hold the loop gain over temperature.
