@@ -411,15 +411,20 @@ done
     echo "skew_bound 2e-12"
 } > "$NOISE"
 
-# the decks' figures alone: one word, and a run just long enough for its loop
+# status 3 is a word whose cold start never settled, printed at its attempt's timing error with
+# the reason, which fails the jitter row on its figure while the bench goes on
+jitter_status=0
 if [ -n "${NOISE_DECKS_ONLY:-}" ]; then
+    # the decks' figures alone: one word, and a run just long enough for its loop
     "$MODEL" jitter "$PARAMS" "$NOISE" --words "$WORD" --length 1e-6 > "$SIGNOFF_DIR/jitter.txt" \
-        || die "tonra-model jitter failed on $NOISE"
+        || jitter_status=$?
+    [ "$jitter_status" -eq 0 ] || die "tonra-model jitter failed on $NOISE: $(grep -m 1 'did not settle' "$SIGNOFF_DIR/jitter.txt")"
     grep -E '^(jitter_random_estimate_ps|jitter_estimate_[a-z_]+|vco_[a-z0-9_]+|isf_[a-z_]+) = ' "$SIGNOFF_DIR/jitter.txt"
 else
     "$MODEL" jitter "$PARAMS" "$NOISE" --spectrum "$SIGNOFF_DIR/phase_noise.txt" > "$SIGNOFF_DIR/jitter.txt" \
-        || die "tonra-model jitter failed on $NOISE"
-    grep -E '^[a-z0-9_]+ = ' "$SIGNOFF_DIR/jitter.txt"
+        || jitter_status=$?
+    [ "$jitter_status" -eq 0 ] || [ "$jitter_status" -eq 3 ] || die "tonra-model jitter failed on $NOISE"
+    grep -E '^([a-z0-9_]+ = |cold start at NFRAC )' "$SIGNOFF_DIR/jitter.txt"
 fi
 times > "$SIGNOFF_DIR/noise_times.txt"
 awk 'NR == 2 { split($1, u, /[ms]/); split($2, s, /[ms]/)

@@ -62,10 +62,13 @@ const char* const usage = R"(usage: tonra-model COMMAND ...
         --baseline the cycles count from K and each error is taken less the mean of the first K
   jitter PARAMS NOISE [--length S] [--words LIST] [--spectrum FILE]
         integrated jitter 10 kHz to 100 MHz, an estimate from simulated sensitivities and
-        device noise plus the fractional spurs of noiseless runs, worst word and seed
+        device noise plus the fractional spurs of noiseless runs, worst word and seed; a word
+        whose cold start never settles is printed at the rms timing error of its attempt, with
+        a line that says why, the breakdown is that of the worst word that locked, and the
+        command exits 3 once every figure is printed
 
 Exit status: 0 on success, 1 when a figure cannot be made, 2 on bad input or usage, 3 when
-figures gave up on a cold start or relock.
+figures or jitter gave up on a cold start or relock.
 )";
 
 class UsageError : public std::runtime_error {
@@ -552,8 +555,27 @@ int jitter(int argc, char** argv)
         double total;
     };
     std::vector<WordResult> results;
+    double unlocked_worst = 0;
+    int unlocked = 0;
     for (const double nfrac : words) {
-        WordResult result{nfrac, locked_run(parameters, nfrac, length), {}, {}, {}, 0, 0};
+        const std::string name = word_name(nfrac);
+        Session session(parameters, nfrac);
+        const Outcome outcome = cold_start(session, 4e-6, 0.5e-6);
+        if (outcome.settle < 0) {
+            // a word with no lock has no jitter; its figure is the attempt's own timing error,
+            // printed so that the row fails on it while the other words still run
+            const double timing = attempt_timing_rms(session);
+            char word[32];
+            std::snprintf(word, sizeof word, "%.4g", nfrac);
+            std::printf("cold start at NFRAC %s did not settle: %s; jitter_%s_ps is the %.6g ps rms timing"
+                        " error of its edges against the target over the %.6g us attempt\n",
+                        word, outcome.failure.c_str(), name.c_str(), timing * 1e12, outcome.given_up * 1e6);
+            print("jitter_" + name + "_ps", timing * 1e12);
+            unlocked_worst = std::max(unlocked_worst, timing);
+            ++unlocked;
+            continue;
+        }
+        WordResult result{nfrac, locked_run(session, length), {}, {}, {}, 0, 0};
         result.loop = loop_at(parameters, result.run, nfrac);
         result.random = integrated(sources, result.loop, result.run.output_frequency, band_low, band_high);
         const double period = 1.0 / result.run.output_frequency;
@@ -565,11 +587,16 @@ int jitter(int argc, char** argv)
         }
         result.worst_case = worst_index(result.spur);
         result.total = result.random.total() + result.spur[result.worst_case];
-        const std::string name = word_name(nfrac);
         print("jitter_" + name + "_ps", to_ps(result.total));
         print("jitter_spur_" + name + "_ps", to_ps(result.spur[result.worst_case]));
         print("jitter_random_estimate_" + name + "_ps", to_ps(result.random.total()));
         results.push_back(std::move(result));
+    }
+
+    print("jitter_unlocked_words", unlocked);
+    if (results.empty()) {
+        print("jitter_ps", to_ps(unlocked_worst * unlocked_worst));
+        return 3;
     }
 
     std::vector<double> totals;
@@ -628,8 +655,8 @@ int jitter(int argc, char** argv)
     print("vco_flicker_corner_mhz", sources.ring.flicker / sources.ring.white / 1e6);
     print("isf_rms_s_per_c", sources.ring.sensitivity_rms);
     print("isf_dc_ratio", std::fabs(sources.ring.sensitivity_dc) / sources.ring.sensitivity_rms);
-    print("jitter_ps", to_ps(total));
-    return 0;
+    print("jitter_ps", to_ps(std::max(total, unlocked_worst * unlocked_worst)));
+    return unlocked == 0 ? 0 : 3;
 }
 
 }  // namespace

@@ -557,13 +557,19 @@ LockedRun locked_run(const Parameters& parameters, double nfrac, double length)
     const Outcome outcome = cold_start(session, 4e-6, 0.5e-6);
     if (outcome.settle < 0)
         throw MeasureError("no lock at NFRAC " + std::to_string(nfrac) + ": " + outcome.failure);
+    return locked_run(session, length);
+}
 
+LockedRun locked_run(Session& session, double length)
+{
+    const Parameters& parameters = session.parameters;
+    const double nfrac = session.nfrac;
+    const Status status = session.status();
     const double start = session.loop.time();
     session.loop.run_until(start + length);
     const double target = nfrac * parameters.fref;
 
-    LockedRun run{outcome.status.band, outcome.status.gain, outcome.status.coarse,
-                  session.mean_zero(100e-9), target, {}, {}};
+    LockedRun run{status.band, status.gain, status.coarse, session.mean_zero(100e-9), target, {}, {}};
     for (const Sample& sample : session.loop.samples())
         if (sample.time >= start)
             run.timing.push_back(-(sample.cycles - target * sample.time) / target);
@@ -576,6 +582,25 @@ LockedRun locked_run(const Parameters& parameters, double nfrac, double length)
     run.timing.resize(cycles);
     run.weights.resize(cycles);
     return run;
+}
+
+double attempt_timing_rms(const Session& session)
+{
+    const double target = session.nfrac * session.parameters.fref;
+    std::vector<double> timing;
+    for (const Sample& sample : session.loop.samples())
+        if (sample.cycles > 0)
+            timing.push_back((sample.cycles - target * sample.time) / target);
+    if (timing.size() < 2)
+        throw MeasureError("the ring gave fewer than 2 samples in the attempt");
+    double mean = 0;
+    for (const double value : timing)
+        mean += value;
+    mean /= static_cast<double>(timing.size());
+    double square = 0;
+    for (const double value : timing)
+        square += (value - mean) * (value - mean);
+    return std::sqrt(square / static_cast<double>(timing.size()));
 }
 
 LinearLoop loop_at(const Parameters& parameters, const LockedRun& run, double nfrac)

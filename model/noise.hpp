@@ -9,6 +9,7 @@
 
 #include "linear.hpp"
 #include "parameters.hpp"
+#include "scenario.hpp"
 
 namespace tonra::model {
 
@@ -166,6 +167,13 @@ struct LockedRun {
 };
 
 LockedRun locked_run(const Parameters& parameters, double nfrac, double length);
+
+// the same from a session whose cold start has settled
+LockedRun locked_run(Session& session, double length);
+
+// rms timing error of the ring's edges against NFRAC x fref over a session's run from the ring's
+// start, less its mean, s
+double attempt_timing_rms(const Session& session);
 
 LinearLoop loop_at(const Parameters& parameters, const LockedRun& run, double nfrac);
 
