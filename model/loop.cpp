@@ -46,8 +46,10 @@ void Loop::set_running(double phase, int remaining)
             kept.push(pending_.top());
     pending_ = std::move(kept);
 
+    // a ring already running in lock has its gate filter settled
     running_ = true;
     ring_.phase = phase;
+    ring_.gate = 1;
     period_ = 1.0 / oscillator_.frequency(controls_.band, controls_.coarse, ring_.vs);
     divider_.preload(remaining, controls_.mod);
 }
@@ -164,6 +166,7 @@ void Loop::run_until(double stop)
         const double voltage = preset_voltage();
         Filter::State end = filter_.advance(filter_state_, current, preset, voltage, dt);
 
+        ring_.filtered = controls_.en && !controls_.pre;
         bool ring_edge = false;
         if (running_ && dt > 0) {
             const double within = oscillator_.edge_within(ring_, controls_.band, controls_.coarse,
@@ -180,6 +183,7 @@ void Loop::run_until(double stop)
                 oscillator_.advance(ring_, controls_.band, controls_.coarse, filter_state_.vctrl,
                                     end.vctrl, dt);
             ring_.vs = advanced.vs;
+            ring_.gate = advanced.gate;
             if (running_)
                 ring_.phase = advanced.phase;
         }

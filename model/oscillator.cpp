@@ -118,9 +118,14 @@ Oscillator::State Oscillator::advance(const State& state, int band, int code, do
     const double lag = dt > 0 ? -std::expm1(-dt / tau_) * tau_ / dt : 1.0;
     const double vs = vctrl1 - (vctrl1 - vctrl0) * lag + (state.vs - vctrl0) * decay;
 
-    const double f0 = frequency(band, code, state.vs);
-    const double f1 = frequency(band, code, vs);
-    return {state.phase + (f0 + f1) / 2 * dt, vs};
+    // the bypass ties gfix to vbpv within nanoseconds, so it clears the step at once
+    double gate = 0;
+    if (state.filtered && parameters_.gate_tau > 0)
+        gate = 1.0 + (state.gate - 1.0) * std::exp(-dt / parameters_.gate_tau);
+
+    const double f0 = frequency(band, code, state.vs) * gate_scale(state.gate);
+    const double f1 = frequency(band, code, vs) * gate_scale(gate);
+    return {state.phase + (f0 + f1) / 2 * dt, vs, gate, state.filtered};
 }
 
 double Oscillator::edge_within(const State& state, int band, int code, double vctrl0, double vctrl1,
@@ -131,8 +136,8 @@ double Oscillator::edge_within(const State& state, int band, int code, double vc
         return -1.0;
 
     // phase(t) = phase0 + f0 t + (f1 - f0) t^2 / (2 dt)
-    const double f0 = frequency(band, code, state.vs);
-    const double f1 = frequency(band, code, end.vs);
+    const double f0 = frequency(band, code, state.vs) * gate_scale(state.gate);
+    const double f1 = frequency(band, code, end.vs) * gate_scale(end.gate);
     const double a = (f1 - f0) / (2 * dt);
     const double b = f0;
     const double c = state.phase - 1.0;

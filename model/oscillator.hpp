@@ -12,6 +12,8 @@ public:
     struct State {
         double phase;  // cycles since the last rising edge
         double vs;
+        double gate = 0;        // share of the gate filter's step reached since the bypass opened
+        bool filtered = false;  // bypass open, so gfix settles through the filter
     };
 
     explicit Oscillator(const Parameters& parameters);
@@ -36,6 +38,9 @@ public:
                        double dt) const;
 
     double start_delay() const { return start_delay_; }
+
+    // frequency over the band table's, for a gate filter state
+    double gate_scale(double gate) const { return 1.0 - parameters_.gate_step * gate; }
 
 private:
     const std::vector<BandPoint>& fitted_table(int band) const;

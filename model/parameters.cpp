@@ -20,12 +20,13 @@ const std::map<std::string, std::size_t> single_keys = {
     {"filter", 3},    {"vs_pole", 1},     {"vco_start", 1},   {"window", 2},
     {"pd_current", 1}, {"pd_offset", 1},  {"pd_parked", 1},   {"preset_r", 1},
     {"vpre", 1},      {"fcnt_divide", 1}, {"div_frequency", 1}, {"fitted_bands", 2},
-    {"coarse_code", 1}};
+    {"coarse_code", 1}, {"gate_filter", 2}};
 
 const std::map<std::string, std::size_t> table_keys = {
     {"band", 3}, {"pd_gain_ratio", 2}, {"pd_inl", 2}, {"cal_step", 3}, {"div_delay", 4}, {"coarse", 4}};
 
-const std::set<std::string> optional_keys = {"div_frequency", "fitted_bands", "coarse_code", "coarse"};
+const std::set<std::string> optional_keys = {"div_frequency", "fitted_bands", "coarse_code", "coarse",
+                                             "gate_filter"};
 
 }  // namespace
 
@@ -154,6 +155,11 @@ Parameters read_parameters(const std::string& path)
             parameters.coarse_code = reader.integer(values[0], 0, coarse_codes - 1);
         } else if (key == "coarse") {
             add_coarse_point(reader, values, parameters.coarse_points);
+        } else if (key == "gate_filter") {
+            parameters.gate_step = reader.number(values[0]);
+            if (std::fabs(parameters.gate_step) > 0.05)
+                reader.fail("a gate filter step beyond 5 % of frequency");
+            parameters.gate_tau = reader.positive(values[1]);
         } else if (key == "fitted_bands") {
             parameters.fitted_low = reader.integer(values[0], 0, bands - 1);
             parameters.fitted_high = reader.integer(values[1], parameters.fitted_low, bands - 1);

@@ -59,6 +59,10 @@ struct Parameters {
     // the band table was measured at this code; other codes scale it by the coarse points
     int coarse_code = 1;
     std::vector<CoarsePoint> coarse_points;
+    // the band table has the gate filter bypassed, as while pre is high; once pre falls the
+    // ring's frequency moves by -gate_step of itself with time constant gate_tau
+    double gate_step = 0;
+    double gate_tau = 0;
 
     double pd_current = 0;
     std::array<double, gain_codes> gain_ratio{};

@@ -100,5 +100,36 @@ int main()
     if (fast.size() > 1)
         CHECK_NEAR((fast.back() - fast.front()) / static_cast<double>(fast.size() - 1),
                    1 / (1.3 * oscillator.frequency(8, 0.35)), 1e-17);
+    // the gate filter: nothing while bypassed, then 1 % slower with a 200 ns time constant
+    const auto gated = read_parameters(variant("gate_filter", "", "corner", "corner tt\ngate_filter 0.01 200e-9"));
+    const Oscillator filter(gated);
+    const double base = filter.frequency(9, 0.35);
+    Oscillator::State open{0, 0.35, 0, true};
+    const Oscillator::State one = filter.advance(open, 9, 1, 0.35, 0.35, 200e-9);
+    CHECK_NEAR(one.gate, 1 - std::exp(-1.0), 1e-12);
+    CHECK_NEAR(filter.gate_scale(one.gate), 1 - 0.01 * (1 - std::exp(-1.0)), 1e-12);
+    double cycles = 0;
+    double gate = 0;
+    for (int i = 0; i < 10000; ++i) {
+        open.phase = 0;
+        open.gate = gate;
+        const Oscillator::State next = filter.advance(open, 9, 1, 0.35, 0.35, 20e-12);
+        cycles += next.phase;
+        gate = next.gate;
+    }
+    const double expected = base * (200e-9 - 0.01 * (200e-9 - 200e-9 * (1 - std::exp(-1.0))));
+    CHECK_NEAR(cycles, expected, 1e-3);
+    const Oscillator::State bypassed = filter.advance({0, 0.35, 0.8, false}, 9, 1, 0.35, 0.35, 20e-12);
+    CHECK_NEAR(bypassed.gate, 0.0, 1e-15);
+    const Oscillator::State settled_gate = filter.advance({0, 0.35, 1.0, true}, 9, 1, 0.35, 0.35, 1e-9);
+    CHECK_NEAR(settled_gate.phase, 0.99 * base * 1e-9, 1e-6);
+    CHECK_NEAR(Oscillator(parameters).advance({0, 0.35, 0, true}, 9, 1, 0.35, 0.35, 1e-9).phase, base * 1e-9, 1e-6);
+    CHECK_THROWS(read_parameters(variant("gate_filter_large", "", "corner", "corner tt\ngate_filter 0.2 200e-9")),
+                 tonra::InputError);
+    CHECK_THROWS(read_parameters(variant("gate_filter_short", "", "corner", "corner tt\ngate_filter 0.01")),
+                 tonra::InputError);
+    CHECK_THROWS(read_parameters(variant("gate_filter_tau", "", "corner", "corner tt\ngate_filter 0.01 0")),
+                 tonra::InputError);
+
     return tonra_test::finish("oscillator");
 }
