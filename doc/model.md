@@ -9,7 +9,7 @@ The model is an event-driven C++17 simulator of the whole loop around the Verila
 | reference | model/reference.cpp | edge times, outages, phase moves |
 | detector and interpolator | model/detector.cpp | none (current from the present levels) |
 | filter | model/filter.cpp | vctrl, voltage on C1 |
-| oscillator | model/oscillator.cpp | phase, vs |
+| oscillator | model/oscillator.cpp | phase, vs, gate filter |
 | divider and WREG | model/divider.cpp, model/loop.cpp | count, modulus, weight register |
 | counter | model/counter.cpp | ck edges since the window opened, the ring's phase at its ends |
 | logic | model/control.cpp | Verilated tonra_logic |
@@ -36,6 +36,8 @@ R and C1 in series and C2 in shunt on vctrl make a two-state linear network. Wit
 vs follows vctrl through the first-order VS pole, tau = 1/(2 pi vs_pole), with vctrl taken as a ramp over each step. The frequency is f(band, vs), linear between the band table's points, extended linearly beyond its ends and never below 100 MHz. The phase integrates f by the trapezoidal rule, and a rising edge falls where the phase reaches one, found from the quadratic phase within the step. The ring starts vco_start after en rises and stops when en falls.
 
 The band table holds the ring at one coarse code, coarse_code. At another code C the table is scaled by R(C, band), the ratio of the coarse point of code C to that of coarse_code at the same band. R is interpolated linearly in its logarithm over the band index between those of bands 0, 8 and 15 that have points at both codes, and holds beyond the outer ones, so a ratio given at band 8 alone holds at every band. Kvco takes the same scale. A code with no point at band 8, or whose band 8 lacks coarse_code's own point, cannot be used, and the oscillator then stops the run with an error. The ring and the counter run at the code that the logic drives. A new code takes effect at once, with no settling of its own, because the logic sets it at the end of the coarse window while the loop is parked (pre high), when the gate filter's bypass holds the filter's node at vbpv. The ring then follows the code through the VS pole alone (about 1 ns), inside the 8-cycle settle before band search's first count.
+
+The band table is measured with pre high, where the gate filter's bypass ties the fixed source's gate to vbpv. Once pre falls the gate settles to its leakage offset through the filter and the ring slows. The oscillator carries the share g of that step, 0 while pre is high and rising as 1 - exp(-t/tau) while en is high and pre is low, and the ring runs at f(band, vs) (1 - s g) with s and tau from the gate_filter line. A ring placed in lock by the step commands starts with g at 1. Without the line s is 0. The note on gate-filter settling in the model gives the fits and the effect on the cold start and relock.
 
 ### Divider, weight register and counter
 
@@ -98,6 +100,7 @@ The model bench writes the file at each corner. It is text with one item a line,
 | `fcnt_divide 2` | the counter counts ck/2 |
 | `coarse_code C` | coarse code at which the band lines were measured (optional, 1 by default) |
 | `coarse C B VCTRL FREQ` | frequency of band B at code C and vctrl, at vpre, for band 8 and optionally bands 0 and 15 (one vctrl a band) |
+| `gate_filter STEP TAU` | share of frequency by which the ring slows once the gate filter settles after pre falls, and its time constant in s (optional, no settling by default) |
 
 tests/cases/tonra_tt.params is the typical set that the logic bench reads. It was written by the model bench at tt, and its first line names that run. Its coarse lines are band 8 at vpre at every code, measured by the same run. The logic bench's own test reads a frozen copy of an earlier typical set, tests/cases/logic_known.params, so that a new fit does not move its known answers. tests/cases/crossing_synthetic_slow.params stands in for a crossing in that test. It is made by tests/model/synthetic_crossing.sh from the frozen set with the ring at 0.66 of its speed at every code and the band table moved to code 3, which the logic chooses there. The model's unit tests read their own copy, tests/cases/model_known.txt, whose numbers their known answers are tied to, so that a new fit does not move them.
 
@@ -117,7 +120,7 @@ tests/cases/tonra_tt.params is the typical set that the logic bench reads. It wa
 | `tonra-model pwl-table --bands FILE --band B --target HZ` | the band's vctrl and frequency offset pairs, each led by a comma, for a pwl() source |
 | `tonra-model fba-cycles --divider FILE --target HZ` | fba_cycles, the FBA delay at modulus 8 in periods of the target |
 | `tonra-model correction TRACE --cycles N` | correction_pct, the share of the phase error of cycle 0 in a trace that is gone by cycle N - 1 |
-| `tonra-model jitter PARAMS NOISE [--length S] [--words LIST] [--spectrum FILE]` | jitter_ps and the figures of the jitter estimate (see Jitter) |
+| `tonra-model jitter PARAMS NOISE [--length S] [--words LIST] [--spectrum FILE]` | jitter_ps and the figures of the jitter estimate (see Jitter); exit status 3 when a word's cold start never settled |
 
 The exit status is 0 on success, 1 when a figure can't be made (no lock, no settling, event limit) and 2 on bad input or usage. figures exits 3 when it gave up on a cold start or a relock, after every figure has been printed (see below).
 
@@ -150,7 +153,7 @@ Each test in tests/model/ is a ctest.
 | model_linear | the first loop of the design review (320 uA, 2.2 kOhm, 16 pF, 0.5 pF, 1 GHz/V, Kpd = I/pi per radian, N = 8.825) gives 34.1 MHz and 70.2 deg as a plain type-II loop and 42.7 MHz and 60.2 deg with a 0.5 ns averaging delay and a VS pole at 250 MHz, each within 0.05, crossover 24.7 MHz; the planned loop of the PD-PI first cut (192 uA, 1.6 kOhm, 35 pF, 1.2 pF, 1.5 GHz/V, Tref/4, 250 MHz) gives 29.4, 26.3 and 23.7 MHz at N = 8.0, 8.8 and 9.6, and 16.1 MHz, 62.8 deg and 1.2 dB of peaking at 8.8 |
 | model_filter | a current step from rest against the analytic charge and R-C1 relaxation within 1 nV, one long step equal to a thousand short ones, the preset's time constant near preset_r (C1 + C2) |
 | model_detector | mean current +I/2, 0, -I/2 at 0, Tref/4 and Tref/2, slope -I/pi per radian, weights 8 and 16 move quadrature by half and one ring period, offset and gain ratio scaling, INL shift sign |
-| model_oscillator | table interpolation and extrapolation, the floor, edges exactly 1/f apart at constant vctrl, vs at 1 - 1/e of a step after one time constant, a vanishing step leaving vs in place; with code 3 at 1.2, 1.3 and 1.5 times code 1 at bands 0, 8 and 15, the ratio at bands 4 and 12 from the log-linear rule, frequency and Kvco at band 8 scaled by 1.3, edges 1/(1.3 f) apart, a table at code 3 read at code 1 divided by 1.3, and codes without points failing |
+| model_oscillator | table interpolation and extrapolation, the floor, edges exactly 1/f apart at constant vctrl, vs at 1 - 1/e of a step after one time constant, a vanishing step leaving vs in place; with code 3 at 1.2, 1.3 and 1.5 times code 1 at bands 0, 8 and 15, the ratio at bands 4 and 12 from the log-linear rule, frequency and Kvco at band 8 scaled by 1.3, edges 1/(1.3 f) apart, a table at code 3 read at code 1 divided by 1.3, and codes without points failing; with a gate filter of 1 % and 200 ns, the state at 1 - 1/e after one time constant with the phase its integral, a bypassed state cleared in one step, a settled gate 1 % slow, no change without the line, and a step beyond 5 %, a missing value or a zero time constant failing |
 | model_blocks | 20 missing rising edges for either stuck level, levels during the outage and the return edge, the counter's q, qp and rb with the window opened and closed on either side of the half period (567 ck edges from phase 0.7 to 0.2 read q 284, qp 1, rb 10 and 566 ckb edges, and 564 from 0.1 to 0.6 read q 282, qp 0, rb 11), its hold and clear, moduli taken from the previous cycle's code, FBA delay and the FBB spacing with skew |
 | model_compare | a 3 ps gap at one cycle of a 20 ps step reads 15 % in both orders, an inverted response 200 %, identical traces 0 %; against a 10-cycle baseline, traces 30 ps apart in offset agree exactly (150 % without it) and the 3 ps gap reads 15 % in both orders; too few shared cycles, a zero step, a negative baseline, a missing baseline cycle, a garbled, unordered, empty or missing trace fail |
 | model_parameters | the typical set reads back, with coarse_code 1 and no coarse points, and coarse lines read back; a missing file, key, gain code or INL code, an ngspice suffix, a word, a negative capacitor, a counter divide other than 2, an unknown corner, a band with no points, a band short of the window, a coarse point given twice, at another vctrl than its band's, of code 4 or short of a value, coarse_code given twice or out of range, a garbled and an empty file fail |
@@ -160,7 +163,7 @@ Each test in tests/model/ is a ctest.
 | model_coarse_command | tonra-model coarse gives codes 3, 2, 2, 1, 1 and 0 at counts 101, 102, 121, 122, 146 and 147 exactly (each ring at f x 32 ns a quarter count below the middle of fcnt's bin, which ceil(N_ck / 2) reads as the same count from any phase), and code 3 at count 92 or 93 from the synthetic crossing's points; a ring too slow for the ring check exits 1; a garbled file, one without the point of code 1 at band 8, a missing file, a parameter file and no file exit 2 |
 | logic_bench | tonra-logic-bench on the typical set and the synthetic crossing: no failures in 26 cases, coarse code 1 at tt and 3 on the crossing, the coarse override and band midpoint cases passing, gain code 4 with I x R at 0.70 of nominal, and gain_error_worst_pct the largest loop-gain error of the case lines; with the crossing's coarse_code changed to 2 every one of its 9 words is missed for the code; a missing or garbled crossing file exits 2 |
 | crossing_params | scripts/crossing_params.sh on a run folder at the slow and cold crossing gives three comment lines with the script, the crossing, the run's command, commit and date and the header's point, then the parameter file whole; a run without cpu_s or without its record, no parameter file or two, a file at another temperature than its header, one short of a calibration step or a coarse point, and a missing folder fail |
-| model_jitter_command | tonra-model jitter exits 2 with no jitter figure on a missing, garbled or short noise file, a noise file missing, a bad word or a run length out of range |
+| model_jitter_command | tonra-model jitter exits 2 with no jitter figure on a missing, garbled or short noise file, a noise file missing, a bad word or a run length out of range; on the set with C1 at 1.2 pF and a cut tt noise file, word 9.6 never locks and is printed with its reason above 1 ns as jitter_ps, in both orders of the words, while 8.0 keeps its figure and the breakdown, with exit 3 and nothing on stderr, and exit 0 on the stable set |
 
 ## Logic bench
 
@@ -264,7 +267,7 @@ Each mismatch seed changes the interpolator's INL table and the skew. The seed's
 
 ### Words and figures
 
-The sweep holds 8.0, 8.002, 8.005, 8.01, 8.5, 8.825, 8.99, 9.01 and 9.6, the words near the integers being those whose spurs fall inside the loop's band. jitter_ps is the worst word's sqrt(random^2 + spur^2) with its worst case.
+The sweep holds 8.0, 8.002, 8.005, 8.01, 8.5, 8.825, 8.99, 9.01 and 9.6, the words near the integers being those whose spurs fall inside the loop's band. jitter_ps is the worst word's sqrt(random^2 + spur^2) with its worst case. A word whose cold start never settles has no jitter. It is printed with a line that gives the reason, at the rms timing error of its ring's edges against the target over the whole 4 us attempt, less its mean, which jitter_ps then takes as the worst. The breakdown is that of the worst word that locked, and the command exits 3 once every figure is printed, which benches/noise.sh and the model bench take as figures made.
 
 | figure | meaning |
 |---|---|
@@ -279,6 +282,7 @@ The sweep holds 8.0, 8.002, 8.005, 8.01, 8.5, 8.825, 8.99, 9.01 and 9.6, the wor
 | vco_free_1mhz_estimate_dbc, vco_flicker_corner_mhz | the free-running ring at 1 MHz and its flicker corner |
 | isf_rms_s_per_c, isf_dc_ratio | rms of h over the kicked nodes, and the ratio of its mean to its rms |
 | jitter_WORD_ps, jitter_spur_WORD_ps, jitter_random_estimate_WORD_ps | each word |
+| jitter_unlocked_words | words whose cold start never settled |
 | jitter_cpu_s | CPU of the bench's jitter part (decks and the command) |
 
 `--spectrum FILE` writes the worst word's output phase noise by source and the spur run's density, which scripts/plot_phase_noise.py plots. `--words` and `--length` change the sweep and the run length.
