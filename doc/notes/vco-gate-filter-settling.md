@@ -30,9 +30,9 @@ The before figures are those of the model bench, `env -u EVENT -u NOISE_WORDS NF
 | bandwidth_max_mhz | 28.99 | 28.99 | 27.88 | 27.88 | 24.85 | 24.85 |
 | phase_margin_deg | 61.88 | 61.88 | 59.79 | 59.79 | 61.92 | 61.92 |
 
-The cold start of single words moves by -18 to +16 ns, and the worst word of each corner by at most 10 ns. The relock comes 2 to 14 ns earlier. During the outage pre holds the bypass, so the ring returns to its bypassed frequency, and after the release the slow drift is taken up by the loop well inside the 64-cycle windows that judge the frequency. The lock time therefore does not move beyond 1 % at any corner, and the bandwidth and phase margin rows are unchanged, because the worst cases stay at the same words and window ends. The lock point's vctrl is lower by 4 mV at ff, 8 mV at tt and 17 to 19 mV at ss, which is the ring's slowing through Kvco.
+The cold start of single words moves by -18 to +16 ns, and the worst word of each corner by at most 10 ns. The relock comes 2 to 14 ns earlier. During the outage pre holds the bypass, so the ring returns to its bypassed frequency, and after the release the drift of at most 0.5 % over 150 to 290 ns is tracked by a loop of 21 to 29 MHz bandwidth. The worst cold start moves by at most 0.5 % and the worst relock by at most 4 %, both earlier, so the lock time does not move toward its limits. The bandwidth and phase margin rows are unchanged, because their worst cases stay at the same words and window ends. The lock point's vctrl is lower by 4 mV at ff, 8 mV at tt and 17 to 19 mV at ss, which is the ring's slowing through Kvco.
 
-The model bench itself does not yet write the gate_filter line, because its fit deck is not in benches/model.sh, so the bench's figures stay those of the model without the state. The model bench was run again on commit 7d3a5cc at tt and ss, and every line of its figures and of its jitter estimate came out as in the run on commit 6e5beac, but for the new jitter_unlocked_words = 0. The runs at ss and ff on commit 6e5beac read the model from the worktree while the change of the note on the jitter word without lock was being built, so their jitter part already ran with it. Their figures are those of the model as it was.
+The model bench itself does not yet write the gate_filter line, because its fit deck is not in benches/model.sh, so the bench's figures stay those of the model without the state. The model bench was run again on commit 7d3a5cc at tt, ss and ff, and every line of its figures and of its jitter estimate came out as in the run on commit 6e5beac, but for the new jitter_unlocked_words = 0. The runs at ss and ff on commit 6e5beac read the model from the worktree while the change of the note on the jitter word without lock was being built, so their jitter part already ran with it. Their figures are those of the model as it was.
 
 | run | commit | cold_start_us | relock_ns | jitter_ps (estimate) | CPU (s) |
 |---|---|---|---|---|---|
@@ -41,5 +41,6 @@ The model bench itself does not yet write the gate_filter line, because its fit 
 | model bench at ff | 6e5beac | 1.77 | 238 | 3.1301 | 518.0 |
 | model bench at tt | 7d3a5cc | 1.826 | 268 | 3.2734 | 474.9 |
 | model bench at ss | 7d3a5cc | 1.89 | 347 | 2.5061 | 461.6 |
+| model bench at ff | 7d3a5cc | 1.77 | 238 | 3.1301 | 438.0 |
 
-The model bench at ff was not run on commit 7d3a5cc. To carry the state in every run, the bench would run the two decks above at its lock point after the divider deck (3.7 CPU minutes for both at ss) and add the fitted line to its parameter file before the figures.
+To carry the state in every run, the bench would run the two decks above at its lock point after the divider deck (3.7 CPU minutes for both at ss) and add the fitted line to its parameter file before the figures.
