@@ -21,3 +21,5 @@ The model_jitter_command test runs the jitter command on tests/cases/model_cold_
 | model bench at tt in a copy of the project with C1 written as 3.5 pF in circuits/lpf.sp, `env -u EVENT -u NOISE_WORDS NFRAC=8.825 signoff sim signoff/tonra.toml model --corner tt -j 1` | 7d3a5cc with that change | the bench ran to its end in 424 CPU seconds with every word locked (jitter_unlocked_words 0); bandwidth_high 35.80 MHz and phase_margin 15.76 deg failed on their figures, cold_start 1.85 us, relock 239 ns and jitter 4.504 ps were met |
 
 With C1 at a tenth the loop keeps locking at tt, so that slip does not reach the new path there. It was not run at ss or ff.
+
+The bench path was seen through with C1 written as 1.2 pF in circuits/lpf.sp of a copy of the project at commit d0e11d7 (`env -u EVENT -u NOISE_WORDS NFRAC=8.825 signoff sim signoff/tonra.toml model --corner tt -j 1`). No word locked, and the bench ran to its end with figures. cold_start read 4 us and relock 3000 ns, the jitter row failed on its figure (105841 ps, NFRAC 8.5), and the reason of every word was printed (504.9 CPU seconds). With no word locked, figures prints no bandwidth or phase margin, so those three rows were reported as not measured, which is the behaviour of the figures command as it stood. On the parameter file of the tt run on commit 6e5beac with C1 set to 1.2 pF, the nearest word to lock (8.825, ending 605 kHz from its target) read 5.9 ns and the word that held its target for 32 ns (9.01) read 3.2 ns.
