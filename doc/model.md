@@ -161,7 +161,7 @@ Each test in tests/model/ is a ctest.
 | model_step | the response to +20 and -20 ps steps starts at the step within 0.5 ps against the run with no step, overshoots less than 30 %, is within 30 % after 40 cycles and 5 % after 200, and the locked mean error equals the offset's shift less that of the high time round(NFRAC) Tvco/2; from 100 cycles of lock the same steps appear at the first moved edge within 1.5 ps (the loop has acted for a quarter period), with the same decay, and a lock no longer than its baseline fails |
 | model_noise | kicks on a synthetic ring of known sensitivity give it back within 2e-3 of its amplitude; a sine sensitivity h1 sin gives h1^2 S_w / 2 and no flicker term, an offset h0 gives h0^2 K, and the free-running phase noise meets the oscillator tutorial's Gamma_rms^2 S / (2 qmax^2 dw^2) within 1 %; a device between two nodes that move alike adds nothing, between a node and its mirror four times as much; white detector current through a plain type-II loop gives S B / (2 I fref)^2 with B = (wn / 2)(zeta + 1 / (4 zeta)), white ring noise gives W / (8 zeta wn), divider jitter 2 sigma^2 B / fref, each within 1 %; a phase modulation of 0.01 rad at 1.2345 MHz gives a line of 20 log10(0.005) dBc within 0.1 dB and 0.01 / sqrt(2) rad rms within 1 %, while 150 MHz and 1 kHz tones add under 1e-3 of their variance; the loop's answer to a slow 1 ps move of the interpolated edge cancels a ring timing equal to it and doubles one of the other sign; a unit 16 % strong gives its known INL; the worst is picked in both orders; a missing, garbled or short noise file and detector states that miss part of the cycle fail |
 | model_command | figures prints its five rows, and run locks from a cold start. On tests/cases/model_relock_fails.txt (C1 2.2 pF, C2 3.6 pF) figures exits 3 with both relocks and relock_ns at 1500 ns, a line for each, and the other rows printed, and on tests/cases/model_cold_start_fails.txt (C1 1.2 pF) with four words and cold_start_us at 4 us, no response figures for those words, and the relocks printed, neither with anything on stderr. After refloss:20 at 8.825 and nfrac:9.4, run prints locked 1 with the band and gain that a cold start at the final word picks (bands 9 and 11 on the test set; 9.3 lies within a count of a tie between bands 10 and 11, so its band depends on the ring's phase at each window), and its trace runs past the relock. compare gives 15 % for a 3 ps gap in a 20 ps step in both orders, a step trace agrees with itself, and bad words, events, files and bands exit 2 |
-| model_coarse_command | tonra-model coarse gives codes 3, 2, 2, 1, 1 and 0 at counts 101, 102, 121, 122, 146 and 147 exactly (each ring at f x 32 ns a quarter count below the middle of fcnt's bin, which ceil(N_ck / 2) reads as the same count from any phase), and code 3 at count 92 or 93 from the synthetic crossing's points; a ring too slow for the ring check exits 1; a garbled file, one without the point of code 1 at band 8, a missing file, a parameter file and no file exit 2 |
+| model_coarse_command | tonra-model coarse gives codes 3, 2, 2, 1, 1 and 0 at counts 101, 102, 121, 122, 145 and 146 exactly (each ring at f x 32 ns a quarter count below the middle of fcnt's bin, which ceil(N_ck / 2) reads as the same count from any phase), and code 3 at count 92 or 93 from the synthetic crossing's points; a ring too slow for the ring check exits 1; a garbled file, one without the point of code 1 at band 8, a missing file, a parameter file and no file exit 2 |
 | logic_bench | tonra-logic-bench on the typical set and the synthetic crossing: no failures in 26 cases, coarse code 1 at tt and 3 on the crossing, the coarse override and band midpoint cases passing, gain code 4 with I x R at 0.70 of nominal, and gain_error_worst_pct the largest loop-gain error of the case lines; with the crossing's coarse_code changed to 2 every one of its 9 words is missed for the code; a missing or garbled crossing file exits 2 |
 | crossing_params | scripts/crossing_params.sh on a run folder at the slow and cold crossing gives three comment lines with the script, the crossing, the run's command, commit and date and the header's point, then the parameter file whole; a run without cpu_s or without its record, no parameter file or two, a file at another temperature than its header, one short of a calibration step or a coarse point, and a missing folder fail |
 | model_jitter_command | tonra-model jitter exits 2 with no jitter figure on a missing, garbled or short noise file, a noise file missing, a bad word or a run length out of range; on the set with C1 at 1.2 pF and a cut tt noise file, word 9.6 never locks and is printed with its reason above 1 ns as jitter_ps, in both orders of the words, while 8.0 keeps its figure and the breakdown, with exit 3 and nothing on stderr, and exit 0 on the stable set |

@@ -8,7 +8,7 @@ The fixed source is split into a base of 404 fins and three switched parts of 44
 
 The ring's frequency rises as about the 0.6th power of its current, because vs rises with the current. The steps of current therefore grow upward, so that the top code reaches far enough at fast devices with high passives.
 
-The control source is split as well (72, 8, 20 and 20 fins, each with its own degeneration resistor and drain switch), so that the bands keep their overlap at the higher codes. Its parts add 1.0, 1.25 and 1.5 times the gain of code 1 at codes 1 to 3, less than the fixed source's steps, because a gain scaled with the whole current put the detector current's calibration out of range at fast devices with high passives. In the first cut only the fixed source had a code, and at the slow, cold crossing the logic picked code 2, each band tuned over a smaller share of its frequency, and the least overlap of the bands that cover 4.0 to 4.8 GHz fell from 41.2 % at code 1 to 28.0 %, under the 30 % row (vco bench at commit 334a133). With the control source split in the fixed source's own proportions (72, 8, 32 and 32 fins) the logic bench's cold starts at fast devices with high passives, code 3, raised the gain calibration's range flag at every word (gain -2.24 to -2.78 GHz/V at vpre, commit 3a674bc). With the final split the slow, cold crossing keeps 41.5 % of overlap and those cold starts pass.
+The control source is split as well (216, 24, 60 and 60 fins since the source was widened for the gain at the top of the window, see the note on the bandwidth at the top of the control window; 72, 8, 20 and 20 fins before, each part with its own degeneration resistor and drain switch), so that the bands keep their overlap at the higher codes. Its parts add 1.0, 1.25 and 1.5 times the gain of code 1 at codes 1 to 3, less than the fixed source's steps, because a gain scaled with the whole current put the detector current's calibration out of range at fast devices with high passives. In the first cut only the fixed source had a code, and at the slow, cold crossing the logic picked code 2, each band tuned over a smaller share of its frequency, and the least overlap of the bands that cover 4.0 to 4.8 GHz fell from 41.2 % at code 1 to 28.0 %, under the 30 % row (vco bench at commit 334a133). With the control source split in the fixed source's own proportions (72, 8, 32 and 32 fins) the logic bench's cold starts at fast devices with high passives, code 3, raised the gain calibration's range flag at every word (gain -2.24 to -2.78 GHz/V at vpre, commit 3a674bc). With the final split the slow, cold crossing keeps 41.5 % of overlap and those cold starts pass.
 
 ## Measured steps
 
