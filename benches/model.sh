@@ -679,24 +679,66 @@ echo "locked_c1_v = $locked_c1"
     --baseline "$BASELINE" > "$SIGNOFF_DIR/compare.txt" || die "tonra-model compare failed"
 grep -E '^agreement_pct = ' "$SIGNOFF_DIR/compare.txt" || die "tonra-model compare printed no agreement_pct"
 
-# ten-cycle run: the whole transistor deck in the locked configuration from an operating point,
-# C1 and vctrl at the settling run's locked C1, the tracking cell running from trim at vpre, the
-# ring's gate filter in with its bypass open. The reference stays low, which leaves the XOR's
-# mean current at zero, until the divider has run two cycles. It then starts at the settling
-# run's locked phase against the interpolated feedback edge two cycles on, runs TEN_LOCK cycles
-# to settle and TEN_BASELINE cycles in lock, and moves PHASE_ERROR early as in the settling run.
-# The ring runs a little fast until the reference starts, so the first cycles lie 20 to 35 ps
-# from the locked phase, and without TEN_LOCK the baseline still moves.
+# ten-cycle run: the whole transistor deck from an operating point in the locked configuration,
+# C1 and vctrl at the whole top's own locked vctrl, the tracking cell running from trim at vpre,
+# the ring's gate filter in with its bypass open. Until the reference starts, vctrl is clamped
+# there and the reference stays low. Left free, the XOR's current with the reference low pulled
+# vctrl 6 mV below C1, the ring ran 0.5 % fast and the first edge came 20 to 30 ps early. The
+# reference then starts at the settling run's locked phase against the interpolated feedback
+# edge two cycles on, runs TEN_LOCK cycles to settle and TEN_BASELINE cycles in lock, and moves
+# PHASE_ERROR early as in the settling run.
 PLACE_AT=4.5e-9
-TEN_LOCK=10
+TEN_LOCK=5
 TEN_BASELINE=5
 lock_error=$(awk -v baseline="$BASELINE" '$1 < baseline { sum += $3; count++ }
     END { if (count != baseline) exit 1; printf "%.6e", sum / count }' "$SIGNOFF_DIR/settle_trace.txt") \
     || die "the settling run's trace holds no baseline"
 echo "lock_error_ps = $(calc "$lock_error * 1e12")"
-static_op ten "$GAIN" "$locked_c1"
 held_nodes
 counter_state "$TARGET"
+
+# clamp VCTRL [RELEASE]: vctrl held at VCTRL through 5 ohm until RELEASE seconds, which a
+# control section may move with an alter; the detector's 200 uA swings move it by 1 mV
+clamp() {
+    cat <<DECK
+Vclamp clamp 0 pulse(1 0 ${2:-1} 20p 20p 1 2)
+Bclamp xtonra.vctrl 0 i={0.2 * v(clamp) * (v(xtonra.vctrl) - $1)}
+DECK
+}
+
+# the whole top's own ring: the same deck with vctrl clamped at the settling run's locked C1,
+# over the reference period after PLACE_AT, and the vctrl at which it meets the target with
+# the band table's gain. The ring settles within 2.5 ns of the operating point.
+PROBE_STOP=$(calc "$PLACE_AT + $TREF")
+static_op probe "$GAIN" "$locked_c1"
+{
+    top_deck probe "$NFRAC" "$BAND" "$GAIN" "$locked_c1" 1
+    cat "$SIGNOFF_DIR/counter.ic.txt"
+    clamp "$locked_c1"
+    cat <<DECK
+.save v(xtonra.ck) v(xtonra.vctrl)
+$SOLVER
+.tran 4p $PROBE_STOP 0 4p
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata probe.txt v(xtonra.ck) v(xtonra.vctrl)
+.endc
+.end
+DECK
+} > "$SIGNOFF_DIR/probe.sp"
+run_deck probe "$PROBE_STOP"
+probe_ghz=$(meas freq "$SIGNOFF_DIR/probe.txt" "v(xtonra.ck)" --level "$LEVEL" --from "$PLACE_AT" \
+    --to "$PROBE_STOP" | figure freq_ghz) || die "no ring frequency in the probe run"
+probe_vctrl=$(meas mean "$SIGNOFF_DIR/probe.txt" "v(xtonra.vctrl)" --from "$PLACE_AT" --to "$PROBE_STOP" \
+    | figure mean) || die "no vctrl in the probe run"
+"$MODEL" ring-lock --bands "$table" --band "$BAND" --vctrl "$probe_vctrl" --hz "$(calc "$probe_ghz * 1e9")" \
+    --target "$TARGET" > "$SIGNOFF_DIR/ring_lock.txt" || die "no locked vctrl for the whole top's ring"
+TEN_VCTRL=$(figure vctrl < "$SIGNOFF_DIR/ring_lock.txt") || die "tonra-model ring-lock printed no vctrl"
+echo "ten_ring_offset_mhz = $(calc "$(figure offset_hz < "$SIGNOFF_DIR/ring_lock.txt") * 1e-6")"
+echo "ten_vctrl_v = $TEN_VCTRL"
+static_op ten "$GAIN" "$TEN_VCTRL"
 TEN_WEIGHTS=$(weights xtonra.)
 TEN_SAVED="v(ref) v(xtonra.fba) v(xtonra.fbb) v(fbc) v(xtonra.ck) v(ckout) v(xtonra.vctrl) v(xtonra.xlpf.zero) v(vdd) i(vdd) $(echo "$TEN_WEIGHTS" | tr ',' ' ')"
 
@@ -715,8 +757,9 @@ ten_top() {
     fi
 }
 {
-    ten_top ten "$NFRAC" "$BAND" "$GAIN" "$locked_c1" 1
+    ten_top ten "$NFRAC" "$BAND" "$GAIN" "$TEN_VCTRL" 1
     cat "$SIGNOFF_DIR/counter.ic.txt"
+    clamp "$TEN_VCTRL"
     cat <<DECK
 .save $TEN_SAVED v(xtonra.xvco.ramp) v(xtonra.xvco.fast)
 $SOLVER
@@ -732,6 +775,7 @@ let start = fba_last + weight * $SPAN / 16 + $(calc "2 * $TREF - $TREF / 4") - $
 let move = start + $(calc "($TEN_LOCK + $TEN_BASELINE - 0.75) * $TREF")
 alter @vref[pulse] = [ 0 $VDD \$&start 20p 20p 980p 2n ]
 alter @vrefb[pulse] = [ $VDD 0 \$&start 20p 20p 980p 2n ]
+alter @vclamp[pulse] = [ 1 0 \$&start 20p 20p 1 2 ]
 delete all
 stop when time > \$&start
 resume
@@ -777,22 +821,38 @@ awk -v lock="$TEN_LOCK" -v cycles="$TEN_TOTAL" '$1 >= lock && $1 < lock + cycles
 ten_step_ps=$(awk -v baseline="$TEN_BASELINE" '$1 < baseline { sum += $3 } $1 == baseline { first = $3 }
     END { printf "%.3f", (first - sum / baseline) * 1e12 }' "$SIGNOFF_DIR/ten_trace.txt")
 
-# the model from the same band, gain code, C1 and vctrl, locked at fixed codes and stepped by the
-# same amount, each trace taken less its own locked mean. Its modulator must have taken as many
-# FBC edges before the step as the transistors' did since its reset, because the residue's
-# pattern, which lies on both traces, follows the accumulator; one edge apart read 26 % at tt.
+# the model from the same band and gain code at its own locked C1 (the settling run's), stepped by
+# the same amount, each trace taken less its own locked mean. Its modulator must have taken as
+# many FBC edges before the step as the transistors' did since its reset, give or take whole
+# patterns of the word, because the residue's pattern, which lies on both traces, follows the
+# accumulator; one edge apart read 26 % at tt. The model starts with its first edge at
+# quadrature, about 70 ps from its own lock, and its phase still moved 1 ps a cycle 19 cycles
+# on, so it locks for at least 100 cycles more.
 model_lock=$(meas edges "$SIGNOFF_DIR/ten.txt" "v(fbc)" --level "$LEVEL" --edge rise --from 0.22e-9 \
     --to "$(calc "$ten_edge + ($TEN_LOCK + $TEN_BASELINE) * $TREF")" | figure edge | wc -l)
-[ "$model_lock" -ge $((TEN_BASELINE + 10)) ] || die "only $model_lock FBC edges before the ten-cycle run's step"
+[ "$model_lock" -ge $((TEN_LOCK + TEN_BASELINE + 2)) ] || die "only $model_lock FBC edges before the ten-cycle run's step"
+model_rest=$("$MODEL" rest-cycles --nfrac "$NFRAC" --at-least 100 | figure rest_cycles) \
+    || die "no rest cycles for NFRAC $NFRAC"
 echo "ten_model_lock_cycles = $model_lock"
+echo "ten_model_rest_cycles = $model_rest"
 "$MODEL" step "$PARAMS" --nfrac "$NFRAC" --band "$BAND" --gain "$GAIN" --vctrl "$locked_c1" \
-    --step-ps "$step_ps" --cycles "$TEN_CYCLES" --lock-cycles "$model_lock" --baseline "$TEN_BASELINE" \
-    --trace "$SIGNOFF_DIR/model_ten_trace.txt" > "$SIGNOFF_DIR/model_ten.txt" \
+    --step-ps "$step_ps" --cycles "$TEN_CYCLES" --lock-cycles "$((model_lock + model_rest))" \
+    --baseline "$TEN_BASELINE" --trace "$SIGNOFF_DIR/model_ten_trace.txt" > "$SIGNOFF_DIR/model_ten.txt" \
     || die "tonra-model step failed on the ten-cycle state"
 "$MODEL" compare "$SIGNOFF_DIR/model_ten_trace.txt" "$SIGNOFF_DIR/ten_trace.txt" --step-ps "$step_ps" \
     --baseline "$TEN_BASELINE" > "$SIGNOFF_DIR/ten_compare.txt" || die "tonra-model compare failed on the ten-cycle traces"
 ten_agreement=$(figure agreement_pct < "$SIGNOFF_DIR/ten_compare.txt") || die "no ten-cycle agreement"
 ten_worst=$(figure worst_cycle < "$SIGNOFF_DIR/ten_compare.txt") || die "no worst cycle of the ten-cycle agreement"
+
+# the baseline at rest: its mean against the settling run's locked phase, and its drift from the
+# ring's own periods between the first and last of its reference edges, which the requantizer's
+# shaped error (about 14 ps from cycle to cycle) does not reach
+ten_baseline=$(figure second_baseline_ps < "$SIGNOFF_DIR/ten_compare.txt") || die "no baseline mean of the ten-cycle run"
+ten_phase=$(calc "$ten_baseline - $lock_error * 1e12")
+meas count "$SIGNOFF_DIR/ten.txt" --clock "v(xtonra.ck)" --ref "v(ref)" --level "$LEVEL" \
+    --from "$(calc "$ten_edge + $TEN_LOCK * $TREF - 50e-12")" --cycles "$((TEN_BASELINE - 1))" --nfrac "$NFRAC" \
+    > "$SIGNOFF_DIR/baseline_count.txt"
+ten_drift=$(figure drift_ps < "$SIGNOFF_DIR/baseline_count.txt") || die "no drift over the ten-cycle run's baseline"
 
 # count: ck periods between the reference edges that bound the ten cycles after the step, both
 # ends interpolated between ck crossings
@@ -813,6 +873,8 @@ fi
 echo "ten_count = $ten_count"
 echo "ten_count_error = $ten_count_error"
 echo "ten_step_ps = $ten_step_ps"
+echo "ten_baseline_phase_ps = $ten_phase"
+echo "ten_baseline_drift_ps = $ten_drift"
 echo "ten_agreement_pct = $ten_agreement"
 echo "ten_agreement_worst_cycle = $ten_worst"
 echo "ten_correction_pct = $("$MODEL" correction "$SIGNOFF_DIR/ten_trace.txt" --cycles "$TEN_CYCLES" \

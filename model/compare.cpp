@@ -106,7 +106,7 @@ Agreement compare(const std::vector<TracePoint>& first, const std::vector<TraceP
     for (const TracePoint& point : second)
         by_cycle[point.cycle] = point.error - second_level;
 
-    Agreement agreement{0.0, -1, 0};
+    Agreement agreement{0.0, -1, 0, first_level, second_level};
     for (const TracePoint& point : first) {
         if (point.cycle < baseline)
             continue;

@@ -19,6 +19,8 @@ struct Agreement {
     double percent;  // largest gap over the shared cycles, as a share of the step
     long worst_cycle;
     int cycles;
+    double first_level = 0;  // each trace's mean over its baseline, zero without one
+    double second_level = 0;
 };
 
 // symmetric in its two traces; throws MeasureError with fewer than min_cycles shared cycles.

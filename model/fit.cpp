@@ -333,6 +333,31 @@ Preset preset_in_band(const std::vector<BandRow>& rows, int band, double target)
                        " Hz inside the usable window");
 }
 
+RingLock ring_lock(const std::vector<BandRow>& rows, int band, double vctrl, double frequency, double target)
+{
+    if (!(frequency > 0) || !(target > 0))
+        throw InputError("the ring's frequency and the target must be positive");
+    const auto points = band_points(rows, band);
+    if (points.size() < 2)
+        throw InputError("band " + std::to_string(band) + " has fewer than two points");
+    for (std::size_t i = 0; i + 1 < points.size(); ++i) {
+        const BandRow& a = *points[i];
+        const BandRow& b = *points[i + 1];
+        const double share = share_of(a.vctrl, b.vctrl, vctrl);
+        if (share < 0)
+            continue;
+        RingLock lock;
+        lock.kvco = (b.frequency - a.frequency) / (b.vctrl - a.vctrl);
+        if (!(lock.kvco < 0))
+            throw MeasureError("band " + std::to_string(band) + " does not fall with vctrl at " +
+                               format("%.4f", vctrl) + " V");
+        lock.offset = frequency - between(a.frequency, b.frequency, share);
+        lock.vctrl = preset_in_band(rows, band, target - lock.offset).vctrl;
+        return lock;
+    }
+    throw MeasureError("band " + std::to_string(band) + " has no points around " + format("%.4f", vctrl) + " V");
+}
+
 Preset nearest_band(const std::vector<BandRow>& rows, double vpre, double target)
 {
     int best = -1;
@@ -595,6 +620,16 @@ int preset(int argc, char** argv)
     return 0;
 }
 
+int ring_lock_command(int argc, char** argv)
+{
+    const Options options = parse(argc, argv, {"bands", "band", "vctrl", "hz", "target"}, 0);
+    const RingLock lock = ring_lock(read_bands(options.text("bands")),
+                                    whole(options.text("band"), "--band", 0, 15), options.value("vctrl"),
+                                    options.value("hz"), options.value("target"));
+    std::printf("offset_hz = %.6e\nkvco_hz_per_v = %.6e\nvctrl = %.6f\n", lock.offset, lock.kvco, lock.vctrl);
+    return 0;
+}
+
 int netlist_command(int argc, char** argv)
 {
     const Options options = parse(argc, argv, {"scale"}, 3);
@@ -637,7 +672,8 @@ int correction_command(int argc, char** argv)
 bool is_fit_command(const std::string& command)
 {
     return command == "fit-params" || command == "preset" || command == "netlist-value" ||
-           command == "pwl-table" || command == "fba-cycles" || command == "correction";
+           command == "pwl-table" || command == "fba-cycles" || command == "correction" ||
+           command == "ring-lock";
 }
 
 int fit_command(int argc, char** argv)
@@ -647,6 +683,8 @@ int fit_command(int argc, char** argv)
         return fit_params(argc, argv);
     if (command == "preset")
         return preset(argc, argv);
+    if (command == "ring-lock")
+        return ring_lock_command(argc, argv);
     if (command == "netlist-value")
         return netlist_command(argc, argv);
     if (command == "pwl-table")

@@ -22,6 +22,12 @@ struct Preset {
     double vs = 0;
 };
 
+struct RingLock {
+    double offset = 0;  // measured frequency less the table's, Hz
+    double kvco = 0;    // the table's slope at the measured vctrl, Hz/V
+    double vctrl = 0;
+};
+
 struct DividerRow {
     int modulus = 0;
     double fba = 0;
@@ -67,6 +73,10 @@ std::vector<DividerRow> read_divider(const std::string& path);
 // vctrl and vs for the target in the band, linear between the fitted points
 Preset preset_in_band(const std::vector<BandRow>& rows, int band, double target);
 
+// vctrl at which a ring measured at FREQUENCY with vctrl at VCTRL reaches the target, taking its
+// offset from the band's table as constant over the table's slope
+RingLock ring_lock(const std::vector<BandRow>& rows, int band, double vctrl, double frequency, double target);
+
 // the band whose frequency at vpre is nearest the target, and the target's vctrl in it
 Preset nearest_band(const std::vector<BandRow>& rows, double vpre, double target);
 
@@ -83,7 +93,7 @@ double fba_cycles(const std::vector<DividerRow>& rows, double target);
 // percent, each error taken less the mean of cycles 0 to baseline - 1
 double correction_percent(const std::string& trace_path, long cycles, long baseline = 0);
 
-// tonra-model fit-params, preset, netlist-value, pwl-table, fba-cycles and correction
+// tonra-model fit-params, preset, ring-lock, netlist-value, pwl-table, fba-cycles and correction
 bool is_fit_command(const std::string& command);
 int fit_command(int argc, char** argv);
 

@@ -5,6 +5,7 @@
 #include <cstdlib>
 #include <exception>
 #include <map>
+#include <numeric>
 #include <optional>
 #include <set>
 #include <sstream>
@@ -42,7 +43,8 @@ const char* const usage = R"(usage: tonra-model COMMAND ...
         the ring at the file's coarse points (fref, coarse_code and coarse C B V F lines)
   compare MODEL_TRACE TRANSISTOR_TRACE --step-ps P [--baseline K]
         agreement_pct, the largest gap of the phase error as a share of the step; with
-        --baseline each trace is taken less its mean over its first K cycles
+        --baseline each trace is taken less its mean over its first K cycles, printed as
+        first_baseline_ps and second_baseline_ps
   fit-params --bands FILE --transfer FILE --dc FILE --divider FILE --resistance OHM
        --c1 F --c2 F --target HZ --corner C --vdd V --temp T --fref HZ
        --vs-pole HZ --vco-start S --window-low V --window-high V --div-ghz F
@@ -51,6 +53,13 @@ const char* const usage = R"(usage: tonra-model COMMAND ...
         holds those bands alone
   preset --bands FILE --target HZ (--band B | --nearest VPRE)
         band, vctrl and vs of the target in band B, or in the band nearest it at VPRE
+  ring-lock --bands FILE --band B --vctrl V --hz F --target HZ
+        offset_hz, kvco_hz_per_v and vctrl: a ring measured at F Hz with vctrl at V reaches the
+        target at vctrl, with its offset from band B's table held over the table's slope
+  rest-cycles --nfrac X --at-least N
+        pattern_cycles, the reference cycles after which the word's modulator pattern repeats
+        (the denominator of its fraction written as a decimal), and rest_cycles, the smallest
+        whole number of patterns of at least N cycles
   netlist-value NETLIST SUBCKT NAME --scale S
         value of an R or C written as {VALUE*res_scale} or {VALUE*cap_scale}, times S
   pwl-table --bands FILE --band B --target HZ
@@ -424,6 +433,37 @@ int step(int argc, char** argv)
     return 0;
 }
 
+// the word as written, so that 8.825 gives 40 and not the pattern of its nearest double
+int pattern_cycles(const std::string& word)
+{
+    const auto point = word.find('.');
+    const std::string whole = word.substr(0, point);
+    const std::string fraction = point == std::string::npos ? "" : word.substr(point + 1);
+    auto digits = [](const std::string& text) {
+        return text.find_first_not_of("0123456789") == std::string::npos;
+    };
+    if (whole.empty() || !digits(whole) || !digits(fraction) || fraction.size() > 6 ||
+        (point != std::string::npos && fraction.empty()))
+        throw UsageError("--nfrac '" + word + "' is not a decimal number with at most six places");
+    const long numerator = fraction.empty() ? 0 : std::stol(fraction);
+    long denominator = 1;
+    for (std::size_t place = 0; place < fraction.size(); ++place)
+        denominator *= 10;
+    denominator /= std::gcd(numerator, denominator);
+    return static_cast<int>(denominator);
+}
+
+int rest_cycles(int argc, char** argv)
+{
+    const Arguments arguments = parse(argc, argv, {"nfrac", "at-least"}, 0);
+    checked_nfrac(arguments.number("nfrac"));
+    const int pattern = pattern_cycles(arguments.option("nfrac"));
+    const int least = arguments.integer("at-least", 1, 100000);
+    print("pattern_cycles", pattern);
+    print("rest_cycles", static_cast<double>((least + pattern - 1) / pattern * pattern));
+    return 0;
+}
+
 int coarse(int argc, char** argv)
 {
     const Arguments arguments = parse(argc, argv, {}, 1);
@@ -444,6 +484,10 @@ int compare_traces(int argc, char** argv)
     print("agreement_pct", agreement.percent);
     print("worst_cycle", static_cast<double>(agreement.worst_cycle));
     print("cycles", agreement.cycles);
+    if (baseline > 0) {
+        print("first_baseline_ps", agreement.first_level * 1e12);
+        print("second_baseline_ps", agreement.second_level * 1e12);
+    }
     return 0;
 }
 
@@ -652,6 +696,8 @@ int main(int argc, char** argv)
             return compare_traces(argc, argv);
         if (command == "coarse")
             return coarse(argc, argv);
+        if (command == "rest-cycles")
+            return rest_cycles(argc, argv);
         if (command == "jitter")
             return jitter(argc, argv);
         if (fit::is_fit_command(command))

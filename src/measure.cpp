@@ -254,4 +254,13 @@ PeriodCount count_periods(const Samples& clock_rises, const Samples& reference_r
     return {start, stop, periods_between(clock_rises, start, stop)};
 }
 
+double count_drift(const PeriodCount& count, int cycles, double nfrac)
+{
+    if (cycles < 1 || !(nfrac > 0))
+        throw std::invalid_argument("a drift needs at least one cycle and a positive word");
+    if (!(count.periods > 0) || !(count.last > count.first))
+        throw MeasureError("the count holds no clock period");
+    return (count.last - count.first) / cycles * (cycles * nfrac / count.periods - 1.0);
+}
+
 }  // namespace tonra

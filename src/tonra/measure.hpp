@@ -73,4 +73,8 @@ double periods_between(const Samples& clock_rises, double from, double to);
 PeriodCount count_periods(const Samples& clock_rises, const Samples& reference_rises, double from,
                           int cycles);
 
+// time by which a feedback edge every nfrac clock periods falls later each reference cycle over
+// the count, negative for a clock that runs fast
+double count_drift(const PeriodCount& count, int cycles, double nfrac);
+
 }  // namespace tonra

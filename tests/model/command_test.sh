@@ -148,6 +148,33 @@ expect 2 compare "$cases/trace_model.txt" "$cases/trace_garbled.txt" --step-ps 2
 expect 2 compare "$cases/trace_model.txt" "$cases/no_such_trace.txt" --step-ps 20
 expect 1 compare "$cases/trace_model.txt" "$cases/trace_transistor.txt" --step-ps 0
 
+# each trace's own baseline mean, in the order given: the transistors' trace raised by 5 ps
+expect 0 compare "$cases/trace_model.txt" "$cases/trace_transistor_offset.txt" --step-ps 20 --baseline 1
+near agreement_pct 15 1e-6
+near first_baseline_ps 20 1e-9
+near second_baseline_ps 25 1e-9
+expect 0 compare "$cases/trace_transistor_offset.txt" "$cases/trace_model.txt" --step-ps 20 --baseline 1
+near first_baseline_ps 25 1e-9
+near second_baseline_ps 20 1e-9
+
+# rest cycles: whole patterns of the word as written
+expect 0 rest-cycles --nfrac 8.825 --at-least 100
+near pattern_cycles 40 0
+near rest_cycles 120 0
+expect 0 rest-cycles --nfrac 8.5 --at-least 101
+near pattern_cycles 2 0
+near rest_cycles 102 0
+expect 0 rest-cycles --nfrac 9.6 --at-least 100
+near pattern_cycles 5 0
+expect 0 rest-cycles --nfrac 9 --at-least 100
+near pattern_cycles 1 0
+near rest_cycles 100 0
+expect 2 rest-cycles --nfrac 8.8x --at-least 100
+expect 2 rest-cycles --nfrac 8.1234567 --at-least 100
+expect 2 rest-cycles --nfrac 7.5 --at-least 100
+expect 2 rest-cycles --nfrac 8.825
+expect 2 rest-cycles --nfrac 8.825 --at-least 0
+
 # step: a trace that agrees with itself
 expect 0 step "$params" --nfrac 8.825 --band 9 --gain 3 --vctrl 0.3487 --step-ps 20 --cycles 100 \
     --trace "$work/step.txt"

@@ -40,6 +40,19 @@ int main()
     CHECK_THROWS(preset_in_band(rows, 0, 3.3e9), MeasureError);
     CHECK_THROWS(preset_in_band(rows, 3, 4.0e9), InputError);
 
+    // the ring's own lock: 50 MHz above band 0's table at 0.25 V, so 3.8 GHz is reached where the
+    // table gives 3.75 GHz, on the next segment
+    const RingLock lock = ring_lock(rows, 0, 0.25, 3.95e9, 3.8e9);
+    CHECK_NEAR(lock.offset, 50e6, 1e-3);
+    CHECK_NEAR(lock.kvco, -2e9, 1e-3);
+    CHECK_NEAR(lock.vctrl, 0.3125, 1e-9);
+    CHECK_NEAR(ring_lock(rows, 0, 0.35, 3.5e9, 3.8e9).vctrl, 0.25, 1e-9);
+    CHECK_THROWS(ring_lock(rows, 1, 0.25, 4.3e9, 4.4e9), MeasureError);
+    CHECK_THROWS(ring_lock(rows, 0, 0.45, 3.3e9, 3.4e9), MeasureError);
+    CHECK_THROWS(ring_lock(rows, 0, 0.25, 3.95e9, 4.5e9), MeasureError);
+    CHECK_THROWS(ring_lock(rows, 3, 0.25, 3.95e9, 3.8e9), InputError);
+    CHECK_THROWS(ring_lock(rows, 0, 0.25, 0.0, 3.8e9), InputError);
+
     // nearest band at vpre, below and above the middle band, and the file in either order
     const auto reversed = read_bands(case_path("fit_bands_reversed.txt"));
     for (const auto* table : {&rows, &reversed}) {

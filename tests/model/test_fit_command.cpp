@@ -120,6 +120,16 @@ int main(int argc, char** argv)
     for (const char* name : {"fit_bands_short.txt", "fit_bands_garbled.txt", "no_such_bands.txt"})
         CHECK(run("preset --bands " + case_path(name) + " --target 4.7e9 --band 1").status == 2);
 
+    // the ring's own lock, 50 MHz above band 0's table
+    result = run("ring-lock" + bands + " --band 0 --vctrl 0.25 --hz 3.95e9 --target 3.8e9");
+    CHECK(result.status == 0 &&
+          result.output == "offset_hz = 5.000000e+07\nkvco_hz_per_v = -2.000000e+09\nvctrl = 0.312500\n");
+    CHECK(run("ring-lock" + bands + " --band 0 --vctrl 0.45 --hz 3.3e9 --target 3.4e9").status == 1);
+    CHECK(run("ring-lock" + bands + " --band 0 --vctrl 0.25 --target 3.8e9").status == 2);
+    CHECK(run("ring-lock" + bands + " --band 0 --vctrl 0.25 --hz fast --target 3.8e9").status == 2);
+    CHECK(run("ring-lock --bands " + case_path("fit_bands_garbled.txt") +
+              " --band 0 --vctrl 0.25 --hz 3.95e9 --target 3.8e9").status == 2);
+
     // the other forms
     result = run("netlist-value " + case_path("fit_netlist.sp") + " suffixes R1 --scale 1.1");
     CHECK(result.status == 0 && result.output == "value = 2.200000e+06\n");

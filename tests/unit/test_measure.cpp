@@ -1,4 +1,5 @@
 #include <cmath>
+#include <stdexcept>
 #include <vector>
 
 #include "check.hpp"
@@ -227,6 +228,16 @@ void periods_between_reference_edges()
     CHECK_NEAR(ten.periods, 88.25, 1e-4);
     CHECK_NEAR(tonra::count_periods(clock_rises, reference_rises, 4e-9, 3).periods, 26.475, 1e-4);
     CHECK_NEAR(tonra::count_periods(sine(2.20625e9), reference_rises, 1e-9, 10).periods, 44.125, 1e-4);
+
+    // drift of the feedback: none on the word, 2 ps a cycle later for a clock 0.1 % slow, and
+    // earlier for one 0.1 % fast
+    CHECK_NEAR(tonra::count_drift(ten, 10, 8.825) * 1e12, 0.0, 1e-3);
+    const auto slow = tonra::count_periods(sine(4.4125e9 * 0.999), reference_rises, 1e-9, 4);
+    CHECK_NEAR(tonra::count_drift(slow, 4, 8.825) * 1e12, 2000.0 / 0.999 - 2000.0, 1e-3);
+    const auto fast = tonra::count_periods(sine(4.4125e9 * 1.001), reference_rises, 1e-9, 4);
+    CHECK_NEAR(tonra::count_drift(fast, 4, 8.825) * 1e12, 2000.0 / 1.001 - 2000.0, 1e-3);
+    CHECK_THROWS(tonra::count_drift(ten, 0, 8.825), std::invalid_argument);
+    CHECK_THROWS(tonra::count_drift({1e-9, 1e-9, 8.8}, 1, 8.825), tonra::MeasureError);
 
     // ends inside a period, in both orders
     CHECK_NEAR(tonra::periods_between(clock_rises, 2e-9, 2.1e-9), 0.44125, 1e-4);
