@@ -707,8 +707,10 @@ DECK
 }
 
 # the whole top's own ring: the same deck with vctrl clamped at the settling run's locked C1,
-# over the reference period after PLACE_AT, and the vctrl at which it meets the target with
-# the band table's gain. The ring settles within 2.5 ns of the operating point.
+# over the divider cycle that starts after PLACE_AT - TREF / 2, and the vctrl at which it meets
+# the target with the band table's gain. The ring settles within 2.5 ns of the operating point.
+# The count runs from one FBA edge to the next, because the divider's load moves the ring's
+# period within its cycle; ck crossings inside a 2 ns window read up to 1.2 MHz high.
 PROBE_STOP=$(calc "$PLACE_AT + $TREF")
 static_op probe "$GAIN" "$locked_c1"
 {
@@ -716,23 +718,26 @@ static_op probe "$GAIN" "$locked_c1"
     cat "$SIGNOFF_DIR/counter.ic.txt"
     clamp "$locked_c1"
     cat <<DECK
-.save v(xtonra.ck) v(xtonra.vctrl)
+.save v(xtonra.ck) v(xtonra.fba) v(xtonra.vctrl)
 $SOLVER
 .tran 4p $PROBE_STOP 0 4p
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata probe.txt v(xtonra.ck) v(xtonra.vctrl)
+wrdata probe.txt v(xtonra.ck) v(xtonra.fba) v(xtonra.vctrl)
 .endc
 .end
 DECK
 } > "$SIGNOFF_DIR/probe.sp"
 run_deck probe "$PROBE_STOP"
-probe_ghz=$(meas freq "$SIGNOFF_DIR/probe.txt" "v(xtonra.ck)" --level "$LEVEL" --from "$PLACE_AT" \
-    --to "$PROBE_STOP" | figure freq_ghz) || die "no ring frequency in the probe run"
-probe_vctrl=$(meas mean "$SIGNOFF_DIR/probe.txt" "v(xtonra.vctrl)" --from "$PLACE_AT" --to "$PROBE_STOP" \
-    | figure mean) || die "no vctrl in the probe run"
+meas count "$SIGNOFF_DIR/probe.txt" --clock "v(xtonra.ck)" --ref "v(xtonra.fba)" --level "$LEVEL" \
+    --from "$(calc "$PLACE_AT - $TREF / 2")" --cycles 1 --nfrac "$NFRAC" > "$SIGNOFF_DIR/probe_count.txt"
+probe_ghz=$(figure clock_ghz < "$SIGNOFF_DIR/probe_count.txt") || die "no ring frequency in the probe run"
+set -- $(awk '$1 == "ref_first_s" || $1 == "ref_last_s" { print $3 }' "$SIGNOFF_DIR/probe_count.txt")
+[ $# -eq 2 ] || die "no divider cycle in the probe run"
+probe_vctrl=$(meas mean "$SIGNOFF_DIR/probe.txt" "v(xtonra.vctrl)" --from "$1" --to "$2" | figure mean) \
+    || die "no vctrl in the probe run"
 "$MODEL" ring-lock --bands "$table" --band "$BAND" --vctrl "$probe_vctrl" --hz "$(calc "$probe_ghz * 1e9")" \
     --target "$TARGET" > "$SIGNOFF_DIR/ring_lock.txt" || die "no locked vctrl for the whole top's ring"
 TEN_VCTRL=$(figure vctrl < "$SIGNOFF_DIR/ring_lock.txt") || die "tonra-model ring-lock printed no vctrl"
@@ -775,7 +780,10 @@ let start = fba_last + weight * $SPAN / 16 + $(calc "2 * $TREF - $TREF / 4") - $
 let move = start + $(calc "($TEN_LOCK + $TEN_BASELINE - 0.75) * $TREF")
 alter @vref[pulse] = [ 0 $VDD \$&start 20p 20p 980p 2n ]
 alter @vrefb[pulse] = [ $VDD 0 \$&start 20p 20p 980p 2n ]
-alter @vclamp[pulse] = [ 1 0 \$&start 20p 20p 1 2 ]
+* the clamp lets go halfway along the first rise of vctrl's locked ripple, where the ripple
+* crosses its mean; let go at the reference edge, vctrl sat 8 mV low over the first cycle
+let release = start + $(calc "($TREF / 4 + $lock_error) / 2")
+alter @vclamp[pulse] = [ 1 0 \$&release 20p 20p 1 2 ]
 delete all
 stop when time > \$&start
 resume

@@ -104,7 +104,8 @@ def read_bench_figures(log):
     figures = read_figures(log)
     wanted = ("step_ps", "freq_error_khz", "phase_error_ps", "settle_ns", "agreement_pct", "ten_step_ps",
               "ten_agreement_pct", "ten_correction_pct", "band", "gain_code", "locked_c1_v",
-              "ten_model_lock_cycles", "finfet_devices")
+              "ten_vctrl_v", "ten_ring_offset_mhz", "ten_baseline_phase_ps", "ten_baseline_drift_ps",
+              "ten_model_lock_cycles", "ten_model_rest_cycles", "finfet_devices")
     missing = [name for name in wanted if name not in figures]
     if missing:
         fail(f"{log} has no {', '.join(missing)}")
@@ -222,13 +223,19 @@ def ten_cycle_text(record, figures, pair, image, point):
         "",
         f"Ten-cycle run of the loop bench at {point}, from {run_line(record)}.",
         "It is a schematic run with the stated wire loads and every block of the analog top on transistors,",
-        f"started from an operating point in the locked configuration at the settling run's locked C1",
-        f"({figures['locked_c1_v']:g} V). The second trace comes from the event-driven model, run from the same",
-        f"band, gain code, C1, vctrl and modulator state ({figures['ten_model_lock_cycles']:g} lock cycles) and",
+        f"started from an operating point in the locked configuration at the whole top's own locked vctrl",
+        f"({figures['ten_vctrl_v']:g} V). A short run of the same deck with vctrl clamped at the settling run's",
+        f"locked C1 ({figures['locked_c1_v']:g} V) found the ring {figures['ten_ring_offset_mhz']:.2f} MHz off the band table there.",
+        "vctrl stays clamped until the reference starts at the settling run's locked phase. The second trace",
+        "comes from the event-driven model at its own locked C1, the settling run's, from the same band, gain",
+        f"code and modulator state ({figures['ten_model_lock_cycles']:g} lock cycles and "
+        f"{figures['ten_model_rest_cycles']:g} more, whole patterns of the word),",
         "given the same step. Each trace is taken less its own mean over the baseline cycles.",
         "",
         "| figure | value |",
         "|---|---|",
+        f"| ten_baseline_phase_ps, ten_baseline_drift_ps (ps a cycle) | {figures['ten_baseline_phase_ps']:.2f}, "
+        f"{figures['ten_baseline_drift_ps']:.3f} |",
         f"| ten_step_ps | {figures['ten_step_ps']:g} |",
         f"| ten_agreement_pct, at cycle from the step | {pair['agreement']:g}, {pair['worst']} |",
         f"| ten_correction_pct | {figures['ten_correction_pct']:g} |",

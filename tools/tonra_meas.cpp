@@ -45,9 +45,10 @@ A column may be named as written (v(xdut.outp), vdd#branch) or bare (xdut.outp).
                                         periods from the first rising crossing of the reference
                                         at or after T to the one N cycles later, each end
                                         interpolated between the clock's rising crossings
-                                        around it, periods less N x X, and drift_ps, the
-                                        time by which an edge every X clock periods falls
-                                        later each reference cycle
+                                        around it, periods less N x X, drift_ps, the time by
+                                        which an edge every X clock periods falls later each
+                                        reference cycle, and clock_ghz, the clock's mean
+                                        frequency between the two
   delay FILE COLA COLB --level V --edge-a rise|fall --edge-b rise|fall
                                         delay_mean_ps, delay_min_ps, delay_max_ps, pairs
                                         (each A edge to the next B edge; A edges after
@@ -381,6 +382,7 @@ int run(int argc, char** argv)
         print("periods", count.periods);
         print("count_error", count.periods - cycles * nfrac);
         print("drift_ps", tonra::count_drift(count, cycles, nfrac) * 1e12);
+        print("clock_ghz", count.periods / (count.last - count.first) * 1e-9);
         return 0;
     }
 

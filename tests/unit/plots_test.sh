@@ -114,6 +114,9 @@ grep -q "^| agreement_pct, at cycle from the step (3 baseline cycles) | 3, 2 |$"
 grep -q '^| ten_agreement_pct, at cycle from the step | 5, 6 |$' "$work/lock_ten_cycle.txt" \
     || fail "the ten-cycle run's largest gap is not 5 % at cycle 6"
 grep -q '^| -3 | -2.00 | 0.00 |$' "$work/lock_ten_cycle.txt" || fail "the first baseline cycle is not -2 and 0 ps"
+grep -q '^| ten_baseline_phase_ps, ten_baseline_drift_ps (ps a cycle) | -1.50, 0.040 |$' "$work/lock_ten_cycle.txt" \
+    || fail "the ten-cycle run's baseline is not at -1.5 ps and 0.04 ps a cycle"
+grep -q '^(0.3835 V)' "$work/lock_ten_cycle.txt" || fail "the ten-cycle run's start is not at 0.3835 V"
 grep -q '^| 1 | 78.00 | 80.00 |$' "$work/lock_ten_cycle.txt" || fail "cycle 1 is not 78 ps on transistors and 80 ps in the model"
 for image in lock_settling lock_ten_cycle; do
     size=$(wc -c < "$work/$image.png" 2> /dev/null || echo 0)

@@ -115,10 +115,12 @@ near ref_last_s 21e-9 1e-15
 near periods 89.8 1e-4
 near count_error -0.2 1e-4
 near drift_ps 4.4543 1e-3
+near clock_ghz 4.49 1e-5
 expect 0 count "$count" --clock 'v(ck)' --ref 'v(ref)' --level 0.35 --from 0.5e-9 --cycles 1 --nfrac 8.0
 near periods 8.8 1e-4
 near count_error 0.8 1e-4
 near drift_ps -181.818 1e-2
+near clock_ghz 4.4 1e-5
 expect 0 count "$count" --clock 'v(ck)' --ref 'v(ref)' --level 0.35 --from 1.1e-9 --cycles 10 --nfrac 9.0
 near ref_first_s 3e-9 1e-15
 near periods 90 1e-4
