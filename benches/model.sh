@@ -440,8 +440,8 @@ echo "preset_vctrl_v = $VCTRL"
 # The whole transistor loop would take well over 30 minutes a corner to settle, so two runs serve
 # in its place. The settling run has the behavioural oscillator, divider and weight register
 # (the divider's fitted delay, the register's timing), with the bias, detector, buffer and
-# filter on transistors. The ten-cycle run is the
-# whole transistor deck, started in lock, for ten reference cycles after a phase step.
+# filter on transistors. The ten-cycle run is the whole transistor deck, started in lock at its own
+# ring's locked vctrl, for ten reference cycles after a phase step.
 modulator_vvp
 iverilog -g2012 -o "$SIGNOFF_DIR/behavioural.vvp" benches/cosim/phase_divider.sv benches/cosim/loop_logic.sv \
     rtl/tonra_modulator.sv || die "the behavioural divider does not compile"
@@ -681,12 +681,13 @@ grep -E '^agreement_pct = ' "$SIGNOFF_DIR/compare.txt" || die "tonra-model compa
 
 # ten-cycle run: the whole transistor deck from an operating point in the locked configuration,
 # C1 and vctrl at the whole top's own locked vctrl, the tracking cell running from trim at vpre,
-# the ring's gate filter in with its bypass open. Until the reference starts, vctrl is clamped
-# there and the reference stays low. Left free, the XOR's current with the reference low pulled
-# vctrl 6 mV below C1, the ring ran 0.5 % fast and the first edge came 20 to 30 ps early. The
-# reference then starts at the settling run's locked phase against the interpolated feedback
+# the ring's gate filter in with its bypass open. The reference stays low and vctrl is clamped
+# until the divider has run two cycles. Left free, the XOR's current with the reference low
+# pulled vctrl 6 mV below C1, the ring ran 0.5 % fast and the first edge came 20 to 30 ps early.
+# The reference then starts at the settling run's locked phase against the interpolated feedback
 # edge two cycles on, runs TEN_LOCK cycles to settle and TEN_BASELINE cycles in lock, and moves
-# PHASE_ERROR early as in the settling run.
+# PHASE_ERROR early as in the settling run. Started this way the first cycle lies within 3 ps of
+# the locked phase, so five settling cycles serve where ten did before.
 PLACE_AT=4.5e-9
 TEN_LOCK=5
 TEN_BASELINE=5
@@ -698,7 +699,7 @@ held_nodes
 counter_state "$TARGET"
 
 # clamp VCTRL [RELEASE]: vctrl held at VCTRL through 5 ohm until RELEASE seconds, which a
-# control section may move with an alter; the detector's 200 uA swings move it by 1 mV
+# control section may move with an alter; the detector's 200 to 270 uA swings move it by 1 mV or so
 clamp() {
     cat <<DECK
 Vclamp clamp 0 pulse(1 0 ${2:-1} 20p 20p 1 2)

@@ -226,8 +226,9 @@ def ten_cycle_text(record, figures, pair, image, point):
         f"started from an operating point in the locked configuration at the whole top's own locked vctrl",
         f"({figures['ten_vctrl_v']:g} V). A short run of the same deck with vctrl clamped at the settling run's",
         f"locked C1 ({figures['locked_c1_v']:g} V) found the ring {figures['ten_ring_offset_mhz']:.2f} MHz off the band table there.",
-        "vctrl stays clamped until the reference starts at the settling run's locked phase. The second trace",
-        "comes from the event-driven model at its own locked C1, the settling run's, from the same band, gain",
+        "vctrl is clamped until the first reference cycle, which starts at the settling run's locked phase.",
+        "The second trace comes from the event-driven model at its own locked C1, the settling run's, from the",
+        "same band, gain "
         f"code and modulator state ({figures['ten_model_lock_cycles']:g} lock cycles and "
         f"{figures['ten_model_rest_cycles']:g} more, whole patterns of the word),",
         "given the same step. Each trace is taken less its own mean over the baseline cycles.",

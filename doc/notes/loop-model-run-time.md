@@ -63,7 +63,7 @@ For a comparison under one load, the loop bench of commit 7f53082 and that of co
 
 ## Not changed
 
-The ten-cycle run still settles ten cycles. Its baseline is not at rest: the mean phase error over cycles 0 to 4, 5 to 9 and 10 to 14 after the first reference edge reads -119.9, -105.2 and -91.6 ps at tt, -88.3, -72.6 and -57.5 ps at ss and -130.2, -114.3 and -101.4 ps at ff (spec check of commit 7f53082). In 2 ns windows from the second cycle to the step, the ring runs at 4.401 to 4.410 GHz at tt and ff against 4.4125 GHz, because C1 starts at the settling run's locked value, which holds the behavioural ring of the band table at the target and not the whole top's ring. The drift of about 3 ps a cycle sets most of the gap to the model (11.8 % at tt and 17.4 % at ff), so fewer settling cycles would raise ten_agreement_pct at ff towards its 20 % limit. A closer reference placement does not help, since the drift comes from the frequency and not from the phase at the first edge. A C1 preset at the whole top's own locked value would remove the drift and allow fewer settling cycles, but it needs that ring's frequency against vctrl, and it would move every ten-cycle figure.
+The ten-cycle run settled ten cycles until it was started in lock on the whole top's own ring (see the note on the ten-cycle run started in lock). Its baseline then moved about 2 ps a cycle, because the first reference edge came 19 to 30 ps early after the reference was held low, and the drift set most of the gap to the model (11.7 % at tt and 17.4 % at ff, spec check of commit 7f53082). It now settles five cycles after a short probe run of the same deck, and the bench took 11 to 15 CPU seconds less a corner in the runs of that note.
 
 The band decks keep their 7 ns start. At tt the ring's frequency still rises by 0.04 % a nanosecond over 5 to 7 ns in bands 0, 10 and 15, so a shorter start would move the first point of every band.
 
