@@ -710,12 +710,12 @@ DECK
 # the whole top's own ring: the same deck with vctrl clamped at the settling run's locked C1,
 # over the divider cycle that starts after PROBE_AT, near the middle of the ten-cycle run's
 # baseline, and the vctrl at which it meets the target with the band table's gain. With vctrl
-# held the ring still slows by 0.07 to 0.12 MHz a ns as trim and the gate filter settle, so a
+# held the ring still slows by 0.07 to 0.12 MHz a ns while trim and the gate filter settle, so a
 # cycle counted just after PLACE_AT read it 1 to 1.5 MHz fast for the baseline. The count runs
 # from one FBA edge to the next, because the divider's load moves the ring's period within its
 # cycle; ck crossings inside a 2 ns window read up to 1.2 MHz high.
 PROBE_AT=$(calc "$PLACE_AT + ($TEN_LOCK + 3) * $TREF")
-PROBE_STOP=$(calc "$PROBE_AT + 1.5 * $TREF")
+PROBE_STOP=$(calc "$PROBE_AT + 2.5 * $TREF")
 static_op probe "$GAIN" "$locked_c1"
 {
     top_deck probe "$NFRAC" "$BAND" "$GAIN" "$locked_c1" 1
