@@ -708,14 +708,11 @@ DECK
 }
 
 # the whole top's own ring: the same deck with vctrl clamped at the settling run's locked C1,
-# over the divider cycle that starts after PROBE_AT, near the middle of the ten-cycle run's
-# baseline, and the vctrl at which it meets the target with the band table's gain. With vctrl
-# held the ring still slows by 0.07 to 0.12 MHz a ns while trim and the gate filter settle, so a
-# cycle counted just after PLACE_AT read it 1 to 1.5 MHz fast for the baseline. The count runs
-# from one FBA edge to the next, because the divider's load moves the ring's period within its
-# cycle; ck crossings inside a 2 ns window read up to 1.2 MHz high.
-PROBE_AT=$(calc "$PLACE_AT + ($TEN_LOCK + 3) * $TREF")
-PROBE_STOP=$(calc "$PROBE_AT + 2.5 * $TREF")
+# over the divider cycle that starts after PLACE_AT - TREF / 2, and the vctrl at which it meets
+# the target with the band table's gain. The ring settles within 2.5 ns of the operating point.
+# The count runs from one FBA edge to the next, because the divider's load moves the ring's
+# period within its cycle; ck crossings inside a 2 ns window read up to 1.2 MHz high.
+PROBE_STOP=$(calc "$PLACE_AT + $TREF")
 static_op probe "$GAIN" "$locked_c1"
 {
     top_deck probe "$NFRAC" "$BAND" "$GAIN" "$locked_c1" 1
@@ -736,7 +733,7 @@ DECK
 } > "$SIGNOFF_DIR/probe.sp"
 run_deck probe "$PROBE_STOP"
 meas count "$SIGNOFF_DIR/probe.txt" --clock "v(xtonra.ck)" --ref "v(xtonra.fba)" --level "$LEVEL" \
-    --from "$PROBE_AT" --cycles 1 --nfrac "$NFRAC" > "$SIGNOFF_DIR/probe_count.txt"
+    --from "$(calc "$PLACE_AT - $TREF / 2")" --cycles 1 --nfrac "$NFRAC" > "$SIGNOFF_DIR/probe_count.txt"
 probe_ghz=$(figure clock_ghz < "$SIGNOFF_DIR/probe_count.txt") || die "no ring frequency in the probe run"
 set -- $(awk '$1 == "ref_first_s" || $1 == "ref_last_s" { print $3 }' "$SIGNOFF_DIR/probe_count.txt")
 [ $# -eq 2 ] || die "no divider cycle in the probe run"

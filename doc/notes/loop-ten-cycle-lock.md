@@ -23,7 +23,7 @@ The drift is taken from the ring's own periods because the per-cycle trace carri
 
 ## Figures
 
-After the change, `NFRAC=8.825 signoff sim signoff/tonra.toml loop --corner C -j 1 --out build/runs/a2-C` was run at tt, ss and ff on commit d895fbb (schematic, three at a time). The runs before the change were made the same way on commit 6e5beac. Every figure of the fits and the settling run is unchanged.
+After the change, `NFRAC=8.825 signoff sim signoff/tonra.toml loop --corner C -j 1 --out build/runs/a2-C` was run at tt, ss and ff on commit d895fbb (schematic, three at a time). The runs before the change were made the same way on commit 6e5beac. Every figure of the fits and the settling run is unchanged. The bench of later commits differs from that of commit d895fbb in its comments alone.
 
 | figure | tt before | tt after | ss before | ss after | ff before | ff after |
 |---|---|---|---|---|---|---|
@@ -42,7 +42,7 @@ After the change, `NFRAC=8.825 signoff sim signoff/tonra.toml loop --corner C -j
 
 The before column of the drift and the phase comes from the new measures applied to the run folders of commit 6e5beac. The bench's CPU fell by 11 to 15 s a corner. The probe run took 25 to 37 s and the ten-cycle deck 180 to 242 s, against 239 to 310 s before (times of the deck and log files, with other simulations on the machine in both sets of runs), so the five settling cycles saved pay for the probe.
 
-ten_cycle_baseline_phase is met at every corner. ten_cycle_baseline_drift is not, and it stays listed in signoff/pending. With vctrl clamped for 30 ns, the whole top's ring slows by 0.07 MHz a ns at tt and 0.1 to 0.12 MHz a ns at ss, while trim rises by 0.07 to 0.08 mV and the gate filter's node (gfix) by 0.08 to 0.13 mV. By the baseline, some 15 ns after the probe's cycle, the ring runs 1 to 1.5 MHz below the probe's reading, which is 0.45 to 0.7 ps a cycle at 4.41 GHz. A probe cycle taken near the baseline would cost about 15 ns more of the whole-top deck, some 90 CPU seconds a corner, and was not tried.
+ten_cycle_baseline_phase is met at every corner. ten_cycle_baseline_drift is not, and it stays listed in signoff/pending. With vctrl clamped for 30 ns, the whole top's ring slows by 0.07 MHz a ns at tt and 0.1 to 0.12 MHz a ns at ss, while trim rises by 0.07 to 0.08 mV and the gate filter's node (gfix) by 0.08 to 0.13 mV. By the baseline, some 15 ns after the probe's cycle, the ring runs 1 to 1.5 MHz below the probe's reading, which is 0.45 to 0.7 ps a cycle at 4.41 GHz. Counting the probe's cycle near the middle of the baseline instead (attempt 3) left the drift at 0.62 to 0.76 ps a cycle, so the offset at the probe's time is not the main part of what remains. The ring keeps slowing through the baseline, and the loop follows that ramp with a phase that is still moving.
 
 ## Attempts
 
@@ -50,8 +50,9 @@ ten_cycle_baseline_phase is met at every corner. ten_cycle_baseline_drift is not
 |---|---|---|---|
 | 1 | probe frequency from the ck crossings inside the 2 ns after PLACE_AT, clamp let go at the first reference edge, five settling cycles, the model's 120 extra lock cycles | loop bench at tt, ss and ff, commit 99e5c03 | drift 1.68, 1.92 and 1.69 ps a cycle, ten_agreement_pct 10.28, 14.73 and 10.71 |
 | 2 | probe counted over one divider cycle, clamp let go halfway along the first rise of the ripple | loop bench at tt, ss and ff, commit d895fbb | as in the table above |
+| 3 | probe run to 25.5 ns and its divider cycle counted from 20.5 ns, near the middle of the baseline | loop bench at tt, ss and ff, commit 9f0f565 (a first try on commit 181c7f8 stopped the probe at 23.5 ns, before the second FBA edge, and the bench failed on the count) | drift 0.621, 0.757 and 0.732 ps a cycle, ten_baseline_phase_ps -6.42, -5.61 and -5.86, ten_agreement_pct 6.09, 9.60 and 6.93, cpu_s 778.0, 734.3 and 826.7 s; withdrawn, since it added about 3 CPU minutes a corner for no real gain |
 
-In attempt 1 vctrl sat 8 mV below C1 over the first cycle at tt, because the clamp let the locked ripple start from its mean at the reference edge, and the phase fell by about 20 ps before it recovered. The crossings inside a 2 ns window read the ring 0.4 MHz high at tt, because the divider's load moves the ring's period within its cycle. A separate deck that set gfix's initial value to vbpv gave the same gfix and the same drift, so that node's start was not tested.
+In attempt 1 vctrl sat 8 mV below C1 over the first cycle at tt, because the clamp let the locked ripple start from its mean at the reference edge, and the phase fell by about 20 ps before it recovered. The crossings inside a 2 ns window read the ring 0.4 MHz high at tt, because the divider's load moves the ring's period within its cycle. In a separate deck, a later .ic line that set gfix's initial value to vbpv gave the same gfix and the same drift, so that node's start was not tested.
 
 ## Planted gain errors
 
