@@ -707,30 +707,69 @@ Bclamp xtonra.vctrl 0 i={0.2 * v(clamp) * (v(xtonra.vctrl) - $1)}
 DECK
 }
 
-# the whole top's own ring: the same deck with vctrl clamped at the settling run's locked C1,
-# over the divider cycle that starts after PLACE_AT - TREF / 2, and the vctrl at which it meets
-# the target with the band table's gain. The ring settles within 2.5 ns of the operating point.
-# The count runs from one FBA edge to the next, because the divider's load moves the ring's
-# period within its cycle; ck crossings inside a 2 ns window read up to 1.2 MHz high.
-PROBE_STOP=$(calc "$PLACE_AT + $TREF")
-static_op probe "$GAIN" "$locked_c1"
-{
-    top_deck probe "$NFRAC" "$BAND" "$GAIN" "$locked_c1" 1
-    cat "$SIGNOFF_DIR/counter.ic.txt"
-    clamp "$locked_c1"
-    cat <<DECK
-.save v(xtonra.ck) v(xtonra.fba) v(xtonra.vctrl)
+# shift_gfix FILE SHIFT: the deck FILE with the ring's gate-filter node started SHIFT volts from
+# the band scan's value
+shift_gfix() {
+    awk -v shift="$2" '$2 ~ /^v\(xtonra\.xvco\.gfix\)=/ { split($2, part, "="); $2 = part[1] "=" part[2] + shift; found = 1 }
+        { print } END { exit !found }' "$1" > "$1.shifted" && mv "$1.shifted" "$1" \
+        || die "no start for the gate filter's node in $1"
+}
+
+# probe_deck NAME STOP: the whole top with vctrl clamped at the settling run's locked C1
+probe_deck() {
+    {
+        top_deck probe "$NFRAC" "$BAND" "$GAIN" "$locked_c1" 1
+        cat "$SIGNOFF_DIR/counter.ic.txt"
+        clamp "$locked_c1"
+        cat <<DECK
+.save v(xtonra.ck) v(xtonra.fba) v(xtonra.vctrl) v(xtonra.xvco.gfix) v(xtonra.vbpv)
 $SOLVER
-.tran 4p $PROBE_STOP 0 4p
+.tran 4p $2 0 4p
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata probe.txt v(xtonra.ck) v(xtonra.fba) v(xtonra.vctrl)
+wrdata $1.txt v(xtonra.ck) v(xtonra.fba) v(xtonra.vctrl) v(xtonra.xvco.gfix) v(xtonra.vbpv)
 .endc
 .end
 DECK
-} > "$SIGNOFF_DIR/probe.sp"
+    } > "$SIGNOFF_DIR/$1.sp"
+}
+
+# The gate filter's node settles at a leakage offset above vbpv (about 0.3 to 1.4 mV) with a time
+# constant of 150 to 290 ns once the bypass is open, and the band scan's ring ran at vpre with
+# the bypass on, so its vs also starts a millivolt or so off and kicks gfix by about 0.1 mV
+# through the fixed source's gate capacitance. Left so, gfix creeps up through the run and
+# slows the ring by about 0.07 MHz a ns. A first short run gives gfix - vbpv and its rate, and
+# gfix starts where it settles, offset = gap + rate x tau. tau is the filter's R C times 1.33,
+# the pass gate and the source's gate load, which the filter's own fits put at 1.25 to 1.5.
+gap_at() {
+    gfix=$(meas mean "$SIGNOFF_DIR/kick.txt" "v(xtonra.xvco.gfix)" --from "$1" --to "$2" | figure mean) \
+        || die "no gfix in the kick run"
+    vbpv=$(meas mean "$SIGNOFF_DIR/kick.txt" "v(xtonra.vbpv)" --from "$1" --to "$2" | figure mean) \
+        || die "no vbpv in the kick run"
+    calc "$gfix - $vbpv"
+}
+static_op probe "$GAIN" "$locked_c1"
+KICK_STOP=8.5e-9
+probe_deck kick "$KICK_STOP"
+run_deck kick "$KICK_STOP"
+early_gap=$(gap_at 2.5e-9 3.5e-9)
+late_gap=$(gap_at 7.5e-9 8.5e-9)
+GATE_TAU=$(calc "1.33 * 160e3 * 1e-12 * $RES_SCALE * $CAP_SCALE")
+gfix_offset=$(calc "$early_gap + ($late_gap - $early_gap) / 5e-9 * $GATE_TAU")
+GFIX_SHIFT=$(calc "$gfix_offset - $early_gap")
+echo "ten_gfix_offset_mv = $(calc "1000 * $gfix_offset")"
+echo "ten_gfix_shift_mv = $(calc "1000 * $GFIX_SHIFT")"
+
+# the whole top's own ring: the same deck with vctrl clamped at the settling run's locked C1,
+# over the first divider cycle that starts after PLACE_AT - TREF / 2, and the vctrl at which it meets
+# the target with the band table's gain. The ring settles within 2.5 ns of the operating point.
+# The count runs from one FBA edge to the next, because the divider's load moves the ring's
+# period within its cycle; ck crossings inside a 2 ns window read up to 1.2 MHz high.
+PROBE_STOP=$(calc "$PLACE_AT + 2 * $TREF")
+probe_deck probe "$PROBE_STOP"
+shift_gfix "$SIGNOFF_DIR/probe.sp" "$GFIX_SHIFT"
 run_deck probe "$PROBE_STOP"
 meas count "$SIGNOFF_DIR/probe.txt" --clock "v(xtonra.ck)" --ref "v(xtonra.fba)" --level "$LEVEL" \
     --from "$(calc "$PLACE_AT - $TREF / 2")" --cycles 1 --nfrac "$NFRAC" > "$SIGNOFF_DIR/probe_count.txt"
@@ -810,6 +849,7 @@ wrdata ten.txt $TEN_WRITTEN
 .end
 DECK
 } > "$SIGNOFF_DIR/ten.sp"
+shift_gfix "$SIGNOFF_DIR/ten.sp" "$GFIX_SHIFT"
 
 ten_edge=$(stepped ten)
 [ -n "$ten_edge" ] || die "the ten-cycle run did not start its reference (see $SIGNOFF_DIR/ten.log)"

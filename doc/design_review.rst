@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before design work by readers who had only the requirements and the plan, working concrete cases by hand. A second reading of the plan added cases R2-1 to R2-3. Later readings of the landed design added R3-1 to R3-5, R4-1 to R4-7 (R4-5 to R4-7 from the lesser findings of that reading) and R5-1 to R5-5. The table keeps each finding with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where the covering part is not built yet, the case stands in ``signoff/pending``.
+The plan was reviewed before design work by readers who had only the requirements and the plan, working concrete cases by hand. A second reading of the plan added cases R2-1 to R2-3. Later readings of the landed design added R3-1 to R3-5, R4-1 to R4-7 (R4-5 to R4-7 from the lesser findings of that reading) R5-1 to R5-5, and R6-1 to R6-6 (R6-3 to R6-6 from the lesser findings of that reading). The table keeps each finding with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where the covering part is not built yet, the case stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -162,3 +162,33 @@ The plan was reviewed before design work by readers who had only the requirement
      - landing time; slows every change
      - The decks trimmed where a figure provably stays (the spur bench's step, the ten-cycle run's end, the KLU solver on the ten-cycle, band, divider, transfer and park decks, nine jitter words), the coarse step's cold starts run only where their rows are read and beside the rest of the vco bench, and the crossing rows started before the divider's. A smaller flow block and a routing limit saved nothing and were reverted.
      - The CI run of commit f842ab9 on a clean clone: 188.0 CPU minutes and 28.3 minutes, SIGNOFF PASS, every figure within its stated tolerance of the spec check of commit 7f53082 (note on the run time of the CI run).
+   * - R6-1
+     - The ten-cycle run started C1, the zero node and vctrl at the settling run's locked C1, which holds the behavioural ring of the band table at the target. With the reference held low the XOR pulled vctrl about 6 mV below C1, so the first edge came 19 to 30 ps early, and the loop removed that through the 56 ns zero. The baseline's mean phase error read -119.9, -105.2 and -91.6 ps over cycles 0-4, 5-9 and 10-14 at tt, and the gap to the model was a ramp of about 1 ps a cycle, most of the 11.69 % (tt) and 17.38 % (ff) of ten_cycle_agreement.
+     - the only per-cycle comparison of model and transistors did not measure the model
+     - Two short runs of the whole-top deck come first: one gives the gate filter's node its settled offset above vbpv, and one counts the whole top's ring over a divider cycle with vctrl clamped, from which ``tonra-model ring-lock`` gives the ring's own locked vctrl. C1, the zero node, vctrl and the static blocks start there, vctrl is clamped until the reference starts, five settling cycles replace ten, and the model starts at its own lock and locks for whole patterns of the word more (see the note on the ten-cycle run started in lock).
+     - Project rows ten_cycle_baseline_drift (the ring's periods over the baseline, -0.2 to 0.2 ps a cycle) and ten_cycle_baseline_phase (-30 to 30 ps) at tt, ss and ff in every CI run, DRIFT_STATUS. The deliberate test bug patches tests/patches/model_gain_high.patch and model_gain_low.patch (model gain 1.10 and 0.90) read ten_agreement_pct 10.81 and 1.40 % at tt on commit d895fbb, so neither fails the 20 % row. From the model alone a 10 % gain error moves the step response by 5.0 to 5.5 % of the step, a quarter of the limit. Both stay listed as ten-cycle-gain-patches.
+   * - R6-2
+     - The release was cut while bandwidth_low read 16.19 MHz at ss, 0.665 V, -40 °C (NFRAC 9.6, vctrl at the window's top, where the ring's gain was 0.65 of its gain near vpre) with no attempt recorded, and four of the seven listed rows had none.
+     - the release gate was not met
+     - The ring's control source has three times the fins with 10 % more degeneration and its pass gate 3 fins, so the gain at the window's top holds up in weak inversion. The row reads 20.26 MHz at the crossing. Every other listed row was mended or given its attempts: the buffer's cross-coupled pair at 1 fin (twice the wire loads at ss with low passives), the ADC load as one fragment scaled with cap_scale, a jitter word that never locks printed as a failing figure, the divider's clock path measured at tt, ss, ff and 8.5 (at least 11.5 dB inside -32 dBc), and three recorded attempts on the jitter stretch goal at ff with high passives. The states the loop reaches at the window's top were named, and the loop calibrated at one temperature and run at the other was found to reach 36.7 MHz.
+     - The model bench at tt, ss, ff and the four crossings on commit 7a7e264 (note on the bandwidth at the top of the control window). ``signoff/pending`` lists model-bandwidth-other-temperature with its analysis and no attempt, the jitter stretch goal with three attempts, and the PD-PI's INL rms at ss with low passives with three.
+   * - R6-3
+     - The lock rows (lock_tt, lock, lock_phase) read "transistors, schematic" while they come from the settling run with a behavioural oscillator and divider.
+     - a figure's source misstated
+     - The rows' text is in the locked limits, which the project cannot change. The README and the datasheet name the settling run for these rows.
+     - README results table and datasheet.
+   * - R6-4
+     - The coarse thresholds 102, 122 and 146 date from the floor count, and the counter now reads ceil(N_ck / 2), half a count higher.
+     - coarse code picked off its rule
+     - Re-derived with the ceil count: COARSE_DOWN 145, the other two unchanged. No corner or crossing changes its code, and the least margin is 6.66 counts (4.4 %) at ss with low passives (see the note on the coarse thresholds for the ceil count).
+     - Logic testbench at counts 145 and 146, the model's coarse command test, the logic bench (0 failures in 29 cases).
+   * - R6-5
+     - The gate filter's settling (0.2 to 0.5 % of frequency with 150 to 290 ns after each release of pre) falls inside the cold start and relock that the model judges, and the model had no gate-filter state.
+     - lock times may read short
+     - The model's oscillator carries the gate's state from an optional gate_filter line. With the step and time constant fitted at tt, ss and ff the worst cold start moves by at most 10 ns and the worst relock by 2 to 14 ns, both earlier (see the note on the gate-filter settling in the model). The model bench does not yet fit and write the line.
+     - ctest model_oscillator; listed as model-gate-filter.
+   * - R6-6
+     - The README carried the history of changes and long paragraphs ahead of its results.
+     - hard to read
+     - The README gives the results first, in tables, and the history of changes is in the release note.
+     - README.

@@ -5,7 +5,7 @@ A settling run of the whole transistor loop long enough for the loop's slow tail
 | run | what is on transistors | what it shows | figures |
 |---|---|---|---|
 | settling run (`settle.sp`) | bias, detector-interpolator, unity-gain buffer and filter, with the top level's wire loads | lock from a preset, the response to a 100 ps phase step from lock, and lock after it, against the model | freq_error_khz, phase_error_ps, phase_offset_ps, residue_pp_ps, settle_ns, agreement_pct |
-| ten-cycle run (`ten.sp`) | every block of circuits/tonra.sp, 858 FinFETs, in the locked configuration | a 100 ps step from lock on the whole transistor loop, against the model from the same state, the count and the correction | ten_ramp_v, ten_bypass_gate_v, ten_step_ps, ten_agreement_pct, ten_count_error, ten_correction_pct, power_mw |
+| ten-cycle run (`ten.sp`) | every block of circuits/tonra.sp, 920 FinFETs, in the locked configuration | a 100 ps step from lock on the whole transistor loop, against the model from the same state, the count and the correction | ten_ramp_v, ten_bypass_gate_v, ten_step_ps, ten_agreement_pct, ten_count_error, ten_correction_pct, ten_baseline_drift_ps, ten_baseline_phase_ps, power_mw |
 
 Both runs use the band and gain code that the logic's band search and calibration rule picks from the bench's own scan of the bands (`tonra-meas lock-point`).
 
@@ -26,7 +26,7 @@ The whole transistor deck starts from an operating point in the locked configura
 - the ring, buffer and driver start from the state that the band scan found running at vpre, and the ring's 160 kohm and 1 pF gate filter is in with its bypass open (the ramp at the supply, the bypass gate at 0 V, printed as ten_ramp_v and ten_bypass_gate_v and held to row ten_cycle_bypass);
 - the divider's, counter's and weight register's inner nodes are held at zero for the operating point alone, since a TSPC node with nothing to hold it leaves the deck no operating point.
 
-The reference stays low until 4.5 ns, which leaves the XOR's mean current near zero while the divider runs its first two cycles. It then starts at the settling run's locked phase against the interpolated FBA edge two cycles on. The whole loop runs ten cycles to settle and five more as a baseline, and then the reference moves 100 ps early as in the settling run. The first cycles read 20 to 35 ps below the settling run's locked phase, because the ring is still a little fast when the reference starts (at tt vctrl sat 11 mV below C1 in the first cycle and the ring ran at 4.44 GHz against 4.4125 GHz). The settling cycles bring the phase back to within the residue's pattern. With no settling cycles, and the modulators still one edge apart, the baseline was still moving and the largest gap read 49 % at tt. Six settling cycles left the model only 14 cycles of lock before its step at tt and ss, and put the first cycle's error at 88 ps at ff, so ten are used.
+The run starts in lock on the whole top's own ring (see the note on the ten-cycle run started in lock). Two short runs of the same deck come first. The first gives the gate filter's node its settled offset above vbpv, and the second, with vctrl clamped at the settling run's locked C1, counts the ring over one divider cycle, from which `tonra-model ring-lock` gives the vctrl at which the whole top's ring meets the target. C1, the zero node and vctrl start there, and vctrl stays clamped while the reference is low until 4.5 ns. The reference then starts at the settling run's locked phase against the interpolated FBA edge two cycles on, the loop runs five cycles to settle and five more as a baseline, and the reference moves 100 ps early as in the settling run. The model starts at its own locked C1 and locks for whole patterns of the word beyond the transistors' FBC count. Before this start the run began at the settling run's C1 with vctrl free, the first cycles read 20 to 35 ps below the locked phase, and ten settling cycles were used, which left the baseline drifting by about 2 ps a cycle.
 
 The model runs from the same band, gain code, C1 and vctrl, locks at fixed codes and takes the same step (`tonra-model step ... --lock-cycles K --baseline 5`), and both traces are taken less their own mean over the five baseline cycles. K is the number of FBC edges that the transistors' modulator took from its reset to the step, so that both modulators reach the step in the same state. The residue's pattern (period five cycles at 8.825, about 25 ps from end to end) lies on both traces, and with the modulators one edge apart the largest gap at tt was 26 % of the step, against 7.5 % with the same state.
 
