@@ -51,6 +51,8 @@ ten_cycle_baseline_phase is met at every corner. ten_cycle_baseline_drift is not
 | 1 | probe frequency from the ck crossings inside the 2 ns after PLACE_AT, clamp let go at the first reference edge, five settling cycles, the model's 120 extra lock cycles | loop bench at tt, ss and ff, commit 99e5c03 | drift 1.68, 1.92 and 1.69 ps a cycle, ten_agreement_pct 10.28, 14.73 and 10.71 |
 | 2 | probe counted over one divider cycle, clamp let go halfway along the first rise of the ripple | loop bench at tt, ss and ff, commit d895fbb | as in the table above |
 | 3 | probe run to 25.5 ns and its divider cycle counted from 20.5 ns, near the middle of the baseline | loop bench at tt, ss and ff, commit 9f0f565 (a first try on commit 181c7f8 stopped the probe at 23.5 ns, before the second FBA edge, and the bench failed on the count) | drift 0.621, 0.757 and 0.732 ps a cycle, ten_baseline_phase_ps -6.42, -5.61 and -5.86, ten_agreement_pct 6.09, 9.60 and 6.93, cpu_s 778.0, 734.3 and 826.7 s; withdrawn, since it added about 3 CPU minutes a corner for no real gain |
+| 4 | the gate filter's node started 0.09 to 0.12 mV higher, the kick that the ring's vs start gives it within 2 ns, from a first short run | loop bench at tt and ss on the working tree of commit e3db3d8 with that change (the circuits of the widened control source, the buffer's 1-fin pair and the scaled ADC load); ff stopped in the probe, whose 2 ns held only one whole divider cycle | drift 0.463 and 0.250 ps a cycle, ten_agreement_pct 5.00 and 5.96 |
+| 5 | the gate filter's node started at its settled offset above vbpv, gap + rate x 1.33 R C from a first short run to 8.5 ns, and the probe two reference periods long | loop bench at tt, ss and ff on the working tree of commit 2bcddd1, whose bench it is | drift 0.254, 0.304 and 0.653 ps a cycle, ten_agreement_pct 3.12, 7.48 and 3.88, ten_cycle_baseline_phase -6.38, -8.81 and -3.53 ps |
 
 In attempt 1 vctrl sat 8 mV below C1 over the first cycle at tt, because the clamp let the locked ripple start from its mean at the reference edge, and the phase fell by about 20 ps before it recovered. The crossings inside a 2 ns window read the ring 0.4 MHz high at tt, because the divider's load moves the ring's period within its cycle. In a separate deck, a later .ic line that set gfix's initial value to vbpv gave the same gfix and the same drift, so that node's start was not tested.
 
@@ -69,3 +71,9 @@ Neither patch fails ten_cycle_agreement, and the row's measure and limit are unc
 ## Not run
 
 The loop bench was not run at the corner crossings or at other words, and the CI run was not made. The plot was made by `scripts/plot_lock.py` from the tt run folder above, with its run record written by hand in the form that `make plots` writes. The settling run's plot was not made again. The drift of the model over its extra lock cycles is negligible at 8.825 and was checked at that word alone.
+
+## The gate filter's start
+
+A copy of the probe deck of the tt run of attempt 2, run for 30 ns with gfix, vbpv, trim and vs written (`ngspice -b` in a scratch folder), showed gfix falling 0.115 mV below vbpv within 1.8 ns and then rising at 3.1 uV a ns, against 0.77 uV a ns for vbpv and 3.2 uV a ns for trim. The band scan's ring ran at vpre, so vs starts about 1.1 mV off the whole top's and kicks gfix through the fixed source's gate capacitance. Once the bypass is open gfix settles at a leakage offset above vbpv (0.29, 1.69 and 0.74 mV at ff, ss and tt in attempt 5) through the gate filter, whose time constant is 150 to 290 ns, and at about 0.5 % of frequency per mV that creep slows the ring by some 0.07 MHz a ns. Attempt 5 starts gfix where it settles. In its probe runs gfix - vbpv moved by 2 to 3 uV over 5 ns, against 15 to 30 uV before.
+
+The drift fell to 0.25 and 0.30 ps a cycle at tt and ss and stays over the 0.2 ps limit, and at ff it reads 0.65 ps a cycle. What remains was not traced. The tracking cell still integrates while vctrl sits off vpre (the whole top's ring now locks 7 to 23 MHz below the band table, so vctrl starts 3 to 75 mV from vpre), and the count over the baseline's four cycles is taken at reference edges that carry the detector's per-cycle kick, which varies with the residue. A start with vctrl at vpre and trim at the value that puts the ring on the target would take the tracking path out, at the cost of a second probe for the trim's gain. ten_cycle_baseline_drift stays listed with its five attempts. The bench keeps attempt 5, whose bench CPU read 721, 655 and 763 s at tt, ss and ff, three runs at a time.

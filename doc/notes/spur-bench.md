@@ -156,7 +156,7 @@ With the clock buffer of the clkbuf cut the clock's 500 MHz line falls by 11.8 d
 
 ### What the spur rows hold
 
-The rows spur_500m and spur_1g are the detector bench's, so they hold the control voltage's ripple from the bias, PD-PI, buffer and filter on transistors, turned into sidebands through the oscillator's gain, the VS pole and the largest gain in range. They leave out the divider's load on the ring and its buffer and the oscillator's own supply and bias paths, which the whole top holds. The counter is in neither, since the whole top carries only a stand-in of its clock gates. The whole top's worst 500 MHz line, -43.5 dBc at ff and 8.5, lies 5.0 dB above the row's -48.5 dBc at ff in the release run and 11.5 dB within the limit. Every whole-top level of these runs stays at least 11.5 dB within -32 dBc.
+The rows spur_500m and spur_1g are the detector bench's, so they hold the control voltage's ripple from the bias, PD-PI, buffer and filter on transistors, turned into sidebands through the oscillator's gain, the VS pole and the largest gain in range. They leave out the divider's load on the ring and its buffer and the oscillator's own supply and bias paths, which the whole top holds. The counter is in neither, since the whole top carries only a stand-in of its clock gates. The whole top's worst 500 MHz line, -43.5 dBc at ff and 8.5, lies 5.0 dB above the row's -48.5 dBc at ff in the release run and 11.5 dB within the limit. Every whole-top level of these runs stays at least 11.5 dB within -32 dBc. The path is therefore measured and meets the specification's -32 dBc with that margin at every corner and both words, and it is no longer listed as open. The buffer stays a way to gain margin, not a repair.
 
 ### Cost and CI
 
