@@ -1,5 +1,22 @@
 # Run time of the CI run
 
+`bash .ci/run` on a clean clone of commit 9098b52 on 2026-12-22 (no build folder, an empty HOME, CI=true, nothing else on the 8 cores) took 174.7 CPU minutes and 26.6 minutes of wall time. It ended SIGNOFF OPEN: the spec check met 72 of 73 items in 22.5 minutes (ten_cycle_baseline_drift open and listed), the goal passed, and the faults check caught 3 of 3 faults in 2.7 minutes. The figures below are each bench run's cpu_s, in minutes. The wall time of each run was not kept, since the run folders were copied without their times before the release run emptied them. The longest run by CPU was the vco bench at ss, 13.5 minutes, part of it in the coarse step's background cold starts.
+
+| bench | tt | ss | ff | crossings | all (min) |
+|---|---|---|---|---|---|
+| vco | 5.7 | 13.5 | 5.4 | 12.9 (ff, passives +20 %), 4.2 (ss, passives -20 %), 2.5 (ss, -40 C), 2.1 (ff, 125 C) | 46.3 |
+| loop | 11.6 | 10.7 | 12.2 | | 34.5 |
+| model | 7.8 | 7.5 | 8.4 | | 23.7 |
+| flow (OpenROAD, four threads) | 18.2 | | | | 18.2 |
+| pdpi | 6.9 | 6.8 | 7.1 | | 20.8 |
+| spur | 3.2 | 3.2 | 3.2 | | 9.6 |
+| div | 2.8 | 2.5 | 2.8 | | 8.1 |
+| driver | 1.4 | 1.3 | 1.4 | | 4.1 |
+
+The rows add up to 165.3 minutes. The rest is the build and ctest, the logic bench (which prints no cpu_s) and the faults check. The loop bench's two short runs of the whole top before the ten-cycle run and its five fewer settling cycles leave it within a minute a corner of the run of commit f842ab9 below.
+
+## Run of commit f842ab9
+
 `bash .ci/run` on a clean clone of commit f842ab9 on 2026-12-22 (no build folder, an empty HOME, CI=true, nothing else on the 8 cores) took 188.0 CPU minutes and 28.3 minutes of wall time, within the specification's aim of 30 minutes and the budget of 200 CPU minutes. It ended SIGNOFF PASS: the spec check met 71 of 71 items in 24.4 minutes, the goal passed, and the faults check caught 3 of 3 faults in 2.7 minutes. The longest bench run was the loop bench at ff, 16.4 minutes from its start 8 minutes into the spec check, which also ended the check. The figures below are each bench run's cpu_s, in minutes.
 
 | bench | tt | ss | ff | crossings | all (min) |

@@ -118,3 +118,33 @@ signoff/pending holds only project rows, which signoff prints but does not judge
 | model-jitter-stops | a cold start that never settles at a jitter word stops the model bench | none |
 
 The CI run of the same commit on a clean clone (`bash .ci/run`, empty HOME) took 188.0 CPU minutes and 28.3 minutes and ended SIGNOFF PASS with 3 of 3 faults (note on the run time of the CI run).
+
+## Changes between commits 2515cb3 and f842ab9
+
+The work after the CI run of commit 2515cb3 changed the design in five places (see the design review table, R5-1 to R5-4). The table gives each change with the bench runs made while it was built. The release run of this note holds all of them.
+
+| change | run | figures |
+|---|---|---|
+| the ring's gate-filter bypass held on while pre is high, so a coarse step settles through vbpv; the tracking cell's hold gate at 24 lvt fins, so its integrator presets before the coarse window (design note on the coarse step) | vco bench at ss and at ff with the passives at +20 %, commit 44fcb38, schematic | coarse_step 0.0000 and 0.0031 %, coarse_drift 0.0001 and 0.0001 % (limits 0.2 and 0.05 %); lock_over_temperature 110.64 and 94.53 mV, lock_over_temperature_seeds 78.17 and 60.79 mV |
+| gain calibration on a half-period count (fcnt's prescaler state and a two-bit ckb count), 136-cycle windows (note on the resolution of the gain calibration) | logic bench, commit 9324685 | 0 failures in 29 cases, the 0.70 case at gain 4 for a wanted 3.69, worst loop-gain error 10.58 % |
+| | model bench at ss, commit 7c6f05a, model | bandwidth 22.69 to 27.85 MHz, phase margin 59.80°, cold start 1.89 us, relock 347 ns, jitter 2.487 ps (estimate) |
+| | div bench at tt, ss and ff, commit dcef6de, schematic | fcnt_count 0 errors with qp and rb judged against the counted edges, every div row met |
+| ten_cycle_count from interpolated edges | loop bench at tt, commit 08fa9a4 | 0.431 periods (limit -1 to 1) |
+| the PD-PI's steering gate drivers at 4 lvt fins (pull-ups) and 2 (b-side pull-down), so that no unit's gate reaches vcas late at a crossing (design note on the steering gate drivers) | pdpi bench at tt, ss, ff and the four crossings, commit c5f7991, schematic | pdpi_inl_rms 0.083, 0.114 and 0.073 LSB at the corners; at ff with the passives at +20 % INL 0.129 LSB and INL rms 0.059 LSB (were 0.971 and 0.252); INL rms 0.1814 LSB at ss with the passives at -20 % stays listed |
+
+The model bench was run at the four crossings on commit 1e91658 (note on the corner crossings). Every row is met there but the lowest bandwidth at slow devices, -40 °C and the low supply, 16.19 MHz at NFRAC 9.6 with vctrl at the usable window's high end, where the oscillator's gain is 0.65 of its gain near vpre, and the jitter stretch goal at fast devices with the passives at +20 % (3.754 ps against 3.5 ps). Both are listed. The whole top's excess 500 MHz line was traced to the divider's clock load on the ring and its buffer (note on the spur bench), which is listed as well.
+
+## Changes after commit f842ab9
+
+No release has been made since. The work after it (design review table, R6-1 to R6-6) changed the design in these places, each with the runs that were made while it was built.
+
+| change | run | figures |
+|---|---|---|
+| the ring's control source at three times the fins with 10 % more degeneration, its pass gate at 3 fins (note on the bandwidth at the top of the control window) | model bench at tt, ss, ff and the four crossings, commit 7a7e264, model | bandwidth_low 20.26 MHz at ss, 0.665 V, -40 °C (was 16.19), every bandwidth row met |
+| the oscillator buffer's cross-coupled pair at 1 fin (note on the buffer swing at the top of the window) | vco bench at ss with the passives at -20 % and twice the wire loads, commit 6110078, schematic | 3.326 to 5.683 GHz, 58.37 % overlap, where the bench stopped before |
+| COARSE_DOWN 145 for the ceil count (note on the coarse thresholds for the ceil count) | logic bench, commit 18daae6 | 0 failures in 29 cases, no code moved at any corner or crossing |
+| the ADC's 50 fF load as one fragment, scaled with cap_scale (note on the ADC sampling load) | driver bench at tt, ss and ff, commit 18daae6, schematic | 11.22, 19.35 and 6.66 ps |
+| a jitter word whose cold start never settles printed as a failing figure (note on the jitter word without lock) | model bench at tt with C1 at 1.2 pF in a copy, commit d0e11d7 | the bench runs to its end and the jitter row fails on its figure |
+| the model's gate-filter state (note on the gate-filter settling in the model) | tonra-model figures with fitted lines, commit 7d3a5cc, model | cold start and relock at most 14 ns earlier |
+| the ten-cycle run started in lock on the whole top's own ring (note on the ten-cycle run started in lock) | loop bench at tt, ss and ff on the bench of commit 2bcddd1, schematic | ten_cycle_agreement 3.12, 7.48 and 3.88 % (was 11.69, 13.82 and 17.38), baseline drift 0.254, 0.304 and 0.653 ps a cycle (limit 0.2, listed) |
+| the divider's clock path measured on the whole top at tt, ss, ff and NFRAC 8.5 (note on the spur bench) | spur bench cross-check, commits a225415 and 0c36ef6, schematic | the 500 MHz line at -43.5 dBc at worst, 11.5 dB inside -32 dBc |
