@@ -134,6 +134,10 @@ The work after the CI run of commit 2515cb3 changed the design in five places (s
 
 The model bench was run at the four crossings on commit 1e91658 (note on the corner crossings). Every row is met there but the lowest bandwidth at slow devices, -40 °C and the low supply, 16.19 MHz at NFRAC 9.6 with vctrl at the usable window's high end, where the oscillator's gain is 0.65 of its gain near vpre, and the jitter stretch goal at fast devices with the passives at +20 % (3.754 ps against 3.5 ps). Both are listed. The whole top's excess 500 MHz line was traced to the divider's clock load on the ring and its buffer (note on the spur bench), which is listed as well.
 
+## Release run of commit 9098b52
+
+`signoff run signoff/tonra.toml --release` was run on commit 9098b52 on 2026-12-22, in the clone and build of the CI run of the same commit, alone on the 8 cores, from 21:29 to 22:06. It ended `SIGNOFF FAIL tonra (not signed off): 2 passed; failed: spec`. The spec check met 72 of 73 items in 1276 s, and the one failure is ten_cycle_baseline_drift, 0.653 ps a cycle at ff (0.254 and 0.304 at tt and ss, limit -0.2 to 0.2), which is listed with five recorded attempts but has no out-of-reach entry in the locked limits, so a release run cannot pass it. The goal passed (ip_power_mw 3.96), and the faults check caught 4 of 4 planted faults in 959 s, lpf_c1_tenfold among them. No release was made.
+
 ## Changes after commit f842ab9
 
 No release has been made since. The work after it (design review table, R6-1 to R6-6) changed the design in these places, each with the runs that were made while it was built.
