@@ -405,6 +405,23 @@ int run(int argc, char** argv)
     return failures == 0 ? 0 : 1;
 }
 
+// a fixed-code loop point, the coarse code by default the file's
+struct LoopPoint {
+    int band;
+    int gain;
+    int coarse;
+    double vctrl;
+};
+
+LoopPoint loop_point(const Arguments& arguments, const Parameters& parameters)
+{
+    const int band = arguments.integer("band", 0, 15);
+    const int gain = arguments.integer("gain", 0, 7);
+    const int coarse = arguments.options.count("coarse") != 0 ? arguments.integer("coarse", 0, 3)
+                                                              : parameters.coarse_code;
+    return {band, gain, coarse, arguments.number("vctrl")};
+}
+
 int step(int argc, char** argv)
 {
     const Arguments arguments = parse(
@@ -413,11 +430,7 @@ int step(int argc, char** argv)
         1);
     const Parameters parameters = read_parameters(arguments.positional[0]);
     const double nfrac = checked_nfrac(arguments.number("nfrac"));
-    const int band = arguments.integer("band", 0, 15);
-    const int gain = arguments.integer("gain", 0, 7);
-    const int coarse = arguments.options.count("coarse") != 0 ? arguments.integer("coarse", 0, 3)
-                                                              : parameters.coarse_code;
-    const double vctrl = arguments.number("vctrl");
+    const auto [band, gain, coarse, vctrl] = loop_point(arguments, parameters);
     const double step_size = arguments.number("step-ps") * 1e-12;
     const int cycles = arguments.integer("cycles", 1, 100000);
     const std::string path = arguments.option("trace");
@@ -713,11 +726,7 @@ int response(int argc, char** argv)
     const Arguments arguments = parse(argc, argv, {"nfrac", "band", "gain", "coarse", "vctrl"}, 1);
     const Parameters parameters = read_parameters(arguments.positional[0]);
     const double nfrac = checked_nfrac(arguments.number("nfrac"));
-    const int band = arguments.integer("band", 0, 15);
-    const int gain = arguments.integer("gain", 0, 7);
-    const int coarse = arguments.options.count("coarse") != 0 ? arguments.integer("coarse", 0, 3)
-                                                              : parameters.coarse_code;
-    const double vctrl = arguments.number("vctrl");
+    const auto [band, gain, coarse, vctrl] = loop_point(arguments, parameters);
 
     const Oscillator oscillator(parameters);
     const LoopResponse loop = response_at(parameters, nfrac, band, gain, coarse, vctrl);
