@@ -686,11 +686,14 @@ grep -E '^agreement_pct = ' "$SIGNOFF_DIR/compare.txt" || die "tonra-model compa
 # pulled vctrl 6 mV below C1, the ring ran 0.5 % fast and the first edge came 20 to 30 ps early.
 # The reference then starts at the settling run's locked phase against the interpolated feedback
 # edge two cycles on, runs TEN_LOCK cycles to settle and TEN_BASELINE cycles in lock, and moves
-# PHASE_ERROR early as in the settling run. Started this way the first cycle lies within 3 ps of
-# the locked phase, so five settling cycles serve where ten did before.
+# PHASE_ERROR early as in the settling run. The whole top's own locked phase lies 2 to 9 ps from
+# the settling run's, and the loop removes that start error with a time constant near 11 ns,
+# so it settles for twelve cycles. The baseline's six edges span five cycles, close to the 40/7
+# cycles in which the residue at NFRAC 8.825 wraps once; over four the pattern alone read up to
+# 0.37 ps a cycle in a loop at rest.
 PLACE_AT=4.5e-9
-TEN_LOCK=5
-TEN_BASELINE=5
+TEN_LOCK=12
+TEN_BASELINE=6
 lock_error=$(awk -v baseline="$BASELINE" '$1 < baseline { sum += $3; count++ }
     END { if (count != baseline) exit 1; printf "%.6e", sum / count }' "$SIGNOFF_DIR/settle_trace.txt") \
     || die "the settling run's trace holds no baseline"
@@ -894,8 +897,8 @@ ten_agreement=$(figure agreement_pct < "$SIGNOFF_DIR/ten_compare.txt") || die "n
 ten_worst=$(figure worst_cycle < "$SIGNOFF_DIR/ten_compare.txt") || die "no worst cycle of the ten-cycle agreement"
 
 # the baseline at rest: its mean against the settling run's locked phase, and its drift from the
-# ring's own periods between the first and last of its reference edges, which the requantizer's
-# shaped error (about 14 ps from cycle to cycle) does not reach
+# ring's own periods between the first and last of its reference edges. The requantizer's shaped
+# error, about 14 ps from cycle to cycle in the trace, moves the ring by up to 1 ps a cycle.
 ten_baseline=$(figure second_baseline_ps < "$SIGNOFF_DIR/ten_compare.txt") || die "no baseline mean of the ten-cycle run"
 ten_phase=$(calc "$ten_baseline - $lock_error * 1e12")
 meas count "$SIGNOFF_DIR/ten.txt" --clock "v(xtonra.ck)" --ref "v(ref)" --level "$LEVEL" \
