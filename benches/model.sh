@@ -686,11 +686,11 @@ grep -E '^agreement_pct = ' "$SIGNOFF_DIR/compare.txt" || die "tonra-model compa
 # pulled vctrl 6 mV below C1, the ring ran 0.5 % fast and the first edge came 20 to 30 ps early.
 # The reference then starts at the settling run's locked phase against the interpolated feedback
 # edge two cycles on, runs TEN_LOCK cycles to settle and TEN_BASELINE cycles in lock, and moves
-# PHASE_ERROR early as in the settling run. The whole top's own locked phase lies 2 to 9 ps from
-# the settling run's, and the loop removes that start error with a time constant near 11 ns,
+# PHASE_ERROR early as in the settling run. The whole top's own locked phase lies 2 to 8 ps from
+# the settling run's, and the loop removes that start error with a time constant near 10 ns,
 # so it settles for twelve cycles. The baseline's six edges span five cycles, close to the 40/7
 # cycles in which the residue at NFRAC 8.825 wraps once; over four the pattern alone read up to
-# 0.37 ps a cycle in a loop at rest.
+# 0.29 ps a cycle in a loop at rest.
 PLACE_AT=4.5e-9
 TEN_LOCK=12
 TEN_BASELINE=6
