@@ -361,6 +361,75 @@ while [ "$code" -le 16 ]; do
     code=$((code + 1))
 done
 
+# gate filter, model bench only: the ring at the divider's point with pre low and the bypass
+# open, gfix started GATE_START above and below vbpv. gfix's slope against its level gives the
+# filter's time constant and settled offset, and the ring's frequency against gfix the step.
+# At 10 mV the leakage's curvature took 4 to 16 % off the offset, at 2.5 mV under 1.5 %.
+GATE_START=2.5e-3
+GATE_EARLY="4e-9 6e-9"
+GATE_LATE="8e-9 10e-9"
+GATE_STOP=10e-9
+write_gate_deck() {
+    cat > "$SIGNOFF_DIR/$1.sp" <<DECK
+* gate filter at the divider's point, gfix started $2 V from vbpv, corner $CORNER
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Ven en 0 {vdd}
+Vpre pre 0 0
+Vbpv vbpv 0 $VBPV
+Cw_vbpv vbpv vss {1f*wire_scale}
+Vctl vctrl_src 0 $DIV_VCTRL
+Rctl vctrl_src vctrl 100
+Cw_vctrl vctrl vss {1f*wire_scale}
+$(band_sources "$DIV_BAND")
+$(coarse_sources "$COARSE")
+.include $ROOT/benches/decks/ring.sp
+
+.ic $(ring_ic "" "$(calc "0.4 * $VDD")" low)
++ v(xvco.gfix)=$(calc "$VBPV + $2")
+$FIT_SOLVER
+.tran 4p $GATE_STOP 0 4p
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata $1.txt v(ck) v(xvco.gfix)
+.endc
+.end
+DECK
+}
+
+# gate_level NAME FROM TO: mean of gfix less vbpv over the window
+gate_level() {
+    level=$(meas mean "$SIGNOFF_DIR/$1.txt" "v(xvco.gfix)" --from "$2" --to "$3" | figure mean) \
+        || die "no gfix in $1 from $2 to $3 s"
+    calc "$level - $VBPV"
+}
+
+if [ "$MODE" = model ]; then
+    gate_runs="$SIGNOFF_DIR/gate_runs.txt"
+    : > "$gate_runs"
+    for start in "$GATE_START" "-$GATE_START"; do
+        case $start in -*) name=gate_below ;; *) name=gate_above ;; esac
+        write_gate_deck "$name" "$start"
+        run_deck "$name" "$GATE_STOP"
+        set -- $GATE_EARLY $GATE_LATE
+        early=$(gate_level "$name" "$1" "$2")
+        late=$(gate_level "$name" "$3" "$4")
+        freq=$(meas freq "$SIGNOFF_DIR/$name.txt" "v(ck)" --level "$LEVEL" --from "$3" --to "$4" | figure freq_ghz) \
+            || die "no frequency in $name"
+        echo "run $start $(calc "($1 + $2) / 2") $early $(calc "($3 + $4) / 2") $late $(calc "$freq * 1e9")" >> "$gate_runs"
+    done
+    "$MODEL" gate-filter "$gate_runs" > "$SIGNOFF_DIR/gate_filter.txt" \
+        || die "tonra-model gate-filter failed on $gate_runs"
+    GATE_STEP=$(figure gate_step < "$SIGNOFF_DIR/gate_filter.txt") || die "no gate_step in $SIGNOFF_DIR/gate_filter.txt"
+    GATE_TAU=$(figure gate_tau_s < "$SIGNOFF_DIR/gate_filter.txt") || die "no gate_tau_s in $SIGNOFF_DIR/gate_filter.txt"
+    GATE_OFFSET=$(figure gate_offset_v < "$SIGNOFF_DIR/gate_filter.txt") || die "no gate_offset_v in $SIGNOFF_DIR/gate_filter.txt"
+fi
+
 # parameter file
 fitted_option=
 [ "$MODE" = model ] || fitted_option="--fitted-bands $BAND:$BAND"
@@ -372,6 +441,12 @@ fitted_option=
     --div-ghz "$DIV_FREQ" --comment "benches/model.sh $MODE, corner $CORNER, NFRAC $NFRAC, $(date -u +%Y-%m-%d)" \
     --out "$PARAMS" || die "tonra-model fit-params failed on the tables in $SIGNOFF_DIR"
 { echo "coarse_code $COARSE"; cat "$SIGNOFF_DIR/coarse_points.txt"; } >> "$PARAMS"
+if [ "$MODE" = model ]; then
+    echo "gate_filter $GATE_STEP $GATE_TAU" >> "$PARAMS"
+    echo "gate_step_pct = $(calc "$GATE_STEP * 100")"
+    echo "gate_tau_ns = $(calc "$GATE_TAU * 1e9")"
+    echo "gate_offset_mv = $(calc "$GATE_OFFSET * 1e3")"
+fi
 
 param() {
     awk -v key="$1" -v field="${2:-2}" '$1 == key { print $field; found = 1; exit } END { exit !found }' "$PARAMS"

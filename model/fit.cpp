@@ -10,6 +10,7 @@
 #include <set>
 #include <sstream>
 #include <stdexcept>
+#include <utility>
 
 #include "compare.hpp"
 #include "tonra/errors.hpp"
@@ -459,6 +460,100 @@ double correction_percent(const std::string& trace_path, long cycles, long basel
     return 100 * (first->error - last->error) / step;
 }
 
+std::vector<GateRun> read_gate_runs(const std::string& path)
+{
+    std::vector<GateRun> runs;
+    for (const auto& line : read_lines(path)) {
+        if (line.words.front().front() == '#')
+            continue;
+        expect_words(line, 7, "run start early_s early_v late_s late_v frequency_hz");
+        if (line.words[0] != "run")
+            throw InputError(line.where + ": expected a 'run' line, got '" + line.words[0] + "'");
+        GateRun run;
+        run.start = number(line.words[1], line.where);
+        run.early_time = number(line.words[2], line.where);
+        run.early_level = number(line.words[3], line.where);
+        run.late_time = number(line.words[4], line.where);
+        run.late_level = number(line.words[5], line.where);
+        run.frequency = number(line.words[6], line.where);
+        if (!(run.late_time > run.early_time) || !(run.early_time > 0))
+            throw InputError(line.where + ": the late window must come after the early one, both after 0");
+        if (!(run.frequency > 0))
+            throw InputError(line.where + ": the frequency must be positive");
+        // a start that did not take leaves gfix on the other side of vbpv
+        if (run.start == 0 || run.early_level * run.start <= 0 || run.late_level * run.start <= 0)
+            throw InputError(line.where + ": gfix is not on the side of vbpv at which the run started");
+        runs.push_back(run);
+    }
+    if (runs.size() < 2)
+        throw InputError(path + ": the gate filter needs two runs or more");
+    return runs;
+}
+
+namespace {
+
+// slope and value at zero of the least-squares line through (x, y)
+std::pair<double, double> line_through(const std::vector<double>& x, const std::vector<double>& y)
+{
+    const auto n = static_cast<double>(x.size());
+    double mean_x = 0;
+    double mean_y = 0;
+    for (std::size_t i = 0; i < x.size(); ++i) {
+        mean_x += x[i] / n;
+        mean_y += y[i] / n;
+    }
+    double sxx = 0;
+    double sxy = 0;
+    for (std::size_t i = 0; i < x.size(); ++i) {
+        sxx += (x[i] - mean_x) * (x[i] - mean_x);
+        sxy += (x[i] - mean_x) * (y[i] - mean_y);
+    }
+    const double slope = sxy / sxx;
+    return {slope, mean_y - slope * mean_x};
+}
+
+}  // namespace
+
+GateFilter fit_gate_filter(const std::vector<GateRun>& runs)
+{
+    if (runs.size() < 2)
+        throw InputError("the gate filter needs two runs or more");
+    std::vector<double> level;
+    std::vector<double> slope;
+    std::vector<double> late;
+    std::vector<double> frequency;
+    bool above = false;
+    bool below = false;
+    for (const GateRun& run : runs) {
+        level.push_back((run.early_level + run.late_level) / 2);
+        slope.push_back((run.late_level - run.early_level) / (run.late_time - run.early_time));
+        late.push_back(run.late_level);
+        frequency.push_back(run.frequency);
+        above = above || run.start > 0;
+        below = below || run.start < 0;
+    }
+    if (!above || !below)
+        throw InputError("the gate filter needs runs started above and below vbpv");
+
+    // dv/dt = (offset - v) / tau
+    const auto [rate, rate_at_zero] = line_through(level, slope);
+    if (!(rate < 0) || !std::isfinite(rate))
+        throw MeasureError("gfix does not settle toward a level: its slope rises with its level");
+    GateFilter fit;
+    fit.tau = -1 / rate;
+    fit.offset = rate_at_zero * fit.tau;
+
+    const auto [per_volt, at_vbpv] = line_through(late, frequency);
+    if (!(at_vbpv > 0))
+        throw MeasureError("no ring frequency at gfix = vbpv");
+    fit.gain = per_volt / at_vbpv;
+    fit.step = -fit.gain * fit.offset;
+    if (std::fabs(fit.step) > 0.05)
+        throw MeasureError("a gate filter step of " + format("%.4g", fit.step * 100) +
+                           " % of frequency, beyond the 5 % that the model takes");
+    return fit;
+}
+
 namespace {
 
 struct Options {
@@ -667,13 +762,22 @@ int correction_command(int argc, char** argv)
     return 0;
 }
 
+int gate_command(int argc, char** argv)
+{
+    const Options options = parse(argc, argv, {}, 1);
+    const GateFilter fit = fit_gate_filter(read_gate_runs(options.positional[0]));
+    std::printf("gate_step = %.6e\ngate_tau_s = %.6e\ngate_offset_v = %.6e\ngate_gain_per_v = %.6e\n",
+                fit.step, fit.tau, fit.offset, fit.gain);
+    return 0;
+}
+
 }  // namespace
 
 bool is_fit_command(const std::string& command)
 {
     return command == "fit-params" || command == "preset" || command == "netlist-value" ||
            command == "pwl-table" || command == "fba-cycles" || command == "correction" ||
-           command == "ring-lock";
+           command == "ring-lock" || command == "gate-filter";
 }
 
 int fit_command(int argc, char** argv)
@@ -693,6 +797,8 @@ int fit_command(int argc, char** argv)
         return fba_command(argc, argv);
     if (command == "correction")
         return correction_command(argc, argv);
+    if (command == "gate-filter")
+        return gate_command(argc, argv);
     throw std::invalid_argument("unknown command '" + command + "'");
 }
 

@@ -93,7 +93,32 @@ double fba_cycles(const std::vector<DividerRow>& rows, double target);
 // percent, each error taken less the mean of cycles 0 to baseline - 1
 double correction_percent(const std::string& trace_path, long cycles, long baseline = 0);
 
-// tonra-model fit-params, preset, ring-lock, netlist-value, pwl-table, fba-cycles and correction
+// one run of the gate filter deck: gfix less vbpv as set at the operating point, its means over
+// an early and a late window with their middle times, and the ring's frequency over the late one
+struct GateRun {
+    double start = 0;
+    double early_time = 0;
+    double early_level = 0;
+    double late_time = 0;
+    double late_level = 0;
+    double frequency = 0;
+};
+
+struct GateFilter {
+    double step = 0;    // share of frequency by which the ring slows once gfix settles
+    double tau = 0;     // s
+    double offset = 0;  // settled gfix less vbpv, V
+    double gain = 0;    // frequency per volt of gfix, as a share of the frequency at vbpv
+};
+
+std::vector<GateRun> read_gate_runs(const std::string& path);
+
+// gfix settles as a first-order node, so its slope falls on a line in its level, which gives
+// the time constant and the settled level; the frequency over the late levels gives the gain
+GateFilter fit_gate_filter(const std::vector<GateRun>& runs);
+
+// tonra-model fit-params, preset, ring-lock, netlist-value, pwl-table, fba-cycles, correction
+// and gate-filter
 bool is_fit_command(const std::string& command);
 int fit_command(int argc, char** argv);
 

@@ -72,6 +72,10 @@ const char* const usage = R"(usage: tonra-model COMMAND ...
   correction TRACE --cycles N [--baseline K]
         correction_pct, the share of cycle 0's phase error gone by cycle N - 1; with
         --baseline the cycles count from K and each error is taken less the mean of the first K
+  gate-filter FILE
+        gate_step, gate_tau_s, gate_offset_v and gate_gain_per_v: the gate filter's settling
+        after pre falls, from runs with gfix started above and below vbpv ('run START EARLY_S
+        EARLY_V LATE_S LATE_V FREQUENCY_HZ' lines, gfix less vbpv over two windows)
   jitter PARAMS NOISE [--length S] [--words LIST] [--spectrum FILE]
         integrated jitter 10 kHz to 100 MHz, an estimate from simulated sensitivities and
         device noise plus the fractional spurs of noiseless runs, worst word and seed; a word

@@ -119,6 +119,43 @@ int main()
     CHECK_THROWS(correction_percent(case_path("fit_correction_garbled.txt"), 2), InputError);
     CHECK_THROWS(correction_percent(case_path("no_such_trace.txt"), 3), InputError);
 
+    // gate filter: two known exponentials give their time constant, level and gain within 1 %,
+    // so a sign or a factor of 2 shows
+    const GateFilter gate = fit_gate_filter(read_gate_runs(case_path("gate_filter_known.txt")));
+    CHECK_NEAR(gate.tau, 213e-9, 2e-9);
+    CHECK_NEAR(gate.offset, 0.58e-3, 0.006e-3);
+    CHECK_NEAR(gate.gain, -5.5, 0.05);
+    CHECK_NEAR(gate.step, 3.19e-3, 0.03e-3);
+    const GateFilter three = fit_gate_filter(read_gate_runs(case_path("gate_filter_three.txt")));
+    CHECK_NEAR(three.tau, 150e-9, 1.5e-9);
+    CHECK_NEAR(three.offset, -0.3e-3, 0.003e-3);
+    CHECK_NEAR(three.step, -2.25e-3, 0.02e-3);
+
+    // the same runs with the frequency falling twice as fast, and mirrored about vbpv
+    auto runs = read_gate_runs(case_path("gate_filter_known.txt"));
+    for (auto& run : runs)
+        run.frequency = 4.4125e9 * (1 + 2 * (run.frequency / 4.4125e9 - 1));
+    CHECK_NEAR(fit_gate_filter(runs).step, 6.38e-3, 0.06e-3);
+    runs = read_gate_runs(case_path("gate_filter_known.txt"));
+    for (auto& run : runs) {
+        run.early_level = -run.early_level;
+        run.late_level = -run.late_level;
+        run.start = -run.start;
+    }
+    const GateFilter mirrored = fit_gate_filter(runs);
+    CHECK_NEAR(mirrored.tau, 213e-9, 2e-9);
+    CHECK_NEAR(mirrored.offset, -0.58e-3, 0.006e-3);
+    CHECK_NEAR(mirrored.gain, 5.5, 0.05);
+
+    CHECK_THROWS(fit_gate_filter(read_gate_runs(case_path("gate_filter_runaway.txt"))), MeasureError);
+    CHECK_THROWS(fit_gate_filter(read_gate_runs(case_path("gate_filter_one_side.txt"))), InputError);
+    CHECK_THROWS(read_gate_runs(case_path("gate_filter_one_run.txt")), InputError);
+    CHECK_THROWS(read_gate_runs(case_path("gate_filter_garbled.txt")), InputError);
+    CHECK_THROWS(read_gate_runs(case_path("gate_filter_wrong_side.txt")), InputError);
+    CHECK_THROWS(read_gate_runs(case_path("fit_divider.txt")), InputError);
+    CHECK_THROWS(read_gate_runs(case_path("empty.txt")), InputError);
+    CHECK_THROWS(read_gate_runs(case_path("no_such_gate.txt")), InputError);
+
     // SPICE values and the filter's scales
     CHECK_NEAR(filter("lpf", "Rzero", 1.2), 1920, 1e-9);
     CHECK_NEAR(filter("lpf", "C1", 0.8), 28e-12, 1e-24);
