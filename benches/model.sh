@@ -364,7 +364,8 @@ done
 # gate filter, model bench only: the ring at the divider's point with pre low and the bypass
 # open, gfix started GATE_START above and below vbpv. gfix's slope against its level gives the
 # filter's time constant and settled offset, and the ring's frequency against gfix the step.
-# At 10 mV the leakage's curvature took 4 to 16 % off the offset, at 2.5 mV under 1.5 %.
+# The leakage's curvature bends the offset with the start's square: 17 % low at ff from 10 mV,
+# within 1.5 % of a 408 ns run at every corner from 2.5 mV.
 GATE_START=2.5e-3
 GATE_EARLY="4e-9 6e-9"
 GATE_LATE="8e-9 10e-9"
