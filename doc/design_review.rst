@@ -110,7 +110,7 @@ The plan was reviewed before design work by readers who had only the requirement
    * - R4-2
      - The only whole-transistor run started under uic with the ring's gate-filter bypass closed (the ramp needs about 76 ns, the run lasted about 42 ns), its first error was about 160 ps because the ring was off frequency, and nothing compared it with the model, whose settling-run comparison uses the model's own oscillator table and divider.
      - model checked against transistors only where both use the same oscillator
-     - The ten-cycle run starts from an operating point in the locked configuration (gate filter in with its bypass open, tracking cell running, C1 and vctrl at the locked C1), settles ten cycles, runs five as a baseline and takes the 100 ps step. The model runs the same ten cycles from the same band, gain code, C1 and vctrl with its modulator in the same state (see the note on the two runs).
+     - The ten-cycle run starts from an operating point in the locked configuration (gate filter in with its bypass open, tracking cell running, C1 and vctrl at the locked C1), settles ten cycles, runs five as a baseline and takes the 100 ps step (now twelve and six, see R6-1). The model runs the same ten cycles from the same band, gain code, C1 and vctrl with its modulator in the same state (see the note on the two runs).
      - Loop bench rows ten_cycle_agreement (largest per-cycle gap as a share of the step, at most 20 %), ten_cycle_step (85 to 115 ps) and ten_cycle_bypass (bypass gate below 0.07 V) at tt, ss and ff, with ten_cycle_count and ten_cycle_correction.
    * - R4-3
      - The model and loop benches shared their fitting decks through a cache under build/fits keyed by a hash of the deck's text, which broke the rule that benches share no results, held neither the kit's model files nor the simulator in its key, and survived every run.
@@ -185,8 +185,8 @@ The plan was reviewed before design work by readers who had only the requirement
    * - R6-5
      - The gate filter's settling (0.2 to 0.5 % of frequency with 150 to 290 ns after each release of pre) falls inside the cold start and relock that the model judges, and the model had no gate-filter state.
      - lock times may read short
-     - The model's oscillator carries the gate's state from an optional gate_filter line. With the step and time constant fitted at tt, ss and ff the worst cold start moves by at most 10 ns and the worst relock by 2 to 14 ns, both earlier (see the note on the gate-filter settling in the model). The model bench does not yet fit and write the line.
-     - ctest model_oscillator; listed as model-gate-filter.
+     - The model's oscillator carries the gate's state from an optional gate_filter line. With the step and time constant fitted at tt, ss and ff the worst cold start moves by at most 10 ns and the worst relock by 2 to 14 ns, both earlier (see the note on the gate-filter settling in the model). The model bench fits the step and time constant from two 10 ns ring decks with pre low at its lock point (``tonra-model gate-filter``, within 1.3 % and 0.1 % of a 408 ns fit) and writes the line before the figures.
+     - ctest model_oscillator, model_fit and the gate-filter command test; the model bench's gate_step_pct, gate_tau_ns and gate_offset_mv at tt, ss and ff in every CI run.
    * - R6-6
      - The README carried the history of changes and long paragraphs ahead of its results.
      - hard to read

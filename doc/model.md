@@ -37,7 +37,7 @@ vs follows vctrl through the first-order VS pole, tau = 1/(2 pi vs_pole), with v
 
 The band table holds the ring at one coarse code, coarse_code. At another code C the table is scaled by R(C, band), the ratio of the coarse point of code C to that of coarse_code at the same band. R is interpolated linearly in its logarithm over the band index between those of bands 0, 8 and 15 that have points at both codes, and holds beyond the outer ones, so a ratio given at band 8 alone holds at every band. Kvco takes the same scale. A code with no point at band 8, or whose band 8 lacks coarse_code's own point, cannot be used, and the oscillator then stops the run with an error. The ring and the counter run at the code that the logic drives. A new code takes effect at once, with no settling of its own, because the logic sets it at the end of the coarse window while the loop is parked (pre high), when the gate filter's bypass holds the filter's node at vbpv. The ring then follows the code through the VS pole alone (about 1 ns), inside the 8-cycle settle before band search's first count.
 
-The band table is measured with pre high, where the gate filter's bypass ties the fixed source's gate to vbpv. Once pre falls the gate settles to its leakage offset through the filter and the ring slows. The oscillator carries the share g of that step, 0 while pre is high and rising as 1 - exp(-t/tau) while en is high and pre is low, and the ring runs at f(band, vs) (1 - s g) with s and tau from the gate_filter line. A ring placed in lock by the step commands starts with g at 1. Without the line s is 0, and the model bench does not yet write it. The note on gate-filter settling in the model gives the fits and the effect on the cold start and relock.
+The band table is measured with pre high, where the gate filter's bypass ties the fixed source's gate to vbpv. Once pre falls the gate settles to its leakage offset through the filter and the ring slows. The oscillator carries the share g of that step, 0 while pre is high and rising as 1 - exp(-t/tau) while en is high and pre is low, and the ring runs at f(band, vs) (1 - s g) with s and tau from the gate_filter line. A ring placed in lock by the step commands starts with g at 1. Without the line s is 0. The model bench fits s and tau on transistors at its lock point and writes the line before the figures. The note on gate-filter settling in the model gives the fits and the effect on the cold start and relock.
 
 ### Divider, weight register and counter
 
