@@ -820,8 +820,8 @@ DECK
 # the bypass on, so its vs also starts a millivolt or so off and kicks gfix by about 0.1 mV
 # through the fixed source's gate capacitance. Left so, gfix creeps up through the run and
 # slows the ring by about 0.07 MHz a ns. A first short run gives gfix - vbpv and its rate, and
-# gfix starts where it settles, offset = gap + rate x tau. tau is the filter's R C times 1.33,
-# the pass gate and the source's gate load, which the filter's own fits put at 1.25 to 1.5.
+# gfix starts where it settles (tonra-model gate-start), which the model bench's gate filter fits
+# put 0.26 to 1.69 mV above vbpv.
 gap_at() {
     gfix=$(meas mean "$SIGNOFF_DIR/kick.txt" "v(xtonra.xvco.gfix)" --from "$1" --to "$2" | figure mean) \
         || die "no gfix in the kick run"
@@ -833,12 +833,15 @@ static_op probe "$GAIN" "$locked_c1"
 KICK_STOP=8.5e-9
 probe_deck kick "$KICK_STOP"
 run_deck kick "$KICK_STOP"
-early_gap=$(gap_at 2.5e-9 3.5e-9)
-late_gap=$(gap_at 7.5e-9 8.5e-9)
-GATE_TAU=$(calc "1.33 * 160e3 * 1e-12 * $RES_SCALE * $CAP_SCALE")
-gfix_offset=$(calc "$early_gap + ($late_gap - $early_gap) / 5e-9 * $GATE_TAU")
-GFIX_SHIFT=$(calc "$gfix_offset - $early_gap")
-echo "ten_gfix_offset_mv = $(calc "1000 * $gfix_offset")"
+vco_value() {
+    "$MODEL" netlist-value "$SIGNOFF_NETLIST" vco "$1" --scale "$2" | figure value \
+        || die "no $1 in the vco of $SIGNOFF_NETLIST"
+}
+"$MODEL" gate-start --early-s 3e-9 --early-v "$(gap_at 2.5e-9 3.5e-9)" --late-s 8e-9 --late-v "$(gap_at 7.5e-9 8.5e-9)" \
+    --resistance "$(vco_value Rfix "$RES_SCALE")" --capacitance "$(vco_value Cfix "$CAP_SCALE")" \
+    > "$SIGNOFF_DIR/gate_start.txt" || die "no settled level of the gate filter's node from the kick run"
+GFIX_SHIFT=$(figure gate_shift_v < "$SIGNOFF_DIR/gate_start.txt") || die "tonra-model gate-start printed no shift"
+echo "ten_gfix_offset_mv = $(calc "1000 * $(figure gate_offset_v < "$SIGNOFF_DIR/gate_start.txt")")"
 echo "ten_gfix_shift_mv = $(calc "1000 * $GFIX_SHIFT")"
 
 # the whole top's own ring: the same deck with vctrl clamped at the settling run's locked C1,

@@ -554,6 +554,30 @@ GateFilter fit_gate_filter(const std::vector<GateRun>& runs)
     return fit;
 }
 
+double gate_time_constant(double resistance, double capacitance)
+{
+    if (!(resistance > 0) || !(capacitance > 0) || !std::isfinite(resistance * capacitance))
+        throw std::invalid_argument("the gate filter needs a positive resistance and capacitance");
+    return 1.33 * resistance * capacitance;
+}
+
+double gate_settled_offset(double early_time, double early_level, double late_time,
+                           double late_level, double tau)
+{
+    if (!std::isfinite(early_time + early_level + late_time + late_level + tau))
+        throw std::invalid_argument("the gate filter's levels and times must be numbers");
+    if (!(late_time > early_time))
+        throw std::invalid_argument("the late level must come after the early one");
+    if (!(tau > 0))
+        throw std::invalid_argument("the gate filter's time constant must be positive");
+    const double offset =
+        early_level + (late_level - early_level) / (late_time - early_time) * tau;
+    if (std::fabs(offset) > 10e-3)
+        throw MeasureError("gfix heads for " + format("%.4g", offset * 1e3) +
+                           " mV from vbpv, not a leakage offset");
+    return offset;
+}
+
 namespace {
 
 struct Options {
@@ -762,6 +786,18 @@ int correction_command(int argc, char** argv)
     return 0;
 }
 
+int gate_start_command(int argc, char** argv)
+{
+    const Options options =
+        parse(argc, argv, {"early-s", "early-v", "late-s", "late-v", "resistance", "capacitance"}, 0);
+    const double tau = gate_time_constant(options.value("resistance"), options.value("capacitance"));
+    const double offset = gate_settled_offset(options.value("early-s"), options.value("early-v"),
+                                              options.value("late-s"), options.value("late-v"), tau);
+    std::printf("gate_tau_s = %.6e\ngate_offset_v = %.6e\ngate_shift_v = %.6e\n", tau, offset,
+                offset - options.value("early-v"));
+    return 0;
+}
+
 int gate_command(int argc, char** argv)
 {
     const Options options = parse(argc, argv, {}, 1);
@@ -777,7 +813,7 @@ bool is_fit_command(const std::string& command)
 {
     return command == "fit-params" || command == "preset" || command == "netlist-value" ||
            command == "pwl-table" || command == "fba-cycles" || command == "correction" ||
-           command == "ring-lock" || command == "gate-filter";
+           command == "ring-lock" || command == "gate-filter" || command == "gate-start";
 }
 
 int fit_command(int argc, char** argv)
@@ -799,6 +835,8 @@ int fit_command(int argc, char** argv)
         return correction_command(argc, argv);
     if (command == "gate-filter")
         return gate_command(argc, argv);
+    if (command == "gate-start")
+        return gate_start_command(argc, argv);
     throw std::invalid_argument("unknown command '" + command + "'");
 }
 

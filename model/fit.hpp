@@ -117,8 +117,18 @@ std::vector<GateRun> read_gate_runs(const std::string& path);
 // the time constant and the settled level; the frequency over the late levels gives the gain
 GateFilter fit_gate_filter(const std::vector<GateRun>& runs);
 
-// tonra-model fit-params, preset, ring-lock, netlist-value, pwl-table, fba-cycles, correction
-// and gate-filter
+// where gfix less vbpv settles, from one run's early and late levels and the filter's time
+// constant: the early level plus the slope between the two times tau; throws MeasureError past
+// 10 mV, where the node is not settling toward a leakage offset
+double gate_settled_offset(double early_time, double early_level, double late_time,
+                           double late_level, double tau);
+
+// the gate filter's time constant from its resistor and capacitor at the corner's scales; the
+// pass gate and the fixed source's gate load take it to about 1.33 R C
+double gate_time_constant(double resistance, double capacitance);
+
+// tonra-model fit-params, preset, ring-lock, netlist-value, pwl-table, fba-cycles, correction,
+// gate-filter and gate-start
 bool is_fit_command(const std::string& command);
 int fit_command(int argc, char** argv);
 

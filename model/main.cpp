@@ -76,6 +76,10 @@ const char* const usage = R"(usage: tonra-model COMMAND ...
         gate_step, gate_tau_s, gate_offset_v and gate_gain_per_v: the gate filter's settling
         after pre falls, from runs with gfix started above and below vbpv ('run START EARLY_S
         EARLY_V LATE_S LATE_V FREQUENCY_HZ' lines, gfix less vbpv over two windows)
+  gate-start --early-s T --early-v V --late-s T --late-v V --resistance OHM --capacitance F
+        gate_tau_s, gate_offset_v and gate_shift_v: where gfix less vbpv settles once the
+        bypass is open, from its levels at two times of one run, and the shift from the early
+        level to it
   jitter PARAMS NOISE [--length S] [--words LIST] [--spectrum FILE]
         integrated jitter 10 kHz to 100 MHz, an estimate from simulated sensitivities and
         device noise plus the fractional spurs of noiseless runs, worst word and seed; a word

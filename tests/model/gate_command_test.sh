@@ -39,5 +39,27 @@ expect 2 no_such_gate_file.txt
 out=$("$tool" gate-filter 2>/dev/null)
 [ $? -eq 2 ] || fail "gate-filter without a file did not exit 2"
 
+# gate-start: the node of the unit test, then bad input and a runaway
+start() {
+    "$tool" gate-start --early-s 3e-9 --early-v "$1" --late-s "$2" --late-v "$3" \
+        --resistance 160e3 --capacitance 1e-12 2>/dev/null
+}
+out=$(start -8.82410e-5 8e-9 -6.90073e-5)
+[ $? -eq 0 ] || fail "gate-start on the known node did not exit 0"
+offset=$(printf '%s\n' "$out" | sed -n 's/^gate_offset_v = //p')
+shift=$(printf '%s\n' "$out" | sed -n 's/^gate_shift_v = //p')
+awk -v v="$offset" 'BEGIN { exit !(v != "" && v + 0 >= 0.725e-3 && v + 0 <= 0.745e-3) }' \
+    || fail "gate-start: gate_offset_v '$offset', expected 0.725e-3 to 0.745e-3"
+awk -v v="$shift" 'BEGIN { exit !(v != "" && v + 0 >= 0.813e-3 && v + 0 <= 0.833e-3) }' \
+    || fail "gate-start: gate_shift_v '$shift', expected 0.813e-3 to 0.833e-3"
+start -8.82410e-5 2e-9 -6.90073e-5 > /dev/null
+[ $? -eq 2 ] || fail "gate-start with the late level first did not exit 2"
+start -8.82410e-5 8e-9 x > /dev/null
+[ $? -eq 2 ] || fail "gate-start with a garbled level did not exit 2"
+start 0 8e-9 1e-3 > /dev/null
+[ $? -eq 1 ] || fail "gate-start on a runaway node did not exit 1"
+"$tool" gate-start --early-s 3e-9 --early-v 0 --late-s 8e-9 --late-v 0 --resistance 160e3 > /dev/null 2>&1
+[ $? -eq 2 ] || fail "gate-start without --capacitance did not exit 2"
+
 [ "$failures" -eq 0 ] || exit 1
-echo "gate-filter command: all checks passed"
+echo "gate-filter and gate-start commands: all checks passed"

@@ -1,3 +1,4 @@
+#include <cmath>
 #include <stdexcept>
 #include <string>
 
@@ -148,6 +149,21 @@ int main()
     CHECK_NEAR(mirrored.gain, 5.5, 0.05);
 
     CHECK_THROWS(fit_gate_filter(read_gate_runs(case_path("gate_filter_runaway.txt"))), MeasureError);
+
+    // gate start: a node kicked to -0.10 mV at time zero and settling at 0.74 mV with 212.8 ns,
+    // read at 3 and 8 ns, gives its offset within 2 % of the 0.84 mV it still has to go
+    const double tau = gate_time_constant(160e3, 1e-12);
+    CHECK_NEAR(tau, 212.8e-9, 0.1e-9);
+    auto settling = [tau](double time) { return 0.74e-3 - 0.84e-3 * std::exp(-time / tau); };
+    CHECK_NEAR(gate_settled_offset(3e-9, settling(3e-9), 8e-9, settling(8e-9), tau), 0.74e-3, 0.017e-3);
+    CHECK(std::fabs(gate_settled_offset(3e-9, settling(3e-9), 8e-9, settling(8e-9), 2 * tau) - 0.74e-3) >
+          0.5e-3);
+    auto falling = [tau](double time) { return -0.74e-3 + 0.84e-3 * std::exp(-time / tau); };
+    CHECK_NEAR(gate_settled_offset(3e-9, falling(3e-9), 8e-9, falling(8e-9), tau), -0.74e-3, 0.017e-3);
+    CHECK_THROWS(gate_settled_offset(8e-9, 0, 3e-9, 1e-4, tau), std::invalid_argument);
+    CHECK_THROWS(gate_settled_offset(3e-9, 0, 8e-9, 1e-4, 0), std::invalid_argument);
+    CHECK_THROWS(gate_settled_offset(3e-9, 0, 8e-9, 1e-3, tau), MeasureError);
+    CHECK_THROWS(gate_time_constant(160e3, -1e-12), std::invalid_argument);
     CHECK_THROWS(fit_gate_filter(read_gate_runs(case_path("gate_filter_one_side.txt"))), InputError);
     CHECK_THROWS(read_gate_runs(case_path("gate_filter_one_run.txt")), InputError);
     CHECK_THROWS(read_gate_runs(case_path("gate_filter_garbled.txt")), InputError);
