@@ -623,7 +623,7 @@ int jitter(int argc, char** argv)
         double total;
     };
     std::vector<WordResult> results;
-    double unlocked_worst = 0;
+    double unlocked_variance = 0;  // of the worst word with no lock
     int unlocked = 0;
     for (const double nfrac : words) {
         const std::string name = word_name(nfrac);
@@ -639,7 +639,7 @@ int jitter(int argc, char** argv)
                         " error of its edges against the target over the %.6g us attempt\n",
                         word, outcome.failure.c_str(), name.c_str(), timing * 1e12, outcome.given_up * 1e6);
             print("jitter_" + name + "_ps", timing * 1e12);
-            unlocked_worst = std::max(unlocked_worst, timing);
+            unlocked_variance = std::max(unlocked_variance, timing * timing);
             ++unlocked;
             continue;
         }
@@ -663,7 +663,7 @@ int jitter(int argc, char** argv)
 
     print("jitter_unlocked_words", unlocked);
     if (results.empty()) {
-        print("jitter_ps", to_ps(unlocked_worst * unlocked_worst));
+        print("jitter_ps", to_ps(unlocked_variance));
         return 3;
     }
 
@@ -723,7 +723,7 @@ int jitter(int argc, char** argv)
     print("vco_flicker_corner_mhz", sources.ring.flicker / sources.ring.white / 1e6);
     print("isf_rms_s_per_c", sources.ring.sensitivity_rms);
     print("isf_dc_ratio", std::fabs(sources.ring.sensitivity_dc) / sources.ring.sensitivity_rms);
-    print("jitter_ps", to_ps(std::max(total, unlocked_worst * unlocked_worst)));
+    print("jitter_ps", to_ps(std::max(total, unlocked_variance)));
     return unlocked == 0 ? 0 : 3;
 }
 
