@@ -60,15 +60,15 @@ In attempt 1 vctrl sat 8 mV below C1 over the first cycle at tt, because the cla
 
 ## Planted gain errors
 
-The patches tests/patches/model_gain_high.patch and model_gain_low.patch scale the model's oscillator gain to 1.10 and 0.90 of the band table's slope. The frequency is scaled about 4.4125 GHz, the loop bench's target at NFRAC 8.825, so the model locks at the same vctrl and only the loop's dynamics change. Each was applied with `git apply` to a detached worktree of commit d895fbb under build/, built with `make build`, and run once with `NFRAC=8.825 signoff sim signoff/tonra.toml loop --corner tt -j 1` outside CI.
+The patches tests/patches/model_gain_high.patch and model_gain_low.patch scale the model's oscillator gain to 1.10 and 0.90 of the band table's slope. The frequency is scaled about 4.4125 GHz, the loop bench's target at NFRAC 8.825, so the model locks at the same vctrl and only the loop's dynamics change. Each was applied with `git apply` to a detached worktree under build/, built with `make build`, and run once with `NFRAC=8.825 signoff sim signoff/tonra.toml loop --corner tt -j 1` outside CI, first on commit d895fbb and again on commit 62e2473 (the bench of attempt 6).
 
-| model gain | ten_agreement_pct at tt | worst cycle from the step | model alone, largest gap (% of the step) |
-|---|---|---|---|
-| 1.00 | 5.78 | 5 | |
-| 1.10 | 10.81 | 5 | 5.03 |
-| 0.90 | 1.40 | 0 | 5.45 |
+| model gain | ten_agreement_pct at tt, commit d895fbb | worst cycle from the step | the same, commit 62e2473 | worst cycle from the step | model alone, largest gap (% of the step) |
+|---|---|---|---|---|---|
+| 1.00 | 5.78 | 5 | 2.30 | 3 | |
+| 1.10 | 10.81 | 5 | 6.98 | 4 | 5.03 |
+| 0.90 | 1.40 | 0 | 3.62 | 6 | 5.45 |
 
-Neither patch fails ten_cycle_agreement, and the row's measure and limit are unchanged. The model-alone figure is the largest gap between the patched and unpatched model's step responses over the ten cycles, each less its own baseline mean (`tonra-model step` on the tt parameter file with band 10, gain code 1, vctrl 0.383723 V, 134 lock cycles and a 100 ps step, then `tonra-model compare --baseline 5`). A 10 % gain error moves the response by about 5 % of the step, a quarter of the row's limit. The miss is listed in signoff/pending.
+Neither patch fails ten_cycle_agreement, and the row's measure and limit are unchanged. The model-alone figure is the largest gap between the patched and unpatched model's step responses over the ten cycles, each less its own baseline mean (`tonra-model step` on the tt parameter file with band 10, gain code 1, vctrl 0.383723 V, 134 lock cycles and a 100 ps step, then `tonra-model compare --baseline 5`). A 10 % gain error moves the response by about 5 % of the step, a quarter of the row's limit, and with the baseline at rest both patches read within 5 % of the unpatched run. The miss is listed in signoff/pending.
 
 ## Not run
 
