@@ -71,6 +71,19 @@ The driver and divider benches were run again at the four crossings on commit f9
 | div | slow, low passives | moduli 8.0002, 8.9998, 10.0002; skew -0.759 and -0.515 ps; no error | 335.9 |
 | div | fast, high passives | moduli 8.0001, 8.9999, 10.0001; skew -0.459 and -0.443 ps; no error | 392.7 |
 
+Both benches were run again on commit 873ed28 with the same commands on 2026-12-23, four at a time beside two other simulations, after the ring's control source was widened (commit 7a7e264) and the buffer's cross-coupled pair cut to 1 fin (commit 6110078). The driver bench chose the same coarse codes, and every row was met.
+
+| bench | crossing | figures | CPU (s) |
+|---|---|---|---|
+| driver | slow and cold | transition 15.29 ps, duty 51.68 % | 101.3 |
+| driver | fast and hot at low supply | transition 9.53 ps, duty 50.91 % | 84.4 |
+| driver | slow, low passives | transition 15.11 ps, duty 52.03 % | 86.5 |
+| driver | fast, high passives | transition 8.41 ps, duty 50.22 % | 87.5 |
+| div | slow and cold | moduli 8.0002, 8.9998, 10.0000; skew -0.589 and -0.472 ps; no counter, register or dynamic error | 245.1 |
+| div | fast and hot at low supply | moduli 8.0002, 8.9998, 10.0000; skew -0.661 and -0.466 ps; no error | 231.2 |
+| div | slow, low passives | moduli 8.0002, 8.9998, 10.0000; skew -0.724 and -0.512 ps; no error | 195.7 |
+| div | fast, high passives | moduli 8.0002, 8.9999, 10.0000; skew -0.590 and -0.342 ps; no error | 257.3 |
+
 The pdpi bench was run at the four crossings on the same commit with `make -j 4 crossings BLOCK=pdpi`. Its blocks did not change after commit a649f9a, and it printed the figures of those runs again, so it gave the three misses below (pdpi_inl 0.9711 LSB with high passives at ff, and pdpi_inl_rms 0.1555, 0.2028 and 0.2523 LSB at the fast, hot crossing and at both passive crossings). They were mended in part by the sized steering drivers (see PD-PI with sized steering drivers).
 
 | crossing | pdpi_inl (LSB) | pdpi_inl_rms (LSB) | parked (uA) | preset hold (mV) | CPU (s) |
