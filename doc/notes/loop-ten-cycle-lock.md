@@ -2,7 +2,7 @@
 
 The ten-cycle run of the loop bench starts the whole transistor top in lock on its own ring, so that its baseline is at rest and the comparison with the model measures the model. Four steps set up the start.
 
-1. A first short run of the same whole-top deck to 8.5 ns, with vctrl clamped at the settling run's locked C1, gives gfix - vbpv over 2.5 to 3.5 ns and its rate to 7.5 to 8.5 ns. The gate filter's node then starts where it settles, that gap plus the rate times 1.33 R C of the filter, in every later run (see The gate filter's start below).
+1. A first short run of the same whole-top deck to 8.5 ns, with vctrl clamped at the settling run's locked C1, gives gfix - vbpv over 2.5 to 3.5 ns and its rate to 7.5 to 8.5 ns. The gate filter's node then starts where it settles, that gap plus the rate times 1.33 R C of the filter (`tonra-model gate-start`, with Rfix and Cfix read from the netlist at the corner's scales), in every later run (see The gate filter's start below). The arithmetic moved from the bench's shell into tonra-model on commit bb69459, and the loop bench at tt then read the same shift, 0.834 mV, and the same figures as on commit 62e2473.
 2. A probe run of the same deck holds vctrl at the settling run's locked C1 and the reference low up to 8.5 ns. A behavioural source clamps vctrl through 5 ohm, so the detector's 200 uA swings move it by about 1 mV. The ring's frequency is counted over one divider cycle, from the first FBA edge after 3.5 ns to the next (`tonra-meas count` with FBA as its reference, clock_ghz), together with the mean vctrl over that cycle. `tonra-model ring-lock` takes the ring's offset from the band table at that vctrl and holds it over the table's slope, which gives the vctrl at which the whole top's ring meets the target (ten_vctrl_v).
 3. The ten-cycle run starts with C1, the zero node and vctrl at ten_vctrl_v, and the static blocks' operating point is taken at the same value. vctrl stays clamped there while the reference is low, and the clamp lets go halfway along the first rise of vctrl's locked ripple, (Tref/4 + lock_error)/2 after the first reference edge, where the ripple crosses its mean. The reference starts at the settling run's locked phase as before. Twelve cycles settle the loop, and the baseline holds the next six reference edges.
 4. The model starts at its own locked C1, the settling run's, and locks for 120 cycles more than the transistors' FBC count. At NFRAC 8.825 the modulator's pattern repeats every 40 cycles (`tonra-model rest-cycles` gives whole patterns of at least 100 cycles), so both modulators reach the step in the same state. With 139 and 259 lock cycles the model's traces differ by 0.05 to 0.10 ps over the 15 compared cycles.
