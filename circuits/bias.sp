@@ -37,12 +37,10 @@ Noffvbpv vbpv en vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.
 Noffvpre vpre enable_b vss vss nmos_rvt l=21n nfin=2 asej=2.8e-15 adej=2.8e-15 psej=2.08e-07 pdej=2.08e-07
 
 * gain dac, first stage: gain0 and gain1 add 0.21 and 0.45 of the base
-* each part is a long copy of Ncorep2 at the core's density, beside a copy of the ptat core
-* below, about 60 and 40 % of it at -40 C, scaled so that code 3 carries at 125 C what it did
-* with the core alone
-Ndacbase dac_base core_p vdd vdd pmos_slvt l=672n nfin=143 asej=2.002e-13 adej=2.002e-13 psej=7.822e-06 pdej=7.822e-06
-Ndac0 dac_0 core_p vdd vdd pmos_slvt l=672n nfin=31 asej=4.34e-14 adej=4.34e-14 psej=1.774e-06 pdej=1.774e-06
-Ndac1 dac_1 core_p vdd vdd pmos_slvt l=672n nfin=64 asej=8.96e-14 adej=8.96e-14 psej=3.556e-06 pdej=3.556e-06
+* long devices at the core's density, all mirrors of Ncorep2
+Ndacbase dac_base core_p vdd vdd pmos_slvt l=672n nfin=320 asej=4.48e-13 adej=4.48e-13 psej=1.738e-05 pdej=1.738e-05
+Ndac0 dac_0 core_p vdd vdd pmos_slvt l=672n nfin=68 asej=9.52e-14 adej=9.52e-14 psej=3.772e-06 pdej=3.772e-06
+Ndac1 dac_1 core_p vdd vdd pmos_slvt l=672n nfin=144 asej=2.016e-13 adej=2.016e-13 psej=7.876e-06 pdej=7.876e-06
 Nswbase dac_base enable_b dac_n vdd pmos_slvt l=21n nfin=32 asej=4.48e-14 adej=4.48e-14 psej=1.828e-06 pdej=1.828e-06 $ same drop as the switched units
 Nsw0 dac_0 gain0_b dac_n vdd pmos_slvt l=21n nfin=8 asej=1.12e-14 adej=1.12e-14 psej=5.32e-07 pdej=5.32e-07
 Nsw1 dac_1 gain1_b dac_n vdd pmos_slvt l=21n nfin=16 asej=2.24e-14 adej=2.24e-14 psej=9.64e-07 pdej=9.64e-07
@@ -89,33 +87,6 @@ Nswup step_up psel0_b vpre vdd pmos_slvt l=21n nfin=384 asej=5.376e-13 adej=5.37
 Nstepdown step_down vbn vss vss nmos_rvt l=336n nfin=1026 asej=1.436e-12 adej=1.436e-12 psej=5.55e-05 pdej=5.55e-05
 Nswdown step_down psel1 vpre vss nmos_slvt l=21n nfin=384 asej=5.376e-13 adej=5.376e-13 psej=2.084e-05 pdej=2.084e-05
 
-* detector ptat core, i = dvgs(Nptatn2, Nptatn1) / Rptat in weak inversion
-* the ring's gain at a fixed control voltage falls by 10 to 16 % from -40 to 125 C, so the
-* detector current must rise by as much to hold the loop gain after calibration. the core's own
-* current holds the ring frequency and is left alone. these devices follow every other one in
-* the cell, so that the mismatch seeds draw what they drew before for the rest of it
-Nptatp2 ptat_p ptat_p ptat_p2 vdd pmos_slvt l=672n nfin=320 asej=4.48e-13 adej=4.48e-13 psej=1.738e-05 pdej=1.738e-05
-Rptatp2 vdd ptat_p2 {3.3k*res_scale} $ degeneration cuts the mirror's share of dvgs offset by about 2.5
-Nptatp1 ptat_x ptat_p ptat_p1 vdd pmos_slvt l=672n nfin=320 asej=4.48e-13 adej=4.48e-13 psej=1.738e-05 pdej=1.738e-05
-Rptatp1 vdd ptat_p1 {3.3k*res_scale}
-Nptatn1 ptat_x ptat_x vss vss nmos_slvt l=672n nfin=128 asej=1.792e-13 adej=1.792e-13 psej=7.012e-06 pdej=7.012e-06
-Nptatn2 ptat_p ptat_x ptat_s vss nmos_slvt l=672n nfin=2048 asej=2.867e-12 adej=2.867e-12 psej=0.0001107 pdej=0.0001107 $ 16 times Nptatn1, about 75 mV across Rptat at -40 C
-Rptat ptat_s vss {6.4k*res_scale}
-Cptat ptat_p vdd {4p*cap_scale} $ cuts the core's noise in the loop's band; the core then settles 130 to 330 ns after en
-Nptatkickp ptat_kick enable_b vdd vdd pmos_rvt l=336n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-07 pdej=1.54e-07
-Nptatkickn ptat_kick ptat_x vss vss nmos_slvt l=84n nfin=32 asej=4.48e-14 adej=4.48e-14 psej=1.828e-06 pdej=1.828e-06 $ 32 fins: ptat_x sits near 0.24 V, lower than core_y
-Nptatkick ptat_p ptat_kick vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-07 pdej=1.54e-07
-Noffptat ptat_p en vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-07 pdej=1.54e-07
-Noffptatx ptat_x enable_b vss vss nmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-07 pdej=1.54e-07
-
-* gain dac, ptat parts, degenerated as Nptatp2
-Ndacbaseptat dac_base ptat_p ptat_base vdd pmos_slvt l=672n nfin=508 asej=7.112e-13 adej=7.112e-13 psej=2.753e-05 pdej=2.753e-05
-Rdacbaseptat vdd ptat_base {2.077k*res_scale}
-Ndac0ptat dac_0 ptat_p ptat_0 vdd pmos_slvt l=672n nfin=108 asej=1.512e-13 adej=1.512e-13 psej=5.932e-06 pdej=5.932e-06
-Rdac0ptat vdd ptat_0 {9.78k*res_scale}
-Ndac1ptat dac_1 ptat_p ptat_1 vdd pmos_slvt l=672n nfin=229 asej=3.206e-13 adej=3.206e-13 psej=1.247e-05 pdej=1.247e-05
-Rdac1ptat vdd ptat_1 {4.62k*res_scale}
-
 * wire loads
 Cw_enable_b enable_b vss {0.15f*wire_scale}
 Cw_gain0_b gain0_b vss {0.15f*wire_scale}
@@ -141,13 +112,4 @@ Cw_ladder_top ladder_top vss {0.15f*wire_scale}
 Cw_ladder_bottom ladder_bottom vss {0.15f*wire_scale}
 Cw_step_up step_up vss {0.15f*wire_scale}
 Cw_step_down step_down vss {0.15f*wire_scale}
-Cw_ptat_p ptat_p vss {0.15f*wire_scale}
-Cw_ptat_x ptat_x vss {0.15f*wire_scale}
-Cw_ptat_s ptat_s vss {0.15f*wire_scale}
-Cw_ptat_p1 ptat_p1 vss {0.15f*wire_scale}
-Cw_ptat_p2 ptat_p2 vss {0.15f*wire_scale}
-Cw_ptat_kick ptat_kick vss {0.15f*wire_scale}
-Cw_ptat_base ptat_base vss {0.15f*wire_scale}
-Cw_ptat_0 ptat_0 vss {0.15f*wire_scale}
-Cw_ptat_1 ptat_1 vss {0.15f*wire_scale}
 .ends
