@@ -44,7 +44,7 @@ On commit 7a7e264 the same four states read:
 | 125 °C | -40 °C | 35.88 to 36.70 | 33.44 to 34.24 | 28.65 to 28.94 | 56.7 |
 | -40 °C | 125 °C | 19.89 to 20.74 | 15.20 to 15.56 | 20.55 to 21.27 | 62.5 |
 
-The change mends the row and leaves the cross-temperature states as they were. These are not rows of the configuration, and they stay listed.
+The change mends the row and leaves the cross-temperature states as they were. These are not rows of the configuration, and they stay listed. The loop after a drift on later commits, the slope of the detector current that would hold it and three attempts at that slope are in the note on the loop bandwidth after a temperature drift.
 
 ## Attempt
 
