@@ -171,7 +171,7 @@ The plan was reviewed before design work by readers who had only the requirement
      - The release was cut while bandwidth_low read 16.19 MHz at ss, 0.665 V, -40 °C (NFRAC 9.6, vctrl at the window's top, where the ring's gain was 0.65 of its gain near vpre) with no attempt recorded, and four of the seven listed rows had none.
      - the release gate was not met
      - The ring's control source has three times the fins with 10 % more degeneration and its pass gate 3 fins, so the gain at the window's top holds up in weak inversion. The row reads 20.26 MHz at the crossing. Every other listed row was mended or given its attempts: the buffer's cross-coupled pair at 1 fin (twice the wire loads at ss with low passives), the ADC load as one fragment scaled with cap_scale, a jitter word that never locks printed as a failing figure, the divider's clock path measured at tt, ss, ff and 8.5 (at least 11.5 dB inside -32 dBc), and three recorded attempts on the jitter stretch goal at ff with high passives. The states the loop reaches at the window's top were named, and the loop calibrated at one temperature and run at the other was found to reach 36.7 MHz.
-     - The model bench at tt, ss, ff and the four crossings on commit 7a7e264 (note on the bandwidth at the top of the control window). ``signoff/pending`` lists model-bandwidth-other-temperature with its analysis and no attempt, the jitter stretch goal with three attempts, and the PD-PI's INL rms at ss with low passives with three.
+     - The model bench at tt, ss, ff and the four crossings on commit 7a7e264 (note on the bandwidth at the top of the control window). ``signoff/pending`` lists model-bandwidth-other-temperature with its analysis and three recorded attempts (a ptat share of the gain dac, each of which weakened the PD-PI's linearity at code 3, the jitter at -40 °C or bias_mismatch with high passives; see the note on the loop bandwidth after a temperature drift), the jitter stretch goal with three attempts, and the PD-PI's INL rms at ss with low passives with three.
    * - R6-3
      - The lock rows (lock_tt, lock, lock_phase) read "transistors, schematic" while they come from the settling run with a behavioural oscillator and divider.
      - a figure's source misstated
