@@ -14,7 +14,7 @@ TONRA is a fractional-N ring PLL that clocks a 4.0 to 4.8 GS/s time-interleaved 
 
 ## Results
 
-The figures below are from the CI run of commit 9098b52 on a clean clone (`bash .ci/run`, empty HOME, alone on 8 cores), which ended SIGNOFF OPEN: 72 of 73 spec items met with ten_cycle_baseline_drift open, the goal met and 3 of 3 planted faults caught. Every analog figure is from the schematics with the stated wire loads and junction areas, since no analog block is drawn. Model figures come from the event-driven model fitted in the same bench run. The jitter is an estimate from simulated sensitivities and device noise.
+The figures below are from the CI run of commit d8d71f7 on a clean clone (`bash .ci/run`, empty HOME, alone on 8 cores), which ended SIGNOFF PASS: 73 of 73 spec items met, the goal met and 3 of 3 planted faults caught. Every analog figure is from the schematics with the stated wire loads and junction areas, since no analog block is drawn. Model figures come from the event-driven model fitted in the same bench run. The jitter is an estimate from simulated sensitivities and device noise.
 
 | row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
@@ -29,9 +29,9 @@ The figures below are from the CI run of commit 9098b52 on a clean clone (`bash 
 | bandwidth_low (MHz) | at least 18 | 22.69 | 21.32 | 23.05 | model bench |
 | bandwidth_high (MHz) | at most 32 | 28.51 | 29.40 | 24.06 | model bench |
 | phase_margin (deg) | at least 55 | 62.04 | 59.15 | 62.09 | model bench |
-| cold_start (us) | at most 2.0 | 1.812 | 1.850 | 1.754 | model bench |
-| relock (ns) | at most 400 | 216.0 | 169.0 | 226.0 | model bench |
-| jitter (ps rms, estimate) | at most 5.0 (stretch 3.5) | 3.235 | 2.415 | 3.088 | model bench, worst of 9 words, 10 INL seeds and the skew bound |
+| cold_start (us) | at most 2.0 | 1.814 | 1.860 | 1.752 | model bench, with the gate filter's settling fitted in the same run |
+| relock (ns) | at most 400 | 205.0 | 167.0 | 225.0 | model bench |
+| jitter (ps rms, estimate) | at most 5.0 (stretch 3.5) | 3.234 | 2.414 | 3.087 | model bench, worst of 9 words, 10 INL seeds and the skew bound |
 | lock (kHz) | at most 500 | 11.55 | 34.59 | 73.73 | loop bench, settling run (behavioural oscillator and divider, the rest on transistors) |
 | lock_phase (ps) | at most 30 | 14.65 | 13.87 | 14.00 | same |
 | model_agreement (%) | at most 20 | 5.331 | 6.618 | 5.802 | model against the settling run |
@@ -47,12 +47,12 @@ The lock rows' text in the locked limits says "transistors, schematic". Their fi
 
 | row | limit | tt | ss | ff |
 |---|---|---|---|---|
-| ten_cycle_agreement (%, against the model) | at most 20 | 3.123 | 7.477 | 3.880 |
-| ten_cycle_baseline_drift (ps a cycle) | -0.2 to 0.2 | 0.254 | 0.304 | 0.653 |
-| ten_cycle_baseline_phase (ps) | -30 to 30 | -6.383 | -8.808 | -3.527 |
-| ten_cycle_step (ps) | 85 to 115 | 101.6 | 103.4 | 100.1 |
-| ten_cycle_count (periods) | -1 to 1 | 0.445 | 0.420 | 0.452 |
-| ten_cycle_correction (%) | at least 0 | 104.4 | 96.93 | 107.0 |
+| ten_cycle_agreement (%, against the model) | at most 20 | 2.301 | 7.018 | 1.977 |
+| ten_cycle_baseline_drift (ps a cycle) | -0.2 to 0.2 | -0.044 | 0.059 | -0.003 |
+| ten_cycle_baseline_phase (ps) | -30 to 30 | -6.407 | -7.975 | -2.017 |
+| ten_cycle_step (ps) | 85 to 115 | 108.4 | 109.7 | 106.2 |
+| ten_cycle_count (periods) | -1 to 1 | 0.446 | 0.421 | 0.458 |
+| ten_cycle_correction (%) | at least 0 | 99.92 | 93.35 | 103.4 |
 | pdpi_inl_rms (LSB) | at most 0.15 | 0.083 | 0.114 | 0.073 |
 | lock_over_temperature_seeds (mV) | at least 0 | 89.37 | 78.16 | 6.700 |
 | bias_mismatch (%) | at most 5 | 3.467 | 2.821 | 4.167 |
@@ -62,18 +62,16 @@ The vco bench also holds range, overlap and bias mismatch at the four corner cro
 
 ### Open rows
 
-These stand in `signoff/pending`. Only the first is judged by `signoff`, and it keeps the verdict at SIGNOFF OPEN, so no release is made.
+These stand in `signoff/pending`. None is judged by `signoff`, and each has its analysis and its recorded attempts in the note named.
 
 | row | best figure | attempts |
 |---|---|---|
-| ten_cycle_baseline_drift | 0.254, 0.304 and 0.653 ps a cycle at tt, ss and ff (limit 0.2) | five (note on the ten-cycle run started in lock) |
-| ten-cycle-gain-patches | the model's gain at 1.10 and 0.90 reads ten_agreement_pct 10.81 and 1.40 %, not over 20 % | the row's measure moves by about 5 % of the step for a 10 % gain error (same note) |
-| model-bandwidth-other-temperature | a loop calibrated at 125 °C and run at -40 °C reaches 36.7 MHz at ss, 0.665 V | analysis only (note on the bandwidth at the top of the control window) |
+| model-bandwidth-other-temperature | a loop calibrated at 125 °C and run at -40 °C reaches 36.40 MHz at ss, 0.665 V, and one calibrated cold and heated 15.49 MHz at the window's low end | three, a ptat share of the detector current (note on the loop bandwidth after a temperature drift) |
+| ten-cycle-gain-patches | the model's gain at 1.10 and 0.90 reads ten_agreement_pct 6.98 and 3.62 %, not over 20 % | the row's measure moves by about 5 % of the step for a 10 % gain error (note on the ten-cycle run started in lock) |
 | crossing-model-ff-passives-high-jitter | 3.838 ps against the 3.5 ps stretch goal at ff with the passives at +20 % | three (note on the jitter at fast devices with high passives) |
 | crossing-pdpi-ss-passives-low | pdpi_inl_rms 0.1814 LSB at ss with the passives at -20 % | three (design note on the steering gate drivers) |
-| model-gate-filter | the model bench does not fit the gate filter's settling, which moves the lock times by at most 14 ns, earlier | analysis (note on the gate-filter settling in the model) |
 
-The CI run took 174.7 CPU minutes and 26.6 minutes of wall time (see the note on the run time of the CI run). The last release run, on commit f842ab9, and the changes since are in the release note.
+The CI run took 161.5 CPU minutes and 24.8 minutes of wall time (see the note on the run time of the CI run). The release runs and the changes between them are in the release note.
 
 ## Using it
 

@@ -1,5 +1,22 @@
 # Run time of the CI run
 
+`bash .ci/run` on a clean clone of commit d8d71f7 on 2026-12-23 (no build folder, an empty HOME, CI=true, nothing else on the 8 cores) took 161.5 CPU minutes and 24.8 minutes of wall time. It ended SIGNOFF PASS: the spec check met 73 of 73 items in 21.4 minutes, the goal passed, and the faults check caught 3 of 3 faults in 2.3 minutes. The figures below are each bench run's cpu_s, in minutes. The wall time of each run is the span of its run folder's file times, which were kept this time (the folders were copied with their times before the release run). The longest run was the loop bench at ff, 14.8 minutes of wall time from 7.6 minutes into the spec check, and 12.8 CPU minutes. The vco bench at ff with the passives at +20 % took 12.5 CPU minutes in 5.1 minutes of wall time, since its coarse step's cold starts run as background jobs.
+
+| bench | tt | ss | ff | crossings | all (min) |
+|---|---|---|---|---|---|
+| vco | 4.7 | 11.5 | 4.6 | 12.5 (ff, passives +20 %), 4.3 (ss, passives -20 %), 2.2 (ss, -40 C), 2.1 (ff, 125 C) | 42.0 |
+| loop | 12.0 | 11.0 | 12.8 | | 35.8 |
+| model | 7.3 | 7.0 | 8.1 | | 22.4 |
+| flow (OpenROAD, four threads) | 17.6 | | | | 17.6 |
+| pdpi | 5.7 | 5.6 | 5.8 | | 17.1 |
+| spur | 2.6 | 2.6 | 2.8 | | 8.0 |
+| div | 2.8 | 2.3 | 2.6 | | 7.7 |
+| driver | 1.2 | 1.2 | 1.2 | | 3.7 |
+
+The rows add up to 154.3 minutes. The rest is the build and ctest, the logic bench (which prints no cpu_s) and the faults check. The loop bench's ten-cycle run now settles for twelve cycles in place of five and holds six baseline edges in place of five, and the model bench fits the gate filter from two 10 ns decks. The loop bench took 1.3 CPU minutes more than in the run of commit 9098b52 below and the model bench 1.3 minutes less.
+
+## Run of commit 9098b52
+
 `bash .ci/run` on a clean clone of commit 9098b52 on 2026-12-22 (no build folder, an empty HOME, CI=true, nothing else on the 8 cores) took 174.7 CPU minutes and 26.6 minutes of wall time. It ended SIGNOFF OPEN: the spec check met 72 of 73 items in 22.5 minutes (ten_cycle_baseline_drift open and listed), the goal passed, and the faults check caught 3 of 3 faults in 2.7 minutes. The figures below are each bench run's cpu_s, in minutes. The wall time of each run was not kept, since the run folders were copied without their times before the release run emptied them. The longest run by CPU was the vco bench at ss, 13.5 minutes, part of it in the coarse step's background cold starts.
 
 | bench | tt | ss | ff | crossings | all (min) |
