@@ -87,9 +87,9 @@ bash .ci/run
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on this machine kind (`signoff help`). It runs the benches of `signoff/tonra.toml` at the tt, ss and ff corners of `signoff/tonra.limits.toml` and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. Rows that are not met are listed in `signoff/pending`, which CI prints. A row keyed by one of signoff's items (NAME:CHECK:ITEM) leaves the verdict at SIGNOFF OPEN while it fails, and rows keyed with no colon are the project's own, printed but not judged. No release is made while a row is listed, unless analysis and three recorded attempts show it out of reach and the locked limits carry it as such. The last release, `signoff run signoff/tonra.toml --release` on commit f842ab9, ended SIGNOFF PASS. The release run of commit 9098b52 ended SIGNOFF FAIL on ten_cycle_baseline_drift alone, with 4 of 4 faults caught, so no release was made from it (see the release note).
+The project needs `signoff`, the sign-off command installed on this machine kind (`signoff help`). It runs the benches of `signoff/tonra.toml` at the tt, ss and ff corners of `signoff/tonra.limits.toml` and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. Rows that are not met are listed in `signoff/pending`, which CI prints. A row keyed by one of signoff's items (NAME:CHECK:ITEM) leaves the verdict at SIGNOFF OPEN while it fails, and rows keyed with no colon are the project's own, printed but not judged. No release is made while a row is listed, unless analysis and three recorded attempts show it out of reach and the locked limits carry it as such. The last release, `signoff run signoff/tonra.toml --release` on commit 8f0023b (2026-12-23, alone on 8 cores, 37.0 minutes), ended SIGNOFF PASS with 73 of 73 spec items, the goal and 4 of 4 faults caught. The release run of commit 9098b52 before it ended SIGNOFF FAIL on ten_cycle_baseline_drift, so no release was made from it (see the release note).
 
-The faults check of `signoff/tonra.toml` plants four bugs, each in a copy of the project and never in the product, and each must turn a met row into a failed one with a figure. The slips in the circuits and the logic are patches under `tests/faults/`, and their figures and run times are in the note on the planted faults. The filter fault is planted only by `signoff run signoff/tonra.toml --release`, not in CI, because the faults check starts once every bench has ended and this fault reruns the model bench at three corners, which took the release run's faults check to 14.1 minutes against 2.7 in CI.
+The faults check of `signoff/tonra.toml` plants four bugs, each in a copy of the project and never in the product, and each must turn a met row into a failed one with a figure. The slips in the circuits and the logic are patches under `tests/faults/`, and their figures and run times are in the note on the planted faults. The filter fault is planted only by `signoff run signoff/tonra.toml --release`, not in CI, because the faults check starts once every bench has ended and this fault reruns the model bench at three corners, which took the release run's faults check to 13.8 minutes against 2.3 in CI.
 
 | fault | caught by | row |
 |---|---|---|

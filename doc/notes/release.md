@@ -1,5 +1,135 @@
 # Release run
 
+`signoff run signoff/tonra.toml --release` was run on commit 8f0023b on 2026-12-23, in the clone and build of the CI run of commit d8d71f7 brought forward to 8f0023b (which changes the design review table alone), alone on the 8 cores, from 08:41 to 09:18. It took 37.0 minutes of wall time and 189.5 CPU minutes (187.0 user, 2.5 system). Its last line was:
+
+```
+SIGNOFF PASS tonra: 4 passed; not applicable: logic, liberty, arcs, reference, rebuilt
+```
+
+| check | result |
+|---|---|
+| spec | PASS, 73 of 73 items, 1396 s |
+| goals | PASS, 1 of 1 (ip_power_mw 3.9617) |
+| faults | PASS, 4 of 4, 825 s |
+| lock | PASS, 2 of 2 |
+| logic, liberty, arcs, reference, rebuilt | N/A (no Liberty is given and the rows judge the model; no rebuilt view is listed) |
+
+Every figure is from the schematics with the stated wire loads, or from the model fitted in the same bench run, or from the routed logic for the flow rows. The lock rows come from the settling run, whose oscillator and divider are behavioural. The jitter figures are estimates from simulated sensitivities and device noise.
+
+## Faults
+
+| fault | patch | caught by |
+|---|---|---|
+| flow_fbc_port | the fbc clock declared on a mistyped port | flow_clocked, 81 registers with no clock (at most 0) |
+| band_search_farther | the band search keeps the farther of its two bracketing bands | logic_bench, 45 failed checks (at most 0) |
+| drv_pullup_quarter | the driver's last pull-up written with 32 fins in place of 128 | driver_edge, 69.96 ps at ss (at most 25), 2 of 3 corners outside |
+| lpf_c1_tenfold | C1 written as 350 pF in place of 35 pF, planted at a release only | bandwidth_high, 37.51 MHz at ss (at most 32), 1 of 3 corners outside |
+
+## Spec items
+
+Each line is the item as the run printed it, the worst value over its corners or its crossing first.
+
+| item | status | figure as printed |
+|---|---|---|
+| range_low | pass | 3.3968 GHz (at most 4) at ff; 3 values from 2.9688 to 3.3968 |
+| range_high | pass | 5.6977 GHz (at least 4.8) at tt; 3 values from 5.6977 to 6.0591 |
+| band_overlap | pass | 37.78 % (at least 30) at ss; 3 values from 37.78 to 69.71 |
+| pdpi_inl | pass | 0.196 LSB (at most 0.5) at ss; 3 values from 0.1296 to 0.196 |
+| spur_500m | pass | -48.36735 dBc (at most -32) at ff; 3 values from -58.479 to -48.367 |
+| spur_1g | pass | -44.5214 dBc (at most -32) at ff; 3 values from -55.942 to -44.521 |
+| driver_edge | pass | 19.35 ps (at most 25) at ss; 3 values from 6.66 to 19.35 |
+| driver_duty | pass | 51.71 % (at least 45, at most 55) at ss; 3 values from 50.37 to 51.71 |
+| bandwidth_low | pass | 21.319 MHz (at least 18) at ss; 3 values from 21.319 to 23.053 |
+| bandwidth_high | pass | 29.4045 MHz (at most 32) at ss; 3 values from 24.057 to 29.404 |
+| phase_margin | pass | 59.1513 deg (at least 55) at ss; 3 values from 59.151 to 62.085 |
+| cold_start | pass | 1.86 us (at most 2) at ss; 3 values from 1.752 to 1.86 |
+| relock | pass | 225 ns (at most 400) at ff; 3 values from 167 to 225 |
+| jitter | pass | 3.23413 ps (at most 5) at tt; 3 values from 2.4138 to 3.2341 |
+| lock_tt | pass | 11.54603 kHz (at most 500) at tt |
+| lock | pass | 73.73315 kHz (at most 500) at ff; 3 values from 11.546 to 73.733 |
+| lock_phase | pass | 14.6452 ps (at most 30) at tt; 3 values from 13.868 to 14.645 |
+| model_agreement | pass | 6.61756 % (at most 20) at ss; 3 values from 5.3312 to 6.6176 |
+| power_analog | pass | 3.303634 mW (at most 32) at tt |
+| logic_bench | pass | 0 (at most 0) at tt |
+| logic_cases | pass | 29 (at least 6) at tt |
+| logic_reset | pass | 0 (at most 0) at tt |
+| flow_setup | pass | 0.0326 ns (at least 0) at tt |
+| flow_hold | pass | 0.0232 ns (at least 0) at tt |
+| flow_drc | pass | 0 (at most 0) at tt |
+| power_logic | pass | 0.6581 mW (at most 32) at tt |
+| range_low_fast_hot | pass | 3.7427 GHz (at most 4) at ff temp=125 vdd=0.665 |
+| range_high_fast_hot | pass | 6.1995 GHz (at least 4.8) at ff temp=125 vdd=0.665 |
+| band_overlap_fast_hot | pass | 63.74 % (at least 30) at ff temp=125 vdd=0.665 |
+| range_low_slow_cold | pass | 2.9159 GHz (at most 4) at ss temp=-40 vdd=0.665 |
+| range_high_slow_cold | pass | 6.1499 GHz (at least 4.8) at ss temp=-40 vdd=0.665 |
+| band_overlap_slow_cold | pass | 45.17 % (at least 30) at ss temp=-40 vdd=0.665 |
+| range_low_ss_passives_low | pass | 3.3854 GHz (at most 4) at ss cap_scale=0.8 res_scale=0.8 |
+| range_high_ss_passives_low | pass | 5.8877 GHz (at least 4.8) at ss cap_scale=0.8 res_scale=0.8 |
+| band_overlap_ss_passives_low | pass | 61.03 % (at least 30) at ss cap_scale=0.8 res_scale=0.8 |
+| range_low_ff_passives_high | pass | 3.0551 GHz (at most 4) at ff cap_scale=1.2 res_scale=1.2 |
+| range_high_ff_passives_high | pass | 6.1571 GHz (at least 4.8) at ff cap_scale=1.2 res_scale=1.2 |
+| band_overlap_ff_passives_high | pass | 60.33 % (at least 30) at ff cap_scale=1.2 res_scale=1.2 |
+| lock_over_temperature | pass | 37.87 mV (at least 0) at ff; 3 values from 37.87 to 121.22 |
+| lock_over_temperature_seeds | pass | 6.7 mV (at least 0) at ff; 3 values from 6.7 to 89.37 |
+| track_unity | pass | 117.16 kHz (at most 200) at ff; 3 values from 65.09 to 117.16 |
+| bias_mismatch | pass | 4.167 % (at most 5) at ff; 3 values from 2.821 to 4.167 |
+| lock_over_temperature_ss_passives_low | pass | 109.87 mV (at least 0) at ss cap_scale=0.8 res_scale=0.8 |
+| lock_over_temperature_seeds_ss_passives_low | pass | 78.62 mV (at least 0) at ss cap_scale=0.8 res_scale=0.8 |
+| lock_over_temperature_ff_passives_high | pass | 94.53 mV (at least 0) at ff cap_scale=1.2 res_scale=1.2 |
+| lock_over_temperature_seeds_ff_passives_high | pass | 60.79 mV (at least 0) at ff cap_scale=1.2 res_scale=1.2 |
+| bias_mismatch_fast_hot | pass | 3.1 % (at most 5) at ff temp=125 vdd=0.665 |
+| bias_mismatch_slow_cold | pass | 3.84 % (at most 5) at ss temp=-40 vdd=0.665 |
+| bias_mismatch_ss_passives_low | pass | 2.219 % (at most 5) at ss cap_scale=0.8 res_scale=0.8 |
+| bias_mismatch_ff_passives_high | pass | 4.967 % (at most 5) at ff cap_scale=1.2 res_scale=1.2 |
+| coarse_step | pass | 0 % (at most 0.2) at ss |
+| coarse_step_ff_passives_high | pass | 0.0007 % (at most 0.2) at ff cap_scale=1.2 res_scale=1.2 |
+| coarse_drift | pass | 0 % (at most 0.05) at ss |
+| coarse_drift_ff_passives_high | pass | 0.0004 % (at most 0.05) at ff cap_scale=1.2 res_scale=1.2 |
+| div_modulus_8 | pass | 8.0002 (at least 7.99, at most 8.01) at tt; 3 values from 8.0002 to 8.0002 |
+| div_modulus_9 | pass | 8.9999 (at least 8.99, at most 9.01) at tt; 3 values from 8.9999 to 8.9999 |
+| div_modulus_10 | pass | 10.0003 (at least 9.99, at most 10.01) at ss; 3 values from 10 to 10 |
+| div_dynamic | pass | 0 (at most 0) at tt; 3 values from 0 to 0 |
+| div_skew_rise | pass | -0.716 ps (at least -2, at most 2) at ss; 3 values from -0.716 to -0.439 |
+| div_skew_fall | pass | -0.517 ps (at least -2, at most 2) at ss; 3 values from -0.517 to -0.322 |
+| wreg_timing | pass | 1 (at least 1) at tt; 3 values from 1 to 1 |
+| fcnt_count | pass | 0 (at most 0) at tt; 3 values from 0 to 0 |
+| pdpi_inl_rms | pass | 0.1142 LSB (at most 0.15) at ss; 3 values from 0.073 to 0.1142 |
+| pdpi_parked | pass | 0.379 uA (at most 1) at ss; 3 values from 0.187 to 0.379 |
+| preset_hold | pass | 2.96 mV (at most 5) at ff; 3 values from 1.91 to 2.96 |
+| ten_cycle_count | pass | 0.4579155 periods (at least -1, at most 1) at ff; 3 values from 0.42096 to 0.45792 |
+| ten_cycle_correction | pass | 93.35 % (at least 0) at ss; 3 values from 93.35 to 103.38 |
+| ten_cycle_agreement | pass | 7.01838 % (at most 20) at ss; 3 values from 1.9774 to 7.0184 |
+| ten_cycle_step | pass | 109.65 ps (at least 85, at most 115) at ss; 3 values from 106.19 to 109.65 |
+| ten_cycle_baseline_drift | pass | 0.05875376 ps/cycle (at least -0.2, at most 0.2) at ss; 3 values from -0.043808 to 0.058754 |
+| ten_cycle_baseline_phase | pass | -7.97478 ps (at least -30, at most 30) at ss; 3 values from -7.9748 to -2.0172 |
+| ten_cycle_bypass | pass | 3.4711e-05 V (at most 0.07) at ss; 3 values from -3.0776e-09 to 3.4711e-05 |
+| flow_clocked | pass | 0 (at most 0) at tt |
+
+## Open project rows
+
+signoff/pending holds four project rows, which signoff prints but does not judge. Each has its analysis and its recorded attempts.
+
+| row | figure | attempts |
+|---|---|---|
+| model-bandwidth-other-temperature | a loop calibrated at 125 °C and run at -40 °C reaches 36.40 MHz at ss, 0.665 V, and one calibrated cold and heated 15.49 MHz at the window's low end (model) | three, a ptat share of the gain dac's current; each held the bandwidth after a drift but weakened pdpi_inl_rms at code 3, the jitter at -40 °C or bias_mismatch with high passives (note on the loop bandwidth after a temperature drift) |
+| crossing-model-ff-passives-high-jitter | jitter 3.838 ps (estimate) against the 3.5 ps stretch goal at ff with the passives at +20 %; the 5 ps row is met | three on the detector's tail bias (note on the jitter at fast devices with high passives) |
+| crossing-pdpi-ss-passives-low | pdpi_inl_rms 0.1814 LSB (limit 0.15) at ss with the passives at -20 % | three (design note on the steering gate drivers) |
+| ten-cycle-gain-patches | the model's oscillator gain at 1.10 and 0.90 reads ten_agreement_pct 6.98 and 3.62 % at tt, not over 20 % | runs on commits d895fbb and 62e2473; the model alone moves by 5.0 to 5.5 % of the step for a 10 % gain error, so the row cannot see it (note on the ten-cycle run started in lock) |
+
+The CI run of commit d8d71f7 on a clean clone (`bash .ci/run`, empty HOME) took 161.5 CPU minutes and 24.8 minutes and ended SIGNOFF PASS with 3 of 3 faults (note on the run time of the CI run).
+
+## Changes between commits 9098b52 and 8f0023b
+
+| change | run | figures |
+|---|---|---|
+| the ten-cycle run settles for twelve cycles and its baseline holds six edges, so that the start error against the whole top's own locked phase has decayed and the drift's count spans the residue's wrap (note on the ten-cycle run started in lock, attempt 6) | loop bench at tt, ss and ff, commit 62e2473, schematic | ten_cycle_baseline_drift -0.044, 0.059 and -0.003 ps a cycle (was 0.254, 0.304 and 0.653), ten_cycle_agreement 2.30, 7.02 and 1.98 % |
+| the gate filter's start in the loop bench from `tonra-model gate-start` in place of shell arithmetic | loop bench at tt, commit bb69459, schematic | the same shift (0.834 mV) and figures as on commit 62e2473 |
+| the model bench fits the gate filter's step and time constant from two 10 ns ring decks and writes them into the parameter file (note on the gate-filter settling in the model) | model bench at tt, ss and ff, commit 6fe3ee2, model | relock 205, 167 and 225 ns (were 216, 169 and 226), cold start within 10 ns, bandwidth and phase margin unchanged |
+| three attempts on a temperature slope of the detector current, none kept (note on the loop bandwidth after a temperature drift) | model, pdpi and vco benches on commits 55d7969, 0450a67 and 44b2b19 | see the open rows |
+| the driver and divider benches at the four crossings on the present ring and buffer (note on the corner crossings) | commit 873ed28, schematic | every row met |
+
+## Release run of commit f842ab9
+
 `signoff run signoff/tonra.toml --release` was run on commit f842ab9 on 2026-12-22, in a clone with the build of the CI run of the same commit, alone on the 8 cores. It took 36.9 minutes of wall time and 200.4 CPU minutes (197.7 user, 2.7 system). Its last line was:
 
 ```
@@ -15,7 +145,7 @@ SIGNOFF PASS tonra: 3 passed; not applicable: lock, logic, liberty, arcs, refere
 
 Every figure is from the schematics with the stated wire loads, or from the model fitted in the same bench run, or from the routed logic for the flow rows. The jitter figures are estimates from simulated sensitivities and device noise.
 
-## Faults
+### Faults
 
 | fault | patch | caught by |
 |---|---|---|
@@ -24,7 +154,7 @@ Every figure is from the schematics with the stated wire loads, or from the mode
 | drv_pullup_quarter | the driver's last pull-up written with 32 fins in place of 128 | driver_edge, 69.96 ps at ss (at most 25), 2 of 3 corners outside |
 | lpf_c1_tenfold | C1 written as 350 pF in place of 35 pF, planted at a release only | bandwidth_high, 35.71 MHz at ss (at most 32), 2 of 3 corners outside |
 
-## Spec items
+### Spec items
 
 Each line is the item as the run printed it, the worst value over its corners or its crossing first.
 
@@ -103,7 +233,7 @@ Each line is the item as the run printed it, the worst value over its corners or
 | flow_clocked | pass | 0 (at most 0) at tt |
 | ip_power_mw (goal) | pass | 3.9173 (at most 32) |
 
-## Open project rows
+### Open project rows
 
 signoff/pending holds only project rows, which signoff prints but does not judge, so they do not move the verdict. Each stays open with its figure. Not every one has been shown out of reach by analysis and three recorded attempts, so this release carries them as open work and not as accepted limits.
 
@@ -138,9 +268,9 @@ The model bench was run at the four crossings on commit 1e91658 (note on the cor
 
 `signoff run signoff/tonra.toml --release` was run on commit 9098b52 on 2026-12-22, in the clone and build of the CI run of the same commit, alone on the 8 cores, from 21:29 to 22:06. It ended `SIGNOFF FAIL tonra (not signed off): 2 passed; failed: spec`. The spec check met 72 of 73 items in 1276 s, and the one failure is ten_cycle_baseline_drift, 0.653 ps a cycle at ff (0.254 and 0.304 at tt and ss, limit -0.2 to 0.2), which is listed with five recorded attempts but has no out-of-reach entry in the locked limits, so a release run cannot pass it. The goal passed (ip_power_mw 3.96), and the faults check caught 4 of 4 planted faults in 959 s, lpf_c1_tenfold among them. No release was made.
 
-## Changes after commit f842ab9
+## Changes between commits f842ab9 and 9098b52
 
-No release has been made since. The work after it (design review table, R6-1 to R6-6) changed the design in these places, each with the runs that were made while it was built.
+The work after the release of commit f842ab9 (design review table, R6-1 to R6-6) changed the design in these places, each with the runs that were made while it was built. The release of commit 8f0023b holds all of them.
 
 | change | run | figures |
 |---|---|---|
