@@ -166,7 +166,7 @@ The plan was reviewed before design work by readers who had only the requirement
      - The ten-cycle run started C1, the zero node and vctrl at the settling run's locked C1, which holds the behavioural ring of the band table at the target. With the reference held low the XOR pulled vctrl about 6 mV below C1, so the first edge came 19 to 30 ps early, and the loop removed that through the 56 ns zero. The baseline's mean phase error read -119.9, -105.2 and -91.6 ps over cycles 0-4, 5-9 and 10-14 at tt, and the gap to the model was a ramp of about 1 ps a cycle, most of the 11.69 % (tt) and 17.38 % (ff) of ten_cycle_agreement.
      - the only per-cycle comparison of model and transistors did not measure the model
      - Two short runs of the whole-top deck come first: one gives the gate filter's node its settled offset above vbpv, and one counts the whole top's ring over a divider cycle with vctrl clamped, from which ``tonra-model ring-lock`` gives the ring's own locked vctrl. C1, the zero node, vctrl and the static blocks start there, vctrl is clamped until the reference starts, and the model starts at its own lock and locks for whole patterns of the word more. Twelve settling cycles take out the start error against the whole top's own locked phase (2 to 8 ps, time constant near 10 ns), and the baseline's six edges span five cycles, over which the residue's pattern at NFRAC 8.825 moves the ring's count by at most 0.12 ps a cycle at rest, against 0.29 over four (see the note on the ten-cycle run started in lock).
-     - Project rows ten_cycle_baseline_drift (the ring's periods over the baseline, -0.2 to 0.2 ps a cycle) and ten_cycle_baseline_phase (-30 to 30 ps) at tt, ss and ff in every CI run. In the loop bench runs of commit 62e2473 at tt, ss and ff the phase reads -6.41, -7.97 and -2.02 ps and the drift -0.044, 0.059 and -0.003 ps a cycle (0.254, 0.304 and 0.653 in the CI run of commit 9098b52, with five settling cycles and a four-cycle count), and ten_cycle_agreement reads 2.30, 7.02 and 1.98 % (was 11.69, 13.82 and 17.38). The deliberate test bug patches tests/patches/model_gain_high.patch and model_gain_low.patch (model gain 1.10 and 0.90) read ten_agreement_pct 6.98 and 3.62 % at tt on commit 62e2473 (10.81 and 1.40 % on commit d895fbb), so neither fails the 20 % row. From the model alone a 10 % gain error moves the step response by 5.0 to 5.5 % of the step, a quarter of the limit. Both stay listed as ten-cycle-gain-patches.
+     - Project rows ten_cycle_baseline_drift (the ring's periods over the baseline, -0.2 to 0.2 ps a cycle) and ten_cycle_baseline_phase (-30 to 30 ps) at tt, ss and ff in every CI run. In the loop bench runs of commit 62e2473 at tt, ss and ff, and again in the CI run of commit d8d71f7, the phase reads -6.41, -7.97 and -2.02 ps and the drift -0.044, 0.059 and -0.003 ps a cycle (0.254, 0.304 and 0.653 in the CI run of commit 9098b52, with five settling cycles and a four-cycle count), and ten_cycle_agreement reads 2.30, 7.02 and 1.98 % (was 11.69, 13.82 and 17.38). The deliberate test bug patches tests/patches/model_gain_high.patch and model_gain_low.patch (model gain 1.10 and 0.90) read ten_agreement_pct 6.98 and 3.62 % at tt on commit 62e2473 (10.81 and 1.40 % on commit d895fbb), so neither fails the 20 % row. From the model alone a 10 % gain error moves the step response by 5.0 to 5.5 % of the step, a quarter of the limit. Both stay listed as ten-cycle-gain-patches.
    * - R6-2
      - The release was cut while bandwidth_low read 16.19 MHz at ss, 0.665 V, -40 °C (NFRAC 9.6, vctrl at the window's top, where the ring's gain was 0.65 of its gain near vpre) with no attempt recorded, and four of the seven listed rows had none.
      - the release gate was not met
