@@ -31,7 +31,7 @@ The figures below are from the CI run of commit d8d71f7 on a clean clone (`bash 
 | phase_margin (deg) | at least 55 | 62.04 | 59.15 | 62.09 | model bench |
 | cold_start (us) | at most 2.0 | 1.814 | 1.860 | 1.752 | model bench, with the gate filter's settling fitted in the same run |
 | relock (ns) | at most 400 | 205.0 | 167.0 | 225.0 | model bench |
-| jitter (ps rms, estimate) | at most 5.0 (stretch 3.5) | 3.234 | 2.414 | 3.087 | model bench, worst of 9 words, 10 INL seeds and the skew bound |
+| jitter (ps rms, estimate) | at most 5.0 (stretch 3.5) | 3.234 | 2.414 | 3.087 | model bench, worst of 9 words, 10 INL seeds and the matched divider's skew bound |
 | lock (kHz) | at most 500 | 11.55 | 34.59 | 73.73 | loop bench, settling run (behavioural oscillator and divider, the rest on transistors) |
 | lock_phase (ps) | at most 30 | 14.65 | 13.87 | 14.00 | same |
 | model_agreement (%) | at most 20 | 5.331 | 6.618 | 5.802 | model against the settling run |

@@ -265,7 +265,7 @@ Besides the rows, signoff/pending lists these results, each from a run outside C
 
 ![Phase noise](plots/phase_noise.png)
 
-The phase-noise plot shows the output phase noise by source at tt and NFRAC 8.005 with seed 7, the jitter row's worst word at tt. It is an estimate from simulated sensitivities and device noise, from the model bench at tt on commit 9910dc6 (`make plot-model-tt`, schematic), whose circuits and decks are those of the release. The table beside it names its run.
+The phase-noise plot shows the output phase noise by source at tt and NFRAC 8.005 with seed 7, the jitter row's worst word at tt. It is an estimate from simulated sensitivities and device noise, from the model bench at tt on commit 9910dc6 (`make plot-model-tt`, schematic), whose circuits and decks are those of the release. The table beside it names its run. The jitter rows take each mismatch seed's interpolator INL and both signs of the matched divider's skew bound (2 ps, div bench). The divider's own mismatch is not simulated and is not in the estimate.
 
 ## Power
 

@@ -264,7 +264,7 @@ Each is integrated from 10 kHz to 100 MHz on a log grid of 100 points a decade.
 
 For each word the event model makes a cold start and then runs 100 us in lock with no noise, which gives bins of 10 kHz, the lower end of the band. The ring's edge delay against the ideal, taken at each reference cycle, less its mean and slope, is Hann-windowed and transformed (FFTW), and its density is summed from 10 kHz to 100 MHz. This holds the requantizer's shaped residue, the matched INL table's spurs and the fitted FBA/FBB skew.
 
-Each mismatch seed changes the interpolator's INL table and the skew. The seed's INL is the matched dynamic table plus the end-point error of its 16 unit tail currents, units 0 to w - 1 on FBB, from an operating point of the detector under the seed's netlist (drawn by the pdpi bench's rule, so the same devices move by the same offsets). The note on the jitter estimate compares this with the pdpi bench's transient seed tables. The skew is taken at both ends of the div bench's bound, +2 ps and -2 ps, for every seed, since the div bench reports only its worst seed. The run's own spectrum moves by the loop's response to the change of each cycle's interpolated edge, -L/(1 + L) times the transform of (INL_seed(w) - INL(w)) Tvco/16 + (skew - fitted skew) w/16 with w the cycle's weight, so that one run a word serves every seed. The worst word and case are then run again in the event model with the seed's table and skew, and the larger of the two figures is kept.
+Each mismatch seed changes the interpolator's INL table and the skew. The seed's INL is the matched dynamic table plus the end-point error of its 16 unit tail currents, units 0 to w - 1 on FBB, from an operating point of the detector under the seed's netlist (drawn by the pdpi bench's rule, so the same devices move by the same offsets). The note on the jitter estimate compares this with the pdpi bench's transient seed tables. The skew is taken at both ends of the matched divider's bound from the div bench, +2 ps and -2 ps, for every seed. The div bench runs no mismatch, so the divider's own mismatch is not simulated and is not in the estimate. The run's own spectrum moves by the loop's response to the change of each cycle's interpolated edge, -L/(1 + L) times the transform of (INL_seed(w) - INL(w)) Tvco/16 + (skew - fitted skew) w/16 with w the cycle's weight, so that one run a word serves every seed. The worst word and case are then run again in the event model with the seed's table and skew, and the larger of the two figures is kept.
 
 ### Words and figures
 

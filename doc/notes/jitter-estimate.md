@@ -72,4 +72,4 @@ The estimate takes each seed's INL as the matched dynamic table plus the end-poi
 
 ## Left out
 
-The FBA/FBB skew of each seed is not simulated. The div bench's rows bound it at 2 ps, and both signs of that bound are taken for every seed. The band bank's switches and plates reach the ring only through its capacitors and are not counted. The ring's noise is taken at the bench's own lock point and serves every word. The note on the jitter decks at every word gives the random part at each word's own lock point. The divider is four clock stages, each at its trip point, which is an upper estimate.
+The divider's own mismatch is not simulated and is not in the estimate. The div bench's rows bound the matched divider's FBA/FBB skew at 2 ps, and both signs of that bound are taken for every seed. The band bank's switches and plates reach the ring only through its capacitors and are not counted. The ring's noise is taken at the bench's own lock point and serves every word. The note on the jitter decks at every word gives the random part at each word's own lock point. The divider is four clock stages, each at its trip point, which is an upper estimate.
