@@ -821,7 +821,7 @@ DECK
 # through the fixed source's gate capacitance. Left so, gfix creeps up through the run and
 # slows the ring by about 0.07 MHz a ns. A first short run gives gfix - vbpv and its rate, and
 # gfix starts where it settles (tonra-model gate-start), which the model bench's gate filter fits
-# put 0.26 to 1.69 mV above vbpv.
+# put 0.26 to 1.45 mV above vbpv at tt, ss and ff.
 gap_at() {
     gfix=$(meas mean "$SIGNOFF_DIR/kick.txt" "v(xtonra.xvco.gfix)" --from "$1" --to "$2" | figure mean) \
         || die "no gfix in the kick run"
