@@ -135,3 +135,27 @@ children_cpu() {
     awk 'NR == 2 { split($1, u, /[ms]/); split($2, s, /[ms]/)
         printf "%.1f\n", u[1] * 60 + u[2] + s[1] * 60 + s[2] }' "$SIGNOFF_DIR/times.txt"
 }
+
+# at_own_corner: true when the run is at the temperature and supply that the limits give its
+# corner, false at a crossing (signoff sets SIGNOFF_TEMP and SIGNOFF_VDD from a row's 'at')
+LIMITS=signoff/tonra.limits.toml
+at_own_corner() {
+    [ -f "$LIMITS" ] || die "$LIMITS is missing"
+    listed=$(awk -v name="$CORNER" '
+        function close_corner() { if (block && found_name == "\"" name "\"") { hits++; print volts, temp } }
+        /^\[/ { close_corner(); block = ($0 == "[[corner]]"); found_name = volts = temp = ""; next }
+        block && $1 == "name" && $2 == "=" { found_name = $3 }
+        block && $1 == "vdd" && $2 == "=" { volts = $3 }
+        block && $1 == "temp" && $2 == "=" { temp = $3 }
+        END { close_corner(); if (hits != 1) exit 1 }' "$LIMITS") || die "corner $CORNER is not in $LIMITS once"
+    status=0
+    awk -v listed="$listed" -v vdd="$VDD" -v temp="${SIGNOFF_TEMP:?}" 'BEGIN {
+        if (split(listed, part, " ") != 2 || part[1] !~ /^[0-9.]+$/ || part[2] !~ /^-?[0-9.]+$/) exit 2
+        exit !((part[1] - vdd) ^ 2 < 1e-12 && (part[2] - temp) ^ 2 < 1e-12)
+    }' || status=$?
+    case $status in
+        0) return 0 ;;
+        1) return 1 ;;
+        *) die "no vdd or temp for corner $CORNER in $LIMITS" ;;
+    esac
+}

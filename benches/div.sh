@@ -194,6 +194,85 @@ wrdata $name.pwr.txt v(vdd_cnt) i(Vcnt)
 DECK
 }
 
+# write_long_deck NAME TCK_PS STEP_PS "WINDOWS_NS": the counter as the top has it, ck and ckb
+# from the real buffer as in the count deck, en from 100 ohm with 20 ps edges, 1 fF on every
+# output. A 10 ns window gives the en to en_late delays, two short windows are then
+# placed clear of runts as in the count deck, and the long windows follow from 85 ns on, 23 ns
+# apart, so that each can be read 2, 6 and 20 ns after en falls. A placed window opens
+# (H - 70 ps)/2 after a rise of its clock and closes (H + 70 ps)/2 after a later one, H being
+# that clock's measured high time: the middles of the spans that keep every pulse of either
+# clock clear of the runt limits (RUNT_NEVER, RUNT_ALWAYS), about 3 and 73 ps at 6.6 GHz.
+write_long_deck() {
+    name=$1 tck=$2 step=$3 windows=$4
+    high=$(awk -v t="$tck" 'BEGIN { printf "%d", 25e3 / t }')
+    low=$(awk -v t="$tck" 'BEGIN { printf "%d", 50e3 / t }')
+    pwl=$(echo "$windows" | awk '{
+        at = 85
+        for (i = 1; i <= NF; i++) {
+            printf "+ %dn 0 %d.02n {vdd} %dn {vdd} %d.02n 0\n", at, at, at + $i, at + $i
+            at += $i + 23
+        }
+        print "* stop", at - 1
+    }')
+    tstop=$(echo "$pwl" | awk '$2 == "stop" { print $3 }')
+    clocks "counter windows of $windows ns at $tck ps" "$tck" > "$SIGNOFF_DIR/$name.sp"
+    cat >> "$SIGNOFF_DIR/$name.sp" <<DECK
+
+Vcnt vdd_cnt 0 {vdd}
+Xcnt vdd_cnt vss en ck ckb q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 qp rb1 rb0 fcnt
+Cq9 q9 vss 1f
+Cq8 q8 vss 1f
+Cq7 q7 vss 1f
+Cq6 q6 vss 1f
+Cq5 q5 vss 1f
+Cq4 q4 vss 1f
+Cq3 q3 vss 1f
+Cq2 q2 vss 1f
+Cq1 q1 vss 1f
+Cq0 q0 vss 1f
+Cqp qp vss 1f
+Crb1 rb1 vss 1f
+Crb0 rb0 vss 1f
+
+Ven ensrc0 0 pwl(0 0 3n 0 3.02n {vdd} 13n {vdd} 13.02n 0
+$(echo "$pwl" | grep '^+')
++ )
+Vhigh ensrc1 ensrc0 pulse(0 {vdd} 1 20p 20p 1n 2)
+Vlow ensrc ensrc1 pulse(0 {vdd} 1 20p 20p 1n 2)
+Ren ensrc en 100
+
+.tran ${step}p ${tstop}n uic
+.control
+set wr_singlescale
+set wr_vecnames
+stop when time > 14e-9
+run
+meas tran gate_open when v(xcnt.en_late)=$LEVEL rise=1 td=2n
+meas tran gate_close when v(xcnt.en_late)=$LEVEL fall=1 td=2n
+meas tran ck_rise when v(ck)=$LEVEL rise=1 td=10n
+meas tran ckb_rise when v(ckb)=$LEVEL rise=1 td=10n
+meas tran ck_fall when v(ck)=$LEVEL fall=1 td=10n
+meas tran ckb_fall when v(ckb)=$LEVEL fall=1 td=10n
+let ck_high = ck_fall - ck_rise + ${tck}e-12 * (ck_fall lt ck_rise)
+let ckb_high = ckb_fall - ckb_rise + ${tck}e-12 * (ckb_fall lt ckb_rise)
+print ck_high ckb_high
+let lead_open = gate_open - 3e-9
+let lead_close = gate_close - 13e-9
+let high_at = ck_rise + $high * ${tck}e-12 + (ck_high - 70e-12) / 2 - lead_open
+let high_width = 6 * ${tck}e-12 + 70e-12 - 20e-12 + lead_open - lead_close
+let low_at = ckb_rise + $low * ${tck}e-12 + (ckb_high - 70e-12) / 2 - lead_open
+let low_width = 8 * ${tck}e-12 + 70e-12 - 20e-12 + lead_open - lead_close
+alter @vhigh[pulse] = [ 0 $VDD \$&high_at 20p 20p \$&high_width 1 ]
+alter @vlow[pulse] = [ 0 $VDD \$&low_at 20p 20p \$&low_width 1 ]
+delete all
+resume
+wrdata $name.cnt.txt v(ck) v(ckb) v(en) v(xcnt.en_late) v(q9) v(q8) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0) v(qp) v(rb1) v(rb0)
+.endc
+.end
+DECK
+    echo "$tstop"
+}
+
 value() {
     awk -v key="$1" '$1 == key && $2 == "=" { print $3; found = 1 } END { exit !found }' \
         || die "no $1 in a tonra-meas answer"
@@ -361,20 +440,47 @@ count_windows() {
 fast=208.33
 slow=250
 
-# FCNT_HOLD=1, outside CI: the counter alone with its windows 22 ns apart, every output read 2 ns
-# and 20 ns after en falls
-if [ -n "${FCNT_HOLD:-}" ]; then
-    write_count_deck hold $fast 110 4 3 17 39 43 258 365
-    run_stopped hold
-    meas span "$SIGNOFF_DIR/hold.cnt.txt" --to 110e-9 > /dev/null
-    for read in 2 20; do
-        count_windows hold "${read}e-9" > "$SIGNOFF_DIR/hold.$read.windows"
-        echo "fcnt_hold_windows_${read}ns = $(value windows < "$SIGNOFF_DIR/hold.$read.windows")"
-        echo "fcnt_hold_misses_${read}ns = $(value misses < "$SIGNOFF_DIR/hold.$read.windows")"
+# long counter windows, each read 2, 6 and 20 ns after en falls (the logic reads at 6 ns, and the
+# outputs are stated valid from 2 to 20 ns); every miss at any read counts in fcnt_long_misses.
+# A bit holds a state longest at the slow end of the ring's reach and leaks most when hot, so a
+# run at 125 C (the ss corner and the crossings) counts windows of 64, 128 and 272 ns at
+# 2.8 GHz. A run at its own corner also counts a 64 ns window at 6.6 GHz, the fast end, where
+# the prescaler and the low bits toggle fastest.
+long_windows() {
+    long_misses=0
+    decks=""
+    if awk -v t="${SIGNOFF_TEMP:?}" 'BEGIN { exit !(t == 125) }'; then
+        decks="2g8:357.14:12:64,128,272"
+    fi
+    if at_own_corner; then
+        decks="$decks 6g6:151.52:6:64"
+    fi
+    [ -n "$decks" ] || die "no long windows are set for a run at ${SIGNOFF_TEMP} C off its own corner"
+    for deck in $decks; do
+        tag=$(echo "$deck" | cut -d: -f1)
+        tstop=$(write_long_deck "long_$tag" "$(echo "$deck" | cut -d: -f2)" "$(echo "$deck" | cut -d: -f3)" \
+            "$(echo "$deck" | cut -d: -f4 | tr , ' ')")
+        count=$(echo "$deck" | cut -d: -f4 | tr , '\n' | wc -l)
+        run_stopped "long_$tag"
+        meas span "$SIGNOFF_DIR/long_$tag.cnt.txt" --to "${tstop}e-9" > /dev/null
+        for read in 2 6 20; do
+            count_windows "long_$tag" "${read}e-9" > "$SIGNOFF_DIR/long_$tag.$read.windows"
+            [ "$(value windows < "$SIGNOFF_DIR/long_$tag.$read.windows")" -eq $((count + 3)) ] \
+                || die "long_$tag read at $read ns judged other than its $((count + 3)) windows"
+            misses=$(value misses < "$SIGNOFF_DIR/long_$tag.$read.windows")
+            echo "fcnt_long_misses_${tag}_${read}ns = $misses"
+            long_misses=$((long_misses + misses))
+        done
     done
-    children_cpu > "$SIGNOFF_DIR/hold.cpu"
-    echo "cpu_s = $(cat "$SIGNOFF_DIR/hold.cpu")"
-    [ "$(value misses < "$SIGNOFF_DIR/hold.20.windows")" -eq 0 ] || exit 1
+    echo "fcnt_long_misses = $long_misses"
+}
+
+# at a crossing of temperature or supply the bench runs the long windows alone
+if ! at_own_corner; then
+    long_windows
+    children_cpu > "$SIGNOFF_DIR/long.cpu"
+    echo "cpu_s = $(cat "$SIGNOFF_DIR/long.cpu")"
+    [ "$long_misses" -eq 0 ] || exit 1
     exit 0
 fi
 write_deck fast $fast 41 4 "$STARTUP $STATIC_FAST $DYNAMIC_FAST"
@@ -446,8 +552,10 @@ echo "div_power_mw = $(power fast vdd_div vdiv 2e-9 41e-9)"
 echo "wreg_power_mw = $(power fast vdd_reg vreg 2e-9 41e-9)"
 echo "fcnt_power_mw = $(power count vdd_cnt vcnt 4e-9 13e-9)"
 echo "fcnt_idle_power_mw = $(power count vdd_cnt vcnt 14.5e-9 15.9e-9)"
+long_windows
 children_cpu > "$SIGNOFF_DIR/all.cpu"
 ( cd "$SIGNOFF_DIR" && cat fast.cpu slow.cpu count.cpu all.cpu ) | awk '{ t[NR] = $1 } END {
-    printf "fast_cpu_s = %.1f\nslow_cpu_s = %.1f\ncount_cpu_s = %.1f\ncpu_s = %.1f\n", t[1], t[2] - t[1], t[3] - t[2], t[4] }'
+    printf "fast_cpu_s = %.1f\nslow_cpu_s = %.1f\ncount_cpu_s = %.1f\nlong_cpu_s = %.1f\ncpu_s = %.1f\n",
+        t[1], t[2] - t[1], t[3] - t[2], t[4] - t[3], t[4] }'
 
-[ "$errors" -eq 0 ] && [ "$faults" -eq 0 ] && [ "$fcnt_errors" -eq 0 ] || exit 1
+[ "$errors" -eq 0 ] && [ "$faults" -eq 0 ] && [ "$fcnt_errors" -eq 0 ] && [ "$long_misses" -eq 0 ] || exit 1

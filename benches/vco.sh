@@ -42,30 +42,6 @@ operating_vbpv() {
     echo "$volts $ohms"
 }
 
-# at_own_corner: true when the run is at the temperature and supply that the limits give its
-# corner, false at a crossing (signoff sets SIGNOFF_TEMP and SIGNOFF_VDD from a row's 'at')
-LIMITS=signoff/tonra.limits.toml
-at_own_corner() {
-    [ -f "$LIMITS" ] || die "$LIMITS is missing"
-    listed=$(awk -v name="$CORNER" '
-        function close_corner() { if (block && found_name == "\"" name "\"") { hits++; print volts, temp } }
-        /^\[/ { close_corner(); block = ($0 == "[[corner]]"); found_name = volts = temp = ""; next }
-        block && $1 == "name" && $2 == "=" { found_name = $3 }
-        block && $1 == "vdd" && $2 == "=" { volts = $3 }
-        block && $1 == "temp" && $2 == "=" { temp = $3 }
-        END { close_corner(); if (hits != 1) exit 1 }' "$LIMITS") || die "corner $CORNER is not in $LIMITS once"
-    status=0
-    awk -v listed="$listed" -v vdd="$VDD" -v temp="$TEMP" 'BEGIN {
-        if (split(listed, part, " ") != 2 || part[1] !~ /^[0-9.]+$/ || part[2] !~ /^-?[0-9.]+$/) exit 2
-        exit !((part[1] - vdd) ^ 2 < 1e-12 && (part[2] - temp) ^ 2 < 1e-12)
-    }' || status=$?
-    case $status in
-        0) return 0 ;;
-        1) return 1 ;;
-        *) die "no vdd or temp for corner $CORNER in $LIMITS" ;;
-    esac
-}
-
 # header_at TEMP: the corner's header at another temperature
 header_at() {
     grep -q '^\.temp ' "$SIGNOFF_HEADER" || die "no .temp line in $SIGNOFF_HEADER"
