@@ -442,20 +442,19 @@ slow=250
 
 # long counter windows, each read 2, 6 and 20 ns after en falls (the logic reads at 6 ns, and the
 # outputs are stated valid from 2 to 20 ns); every miss at any read counts in fcnt_long_misses.
-# A bit holds a state longest at the slow end of the ring's reach and leaks most when hot, so a
-# run at 125 C (the ss corner and the crossings) counts windows of 64, 128 and 272 ns at
-# 2.8 GHz. A run at its own corner also counts a 64 ns window at 6.6 GHz, the fast end, where
-# the prescaler and the low bits toggle fastest.
+# They run at 125 C alone, where a held bit leaks most: the ss corner and the hot crossings. A
+# bit holds a state longest at the slow end of the ring's reach, so each such run counts windows
+# of 64, 128 and 272 ns at 2.8 GHz. The ss corner, the slowest devices, also counts a 64 ns
+# window at 6.6 GHz, the fast end, where the prescaler and the low bits toggle fastest.
+hot() {
+    awk -v t="${SIGNOFF_TEMP:?}" 'BEGIN { exit !(t == 125) }'
+}
 long_windows() {
     long_misses=0
-    decks=""
-    if awk -v t="${SIGNOFF_TEMP:?}" 'BEGIN { exit !(t == 125) }'; then
-        decks="2g8:357.14:12:64,128,272"
-    fi
+    decks="2g8:357.14:12:64,128,272"
     if at_own_corner; then
         decks="$decks 6g6:151.52:6:64"
     fi
-    [ -n "$decks" ] || die "no long windows are set for a run at ${SIGNOFF_TEMP} C off its own corner"
     for deck in $decks; do
         tag=$(echo "$deck" | cut -d: -f1)
         tstop=$(write_long_deck "long_$tag" "$(echo "$deck" | cut -d: -f2)" "$(echo "$deck" | cut -d: -f3)" \
@@ -477,6 +476,7 @@ long_windows() {
 
 # at a crossing of temperature or supply the bench runs the long windows alone
 if ! at_own_corner; then
+    hot || die "the div bench has no runs at ${SIGNOFF_TEMP} C off its own corner"
     long_windows
     children_cpu > "$SIGNOFF_DIR/long.cpu"
     echo "cpu_s = $(cat "$SIGNOFF_DIR/long.cpu")"
@@ -552,7 +552,10 @@ echo "div_power_mw = $(power fast vdd_div vdiv 2e-9 41e-9)"
 echo "wreg_power_mw = $(power fast vdd_reg vreg 2e-9 41e-9)"
 echo "fcnt_power_mw = $(power count vdd_cnt vcnt 4e-9 13e-9)"
 echo "fcnt_idle_power_mw = $(power count vdd_cnt vcnt 14.5e-9 15.9e-9)"
-long_windows
+long_misses=0
+if hot; then
+    long_windows
+fi
 children_cpu > "$SIGNOFF_DIR/all.cpu"
 ( cd "$SIGNOFF_DIR" && cat fast.cpu slow.cpu count.cpu all.cpu ) | awk '{ t[NR] = $1 } END {
     printf "fast_cpu_s = %.1f\nslow_cpu_s = %.1f\ncount_cpu_s = %.1f\nlong_cpu_s = %.1f\ncpu_s = %.1f\n",

@@ -151,8 +151,7 @@ cross_check() {
     modulator_vvp
 
     # The counter stands out of the run: cnt_en stays low and no figure reads the count, so its
-    # clock gates alone load ck and ckb and its outputs are held low. With the counter's TSPC
-    # nodes held at zero the operating point did not converge at ff.
+    # clock gates alone load ck and ckb and its outputs are held low.
     cat > "$SIGNOFF_DIR/fcnt_load.sp" <<DECK
 .subckt fcnt vdd vss en ck ckb q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 qp rb1 rb0
 Nloadp gate ck vdd vdd pmos_rvt l=21n nfin=1 asej=1.4e-15 adej=1.4e-15 psej=1.54e-7 pdej=1.54e-7

@@ -192,3 +192,8 @@ The plan was reviewed before design work by readers who had only the requirement
      - hard to read
      - The README gives the results first, in tables, and the history of changes is in the release note.
      - README.
+   * - R6-7
+     - At 125 °C on typical and fast devices the counter's dynamic upper bits leaked away in long windows.
+     - band search fails
+     - Static C2MOS toggle flops; prescalers toggle on the gated rising edge.
+     - div rows fcnt_long_windows and fcnt_long_windows_hot.

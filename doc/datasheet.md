@@ -22,7 +22,7 @@ The IP is pre-layout on the ASAP7 predictive FinFET kit at 0.7 V ±5 % from -40 
 | oscillator | vco | four-stage pseudo-differential ring with split source, coarse current code, 15-segment band bank and gate filter |
 | oscillator buffer | vco_buf | AC-coupled buffer with replica-inverter bias, ck and ckb |
 | divider | div | 8-to-10 multi-modulus divider, TSPC first stage, retimed FBA, FBB one period later, FBC copy |
-| counter | fcnt | 10-bit ripple counter of ck/2 for band search, calibration and lock windows |
+| counter | fcnt | 10-bit ripple counter of ck/2 in static master-slave toggle flops, for band search, calibration and lock windows |
 | weight register | wreg | TSPC register of the 16 thermometer weights, loaded on the falling FBC edge |
 | detector and interpolator | pdpi | four CML XORs with current-source loads, 16 weighted tail units, charge pump |
 | unity-gain buffer | ugbuf | holds the detector's dummy output at the mean of vctrl |
@@ -310,7 +310,7 @@ No analog block is drawn on ASAP7, so the area of each block is estimated from i
 | vco | 93 | 8823 | 25.50 | 75 | 1312.30 | 64 | 12.124 | 6062.1 | 7425.4 |
 | vco_buf | 14 | 72 | 0.20 | 2 | 10.08 | 2 | 0.020 | 10.0 | 20.5 |
 | div | 166 | 274 | 1.23 | 0 | 0.00 | 0 | 0.000 | 0.0 | 2.5 |
-| fcnt | 164 | 179 | 1.17 | 0 | 0.00 | 0 | 0.000 | 0.0 | 2.3 |
+| fcnt | 324 | 371 | 2.09 | 0 | 0.00 | 0 | 0.000 | 0.0 | 4.2 |
 | wreg | 176 | 240 | 1.20 | 0 | 0.00 | 0 | 0.000 | 0.0 | 2.4 |
 | pdpi | 196 | 4034 | 26.51 | 0 | 0.00 | 1 | 0.500 | 250.0 | 303.0 |
 | ugbuf | 12 | 800 | 4.70 | 0 | 0.00 | 1 | 1.200 | 600.0 | 609.4 |
@@ -318,7 +318,7 @@ No analog block is drawn on ASAP7, so the area of each block is estimated from i
 | bias | 58 | 10423 | 156.98 | 4 | 0.67 | 0 | 0.000 | 0.0 | 314.6 |
 | drv | 8 | 316 | 0.67 | 0 | 0.00 | 0 | 0.000 | 0.0 | 1.3 |
 | track | 27 | 400 | 2.45 | 0 | 0.00 | 1 | 15.000 | 7500.0 | 7504.9 |
-| all analog blocks | 920 | 25801 | 221.13 | 82 | 1323.17 | 71 | 65.044 | 32522.1 | 34287.5 |
+| all analog blocks | 1080 | 25993 | 222.06 | 82 | 1323.17 | 71 | 65.044 | 32522.1 | 34289.4 |
 
 <!-- end area -->
 

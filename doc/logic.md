@@ -113,7 +113,7 @@ This leaves about 350 ns of the 2 us cold start for acquisition and settling to 
 
 ## Count windows
 
-Every measurement is one count window. cnt_en is held low during the settle time, high for exactly the window length, and low again. fcnt clears on the rising edge of cnt_en and holds its count after the falling edge. The count, qp and rb are taken together on the third refclk edge after cnt_en falls, 6 ns later, inside the 2 to 20 ns in which fcnt's ripple outputs are valid. Lock windows run back to back with no settle time, one every 68 cycles.
+Every measurement is one count window. cnt_en is held low during the settle time, high for exactly the window length, and low again. fcnt clears on the rising edge of cnt_en and holds its count after the falling edge. The count, qp and rb are taken together on the third refclk edge after cnt_en falls, 6 ns later, inside the 2 to 20 ns in which fcnt's ripple outputs are valid. fcnt's flops are static, and the div bench reads windows of 64, 128 and 272 ns at all three times, at its corners and at 125 °C on typical and fast devices at both supply ends (see the note on counter retention). Lock windows run back to back with no settle time, one every 68 cycles.
 
 | window | settle | length | count at the target |
 |---|---|---|---|

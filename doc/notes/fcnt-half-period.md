@@ -73,6 +73,8 @@ The divider's decks that give the skew rows carry no counter, so the rows cannot
 
 ## Holding the count
 
+This section describes the counter of commit dcef6de, whose bits were dynamic, and the div bench's FCNT_HOLD run of that time. The bench now counts long windows instead, and the counter's flops are static (see the note on counter retention).
+
 `FCNT_HOLD=1 signoff sim signoff/tonra.toml div --corner ss --out build/runs/div_hold2_ss` at commit dcef6de runs windows 22 ns apart at ss and 125 °C and reads every output 2 ns and 20 ns after en falls. Windows of N_ck = 68, 19, 7 and 8 read without a miss at both times (fcnt_hold_misses_2ns and fcnt_hold_misses_20ns are 0). At 20 ns every high output was above 0.652 V and every low one below 0.122 V.
 
 At commit d9fd5d7, with bits 1 to 4 all at 21 nm and a first window from 3 to 11 ns, the hold run (`--out build/runs/div_hold_ss`) read N_ck = 39 and 20 as 231 and 156 at 20 ns. A held high bit whose clock, the bit below, floats at about 0.12 V after its last edge rests on its floating c_x and c_y nodes, and q4 of the first count and q3 of the second fell 9 ns after en fell. The counter of commit e66fa91 lost q3 of the second window in the same way, 9 ns after en fell (ad hoc deck on that commit's fcnt with the hold run's stimulus), so the low bits did not hold 20 ns before this change either. With only the stage-1 nmos of bits 1 to 4 at 42 nm the bits held 18 ns, and with the two pmos at 42 nm as well they hold past 20 ns (ad hoc decks, then commit dcef6de).
