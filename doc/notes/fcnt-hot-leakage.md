@@ -14,7 +14,9 @@ Every stage is now a static C2MOS master-slave toggle flop: each storage node is
 
 1. Static stages throughout, the prescalers toggling on the falling edge of the gated clock as before and cleared on their master nodes (uncommitted). The count deck at tt read 19 for 20 ck edges in the window that opens with ck high. The clear line now drove the master clears of eleven stages, 22 fins, from a 1 fin inverter, and fell about 50 ps after the gate opened, so the first gated pulse could not write the prescaler's master.
 2. The clear inverter at 3 fins and the master clears at 1 fin (uncommitted). tt read right, but at ss the placed windows that open 17 ps after a clock rises read 6 for 7 ck edges and 8 for 9 ckb edges: from its cleared state the master reached only 0.39 V in the 35 ps between the clear's end and the pulse's end.
-3. The prescalers toggle on the rising edge of the gated clock and are cleared on their slaves. With the gate closed the master follows the slave, so a pulse counts as it starts with nothing to write before it, and the clear line drives the master clears of bits 1 to 9 alone (2 fin inverter). This is the circuit now.
+3. The prescalers toggle on the rising edge of the gated clock and are cleared on their slaves. With the gate closed the master follows the slave, so a pulse counts as it starts with nothing to write before it, and the clear line drives the master clears of bits 1 to 9 alone (2 fin inverter). tt and both hot crossings of tt and ff read right, but at ss the 64 ns window missed one ck edge that the opening gate cut short, because clrn, rising through a 1 fin pmos, still held the slave as the first pulse arrived.
+4. en_late follows enb_late through three inverters and clrn rises through 2 fins, so the gates open two stages after the clear ends (uncommitted). At ss the 272 ns window then missed one ckb edge, and the 6.6 GHz window read 44 for 66: the 1 fin prescaler, clocked straight from the NAND, could not flip its slave within a 75 ps pulse.
+5. The prescalers' input inverters have 2 fins and their clocks come from two 2 fin inverters after the NAND (gck and gkb2), so the NAND still loads ck and ckb with 1 fin each. At ss every window of the bench's long decks and its count deck reads right (commit 28d2429). This is the circuit now.
 
 ## Bench
 
